@@ -1,0 +1,107 @@
+// SLIF output encoder
+
+`timescale 1ns / 1ps
+
+module encoder (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] fine,
+    input  logic        c24,
+    input  logic        c40,
+    input  logic        w,
+    output logic [5:0]  d,
+    output logic        ovr
+);
+
+  logic [1:0]  reset_sync;
+  logic        reset_n;
+  logic [15:0] fine_q;
+  logic        c24_q, c40_q, w_q;
+  logic [17:0] ring;
+  logic [15:0] corrected;
+  logic [15:0] thermometer;
+  logic        c24_p, c40_p, w_p;
+  logic [4:0]  ones;
+  logic        f4;
+  logic [4:0]  fine_code;
+  logic        msb;
+  logic        clamp_high, clamp_low;
+
+  // synchronise reset release
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // capture comparators on the falling edge
+  // The comparators sample on the rising edge and settle about 1 ns later,
+  // so the falling edge is the first safe point to take them.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      fine_q <= '0;
+      c24_q  <= 1'b0;
+      c40_q  <= 1'b0;
+      w_q    <= 1'b0;
+    end else begin
+      fine_q <= fine;
+      c24_q  <= c24;
+      c40_q  <= c40;
+      w_q    <= w;
+    end
+
+  // correct bubbles around the ring
+  // The ring continues past comparator 15 into the complement of comparator 0,
+  // and before comparator 0 it holds the complement of comparator 15.
+  assign ring = {~fine_q[0], fine_q, ~fine_q[15]};
+  assign corrected = (ring[15:0] & ring[16:1])
+                   | (ring[16:1] & ring[17:2])
+                   | (ring[15:0] & ring[17:2]);
+
+  // register the corrected ring
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      thermometer <= '0;
+      c24_p       <= 1'b0;
+      c40_p       <= 1'b0;
+      w_p         <= 1'b0;
+    end else begin
+      thermometer <= corrected;
+      c24_p       <= c24_q;
+      c40_p       <= c40_q;
+      w_p         <= w_q;
+    end
+
+  // count the ones
+  always_comb begin
+    ones = '0;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      ones = ones + 5'(thermometer[bit_index]);
+  end
+
+  // form the fine code
+  // With f4 low the code is the count of ones, and with f4 high it is 16 plus
+  // the count of zeros, which is 32 minus the ones.  Bit 15 is one of the ones
+  // whenever f4 is high, so the code always stays in the half that f4 names.
+  assign f4        = thermometer[15];
+  assign fine_code = f4 ? 5'd0 - ones : ones;
+
+  // select the coarse bit and clamp outside the window
+  assign msb        = f4 ? c40_p : c24_p;
+  assign clamp_high = !w_p && msb && !f4;
+  assign clamp_low  = !w_p && !msb && f4;
+
+  // register the outputs
+  // D and OVR change on the second rising edge after the sampling edge: the
+  // falling edge between them captures, the first rising edge registers the
+  // corrected ring, and the second registers the output.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      d   <= '0;
+      ovr <= 1'b0;
+    end else begin
+      d   <= clamp_high ? 6'd63 : clamp_low ? 6'd0 : {msb, fine_code};
+      ovr <= clamp_high || clamp_low;
+    end
+
+endmodule

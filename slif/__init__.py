@@ -1,0 +1,29 @@
+"""SLIF measurement code."""
+
+from slif.histogram import code_histogram, missing_codes
+from slif.linearity import (
+    IDEAL_LSB,
+    Linearity,
+    crossings,
+    dnl_inl,
+    dnl_inl_ideal,
+    transition_levels,
+)
+from slif.records import RecordError, read_table, sample_codes
+from slif.spectrum import enob, sndr
+
+__all__ = [
+    "IDEAL_LSB",
+    "Linearity",
+    "RecordError",
+    "code_histogram",
+    "crossings",
+    "dnl_inl",
+    "dnl_inl_ideal",
+    "enob",
+    "missing_codes",
+    "read_table",
+    "sample_codes",
+    "sndr",
+    "transition_levels",
+]

@@ -1,0 +1,101 @@
+"""Tests of coherent SNDR and ENOB."""
+
+import math
+
+import numpy as np
+import pytest
+
+from slif import enob, sndr
+
+COUNT = 128
+BIN = 17
+SAMPLE = np.arange(COUNT)
+
+
+def tone(amplitude, frequency_bin, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency_bin * SAMPLE / COUNT + phase)
+
+
+@pytest.mark.parametrize("spur_bin", [1, 3, 5, 51, 63])
+def test_added_tone_sets_the_sndr(spur_bin):
+    record = tone(1.0, BIN) + tone(0.01, spur_bin, 0.7)
+    assert sndr(record, BIN) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_twice_the_spur_costs_6_db():
+    weak = sndr(tone(1.0, BIN) + tone(0.05, 3), BIN)
+    strong = sndr(tone(1.0, BIN) + tone(0.1, 3), BIN)
+    assert weak - strong == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_spur_at_nyquist_is_counted_once():
+    record = tone(1.0, BIN) + 0.01 * (-1.0) ** SAMPLE
+    assert sndr(record, BIN) == pytest.approx(10 * math.log10(0.5 / 1e-4), abs=1e-9)
+
+
+def test_dc_is_left_out():
+    record = tone(1.0, BIN) + tone(0.01, 9)
+    assert sndr(record + 31.5, BIN) == pytest.approx(sndr(record, BIN), abs=1e-9)
+
+
+def test_spreading_noise_over_bins_adds_power():
+    record = tone(1.0, BIN) + tone(0.01, 3) + tone(0.01, 5) + tone(0.02, 7)
+    assert sndr(record, BIN) == pytest.approx(10 * math.log10(1 / 6e-4), abs=1e-9)
+
+
+def test_wrong_signal_bin_is_not_silent():
+    record = tone(1.0, BIN) + tone(0.01, 5)
+    assert sndr(record, 19) < -100
+    assert sndr(record, 5) == pytest.approx(-40.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 1.0, 2.0])
+def test_ideal_6_bit_quantiser_is_near_theory(phase):
+    full_scale = 0.4
+    lsb = 0.0125
+    codes = np.clip(np.floor(tone(full_scale, BIN, phase) / lsb) + 32, 0, 63)
+    value = sndr(codes, BIN)
+    assert value == pytest.approx(6.02 * 6 + 1.76, abs=0.6)
+    assert enob(value) == pytest.approx(6.0, abs=0.1)
+
+
+def test_quantiser_of_fewer_bits_is_worse():
+    lsb = 0.05
+    codes = np.clip(np.floor(tone(0.4, BIN) / lsb) + 8, 0, 15)
+    assert sndr(codes, BIN) == pytest.approx(6.02 * 4 + 1.76, abs=1.0)
+
+
+def test_enob():
+    assert enob(1.76) == 0
+    assert enob(6.02 * 6 + 1.76) == pytest.approx(6.0)
+    assert enob(32.0) == pytest.approx(5.0233, abs=1e-4)
+
+
+@pytest.mark.parametrize("count", [100, 127, 129, 2])
+def test_length_not_a_power_of_two_fails(count):
+    with pytest.raises(ValueError, match="not a power of two"):
+        sndr(np.sin(np.arange(count)), 1)
+
+
+@pytest.mark.parametrize(
+    "signal_bin, message",
+    [
+        (0, "outside 1 to 63"),
+        (64, "outside 1 to 63"),
+        (70, "outside 1 to 63"),
+        (16, "shares a factor"),
+        (34, "shares a factor"),
+        (17.5, "not an integer"),
+    ],
+)
+def test_bad_signal_bin_fails(signal_bin, message):
+    with pytest.raises(ValueError, match=message):
+        sndr(tone(1.0, BIN), signal_bin)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_non_finite_record_fails(bad):
+    record = tone(1.0, BIN)
+    record[40] = bad
+    with pytest.raises(ValueError, match="non-finite value at sample 40"):
+        sndr(record, BIN)
