@@ -2,7 +2,14 @@
 
 COSIM := build/cosim
 
-.PHONY: cosim cosim_smoke
+.PHONY: build netlists cosim cosim_smoke test signoff
+
+build: netlists cosim
+
+# regenerate the generated netlists and benches
+netlists:
+	python3 tools/gen_input_core.py
+	python3 tools/gen_converter_benches.py
 
 cosim: $(COSIM)/encoder_cosim.vvp
 
@@ -14,3 +21,9 @@ $(COSIM)/encoder_cosim.vvp: benches/encoder_cosim.sv rtl/encoder.sv
 # run the encoder through ngspice
 cosim_smoke: cosim
 	ngspice -b benches/encoder_smoke.spice
+
+test:
+	python3 -m pytest
+
+signoff: build
+	signoff run signoff/slif.toml

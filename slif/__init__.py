@@ -1,5 +1,6 @@
 """SLIF measurement code."""
 
+from slif.codes import decode
 from slif.histogram import code_histogram, missing_codes
 from slif.linearity import (
     IDEAL_LSB,
@@ -18,6 +19,7 @@ __all__ = [
     "RecordError",
     "code_histogram",
     "crossings",
+    "decode",
     "dnl_inl",
     "dnl_inl_ideal",
     "enob",

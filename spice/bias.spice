@@ -1,6 +1,9 @@
 * Bias lines from IREF
 
-* VBH: a sink on this line carries 0.35 V on its emitter resistor, so npn13G2 Nx=1 over
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* and with it the whole converter's operating point does not converge.
+
+* VBH: a sink on this line carries 0.35 V on its emitter resistor, so npn13G2 Nx=1 selft=0 over
 * 3.5k sinks 100 uA. It serves every sink under an AVDD-hung node.
 * VBL: 0.12 V on the emitter resistor (Nx=1 over 1.2k sinks 100 uA), for the gain-stage
 * tails, whose emitters follow the input and leave only 0.5 V at 2.3 V and -20 C.
@@ -11,33 +14,34 @@
 * The 4k in the collector takes 0.4 V off the reference's VCE, which would reach 1.7 V at
 * -20 C with two Vbe on the IREF pin.
 xrr1c IREF cr1 VSS rppd w=1u l=15.1u
-xqr1 cr1 VBH er1 VSS npn13G2 Nx=1
+xqr1 cr1 VBH er1 VSS npn13G2 Nx=1 selft=0
 xrr1e er1 VSS VSS rppd w=1u l=13.2u
-xqf1 cf1 IREF VBH VSS npn13G2 Nx=1
+xqf1 cf1 IREF VBH VSS npn13G2 Nx=1 selft=0
 xrf1c AVDD cf1 VSS rppd w=1u l=22.8u
 xrf1b VBH VSS VSS rppd w=1u l=76.7u
 
 * PMOS mirror for the VBL reference
 * The 3k over the sink takes 0.3 V off its VCE at 2.7 V.
-xqm1 cm1 VBH em1 VSS npn13G2 Nx=1
+xqm1 cm1 VBH em1 VSS npn13G2 Nx=1 selft=0
 xrm1e em1 VSS VSS rppd w=1u l=13.2u
 xrm1c pg cm1 VSS rppd w=1u l=11.3u
 xpd pg pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
 xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
 
 * VBL reference and its follower
+* 10k over the follower drops 0.5 V at its 50 uA, which keeps its VCE under 1.4 V at 2.7 V.
 xrr2c irl cr2 VSS rppd w=1u l=15.1u
-xqr2 cr2 VBL er2 VSS npn13G2 Nx=1
+xqr2 cr2 VBL er2 VSS npn13G2 Nx=1 selft=0
 xrr2e er2 VSS VSS rppd w=1u l=4.35u
-xqf2 cf2 irl VBL VSS npn13G2 Nx=1
-xrf2c AVDD cf2 VSS rppd w=1u l=22.8u
+xqf2 cf2 irl VBL VSS npn13G2 Nx=1 selft=0
+xrf2c AVDD cf2 VSS rppd w=1u l=38.2u
 xrf2b VBL VSS VSS rppd w=1u l=76.7u
 
 * cascode base line
 * 200 uA over 1.25k from AVDD. The 4k under VCAS keeps the sink's VCE under 1.3 V at 2.7 V.
 xrcas AVDD VCAS VSS rppd w=2u l=9.35u
 xrcasd VCAS ccas VSS rppd w=1u l=15.1u
-xqcas ccas VBH ecas VSS npn13G2 Nx=2
+xqcas ccas VBH ecas VSS npn13G2 Nx=2 selft=0
 xrcase ecas VSS VSS rppd w=2u l=13.2u
 
 * estimated wire load of the bias lines

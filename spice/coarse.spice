@@ -1,35 +1,38 @@
 * Coarse folding channel
 
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* and with it the whole converter's operating point does not converge.
+
 * coarse quad, built as a gain stage with four units a transistor
 * Its threshold is set by the two taps, so four units (2.6 mV of offset) are enough
 * against the encoder's 8 LSB margin.
 .subckt coarse_quad VINP VINN TA TB OUTP OUTN VBL VCAS AVDD VSS
-xqa1_1 sn VINP ea1 VSS npn13G2 Nx=1
-xqa1_2 sn VINP ea1 VSS npn13G2 Nx=1
-xqa1_3 sn VINP ea1 VSS npn13G2 Nx=1
-xqa1_4 sn VINP ea1 VSS npn13G2 Nx=1
-xqa2_1 sp TA ea2 VSS npn13G2 Nx=1
-xqa2_2 sp TA ea2 VSS npn13G2 Nx=1
-xqa2_3 sp TA ea2 VSS npn13G2 Nx=1
-xqa2_4 sp TA ea2 VSS npn13G2 Nx=1
-xqb1_1 sp VINN eb1 VSS npn13G2 Nx=1
-xqb1_2 sp VINN eb1 VSS npn13G2 Nx=1
-xqb1_3 sp VINN eb1 VSS npn13G2 Nx=1
-xqb1_4 sp VINN eb1 VSS npn13G2 Nx=1
-xqb2_1 sn TB eb2 VSS npn13G2 Nx=1
-xqb2_2 sn TB eb2 VSS npn13G2 Nx=1
-xqb2_3 sn TB eb2 VSS npn13G2 Nx=1
-xqb2_4 sn TB eb2 VSS npn13G2 Nx=1
+xqa1_1 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_2 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_3 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_4 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa2_1 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_2 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_3 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_4 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqb1_1 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_2 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_3 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_4 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb2_1 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_2 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_3 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_4 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xrea1 ea1 tla VSS rppd w=4u l=1.27u
 xrea2 ea2 tla VSS rppd w=4u l=1.27u
 xreb1 eb1 tlb VSS rppd w=4u l=1.27u
 xreb2 eb2 tlb VSS rppd w=4u l=1.27u
-xqta tla VBL eta VSS npn13G2 Nx=1
+xqta tla VBL eta VSS npn13G2 Nx=1 selft=0
 xrta eta VSS VSS rppd w=1u l=3.73u
-xqtb tlb VBL etb VSS npn13G2 Nx=1
+xqtb tlb VBL etb VSS npn13G2 Nx=1 selft=0
 xrtb etb VSS VSS rppd w=1u l=3.73u
-xqcp OUTP VCAS sp VSS npn13G2 Nx=4
-xqcn OUTN VCAS sn VSS npn13G2 Nx=4
+xqcp OUTP VCAS sp VSS npn13G2 Nx=4 selft=0
+xqcn OUTN VCAS sn VSS npn13G2 Nx=4 selft=0
 xrlp gt OUTP VSS rppd w=3u l=19.7u
 xrln gt OUTN VSS rppd w=3u l=19.7u
 xrcm AVDD gt VSS rppd w=4u l=16.45u
@@ -43,13 +46,13 @@ cwon OUTN VSS 15f
 * The fine path's folder pair, alone, so the coarse bits see the same knee and delay.
 * 3.2k of common-mode drop puts its output at the ring's level, AVDD - 0.5 V.
 .subckt coarse_fold INP INN OUTP OUTN VBH AVDD VSS
-xqa1 OUTN INP ea VSS npn13G2 Nx=1
-xqa2 OUTN INP ea VSS npn13G2 Nx=1
-xqb1 OUTP INN eb VSS npn13G2 Nx=1
-xqb2 OUTP INN eb VSS npn13G2 Nx=1
+xqa1 OUTN INP ea VSS npn13G2 Nx=1 selft=0
+xqa2 OUTN INP ea VSS npn13G2 Nx=1 selft=0
+xqb1 OUTP INN eb VSS npn13G2 Nx=1 selft=0
+xqb2 OUTP INN eb VSS npn13G2 Nx=1 selft=0
 xra ea t VSS rppd w=2u l=2.81u
 xrb eb t VSS rppd w=2u l=2.81u
-xqt t VBH et VSS npn13G2 Nx=1
+xqt t VBH et VSS npn13G2 Nx=1 selft=0
 xrt et VSS VSS rppd w=1u l=10.5u
 xrlp ct OUTP VSS rppd w=2u l=12.04u
 xrln ct OUTN VSS rppd w=2u l=12.04u
@@ -63,25 +66,25 @@ cwn OUTN VSS 20f
 * and the dummy adds one tail to OUTP, so OUTP - OUTN is positive only between them.
 * 533 ohm of common-mode drop brings the output to AVDD - 0.5 V.
 .subckt coarse_window IN0P IN0N IN1P IN1N OUTP OUTN VCAS VBH AVDD VSS
-xq0a1 OUTN IN0P e0a VSS npn13G2 Nx=1
-xq0a2 OUTN IN0P e0a VSS npn13G2 Nx=1
-xq0b1 OUTP IN0N e0b VSS npn13G2 Nx=1
-xq0b2 OUTP IN0N e0b VSS npn13G2 Nx=1
-xq1a1 OUTP IN1P e1a VSS npn13G2 Nx=1
-xq1a2 OUTP IN1P e1a VSS npn13G2 Nx=1
-xq1b1 OUTN IN1N e1b VSS npn13G2 Nx=1
-xq1b2 OUTN IN1N e1b VSS npn13G2 Nx=1
+xq0a1 OUTN IN0P e0a VSS npn13G2 Nx=1 selft=0
+xq0a2 OUTN IN0P e0a VSS npn13G2 Nx=1 selft=0
+xq0b1 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
+xq0b2 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
+xq1a1 OUTP IN1P e1a VSS npn13G2 Nx=1 selft=0
+xq1a2 OUTP IN1P e1a VSS npn13G2 Nx=1 selft=0
+xq1b1 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
+xq1b2 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xr0a e0a t0 VSS rppd w=2u l=2.81u
 xr0b e0b t0 VSS rppd w=2u l=2.81u
-xqt0 t0 VBH et0 VSS npn13G2 Nx=1
+xqt0 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
 xrt0 et0 VSS VSS rppd w=1u l=10.5u
 xr1a e1a t1 VSS rppd w=2u l=2.81u
 xr1b e1b t1 VSS rppd w=2u l=2.81u
-xqt1 t1 VBH et1 VSS npn13G2 Nx=1
+xqt1 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xrt1 et1 VSS VSS rppd w=1u l=10.5u
-xqd1 OUTP VCAS ed VSS npn13G2 Nx=1
-xqd2 OUTN ed ed VSS npn13G2 Nx=1
-xqtd ed VBH etd VSS npn13G2 Nx=1
+xqd1 OUTP VCAS ed VSS npn13G2 Nx=1 selft=0
+xqd2 OUTN ed ed VSS npn13G2 Nx=1 selft=0
+xqtd ed VBH etd VSS npn13G2 Nx=1 selft=0
 xrtd etd VSS VSS rppd w=1u l=10.5u
 xrlp ct OUTP VSS rppd w=2u l=12.04u
 xrln ct OUTN VSS rppd w=2u l=12.04u

@@ -1,0 +1,184 @@
+Front-end bandwidth and delay
+
+* set the solver
+.option klu
+
+* feed the supplies and the ladder top
+vavdd avdd 0 {vdd}
+.param reft=1.6375
+.param vcm={reft-0.1875}
+vreft reft_source 0 {reft}
+rreft reft_source reft 2
+
+* make IREF as a bandgap voltage over rppd
+vbandgap bandgap 0 1.2
+xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u
+vbandgap_sense bandgap_sense 0 0
+fref 0 iref vbandgap_sense 1
+
+* drive the input differentially through 50 ohm a side
+vcm cm 0 {vcm}
+vd diff 0 dc -0.025 ac 1
+einp inp_source cm diff 0 0.5
+einn inn_source cm diff 0 -0.5
+rinp inp_source vinp 50
+rinn inn_source vinn 50
+
+* build the front end
+xbias iref vbh vbl vcas avdd 0 bias
+xcore vinp vinn reft lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n g7p g7n g8p g8n g9p g9n g10p g10n g11p g11n g12p g12n g13p g13n g14p g14n g15p g15n vbl vbh vcas avdd 0 input_core
+xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh avdd 0 folder
+xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
+xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
+xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
+xcoarse vinp vinn lt2 lt6 lt10 lt14 c24p c24n c40p c40n wp wn vbl vbh vcas avdd 0 coarse
+xring fap fbp fcp fdp fan fbn fcn fdn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 interp_ring
+
+* load each fine signal as a comparator input
+* This npn pair stands in for the comparator preamp, as in ring_delay, until the
+* comparator cell is committed. Self-heating is off because its operating point
+* does not converge with it.
+xqa0 ca0 t0 e0 0 npn13G2 Nx=1 selft=0
+xqb0 cb0 t16 e0 0 npn13G2 Nx=1 selft=0
+xrca0 avdd ca0 0 rppd w=2u l=3.6u
+xrcb0 avdd cb0 0 rppd w=2u l=3.6u
+itail0 e0 0 100u
+xqa1 ca1 t1 e1 0 npn13G2 Nx=1 selft=0
+xqb1 cb1 t17 e1 0 npn13G2 Nx=1 selft=0
+xrca1 avdd ca1 0 rppd w=2u l=3.6u
+xrcb1 avdd cb1 0 rppd w=2u l=3.6u
+itail1 e1 0 100u
+xqa2 ca2 t2 e2 0 npn13G2 Nx=1 selft=0
+xqb2 cb2 t18 e2 0 npn13G2 Nx=1 selft=0
+xrca2 avdd ca2 0 rppd w=2u l=3.6u
+xrcb2 avdd cb2 0 rppd w=2u l=3.6u
+itail2 e2 0 100u
+xqa3 ca3 t3 e3 0 npn13G2 Nx=1 selft=0
+xqb3 cb3 t19 e3 0 npn13G2 Nx=1 selft=0
+xrca3 avdd ca3 0 rppd w=2u l=3.6u
+xrcb3 avdd cb3 0 rppd w=2u l=3.6u
+itail3 e3 0 100u
+xqa4 ca4 t4 e4 0 npn13G2 Nx=1 selft=0
+xqb4 cb4 t20 e4 0 npn13G2 Nx=1 selft=0
+xrca4 avdd ca4 0 rppd w=2u l=3.6u
+xrcb4 avdd cb4 0 rppd w=2u l=3.6u
+itail4 e4 0 100u
+xqa5 ca5 t5 e5 0 npn13G2 Nx=1 selft=0
+xqb5 cb5 t21 e5 0 npn13G2 Nx=1 selft=0
+xrca5 avdd ca5 0 rppd w=2u l=3.6u
+xrcb5 avdd cb5 0 rppd w=2u l=3.6u
+itail5 e5 0 100u
+xqa6 ca6 t6 e6 0 npn13G2 Nx=1 selft=0
+xqb6 cb6 t22 e6 0 npn13G2 Nx=1 selft=0
+xrca6 avdd ca6 0 rppd w=2u l=3.6u
+xrcb6 avdd cb6 0 rppd w=2u l=3.6u
+itail6 e6 0 100u
+xqa7 ca7 t7 e7 0 npn13G2 Nx=1 selft=0
+xqb7 cb7 t23 e7 0 npn13G2 Nx=1 selft=0
+xrca7 avdd ca7 0 rppd w=2u l=3.6u
+xrcb7 avdd cb7 0 rppd w=2u l=3.6u
+itail7 e7 0 100u
+xqa8 ca8 t8 e8 0 npn13G2 Nx=1 selft=0
+xqb8 cb8 t24 e8 0 npn13G2 Nx=1 selft=0
+xrca8 avdd ca8 0 rppd w=2u l=3.6u
+xrcb8 avdd cb8 0 rppd w=2u l=3.6u
+itail8 e8 0 100u
+xqa9 ca9 t9 e9 0 npn13G2 Nx=1 selft=0
+xqb9 cb9 t25 e9 0 npn13G2 Nx=1 selft=0
+xrca9 avdd ca9 0 rppd w=2u l=3.6u
+xrcb9 avdd cb9 0 rppd w=2u l=3.6u
+itail9 e9 0 100u
+xqa10 ca10 t10 e10 0 npn13G2 Nx=1 selft=0
+xqb10 cb10 t26 e10 0 npn13G2 Nx=1 selft=0
+xrca10 avdd ca10 0 rppd w=2u l=3.6u
+xrcb10 avdd cb10 0 rppd w=2u l=3.6u
+itail10 e10 0 100u
+xqa11 ca11 t11 e11 0 npn13G2 Nx=1 selft=0
+xqb11 cb11 t27 e11 0 npn13G2 Nx=1 selft=0
+xrca11 avdd ca11 0 rppd w=2u l=3.6u
+xrcb11 avdd cb11 0 rppd w=2u l=3.6u
+itail11 e11 0 100u
+xqa12 ca12 t12 e12 0 npn13G2 Nx=1 selft=0
+xqb12 cb12 t28 e12 0 npn13G2 Nx=1 selft=0
+xrca12 avdd ca12 0 rppd w=2u l=3.6u
+xrcb12 avdd cb12 0 rppd w=2u l=3.6u
+itail12 e12 0 100u
+xqa13 ca13 t13 e13 0 npn13G2 Nx=1 selft=0
+xqb13 cb13 t29 e13 0 npn13G2 Nx=1 selft=0
+xrca13 avdd ca13 0 rppd w=2u l=3.6u
+xrcb13 avdd cb13 0 rppd w=2u l=3.6u
+itail13 e13 0 100u
+xqa14 ca14 t14 e14 0 npn13G2 Nx=1 selft=0
+xqb14 cb14 t30 e14 0 npn13G2 Nx=1 selft=0
+xrca14 avdd ca14 0 rppd w=2u l=3.6u
+xrcb14 avdd cb14 0 rppd w=2u l=3.6u
+itail14 e14 0 100u
+xqa15 ca15 t15 e15 0 npn13G2 Nx=1 selft=0
+xqb15 cb15 t31 e15 0 npn13G2 Nx=1 selft=0
+xrca15 avdd ca15 0 rppd w=2u l=3.6u
+xrcb15 avdd cb15 0 rppd w=2u l=3.6u
+itail15 e15 0 100u
+
+* load the coarse outputs the same way
+xqa24 ca24 c24p e24 0 npn13G2 Nx=1 selft=0
+xqb24 cb24 c24n e24 0 npn13G2 Nx=1 selft=0
+xrca24 avdd ca24 0 rppd w=2u l=3.6u
+xrcb24 avdd cb24 0 rppd w=2u l=3.6u
+itail24 e24 0 100u
+xqa40 ca40 c40p e40 0 npn13G2 Nx=1 selft=0
+xqb40 cb40 c40n e40 0 npn13G2 Nx=1 selft=0
+xrca40 avdd ca40 0 rppd w=2u l=3.6u
+xrcb40 avdd cb40 0 rppd w=2u l=3.6u
+itail40 e40 0 100u
+xqaw caw wp ew 0 npn13G2 Nx=1 selft=0
+xqbw cbw wn ew 0 npn13G2 Nx=1 selft=0
+xrcaw avdd caw 0 rppd w=2u l=3.6u
+xrcbw avdd cbw 0 rppd w=2u l=3.6u
+itailw ew 0 100u
+
+.control
+save v(t12) v(t28) v(c24p) v(c24n)
+
+* run the fine path at the -25 mV crossing
+* G7 makes this crossing through folder FD, which drives ring taps 12 and 28
+* directly, so fine signal 12 carries it.
+echo running the fine path at -25 mV
+ac dec 40 10e6 20e9
+let fine = v(t12) - v(t28)
+let gain = mag(fine)
+let phase = cph(fine)
+
+* find the -3 dB point against the 10 MHz gain
+let gain_3db = gain[0] / sqrt(2)
+meas ac bw_hz when gain=$&gain_3db fall=1
+let bw_ghz = bw_hz / 1e9
+print bw_ghz
+
+* take the group delay at 100 MHz, point 40 of the sweep, from its neighbours
+let f = real(frequency)
+let delay_ps = -1e12 * (phase[41] - phase[39]) / (2 * pi * (f[41] - f[39]))
+print delay_ps
+set fine_delay_ps = $&delay_ps
+
+* run the coarse path at its -100 mV threshold
+echo running the coarse path to C24 at -100 mV
+alter vd dc = -0.1
+ac dec 40 10e6 20e9
+let coarse = v(c24p) - v(c24n)
+let coarse_gain = mag(coarse)
+let coarse_phase = cph(coarse)
+let coarse_gain_3db = coarse_gain[0] / sqrt(2)
+meas ac coarse_bw_hz when coarse_gain=$&coarse_gain_3db fall=1
+let coarse_bw_ghz = coarse_bw_hz / 1e9
+print coarse_bw_ghz
+let f = real(frequency)
+let coarse_delay_ps = -1e12 * (coarse_phase[41] - coarse_phase[39]) / (2 * pi * (f[41] - f[39]))
+print coarse_delay_ps
+
+* compare the two delays
+* The difference is printed as a magnitude, since either path may lead.
+let coarse_delay_diff_ps = abs(coarse_delay_ps - $fine_delay_ps)
+print coarse_delay_diff_ps
+.endc
+
+.end

@@ -1,0 +1,59 @@
+SLIF front end: DC transfer from the input to every comparator input
+
+* supplies and reference
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+.param reft = 1.6375 vcm = {reft - 0.1875}
+vreft reft_s 0 {reft}
+rreft reft_s reft 2
+vbg bg 0 1.2
+xrext bg sense 0 rppd w=2u l=92u
+vsense sense 0 0
+firef 0 iref vsense 1
+
+* clock held low, so every master latch tracks and loads the ring as in operation
+vclkp clkp_s 0 1.3
+vclkn clkn_s 0 1.9
+rclkp clkp_s clkp 50
+rclkn clkn_s clkn 50
+
+* differential input through 50 ohm a side
+vd vd 0 0
+einp inp_s 0 vol='vcm + v(vd) / 2'
+einn inn_s 0 vol='vcm - v(vd) / 2'
+rinp inp_s vinp 50
+rinn inn_s vinn 50
+
+* converter
+xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8 cmp9 cmp10 cmp11 cmp12 cmp13 cmp14 cmp15 c24 c40 w dclk avdd dvdd 0 slif
+
+.option klu
+.control
+dc vd -0.5 0.5 2.5m
+
+* comparator inputs
+let in0 = v(xslif.t31) - v(xslif.t15)
+let in1 = v(xslif.t0) - v(xslif.t16)
+let in2 = v(xslif.t1) - v(xslif.t17)
+let in3 = v(xslif.t2) - v(xslif.t18)
+let in4 = v(xslif.t3) - v(xslif.t19)
+let in5 = v(xslif.t4) - v(xslif.t20)
+let in6 = v(xslif.t5) - v(xslif.t21)
+let in7 = v(xslif.t6) - v(xslif.t22)
+let in8 = v(xslif.t7) - v(xslif.t23)
+let in9 = v(xslif.t8) - v(xslif.t24)
+let in10 = v(xslif.t9) - v(xslif.t25)
+let in11 = v(xslif.t10) - v(xslif.t26)
+let in12 = v(xslif.t11) - v(xslif.t27)
+let in13 = v(xslif.t12) - v(xslif.t28)
+let in14 = v(xslif.t13) - v(xslif.t29)
+let in15 = v(xslif.t14) - v(xslif.t30)
+let in24 = v(xslif.c24p) - v(xslif.c24n)
+let in40 = v(xslif.c40p) - v(xslif.c40n)
+let inw = v(xslif.wp) - v(xslif.wn)
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.dat in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in24 in40 inw
+.endc
+
+.end

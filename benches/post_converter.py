@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Read the codes of a converter bench and print its figures."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from slif import enob, missing_codes, read_table, sample_codes, sndr  # noqa: E402
+
+PERIOD = 5e-9
+BITS = [f"v(d{bit})" for bit in range(6)]
+
+
+def codes(first, count):
+    """Sample D[5:0] in the middle of every output period, from sample index first on."""
+    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.dat"
+    table = read_table(record, ["time", *BITS])
+    print(f"read {record}: {len(table['time'])} time points")
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
+    # Outputs change just after each DCLK rising edge (2.5 ns + k x 5 ns), so they are read 2.5 ns later.
+    return sample_codes(table["time"], [table[bit] for bit in BITS], (first + 1) * PERIOD, PERIOD, count, dvdd / 2)
+
+
+def save(samples):
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "sampled_codes.txt"
+    path.write_text("\n".join(str(code) for code in samples) + "\n")
+    print(f"wrote {len(samples)} codes to {path}")
+
+
+def sine():
+    samples = codes(8, 128)
+    save(samples)
+    result = sndr(samples, 17)
+    print(f"sndr_db = {result:.3f}")
+    print(f"enob = {enob(result):.3f}")
+
+
+def ramp():
+    samples = codes(8, 169)
+    save(samples)
+    print(f"missing_codes = {missing_codes(samples)}")
+    print(f"lowest_code = {samples.min()}")
+    print(f"highest_code = {samples.max()}")
+
+
+if __name__ == "__main__":
+    {"sine": sine, "ramp": ramp}[sys.argv[1]]()

@@ -1,0 +1,361 @@
+Gain-stage and folder headroom
+
+* set the solver
+.option klu
+
+* feed the supplies and the ladder top
+vavdd avdd 0 {vdd}
+.param reft=1.6375
+.param vcm={reft-0.1875}
+vreft reft_source 0 {reft}
+rreft reft_source reft 2
+
+* make IREF as a bandgap voltage over rppd
+vbandgap bandgap 0 1.2
+xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u
+vbandgap_sense bandgap_sense 0 0
+fref 0 iref vbandgap_sense 1
+
+* drive the input through 50 ohm a side
+vcm cm 0 {vcm}
+vd diff 0 0
+einp inp_source cm diff 0 0.5
+einn inn_source cm diff 0 -0.5
+rinp inp_source vinp 50
+rinn inn_source vinn 50
+
+* build the front end
+xbias iref vbh vbl vcas avdd 0 bias
+xcore vinp vinn reft lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n g7p g7n g8p g8n g9p g9n g10p g10n g11p g11n g12p g12n g13p g13n g14p g14n g15p g15n vbl vbh vcas avdd 0 input_core
+xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh avdd 0 folder
+xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
+xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
+xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
+xring fap fbp fcp fdp fan fbn fcn fdn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 interp_ring
+
+* load each fine signal as a comparator input
+* This npn pair stands in for the comparator preamp, as in ring_delay, until the
+* comparator cell is committed. Self-heating is off because its operating point
+* does not converge with it.
+xqa0 ca0 t0 e0 0 npn13G2 Nx=1 selft=0
+xqb0 cb0 t16 e0 0 npn13G2 Nx=1 selft=0
+xrca0 avdd ca0 0 rppd w=2u l=3.6u
+xrcb0 avdd cb0 0 rppd w=2u l=3.6u
+itail0 e0 0 100u
+xqa1 ca1 t1 e1 0 npn13G2 Nx=1 selft=0
+xqb1 cb1 t17 e1 0 npn13G2 Nx=1 selft=0
+xrca1 avdd ca1 0 rppd w=2u l=3.6u
+xrcb1 avdd cb1 0 rppd w=2u l=3.6u
+itail1 e1 0 100u
+xqa2 ca2 t2 e2 0 npn13G2 Nx=1 selft=0
+xqb2 cb2 t18 e2 0 npn13G2 Nx=1 selft=0
+xrca2 avdd ca2 0 rppd w=2u l=3.6u
+xrcb2 avdd cb2 0 rppd w=2u l=3.6u
+itail2 e2 0 100u
+xqa3 ca3 t3 e3 0 npn13G2 Nx=1 selft=0
+xqb3 cb3 t19 e3 0 npn13G2 Nx=1 selft=0
+xrca3 avdd ca3 0 rppd w=2u l=3.6u
+xrcb3 avdd cb3 0 rppd w=2u l=3.6u
+itail3 e3 0 100u
+xqa4 ca4 t4 e4 0 npn13G2 Nx=1 selft=0
+xqb4 cb4 t20 e4 0 npn13G2 Nx=1 selft=0
+xrca4 avdd ca4 0 rppd w=2u l=3.6u
+xrcb4 avdd cb4 0 rppd w=2u l=3.6u
+itail4 e4 0 100u
+xqa5 ca5 t5 e5 0 npn13G2 Nx=1 selft=0
+xqb5 cb5 t21 e5 0 npn13G2 Nx=1 selft=0
+xrca5 avdd ca5 0 rppd w=2u l=3.6u
+xrcb5 avdd cb5 0 rppd w=2u l=3.6u
+itail5 e5 0 100u
+xqa6 ca6 t6 e6 0 npn13G2 Nx=1 selft=0
+xqb6 cb6 t22 e6 0 npn13G2 Nx=1 selft=0
+xrca6 avdd ca6 0 rppd w=2u l=3.6u
+xrcb6 avdd cb6 0 rppd w=2u l=3.6u
+itail6 e6 0 100u
+xqa7 ca7 t7 e7 0 npn13G2 Nx=1 selft=0
+xqb7 cb7 t23 e7 0 npn13G2 Nx=1 selft=0
+xrca7 avdd ca7 0 rppd w=2u l=3.6u
+xrcb7 avdd cb7 0 rppd w=2u l=3.6u
+itail7 e7 0 100u
+xqa8 ca8 t8 e8 0 npn13G2 Nx=1 selft=0
+xqb8 cb8 t24 e8 0 npn13G2 Nx=1 selft=0
+xrca8 avdd ca8 0 rppd w=2u l=3.6u
+xrcb8 avdd cb8 0 rppd w=2u l=3.6u
+itail8 e8 0 100u
+xqa9 ca9 t9 e9 0 npn13G2 Nx=1 selft=0
+xqb9 cb9 t25 e9 0 npn13G2 Nx=1 selft=0
+xrca9 avdd ca9 0 rppd w=2u l=3.6u
+xrcb9 avdd cb9 0 rppd w=2u l=3.6u
+itail9 e9 0 100u
+xqa10 ca10 t10 e10 0 npn13G2 Nx=1 selft=0
+xqb10 cb10 t26 e10 0 npn13G2 Nx=1 selft=0
+xrca10 avdd ca10 0 rppd w=2u l=3.6u
+xrcb10 avdd cb10 0 rppd w=2u l=3.6u
+itail10 e10 0 100u
+xqa11 ca11 t11 e11 0 npn13G2 Nx=1 selft=0
+xqb11 cb11 t27 e11 0 npn13G2 Nx=1 selft=0
+xrca11 avdd ca11 0 rppd w=2u l=3.6u
+xrcb11 avdd cb11 0 rppd w=2u l=3.6u
+itail11 e11 0 100u
+xqa12 ca12 t12 e12 0 npn13G2 Nx=1 selft=0
+xqb12 cb12 t28 e12 0 npn13G2 Nx=1 selft=0
+xrca12 avdd ca12 0 rppd w=2u l=3.6u
+xrcb12 avdd cb12 0 rppd w=2u l=3.6u
+itail12 e12 0 100u
+xqa13 ca13 t13 e13 0 npn13G2 Nx=1 selft=0
+xqb13 cb13 t29 e13 0 npn13G2 Nx=1 selft=0
+xrca13 avdd ca13 0 rppd w=2u l=3.6u
+xrcb13 avdd cb13 0 rppd w=2u l=3.6u
+itail13 e13 0 100u
+xqa14 ca14 t14 e14 0 npn13G2 Nx=1 selft=0
+xqb14 cb14 t30 e14 0 npn13G2 Nx=1 selft=0
+xrca14 avdd ca14 0 rppd w=2u l=3.6u
+xrcb14 avdd cb14 0 rppd w=2u l=3.6u
+itail14 e14 0 100u
+xqa15 ca15 t15 e15 0 npn13G2 Nx=1 selft=0
+xqb15 cb15 t31 e15 0 npn13G2 Nx=1 selft=0
+xrca15 avdd ca15 0 rppd w=2u l=3.6u
+xrcb15 avdd cb15 0 rppd w=2u l=3.6u
+itail15 e15 0 100u
+
+.control
+
+* save the terminals of every stage and folder device
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xcore.sp{$k}) v(xcore.sn{$k}) v(g{$k}p) v(g{$k}n)
+  save v(xcore.ea1_{$k}) v(xcore.ea2_{$k}) v(xcore.eb1_{$k}) v(xcore.eb2_{$k})
+  save v(xcore.ta{$k}) v(xcore.tb{$k}) v(xcore.eta{$k}) v(xcore.etb{$k})
+end
+foreach f a b c d
+  save v(f{$f}p) v(f{$f}n) v(xf{$f}.ed) v(xf{$f}.etd)
+  foreach i 0 1 2 3
+    save v(xf{$f}.e{$i}a) v(xf{$f}.e{$i}b) v(xf{$f}.t{$i}) v(xf{$f}.et{$i})
+  end
+end
+save v(lt16) v(xcore.esink0) v(xcore.esink1)
+
+* sweep the full range and 10 % beyond it
+echo sweeping the input from -0.44 V to +0.44 V
+dc vd -0.44 0.44 0.005
+let vce_max_v = 0
+set vce_max_at = none
+
+* input transistors, collectors at sp and sn
+echo checking the input transistors
+let input_vce_min_v = 10
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vce = vecmin(v(xcore.sn{$k}) - v(xcore.ea1_{$k}))
+  if vce < input_vce_min_v
+    let input_vce_min_v = vce
+    set input_at = "xcore.qa1_{$k}"
+  end
+  let vce = vecmin(v(xcore.sp{$k}) - v(xcore.ea2_{$k}))
+  if vce < input_vce_min_v
+    let input_vce_min_v = vce
+    set input_at = "xcore.qa2_{$k}"
+  end
+  let vce = vecmin(v(xcore.sp{$k}) - v(xcore.eb1_{$k}))
+  if vce < input_vce_min_v
+    let input_vce_min_v = vce
+    set input_at = "xcore.qb1_{$k}"
+  end
+  let vce = vecmin(v(xcore.sn{$k}) - v(xcore.eb2_{$k}))
+  if vce < input_vce_min_v
+    let input_vce_min_v = vce
+    set input_at = "xcore.qb2_{$k}"
+  end
+  let vce = vecmax(v(xcore.sn{$k}) - v(xcore.ea1_{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qa1_{$k}"
+  end
+  let vce = vecmax(v(xcore.sp{$k}) - v(xcore.ea2_{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qa2_{$k}"
+  end
+  let vce = vecmax(v(xcore.sp{$k}) - v(xcore.eb1_{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qb1_{$k}"
+  end
+  let vce = vecmax(v(xcore.sn{$k}) - v(xcore.eb2_{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qb2_{$k}"
+  end
+end
+print input_vce_min_v
+echo least input VCE in $input_at
+
+* cascodes
+echo checking the cascodes
+let cascode_vce_min_v = 10
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vce = vecmin(v(g{$k}p) - v(xcore.sp{$k}))
+  if vce < cascode_vce_min_v
+    let cascode_vce_min_v = vce
+    set cascode_at = "xcore.qcp{$k}"
+  end
+  let vce = vecmin(v(g{$k}n) - v(xcore.sn{$k}))
+  if vce < cascode_vce_min_v
+    let cascode_vce_min_v = vce
+    set cascode_at = "xcore.qcn{$k}"
+  end
+  let vce = vecmax(v(g{$k}p) - v(xcore.sp{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qcp{$k}"
+  end
+  let vce = vecmax(v(g{$k}n) - v(xcore.sn{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qcn{$k}"
+  end
+end
+print cascode_vce_min_v
+echo least cascode VCE in $cascode_at
+
+* gain-stage tails
+echo checking the gain-stage tails
+let tail_vce_min_v = 10
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vce = vecmin(v(xcore.ta{$k}) - v(xcore.eta{$k}))
+  if vce < tail_vce_min_v
+    let tail_vce_min_v = vce
+    set tail_at = "xcore.qta{$k}"
+  end
+  let vce = vecmin(v(xcore.tb{$k}) - v(xcore.etb{$k}))
+  if vce < tail_vce_min_v
+    let tail_vce_min_v = vce
+    set tail_at = "xcore.qtb{$k}"
+  end
+  let vce = vecmax(v(xcore.ta{$k}) - v(xcore.eta{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qta{$k}"
+  end
+  let vce = vecmax(v(xcore.tb{$k}) - v(xcore.etb{$k}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qtb{$k}"
+  end
+end
+print tail_vce_min_v
+echo least tail VCE in $tail_at
+
+* ladder sinks
+let vce = vecmax(v(lt16) - v(xcore.esink0))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_max_at = "xcore.qsink0"
+end
+let vce = vecmax(v(lt16) - v(xcore.esink1))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_max_at = "xcore.qsink1"
+end
+
+* folder pairs
+* Pairs 0 and 2 take OUTN on their a side and pairs 1 and 3 take OUTP.
+echo checking the folder pairs and dummies
+let folder_pair_vce_min_v = 10
+foreach f a b c d
+  foreach i 0 2
+    let vce = vecmin(v(f{$f}n) - v(xf{$f}.e{$i}a))
+    if vce < folder_pair_vce_min_v
+      let folder_pair_vce_min_v = vce
+      set folder_pair_at = "xf{$f}.q{$i}a"
+    end
+    let vce = vecmin(v(f{$f}p) - v(xf{$f}.e{$i}b))
+    if vce < folder_pair_vce_min_v
+      let folder_pair_vce_min_v = vce
+      set folder_pair_at = "xf{$f}.q{$i}b"
+    end
+    let vce = vecmax(v(f{$f}n) - v(xf{$f}.e{$i}a))
+    if vce > vce_max_v
+      let vce_max_v = vce
+      set vce_max_at = "xf{$f}.q{$i}a"
+    end
+    let vce = vecmax(v(f{$f}p) - v(xf{$f}.e{$i}b))
+    if vce > vce_max_v
+      let vce_max_v = vce
+      set vce_max_at = "xf{$f}.q{$i}b"
+    end
+  end
+  foreach i 1 3
+    let vce = vecmin(v(f{$f}p) - v(xf{$f}.e{$i}a))
+    if vce < folder_pair_vce_min_v
+      let folder_pair_vce_min_v = vce
+      set folder_pair_at = "xf{$f}.q{$i}a"
+    end
+    let vce = vecmin(v(f{$f}n) - v(xf{$f}.e{$i}b))
+    if vce < folder_pair_vce_min_v
+      let folder_pair_vce_min_v = vce
+      set folder_pair_at = "xf{$f}.q{$i}b"
+    end
+    let vce = vecmax(v(f{$f}p) - v(xf{$f}.e{$i}a))
+    if vce > vce_max_v
+      let vce_max_v = vce
+      set vce_max_at = "xf{$f}.q{$i}a"
+    end
+    let vce = vecmax(v(f{$f}n) - v(xf{$f}.e{$i}b))
+    if vce > vce_max_v
+      let vce_max_v = vce
+      set vce_max_at = "xf{$f}.q{$i}b"
+    end
+  end
+  let vce = vecmin(v(f{$f}p) - v(xf{$f}.ed))
+  if vce < folder_pair_vce_min_v
+    let folder_pair_vce_min_v = vce
+    set folder_pair_at = "xf{$f}.qd1"
+  end
+  let vce = vecmax(v(f{$f}p) - v(xf{$f}.ed))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xf{$f}.qd1"
+  end
+  let vce = vecmax(v(f{$f}n) - v(xf{$f}.ed))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xf{$f}.qd2"
+  end
+end
+print folder_pair_vce_min_v
+echo least folder pair VCE in $folder_pair_at
+
+* folder tails, the dummy's included
+echo checking the folder tails
+let folder_tail_vce_min_v = 10
+foreach f a b c d
+  foreach i 0 1 2 3
+    let vce = vecmin(v(xf{$f}.t{$i}) - v(xf{$f}.et{$i}))
+    if vce < folder_tail_vce_min_v
+      let folder_tail_vce_min_v = vce
+      set folder_tail_at = "xf{$f}.qt{$i}"
+    end
+    let vce = vecmax(v(xf{$f}.t{$i}) - v(xf{$f}.et{$i}))
+    if vce > vce_max_v
+      let vce_max_v = vce
+      set vce_max_at = "xf{$f}.qt{$i}"
+    end
+  end
+  let vce = vecmin(v(xf{$f}.ed) - v(xf{$f}.etd))
+  if vce < folder_tail_vce_min_v
+    let folder_tail_vce_min_v = vce
+    set folder_tail_at = "xf{$f}.qtd"
+  end
+  let vce = vecmax(v(xf{$f}.ed) - v(xf{$f}.etd))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xf{$f}.qtd"
+  end
+end
+print folder_tail_vce_min_v
+echo least folder tail VCE in $folder_tail_at
+
+print vce_max_v
+echo highest VCE in $vce_max_at
+.endc
+
+.end

@@ -1,0 +1,68 @@
+* Clock receiver and comparator clock driver
+
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* and with it the whole converter's operating point does not converge.
+
+.subckt clock_buffer CLKINP CLKINN CKP CKN DCLK AVDD DVDD VBH VSS
+
+* receiver
+* The inputs sit near 1.6 V whatever AVDD is, so the emitters stay near 0.9 V. The shared
+* 1.5k takes 0.45 V off the collectors, which keeps the receiver under 1.45 V of VCE at
+* 2.7 V and the driver's under 1.45 V at 2.3 V.
+xqr1 rn CLKINP re VSS npn13G2 Nx=1 selft=0
+xqr2 rp CLKINN re VSS npn13G2 Nx=1 selft=0
+xrr0 AVDD rt VSS rppd w=1u l=5.50u
+* 1.17k at 300 uA, a 0.35 V swing
+xrr1 rt rn VSS rppd w=1u l=4.22u
+xrr2 rt rp VSS rppd w=1u l=4.22u
+* 300 uA tail, Nx=3 over 1.17k at the reference's current density
+xqr3 re VBH rr VSS npn13G2 Nx=3 selft=0
+xrr3 rr VSS VSS rppd w=2u l=8.71u
+
+* driver
+* Nx=1 keeps the Miller load on the receiver small. A slower rising edge there moves the
+* crossing lower and raises the driver's VCE.
+xqd1 dn rp de VSS npn13G2 Nx=1 selft=0
+xqd2 dp rn de VSS npn13G2 Nx=1 selft=0
+* 750 ohm at 400 uA, a 0.3 V swing, which switches the comparators' clock pairs fully
+xrd1 AVDD dn VSS rppd w=2u l=5.5u
+xrd2 AVDD dp VSS rppd w=2u l=5.5u
+* 400 uA tail, Nx=4 over 875 ohm
+xqd3 de VBH dr VSS npn13G2 Nx=4 selft=0
+xrd3 dr VSS VSS rppd w=2u l=6.46u
+
+* line followers
+* The clock high level is AVDD less one follower Vbe, which leaves the comparator tails
+* 0.2 V of VCE at 2.3 V and -20 C. Nx=4 keeps that Vbe low at 0.7 mA.
+xqe1 AVDD dp CKP VSS npn13G2 Nx=4 selft=0
+xqe2 AVDD dn CKN VSS npn13G2 Nx=4 selft=0
+* 2.2k pulls each line down with about 0.7 mA, so a falling edge takes 70 to 130 ps
+* into 38 clock bases and the wire.
+xre1 CKP VSS VSS rppd w=2u l=16.7u
+xre2 CKN VSS VSS rppd w=2u l=16.7u
+
+* estimated wire load
+cwp CKP VSS 60f
+cwn CKN VSS 60f
+
+* level shift to the PMOS mirror
+* The clock lines are already one Vbe below AVDD, so they drive the pair directly. xqg2
+* is diode-connected because a collector on AVDD would see 1.7 V at -20 C when off.
+xqg1 gc CKP ge VSS npn13G2 Nx=1 selft=0
+xqg2 CKN CKN ge VSS npn13G2 Nx=1 selft=0
+* 100 uA tail, 3.5k
+xqg3 ge VBH gr VSS npn13G2 Nx=1 selft=0
+xrg3 gr VSS VSS rppd w=1u l=13.19u
+* 8u/0.45u holds the diode near 1.2 V at 100 uA, which leaves xqg1 0.3 V of VCE at 2.7 V.
+xpd gc gc AVDD AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpm y gc AVDD AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 11k puts the mirrored 100 uA at about 1.1 V at every corner, since both follow rppd.
+xry y VSS VSS rppd w=0.5u l=20.9u
+
+* encoder clock, high while CKP is high
+xn1 z y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp1 z y DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u/4u drives the encoder's clock input, 50 fF in the bench
+xn2 DCLK z VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp2 DCLK z DVDD DVDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends clock_buffer

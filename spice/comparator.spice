@@ -1,0 +1,75 @@
+* Master-slave latched comparator
+
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* and with it the whole converter's operating point does not converge.
+
+.subckt comparator INP INN CLKP CLKN OUT AVDD DVDD VBH VSS
+
+* preamp
+* Single Nx=1 units keep the input near 6 fF a side, for about 3.7 mV of offset sigma.
+xqp1 pn INP pe VSS npn13G2 Nx=1 selft=0
+xqp2 pp INN pe VSS npn13G2 Nx=1 selft=0
+* 3k at 25 uA a side gives a gain of about 3 and holds the master's bases within
+* 0.15 V of AVDD, which leaves room for the clock pair and tail below them at 2.3 V.
+xrp1 AVDD pn VSS rppd w=1u l=11.27u
+xrp2 AVDD pp VSS rppd w=1u l=11.27u
+* 50 uA tail, 7k for the VBH line's 0.35 V
+xqp3 pe VBH pt VSS npn13G2 Nx=1 selft=0
+xrp3 pt VSS VSS rppd w=1u l=26.65u
+
+* master latch
+xqm1 mn pp mt VSS npn13G2 Nx=1 selft=0
+xqm2 mp pn mt VSS npn13G2 Nx=1 selft=0
+xqm3 mn mp ml VSS npn13G2 Nx=1 selft=0
+xqm4 mp mn ml VSS npn13G2 Nx=1 selft=0
+* 2.5k at 100 uA sets a 0.25 V swing, enough to switch the slave fully while the latch
+* keeps about 0.2 V of VCE at 2.7 V and 85 C.
+xrm1 AVDD mn VSS rppd w=1u l=9.35u
+xrm2 AVDD mp VSS rppd w=1u l=9.35u
+* The master tracks while CLKP is low and latches on its rising edge.
+xqm5 mt CLKN ms VSS npn13G2 Nx=1 selft=0
+xqm6 ml CLKP ms VSS npn13G2 Nx=1 selft=0
+* 100 uA tail, 3.5k. With the preamp the tracking gain is about 10, so 0.5 LSB already
+* stands at 0.15 V when the latch takes over.
+xqm7 ms VBH mr VSS npn13G2 Nx=1 selft=0
+xrm3 mr VSS VSS rppd w=1u l=13.19u
+
+* slave latch
+xqs1 sn mp st VSS npn13G2 Nx=1 selft=0
+xqs2 sp mn st VSS npn13G2 Nx=1 selft=0
+xqs3 sn sp sl VSS npn13G2 Nx=1 selft=0
+xqs4 sp sn sl VSS npn13G2 Nx=1 selft=0
+* 5k at 50 uA gives the same 0.25 V swing at half the master's current
+xrs1 AVDD sn VSS rppd w=1u l=18.96u
+xrs2 AVDD sp VSS rppd w=1u l=18.96u
+* The slave passes the master's decision while CLKP is high.
+xqs5 st CLKP ss VSS npn13G2 Nx=1 selft=0
+xqs6 sl CLKN ss VSS npn13G2 Nx=1 selft=0
+xqs7 ss VBH sr VSS npn13G2 Nx=1 selft=0
+xrs3 sr VSS VSS rppd w=1u l=26.65u
+
+* level shift to the PMOS mirror
+* The followers take the slave's levels one Vbe down, because the mirror's diode drops
+* 1.0 to 1.3 V and would otherwise saturate xqa. 60k sets about 27 uA a follower.
+xqf1 AVDD sn fn VSS npn13G2 Nx=1 selft=0
+xqf2 AVDD sp fp VSS npn13G2 Nx=1 selft=0
+xrf1 fn VSS VSS rppd w=0.5u l=115u
+xrf2 fp VSS VSS rppd w=0.5u l=115u
+* xqb is diode-connected because a collector on AVDD would see two Vbe (1.7 V at -20 C)
+* whenever it is off.
+xqa ga fn le VSS npn13G2 Nx=1 selft=0
+xqb fp fp le VSS npn13G2 Nx=1 selft=0
+* 50 uA tail, 7k
+xql le VBH lr VSS npn13G2 Nx=1 selft=0
+xrl lr VSS VSS rppd w=1u l=26.65u
+* 4u/0.45u holds the diode near 1.2 V at 50 uA, which leaves xqa 0.34 V of VCE at 2.3 V.
+xpd ga ga AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpm y ga AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 22k puts the mirrored 50 uA at 1.1 to 1.2 V. The current follows 1/rsh of rppd, so the
+* level holds at every corner and the inverter's gate stays below 1.3 V.
+xry y VSS VSS rppd w=0.5u l=42.0u
+
+* output inverter, high when INP is above INN
+xno OUT y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpo OUT y DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends comparator

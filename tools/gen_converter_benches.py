@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Write benches/converter_sine.spice and benches/converter_ramp.spice."""
+from pathlib import Path
+
+from npn_pairs import unique_pairs
+
+ROOT = Path(__file__).resolve().parent.parent
+FINE = [f"cmp{j}" for j in range(16)]
+PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "dclk", "avdd", "dvdd", "0"]
+
+
+def sources(stimulus):
+    return [
+        "* supplies and reference",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        "* REFT comes from the receiver's reference buffer, modelled as 2 ohm.",
+        ".param reft = 1.6375 vcm = {reft - 0.1875}",
+        "vreft reft_s 0 {reft}",
+        "rreft reft_s reft 2",
+        "* IREF is a 1.2 V bandgap over an rppd resistor, so it tracks 1/rsh as the receiver's does.",
+        "vbg bg 0 1.2",
+        "xrext bg sense 0 rppd w=2u l=92u",
+        "vsense sense 0 0",
+        "firef 0 iref vsense 1",
+        "",
+        "* sample clock, 0.6 V pp differential around 1.6 V with 50 ps edges, 50 ohm a side",
+        ".param fs = 200e6 tclk = {1 / fs}",
+        "vclkp clkp_s 0 pulse(1.3 1.9 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
+        "vclkn clkn_s 0 pulse(1.9 1.3 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
+        "rclkp clkp_s clkp 50",
+        "rclkn clkn_s clkn 50",
+        "",
+        *stimulus,
+        "rinp inp_s vinp 50",
+        "rinn inn_s vinn 50",
+        "",
+        "* reset, released after four clock cycles",
+        "vrst rst_n 0 pwl(0 0 {4 * tclk + 1n} 0 {4 * tclk + 1.1n} {dvdd})",
+        "",
+        "* converter",
+        "xslif " + " ".join(PORTS) + " slif",
+        "",
+        "* encoder, simulated by Icarus through d_cosim",
+        "* Bridges and the cosimulation get explicit delays, because XSPICE defaults them to 1 ns.",
+        "aadc [rst_n dclk w c40 c24 " + " ".join(reversed(FINE)) + "] [rst_n_d clk_d w_d c40_d c24_d "
+        + " ".join(f"f{j}_d" for j in reversed(range(16))) + "] bridge_in",
+        "aencoder [rst_n_d clk_d w_d c40_d c24_d " + " ".join(f"f{j}_d" for j in reversed(range(16)))
+        + "] [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] encoder_logic",
+        "adac [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] [ovr d5 d4 d3 d2 d1 d0] bridge_out",
+        '.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_cosim.vvp"] delay=10p',
+        ".model bridge_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2} rise_delay=10p fall_delay=10p",
+        ".model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=50p t_fall=50p",
+        "* estimated output loads",
+        "cd0 d0 0 20f", "cd1 d1 0 20f", "cd2 d2 0 20f", "cd3 d3 0 20f", "cd4 d4 0 20f", "cd5 d5 0 20f", "covr ovr 0 20f",
+    ]
+
+
+def control(stop, record):
+    pairs = unique_pairs("slif", "xslif", PORTS)
+    nodes = sorted({node for pair in pairs for node in pair if node != "0"})
+    lines = [
+        "",
+        ".option klu method=gear",
+        "* save the outputs, the supplies and every npn's collector and emitter",
+        ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n) v(iref) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
+    ]
+    for start in range(0, len(nodes), 8):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
+    lines += [
+        "",
+        "* supply power after reset",
+        f".meas tran iavdd avg i(vavdd) from=25n to={stop}",
+        f".meas tran idvdd avg i(vdvdd) from=25n to={stop}",
+        f".meas tran ireft avg i(vreft) from=25n to={stop}",
+        f".meas tran iref_in avg i(vsense) from=25n to={stop}",
+        f".meas tran viref avg v(iref) from=25n to={stop}",
+        ".meas tran power_mw param='-1e3 * (vdd * iavdd + dvdd * idvdd + reft * ireft) + 1e3 * viref * iref_in'",
+        "",
+        ".control",
+        f"tran 5p {stop} 0 50p",
+        "",
+        "* record the codes",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {record} v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n)",
+        "",
+        "* highest collector-emitter voltage of every npn",
+        f"let vce = vector({len(pairs)})",
+    ]
+    for index, (collector, emitter) in enumerate(pairs):
+        c = f"v({collector})" if collector != "0" else "0"
+        e = f"v({emitter})" if emitter != "0" else "0"
+        lines.append(f"let vce[{index}] = maximum({c} - {e})")
+    lines += ["let vce_max_v = maximum(vce)", "print vce_max_v", ".endc", "", ".end"]
+    return lines
+
+
+def sine():
+    stimulus = [
+        "* input: coherent sine, 17 cycles in 128 samples (26.5625 MHz), 0.78 V pp differential",
+        ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
+        "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin})",
+        "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin})",
+    ]
+    # 4 cycles of reset, 3 of latency, 128 samples and 2 spare
+    stop = "685n"
+    return sources(stimulus) + control(stop, "codes.dat")
+
+
+def ramp():
+    stimulus = [
+        "* input: ramp of 0.4 LSB (5 mV) a sample from -0.42 V to +0.42 V, starting after reset",
+        ".param step = 5m start = -0.42 stop = 0.42 ramp_time = {(stop - start) / step * tclk}",
+        "vinp inp_s 0 pwl(0 {vcm + start / 2} {5 * tclk} {vcm + start / 2} {5 * tclk + ramp_time} {vcm + stop / 2})",
+        "vinn inn_s 0 pwl(0 {vcm - start / 2} {5 * tclk} {vcm - start / 2} {5 * tclk + ramp_time} {vcm - stop / 2})",
+    ]
+    # 5 cycles before the ramp, 168 samples along it, 3 of latency and 2 spare
+    stop = "890n"
+    return sources(stimulus) + control(stop, "codes.dat")
+
+
+def write(name, title, body):
+    text = "\n".join([title, "* Generated by tools/gen_converter_benches.py; edit the generator, not this file.", "", *body]) + "\n"
+    path = ROOT / "benches" / name
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
+    write("converter_ramp.spice", "SLIF converter: slow ramp for missing codes", ramp())
