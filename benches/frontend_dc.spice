@@ -25,6 +25,7 @@ rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 * converter
+.include ../spice/slif.spice
 xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8 cmp9 cmp10 cmp11 cmp12 cmp13 cmp14 cmp15 c24 c40 w dclk avdd dvdd 0 slif
 
 .option klu

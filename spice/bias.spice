@@ -48,4 +48,6 @@ xrcase ecas VSS VSS rppd w=2u l=13.2u
 cwh VBH VSS 200f
 cwl VBL VSS 100f
 cwc VCAS VSS 100f
+cwi IREF VSS 100f
+cwr cr1 VSS 20f
 .ends bias

@@ -10,4 +10,4 @@ No npn may see more than 1.5 V from collector to emitter. At 2.7 V and 85 C the 
 
 Cause: the follower carries about 50 uA, the VBL bleed current and the base currents of the tails on the line, so its 22.8 um collector resistor (xrf2c, about 5.3k at res_bcs) drops only 0.28 V. Every other drop in the stack is a Vbe or a small emitter-resistor voltage, so the VCE follows AVDD.
 
-Fix, for the bias cell's designer: about double the collector resistor, so that 0.55 V or more drops across it at fast, and check at slow that the follower's collector stays above its base (irl). The VBH follower (xqf1, 1.28 V at fast) and the cascode-line sink (xqcas, 1.30 V) stay below the limit and need no change.
+Fix: the collector resistor is now 10k (38.2 um), which drops about 0.5 V at the follower's current, so its VCE stays near 1.38 V at fast by hand estimate. stage_headroom and the converter benches print the VCE again. The VBH follower (xqf1, 1.28 V at fast) and the cascode-line sink (xqcas, 1.30 V) stay below the limit and need no change.
