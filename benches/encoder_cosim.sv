@@ -1,6 +1,6 @@
 // Encoder wrapper for d_cosim
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 // d_cosim connects the first node of each bracket to the MSB of the vector,
 // so the deck lists rst_n, clk, w, c40, c24, fine[15] ... fine[0] and

@@ -14,13 +14,9 @@ COARSE = ["in24", "in40", "inw"]
 CHECKED = [0, 1, 15, 16, 31, 32, 47, 48, 62, 63]
 
 
-def main():
-    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.dat"
-    table = read_table(record, ["v-sweep", *FINE, *COARSE])
+def levels_from(table):
+    """The 63 transition levels from the comparator inputs of a DC sweep."""
     vd = table["v-sweep"]
-    print(f"read {record}: {len(vd)} points from {vd[0]:.3f} V to {vd[-1]:.3f} V")
-
-    # transition levels
     # Comparator j switches at transitions j + 1 + 16 i. Beyond full scale it also switches
     # at transitions 0 and 64, which are dropped.
     levels = np.full(63, np.nan)
@@ -37,6 +33,16 @@ def main():
         raise SystemExit(f"no crossing found for transitions {list(np.flatnonzero(np.isnan(levels)) + 1)}")
     if np.any(np.diff(levels) <= 0):
         raise SystemExit("transition levels are out of order")
+    return levels
+
+
+def main():
+    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.dat"
+    table = read_table(record, ["v-sweep", *FINE, *COARSE])
+    vd = table["v-sweep"]
+    print(f"read {record}: {len(vd)} points from {vd[0]:.3f} V to {vd[-1]:.3f} V")
+
+    levels = levels_from(table)
     result = dnl_inl(levels)
     print(f"lsb_mv = {result.lsb * 1e3:.4f}")
     print(f"dnl_max_lsb = {result.dnl_max:.4f}")
@@ -51,9 +57,12 @@ def main():
             print(f"{label}_threshold{index}_mv = {level * 1e3:.2f}")
 
     # decoded code at the middle of chosen codes
+    # The middle is taken between the measured transition levels, so that a gain error of the
+    # ladder does not count as a decoding error.
     errors = 0
+    edges = np.concatenate([[levels[0] - result.lsb], levels, [levels[-1] + result.lsb]])
     for code in CHECKED:
-        middle = (code - 31.5) * IDEAL_LSB
+        middle = (edges[code] + edges[code + 1]) / 2
         bits = [int(np.interp(middle, vd, table[name]) > 0) for name in FINE]
         coarse = [int(np.interp(middle, vd, table[name]) > 0) for name in COARSE]
         decoded, _ = decode(bits, *coarse)

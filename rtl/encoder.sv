@@ -1,6 +1,6 @@
 // SLIF output encoder
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module encoder (
     input  logic        clk,

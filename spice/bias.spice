@@ -44,6 +44,14 @@ xrcasd VCAS ccas VSS rppd w=1u l=15.1u
 xqcas ccas VBH ecas VSS npn13G2 Nx=2 selft=0
 xrcase ecas VSS VSS rppd w=2u l=13.2u
 
+* bias line decoupling
+* MIM capacitors hold the lines against the kick of 19 comparator tails switching at every
+* clock edge. 1.5 fF/um2, so 36.5 um is 2 pF and 26 um is 1 pF.
+xdech VBH VSS cap_cmim w=36.5u l=36.5u
+xdecl VBL VSS cap_cmim w=26u l=26u
+xdecc VCAS VSS cap_cmim w=26u l=26u
+xdeci IREF VSS cap_cmim w=26u l=26u
+
 * estimated wire load of the bias lines
 cwh VBH VSS 200f
 cwl VBL VSS 100f

@@ -65,4 +65,20 @@ xp1 z y DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * 2u/4u drives the encoder's clock input, 50 fF in the bench
 xn2 DCLK z VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp2 DCLK z DVDD DVDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* estimated wire load of the internal nodes
+cwi_rn rn VSS 2f
+cwi_re re VSS 2f
+cwi_rp rp VSS 2f
+cwi_rt rt VSS 2f
+cwi_rr rr VSS 2f
+cwi_dn dn VSS 2f
+cwi_de de VSS 2f
+cwi_dp dp VSS 2f
+cwi_dr dr VSS 2f
+cwi_gc gc VSS 2f
+cwi_ge ge VSS 2f
+cwi_gr gr VSS 2f
+cwi_y y VSS 2f
+cwi_z z VSS 2f
 .ends clock_buffer

@@ -72,4 +72,28 @@ xry y VSS VSS rppd w=0.5u l=42.0u
 * output inverter, high when INP is above INN
 xno OUT y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpo OUT y DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire load of the internal nodes
+cwi_pn pn VSS 2f
+cwi_pe pe VSS 2f
+cwi_pp pp VSS 2f
+cwi_pt pt VSS 2f
+cwi_mn mn VSS 2f
+cwi_mt mt VSS 2f
+cwi_mp mp VSS 2f
+cwi_ml ml VSS 2f
+cwi_ms ms VSS 2f
+cwi_mr mr VSS 2f
+cwi_sn sn VSS 2f
+cwi_st st VSS 2f
+cwi_sp sp VSS 2f
+cwi_sl sl VSS 2f
+cwi_ss ss VSS 2f
+cwi_sr sr VSS 2f
+cwi_fn fn VSS 2f
+cwi_fp fp VSS 2f
+cwi_ga ga VSS 2f
+cwi_le le VSS 2f
+cwi_lr lr VSS 2f
+cwi_y y VSS 2f
 .ends comparator

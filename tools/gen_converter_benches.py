@@ -54,7 +54,9 @@ def sources(stimulus):
         '.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_cosim.vvp"] delay=10p',
         ".model bridge_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2} rise_delay=10p fall_delay=10p",
         ".model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=50p t_fall=50p",
-        "* estimated output loads",
+        "* estimated loads: encoder inputs and their wiring, and the output pins",
+        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w"]],
+        "cdclk dclk 0 50f",
         "cd0 d0 0 20f", "cd1 d1 0 20f", "cd2 d2 0 20f", "cd3 d3 0 20f", "cd4 d4 0 20f", "cd5 d5 0 20f", "covr ovr 0 20f",
     ]
 
@@ -64,7 +66,7 @@ def control(stop, record):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
     lines = [
         "",
-        ".option klu method=gear",
+        ".option klu itl4=100",
         "* save the outputs, the supplies and every npn's collector and emitter",
         ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n) v(iref) v(dvdd) v(reft_s) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
     ]

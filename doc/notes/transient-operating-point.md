@@ -4,4 +4,4 @@ A front-end transient with `.option method=gear reltol=1e-4` spent more than fou
 
 Cause: the tighter relative tolerance applies to the operating point too, and with about 3,400 npn the Newton iteration from gmin stepping did not settle within it.
 
-Fix: the transient benches keep the default reltol and use gear integration with KLU. The operating point then converges in about 5 s.
+Fix: the transient benches keep the default reltol and use KLU. The front end's operating point then converges in about 5 s.
