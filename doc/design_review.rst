@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. It has not yet been through an independent review pass.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan was reviewed before design work by three passes that had no part in it,
      - blocker
      - The folder loads drive the ring directly. The ring has 800 ohm segments against the 1.6k source, and its series resistors equalise the taps to 1.37k.
      - ring_delay prints every tap's source resistance and the delay spread; vce_sine; the comparator bench at slow.
+   * - R14
+     - The VBL reference (xqr2, 4k, node irl, follower xqf2) is a feedback loop whose only capacitance sits on the follower's low-impedance output. By hand model it has a pole pair at 0.57 to 0.87 GHz with a damping ratio of 0.09 to 0.18, although the plan calls the bias open loop.
+     - major
+     - Put 0.3 to 1 pF on irl, or a damping resistor ahead of the VBL capacitor, and show the loop's stability.
+     - not covered yet: no loop-gain or IREF-step bench exists. The whole-converter runs stop with 'timestep too small' at clock edges, which such ringing could cause; that link is not shown.
+   * - R15
+     - At 2.7 V and -20 C, a legal point that no locked corner runs, the clock receiver's off-side VCE reaches about 1.50 V with its edge excursion, and at 2.3 V and 85 C the gain-stage input VCE falls to about 0.30 V.
+     - major
+     - Let the receiver's collector drop grow with AVDD, or cascode the receiver pair.
+     - not covered yet: clock_buffer and stage_headroom run only at the three locked corners.
+   * - R16
+     - An extracted netlist does not keep selft=0, so the drawn input core brings self-heating back to 3,138 npn, and the operating point did not converge with about 440 self-heated devices.
+     - major
+     - Before layout, run frontend_dc and the converter's operating point with self-heating on in the input core, with nodesets or a staged operating point if it fails.
+     - not covered yet.
+   * - R17
+     - Beyond about +/-0.44 V all four folders sit in the same state and comparator 15 reads exactly zero, so its offset sets f4, and OVR is wrong on one side of the range (D stays right).
+     - minor
+     - Add coarse quads on (REFT, LT16) and (LT16, REFT) for +/-400 mV.
+     - not covered yet.
+   * - R18
+     - The HV PMOS devices of the bias mirror have no junction areas, so their junction capacitance is zero in simulation.
+     - minor
+     - Give as, ad, ps and pd, as the comparator does.
+     - not covered yet.
+   * - R19
+     - The IREF pin sits at about 2.02 V at slow, 0.28 V below AVDD, and the benches feed it from an ideal current source.
+     - minor
+     - State the pin's compliance in the datasheet and test it with a real PMOS source.
+     - the datasheet states the pin voltage; no bench with a real source.
+   * - R20
+     - The comparator's own offset is about 4 mV (single Nx=1 preamp units), 1.1 to 1.6 mV referred to the input with the front end's gain of 3 to 4, against the 0.5 mV the first review assumed.
+     - minor
+     - A mismatch bench of the comparator, and four units a side in the preamp if the model shows a loss.
+     - not covered yet: frontend_dc measures at the comparator inputs.
+   * - R21
+     - The comments said no device heats by more than about 2 K, which holds for Nx=4 only; Nx=1 devices reach about 4.5 K.
+     - minor
+     - Wording corrected to about 5 K.
+     - the cells' comments and the self-heating note.

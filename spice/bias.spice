@@ -1,6 +1,6 @@
 * Bias lines from IREF
 
-* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 5 K,
 * and with it the whole converter's operating point does not converge.
 
 * VBH: a sink on this line carries 0.35 V on its emitter resistor, so npn13G2 Nx=1 selft=0 over

@@ -1,6 +1,6 @@
 * Clock receiver and comparator clock driver
 
-* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 5 K,
 * and with it the whole converter's operating point does not converge.
 
 .subckt clock_buffer CLKINP CLKINN CKP CKN DCLK AVDD DVDD VBH VSS

@@ -1,6 +1,6 @@
 * Coarse folding channel
 
-* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 5 K,
 * and with it the whole converter's operating point does not converge.
 
 * coarse quad, built as a gain stage with four units a transistor

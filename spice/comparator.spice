@@ -1,6 +1,6 @@
 * Master-slave latched comparator
 
-* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 5 K,
 * and with it the whole converter's operating point does not converge.
 
 .subckt comparator INP INN CLKP CLKN OUT AVDD DVDD VBH VSS

@@ -1,6 +1,6 @@
 * Four-times folder with dummy pair
 
-* Self-heating is off (selft=0) in every npn: it heats no device by more than about 2 K,
+* Self-heating is off (selft=0) in every npn: it heats no device by more than about 5 K,
 * and with it the whole converter's operating point does not converge.
 
 * Pair i takes gain stage 4i + m of folder m. Even pairs steer toward OUTN and odd pairs

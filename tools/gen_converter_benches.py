@@ -102,9 +102,10 @@ def control(stop, record):
 def sine():
     stimulus = [
         "* input: coherent sine, 17 cycles in 128 samples (26.5625 MHz), 0.78 V pp differential",
+        "* It starts at its negative peak, where the operating point converges as the ramp's does.",
         ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
-        "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin})",
-        "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin})",
+        "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin} 0 0 -90)",
+        "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
     ]
     # 4 cycles of reset, 3 of latency, 128 samples and 2 spare
     stop = "685n"

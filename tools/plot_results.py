@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot DNL, INL and the output spectrum from a sign-off run into doc/."""
+"""Plot DNL and INL (dnl RUN LABEL) or the output spectrum (spectrum RUN LABEL) of a run folder into doc/."""
 import sys
 from pathlib import Path
 
@@ -52,6 +52,5 @@ def spectrum(run, label):
 
 
 if __name__ == "__main__":
-    dc_run, sine_run, label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    linearity(dc_run, label)
-    spectrum(sine_run, label)
+    kind, run, label = sys.argv[1], Path(sys.argv[2]), sys.argv[3]
+    {"dnl": linearity, "spectrum": spectrum}[kind](run, label)

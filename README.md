@@ -14,7 +14,36 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic: no cell is drawn yet. The ramp, DC and block figures come from the sign-off run (`signoff run signoff/slif.toml`) of commit 7e0556e in a clean clone. The sine figures come from `signoff sim signoff/slif.toml converter_sine --corner tt,slow,fast` on the same cells, with the sine starting at its negative peak, because in that sign-off run the sine at tt, which started at zero, stopped at its operating point. The limits are the specification's; "stops" means that ngspice stopped the run with 'timestep too small' (doc/notes/gear-timestep.md).
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 6.08 | 5.77 | stops at 35 ns |
+| SNDR (converter_sine) | | 38.4 dB | 36.5 dB | stops |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 45.7 mW | 37.9 mW | stops |
+| highest npn VCE (converter_sine) | 1.5 V | 1.35 V | 1.39 V | stops |
+| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | stops at 27.5 ns |
+| highest npn VCE (converter_ramp) | 1.5 V | 1.35 V | 1.39 V | stops |
+| peak DNL, front-end DC transfer (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
+| peak INL, endpoint (frontend_dc) | 0.6 LSB | 0.21 LSB | 0.28 LSB | 0.46 LSB |
+| peak DNL and INL over 20 mismatch samples at tt (frontend_dc) | 0.5 and 0.6 LSB | 0.21 and 0.54 LSB in the 13 samples that ran; 7 stop at the operating point | | |
+| gain-stage offset sigma, 30 mismatch samples at tt (gain_offset) | 1.0 mV | 0.68 mV | | |
+| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 13.1 ps | 15.7 ps | 10.9 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | 2 % (design target) | 5.8 % | 9.5 % | 3.9 % |
+| folding signal knee (folder_knee) | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
+| least gain-stage input VCE (stage_headroom) | 0.4 V (design target) | 0.51 V | 0.32 V | 0.70 V |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.25 LSB | 0.29 LSB | 0.21 LSB |
+| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.59 GHz | 0.53 GHz | 0.65 GHz |
+| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 227 ps | 243 ps | 213 ps |
+| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.67 ns | 0.76 ns | 0.59 ns |
+
+![DNL and INL at tt](doc/dnl_inl.png)
+
+![Output spectrum at tt](doc/spectrum.png)
+
+The plots are made by `tools/plot_results.py` from the frontend_dc run at tt of the sign-off run and from the converter_sine run at tt of the `signoff sim` run above. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+
+Not built yet, and so without figures: the model (SNDR at 97 MHz, model agreement), the encoder's self-checking bench, reset test and routed flow, the drawn input core, and the planted faults. `signoff/pending` lists every open item with its reason.
 
 ## Running it
 
@@ -70,4 +99,6 @@ The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benc
 
 ## Run time
 
-RUN_TIME
+A whole-converter run holds about 3,800 npn13G2 and 84 MOS devices and takes about 20,000 time points. On one thread of this machine, with other runs beside it, converter_sine took 57 minutes of CPU time at tt and at slow (`signoff sim` above), and converter_ramp about 65 minutes at tt and at slow (the sign-off run of 7e0556e). Both stay under their 90-minute limit. At the fast corner both stop within the first 35 ns.
+
+The whole of `.ci/run` on a clean clone took 4,394 s (73 minutes) of wall time for commit 7e0556e, against the specification's 30-minute aim. The whole-converter runs set that time: the six start together and the DC, mismatch and block benches share the other two cores. That run ended with SIGNOFF FAIL, because the pending list did not yet hold the rows that it found open; the list now holds them. The aim is missed, and the levers are the device count of the comparators and level shifts and ngspice's tolerances, never the 48 units a transistor of the input core.

@@ -21,7 +21,34 @@ Every figure below names the run that made it and is from the schematic: no cell
 
 ## Performance
 
-RESULTS
+Figures are from the schematic: no cell is drawn yet. The ramp, DC and block figures come from the sign-off run (`signoff run signoff/slif.toml`) of commit 7e0556e in a clean clone. The sine figures come from `signoff sim signoff/slif.toml converter_sine --corner tt,slow,fast` on the same cells, with the sine starting at its negative peak, because in that sign-off run the sine at tt, which started at zero, stopped at its operating point. The limits are the specification's; "stops" means that ngspice stopped the run with 'timestep too small' (doc/notes/gear-timestep.md).
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 6.08 | 5.77 | stops at 35 ns |
+| SNDR (converter_sine) | | 38.4 dB | 36.5 dB | stops |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 45.7 mW | 37.9 mW | stops |
+| highest npn VCE (converter_sine) | 1.5 V | 1.35 V | 1.39 V | stops |
+| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | stops at 27.5 ns |
+| highest npn VCE (converter_ramp) | 1.5 V | 1.35 V | 1.39 V | stops |
+| peak DNL, front-end DC transfer (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
+| peak INL, endpoint (frontend_dc) | 0.6 LSB | 0.21 LSB | 0.28 LSB | 0.46 LSB |
+| peak DNL and INL over 20 mismatch samples at tt (frontend_dc) | 0.5 and 0.6 LSB | 0.21 and 0.54 LSB in the 13 samples that ran; 7 stop at the operating point | | |
+| gain-stage offset sigma, 30 mismatch samples at tt (gain_offset) | 1.0 mV | 0.68 mV | | |
+| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 13.1 ps | 15.7 ps | 10.9 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | 2 % (design target) | 5.8 % | 9.5 % | 3.9 % |
+| folding signal knee (folder_knee) | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
+| least gain-stage input VCE (stage_headroom) | 0.4 V (design target) | 0.51 V | 0.32 V | 0.70 V |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.25 LSB | 0.29 LSB | 0.21 LSB |
+| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.59 GHz | 0.53 GHz | 0.65 GHz |
+| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 227 ps | 243 ps | 213 ps |
+| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.67 ns | 0.76 ns | 0.59 ns |
+
+At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB), where the folding signal is softest.
+
+![DNL and INL at tt](dnl_inl.png)
+
+![Output spectrum at tt](spectrum.png)
 
 ## Changes from the 1997 converter
 
@@ -39,4 +66,4 @@ The front end follows Compiet's bipolar folding converter ("Design of a low powe
 
 ## Design notes
 
-Every npn13G2 instance has self-heating off (selft=0), because with it the whole converter's operating point does not converge; no device heats by more than about 2 K. The gain stages use 48 separate unit instances a transistor, since instances made with m share one mismatch draw. Each design failure met so far is kept under doc/notes/ with its cause and fix.
+Every npn13G2 instance has self-heating off (selft=0), because with it the whole converter's operating point does not converge; no device heats by more than about 5 K by hand estimate. An extracted netlist does not keep selft=0, so the drawn input core will bring self-heating back. The gain stages use 48 separate unit instances a transistor, since instances made with m share one mismatch draw. Each design failure met so far is kept under doc/notes/ with its cause and fix.

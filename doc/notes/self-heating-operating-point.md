@@ -4,4 +4,4 @@ The first whole-converter transient at tt never reached its first time point. Dy
 
 Cause: npn13G2's self-heating adds a thermal node to every device, and with about 440 more self-heated devices (comparators, clock buffer, folders, coarse channel, bias) the Newton iteration from zero current diverged. The kit's own notes warn that self-heating stalls at zero current.
 
-Fix: every npn instance sets selft=0. No device heats by more than about 2 K (the Nx=4 clock followers at 0.5 mW, with the model's 3.3 kK/W), which moves a Vbe by about 4 mV, common to both sides of every pair. With it off, the operating point converges by true gmin stepping.
+Fix: every npn instance sets selft=0. No device heats by more than about 5 K: the model gives 11.4 kK/W for an Nx=1 device, so the clock driver heats by about 4.5 K when on and the folder tails by about 2 K at fast. The thermal time constant is about 5 ns, and the effect on any figure is small by hand estimate, but it has not been simulated. With it off, the operating point converges by true gmin stepping.
