@@ -44,7 +44,7 @@ Figures are from the schematic: no cell is drawn yet. The ramp, DC and block fig
 | coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 227 ps | 243 ps | 213 ps |
 | comparator delay after the sampling edge (comparator) | 1.0 ns | 0.67 ns | 0.76 ns | 0.59 ns |
 
-At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB), where the folding signal is softest.
+At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc in the sign-off run of 7e0556e, schematic), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB, same run), where the folding signal is softest.
 
 ![DNL and INL at tt](dnl_inl.png)
 
