@@ -7,11 +7,11 @@
 
 * receiver
 * The inputs sit near 1.6 V whatever AVDD is, so the emitters stay near 0.9 V. The shared
-* 1.5k takes 0.45 V off the collectors, which keeps the receiver under 1.45 V of VCE at
-* 2.7 V and the driver's under 1.45 V at 2.3 V.
-xqr1 rn CLKINP re VSS npn13G2 Nx=1 selft=0
-xqr2 rp CLKINN re VSS npn13G2 Nx=1 selft=0
-xrr0 AVDD rt VSS rppd w=1u l=5.50u
+* 1.75k takes 0.52 V off the collectors, which keeps the off receiver device under 1.45 V
+* of VCE at 2.7 V and -20 C, where the emitters sit lowest.
+xqr1 rn CLKINP re VSS npn13G2 Nx=2 selft=0
+xqr2 rp CLKINN re VSS npn13G2 Nx=2 selft=0
+xrr0 AVDD rt VSS rppd w=1u l=5.98u
 * 1.17k at 300 uA, a 0.35 V swing
 xrr1 rt rn VSS rppd w=1u l=4.22u
 xrr2 rt rp VSS rppd w=1u l=4.22u

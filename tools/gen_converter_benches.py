@@ -28,8 +28,8 @@ def sources(stimulus):
         "",
         "* sample clock, 0.6 V pp differential around 1.6 V with 50 ps edges, 50 ohm a side",
         ".param fs = 200e6 tclk = {1 / fs}",
-        "vclkp clkp_s 0 pulse(1.3 1.9 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
-        "vclkn clkn_s 0 pulse(1.9 1.3 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
+        "vclkp clkp_s 0 pulse(1.45 1.75 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
+        "vclkn clkn_s 0 pulse(1.75 1.45 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
         "rclkp clkp_s clkp 50",
         "rclkn clkn_s clkn 50",
         "",
@@ -66,7 +66,9 @@ def control(stop, record):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
     lines = [
         "",
-        ".option klu itl4=100",
+        "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
+        "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
+        ".option klu itl4=100 method=gear",
         "* save the outputs, the supplies and every npn's collector and emitter",
         ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n) v(iref) v(dvdd) v(reft_s) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
     ]
@@ -95,7 +97,9 @@ def control(stop, record):
         c = f"v({collector})" if collector != "0" else "0"
         e = f"v({emitter})" if emitter != "0" else "0"
         lines.append(f"let vce[{index}] = maximum({c} - {e})")
-    lines += ["let vce_max_v = maximum(vce)", "print vce_max_v", ".endc", "", ".end"]
+    lines += ["let vce_max_v = maximum(vce)", "print vce_max_v", "",
+              "* simulator effort, for the run-time table",
+              "rusage tranpoints accept rejected traniter trantime", ".endc", "", ".end"]
     return lines
 
 
