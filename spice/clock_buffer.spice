@@ -7,8 +7,9 @@
 
 * receiver
 * The inputs sit near 1.6 V whatever AVDD is, so the emitters stay near 0.9 V. The shared
-* 1.75k takes 0.52 V off the collectors, which keeps the off receiver device under 1.45 V
-* of VCE at 2.7 V and -20 C, where the emitters sit lowest.
+* 1.62k takes 0.49 V off the collectors. With Nx=2 for a lower Vbe, the receiver stays
+* under 1.45 V of VCE at 2.7 V and -20 C, where its emitters sit lowest, and the driver,
+* whose VCE grows by what the receiver's loses, under 1.47 V.
 xqr1 rn CLKINP re VSS npn13G2 Nx=2 selft=0
 xqr2 rp CLKINN re VSS npn13G2 Nx=2 selft=0
 xrr0 AVDD rt VSS rppd w=1u l=5.98u
