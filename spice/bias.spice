@@ -8,13 +8,15 @@
 * VBL: 0.12 V on the emitter resistor (Nx=1 over 1.2k sinks 100 uA), for the gain-stage
 * tails, whose emitters follow the input and leave only 0.5 V at 2.3 V and -20 C.
 * VCAS: cascode base line at AVDD - 0.25 V.
-.subckt bias IREF VBH VBL VCAS AVDD VSS
+* VBHSENSE and VBLSENSE are the reference bases, tied to VBH and VBL at the top level.
+* They are ports so that a testbench can break each loop for its loop gain.
+.subckt bias IREF VBH VBHSENSE VBL VBLSENSE VCAS AVDD VSS
 
 * VBH reference and its follower
 * The 4k in the collector takes 0.4 V off the reference's VCE, which would reach 1.7 V at
 * -20 C with two Vbe on the IREF pin.
 xrr1c IREF cr1 VSS rppd w=1u l=15.1u
-xqr1 cr1 VBH er1 VSS npn13G2 Nx=1 selft=0
+xqr1 cr1 VBHSENSE er1 VSS npn13G2 Nx=1 selft=0
 xrr1e er1 VSS VSS rppd w=1u l=13.2u
 xqf1 cf1 IREF VBH VSS npn13G2 Nx=1 selft=0
 xrf1c AVDD cf1 VSS rppd w=1u l=22.8u
@@ -31,7 +33,7 @@ xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
 * VBL reference and its follower
 * 10k over the follower drops 0.5 V at its 50 uA, which keeps its VCE under 1.4 V at 2.7 V.
 xrr2c irl cr2 VSS rppd w=1u l=15.1u
-xqr2 cr2 VBL er2 VSS npn13G2 Nx=1 selft=0
+xqr2 cr2 VBLSENSE er2 VSS npn13G2 Nx=1 selft=0
 xrr2e er2 VSS VSS rppd w=1u l=4.35u
 xqf2 cf2 irl VBL VSS npn13G2 Nx=1 selft=0
 xrf2c AVDD cf2 VSS rppd w=1u l=38.2u
@@ -51,6 +53,11 @@ xdech VBH VSS cap_cmim w=36.5u l=36.5u
 xdecl VBL VSS cap_cmim w=26u l=26u
 xdecc VCAS VSS cap_cmim w=26u l=26u
 xdeci IREF VSS cap_cmim w=26u l=26u
+
+* VBL loop compensation
+* The mirror output is the VBL loop's high-impedance node. Without a capacitor there the
+* loop crosses over near 0.7 GHz with 15 degrees of margin, and 2 pF brings it to 50 MHz.
+xdecr irl VSS cap_cmim w=36.5u l=36.5u
 
 * estimated wire load of the bias lines
 cwh VBH VSS 200f
