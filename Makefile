@@ -10,6 +10,7 @@ build: netlists cosim
 netlists:
 	python3 tools/gen_input_core.py
 	python3 tools/gen_converter_benches.py
+	python3 tools/gen_bias_benches.py
 
 cosim: $(COSIM)/encoder_cosim.vvp
 

@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Write the bias loop, power-up and stopped-clock benches."""
+from pathlib import Path
+
+from npn_pairs import unique_pairs
+
+ROOT = Path(__file__).resolve().parent.parent
+FINE = [f"cmp{j}" for j in range(16)]
+PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "dclk", "avdd", "dvdd", "0"]
+LOOPS = ["vbh", "vbl"]
+
+
+def probed_top():
+    """The top level as a subcircuit slif_probed, with each reference base on a port of its own."""
+    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt slif "))
+    end = next(i for i, line in enumerate(text) if line.lower().startswith(".ends"))
+    header = text[start].split()
+    ports = header[2:] + [f"{loop}sense" for loop in LOOPS]
+    body = []
+    for line in text[start + 1:end]:
+        words = line.split()
+        if words and words[0].lower() == "xbias":
+            line = "xbias IREF vbh vbhsense vbl vblsense vcas AVDD VSS bias"
+        body.append(line)
+    return [".subckt slif_probed " + " ".join(ports), *body, ".ends slif_probed"]
+
+
+def references(clock):
+    return [
+        "* supplies and reference",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        "* REFT comes from the receiver's reference buffer, modelled as 2 ohm.",
+        ".param reft = 1.6375 vcm = {reft - 0.1875}",
+        "vreft reft_s 0 {reft}",
+        "rreft reft_s reft 2",
+        "* IREF is a 1.2 V bandgap over an rppd resistor, so it tracks 1/rsh as the receiver's does,",
+        "* and the receiver's output has 0.5 pF.",
+        "vbg bg 0 1.2",
+        "xrext bg sense 0 rppd w=2u l=92u",
+        "vsense sense 0 0",
+        "firef 0 iref vsense 1",
+        "ciref iref 0 0.5p",
+        "",
+        *clock,
+        "rclkp clkp_s clkp 50",
+        "rclkn clkn_s clkn 50",
+        "",
+        "* input at mid-scale through 50 ohm a side",
+        "vinp inp_s 0 {vcm}",
+        "vinn inn_s 0 {vcm}",
+        "rinp inp_s vinp 50",
+        "rinn inn_s vinn 50",
+        "",
+        "* encoder inputs and their wiring",
+        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w"]],
+        "cdclk dclk 0 50f",
+    ]
+
+
+def bias_loop():
+    lines = references([
+        "* clock held with CLKP low, so every master tracks",
+        "vclkp clkp_s 0 1.45",
+        "vclkn clkn_s 0 1.75",
+    ])
+    lines += [
+        "",
+        "* converter with its reference bases brought out",
+        ".include ../spice/slif.spice",
+        *probed_top(),
+        "xslif " + " ".join(PORTS) + " " + " ".join(f"{loop}_sense" for loop in LOOPS) + " slif_probed",
+        "",
+        "* loop probes, a series source and a shunt current at each reference base",
+    ]
+    for loop in LOOPS:
+        lines += [f"vprobe_{loop} {loop}_sense xslif.{loop} dc 0 ac 0", f"iprobe_{loop} 0 {loop}_sense dc 0 ac 0"]
+    lines += [
+        "",
+        "* Each ac run finds its own operating point. VCAS is a resistor line with a sink on VBH,",
+        "* so it is no loop of its own.",
+        ".option klu",
+        ".save " + " ".join(f"v({loop}_sense) i(vprobe_{loop})" for loop in LOOPS),
+        ".control",
+    ]
+    for index, loop in enumerate(LOOPS):
+        voltage = f"ac{2 * index + 1}"
+        lines += [
+            f"* loop gain of {loop.upper()} by Tian's method, voltage then current injection",
+            f"alter vprobe_{loop} acmag=1",
+            "ac dec 40 10k 100g",
+            f"alter vprobe_{loop} acmag=0",
+            f"alter iprobe_{loop} acmag=1",
+            "ac dec 40 10k 100g",
+            f"alter iprobe_{loop} acmag=0",
+            f"let av = {voltage}.v({loop}_sense)",
+            f"let ai = {voltage}.i(vprobe_{loop})",
+            f"let bv = v({loop}_sense)",
+            f"let bi = i(vprobe_{loop})",
+            "let gain = -1 / (1 - 1 / (2 * (ai * bv - av * bi) + av + bi))",
+            "let gain_db = db(gain)",
+            "let gain_phase = cph(gain) * 180 / pi",
+            f"let {loop}_dc_gain_db = gain_db[0]",
+            f"meas ac {loop}_crossover_hz when gain_db=0 fall=1",
+            f"meas ac {loop}_phase_deg find gain_phase at={loop}_crossover_hz",
+            f"let {loop}_margin_deg = 180 + {loop}_phase_deg",
+            f"let {loop}_crossover_mhz = {loop}_crossover_hz / 1e6",
+            f"print {loop}_dc_gain_db {loop}_crossover_mhz {loop}_margin_deg",
+            "",
+        ]
+    lines += [
+        "* least margin of the two loops",
+        "let phase_margin_deg = ac2.vbh_margin_deg",
+        "if ac4.vbl_margin_deg lt phase_margin_deg",
+        "  let phase_margin_deg = ac4.vbl_margin_deg",
+        "end",
+        "print phase_margin_deg",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
+def clock_stopped():
+    pairs = unique_pairs("slif", "xslif", PORTS)
+    lines = references([
+        "* clock pins, swept over the allowed levels",
+        "vclkp clkp_s 0 1.45",
+        "vclkn clkn_s 0 1.75",
+    ])
+    lines += [
+        "",
+        "* converter",
+        ".include ../spice/slif.spice",
+        "xslif " + " ".join(PORTS) + " slif",
+        "",
+        ".option klu",
+        ".save i(vdvdd)",
+        *saves(pairs, ["xslif.vbh", "dclk", "clkp", "clkn"]),
+        "",
+        ".control",
+        "* Each pin takes 1.45, 1.6 and 1.75 V. The nine points hold the two phases of a",
+        "* running clock, the clock stopped at its common mode and every parked corner.",
+        "dc vclkp 1.45 1.76 0.15 vclkn 1.45 1.76 0.15",
+        "",
+        "* VBH against the mean of the two clock phases (points 6 and 2)",
+        "let vbh = v(xslif.vbh)",
+        "print v(clkp)[6] v(clkn)[6] v(clkp)[2] v(clkn)[2] v(clkp)[4] v(clkn)[4]",
+        "let vbh_running = (vbh[6] + vbh[2]) / 2",
+        "let vbh_deviation_mv = maximum(abs(vbh - vbh_running)) * 1e3",
+        "let vbh_stopped_v = vbh[4]",
+        "let dclk_stopped_v = v(dclk)[4]",
+        "let dvdd_current_ua = maximum(-i(vdvdd)) * 1e6",
+        "print vbh_running vbh_stopped_v vbh_deviation_mv dclk_stopped_v dvdd_current_ua",
+        "",
+    ]
+    pairs_lines = vce_lines(pairs)
+    lines += [line for line in pairs_lines if "envelope" not in line]
+    lines += [".endc", "", ".end"]
+    return lines
+
+
+def pwl(events, signal):
+    """A PWL source from events of (start, ramp, {signal: level})."""
+    level, points = "0", ["0 0"]
+    for start, ramp, levels in events:
+        if signal in levels:
+            if start > 0:
+                points.append(f"{start}u {level}")
+            points.append(f"{start + ramp}u {levels[signal]}")
+            level = levels[signal]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def powerup_sources(events):
+    return [
+        "* supplies",
+        f"vavdd avdd 0 {pwl(events, 'avdd')}",
+        f"vdvdd dvdd 0 {pwl(events, 'dvdd')}",
+        "",
+        "* enables of the receiver's IREF source and reference buffer",
+        f"viref_on iref_on 0 {pwl(events, 'iref')}",
+        f"vreft_on reft_on 0 {pwl(events, 'reft')}",
+        "",
+        "* IREF from the receiver, a bandgap over rppd mirrored by a PMOS output on AVDD",
+        "* The bandgap reaches 1.2 V only with AVDD above 1.5 V. The output loses its current",
+        "* smoothly over the last 0.2 V of headroom below AVDD, as its PMOS leaves saturation.",
+        "bbg bg 0 v = min(1.2, max(v(avdd) - 0.3, 0))",
+        "xrext bg sense 0 rppd w=2u l=92u",
+        "vsense sense 0 0",
+        "biref avdd iref i = v(iref_on) * i(vsense) * 0.5 * (1 + tanh((v(avdd) - v(iref) - 0.1) / 0.04))",
+        "ciref iref 0 0.5p",
+        "riref iref 0 100meg",
+        "",
+        "* REFT from the receiver's buffer on AVDD, 0.2 V below AVDD at most, through 2 ohm",
+        ".param reft = 1.6375 vcm = {reft - 0.1875}",
+        "breft reft_s 0 v = v(reft_on) * min({reft}, max(v(avdd) - 0.2, 0))",
+        "rreft reft_s reft 2",
+        "",
+        "* clock parked with CLKP low and the input at mid-scale, both driven from AVDD",
+        "bclkp clkp_s 0 v = min(1.45, v(avdd))",
+        "bclkn clkn_s 0 v = min(1.75, v(avdd))",
+        "rclkp clkp_s clkp 50",
+        "rclkn clkn_s clkn 50",
+        "binp inp_s 0 v = min({vcm}, v(avdd))",
+        "binn inn_s 0 v = min({vcm}, v(avdd))",
+        "rinp inp_s vinp 50",
+        "rinn inn_s vinn 50",
+        "",
+        "* encoder inputs and their wiring",
+        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w"]],
+        "cdclk dclk 0 50f",
+        "",
+        "* converter",
+        ".include ../spice/slif.spice",
+        "xslif " + " ".join(PORTS) + " slif",
+    ]
+
+
+# Lowest AVDD at which the receiver's IREF source must be enabled
+IREF_ON = 1.4
+
+# Orders of power-up and power-down, as (label, [(start us, ramp us, {signal: level})])
+ORDERS = [
+    ("early", [
+        (0.0, 0.5, {"dvdd": "{dvdd}"}),
+        (0.5, 0.1, {"iref": 1, "reft": 1}),
+        (1.0, 2.0, {"avdd": "{vdd}"}),
+        (4.0, 0.5, {"dvdd": 0}),
+        (5.0, 2.0, {"avdd": 0}),
+        (7.5, 0.1, {"iref": 0, "reft": 0}),
+    ]),
+    ("late", [
+        (8.0, 1.0, {"avdd": IREF_ON}),
+        (9.5, 0.5, {"iref": 1}),
+        (10.5, 1.0, {"avdd": "{vdd}"}),
+        (12.0, 0.5, {"reft": 1}),
+        (13.0, 0.5, {"dvdd": "{dvdd}"}),
+        (14.0, 0.5, {"reft": 0}),
+        (15.0, 1.0, {"avdd": IREF_ON}),
+        (16.5, 0.5, {"iref": 0}),
+        (17.5, 1.0, {"avdd": 0}),
+        (19.0, 0.5, {"dvdd": 0}),
+    ]),
+    ("reference_first", [
+        (20.0, 0.1, {"reft": 1}),
+        (20.5, 1.0, {"avdd": IREF_ON}),
+        (22.0, 0.5, {"iref": 1}),
+        (23.0, 1.0, {"avdd": "{vdd}"}),
+        (24.5, 0.5, {"dvdd": "{dvdd}"}),
+        (25.5, 1.0, {"avdd": IREF_ON}),
+        (27.0, 0.5, {"iref": 0}),
+        (28.0, 1.0, {"avdd": 0}),
+        (29.5, 0.1, {"reft": 0}),
+        (30.0, 0.5, {"dvdd": 0}),
+    ]),
+]
+STOP = 31
+
+
+def powerup():
+    pairs = unique_pairs("slif", "xslif", PORTS)
+    events = [event for _, order in ORDERS for event in order]
+    lines = powerup_sources(events)
+    lines += [
+        "",
+        "* The supplies ramp over microseconds, far slower than any bias node settles, so a",
+        "* 50 ns step follows every node.",
+        ".option klu",
+        ".save i(vavdd)",
+        *saves(pairs, ["avdd", "dvdd", "iref", "reft", "xslif.vbh", "xslif.vbl"]),
+        "",
+        ".control",
+        f"tran 10n {STOP}u 0 50n uic",
+        "",
+        *vce_lines(pairs),
+        "",
+        "* highest VCE in each order",
+    ]
+    for index, (label, order) in enumerate(ORDERS):
+        start = order[0][0]
+        stop = ORDERS[index + 1][1][0][0] if index + 1 < len(ORDERS) else STOP
+        lines += [f"meas tran vce_{label}_v max envelope from={start}u to={stop}u"]
+    lines += [".endc", "", ".end"]
+    return lines
+
+
+def vce_lines(pairs):
+    """Every npn's VCE at every time point, as one envelope vector and its maximum."""
+    lines = [
+        "* highest collector-emitter voltage of every npn",
+        f"let vce = vector({len(pairs)})",
+        "let envelope = 0 * time - 10",
+    ]
+    for index, (collector, emitter) in enumerate(pairs):
+        c = f"v({collector})" if collector != "0" else "0"
+        e = f"v({emitter})" if emitter != "0" else "0"
+        lines += [
+            f"let each = {c} - {e}",
+            f"let vce[{index}] = maximum(each)",
+            "let envelope = envelope + (each gt envelope) * (each - envelope)",
+        ]
+    return lines + ["let vce_max_v = maximum(vce)", "print vce_max_v"]
+
+
+def saves(pairs, extra):
+    nodes = sorted({node for pair in pairs for node in pair if node != "0"} | set(extra))
+    return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+
+
+def write(name, title, body):
+    text = "\n".join([title, "* Generated by tools/gen_bias_benches.py; edit the generator, not this file.", "", *body]) + "\n"
+    path = ROOT / "benches" / name
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    write("bias_loop.spice", "SLIF bias reference loops: loop gain and phase margin", bias_loop())
+    write("powerup.spice", "SLIF power-up and power-down in every allowed order", powerup())
+    write("clock_stopped.spice", "SLIF with the clock stopped and parked", clock_stopped())
