@@ -11,6 +11,9 @@ vrst rst_n 0 pwl(0 0 12n 0 12.05n 1.2)
 * Sample k belongs to the rising edge at 22.5 ns + k x 5 ns and changes 1 ns after it,
 * as a comparator output does. The samples step through the codes in expected_code below
 * and end with one input above and one below full scale, whose fine code has wrapped.
+* CLO and CHI leave full scale only for those two samples.
+vchi chi 0 pwl(0n 0 98.5n 0 98.55n 1.2 103.5n 1.2 103.55n 0)
+vclo clo 0 pwl(0n 1.2 103.5n 1.2 103.55n 0)
 vw w 0 pwl(0n 0 38.5n 0 38.55n 1.2 83.5n 1.2 83.55n 0)
 vc40 c40 0 pwl(0n 0 68.5n 0 68.55n 1.2 103.5n 1.2 103.55n 0)
 vc24 c24 0 pwl(0n 0 53.5n 0 53.55n 1.2 103.5n 1.2 103.55n 0)
@@ -32,14 +35,14 @@ vf1 f1 0 pwl(0n 0 33.5n 0 33.55n 1.2 48.5n 1.2 48.55n 0 68.5n 0 68.55n 1.2 83.5n
 vf0 f0 0 pwl(0n 0 28.5n 0 28.55n 1.2 48.5n 1.2 48.55n 0 63.5n 0 63.55n 1.2 83.5n 1.2 83.55n 0)
 
 * bridges into the logic
-aadc [rst_n clk w c40 c24 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
-+ [rst_n_d clk_d w_d c40_d c24_d f15_d f14_d f13_d f12_d f11_d f10_d f9_d f8_d f7_d f6_d f5_d
+aadc [rst_n clk chi clo w c40 c24 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
++ [rst_n_d clk_d chi_d clo_d w_d c40_d c24_d f15_d f14_d f13_d f12_d f11_d f10_d f9_d f8_d f7_d f6_d f5_d
 + f4_d f3_d f2_d f1_d f0_d] bridge_in
 .model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
 * encoder
 * The first node in each bracket drives the MSB of the wrapper's vector.
-aencoder [rst_n_d clk_d w_d c40_d c24_d f15_d f14_d f13_d f12_d f11_d f10_d f9_d f8_d f7_d f6_d
+aencoder [rst_n_d clk_d chi_d clo_d w_d c40_d c24_d f15_d f14_d f13_d f12_d f11_d f10_d f9_d f8_d f7_d f6_d
 + f5_d f4_d f3_d f2_d f1_d f0_d] [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] encoder_logic
 .model encoder_logic d_cosim simulation="ivlng" sim_args=["build/cosim/encoder_cosim.vvp"]
 + delay=10p

@@ -31,7 +31,7 @@ xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh avdd 0 folder
 xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
 xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
 xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
-xcoarse vinp vinn lt2 lt6 lt10 lt14 c24p c24n c40p c40n wp wn vbl vbh vcas avdd 0 coarse
+xcoarse vinp vinn reft lt2 lt6 lt10 lt14 lt16 c24p c24n c40p c40n wp wn qbotp qbotn qtopp qtopn vbl vbh vcas avdd 0 coarse
 xring fap fbp fcp fdp fan fbn fcn fdn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 interp_ring
 
 * load each fine signal as a comparator input

@@ -29,7 +29,7 @@ xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh avdd 0 folder
 xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
 xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
 xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
-xcoarse vinp vinn lt2 lt6 lt10 lt14 c24p c24n c40p c40n wp wn vbl vbh vcas avdd 0 coarse
+xcoarse vinp vinn reft lt2 lt6 lt10 lt14 lt16 c24p c24n c40p c40n wp wn qbotp qbotn qtopp qtopn vbl vbh vcas avdd 0 coarse
 
 .control
 
@@ -52,6 +52,12 @@ foreach f a b c d
 end
 foreach q q24 q40 qlo qhi
   save v(xcoarse.{$q}p) v(xcoarse.{$q}n)
+  foreach n sp sn ea1 ea2 eb1 eb2 tla tlb eta etb
+    save v(xcoarse.x{$q}.{$n})
+  end
+end
+foreach q qbot qtop
+  save v({$q}p) v({$q}n)
   foreach n sp sn ea1 ea2 eb1 eb2 tla tlb eta etb
     save v(xcoarse.x{$q}.{$n})
   end
@@ -233,6 +239,50 @@ foreach q q24 q40 qlo qhi
     set vce_max_at = "xcoarse.x{$q}.qcp"
   end
   let vce = vecmax(v(xcoarse.{$q}n) - v(xcoarse.x{$q}.sn))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qcn"
+  end
+end
+
+* overrange quads, whose outputs are ports
+foreach q qbot qtop
+  let vce = vecmax(v(xcoarse.x{$q}.sn) - v(xcoarse.x{$q}.ea1))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qa1"
+  end
+  let vce = vecmax(v(xcoarse.x{$q}.sp) - v(xcoarse.x{$q}.ea2))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qa2"
+  end
+  let vce = vecmax(v(xcoarse.x{$q}.sp) - v(xcoarse.x{$q}.eb1))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qb1"
+  end
+  let vce = vecmax(v(xcoarse.x{$q}.sn) - v(xcoarse.x{$q}.eb2))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qb2"
+  end
+  let vce = vecmax(v(xcoarse.x{$q}.tla) - v(xcoarse.x{$q}.eta))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qta"
+  end
+  let vce = vecmax(v(xcoarse.x{$q}.tlb) - v(xcoarse.x{$q}.etb))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qtb"
+  end
+  let vce = vecmax(v({$q}p) - v(xcoarse.x{$q}.sp))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcoarse.x{$q}.qcp"
+  end
+  let vce = vecmax(v({$q}n) - v(xcoarse.x{$q}.sn))
   if vce > vce_max_v
     let vce_max_v = vce
     set vce_max_at = "xcoarse.x{$q}.qcn"

@@ -9,6 +9,8 @@ module encoder (
     input  logic        c24,
     input  logic        c40,
     input  logic        w,
+    input  logic        clo,
+    input  logic        chi,
     output logic [5:0]  d,
     output logic        ovr
 );
@@ -16,11 +18,11 @@ module encoder (
   logic [1:0]  reset_sync;
   logic        reset_n;
   logic [15:0] fine_q;
-  logic        c24_q, c40_q, w_q;
+  logic        c24_q, c40_q, w_q, clo_q, chi_q;
   logic [17:0] ring;
   logic [15:0] corrected;
   logic [15:0] thermometer;
-  logic        c24_p, c40_p, w_p;
+  logic        c24_p, c40_p, w_p, clo_p, chi_p;
   logic [4:0]  ones;
   logic        f4;
   logic [4:0]  fine_code;
@@ -43,11 +45,15 @@ module encoder (
       c24_q  <= 1'b0;
       c40_q  <= 1'b0;
       w_q    <= 1'b0;
+      clo_q  <= 1'b1;
+      chi_q  <= 1'b0;
     end else begin
       fine_q <= fine;
       c24_q  <= c24;
       c40_q  <= c40;
       w_q    <= w;
+      clo_q  <= clo;
+      chi_q  <= chi;
     end
 
   // correct bubbles around the ring
@@ -65,11 +71,15 @@ module encoder (
       c24_p       <= 1'b0;
       c40_p       <= 1'b0;
       w_p         <= 1'b0;
+      clo_p       <= 1'b1;
+      chi_p       <= 1'b0;
     end else begin
       thermometer <= corrected;
       c24_p       <= c24_q;
       c40_p       <= c40_q;
       w_p         <= w_q;
+      clo_p       <= clo_q;
+      chi_p       <= chi_q;
     end
 
   // count the ones
@@ -87,6 +97,8 @@ module encoder (
   assign fine_code = f4 ? 5'd0 - ones : ones;
 
   // select the coarse bit and clamp outside the window
+  // OVR comes from the comparators at -400 and +400 mV alone, because beyond about
+  // 440 mV the fine code no longer tells the side and would leave the clamp to chance.
   assign msb        = f4 ? c40_p : c24_p;
   assign clamp_high = !w_p && msb && !f4;
   assign clamp_low  = !w_p && !msb && f4;
@@ -101,7 +113,7 @@ module encoder (
       ovr <= 1'b0;
     end else begin
       d   <= clamp_high ? 6'd63 : clamp_low ? 6'd0 : {msb, fine_code};
-      ovr <= clamp_high || clamp_low;
+      ovr <= chi_p || !clo_p;
     end
 
 endmodule

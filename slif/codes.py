@@ -5,8 +5,11 @@ def _majority(a, b, c):
     return int(a + b + c >= 2)
 
 
-def decode(fine, c24, c40, w):
-    """Code and OVR for the 16 fine comparator bits (comparator 0 first) and the coarse bits."""
+def decode(fine, c24, c40, w, clo, chi):
+    """Code and OVR for the 16 fine comparator bits (comparator 0 first) and the coarse bits.
+
+    clo is high above -400 mV and chi above +400 mV, and OVR is set from them alone.
+    """
     if len(fine) != 16:
         raise ValueError(f"16 fine comparators expected, not {len(fine)}")
     ring = [int(bit) for bit in fine] + [1 - int(bit) for bit in fine]
@@ -15,8 +18,9 @@ def decode(fine, c24, c40, w):
     ones = sum(corrected)
     fine_code = 32 - ones if f4 else ones
     msb = int(c40) if f4 else int(c24)
+    overrange = int(bool(chi) or not clo)
     if not w and msb and not f4:
-        return 63, 1
+        return 63, overrange
     if not w and not msb and f4:
-        return 0, 1
-    return 32 * msb + fine_code, 0
+        return 0, overrange
+    return 32 * msb + fine_code, overrange

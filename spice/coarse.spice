@@ -96,11 +96,19 @@ cwn OUTN VSS 20f
 * coarse channel
 * Quads on taps (10, 6), (6, 10), (14, 2) and (2, 14) give -100, +100, -300 and +300 mV.
 * C24 and C40 are one-fold stages on the +/-100 mV quads, W the window between +/-300 mV.
-.subckt coarse VINP VINN LT2 LT6 LT10 LT14 C24P C24N C40P C40N WP WN VBL VBH VCAS AVDD VSS
+* The quads on the ladder's ends, (16, 0) and (0, 16), switch at -400 and +400 mV and drive
+* their comparators directly, because beyond about 440 mV every folder limits and the fine
+* code no longer tells the side.
+.subckt coarse VINP VINN REFT LT2 LT6 LT10 LT14 LT16 C24P C24N C40P C40N WP WN LOP LON HIP HIN VBL VBH VCAS AVDD VSS
 xq24 VINP VINN LT10 LT6 q24p q24n VBL VCAS AVDD VSS coarse_quad
 xq40 VINP VINN LT6 LT10 q40p q40n VBL VCAS AVDD VSS coarse_quad
 xqlo VINP VINN LT14 LT2 qlop qlon VBL VCAS AVDD VSS coarse_quad
 xqhi VINP VINN LT2 LT14 qhip qhin VBL VCAS AVDD VSS coarse_quad
+
+* overrange quads
+xqbot VINP VINN LT16 REFT LOP LON VBL VCAS AVDD VSS coarse_quad
+xqtop VINP VINN REFT LT16 HIP HIN VBL VCAS AVDD VSS coarse_quad
+
 xf24 q24p q24n C24P C24N VBH AVDD VSS coarse_fold
 xf40 q40p q40n C40P C40N VBH AVDD VSS coarse_fold
 xfw qlop qlon qhip qhin WP WN VCAS VBH AVDD VSS coarse_window

@@ -1,8 +1,8 @@
 * SLIF converter, analog top level
 
-* The encoder (rtl/encoder.sv) takes CMP0..CMP15, C24, C40 and W on DCLK; in the
+* The encoder (rtl/encoder.sv) takes CMP0..CMP15, C24, C40, W, CLO and CHI on DCLK; in the
 * transistor benches it runs beside this cell through d_cosim.
-.subckt slif VINP VINN REFT IREF CLKP CLKN CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP9 CMP10 CMP11 CMP12 CMP13 CMP14 CMP15 C24 C40 W DCLK AVDD DVDD VSS
+.subckt slif VINP VINN REFT IREF CLKP CLKN CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP9 CMP10 CMP11 CMP12 CMP13 CMP14 CMP15 C24 C40 W CLO CHI DCLK AVDD DVDD VSS
 
 * bias lines
 xbias IREF vbh vbl vcas AVDD VSS bias
@@ -20,7 +20,7 @@ xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh AVDD VSS folder
 xring fap fbp fcp fdp fan fbn fcn fdn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 VSS interp_ring
 
 * coarse channel
-xcoarse VINP VINN lt2 lt6 lt10 lt14 c24p c24n c40p c40n wp wn vbl vbh vcas AVDD VSS coarse
+xcoarse VINP VINN REFT lt2 lt6 lt10 lt14 lt16 c24p c24n c40p c40n wp wn lop lon hip hin vbl vbh vcas AVDD VSS coarse
 
 * clock
 xclock CLKP CLKN ckp ckn DCLK AVDD DVDD vbh VSS clock_buffer
@@ -49,4 +49,8 @@ xcmp15 t14 t30 ckp ckn CMP15 AVDD DVDD vbh VSS comparator
 xcmp24 c24p c24n ckp ckn C24 AVDD DVDD vbh VSS comparator
 xcmp40 c40p c40n ckp ckn C40 AVDD DVDD vbh VSS comparator
 xcmpw wp wn ckp ckn W AVDD DVDD vbh VSS comparator
+
+* overrange comparators, high above -400 mV (CLO) and above +400 mV (CHI)
+xcmplo lop lon ckp ckn CLO AVDD DVDD vbh VSS comparator
+xcmphi hip hin ckp ckn CHI AVDD DVDD vbh VSS comparator
 .ends slif

@@ -6,7 +6,7 @@ from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 FINE = [f"cmp{j}" for j in range(16)]
-PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "dclk", "avdd", "dvdd", "0"]
+PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 
 
 def sources(stimulus):
@@ -46,16 +46,16 @@ def sources(stimulus):
         "",
         "* encoder, simulated by Icarus through d_cosim",
         "* Bridges and the cosimulation get explicit delays, because XSPICE defaults them to 1 ns.",
-        "aadc [rst_n dclk w c40 c24 " + " ".join(reversed(FINE)) + "] [rst_n_d clk_d w_d c40_d c24_d "
+        "aadc [rst_n dclk chi clo w c40 c24 " + " ".join(reversed(FINE)) + "] [rst_n_d clk_d chi_d clo_d w_d c40_d c24_d "
         + " ".join(f"f{j}_d" for j in reversed(range(16))) + "] bridge_in",
-        "aencoder [rst_n_d clk_d w_d c40_d c24_d " + " ".join(f"f{j}_d" for j in reversed(range(16)))
+        "aencoder [rst_n_d clk_d chi_d clo_d w_d c40_d c24_d " + " ".join(f"f{j}_d" for j in reversed(range(16)))
         + "] [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] encoder_logic",
         "adac [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] [ovr d5 d4 d3 d2 d1 d0] bridge_out",
         '.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_cosim.vvp"] delay=10p',
         ".model bridge_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2} rise_delay=10p fall_delay=10p",
         ".model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=50p t_fall=50p",
         "* estimated loads: encoder inputs and their wiring, and the output pins",
-        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w"]],
+        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w", "clo", "chi"]],
         "cdclk dclk 0 50f",
         "cd0 d0 0 20f", "cd1 d1 0 20f", "cd2 d2 0 20f", "cd3 d3 0 20f", "cd4 d4 0 20f", "cd5 d5 0 20f", "covr ovr 0 20f",
     ]
