@@ -6,9 +6,16 @@
 .subckt comparator INP INN CLKP CLKN OUT AVDD DVDD VBH VSS
 
 * preamp
-* Single Nx=1 units keep the input near 6 fF a side, for about 3.7 mV of offset sigma.
-xqp1 pn INP pe VSS npn13G2 Nx=1 selft=0
-xqp2 pp INN pe VSS npn13G2 Nx=1 selft=0
+* Four separate Nx=1 units a side halve the pair's offset sigma to about 1.9 mV, because
+* the kit draws one area error an instance. The input capacitance grows fourfold.
+xqp1_1 pn INP pe VSS npn13G2 Nx=1 selft=0
+xqp1_2 pn INP pe VSS npn13G2 Nx=1 selft=0
+xqp1_3 pn INP pe VSS npn13G2 Nx=1 selft=0
+xqp1_4 pn INP pe VSS npn13G2 Nx=1 selft=0
+xqp2_1 pp INN pe VSS npn13G2 Nx=1 selft=0
+xqp2_2 pp INN pe VSS npn13G2 Nx=1 selft=0
+xqp2_3 pp INN pe VSS npn13G2 Nx=1 selft=0
+xqp2_4 pp INN pe VSS npn13G2 Nx=1 selft=0
 * 3k at 25 uA a side gives a gain of about 3 and holds the master's bases within
 * 0.15 V of AVDD, which leaves room for the clock pair and tail below them at 2.3 V.
 xrp1 AVDD pn VSS rppd w=1u l=11.27u
