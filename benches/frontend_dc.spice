@@ -1,4 +1,4 @@
-SLIF front end: DC transfer from the input to every comparator input
+SLIF front end: DC transfer from the input to every comparator
 
 * supplies and reference
 vavdd avdd 0 {vdd}
@@ -12,8 +12,8 @@ vsense sense 0 0
 firef 0 iref vsense 1
 
 * clock held low, so every master latch tracks and loads the ring as in operation
-vclkp clkp_s 0 1.3
-vclkn clkn_s 0 1.9
+vclkp clkp_s 0 1.45
+vclkn clkn_s 0 1.75
 rclkp clkp_s clkp 50
 rclkn clkn_s clkn 50
 
@@ -26,11 +26,11 @@ rinn inn_s vinn 50
 
 * converter
 .include ../spice/slif.spice
-xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8 cmp9 cmp10 cmp11 cmp12 cmp13 cmp14 cmp15 c24 c40 w dclk avdd dvdd 0 slif
+xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8 cmp9 cmp10 cmp11 cmp12 cmp13 cmp14 cmp15 c24 c40 w clo chi dclk avdd dvdd 0 slif
 
 .option klu
 .control
-dc vd -0.5 0.5 2.5m
+dc vd -0.6 0.6 2.5m
 
 * comparator inputs
 let in0 = v(xslif.t31) - v(xslif.t15)
@@ -52,9 +52,34 @@ let in15 = v(xslif.t14) - v(xslif.t30)
 let in24 = v(xslif.c24p) - v(xslif.c24n)
 let in40 = v(xslif.c40p) - v(xslif.c40n)
 let inw = v(xslif.wp) - v(xslif.wn)
+let inlo = v(xslif.lop) - v(xslif.lon)
+let inhi = v(xslif.hip) - v(xslif.hin)
+
+* master outputs, which track with the clock held
+let m0 = v(xslif.xcmp0.mp) - v(xslif.xcmp0.mn)
+let m1 = v(xslif.xcmp1.mp) - v(xslif.xcmp1.mn)
+let m2 = v(xslif.xcmp2.mp) - v(xslif.xcmp2.mn)
+let m3 = v(xslif.xcmp3.mp) - v(xslif.xcmp3.mn)
+let m4 = v(xslif.xcmp4.mp) - v(xslif.xcmp4.mn)
+let m5 = v(xslif.xcmp5.mp) - v(xslif.xcmp5.mn)
+let m6 = v(xslif.xcmp6.mp) - v(xslif.xcmp6.mn)
+let m7 = v(xslif.xcmp7.mp) - v(xslif.xcmp7.mn)
+let m8 = v(xslif.xcmp8.mp) - v(xslif.xcmp8.mn)
+let m9 = v(xslif.xcmp9.mp) - v(xslif.xcmp9.mn)
+let m10 = v(xslif.xcmp10.mp) - v(xslif.xcmp10.mn)
+let m11 = v(xslif.xcmp11.mp) - v(xslif.xcmp11.mn)
+let m12 = v(xslif.xcmp12.mp) - v(xslif.xcmp12.mn)
+let m13 = v(xslif.xcmp13.mp) - v(xslif.xcmp13.mn)
+let m14 = v(xslif.xcmp14.mp) - v(xslif.xcmp14.mn)
+let m15 = v(xslif.xcmp15.mp) - v(xslif.xcmp15.mn)
+let m24 = v(xslif.xcmp24.mp) - v(xslif.xcmp24.mn)
+let m40 = v(xslif.xcmp40.mp) - v(xslif.xcmp40.mn)
+let mw = v(xslif.xcmpw.mp) - v(xslif.xcmpw.mn)
+let mlo = v(xslif.xcmplo.mp) - v(xslif.xcmplo.mn)
+let mhi = v(xslif.xcmphi.mp) - v(xslif.xcmphi.mn)
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in24 in40 inw
+wrdata transfer.dat in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in24 in40 inw inlo inhi m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m24 m40 mw mlo mhi
 .endc
 
 .end

@@ -7,42 +7,39 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from slif import IDEAL_LSB, crossings, decode, dnl_inl, read_table  # noqa: E402
+from slif import IDEAL_LSB, circular_levels, crossings, decode, dnl_inl, read_table  # noqa: E402
 
-FINE = [f"in{j}" for j in range(16)]
-COARSE = ["in24", "in40", "inw"]
+RING = [f"in{j}" for j in range(16)]
+MASTERS = [f"m{j}" for j in range(16)]
+COARSE_INPUTS = ["in24", "in40", "inw", "inlo", "inhi"]
+COARSE = ["m24", "m40", "mw", "mlo", "mhi"]
+COARSE_LABELS = ["c24", "c40", "w", "clo", "chi"]
 CHECKED = [0, 1, 15, 16, 31, 32, 47, 48, 62, 63]
+OVERRANGE_POINTS = [-0.6, -0.45, -0.41, -0.39, 0.39, 0.41, 0.45, 0.6]
+OVERRANGE_THRESHOLD = 0.4
 
 
-def levels_from(table):
-    """The 63 transition levels from the comparator inputs of a DC sweep."""
-    vd = table["v-sweep"]
-    # Comparator j switches at transitions j + 1 + 16 i. Beyond full scale it also switches
-    # at transitions 0 and 64, which are dropped.
-    levels = np.full(63, np.nan)
-    for j, name in enumerate(FINE):
-        for level in crossings(vd, table[name]):
-            candidates = np.arange(j + 1 - 16, 65, 16)
-            transition = candidates[np.argmin(np.abs((candidates - 32) * IDEAL_LSB - level))]
-            if not 1 <= transition <= 63:
-                continue
-            if not np.isnan(levels[transition - 1]):
-                raise SystemExit(f"comparator {j} crosses twice near transition {transition}")
-            levels[transition - 1] = level
-    if np.any(np.isnan(levels)):
-        raise SystemExit(f"no crossing found for transitions {list(np.flatnonzero(np.isnan(levels)) + 1)}")
-    if np.any(np.diff(levels) <= 0):
-        raise SystemExit("transition levels are out of order")
-    return levels
+def bits_at(table, names, vd, point):
+    return [int(np.interp(point, vd, table[name]) > 0) for name in names]
+
+
+def point_label(point):
+    sign = "m" if point < 0 else "p"
+    return f"{sign}{abs(point) * 1e3:.0f}mv"
 
 
 def main():
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.dat"
-    table = read_table(record, ["v-sweep", *FINE, *COARSE])
+    table = read_table(record, ["v-sweep", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
     vd = table["v-sweep"]
     print(f"read {record}: {len(vd)} points from {vd[0]:.3f} V to {vd[-1]:.3f} V")
 
-    levels = levels_from(table)
+    # levels at the tracking masters, which count the comparators' own offsets
+    try:
+        levels = circular_levels(vd, [table[name] for name in MASTERS])
+        ring_levels = circular_levels(vd, [table[name] for name in RING])
+    except ValueError as error:
+        raise SystemExit(f"transition levels: {error}")
     result = dnl_inl(levels)
     print(f"lsb_mv = {result.lsb * 1e3:.4f}")
     print(f"dnl_max_lsb = {result.dnl_max:.4f}")
@@ -51,8 +48,16 @@ def main():
     print(f"dnl_code62_lsb = {result.dnl[-1]:.4f}")
     print(f"offset_lsb = {(levels[31] / IDEAL_LSB):.4f}")
 
-    # coarse thresholds
-    for name, label in zip(COARSE, ("c24", "c40", "w")):
+    # levels at the ring taps, without the comparators' offsets
+    ring = dnl_inl(ring_levels)
+    print(f"ring_dnl_max_lsb = {ring.dnl_max:.4f}")
+    print(f"ring_inl_max_lsb = {ring.inl_max:.4f}")
+    comparator_shift = (levels - ring_levels) / result.lsb
+    print(f"comparator_shift_max_lsb = {np.max(np.abs(comparator_shift)):.4f}")
+    print(f"comparator_shift_sigma_lsb = {np.std(comparator_shift):.4f}")
+
+    # coarse thresholds at the masters
+    for name, label in zip(COARSE, COARSE_LABELS):
         for index, level in enumerate(crossings(vd, table[name])):
             print(f"{label}_threshold{index}_mv = {level * 1e3:.2f}")
 
@@ -63,12 +68,26 @@ def main():
     edges = np.concatenate([[levels[0] - result.lsb], levels, [levels[-1] + result.lsb]])
     for code in CHECKED:
         middle = (edges[code] + edges[code + 1]) / 2
-        bits = [int(np.interp(middle, vd, table[name]) > 0) for name in FINE]
-        coarse = [int(np.interp(middle, vd, table[name]) > 0) for name in COARSE]
-        decoded, _ = decode(bits, *coarse)
+        decoded, _ = decode(bits_at(table, MASTERS, vd, middle), *bits_at(table, COARSE, vd, middle))
         print(f"decoded_code{code} = {decoded}")
         errors += decoded != code
     print(f"decode_errors = {errors}")
+
+    # code and OVR beyond full scale
+    # The expected code counts the measured levels below the point, and OVR is expected
+    # exactly outside +/-400 mV.
+    overrange_errors = 0
+    for point in OVERRANGE_POINTS:
+        if not vd[0] <= point <= vd[-1]:
+            raise SystemExit(f"the sweep does not reach {point} V")
+        decoded, overrange = decode(bits_at(table, MASTERS, vd, point), *bits_at(table, COARSE, vd, point))
+        expected = int(np.searchsorted(levels, point))
+        expected_overrange = int(abs(point) > OVERRANGE_THRESHOLD)
+        label = point_label(point)
+        print(f"code_at_{label} = {decoded}")
+        print(f"ovr_at_{label} = {overrange}")
+        overrange_errors += (decoded != expected) or (overrange != expected_overrange)
+    print(f"ovr_errors = {overrange_errors}")
 
 
 if __name__ == "__main__":

@@ -95,8 +95,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R17
      - Beyond about +/-0.44 V all four folders sit in the same state and comparator 15 reads exactly zero, so its offset sets f4, and OVR is wrong on one side of the range (D stays right).
      - minor
-     - Add coarse quads on (REFT, LT16) and (LT16, REFT) for +/-400 mV.
-     - not covered yet.
+     - Add coarse quads on (REFT, LT16) and (LT16, REFT) for +/-400 mV, with their own comparators (CLO, CHI), and set OVR from them.
+     - frontend_dc prints the code and OVR at -600, -450, -410, -390, +390, +410, +450 and +600 mV and ovr_errors, at every corner and over the 20 mismatch samples; the encoder smoke bench drives CLO and CHI.
    * - R18
      - The HV PMOS devices of the bias mirror have no junction areas, so their junction capacitance is zero in simulation.
      - minor

@@ -5,6 +5,7 @@ from slif.histogram import code_histogram, missing_codes
 from slif.linearity import (
     IDEAL_LSB,
     Linearity,
+    circular_levels,
     crossings,
     dnl_inl,
     dnl_inl_ideal,
@@ -17,6 +18,7 @@ __all__ = [
     "IDEAL_LSB",
     "Linearity",
     "RecordError",
+    "circular_levels",
     "code_histogram",
     "crossings",
     "decode",

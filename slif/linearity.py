@@ -87,6 +87,45 @@ def crossings(x, y, direction="both"):
     return result
 
 
+def circular_levels(x, signals, span=0.44, lsb=IDEAL_LSB):
+    """The 63 transition levels of a circular thermometer code of 16 comparators.
+
+    signals[j] is comparator j's input or output over the ascending sweep x, and
+    comparator j switches at transitions j + 1 + 16 i, at about (j + 1 + 16 i - 32) * lsb.
+    Each crossing goes to the nearest of those transitions.  Crossings beyond +/-span and
+    those that land on transitions 0 and 64, just outside full scale, are dropped.
+    """
+    if len(signals) != 16:
+        raise ValueError(f"16 comparator signals expected, not {len(signals)}")
+    x = ascending(x, "sweep")
+    lsb = _positive_lsb(lsb)
+    code_count = 64
+    middle = code_count // 2
+
+    # assign every crossing to its transition
+    levels = np.full(code_count - 1, np.nan)
+    for j, signal in enumerate(signals):
+        candidates = np.arange(j + 1 - 16, code_count + 16, 16)
+        for level in crossings(x, signal):
+            if abs(level) > span:
+                continue
+            transition = candidates[np.argmin(np.abs((candidates - middle) * lsb - level))]
+            if not 1 <= transition <= code_count - 1:
+                continue
+            if not np.isnan(levels[transition - 1]):
+                raise ValueError(f"comparator {j} crosses twice near transition {transition}")
+            levels[transition - 1] = level
+
+    # every transition once, in order
+    missing = np.flatnonzero(np.isnan(levels)) + 1
+    if missing.size:
+        raise ValueError(f"no crossing found for transitions {missing.tolist()}")
+    if np.any(np.diff(levels) <= 0):
+        first = int(np.argmax(np.diff(levels) <= 0)) + 1
+        raise ValueError(f"transition levels {first} and {first + 1} are out of order")
+    return levels
+
+
 def dnl_inl(levels, lsb=None):
     """DNL and INL by the endpoint method.
 

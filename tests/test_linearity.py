@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from slif import IDEAL_LSB, crossings, dnl_inl, dnl_inl_ideal, transition_levels
+from slif import IDEAL_LSB, circular_levels, crossings, dnl_inl, dnl_inl_ideal, transition_levels
 
 LSB = 0.0125
 IDEAL = (np.arange(1, 64) - 32) * LSB
@@ -248,3 +248,55 @@ def test_peak_ideal_inl_at_either_end(first, last, worst):
     assert result.inl_max == pytest.approx(worst)
     assert result.dnl[0] == pytest.approx(-first)
     assert result.dnl[61] == pytest.approx(last)
+
+
+# circular comparator code
+def comparator_signals(x, shifts=None):
+    """Sines that cross zero every 16 LSB, comparator j first at transition j + 1."""
+    shifts = shifts or {}
+    return [
+        np.sin(np.pi * (x - (j + 1 - 32) * LSB - shifts.get(j, 0.0)) / (16 * LSB)) for j in range(16)
+    ]
+
+
+def circular_sweep():
+    return np.linspace(-0.6, 0.6, 961)
+
+
+def test_circular_levels_of_ideal_comparators():
+    x = circular_sweep()
+    assert circular_levels(x, comparator_signals(x)) == pytest.approx(IDEAL, abs=1e-5)
+
+
+def test_circular_levels_follow_one_comparator_offset():
+    x = circular_sweep()
+    levels = circular_levels(x, comparator_signals(x, {5: 0.003}))
+    moved = np.zeros(63)
+    moved[[5, 21, 37, 53]] = 0.003
+    assert levels == pytest.approx(IDEAL + moved, abs=1e-5)
+
+
+def test_circular_levels_reject_reversed_comparators():
+    x = circular_sweep()
+    with pytest.raises(ValueError, match="out of order|twice|no crossing"):
+        circular_levels(x, list(reversed(comparator_signals(x))))
+
+
+def test_circular_levels_reject_a_halved_lsb():
+    x = circular_sweep()
+    with pytest.raises(ValueError):
+        circular_levels(x, comparator_signals(x), lsb=LSB / 2)
+
+
+def test_circular_levels_need_every_crossing():
+    x = circular_sweep()
+    signals = comparator_signals(x)
+    signals[7] = np.ones_like(x)
+    with pytest.raises(ValueError, match=r"no crossing found for transitions \[8, 24, 40, 56\]"):
+        circular_levels(x, signals)
+
+
+def test_circular_levels_need_sixteen_comparators():
+    x = circular_sweep()
+    with pytest.raises(ValueError, match="16 comparator signals"):
+        circular_levels(x, comparator_signals(x)[:15])
