@@ -97,11 +97,11 @@ module encoder (
   assign fine_code = f4 ? 5'd0 - ones : ones;
 
   // select the coarse bit and clamp outside the window
-  // OVR comes from the comparators at -400 and +400 mV alone, because beyond about
-  // 440 mV the fine code no longer tells the side and would leave the clamp to chance.
+  // Beyond about 440 mV every folder limits and f4 is left to comparator 15's offset,
+  // so the comparators at -400 and +400 mV clamp D as well and set OVR alone.
   assign msb        = f4 ? c40_p : c24_p;
-  assign clamp_high = !w_p && msb && !f4;
-  assign clamp_low  = !w_p && !msb && f4;
+  assign clamp_high = chi_p || (!w_p && msb && !f4);
+  assign clamp_low  = !clo_p || (!w_p && !msb && f4);
 
   // register the outputs
   // D and OVR change on the second rising edge after the sampling edge: the
@@ -112,7 +112,7 @@ module encoder (
       d   <= '0;
       ovr <= 1'b0;
     end else begin
-      d   <= clamp_high ? 6'd63 : clamp_low ? 6'd0 : {msb, fine_code};
+      d   <= clamp_low ? 6'd0 : clamp_high ? 6'd63 : {msb, fine_code};
       ovr <= chi_p || !clo_p;
     end
 

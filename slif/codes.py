@@ -8,7 +8,7 @@ def _majority(a, b, c):
 def decode(fine, c24, c40, w, clo, chi):
     """Code and OVR for the 16 fine comparator bits (comparator 0 first) and the coarse bits.
 
-    clo is high above -400 mV and chi above +400 mV, and OVR is set from them alone.
+    clo is high above -400 mV and chi above +400 mV. Outside them D is clamped and OVR set.
     """
     if len(fine) != 16:
         raise ValueError(f"16 fine comparators expected, not {len(fine)}")
@@ -19,8 +19,8 @@ def decode(fine, c24, c40, w, clo, chi):
     fine_code = 32 - ones if f4 else ones
     msb = int(c40) if f4 else int(c24)
     overrange = int(bool(chi) or not clo)
-    if not w and msb and not f4:
-        return 63, overrange
-    if not w and not msb and f4:
+    if not clo or (not w and not msb and f4):
         return 0, overrange
+    if chi or (not w and msb and not f4):
+        return 63, overrange
     return 32 * msb + fine_code, overrange

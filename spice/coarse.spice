@@ -42,6 +42,61 @@ cwop OUTP VSS 15f
 cwon OUTN VSS 15f
 .ends coarse_quad
 
+* edge quad, a coarse quad with eight units a transistor
+* OVR is judged 10 mV either side of +/-400 mV, so its offset must stay near 2 mV sigma,
+* which eight units give. Tails and loads are the coarse quad's.
+.subckt coarse_edge_quad VINP VINN TA TB OUTP OUTN VBL VCAS AVDD VSS
+xqa1_1 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_2 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_3 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_4 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_5 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_6 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_7 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_8 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa2_1 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_2 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_3 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_4 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_5 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_6 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_7 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_8 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqb1_1 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_2 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_3 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_4 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_5 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_6 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_7 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_8 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb2_1 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_2 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_3 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_4 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_5 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_6 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_7 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_8 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xrea1 ea1 tla VSS rppd w=4u l=1.27u
+xrea2 ea2 tla VSS rppd w=4u l=1.27u
+xreb1 eb1 tlb VSS rppd w=4u l=1.27u
+xreb2 eb2 tlb VSS rppd w=4u l=1.27u
+xqta tla VBL eta VSS npn13G2 Nx=1 selft=0
+xrta eta VSS VSS rppd w=1u l=3.73u
+xqtb tlb VBL etb VSS npn13G2 Nx=1 selft=0
+xrtb etb VSS VSS rppd w=1u l=3.73u
+xqcp OUTP VCAS sp VSS npn13G2 Nx=4 selft=0
+xqcn OUTN VCAS sn VSS npn13G2 Nx=4 selft=0
+xrlp gt OUTP VSS rppd w=3u l=19.7u
+xrln gt OUTN VSS rppd w=3u l=19.7u
+xrcm AVDD gt VSS rppd w=4u l=16.45u
+cwsp sp VSS 5f
+cwsn sn VSS 5f
+cwop OUTP VSS 15f
+cwon OUTN VSS 15f
+.ends coarse_edge_quad
+
 * one-fold stage
 * The fine path's folder pair, alone, so the coarse bits see the same knee and delay.
 * 3.2k of common-mode drop puts its output at the ring's level, AVDD - 0.5 V.
@@ -106,8 +161,8 @@ xqlo VINP VINN LT14 LT2 qlop qlon VBL VCAS AVDD VSS coarse_quad
 xqhi VINP VINN LT2 LT14 qhip qhin VBL VCAS AVDD VSS coarse_quad
 
 * overrange quads
-xqbot VINP VINN LT16 REFT LOP LON VBL VCAS AVDD VSS coarse_quad
-xqtop VINP VINN REFT LT16 HIP HIN VBL VCAS AVDD VSS coarse_quad
+xqbot VINP VINN LT16 REFT LOP LON VBL VCAS AVDD VSS coarse_edge_quad
+xqtop VINP VINN REFT LT16 HIP HIN VBL VCAS AVDD VSS coarse_edge_quad
 
 xf24 q24p q24n C24P C24N VBH AVDD VSS coarse_fold
 xf40 q40p q40n C40P C40N VBH AVDD VSS coarse_fold

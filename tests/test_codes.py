@@ -39,6 +39,13 @@ def test_overrange_follows_its_own_comparators():
     assert decode(fine, c24, c40, w, 0, 0) == (0, 1)
 
 
+def test_overrange_clamps_a_limited_fine_code():
+    # Beyond about 440 mV every fine signal sits near zero, so f4 and the rest are offsets.
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0]
+    assert decode(pattern, 0, 0, 0, 0, 0) == (0, 1)
+    assert decode(pattern, 1, 1, 0, 1, 1) == (63, 1)
+
+
 def test_overrange_does_not_wait_for_the_clamp():
     # The fine code has not wrapped yet, so the clamp is off, but the input is past 400 mV.
     fine, c24, c40, w, _, _ = comparators(63)
