@@ -6,7 +6,7 @@ from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 FINE = [f"cmp{j}" for j in range(16)]
-PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "dclk", "avdd", "dvdd", "0"]
+PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 LOOPS = ["vbh", "vbl"]
 
 

@@ -61,10 +61,21 @@ def sources(stimulus):
     ]
 
 
+def comparators():
+    """Instance names of the comparators in the top level."""
+    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
+    return [line.split()[0] for line in text if line.split() and line.split()[-1] == "comparator"]
+
+
 def control(stop, record):
     pairs = unique_pairs("slif", "xslif", PORTS)
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
     lines = [
+        "",
+        "* slave latch states at the start",
+        "* With CLKP low every slave holds, and a latch has three DC solutions. Without these",
+        "* nodesets the Gear run at fast stopped within 0.5 ns (doc/notes/gear-timestep.md).",
+        *[f".nodeset v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()],
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
