@@ -7,15 +7,16 @@
 * 3.5k sinks 100 uA. It serves every sink under an AVDD-hung node.
 * VBL: 0.12 V on the emitter resistor (Nx=1 over 1.2k sinks 100 uA), for the gain-stage
 * tails, whose emitters follow the input and leave only 0.5 V at 2.3 V and -20 C.
-* VCAS: cascode base line at AVDD - 0.25 V.
+* VCAS: cascode base line at 0.9 x AVDD (AVDD - 0.25 V at 2.5 V).
 * VBHSENSE and VBLSENSE are the reference bases, tied to VBH and VBL at the top level.
 * They are ports so that a testbench can break each loop for its loop gain.
 .subckt bias IREF VBH VBHSENSE VBL VBLSENSE VCAS AVDD VSS
 
 * VBH reference and its follower
-* The 4k in the collector takes 0.4 V off the reference's VCE, which would reach 1.7 V at
-* -20 C with two Vbe on the IREF pin.
-xrr1c IREF cr1 VSS rppd w=1u l=15.1u
+* The diode in the collector takes one Vbe off the reference's VCE, which would otherwise
+* carry the two Vbe of the IREF pin. A resistor there drops nothing while IREF rises, and
+* left the reference at 1.57 V at -20 C during power-up.
+xqr1d IREF IREF cr1 VSS npn13G2 Nx=1 selft=0
 xqr1 cr1 VBHSENSE er1 VSS npn13G2 Nx=1 selft=0
 xrr1e er1 VSS VSS rppd w=1u l=13.2u
 xqf1 cf1 IREF VBH VSS npn13G2 Nx=1 selft=0
@@ -32,7 +33,8 @@ xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
 
 * VBL reference and its follower
 * 10k over the follower drops 0.5 V at its 50 uA, which keeps its VCE under 1.4 V at 2.7 V.
-xrr2c irl cr2 VSS rppd w=1u l=15.1u
+* The reference's collector diode works as in the VBH loop.
+xqr2d irl irl cr2 VSS npn13G2 Nx=1 selft=0
 xqr2 cr2 VBLSENSE er2 VSS npn13G2 Nx=1 selft=0
 xrr2e er2 VSS VSS rppd w=1u l=4.35u
 xqf2 cf2 irl VBL VSS npn13G2 Nx=1 selft=0
@@ -40,11 +42,10 @@ xrf2c AVDD cf2 VSS rppd w=1u l=38.2u
 xrf2b VBL VSS VSS rppd w=1u l=76.7u
 
 * cascode base line
-* 200 uA over 1.25k from AVDD. The 4k under VCAS keeps the sink's VCE under 1.3 V at 2.7 V.
+* A 1.25k over 11.25k divider from AVDD, 200 uA at 2.5 V. It needs no npn sink, which
+* carried AVDD whenever VBH was low (1.78 V at 2.3 V with the ladder sinks saturated).
 xrcas AVDD VCAS VSS rppd w=2u l=9.35u
-xrcasd VCAS ccas VSS rppd w=1u l=15.1u
-xqcas ccas VBH ecas VSS npn13G2 Nx=2 selft=0
-xrcase ecas VSS VSS rppd w=2u l=13.2u
+xrcasb VCAS VSS VSS rppd w=2u l=86.3u
 
 * bias line decoupling
 * MIM capacitors hold the lines against the kick of 19 comparator tails switching at every
@@ -57,7 +58,9 @@ xdeci IREF VSS cap_cmim w=26u l=26u
 * VBL loop compensation
 * The mirror output is the VBL loop's high-impedance node. Without a capacitor there the
 * loop crosses over near 0.7 GHz with 15 degrees of margin, and 2 pF brings it to 50 MHz.
-xdecr irl VSS cap_cmim w=36.5u l=36.5u
+* It goes to AVDD, not VSS, so that irl and VBL rise with AVDD at power-up. Held to VSS,
+* it kept VBL down until AVDD reached about 1.6 V, with AVDD across the follower.
+xdecr irl AVDD cap_cmim w=36.5u l=36.5u
 
 * estimated wire load of the bias lines
 cwh VBH VSS 200f
