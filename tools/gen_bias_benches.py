@@ -267,8 +267,10 @@ def powerup():
     lines += [
         "",
         "* The supplies ramp over microseconds, far slower than any bias node settles, so a",
-        "* 50 ns step follows every node.",
-        ".option klu",
+        "* 50 ns step follows every node. With trapezoidal integration the run stopped with",
+        "* 'timestep too small' at the bias reference as AVDD passed about 1.5 V, and gear",
+        "* integration gets through.",
+        ".option klu itl4=100 method=gear",
         ".save i(vavdd)",
         *saves(pairs, ["avdd", "dvdd", "iref", "reft", "xslif.vbh", "xslif.vbl"]),
         "",
