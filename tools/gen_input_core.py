@@ -62,11 +62,6 @@ def stage(k):
         f"xrln{k} gt{k} G{k}N VSS rppd w=3u l=19.7u",
         f"* common-mode drop, 0.25 V at 230 uA, keeps the folder pairs out of saturation",
         f"xrcm{k} AVDD gt{k} VSS rppd w=4u l=16.45u",
-        f"* estimated wire load",
-        f"cws{k}p sp{k} VSS 20f",
-        f"cws{k}n sn{k} VSS 20f",
-        f"cwg{k}p G{k}P VSS 15f",
-        f"cwg{k}n G{k}N VSS 15f",
     ]
     return lines
 
@@ -83,9 +78,6 @@ def main():
     lines += ladder()
     for k in range(STAGES):
         lines += [""] + stage(k)
-    lines += ["", "* estimated wire load of the input and tap buses",
-              "cwvinp VINP VSS 150f", "cwvinn VINN VSS 150f"]
-    lines += [f"cwlt{j} LT{j} VSS 20f" for j in range(1, 17)]
     lines += [".ends input_core"]
     path = Path(__file__).resolve().parent.parent / "spice" / "input_core.spice"
     path.write_text("\n".join(lines) + "\n")
