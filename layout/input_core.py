@@ -1,0 +1,356 @@
+# Input core layout
+import os
+import pya
+
+UNITS = 48
+ROW_UNITS = 24
+ROW_PITCH = 8.0
+UNIT_PITCH = 6.7
+STAGE_PITCH = 64.0
+TAP_PITCH = 32.0
+TOP = 512.0
+CHANNEL_INNER = -59.0
+TRACK_PITCH = 1.6
+STAGE_ORIGIN_X = -264.0
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("input_core")
+
+LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126, "V1": 19, "TV1": 125, "pSD": 14}
+layer_index = {name: layout.layer(number, 0) for name, number in LAYERS.items()}
+label_index = {name: layout.layer(number, 25) for name, number in LAYERS.items()}
+
+# place each PCell variant once
+variants = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+        if variants[key] is None:
+            raise SystemExit(f"PCell {name} {params} not found")
+    return variants[key]
+
+
+def place(cell, device, x, y, mirror=False):
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(mirror and pya.DTrans.M90 or pya.DTrans.R0, x, y)))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer_index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(cell, layer, x1, x2, y, width):
+    box(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(cell, layer, x, y1, y2, width):
+    box(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+
+
+def via(cell, bottom, top_layer, x, y, columns=1, rows=1):
+    names = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5"}
+    stack = pcell("via_stack", b_layer=names[bottom], t_layer=names[top_layer], vn_columns=columns, vn_rows=rows)
+    place(cell, stack, x, y)
+
+    # widen the middle pads of narrow stacks to the minimum metal area
+    if rows == 1:
+        for middle in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
+            hwire(cell, middle, x - 0.5, x + 0.5, y, 0.2)
+
+
+def label(layer, text, x, y, width=0.6, height=0.6):
+    box(top, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    top.shapes(label_index[layer]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+# devices
+unit = pcell("npn13G2", Nx=1)
+wide = pcell("npn13G2", Nx=10)
+tap_strip = pcell("ptap1", w=f"{(ROW_UNITS + 2) * UNIT_PITCH:.1f}u", l="0.6u")
+periphery_strip = pcell("ptap1", w="29u", l="0.6u")
+r_degeneration = pcell("rppd", w="4u", l="1.27u")
+r_tail = pcell("rppd", w="1u", l="3.73u")
+r_load = pcell("rppd", w="3u", l="19.7u")
+r_common = pcell("rppd", w="4u", l="16.45u")
+r_segment = pcell("rppd", w="20u", l="0.69u")
+r_sink = pcell("rppd", w="4u", l="5.12u")
+
+# unit pins, from the PCell
+C_Y, B_Y = 1.13, -1.14
+STRIP = 3.9
+STRIP_M1 = STRIP + 0.3
+
+# gain stage cell
+stage = layout.create_cell("gain_stage")
+
+# rows in A1 A2 B1 B2 B2 B1 A2 A1 order put every position's centroid at the stage centre
+POSITIONS = {"a1": ("sn", "vinp", "ea1"), "a2": ("sp", "tapa", "ea2"),
+             "b1": ("sp", "vinn", "eb1"), "b2": ("sn", "tapb", "eb2")}
+ROW_ORDER = ["a1", "a2", "b1", "b2", "b2", "b1", "a2", "a1"]
+OUTER = {"sn": -4.6, "sp": -6.2, "ea1": -7.8, "ea2": -9.4, "eb1": -11.0, "eb2": -12.6}
+VSS_X = -14.4
+INNER = {"vinp": 172.5, "vinn": 174.1, "tapb": 175.7, "tapa": 177.3}
+INNER_EDGE = 179.0
+FEED_Y = {"tapb": 26.0, "tapa": 30.0}
+VBL_X, VCAS_X, AVDD_X = -50.0, -52.5, -55.0
+first, last = UNIT_PITCH, ROW_UNITS * UNIT_PITCH
+
+for row, position in enumerate(ROW_ORDER):
+    y = row * ROW_PITCH
+    collector, base, emitter = POSITIONS[position]
+
+    # place units, one dummy at each end
+    for column in range(ROW_UNITS + 2):
+        place(stage, unit, column * UNIT_PITCH, y)
+    place(stage, tap_strip, -3.35, y + STRIP)
+
+    # join pins along the row
+    box(stage, "M1", first - 0.925, y + 1.01, last + 0.925, y + 1.25)
+    box(stage, "M1", first - 0.975, y - 1.26, last + 0.975, y - 1.02)
+    box(stage, "M2", first - 0.925, y - 0.785, last + 0.925, y + 0.77)
+
+    # tie dummies to the substrate strip so that LVS drops them
+    for dummy in (0.0, (ROW_UNITS + 1) * UNIT_PITCH):
+        box(stage, "M1", dummy + 0.6, y - 1.26, dummy + 0.9, y + STRIP_M1)
+        box(stage, "V1", dummy + 0.655, y - 0.095, dummy + 0.845, y + 0.095)
+
+    # jump collector and emitter over the dummy to the outer risers
+    via(stage, "M1", "M3", first, y + C_Y, 2)
+    hwire(stage, "M3", first + 0.35, OUTER[collector] - 0.4, y + C_Y + 0.0, 0.2)
+    via(stage, "M3", "M4", OUTER[collector], y + C_Y)
+    via(stage, "M2", "M3", first, y, 2, 2)
+    hwire(stage, "M3", first + 0.35, OUTER[emitter] - 0.4, y, 0.6)
+    via(stage, "M3", "M4", OUTER[emitter], y)
+
+    # jump the base inward to its riser
+    via(stage, "M1", "M3", last, y + B_Y, 2)
+    hwire(stage, "M3", last - 0.35, INNER[base] + 0.4, y + B_Y, 0.2)
+    via(stage, "M3", "M4", INNER[base], y + B_Y)
+
+    # tie the substrate strip to the VSS riser
+    hwire(stage, "M1", -46.0, -3.0, y + STRIP_M1, 0.26)
+    via(stage, "M1", "M4", VSS_X, y + STRIP_M1)
+
+# merge the implant of units, strips and stacked stages
+box(stage, "pSD", -3.35, -3.33, (ROW_UNITS + 1) * UNIT_PITCH + 3.35, STAGE_PITCH - 3.33)
+box(stage, "pSD", -45.03, -3.33, -15.97, 3 * ROW_PITCH + STRIP + 0.63)
+
+# risers
+for name, x in OUTER.items():
+    vwire(stage, "M4", x, -2.0, 58.0, 0.8)
+vwire(stage, "M4", VSS_X, -3.5, 60.5, 1.2)
+for name, x in INNER.items():
+    if name.startswith("vin"):
+        vwire(stage, "M4", x, -3.5, 60.5, 0.8)
+    else:
+        vwire(stage, "M4", x, -2.0, 58.0, 0.8)
+        hwire(stage, "M5", x - 0.4, INNER_EDGE, FEED_Y[name], 0.6)
+        via(stage, "M4", "M5", x, FEED_Y[name])
+for x in (VBL_X, VCAS_X, AVDD_X):
+    vwire(stage, "M4", x, -3.5, 60.5, 1.5)
+
+# substrate strips beside tails and cascodes
+for row in range(4):
+    place(stage, periphery_strip, -45.0, row * ROW_PITCH + STRIP)
+
+# tails, 115 uA each
+TAIL_A, TAIL_B = -24.0, -40.0
+for x in (TAIL_A, TAIL_B):
+    place(stage, unit, x, 0.0)
+    via(stage, "M1", "M3", x, B_Y)
+    box(stage, "M2", x - 0.925, -0.5, x + 4.5, 0.3)
+    vwire(stage, "M2", x + 4.5, -2.43, 0.3, 0.3)
+    place(stage, r_tail, x + 4.0, -2.0)
+    box(stage, "V1", x + 4.405, -2.375, x + 4.595, -2.185)
+    box(stage, "M1", x + 4.02, 2.0, x + 4.98, STRIP_M1)
+hwire(stage, "M3", VBL_X, TAIL_A + 0.3, B_Y, 0.3)
+via(stage, "M3", "M4", VBL_X, B_Y)
+
+# degeneration, one resistor a position
+DEGENERATION = {"ea1": -28.0, "ea2": -23.0, "eb1": -44.0, "eb2": -39.0}
+DEGENERATION_Y = 8.0 - 0.635
+for name, x in DEGENERATION.items():
+    place(stage, r_degeneration, x, DEGENERATION_Y)
+bottom_pin, top_pin = DEGENERATION_Y - 0.28, DEGENERATION_Y + 1.55
+
+# join resistor tops to their tail collectors
+for left, tail in ((DEGENERATION["ea1"], TAIL_A), (DEGENERATION["eb1"], TAIL_B)):
+    box(stage, "M1", left + 0.02, top_pin - 0.15, left + 8.98, top_pin + 0.15)
+    box(stage, "V1", tail - 0.095, top_pin - 0.095, tail + 0.095, top_pin + 0.095)
+    box(stage, "V1", tail - 0.095, 1.035, tail + 0.095, 1.225)
+    vwire(stage, "M2", tail, 1.03, top_pin + 0.15, 0.3)
+
+# route resistor bottoms to the emitter risers on free M3 levels
+EMITTER_ROUTES = {"ea1": (-26.0, 5.8), "ea2": (-21.0, 11.0), "eb1": (-42.0, 3.0), "eb2": (-37.0, 13.8)}
+for name, (x, level) in EMITTER_ROUTES.items():
+    via(stage, "M1", "M3", x, bottom_pin)
+    vwire(stage, "M3", x, min(bottom_pin, level) - 0.15, max(bottom_pin, level) + 0.15, 0.3)
+    hwire(stage, "M3", x - 0.15, OUTER[name] + 0.4, level, 0.3)
+    via(stage, "M3", "M4", OUTER[name], level)
+
+# cascodes on VCAS
+CASCODE_X = -41.0
+for y, emitter, level in ((16.0, "sn", 19.0), (24.0, "sp", 27.0)):
+    place(stage, wide, CASCODE_X, y)
+    via(stage, "M2", "M3", -24.2, y)
+    vwire(stage, "M3", -24.2, y - 0.15, level + 0.15, 0.3)
+    hwire(stage, "M3", -24.35, OUTER[emitter] + 0.4, level, 0.3)
+    via(stage, "M3", "M4", OUTER[emitter], level)
+    via(stage, "M1", "M3", CASCODE_X, y + B_Y)
+    hwire(stage, "M3", VCAS_X, CASCODE_X, y + B_Y, 0.3)
+    via(stage, "M3", "M4", VCAS_X, y + B_Y)
+
+# loads and common-mode resistor
+LOAD_Y = 30.0
+LOAD_P, LOAD_N, COMMON = -30.0, -25.0, -38.0
+place(stage, r_load, LOAD_P, LOAD_Y)
+place(stage, r_load, LOAD_N, LOAD_Y)
+place(stage, r_common, COMMON, LOAD_Y)
+load_bottom, load_top, common_top = LOAD_Y - 0.28, LOAD_Y + 19.98, LOAD_Y + 16.73
+
+# collectors up to the load bottoms
+GP_X, GN_X = -28.5, -22.5
+box(stage, "V1", GP_X - 0.095, 25.145, GP_X + 0.095, 25.335)
+vwire(stage, "M2", GP_X, 25.095, load_bottom + 0.15, 0.3)
+box(stage, "V1", GP_X - 0.095, load_bottom - 0.095, GP_X + 0.095, load_bottom + 0.095)
+box(stage, "M1", -23.5, 17.02, GN_X + 0.3, 17.46)
+box(stage, "V1", GN_X - 0.095, 17.145, GN_X + 0.095, 17.335)
+vwire(stage, "M2", GN_X, 17.095, load_bottom + 0.15, 0.3)
+box(stage, "V1", GN_X - 0.095, load_bottom - 0.095, GN_X + 0.095, load_bottom + 0.095)
+
+# load tops to the common-mode resistor
+box(stage, "M1", LOAD_P + 0.02, load_top - 0.15, LOAD_N + 2.98, load_top + 0.15)
+box(stage, "V1", -29.595, load_top - 0.095, -29.405, load_top + 0.095)
+hwire(stage, "M2", -36.15, -29.35, load_top, 0.3)
+vwire(stage, "M2", -36.0, common_top - 0.15, load_top + 0.15, 0.3)
+box(stage, "V1", -36.095, common_top - 0.095, -35.905, common_top + 0.095)
+
+# common-mode resistor to AVDD
+via(stage, "M1", "M3", -36.0, load_bottom)
+hwire(stage, "M3", AVDD_X, -36.0, load_bottom, 0.3)
+via(stage, "M3", "M4", AVDD_X, load_bottom)
+
+# stages, even on the left of the ladder, odd on the right
+def stage_origin(k):
+    slot = k // 2
+    y = TOP - STAGE_PITCH * slot - 60.5
+    return (STAGE_ORIGIN_X if k % 2 == 0 else -STAGE_ORIGIN_X), y
+
+
+def to_top(k, x, y):
+    ox, oy = stage_origin(k)
+    return (ox + x if k % 2 == 0 else ox - x), oy + y
+
+
+for k in range(16):
+    ox, oy = stage_origin(k)
+    place(top, stage, ox, oy, mirror=(k % 2 == 1))
+    for name, x in (("P", GP_X), ("N", GN_X)):
+        lx, ly = to_top(k, x, 28.0)
+        label("M2", f"G{k}{name}", lx, ly, 0.3, 0.6)
+
+# ladder: every segment sees the same half-link of metal at each end
+def tap_y(j):
+    return TOP - TAP_PITCH * j
+
+
+for j in range(16):
+    place(top, r_segment, -10.0, tap_y(j) - 16.345)
+for j in range(17):
+    low = tap_y(j) - 15.525 if j < 16 else tap_y(j)
+    high = tap_y(j) + 15.525 if j > 0 else tap_y(j)
+    box(top, "M1", -9.98, low, 9.98, high)
+    box(top, "M1", -13.0, tap_y(j) - 1.5, 13.0, tap_y(j) + 1.5)
+    label("M1", "REFT" if j == 0 else f"LT{j}", 0.0, tap_y(j))
+
+# tap decoupling, left for odd taps and right for even
+for j in range(1, 17):
+    side = (0.5e-12 + 1.5e-12 * j / 16) / 1.5e-15
+    size = round(side ** 0.5, 1)
+    cap = pcell("cmim", w=f"{size:.1f}u", l=f"{size:.1f}u")
+    sign = -1 if j % 2 else 1
+    y = tap_y(j)
+    inner = 15.6
+    x0 = -inner - size if sign < 0 else inner
+    place(top, cap, x0, y - size / 2)
+
+    # top plate to the tap
+    box(top, "TM1", sign * (inner + 3.0), y - 2.0, sign * 11.0, y + 2.0)
+    box(top, "M5", sign * 14.0, y - 1.5, sign * 11.0, y + 1.5)
+    box(top, "TV1", sign * 12.5 - 0.21, y - 0.21, sign * 12.5 + 0.21, y + 0.21)
+
+    # bottom plate to VSS
+    outer = inner + size + 0.6
+    box(top, "M5", sign * (outer - 0.5), y - 1.5, sign * 57.0, y + 1.5)
+    via(top, "M4", "M5", sign * 55.5, y, 2, 6)
+for j in range(17):
+    for sign in (-1, 1):
+        has_cap = j > 0 and (sign < 0) == (j % 2 == 1)
+        if has_cap or j < 16:
+            via(top, "M1", "M5" if has_cap else "M3", sign * 12.5, tap_y(j), 2, 2)
+for sign in (-1, 1):
+    vwire(top, "M4", sign * 55.5, -40.0, TOP, 3.0)
+
+# tap tracks: M3 from the ladder, M4 along the channel, M5 into the stage
+for j in range(16):
+    for sign in (-1, 1):
+        k = j if (j % 2 == 0) == (sign < 0) else 15 - j
+        role = "tapb" if k == j else "tapa"
+        track = sign * (-CHANNEL_INNER + TRACK_PITCH * j)
+        _, feed = to_top(k, 0.0, FEED_Y[role])
+        edge, _ = to_top(k, INNER_EDGE, 0.0)
+        hwire(top, "M3", sign * 12.5, track + sign * 0.4, tap_y(j), 1.0)
+        via(top, "M3", "M4", track, tap_y(j), 2, 2)
+        vwire(top, "M4", track, min(feed, tap_y(j)) - 0.5, max(feed, tap_y(j)) + 0.5, 0.8)
+        via(top, "M4", "M5", track, feed)
+        hwire(top, "M5", edge, track - sign * 0.4, feed, 0.6)
+
+# input buses across both halves
+for name, level in (("vinp", TOP + 6.0), ("vinn", TOP + 9.0)):
+    x, _ = to_top(0, INNER[name], 0.0)
+    for sign in (-1, 1):
+        vwire(top, "M4", sign * -x, TOP, level + 0.75, 0.8)
+        via(top, "M3", "M4", sign * -x, level, 1, 3)
+    hwire(top, "M3", x - 0.4, -x + 0.4, level, 1.5)
+    label("M3", name.upper(), 0.0, level)
+
+# supply and bias buses below the array
+BUSES = (("VSS", VSS_X, -40.0, 3.0), ("VBL", VBL_X, -44.0, 1.5), ("VCAS", VCAS_X, -47.0, 1.5), ("AVDD", AVDD_X, -51.0, 3.0))
+for name, local_x, level, width in BUSES:
+    x, _ = to_top(0, local_x, 0.0)
+    for sign in (-1, 1):
+        vwire(top, "M4", sign * -x, level - width / 2, 0.0, 1.5 if name != "VSS" else 1.2)
+        via(top, "M3", "M4", sign * -x, level, 1, 3 if width > 2 else 2)
+    hwire(top, "M3", x - 0.75, -x + 0.75, level, width)
+    label("M3", name, 0.0, level)
+for sign in (-1, 1):
+    via(top, "M3", "M4", sign * 55.5, -40.0, 4, 4)
+
+# ladder sink, two Nx=10 on VBH
+SINK_Y = -24.0
+box(top, "M1", -9.98, SINK_Y + 1.02, 9.98, 0.0)
+box(top, "M1", -21.925, SINK_Y + 1.02, 21.575, SINK_Y + 3.4)
+box(top, "M1", -3.5, SINK_Y - 1.26, 3.1, SINK_Y - 1.02)
+label("M1", "VBH", 0.0, SINK_Y - 1.14, 0.6, 0.24)
+for x, resistor in ((-21.0, -15.0), (4.0, 10.0)):
+    place(top, wide, x, SINK_Y)
+    place(top, r_sink, resistor, -36.0)
+    vwire(top, "M2", resistor + 2.0, -30.75, SINK_Y - 0.785, 0.6)
+    box(top, "V1", resistor + 1.905, -30.695, resistor + 2.095, -30.505)
+    via(top, "M1", "M3", resistor + 2.0, -36.28, 4)
+    vwire(top, "M3", resistor + 2.0, -40.0, -36.28, 1.4)
+
+# substrate strip under the sink
+place(top, pcell("ptap1", w="48u", l="0.6u"), -24.0, SINK_Y - 4.5)
+via(top, "M1", "M3", -18.0, SINK_Y - 4.2)
+vwire(top, "M3", -18.0, -40.0, SINK_Y - 4.2, 0.6)
+
+layout.write(os.path.join(os.environ.get("GDS_DIR", "build/gds"), "input_core.gds"))
+print(f"wrote input_core: {len(variants)} PCell variants, box {top.dbbox()}")
