@@ -138,9 +138,13 @@ for row, position in enumerate(ROW_ORDER):
     hwire(stage, "M1", -46.0, -3.0, y + STRIP_M1, 0.26)
     via(stage, "M1", "M4", VSS_X, y + STRIP_M1)
 
-# merge the implant of units, strips and stacked stages
-box(stage, "pSD", -3.35, -3.33, (ROW_UNITS + 1) * UNIT_PITCH + 3.35, STAGE_PITCH - 3.33)
-box(stage, "pSD", -45.03, -3.33, -15.97, 3 * ROW_PITCH + STRIP + 0.63)
+# close the implant gaps beside the substrate strips
+# The fill stays on the units' outer ring, because a solid pSD over a unit's
+# collector makes it unrecognisable to the extractor.
+for row in range(len(ROW_ORDER)):
+    box(stage, "pSD", -3.35, row * ROW_PITCH + 3.7, (ROW_UNITS + 1) * UNIT_PITCH + 3.35, row * ROW_PITCH + 4.75)
+for low, high in ((3.7, 3.95), (11.8, 12.75), (19.7, 20.75), (27.7, 27.95)):
+    box(stage, "pSD", -45.03, low, -15.97, high)
 
 # risers
 for name, x in OUTER.items():
