@@ -2,14 +2,23 @@
 
 COSIM := build/cosim
 
-.PHONY: build netlists cosim cosim_smoke test signoff
+.PHONY: build netlists layout layout_png cosim cosim_smoke test signoff
 
-build: netlists cosim
+build: netlists cosim layout
 
 # regenerate the generated netlists and benches
 netlists:
 	python3 tools/gen_input_core.py
 	python3 tools/gen_converter_benches.py
+
+# draw the input core
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/input_core.gds
+
+build/gds/input_core.gds: layout/input_core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/input_core.py
 
 cosim: $(COSIM)/encoder_cosim.vvp
 
