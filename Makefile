@@ -20,6 +20,10 @@ build/gds/input_core.gds: layout/input_core.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/input_core.py
 
+# picture of the input core for the documents
+layout_png: layout
+	$(KLAYOUT) -r layout/plot_layout.py
+
 cosim: $(COSIM)/encoder_cosim.vvp
 
 # compile the encoder for d_cosim
