@@ -1,9 +1,8 @@
 # Input core layout
-import os
 import pya
 
 UNITS = 48
-ROW_UNITS = 24
+ROW_UNITS = UNITS // 2
 ROW_PITCH = 8.0
 UNIT_PITCH = 6.7
 STAGE_PITCH = 64.0
@@ -70,7 +69,7 @@ def label(layer, text, x, y, width=0.6, height=0.6):
     top.shapes(label_index[layer]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
-# devices
+# make the device variants
 unit = pcell("npn13G2", Nx=1)
 wide = pcell("npn13G2", Nx=10)
 tap_strip = pcell("ptap1", w=f"{(ROW_UNITS + 2) * UNIT_PITCH:.1f}u", l="0.6u")
@@ -82,15 +81,15 @@ r_common = pcell("rppd", w="4u", l="16.45u")
 r_segment = pcell("rppd", w="20u", l="0.69u")
 r_sink = pcell("rppd", w="4u", l="5.12u")
 
-# unit pins, from the PCell
+# take the unit pin levels from the PCell
 C_Y, B_Y = 1.13, -1.14
 STRIP = 3.9
 STRIP_M1 = STRIP + 0.3
 
-# gain stage cell
+# draw one gain stage cell, so that all 16 stages are alike
 stage = layout.create_cell("gain_stage")
 
-# rows in A1 A2 B1 B2 B2 B1 A2 A1 order put every position's centroid at the stage centre
+# order rows A1 A2 B1 B2 B2 B1 A2 A1, which puts every position's centroid at the stage centre
 POSITIONS = {"a1": ("sn", "vinp", "ea1"), "a2": ("sp", "tapa", "ea2"),
              "b1": ("sp", "vinn", "eb1"), "b2": ("sn", "tapb", "eb2")}
 ROW_ORDER = ["a1", "a2", "b1", "b2", "b2", "b1", "a2", "a1"]
@@ -116,14 +115,14 @@ for row, position in enumerate(ROW_ORDER):
     box(stage, "M1", first - 0.975, y - 1.26, last + 0.975, y - 1.02)
     box(stage, "M2", first - 0.925, y - 0.785, last + 0.925, y + 0.77)
 
-    # tie dummies to the substrate strip so that LVS drops them
+    # tie the end dummies, which give the outer units inner neighbours, to the strip so LVS drops them
     for dummy in (0.0, (ROW_UNITS + 1) * UNIT_PITCH):
         box(stage, "M1", dummy + 0.6, y - 1.26, dummy + 0.9, y + STRIP_M1)
         box(stage, "V1", dummy + 0.655, y - 0.095, dummy + 0.845, y + 0.095)
 
     # jump collector and emitter over the dummy to the outer risers
     via(stage, "M1", "M3", first, y + C_Y, 2)
-    hwire(stage, "M3", first + 0.35, OUTER[collector] - 0.4, y + C_Y + 0.0, 0.2)
+    hwire(stage, "M3", first + 0.35, OUTER[collector] - 0.4, y + C_Y, 0.2)
     via(stage, "M3", "M4", OUTER[collector], y + C_Y)
     via(stage, "M2", "M3", first, y, 2, 2)
     hwire(stage, "M3", first + 0.35, OUTER[emitter] - 0.4, y, 0.6)
@@ -146,8 +145,8 @@ for row in range(len(ROW_ORDER)):
 for low, high in ((3.7, 3.95), (11.8, 12.75), (19.7, 20.75), (27.7, 27.95)):
     box(stage, "pSD", -45.03, low, -15.97, high)
 
-# risers
-for name, x in OUTER.items():
+# draw the risers
+for x in OUTER.values():
     vwire(stage, "M4", x, -2.0, 58.0, 0.8)
 vwire(stage, "M4", VSS_X, -3.5, 60.5, 1.2)
 for name, x in INNER.items():
@@ -160,11 +159,11 @@ for name, x in INNER.items():
 for x in (VBL_X, VCAS_X, AVDD_X):
     vwire(stage, "M4", x, -3.5, 60.5, 1.5)
 
-# substrate strips beside tails and cascodes
+# add substrate strips beside tails and cascodes
 for row in range(4):
     place(stage, periphery_strip, -45.0, row * ROW_PITCH + STRIP)
 
-# tails, 115 uA each
+# place the tails, 115 uA each
 TAIL_A, TAIL_B = -24.0, -40.0
 for x in (TAIL_A, TAIL_B):
     place(stage, unit, x, 0.0)
@@ -177,7 +176,7 @@ for x in (TAIL_A, TAIL_B):
 hwire(stage, "M3", VBL_X, TAIL_A + 0.3, B_Y, 0.3)
 via(stage, "M3", "M4", VBL_X, B_Y)
 
-# degeneration, one resistor a position
+# place the degeneration, one resistor a position
 DEGENERATION = {"ea1": -28.0, "ea2": -23.0, "eb1": -44.0, "eb2": -39.0}
 DEGENERATION_Y = 8.0 - 0.635
 for name, x in DEGENERATION.items():
@@ -199,7 +198,7 @@ for name, (x, level) in EMITTER_ROUTES.items():
     hwire(stage, "M3", x - 0.15, OUTER[name] + 0.4, level, 0.3)
     via(stage, "M3", "M4", OUTER[name], level)
 
-# cascodes on VCAS
+# place the cascodes on VCAS
 CASCODE_X = -41.0
 for y, emitter, level in ((16.0, "sn", 19.0), (24.0, "sp", 27.0)):
     place(stage, wide, CASCODE_X, y)
@@ -211,7 +210,7 @@ for y, emitter, level in ((16.0, "sn", 19.0), (24.0, "sp", 27.0)):
     hwire(stage, "M3", VCAS_X, CASCODE_X, y + B_Y, 0.3)
     via(stage, "M3", "M4", VCAS_X, y + B_Y)
 
-# loads and common-mode resistor
+# place the loads and common-mode resistor
 LOAD_Y = 30.0
 LOAD_P, LOAD_N, COMMON = -30.0, -25.0, -38.0
 place(stage, r_load, LOAD_P, LOAD_Y)
@@ -219,7 +218,7 @@ place(stage, r_load, LOAD_N, LOAD_Y)
 place(stage, r_common, COMMON, LOAD_Y)
 load_bottom, load_top, common_top = LOAD_Y - 0.28, LOAD_Y + 19.98, LOAD_Y + 16.73
 
-# collectors up to the load bottoms
+# take the collectors up to the load bottoms
 GP_X, GN_X = -28.5, -22.5
 box(stage, "V1", GP_X - 0.095, 25.145, GP_X + 0.095, 25.335)
 vwire(stage, "M2", GP_X, 25.095, load_bottom + 0.15, 0.3)
@@ -229,19 +228,19 @@ box(stage, "V1", GN_X - 0.095, 17.145, GN_X + 0.095, 17.335)
 vwire(stage, "M2", GN_X, 17.095, load_bottom + 0.15, 0.3)
 box(stage, "V1", GN_X - 0.095, load_bottom - 0.095, GN_X + 0.095, load_bottom + 0.095)
 
-# load tops to the common-mode resistor
+# join the load tops to the common-mode resistor
 box(stage, "M1", LOAD_P + 0.02, load_top - 0.15, LOAD_N + 2.98, load_top + 0.15)
 box(stage, "V1", -29.595, load_top - 0.095, -29.405, load_top + 0.095)
 hwire(stage, "M2", -36.15, -29.35, load_top, 0.3)
 vwire(stage, "M2", -36.0, common_top - 0.15, load_top + 0.15, 0.3)
 box(stage, "V1", -36.095, common_top - 0.095, -35.905, common_top + 0.095)
 
-# common-mode resistor to AVDD
+# tie the common-mode resistor to AVDD
 via(stage, "M1", "M3", -36.0, load_bottom)
 hwire(stage, "M3", AVDD_X, -36.0, load_bottom, 0.3)
 via(stage, "M3", "M4", AVDD_X, load_bottom)
 
-# stages, even on the left of the ladder, odd on the right
+# place even stages left of the ladder and odd ones mirrored on the right, so each half faces it alike
 def stage_origin(k):
     slot = k // 2
     y = TOP - STAGE_PITCH * slot - 60.5
@@ -260,7 +259,7 @@ for k in range(16):
         lx, ly = to_top(k, x, 28.0)
         label("M2", f"G{k}{name}", lx, ly, 0.3, 0.6)
 
-# ladder: every segment sees the same half-link of metal at each end
+# draw the ladder, where every segment carries the same half-link of metal at each end
 def tap_y(j):
     return TOP - TAP_PITCH * j
 
@@ -274,7 +273,7 @@ for j in range(17):
     box(top, "M1", -13.0, tap_y(j) - 1.5, 13.0, tap_y(j) + 1.5)
     label("M1", "REFT" if j == 0 else f"LT{j}", 0.0, tap_y(j))
 
-# tap decoupling, left for odd taps and right for even
+# place the tap decoupling level with each tap, odd taps left and even taps right
 for j in range(1, 17):
     side = (0.5e-12 + 1.5e-12 * j / 16) / 1.5e-15
     size = round(side ** 0.5, 1)
@@ -285,12 +284,12 @@ for j in range(1, 17):
     x0 = -inner - size if sign < 0 else inner
     place(top, cap, x0, y - size / 2)
 
-    # top plate to the tap
+    # tie the top plate to the tap
     box(top, "TM1", sign * (inner + 3.0), y - 2.0, sign * 11.0, y + 2.0)
     box(top, "M5", sign * 14.0, y - 1.5, sign * 11.0, y + 1.5)
     box(top, "TV1", sign * 12.5 - 0.21, y - 0.21, sign * 12.5 + 0.21, y + 0.21)
 
-    # bottom plate to VSS
+    # tie the bottom plate to VSS
     outer = inner + size + 0.6
     box(top, "M5", sign * (outer - 0.5), y - 1.5, sign * 57.0, y + 1.5)
     via(top, "M4", "M5", sign * 55.5, y, 2, 6)
@@ -302,7 +301,7 @@ for j in range(17):
 for sign in (-1, 1):
     vwire(top, "M4", sign * 55.5, -40.0, TOP, 3.0)
 
-# tap tracks: M3 from the ladder, M4 along the channel, M5 into the stage
+# route each tap on M3 from the ladder, M4 along the channel and M5 into the stage
 for j in range(16):
     for sign in (-1, 1):
         k = j if (j % 2 == 0) == (sign < 0) else 15 - j
@@ -316,7 +315,7 @@ for j in range(16):
         via(top, "M4", "M5", track, feed)
         hwire(top, "M5", edge, track - sign * 0.4, feed, 0.6)
 
-# input buses across both halves
+# join the input risers of both halves
 for name, level in (("vinp", TOP + 6.0), ("vinn", TOP + 9.0)):
     x, _ = to_top(0, INNER[name], 0.0)
     for sign in (-1, 1):
@@ -325,7 +324,7 @@ for name, level in (("vinp", TOP + 6.0), ("vinn", TOP + 9.0)):
     hwire(top, "M3", x - 0.4, -x + 0.4, level, 1.5)
     label("M3", name.upper(), 0.0, level)
 
-# supply and bias buses below the array
+# join the supply and bias lines below the array
 BUSES = (("VSS", VSS_X, -40.0, 3.0), ("VBL", VBL_X, -44.0, 1.5), ("VCAS", VCAS_X, -47.0, 1.5), ("AVDD", AVDD_X, -51.0, 3.0))
 for name, local_x, level, width in BUSES:
     x, _ = to_top(0, local_x, 0.0)
@@ -337,7 +336,7 @@ for name, local_x, level, width in BUSES:
 for sign in (-1, 1):
     via(top, "M3", "M4", sign * 55.5, -40.0, 4, 4)
 
-# ladder sink, two Nx=10 on VBH
+# place the ladder sink, two Nx=10 on VBH
 SINK_Y = -24.0
 box(top, "M1", -9.98, SINK_Y + 1.02, 9.98, 0.0)
 box(top, "M1", -21.925, SINK_Y + 1.02, 21.575, SINK_Y + 3.4)
@@ -351,10 +350,10 @@ for x, resistor in ((-21.0, -15.0), (4.0, 10.0)):
     via(top, "M1", "M3", resistor + 2.0, -36.28, 4)
     vwire(top, "M3", resistor + 2.0, -40.0, -36.28, 1.4)
 
-# substrate strip under the sink
+# add a substrate strip under the sink
 place(top, pcell("ptap1", w="48u", l="0.6u"), -24.0, SINK_Y - 4.5)
 via(top, "M1", "M3", -18.0, SINK_Y - 4.2)
 vwire(top, "M3", -18.0, -40.0, SINK_Y - 4.2, 0.6)
 
-layout.write(os.path.join(os.environ.get("GDS_DIR", "build/gds"), "input_core.gds"))
+layout.write("build/gds/input_core.gds")
 print(f"wrote input_core: {len(variants)} PCell variants, box {top.dbbox()}")
