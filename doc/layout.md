@@ -1,0 +1,59 @@
+# Input core layout
+
+The input core is the one drawn cell of SLIF. `layout/input_core.py` draws it in KLayout from the kit's PCells (npn13G2, rppd, cmim, ptap1 and via stacks), and `make layout` writes `build/gds/input_core.gds`. The cell measures 639.5 um by 574.2 um (0.367 mm2), and `make layout_png` draws the picture below.
+
+![input core layout](layout.png)
+
+## Floorplan
+
+The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, with the two Nx=10 sinks and their emitter resistors below it. The even gain stages G0, G2 to G14 are stacked from top to bottom on the left and the odd stages G1 to G15 on the right, as mirror images of one stage cell. Each of the taps REFT to LT15 feeds one even and one odd stage, through a channel on each side of the ladder.
+
+| region | contents |
+| --- | --- |
+| ladder column | 16 rppd segments of 20 um by 0.69 um at a 32 um pitch, tap capacitors on alternate sides (odd taps left, even taps right) |
+| channels | one M4 track a tap on each side, M3 from the ladder, M5 into the stage |
+| stage, inner side | risers for VINP, VINN and the two taps |
+| stage array | 8 rows of 24 units with one dummy at each end |
+| stage, outer side | collector and emitter risers, degeneration, tails, cascodes, loads and common-mode resistor |
+| top edge | VINP and VINN buses joining both halves |
+| bottom edge | VSS, VBL, VCAS and AVDD buses joining both halves |
+
+## Matching
+
+Every row holds 24 units of one transistor position, and the rows of a stage run A1 A2 B1 B2 B2 B1 A2 A1 from bottom to top (A1 on VINP, A2 on tap t(15 - k), B1 on VINN, B2 on tap t(k)). The centroid of each position is then the centre of the stage in both directions, and the two halves of each pair sit in adjacent rows. The dummies at both ends of a row see the same neighbours as the outer active units. Their collector, base and emitter are tied to the substrate strip above the row, so LVS drops them as shorted devices.
+
+Each ladder segment sits between two halves of identical 20 um wide Metal1 links, and each tap is taken at the middle of its link. The REFT and LT16 ends carry the same half-link, so every segment carries the same metal in its current path. The tap lines carry only base currents.
+
+## Verification
+
+`signoff run signoff/input_core.toml` runs the kit's DRC deck, LVS and capacitance extraction. It then runs `benches/input_core_dc.spice` on the extracted netlist at the three corners. The bench biases the core from the bias cell, loads it with its four folders, drives the inputs through 50 ohm each and sweeps the differential input over +/-420 mV in 2 mV steps. It prints the largest distance of a stage's zero crossing from the line through the G0 and G15 crossings (crossing_error_lsb), the largest distance from the ideal (k - 7.5) x 50 mV (crossing_error_ideal_mv) and the ladder span error.
+
+| check | result |
+| --- | --- |
+| DRC | no violation, 40 s |
+| LVS | 3,316 devices and 56 ports match, 304 s (the 256 dummies dropped) |
+| extraction | 10,265 fF of wiring, no resistance, 303 s |
+
+| figure (input_core_dc) | tt | slow | fast |
+| --- | --- | --- | --- |
+| crossing_error_lsb, extracted | 0.0034 | 0.0042 | 0.0024 |
+| crossing_error_lsb, schematic | 0.0032 | 0.0040 | 0.0021 |
+| crossing_error_ideal_mv, extracted | 0.63 | 4.89 | 3.20 |
+| span_error_pct, extracted | -0.17 | -1.30 | +0.85 |
+
+The limit on crossing_error_lsb is 0.15 LSB, a quarter of the 0.6 LSB INL budget, because the interpolation error of the folding shape, the comparator offsets and the stage mismatch take the rest. The span error is a gain error, which the endpoint INL does not count.
+
+The extracted netlist keeps no selft=0, so self-heating is on in all 3,138 npn. The operating point then needs gmin stepping at tt and fast (true gmin stepping after the dynamic one fails) and converges at every corner. Each extracted run takes about 60 to 70 s against about 30 s for the schematic. Mismatch is not simulated in this configuration.
+
+The extraction puts more wiring on the input and cascode-emitter nodes than the estimated wire loads that the schematic carried before the cell was drawn. Note that the front-end bandwidth figures of the converter benches will move when those benches simulate the extracted core.
+
+| net | estimated load in the schematic | extracted wiring | of which to VSS |
+| --- | --- | --- | --- |
+| VINP | 150 fF | 757 fF (209 fF to its own emitters, 72 fF to VINN) | 402 fF |
+| sp0, sn0 (cascode emitters) | 20 fF | 95 to 98 fF | 47 fF |
+| G0P, G0N (stage outputs, inside the cell) | 15 fF | 4 to 5 fF | |
+| LT8 | 20 fF | 157 fF | 98 fF |
+
+## Planted fault
+
+`tests/faults/layout_row_order.patch` types the last row of every stage as B1 instead of A1, so each stage's VINP position has 24 units and its VINN position 72. The [[fault]] entry in signoff/input_core.toml rebuilds the GDS with `make layout`, and LVS refuses it (emitters=24 and 72 against 48).
