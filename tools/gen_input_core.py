@@ -66,7 +66,23 @@ def stage(k):
     return lines
 
 
-def main():
+def stage_wires(k):
+    return [
+        f"* estimated wire load",
+        f"cws{k}p sp{k} VSS 20f",
+        f"cws{k}n sn{k} VSS 20f",
+        f"cwg{k}p G{k}P VSS 15f",
+        f"cwg{k}n G{k}N VSS 15f",
+    ]
+
+
+def bus_wires():
+    lines = ["* estimated wire load of the input and tap buses",
+             "cwvinp VINP VSS 150f", "cwvinn VINN VSS 150f"]
+    return lines + [f"cwlt{j} LT{j} VSS 20f" for j in range(1, 17)]
+
+
+def netlist(wires):
     outputs = " ".join(f"G{k}P G{k}N" for k in range(STAGES))
     taps = " ".join(f"LT{j}" for j in range(1, 17))
     lines = ["* Input core: reference ladder and 16 quad gain stages",
@@ -77,11 +93,25 @@ def main():
              f".subckt input_core VINP VINN REFT {taps} {outputs} VBL VBH VCAS AVDD VSS", ""]
     lines += ladder()
     for k in range(STAGES):
-        lines += [""] + stage(k)
-    lines += [".ends input_core"]
-    path = Path(__file__).resolve().parent.parent / "spice" / "input_core.spice"
+        lines += [""] + stage(k) + (stage_wires(k) if wires else [])
+    if wires:
+        lines += [""] + bus_wires()
+    return lines + [".ends input_core"]
+
+
+def write(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     print(f"wrote {path} ({len(lines)} lines)")
+
+
+def main():
+    # The converter benches simulate the cell with estimated wire loads until input_core gets
+    # its layout key in signoff/slif.toml. LVS compares the drawn cell with its devices alone,
+    # because it refuses the ideal capacitors of the estimate.
+    root = Path(__file__).resolve().parent.parent
+    write(root / "spice" / "input_core.spice", netlist(wires=True))
+    write(root / "build" / "lvs" / "input_core.spice", netlist(wires=False))
 
 
 if __name__ == "__main__":
