@@ -28,7 +28,10 @@ rinn inn_s vinn 50
 .include ../spice/slif.spice
 xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8 cmp9 cmp10 cmp11 cmp12 cmp13 cmp14 cmp15 c24 c40 w clo chi dclk avdd dvdd 0 slif
 
-.option klu
+* convergence aid
+* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge
+* by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.
+.option klu rshunt=1e10
 .control
 dc vd -0.6 0.6 2.5m
 

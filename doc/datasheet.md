@@ -1,6 +1,6 @@
 # SLIF datasheet
 
-SLIF converts a differential IF signal of up to 0.8 V peak-to-peak into a 6-bit offset-binary word at 200 MS/s. The input drives 16 emitter-coupled quad gain stages on a 17-tap rppd ladder, four four-times folders combine them into four folding signals, and a circular resistive ring interpolates those by four into 16 fine signals. Sixteen master-slave npn comparators digitise the fine signals and three more the coarse channel, all on the same rising clock edge, and a SystemVerilog encoder on the 1.2 V supply forms the code.
+SLIF converts a differential IF signal of up to 0.8 V peak-to-peak into a 6-bit offset-binary word at 200 MS/s. The input drives 16 emitter-coupled quad gain stages on a 17-tap rppd ladder, four four-times folders combine them into four folding signals, and a circular resistive ring interpolates those by four into 16 fine signals. Sixteen master-slave npn comparators digitise the fine signals and five more the coarse channel, all on the same rising clock edge, and a SystemVerilog encoder on the 1.2 V supply forms the code.
 
 Every figure below names the run that made it and is from the schematic: no cell is drawn or extracted yet.
 
@@ -13,7 +13,7 @@ Every figure below names the run that made it and is from the schematic: no cell
 | IREF | analog in | 100 uA, a bandgap voltage over an rppd resistor (it tracks 1/rsh); the pin sits near 1.9 V |
 | CLKP, CLKN | clock in | 200 MHz, 0.6 V pp differential around 1.6 V, through 50 ohm a side |
 | RST_N | in | DVDD CMOS, active low, asserted asynchronously, released on the encoder clock |
-| D[5:0], OVR | out | DVDD CMOS, offset binary; D changes on the second rising edge of DCLK after the sampling edge |
+| D[5:0], OVR | out | DVDD CMOS, offset binary; D changes on the second rising edge of DCLK after the sampling edge. OVR is high beyond -400 and +400 mV, where D holds 0 or 63 |
 | DCLK | out | DVDD CMOS clock, in phase with the sampling clock |
 | AVDD | supply | 2.5 V (2.3 to 2.7 V) |
 | DVDD | supply | 1.2 V (1.14 to 1.26 V) |
