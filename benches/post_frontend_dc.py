@@ -17,7 +17,6 @@ COARSE_LABELS = ["c24", "c40", "w", "clo", "chi"]
 CHECKED = [0, 1, 15, 16, 31, 32, 47, 48, 62, 63]
 OVERRANGE_POINTS = [-0.6, -0.45, -0.41, -0.39, 0.39, 0.41, 0.45, 0.6]
 OVERRANGE_THRESHOLD = 0.4
-SCALED_WITHIN = 0.42
 
 
 def bits_at(table, names, vd, point):
@@ -78,22 +77,18 @@ def main():
     print(f"decode_errors = {errors}")
 
     # code and OVR beyond full scale
-    # The overrange quads sit on the ladder's ends, so their thresholds follow the ladder's
-    # span, which mismatch between the ladder and the IREF resistor moves by a few percent.
-    # The points next to +/-400 mV are therefore scaled by the measured LSB from the measured
-    # middle, and OVR is expected exactly beyond 32 LSB. The expected code counts the levels
-    # below the point.
+    # The expected code counts the measured levels below the point, and OVR is expected
+    # exactly outside +/-400 mV. The overrange quads sit on the ladder's ends, so their
+    # thresholds follow the ladder's span, which mismatch between the ladder and the IREF
+    # resistor moves by a few percent; the thresholds are printed in LSB from the middle too.
     overrange_errors = 0
-    for nominal in OVERRANGE_POINTS:
-        point = nominal
-        if abs(nominal) < SCALED_WITHIN:
-            point = levels[31] + nominal * result.lsb / IDEAL_LSB
+    for point in OVERRANGE_POINTS:
         if not vd[0] <= point <= vd[-1]:
-            raise SystemExit(f"the sweep does not reach {point:.4f} V")
+            raise SystemExit(f"the sweep does not reach {point} V")
         decoded, overrange = decode(bits_at(table, MASTERS, vd, point), *bits_at(table, COARSE, vd, point))
         expected = int(np.searchsorted(levels, point))
-        expected_overrange = int(abs(nominal) > OVERRANGE_THRESHOLD)
-        label = point_label(nominal)
+        expected_overrange = int(abs(point) > OVERRANGE_THRESHOLD)
+        label = point_label(point)
         print(f"code_at_{label} = {decoded}")
         print(f"ovr_at_{label} = {overrange}")
         overrange_errors += (decoded != expected) or (overrange != expected_overrange)
