@@ -110,8 +110,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R20
      - The comparator's own offset is about 4 mV (single Nx=1 preamp units), 1.1 to 1.6 mV referred to the input with the front end's gain of 3 to 4, against the 0.5 mV the first review assumed.
      - minor
-     - A mismatch bench of the comparator, and four units a side in the preamp if the model shows a loss.
-     - not covered yet: frontend_dc measures at the comparator inputs.
+     - Take the DC transition levels at the comparators' tracking masters, and build the preamp from four separate units a side.
+     - frontend_dc takes its levels from every master's outputs and prints comparator_shift_sigma_lsb (0.038 to 0.089 LSB over the 20 mismatch samples at tt with four units a side); dnl_mismatch and inl_mismatch count the offsets.
    * - R21
      - The comments said no device heats by more than about 2 K, which holds for Nx=4 only; Nx=1 devices reach about 4.5 K.
      - minor
