@@ -60,6 +60,9 @@ def main():
     for name, label in zip(COARSE, COARSE_LABELS):
         for index, level in enumerate(crossings(vd, table[name])):
             print(f"{label}_threshold{index}_mv = {level * 1e3:.2f}")
+    for name, label in zip(COARSE[3:], COARSE_LABELS[3:]):
+        for index, level in enumerate(crossings(vd, table[name])):
+            print(f"{label}_threshold{index}_lsb = {(level - levels[31]) / result.lsb:.3f}")
 
     # decoded code at the middle of chosen codes
     # The middle is taken between the measured transition levels, so that a gain error of the
@@ -75,7 +78,9 @@ def main():
 
     # code and OVR beyond full scale
     # The expected code counts the measured levels below the point, and OVR is expected
-    # exactly outside +/-400 mV.
+    # exactly outside +/-400 mV. The overrange quads sit on the ladder's ends, so their
+    # thresholds follow the ladder's span, which mismatch between the ladder and the IREF
+    # resistor moves by a few percent; the thresholds are printed in LSB from the middle too.
     overrange_errors = 0
     for point in OVERRANGE_POINTS:
         if not vd[0] <= point <= vd[-1]:
