@@ -70,7 +70,7 @@ foreach n e0a e0b e1a e1b t0 et0 t1 et1 ed etd
   save v(xcoarse.xfw.{$n})
 end
 save v(iref) v(vbh) v(vbl) v(vcas)
-foreach n cr1 er1 cf1 cm1 em1 cr2 er2 cf2 ccas ecas
+foreach n cr1 er1 cf1 cm1 em1 irl cr2 er2 cf2
   save v(xbias.{$n})
 end
 
@@ -378,10 +378,15 @@ if vce > vce_max_v
   let vce_max_v = vce
   set vce_max_at = "xbias.qf2"
 end
-let vce = vecmax(v(xbias.ccas) - v(xbias.ecas))
+let vce = vecmax(v(iref) - v(xbias.cr1))
 if vce > vce_max_v
   let vce_max_v = vce
-  set vce_max_at = "xbias.qcas"
+  set vce_max_at = "xbias.qr1d"
+end
+let vce = vecmax(v(xbias.irl) - v(xbias.cr2))
+if vce > vce_max_v
+  let vce_max_v = vce
+  set vce_max_at = "xbias.qr2d"
 end
 print vce_max_v
 echo highest VCE in $vce_max_at

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -80,18 +80,18 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R14
      - The VBL reference (xqr2, 4k, node irl, follower xqf2) is a feedback loop whose only capacitance sits on the follower's low-impedance output. By hand model it has a pole pair at 0.57 to 0.87 GHz with a damping ratio of 0.09 to 0.18, although the plan calls the bias open loop.
      - major
-     - Put 0.3 to 1 pF on irl, or a damping resistor ahead of the VBL capacitor, and show the loop's stability.
-     - not covered yet: no loop-gain or IREF-step bench exists. The whole-converter runs stop with 'timestep too small' at clock edges, which such ringing could cause; that link is not shown.
+     - Confirmed by simulation: 15 degrees of margin at 698 MHz at tt. A 2 pF MIM capacitor on irl (now returned to AVDD, so that VBL rises with AVDD at power-up) gives the loop its dominant pole. The bias lines stay within 2 mV at the clock edges where the fast transients stopped, so that stop had another cause (R23).
+     - bias_loop breaks each reference loop at the reference's base (VBHSENSE, VBLSENSE) and prints the least phase margin, held to 45 degrees at every corner (bias_stability).
    * - R15
      - At 2.7 V and -20 C, a legal point that no locked corner runs, the clock receiver's off-side VCE reaches about 1.50 V with its edge excursion, and at 2.3 V and 85 C the gain-stage input VCE falls to about 0.30 V.
      - major
-     - Let the receiver's collector drop grow with AVDD, or cascode the receiver pair.
-     - not covered yet: clock_buffer and stage_headroom run only at the three locked corners.
+     - Confirmed: 1.503 V at 2.7 V and -20 C. The receiver's shared collector resistor drops 0.49 V and the receiver pair is Nx=2, which gives 1.461 V at worst over the corners and both temperatures. The input VCE at 2.3 V stays near 0.3 V and is open.
+     - vce_clock_temperature, vce_frontend_temperature and input_headroom_temperature run clock_buffer and stage_headroom at every corner's supply at -20 and 85 C.
    * - R16
      - An extracted netlist does not keep selft=0, so the drawn input core brings self-heating back to 3,138 npn, and the operating point did not converge with about 440 self-heated devices.
      - major
-     - Before layout, run frontend_dc and the converter's operating point with self-heating on in the input core, with nodesets or a staged operating point if it fails.
-     - not covered yet.
+     - Before the extracted core goes into the converter, run the converter with self-heating on in the input core. The attempts are recorded in the self-heating note. The drawn core's own DC bench runs with self-heating on at every corner.
+     - open: input_core_dc (signoff/input_core.toml, extracted); the converter benches still simulate the schematic core with selft=0.
    * - R17
      - Beyond about +/-0.44 V all four folders sit in the same state and comparator 15 reads exactly zero, so its offset sets f4, and OVR is wrong on one side of the range (D stays right).
      - minor
@@ -117,3 +117,48 @@ The plan was reviewed before design work by three passes that had no part in it,
      - minor
      - Wording corrected to about 5 K.
      - the cells' comments and the self-heating note.
+   * - R22
+     - frontend_dc read the ring taps, so the comparators' own offsets (about 4 mV, 0.09 to 0.13 LSB at the input) were outside the DNL and INL rows.
+     - major
+     - The transition levels come from each comparator's master outputs with the clock held, and the preamp has four separate units a side, which halves its offset (R20).
+     - frontend_dc at every corner and over 20 mismatch samples prints dnl_max_lsb and inl_max_lsb at the masters, ring_dnl_max_lsb and ring_inl_max_lsb at the taps, and comparator_shift_sigma_lsb.
+   * - R23
+     - With CLKP low every slave latch has three DC solutions. Operating points took the metastable one, and in the converter transients every slave then flipped within 0.5 ns and stopped the run.
+     - major
+     - The converter benches hold each slave in one stable state for the operating point (.ic without uic, freed at t = 0). frontend_dc, whose levels come from the masters, converges its mismatch samples with a 10 Gohm node shunt.
+     - converter_sine and converter_ramp at every corner; frontend_dc over 20 samples and gain_offset over 30.
+   * - R24
+     - A whole-converter run took 57 to 65 CPU minutes, and self-heating in 3,138 extracted devices would take it past its 90-minute limit.
+     - major
+     - The CPU time and time points of each whole-converter run are measured and kept in the README. Gear integration, which the fast corner needs, costs about 20 % more than the trapezoidal rule at tt, with identical codes.
+     - the README's run-time table; CI's wall time.
+   * - R25
+     - The converter benches drove the clock at 1.2 V pp differential, twice the datasheet's level.
+     - major
+     - Every bench drives CLKP and CLKN from 1.45 to 1.75 V, and the whole-converter rows were run again.
+     - converter_sine and converter_ramp at every corner.
+   * - R26
+     - A clock parked at 0 V saturates the receiver's tail and starves VBH, and a clock stopped at its common mode holds DCLK at mid-rail.
+     - major
+     - The datasheet allows each clock pin between 1.45 and 1.75 V whenever AVDD is up, running or not.
+     - clock_stopped sweeps both pins over 1.45, 1.6 and 1.75 V and prints vce_max_v (vce_clock_stopped) and the VBH shift against a running clock (clock_stopped_vbh), at every corner.
+   * - S1
+     - At 2.3 V and -20 C a folder with a follower leaves the comparator inputs near 0.68 V, too low for an npn preamp.
+     - blocker
+     - Already handled: the followers were removed (R13), and the folder loads drive the ring directly, about 0.5 V below AVDD.
+     - the comparator bench and vce_sine at slow; stage_headroom at every corner's supply and both temperatures.
+   * - S2
+     - Beyond full scale comparator 15 reads zero, so OVR follows its offset.
+     - major
+     - Fixed as R17.
+     - frontend_dc's ovr_errors (rows overrange and overrange_mismatch).
+   * - S3
+     - With IREF late at power-up, the off sinks and followers carry up to AVDD.
+     - major
+     - The datasheet states the allowed orders of AVDD, DVDD, IREF and REFT. Each bias reference has a diode in its collector, and VCAS comes from a resistor divider, so no bias device carries more than one Vbe or a resistor drop while the lines come up.
+     - powerup ramps the supplies and references up and down in every allowed order and takes every npn's VCE at every time point (vce_powerup), at every corner.
+   * - S4
+     - The rows that the specification takes from the extracted front end can pass on its schematic, since wiring between taps moves the crossings.
+     - major
+     - The input core is drawn and has its own configuration of kind analog, whose DC row runs on the extracted netlist. Open until input_core gets its layout key in signoff/slif.toml.
+     - input_core_dc (stage_crossing_error) on the extracted core at every corner. The converter rows are still on the schematic.
