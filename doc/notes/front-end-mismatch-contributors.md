@@ -1,0 +1,29 @@
+# INL over the mismatch set
+
+With the transition levels taken at the comparators' masters, all 20 fixed-seed mismatch samples of frontend_dc converge at tt, and 19 of them hold the INL row. Sample 2 reaches 0.69 LSB against 0.6 (`signoff sim signoff/slif.toml frontend_dc --corner tt --samples 20`, schematic, preamp with four units a side). The systematic INL without mismatch is 0.21 LSB at tt, 0.28 LSB at slow and 0.46 LSB at fast, and the DNL over the set is 0.25 to 0.42 LSB.
+
+Cause: mismatch changes the INL by about 0.12 LSB rms over the levels of a sample, and by up to 0.53 LSB at one level. The comparators shift the edge transitions 1 and 63 most (0.095 LSB rms over the 20 samples, against a median of 0.062 LSB), because the fine signals are slowest there, and the endpoint line through those two levels tilts every other level. In sample 2 the comparators move transition 1 by 0.20 LSB, and the INL at transition 17 rises from 0.38 LSB at the ring taps to 0.69 LSB at the masters.
+
+## Contributors
+
+Each group below was simulated with mismatch on in that group alone (mm_ok=0 on the kit's instances of every other device), at tt, for seeds 1 to 5 (4 for the groups marked). The change of INL is taken against the nominal run, level by level, and its sigma is the rms over the levels and the seeds.
+
+| group | devices | INL change sigma (LSB) | largest INL change (LSB) | DNL change sigma (LSB) |
+| --- | --- | --- | --- | --- |
+| folders | 4 x (4 pairs of 4 units a side, dummy, Nx=1 tails, rppd loads) | 0.089 | 0.21 | 0.025 |
+| gain-stage input pairs (4 seeds) | 3,072 Nx=1 units | 0.050 | 0.17 | 0.019 |
+| comparator preamp | 4 units a side, rppd loads and tail | 0.049 | 0.17 | 0.063 |
+| comparator master, slave and level shift | | 0.041 | 0.19 | 0.049 |
+| gain-stage tails, cascodes, loads and ladder sink (4 seeds) | | 0.022 | 0.09 | 0.013 |
+| bias, coarse channel and clock buffer (4 seeds) | | 0.018 | 0.06 | 0.008 |
+| ladder (4 seeds) | 16 rppd segments | 0.010 | 0.02 | 0.003 |
+| interpolation ring | 32 segments and 32 series resistors | 0.007 | 0.04 | 0.008 |
+| every device, 20 samples | | 0.117 | 0.53 | 0.095 |
+
+The groups add in quadrature to about 0.12 LSB, close to the full set. The folders are the largest part, then the gain-stage input pairs and the two halves of the comparator, which together give about 0.064 LSB.
+
+## What was changed and what is left
+
+The comparator preamp now has four separate units a side, which halved the comparators' share (see the note on comparator offsets). A preamp of eight units a side would take the comparators from about 0.064 to about 0.053 LSB, and the whole from 0.117 to about 0.112 LSB, while doubling the preamp's load on the ring again, so it was not done. The preamp's gain cannot rise either, because its 0.15 V drop at full switching already sets the master's headroom at 2.3 V.
+
+The INL row over the mismatch set is therefore left open. Closing it with margin needs the folders' share cut, for example more units a side and larger tails and loads, and the gain-stage input pairs are next. Those cells were not changed here.
