@@ -1,4 +1,4 @@
-Clock buffer: 19 comparator clock loads and the encoder clock
+Clock buffer: 21 comparator clock loads and the encoder clock
 
 * options
 .option method=gear reltol=1e-4 klu
@@ -116,13 +116,21 @@ rinp18 inp_source inp18 1.4k
 rinn18 inn_source inn18 1.4k
 xc18 inp18 inn18 ckp ckn out18 avdd dvdd vbh 0 comparator
 cout18 out18 0 10f
+rinp19 inp_source inp19 1.4k
+rinn19 inn_source inn19 1.4k
+xc19 inp19 inn19 ckp ckn out19 avdd dvdd vbh 0 comparator
+cout19 out19 0 10f
+rinp20 inp_source inp20 1.4k
+rinn20 inn_source inn20 1.4k
+xc20 inp20 inn20 ckp ckn out20 avdd dvdd vbh 0 comparator
+cout20 out20 0 10f
 
 .control
 
 * save the npn terminals
 save ckp ckn dclk clkinp clkinn dvdd_clk out0 ref_collector ref_emitter vbh_collector vbh avdd avdd_clk
 save xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr xclock.y xclock.z
-foreach inst xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xc17 xc18
+foreach inst xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xc17 xc18 xc19 xc20
   save {$inst}.fp {$inst}.ga {$inst}.le {$inst}.lr {$inst}.ml {$inst}.mn {$inst}.mp {$inst}.mr {$inst}.ms {$inst}.mt {$inst}.pe {$inst}.pn {$inst}.pp {$inst}.pt {$inst}.sl {$inst}.sn {$inst}.sp {$inst}.sr {$inst}.ss {$inst}.st {$inst}.fn
 end
 save @vavdd_clk[i] @vdvdd_clk[i]
@@ -147,7 +155,7 @@ while k <= 13
 end
 set collector = ( pn pp pe mn mp mn mp mt ml ms sn sp sn sp st sl ss ga fp le )
 set emitter = ( pe pe pt mt mt ml ml ms ms mr st st sl sl ss ss sr le le lr )
-foreach inst xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xc17 xc18
+foreach inst xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xc17 xc18 xc19 xc20
   let k = 1
   while k <= 20
     set c = $collector[$&k]

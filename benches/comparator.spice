@@ -43,7 +43,7 @@ rinn inn_source inn 1.4k
 xdut inp inn ckp ckn out avdd_dut dvdd_dut vbh 0 comparator
 cout out 0 10f
 
-* the other 18 comparators on the clock lines
+* the other 20 comparators on the clock lines
 vload_inp load_inp 0 {vcm+7.5m}
 vload_inn load_inn 0 {vcm-7.5m}
 xload1 load_inp load_inn ckp ckn load_out1 avdd dvdd vbh 0 comparator
@@ -64,13 +64,15 @@ xload15 load_inp load_inn ckp ckn load_out15 avdd dvdd vbh 0 comparator
 xload16 load_inp load_inn ckp ckn load_out16 avdd dvdd vbh 0 comparator
 xload17 load_inp load_inn ckp ckn load_out17 avdd dvdd vbh 0 comparator
 xload18 load_inp load_inn ckp ckn load_out18 avdd dvdd vbh 0 comparator
+xload19 load_inp load_inn ckp ckn load_out19 avdd dvdd vbh 0 comparator
+xload20 load_inp load_inn ckp ckn load_out20 avdd dvdd vbh 0 comparator
 
 .control
 
 * save the npn terminals and the probes
 save ckp ckn clkinp clkinn inp inn out avdd avdd_dut dvdd_dut ref_collector ref_emitter vbh_collector vbh xdut.y
 save xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr
-foreach inst xdut xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xload11 xload12 xload13 xload14 xload15 xload16 xload17 xload18
+foreach inst xdut xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xload11 xload12 xload13 xload14 xload15 xload16 xload17 xload18 xload19 xload20
   save {$inst}.fp {$inst}.ga {$inst}.le {$inst}.lr {$inst}.ml {$inst}.mn {$inst}.mp {$inst}.mr {$inst}.ms {$inst}.mt {$inst}.pe {$inst}.pn {$inst}.pp {$inst}.pt {$inst}.sl {$inst}.sn {$inst}.sp {$inst}.sr {$inst}.ss {$inst}.st {$inst}.fn
 end
 save @vavdd_dut[i] @vdvdd_dut[i]
@@ -158,7 +160,7 @@ while k <= 13
 end
 set collector = ( pn pp pe mn mp mn mp mt ml ms sn sp sn sp st sl ss ga fp le )
 set emitter = ( pe pe pt mt mt ml ml ms ms mr st st sl sl ss ss sr le le lr )
-foreach inst xdut xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xload11 xload12 xload13 xload14 xload15 xload16 xload17 xload18
+foreach inst xdut xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xload11 xload12 xload13 xload14 xload15 xload16 xload17 xload18 xload19 xload20
   let k = 1
   while k <= 20
     set c = $collector[$&k]
@@ -176,7 +178,7 @@ foreach follower xdut.fn xdut.fp
     let vce_max_v = vce
   end
 end
-foreach follower xload1.fn xload1.fp xload2.fn xload2.fp xload3.fn xload3.fp xload4.fn xload4.fp xload5.fn xload5.fp xload6.fn xload6.fp xload7.fn xload7.fp xload8.fn xload8.fp xload9.fn xload9.fp xload10.fn xload10.fp xload11.fn xload11.fp xload12.fn xload12.fp xload13.fn xload13.fp xload14.fn xload14.fp xload15.fn xload15.fp xload16.fn xload16.fp xload17.fn xload17.fp xload18.fn xload18.fp
+foreach follower xload1.fn xload1.fp xload2.fn xload2.fp xload3.fn xload3.fp xload4.fn xload4.fp xload5.fn xload5.fp xload6.fn xload6.fp xload7.fn xload7.fp xload8.fn xload8.fp xload9.fn xload9.fp xload10.fn xload10.fp xload11.fn xload11.fp xload12.fn xload12.fp xload13.fn xload13.fp xload14.fn xload14.fp xload15.fn xload15.fp xload16.fn xload16.fp xload17.fn xload17.fp xload18.fn xload18.fp xload19.fn xload19.fp xload20.fn xload20.fp
   let vce = maximum(v(avdd) - v($follower))
   if vce gt vce_max_v
     let vce_max_v = vce
