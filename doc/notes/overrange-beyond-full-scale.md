@@ -4,7 +4,7 @@ Beyond about 0.44 V of differential input all four folders limit together, so ev
 
 Cause: the clamp logic was the only source of OVR, and the fine code no longer tells the side once every folder limits.
 
-Fix: the coarse channel has two more quads on the ladder's ends, (LT16, REFT) and (REFT, LT16), which cross at -400 and +400 mV. Each drives its own comparator directly (CLO is high above -400 mV, CHI above +400 mV), and the encoder sets OVR when CHI is high or CLO is low. D keeps its clamp from W and is also clamped to 0 while CLO is low and to 63 while CHI is high. Over the 20 mismatch samples at tt the W clamp alone would also have given the right D at -600, -450, +450 and +600 mV (80 of 80 points, from the masters), so the second clamp is a safeguard. The quads on the ladder's ends have eight units a transistor, twice the other coarse quads, because OVR is judged 10 mV either side of +/-400 mV. By the kit's figures the two quads and comparators add about 1.2 mA at 2.5 V; the power of the whole converter with them has not been simulated here.
+Fix: the coarse channel has two more quads on the ladder's ends, (LT16, REFT) and (REFT, LT16), which cross at -400 and +400 mV. Each drives its own comparator directly (CLO is high above -400 mV, CHI above +400 mV), and the encoder sets OVR when CHI is high or CLO is low. D keeps its clamp from W and is also clamped to 0 while CLO is low and to 63 while CHI is high. Over the 20 mismatch samples at tt the W clamp alone would also have given the right D at -600, -450, +450 and +600 mV (80 of 80 points, from the masters), so the second clamp is a safeguard. The quads on the ladder's ends have eight units a transistor, twice the other coarse quads, because OVR is judged 10 mV either side of +/-400 mV. The comparator bench draws 0.34 mA a comparator at tt, and with about 230 uA a quad the two channels add about 1.1 mA at 2.5 V. The power of the whole converter with them has not been simulated here.
 
 You can check it with frontend_dc, which decodes D and OVR from the tracking masters at -600, -450, -410, -390, +390, +410, +450 and +600 mV and prints ovr_errors.
 
