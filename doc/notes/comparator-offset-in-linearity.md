@@ -16,4 +16,12 @@ Fix: the preamp takes four separate Nx=1 units a side, which halves the pair's o
 | comparator_shift_sigma_lsb over 20 samples | not run | 0.038 to 0.089 |
 | dnl_max_lsb over 20 samples | not run | 0.249 to 0.416 |
 
-The front end draws the same mismatch in both versions (the ring-tap figures of sample 1 agree to 0.001 LSB), and only the comparators' draws differ. The comparator bench at tt gives 0.64 ns of delay and no wrong decision with the wider preamp. The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benches still load the ring with a single-unit pair in place of the comparator, so their figures do not yet include the larger input.
+The front end draws the same mismatch in both versions (the ring-tap figures of sample 1 agree to 0.001 LSB), and only the comparators' draws differ. The comparator bench gives 0.64, 0.76 and 0.59 ns of delay at tt, slow and fast and no wrong decision with the wider preamp. The larger input slows the ring, though. The ring_delay, folder_knee, stage_headroom and frontend_ac benches load each fine signal with a stand-in pair of the preamp's size, now four units a side, and at tt (schematic) they give:
+
+| figure | single unit a side | four units a side | four units, 50 uA stand-in tail |
+| --- | --- | --- | --- |
+| ring_delay.delay_spread_ps | 13.1 | 34.0 | 30.1 |
+| frontend_ac.bw_ghz | 0.59 | 0.49 | 0.50 |
+| frontend_ac.coarse_delay_diff_ps | 227 | 293 | 286 |
+
+The stand-in's 100 uA tail is twice the preamp's, and the last column shows that the junction capacitance, not the tail current, sets most of the change. Whether the lower bandwidth and wider delay spread cost SNDR at 97 MHz is for the model to show. ladder_dynamic has no stand-in load and is unchanged.
