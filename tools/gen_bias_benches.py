@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FINE = [f"cmp{j}" for j in range(16)]
 PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "dclk", "avdd", "dvdd", "0"]
 LOOPS = ["vbh", "vbl"]
+COMPARATORS = [f"xcmp{j}" for j in range(16)] + ["xcmp24", "xcmp40", "xcmpw"]
 
 
 def probed_top():
@@ -136,19 +137,24 @@ def clock_stopped():
         ".include ../spice/slif.spice",
         "xslif " + " ".join(PORTS) + " slif",
         "",
+        "* With the clock low every slave latch holds, so each is given a state to start from.",
+        *[f".nodeset v(xslif.{name}.sn)={{vdd}} v(xslif.{name}.sp)={{vdd - 0.25}}" for name in COMPARATORS],
+        "",
         ".option klu",
         ".save i(vdvdd)",
         *saves(pairs, ["xslif.vbh", "dclk", "clkp", "clkn"]),
         "",
         ".control",
         "* Each pin takes 1.45, 1.6 and 1.75 V. The nine points hold the two phases of a",
-        "* running clock, the clock stopped at its common mode and every parked corner.",
-        "dc vclkp 1.45 1.76 0.15 vclkn 1.45 1.76 0.15",
+        "* running clock, the clock stopped at its common mode and every parked corner. The",
+        "* sweep starts from the low clock phase, because at the fast corner the operating",
+        "* point with both pins at 1.45 V does not converge from scratch.",
+        "dc vclkp 1.45 1.76 0.15 vclkn 1.75 1.44 -0.15",
         "",
-        "* VBH against the mean of the two clock phases (points 6 and 2)",
+        "* VBH against the mean of the two clock phases (points 0 and 8)",
         "let vbh = v(xslif.vbh)",
-        "print v(clkp)[6] v(clkn)[6] v(clkp)[2] v(clkn)[2] v(clkp)[4] v(clkn)[4]",
-        "let vbh_running = (vbh[6] + vbh[2]) / 2",
+        "print v(clkp)[0] v(clkn)[0] v(clkp)[8] v(clkn)[8] v(clkp)[4] v(clkn)[4]",
+        "let vbh_running = (vbh[0] + vbh[8]) / 2",
         "let vbh_deviation_mv = maximum(abs(vbh - vbh_running)) * 1e3",
         "let vbh_stopped_v = vbh[4]",
         "let dclk_stopped_v = v(dclk)[4]",
@@ -174,7 +180,13 @@ def pwl(events, signal):
     return "pwl(" + " ".join(points) + ")"
 
 
+def smooth_min(a, b):
+    """min(a, b) with its corner rounded over about 20 mV, since a kink stops the transient."""
+    return f"({b} - 0.02 * ln(1 + exp(({b} - ({a})) / 0.02)))"
+
+
 def powerup_sources(events):
+    headroom = smooth_min("v(avdd) - 0.2", "{reft}")
     return [
         "* supplies",
         f"vavdd avdd 0 {pwl(events, 'avdd')}",
@@ -184,28 +196,30 @@ def powerup_sources(events):
         f"viref_on iref_on 0 {pwl(events, 'iref')}",
         f"vreft_on reft_on 0 {pwl(events, 'reft')}",
         "",
-        "* IREF from the receiver, a bandgap over rppd mirrored by a PMOS output on AVDD",
-        "* The bandgap reaches 1.2 V only with AVDD above 1.5 V. The output loses its current",
-        "* smoothly over the last 0.2 V of headroom below AVDD, as its PMOS leaves saturation.",
-        "bbg bg 0 v = min(1.2, max(v(avdd) - 0.3, 0))",
+        "* IREF from the receiver, a 1.2 V bandgap over rppd mirrored by a PMOS output on AVDD",
+        "* The output loses its current over the last 0.3 V of headroom below AVDD, as its PMOS",
+        "* leaves saturation, so nothing reaches the pin before AVDD rises. Every limit here is",
+        "* smooth, to keep the sources free of kinks.",
+        "vbg bg 0 1.2",
         "xrext bg sense 0 rppd w=2u l=92u",
         "vsense sense 0 0",
-        "biref avdd iref i = v(iref_on) * i(vsense) * 0.5 * (1 + tanh((v(avdd) - v(iref) - 0.1) / 0.04))",
+        "biref avdd iref i = v(iref_on) * i(vsense) * 0.5 * (1 + tanh((v(avdd) - v(iref) - 0.15) / 0.075))",
         "ciref iref 0 0.5p",
         "riref iref 0 100meg",
         "",
         "* REFT from the receiver's buffer on AVDD, 0.2 V below AVDD at most, through 2 ohm",
         ".param reft = 1.6375 vcm = {reft - 0.1875}",
-        "breft reft_s 0 v = v(reft_on) * min({reft}, max(v(avdd) - 0.2, 0))",
+        f"breft reft_s 0 v = v(reft_on) * 0.02 * ln(1 + exp({headroom} / 0.02))",
         "rreft reft_s reft 2",
         "",
         "* clock parked with CLKP low and the input at mid-scale, both driven from AVDD",
-        "bclkp clkp_s 0 v = min(1.45, v(avdd))",
-        "bclkn clkn_s 0 v = min(1.75, v(avdd))",
+        "* The clock source keeps CLKP 0.3 V below CLKN as AVDD rises.",
+        f"bclkp clkp_s 0 v = {smooth_min('1.45', 'v(avdd) - 0.3')}",
+        f"bclkn clkn_s 0 v = {smooth_min('1.75', 'v(avdd)')}",
         "rclkp clkp_s clkp 50",
         "rclkn clkn_s clkn 50",
-        "binp inp_s 0 v = min({vcm}, v(avdd))",
-        "binn inn_s 0 v = min({vcm}, v(avdd))",
+        f"binp inp_s 0 v = {smooth_min('{vcm}', 'v(avdd)')}",
+        f"binn inn_s 0 v = {smooth_min('{vcm}', 'v(avdd)')}",
         "rinp inp_s vinp 50",
         "rinn inn_s vinn 50",
         "",
@@ -219,7 +233,7 @@ def powerup_sources(events):
     ]
 
 
-# Lowest AVDD at which the receiver's IREF source must be enabled
+# Highest AVDD at which IREF and REFT may be switched on or off
 IREF_ON = 1.4
 
 # Orders of power-up and power-down, as (label, [(start us, ramp us, {signal: level})])
@@ -235,11 +249,11 @@ ORDERS = [
     ("late", [
         (8.0, 1.0, {"avdd": IREF_ON}),
         (9.5, 0.5, {"iref": 1}),
-        (10.5, 1.0, {"avdd": "{vdd}"}),
-        (12.0, 0.5, {"reft": 1}),
+        (10.5, 0.5, {"reft": 1}),
+        (11.5, 1.0, {"avdd": "{vdd}"}),
         (13.0, 0.5, {"dvdd": "{dvdd}"}),
-        (14.0, 0.5, {"reft": 0}),
-        (15.0, 1.0, {"avdd": IREF_ON}),
+        (14.0, 1.0, {"avdd": IREF_ON}),
+        (15.5, 0.5, {"reft": 0}),
         (16.5, 0.5, {"iref": 0}),
         (17.5, 1.0, {"avdd": 0}),
         (19.0, 0.5, {"dvdd": 0}),

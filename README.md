@@ -79,7 +79,7 @@ Run the tests of the measurement code:
 
 ## Testbenches
 
-Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, which also lists every npn's collector and emitter for vce_max_v.
+Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, and bias_loop, powerup and clock_stopped by `tools/gen_bias_benches.py`. Both list every npn's collector and emitter for vce_max_v.
 
 | bench | what it does |
 | --- | --- |
@@ -94,6 +94,9 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | frontend_ac | bandwidth and delay of the fine path and of the coarse path |
 | comparator | decisions at +/-15 mV, output delay after the sampling edge, currents |
 | clock_buffer | clock lines with 19 comparators as load, DCLK delay and duty |
+| bias_loop | loop gain of the VBH and VBL reference loops by Tian's method, broken at the reference bases, with the whole converter on the lines; crossover and margin of each, and phase_margin_deg |
+| powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked; vce_max_v overall and for each order |
+| clock_stopped | whole converter at DC with each clock pin at 1.45, 1.6 and 1.75 V; vce_max_v, VBH at the stopped clock and its deviation from the running clock |
 
 The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benches load the ring taps with an npn pair of the comparator preamp's size in place of the comparator cell.
 
