@@ -50,6 +50,21 @@ At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc in
 
 ![Output spectrum at tt](spectrum.png)
 
+## Power-up, power-down and the clock
+
+SLIF has no bias of its own, because every current comes from IREF. With AVDD up and IREF absent every sink is off, and the off devices carry up to AVDD, past the 1.5 V that npn13G2 allows from collector to emitter. The receiver must therefore keep to these rules.
+
+| rule | reason |
+| --- | --- |
+| Switch IREF and REFT on while AVDD is at or below 1.4 V, in either order, and switch them off only after AVDD has fallen to 1.4 V. | Below 1.4 V no npn can see more than 1.5 V. With REFT removed at full AVDD the ladder sinks saturate and pull VBH down. |
+| Never hold AVDD above 1.4 V with IREF off. Standby by removing IREF is not allowed. | Every sink is off, and the followers carry AVDD. |
+| Below 2.3 V, IREF may fall short of 100 uA for lack of headroom in the receiver's source. | The lines come up with AVDD. |
+| Keep REFT at least 0.2 V below AVDD, and CLKP, CLKN, VINP and VINN never above AVDD. | These are the limits that the powerup bench models, and no wider case was run. |
+| DVDD may rise and fall at any time. | No npn hangs from DVDD. |
+| Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH (review finding R26). |
+
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination. Their figures are in the Performance table.
+
 ## Changes from the 1997 converter
 
 The front end follows Compiet's bipolar folding converter ("Design of a low power 100MHz, 8-bit, bipolar, folding Analog-to-Digital Converter", chapters 6 to 8), moved onto npn13G2.
