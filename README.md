@@ -14,34 +14,48 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Figures are from the schematic. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, but signoff/slif.toml still simulates its schematic. The ramp, DC and block figures come from the sign-off run (`signoff run signoff/slif.toml`) of commit 7e0556e in a clean clone. The sine figures come from `signoff sim signoff/slif.toml converter_sine --corner tt,slow,fast` on the same cells, with the sine starting at its negative peak, because in that sign-off run the sine at tt, which started at zero, stopped at its operating point. The limits are the specification's; "stops" means that ngspice stopped the run with 'timestep too small' (doc/notes/gear-timestep.md).
+Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit 1fd2e0b already in place. The tt figures of the two whole-converter benches are from commit bb93308, before the bias cell's power-up changes, without the held slaves (both runs started cleanly at tt), with identical codes under both integration methods. Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 6.08 | 5.77 | stops at 35 ns |
-| SNDR (converter_sine) | | 38.4 dB | 36.5 dB | stops |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 45.7 mW | 37.9 mW | stops |
-| highest npn VCE (converter_sine) | 1.5 V | 1.35 V | 1.39 V | stops |
-| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | stops at 27.5 ns |
-| highest npn VCE (converter_ramp) | 1.5 V | 1.35 V | 1.39 V | stops |
-| peak DNL, front-end DC transfer (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 5.72 | 5.87 | 5.84 |
+| SNDR (converter_sine) | | 36.2 dB | 37.1 dB | 36.9 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 48.6 mW | 40.2 mW | 58.7 mW |
+| highest npn VCE (converter_sine) | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
+| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | 0 |
+| highest npn VCE (converter_ramp) | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
+| peak DNL, levels at the comparators (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
 | peak INL, endpoint (frontend_dc) | 0.6 LSB | 0.21 LSB | 0.28 LSB | 0.46 LSB |
-| peak DNL and INL over 20 mismatch samples at tt (frontend_dc) | 0.5 and 0.6 LSB | 0.21 and 0.54 LSB in the 13 samples that ran; 7 stop at the operating point | | |
-| gain-stage offset sigma, 30 mismatch samples at tt (gain_offset) | 1.0 mV | 0.68 mV | | |
-| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 13.1 ps | 15.7 ps | 10.9 ps |
+| peak DNL over 20 mismatch samples (frontend_dc) | 0.5 LSB | 0.42 LSB (sample 8) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | 0.6 LSB | 0.62 LSB in sample 9, missed; 0.30 to 0.60 in the other 19 | | |
+| D and OVR wrong at eight points beyond full scale (frontend_dc) | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | 1.0 mV | 0.55 mV | | |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | 45 deg | 78.6 deg | 80.9 deg | 76.1 deg |
+| highest npn VCE at power-up and power-down (powerup) | 1.5 V | stops at 2.31 us of 31 (1.33 V up to there) | 1.445 V | stops at 5.77 us (1.43 V up to there) |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | 1.5 V (own row) | some operating points fail | 1.37 V | some operating points fail |
+| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
+| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | 2 % (design target) | 5.8 % | 9.5 % | 3.9 % |
 | folding signal knee (folder_knee) | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
-| least gain-stage input VCE (stage_headroom) | 0.4 V (design target) | 0.51 V | 0.32 V | 0.70 V |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.25 LSB | 0.29 LSB | 0.21 LSB |
-| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.59 GHz | 0.53 GHz | 0.65 GHz |
-| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 227 ps | 243 ps | 213 ps |
-| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.67 ns | 0.76 ns | 0.59 ns |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.24 LSB | 0.28 LSB | 0.20 LSB |
+| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.49 GHz | 0.43 GHz | 0.55 GHz |
+| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 292 ps | 321 ps | 268 ps |
+
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
 
 ![DNL and INL at tt](doc/dnl_inl.png)
 
 ![Output spectrum at tt](doc/spectrum.png)
 
-The plots are made by `tools/plot_results.py` from the frontend_dc run at tt of the sign-off run and from the converter_sine run at tt of the `signoff sim` run above. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+The two plots are from the first cut (commit 7e0556e, schematic) and have not been redrawn: `tools/plot_results.py` draws them from a frontend_dc run and a converter_sine run at tt. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+
+## Layout
+
+![input core layout](doc/layout.png)
+
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells, with the even gain stages left of the ladder and the odd stages right of it, and the four positions of every quad in common-centroid rows (doc/layout.md). In `signoff run signoff/input_core.toml` it has no DRC violation, LVS matches 3,316 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0042 and 0.0024 LSB at tt, slow and fast (input_core_dc, against 0.15 LSB).
 
 Not built yet, and so without figures: the model (SNDR at 97 MHz, model agreement), the encoder's self-checking bench, reset test and routed flow, and the planted circuit and logic faults. `signoff/pending` lists every open item with its reason.
 
@@ -103,6 +117,15 @@ The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benc
 
 ## Run time
 
-A whole-converter run holds about 3,800 npn13G2 and 84 MOS devices and takes about 20,000 time points. On one thread of this machine, with other runs beside it, converter_sine took 57 minutes of CPU time at tt and at slow (`signoff sim` above), and converter_ramp about 65 minutes at tt and at slow (the sign-off run of 7e0556e). Both stay under their 90-minute limit. At the fast corner both stop within the first 35 ns.
+A whole-converter run holds about 3,900 npn13G2 and 84 MOS devices and takes 24,000 to 30,000 time points. The benches integrate by Gear, because with the trapezoidal rule the fast corner stopped at a clock edge (doc/notes/gear-timestep.md). Both methods were run on the same netlist at tt (commit bb93308, `signoff sim`, one thread each with other runs beside them), and they gave identical codes:
 
-The whole of `.ci/run` on a clean clone took 4,394 s (73 minutes) of wall time for commit 7e0556e, against the specification's 30-minute aim. The whole-converter runs set that time: the six start together and the DC, mismatch and block benches share the other two cores. That run ended with SIGNOFF FAIL, because the pending list did not yet hold the rows that it found open; the list now holds them. The aim is missed, and the levers are the device count of the comparators and level shifts and ngspice's tolerances, never the 48 units a transistor of the input core.
+| bench at tt | method | time points (accepted) | rejected | CPU time | result |
+| --- | --- | --- | --- | --- | --- |
+| converter_sine | trapezoidal | 24,378 (20,588) | 3,664 | 36 min | ENOB 5.722 |
+| converter_sine | Gear | 29,060 (24,020) | 4,914 | 43 min | ENOB 5.722, the same 128 codes |
+| converter_ramp | trapezoidal | 29,618 (25,427) | 4,125 | 46 min | no missing code |
+| converter_ramp | Gear | 35,218 (29,372) | 5,780 | 52 min | no missing code, the same 169 codes |
+
+Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
+
+CI aims at 30 minutes and misses it. The whole-converter runs set its time: the six start together, and the DC, mismatch, block and layout runs share the other cores.
