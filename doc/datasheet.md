@@ -2,7 +2,7 @@
 
 SLIF converts a differential IF signal of up to 0.8 V peak-to-peak into a 6-bit offset-binary word at 200 MS/s. The input drives 16 emitter-coupled quad gain stages on a 17-tap rppd ladder, four four-times folders combine them into four folding signals, and a circular resistive ring interpolates those by four into 16 fine signals. Sixteen master-slave npn comparators digitise the fine signals and five more the coarse channel, all on the same rising clock edge, and a SystemVerilog encoder on the 1.2 V supply forms the code.
 
-Every figure below names the run that made it and is from the schematic: no cell is drawn or extracted yet.
+Every figure below names the run that made it. The converter figures are from the schematic; only the input core's own DC row runs on its extracted layout.
 
 ## Ports
 
@@ -21,34 +21,44 @@ Every figure below names the run that made it and is from the schematic: no cell
 
 ## Performance
 
-Figures are from the schematic: no cell is drawn yet. The ramp, DC and block figures come from the sign-off run (`signoff run signoff/slif.toml`) of commit 7e0556e in a clean clone. The sine figures come from `signoff sim signoff/slif.toml converter_sine --corner tt,slow,fast` on the same cells, with the sine starting at its negative peak, because in that sign-off run the sine at tt, which started at zero, stopped at its operating point. The limits are the specification's; "stops" means that ngspice stopped the run with 'timestep too small' (doc/notes/gear-timestep.md).
+Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit d35211a already in place. The tt figures of the two whole-converter benches are from commit bb93308, before the bias cell's power-up changes, without the held slaves (both runs started cleanly at tt), with identical codes under both integration methods. Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 6.08 | 5.77 | stops at 35 ns |
-| SNDR (converter_sine) | | 38.4 dB | 36.5 dB | stops |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 45.7 mW | 37.9 mW | stops |
-| highest npn VCE (converter_sine) | 1.5 V | 1.35 V | 1.39 V | stops |
-| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | stops at 27.5 ns |
-| highest npn VCE (converter_ramp) | 1.5 V | 1.35 V | 1.39 V | stops |
-| peak DNL, front-end DC transfer (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 5.72 | 5.87 | 5.84 |
+| SNDR (converter_sine) | | 36.2 dB | 37.1 dB | 36.9 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 48.6 mW | 40.2 mW | 58.7 mW |
+| highest npn VCE (converter_sine) | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
+| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | 0 |
+| highest npn VCE (converter_ramp) | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
+| peak DNL, levels at the comparators (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
 | peak INL, endpoint (frontend_dc) | 0.6 LSB | 0.21 LSB | 0.28 LSB | 0.46 LSB |
-| peak DNL and INL over 20 mismatch samples at tt (frontend_dc) | 0.5 and 0.6 LSB | 0.21 and 0.54 LSB in the 13 samples that ran; 7 stop at the operating point | | |
-| gain-stage offset sigma, 30 mismatch samples at tt (gain_offset) | 1.0 mV | 0.68 mV | | |
-| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 13.1 ps | 15.7 ps | 10.9 ps |
+| peak DNL over 20 mismatch samples (frontend_dc) | 0.5 LSB | 0.42 LSB (sample 8) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | 0.6 LSB | 0.62 LSB in sample 9, missed; 0.30 to 0.60 in the other 19 | | |
+| D and OVR wrong at eight points beyond full scale (frontend_dc) | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | 1.0 mV | 0.55 mV | | |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | 45 deg | 78.6 deg | 80.9 deg | 76.1 deg |
+| highest npn VCE at power-up and power-down (powerup) | 1.5 V | stops at 2.31 us of 31 (1.33 V up to there) | 1.445 V | stops at 5.77 us (1.43 V up to there) |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | 1.5 V (own row) | some operating points fail | 1.37 V | some operating points fail |
+| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
+| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | 2 % (design target) | 5.8 % | 9.5 % | 3.9 % |
 | folding signal knee (folder_knee) | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
-| least gain-stage input VCE (stage_headroom) | 0.4 V (design target) | 0.51 V | 0.32 V | 0.70 V |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.25 LSB | 0.29 LSB | 0.21 LSB |
-| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.59 GHz | 0.53 GHz | 0.65 GHz |
-| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 227 ps | 243 ps | 213 ps |
-| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.67 ns | 0.76 ns | 0.59 ns |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.24 LSB | 0.28 LSB | 0.20 LSB |
+| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.49 GHz | 0.43 GHz | 0.55 GHz |
+| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 292 ps | 321 ps | 268 ps |
+
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
 
 At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc in the sign-off run of 7e0556e, schematic), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB, same run), where the folding signal is softest.
 
 ![DNL and INL at tt](dnl_inl.png)
 
 ![Output spectrum at tt](spectrum.png)
+
+The two plots are from the first cut (commit 7e0556e, schematic) and have not been redrawn.
 
 ## Power-up, power-down and the clock
 
@@ -81,4 +91,4 @@ The front end follows Compiet's bipolar folding converter ("Design of a low powe
 
 ## Design notes
 
-Every npn13G2 instance has self-heating off (selft=0), because with it the whole converter's operating point does not converge; no device heats by more than about 5 K by hand estimate. An extracted netlist does not keep selft=0, so the drawn input core will bring self-heating back. The gain stages use 48 separate unit instances a transistor, since instances made with m share one mismatch draw. Each design failure met so far is kept under doc/notes/ with its cause and fix.
+Every npn13G2 instance of the schematic has self-heating off (selft=0). No device heats by more than about 5 K by hand estimate, and that effect has not been simulated in the converter. The drawn input core's extracted netlist keeps self-heating on, and its own DC row runs with it. With every slave latch held for the operating point, the converter also ran with self-heating on in the input core at tt over its first 60 ns, at the same cost as without it, but not yet at slow and fast. The gain stages use 48 separate unit instances a transistor, since instances made with m share one mismatch draw. Each design failure met so far is kept under doc/notes/ with its cause and fix.
