@@ -108,7 +108,7 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | ladder_dynamic | ladder tap error with a full-scale 97 MHz input |
 | frontend_ac | bandwidth and delay of the fine path and of the coarse path |
 | comparator | decisions at +/-15 mV, output delay after the sampling edge, currents |
-| clock_buffer | clock lines with 19 comparators as load, DCLK delay and duty |
+| clock_buffer | clock lines with the 21 comparators as load, DCLK delay and duty |
 | bias_loop | loop gain of the VBH and VBL reference loops by Tian's method, broken at the reference bases, with the whole converter on the lines; crossover and margin of each, and phase_margin_deg |
 | powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked; vce_max_v overall and for each order |
 | clock_stopped | whole converter at DC with each clock pin at 1.45, 1.6 and 1.75 V; vce_max_v, VBH at the stopped clock and its deviation from the running clock |

@@ -24,3 +24,11 @@ In try 1 the bias lines were saved at every point: VBH stayed within 1.0751 to 1
 Cause: the evidence points at the trapezoidal rule, not at a node of the circuit. At the sampling edge 19 comparators switch at once, and the trapezoidal rule, which has no damping, carries the previous step's capacitor currents into the next one. With the charge models of the kit's PSP and VBIC devices that makes the iteration at the edge diverge, which the tool notes also record for the MOS models.
 
 Fix: the converter benches integrate by Gear (second order), which damps that error. Nothing else changed, and no tolerance was loosened. Try 3's wider PMOS was not kept, because it did not help and would slow the level shift. The CPU time and time points of the whole runs with Gear against the trapezoidal ones at tt are in the README.
+
+## Stops within the first nanosecond
+
+Once the overrange comparators, the four-unit preamps and the new bias cell were in, converter_sine and converter_ramp at fast stopped again with Gear integration, at 0.35 and 0.45 ns, at xbias.xqr1, long before the first clock edge. The same stop at 0.445 ns had appeared at tt with self-heating on in the input core.
+
+Cause: with CLKP low at t = 0 every slave latch holds, and a latch has three DC solutions. In the runs that stopped, the operating point had put every slave at its metastable middle solution (sn and sp within 50 uV of each other, 2.568 V at fast), and in the transient all 21 slaves flipped together within half a nanosecond. A .nodeset toward one stable state helped the sine but not the ramp, whose operating point still ended metastable.
+
+Fix: the converter benches give each slave's sn and sp an .ic without uic, which holds them in one stable state for the operating point alone and frees them at t = 0. Over 4 ns the ramp at fast then ran past the stop and the first clock edge, and the whole runs at slow and fast ran to their ends (commit 900a87d, README).

@@ -17,3 +17,9 @@ Cause: the operating point has little margin, and the mismatch draws push it ove
 Note that under KLU a .nodeset on a net that only rppd devices touch (for example a coarse stage's common-mode node) is refused, because the OSDI resistor leaves no diagonal entry for it.
 
 Fix: frontend_dc sets `.option rshunt=1e10`, a 10 Gohm resistor from every node to ground. With it sample 3 converges by true gmin stepping. The shunt draws at most 0.3 nA a node, far below any current that sets a measured level (0.2 nA against 100 uA at IREF). It does not choose the slaves' states either, and they end latched or metastable from sample to sample. That does not reach the measurement, because with CLKP low the slave's input pair has no tail current and so does not load the master, whose outputs give the transition levels.
+
+## gain_offset after the bias cell's power-up changes
+
+With the reference diodes and the VCAS divider in the bias cell, sample 7 of the 30 gain_offset samples stopped at its operating point ('Transient op failed'), where all 30 had converged before. Adding devices changes the order in which the mismatch is drawn, so this does not show that the diodes cause it.
+
+Fix: gain_offset takes the same 10 Gohm node shunt as frontend_dc. All 30 samples then converge, with an offset sigma of 0.55 mV.
