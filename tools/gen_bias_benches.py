@@ -2,11 +2,10 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
+from gen_converter_benches import FINE, PORTS, supplies
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
-FINE = [f"cmp{j}" for j in range(16)]
-PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 LOOPS = ["vbh", "vbl"]
 COMPARATORS = [f"xcmp{j}" for j in range(16)] + ["xcmp24", "xcmp40", "xcmpw"]
 
@@ -29,21 +28,7 @@ def probed_top():
 
 def references(clock):
     return [
-        "* supplies and reference",
-        "vavdd avdd 0 {vdd}",
-        "vdvdd dvdd 0 {dvdd}",
-        "* REFT comes from the receiver's reference buffer, modelled as 2 ohm.",
-        ".param reft = 1.6375 vcm = {reft - 0.1875}",
-        "vreft reft_s 0 {reft}",
-        "rreft reft_s reft 2",
-        "* IREF is a 1.2 V bandgap over an rppd resistor, so it tracks 1/rsh as the receiver's does,",
-        "* and the receiver's output has 0.5 pF.",
-        "vbg bg 0 1.2",
-        "xrext bg sense 0 rppd w=2u l=92u",
-        "vsense sense 0 0",
-        "firef 0 iref vsense 1",
-        "ciref iref 0 0.5p",
-        "",
+        *supplies(),
         *clock,
         "rclkp clkp_s clkp 50",
         "rclkn clkn_s clkn 50",

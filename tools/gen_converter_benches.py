@@ -9,7 +9,8 @@ FINE = [f"cmp{j}" for j in range(16)]
 PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 
 
-def sources(stimulus):
+def supplies():
+    """Supplies, REFT and IREF as the receiver gives them."""
     return [
         "* supplies and reference",
         "vavdd avdd 0 {vdd}",
@@ -26,6 +27,12 @@ def sources(stimulus):
         "firef 0 iref vsense 1",
         "ciref iref 0 0.5p",
         "",
+    ]
+
+
+def sources(stimulus):
+    return [
+        *supplies(),
         "* sample clock, 0.6 V pp differential around 1.6 V with 50 ps edges, 50 ohm a side",
         ".param fs = 200e6 tclk = {1 / fs}",
         "vclkp clkp_s 0 pulse(1.45 1.75 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
