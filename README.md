@@ -71,11 +71,13 @@ Run the main job, every bench at the typical, slow and fast corners and the mism
 
     signoff run signoff/slif.toml
 
+The drawn input core has a configuration of its own, which runs DRC, LVS, extraction, its DC row on the extracted netlist and the planted layout fault: `signoff run signoff/input_core.toml`.
+
 Run the tests of the measurement code:
 
     make test
 
-`bash .ci/run` does all three, as CI does, and prints `signoff/pending` and its own wall time.
+`bash .ci/run` does all of this, as CI does, with the two configurations side by side, and prints `signoff/pending` and its own wall time.
 
 ## Cells
 
