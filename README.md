@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit d35211a already in place. The tt figures of the two whole-converter benches are from commit bb93308, before the bias cell's power-up changes, without the held slaves (both runs started cleanly at tt), with identical codes under both integration methods. Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit d35211a already in place. The tt figures of the two whole-converter benches are from the whole `.ci/run` of commit 4a947e0 on a clean clone. That run gave every other figure of the table that its report lists (all but powerup and clock_stopped, which it voids) to the printed digits as well. Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -130,4 +130,4 @@ A whole-converter run holds about 3,900 npn13G2 and 84 MOS devices and takes 24,
 
 Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
 
-CI aims at 30 minutes and misses it. The whole-converter runs set its time: the six start together, and the DC, mismatch, block and layout runs share the other cores.
+CI aims at 30 minutes and misses it. The whole `.ci/run` of commit 4a947e0 on a clean clone, with an empty HOME and shared/ beside it, took 4,394 s (73 minutes) of wall time and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list. The whole-converter runs set that time: the six start together and took 62 to 72 minutes each, and the DC, mismatch, block and layout runs share the other cores.

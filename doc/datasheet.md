@@ -21,7 +21,7 @@ Every figure below names the run that made it. The converter figures are from th
 
 ## Performance
 
-Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit d35211a already in place. The tt figures of the two whole-converter benches are from commit bb93308, before the bias cell's power-up changes, without the held slaves (both runs started cleanly at tt), with identical codes under both integration methods. Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit d35211a already in place. The tt figures of the two whole-converter benches are from the whole `.ci/run` of commit 4a947e0 on a clean clone. That run gave every other figure of the table that its report lists (all but powerup and clock_stopped, which it voids) to the printed digits as well. Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
