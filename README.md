@@ -43,6 +43,8 @@ Every figure below is from the schematic, with estimated wire loads, at the comm
 | front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.49 GHz | 0.43 GHz | 0.55 GHz |
 | coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 292 ps | 321 ps | 268 ps |
 
+ENOB at tt is 5.72 bits against 6.08 in the first cut, and slow and fast now give more than tt. The cause has not been looked into; the clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between.
+
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
 
 ![DNL and INL at tt](doc/dnl_inl.png)
