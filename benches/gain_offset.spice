@@ -1,8 +1,8 @@
 Gain-stage offset at G7
 
 * set the solver
-* A 10 Gohm shunt on every node lets sample 7's operating point converge with the bias cell's
-* reference diodes. It draws at most 0.3 nA a node, far below the 115 uA tails.
+* A 10 Gohm shunt on every node lets sample 7's operating point converge, which failed
+* without it. It draws at most 0.3 nA a node, far below the 115 uA tails.
 .option klu rshunt=1e10
 
 * feed the supplies and the ladder top
