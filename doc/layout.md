@@ -28,7 +28,7 @@ Each ladder segment sits between two halves of identical 20 um wide Metal1 links
 
 `signoff run signoff/input_core.toml` runs the kit's DRC deck, LVS and capacitance extraction. It then runs `benches/input_core_dc.spice` on the extracted netlist at the three corners. The bench biases the core from the bias cell, loads it with its four folders, drives the inputs through 50 ohm each and sweeps the differential input over +/-420 mV in 2 mV steps. It prints the largest distance of a stage's zero crossing from the line through the G0 and G15 crossings (crossing_error_lsb), the largest distance from the ideal (k - 7.5) x 50 mV (crossing_error_ideal_mv) and the ladder span error.
 
-The check times and the schematic, ideal-threshold and span figures below are from `signoff run signoff/input_core.toml` and `signoff sim` in a clone of the commit that drew the cell (7d34648). The whole `.ci/run` of commit 4a947e0 gave the same three extracted crossing_error_lsb figures and passed DRC in 72 s and LVS and extraction in 472 s, beside the converter runs.
+The check times and the schematic, ideal-threshold and span figures below are from `signoff run signoff/input_core.toml` and `signoff sim` runs made while the cell was drawn, up to commit 7d34648, schematic or extracted as each row says. The whole `.ci/run` of commit 4a947e0 gave the same three extracted crossing_error_lsb figures and passed DRC in 72 s and LVS and extraction in 472 s, beside the converter runs.
 
 | check | result |
 | --- | --- |
