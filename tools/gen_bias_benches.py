@@ -2,12 +2,11 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, supplies, write
+from gen_converter_benches import FINE, PORTS, comparators, supplies, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOPS = ["vbh", "vbl"]
-COMPARATORS = [f"xcmp{j}" for j in range(16)] + ["xcmp24", "xcmp40", "xcmpw"]
 
 
 def probed_top():
@@ -40,7 +39,7 @@ def references(clock):
         "rinn inn_s vinn 50",
         "",
         "* encoder inputs and their wiring",
-        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w"]],
+        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w", "clo", "chi"]],
         "cdclk dclk 0 50f",
     ]
 
@@ -109,12 +108,28 @@ def bias_loop():
     return lines
 
 
+# Clock pin levels of the stopped-clock bench, in the order held: every pair of 1.45, 1.6 and
+# 1.75 V, from the low clock phase (0) through the clock stopped at its common mode (4) to the
+# high phase (8).
+CLOCK_STATES = [(p, n) for n in (1.75, 1.6, 1.45) for p in (1.45, 1.6, 1.75)]
+HOLD_NS = 80
+
+
+def clock_pwl(pin):
+    """Each state held for HOLD_NS, with 1 ns moves between states."""
+    points = []
+    for index, state in enumerate(CLOCK_STATES):
+        start = index * HOLD_NS
+        points += [f"{start + 1 if index else 0}n {state[pin]}", f"{start + HOLD_NS}n {state[pin]}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def clock_stopped():
     pairs = unique_pairs("slif", "xslif", PORTS)
     lines = references([
-        "* clock pins, swept over the allowed levels",
-        "vclkp clkp_s 0 1.45",
-        "vclkn clkn_s 0 1.75",
+        "* clock pins, held at each pair of allowed levels in turn",
+        f"vclkp clkp_s 0 {clock_pwl(0)}",
+        f"vclkn clkn_s 0 {clock_pwl(1)}",
     ])
     lines += [
         "",
@@ -122,30 +137,41 @@ def clock_stopped():
         ".include ../spice/slif.spice",
         "xslif " + " ".join(PORTS) + " slif",
         "",
-        "* With the clock low every slave latch holds, so each is given a state to start from.",
-        *[f".nodeset v(xslif.{name}.sn)={{vdd}} v(xslif.{name}.sp)={{vdd - 0.25}}" for name in COMPARATORS],
+        "* With CLKP low every slave latch holds and has a metastable DC solution as well as its",
+        "* two stable ones. As in the converter benches, .ic without uic holds each slave in one",
+        "* stable state for the operating point alone. A DC sweep through the nine states failed",
+        "* at some of them, where a latch changes from holding to tracking; a slow transient",
+        "* lets each latch settle as it would when a clock stops (doc/notes/clock-stopped-sweep.md).",
+        *[f".ic v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()],
         "",
-        ".option klu",
+        ".option klu itl4=100 method=gear",
         ".save i(vdvdd)",
         *saves(pairs, ["xslif.vbh", "dclk", "clkp", "clkn"]),
         "",
         ".control",
-        "* Each pin takes 1.45, 1.6 and 1.75 V. The nine points hold the two phases of a",
-        "* running clock, the clock stopped at its common mode and every parked corner. The",
-        "* sweep starts from the low clock phase, because at the fast corner the operating",
-        "* point with both pins at 1.45 V does not converge from scratch.",
-        "dc vclkp 1.45 1.76 0.15 vclkn 1.75 1.44 -0.15",
+        f"* Each state is held for {HOLD_NS} ns, many times the bias lines' settling, and read at its end.",
+        f"tran 0.1n {len(CLOCK_STATES) * HOLD_NS}n 0 1n",
         "",
-        "* VBH against the mean of the two clock phases (points 0 and 8)",
-        "let vbh = v(xslif.vbh)",
-        "print v(clkp)[0] v(clkn)[0] v(clkp)[8] v(clkn)[8] v(clkp)[4] v(clkn)[4]",
+    ]
+    states = len(CLOCK_STATES)
+    lines += [f"let vbh = vector({states})", f"let idvdd = vector({states})"]
+    for index in range(states):
+        at = f"{(index + 1) * HOLD_NS - 0.5}n"
+        lines += [f"meas tran vbh_{index} find v(xslif.vbh) at={at}",
+                  f"meas tran idvdd_{index} find i(vdvdd) at={at}",
+                  f"let vbh[{index}] = vbh_{index}",
+                  f"let idvdd[{index}] = idvdd_{index}"]
+    lines += [
+        f"meas tran dclk_stopped_v find v(dclk) at={5 * HOLD_NS - 0.5}n",
+        "",
+        "* VBH against the mean of the two clock phases (states 0 and 8)",
         "let vbh_running = (vbh[0] + vbh[8]) / 2",
-        "let vbh_deviation_mv = maximum(abs(vbh - vbh_running)) * 1e3",
         "let vbh_stopped_v = vbh[4]",
-        "let dclk_stopped_v = v(dclk)[4]",
-        "let dvdd_current_ua = maximum(-i(vdvdd)) * 1e6",
+        "let vbh_deviation_mv = maximum(abs(vbh - vbh_running)) * 1e3",
+        "let dvdd_current_ua = maximum(-idvdd) * 1e6",
         "print vbh_running vbh_stopped_v vbh_deviation_mv dclk_stopped_v dvdd_current_ua",
         "",
+        "* every npn's VCE over the whole run, moves between states included",
     ]
     pairs_lines = vce_lines(pairs)
     lines += [line for line in pairs_lines if "envelope" not in line]
@@ -209,7 +235,7 @@ def powerup_sources(events):
         "rinn inn_s vinn 50",
         "",
         "* encoder inputs and their wiring",
-        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w"]],
+        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w", "clo", "chi"]],
         "cdclk dclk 0 50f",
         "",
         "* converter",
