@@ -342,10 +342,12 @@ box(top, "M1", -9.98, SINK_Y + 1.02, 9.98, 0.0)
 box(top, "M1", -21.925, SINK_Y + 1.02, 21.575, SINK_Y + 3.4)
 box(top, "M1", -3.5, SINK_Y - 1.26, 3.1, SINK_Y - 1.02)
 label("M1", "VBH", 0.0, SINK_Y - 1.14, 0.6, 0.24)
-for x, resistor in ((-21.0, -15.0), (4.0, 10.0)):
+# The two branches are alike, so their emitters are labelled to keep the schematic's names.
+for x, resistor, emitter in ((-21.0, -15.0, "esink0"), (4.0, 10.0, "esink1")):
     place(top, wide, x, SINK_Y)
     place(top, r_sink, resistor, -36.0)
     vwire(top, "M2", resistor + 2.0, -30.75, SINK_Y - 0.785, 0.6)
+    label("M2", emitter, resistor + 2.0, -28.0)
     box(top, "V1", resistor + 1.905, -30.695, resistor + 2.095, -30.505)
     via(top, "M1", "M3", resistor + 2.0, -36.28, 4)
     vwire(top, "M3", resistor + 2.0, -40.0, -36.28, 1.4)
