@@ -116,11 +116,15 @@ HOLD_NS = 80
 
 
 def clock_pwl(pin):
-    """Each state held for HOLD_NS, with 1 ns moves between states."""
+    """Each state held for HOLD_NS, with 50 ps moves between states, the clock's own edge.
+
+    With 1 ns moves the run stopped at tt with 'timestep too small' as CLKP rose to CLKN's
+    level, while every master latch regenerated at once (doc/notes/clock-stopped-sweep.md).
+    """
     points = []
     for index, state in enumerate(CLOCK_STATES):
         start = index * HOLD_NS
-        points += [f"{start + 1 if index else 0}n {state[pin]}", f"{start + HOLD_NS}n {state[pin]}"]
+        points += [f"{start + 0.05 if index else 0:g}n {state[pin]}", f"{start + HOLD_NS}n {state[pin]}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -291,16 +295,17 @@ def powerup():
     lines = powerup_sources(events)
     lines += [
         "",
-        "* The supplies ramp over microseconds, far slower than any bias node settles, so a",
-        "* 50 ns step follows every node. With trapezoidal integration the run stopped with",
-        "* 'timestep too small' at the bias reference as AVDD passed about 1.5 V, and gear",
-        "* integration gets through.",
+        "* The supplies ramp over microseconds, far slower than any bias node settles. Steps",
+        "* of up to 50 ns followed every node but stopped the run with 'timestep too small' as",
+        "* AVDD passed about 1.6 V at tt, although with 1 ns steps no node moved by more than",
+        "* 12 mV a nanosecond there: the long step was accepted on a point from which no",
+        "* shorter one converged. A 5 ns maximum step runs through (doc/notes/powerup-timestep.md).",
         ".option klu itl4=100 method=gear",
         ".save i(vavdd)",
         *saves(pairs, ["avdd", "dvdd", "iref", "reft", "xslif.vbh", "xslif.vbl"]),
         "",
         ".control",
-        f"tran 10n {STOP}u 0 50n uic",
+        f"tran 5n {STOP}u 0 5n uic",
         "",
         *vce_lines(pairs),
         "",
