@@ -28,10 +28,37 @@ rinn inn_s vinn 50
 .include ../spice/slif.spice
 xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8 cmp9 cmp10 cmp11 cmp12 cmp13 cmp14 cmp15 c24 c40 w clo chi dclk avdd dvdd 0 slif
 
-* convergence aid
+* convergence aids
 * A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge
 * by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.
 .option klu rshunt=1e10
+* With the clock held every slave latch is bistable, so each gets a state to start from;
+* the slaves load nothing that is measured here. With the extracted, self-heated input core
+* one mismatch sample's operating point failed, with 'singular matrix' at the internal node
+* of the 12.5 ohm ladder segment next to the sink, until the taps were given their nominal
+* levels (25 mV a segment below REFT) as the starting guess (doc/notes/frontend-dc-operating-point.md).
+.nodeset v(xslif.xcmp0.sn)={vdd - 0.25} v(xslif.xcmp0.sp)={vdd}
+.nodeset v(xslif.xcmp1.sn)={vdd - 0.25} v(xslif.xcmp1.sp)={vdd}
+.nodeset v(xslif.xcmp2.sn)={vdd - 0.25} v(xslif.xcmp2.sp)={vdd}
+.nodeset v(xslif.xcmp3.sn)={vdd - 0.25} v(xslif.xcmp3.sp)={vdd}
+.nodeset v(xslif.xcmp4.sn)={vdd - 0.25} v(xslif.xcmp4.sp)={vdd}
+.nodeset v(xslif.xcmp5.sn)={vdd - 0.25} v(xslif.xcmp5.sp)={vdd}
+.nodeset v(xslif.xcmp6.sn)={vdd - 0.25} v(xslif.xcmp6.sp)={vdd}
+.nodeset v(xslif.xcmp7.sn)={vdd - 0.25} v(xslif.xcmp7.sp)={vdd}
+.nodeset v(xslif.xcmp8.sn)={vdd - 0.25} v(xslif.xcmp8.sp)={vdd}
+.nodeset v(xslif.xcmp9.sn)={vdd - 0.25} v(xslif.xcmp9.sp)={vdd}
+.nodeset v(xslif.xcmp10.sn)={vdd - 0.25} v(xslif.xcmp10.sp)={vdd}
+.nodeset v(xslif.xcmp11.sn)={vdd - 0.25} v(xslif.xcmp11.sp)={vdd}
+.nodeset v(xslif.xcmp12.sn)={vdd - 0.25} v(xslif.xcmp12.sp)={vdd}
+.nodeset v(xslif.xcmp13.sn)={vdd - 0.25} v(xslif.xcmp13.sp)={vdd}
+.nodeset v(xslif.xcmp14.sn)={vdd - 0.25} v(xslif.xcmp14.sp)={vdd}
+.nodeset v(xslif.xcmp15.sn)={vdd - 0.25} v(xslif.xcmp15.sp)={vdd}
+.nodeset v(xslif.xcmp24.sn)={vdd - 0.25} v(xslif.xcmp24.sp)={vdd}
+.nodeset v(xslif.xcmp40.sn)={vdd - 0.25} v(xslif.xcmp40.sp)={vdd}
+.nodeset v(xslif.xcmpw.sn)={vdd - 0.25} v(xslif.xcmpw.sp)={vdd}
+.nodeset v(xslif.xcmplo.sn)={vdd - 0.25} v(xslif.xcmplo.sp)={vdd}
+.nodeset v(xslif.xcmphi.sn)={vdd - 0.25} v(xslif.xcmphi.sp)={vdd}
+.nodeset v(xslif.lt1)={reft - 0.025} v(xslif.lt2)={reft - 0.050} v(xslif.lt3)={reft - 0.075} v(xslif.lt4)={reft - 0.100} v(xslif.lt5)={reft - 0.125} v(xslif.lt6)={reft - 0.150} v(xslif.lt7)={reft - 0.175} v(xslif.lt8)={reft - 0.200} v(xslif.lt9)={reft - 0.225} v(xslif.lt10)={reft - 0.250} v(xslif.lt11)={reft - 0.275} v(xslif.lt12)={reft - 0.300} v(xslif.lt13)={reft - 0.325} v(xslif.lt14)={reft - 0.350} v(xslif.lt15)={reft - 0.375} v(xslif.lt16)={reft - 0.400}
 .control
 dc vd -0.6 0.6 2.5m
 

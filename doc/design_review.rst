@@ -90,8 +90,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R16
      - An extracted netlist does not keep selft=0, so the drawn input core brings self-heating back to 3,138 npn, and the operating point did not converge with about 440 self-heated devices.
      - major
-     - Before the extracted core goes into the converter, run the converter with self-heating on in the input core. The attempts are recorded in the self-heating note. The drawn core's own DC bench runs with self-heating on at every corner.
-     - open: input_core_dc (signoff/input_core.toml, extracted); the converter benches still simulate the schematic core with selft=0.
+     - Self-heating is on in input_core's schematic too, so that schematic and extracted netlist agree; the attempts are recorded in the self-heating note. With every slave latch held for the operating point the self-heated core runs at every corner.
+     - every bench of signoff/slif.toml that uses input_core simulates its extracted netlist (layout key), with self-heating on; input_core_dc in signoff/input_core.toml.
    * - R17
      - Beyond about +/-0.44 V all four folders sit in the same state and comparator 15 reads exactly zero, so its offset sets f4, and OVR is wrong on one side of the range (D stays right).
      - minor
@@ -141,7 +141,7 @@ The plan was reviewed before design work by three passes that had no part in it,
      - A clock parked at 0 V saturates the receiver's tail and starves VBH, and a clock stopped at its common mode holds DCLK at mid-rail.
      - major
      - The datasheet allows each clock pin between 1.45 and 1.75 V whenever AVDD is up, running or not.
-     - clock_stopped sweeps both pins over 1.45, 1.6 and 1.75 V and prints vce_max_v (vce_clock_stopped) and the VBH shift against a running clock (clock_stopped_vbh), at every corner.
+     - clock_stopped holds both pins at each pair of 1.45, 1.6 and 1.75 V in turn, 80 ns a state in one transient, and prints vce_max_v (vce_clock_stopped) and the VBH shift against a running clock (clock_stopped_vbh), at every corner. Open at fast, where the run stops as both pins reach 1.75 V (doc/notes/clock-stopped-sweep.md).
    * - S1
      - At 2.3 V and -20 C a folder with a follower leaves the comparator inputs near 0.68 V, too low for an npn preamp.
      - blocker
@@ -160,5 +160,5 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - S4
      - The rows that the specification takes from the extracted front end can pass on its schematic, since wiring between taps moves the crossings.
      - major
-     - The input core is drawn and has its own configuration of kind analog, whose DC row runs on the extracted netlist. Open until input_core gets its layout key in signoff/slif.toml.
-     - input_core_dc (stage_crossing_error) on the extracted core at every corner. The converter rows are still on the schematic.
+     - The input core is drawn, has its own configuration of kind analog, and has its layout key in signoff/slif.toml, so every converter row runs on its extracted netlist.
+     - input_core_dc (stage_crossing_error) on the extracted core at every corner, and every row of signoff/slif.toml that uses input_core.

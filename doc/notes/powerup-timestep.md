@@ -19,4 +19,20 @@ Each run below is of the whole converter with the present bias cell, gear integr
 
 With the first bias cell (4k collector resistors, compensation capacitor to VSS) the runs stopped at 2.1 to 2.4 us at tt and fast whatever the integration method, step (down to 5 ns), solver (KLU or sparse), rshunt=1e10 or IREF model (an ideal source with no headroom limit). Parts of the converter alone run through the first 4 us at tt with the present cell: the bias with the input core, folders, ring and coarse channel, and the bias with the clock buffer and the 19 comparators on resistor-loaded inputs. Only the whole converter stops.
 
-Still open. The cause has not been found. The slow-corner run passes through the three orders of power-up and all but the last power-down before it stops.
+Until commit 20c0989 the slow-corner run passed through every order and the tt and fast runs stopped; the cause had not been found.
+
+## With the extracted input core
+
+Each run below is a scratch copy of the powerup bench at tt on the extracted input core with self-heating on (commit 65ee8d3 and after), up to its stop.
+
+| change | result |
+| --- | --- |
+| none (50 ns maximum step) | stops at 2.316 us, AVDD = 1.645 V, 'trouble with' a gain-stage cascode (xcore.xqcp9) |
+| 1 uA drawn from one side of every slave latch, so that no slave starts metastable | stops at 2.316 us as before; the slaves sat within nanovolts of balance without it and begin to regenerate only just before the stop, so they are not its cause |
+| input common mode held 0.4 V below 0.9 x AVDD, so the input pairs never saturate | stops earlier, at 2.116 us |
+| 1 ns maximum step, from 2.2 to 2.4 us | runs through; no node moves by more than 12 mV in a nanosecond there (a comparator's mirror output is the fastest) |
+| 5 ns maximum step over the whole 31 us | runs to the end at tt, slow and fast, in 8 to 10 minutes on a loaded machine |
+
+Cause, as far as these runs show: the step. The likeliest reading, not shown directly, is that with up to 50 ns a step Gear accepted a long step as AVDD passed about 1.6 V onto a point from which no shorter step converged; nothing in the circuit moves fast there. The saturated input pairs and the metastable slaves are each real at that moment but neither causes the stop.
+
+Fix: the bench steps by at most 5 ns. Its figures are in the README.
