@@ -125,7 +125,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R23
      - With CLKP low every slave latch has three DC solutions. Operating points took the metastable one, and in the converter transients every slave then flipped within 0.5 ns and stopped the run.
      - major
-     - The converter benches hold each slave in one stable state for the operating point (.ic without uic, freed at t = 0). frontend_dc, whose levels come from the masters, converges its mismatch samples with a 10 Gohm node shunt.
+     - The converter benches hold each slave in one stable state for the operating point (.ic without uic, freed at t = 0). frontend_dc, whose levels come from the masters, converges its mismatch samples with a 10 Gohm node shunt and starting levels for the slaves and the ladder taps (.nodeset). The stopped-clock bench holds its slaves as the converter benches do.
      - converter_sine and converter_ramp at every corner; frontend_dc over 20 samples and gain_offset over 30.
    * - R24
      - A whole-converter run took 57 to 65 CPU minutes, and self-heating in 3,138 extracted devices would take it past its 90-minute limit.

@@ -14,36 +14,38 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, at the commit named. The input core is drawn (doc/layout.md) and signed off on its own by `signoff run signoff/input_core.toml`, whose DC row runs on the extracted netlist, but signoff/slif.toml still simulates the input core's schematic. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 900a87d, and the block figures from `signoff sim ... --corner tt,slow,fast` in clones of commits d345d0f (frontend_dc, bias_loop) and ced88cb (the rest). The mismatch figures are from 20 fixed-seed samples of frontend_dc and 30 of gain_offset at tt, on commit a1d37bf, with gain_offset's 10 Gohm node shunt of commit d35211a already in place. The tt figures of the two whole-converter benches are from the whole `.ci/run` of commit 4a947e0 on a clean clone. That run gave every other figure of the table that its report lists (all but powerup and clock_stopped, which it voids) to the printed digits as well. Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from `signoff sim` at the commit named. Every bench that uses the input core simulates its extracted netlist (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells their schematics with estimated wire loads; the netlist column says which. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 194dce4. frontend_dc, at the three corners and over its 20 fixed-seed mismatch samples, is from a clone of commit 434e40a; powerup, gain_offset (30 samples), bias_loop, folder_knee, stage_headroom, ladder_dynamic, frontend_ac and clock_stopped are from clones of commit 83669a6. comparator, clock_buffer and ring_delay contain no input core, and their figures are from clones of commit ced88cb. Every limit is the specification's, and rows marked "design target" are the project's own.
 
-| figure | limit | tt | slow | fast |
-| --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | 5.3 at tt, 5.0 at every corner | 5.72 | 5.87 | 5.84 |
-| SNDR (converter_sine) | | 36.2 dB | 37.1 dB | 36.9 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | 60 mW at tt | 48.6 mW | 40.2 mW | 58.7 mW |
-| highest npn VCE (converter_sine) | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
-| missing codes, 0.4 LSB ramp (converter_ramp) | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
-| peak DNL, levels at the comparators (frontend_dc) | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.32 LSB |
-| peak INL, endpoint (frontend_dc) | 0.6 LSB | 0.21 LSB | 0.28 LSB | 0.46 LSB |
-| peak DNL over 20 mismatch samples (frontend_dc) | 0.5 LSB | 0.42 LSB (sample 8) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | 0.6 LSB | 0.62 LSB in sample 9, missed; 0.30 to 0.60 in the other 19 | | |
-| D and OVR wrong at eight points beyond full scale (frontend_dc) | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | 1.0 mV | 0.55 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | 45 deg | 78.6 deg | 80.9 deg | 76.1 deg |
-| highest npn VCE at power-up and power-down (powerup) | 1.5 V | stops at 2.31 us of 31 (1.33 V up to there) | 1.445 V | stops at 5.77 us (1.43 V up to there) |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | 1.5 V (own row) | some operating points fail | 1.37 V | some operating points fail |
-| comparator delay after the sampling edge (comparator) | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
-| ring delay spread at 4 x 97 MHz (ring_delay) | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | 2 % (design target) | 5.8 % | 9.5 % | 3.9 % |
-| folding signal knee (folder_knee) | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | 0.15 LSB (design target) | 0.24 LSB | 0.28 LSB | 0.20 LSB |
-| front-end bandwidth (frontend_ac) | 1.2 GHz (design target) | 0.49 GHz | 0.43 GHz | 0.55 GHz |
-| coarse lead over the fine path (frontend_ac) | 200 ps (design target) | 292 ps | 321 ps | 268 ps |
+| figure | netlist | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- | --- |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
+| SNDR (converter_sine) | extracted core | | 35.8 dB | 36.6 dB | 37.2 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt | 48.6 mW | 40.2 mW | 58.8 mW |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
+| missing codes, 0.4 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.61 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
+| D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 160 ns, as both pins reach 1.75 V |
+| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
+| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.7 % | 9.5 % | 4.0 % |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
 
-ENOB at tt is 5.72 bits against 6.08 in the first cut, and slow and fast now give more than tt. The cause has not been looked into; the clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between.
+ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The cause has not been looked into; the clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between.
+
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf), and the INL miss moved from sample 9 to sample 19. The extracted netlist lists its devices in another order, so each seed draws other values; whether that alone explains the larger sigma has not been looked into.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
 
@@ -114,8 +116,8 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | comparator | decisions at +/-15 mV, output delay after the sampling edge, currents |
 | clock_buffer | clock lines with the 21 comparators as load, DCLK delay and duty |
 | bias_loop | loop gain of the VBH and VBL reference loops by Tian's method, broken at the reference bases, with the whole converter on the lines; crossover and margin of each, and phase_margin_deg |
-| powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked; vce_max_v overall and for each order |
-| clock_stopped | whole converter at DC with each clock pin at 1.45, 1.6 and 1.75 V; vce_max_v, VBH at the stopped clock and its deviation from the running clock |
+| powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked, at most 5 ns a step; vce_max_v overall and for each order |
+| clock_stopped | whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, 80 ns a state with 50 ps moves; vce_max_v over the run, VBH in each state and its deviation from the two running phases |
 
 The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benches load the ring taps with an npn pair of the comparator preamp's size in place of the comparator cell.
 
@@ -130,6 +132,6 @@ A whole-converter run holds about 3,900 npn13G2 and 84 MOS devices and takes 24,
 | converter_ramp | trapezoidal | 29,618 (25,427) | 4,125 | 46 min | no missing code |
 | converter_ramp | Gear | 35,218 (29,372) | 5,780 | 52 min | no missing code, the same 169 codes |
 
-Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
+Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. With the extracted input core and self-heating on (commit 194dce4, one `signoff sim` a bench and corner, with 9 to 12 runs sharing the 8 cores), converter_sine took 28,726 to 29,452 time points and converter_ramp 35,186 to 35,866. ngspice reported 61 to 66 minutes of transient analysis for converter_sine and 69 to 73 minutes for converter_ramp, and the user CPU time of the whole `signoff sim` process, as /usr/bin/time measured it, was 61 to 64 and 67 to 71 minutes. That is 20 to 40 % more than the schematic core's runs above, which shared the machine with fewer runs, and past the 60 CPU minutes aimed at, but under each run's 90-minute limit. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
 
 CI aims at 30 minutes and misses it. The whole `.ci/run` of commit 4a947e0 on a clean clone, with an empty HOME and shared/ beside it, took 4,394 s (73 minutes) of wall time and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list. The whole-converter runs set that time: the six start together and took 62 to 72 minutes each, and the DC, mismatch, block and layout runs share the other cores.

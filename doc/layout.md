@@ -22,6 +22,8 @@ The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, 
 
 Every row holds 24 units of one transistor position, and the rows of a stage run A1 A2 B1 B2 B2 B1 A2 A1 from bottom to top (A1 on VINP, A2 on tap t(15 - k), B1 on VINN, B2 on tap t(k)). The centroid of each position is then the centre of the stage in both directions, and the two halves of each pair sit in adjacent rows. The dummies at both ends of a row see the same neighbours as the outer active units. Their collector, base and emitter are tied to the substrate strip above the row, so LVS drops them as shorted devices.
 
+The ladder sink's two emitters carry labels (esink0, esink1) on their Metal2 risers. The two sink branches are alike, so without the labels the extracted netlist named those nets after Magic's own (emitter, emitter_), and the converter benches, which take every npn's VCE by the schematic's net names, met an unknown vector, an error that voids a run.
+
 Each ladder segment sits between two halves of identical 20 um wide Metal1 links, and each tap is taken at the middle of its link. The REFT and LT16 ends carry the same half-link, so every segment carries the same metal in its current path. The tap lines carry only base currents.
 
 ## Verification
@@ -47,7 +49,7 @@ The limit on crossing_error_lsb is 0.15 LSB, a quarter of the 0.6 LSB INL budget
 
 The extracted netlist keeps no selft=0, so self-heating is on in all 3,138 npn. The operating point then needs gmin stepping at tt and fast (true gmin stepping after the dynamic one fails) and converges at every corner. Each extracted run takes about 60 to 70 s against about 30 s for the schematic. Mismatch is not simulated in this configuration.
 
-The extraction puts more wiring on the input and cascode-emitter nodes than the estimated wire loads that the schematic carried before the cell was drawn. Note that the front-end bandwidth figures of the converter benches will move when those benches simulate the extracted core.
+The extraction puts more wiring on the input and cascode-emitter nodes than the estimated wire loads that the schematic carried before the cell was drawn. Those estimates have left the schematic, and signoff/slif.toml gives input_core its layout key, so every converter bench now simulates the extracted core; the front-end bandwidth fell from 0.49 to 0.47 GHz at tt (README).
 
 | net | estimated load in the schematic | extracted wiring | of which to VSS |
 | --- | --- | --- | --- |

@@ -1,0 +1,18 @@
+# frontend_dc: a mismatch sample's operating point with the extracted core
+
+With the extracted input core, self-heating on, 19 of the 20 fixed-seed mismatch samples of frontend_dc converged at tt (`signoff sim signoff/slif.toml frontend_dc`, commit 83669a6). Sample 13 did not: the temperature limiting function of the npn model received NaN, ngspice reported 'singular matrix' at the internal node of ladder segment LT15 to LT16 (the 12.5 ohm segment next to the sink), dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the DC sweep stopped at its first point. That voided dnl_mismatch, inl_mismatch and overrange_mismatch. With the schematic core (self-heating off) all 20 samples had converged.
+
+Each try below is a scratch copy of sample 13's run.
+
+| try | result |
+| --- | --- |
+| every slave latch given a state by .nodeset | fails as before |
+| and VBH, VBL, VCAS and IREF given their tt levels by .nodeset | fails |
+| gminsteps=50 and srcsteps=50 in place of the nodesets | fails within 15 s |
+| mismatch off in the one ladder segment (mm_ok=0), for diagnosis only | converges by true gmin stepping |
+| self-heating off in the input core, for diagnosis only | converges |
+| slave nodesets and the 16 ladder taps at their nominal levels, 25 mV a segment below REFT | converges by true gmin stepping; 481 points |
+
+Cause: not isolated. The likeliest reading, which the tries do not show directly, is that the iterations from the default starting guess put far more than the ladder's 25 mV across its short segments (0.69 um long), from which one draw does not recover; the taps' nominal levels keep the first iterations near the solution.
+
+Fix: the bench gives the slaves and the taps their starting levels by .nodeset; the 10 Gohm node shunt stays. The figures of all 20 samples are in the README.
