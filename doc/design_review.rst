@@ -156,7 +156,7 @@ The plan was reviewed before design work by three passes that had no part in it,
      - With IREF late at power-up, the off sinks and followers carry up to AVDD.
      - major
      - The datasheet states the allowed orders of AVDD, DVDD, IREF and REFT. Each bias reference has a diode in its collector, and VCAS comes from a resistor divider, so no bias device carries more than one Vbe or a resistor drop while the lines come up.
-     - powerup ramps the supplies and references up and down in every allowed order and takes every npn's VCE at every time point (vce_powerup), at every corner.
+     - powerup ramps the supplies and references up and down in every allowed order and takes every npn's VCE at every time point (vce_powerup), at every corner: met, 1.37, 1.44 and 1.43 V at tt, slow and fast once the bench steps by at most 5 ns (doc/notes/powerup-timestep.md).
    * - S4
      - The rows that the specification takes from the extracted front end can pass on its schematic, since wiring between taps moves the crossings.
      - major

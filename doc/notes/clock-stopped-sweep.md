@@ -15,3 +15,6 @@ With 50 ps moves (commit 83669a6, `signoff sim signoff/slif.toml clock_stopped -
 | try at fast (scratch copies, run to 250 ns) | result |
 | --- | --- |
 | the state with both pins at 1.75 V entered from CLKN = 1.6 V by raising CLKN, not CLKP | stops at 160.14 ns, at the VBH reference (xbias.xqr1) |
+| the sparse solver in place of KLU | stops at 160.14 ns, at xbias.xqr1d, after 34 CPU minutes against about 6 with KLU |
+
+Open: the cause of the stop at fast has not been found. The row stays pending with the tt and slow figures.

@@ -20,4 +20,4 @@ The drawn input core's extracted netlist carries no selft=0, so the converter mu
 
 Cause of attempt 1: not self-heating. The same stop at 0.35 to 0.45 ns appeared at fast without it, and came from slave latches that the operating point had left at their metastable solution (review finding R23). With every slave held in one stable state for the operating point (attempt 5), the self-heated core runs at the same cost as the cool one.
 
-Open: self-heating is still off in input_core's schematic, because the whole-converter runs at slow and fast with it on have not been made. That is the next step before the extracted core goes into the converter benches.
+Closed for the input core: self-heating is now on in input_core's schematic as in its extracted netlist, and signoff/slif.toml simulates the extracted core in every bench. converter_sine and converter_ramp ran to their end at tt, slow and fast with it (commit 194dce4, one `signoff sim` a bench and corner); five of the six operating points again pass through the NaN to true gmin stepping, and the slow ramp's converges by dynamic gmin stepping. One frontend_dc mismatch sample then failed its operating point until the ladder taps got starting levels (frontend-dc-operating-point.md). The other cells keep selft=0.
