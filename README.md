@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from `signoff sim` at the commit named. Every bench that uses the input core simulates its extracted netlist (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells their schematics with estimated wire loads; the netlist column says which. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 194dce4. frontend_dc, at the three corners and over its 20 fixed-seed mismatch samples, is from a clone of commit 434e40a; powerup, gain_offset (30 samples), bias_loop, folder_knee, stage_headroom, ladder_dynamic, frontend_ac and clock_stopped are from clones of commit 83669a6. comparator, clock_buffer and ring_delay contain no input core, and their figures are from clones of commit ced88cb. The whole `.ci/run` of commit a48a0f0 gave the same worst figure, with its range, for every row that its report lists. Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from `signoff sim` at the commit named. Every bench that uses the input core simulates its extracted netlist (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells their schematics with estimated wire loads; the netlist column says which. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 194dce4. frontend_dc, at the three corners and over its 20 fixed-seed mismatch samples, is from a clone of commit 434e40a; powerup, gain_offset (30 samples), bias_loop, folder_knee, stage_headroom, ladder_dynamic, frontend_ac and clock_stopped are from clones of commit 83669a6. comparator, clock_buffer and ring_delay contain no input core, and their figures are from clones of commit ced88cb. The whole `.ci/run` of commit a48a0f0 gave the same worst figure, with its range, for every row that it measured (clock_stopped is void at fast there too). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
