@@ -32,11 +32,12 @@ xslif vinp vinn reft iref clkp clkn cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 cmp8
 * A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge
 * by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.
 .option klu rshunt=1e10
-* With the clock held every slave latch is bistable, so each gets a state to start from;
-* the slaves load nothing that is measured here. With the extracted, self-heated input core
-* one mismatch sample's operating point failed, with 'singular matrix' at the internal node
-* of the 12.5 ohm ladder segment next to the sink, until the taps were given their nominal
-* levels (25 mV a segment below REFT) as the starting guess (doc/notes/frontend-dc-operating-point.md).
+* With the clock held every slave latch is bistable, so each gets a state to start from.
+* With the extracted, self-heated input core one mismatch sample's operating point failed,
+* with 'singular matrix' at the internal node of the 12.5 ohm ladder segment next to the
+* sink, until the taps were also given their nominal levels (25 mV a segment below REFT) as
+* the starting guess. The samples and corners that converged without these starting levels
+* gave the same figures with them (doc/notes/frontend-dc-operating-point.md).
 .nodeset v(xslif.xcmp0.sn)={vdd - 0.25} v(xslif.xcmp0.sp)={vdd}
 .nodeset v(xslif.xcmp1.sn)={vdd - 0.25} v(xslif.xcmp1.sp)={vdd}
 .nodeset v(xslif.xcmp2.sn)={vdd - 0.25} v(xslif.xcmp2.sp)={vdd}

@@ -15,4 +15,4 @@ Each try below is a scratch copy of sample 13's run.
 
 Cause: not isolated. The likeliest reading, which the tries do not show directly, is that the iterations from the default starting guess put far more than the ladder's 25 mV across its short segments (0.69 um long), from which one draw does not recover; the taps' nominal levels keep the first iterations near the solution.
 
-Fix: the bench gives the slaves and the taps their starting levels by .nodeset; the 10 Gohm node shunt stays. The figures of all 20 samples are in the README.
+Fix: the bench gives the slaves and the taps their starting levels by .nodeset; the 10 Gohm node shunt stays. With them the other 19 samples and the three corners gave the same figures, to the printed digits, as without them (clones of commits 83669a6 and 434e40a). The figures of all 20 samples are in the README.
