@@ -27,3 +27,9 @@ The groups add in quadrature to about 0.12 LSB, close to the full set. The folde
 The comparator preamp now has four separate units a side, which halved the comparators' share (see the note on comparator offsets). A preamp of eight units a side would take the comparators from about 0.064 to about 0.053 LSB, and the whole from 0.117 to about 0.112 LSB, while doubling the preamp's load on the ring again, so it was not done. The preamp's gain cannot rise either, because its 0.15 V drop at full switching already sets the master's headroom at 2.3 V.
 
 The INL row over the mismatch set is therefore left open. Closing it with margin needs the folders' share cut, for example more units a side and larger tails and loads, and the gain-stage input pairs are next. Those cells were not changed here.
+
+## Try: eight units a side in the folder pairs (not kept)
+
+A scratch clone of commit de274c4 with eight Nx=1 units a side in every folder pair, in place of four, ran `signoff sim signoff/slif.toml frontend_dc --corner tt` on the extracted core (20 samples). Every sample converged. The peak INL over the set fell from 0.61 to 0.58 LSB (sample 18; the others 0.29 to 0.51) and the peak DNL was 0.41 LSB, so the INL row would pass, but without much margin. Sample 9 then set OVR wrong at -410 mV: its CLO threshold sat at -410.9 mV, so the overrange test point 10 mV beyond full scale is inside the overrange channel's own offset spread. Because the netlist changed, every seed drew other values, and the two sets are not sample-for-sample comparable.
+
+Not kept: the change doubles the folders' input load on the gain stages, and the whole-converter, bandwidth and ring rows were not rerun with it. It shows that the folder pairs are worth widening, and that the overrange quads need more margin (or a test point further out, which the specification's eight points do not allow) before any change that redraws the mismatch set.
