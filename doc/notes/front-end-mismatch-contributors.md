@@ -32,4 +32,4 @@ The INL row over the mismatch set is therefore left open. Closing it with margin
 
 A scratch clone of commit de274c4 with eight Nx=1 units a side in every folder pair, in place of four, ran `signoff sim signoff/slif.toml frontend_dc --corner tt` on the extracted core (20 samples). Every sample converged. The peak INL over the set fell from 0.61 to 0.58 LSB (sample 18; the others 0.29 to 0.51) and the peak DNL was 0.41 LSB, so the INL row would pass, but without much margin. Sample 9 then set OVR wrong at -410 mV: its CLO threshold sat at -410.9 mV, so the overrange test point 10 mV beyond full scale is inside the overrange channel's own offset spread. Because the netlist changed, every seed drew other values, and the two sets are not sample-for-sample comparable.
 
-Not kept: the change doubles the folders' input load on the gain stages, and the whole-converter, bandwidth and ring rows were not rerun with it. It shows that the folder pairs are worth widening, and that the overrange quads need more margin (or a test point further out, which the specification's eight points do not allow) before any change that redraws the mismatch set.
+Not kept: the change doubles the folders' input load on the gain stages, and the whole-converter, bandwidth and ring rows were not rerun with it. It shows that the folder pairs are worth widening, and that the overrange quads need more margin (or a test point further out, which the overrange row's eight points do not allow) before any change that redraws the mismatch set.
