@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, comparators, supplies, write
+from gen_converter_benches import FINE, PORTS, slave_holds, supplies, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,7 +146,7 @@ def clock_stopped():
         "* stable state for the operating point alone. A DC sweep through the nine states failed",
         "* at some of them at tt and fast; in a slow transient each latch settles as it would",
         "* when a clock stops (doc/notes/clock-stopped-sweep.md).",
-        *[f".ic v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()],
+        *slave_holds(),
         "",
         ".option klu itl4=100 method=gear",
         ".save i(vdvdd)",

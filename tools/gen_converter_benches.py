@@ -74,6 +74,11 @@ def comparators():
     return [line.split()[0] for line in text if line.split() and line.split()[-1] == "comparator"]
 
 
+def slave_holds():
+    """.ic lines that hold every comparator's slave latch in one stable state for the operating point."""
+    return [f".ic v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()]
+
+
 def control(stop, record):
     pairs = unique_pairs("slif", "xslif", PORTS)
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
@@ -84,7 +89,7 @@ def control(stop, record):
         "* point often took the metastable middle one, from which every slave flipped at once",
         "* within 0.5 ns and stopped the run (doc/notes/gear-timestep.md). Without uic, .ic holds",
         "* each slave in one stable state for the operating point alone and frees it at t = 0.",
-        *[f".ic v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()],
+        *slave_holds(),
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
