@@ -22,7 +22,7 @@ The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, 
 
 Every row holds 24 units of one transistor position, and the rows of a stage run A1 A2 B1 B2 B2 B1 A2 A1 from bottom to top (A1 on VINP, A2 on tap t(15 - k), B1 on VINN, B2 on tap t(k)). The centroid of each position is then the centre of the stage in both directions, and the two halves of each pair sit in adjacent rows. The dummies at both ends of a row see the same neighbours as the outer active units. Their collector, base and emitter are tied to the substrate strip above the row, so LVS drops them as shorted devices.
 
-The ladder sink's two emitters carry labels (esink0, esink1) on their Metal2 risers. The two sink branches are alike, so without the labels the extracted netlist named those nets after Magic's own (emitter, emitter_), and the converter benches, which take every npn's VCE by the schematic's net names, met an unknown vector, an error that voids a run.
+The ladder sink's two emitters carry labels (esink0, esink1) on their Metal2 risers. The two sink branches are alike, so without the labels the extracted netlist named those nets after Magic's own (emitter, emitter_), and the converter benches, which take every npn's VCE by the schematic's net names, met an unknown vector, an error that voids a run (doc/notes/sink-emitter-labels.md).
 
 Each ladder segment sits between two halves of identical 20 um wide Metal1 links, and each tap is taken at the middle of its link. The REFT and LT16 ends carry the same half-link, so every segment carries the same metal in its current path. The tap lines carry only base currents.
 
