@@ -74,9 +74,9 @@ def comparators():
     return [line.split()[0] for line in text if line.split() and line.split()[-1] == "comparator"]
 
 
-def slave_holds():
-    """.ic lines that hold every comparator's slave latch in one stable state for the operating point."""
-    return [f".ic v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()]
+def slave_holds(directive=".ic"):
+    """Lines that put every comparator's slave latch in one stable state for the operating point."""
+    return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()]
 
 
 def control(stop, record):

@@ -12,9 +12,10 @@ Second fix: the pins move in 50 ps, the clock's own edge time, which the convert
 
 With 50 ps moves (commit 83669a6, `signoff sim signoff/slif.toml clock_stopped --corner tt,slow,fast`, extracted input core) tt and slow run to their end: 1.440 and 1.498 V of VCE at most, and VBH within 0.001 mV of its running value in every state. At fast the run stops with 'timestep too small' at 160.14 ns, at the VBH reference (xbias.xqr1d), just after the move from CLKP = 1.6 V to both pins at 1.75 V. Over the last 0.1 ns before the stop VBH falls by 4 mV and every master's tail node falls by 0.13 V.
 
-| try at fast (scratch copies, run to 250 ns) | result |
+| try at fast (scratch copies, the first two run to 250 ns) | result |
 | --- | --- |
 | the state with both pins at 1.75 V entered from CLKN = 1.6 V by raising CLKN, not CLKP | stops at 160.14 ns, at the VBH reference (xbias.xqr1) |
 | the sparse solver in place of KLU | stops at 160.14 ns, at xbias.xqr1d, after 34 CPU minutes against about 6 with KLU |
+| the input held at the middle of code 32 (+6.25 mV) in place of 0 V, so that no fine comparator sits exactly at its threshold (`signoff sim signoff/slif.toml clock_stopped --corner fast` on a scratch copy of commit bfd0711, extracted core) | stops at 160.144 ns, at xbias.xqr1d; highest VCE until then 1.429 V |
 
-Open: the cause of the stop at fast has not been found. The row stays pending with the tt and slow figures.
+Open: the cause of the stop at fast has not been found after these three tries, so both rows stay pending with the tt and slow figures. A fine comparator held exactly at its threshold is ruled out as the cause. A circuit change that has not been tried is a deliberate offset in the clock receiver, as in fail-safe line receivers, so that equal pins read as CLKP low and no comparator is left half clocked.

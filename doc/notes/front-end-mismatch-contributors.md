@@ -26,10 +26,27 @@ The groups add in quadrature to about 0.12 LSB, close to the full set. The folde
 
 The comparator preamp now has four separate units a side, which halved the comparators' share (see the note on comparator offsets). A preamp of eight units a side would take the comparators from about 0.064 to about 0.053 LSB, and the whole from 0.117 to about 0.112 LSB, while doubling the preamp's load on the ring again, so it was not done. The preamp's gain cannot rise either, because its 0.15 V drop at full switching already sets the master's headroom at 2.3 V.
 
-The INL row over the mismatch set is therefore left open. Closing it with margin needs the folders' share cut, for example more units a side and larger tails and loads, and the gain-stage input pairs are next. Those cells were not changed here.
+The INL row over the mismatch set was therefore left open at first. Closing it with margin needs the folders' share cut, for example more units a side and larger tails and loads, and the gain-stage input pairs are next. Those cells were not changed here.
 
 ## Try: eight units a side in the folder pairs (not kept)
 
 A scratch clone of commit de274c4 with eight Nx=1 units a side in every folder pair, in place of four, ran `signoff sim signoff/slif.toml frontend_dc --corner tt` on the extracted core (20 samples). Every sample converged. The peak INL over the set fell from 0.61 to 0.58 LSB (sample 18; the others 0.29 to 0.51) and the peak DNL was 0.41 LSB, so the INL row would pass, but without much margin. Sample 9 then set OVR wrong at -410 mV: its CLO threshold sat at -410.9 mV, so the overrange test point 10 mV beyond full scale is inside the overrange channel's own offset spread. Because the netlist changed, every seed drew other values, and the two sets are not sample-for-sample comparable.
 
 Not kept: the change doubles the folders' input load on the gain stages, and the whole-converter, bandwidth and ring rows were not rerun with it. It shows that the folder pairs are worth widening, and that the overrange quads need more margin (or a test point further out, which the overrange row's eight points do not allow) before any change that redraws the mismatch set.
+
+## Fix: the folders sized against their own parts (kept)
+
+The kit's mismatch model draws about 2.6 mV of Vbe sigma for every npn13G2 instance, whatever its Nx (a scratch run of 100 devices at 1.2 uA; 2.9 mV at 100 uA), and about 0.5 % for a 1 um wide rppd of 13 um against 0.25 % for one of twice the width and length. By hand estimate with those figures the folder's share splits into four parts at the stage output: the pairs' Vbe about 1.8 mV, the tails about 1.7 mV, the 1.6k loads 1.1 mV and the degeneration 0.3 mV. The tails count because at each crossing the saturated pairs and the dummy must cancel, so every other tail's error moves it. The eight-unit try above cut only the first part.
+
+Each folder now has eight units a side in its pairs, four units over one 2 um wide resistor in each tail, 4 um wide loads and 4 um wide degeneration, all at the former values. frontend_dc over the 20 samples (`signoff sim signoff/slif.toml frontend_dc --corner tt` in a clone of commit bfd0711 with the change, extracted core) gives these figures.
+
+| figure over the 20 samples | before (bfd0711) | after |
+| --- | --- | --- |
+| peak INL, worst sample | 0.61 LSB (sample 19) | 0.50 LSB (sample 19) |
+| peak INL, mean and sigma of the samples | 0.43 and 0.097 LSB | 0.39 and 0.065 LSB |
+| peak DNL, worst sample | 0.46 LSB (sample 8) | 0.38 LSB (sample 10) |
+| ovr_errors | 0 | 0 |
+
+The input core and the bias come before the folders in the netlist, so their draws are the same in both sets, and the gain-stage offset sigma is unchanged (0.889 mV over 30 samples). folder_knee gives the same linearity and knee as before (5.8, 9.7 and 3.9 %, 63, 60 and 66 mV at tt, slow and fast), with a folder gain of 3.51 V/V at tt against 3.47. The same change put more units in the overrange quads and widened the VBH reference resistor (overrange-beyond-full-scale.md), because the first run of the new folders set OVR wrong at +390 mV in sample 13.
+
+Left: the gain-stage input pairs and the comparators are now the largest parts. With a worst sample at 0.50 LSB and a sigma of 0.065 LSB, the limit is about 1.5 sigma above the worst of 20 samples, so another set of 20 can still come close to it.

@@ -16,3 +16,13 @@ You can check it with frontend_dc, which decodes D and OVR from the tracking mas
 | 20 mismatch samples at tt | -409.1 to -390.9 mV | +390.1 to +412.5 mV | 0 in 19, 1 in sample 19 |
 
 The thresholds follow the ladder's span, which mismatch between the ladder and the IREF resistor moves by up to 3 % (12.27 to 12.88 mV a code over the 20 samples). Sample 19 has the longest span, and its CHI crosses at +412.5 mV, beyond the +410 mV point. Measured from the middle in LSB of the sample's own ladder, every threshold lies between 31.1 and 32.4 LSB, where 32 is the design value.
+
+## Margin over the mismatch set
+
+On the extracted core (frontend_dc, 20 samples at tt, clone of commit bfd0711) the thresholds lay between -409.1 and -394.0 mV (CLO) and between +393.8 and +409.1 mV (CHI), so sample 9 passed the +/-410 mV points by less than 1 mV. The ladder's span moved by 0.87 % sigma (12.38 to 12.77 mV a code). Half the distance between a sample's two thresholds moved by 3.7 mV sigma and followed its LSB, while their centre moved by 1.05 mV sigma, so each quad with its comparator adds about 1.5 mV and the span the rest.
+
+The span is the sink current times the ladder resistance. By hand estimate with the kit's mismatch model (2.6 to 2.9 mV of Vbe sigma an npn instance, whatever its Nx) its error comes from the single VBH reference device (0.7 %), that device's 1 um wide resistor (0.5 %, from a scratch run of 100 resistors), the two Nx=10 ladder sinks (0.5 %), their resistors (0.3 %) and the ladder (about 0.2 %). The reference carries IREF alone, so splitting it into units would change its current density against every sink on VBH.
+
+A change that redraws the set can therefore set OVR wrong by chance. The first run with the larger folders (front-end-mismatch-contributors.md) put CHI at +389.5 mV in sample 13, whose span was 0.9 % short and whose CHI quad sat 0.6 LSB inside. The edge quads then went from 8 to 24 units a transistor (1.0 mV of Vbe offset at a crossing against 1.8 mV), and the VBH reference resistor to 2 um wide (0.25 %). The rerun (same bench, clone of bfd0711 with both changes) gave 0 errors in every sample, with thresholds from -406.7 to -393.3 mV and from +391.2 to +407.8 mV. Sample 13 passes +390 mV by 1.2 mV, so the margin is still thin: with a threshold sigma near 3.6 mV and the nominal thresholds at +/-399.4 mV, the 10 mV points lie about 2.6 sigma out, and a new set of 20 samples has about one chance in six to eight of a miss.
+
+Open: more margin needs a more accurate span, which means a reference for the ladder sinks with more units or more degeneration than the shared VBH line allows.
