@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, slave_holds, supplies, write
+from gen_converter_benches import FINE, PORTS, slave_holds, supplies, tap_levels, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,7 +72,7 @@ def bias_loop():
         "* the fast corner's operating point failed until the slaves and the ladder taps (25 mV a",
         "* segment below REFT) were given levels to start from.",
         *slave_holds(".nodeset"),
-        *[f".nodeset v(xslif.lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17)],
+        tap_levels(),
         "",
         ".save " + " ".join(f"v({loop}_sense) i(vprobe_{loop})" for loop in LOOPS),
         ".control",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/converter_sine.spice and benches/converter_ramp.spice."""
+"""Write benches/converter_sine.spice, benches/converter_ramp.spice and benches/frontend_dc.spice."""
 from pathlib import Path
 
 from npn_pairs import unique_pairs
@@ -74,9 +74,20 @@ def comparators():
     return [line.split()[0] for line in text if line.split() and line.split()[-1] == "comparator"]
 
 
+def comparator_inputs():
+    """Each comparator's instance name with its two input nets, in the top level's order."""
+    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
+    return [(words[0], words[1], words[2]) for words in map(str.split, text) if words and words[-1] == "comparator"]
+
+
 def slave_holds(directive=".ic"):
     """Lines that put every comparator's slave latch in one stable state for the operating point."""
     return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()]
+
+
+def tap_levels():
+    """A .nodeset line with every ladder tap at its nominal level, 25 mV a segment below REFT."""
+    return ".nodeset " + " ".join(f"v(xslif.lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17))
 
 
 def control(stop, record):
@@ -160,6 +171,69 @@ def write(name, title, body, generator="tools/gen_converter_benches.py"):
     print(f"wrote {path}")
 
 
+def frontend_dc():
+    inputs = comparator_inputs()
+    labels = [name.removeprefix("xcmp") for name, _, _ in inputs]
+    lines = [
+        "* supplies and reference",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        ".param reft = 1.6375 vcm = {reft - 0.1875}",
+        "vreft reft_s 0 {reft}",
+        "rreft reft_s reft 2",
+        "vbg bg 0 1.2",
+        "xrext bg sense 0 rppd w=2u l=92u",
+        "vsense sense 0 0",
+        "firef 0 iref vsense 1",
+        "",
+        "* clock held low, so every master latch tracks and loads the ring as in operation",
+        "vclkp clkp_s 0 1.45",
+        "vclkn clkn_s 0 1.75",
+        "rclkp clkp_s clkp 50",
+        "rclkn clkn_s clkn 50",
+        "",
+        "* differential input through 50 ohm a side",
+        "vd vd 0 0",
+        "einp inp_s 0 vol='vcm + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+        "rinp inp_s vinp 50",
+        "rinn inn_s vinn 50",
+        "",
+        "* converter",
+        ".include ../spice/slif.spice",
+        "xslif " + " ".join(PORTS) + " slif",
+        "",
+        "* convergence aids",
+        "* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge",
+        "* by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.",
+        ".option klu rshunt=1e10",
+        "* With the clock held every slave latch is bistable, so each gets a state to start from.",
+        "* With the extracted, self-heated input core one mismatch sample's operating point failed,",
+        "* with 'singular matrix' at the internal node of the 12.5 ohm ladder segment next to the",
+        "* sink, until the taps were also given their nominal levels (25 mV a segment below REFT) as",
+        "* the starting guess. The samples and corners that converged without these starting levels",
+        "* gave the same figures with them (doc/notes/frontend-dc-operating-point.md).",
+        *slave_holds(".nodeset"),
+        tap_levels(),
+        ".control",
+        "dc vd -0.6 0.6 2.5m",
+        "",
+        "* comparator inputs",
+        *[f"let in{label} = v(xslif.{plus}) - v(xslif.{minus})" for label, (_, plus, minus) in zip(labels, inputs)],
+        "",
+        "* master outputs, which track with the clock held",
+        *[f"let m{label} = v(xslif.{name}.mp) - v(xslif.{name}.mn)" for label, (name, _, _) in zip(labels, inputs)],
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata transfer.dat " + " ".join(f"in{label}" for label in labels) + " " + " ".join(f"m{label}" for label in labels),
+        ".endc",
+        "",
+        ".end",
+    ]
+    return lines
+
+
 if __name__ == "__main__":
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
     write("converter_ramp.spice", "SLIF converter: slow ramp for missing codes", ramp())
+    write("frontend_dc.spice", "SLIF front end: DC transfer from the input to every comparator", frontend_dc())
