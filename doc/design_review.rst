@@ -96,12 +96,12 @@ The plan was reviewed before design work by three passes that had no part in it,
      - Beyond about +/-0.44 V all four folders sit in the same state and comparator 15 reads exactly zero, so its offset sets f4, and OVR is wrong on one side of the range (D stays right).
      - minor
      - Add coarse quads on (REFT, LT16) and (LT16, REFT) for +/-400 mV, with their own comparators (CLO, CHI), and set OVR from them.
-     - frontend_dc prints the code and OVR at -600, -450, -410, -390, +390, +410, +450 and +600 mV and ovr_errors, at every corner and over the 20 mismatch samples; the encoder smoke bench drives CLO and CHI.
+     - frontend_dc prints the code and OVR at -600, -450, -410, -390, +390, +410, +450 and +600 mV and ovr_errors, at every corner and over the 20 mismatch samples; the encoder smoke bench drives CLO and CHI. The margin over the mismatch set is thin (about 2.5 sigma of threshold error at the 10 mV points), because the ladder's span moves by about 0.9 % sigma (doc/notes/overrange-beyond-full-scale.md).
    * - R18
      - The HV PMOS devices of the bias mirror have no junction areas, so their junction capacitance is zero in simulation.
      - minor
      - Give as, ad, ps and pd, as the comparator does.
-     - not covered yet.
+     - not covered yet. The areas for four 5 um fingers were run only together with the folder try of doc/notes/front-end-mismatch-contributors.md, which was not kept.
    * - R19
      - The IREF pin sits at about 2.02 V at slow, 0.28 V below AVDD, and the benches feed it from an ideal current source.
      - minor

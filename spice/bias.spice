@@ -18,9 +18,7 @@
 * left the reference at 1.57 V at -20 C during power-up.
 xqr1d IREF IREF cr1 VSS npn13G2 Nx=1 selft=0
 xqr1 cr1 VBHSENSE er1 VSS npn13G2 Nx=1 selft=0
-* 2 um wide, since this resistor sets the ladder's span through the sinks; a 1 um one
-* adds about 0.5 % of span error against 0.25 %.
-xrr1e er1 VSS VSS rppd w=2u l=26.51u
+xrr1e er1 VSS VSS rppd w=1u l=13.2u
 xqf1 cf1 IREF VBH VSS npn13G2 Nx=1 selft=0
 xrf1c AVDD cf1 VSS rppd w=1u l=22.8u
 xrf1b VBH VSS VSS rppd w=1u l=76.7u
@@ -30,10 +28,8 @@ xrf1b VBH VSS VSS rppd w=1u l=76.7u
 xqm1 cm1 VBH em1 VSS npn13G2 Nx=1 selft=0
 xrm1e em1 VSS VSS rppd w=1u l=13.2u
 xrm1c pg cm1 VSS rppd w=1u l=11.3u
-* Junction areas for four 5 um fingers, drains on the two inner strips of 0.48 um and
-* sources on the 0.34 um ends and the middle strip.
-xpd pg pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.8p ad=4.8p ps=32.32u pd=21.92u
-xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.8p ad=4.8p ps=32.32u pd=21.92u
+xpd pg pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
+xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
 
 * VBL reference and its follower
 * 10k over the follower drops 0.5 V at its 50 uA, which keeps its VCE under 1.4 V at 2.7 V.

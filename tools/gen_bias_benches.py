@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, slave_holds, supplies, tap_levels, write
+from gen_converter_benches import FINE, PORTS, slave_holds, supplies, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,14 +66,6 @@ def bias_loop():
         "* Each ac run finds its own operating point. VCAS is a resistor line with a sink on VBH,",
         "* so it is no loop of its own.",
         ".option klu",
-        "",
-        "* starting levels for the operating point",
-        "* With the clock held every slave latch is bistable, and with the self-heated input core",
-        "* the fast corner's operating point failed until the slaves and the ladder taps (25 mV a",
-        "* segment below REFT) were given levels to start from.",
-        *slave_holds(".nodeset"),
-        tap_levels(),
-        "",
         ".save " + " ".join(f"v({loop}_sense) i(vprobe_{loop})" for loop in LOOPS),
         ".control",
     ]

@@ -50,11 +50,13 @@ Every figure below is from `signoff sim` at the commit named. Every bench that u
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf), and the INL miss moved from sample 9 to sample 19. The extracted netlist lists its devices in another order, so each seed draws other values; whether that alone explains the larger sigma has not been looked into.
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
 
 At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc in the sign-off run of 7e0556e, schematic), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB, same run), where the folding signal is softest.
+
+The full scale is not trimmed. Over the 20 mismatch samples at tt the span moves by 0.87 % sigma (12.38 to 12.77 mV a code, frontend_dc on the extracted core in a clone of commit bfd0711), mostly from the single VBH reference device and the two ladder sinks. The OVR thresholds sit on the ladder's ends and follow the span, from -409.1 to -394.0 mV and from +393.8 to +409.1 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV. With about 4 mV of threshold sigma those two points lie only about 2.5 sigma from the nominal thresholds, so plan for OVR to change state anywhere between +/-390 and +/-410 mV.
 
 ![DNL and INL at tt](dnl_inl.png)
 

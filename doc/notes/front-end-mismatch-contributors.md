@@ -26,7 +26,7 @@ The groups add in quadrature to about 0.12 LSB, close to the full set. The folde
 
 The comparator preamp now has four separate units a side, which halved the comparators' share (see the note on comparator offsets). A preamp of eight units a side would take the comparators from about 0.064 to about 0.053 LSB, and the whole from 0.117 to about 0.112 LSB, while doubling the preamp's load on the ring again, so it was not done. The preamp's gain cannot rise either, because its 0.15 V drop at full switching already sets the master's headroom at 2.3 V.
 
-The INL row over the mismatch set was therefore left open at first. Closing it with margin needs the folders' share cut, for example more units a side and larger tails and loads, and the gain-stage input pairs are next. Those cells were not changed here.
+The INL row over the mismatch set is therefore left open. Closing it with margin needs the folders' share cut, for example more units a side and larger tails and loads, and the gain-stage input pairs are next. Those cells were not changed here.
 
 ## Try: eight units a side in the folder pairs (not kept)
 
@@ -34,19 +34,28 @@ A scratch clone of commit de274c4 with eight Nx=1 units a side in every folder p
 
 Not kept: the change doubles the folders' input load on the gain stages, and the whole-converter, bandwidth and ring rows were not rerun with it. It shows that the folder pairs are worth widening, and that the overrange quads need more margin (or a test point further out, which the overrange row's eight points do not allow) before any change that redraws the mismatch set.
 
-## Fix: the folders sized against their own parts (kept)
+## Try: the folders sized against their own parts (not kept)
 
 The kit's mismatch model draws about 2.6 mV of Vbe sigma for every npn13G2 instance, whatever its Nx (a scratch run of 100 devices at 1.2 uA; 2.9 mV at 100 uA), and about 0.5 % for a 1 um wide rppd of 13 um against 0.25 % for one of twice the width and length. By hand estimate with those figures the folder's share splits into four parts at the stage output: the pairs' Vbe about 1.8 mV, the tails about 1.7 mV, the 1.6k loads 1.1 mV and the degeneration 0.3 mV. The tails count because at each crossing the saturated pairs and the dummy must cancel, so every other tail's error moves it. The eight-unit try above cut only the first part.
 
-Each folder now has eight units a side in its pairs, four units over one 2 um wide resistor in each tail, 4 um wide loads and 4 um wide degeneration, all at the former values. frontend_dc over the 20 samples (`signoff sim signoff/slif.toml frontend_dc --corner tt` in a clone of commit bfd0711 with the change, extracted core) gives these figures.
+A scratch clone of commit bfd0711 gave each folder eight units a side in its pairs, four units over one 2 um wide resistor in each tail, 4 um wide loads and 4 um wide degeneration, all at the former values. Because the first frontend_dc run of it set OVR wrong at +390 mV in sample 13 (overrange-beyond-full-scale.md), the overrange quads also got 24 units a transistor and the VBH reference resistor twice its width, and the bias mirror's PMOS got junction areas. frontend_dc over the 20 samples (`signoff sim signoff/slif.toml frontend_dc --corner tt`, extracted core) then gave these figures.
 
-| figure over the 20 samples | before (bfd0711) | after |
+| figure over the 20 samples | bfd0711 | the try |
 | --- | --- | --- |
 | peak INL, worst sample | 0.61 LSB (sample 19) | 0.50 LSB (sample 19) |
 | peak INL, mean and sigma of the samples | 0.43 and 0.097 LSB | 0.39 and 0.065 LSB |
 | peak DNL, worst sample | 0.46 LSB (sample 8) | 0.38 LSB (sample 10) |
 | ovr_errors | 0 | 0 |
 
-The input core and the bias come before the folders in the netlist, so their draws are the same in both sets, and the gain-stage offset sigma is unchanged (0.889 mV over 30 samples). folder_knee gives the same linearity and knee as before (5.8, 9.7 and 3.9 %, 63, 60 and 66 mV at tt, slow and fast), with a folder gain of 3.51 V/V at tt against 3.47. The same change put more units in the overrange quads and widened the VBH reference resistor (overrange-beyond-full-scale.md), because the first run of the new folders set OVR wrong at +390 mV in sample 13.
+The input core and the bias come before the folders in the netlist, so their draws were the same in both sets, and the gain-stage offset sigma was unchanged (0.889 mV over 30 samples). Without mismatch the try gave 0.11, 0.19 and 0.32 LSB of DNL and 0.20, 0.30 and 0.46 LSB of INL at tt, slow and fast. folder_knee gave the same linearity and knee as before (5.8, 9.7 and 3.9 %, 63, 60 and 66 mV), stage_headroom, ladder_dynamic, powerup, gain_offset and clock_stopped at tt and slow the same figures as before to the printed digits or within 0.01, and clock_stopped at fast the same stop at 160.14 ns.
 
-Left: the gain-stage input pairs and the comparators are now the largest parts. With a worst sample at 0.50 LSB and a sigma of 0.065 LSB, the limit is about 1.5 sigma above the worst of 20 samples, so another set of 20 can still come close to it.
+The whole converter did not run with it, so it was not kept:
+
+| run (one `signoff sim` a bench and corner) | result |
+| --- | --- |
+| bias_loop at fast | operating point failed (gmin and source stepping, then the transient operating point); with starting levels for the slaves and the ladder taps it converged, 73.8 degrees |
+| converter_sine at tt | operating point failed the same way, and again with the ladder taps' starting levels added to the slaves' .ic |
+| converter_sine at fast | stopped with 'timestep too small' at 567.7 ns, 0.17 ns after a sampling edge, at the VBH reference's collector diode (xbias.xqr1d), where the stopped-clock bench also stops |
+| frontend_ac | 0.39, 0.35 and 0.43 GHz against 0.47, 0.42 and 0.53 GHz, and a coarse lead of 391, 427 and 362 ps against 289, 316 and 268 ps, from the pairs' doubled collectors and bases (frontend-bandwidth.md) |
+
+Open: the sizes show that the folders' share can be cut far enough for margin, but the whole converter must first run with them. The operating point of the self-heated core and the VBH reference's collector diode at fast are the two faults to clear, and the bandwidth cost wants the pairs' units kept as low as the INL allows (the tails and loads cost no signal-path capacitance).

@@ -16,3 +16,7 @@ Each try below is a scratch copy of sample 13's run.
 Cause: not isolated. The likeliest reading, which the tries do not show directly, is that the iterations from the default starting guess put far more than the ladder's 25 mV across its short segments (0.69 um long), from which one draw does not recover; the taps' nominal levels keep the first iterations near the solution.
 
 Fix: the bench gives the slaves and the taps their starting levels by .nodeset; the 10 Gohm node shunt stays. With them the other 19 samples and the three corners gave the same figures, to the printed digits, as without them (clones of commits 83669a6 and 434e40a). The figures of all 20 samples are in the README.
+
+## bias_loop at fast with larger folders
+
+With the folder try of front-end-mismatch-contributors.md (not kept) bias_loop's operating point at fast failed: dynamic and true gmin stepping and source stepping failed, the temperature limiting function received NaN in the self-heated core, and the transient operating point stopped with 'timestep too small'. tt and slow still converged. The bench has no starting levels, since an AC run needs no .ic. With the slaves' and the ladder taps' starting levels of frontend_dc the fast run converged with 73.8 degrees of least phase margin (`signoff sim signoff/slif.toml bias_loop --corner fast`, scratch clone). The landed bench has no starting levels, because its operating points converge without them.

@@ -23,6 +23,6 @@ On the extracted core (frontend_dc, 20 samples at tt, clone of commit bfd0711) t
 
 The span is the sink current times the ladder resistance. By hand estimate with the kit's mismatch model (2.6 to 2.9 mV of Vbe sigma an npn instance, whatever its Nx) its error comes from the single VBH reference device (0.7 %), that device's 1 um wide resistor (0.5 %, from a scratch run of 100 resistors), the two Nx=10 ladder sinks (0.5 %), their resistors (0.3 %) and the ladder (about 0.2 %). The reference carries IREF alone, so splitting it into units would change its current density against every sink on VBH.
 
-A change that redraws the set can therefore set OVR wrong by chance. The first run with the larger folders (front-end-mismatch-contributors.md) put CHI at +389.5 mV in sample 13, whose span was 0.9 % short and whose CHI quad sat 0.6 LSB inside. The edge quads then went from 8 to 24 units a transistor (1.0 mV of Vbe offset at a crossing against 1.8 mV), and the VBH reference resistor to 2 um wide (0.25 %). The rerun (same bench, clone of bfd0711 with both changes) gave 0 errors in every sample, with thresholds from -406.7 to -393.3 mV and from +391.2 to +407.8 mV. Sample 13 passes +390 mV by 1.2 mV, so the margin is still thin: with a threshold sigma near 3.6 mV and the nominal thresholds at +/-399.4 mV, the 10 mV points lie about 2.6 sigma out, and a new set of 20 samples has about one chance in six to eight of a miss.
+A change that redraws the set can therefore set OVR wrong by chance, and with about 4 mV of threshold sigma the +/-390 and +/-410 mV points lie only about 2.5 sigma from the nominal thresholds. The folder try of front-end-mismatch-contributors.md, which kept the input core's and the bias's draws and redrew the rest, put CHI at +389.5 mV in sample 13, whose span was 0.9 % short and whose CHI quad sat 0.6 LSB inside. With the edge quads at 24 units a transistor (1.0 mV of Vbe offset at a crossing against 1.8 mV) and the VBH reference resistor 2 um wide (0.25 %), the same try gave 0 errors in every sample, with thresholds from -406.7 to -393.3 mV and from +391.2 to +407.8 mV, so sample 13 passed +390 mV by 1.2 mV. That try was not kept, for the reasons in its note.
 
-Open: more margin needs a more accurate span, which means a reference for the ladder sinks with more units or more degeneration than the shared VBH line allows.
+Open: real margin needs a more accurate span, which means a reference for the ladder sinks with more units or more degeneration than the shared VBH line allows, as well as the larger edge quads.
