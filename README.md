@@ -132,6 +132,6 @@ A whole-converter run holds about 3,900 npn13G2 and 84 MOS devices and takes 24,
 | converter_ramp | trapezoidal | 29,618 (25,427) | 4,125 | 46 min | no missing code |
 | converter_ramp | Gear | 35,218 (29,372) | 5,780 | 52 min | no missing code, the same 169 codes |
 
-Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. With the extracted input core and self-heating on (commit 194dce4, one `signoff sim` a bench and corner, with 9 to 12 runs sharing the 8 cores), converter_sine took 28,726 to 29,452 time points and converter_ramp 35,186 to 35,866. ngspice reported 61 to 66 minutes of transient analysis for converter_sine and 69 to 73 minutes for converter_ramp, and the user CPU time of the whole `signoff sim` process, as /usr/bin/time measured it, was 61 to 64 and 67 to 71 minutes. That is 20 to 40 % more than the schematic core's runs above, which shared the machine with fewer runs, and past the 60 CPU minutes aimed at, but under each run's 90-minute limit. In the whole `.ci/run` of commit a48a0f0, with the same time points, ngspice reported 52 to 57 minutes of transient analysis for converter_sine and 61 to 67 minutes for converter_ramp. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
+Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. With the extracted input core and self-heating on (commit 194dce4, one `signoff sim` a bench and corner, with 9 to 12 runs sharing the 8 cores), converter_sine took 28,726 to 29,452 time points and converter_ramp 35,186 to 35,866. ngspice reported 61 to 66 minutes of transient analysis for converter_sine and 69 to 73 minutes for converter_ramp, and the user CPU time of the whole `signoff sim` process, as /usr/bin/time measured it, was 61 to 64 and 67 to 71 minutes. That is 20 to 40 % more than the schematic core's runs above, which shared the machine with fewer runs, and past the 60 CPU minutes aimed at, but under each run's 90-minute limit. In the whole `.ci/run` of commit a48a0f0, with the same time points, ngspice reported 52 to 57 minutes of transient analysis for converter_sine and 61 to 67 minutes for converter_ramp, and in that of commit 38002f1, which shared the machine with four to six scratch runs for most of its time, 53 to 58 and 63 to 71 minutes. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
 
-CI aims at 30 minutes and misses it. The whole `.ci/run` of commit a48a0f0 on a clean clone, with an empty HOME and shared/ beside it, took 5,085 s (85 minutes) of wall time and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list, and exit 0. The whole-converter runs set that time: they start after the input core's extraction (about 6 minutes), the six run together, and the DC, mismatch, block and layout runs share the other cores. Before the extracted core, the whole `.ci/run` of commit 4a947e0 took 4,394 s (73 minutes).
+CI aims at 30 minutes and misses it. The whole `.ci/run` of commit 38002f1 on a clean clone, with an empty HOME and shared/ beside it, took 5,722 s (95 minutes) of wall time while four to six scratch runs shared the 8 cores for most of it, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list, and exit 0. It gave the same worst figure, with its range, as the table above for every row that it measured. The run of commit a48a0f0, alone on the machine, took 5,085 s (85 minutes). The whole-converter runs set that time: they start after the input core's extraction (about 6 minutes), the six run together, and the DC, mismatch, block and layout runs share the other cores. Before the extracted core, the whole `.ci/run` of commit 4a947e0 took 4,394 s (73 minutes).

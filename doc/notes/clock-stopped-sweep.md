@@ -17,5 +17,7 @@ With 50 ps moves (commit 83669a6, `signoff sim signoff/slif.toml clock_stopped -
 | the state with both pins at 1.75 V entered from CLKN = 1.6 V by raising CLKN, not CLKP | stops at 160.14 ns, at the VBH reference (xbias.xqr1) |
 | the sparse solver in place of KLU | stops at 160.14 ns, at xbias.xqr1d, after 34 CPU minutes against about 6 with KLU |
 | the input held at the middle of code 32 (+6.25 mV) in place of 0 V, so that no fine comparator sits exactly at its threshold (`signoff sim signoff/slif.toml clock_stopped --corner fast` on a scratch copy of commit bfd0711, extracted core) | stops at 160.144 ns, at xbias.xqr1d; highest VCE until then 1.429 V |
+| on the folder try's netlist (front-end-mismatch-contributors.md, not kept), a 0.25 pF MIM capacitor on the reference's collector node (xbias.cr1), which has 20 fF | stops at 160.144 ns, at xbias.xqr1 |
+| on the same netlist, 4 pF of VBH decoupling in place of 2 pF | stops at 160.144 ns, at xbias.xqr1d |
 
-Open: the cause of the stop at fast has not been found after these three tries, so both rows stay pending with the tt and slow figures. A fine comparator held exactly at its threshold is ruled out as the cause. A circuit change that has not been tried is a deliberate offset in the clock receiver, as in fail-safe line receivers, so that equal pins read as CLKP low and no comparator is left half clocked.
+Open: the cause of the stop at fast has not been found after these five tries, so both rows stay pending with the tt and slow figures. Every try stops at 160.144 ns to the printed digit, 44 ps after the move ends, although the last two change the time constants at the reference by a factor of ten and two, so the stop is not set by the bias loop's own dynamics. A fine comparator held exactly at its threshold is ruled out as the cause. A circuit change that has not been tried is a deliberate offset in the clock receiver, as in fail-safe line receivers, so that equal pins read as CLKP low and no comparator is left half clocked.

@@ -49,13 +49,15 @@ A scratch clone of commit bfd0711 gave each folder eight units a side in its pai
 
 The input core and the bias come before the folders in the netlist, so their draws were the same in both sets, and the gain-stage offset sigma was unchanged (0.889 mV over 30 samples). Without mismatch the try gave 0.11, 0.19 and 0.32 LSB of DNL and 0.20, 0.30 and 0.46 LSB of INL at tt, slow and fast. folder_knee gave the same linearity and knee as before (5.8, 9.7 and 3.9 %, 63, 60 and 66 mV), stage_headroom, ladder_dynamic, powerup, gain_offset and clock_stopped at tt and slow the same figures as before to the printed digits or within 0.01, and clock_stopped at fast the same stop at 160.14 ns.
 
-The whole converter did not run with it, so it was not kept:
+Two of the six whole-converter runs failed with it, so it was not kept:
 
 | run (one `signoff sim` a bench and corner) | result |
 | --- | --- |
 | bias_loop at fast | operating point failed (gmin and source stepping, then the transient operating point); with starting levels for the slaves and the ladder taps it converged, 73.8 degrees |
-| converter_sine at tt | operating point failed the same way, and again with the ladder taps' starting levels added to the slaves' .ic |
+| converter_sine at tt | operating point failed the same way, and again with the ladder taps' starting levels added to the slaves' .ic; with the 10 Gohm node shunt of frontend_dc and gain_offset (rshunt=1e10) as well, it converged by true gmin stepping and ran to its end: ENOB 5.92 against 5.66, 1.402 V of VCE, 48.6 mW |
 | converter_sine at fast | stopped with 'timestep too small' at 567.7 ns, 0.17 ns after a sampling edge, at the VBH reference's collector diode (xbias.xqr1d), where the stopped-clock bench also stops |
+| converter_sine at slow | ran to its end: ENOB 5.70 against 5.79, 1.450 V of VCE, 40.2 mW |
+| converter_ramp at tt, slow and fast | ran to their end: no missing code, 1.40, 1.45 and 1.43 V of VCE |
 | frontend_ac | 0.39, 0.35 and 0.43 GHz against 0.47, 0.42 and 0.53 GHz, and a coarse lead of 391, 427 and 362 ps against 289, 316 and 268 ps, from the pairs' doubled collectors and bases (frontend-bandwidth.md) |
 
-Open: the sizes show that the folders' share can be cut far enough for margin, but the whole converter must first run with them. The operating point of the self-heated core and the VBH reference's collector diode at fast are the two faults to clear, and the bandwidth cost wants the pairs' units kept as low as the INL allows (the tails and loads cost no signal-path capacitance).
+Open: the sizes show that the folders' share can be cut far enough for margin, but the whole converter must first run with them. The tt operating point converges with the node shunt, so the stop of the fast sine at the VBH reference's collector diode is the fault left to clear, the same device at which the stopped-clock bench stops at fast, and the bandwidth cost wants the pairs' units kept as low as the INL allows (the tails and loads cost no signal-path capacitance).
