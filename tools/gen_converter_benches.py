@@ -68,16 +68,15 @@ def sources(stimulus):
     ]
 
 
-def comparators():
-    """Instance names of the comparators in the top level."""
-    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
-    return [line.split()[0] for line in text if line.split() and line.split()[-1] == "comparator"]
-
-
 def comparator_inputs():
     """Each comparator's instance name with its two input nets, in the top level's order."""
     text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
     return [(words[0], words[1], words[2]) for words in map(str.split, text) if words and words[-1] == "comparator"]
+
+
+def comparators():
+    """Instance names of the comparators in the top level."""
+    return [name for name, _, _ in comparator_inputs()]
 
 
 def slave_holds(directive=".ic"):
