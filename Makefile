@@ -2,9 +2,9 @@
 
 COSIM := build/cosim
 
-.PHONY: build netlists layout layout_png cosim cosim_smoke test signoff
+.PHONY: build netlists layout layout_png merged cosim cosim_smoke test signoff
 
-build: netlists cosim layout
+build: netlists cosim layout merged
 
 # regenerate the generated netlists and benches
 netlists:
@@ -20,6 +20,13 @@ layout: build/gds/input_core.gds
 build/gds/input_core.gds: layout/input_core.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/input_core.py
+
+# extract the input core and merge its parallel units, for the benches that draw no mismatch
+merged: build/extracted/input_core_merged.spice
+
+build/extracted/input_core_merged.spice: build/gds/input_core.gds spice/input_core.spice tools/merge_units.py
+	signoff extract signoff/input_core.toml input_core
+	python3 tools/merge_units.py build/extracted/input_core.spice $@
 
 # picture of the input core for the documents
 layout_png: layout

@@ -359,3 +359,8 @@ vwire(top, "M3", -18.0, -40.0, SINK_Y - 4.2, 0.6)
 
 layout.write("build/gds/input_core.gds")
 print(f"wrote input_core: {len(variants)} PCell variants, box {top.dbbox()}")
+
+# write the same drawing as input_core_units, the cell that the mismatch samples simulate
+top.name = "input_core_units"
+layout.write("build/gds/input_core_units.gds")
+print("wrote input_core_units")

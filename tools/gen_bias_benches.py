@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, slave_holds, supplies, write
+from gen_converter_benches import FINE, PORTS, slave_holds, supplies, top_copy, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,18 +11,8 @@ LOOPS = ["vbh", "vbl"]
 
 def probed_top():
     """The top level as a subcircuit slif_probed, with each reference base on a port of its own."""
-    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
-    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt slif "))
-    end = next(i for i, line in enumerate(text) if line.lower().startswith(".ends"))
-    header = text[start].split()
-    ports = header[2:] + [f"{loop}sense" for loop in LOOPS]
-    body = []
-    for line in text[start + 1:end]:
-        words = line.split()
-        if words and words[0].lower() == "xbias":
-            line = "xbias IREF vbh vbhsense vbl vblsense vcas AVDD VSS bias"
-        body.append(line)
-    return [".subckt slif_probed " + " ".join(ports), *body, ".ends slif_probed"]
+    bias = "xbias IREF vbh vbhsense vbl vblsense vcas AVDD VSS bias"
+    return top_copy("slif_probed", [f"{loop}sense" for loop in LOOPS], {"xbias": lambda words: bias})
 
 
 def references(clock):

@@ -68,6 +68,23 @@ def sources(stimulus):
     ]
 
 
+def top_copy(name, extra_ports=(), swaps=None):
+    """The top level of spice/slif.spice as a subcircuit of another name, with extra ports and
+    the lines of the instances named in swaps rewritten from their words."""
+    swaps = swaps or {}
+    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt slif "))
+    end = next(i for i, line in enumerate(text) if line.lower().startswith(".ends"))
+    ports = text[start].split()[2:] + list(extra_ports)
+    body = []
+    for line in text[start + 1:end]:
+        words = line.split()
+        if words and words[0].lower() in swaps:
+            line = swaps[words[0].lower()](words)
+        body.append(line)
+    return [f".subckt {name} " + " ".join(ports), *body, f".ends {name}"]
+
+
 def comparator_inputs():
     """Each comparator's instance name with its two input nets, in the top level's order."""
     text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
@@ -198,9 +215,9 @@ def frontend_dc():
         "rinp inp_s vinp 50",
         "rinn inn_s vinn 50",
         "",
-        "* converter",
-        ".include ../spice/slif.spice",
-        "xslif " + " ".join(PORTS) + " slif",
+        "* converter, with the input core unit by unit so that every unit draws its own mismatch",
+        *top_copy("slif_units", swaps={"xcore": lambda words: " ".join(words[:-1] + ["input_core_units"])}),
+        "xslif " + " ".join(PORTS) + " slif_units",
         "",
         "* convergence aids",
         "* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge",

@@ -66,7 +66,7 @@ def stage(k):
     return lines
 
 
-def netlist():
+def netlist(name="input_core"):
     outputs = " ".join(f"G{k}P G{k}N" for k in range(STAGES))
     taps = " ".join(f"LT{j}" for j in range(1, 17))
     lines = ["* Input core: reference ladder and 16 quad gain stages",
@@ -74,11 +74,11 @@ def netlist():
              "* Self-heating is on, as in the drawn cell's extracted netlist: an input unit",
              "* heats by about 15 mK, a tail or cascode by under 1 K. Wiring comes from the",
              "* extraction of layout/input_core.py, so this netlist carries none.", "",
-             f".subckt input_core VINP VINN REFT {taps} {outputs} VBL VBH VCAS AVDD VSS", ""]
+             f".subckt {name} VINP VINN REFT {taps} {outputs} VBL VBH VCAS AVDD VSS", ""]
     lines += ladder()
     for k in range(STAGES):
         lines += [""] + stage(k)
-    return lines + [".ends input_core"]
+    return lines + [f".ends {name}"]
 
 
 def write(path, lines):
@@ -92,6 +92,10 @@ def main():
     # extracted netlist simulates.
     root = Path(__file__).resolve().parent.parent
     write(root / "spice" / "input_core.spice", netlist())
+
+    # The mismatch samples simulate the same drawing unit by unit under a name of its own,
+    # because the other benches take the netlist with its parallel units merged.
+    write(root / "build" / "spice" / "input_core_units.spice", netlist("input_core_units"))
 
 
 if __name__ == "__main__":
