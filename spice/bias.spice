@@ -28,8 +28,10 @@ xrf1b VBH VSS VSS rppd w=1u l=76.7u
 xqm1 cm1 VBH em1 VSS npn13G2 Nx=1 selft=0
 xrm1e em1 VSS VSS rppd w=1u l=13.2u
 xrm1c pg cm1 VSS rppd w=1u l=11.3u
-xpd pg pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
-xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4
+* Four 5 um fingers as S-D-S-D-S, 0.34 um outer and 0.38 um inner diffusions, which are
+* the kit's own z1 and z2, so the areas are those that the model takes for as = 0.
+xpd pg pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * VBL reference and its follower
 * 10k over the follower drops 0.5 V at its 50 uA, which keeps its VCE under 1.4 V at 2.7 V.
