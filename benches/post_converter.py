@@ -38,7 +38,7 @@ def sine():
 
 
 def ramp():
-    samples = codes(8, 169)
+    samples = codes(8, 135)
     save(samples)
     print(f"missing_codes = {missing_codes(samples)}")
     print(f"lowest_code = {samples.min()}")

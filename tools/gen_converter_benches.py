@@ -151,7 +151,7 @@ def control(stop, record):
         lines.append(f"let vce[{index}] = maximum({c} - {e})")
     lines += ["let vce_max_v = maximum(vce)", "print vce_max_v", "",
               "* simulator effort, for the run-time table",
-              "rusage tranpoints accept rejected traniter trantime", ".endc", "", ".end"]
+              "rusage tranpoints accept rejected traniter trantime time", ".endc", "", ".end"]
     return lines
 
 
@@ -170,13 +170,14 @@ def sine():
 
 def ramp():
     stimulus = [
-        "* input: ramp of 0.4 LSB (5 mV) a sample from -0.42 V to +0.42 V, starting after reset",
-        ".param step = 5m start = -0.42 stop = 0.42 ramp_time = {(stop - start) / step * tclk}",
+        "* input: ramp of 0.5 LSB (6.25 mV) a sample from -0.42 V to +0.42 V, starting after reset",
+        "* The DNL rows hold every code at least 0.5 LSB wide, so a step of 0.5 LSB cannot skip one.",
+        ".param step = 6.25m start = -0.42 stop = 0.42 ramp_time = {(stop - start) / step * tclk}",
         "vinp inp_s 0 pwl(0 {vcm + start / 2} {5 * tclk} {vcm + start / 2} {5 * tclk + ramp_time} {vcm + stop / 2})",
         "vinn inn_s 0 pwl(0 {vcm - start / 2} {5 * tclk} {vcm - start / 2} {5 * tclk + ramp_time} {vcm - stop / 2})",
     ]
-    # 5 cycles before the ramp, 168 samples along it, 3 of latency and 2 spare
-    stop = "890n"
+    # 5 cycles before the ramp, 135 samples along it, 3 of latency and 1 spare
+    stop = "720n"
     return sources(stimulus) + control(stop, "codes.dat")
 
 
