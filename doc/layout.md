@@ -58,6 +58,17 @@ The extraction puts more wiring on the input and cascode-emitter nodes than the 
 | G0P, G0N (stage outputs, inside the cell) | 15 fF | 4 to 5 fF | |
 | LT8 | 20 fF | 157 fF | 98 fF |
 
+## Simulated netlists
+
+The converter benches simulate the drawn core, not its schematic, in one of two netlists that `make build` writes from the same GDS.
+
+| cell in signoff/slif.toml | netlist | benches |
+| --- | --- | --- |
+| input_core | `build/extracted/input_core_merged.spice`: `signoff extract` of the core, with every group of devices that share all four nets and every parameter written as one instance with m = its count (`tools/merge_units.py`) | every bench that draws no mismatch: the converter, bias, power-up and stopped-clock benches and the front-end block benches |
+| input_core_units | signoff's own extraction of the same drawing under that name (`build/gds/input_core_units.gds`) | frontend_dc and gain_offset, whose mismatch samples need every unit as an instance of its own |
+
+The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,360 unit transistors and dummies become 65 instances (64 of 48 units and one of the 256 shorted dummies), and the 3,394 npn of the core become 131. signoff matches the merged netlist against the schematic before it simulates it.
+
 ## Planted fault
 
 `tests/faults/layout_row_order.patch` types the last row of every stage as B1 instead of A1, so each stage's VINP position has 24 units and its VINN position 72. The [[fault]] entry in signoff/input_core.toml rebuilds the GDS with `make layout`, and LVS refuses it (emitters=24 and 72 against 48).
