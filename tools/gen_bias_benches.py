@@ -102,7 +102,11 @@ def bias_loop():
 # 1.75 V, from the low clock phase (0) through the clock stopped at its common mode (4) to the
 # high phase (8).
 CLOCK_STATES = [(p, n) for n in (1.75, 1.6, 1.45) for p in (1.45, 1.6, 1.75)]
-HOLD_NS = 80
+
+# After each move VBH is back within 1 uV of its final value by 45 ns at tt and slow, and
+# every latch within 1 mV by 3 ns, so each state is held for 60 ns and read 0.5 ns before
+# the next move.
+HOLD_NS = 60
 
 
 def clock_pwl(pin):
@@ -143,7 +147,7 @@ def clock_stopped():
         *saves(pairs, ["xslif.vbh", "dclk", "clkp", "clkn"]),
         "",
         ".control",
-        f"* Each state is held for {HOLD_NS} ns, many times the bias lines' settling, and read at its end.",
+        "* Each state is read at its end.",
         f"tran 0.1n {len(CLOCK_STATES) * HOLD_NS}n 0 1n",
         "",
     ]
@@ -179,8 +183,8 @@ def pwl(events, signal):
     for start, ramp, levels in events:
         if signal in levels:
             if start > 0:
-                points.append(f"{start}u {level}")
-            points.append(f"{start + ramp}u {levels[signal]}")
+                points.append(f"{start:g}u {level}")
+            points.append(f"{round(start + ramp, 3):g}u {levels[signal]}")
             level = levels[signal]
     return "pwl(" + " ".join(points) + ")"
 
@@ -241,47 +245,65 @@ def powerup_sources(events):
 # Highest AVDD at which IREF and REFT may be switched on or off
 IREF_ON = 1.4
 
-# Orders of power-up and power-down, as (label, [(start us, ramp us, {signal: level})])
+# Hold after a step that ends at full AVDD. At every corner VBH is within 0.1 mV of its
+# final value by 13 ns, VBL by 23 ns and every latch by the end of the step, so 50 ns gives
+# twice the slowest.
+SETTLED = 0.05
+
+# Orders of power-up and power-down, as (label, [(ramp us, {signal: level}, hold us)]), run
+# one after another. Holds at or below 1.4 V stay as they were, because there the IREF pin
+# floats or VBH is still moving at the slow corner, and the VBH follower's VCE at the next
+# IREF-on, the highest of two orders at tt, grows with the time since the source let go.
 ORDERS = [
     ("early", [
-        (0.0, 0.5, {"dvdd": "{dvdd}"}),
-        (0.5, 0.1, {"iref": 1, "reft": 1}),
-        (1.0, 2.0, {"avdd": "{vdd}"}),
-        (4.0, 0.5, {"dvdd": 0}),
-        (5.0, 2.0, {"avdd": 0}),
-        (7.5, 0.1, {"iref": 0, "reft": 0}),
+        (0.5, {"dvdd": "{dvdd}"}, 0.0),
+        (0.1, {"iref": 1, "reft": 1}, 0.4),
+        (2.0, {"avdd": "{vdd}"}, SETTLED),
+        (0.5, {"dvdd": 0}, SETTLED),
+        (2.0, {"avdd": 0}, 0.5),
+        (0.1, {"iref": 0, "reft": 0}, 0.4),
     ]),
     ("late", [
-        (8.0, 1.0, {"avdd": IREF_ON}),
-        (9.5, 0.5, {"iref": 1}),
-        (10.5, 0.5, {"reft": 1}),
-        (11.5, 1.0, {"avdd": "{vdd}"}),
-        (13.0, 0.5, {"dvdd": "{dvdd}"}),
-        (14.0, 1.0, {"avdd": IREF_ON}),
-        (15.5, 0.5, {"reft": 0}),
-        (16.5, 0.5, {"iref": 0}),
-        (17.5, 1.0, {"avdd": 0}),
-        (19.0, 0.5, {"dvdd": 0}),
+        (1.0, {"avdd": IREF_ON}, 0.5),
+        (0.5, {"iref": 1}, 0.5),
+        (0.5, {"reft": 1}, 0.5),
+        (1.0, {"avdd": "{vdd}"}, SETTLED),
+        (0.5, {"dvdd": "{dvdd}"}, SETTLED),
+        (1.0, {"avdd": IREF_ON}, 0.5),
+        (0.5, {"reft": 0}, 0.5),
+        (0.5, {"iref": 0}, 0.5),
+        (1.0, {"avdd": 0}, 0.5),
+        (0.5, {"dvdd": 0}, 0.5),
     ]),
     ("reference_first", [
-        (20.0, 0.1, {"reft": 1}),
-        (20.5, 1.0, {"avdd": IREF_ON}),
-        (22.0, 0.5, {"iref": 1}),
-        (23.0, 1.0, {"avdd": "{vdd}"}),
-        (24.5, 0.5, {"dvdd": "{dvdd}"}),
-        (25.5, 1.0, {"avdd": IREF_ON}),
-        (27.0, 0.5, {"iref": 0}),
-        (28.0, 1.0, {"avdd": 0}),
-        (29.5, 0.1, {"reft": 0}),
-        (30.0, 0.5, {"dvdd": 0}),
+        (0.1, {"reft": 1}, 0.4),
+        (1.0, {"avdd": IREF_ON}, 0.5),
+        (0.5, {"iref": 1}, 0.5),
+        (1.0, {"avdd": "{vdd}"}, SETTLED),
+        (0.5, {"dvdd": "{dvdd}"}, SETTLED),
+        (1.0, {"avdd": IREF_ON}, 0.5),
+        (0.5, {"iref": 0}, 0.5),
+        (1.0, {"avdd": 0}, 0.5),
+        (0.1, {"reft": 0}, 0.4),
+        (0.5, {"dvdd": 0}, 0.5),
     ]),
 ]
-STOP = 31
+
+
+def schedule():
+    """Each order's start, and every step as (start us, ramp us, {signal: level}), and the end."""
+    time, starts, events = 0.0, [], []
+    for _, order in ORDERS:
+        starts.append(round(time, 3))
+        for ramp, levels, hold in order:
+            events.append((round(time, 3), ramp, levels))
+            time += ramp + hold
+    return starts, events, round(time, 3)
 
 
 def powerup():
     pairs = unique_pairs("slif", "xslif", PORTS)
-    events = [event for _, order in ORDERS for event in order]
+    starts, events, stop = schedule()
     lines = powerup_sources(events)
     lines += [
         "",
@@ -295,16 +317,15 @@ def powerup():
         *saves(pairs, ["avdd", "dvdd", "iref", "reft", "xslif.vbh", "xslif.vbl"]),
         "",
         ".control",
-        f"tran 5n {STOP}u 0 5n uic",
+        f"tran 5n {stop:g}u 0 5n uic",
         "",
         *vce_lines(pairs),
         "",
         "* highest VCE in each order",
     ]
-    for index, (label, order) in enumerate(ORDERS):
-        start = order[0][0]
-        stop = ORDERS[index + 1][1][0][0] if index + 1 < len(ORDERS) else STOP
-        lines += [f"meas tran vce_{label}_v max envelope from={start}u to={stop}u"]
+    for index, (label, _) in enumerate(ORDERS):
+        end = starts[index + 1] if index + 1 < len(ORDERS) else stop
+        lines += [f"meas tran vce_{label}_v max envelope from={starts[index]:g}u to={end:g}u"]
     lines += [".endc", "", ".end"]
     return lines
 

@@ -21,3 +21,23 @@ With 50 ps moves (commit 83669a6, `signoff sim signoff/slif.toml clock_stopped -
 | on the same netlist, 4 pF of VBH decoupling in place of 2 pF | stops at 160.144 ns, at xbias.xqr1d |
 
 Open: the cause of the stop at fast has not been found after these five tries, so both rows stay pending with the tt and slow figures. Every try stops at 160.144 ns to the printed digit, 44 ps after the move ends, although the last two change the time constants at the reference by a factor of ten and two, so the stop is not set by the bias loop's own dynamics. A fine comparator held exactly at its threshold is ruled out as the cause. A circuit change that has not been tried is a deliberate offset in the clock receiver, as in fail-safe line receivers, so that equal pins read as CLKP low and no comparator is left half clocked.
+
+## Holds cut to 60 ns
+
+The stopped-clock bench once held each state for 80 ns. A run of it at tt and slow (ngspice -b, one thread, on run folders built from signoff's deck, extracted input core with its parallel units merged) wrote out VBH and every comparator's latch outputs (mn, mp, sn, sp). After every move VBH jumps by about 5 mV and returns with a time constant of about 6 ns, and it is back within 1 uV of its final value by 38 ns at tt and 45 ns at slow. Every latch is within 1 mV by 3 ns. The holds are now 60 ns, a third more than the slowest settling, and each state is still read 0.5 ns before the next move. A VBH error of 1 uV is the figure's last printed digit.
+
+| figure | corner | 80 ns holds (720 ns) | 60 ns holds (540 ns) |
+| --- | --- | --- | --- |
+| vce_max_v | tt | 1.440423 V | 1.440423 V |
+| vce_max_v | slow | 1.497744 V (`signoff sim`) | 1.497744 V |
+| vbh_deviation_mv | tt, slow | 0.000, 0.001 mV | 0.000, 0.001 mV |
+| fast | | stops at 160.144 ns, at xbias.xqr1d | stops at 120.144 ns, at xbias.xqr1d |
+| analysis time at tt, of which transient | | 75.6 s, 23.0 s | 73.0 s, 19.1 s |
+
+Both benches stop at fast 44 ps after the move to both pins at 1.75 V, which now comes 40 ns earlier. The two tt runs went side by side (ngspice -b, one thread, `rusage all`). The operating point takes about 53 s of true gmin stepping whatever the holds, so cutting a quarter of the transient's length saves 17 % of the transient and 4 % of the run.
+
+## With a smaller receiver swing
+
+The clock driver's 1.4977 V at slow (review finding R32) comes from the receiver's swing, and a 0.25 V swing in place of 0.35 V took the figure to 1.3892 V at tt and 1.4359 V at slow, with vbh_deviation_mv at 0.000 and 0.001 mV as before (see the note on the clock driver's VCE as the clock stops). `signoff sim signoff/slif.toml clock_stopped`, run on this copy at tt and at slow, printed the same figures. The change was not kept. With it the fast run fails at its operating point in the 60 ns and the 80 ns bench, the 80 ns tt run stops at 160.144 ns at xbias.xqr1d, and bias_loop's operating points fail at tt.
+
+Swings of 0.27 and 0.3 V, a capacitor from each driver collector to the driver's emitters, and the ladder taps given as a nodeset each stopped another corner (that note lists them). The stop has moved with every small change to the clock buffer and to the holds, which fits the open reading that it comes from every latch regenerating at once with the pins equal, not from any one device. The fail-safe offset in the receiver has still not been tried.
