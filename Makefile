@@ -48,3 +48,12 @@ test:
 
 signoff: build
 	signoff run signoff/slif.toml
+
+# model SNDR over folder gain and linear range, from the stored tt parameters
+.PHONY: model_sweep model_linearity
+model_sweep:
+	python3 model/sweep.py
+
+# model DNL and INL from a 4096-sample ramp histogram, and SNDR from 10 to 100 MHz
+model_linearity:
+	python3 model/linearity.py

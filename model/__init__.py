@@ -1,0 +1,1 @@
+"""SLIF real-number model, its bench and its sweeps."""
