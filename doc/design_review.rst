@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The plan was reviewed before design work by three passes that had no part in it,
      - The bandwidth budget left out the cascode emitter node and the source against the input bases, so the chain is near 0.8 GHz at slow.
      - major
      - Every pole from VINP to the comparator is budgeted at the slow corner.
-     - frontend_ac at tt and slow prints the bandwidth and the coarse-to-fine delay difference. The model is not built yet.
+     - frontend_ac at every corner prints the bandwidth and the coarse-to-fine delay difference; the model bench fits every pole and prints sndr_db at 97 MHz at every corner.
    * - R9
      - The model had no bandwidths, so its 97 MHz figure would be the static SNDR.
      - major
-     - The model takes each block's pole and delay from AC or step benches.
-     - not covered yet: the model and its planted circuit fault are not built.
+     - The model takes each block's pole and delay from a transient of the front end at 97 MHz, fitted harmonic by harmonic against its DC transfer (doc/model.md).
+     - the model bench's sndr_db at every corner, and the planted ring fault (segments ten times as long), which leaves the DC levels in place and takes the model's SNDR at 97 MHz from 33.4 to 8.8 dB at tt (tests/faults/ring_segment_length.patch).
    * - R10
      - The tap-side base-emitter capacitance carries the input slope into the ladder taps, about 18 mV at 97 MHz through 25 ohm segments.
      - major
@@ -100,8 +100,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R18
      - The HV PMOS devices of the bias mirror have no junction areas, so their junction capacitance is zero in simulation.
      - minor
-     - Give as, ad, ps and pd, as the comparator does.
-     - not covered yet. The areas for four 5 um fingers were run only together with the folder try of doc/notes/front-end-mismatch-contributors.md, which was not kept.
+     - Give as, ad, ps and pd, as the comparator does (done as R30).
+     - bias_loop and powerup at every corner, as for R30.
    * - R19
      - The IREF pin sits at about 2.02 V at slow, 0.28 V below AVDD, and the benches feed it from an ideal current source.
      - minor
@@ -162,3 +162,38 @@ The plan was reviewed before design work by three passes that had no part in it,
      - major
      - The input core is drawn, has its own configuration of kind analog, and has its layout key in signoff/slif.toml, so every converter row runs on its extracted netlist.
      - input_core_dc (stage_crossing_error) on the extracted core at every corner, and every row of signoff/slif.toml that uses input_core.
+   * - R27
+     - A whole-converter run took 61 to 71 CPU minutes, and on a machine with a slower processor all six were stopped at their 90-minute limit, so CI failed there. 3,394 of the converter's 3,553 npn are input-core units and dummies in groups that share every net.
+     - blocker
+     - Every bench that draws no mismatch simulates the extracted core with its parallel units merged into 131 npn instances (make build, tools/merge_units.py), and the mismatch samples keep signoff's unit-by-unit extraction as the cell input_core_units. The ramp steps 0.5 LSB (135 samples in place of 169), and the power-up and stopped-clock states are held only until the bias lines settle.
+     - the README's table of every run's time points and CPU in a whole CI run before and after; converter_sine and converter_ramp at tt compared code for code on both netlists.
+   * - R28
+     - ENOB at tt is 5.66, below slow (5.79) and fast (5.88), and below the first cut's 6.08, while the static DNL and INL at tt are the smallest of the three corners.
+     - major
+     - Not fixed. On converter_sine's input at tt the model gives 37.33 dB against the transistors' 35.82 dB, and 37 of the 128 codes differ, each by one code, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows; no fault was found in the circuit (doc/notes/enob-typical-model-codes.md).
+     - model/converter_sine.py against converter_sine's codes: tt compared, slow and fast not yet.
+   * - R29
+     - The fast corner stops at the VBH reference's collector diode in the stopped-clock bench, 44 ps after both clock pins reach 1.75 V, and in the folder try's converter_sine.
+     - major
+     - Not fixed yet. A fail-safe offset in the clock receiver and a VBH reference without a floating node are the proposed fixes; the receiver-swing tries of R32 moved the stop to other corners (doc/notes/clock-driver-stopped-vce.md).
+     - clock_stopped at fast (pending).
+   * - R30
+     - The bias cell's HV PMOS carried no junction areas in the netlist.
+     - minor
+     - as, ad, ps and pd from four 5 um fingers with the kit's 0.34 um outer and 0.38 um inner diffusions. These are the values that the kit's model computes when as is zero, so the operating point does not move.
+     - bias_loop and powerup at every corner.
+   * - R31
+     - The README's DNL and INL and spectrum plots are the first cut's schematic runs.
+     - minor
+     - Not redrawn yet; the plots say which run made them.
+     - the datasheet's curves (not yet redrawn).
+   * - R32
+     - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
+     - major
+     - Named: the clock driver xclock.xqd1, 28 ps after CLKP reaches CLKN at 1.6 V, as the clock stops at its common mode (the shared drop, its Vbe and half the receiver swing). A 0.25 V receiver swing gave 1.436 V at slow, but made the bias loop's operating points at tt and the stopped clock's at fast fail, so it was not kept. Open, with R29, whose fix (a receiver that reads equal pins as one phase) would remove both.
+     - clock_stopped at every corner (doc/notes/clock-driver-stopped-vce.md).
+   * - R33
+     - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
+     - major
+     - Not fixed yet: the folders sized against their own mismatch wait for R29, and the overrange span for a more accurate reference.
+     - frontend_dc over the 20 samples (inl_mismatch pending).
