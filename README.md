@@ -14,25 +14,28 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from `signoff sim` at the commit named. Every bench that uses the input core simulates its extracted netlist (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells their schematics with estimated wire loads; the netlist column says which. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 194dce4. frontend_dc, at the three corners and over its 20 fixed-seed mismatch samples, is from a clone of commit 434e40a; powerup, gain_offset (30 samples), bias_loop, folder_knee, stage_headroom, ladder_dynamic, frontend_ac and clock_stopped are from clones of commit 83669a6. comparator, clock_buffer and ring_delay contain no input core, and their figures are from clones of commit ced88cb. The whole `.ci/run` of commit a48a0f0 gave the same worst figure, with its range, for every row that it measured (clock_stopped is void at fast there too). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
 | ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
-| SNDR (converter_sine) | extracted core | | 35.8 dB | 36.6 dB | 37.2 dB |
+| SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt | 48.6 mW | 40.2 mW | 58.8 mW |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
-| missing codes, 0.4 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
+| missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.02 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.23, missed | 5.00, missed | 5.47, missed |
+| model transition levels against the levels at the masters (model) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.61 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 160 ns, as both pins reach 1.75 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 120 ns, 44 ps after both pins reach 1.75 V |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
@@ -43,11 +46,11 @@ Every figure below is from `signoff sim` at the commit named. Every bench that u
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
 
-ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The cause has not been looked into; the clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between.
+ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between. The model on the same input gives 37.3 dB at tt, and 37 of its 128 codes differ from the transistors' by one code each, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows there (doc/notes/enob-typical-model-codes.md). The cause has not been found.
 
 On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
 
-The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. The model puts the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz at tt, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
 ![DNL and INL at tt](doc/dnl_inl.png)
 
@@ -125,15 +128,53 @@ The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benc
 
 ## Run time
 
-A whole-converter run holds about 3,900 npn13G2 and 84 MOS devices and takes 24,000 to 30,000 time points. The benches integrate by Gear, because with the trapezoidal rule the fast corner stopped at a clock edge (doc/notes/gear-timestep.md). Both methods were run on the same netlist at tt (commit bb93308, `signoff sim`, one thread each with other runs beside them), and they gave identical codes:
+The whole converter holds 3,553 npn13G2, 3,394 of them in the input core, and 84 MOS devices. In the input core they come in groups that share every net: 48 units a transistor and the 256 shorted dummies. Every bench that draws no mismatch therefore simulates the extracted core with each such group merged into one instance with m = its count (131 npn instances for the core, 290 for the converter, doc/layout.md), and the mismatch samples of frontend_dc and gain_offset keep the unit-by-unit extraction, because copies made with m share one mismatch draw. The benches integrate by Gear, because with the trapezoidal rule the fast corner stopped at a clock edge (doc/notes/gear-timestep.md).
 
-| bench at tt | method | time points (accepted) | rejected | CPU time | result |
+### The merged netlist against the units
+
+Both netlists were run at tt on the same converter_sine and converter_ramp decks, and they gave the same codes. The unit runs are ngspice runs of the decks that the whole `.ci/run` of commit 6e944d2 wrote, one thread each, with one to four other runs on the 8 cores. The merged runs are `signoff sim` runs of commit bb8fe5b, one thread each, while 11 to 14 processes shared the 8 cores, which if anything raises their CPU time.
+
+| bench at tt | input core | time points (accepted) | ngspice transient time | whole ngspice process | result |
 | --- | --- | --- | --- | --- | --- |
-| converter_sine | trapezoidal | 24,378 (20,588) | 3,664 | 36 min | ENOB 5.722 |
-| converter_sine | Gear | 29,060 (24,020) | 4,914 | 43 min | ENOB 5.722, the same 128 codes |
-| converter_ramp | trapezoidal | 29,618 (25,427) | 4,125 | 46 min | no missing code |
-| converter_ramp | Gear | 35,218 (29,372) | 5,780 | 52 min | no missing code, the same 169 codes |
+| converter_sine | unit by unit | 29,057 (24,049) | 47.0 min | 50.6 min user CPU | ENOB 5.658, 48.6251 mW, 1.40212 V |
+| converter_sine | merged | 29,094 (24,069) | 16.7 min | 16.2 min | ENOB 5.658, the same 128 codes, 48.625 mW, 1.4021 V |
+| converter_ramp, 0.4 LSB | unit by unit | 35,186 (29,345) | 54.8 min | 57.8 min user CPU | no missing code |
+| converter_ramp, 0.4 LSB | merged | 35,239 (29,385) | 19.4 min | 17.6 min | no missing code, the same 169 codes |
+| converter_ramp, 0.5 LSB | merged | 28,789 (23,956) | 13.0 min | | no missing code, 1.4019 V |
 
-Gear costs about 20 % more time points and 14 to 20 % more CPU time than the trapezoidal rule at tt. On commit 900a87d, with every slave held for the operating point, the runs at slow and fast took 28,846 and 29,436 time points and 52 and 51 CPU minutes for converter_sine, and 35,287 and 35,904 time points and 54 and 57 CPU minutes for converter_ramp. Every run stays under its 90-minute limit. With the extracted input core and self-heating on (commit 194dce4, one `signoff sim` a bench and corner, with 9 to 12 runs sharing the 8 cores), converter_sine took 28,726 to 29,452 time points and converter_ramp 35,186 to 35,866. ngspice reported 61 to 66 minutes of transient analysis for converter_sine and 69 to 73 minutes for converter_ramp, and the user CPU time of the whole `signoff sim` process, as /usr/bin/time measured it, was 61 to 64 and 67 to 71 minutes. That is 20 to 40 % more than the schematic core's runs above, which shared the machine with fewer runs, and past the 60 CPU minutes aimed at, but under each run's 90-minute limit. In the whole `.ci/run` of commit a48a0f0, with the same time points, ngspice reported 52 to 57 minutes of transient analysis for converter_sine and 61 to 67 minutes for converter_ramp, and in that of commit 38002f1, which shared the machine with four to six scratch runs for most of its time, 53 to 58 and 63 to 71 minutes. No other cut was kept: the only other lever measured, a 200 ps maximum step in place of 50 ps, saved 14 % of the CPU over the first 60 ns in the first cut, and the time points at the clock edges, which the step does not set, are most of the cost.
+The merged netlist takes the transient to 0.36 of its CPU for converter_sine and 0.35 for converter_ramp, and the 0.5 LSB ramp with its 135 samples takes converter_ramp to 0.24 of the unit run. The whole-process figures of the merged runs are sampled from /proc every 3 s and so read up to 3 s low; they lie below ngspice's own transient time, which counts by another clock.
 
-CI aims at 30 minutes and misses it. The whole `.ci/run` of commit 38002f1 on a clean clone, with an empty HOME and shared/ beside it, took 5,722 s (95 minutes) of wall time while four to six scratch runs shared the 8 cores for most of it, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list, and exit 0. It gave the same worst figure, with its range, as the table above for every row that it measured. The run of commit a48a0f0, alone on the machine, took 5,085 s (85 minutes). The whole-converter runs set that time: they start after the input core's extraction (about 6 minutes), the six run together, and the DC, mismatch, block and layout runs share the other cores. Before the extracted core, the whole `.ci/run` of commit 4a947e0 took 4,394 s (73 minutes).
+Other levers that were tried:
+
+| lever | result | kept |
+| --- | --- | --- |
+| ramp of 0.5 LSB a sample (135 samples) in place of 0.4 LSB (169) | 28,789 time points against 35,239, no missing code, every code hit one to seven times | yes |
+| power-up holds at full AVDD of 50 ns, stopped-clock states of 60 ns in place of 80 ns | every VCE and VBH figure unchanged to the printed digit at tt, slow and fast; 3.5 and 4 % less CPU at tt, because the operating point's gmin stepping is most of each run | yes |
+| starting levels for the 16 ladder taps in converter_sine (operating point and 1 ns) | 2,106 Newton iterations against 2,958, 53 s against 63 s | no: 1 to 2 % of a run, not worth a bench change that would need its codes compared again |
+| skipping the direct Newton step (noopiter) in frontend_dc's operating point | 2,470 iterations against 2,471 | no |
+| spice3 gmin stepping with 10, 30 or 100 steps, or source stepping alone, in place of ngspice's default | the operating point fails | no |
+
+Transient tolerances were left as they are; no run with other tolerances was made.
+
+### CI before and after
+
+The whole `.ci/run` of commit 6e944d2, on a clean clone with an empty HOME and shared/ beside it, shared the 8 cores with the scratch runs of this work, so that 11 to 14 processes ran at once for most of it. Its six whole-converter runs were stopped by their 90-minute limit, which is wall time, after 46 to 47 CPU minutes each, so that run gave no converter figure, and it was stopped by hand at 89 minutes. signoff/input_core.toml had passed by then (DRC 50 s, LVS and extraction 307 s, the planted layout fault 536 s). The CPU time of each run below was sampled from /proc every 3 s, and the runs that ended before the sampling started (powerup at tt and slow, and the short block benches) have no figure.
+
+| bench | corner | CPU minutes, 6e944d2 (shared machine) | CPU minutes, 84bd62d | time points, 84bd62d |
+| --- | --- | --- | --- | --- |
+| converter_sine | tt | stopped at its limit after 46.9 | 14.0 (ngspice: 13.9 transient, 15.3 in all) | 29,070 |
+| converter_sine | slow | stopped at its limit after 46.1 | 15.1 (15.1, 16.1) | 28,769 |
+| converter_sine | fast | stopped at its limit after 46.7 | 14.1 (14.3, 15.3) | 29,452 |
+| converter_ramp | tt | stopped at its limit after 46.9 | 13.3 (13.6, 14.3) | 28,748 |
+| converter_ramp | slow | stopped at its limit after 46.1 | 14.7 (14.7, 15.7) | 28,691 |
+| converter_ramp | fast | stopped at its limit after 46.6 | 14.0 (14.1, 15.0) | 29,292 |
+| powerup | tt, slow, fast | fast 8.9 (tt and slow not recorded) | 2.5, 2.4, 2.3 | |
+| bias_loop | tt, slow, fast | 4.2, 3.5, 3.9 | 1.6, 0.9, 1.0 | |
+| clock_stopped | tt, slow, fast | not reached | 1.3, 0.6, 0.8 (fast stops at 120 ns) | |
+| frontend_dc | tt, slow, fast | 3.4, 7.5, 2.6 | 2.6, 6.6, 2.2 | |
+| frontend_dc, unit by unit | 20 samples at tt | samples 1 to 7: 5.6 to 6.5 each; 8 to 15 stopped; 16 to 20 not reached | 74.9 in all, 2.8 to 4.4 each | |
+| gain_offset, unit by unit | 30 samples at tt | not reached | 13.6 in all, 0.3 to 1.9 each | |
+| model (its own cpu_s, Icarus included) | tt, slow, fast | not built | 5.2, 5.2, 5.6 | |
+| block benches: comparator, clock_buffer, ring_delay, folder_knee, stage_headroom, ladder_dynamic, frontend_ac | every corner and temperature | not reached | about 12 in 33 runs (a run under 3 s reads as none) | |
+
+The whole `.ci/run` of commit 84bd62d, on a clean clone with an empty HOME and shared/ beside it, took 3,183 s (53 minutes) of wall time on the same 8-core machine, alone but for two short model runs, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list, both planted circuit faults caught, and exit 0. Of that, `make build` took about 6.5 minutes, 5 of them for `signoff extract`, and the converter runs started about 4 minutes later, after signoff's own extraction of the two input-core cells. On a machine 1.5 times slower the same run would take about 80 minutes, inside CI's 120, and every converter run about 23 minutes against its 90-minute limit. CI aims at 30 minutes and still misses it: the 20 unit-by-unit frontend_dc samples (75 CPU minutes, most of it in gmin stepping of the operating point) and the six converter runs (85 CPU minutes) are most of the load.

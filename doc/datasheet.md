@@ -21,25 +21,28 @@ Every figure below names the run that made it. Every bench that holds the input 
 
 ## Performance
 
-Every figure below is from `signoff sim` at the commit named. Every bench that uses the input core simulates its extracted netlist (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells their schematics with estimated wire loads; the netlist column says which. The whole-converter figures come from `signoff sim signoff/slif.toml converter_sine` and `converter_ramp`, one run a corner in a clone of commit 194dce4. frontend_dc, at the three corners and over its 20 fixed-seed mismatch samples, is from a clone of commit 434e40a; powerup, gain_offset (30 samples), bias_loop, folder_knee, stage_headroom, ladder_dynamic, frontend_ac and clock_stopped are from clones of commit 83669a6. comparator, clock_buffer and ring_delay contain no input core, and their figures are from clones of commit ced88cb. The whole `.ci/run` of commit a48a0f0 gave the same worst figure, with its range, for every row that it measured (clock_stopped is void at fast there too). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (README, Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
 | ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
-| SNDR (converter_sine) | extracted core | | 35.8 dB | 36.6 dB | 37.2 dB |
+| SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt | 48.6 mW | 40.2 mW | 58.8 mW |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
-| missing codes, 0.4 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
+| missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.02 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.23, missed | 5.00, missed | 5.47, missed |
+| model transition levels against the levels at the masters (model) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.61 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 160 ns, as both pins reach 1.75 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 120 ns, 44 ps after both pins reach 1.75 V |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
@@ -52,7 +55,7 @@ Every figure below is from `signoff sim` at the commit named. Every bench that u
 
 On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
 
-The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. Whether that costs SNDR at 97 MHz is for the real-number model to show, which is not built yet.
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. The model puts the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz at tt, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
 At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc in the sign-off run of 7e0556e, schematic), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB, same run), where the folding signal is softest.
 
