@@ -2,7 +2,7 @@
 
 COSIM := build/cosim
 
-.PHONY: build netlists layout layout_png merged cosim cosim_smoke test signoff
+.PHONY: build netlists layout layout_png merged cosim cosim_smoke test signoff flow flow_png plots
 
 build: netlists cosim layout merged
 
@@ -57,3 +57,15 @@ model_sweep:
 # model DNL and INL from a 4096-sample ramp histogram, and SNDR from 10 to 100 MHz
 model_linearity:
 	python3 model/linearity.py
+
+# route the encoder with the stock OpenROAD flow, and draw its layout
+flow:
+	python3 flow/run_flow.py
+
+flow_png:
+	python3 flow/plot_layout.py
+
+# datasheet curves from a whole signoff run of slif.toml (RUN names it in the titles)
+RUN ?= the last signoff run
+plots:
+	python3 tools/plot_results.py build/signoff/slif/spec "$(RUN)"

@@ -16,7 +16,7 @@ The plan was reviewed before design work by three passes that had no part in it,
      - Comparator 15 on the tap three quarters from FD+ to FA- switches at transitions 17, 33, 49 and 1, so every code reads one low and code 63 never appears.
      - major
      - Comparator j switches at transitions j + 1, j + 17, j + 33 and j + 49. Comparator 0 reads the complement of fine signal 15, and f4 is comparator 15.
-     - frontend_dc prints the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63 and decode_errors; converter_ramp prints missing_codes. The encoder's self-checking bench is not built yet.
+     - frontend_dc prints the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63 and decode_errors; converter_ramp prints missing_codes; encoder_tb drives every code and the wrap through the model into the encoder.
    * - R2
      - Transitions 1 and 63 interpolate toward crossings that no stage makes, and a nearly square fold moves the p = 1 and 3 taps by 0.6 to 0.7 LSB.
      - major
@@ -41,7 +41,7 @@ The plan was reviewed before design work by three passes that had no part in it,
      - The encoder had no reset, so D and OVR stay unknown in Icarus until a word has passed the pipeline.
      - major
      - RST_N resets every register asynchronously and is released through a two-flop synchroniser.
-     - the converter benches drive RST_N. The encoder_reset test is not built yet.
+     - encoder_reset (unknown_outputs = 0 after a reset from time zero with every input unknown, then toggling); encoder_tb resets in the middle of a record; the converter benches drive RST_N.
    * - R7
      - A whole-converter run exceeds the default 30-minute limit, and a 128-sample ramp steps 0.52 LSB and can skip a code.
      - major
@@ -185,8 +185,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R31
      - The README's DNL and INL and spectrum plots are the first cut's schematic runs.
      - minor
-     - Not redrawn yet; the plots say which run made them.
-     - the datasheet's curves (not yet redrawn).
+     - Redrawn by tools/plot_results.py (make plots) from the run folders of the CI run of commit 84bd62d: DNL and INL at tt from frontend_dc on the extracted core with the model's levels beside them, and converter_sine's spectrum at each corner.
+     - the datasheet's curves and the README's two plots.
    * - R32
      - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
      - major

@@ -96,7 +96,7 @@ def check(params):
 
 
 def write_include(params, path):
-    """Write the assignments that slif_model.sv includes."""
+    """Write the assignments that slif_front.sv includes."""
     check(params)
     lines = []
     for name, count in LAYOUT.items():

@@ -16,6 +16,7 @@ SOURCES = [
     "model/slif_ring.sv",
     "model/slif_coarse.sv",
     "model/slif_comparator.sv",
+    "model/slif_front.sv",
     "model/slif_model.sv",
     "model/slif_model_tb.sv",
     "rtl/encoder.sv",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plot DNL and INL (dnl RUN LABEL) or the output spectrum (spectrum RUN LABEL) of a run folder into doc/."""
+"""Datasheet curves from the run folders of one signoff run (python3 tools/plot_results.py SPEC_FOLDER LABEL)."""
+import json
 import sys
 from pathlib import Path
 
@@ -12,45 +13,94 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from post_frontend_dc import FINE, levels_from  # noqa: E402
-from slif import dnl_inl, read_table  # noqa: E402
+from post_frontend_dc import MASTERS  # noqa: E402
+from slif import circular_levels, dnl_inl, read_table, sndr  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast"]
+SINE_BIN = 17
+MODEL_BIN = 1987
+MODEL_FIRST_READ = 12
+MODEL_RECORD = 4096
 
 
-def linearity(run, label):
-    table = read_table(run / "transfer.dat", ["v-sweep", *FINE])
-    result = dnl_inl(levels_from(table))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.bar(np.arange(1, 63), result.dnl, width=0.8)
+def spectrum_db(codes):
+    """Power spectrum of a record against its largest bin, in dB."""
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    return 10 * np.log10(power / power.max() + 1e-20)
+
+
+def linearity(spec, label):
+    # transistor levels at the masters, and the model's from its own ramp
+    table = read_table(spec / "frontend_dc" / "tt" / "transfer.dat", ["v-sweep", *MASTERS])
+    transistor = dnl_inl(circular_levels(table["v-sweep"], [table[name] for name in MASTERS]))
+    model_levels = json.loads((spec / "model" / "tt" / "levels.json").read_text())["model"]
+    model = dnl_inl(np.array(model_levels))
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.bar(np.arange(1, 63) - 0.2, transistor.dnl, width=0.4, label="extracted front end (frontend_dc)")
+    top.bar(np.arange(1, 63) + 0.2, model.dnl, width=0.4, label="model")
     top.set_ylabel("DNL (LSB)")
-    bottom.plot(np.arange(1, 64), result.inl, marker=".")
+    top.legend(fontsize=7, loc="lower right")
+    bottom.plot(np.arange(1, 64), transistor.inl, marker=".", label="extracted front end (frontend_dc)")
+    bottom.plot(np.arange(1, 64), model.inl, marker=".", label="model")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title(f"Front-end DC transfer, {label}")
+    top.set_title(f"DC transfer at the comparators, tt, {label}", fontsize=9)
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    path = ROOT / "doc" / "dnl_inl.png"
-    figure.savefig(path, dpi=90)
-    print(f"wrote {path}")
+    save(figure, "dnl_inl.png")
 
 
-def spectrum(run, label):
-    codes = np.array([int(line) for line in (run / "sampled_codes.txt").read_text().split()])
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power_db = 10 * np.log10(power / power.max() + 1e-20)
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot(np.arange(len(power_db)) * 200 / len(codes), power_db, marker=".")
+def transistor_spectrum(spec, label):
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    for corner in CORNERS:
+        codes = [int(line) for line in (spec / "converter_sine" / corner / "sampled_codes.txt").read_text().split()]
+        power_db = spectrum_db(codes)
+        figure_db = sndr(np.array(codes, dtype=float), SINE_BIN)
+        axis.plot(np.arange(len(power_db)) * 200 / len(codes), power_db, marker=".", linewidth=0.8,
+                  label=f"{corner}, SNDR {figure_db:.2f} dB")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dBc)")
-    axis.set_ylim(-80, 5)
-    axis.set_title(f"Output spectrum, 26.5625 MHz input, {label}")
+    axis.set_ylim(-70, 5)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Output spectrum, 26.5625 MHz, 128 samples, extracted core, {label}", fontsize=9)
     axis.grid(True, alpha=0.3)
+    save(figure, "spectrum.png")
+
+
+def model_spectrum(spec, label):
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    for corner in CORNERS:
+        table = np.loadtxt(spec / "model" / corner / "sine_codes.txt", dtype=np.int64, ndmin=2)
+        codes = table[MODEL_FIRST_READ:MODEL_FIRST_READ + MODEL_RECORD, 1]
+        if len(codes) != MODEL_RECORD:
+            raise SystemExit(f"{corner}: the model's record holds {len(codes)} codes, not {MODEL_RECORD}")
+        power_db = spectrum_db(codes)
+        figure_db = sndr(codes.astype(float), MODEL_BIN)
+        axis.plot(np.arange(len(power_db)) * 200 / MODEL_RECORD, power_db, linewidth=0.6,
+                  label=f"{corner}, SNDR {figure_db:.2f} dB")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dBc)")
+    axis.set_ylim(-90, 5)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Model output spectrum, 97.02 MHz, 4096 samples, {label}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    save(figure, "model_spectrum.png")
+
+
+def save(figure, name):
     figure.tight_layout()
-    path = ROOT / "doc" / "spectrum.png"
+    path = ROOT / "doc" / name
     figure.savefig(path, dpi=90)
+    plt.close(figure)
     print(f"wrote {path}")
 
 
 if __name__ == "__main__":
-    kind, run, label = sys.argv[1], Path(sys.argv[2]), sys.argv[3]
-    {"dnl": linearity, "spectrum": spectrum}[kind](run, label)
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    spec, label = Path(sys.argv[1]), sys.argv[2]
+    linearity(spec, label)
+    transistor_spectrum(spec, label)
+    model_spectrum(spec, label)

@@ -1,0 +1,108 @@
+"""Tests of the encoder testbench's checker on hand-made logs."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import encoder_tb  # noqa: E402
+
+LEVELS = (np.arange(1, 64) - 32) * 0.0125
+CLO, CHI = -0.4, 0.4
+
+
+def code_centre(code):
+    return (code - 31.5) * 0.0125
+
+
+def write_log(path, samples, words, resets=((21.0, 1),), wrap=3):
+    """A log in the testbench's format; words are (index, D, OVR) read 2.5 ns after DCLK edges at 3.1 + 5 k ns."""
+    lines = [f"R {time:.4f} {value}" for time, value in resets]
+    lines += [f"S {n} {value:.9e} {kind} {flips:04x} 8" for n, value, kind, flips in samples]
+    lines += [f"W {k} {3.1 + 5 * k + 2.5:.4f} {d} {ovr} 0 1" for k, d, ovr in words]
+    lines.append(f"B {wrap}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_a_code_centre_accepts_one_code_and_a_level_two():
+    assert encoder_tb.accepted_codes(code_centre(20), 0, LEVELS) == {20}
+    # the guard is 0.05 LSB, 0.625 mV, either side of a level
+    assert encoder_tb.accepted_codes(code_centre(20) + 0.0060, 0, LEVELS) == {20, 21}
+    assert encoder_tb.accepted_codes(code_centre(20) - 0.0060, 0, LEVELS) == {19, 20}
+    assert encoder_tb.accepted_codes(code_centre(20) + 0.0055, 0, LEVELS) == {20}
+
+
+def test_a_near_bubble_accepts_one_code_toward_it_only():
+    assert encoder_tb.accepted_codes(code_centre(20), 2, LEVELS) == {19, 20}
+    assert encoder_tb.accepted_codes(code_centre(20), 3, LEVELS) == {20, 21}
+    assert encoder_tb.accepted_codes(code_centre(0), 2, LEVELS) == {0}
+    assert encoder_tb.accepted_codes(code_centre(63), 3, LEVELS) == {63}
+
+
+def test_overrange_follows_the_thresholds_on_both_sides():
+    assert encoder_tb.accepted_overrange(0.41, CLO, CHI) == {1}
+    assert encoder_tb.accepted_overrange(-0.41, CLO, CHI) == {1}
+    assert encoder_tb.accepted_overrange(0.39, CLO, CHI) == {0}
+    assert encoder_tb.accepted_overrange(0.4, CLO, CHI) == {0, 1}
+
+
+def test_words_two_edges_after_release_are_checked(tmp_path):
+    # release at 21 ns: DCLK edges at 23.1 (k = 4) and 28.1 ns (k = 5), so words from k = 7 on are checked
+    words = [(k, 0, 0) for k in range(7)] + [(k, 20, 0) for k in range(7, 12)]
+    samples = [(n, code_centre(20), 0, 0) for n in range(12)]
+    log = write_log(tmp_path / "record.log", samples, words)
+    failures, count = encoder_tb.check_record("record", log, LEVELS, CLO, CHI, False)
+    assert failures == [] and count == 5
+
+
+def test_a_wrong_word_a_late_word_and_a_word_in_reset_fail(tmp_path):
+    samples = [(n, code_centre(20 + n), 0, 0) for n in range(12)]
+    words = [(k, 0, 0) for k in range(7)] + [(k, 20 + k - 2, 0) for k in range(7, 12)]
+    good = write_log(tmp_path / "good.log", samples, words)
+    assert encoder_tb.check_record("good", good, LEVELS, CLO, CHI, False)[0] == []
+
+    wrong = list(words)
+    wrong[9] = (9, 28, 0)
+    assert len(encoder_tb.check_record("wrong", write_log(tmp_path / "wrong.log", samples, wrong),
+                                       LEVELS, CLO, CHI, False)[0]) == 1
+
+    late = [(k, 0, 0) for k in range(7)] + [(k, 20 + k - 3, 0) for k in range(7, 12)]
+    assert len(encoder_tb.check_record("late", write_log(tmp_path / "late.log", samples, late),
+                                       LEVELS, CLO, CHI, False)[0]) == 5
+
+    in_reset = list(words)
+    in_reset[5] = (5, 0, 1)
+    assert len(encoder_tb.check_record("reset", write_log(tmp_path / "reset.log", samples, in_reset),
+                                       LEVELS, CLO, CHI, False)[0]) == 1
+
+
+def test_an_unknown_word_fails(tmp_path):
+    samples = [(n, code_centre(20), 0, 0) for n in range(12)]
+    log = write_log(tmp_path / "record.log", samples, [(k, 0, 0) for k in range(7)] + [(k, 20, 0) for k in range(7, 12)])
+    text = log.read_text().replace("W 8 45.6000 20 0 0 1", "W 8 45.6000 x 0 1 1")
+    log.write_text(text)
+    failures, _ = encoder_tb.check_record("record", log, LEVELS, CLO, CHI, False)
+    assert len(failures) == 1 and "not a known value" in failures[0]
+
+
+def test_a_bubble_record_without_a_wrap_bubble_fails(tmp_path):
+    samples = [(n, code_centre(20), 1, 0x10) for n in range(12)]
+    log = write_log(tmp_path / "record.log", samples, [(k, 0, 0) for k in range(7)] + [(k, 20, 0) for k in range(7, 12)],
+                    wrap=0)
+    failures, _ = encoder_tb.check_record("record", log, LEVELS, CLO, CHI, True)
+    assert len(failures) == 1 and "wrap" in failures[0]
+
+
+def test_garbled_and_truncated_logs_stop_the_bench(tmp_path):
+    samples = [(n, code_centre(20), 0, 0) for n in range(12)]
+    log = write_log(tmp_path / "record.log", samples, [(k, 0, 0) for k in range(12)])
+    text = log.read_text()
+    log.write_text(text.replace("S 3 ", "S three "))
+    with pytest.raises(SystemExit, match="unreadable"):
+        encoder_tb.read_log(log)
+    log.write_text(text.replace("B 3\n", ""))
+    with pytest.raises(SystemExit, match="incomplete"):
+        encoder_tb.read_log(log)

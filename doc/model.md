@@ -18,8 +18,11 @@ A block's static curve is followed by a pole and a delay where the table says so
 | slif_ring | 32 segments between 8 drivers | (1 + 2a) v_m - a (v_m-1 + v_m+1) = u_m with v_-1 = -v_3 and v_4 = -v_0; fine signal 4m + p = (1 - p/4) v_m + (p/4) v_m+1, plus its static error e_j, delay D_j |
 | slif_comparator (21) | master-slave latch | decides sign(v - o_j) at the clock buffer's delay after the rising edge, on its input as it stood the master's delay earlier; output after the comparator's delay |
 | slif_coarse | coarse quads, one-fold stages, window | q = A L S((vb - threshold) / L; n) for the six quads; C24 and C40 are one-fold stages of the +/-100 mV quads, W = A_w L_w [S(q_-300 / L_w) - S(q_+300 / L_w) - d_w], CLO and CHI are the +/-400 mV quads; a pole and a delay each |
-| slif_model | converter | the blocks above, the comparators, the clock buffer's DCLK delay and the encoder |
+| slif_front | front end | the blocks above, the comparators and the clock buffer's DCLK delay, with the comparator decisions as its output |
+| slif_model | converter | slif_front and the encoder |
 | slif_model_tb | testbench | 200 MHz clock rising 2.5 ns into each period, reset released after four periods, sine or ramp input, D and OVR read 2.5 ns after each DCLK edge as `benches/post_converter.py` reads them |
+
+The encoder's testbench (benches/encoder_tb.sv) runs slif_front on the nominal parameter set of `model/parameters.py` and places its own encoder behind it, so that it can flip comparator outputs and shift coarse bits on their way.
 
 In the ring, u_m is the folder's open-circuit output (its load resistor times the steered current) and a is the folder load over the four segments between two drivers. The interpolation by p/4 is exact at DC, because the comparator inputs draw no current that counts.
 

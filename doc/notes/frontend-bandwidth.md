@@ -27,3 +27,29 @@ Open question: the fine path needs every pole well above 1.2 GHz (2.4 to 2.8 GHz
 ## Cost of larger folder pairs
 
 The folder try of front-end-mismatch-contributors.md (eight units a side in the pairs, not kept) put twice the collectors on each folder output and twice the bases on each gain-stage output. frontend_ac on the extracted core then gave 0.39, 0.35 and 0.43 GHz at tt, slow and fast, against 0.47, 0.42 and 0.53 GHz with four units, and a fine-path delay of 713 ps at tt. The coarse lead grew from 289, 316 and 268 ps to 391, 427 and 362 ps. At 97 MHz and full scale the input moves about 0.24 V/ns, so 391 ps of lead is about 7.6 LSB, near the encoder's 8 LSB of coarse margin.
+
+## Coarse path delayed to the fine one
+
+The coarse one-fold stages (coarse_fold, which drive C24 and C40) now carry a 10 um by 10 um MIM capacitor on each output, about 150 fF on their 1.6k loads. On frontend_ac with the extracted core, run as ngspice runs of the decks of the CI run of commit 84bd62d with only the coarse cell changed, the coarse lead fell to these figures (the fine path is unchanged).
+
+| capacitor a side | tt | slow | fast |
+| --- | --- | --- | --- |
+| none (84bd62d) | 289 ps | 316 ps | 268 ps |
+| 5 um by 5 um | 229 ps | | |
+| 8 um by 8 um | 139 ps | 138 ps | 143 ps |
+| 10 um by 10 um (kept) | 60 ps | 47 ps | 76 ps |
+
+The coarse path's own bandwidth falls from 0.72 to 0.40 GHz at tt and to 0.34 GHz at slow, below the fine path's, which is harmless, because the comparators read the coarse bits by sign with 8 LSB of margin.
+
+## Three tries on the fine path's bandwidth
+
+Each try below is an ngspice run of frontend_ac's deck from the CI run of commit 84bd62d at tt (extracted core), with the cells changed in the run folder's copy only.
+
+| try | change | bw_ghz | fine delay at 100 MHz |
+| --- | --- | --- | --- |
+| none | | 0.475 | 607 ps |
+| 1 | gain-stage loads halved (1.74k to 0.87k), so the stage gain halves | 0.474 | 597 ps |
+| 2 | folder loads halved (1.6k to 0.8k), ring segments and series resistors halved with them | 0.60 | 516 ps |
+| 3 | both | 0.62 | 494 ps |
+
+Each try halves the front end's gain and swing, which the comparators' offsets and the folder's knee cannot afford, so none was kept. Even so the chain stays near half its target, because the 50 ohm source against the input bases is a pole of its own at 1.12 GHz (table above). Those bases are the 48 units a transistor that hold the gain-stage offset under its 1.0 mV limit (0.89 mV, gain_offset). The offset grows as the inverse root of the unit count, so 38 units are the fewest that keep 1.0 mV, and they would move the pole only to about 1.4 GHz, which with the two stage poles behind it still leaves the chain below 1.2 GHz. With that pole in place no change behind it can meet the target, so the row stays open with its best figure on the landed design (0.47 GHz at tt, 0.42 GHz at slow) until the input is buffered or the source impedance falls, which are choices of the architecture and of the receiver.
