@@ -52,41 +52,39 @@ def linearity(spec, label):
     save(figure, "dnl_inl.png")
 
 
-def transistor_spectrum(spec, label):
+def spectra(records, signal_bin, title, bottom_db, name, **style):
+    """One spectrum a corner, each labelled with its SNDR."""
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
-    for corner in CORNERS:
-        codes = [int(line) for line in (spec / "converter_sine" / corner / "sampled_codes.txt").read_text().split()]
+    for corner, codes in records.items():
         power_db = spectrum_db(codes)
-        figure_db = sndr(np.array(codes, dtype=float), SINE_BIN)
-        axis.plot(np.arange(len(power_db)) * 200 / len(codes), power_db, marker=".", linewidth=0.8,
-                  label=f"{corner}, SNDR {figure_db:.2f} dB")
+        figure_db = sndr(np.asarray(codes, dtype=float), signal_bin)
+        axis.plot(np.arange(len(power_db)) * 200 / len(codes), power_db, label=f"{corner}, SNDR {figure_db:.2f} dB",
+                  **style)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dBc)")
-    axis.set_ylim(-70, 5)
+    axis.set_ylim(bottom_db, 5)
     axis.legend(fontsize=7)
-    axis.set_title(f"Output spectrum, 26.5625 MHz, 128 samples, extracted core, {label}", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
-    save(figure, "spectrum.png")
+    save(figure, name)
+
+
+def transistor_spectrum(spec, label):
+    records = {corner: [int(line) for line in (spec / "converter_sine" / corner / "sampled_codes.txt").read_text().split()]
+               for corner in CORNERS}
+    spectra(records, SINE_BIN, f"Output spectrum, 26.5625 MHz, 128 samples, extracted core, {label}", -70,
+            "spectrum.png", marker=".", linewidth=0.8)
 
 
 def model_spectrum(spec, label):
-    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    records = {}
     for corner in CORNERS:
         table = np.loadtxt(spec / "model" / corner / "sine_codes.txt", dtype=np.int64, ndmin=2)
-        codes = table[MODEL_FIRST_READ:MODEL_FIRST_READ + MODEL_RECORD, 1]
-        if len(codes) != MODEL_RECORD:
-            raise SystemExit(f"{corner}: the model's record holds {len(codes)} codes, not {MODEL_RECORD}")
-        power_db = spectrum_db(codes)
-        figure_db = sndr(codes.astype(float), MODEL_BIN)
-        axis.plot(np.arange(len(power_db)) * 200 / MODEL_RECORD, power_db, linewidth=0.6,
-                  label=f"{corner}, SNDR {figure_db:.2f} dB")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("power (dBc)")
-    axis.set_ylim(-90, 5)
-    axis.legend(fontsize=7)
-    axis.set_title(f"Model output spectrum, 97.02 MHz, 4096 samples, {label}", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    save(figure, "model_spectrum.png")
+        records[corner] = table[MODEL_FIRST_READ:MODEL_FIRST_READ + MODEL_RECORD, 1]
+        if len(records[corner]) != MODEL_RECORD:
+            raise SystemExit(f"{corner}: the model's record holds {len(records[corner])} codes, not {MODEL_RECORD}")
+    spectra(records, MODEL_BIN, f"Model output spectrum, 97.02 MHz, 4096 samples, {label}", -90,
+            "model_spectrum.png", linewidth=0.6)
 
 
 def save(figure, name):

@@ -14,13 +14,14 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every analog figure below is from the whole `.ci/run` of commit 84bd62d on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The encoder's figures are from `signoff sim` runs of encoder_tb, encoder_reset and encoder_flow on the work tree that became the commit after 8344129, whose circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
 | ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt | 48.6 mW | 40.2 mW | 58.8 mW |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
@@ -36,8 +37,12 @@ Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clon
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 120 ns, 44 ps after both pins reach 1.75 V |
+| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | stops as above |
+| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.41 V | 1.45 V | 1.37 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.7 % | 9.5 % | 4.0 % |
@@ -45,6 +50,12 @@ Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clon
 | dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
+| encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
+| unknown D or OVR after reset (encoder_reset) | RTL in Icarus | 0 | 0 | | |
+| routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
+| setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
+| encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | NOISE_TT | NOISE_SLOW | NOISE_FAST |
 
 ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between. The model on the same input gives 37.3 dB at tt, and 37 of its 128 codes differ from the transistors' by one code each, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows there (doc/notes/enob-typical-model-codes.md). The cause has not been found.
 
@@ -54,9 +65,9 @@ The comparators' four-unit preamps halve their offsets in the DC rows but load t
 
 ![DNL and INL at tt](doc/dnl_inl.png)
 
-![Output spectrum at tt](doc/spectrum.png)
+![Output spectrum on transistors](doc/spectrum.png)
 
-The two plots are from the first cut (commit 7e0556e, schematic) and have not been redrawn: `tools/plot_results.py` draws them from a frontend_dc run and a converter_sine run at tt. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+Both plots are from the same CI run of commit 84bd62d, with the extracted core: the DNL and INL from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum of converter_sine at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum (doc/model_spectrum.png), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
 
 ## Layout
 
@@ -64,11 +75,13 @@ The two plots are from the first cut (commit 7e0556e, schematic) and have not be
 
 The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells, with the even gain stages left of the ladder and the odd stages right of it, and the four positions of every quad in common-centroid rows (doc/layout.md). In `signoff run signoff/input_core.toml` it has no DRC violation, LVS matches 3,316 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0042 and 0.0024 LSB at tt, slow and fast (input_core_dc, against 0.15 LSB).
 
-Not built yet, and so without figures: the encoder's self-checking bench, reset test and routed flow, and the planted logic fault. `signoff/pending` lists every open item with its reason.
+![encoder layout](doc/encoder_layout.png)
+
+The encoder is routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run_flow.py` with `flow/config.mk` and `flow/constraint.sdc`, its outputs in build/flow/) at 200 MHz, timed at the slow and fast Liberty corners with a 5 % derate. The die is 137.25 um by 137.25 um with the platform's power ring, and its 333 cells (51 flip-flops) take 4,863 um2 of the 10,001 um2 core. `make flow_png` draws the picture from the routed GDS. `signoff/pending` lists every open item with its reason.
 
 ## Running it
 
-You need the tools of the project's machine image: ngspice 45 with d_cosim, Icarus Verilog, KLayout 0.30 (for the input core's layout), GNU make, Python 3 with numpy, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges every figure against the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of the project's machine image: ngspice 45 with d_cosim, Icarus Verilog, KLayout 0.30 (for the input core's layout), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (for the encoder's flow), GNU make, Python 3 with numpy (and matplotlib for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges every figure against the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Set up and build (installs pytest if it is missing, regenerates the generated netlists and benches, compiles the encoder for d_cosim, writes the input core's GDS, and extracts it with `signoff extract` into the netlist with merged parallel units that most benches simulate, about 5 minutes):
 
@@ -100,6 +113,7 @@ Run the tests of the measurement code:
 | bias | spice/bias.spice | VBH, VBL and VCAS from IREF |
 | slif | spice/slif.spice | analog top level |
 | encoder | rtl/encoder.sv | bubble correction, circular code to binary, coarse select, clamps, reset |
+| encoder flow | flow/config.mk, flow/constraint.sdc, flow/run_flow.py | the stock OpenROAD flow's design configuration, constraints and script |
 
 ## Testbenches
 
@@ -123,8 +137,25 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked, at most 5 ns a step, each state at full AVDD held 50 ns; vce_max_v overall and for each order |
 | clock_stopped | whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, 60 ns a state with 50 ps moves; vce_max_v over the run, VBH in each state and its deviation from the two running phases |
 | model | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Icarus; prints sndr_db (97 MHz, 4096 samples), enob_nyquist and, at tt, transition_error_lsb against the masters' levels of its own DC sweep |
+| encoder_tb | command bench (benches/encoder_tb.py, benches/encoder_tb.sv): the model's front end with its nominal parameters drives rtl/encoder.sv through ramps and sines, with single and double bubbles around the ring and across its wrap, bubbles next to the edge, coarse bits shifted up to 7.9 LSB either way, inputs to twice full scale and a reset in the middle of a record; every word is checked against the code of the input at its sampling edge, from the model's own transition levels; prints words_checked and failures |
+| encoder_reset | command bench (benches/encoder_reset.sv): the encoder alone in Icarus, RST_N low from time zero while the clock and every input are unknown and then toggle, released between clock edges; prints unknown_outputs, the count of X or Z bits on D and OVR over 40 words from the first edge after release |
+| encoder_flow | command bench (flow/run_flow.py): the stock OpenROAD flow on rtl/encoder.sv, then typical power from the routed netlist and parasitics; prints route_violations, setup_slack_ns and hold_slack_ns (the worse of the slow and fast corners), power_mw and area_um2 |
+| frontend_noise | input-referred noise of the front end from .noise, an estimate because ngspice has no periodic noise analysis and its devices are silent in transient |
 
 The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benches load the ring taps with an npn pair of the comparator preamp's size in place of the comparator cell.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must make its check fail.
+
+| patch | slip | caught by |
+| --- | --- | --- |
+| tests/faults/clock_receiver_drop.patch | the clock receiver's shared collector resistor typed a tenth as long | vce_clock (clock_buffer) |
+| tests/faults/ring_segment_length.patch | the ring segments typed ten times as long | sndr_model, through the model's fitted tap delays |
+| tests/faults/encoder_bubble_term.patch | the bubble correction's third majority term dropped | encoder_bench (encoder_tb) |
+| tests/faults/layout_row_order.patch | one row of every gain stage drawn as the wrong position | LVS (signoff/input_core.toml) |
+
+With the encoder's fault in a scratch copy, encoder_tb reported 1,296 wrong words of 4,887, every one in a record with bubbles.
 
 ## Run time
 

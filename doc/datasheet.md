@@ -1,33 +1,76 @@
 # SLIF datasheet
 
-SLIF converts a differential IF signal of up to 0.8 V peak-to-peak into a 6-bit offset-binary word at 200 MS/s. The input drives 16 emitter-coupled quad gain stages on a 17-tap rppd ladder, four four-times folders combine them into four folding signals, and a circular resistive ring interpolates those by four into 16 fine signals. Sixteen master-slave npn comparators digitise the fine signals and five more the coarse channel, all on the same rising clock edge, and a SystemVerilog encoder on the 1.2 V supply forms the code.
+SLIF converts a differential IF signal of up to 0.8 V peak-to-peak into a 6-bit offset-binary word at 200 MS/s, on IHP SG13G2. The input drives 16 emitter-coupled quad gain stages on a 17-tap rppd ladder, four four-times folders combine them into four folding signals, and a circular resistive ring interpolates those by four into 16 fine signals. Sixteen master-slave npn comparators digitise the fine signals and five more the coarse channel, all on the same rising clock edge, and a synthesised encoder on the 1.2 V supply corrects bubbles, converts the circular code to binary and selects the coarse bit. There is no track-and-hold, and nothing is trimmed.
 
-Every figure below names the run that made it. Every bench that holds the input core simulates its extracted layout; the other cells are simulated on their schematics.
+```
+VINP/VINN --> input_core: 17-tap rppd ladder (2 mA), 16 quad gain stages G0..G15, 48 npn a transistor
+          --> 4 folders FA..FD (4 degenerated pairs and a dummy each, 1.6k loads)
+          --> interp_ring: 32 rppd segments of 800 ohm, delay-equalising series resistors
+          --> 16 fine comparators ---------------------------------------------+
+VINP/VINN --> coarse: quads at -100, +100, -300, +300, -400, +400 mV --> C24, C40, W, CLO, CHI --> 5 comparators --+--> encoder --> D[5:0], OVR
+CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
+IREF, REFT --> bias (VBH, VBL, VCAS), ladder
+```
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, the analog figures are from the whole `.ci/run` of commit 84bd62d on a clean clone, and the encoder's from `signoff sim` runs of its three benches on the work tree that became the commit after 8344129 (the circuit is the same in both).
 
 ## Ports
 
 | port | direction | level |
 | --- | --- | --- |
 | VINP, VINN | analog in | 0.8 V pp differential full scale around VCM = REFT - 0.1875 V (1.45 V), through the receiver's 50 ohm a side |
-| REFT | analog in | 1.6375 V from the receiver's reference buffer, sources the 2 mA ladder current |
-| IREF | analog in | 100 uA, a bandgap voltage over an rppd resistor (it tracks 1/rsh); the pin sits near 1.9 V |
-| CLKP, CLKN | clock in | 200 MHz, 0.6 V pp differential around 1.6 V, through 50 ohm a side |
-| RST_N | in | DVDD CMOS, active low, asserted asynchronously, released on the encoder clock |
-| D[5:0], OVR | out | DVDD CMOS, offset binary; D changes on the second rising edge of DCLK after the sampling edge. OVR is high beyond -400 and +400 mV, where D holds 0 or 63 |
-| DCLK | out | DVDD CMOS clock, in phase with the sampling clock |
+| REFT | analog in | 1.6375 V from the receiver's reference buffer; it sources the ladder current, 2.00 mA at tt, 1.84 mA at slow and 2.20 mA at fast |
+| IREF | analog in | 100 uA into the pin, a bandgap voltage over an rppd resistor so that it tracks 1/rsh; the pin sits at 1.92 V at tt, 2.02 V at slow and 1.79 V at fast, so the receiver's source must hold its current with its output at up to 2.02 V |
+| CLKP, CLKN | clock in | 200 MHz, 0.6 V pp differential, each pin between 1.45 and 1.75 V, through 50 ohm a side |
+| RST_N | in | DVDD CMOS, active low, asserted asynchronously, released on DCLK |
+| D[5:0] | out | DVDD CMOS, offset binary, registered on DCLK |
+| OVR | out | DVDD CMOS, registered with D; high below -400 mV and above +400 mV, where D holds 0 or 63 |
+| DCLK | out | DVDD CMOS clock that D and OVR are registered on, in phase with the sampling clock |
 | AVDD | supply | 2.5 V (2.3 to 2.7 V) |
 | DVDD | supply | 1.2 V (1.14 to 1.26 V) |
 | VSS | ground | one ground for both supplies |
 
+The REFT and IREF figures are the operating point of converter_sine at each corner (extracted core). The corners are tt (2.5 V, 1.2 V, 27 C), slow (ss with the worst-case resistor, capacitor and HBT models, 2.3 V, 1.14 V, -20 C) and fast (ff with the best-case ones, 2.7 V, 1.26 V, 85 C).
+
+## Codes and timing
+
+Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V).
+
+| item | value |
+| --- | --- |
+| sampling instant | every comparator latches on the rising edge of CLKP - CLKN, 30 to 42 ps after it crosses (clock_buffer, schematic) |
+| latency | D and OVR change on the second rising edge of DCLK after the sampling edge |
+| DCLK | rises 0.53 ns (fast), 0.60 ns (tt) and 0.69 ns (slow) after the clock input crosses, duty cycle 47 to 49 % (clock_buffer, schematic) |
+| output timing | take D and OVR on the next rising edge of DCLK; the encoder's flow holds them for the receiver's 1.0 ns of setup before that edge and 0.2 ns of hold after it, at the slow and fast Liberty corners with a 5 % derate and a 10 fF load a pin |
+| reset | RST_N low clears D and OVR at once. After RST_N rises, the word of the second DCLK rising edge after the release is the first valid one, and the words before it read 0 with OVR low |
+
+The encoder captures the comparators on the falling edge of DCLK, because they settle within 1.0 ns of the sampling edge (0.59 to 0.72 ns in the comparator bench, schematic). It corrects a wrong comparator with two right ones between it and the edge of the circular code, and it keeps the right code when the coarse comparators switch up to 8 LSB early or late (the testbench drives them 7.9 LSB off).
+
+## Power-up, power-down and the clock
+
+SLIF has no bias of its own, because every current comes from IREF. With AVDD up and IREF absent every sink is off, and the off devices carry up to AVDD, past the 1.5 V that npn13G2 allows from collector to emitter. You must therefore keep to these rules.
+
+| rule | reason |
+| --- | --- |
+| Switch IREF and REFT on while AVDD is at or below 1.4 V, in either order, and switch them off only after AVDD has fallen to 1.4 V. | Below 1.4 V no npn can see more than 1.5 V. With REFT removed at full AVDD the ladder sinks saturate and pull VBH down. |
+| Never hold AVDD above 1.4 V with IREF off. Standby by removing IREF is not allowed. | Every sink is off, and the followers carry AVDD. |
+| Below 2.3 V, IREF may fall short of 100 uA for lack of headroom in the receiver's source. | The lines come up with AVDD. |
+| Keep REFT at least 0.2 V below AVDD, and CLKP, CLKN, VINP and VINN never above AVDD. | These are the limits that the powerup bench models, and no wider case was run. |
+| DVDD may rise and fall at any time. Hold RST_N low until DVDD and the clock are up. | No npn hangs from DVDD. |
+| Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
+
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. At the fast corner that run stops as both pins reach 1.75 V, so a clock parked with both pins high is not covered there. At tt and slow every state holds VBH to within 0.001 mV, and at slow the clock driver reaches 1.498 V of VCE with the clock stopped at its common mode, 2 mV inside the limit.
+
 ## Performance
 
-Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (README, Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (README, Run time). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
 | ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt | 48.6 mW | 40.2 mW | 58.8 mW |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
@@ -43,8 +86,12 @@ Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clon
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 120 ns, 44 ps after both pins reach 1.75 V |
+| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | stops as above |
+| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.41 V | 1.45 V | 1.37 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.7 % | 9.5 % | 4.0 % |
@@ -52,35 +99,52 @@ Every figure below is from the whole `.ci/run` of commit 84bd62d on a clean clon
 | dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
+| encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
+| unknown D or OVR after reset (encoder_reset) | RTL in Icarus | 0 | 0 | | |
+| routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
+| setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
+| encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | NOISE_TT | NOISE_SLOW | NOISE_FAST |
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
+The total power is the goal's sum of converter_sine's 48.63 mW at tt and the routed encoder's 1.93 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W. With a tenth of the inputs toggling the encoder takes 0.97 mW, and about 0.77 mW of it is the 51 flip-flops and the clock tree, whatever the input.
+
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A sigma over 30 samples has a standard error of about 13 %, and by hand estimate from the kit's mismatch model a stage has about 0.85 mV, so the draws alone can account for the difference, but no run has isolated it.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. The model puts the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz at tt, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
-At the slow corner the ladder span is 2 % short (12.26 mV a code, frontend_dc in the sign-off run of 7e0556e, schematic), because the rppd end resistance does not follow the sheet resistance that IREF tracks. The edge codes 1 and 62 carry the largest DNL at fast (0.32 LSB, same run), where the folding signal is softest.
-
 The full scale is not trimmed. Over the 20 mismatch samples at tt the span moves by 0.87 % sigma (12.38 to 12.77 mV a code, frontend_dc on the extracted core in a clone of commit bfd0711), mostly from the single VBH reference device and the two ladder sinks. The OVR thresholds sit on the ladder's ends and follow the span, from -409.1 to -394.0 mV and from +393.8 to +409.1 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV. With about 4 mV of threshold sigma those two points lie only about 2.5 sigma from the nominal thresholds, so plan for OVR to change state anywhere between +/-390 and +/-410 mV.
+
+## Curves
+
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 
-![Output spectrum at tt](spectrum.png)
+The output spectrum of converter_sine at each corner, 26.5625 MHz and 128 samples, on transistors (extracted core):
 
-The two plots are from the first cut (commit 7e0556e, schematic) and have not been redrawn.
+![Output spectrum on transistors](spectrum.png)
 
-## Power-up, power-down and the clock
+The model's output spectrum at 97.02 MHz, 4096 samples, with each corner's fitted parameters (the model bench, same run):
 
-SLIF has no bias of its own, because every current comes from IREF. With AVDD up and IREF absent every sink is off, and the off devices carry up to AVDD, past the 1.5 V that npn13G2 allows from collector to emitter. The receiver must therefore keep to these rules.
+![Model output spectrum at 97 MHz](model_spectrum.png)
 
-| rule | reason |
-| --- | --- |
-| Switch IREF and REFT on while AVDD is at or below 1.4 V, in either order, and switch them off only after AVDD has fallen to 1.4 V. | Below 1.4 V no npn can see more than 1.5 V. With REFT removed at full AVDD the ladder sinks saturate and pull VBH down. |
-| Never hold AVDD above 1.4 V with IREF off. Standby by removing IREF is not allowed. | Every sink is off, and the followers carry AVDD. |
-| Below 2.3 V, IREF may fall short of 100 uA for lack of headroom in the receiver's source. | The lines come up with AVDD. |
-| Keep REFT at least 0.2 V below AVDD, and CLKP, CLKN, VINP and VINN never above AVDD. | These are the limits that the powerup bench models, and no wider case was run. |
-| DVDD may rise and fall at any time. | No npn hangs from DVDD. |
-| Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH (review finding R26). |
+The model's DNL and INL from a 4096-sample ramp histogram, and its SNDR against input frequency from 10 to 100 MHz (`make model_linearity` on the tt parameters of the model bench at commit 7e69d2d, doc/model.md). The SNDR falls from 37.2 dB at 10 MHz to 33.3 dB at 99.95 MHz:
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. Their figures are in the Performance table. At the fast corner the clock_stopped run stops as both pins reach 1.75 V, so a clock parked with both pins high is not covered there; at tt and slow every state holds VBH to within 0.001 mV.
+![Model linearity and SNDR against frequency](model_linearity.png)
+
+The model's SNDR at 97 MHz over the folders' gain and linear range, from 0.5 to 2 times the design point, which is marked (`make model_sweep`, same parameters). The SNDR follows the linear range and hardly the gain:
+
+![Model SNDR over folder gain and linear range](model_sweep.png)
+
+The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encoder (137.25 um by 137.25 um with its power ring, 4,863 um2 of cells, `make flow` and `make flow_png`):
+
+![Input core layout](layout.png)
+
+![Encoder layout](encoder_layout.png)
+
+## Noise
+
+NOISE_SECTION
 
 ## Changes from the 1997 converter
 
@@ -92,7 +156,7 @@ The front end follows Compiet's bipolar folding converter ("Design of a low powe
 | folding | 9 (three times three, cascaded) | 4, in one level | 16 gain stages and 16 fine comparators cover 6 bits; a cascaded two-level folder toward 8 bits comes next |
 | folder bias | odd folding factor, no dummy | one dummy pair a folder | an even folder needs the dummy to centre its output swing (Compiet, section 7.1) |
 | supply | one 3 V supply | 2.5 V analog, 1.2 V logic | SG13G2's CMOS runs at 1.2 V, and the analog stacks need the rest |
-| logic | ECL | SystemVerilog encoder in 1.2 V CMOS, level shift in every comparator | the encoder is synthesised and routed with the kit's cells |
+| logic | ECL | synthesised encoder in 1.2 V CMOS, level shift in every comparator | the encoder is synthesised and routed with the kit's cells |
 | breakdown | not a constraint | no npn above 1.5 V collector to emitter | npn13G2's BVceo; every sink under an AVDD-hung node carries 0.35 V on its emitter resistor or sits under a cascode |
 | folder outputs | emitter followers into the ring | the folder's 1.6k loads drive the ring | three stacked Vbe do not fit in 2.3 V at -20 C |
 
