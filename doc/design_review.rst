@@ -170,7 +170,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R28
      - ENOB at tt is 5.66, below slow (5.79) and fast (5.88), and below the first cut's 6.08, while the static DNL and INL at tt are the smallest of the three corners.
      - major
-     - Not fixed. On converter_sine's input at tt the model gives 37.33 dB against the transistors' 35.82 dB, and 37 of the 128 codes differ, each by one code, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows; no fault was found in the circuit (doc/notes/enob-typical-model-codes.md).
+     - Not fixed. On converter_sine's input at tt the model gives 37.33 dB against the transistors' 35.82 dB, and 37 of the 128 codes differ, each by one code, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows; no fault was found in the circuit (doc/notes/enob-typical-model-codes.md). The ring's tap delay spread (34 ps at tt) is one cause: with its series resistors fitted to the taps' delays, the whole CI run of commit c007c18 gave ENOB 5.84 at tt, 5.91 at slow and 5.97 at fast, but that ring is not landed, because powerup at fast and frontend_dc at slow do not yet run on it (doc/notes/ring-delay-series-fit.md).
      - model/converter_sine.py against converter_sine's codes at tt, slow and fast (30 to 37 of 128 codes differ, each by one code).
    * - R29
      - The fast corner stops at the VBH reference's collector diode in the stopped-clock bench, 44 ps after both clock pins reach 1.75 V, and in the folder try's converter_sine.

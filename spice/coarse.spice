@@ -112,12 +112,6 @@ xrt et VSS VSS rppd w=1u l=10.5u
 xrlp ct OUTP VSS rppd w=2u l=12.04u
 xrln ct OUTN VSS rppd w=2u l=12.04u
 xrcm AVDD ct VSS rppd w=2u l=24.35u
-* delay to the fine path's
-* The fine path's gain stages and folders add two poles near 1.4 GHz that the light
-* coarse quads lack, so C24 led by 289 ps at 100 MHz. 150 fF on the 1.6k loads adds
-* about 230 ps.
-xcdp OUTP VSS cap_cmim w=10u l=10u
-xcdn OUTN VSS cap_cmim w=10u l=10u
 cwp OUTP VSS 20f
 cwn OUTN VSS 20f
 .ends coarse_fold

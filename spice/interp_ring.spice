@@ -40,33 +40,32 @@ xseg30 T30 r31 VSS rppd w=1u l=2.81u
 xseg31 r31 FA_P VSS rppd w=1u l=2.81u
 
 * delay-equalising series resistors
-* The values are fitted to the taps' delays into the four-unit preamp load, not to their
-* source resistance. The loads' current returns through the drivers, so equal source
-* resistance (462, 116, none and 116 ohm) left the driver taps 34 ps early.
-xser0 FA_P T0 VSS rppd w=2u l=13.16u
-xser1 r1 T1 VSS rppd w=2u l=3.46u
-xser3 r3 T3 VSS rppd w=2u l=3.46u
-xser4 FB_P T4 VSS rppd w=2u l=13.16u
-xser5 r5 T5 VSS rppd w=2u l=3.46u
-xser7 r7 T7 VSS rppd w=2u l=3.46u
-xser8 FC_P T8 VSS rppd w=2u l=13.16u
-xser9 r9 T9 VSS rppd w=2u l=3.46u
-xser11 r11 T11 VSS rppd w=2u l=3.46u
-xser12 FD_P T12 VSS rppd w=2u l=13.16u
-xser13 r13 T13 VSS rppd w=2u l=3.46u
-xser15 r15 T15 VSS rppd w=2u l=3.46u
-xser16 FA_N T16 VSS rppd w=2u l=13.16u
-xser17 r17 T17 VSS rppd w=2u l=3.46u
-xser19 r19 T19 VSS rppd w=2u l=3.46u
-xser20 FB_N T20 VSS rppd w=2u l=13.16u
-xser21 r21 T21 VSS rppd w=2u l=3.46u
-xser23 r23 T23 VSS rppd w=2u l=3.46u
-xser24 FC_N T24 VSS rppd w=2u l=13.16u
-xser25 r25 T25 VSS rppd w=2u l=3.46u
-xser27 r27 T27 VSS rppd w=2u l=3.46u
-xser28 FD_N T28 VSS rppd w=2u l=13.16u
-xser29 r29 T29 VSS rppd w=2u l=3.46u
-xser31 r31 T31 VSS rppd w=2u l=3.46u
+* With 1.6k drivers the taps p = 0..3 see 924, 1270, 1386 and 1270 ohm, so 462, 116,
+* none and 116 ohm bring every tap to 1.39k before its comparator.
+xser0 FA_P T0 VSS rppd w=2u l=3.28u
+xser1 r1 T1 VSS rppd w=2u l=0.62u
+xser3 r3 T3 VSS rppd w=2u l=0.62u
+xser4 FB_P T4 VSS rppd w=2u l=3.28u
+xser5 r5 T5 VSS rppd w=2u l=0.62u
+xser7 r7 T7 VSS rppd w=2u l=0.62u
+xser8 FC_P T8 VSS rppd w=2u l=3.28u
+xser9 r9 T9 VSS rppd w=2u l=0.62u
+xser11 r11 T11 VSS rppd w=2u l=0.62u
+xser12 FD_P T12 VSS rppd w=2u l=3.28u
+xser13 r13 T13 VSS rppd w=2u l=0.62u
+xser15 r15 T15 VSS rppd w=2u l=0.62u
+xser16 FA_N T16 VSS rppd w=2u l=3.28u
+xser17 r17 T17 VSS rppd w=2u l=0.62u
+xser19 r19 T19 VSS rppd w=2u l=0.62u
+xser20 FB_N T20 VSS rppd w=2u l=3.28u
+xser21 r21 T21 VSS rppd w=2u l=0.62u
+xser23 r23 T23 VSS rppd w=2u l=0.62u
+xser24 FC_N T24 VSS rppd w=2u l=3.28u
+xser25 r25 T25 VSS rppd w=2u l=0.62u
+xser27 r27 T27 VSS rppd w=2u l=0.62u
+xser28 FD_N T28 VSS rppd w=2u l=3.28u
+xser29 r29 T29 VSS rppd w=2u l=0.62u
+xser31 r31 T31 VSS rppd w=2u l=0.62u
 
 * estimated wire load
 cw0 FA_P VSS 3f

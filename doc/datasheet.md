@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, the analog figures are from the whole `.ci/run` of commit 84bd62d on a clean clone, and the encoder's from `signoff sim` runs of its three benches on the work tree that became the commit after 8344129 (the circuit is the same in both).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, the analog figures are from the whole `.ci/run` of commit 84bd62d on a clean clone, the encoder's from `signoff sim` runs of its three benches on the committed RTL, testbenches and flow (the whole CI run of commit c007c18 gave the same), and the noise from `signoff sim` runs of frontend_noise on the committed circuit, which is that of 84bd62d.
 
 ## Ports
 
@@ -104,7 +104,7 @@ Every limit is the specification's, and rows marked "design target" are the proj
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | NOISE_TT | NOISE_SLOW | NOISE_FAST |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 59.7 uV rms | 53.8 uV rms | 66.6 uV rms |
 
 The total power is the goal's sum of converter_sine's 48.63 mW at tt and the routed encoder's 1.93 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W. With a tenth of the inputs toggling the encoder takes 0.97 mW, and about 0.77 mW of it is the 51 flip-flops and the clock tree, whatever the input.
 
@@ -144,7 +144,15 @@ The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encode
 
 ## Noise
 
-NOISE_SECTION
+The input-referred noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. frontend_noise holds the whole converter with the clock held (CLKP low), so every master tracks, and takes the noise at comparator 13's preamp output with the input at -25 mV, where G7 crosses through folder FD onto the fine signal that comparator 13 reads. The output noise is referred to the source's open-circuit voltage and integrated from 1 to 100 MHz. The receiver's two 50 ohm source resistors are left noiseless, since their noise is the receiver's; with them the figure would grow by about 12.8 uV in quadrature.
+
+| figure (frontend_noise, extracted core, .noise estimate) | tt | slow | fast |
+| --- | --- | --- | --- |
+| input-referred noise, 1 to 100 MHz | 59.7 uV rms | 53.8 uV rms | 66.6 uV rms |
+| SNR that this noise alone allows, full-scale sine | 73.5 dB | 74.4 dB | 72.6 dB |
+| gain from the input to the preamp output at 10 MHz | 10.2 | 14.2 | 7.3 |
+
+The quantisation noise of 6 bits is 3.6 mV rms, 54 to 67 times the thermal noise, so the thermal noise costs well under 0.01 dB of SNDR. At tt G7's input transistors give 39 % of the output noise power, its emitter and load resistors 31 %, folder FD 14 %, comparator 13's preamp 7 % and the ring 6 % (the per-device summary of a scratch run of the same deck). The noise of a clocked comparator at its decision, and the clock's jitter, are not in this figure.
 
 ## Changes from the 1997 converter
 

@@ -28,18 +28,19 @@ Open question: the fine path needs every pole well above 1.2 GHz (2.4 to 2.8 GHz
 
 The folder try of front-end-mismatch-contributors.md (eight units a side in the pairs, not kept) put twice the collectors on each folder output and twice the bases on each gain-stage output. frontend_ac on the extracted core then gave 0.39, 0.35 and 0.43 GHz at tt, slow and fast, against 0.47, 0.42 and 0.53 GHz with four units, and a fine-path delay of 713 ps at tt. The coarse lead grew from 289, 316 and 268 ps to 391, 427 and 362 ps. At 97 MHz and full scale the input moves about 0.24 V/ns, so 391 ps of lead is about 7.6 LSB, near the encoder's 8 LSB of coarse margin.
 
-## Coarse path delayed to the fine one
+## Coarse path delayed to the fine one, tried and not kept
 
-The coarse one-fold stages (coarse_fold, which drive C24 and C40) now carry a 10 um by 10 um MIM capacitor on each output, about 150 fF on their 1.6k loads. On frontend_ac with the extracted core, run as ngspice runs of the decks of the CI run of commit 84bd62d with only the coarse cell changed, the coarse lead fell to these figures (the fine path is unchanged).
+A 10 um by 10 um MIM capacitor on each output of the coarse one-fold stages (coarse_fold, which drive C24 and C40), about 150 fF on their 1.6k loads, meets the coarse target at every corner. The figures are from frontend_ac on the extracted core, as ngspice runs of the decks of the CI run of commit 84bd62d with only the coarse cell changed, and `signoff sim` gave the same for the kept size.
 
 | capacitor a side | tt | slow | fast |
 | --- | --- | --- | --- |
 | none (84bd62d) | 289 ps | 316 ps | 268 ps |
-| 5 um by 5 um | 229 ps | | |
 | 8 um by 8 um | 139 ps | 138 ps | 143 ps |
-| 10 um by 10 um (kept) | 60 ps | 47 ps | 76 ps |
+| 10 um by 10 um | 60 ps | 47 ps | 76 ps |
 
-The coarse path's own bandwidth falls from 0.72 to 0.40 GHz at tt and to 0.34 GHz at slow, below the fine path's, which is harmless, because the comparators read the coarse bits by sign with 8 LSB of margin.
+The coarse path's own bandwidth falls from 0.72 to 0.40 GHz at tt. The model at slow gave the same 32.024 dB at 97 MHz with and without it, so the coarse lead costs the model nothing there.
+
+It was not kept. The kit draws a mismatch value for every cap_cmim instance, so the four new capacitors move every later draw of the fixed-seed mismatch set. In the whole CI run of commit c007c18, which had them and the refitted ring, the 20 frontend_dc samples were a new set: the peak DNL reached 0.515 LSB in sample 10 and sample 9 set OVR wrong, where the landed set gives 0.464 LSB and no error. Those rows hold on the landed draws only with the thin margin that review finding R33 describes, so the capacitors wait until the front end has more margin against mismatch. The refitted ring of ring-delay-series-fit.md, which resizes resistors but adds no device, kept the landed draws.
 
 ## Three tries on the fine path's bandwidth
 

@@ -1,6 +1,6 @@
 # Ring delay with fitted series resistors
 
-The ring's series resistors can equalise the delays of the 16 fine signals to within 1.3 ps at every corner if they are fitted to the delays themselves rather than to the taps' source resistance. With 1.74k at the driver taps (p = 0), 483 ohm at p = 1 and p = 3, and none at p = 2, ring_delay gives a spread of 0.59, 1.30 and 0.53 ps at tt, slow and fast, against 34.0, 42.9 and 26.6 ps for the landed ring. The segments are unchanged. spice/interp_ring.spice now carries the fitted values, and `signoff sim signoff/slif.toml ring_delay` on it gave the same spread at each corner.
+The ring's series resistors can equalise the delays of the 16 fine signals to within 1.3 ps at every corner if they are fitted to the delays themselves rather than to the taps' source resistance. With 1.74k at the driver taps (p = 0), 483 ohm at p = 1 and p = 3, and none at p = 2, ring_delay gives a spread of 0.59, 1.30 and 0.53 ps at tt, slow and fast, against 34.0, 42.9 and 26.6 ps for the landed ring. The segments are unchanged. `signoff sim signoff/slif.toml ring_delay` on the fitted ring gave the same spread at each corner. The fit is not in spice/interp_ring.spice, because two benches of the whole converter do not yet run on it (last section).
 
 | resistor | landed | fitted |
 | --- | --- | --- |
@@ -38,6 +38,25 @@ R1 is the one to take. It leaves the folding signal, its gain and its knee exact
 
 The bench's stand-in pair (100 uA tail, 500 ohm loads) presents about 25 fF a tap at 388 MHz at tt. The comparator's own preamp (50 uA tail, 3k loads, master input pair) presents about 37 fF, because its higher gain raises the Miller part. In a copy of ring_delay with the stand-in's loads and tails changed to the preamp's, the landed ring spreads 47.6, 63.2 and 35.5 ps, and R1 spreads 2.2, 4.1 and 1.0 ps at tt, slow and fast, with delays near 224 ps at tt. The fit therefore holds for the real load, because every delay term scales with the load capacitance, but the absolute ring delay in the converter is about a third longer than ring_delay shows.
 
-## Not run with the block benches
+## The whole converter on the fitted ring
 
-The whole converter, the model (which takes the new tap delays), frontend_ac at slow and fast, and any mismatch sample were not run for this note; the README gives the whole converter's figures with this ring. The series resistors carry only base current, about 0.1 uA, so their DC drop is common to both sides of a fine signal, and folder_knee's figures with R1 equal the landed ones to the fourth digit.
+The fitted ring was committed once (commit c007c18, together with the coarse capacitors of frontend-bandwidth.md) and run through a whole `.ci/run` on a clean clone, on a machine that other design runs shared. It raised the converter's and the model's figures at every corner:
+
+| figure | 84bd62d | c007c18 (fitted ring and coarse capacitors) |
+| --- | --- | --- |
+| ENOB, converter_sine, tt / slow / fast | 5.66 / 5.79 / 5.88 | 5.84 / 5.91 / 5.97 |
+| model SNDR at 97 MHz, tt / slow / fast | 33.44 / 32.02 / 34.79 dB | 34.43 / 33.06 / 35.53 dB |
+| model ENOB at 99.95 MHz, tt / slow / fast | 5.23 / 5.00 / 5.47 | 5.40 / 5.16 / 5.59 |
+
+`signoff sim` runs of converter_sine, converter_ramp and the model with the fitted ring alone (no coarse capacitors) gave the same ENOB (5.838, 5.905 and 5.972) and the same model figures to the printed digit, so the gain is the ring's.
+
+It was taken out again for these reasons, of which the first three are the ring's own. The `signoff sim` runs with the fitted ring alone showed them.
+
+- converter_ramp at fast fails its operating point ('Transient op failed, timestep too small'); with the coarse capacitors as well it had run through in the CI run.
+- powerup at fast stops with 'timestep too small' at 2.171 us, 'trouble with' the gain-stage cascode xcore.xqcp9, which is the stop of powerup-timestep.md at the same point of the AVDD ramp. The landed ring runs through. With a 2 ns maximum step in place of 5 ns the same deck runs to its end (1.425 V, an ngspice run of the deck in a scratch folder), so the bench's step needs to shrink with this ring.
+- frontend_dc at slow needs true gmin stepping at many more sweep points (14 in the CI run against 6, with 428 resistor vmax warnings against 93) and ran past its 20-minute limit in the CI run. The mismatch samples kept their draws (samples 1 and 2 gave 0.3907 and 0.3045 LSB of DNL, as in 84bd62d), and tt and fast gave the same DC figures to the printed digit.
+- The coarse capacitors of the same commit drew new mismatch values for the whole fixed-seed set (frontend-bandwidth.md).
+
+## DC drop
+
+The series resistors carry only base current, about 0.1 uA, so their DC drop is common to both sides of a fine signal, and folder_knee's figures with R1 equal the landed ones to the fourth digit.
