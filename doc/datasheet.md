@@ -42,7 +42,7 @@ Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV,
 | latency | D and OVR change on the second rising edge of DCLK after the sampling edge |
 | DCLK | rises 0.53 ns (fast), 0.60 ns (tt) and 0.69 ns (slow) after the clock input crosses, duty cycle 47 to 49 % (clock_buffer, schematic) |
 | output timing | take D and OVR on the next rising edge of DCLK; the encoder's flow holds them for the receiver's 1.0 ns of setup before that edge and 0.2 ns of hold after it, at the slow and fast Liberty corners with a 5 % derate and a 10 fF load a pin |
-| reset | RST_N low clears D and OVR at once. After RST_N rises, the word of the second DCLK rising edge after the release is the first valid one, and the words before it read 0 with OVR low |
+| reset | RST_N low clears D and OVR at once. After RST_N rises, the word sampled on the second DCLK rising edge after the release is the first valid one (it appears two edges later), and the words before it read 0 with OVR low |
 
 The encoder captures the comparators on the falling edge of DCLK, because they settle within 1.0 ns of the sampling edge (0.59 to 0.72 ns in the comparator bench, schematic). It corrects a wrong comparator with two right ones between it and the edge of the circular code, and it keeps the right code when the coarse comparators switch up to 8 LSB early or late (the testbench drives them 7.9 LSB off).
 
@@ -56,7 +56,8 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Never hold AVDD above 1.4 V with IREF off. Standby by removing IREF is not allowed. | Every sink is off, and the followers carry AVDD. |
 | Below 2.3 V, IREF may fall short of 100 uA for lack of headroom in the receiver's source. | The lines come up with AVDD. |
 | Keep REFT at least 0.2 V below AVDD, and CLKP, CLKN, VINP and VINN never above AVDD. | These are the limits that the powerup bench models, and no wider case was run. |
-| DVDD may rise and fall at any time. Hold RST_N low until DVDD and the clock are up. | No npn hangs from DVDD. |
+| DVDD may rise and fall at any time. | No npn hangs from DVDD. |
+| Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
 The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. At the fast corner that run stops as both pins reach 1.75 V, so a clock parked with both pins high is not covered there. At tt and slow every state holds VBH to within 0.001 mV, and at slow the clock driver reaches 1.498 V of VCE with the clock stopped at its common mode, 2 mV inside the limit.
@@ -108,7 +109,7 @@ Every limit is the specification's, and rows marked "design target" are the proj
 
 The total power is the goal's sum of converter_sine's 48.63 mW at tt and the routed encoder's 1.93 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W. With a tenth of the inputs toggling the encoder takes 0.97 mW, and about 0.77 mW of it is the 51 flip-flops and the clock tree, whatever the input.
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A sigma over 30 samples has a standard error of about 13 %, and by hand estimate from the kit's mismatch model a stage has about 0.85 mV, so the draws alone can account for the difference, but no run has isolated it.
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the draws alone can account for the difference, but no run has isolated it.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. The model puts the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz at tt, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
