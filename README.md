@@ -214,6 +214,6 @@ The whole `.ci/run` of commit 84bd62d, on a clean clone with an empty HOME and s
 
 ### CI with the encoder's benches and flow
 
-The whole `.ci/run` of commit c007c18, which held the encoder's benches and flow and the two circuit changes described under Results, took 4,358 s (73 minutes) on a clean clone with an empty HOME, while the design runs of this cut (up to three whole-converter runs and their extractions) shared the 8 cores with it. It ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because of those circuit changes (frontend_dc at slow past its 20-minute limit, powerup at fast stopped, and the mismatch rows on new draws), which were then taken out. All three planted faults of slif.toml were caught there (clock_receiver_drop by vce_clock, encoder_bubble_term by encoder_bench with 1,296 wrong words, ring_segment_length by sndr_model at 13.8 dB). The new benches take little: in that run encoder_tb printed 156 s of its own CPU with the model's level ramp, and the encoder fault is one more encoder_tb run; in `signoff sim` runs encoder_reset took about a second and encoder_flow 86 s of wall time on two threads. frontend_noise, added after that run, took 63 to 89 s of CPU a corner in `signoff sim` runs, most of it its operating point. The converter runs took 15.4 to 17.6 CPU minutes each on the shared machine, against 13.3 to 15.1 in the quieter run of 84bd62d.
+The whole `.ci/run` of commit c007c18, which held the encoder's benches and flow and the two circuit changes described under Results, took 4,358 s (73 minutes) on a clean clone with an empty HOME, while the design runs of this cut (up to three whole-converter runs and their extractions) shared the 8 cores with it. It ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because of those circuit changes (frontend_dc at slow past its 20-minute limit, powerup at fast stopped, and the mismatch rows on new draws), which were then taken out. All three planted faults of slif.toml were caught there (clock_receiver_drop by vce_clock, encoder_bubble_term by encoder_bench with 1,296 wrong words, ring_segment_length by sndr_model at 13.8 dB). The new benches take little: in that run encoder_tb printed 156 s of its own CPU with the model's level ramp, and the encoder fault is one more encoder_tb run; in `signoff sim` runs encoder_reset took about a second and encoder_flow 86 s of wall time on two threads. frontend_noise took 63 to 89 s of CPU a corner in `signoff sim` runs, most of it its operating point. It had no row in those two runs, so `signoff run` left it out; it now has a stretch row with no limit (input_noise), which puts it into every run. The converter runs took 15.4 to 17.6 CPU minutes each on the shared machine, against 13.3 to 15.1 in the quieter run of 84bd62d.
 
-The whole `.ci/run` of commit 892a98c, the circuit of 84bd62d with the encoder's benches, flow and fault and frontend_noise, took 3,650 s (60.8 minutes) on a clean clone with an empty HOME on the same 8-core machine, with nothing else running. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every failing item being on the pending list, all three planted faults of slif.toml caught, and exit 0, and it gave every figure of the Results table again. It misses the 60 minutes aimed at by 50 s. Against the run of 84bd62d, slif.toml's spec stage grew from 2,205 to 2,379 s and its fault stage from 660 to 937 s; in the fault stage the ring fault's model bench was seen running its fast corner after tt and slow had finished their block simulations, which would account for most of the growth there. On a machine 1.5 times slower the run would take about 90 minutes, inside CI's 120.
+The whole `.ci/run` of commit 892a98c, the circuit of 84bd62d with the encoder's benches, flow and fault, took 3,650 s (60.8 minutes) on a clean clone with an empty HOME on the same 8-core machine, with nothing else running. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every failing item being on the pending list, all three planted faults of slif.toml caught, and exit 0, and it gave every figure of the Results table again. It misses the 60 minutes aimed at by 50 s. Against the run of 84bd62d, slif.toml's spec stage grew from 2,205 to 2,379 s and its fault stage from 660 to 937 s; in the fault stage the ring fault's model bench was seen running its fast corner after tt and slow had finished their block simulations, which would account for most of the growth there. On a machine 1.5 times slower the run would take about 90 minutes, inside CI's 120.
