@@ -17,7 +17,7 @@ def main():
 
     # compile and run
     print(f"encoder_reset in {folder}")
-    sources = [ROOT / "benches" / "encoder_reset.sv", ROOT / "rtl" / "encoder.sv"]
+    sources = [ROOT / "benches" / "encoder_reset.sv", ROOT / "model" / "slif_clock.sv", ROOT / "rtl" / "encoder.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "encoder_reset", "-o", str(executable),
                                *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode != 0:

@@ -8,7 +8,7 @@ module encoder_reset;
   localparam real RELEASE_NS = 83.7;
   localparam int  WORDS = 40;
 
-  logic        clk = 1'bx;
+  logic        clk;
   logic        rst_n;
   logic [15:0] fine = 'x;
   logic        c24 = 1'bx, c40 = 1'bx, w = 1'bx, clo = 1'bx, chi = 1'bx;
@@ -30,15 +30,7 @@ module encoder_reset;
   end
 
   // clock unknown for 2 ns, then 200 MHz
-  initial begin
-    #2.0;
-    forever begin
-      clk = 1'b0;
-      #(PERIOD_NS / 2.0);
-      clk = 1'b1;
-      #(PERIOD_NS / 2.0);
-    end
-  end
+  slif_clock #(.PERIOD_NS(PERIOD_NS), .START_NS(2.0)) sample_clock (.clk(clk));
 
   // inputs unknown for 40 ns, then toggling off the clock's grid
   initial begin

@@ -7,7 +7,7 @@ module encoder_tb;
 
   localparam real LSB = 0.0125;
 
-  logic        clk = 1'b0;
+  logic        clk;
   logic        rst_n = 1'b0;
   real         vin = 0.0;
   logic [20:0] decision;
@@ -61,15 +61,7 @@ module encoder_tb;
   endfunction
 
   // clock, 200 MHz, rising 2.5 ns into every period
-  initial begin
-    #(PERIOD_NS / 2.0);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2.0);
-      clk = 1'b0;
-      #(PERIOD_NS / 2.0);
-    end
-  end
+  slif_clock #(.PERIOD_NS(PERIOD_NS)) sample_clock (.clk(clk));
 
   // drive the input every model step, half a step early as the model reads it
   always #(STEP_NS) vin = source($realtime * 1e-9 - STEP_S / 2.0);

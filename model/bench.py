@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,19 +35,38 @@ def spiceinit(folder):
 
 
 def simulate(folder, name, text, output):
-    """Run one deck in folder; stop the bench if ngspice fails or writes no table."""
-    deck = folder / f"{name}.spice"
+    """Run one deck in a folder of its own under folder; return its table's path, or raise."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    spiceinit(run)
+    deck = run / f"{name}.spice"
     deck.write_text(text)
-    (folder / output).unlink(missing_ok=True)
+    (run / output).unlink(missing_ok=True)
     started = time.time()
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
+    with open(run / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / f"{name}.log").read_text()
     failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or failed or not (folder / output).exists():
+    if result.returncode != 0 or failed or not (run / output).exists():
         reason = failed[0] if failed else f"exit status {result.returncode}"
-        raise SystemExit(f"{name}: ngspice failed ({reason}), see {folder / name}.log")
-    print(f"{name}: done in {time.time() - started:.0f} s")
+        raise RuntimeError(f"{name}: ngspice failed ({reason}), see {run / name}.log")
+    return run / output, time.time() - started
+
+
+def side_by_side(jobs):
+    """Run independent jobs (name: function and arguments) at once, each one process in its own
+    folder; report them in the order given, and stop the bench if any failed."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as workers:
+        futures = {name: workers.submit(*job) for name, job in jobs.items()}
+        results, failures = {}, []
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except RuntimeError as error:
+                failures.append(str(error))
+    if failures:
+        raise SystemExit("\n".join(failures))
+    return results
 
 
 def table(path):
@@ -61,12 +81,17 @@ def report(title, values):
 
 
 def simulate_blocks(folder):
-    """The block simulations, each in folder."""
+    """The four block simulations, side by side; return the path of each one's table."""
     frequency = measure.coherent_frequency(SINE_BIN, RECORD)
-    simulate(folder, "resistors", decks.resistors(), "resistors.txt")
-    simulate(folder, "timing", decks.timing(), "timing.dat")
-    simulate(folder, "dc", decks.dc_sweep(), "dc.dat")
-    simulate(folder, "tran", decks.transient(frequency, AMPLITUDE, TRANSIENT_STOP), "tran.dat")
+    results = side_by_side({
+        "resistors": (simulate, folder, "resistors", decks.resistors(), "resistors.txt"),
+        "timing": (simulate, folder, "timing", decks.timing(), "timing.dat"),
+        "dc": (simulate, folder, "dc", decks.dc_sweep(), "dc.dat"),
+        "tran": (simulate, folder, "tran", decks.transient(frequency, AMPLITUDE, TRANSIENT_STOP), "tran.dat"),
+    })
+    for name, (_, seconds) in results.items():
+        print(f"{name}: done in {seconds:.0f} s")
+    return {name: path for name, (path, _) in results.items()}
 
 
 def resistances(path):
@@ -81,55 +106,67 @@ def resistances(path):
     return values
 
 
-def fit(folder, dvdd):
-    """Model parameters from the block simulations in folder."""
+def fit(folder, tables, dvdd):
+    """Model parameters from the block simulations' tables."""
     frequency = measure.coherent_frequency(SINE_BIN, RECORD)
-    dc = table(folder / "dc.dat")
-    params, static = characterise.static(dc, resistances(folder / "resistors.txt"))
+    dc = table(tables["dc"])
+    params, static = characterise.static(dc, resistances(tables["resistors"]))
     report("static fit", static)
-    params, dynamic = characterise.dynamic(params, dc, table(folder / "tran.dat"), frequency, AMPLITUDE)
+    params, dynamic = characterise.dynamic(params, dc, table(tables["tran"]), frequency, AMPLITUDE)
     report("dynamic fit", dynamic)
-    params, clock = characterise.clock(params, table(folder / "timing.dat"), dvdd)
+    params, clock = characterise.clock(params, table(tables["timing"]), dvdd)
     report("clock", clock)
     parameters.save(params, folder / "model_params.json")
     print(f"wrote {folder / 'model_params.json'}")
     return params, dc
 
 
+def model_run(executable, folder, name, stimulus):
+    """One model run in a folder of its own under folder."""
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    return runner.run_model(executable, folder / name, name, **stimulus)
+
+
 def figures(folder, corner, params, dc):
-    """Run the model and print its figures."""
+    """Run the model on every stimulus, side by side, and print its figures."""
     executable = runner.compile_model(params, folder)
     reads = FIRST_READ + RECORD
-
-    # 97 MHz and near Nyquist
     frequency = measure.coherent_frequency(SINE_BIN, RECORD)
-    codes, _ = runner.run_model(executable, folder, "sine", mode="sine", frequency=frequency,
-                                amplitude=AMPLITUDE, phase=0.0, reads=reads)
+    nyquist = measure.coherent_frequency(NYQUIST_BIN, RECORD)
+    stimuli = {
+        # 97 MHz and near Nyquist
+        "sine": dict(mode="sine", frequency=frequency, amplitude=AMPLITUDE, phase=0.0, reads=reads),
+        "nyquist": dict(mode="sine", frequency=nyquist, amplitude=AMPLITUDE, phase=0.0, reads=reads),
+        # converter_sine's stimulus, for a code-by-code comparison with the transistors
+        "converter_sine": dict(mode="sine", reads=converter_sine.FIRST + converter_sine.COUNT,
+                               **converter_sine.STIMULUS),
+    }
+    # transition levels against the transistors' at the masters, from a slow ramp
+    if corner == "tt":
+        stimuli["ramp"] = dict(mode="ramp", start=-0.5, stop=0.5, reads=1024, margins=True)
+    results = side_by_side({name: (model_run, executable, folder, name, stimulus)
+                            for name, stimulus in stimuli.items()})
+
+    codes, _ = results["sine"]
     sndr_db = measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), SINE_BIN)
     print(f"model: {frequency / 1e6:.3f} MHz, {RECORD} samples")
     print(f"sndr_db = {sndr_db:.3f}")
     print(f"enob = {enob(sndr_db):.3f}")
 
-    nyquist = measure.coherent_frequency(NYQUIST_BIN, RECORD)
-    codes, _ = runner.run_model(executable, folder, "nyquist", mode="sine", frequency=nyquist,
-                                amplitude=AMPLITUDE, phase=0.0, reads=reads)
+    codes, _ = results["nyquist"]
     nyquist_db = measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), NYQUIST_BIN)
     print(f"model: {nyquist / 1e6:.3f} MHz, {RECORD} samples")
     print(f"sndr_nyquist_db = {nyquist_db:.3f}")
     print(f"enob_nyquist = {enob(nyquist_db):.3f}")
 
-    # converter_sine's stimulus, for a code-by-code comparison with the transistors
-    codes, _ = runner.run_model(executable, folder, "converter_sine", mode="sine",
-                                reads=converter_sine.FIRST + converter_sine.COUNT, **converter_sine.STIMULUS)
+    codes, _ = results["converter_sine"]
     sampled = measure.record(codes, converter_sine.FIRST, converter_sine.COUNT)
     (folder / "model_sampled_codes.txt").write_text("\n".join(map(str, sampled)) + "\n")
     print(f"wrote {folder / 'model_sampled_codes.txt'}")
     print(f"converter_sine_sndr_db = {measure.record_sndr(sampled, 17):.3f}")
 
-    # transition levels against the transistors' at the masters
     if corner == "tt":
-        _, _, margins = runner.run_model(executable, folder, "ramp", mode="ramp", start=-0.5, stop=0.5,
-                                         reads=1024, margins=True)
+        _, _, margins = results["ramp"]
         model_levels = measure.levels_from_margins(margins)
         masters = circular_levels(dc["v-sweep"], [dc[f"m{j}"] for j in range(16)])
         error = (model_levels - masters) / 0.0125
@@ -145,11 +182,10 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     print(f"model bench at {corner} in {folder}")
 
-    simulate_blocks(folder)
-    params, dc = fit(folder, dvdd)
+    tables = simulate_blocks(folder)
+    params, dc = fit(folder, tables, dvdd)
     figures(folder, corner, params, dc)
 
     # own CPU time with every child

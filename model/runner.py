@@ -18,6 +18,7 @@ SOURCES = [
     "model/slif_comparator.sv",
     "model/slif_front.sv",
     "model/slif_model.sv",
+    "model/slif_clock.sv",
     "model/slif_model_tb.sv",
     "rtl/encoder.sv",
 ]

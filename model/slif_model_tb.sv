@@ -5,7 +5,7 @@
 module slif_model_tb;
   import slif_model_pkg::*;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       rst_n = 1'b0;
   real        vin = 0.0;
   logic [5:0] d;
@@ -35,15 +35,7 @@ module slif_model_tb;
   end
 
   // clock, 200 MHz, rising 2.5 ns into every period as in the transistor benches
-  initial begin
-    #(PERIOD_NS / 2.0);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2.0);
-      clk = 1'b0;
-      #(PERIOD_NS / 2.0);
-    end
-  end
+  slif_clock #(.PERIOD_NS(PERIOD_NS)) sample_clock (.clk(clk));
 
   // reset, released after four clock cycles
   initial #(4 * PERIOD_NS + 1.0) rst_n = 1'b1;

@@ -79,7 +79,7 @@ def transistor_spectrum(spec, label):
 def model_spectrum(spec, label):
     records = {}
     for corner in CORNERS:
-        table = np.loadtxt(spec / "model" / corner / "sine_codes.txt", dtype=np.int64, ndmin=2)
+        table = np.loadtxt(spec / "model" / corner / "sine" / "sine_codes.txt", dtype=np.int64, ndmin=2)
         records[corner] = table[MODEL_FIRST_READ:MODEL_FIRST_READ + MODEL_RECORD, 1]
         if len(records[corner]) != MODEL_RECORD:
             raise SystemExit(f"{corner}: the model's record holds {len(records[corner])} codes, not {MODEL_RECORD}")

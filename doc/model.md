@@ -64,7 +64,7 @@ The model bench is the `model` bench of signoff/slif.toml. Run it at one corner 
 
     signoff sim signoff/slif.toml model --corner tt
 
-It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters of its own DC sweep), and `cpu_s`, its own CPU time with every child. Its run folder keeps every deck, log and table, the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`).
+It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters of its own DC sweep), and `cpu_s`, its own CPU time with every child. The four block simulations run side by side, and so do the model's runs on its stimuli, each in a folder of its own under the run folder (resistors, timing, dc and tran; sine, nyquist, converter_sine and, at tt, ramp), so that a corner takes about the time of its longest simulation twice over. The run folder keeps every deck, log and table in those folders, and the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`) at its top.
 
 The make targets run the model alone on the parameters stored in `model/parameters/tt.json` (pass `--params` to the scripts for another set). `model/parameters/tt.json`, `slow.json` and `fast.json` are the `model_params.json` files of the three bench runs in the results below, so copy a new run's file there when the circuit changes:
 
@@ -87,7 +87,7 @@ All figures below are model figures, with parameters from the model bench's bloc
 | SNDR on converter_sine's input (26.56 MHz, 128 samples) | | 37.33 dB | 37.03 dB | 38.28 dB |
 | cpu_s, the bench with every child | | 372 s | 410 s | 324 s |
 
-The whole `signoff sim` took 11.9, 12.6 and 10.9 minutes of wall time at tt, slow and fast, with 11.8, 12.5 and 10.9 minutes of user CPU, of which about half was signoff's own preparation of the cells before the bench started. The bench itself ran inside its 20-minute limit at each corner. Of the bench's own time at tt, the DC sweep took 35 s, the transient 52 s, the timing run 21 s, and the model about 230 s (two 4096-sample records of about 95 s each, the ramp and the 128-sample record).
+The whole `signoff sim` took 11.9, 12.6 and 10.9 minutes of wall time at tt, slow and fast, with 11.8, 12.5 and 10.9 minutes of user CPU, of which about half was signoff's own preparation of the cells before the bench started. The bench itself ran inside its 20-minute limit at each corner. Of the bench's own time at tt, the DC sweep took 35 s, the transient 52 s, the timing run 21 s, and the model about 230 s (two 4096-sample records of about 95 s each, the ramp and the 128-sample record). Those figures are from runs one after another. With the block simulations side by side and the model's runs side by side, the bench took 2.5 minutes of wall time at tt in a `signoff sim` run on a machine shared with four other simulations (cpu_s 337 s), and its sine, nyquist, ramp and converter_sine codes were the same, file for file, as those of the bench in the CI run of commit 0ae61cb.
 
 The slow corner meets the 32 dB row by 0.02 dB, so it has no margin. Near Nyquist the coarse channel is close to its own limit at slow as well. In the transistor transient that the bench fits to (97 MHz, 0.78 V pp), the fine comparator inputs cross 522 ps (tt) and 582 ps (slow) after the input bases cross their levels, with a spread of 387 to 719 ps at tt and 406 to 892 ps at slow, while C24 and C40 cross 168 and 185 ps after theirs. At the input's slope near Nyquist, 0.4 ns is about 8 LSB, the encoder's coarse margin. An earlier bench run at slow, whose coarse comparator offsets came out 3.4 to 3.7 mV from a cruder reading of the masters' crossings (since replaced, doc/notes/model-comparator-offset.md), gave 2 codes of 4096 that were 32 codes off near Nyquist and 27.6 dB there. This is the same lead that the coarse_delay_match row of frontend_ac misses (289 and 316 ps at 100 MHz, small signal), seen here at full scale.
 
