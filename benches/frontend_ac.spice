@@ -5,18 +5,22 @@ Front-end bandwidth and delay
 
 * feed the supplies and the ladder top
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 .param reft=1.6375
 .param vcm={reft-0.1875}
+* VREFT and its 2 ohm stand for the receiver's reference buffer.
 vreft reft_source 0 {reft}
 rreft reft_source reft 2
 
 * make IREF as a bandgap voltage over rppd
+* It stands for the receiver's reference current.
 vbandgap bandgap 0 1.2
 xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u
 vbandgap_sense bandgap_sense 0 0
 fref 0 iref vbandgap_sense 1
 
 * drive the input differentially through 50 ohm a side
+* VD and the 50 ohm resistors stand for the receiver that drives the input pins.
 vcm cm 0 {vcm}
 vd diff 0 dc -0.025 ac 1
 einp inp_source cm diff 0 0.5
@@ -34,203 +38,71 @@ xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
 xcoarse vinp vinn reft lt2 lt6 lt10 lt14 lt16 c24p c24n c40p c40n wp wn qbotp qbotn qtopp qtopn vbl vbh vcas avdd 0 coarse
 xring fap fbp fcp fdp fan fbn fcn fdn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 interp_ring
 
-* load each fine signal as a comparator input
-* This npn pair of four Nx=1 units a side stands in for the comparator preamp, as in
-* ring_delay. Self-heating is off because its operating point
-* does not converge with it.
-xqa0_1 ca0 t0 e0 0 npn13G2 Nx=1 selft=0
-xqa0_2 ca0 t0 e0 0 npn13G2 Nx=1 selft=0
-xqa0_3 ca0 t0 e0 0 npn13G2 Nx=1 selft=0
-xqa0_4 ca0 t0 e0 0 npn13G2 Nx=1 selft=0
-xqb0_1 cb0 t16 e0 0 npn13G2 Nx=1 selft=0
-xqb0_2 cb0 t16 e0 0 npn13G2 Nx=1 selft=0
-xqb0_3 cb0 t16 e0 0 npn13G2 Nx=1 selft=0
-xqb0_4 cb0 t16 e0 0 npn13G2 Nx=1 selft=0
-xrca0 avdd ca0 0 rppd w=2u l=3.6u
-xrcb0 avdd cb0 0 rppd w=2u l=3.6u
-itail0 e0 0 100u
-xqa1_1 ca1 t1 e1 0 npn13G2 Nx=1 selft=0
-xqa1_2 ca1 t1 e1 0 npn13G2 Nx=1 selft=0
-xqa1_3 ca1 t1 e1 0 npn13G2 Nx=1 selft=0
-xqa1_4 ca1 t1 e1 0 npn13G2 Nx=1 selft=0
-xqb1_1 cb1 t17 e1 0 npn13G2 Nx=1 selft=0
-xqb1_2 cb1 t17 e1 0 npn13G2 Nx=1 selft=0
-xqb1_3 cb1 t17 e1 0 npn13G2 Nx=1 selft=0
-xqb1_4 cb1 t17 e1 0 npn13G2 Nx=1 selft=0
-xrca1 avdd ca1 0 rppd w=2u l=3.6u
-xrcb1 avdd cb1 0 rppd w=2u l=3.6u
-itail1 e1 0 100u
-xqa2_1 ca2 t2 e2 0 npn13G2 Nx=1 selft=0
-xqa2_2 ca2 t2 e2 0 npn13G2 Nx=1 selft=0
-xqa2_3 ca2 t2 e2 0 npn13G2 Nx=1 selft=0
-xqa2_4 ca2 t2 e2 0 npn13G2 Nx=1 selft=0
-xqb2_1 cb2 t18 e2 0 npn13G2 Nx=1 selft=0
-xqb2_2 cb2 t18 e2 0 npn13G2 Nx=1 selft=0
-xqb2_3 cb2 t18 e2 0 npn13G2 Nx=1 selft=0
-xqb2_4 cb2 t18 e2 0 npn13G2 Nx=1 selft=0
-xrca2 avdd ca2 0 rppd w=2u l=3.6u
-xrcb2 avdd cb2 0 rppd w=2u l=3.6u
-itail2 e2 0 100u
-xqa3_1 ca3 t3 e3 0 npn13G2 Nx=1 selft=0
-xqa3_2 ca3 t3 e3 0 npn13G2 Nx=1 selft=0
-xqa3_3 ca3 t3 e3 0 npn13G2 Nx=1 selft=0
-xqa3_4 ca3 t3 e3 0 npn13G2 Nx=1 selft=0
-xqb3_1 cb3 t19 e3 0 npn13G2 Nx=1 selft=0
-xqb3_2 cb3 t19 e3 0 npn13G2 Nx=1 selft=0
-xqb3_3 cb3 t19 e3 0 npn13G2 Nx=1 selft=0
-xqb3_4 cb3 t19 e3 0 npn13G2 Nx=1 selft=0
-xrca3 avdd ca3 0 rppd w=2u l=3.6u
-xrcb3 avdd cb3 0 rppd w=2u l=3.6u
-itail3 e3 0 100u
-xqa4_1 ca4 t4 e4 0 npn13G2 Nx=1 selft=0
-xqa4_2 ca4 t4 e4 0 npn13G2 Nx=1 selft=0
-xqa4_3 ca4 t4 e4 0 npn13G2 Nx=1 selft=0
-xqa4_4 ca4 t4 e4 0 npn13G2 Nx=1 selft=0
-xqb4_1 cb4 t20 e4 0 npn13G2 Nx=1 selft=0
-xqb4_2 cb4 t20 e4 0 npn13G2 Nx=1 selft=0
-xqb4_3 cb4 t20 e4 0 npn13G2 Nx=1 selft=0
-xqb4_4 cb4 t20 e4 0 npn13G2 Nx=1 selft=0
-xrca4 avdd ca4 0 rppd w=2u l=3.6u
-xrcb4 avdd cb4 0 rppd w=2u l=3.6u
-itail4 e4 0 100u
-xqa5_1 ca5 t5 e5 0 npn13G2 Nx=1 selft=0
-xqa5_2 ca5 t5 e5 0 npn13G2 Nx=1 selft=0
-xqa5_3 ca5 t5 e5 0 npn13G2 Nx=1 selft=0
-xqa5_4 ca5 t5 e5 0 npn13G2 Nx=1 selft=0
-xqb5_1 cb5 t21 e5 0 npn13G2 Nx=1 selft=0
-xqb5_2 cb5 t21 e5 0 npn13G2 Nx=1 selft=0
-xqb5_3 cb5 t21 e5 0 npn13G2 Nx=1 selft=0
-xqb5_4 cb5 t21 e5 0 npn13G2 Nx=1 selft=0
-xrca5 avdd ca5 0 rppd w=2u l=3.6u
-xrcb5 avdd cb5 0 rppd w=2u l=3.6u
-itail5 e5 0 100u
-xqa6_1 ca6 t6 e6 0 npn13G2 Nx=1 selft=0
-xqa6_2 ca6 t6 e6 0 npn13G2 Nx=1 selft=0
-xqa6_3 ca6 t6 e6 0 npn13G2 Nx=1 selft=0
-xqa6_4 ca6 t6 e6 0 npn13G2 Nx=1 selft=0
-xqb6_1 cb6 t22 e6 0 npn13G2 Nx=1 selft=0
-xqb6_2 cb6 t22 e6 0 npn13G2 Nx=1 selft=0
-xqb6_3 cb6 t22 e6 0 npn13G2 Nx=1 selft=0
-xqb6_4 cb6 t22 e6 0 npn13G2 Nx=1 selft=0
-xrca6 avdd ca6 0 rppd w=2u l=3.6u
-xrcb6 avdd cb6 0 rppd w=2u l=3.6u
-itail6 e6 0 100u
-xqa7_1 ca7 t7 e7 0 npn13G2 Nx=1 selft=0
-xqa7_2 ca7 t7 e7 0 npn13G2 Nx=1 selft=0
-xqa7_3 ca7 t7 e7 0 npn13G2 Nx=1 selft=0
-xqa7_4 ca7 t7 e7 0 npn13G2 Nx=1 selft=0
-xqb7_1 cb7 t23 e7 0 npn13G2 Nx=1 selft=0
-xqb7_2 cb7 t23 e7 0 npn13G2 Nx=1 selft=0
-xqb7_3 cb7 t23 e7 0 npn13G2 Nx=1 selft=0
-xqb7_4 cb7 t23 e7 0 npn13G2 Nx=1 selft=0
-xrca7 avdd ca7 0 rppd w=2u l=3.6u
-xrcb7 avdd cb7 0 rppd w=2u l=3.6u
-itail7 e7 0 100u
-xqa8_1 ca8 t8 e8 0 npn13G2 Nx=1 selft=0
-xqa8_2 ca8 t8 e8 0 npn13G2 Nx=1 selft=0
-xqa8_3 ca8 t8 e8 0 npn13G2 Nx=1 selft=0
-xqa8_4 ca8 t8 e8 0 npn13G2 Nx=1 selft=0
-xqb8_1 cb8 t24 e8 0 npn13G2 Nx=1 selft=0
-xqb8_2 cb8 t24 e8 0 npn13G2 Nx=1 selft=0
-xqb8_3 cb8 t24 e8 0 npn13G2 Nx=1 selft=0
-xqb8_4 cb8 t24 e8 0 npn13G2 Nx=1 selft=0
-xrca8 avdd ca8 0 rppd w=2u l=3.6u
-xrcb8 avdd cb8 0 rppd w=2u l=3.6u
-itail8 e8 0 100u
-xqa9_1 ca9 t9 e9 0 npn13G2 Nx=1 selft=0
-xqa9_2 ca9 t9 e9 0 npn13G2 Nx=1 selft=0
-xqa9_3 ca9 t9 e9 0 npn13G2 Nx=1 selft=0
-xqa9_4 ca9 t9 e9 0 npn13G2 Nx=1 selft=0
-xqb9_1 cb9 t25 e9 0 npn13G2 Nx=1 selft=0
-xqb9_2 cb9 t25 e9 0 npn13G2 Nx=1 selft=0
-xqb9_3 cb9 t25 e9 0 npn13G2 Nx=1 selft=0
-xqb9_4 cb9 t25 e9 0 npn13G2 Nx=1 selft=0
-xrca9 avdd ca9 0 rppd w=2u l=3.6u
-xrcb9 avdd cb9 0 rppd w=2u l=3.6u
-itail9 e9 0 100u
-xqa10_1 ca10 t10 e10 0 npn13G2 Nx=1 selft=0
-xqa10_2 ca10 t10 e10 0 npn13G2 Nx=1 selft=0
-xqa10_3 ca10 t10 e10 0 npn13G2 Nx=1 selft=0
-xqa10_4 ca10 t10 e10 0 npn13G2 Nx=1 selft=0
-xqb10_1 cb10 t26 e10 0 npn13G2 Nx=1 selft=0
-xqb10_2 cb10 t26 e10 0 npn13G2 Nx=1 selft=0
-xqb10_3 cb10 t26 e10 0 npn13G2 Nx=1 selft=0
-xqb10_4 cb10 t26 e10 0 npn13G2 Nx=1 selft=0
-xrca10 avdd ca10 0 rppd w=2u l=3.6u
-xrcb10 avdd cb10 0 rppd w=2u l=3.6u
-itail10 e10 0 100u
-xqa11_1 ca11 t11 e11 0 npn13G2 Nx=1 selft=0
-xqa11_2 ca11 t11 e11 0 npn13G2 Nx=1 selft=0
-xqa11_3 ca11 t11 e11 0 npn13G2 Nx=1 selft=0
-xqa11_4 ca11 t11 e11 0 npn13G2 Nx=1 selft=0
-xqb11_1 cb11 t27 e11 0 npn13G2 Nx=1 selft=0
-xqb11_2 cb11 t27 e11 0 npn13G2 Nx=1 selft=0
-xqb11_3 cb11 t27 e11 0 npn13G2 Nx=1 selft=0
-xqb11_4 cb11 t27 e11 0 npn13G2 Nx=1 selft=0
-xrca11 avdd ca11 0 rppd w=2u l=3.6u
-xrcb11 avdd cb11 0 rppd w=2u l=3.6u
-itail11 e11 0 100u
-xqa12_1 ca12 t12 e12 0 npn13G2 Nx=1 selft=0
-xqa12_2 ca12 t12 e12 0 npn13G2 Nx=1 selft=0
-xqa12_3 ca12 t12 e12 0 npn13G2 Nx=1 selft=0
-xqa12_4 ca12 t12 e12 0 npn13G2 Nx=1 selft=0
-xqb12_1 cb12 t28 e12 0 npn13G2 Nx=1 selft=0
-xqb12_2 cb12 t28 e12 0 npn13G2 Nx=1 selft=0
-xqb12_3 cb12 t28 e12 0 npn13G2 Nx=1 selft=0
-xqb12_4 cb12 t28 e12 0 npn13G2 Nx=1 selft=0
-xrca12 avdd ca12 0 rppd w=2u l=3.6u
-xrcb12 avdd cb12 0 rppd w=2u l=3.6u
-itail12 e12 0 100u
-xqa13_1 ca13 t13 e13 0 npn13G2 Nx=1 selft=0
-xqa13_2 ca13 t13 e13 0 npn13G2 Nx=1 selft=0
-xqa13_3 ca13 t13 e13 0 npn13G2 Nx=1 selft=0
-xqa13_4 ca13 t13 e13 0 npn13G2 Nx=1 selft=0
-xqb13_1 cb13 t29 e13 0 npn13G2 Nx=1 selft=0
-xqb13_2 cb13 t29 e13 0 npn13G2 Nx=1 selft=0
-xqb13_3 cb13 t29 e13 0 npn13G2 Nx=1 selft=0
-xqb13_4 cb13 t29 e13 0 npn13G2 Nx=1 selft=0
-xrca13 avdd ca13 0 rppd w=2u l=3.6u
-xrcb13 avdd cb13 0 rppd w=2u l=3.6u
-itail13 e13 0 100u
-xqa14_1 ca14 t14 e14 0 npn13G2 Nx=1 selft=0
-xqa14_2 ca14 t14 e14 0 npn13G2 Nx=1 selft=0
-xqa14_3 ca14 t14 e14 0 npn13G2 Nx=1 selft=0
-xqa14_4 ca14 t14 e14 0 npn13G2 Nx=1 selft=0
-xqb14_1 cb14 t30 e14 0 npn13G2 Nx=1 selft=0
-xqb14_2 cb14 t30 e14 0 npn13G2 Nx=1 selft=0
-xqb14_3 cb14 t30 e14 0 npn13G2 Nx=1 selft=0
-xqb14_4 cb14 t30 e14 0 npn13G2 Nx=1 selft=0
-xrca14 avdd ca14 0 rppd w=2u l=3.6u
-xrcb14 avdd cb14 0 rppd w=2u l=3.6u
-itail14 e14 0 100u
-xqa15_1 ca15 t15 e15 0 npn13G2 Nx=1 selft=0
-xqa15_2 ca15 t15 e15 0 npn13G2 Nx=1 selft=0
-xqa15_3 ca15 t15 e15 0 npn13G2 Nx=1 selft=0
-xqa15_4 ca15 t15 e15 0 npn13G2 Nx=1 selft=0
-xqb15_1 cb15 t31 e15 0 npn13G2 Nx=1 selft=0
-xqb15_2 cb15 t31 e15 0 npn13G2 Nx=1 selft=0
-xqb15_3 cb15 t31 e15 0 npn13G2 Nx=1 selft=0
-xqb15_4 cb15 t31 e15 0 npn13G2 Nx=1 selft=0
-xrca15 avdd ca15 0 rppd w=2u l=3.6u
-xrcb15 avdd cb15 0 rppd w=2u l=3.6u
-itail15 e15 0 100u
+* hold the clock with CLKP low, so every master latch tracks and loads the ring
+* The held levels stand for the clock pins parked low, as frontend_dc holds them.
+vclkp clkp_s 0 1.45
+vclkn clkn_s 0 1.75
+rclkp clkp_s clkp 50
+rclkn clkn_s clkn 50
+xclock clkp clkn ckp ckn dclk avdd dvdd vbh 0 clock_buffer
 
-* load the coarse outputs the same way
-xqa24 ca24 c24p e24 0 npn13G2 Nx=1 selft=0
-xqb24 cb24 c24n e24 0 npn13G2 Nx=1 selft=0
-xrca24 avdd ca24 0 rppd w=2u l=3.6u
-xrcb24 avdd cb24 0 rppd w=2u l=3.6u
-itail24 e24 0 100u
-xqa40 ca40 c40p e40 0 npn13G2 Nx=1 selft=0
-xqb40 cb40 c40n e40 0 npn13G2 Nx=1 selft=0
-xrca40 avdd ca40 0 rppd w=2u l=3.6u
-xrcb40 avdd cb40 0 rppd w=2u l=3.6u
-itail40 e40 0 100u
-xqaw caw wp ew 0 npn13G2 Nx=1 selft=0
-xqbw cbw wn ew 0 npn13G2 Nx=1 selft=0
-xrcaw avdd caw 0 rppd w=2u l=3.6u
-xrcbw avdd cbw 0 rppd w=2u l=3.6u
-itailw ew 0 100u
+* load the fine signals with their comparators, as in the converter
+xcmp0 t31 t15 ckp ckn cmp0 avdd dvdd vbh 0 comparator
+xcmp1 t0 t16 ckp ckn cmp1 avdd dvdd vbh 0 comparator
+xcmp2 t1 t17 ckp ckn cmp2 avdd dvdd vbh 0 comparator
+xcmp3 t2 t18 ckp ckn cmp3 avdd dvdd vbh 0 comparator
+xcmp4 t3 t19 ckp ckn cmp4 avdd dvdd vbh 0 comparator
+xcmp5 t4 t20 ckp ckn cmp5 avdd dvdd vbh 0 comparator
+xcmp6 t5 t21 ckp ckn cmp6 avdd dvdd vbh 0 comparator
+xcmp7 t6 t22 ckp ckn cmp7 avdd dvdd vbh 0 comparator
+xcmp8 t7 t23 ckp ckn cmp8 avdd dvdd vbh 0 comparator
+xcmp9 t8 t24 ckp ckn cmp9 avdd dvdd vbh 0 comparator
+xcmp10 t9 t25 ckp ckn cmp10 avdd dvdd vbh 0 comparator
+xcmp11 t10 t26 ckp ckn cmp11 avdd dvdd vbh 0 comparator
+xcmp12 t11 t27 ckp ckn cmp12 avdd dvdd vbh 0 comparator
+xcmp13 t12 t28 ckp ckn cmp13 avdd dvdd vbh 0 comparator
+xcmp14 t13 t29 ckp ckn cmp14 avdd dvdd vbh 0 comparator
+xcmp15 t14 t30 ckp ckn cmp15 avdd dvdd vbh 0 comparator
+
+* load the coarse and overrange outputs with their comparators
+xcmp24 c24p c24n ckp ckn c24 avdd dvdd vbh 0 comparator
+xcmp40 c40p c40n ckp ckn c40 avdd dvdd vbh 0 comparator
+xcmpw wp wn ckp ckn w avdd dvdd vbh 0 comparator
+xcmplo qbotp qbotn ckp ckn clo avdd dvdd vbh 0 comparator
+xcmphi qtopp qtopn ckp ckn chi avdd dvdd vbh 0 comparator
+
+* start every slave latch in one state
+* With the clock held each slave latch holds and also has a metastable DC solution.
+* The nodesets hold only if the first Newton solve converges, and after gmin stepping
+* the slaves can end metastable. That does not reach the ring, because with CLKP low
+* the slave's input pair has no tail current.
+.nodeset v(xcmp0.sn)={vdd - 0.25} v(xcmp0.sp)={vdd}
+.nodeset v(xcmp1.sn)={vdd - 0.25} v(xcmp1.sp)={vdd}
+.nodeset v(xcmp2.sn)={vdd - 0.25} v(xcmp2.sp)={vdd}
+.nodeset v(xcmp3.sn)={vdd - 0.25} v(xcmp3.sp)={vdd}
+.nodeset v(xcmp4.sn)={vdd - 0.25} v(xcmp4.sp)={vdd}
+.nodeset v(xcmp5.sn)={vdd - 0.25} v(xcmp5.sp)={vdd}
+.nodeset v(xcmp6.sn)={vdd - 0.25} v(xcmp6.sp)={vdd}
+.nodeset v(xcmp7.sn)={vdd - 0.25} v(xcmp7.sp)={vdd}
+.nodeset v(xcmp8.sn)={vdd - 0.25} v(xcmp8.sp)={vdd}
+.nodeset v(xcmp9.sn)={vdd - 0.25} v(xcmp9.sp)={vdd}
+.nodeset v(xcmp10.sn)={vdd - 0.25} v(xcmp10.sp)={vdd}
+.nodeset v(xcmp11.sn)={vdd - 0.25} v(xcmp11.sp)={vdd}
+.nodeset v(xcmp12.sn)={vdd - 0.25} v(xcmp12.sp)={vdd}
+.nodeset v(xcmp13.sn)={vdd - 0.25} v(xcmp13.sp)={vdd}
+.nodeset v(xcmp14.sn)={vdd - 0.25} v(xcmp14.sp)={vdd}
+.nodeset v(xcmp15.sn)={vdd - 0.25} v(xcmp15.sp)={vdd}
+.nodeset v(xcmp24.sn)={vdd - 0.25} v(xcmp24.sp)={vdd}
+.nodeset v(xcmp40.sn)={vdd - 0.25} v(xcmp40.sp)={vdd}
+.nodeset v(xcmpw.sn)={vdd - 0.25} v(xcmpw.sp)={vdd}
+.nodeset v(xcmplo.sn)={vdd - 0.25} v(xcmplo.sp)={vdd}
+.nodeset v(xcmphi.sn)={vdd - 0.25} v(xcmphi.sp)={vdd}
+
+* start the ladder taps at their nominal levels
+* At fast the coarse path's operating point at -100 mV failed through every fallback
+* ('Transient op failed, timestep too small') until the taps were given their levels,
+* 25 mV a segment below REFT, as the starting guess.
+.nodeset v(lt1)={reft - 0.025} v(lt2)={reft - 0.050} v(lt3)={reft - 0.075} v(lt4)={reft - 0.100} v(lt5)={reft - 0.125} v(lt6)={reft - 0.150} v(lt7)={reft - 0.175} v(lt8)={reft - 0.200} v(lt9)={reft - 0.225} v(lt10)={reft - 0.250} v(lt11)={reft - 0.275} v(lt12)={reft - 0.300} v(lt13)={reft - 0.325} v(lt14)={reft - 0.350} v(lt15)={reft - 0.375} v(lt16)={reft - 0.400}
 
 .control
 save v(t12) v(t28) v(c24p) v(c24n)

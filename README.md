@@ -144,7 +144,7 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | encoder_flow | command bench (flow/run_flow.py): the stock OpenROAD flow on rtl/encoder.sv, then typical power from the routed netlist and parasitics; prints route_violations, setup_slack_ns and hold_slack_ns (the worse of the slow and fast corners), power_mw and area_um2 |
 | frontend_noise | input-referred noise of the front end from .noise, an estimate because ngspice has no periodic noise analysis and its devices are silent in transient |
 
-The ring_delay, folder_knee, stage_headroom, ladder_dynamic and frontend_ac benches load the ring taps with an npn pair of the comparator preamp's size in place of the comparator cell.
+The ring_delay, folder_knee, stage_headroom and frontend_ac benches load the ring taps with the 16 fine comparator cells, and frontend_ac its coarse outputs with the five coarse ones, wired as in the converter, with the clock held low through the clock buffer so that every master latch tracks. Until commit 25d4922 they used an npn pair of the preamp's size on an ideal 100 uA tail in place of each comparator, which presented about 25 fF a tap against the real preamp's 37 fF at 388 MHz, so they read the ring's delays about a third short. ladder_dynamic ends at the folders and the coarse quads.
 
 ## Planted faults
 
@@ -186,6 +186,11 @@ Other levers that were tried:
 | starting levels for the 16 ladder taps in converter_sine (operating point and 1 ns) | 2,106 Newton iterations against 2,958, 53 s against 63 s | no: 1 to 2 % of a run, not worth a bench change that would need its codes compared again |
 | skipping the direct Newton step (noopiter) in frontend_dc's operating point | 2,470 iterations against 2,471 | no |
 | spice3 gmin stepping with 10, 30 or 100 steps, or source stepping alone, in place of ngspice's default | the operating point fails | no |
+| frontend_dc's operating point (sample 1 at tt, unit by unit) with every circuit node of its own solved operating point as a .nodeset | still in the direct Newton step after 3 minutes, against 114 s for the whole default operating point, so it was stopped | no |
+| the same operating point with gshunt = 1e-12 or 1e-10, itl1 = 1000, or gminfactor = 3 or 100 | 1,813, 1,552, 2,485 (direct Newton runs its 1,000 iterations and fails), 1,584 and 1,669 iterations against 1,585 | no |
+| the model bench's four block simulations side by side, then its three or four model runs side by side, each in a folder of its own | 2.5 minutes of the bench's wall time at tt against about 5.5, the same codes file for file | yes |
+
+frontend_dc's operating point is most of each of its 23 runs. Sample 1 at tt took 151 s in ngspice with one other ngspice run on the machine, and its operating point alone took 114 s (1,585 Newton iterations: the direct Newton step stops at once on a singular matrix at a ladder resistor's internal node, dynamic gmin stepping fails, and true gmin stepping converges). None of the tries above shortened it.
 
 Transient tolerances were left as they are; no run with other tolerances was made.
 
