@@ -190,7 +190,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R32
      - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
      - major
-     - Named: the clock driver xclock.xqd1, 28 ps after CLKP reaches CLKN at 1.6 V, as the clock stops at its common mode (the shared drop, its Vbe and half the receiver swing). A 0.25 V receiver swing gave 1.436 V at slow, but made the bias loop's operating points at tt and the stopped clock's at fast fail, so it was not kept. Open, with R29, whose fix (a receiver that reads equal pins as one phase) would remove both.
+     - Named: the clock driver xclock.xqd1, 28 ps after CLKP reaches CLKN at 1.6 V, as the clock stops at its common mode (the shared drop, its Vbe and half the receiver swing). A 0.25 V receiver swing gave 1.436 V at slow, but made the bias loop's operating points at tt and the stopped clock's at fast fail, so it was not kept. With starting levels in bias_loop the same swing gives 1.389 and 1.436 V at tt and slow, but the fast run's operating point still fails and loads a few percent longer or shorter stop tt, and an area-ratio fail-safe offset raised the peak to 1.55 V, so neither was kept. Open, with R29, whose fix (a receiver that reads equal pins as one phase) would remove both.
      - clock_stopped at every corner (doc/notes/clock-driver-stopped-vce.md).
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.

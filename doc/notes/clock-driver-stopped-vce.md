@@ -41,4 +41,42 @@ Other tries, each in clock_stopped with 60 ns holds unless stated:
 | 40 fF MIM from dn and dp to de, 0.35 V swing | not run | stops at 120.306 ns | not run |
 | 0.25 V swing with the ladder taps as a nodeset | stops at 120.271 ns | 1.4359 V | reaches 240.152 ns, driver 1.3233 V, any npn 1.4285 V |
 
-Every change to the clock buffer moved the stop of review finding R29 to another corner, or turned it into a failed operating point, so none of them can land while that stop is open. The stop and R32 have one root: with the pins equal the receiver sits balanced, every comparator is half clocked, and the driver's emitters sit at the balanced level. A receiver that reads equal pins as one phase (the fail-safe offset that R29 proposes) would remove both, but it must be placed so that it does not lower the receiver's emitters, which already carry most of the receiver's VCE budget at 2.7 V and -20 C. It was not tried. R32 stays open at 1.4977 V.
+Every change to the clock buffer moved the stop of review finding R29 to another corner, or turned it into a failed operating point, so none of them can land while that stop is open. The stop and R32 have one root: with the pins equal the receiver sits balanced, every comparator is half clocked, and the driver's emitters sit at the balanced level. A receiver that reads equal pins as one phase (the fail-safe offset that R29 proposes) would remove both, but it must be placed so that it does not lower the receiver's emitters, which already carry most of the receiver's VCE budget at 2.7 V and -20 C. It was not tried then; the tries below include it. R32 stays open at 1.4977 V.
+
+## Second round of tries, not kept
+
+A second round started from the 0.25 V swing (0.82k, rppd w=1u l=2.90u). Giving bias_loop's deck a stable state for every slave latch and the ladder taps' nominal levels as a .nodeset, as frontend_dc has, made all its operating points converge again, with 76.49, 79.29 and 73.36 deg at tt, slow and fast, the same as before. With that swing, `signoff sim` gave every one of these figures at tt, slow and fast on a copy of the project (commit 0ae61cb with the change):
+
+| figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| clock_stopped vce_max_v | 1.38917 V | 1.43588 V | no figure, the operating point fails |
+| clock_buffer vce_max_v at -20 C / 85 C | 1.39985 / 1.30580 V | 1.40172 / 1.31455 V | 1.46066 / 1.40021 V |
+| comparator delay_ns | 0.64209 | 0.76250 | 0.58871 |
+| powerup vce_max_v | 1.36523 V | 1.44418 V | 1.42537 V |
+
+At fast and 85 C the clock_buffer figure is the bench's own copy of the VBH follower, and at fast and -20 C the receiver pair, up from 1.454 V. The converter benches and frontend_dc were not run with this swing.
+
+Nearby loads show that the stopped-clock runs sit on the edge of review finding R29's stop. In clock_stopped, with 60 ns holds:
+
+| receiver loads (estimated swing at 300 uA) | tt | fast |
+| --- | --- | --- |
+| l=2.75u (0.234 V) | stops at 120.145 ns | runs to its end, 1.43283 V |
+| l=2.82u (0.239 V) | stops at 120.144 ns | stops at 120.152 ns |
+| l=2.86u, 2.88u, 2.92u, 2.93u (0.243 to 0.248 V) | stops at 120.144 to 120.272 ns | not run |
+| l=2.90u (0.246 V) | runs to its end, 1.38917 V | the operating point fails |
+| l=2.97u (0.251 V) | stops at 120.143 ns | runs to its end, 1.42952 V |
+| l=3.05u (0.258 V) | stops at 120.143 ns | stops at 240.152 ns |
+| l=2.90u with the clock buffer's parked levels as a .nodeset | stops at 120.271 ns | stops at 240.152 ns |
+
+Every stop is at the VBH reference or its follower (xbias.xqr1d, xbias.xqr1 or xbias.xqf1), within 0.26 ns of a move into a state with both pins equal. A few millivolts of swing decide which corner runs through, and no load runs through at all three. The 0.25 V swing was not landed, because its tt run passes at that one length only and would be expected to stop again after any small change to the converter, and its fast run loses the partial figure that the 0.35 V swing gives.
+
+Three more changes were screened on a short deck, the clock_buffer bench with its 21 comparator loads driven through the nine stopped-clock states with 10 ns holds and 50 ps moves. At slow it gives 1.5001 V for the 0.35 V swing and 1.4411 V for 0.25 V, against 1.4977 and 1.4359 V in clock_stopped.
+
+| change | highest driver VCE at slow | result |
+| --- | --- | --- |
+| xqr2 Nx=8, so that equal pins read as CLKP low (a fail-safe offset) | 1.549 V | a 0.15 V step of CLKP from CLKN's level now switches the receiver fully, and rn undershoots while the larger rp node rises slowly |
+| the same with xqr1 Nx=1 | 1.574 V | as above |
+| 0.3 pF or 0.5 pF MIM from de to VSS | 1.59 V | the driver, a follower into the capacitor, rings in the balanced states |
+| 450 uA receiver with 0.78k loads, the same 0.35 V swing | 1.504 V | a faster receiver does not help, because the peak is the half swing |
+
+The fail-safe offset by an area ratio makes the driver's peak worse, so the offset must come from elsewhere, and R32 waits for R29 as before.
