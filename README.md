@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every analog figure below is from the whole `.ci/run` of commit 84bd62d on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The encoder's figures are from `signoff sim` runs of encoder_tb, encoder_reset and encoder_flow on the committed RTL, testbenches and flow, and the same figures came out of the whole CI run of commit c007c18. frontend_noise's are from `signoff sim` runs on the committed circuit, which is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. Its figures equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. The circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -44,12 +44,12 @@ Every analog figure below is from the whole `.ci/run` of commit 84bd62d on a cle
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
-| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.7 % | 9.5 % | 4.0 % |
+| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
 | folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
 | dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.43 GHz | 0.38 GHz | 0.48 GHz |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 270 ps | 287 ps | 258 ps |
 | encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | unknown D or OVR after reset (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
@@ -59,7 +59,7 @@ Every analog figure below is from the whole `.ci/run` of commit 84bd62d on a cle
 
 ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between. The model on the same input gives 37.3 dB at tt, and 37 of its 128 codes differ from the transistors' by one code each, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows there (doc/notes/enob-typical-model-codes.md). The ring's tap delay spread is one cause, as the next paragraph shows.
 
-Two circuit changes that meet their block targets were committed once (commit c007c18), run through a whole `.ci/run`, and taken out again. Series resistors fitted to the ring taps' delays take ring_delay's spread to 0.6 to 1.3 ps, and together with the second change they raised ENOB to 5.84, 5.91 and 5.97 and the model's 97 MHz SNDR to 34.43, 33.06 and 35.53 dB at tt, slow and fast. With that ring, powerup at fast stops with 'timestep too small' and frontend_dc at slow runs past its limit (doc/notes/ring-delay-series-fit.md). A MIM capacitor on each coarse one-fold output brings the coarse lead to 47 to 76 ps, but the kit draws a mismatch value for every capacitor, so the whole fixed-seed set was drawn anew, and on it one sample exceeded 0.5 LSB of DNL and one set OVR wrong (doc/notes/frontend-bandwidth.md). Both wait for those benches and for more margin against mismatch, and the circuit is that of commit 84bd62d.
+Two circuit changes that meet their block targets were committed once (commit c007c18), run through a whole `.ci/run`, and taken out again. Series resistors fitted to the ring taps' delays take ring_delay's spread to 0.6 to 1.3 ps (with the bench's former stand-in load), and together with the second change they raised ENOB to 5.84, 5.91 and 5.97 and the model's 97 MHz SNDR to 34.43, 33.06 and 35.53 dB at tt, slow and fast. With that ring, powerup at fast stops with 'timestep too small' and frontend_dc at slow runs past its limit (doc/notes/ring-delay-series-fit.md). A MIM capacitor on each coarse one-fold output brings the coarse lead to 47 to 76 ps (also with the stand-in load), but the kit draws a mismatch value for every capacitor, so the whole fixed-seed set was drawn anew, and on it one sample exceeded 0.5 LSB of DNL and one set OVR wrong (doc/notes/frontend-bandwidth.md). Both wait for those benches and for more margin against mismatch, and the circuit is that of commit 84bd62d.
 
 On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
 
@@ -198,22 +198,24 @@ Transient tolerances were left as they are; no run with other tolerances was mad
 
 The whole `.ci/run` of commit 6e944d2, on a clean clone with an empty HOME and shared/ beside it, shared the 8 cores with the scratch runs of this work, so that 11 to 14 processes ran at once for most of it. Its six whole-converter runs were stopped by their 90-minute limit, which is wall time, after 46 to 47 CPU minutes each, so that run gave no converter figure, and it was stopped by hand at 89 minutes. signoff/input_core.toml had passed by then (DRC 50 s, LVS and extraction 307 s, the planted layout fault 536 s). The CPU time of each run below was sampled from /proc every 3 s, and the runs that ended before the sampling started (powerup at tt and slow, and the short block benches) have no figure.
 
-| bench | corner | CPU minutes, 6e944d2 (shared machine) | CPU minutes, 84bd62d | time points, 84bd62d |
-| --- | --- | --- | --- | --- |
-| converter_sine | tt | stopped at its limit after 46.9 | 14.0 (ngspice: 13.9 transient, 15.3 in all) | 29,070 |
-| converter_sine | slow | stopped at its limit after 46.1 | 15.1 (15.1, 16.1) | 28,769 |
-| converter_sine | fast | stopped at its limit after 46.7 | 14.1 (14.3, 15.3) | 29,452 |
-| converter_ramp | tt | stopped at its limit after 46.9 | 13.3 (13.6, 14.3) | 28,748 |
-| converter_ramp | slow | stopped at its limit after 46.1 | 14.7 (14.7, 15.7) | 28,691 |
-| converter_ramp | fast | stopped at its limit after 46.6 | 14.0 (14.1, 15.0) | 29,292 |
-| powerup | tt, slow, fast | fast 8.9 (tt and slow not recorded) | 2.5, 2.4, 2.3 | |
-| bias_loop | tt, slow, fast | 4.2, 3.5, 3.9 | 1.6, 0.9, 1.0 | |
-| clock_stopped | tt, slow, fast | not reached | 1.3, 0.6, 0.8 (fast stops at 120 ns) | |
-| frontend_dc | tt, slow, fast | 3.4, 7.5, 2.6 | 2.6, 6.6, 2.2 | |
-| frontend_dc, unit by unit | 20 samples at tt | samples 1 to 7: 5.6 to 6.5 each; 8 to 15 stopped; 16 to 20 not reached | 74.9 in all, 2.8 to 4.4 each | |
-| gain_offset, unit by unit | 30 samples at tt | not reached | 13.6 in all, 0.3 to 1.9 each | |
-| model (its own cpu_s, Icarus included) | tt, slow, fast | not built | 5.2, 5.2, 5.6 | |
-| block benches: comparator, clock_buffer, ring_delay, folder_knee, stage_headroom, ladder_dynamic, frontend_ac | every corner and temperature | not reached | about 12 in 33 runs (a run under 3 s reads as none) | |
+| bench | corner | CPU minutes, 6e944d2 (shared machine) | CPU minutes, 84bd62d | time points, 84bd62d | CPU minutes, 8b469b8 |
+| --- | --- | --- | --- | --- | --- |
+| converter_sine | tt | stopped at its limit after 46.9 | 14.0 (ngspice: 13.9 transient, 15.3 in all) | 29,070 | 16.0 (ngspice: 17.1 transient, 18.4 in all), 29,070 time points |
+| converter_sine | slow | stopped at its limit after 46.1 | 15.1 (15.1, 16.1) | 28,769 | 17.1 (18.3, 19.4), 28,769 |
+| converter_sine | fast | stopped at its limit after 46.7 | 14.1 (14.3, 15.3) | 29,452 | 15.9 (17.3, 18.2), 29,452 |
+| converter_ramp | tt | stopped at its limit after 46.9 | 13.3 (13.6, 14.3) | 28,748 | 14.9 (16.3, 17.2), 28,748 |
+| converter_ramp | slow | stopped at its limit after 46.1 | 14.7 (14.7, 15.7) | 28,691 | 16.1 (17.5, 18.5), 28,691 |
+| converter_ramp | fast | stopped at its limit after 46.6 | 14.0 (14.1, 15.0) | 29,292 | 15.9 (17.1, 18.2), 29,292 |
+| powerup | tt, slow, fast | fast 8.9 (tt and slow not recorded) | 2.5, 2.4, 2.3 | | 2.7, 2.5, 2.5 |
+| bias_loop | tt, slow, fast | 4.2, 3.5, 3.9 | 1.6, 0.9, 1.0 | | 1.6, 0.9, 1.3 |
+| clock_stopped | tt, slow, fast | not reached | 1.3, 0.6, 0.8 (fast stops at 120 ns) | | 1.0, 0.4, 0.6 (fast stops at 120 ns) |
+| frontend_dc | tt, slow, fast | 3.4, 7.5, 2.6 | 2.6, 6.6, 2.2 | | 2.9, 7.0, 2.5 |
+| frontend_dc, unit by unit | 20 samples at tt | samples 1 to 7: 5.6 to 6.5 each; 8 to 15 stopped; 16 to 20 not reached | 74.9 in all, 2.8 to 4.4 each | | 76.1 in all |
+| gain_offset, unit by unit | 30 samples at tt | not reached | 13.6 in all, 0.3 to 1.9 each | | 11.2 in all |
+| model (its own cpu_s, Icarus included) | tt, slow, fast | not built | 5.2, 5.2, 5.6 | | 6.3, 6.5, 6.3, with the block simulations and the model runs side by side |
+| block benches: comparator, clock_buffer, ring_delay, folder_knee, stage_headroom, ladder_dynamic, frontend_ac | every corner and temperature | not reached | about 12 in 33 runs (a run under 3 s reads as none) | | 18.4 in 33 runs, ring_delay 3.4 of them, with the comparator cells on the ring |
+| frontend_noise | tt, slow, fast | not built | not built | | 1.2, 0.7, 2.0 |
+| encoder_tb (its own cpu_s) | no corner | not built | not built | | 2.5 |
 
 The whole `.ci/run` of commit 84bd62d, on a clean clone with an empty HOME and shared/ beside it, took 3,183 s (53 minutes) of wall time on the same 8-core machine, alone but for two short model runs, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list, both planted circuit faults caught, and exit 0. Of that, `make build` took about 6.5 minutes, 5 of them for `signoff extract`, and the converter runs started about 4 minutes later, after signoff's own extraction of the two input-core cells. On a machine 1.5 times slower the same run would take about 80 minutes, inside CI's 120, and every converter run about 23 minutes against its 90-minute limit. CI aims at 30 minutes and still misses it: the 20 unit-by-unit frontend_dc samples (75 CPU minutes, most of it in gmin stepping of the operating point) and the six converter runs (85 CPU minutes) are most of the load.
 
@@ -222,3 +224,14 @@ The whole `.ci/run` of commit 84bd62d, on a clean clone with an empty HOME and s
 The whole `.ci/run` of commit c007c18, which held the encoder's benches and flow and the two circuit changes described under Results, took 4,358 s (73 minutes) on a clean clone with an empty HOME, while the design runs of this cut (up to three whole-converter runs and their extractions) shared the 8 cores with it. It ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because of those circuit changes (frontend_dc at slow past its 20-minute limit, powerup at fast stopped, and the mismatch rows on new draws), which were then taken out. All three planted faults of slif.toml were caught there (clock_receiver_drop by vce_clock, encoder_bubble_term by encoder_bench with 1,296 wrong words, ring_segment_length by sndr_model at 13.8 dB). The new benches take little: in that run encoder_tb printed 156 s of its own CPU with the model's level ramp, and the encoder fault is one more encoder_tb run; in `signoff sim` runs encoder_reset took about a second and encoder_flow 86 s of wall time on two threads. frontend_noise took 63 to 89 s of CPU a corner in `signoff sim` runs, most of it its operating point. It had no row in those two runs, so `signoff run` left it out; it now has a stretch row with no limit (input_noise), which puts it into every run. The converter runs took 15.4 to 17.6 CPU minutes each on the shared machine, against 13.3 to 15.1 in the quieter run of 84bd62d.
 
 The whole `.ci/run` of commit 892a98c, the circuit of 84bd62d with the encoder's benches, flow and fault, took 3,650 s (60.8 minutes) on a clean clone with an empty HOME on the same 8-core machine, with nothing else running. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every failing item being on the pending list, all three planted faults of slif.toml caught, and exit 0, and it gave every figure of the Results table again. It misses the 60 minutes aimed at by 50 s. Against the run of 84bd62d, slif.toml's spec stage grew from 2,205 to 2,379 s and its fault stage from 660 to 937 s; in the fault stage the ring fault's model bench was seen running its fast corner after tt and slow had finished their block simulations, which would account for most of the growth there. On a machine 1.5 times slower the run would take about 90 minutes, inside CI's 120.
+
+### CI with the model's runs side by side
+
+The whole `.ci/run` of commit 0ae61cb, the tree of 892a98c with frontend_noise's stretch row, took 3,910 s (65.2 minutes) on a clean clone with an empty HOME and nothing else running, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif, every planted fault caught and exit 0. Its spec stage took 2,601 s and its fault stage 996 s. The times of its run folders show three stretches in which cores stood idle:
+- signoff starts the benches in the order of their first rows, and prepares the unit-by-unit input core (about 5 minutes) when frontend_dc comes up, starting nothing behind it meanwhile. With the model bench's corners taking about 6 minutes each in the two cores that the converter runs left, that preparation began only as the converter runs ended, and most of the cores stood idle for about 3 minutes.
+- frontend_noise and clock_stopped came last in that order, and ran nearly alone for the last 2.5 minutes of the spec stage.
+- In the fault stage the ring fault's copy first prepares its input core (about 5 minutes), and its model bench then ran two corners at a time, so its fast corner ran alone after tt and slow. That fault took 16.6 of the stage's minutes.
+
+Commit 25d4922 runs the model bench's four block simulations side by side and then its model runs side by side, each in a folder of its own, and puts the rows of frontend_noise, clock_stopped and ring_delay first among the project's own. The next commit loads the ring benches with the comparator cells, which costs about 6 more CPU minutes (Results). A whole `.ci/run` of 25d4922 shared the machine with two design runs of other work (a load of 10 to 15 on the 8 cores), so its 5,035 s say nothing of its speed; it ended with SIGNOFF OPEN for slif, every planted fault caught and exit 0.
+
+The whole `.ci/run` of commit 8b469b8, on a clean clone with an empty HOME and nothing else running but the 3 s /proc sampler, took 3,411 s (56.9 minutes) and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif with every failing item on the pending list, all three planted faults of slif.toml caught, and exit 0. `make build` and the unit tests took about 6 minutes, the spec stage 2,389 s and the fault stage 672 s. The model bench's corners took 3.6 to 4.0 minutes of wall time in the spec stage and 2.8 to 3.7 in the fault stage, against 5.9 to 6.7 and 5.2 to 6.5 in the run of 0ae61cb, and the unit-by-unit core was ready as the converter runs ended. The converter runs took 15 to 17 CPU minutes each, one to two more than in the run of 84bd62d, because the model's extra processes shared the cores with them. On this machine the whole run took 0.87 of the time of the run of 0ae61cb. On a machine 1.5 times slower it would take about 85 minutes, inside CI's 120. What is left on the critical path is mostly serial: signoff's preparation of the input core before any bench (4.9 minutes), of the unit-by-unit core (6.1 minutes) and of the ring fault's copy (4.6 minutes), `make build`'s own `signoff extract` (about 5 minutes), and the converter runs (17 to 19 minutes of wall time each).

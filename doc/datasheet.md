@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, the analog figures are from the whole `.ci/run` of commit 84bd62d on a clean clone, the encoder's from `signoff sim` runs of its three benches on the committed RTL, testbenches and flow (the whole CI run of commit c007c18 gave the same), and the noise from `signoff sim` runs of frontend_noise on the committed circuit, which is that of 84bd62d.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8b469b8 on a clean clone. Its analog figures equal those of the CI run of commit 84bd62d, figure for figure, except those of the four benches whose ring is now loaded by the comparator cells (ring_delay, folder_knee, stage_headroom and frontend_ac).
 
 ## Ports
 
@@ -94,12 +94,12 @@ Every limit is the specification's, and rows marked "design target" are the proj
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
-| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 34.0 ps | 42.9 ps | 26.6 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.7 % | 9.5 % | 4.0 % |
+| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
 | folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
 | dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.47 GHz | 0.42 GHz | 0.53 GHz |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 289 ps | 316 ps | 268 ps |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.43 GHz | 0.38 GHz | 0.48 GHz |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 270 ps | 287 ps | 258 ps |
 | encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | unknown D or OVR after reset (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
