@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -65,6 +66,18 @@ def metric(stage, key):
     return value
 
 
+def slack_ns(value):
+    """The slack in ns, rounded down to the picosecond, with three decimals."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"slack {value!r} is not a number")
+
+    # round from the decimal that the metric printed
+    # Flooring the binary value would turn 1.013 into 1.012, so the shortest
+    # decimal form is floored, and a zero loses its sign.
+    floored = Decimal(repr(float(value))).quantize(Decimal("0.001"), rounding=ROUND_FLOOR)
+    return f"{abs(floored) if floored == 0 else floored}"
+
+
 def main():
     if not (ROOT / "flow" / "config.mk").is_file():
         fail("start in the project root")
@@ -106,14 +119,15 @@ def main():
     violations = max(metric("5_2_route", "detailedroute__route__drc_errors"), listed)
 
     # Print the figures
-    # Slack is the flow's worst over both corners after extraction. The area is
-    # the standard-cell area inside the core, without fill cells.
+    # Slack is the flow's worst over both corners after extraction, rounded down
+    # to the picosecond so that no negative slack prints as zero. The area is the
+    # standard-cell area inside the core, without fill cells.
     die = metric("6_report", "finish__design__die__area")
     cells = metric("6_report", "finish__design__instance__count__stdcell")
     print(f"die {die:.0f} um2, {cells:.0f} cells", flush=True)
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {metric('6_report', 'finish__timing__setup__ws'):.4f}")
-    print(f"hold_slack_ns = {metric('6_report', 'finish__timing__hold__ws'):.4f}")
+    print(f"setup_slack_ns = {slack_ns(metric('6_report', 'finish__timing__setup__ws'))}")
+    print(f"hold_slack_ns = {slack_ns(metric('6_report', 'finish__timing__hold__ws'))}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"area_um2 = {metric('6_report', 'finish__design__instance__area__stdcell'):.1f}")
 

@@ -50,3 +50,23 @@ def test_keeps_capacitors_and_order():
 def test_refuses_a_multiplier_already_there():
     with pytest.raises(ValueError, match="multiplier"):
         merge(NETLIST.replace("X7 E VSS VSS rppd", "X7 E VSS VSS rppd m=2"))
+
+
+def test_merges_within_each_subcircuit_only():
+    cell = """.subckt {name} A B E VSS
+X1 A B E VSS npn13g2 nx=1
+X2 A B E VSS npn13g2 nx=1
+.ends {name}
+"""
+    text, devices, instances = merge("* two cells\n" + cell.format(name="left") + cell.format(name="right"))
+    lines = text.splitlines()
+    assert (devices, instances) == (4, 2)
+    assert lines == ["* two cells",
+                     ".subckt left A B E VSS", "X1 A B E VSS npn13g2 nx=1 m=2", ".ends left",
+                     ".subckt right A B E VSS", "X1 A B E VSS npn13g2 nx=1 m=2", ".ends right"]
+
+
+def test_keeps_devices_outside_a_subcircuit_apart():
+    text, devices, instances = merge("X1 A B E VSS npn13g2 nx=1\nX2 A B E VSS npn13g2 nx=1\n")
+    assert (devices, instances) == (2, 2)
+    assert text.splitlines() == ["X1 A B E VSS npn13g2 nx=1", "X2 A B E VSS npn13g2 nx=1"]

@@ -16,22 +16,36 @@ def logical_lines(text):
 
 
 def merge(text):
-    """Write every group of subcircuit devices with the same nets, model and parameters as one
-    instance with m = its count, at the place of its first member. Capacitors, resistors and
-    every other line stay as they are, so a miswired unit keeps a line of its own.
+    """Write every group of subcircuit devices with the same subcircuit, nets, model and
+    parameters as one instance with m = its count, at the place of its first member.
+    Capacitors, resistors and every other line stay as they are, so a miswired unit keeps a
+    line of its own.
     """
     lines = logical_lines(text)
-    groups, order = {}, []
+    groups, order, scopes = {}, [], []
     for index, line in enumerate(lines):
         words = line.split()
+
+        # follow the enclosing subcircuit
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            scopes.append(index)
+        elif keyword == ".ends" and scopes:
+            scopes.pop()
+
         if not words or words[0][0] not in "xX":
             order.append(("line", index))
             continue
         if any(word.lower().startswith("m=") for word in words):
             raise ValueError(f"line {index + 1} has a multiplier already: {line}")
+
+        # group by subcircuit, nets and parameters
+        # Local net names repeat from one subcircuit to the next, so the scope is the
+        # line of the enclosing .subckt, and a device outside any is a scope of its own.
+        scope = scopes[-1] if scopes else ("top", index)
         nodes = tuple(word for word in words[1:] if "=" not in word)
         parameters = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
-        key = (nodes, parameters)
+        key = (scope, nodes, parameters)
         if key not in groups:
             groups[key] = [index]
             order.append(("group", key))

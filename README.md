@@ -140,7 +140,7 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | clock_stopped | whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, 60 ns a state with 50 ps moves; vce_max_v over the run, VBH in each state and its deviation from the two running phases |
 | model | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Icarus; prints sndr_db (97 MHz, 4096 samples), enob_nyquist and, at tt, transition_error_lsb against the masters' levels of its own DC sweep |
 | encoder_tb | command bench (benches/encoder_tb.py, benches/encoder_tb.sv): the model's front end with its nominal parameters drives rtl/encoder.sv through ramps and sines, with single and double bubbles around the ring and across its wrap, bubbles next to the edge, coarse bits shifted up to 7.9 LSB either way, inputs to twice full scale and a reset in the middle of a record; every word is checked against the code of the input at its sampling edge, from the model's own transition levels; prints words_checked and failures |
-| encoder_reset | command bench (benches/encoder_reset.sv): the encoder alone in Icarus, RST_N low from time zero while the clock and every input are unknown and then toggle, released between clock edges; prints unknown_outputs, the count of X or Z bits on D and OVR over 40 words from the first edge after release |
+| encoder_reset | command bench (benches/encoder_reset.sv): the encoder alone in Icarus, RST_N low from time zero while the clock is unknown for 1 ns and then runs, released between clock edges and later pulsed low for 0.8 ns between two edges; every input is unknown until 0.2 ns before the falling edge that takes the first valid word (the one sampled on the second rising edge after the release), and again for the words that the pulse clears. D and OVR are read 0.5 ns after each fall of RST_N and after every rising edge; every word before the first valid one must read 0 with OVR low, and none after it may hold X or Z (42 and 40 words); prints unknown_outputs, the count of bits that break either rule, with bits_not_cleared, bits_unknown and the words read |
 | encoder_flow | command bench (flow/run_flow.py): the stock OpenROAD flow on rtl/encoder.sv, then typical power from the routed netlist and parasitics; prints route_violations, setup_slack_ns and hold_slack_ns (the worse of the slow and fast corners), power_mw and area_um2 |
 | frontend_noise | input-referred noise of the front end from .noise, an estimate because ngspice has no periodic noise analysis and its devices are silent in transient |
 
@@ -155,9 +155,12 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | tests/faults/clock_receiver_drop.patch | the clock receiver's shared collector resistor typed a tenth as long | vce_clock (clock_buffer) |
 | tests/faults/ring_segment_length.patch | the ring segments typed ten times as long | sndr_model, through the model's fitted tap delays |
 | tests/faults/encoder_bubble_term.patch | the bubble correction's third majority term dropped | encoder_bench (encoder_tb) |
+| tests/faults/encoder_output_reset.patch | the output register's reset dropped, so D and OVR are registered only on the clock | encoder_reset |
 | tests/faults/layout_row_order.patch | one row of every gain stage drawn as the wrong position | LVS (signoff/input_core.toml) |
 
 With the encoder's fault in a scratch copy, encoder_tb reported 1,296 wrong words of 4,887, every one in a record with bubbles.
+
+With the output register's reset dropped, encoder_reset reports unknown_outputs = 11 against 0 on the encoder: D and OVR read X 0.5 ns after time zero and keep the last word through the pulse. The clock runs during reset, so the first rising edge loads D from the cleared stage before it, and no word read on a clock edge shows the fault; only the reads just after RST_N falls do. The earlier form of the test, with known inputs before the release and no read before it, passed on this fault.
 
 ## Run time
 
