@@ -111,7 +111,7 @@ def dc_sweep(start=-0.5, stop=0.5, step=0.005):
         *converter(),
         "* convergence aids of frontend_dc",
         ".option klu rshunt=1e10",
-        *slave_holds(".nodeset"),
+        *slave_holds(".nodeset", both_sides=True),
         tap_levels(),
         "",
         ".control",

@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, slave_holds, supplies, top_copy, write
+from gen_converter_benches import FINE, PORTS, slave_holds, step_pacer, supplies, top_copy, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,7 +142,13 @@ def clock_stopped():
         "* when a clock stops (doc/notes/clock-stopped-sweep.md).",
         *slave_holds(),
         "",
-        ".option klu itl4=100 method=gear",
+        "* With the default trtol the step doubled from 4 to 34 ps through the instant after a move",
+        "* at which every master regenerates at once, and at fast Newton then failed from a point",
+        "* off the trajectory. trtol = 1, as ngspice sets it in the converter benches, and a step",
+        "* pacer 20 to 120 ps into every move resolve the clock driver's peak there",
+        "* (doc/notes/transient-step-study.md).",
+        ".option klu itl4=100 method=gear trtol=1",
+        *step_pacer(f"{HOLD_NS}n", "70p", "25p", "0.1p"),
         ".save i(vdvdd)",
         *saves(pairs, ["xslif.vbh", "dclk", "clkp", "clkn"]),
         "",

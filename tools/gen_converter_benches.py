@@ -96,14 +96,32 @@ def comparators():
     return [name for name, _, _ in comparator_inputs()]
 
 
-def slave_holds(directive=".ic"):
-    """Lines that put every comparator's slave latch in one stable state for the operating point."""
-    return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}} v(xslif.{name}.sp)={{vdd}}" for name in comparators()]
+def slave_holds(directive=".ic", both_sides=False):
+    """Lines that put every comparator's slave latch in one stable state for the operating point.
+
+    One side holds a latch, and ngspice pays for every forced node in every Newton step of
+    the operating point, so the .ic holds name one node a latch. The DC sweeps' nodesets keep
+    both sides, as their mismatch samples were shown to converge with them.
+    """
+    other = " v(xslif.{name}.sp)={{vdd}}" if both_sides else ""
+    return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}}" + other.format(name=name) for name in comparators()]
 
 
 def tap_levels():
     """A .nodeset line with every ladder tap at its nominal level, 25 mV a segment below REFT."""
     return ".nodeset " + " ".join(f"v(xslif.lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17))
+
+
+def step_pacer(period, delay, width, capacitance):
+    """A capacitor that sits apart from the converter, whose charge follows a bump `delay`
+    into every `period`. The truncation-error control of the transient then takes steps of
+    about a picosecond through each bump, and longer ones elsewhere, since ngspice has no
+    maximum step by time window (doc/notes/transient-step-study.md).
+    """
+    return [
+        f"bpace pace 0 v = exp(-pow((time - {period} * floor(time / {period}) - {delay}) / {width}, 2))",
+        f"cpace pace 0 {capacitance}",
+    ]
 
 
 def control(stop, record):
@@ -125,6 +143,13 @@ def control(stop, record):
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
         ".option klu itl4=100 method=gear",
+        "",
+        "* step pacer",
+        "* The clock driver's VCE peaks 40 ps into every clock edge for about 10 ps, and steps of",
+        "* 2 ps still read that peak 3 mV low. The pacer's bump holds the step near a picosecond",
+        "* from 20 to 50 ps after each edge, so the 100 ps maximum step elsewhere costs nothing",
+        "* in the figures (doc/notes/transient-step-study.md).",
+        *step_pacer("2.5n", "35p", "8p", "0.1p"),
         "* save the outputs, the supplies and every npn's collector and emitter",
         ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n) v(iref) v(dvdd) v(reft_s) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
     ]
@@ -133,7 +158,7 @@ def control(stop, record):
     lines += [
         "",
         ".control",
-        f"tran 5p {stop} 0 50p",
+        f"tran 5p {stop} 0 100p",
         "",
         "* record the codes",
         "set wr_singlescale",
@@ -234,7 +259,7 @@ def frontend_dc():
         "* sink, until the taps were also given their nominal levels (25 mV a segment below REFT) as",
         "* the starting guess. The samples and corners that converged without these starting levels",
         "* gave the same figures with them (doc/notes/frontend-dc-operating-point.md).",
-        *slave_holds(".nodeset"),
+        *slave_holds(".nodeset", both_sides=True),
         tap_levels(),
         ".control",
         "dc vd -0.6 0.6 2.5m",
