@@ -25,6 +25,13 @@ xqvbh vbh_collector ref vbh 0 npn13G2 Nx=1
 xrvbh avdd vbh_collector 0 rppd w=1u l=22.8u
 xrbleed vbh 0 0 rppd w=1u l=76.65u
 
+* step pacer
+* A capacitor apart from the circuit whose charge follows an 8 ps wide bump 35 ps into
+* every clock edge, so that the step stays near a picosecond through the clock driver's
+* 10 ps VCE peak (doc/notes/transient-step-study.md).
+bpace pace 0 v = exp(-pow((time - 1n - 2.5n * floor((time - 1n) / 2.5n) - 35p) / 8p, 2))
+cpace pace 0 0.1p
+
 * external clock through 50 ohm a side
 vclkp clkp_source 0 pulse(1.45 1.75 1n 50p 50p {tclk/2-50p} {tclk})
 vclkn clkn_source 0 pulse(1.75 1.45 1n 50p 50p {tclk/2-50p} {tclk})
@@ -129,7 +136,7 @@ cout20 out20 0 10f
 
 * save the npn terminals
 save ckp ckn dclk clkinp clkinn dvdd_clk out0 ref_collector ref_emitter vbh_collector vbh avdd avdd_clk
-save xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr xclock.y xclock.z
+save xclock.rcn xclock.rcp xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr xclock.y xclock.z
 foreach inst xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xc17 xc18 xc19 xc20
   save {$inst}.fp {$inst}.ga {$inst}.le {$inst}.lr {$inst}.ml {$inst}.mn {$inst}.mp {$inst}.mr {$inst}.ms {$inst}.mt {$inst}.pe {$inst}.pn {$inst}.pp {$inst}.pt {$inst}.sl {$inst}.sn {$inst}.sp {$inst}.sr {$inst}.ss {$inst}.st {$inst}.fn
 end
@@ -141,10 +148,10 @@ tran 20p 41n
 * largest collector-emitter voltage of every npn
 echo scanning the collector-emitter voltages
 let vce_max_v = 0
-set collector = ( xclock.rn xclock.rp xclock.re xclock.dn xclock.dp xclock.de avdd_clk avdd_clk xclock.gc ckn xclock.ge ref_collector vbh_collector )
-set emitter = ( xclock.re xclock.re xclock.rr xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
+set collector = ( xclock.rcn xclock.rcp xclock.re xclock.rn xclock.rp xclock.dn xclock.dp xclock.de avdd_clk avdd_clk xclock.gc ckn xclock.ge ref_collector vbh_collector )
+set emitter = ( xclock.re xclock.re xclock.rr xclock.rcn xclock.rcp xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
 let k = 1
-while k <= 13
+while k <= 15
   set c = $collector[$&k]
   set e = $emitter[$&k]
   let vce = maximum(v($c) - v($e))

@@ -24,6 +24,13 @@ xqvbh vbh_collector ref vbh 0 npn13G2 Nx=1
 xrvbh avdd vbh_collector 0 rppd w=1u l=22.8u
 xrbleed vbh 0 0 rppd w=1u l=76.65u
 
+* step pacer
+* A capacitor apart from the circuit whose charge follows an 8 ps wide bump 35 ps into
+* every clock edge, so that the step stays near a picosecond through the clock driver's
+* 10 ps VCE peak (doc/notes/transient-step-study.md).
+bpace pace 0 v = exp(-pow((time - 1n - 2.5n * floor((time - 1n) / 2.5n) - 35p) / 8p, 2))
+cpace pace 0 0.1p
+
 * external clock through 50 ohm a side
 vclkp clkp_source 0 pulse(1.45 1.75 1n 50p 50p 2.45n 5n)
 vclkn clkn_source 0 pulse(1.75 1.45 1n 50p 50p 2.45n 5n)
@@ -71,7 +78,7 @@ xload20 load_inp load_inn ckp ckn load_out20 avdd dvdd vbh 0 comparator
 
 * save the npn terminals and the probes
 save ckp ckn clkinp clkinn inp inn out avdd avdd_dut dvdd_dut ref_collector ref_emitter vbh_collector vbh xdut.y
-save xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr
+save xclock.rcn xclock.rcp xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr
 foreach inst xdut xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xload11 xload12 xload13 xload14 xload15 xload16 xload17 xload18 xload19 xload20
   save {$inst}.fp {$inst}.ga {$inst}.le {$inst}.lr {$inst}.ml {$inst}.mn {$inst}.mp {$inst}.mr {$inst}.ms {$inst}.mt {$inst}.pe {$inst}.pn {$inst}.pp {$inst}.pt {$inst}.sl {$inst}.sn {$inst}.sp {$inst}.sr {$inst}.ss {$inst}.st {$inst}.fn
 end
@@ -146,10 +153,10 @@ let idvdd_ua = -idvdd * 1e6
 * largest collector-emitter voltage of every npn
 echo scanning the collector-emitter voltages
 let vce_max_v = 0
-set collector = ( xclock.rn xclock.rp xclock.re xclock.dn xclock.dp xclock.de avdd avdd xclock.gc ckn xclock.ge ref_collector vbh_collector )
-set emitter = ( xclock.re xclock.re xclock.rr xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
+set collector = ( xclock.rcn xclock.rcp xclock.re xclock.rn xclock.rp xclock.dn xclock.dp xclock.de avdd avdd xclock.gc ckn xclock.ge ref_collector vbh_collector )
+set emitter = ( xclock.re xclock.re xclock.rr xclock.rcn xclock.rcp xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
 let k = 1
-while k <= 13
+while k <= 15
   set c = $collector[$&k]
   set e = $emitter[$&k]
   let vce = maximum(v($c) - v($e))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41.
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +175,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R29
      - The fast corner stops at the VBH reference's collector diode in the stopped-clock bench, 44 ps after both clock pins reach 1.75 V, and in the folder try's converter_sine.
      - major
-     - Not fixed yet. A fail-safe offset in the clock receiver and a VBH reference without a floating node are the proposed fixes; the receiver-swing tries of R32 moved the stop to other corners (doc/notes/clock-driver-stopped-vce.md).
-     - clock_stopped at fast (pending).
+     - The reading was wrong (R39). The stop was numerical: the step doubled from 4 to 34 ps through the instant when all 21 masters regenerate at once, and Newton then failed from a point off the trajectory, so the device named was only the first whose current check failed. With trtol = 1 and a step pacer through every move of the clock pins, clock_stopped runs to its end at fast (doc/notes/transient-step-study.md). No floating node was found at the VBH reference.
+     - clock_stopped at every corner; the earlier stops rerun under the new options (doc/notes/earlier-stops-rerun.md).
    * - R30
      - The bias cell's HV PMOS carried no junction areas in the netlist.
      - minor
@@ -190,10 +190,50 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R32
      - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
      - major
-     - Named: the clock driver xclock.xqd1, 28 ps after CLKP reaches CLKN at 1.6 V, as the clock stops at its common mode (the shared drop, its Vbe and half the receiver swing). A 0.25 V receiver swing gave 1.436 V at slow, but made the bias loop's operating points at tt and the stopped clock's at fast fail, so it was not kept. With starting levels in bias_loop the same swing gives 1.389 and 1.436 V at tt and slow, but the fast run's operating point still fails and loads a few percent longer or shorter stop tt, and an area-ratio fail-safe offset raised the peak to 1.55 V, so neither was kept. Open, with R29, whose fix (a receiver that reads equal pins as one phase) would remove both.
-     - clock_stopped at every corner (doc/notes/clock-driver-stopped-vce.md).
+     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and 1.47 V in the running converter at slow (R39). The receiver pair now has cascodes with their bases 0.11 V below AVDD, the loads' drop from AVDD is 0.23 V in place of 0.49 V and the swing 0.25 V in place of 0.35 V, so the driver's VCE falls by about 0.3 V and the receiver's no longer grows with AVDD (doc/notes/clock-driver-margin.md).
+     - clock_stopped, clock_buffer, comparator, converter_sine and converter_ramp at every corner.
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
      - major
      - Not fixed yet: the folders sized against their own mismatch wait for R29, and the overrange span for a more accurate reference.
      - frontend_dc over the 20 samples (inl_mismatch pending).
+   * - R34
+     - The reset test could not fail: its inputs were known from 40 ns, and counting began only after RST_N rose, so an encoder without any reset flushed its pipeline with known values first and passed.
+     - major
+     - Every input is unknown until 0.2 ns before the falling edge that takes the first valid word, D and OVR are read from the first edge after RST_N falls and 0.5 ns after every fall, every word before the first valid one must read 0 with OVR low, and RST_N is pulsed once more between two edges. The planted fault tests/faults/encoder_output_reset.patch drops the output register's reset, and the test reports 11 wrong bits on it against 0 on the encoder. The former test passed on the same fault.
+     - encoder_reset; the fault on the output register's reset.
+   * - R35
+     - model_agreement compared the model's transition levels with the levels of the very DC sweep from which the model was fitted, so an error in that deck moved both sides alike.
+     - major
+     - The model bench runs frontend_dc's own deck at tt beside its block simulations, in a folder that no fit reads, and compares the model's levels with that deck's levels.
+     - model_agreement at tt.
+   * - R36
+     - The folder sweep cannot show an effect of gain, because the model has no mismatch and no noise and the sweep holds nothing fixed.
+     - major
+     - Not fixed yet: the model's offsets and noise and a sweep along a fixed output limit are the next work on the model.
+     - make model_sweep (to come).
+   * - R37
+     - Two adjacent wrong comparators at 14 and 15, or at 15 and 0, cost up to 16 codes, because f4 is one corrected bit.
+     - minor
+     - Not fixed yet: f4 is to come from a wider vote around comparator 15.
+     - encoder_tb with adjacent pairs (to come).
+   * - R38
+     - sndr_model at slow is 32.02 dB against 32 dB, a margin of 0.02 dB, from a model without mismatch or noise, and the fitted ring is not landed.
+     - major
+     - Not fixed yet. The transient stops that kept the fitted ring out came from step control (R39), and the ring is to land with the folder sizes of R33.
+     - sndr_model at every corner.
+   * - R39
+     - The transient figures were not converged in time step. The clock driver's VCE peak lasts about 10 ps, 40 ps into every clock edge, and the benches stepped through it in 7 to 10 ps; a fixed 5 ps step read it 21 mV low. clock_stopped at fast stopped because the step doubled through the instant when all 21 masters regenerate at once.
+     - blocker
+     - Each transient bench was run against tighter step control (doc/notes/transient-step-study.md). The converter benches, clock_stopped, comparator and clock_buffer hold a step pacer that keeps the step near a picosecond through every clock edge or move, the converter benches step by up to 100 ps elsewhere, and clock_stopped and powerup run with trtol = 1. A tighter setting moves no figure by more than 0.4 mV, clock_stopped runs to its end at fast, and powerup's 5 ns step was shown converged to 0.6 mV.
+     - clock_stopped, powerup, converter_sine, converter_ramp, comparator and clock_buffer at every corner, with the note of the study.
+   * - R40
+     - CI left 4.5 of its 120 minutes on a machine of this class two times slower than the landing's, and any cost of the step study would take it past its limit.
+     - blocker
+     - Each slave latch is held by one .ic node in place of two, which takes about a quarter off each converter operating point, and the converter benches' 100 ps step between edges pays for the pacer. The CI wall time and CPU minutes are recorded in the README, run by run.
+     - CI's wall time and CPU minutes in the README.
+   * - R41
+     - With the folder pairs doubled for INL, the coarse lead reaches 427 ps at slow, past the encoder's 8 LSB of coarse margin at a full-scale 97 MHz input.
+     - major
+     - Not fixed yet: the coarse path's delay is to be matched in the same change as the folder sizes.
+     - frontend_ac and the model bench at every corner.

@@ -1,0 +1,49 @@
+# Transient step control and the VCE peaks
+
+Every VCE figure of a transient bench is the largest collector-emitter voltage at the time points that ngspice keeps, so it is only as good as the steps through the instant of the peak. The figures below show that the landed settings read the clock driver's peak up to 22 mV low, and they set each bench's options so that a tighter setting moves its figure by less than 1 mV.
+
+## The clock driver's peak
+
+The highest VCE of the whole converter is the clock driver's (xclock.xqd1 and xqd2, collector dn or dp to emitter de). It peaks about 40 ps into every clock edge and lasts about 10 ps: the receiver output that was high falls through its balanced level, the driver emitters follow it, and the collector of the transistor that is turning off is still at AVDD. At the slow corner it rises from 1.33 to 1.47 V and falls back within 20 ps.
+
+ngspice has no maximum step for a window of time. After the breakpoint at the start of a clock edge the step doubles, so it was 7 to 10 ps through the peak with the bench's 50 ps maximum step. With a fixed maximum step of 5 ps the points fall at the same phase of every edge, so every edge reads the same value, 1.4495 V, about 21 mV under the peak.
+
+The benches now hold a step pacer: a B source and a small capacitor that sit apart from the converter, whose charge follows a Gaussian bump a fixed time into every clock edge or every move of the clock pins. The truncation-error control then takes steps near 1 ps through each bump and long ones elsewhere. The bump's period is written out in the deck, because a parameter inside the B source's expression read as zero.
+
+## Converter benches
+
+converter_sine at slow, the first 40 ns (reset, its release and four samples), with the extracted input core with merged units and one .ic node a slave latch. ngspice sets trtol = 1 itself in these decks, because they hold the encoder's d_cosim. Each run is ngspice -b on one thread, in a run folder written as signoff writes it, while other runs shared the machine, so the CPU times (operating point included, about 100 s) compare only roughly.
+
+| setting | vce_max_v | accepted time points | CPU |
+| --- | --- | --- | --- |
+| landed: 50 ps maximum step | 1.44924 V | 1,271 | 123 s |
+| 10 ps maximum step | 1.44720 V | 4,141 | 238 s |
+| 5 ps maximum step | 1.44965 V | 8,108 | 393 s |
+| 2 ps maximum step (first 25 ns) | 1.46824 V | 12,569 | 488 s |
+| RC pacer, 10 ohm and 1 pF from a copy of the clock | 1.45268 V | 1,442 | 128 s |
+| bump pacer, 8 ps wide at 35 ps, 0.03 pF, 50 ps maximum step | 1.47081 V | 1,618 | 144 s |
+| the same with a 100 ps maximum step | 1.47064 V | 1,379 | 138 s |
+| bump pacer with 0.1 pF, 100 ps maximum step (chosen) | 1.47125 V | 1,486 | 171 s |
+| bump pacer with 0.3 pF, 50 ps maximum step | 1.47163 V | 1,809 | 173 s |
+
+The chosen setting reads 0.4 mV under the tighter one. Its longer maximum step between edges pays for the pacer: it takes 17 % more time points than the landed setting on this window, against 3.3 times as many for a fixed 5 ps step that still reads 21 mV low.
+
+## Stopped clock
+
+clock_stopped at slow, the whole 540 ns, same netlist. The landed deck had the default trtol of 7 and a 1 ns maximum step.
+
+| setting | vce_max_v | result at fast |
+| --- | --- | --- |
+| landed | 1.49774 V | stops with 'timestep too small' at 120.144 ns |
+| trtol = 1 | 1.49920 V | |
+| trtol = 1, bump 20 ps wide at 60 ps into every move, 0.03 pF | 1.50237 V | |
+| trtol = 1, breakpoints every 1 ps from 50 to 350 ps into every move | 1.50087 V | |
+| trtol = 1, bump 25 ps wide at 70 ps, 0.1 pF (chosen) | 1.50220 V | runs to its end, 1.42972 V, VBH within 0.000 mV |
+
+## Power-up
+
+powerup's peaks come from supply and bias ramps over microseconds, not from clock edges. On the first order of the sequence (6.6 us) a 1 ns maximum step in place of 5 ns moved the figure by 0.01 mV at slow (1.44417 V) and 0.59 mV at fast (1.42537 V against 1.42478 V), and trtol = 1 moved neither by more than 0.03 mV at the same CPU (64 s). The bench keeps its 5 ns step and takes trtol = 1 as the other benches do.
+
+## Comparator and clock buffer benches
+
+These block benches integrate with reltol = 1e-4 and a 20 ps maximum step. comparator at slow read 1.45449 V with it, 1.45485 V with a 5 ps step and 1.46858 V with a 2 ps step, so the same peak is missed there.
