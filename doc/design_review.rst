@@ -190,7 +190,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R32
      - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
      - major
-     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and 1.47 V in the running converter at slow (R39). The receiver pair now has cascodes with their bases 0.11 V below AVDD, the loads' drop from AVDD is 0.23 V in place of 0.49 V and the swing 0.25 V in place of 0.35 V, so the driver's VCE falls by about 0.3 V and the receiver's no longer grows with AVDD (doc/notes/clock-driver-margin.md).
+     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and about 1.47 V in the running converter at slow (R39). A receiver with cascodes, a 0.23 V load drop and a 0.25 V swing takes the driver down by about 0.3 V and passed every VCE row of a whole CI run, but its devices moved the fixed-seed mismatch draws, on which one sample set OVR wrong beyond full scale (R33), so it is not landed (doc/notes/clock-driver-margin.md). Open, pending with its figures.
      - clock_stopped, clock_buffer, comparator, converter_sine and converter_ramp at every corner.
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
@@ -205,7 +205,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R35
      - model_agreement compared the model's transition levels with the levels of the very DC sweep from which the model was fitted, so an error in that deck moved both sides alike.
      - major
-     - The model bench runs frontend_dc's own deck at tt beside its block simulations, in a folder that no fit reads, and compares the model's levels with that deck's levels.
+     - Not fixed yet. frontend_dc's own deck run inside the model bench at tt gave 0.056 LSB with the core unit by unit, but the unit-by-unit core is one more cell for signoff to prepare in the ring fault's copy, which CI's time cannot take on the slower machine, and with the merged core that deck's operating point at -0.6 V fails on the landed receiver.
      - model_agreement at tt.
    * - R36
      - The folder sweep cannot show an effect of gain, because the model has no mismatch and no noise and the sweep holds nothing fixed.
@@ -225,7 +225,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R39
      - The transient figures were not converged in time step. The clock driver's VCE peak lasts about 10 ps, 40 ps into every clock edge, and the benches stepped through it in 7 to 10 ps; a fixed 5 ps step read it 21 mV low. clock_stopped at fast stopped because the step doubled through the instant when all 21 masters regenerate at once.
      - blocker
-     - Each transient bench was run against tighter step control (doc/notes/transient-step-study.md). The converter benches, clock_stopped, comparator and clock_buffer hold a step pacer that keeps the step near a picosecond through every clock edge or move, the converter benches step by up to 100 ps elsewhere, and clock_stopped and powerup run with trtol = 1. A tighter setting moves no figure by more than 0.4 mV, clock_stopped runs to its end at fast, and powerup's 5 ns step was shown converged to 0.6 mV.
+     - Each transient bench was run against tighter step control (doc/notes/transient-step-study.md). The converter benches, clock_stopped, comparator and clock_buffer hold a step pacer that keeps the step near a picosecond through every clock edge or move, the converter benches step by up to 100 ps elsewhere, and clock_stopped runs with trtol = 1. A tighter setting moves no figure by more than 0.4 mV, clock_stopped runs to its end at fast, and powerup's 5 ns step was shown converged to 0.6 mV, so it keeps its options.
      - clock_stopped, powerup, converter_sine, converter_ramp, comparator and clock_buffer at every corner, with the note of the study.
    * - R40
      - CI left 4.5 of its 120 minutes on a machine of this class two times slower than the landing's, and any cost of the step study would take it past its limit.

@@ -111,7 +111,7 @@ Run the tests of the measurement code:
 | interp_ring | spice/interp_ring.spice | 32 ring segments and the series resistors |
 | coarse | spice/coarse.spice | 4 coarse quads, two one-fold stages, the two-fold window, and the two overrange quads at -400 and +400 mV |
 | comparator | spice/comparator.spice | preamp, master and slave latches, level shift to DVDD CMOS, used 21 times |
-| clock_buffer | spice/clock_buffer.spice | cascoded CML receiver, comparator clock lines, DCLK |
+| clock_buffer | spice/clock_buffer.spice | CML receiver, comparator clock lines, DCLK |
 | bias | spice/bias.spice | VBH, VBL and VCAS from IREF |
 | slif | spice/slif.spice | analog top level |
 | encoder | rtl/encoder.sv | bubble correction, circular code to binary, coarse select, clamps, reset |
@@ -136,9 +136,9 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | comparator | decisions at +/-15 mV, output delay after the sampling edge, currents |
 | clock_buffer | clock lines with the 21 comparators as load, DCLK delay and duty |
 | bias_loop | loop gain of the VBH and VBL reference loops by Tian's method, broken at the reference bases, with the whole converter on the lines; crossover and margin of each, and phase_margin_deg |
-| powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked, at most 5 ns a step with trtol = 1, each state at full AVDD held 50 ns; vce_max_v overall and for each order |
+| powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked, at most 5 ns a step, each state at full AVDD held 50 ns; vce_max_v overall and for each order |
 | clock_stopped | whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, 60 ns a state with 50 ps moves; vce_max_v over the run, VBH in each state and its deviation from the two running phases |
-| model | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Icarus; prints sndr_db (97 MHz, 4096 samples), enob_nyquist and, at tt, transition_error_lsb against the masters' levels of frontend_dc's deck on the merged core, which it runs beside its block simulations and which no fit reads |
+| model | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Icarus; prints sndr_db (97 MHz, 4096 samples), enob_nyquist and, at tt, transition_error_lsb against the masters' levels of its own DC sweep |
 | encoder_tb | command bench (benches/encoder_tb.py, benches/encoder_tb.sv): the model's front end with its nominal parameters drives rtl/encoder.sv through ramps and sines, with single and double bubbles around the ring and across its wrap, bubbles next to the edge, coarse bits shifted up to 7.9 LSB either way, inputs to twice full scale and a reset in the middle of a record; every word is checked against the code of the input at its sampling edge, from the model's own transition levels; prints words_checked and failures |
 | encoder_reset | command bench (benches/encoder_reset.sv): the encoder alone in Icarus, RST_N low from time zero while the clock is unknown for 1 ns and then runs, released between clock edges and later pulsed low for 0.8 ns between two edges; every input is unknown until 0.2 ns before the falling edge that takes the first valid word (the one sampled on the second rising edge after the release), and again for the words that the pulse clears. D and OVR are read 0.5 ns after each fall of RST_N and after every rising edge; every word before the first valid one must read 0 with OVR low, and none after it may hold X or Z (42 and 40 words); prints unknown_outputs, the count of bits that break either rule, with bits_not_cleared, bits_unknown and the words read |
 | encoder_flow | command bench (flow/run_flow.py): the stock OpenROAD flow on rtl/encoder.sv, then typical power from the routed netlist and parasitics; prints route_violations, setup_slack_ns and hold_slack_ns (the worse of the slow and fast corners), power_mw and area_um2 |
@@ -152,7 +152,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 | patch | slip | caught by |
 | --- | --- | --- |
-| tests/faults/clock_receiver_drop.patch | the upper resistor of the clock receiver's loads typed ten times as long | vce_clock (clock_buffer) |
+| tests/faults/clock_receiver_drop.patch | the clock receiver's shared collector resistor typed a tenth as long | vce_clock (clock_buffer) |
 | tests/faults/ring_segment_length.patch | the ring segments typed ten times as long | sndr_model, through the model's fitted tap delays |
 | tests/faults/encoder_bubble_term.patch | the bubble correction's third majority term dropped | encoder_bench (encoder_tb) |
 | tests/faults/encoder_output_reset.patch | the output register's reset dropped, so D and OVR are registered only on the clock | encoder_reset |

@@ -38,7 +38,7 @@ Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV,
 
 | item | value |
 | --- | --- |
-| sampling instant | every comparator latches on the rising edge of CLKP - CLKN, 32 to 43 ps after it crosses (clock_buffer, schematic, signoff sim runs of the cascoded receiver) |
+| sampling instant | every comparator latches on the rising edge of CLKP - CLKN, 30 to 42 ps after it crosses (clock_buffer, schematic) |
 | latency | D and OVR change on the second rising edge of DCLK after the sampling edge |
 | DCLK | rises 0.53 ns (fast), 0.60 ns (tt) and 0.69 ns (slow) after the clock input crosses, duty cycle 47 to 49 % (clock_buffer, schematic) |
 | output timing | take D and OVR on the next rising edge of DCLK; the encoder's flow holds them for the receiver's 1.0 ns of setup before that edge and 0.2 ns of hold after it, at the slow and fast Liberty corners with a 5 % derate and a 10 fF load a pin |

@@ -64,7 +64,7 @@ The model bench is the `model` bench of signoff/slif.toml. Run it at one corner 
 
     signoff sim signoff/slif.toml model --corner tt
 
-It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters in frontend_dc's own deck), and `cpu_s`, its own CPU time with every child. At tt the bench runs benches/frontend_dc.spice with the merged core of its own cells in place of the unit-by-unit one, which without mismatch gives the same levels, and reads its levels with that bench's post script. No fit reads that run, so a fault in the bench's own DC sweep cannot move both sides of the figure alike, and the comparison against that DC sweep is printed beside it on a line that is no figure. The four block simulations run side by side, and so do the model's runs on its stimuli, each in a folder of its own under the run folder (resistors, timing, dc and tran; sine, nyquist, converter_sine and, at tt, ramp), so that a corner takes about the time of its longest simulation twice over. frontend_dc's deck, in the folder frontend_dc, starts with the block simulations and runs on beside the model's runs. The unit-by-unit core would be one more cell for signoff to prepare, in every planted fault's copy too, so the merged core is used. The run folder keeps every deck, log and table in those folders, and the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`) at its top.
+It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters of its own DC sweep), and `cpu_s`, its own CPU time with every child. The four block simulations run side by side, and so do the model's runs on its stimuli, each in a folder of its own under the run folder (resistors, timing, dc and tran; sine, nyquist, converter_sine and, at tt, ramp), so that a corner takes about the time of its longest simulation twice over. The run folder keeps every deck, log and table in those folders, and the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`) at its top.
 
 The make targets run the model alone on the parameters stored in `model/parameters/tt.json` (pass `--params` to the scripts for another set). `model/parameters/tt.json`, `slow.json` and `fast.json` are the `model_params.json` files of the three bench runs in the results below, so copy a new run's file there when the circuit changes:
 
@@ -91,7 +91,7 @@ The whole `signoff sim` took 11.9, 12.6 and 10.9 minutes of wall time at tt, slo
 
 The slow corner meets the 32 dB row by 0.02 dB, so it has no margin. Near Nyquist the coarse channel is close to its own limit at slow as well. In the transistor transient that the bench fits to (97 MHz, 0.78 V pp), the fine comparator inputs cross 522 ps (tt) and 582 ps (slow) after the input bases cross their levels, with a spread of 387 to 719 ps at tt and 406 to 892 ps at slow, while C24 and C40 cross 168 and 185 ps after theirs. At the input's slope near Nyquist, 0.4 ns is about 8 LSB, the encoder's coarse margin. An earlier bench run at slow, whose coarse comparator offsets came out 3.4 to 3.7 mV from a cruder reading of the masters' crossings (since replaced, doc/notes/model-comparator-offset.md), gave 2 codes of 4096 that were 32 codes off near Nyquist and 27.6 dB there. This is the same lead that the coarse_delay_match row of frontend_ac misses (289 and 316 ps at 100 MHz, small signal), seen here at full scale.
 
-At tt the model's transition levels, from a slow ramp of 1024 samples over +/-0.5 V, lie within 0.061 LSB of the transistor levels at the masters of the bench's own DC sweep, which the figure then compared with (0.025 LSB rms, worst at transition 63). The model's levels give a peak DNL of 0.100 LSB and a peak INL of 0.201 LSB, against 0.112 and 0.193 LSB from the masters of the same DC sweep. Against the masters of frontend_dc's own deck with the core unit by unit, the model's levels lay within 0.056 LSB (0.028 LSB rms, worst at transition 63) in a `signoff sim signoff/slif.toml model --corner tt` run of the tree of commit 8c0a6b5 with that comparison, whose own DC sweep still gave 0.061 LSB. The figure now compares with the same deck on the merged core. frontend_dc's levels lie within 0.010 LSB of those of the bench's DC sweep.
+At tt the model's transition levels, from a slow ramp of 1024 samples over +/-0.5 V, lie within 0.061 LSB of the transistor levels at the masters (0.025 LSB rms, worst at transition 63). The model's levels give a peak DNL of 0.100 LSB and a peak INL of 0.201 LSB, against 0.112 and 0.193 LSB from the masters of the same DC sweep.
 
 What costs SNDR at 97 MHz was found by running the tt parameter set with one effect removed at a time (4096 samples at 97.02 MHz, with `model/pool.py` on three workers; not a make target):
 

@@ -85,6 +85,22 @@ After the change these figures are set by npn outside the cell. At fast it is th
 
 In the stopped-clock deck at fast the bench's VBH follower reaches 1.6207 V after the change. That figure belongs to the bench's copy of the bias block, and the deck was not run at fast before the change.
 
-## Not yet run
+## The whole converter with the change
 
-The converter benches, clock_stopped, powerup, bias_loop and frontend_dc were not run with the change, and you should run them before relying on it. Their decks were regenerated with `make netlists` for the new npn. The block bench was not run with a fixed maximum step, and the driver's figure in the stopped-clock deck moves by about 10 mV from the bench's options to 2 ps, so read its figures at slow with that in mind. The fault patch was simulated at tt on a variant with a 0.3 V swing, where the off driver reached 1.888 V.
+These runs are ngspice -b on one thread, in run folders written as signoff writes them, with the extracted input core with merged units, the final cell, and the benches' step options of the step study (doc/notes/transient-step-study.md), which include the step pacer in clock_buffer and comparator.
+
+| bench | tt | slow | fast |
+| --- | --- | --- | --- |
+| clock_stopped vce_max_v | 1.2488 V | 1.2990 V | 1.4297 V (overrange preamp tails), runs to its end |
+| clock_stopped vbh_deviation_mv | 0.000 | 0.001 | 0.000 |
+| bias_loop phase_margin_deg | 76.49 | 79.29 | 73.36 |
+| converter_sine vce_max_v, first 40 ns | 1.2390 V | 1.2680 V (1.2683 V with the tighter step setting) | 1.4377 V (overrange preamp tail) |
+| converter_ramp, first 30 ns | | | operating point converges, 1.4280 V |
+| clock_buffer vce_max_v | 1.1852 V | 1.2912 V | |
+| comparator vce_max_v | | 1.2925 V | |
+
+The operating points converged at every corner. With the fault patch the clock_buffer bench reads 1.8695 V at tt. The stopped-clock deck above was not rerun with the pacer.
+
+## Not landed
+
+The cascoded receiver was committed and run through one whole `.ci/run` on a clean clone (commit 7a28289). Every VCE row passed there with the margin above, clock_stopped ran to its end at every corner, and the converter, bias and model figures stayed where they were (ENOB 5.669, 5.792 and 5.879, model SNDR at 97 MHz 33.435, 32.029 and 34.811 dB). The new devices draw mismatch values, so the fixed-seed set was drawn anew from the clock buffer on, which takes in the fine and overrange comparators. On the new draws sample 9 of frontend_dc put the first transition below -390 mV and left OVR low at +410 mV (ovr_errors = 1), which fails the overrange_mismatch row that the landed draws meet, and the peak INL over the set moved from sample 19 to sample 13 at 0.6249 LSB. This is review finding R33, the overrange thresholds that follow the ladder's span, and it is not a fault of the receiver. The cell was put back to the landed receiver, and the change waits for the overrange span to be set more accurately, so that every seed set holds the row.

@@ -42,8 +42,29 @@ clock_stopped at slow, the whole 540 ns, same netlist. The landed deck had the d
 
 ## Power-up
 
-powerup's peaks come from supply and bias ramps over microseconds, not from clock edges. On the first order of the sequence (6.6 us) a 1 ns maximum step in place of 5 ns moved the figure by 0.01 mV at slow (1.44417 V) and 0.59 mV at fast (1.42537 V against 1.42478 V), and trtol = 1 moved neither by more than 0.03 mV at the same CPU (64 s). The bench keeps its 5 ns step and takes trtol = 1 as the other benches do.
+powerup's peaks come from supply and bias ramps over microseconds, not from clock edges. On the first order of the sequence (6.6 us) a 1 ns maximum step in place of 5 ns moved the figure by 0.01 mV at slow (1.44417 V) and 0.59 mV at fast (1.42537 V against 1.42478 V), and trtol = 1 moved neither by more than 0.03 mV at the same CPU (64 s). The bench keeps its options.
 
 ## Comparator and clock buffer benches
 
-These block benches integrate with reltol = 1e-4 and a 20 ps maximum step. comparator at slow read 1.45449 V with it, 1.45485 V with a 5 ps step and 1.46858 V with a 2 ps step, so the same peak is missed there.
+These block benches integrate with reltol = 1e-4 and a 20 ps maximum step. comparator at slow read 1.45449 V with it, 1.45485 V with a 5 ps step and 1.46858 V with a 2 ps step, so the same peak is missed there. With the bump pacer of the converter benches (0.1 pF) it read 1.47193 V, and with 0.3 pF 1.47195 V, at 106 s of CPU against 81 s for the landed setting and 429 s for the 2 ps step. clock_buffer holds the same pacer.
+
+## Chosen options
+
+| bench | options | tighter check | moved by |
+| --- | --- | --- | --- |
+| converter_sine, converter_ramp | gear, trtol = 1 (set by ngspice for the d_cosim), 100 ps maximum step, bump pacer 8 ps wide 35 ps into every edge, 0.1 pF | 0.3 pF and a 50 ps step | 0.4 mV (slow, landed cell); 0.3 mV (slow, cascoded receiver) |
+| clock_stopped | gear, trtol = 1, 1 ns maximum step, bump pacer 25 ps wide 70 ps into every move, 0.1 pF | 0.3 pF | 0.01 mV |
+| powerup | gear, 5 ns maximum step, as landed | 1 ns step | 0.6 mV |
+| comparator, clock_buffer | gear, reltol = 1e-4, 20 ps maximum step, the converter's pacer | 0.3 pF | 0.02 mV |
+
+One wider pacer in clock_stopped (40 ps wide at 80 ps, 0.3 pF) ended the transient silently at about 300 ns at slow and 420 ns at fast, with no message from ngspice, so its later measurements failed. The chosen pacer runs to 540 ns at every corner, and a failed measurement voids a signoff run, so such an end cannot pass unseen.
+
+The figures converged this way are higher than the landed ones, because the landed steps cut the peak off. With the landed clock receiver the clock driver reached about 1.47 V in the running converter and 1.502 V in clock_stopped at slow, so clock_stopped at slow misses the limit with the landed receiver. A cascoded receiver (doc/notes/clock-driver-margin.md) gave 1.2390, 1.2680 and 1.4377 V in the first 40 ns of converter_sine at tt, slow and fast and 1.299 V in clock_stopped at slow, but it is not landed.
+
+## Codes
+
+Two full-length converter_sine runs at tt on the landed receiver, one with the chosen setting and one with the tighter, were started to compare their 128 codes, but were stopped unfinished when the receiver changed. In the whole `.ci/run` of commit 7a28289 (cascoded receiver, chosen options) converter_sine gave ENOB 5.669, 5.792 and 5.879 and converter_ramp no missing code at any corner. Full-length runs at tt of both benches with the tighter setting on the same receiver were started beside it, for a code-by-code comparison with that run.
+
+## Operating point
+
+Each slave latch was held for the operating point by two .ic nodes (sn and sp), and ngspice pays for every forced node in every Newton step of an operating point, because it zeroes the node's row against every other node. One node holds a latch as well. On 30 ns of converter_sine the whole run took 182 and 184 s of CPU at tt and fast with one node a latch, against 251 and 217 s with two. frontend_dc's DC sweep keeps its nodesets on both sides: with one side it took the same CPU at tt (354 s) and more in mismatch sample 1, and without the ladder taps' levels it took 14 % less, but the taps are what lets sample 13 converge (doc/notes/frontend-dc-operating-point.md), so it is unchanged.
