@@ -13,11 +13,32 @@ TICKS = os.sysconf("SC_CLK_TCK")
 TOOLS = ("ngspice", "vvp", "iverilog", "magic", "netgen", "klayout", "openroad", "yosys")
 
 
-def processes():
-    """(pid, tool, folder, CPU seconds) of every simulator or layout process now running."""
-    found = []
+def parents():
+    """Each running process's parent."""
+    found = {}
     for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
+        if entry.name.isdigit():
+            try:
+                found[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+            except (OSError, IndexError, ValueError):
+                continue
+    return found
+
+
+def descends(pid, ancestor, parent_of):
+    while pid > 1:
+        if pid == ancestor:
+            return True
+        pid = parent_of.get(pid, 0)
+    return False
+
+
+def processes(ancestor):
+    """(pid, tool, folder, CPU seconds) of every simulator or layout process below ancestor."""
+    found = []
+    parent_of = parents()
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit() or not descends(int(entry.name), ancestor, parent_of):
             continue
         try:
             name = (entry / "comm").read_text().strip()
@@ -32,13 +53,13 @@ def processes():
     return found
 
 
-def sample(output, interval):
+def sample(output, interval, ancestor):
     """Keep each process's last reading until told to stop, then write one row a process."""
     last = {}
     stopping = []
     signal.signal(signal.SIGTERM, lambda *_: stopping.append(True))
     while not stopping:
-        for pid, name, folder, seconds in processes():
+        for pid, name, folder, seconds in processes(ancestor):
             last[pid] = (name, folder, seconds)
         time.sleep(interval)
     with open(output, "w", newline="") as handle:
@@ -68,9 +89,11 @@ def main():
     parser.add_argument("path")
     parser.add_argument("--interval", type=float, default=3.0)
     parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--ancestor", type=int, default=os.getppid(),
+                        help="sample only processes below this one (default: the caller)")
     arguments = parser.parse_args()
     if arguments.mode == "sample":
-        sample(arguments.path, arguments.interval)
+        sample(arguments.path, arguments.interval, arguments.ancestor)
     else:
         report(arguments.path, Path(arguments.root).resolve())
 

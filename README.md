@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. Its figures equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. The circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The rows that name the step study's options or the step pacer come instead from ngspice runs of the decks of commit 24eba4e at each corner, in run folders written as signoff writes them, because those benches now resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). Those converged figures are up to 22 mV higher than the landed settings read. Its figures equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. The circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -36,12 +36,12 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 120 ns, 44 ps after both pins reach 1.75 V |
-| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | stops as above |
+| highest npn VCE with the clock stopped or parked (clock_stopped, step study options) | extracted core | 1.5 V (own row) | 1.45 V | 1.502 V, missed | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped, step study options) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.41 V | 1.45 V | 1.37 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| comparator delay after the sampling edge (comparator, step pacer) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator, step pacer) | schematic | 1.5 V | 1.42 V | 1.47 V | 1.37 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, step pacer) | schematic | 1.5 V (own row) | 1.47 V | 1.47 V | 1.48 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
@@ -238,3 +238,11 @@ The whole `.ci/run` of commit 0ae61cb, the tree of 892a98c with frontend_noise's
 Commit 25d4922 runs the model bench's four block simulations side by side and then its model runs side by side, each in a folder of its own, and puts the rows of frontend_noise, clock_stopped and ring_delay first among the project's own. The next commit loads the ring benches with the comparator cells, which costs about 6 more CPU minutes (Results). A whole `.ci/run` of 25d4922 shared the machine with two design runs of other work (a load of 10 to 15 on the 8 cores), so its 5,035 s say nothing of its speed; it ended with SIGNOFF OPEN for slif, every planted fault caught and exit 0.
 
 The whole `.ci/run` of commit 8b469b8, on a clean clone with an empty HOME and nothing else running but the 3 s /proc sampler, took 3,411 s (56.9 minutes) and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif with every failing item on the pending list, all three planted faults of slif.toml caught, and exit 0. `make build` and the unit tests took about 6 minutes, the spec stage 2,389 s and the fault stage 672 s. The model bench's corners took 3.6 to 4.0 minutes of wall time in the spec stage and 2.8 to 3.7 in the fault stage, against 5.9 to 6.7 and 5.2 to 6.5 in the run of 0ae61cb, and the unit-by-unit core was ready as the converter runs ended. The converter runs took 15 to 17 CPU minutes each, one to two more than in the run of 84bd62d, because the model's extra processes shared the cores with them. On this machine the whole run took 0.87 of the time of the run of 0ae61cb. On a machine 1.5 times slower it would take about 85 minutes, inside CI's 120. What is left on the critical path is mostly serial: signoff's preparation of the input core before any bench (4.9 minutes), of the unit-by-unit core (6.1 minutes) and of the ring fault's copy (4.6 minutes), `make build`'s own `signoff extract` (about 5 minutes), and the converter runs (17 to 19 minutes of wall time each).
+
+### CI with the step study
+
+The whole `.ci/run` of commit 7a28289, which held the step options of doc/notes/transient-step-study.md and the cascoded clock receiver of doc/notes/clock-driver-margin.md, ran on a clean clone with an empty HOME on an 8-core machine with a 2.0 GHz processor, the slower kind of the two that CI has run on. It took 6,839 s (114 minutes) of wall time and 626.0 CPU minutes (`times` of the job, every process it waited for included), against 611 CPU minutes for commit 8c0a6b5 on another machine of this class. Two full-length converter runs of a step study shared the machine with it at the lowest priority throughout, and 17 more runs at normal priority during the last 16 minutes of its fault stage, so its wall time reads high. `make build` and the tests took 11.8 minutes (the build's own `signoff extract` 10.8), slif.toml's spec stage 4,885 s and its fault stage 1,322 s, and signoff/input_core.toml passed in 807 s beside them.
+
+Each converter run took 31.2 to 33.1 CPU minutes, with 35,500 to 36,700 time points (about 27,000 accepted) against 28,700 to 29,500 in the run of commit 8b469b8, because the pacer adds steps at every clock edge and its bump makes the step control reject more. The 23 frontend_dc runs took 174.6 CPU minutes. The CPU sampler (tools/cpu_sampler.py, every 3 s) read those two from the run folders; in that run it also counted processes outside the job, which it no longer does.
+
+That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, so its tree did not land. The cascoded receiver's devices drew new mismatch values for the fixed-seed set, on which sample 9 set OVR wrong beyond full scale (overrange_mismatch), and frontend_ac's operating point at fast failed. Every VCE row passed, all four planted faults were caught (the reset fault among them), and clock_stopped ran to its end at every corner. The receiver was then put back to the landed one (commit 24eba4e), which keeps the draws and the operating points of the run of 8b469b8, and the whole `.ci/run` was not run again on that tree in this session.

@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8b469b8 on a clean clone. Its analog figures equal those of the CI run of commit 84bd62d, figure for figure, except those of the four benches whose ring is now loaded by the comparator cells (ring_delay, folder_knee, stage_headroom and frontend_ac).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8b469b8 on a clean clone. Its analog figures equal those of the CI run of commit 84bd62d, figure for figure, except those of the four benches whose ring is now loaded by the comparator cells (ring_delay, folder_knee, stage_headroom and frontend_ac). The rows that name the step study's options or the step pacer come instead from ngspice runs of the decks of commit 24eba4e at each corner, in run folders written as signoff writes them, because those benches now resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). Those converged figures are up to 22 mV higher than the landed settings read.
 
 ## Ports
 
@@ -86,12 +86,12 @@ Every limit is the specification's, and rows marked "design target" are the proj
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.44 V | 1.50 V (1.498) | stops at 120 ns, 44 ps after both pins reach 1.75 V |
-| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | stops as above |
+| highest npn VCE with the clock stopped or parked (clock_stopped, step study options) | extracted core | 1.5 V (own row) | 1.45 V | 1.502 V, missed | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped, step study options) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.41 V | 1.45 V | 1.37 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.45 V | 1.46 V | 1.45 V |
+| comparator delay after the sampling edge (comparator, step pacer) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator, step pacer) | schematic | 1.5 V | 1.42 V | 1.47 V | 1.37 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, step pacer) | schematic | 1.5 V (own row) | 1.47 V | 1.47 V | 1.48 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
