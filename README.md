@@ -22,9 +22,9 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.44 V |
+| highest npn VCE (converter_sine, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.40 V | 1.45 V | 1.43 V |
+| highest npn VCE (converter_ramp, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.43 V |
 | SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.02 dB | 34.79 dB |
 | ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.23, missed | 5.00, missed | 5.47, missed |
 | model transition levels against the levels at the masters (model) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
@@ -43,7 +43,8 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | highest npn VCE of the comparator (comparator, step pacer) | schematic | 1.5 V | 1.42 V | 1.47 V | 1.37 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, step pacer) | schematic | 1.5 V (own row) | 1.47 V | 1.47 V | 1.48 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.31 V | 0.68 V |
+| least gain-stage input VCE at the corner (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
 | folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |

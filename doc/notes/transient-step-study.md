@@ -26,7 +26,7 @@ converter_sine at slow, the first 40 ns (reset, its release and four samples), w
 | bump pacer with 0.1 pF, 100 ps maximum step (chosen) | 1.47125 V | 1,486 | 171 s |
 | bump pacer with 0.3 pF, 50 ps maximum step | 1.47163 V | 1,809 | 173 s |
 
-The chosen setting reads 0.4 mV under the tighter one. Its longer maximum step between edges pays for the pacer: it takes 17 % more time points than the landed setting on this window, against 3.3 times as many for a fixed 5 ps step that still reads 21 mV low.
+The chosen setting reads 0.4 mV under the tighter one. Its longer maximum step between edges pays for part of the pacer: it takes 17 % more time points than the landed setting on this window, against 3.3 times as many for a fixed 5 ps step that still reads 21 mV low. Over whole runs the cost is higher. In the CI run of commit 7a28289 each converter run took 35,500 to 36,700 time points (about 27,000 accepted and 9,000 rejected) and 31.2 to 33.1 CPU minutes, against 28,700 to 29,500 time points in the CI run of 8b469b8, because a step that grows to 100 ps is often rejected where it meets the next bump.
 
 ## Stopped clock
 
@@ -63,7 +63,7 @@ The figures converged this way are higher than the landed ones, because the land
 
 ## Codes
 
-Two full-length converter_sine runs at tt on the landed receiver, one with the chosen setting and one with the tighter, were started to compare their 128 codes, but were stopped unfinished when the receiver changed. In the whole `.ci/run` of commit 7a28289 (cascoded receiver, chosen options) converter_sine gave ENOB 5.669, 5.792 and 5.879 and converter_ramp no missing code at any corner. Full-length runs at tt of both benches with the tighter setting on the same receiver were started beside it, for a code-by-code comparison with that run.
+Two full-length converter_sine runs at tt on the landed receiver, one with the chosen setting and one with the tighter, were started to compare their 128 codes, but were stopped unfinished when the receiver changed. In the whole `.ci/run` of commit 7a28289 (cascoded receiver, chosen options) converter_sine gave ENOB 5.669, 5.792 and 5.879 and converter_ramp no missing code at any corner. Full-length runs at tt of both benches with the tighter setting on the same receiver were started beside it, for a code-by-code comparison with that run, and stopped unfinished when the receiver was taken out again. On the landed receiver (commit 24eba4e, ngspice runs of the bench decks in run folders written as signoff writes them) converter_sine with the chosen options gave ENOB 5.658, 5.792 and 5.879 and SNDR 35.821, 36.627 and 37.150 dB at tt, slow and fast, the figures of the CI run of 8b469b8 with the landed options to the printed digit, and converter_ramp no missing code at any corner. Their highest VCE is 1.4223, 1.4720 and 1.4376 V (sine) and 1.4221, 1.4719 and 1.4280 V (ramp), against 1.40, 1.45 and 1.44 V read with the landed options, and each took 27 to 28.5 CPU minutes with 35,600 to 36,900 time points. The codes of the two settings were not compared one by one.
 
 ## Operating point
 
