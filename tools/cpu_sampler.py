@@ -13,43 +13,33 @@ TICKS = os.sysconf("SC_CLK_TCK")
 TOOLS = ("ngspice", "vvp", "iverilog", "magic", "netgen", "klayout", "openroad", "yosys")
 
 
-def parents():
-    """Each running process's parent."""
-    found = {}
-    for entry in Path("/proc").iterdir():
-        if entry.name.isdigit():
-            try:
-                found[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
-            except (OSError, IndexError, ValueError):
-                continue
-    return found
-
-
-def descends(pid, ancestor, parent_of):
-    while pid > 1:
-        if pid == ancestor:
-            return True
-        pid = parent_of.get(pid, 0)
-    return False
-
-
 def processes(ancestor):
     """(pid, tool, folder, CPU seconds) of every simulator or layout process below ancestor."""
-    found = []
-    parent_of = parents()
+    table = {}
     for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit() or not descends(int(entry.name), ancestor, parent_of):
+        if not entry.name.isdigit():
             continue
         try:
             name = (entry / "comm").read_text().strip()
-            if not name.startswith(TOOLS):
-                continue
             fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
-            seconds = (int(fields[11]) + int(fields[12])) / TICKS
-            folder = os.readlink(entry / "cwd")
+            table[int(entry.name)] = (name, int(fields[1]), (int(fields[11]) + int(fields[12])) / TICKS)
         except (OSError, IndexError, ValueError):
             continue
-        found.append((int(entry.name), name, folder, seconds))
+
+    # keep the tools below ancestor
+    found = []
+    for pid, (name, parent, seconds) in table.items():
+        if not name.startswith(TOOLS):
+            continue
+        above = parent
+        while above > 1 and above != ancestor:
+            above = table.get(above, ("", 0, 0))[1]
+        if above != ancestor:
+            continue
+        try:
+            found.append((pid, name, os.readlink(f"/proc/{pid}/cwd"), seconds))
+        except OSError:
+            continue
     return found
 
 

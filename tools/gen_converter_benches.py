@@ -103,8 +103,8 @@ def slave_holds(directive=".ic", both_sides=False):
     the operating point, so the .ic holds name one node a latch. The DC sweeps' nodesets keep
     both sides, as their mismatch samples were shown to converge with them.
     """
-    other = " v(xslif.{name}.sp)={{vdd}}" if both_sides else ""
-    return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}}" + other.format(name=name) for name in comparators()]
+    return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}}" + (f" v(xslif.{name}.sp)={{vdd}}" if both_sides else "")
+            for name in comparators()]
 
 
 def tap_levels():
