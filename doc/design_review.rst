@@ -205,7 +205,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R35
      - model_agreement compared the model's transition levels with the levels of the very DC sweep from which the model was fitted, so an error in that deck moved both sides alike.
      - major
-     - Not fixed yet. frontend_dc's own deck run inside the model bench at tt gave 0.056 LSB with the core unit by unit, but the unit-by-unit core is one more cell for signoff to prepare in the ring fault's copy, which CI's time cannot take on the slower machine, and with the merged core that deck's operating point at -0.6 V fails on the landed receiver.
+     - Not fixed yet. frontend_dc's own deck run inside the model bench at tt gave 0.056 LSB with the core unit by unit, but the unit-by-unit core is one more cell for signoff to prepare in the ring fault's copy, which CI's time cannot take on the slower machine, and with the merged core that deck's operating point at -0.6 V fails on the landed receiver (doc/notes/model-agreement-frontend-dc.md).
      - model_agreement at tt.
    * - R36
      - The folder sweep cannot show an effect of gain, because the model has no mismatch and no noise and the sweep holds nothing fixed.
