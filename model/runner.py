@@ -1,4 +1,4 @@
-"""Compile and run the real-number model in Icarus."""
+"""Compile and run the real-number model in Verilator."""
 
 import subprocess
 from pathlib import Path
@@ -25,18 +25,22 @@ SOURCES = [
 
 
 def compile_model(params, folder, step_ps=None):
-    """Write the parameters into folder and compile the model there."""
+    """Write the parameters into folder and build the model there; return the executable."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters.write_include(params, folder / "slif_model_params.svh")
-    executable = folder / "slif_model.vvp"
-    command = ["iverilog", "-g2012", "-I", str(folder), "-s", "slif_model_tb", "-o", str(executable)]
+    executable = (folder / "slif_model").resolve()
+
+    # build with one make job, since many benches build at once in CI
+    command = ["verilator", "--binary", "--timing", "-Wno-lint", "-Wno-style", "--build-jobs", "1",
+               "-CFLAGS", "-O1", "-I" + str(folder), "--top-module", "slif_model_tb",
+               "--Mdir", str(folder / "verilator"), "-o", str(executable)]
     if step_ps:
         command.append(f"-DSLIF_STEP_PS={step_ps}")
     command += [str(ROOT / source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    if result.returncode != 0 or not executable.exists():
+        raise RuntimeError(f"verilator failed:\n{result.stdout}{result.stderr}")
     return executable
 
 
@@ -49,9 +53,9 @@ def run_model(executable, folder, name, **stimulus):
     arguments.append(f"+codes={codes_path}")
     if margins_path:
         arguments.append(f"+margins={margins_path}")
-    result = subprocess.run(["vvp", "-n", str(executable), *arguments], capture_output=True, text=True)
+    result = subprocess.run([str(executable), "+verilator+quiet", *arguments], capture_output=True, text=True)
     if result.returncode != 0 or "error" in result.stdout.lower():
-        raise RuntimeError(f"vvp failed on {name}:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"model failed on {name}:\n{result.stdout}{result.stderr}")
     table = np.loadtxt(codes_path, dtype=np.int64, ndmin=2)
     if margins_path:
         return table[:, 1], table[:, 2], np.loadtxt(margins_path, ndmin=2)

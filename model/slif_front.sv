@@ -104,14 +104,14 @@ module slif_front (
 
   // comparators: 16 fine, then C24, C40, W, CLO and CHI
   for (genvar j = 0; j < 16; j++) begin : fine_comparator
-    slif_comparator c (
+    slif_comparator comparator (
         .clk(clk), .vin(fine_in[j]), .vin_last(fine_last[j]), .updated_ns(fine_updated_ns),
         .offset(comparator_offset[j]), .aperture_s(aperture_s[j]), .output_delay_s(output_from_edge_s),
         .margin(margin[j]), .out(decision[j])
     );
   end
   for (genvar c = 0; c < 5; c++) begin : coarse_comparator
-    slif_comparator c (
+    slif_comparator comparator (
         .clk(clk), .vin(coarse_in[c]), .vin_last(coarse_last[c]), .updated_ns(coarse_updated_ns),
         .offset(comparator_offset[16 + c]), .aperture_s(aperture_s[16 + c]),
         .output_delay_s(output_from_edge_s), .margin(margin[16 + c]), .out(decision[16 + c])

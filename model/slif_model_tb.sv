@@ -44,9 +44,12 @@ module slif_model_tb;
   // The ramp runs from start to stop over all reads; the sine is sin(2 pi f t + phase).
   // Each value is that of half a step earlier, the instant of the tick before, because every
   // block of the model reads its input as the previous tick left it.
+  // A product with $realtime loses its fraction of a time unit in Verilator 5.046, so the time
+  // is copied into a real first.
   always #(STEP_NS) begin
-    real t;
-    t = $realtime * 1e-9 - STEP_S / 2.0;
+    real now_ns, t;
+    now_ns = $realtime;
+    t = now_ns * 1e-9 - STEP_S / 2.0;
     if (mode == "ramp") vin = ramp_start + (ramp_stop - ramp_start) * t / (reads * PERIOD_NS * 1e-9);
     else vin = amplitude * $sin(2.0 * PI * frequency * t + phase_deg * PI / 180.0);
   end

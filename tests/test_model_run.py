@@ -1,4 +1,4 @@
-"""Tests of the model in Icarus on an ideal parameter set."""
+"""Tests of the model in Verilator on an ideal parameter set."""
 
 import numpy as np
 import pytest

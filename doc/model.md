@@ -1,6 +1,6 @@
 # Real-number model
 
-The model in `model/` describes the converter as real-valued signals in SystemVerilog, one module a block as in `spice/`, and runs in Icarus (`iverilog -g2012`) with the encoder's own RTL (`rtl/encoder.sv`, unchanged). It exists for what the transistor benches cannot afford: 4096-sample records near Nyquist, linearity from long ramps and sweeps of the folder's shape. Every parameter comes from block simulations that the model bench (`model/bench.py`) makes at the same corner, on the netlist that signoff hands it, so the model follows the circuit as it changes. Every figure on this page is a model figure unless it says otherwise.
+The model in `model/` describes the converter as real-valued signals in SystemVerilog, one module a block as in `spice/`, and runs in Verilator (`verilator --binary --timing`, built by `model/runner.py`) with the encoder's own RTL (`rtl/encoder.sv`, unchanged). It exists for what the transistor benches cannot afford: 4096-sample records near Nyquist, linearity from long ramps and sweeps of the folder's shape. Every parameter comes from block simulations that the model bench (`model/bench.py`) makes at the same corner, on the netlist that signoff hands it, so the model follows the circuit as it changes. Every figure on this page is a model figure unless it says otherwise.
 
 ## Blocks and equations
 
@@ -26,7 +26,7 @@ The encoder's testbench (benches/encoder_tb.sv) runs slif_front on the nominal p
 
 In the ring, u_m is the folder's open-circuit output (its load resistor times the steered current) and a is the folder load over the four segments between two drivers. The interpolation by p/4 is exact at DC, because the comparator inputs draw no current that counts.
 
-The model is written so that Icarus runs it fast enough (doc/notes/model-icarus-speed.md). It steps every 50 ps, so each block adds one step of latency, and the comparators latch four steps later on the fine path and two on the coarse path to make up for it (doc/notes/model-register-latency.md). The pure delays of the ring taps, the coarse outputs and the masters are taken by the comparators as earlier latching instants, which is the same as delaying their inputs. A folder's delay is carried by its four gain stages, each of which drives that folder alone.
+The model was written so that Icarus runs it fast enough (doc/notes/model-icarus-speed.md), and Verilator now runs it with the same codes, a 4096-sample record in about 3 s of CPU after a build of 22 to 25 s (doc/notes/model-verilator.md). It steps every 50 ps, so each block adds one step of latency, and the comparators latch four steps later on the fine path and two on the coarse path to make up for it (doc/notes/model-register-latency.md). The pure delays of the ring taps, the coarse outputs and the masters are taken by the comparators as earlier latching instants, which is the same as delaying their inputs. A folder's delay is carried by its four gain stages, each of which drives that folder alone.
 
 ## Where the parameters come from
 
