@@ -20,3 +20,9 @@ Fix: the bench gives the slaves and the taps their starting levels by .nodeset; 
 ## bias_loop at fast with larger folders
 
 With the folder try of front-end-mismatch-contributors.md (not kept) bias_loop's operating point at fast failed: dynamic and true gmin stepping and source stepping failed, the temperature limiting function received NaN in the self-heated core, and the transient operating point stopped with 'timestep too small'. tt and slow still converged. The bench has no starting levels, since an AC run needs no .ic. With the slaves' and the ladder taps' starting levels of frontend_dc the fast run converged with 73.8 degrees of least phase margin (`signoff sim signoff/slif.toml bias_loop --corner fast`, scratch clone). The landed bench has no starting levels, because its operating points converge without them.
+
+## Starting levels and CPU time
+
+ngspice pays for every nodeset node in each Newton step of the operating point, because it clears the node's row against every other node. The operating point of a mismatch sample took about 1,700 Newton steps at 0.22 s each with the slave latches' 42 nodes and the 16 taps as nodesets, against 0.03 s for a step of the sweep that follows, so the operating point took 395 of the run's 471 s of analysis (sample 1 at tt, ngspice -b on one thread, in a run folder written as signoff writes them).
+
+The sweep reads the masters, which track with the clock held, and the slaves' states do not reach them. With the taps alone as nodesets the operating point of sample 1 took more steps (3,556) at 0.04 s each, 182 s in all, and every value that the bench writes came out within 1.2 nV of the run with the slaves' nodesets, so the figures were the same to every printed digit. The bench now gives the taps alone their starting levels. Its runs over the 20 samples and three corners are listed in the clock receiver's note (doc/notes/clock-receiver-swing.md), where the same runs check the new receiver.
