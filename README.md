@@ -14,20 +14,20 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The rows that name the step study's options or the step pacer come instead from ngspice runs of the decks of commit 24eba4e at each corner, in run folders written as signoff writes them, because those benches now resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). Those converged figures are up to 22 mV higher than the landed settings read. The rows that name the receiver runs come from the same kind of ngspice runs of the decks with the clock receiver's 0.25 V swing and 1.67k shared drop (doc/notes/clock-receiver-swing.md), with frontend_dc's new starting levels and the model in Verilator. On that receiver frontend_dc, frontend_ac, frontend_noise, bias_loop, stage_headroom, folder_knee, ladder_dynamic, ring_delay and gain_offset were run again too and gave the figures of the rows that name no run, and the converter benches gave the same codes as before. The figures of the run of 8b469b8 equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. Apart from the clock receiver, the circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The rows that name the step study's options or the step pacer come instead from ngspice runs of the decks of commit 24eba4e at each corner, in run folders written as signoff writes them, because those benches now resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). Those converged figures are up to 22 mV higher than the landed settings read. The rows that name the Verilator runs come from `model/bench.py` run at each corner on the same netlists, in folders set up as signoff sets them, with the model in Verilator (doc/notes/model-verilator.md). Its figures equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. The circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine, receiver runs) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
-| SNDR (converter_sine, receiver runs) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine, receiver runs) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
+| SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine, receiver runs) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
-| missing codes, 0.5 LSB ramp (converter_ramp, receiver runs) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp, receiver runs) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model, receiver runs) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.78 dB |
-| ENOB, 99.95 MHz, 4096 samples (model, receiver runs) | model | 5.6 (stretch) | 5.23, missed | 5.00, missed | 5.46, missed |
-| model transition levels against the levels at the masters (model, receiver runs) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
+| highest npn VCE (converter_sine, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.44 V |
+| missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
+| highest npn VCE (converter_ramp, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model, Verilator runs) | model | 32 dB at every corner | 33.44 dB | 32.02 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model, Verilator runs) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.47, missed |
+| model transition levels against the levels at the masters (model, Verilator runs) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
@@ -35,13 +35,13 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup, receiver runs) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped, receiver runs) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped, receiver runs) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
-| comparator wrong decisions at +/-15 mV (comparator, receiver runs) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator, receiver runs) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator, receiver runs) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.37 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, receiver runs) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped, step study options) | extracted core | 1.5 V (own row) | 1.45 V | 1.502 V, missed | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped, step study options) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
+| comparator delay after the sampling edge (comparator, step pacer) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator, step pacer) | schematic | 1.5 V | 1.42 V | 1.47 V | 1.37 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, step pacer) | schematic | 1.5 V (own row) | 1.47 V | 1.47 V | 1.48 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE at the corner (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
@@ -60,7 +60,7 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 
 ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between. The model on the same input gives 37.3 dB at tt, and 37 of its 128 codes differ from the transistors' by one code each, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows there (doc/notes/enob-typical-model-codes.md). The ring's tap delay spread is one cause, as the next paragraph shows.
 
-Two circuit changes that meet their block targets were committed once (commit c007c18), run through a whole `.ci/run`, and taken out again. Series resistors fitted to the ring taps' delays take ring_delay's spread to 0.6 to 1.3 ps (with the bench's former stand-in load), and together with the second change they raised ENOB to 5.84, 5.91 and 5.97 and the model's 97 MHz SNDR to 34.43, 33.06 and 35.53 dB at tt, slow and fast. With that ring, powerup at fast stops with 'timestep too small' and frontend_dc at slow runs past its limit (doc/notes/ring-delay-series-fit.md). A MIM capacitor on each coarse one-fold output brings the coarse lead to 47 to 76 ps (also with the stand-in load), but the kit draws a mismatch value for every capacitor, so the whole fixed-seed set was drawn anew, and on it one sample exceeded 0.5 LSB of DNL and one set OVR wrong (doc/notes/frontend-bandwidth.md). Both wait for those benches and for more margin against mismatch.
+Two circuit changes that meet their block targets were committed once (commit c007c18), run through a whole `.ci/run`, and taken out again. Series resistors fitted to the ring taps' delays take ring_delay's spread to 0.6 to 1.3 ps (with the bench's former stand-in load), and together with the second change they raised ENOB to 5.84, 5.91 and 5.97 and the model's 97 MHz SNDR to 34.43, 33.06 and 35.53 dB at tt, slow and fast. With that ring, powerup at fast stops with 'timestep too small' and frontend_dc at slow runs past its limit (doc/notes/ring-delay-series-fit.md). A MIM capacitor on each coarse one-fold output brings the coarse lead to 47 to 76 ps (also with the stand-in load), but the kit draws a mismatch value for every capacitor, so the whole fixed-seed set was drawn anew, and on it one sample exceeded 0.5 LSB of DNL and one set OVR wrong (doc/notes/frontend-bandwidth.md). Both wait for those benches and for more margin against mismatch, and the circuit is that of commit 84bd62d.
 
 On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
 
@@ -247,3 +247,9 @@ The whole `.ci/run` of commit 7a28289, which held the step options of doc/notes/
 Each converter run took 31.2 to 33.1 CPU minutes, with 35,500 to 36,700 time points (about 27,000 accepted) against 28,700 to 29,500 in the run of commit 8b469b8, because the pacer adds steps at every clock edge and its bump makes the step control reject more. The 23 frontend_dc runs took 174.6 CPU minutes. The CPU sampler (tools/cpu_sampler.py, every 3 s) read those two from the run folders; in that run it also counted processes outside the job, which it no longer does.
 
 That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, so its tree did not land. The cascoded receiver's devices drew new mismatch values for the fixed-seed set, on which sample 9 set OVR wrong beyond full scale (overrange_mismatch), and frontend_ac's operating point at fast failed. Every VCE row passed, all four planted faults were caught (the reset fault among them), and clock_stopped ran to its end at every corner. The receiver was then put back to the landed one (commit 24eba4e), which keeps the draws and the operating points of the run of 8b469b8. The CI of commit f573ec1, which holds that tree, passed in 6,051 s on the machine that ran it.
+
+### CI with the smaller receiver swing and the model in Verilator
+
+The whole `.ci/run` of commit fe264c9 (the clock receiver's 0.25 V swing under a 1.67k drop, frontend_dc started from the ladder taps alone, and the model in Verilator) ran on a clean clone with an empty HOME on the same slower kind of machine, with nothing else running on it. It took 6,051 s (101 minutes) of wall time and 521.5 CPU minutes, against 626.0 for commit 7a28289 on this kind of machine. `make build` and the tests took 11.5 minutes, slif.toml's spec stage 4,440 s (4,885 before) and its fault stage 913 s (1,322 before), and signoff/input_core.toml passed beside them. The 23 frontend_dc runs took 94.5 CPU minutes (174.6 before), the model bench's own folders, which hold its Verilator builds and runs, 5.9 CPU minutes over the three corners, and each converter run took 33.1 to 35.2 CPU minutes.
+
+That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because frontend_dc's operating point at slow failed with the taps alone, so dnl, inl and overrange had no figure there. Every other row passed or failed as signoff/pending lists it, every VCE row with at least 37 mV of margin (clock_stopped 1.462 V at slow), the converter benches gave the codes of the landed cell, and all four planted faults were caught. On the new receiver frontend_dc then lost its operating point at fast with one node a slave, and in mismatch sample 8 with both sides, so no set of starting levels was found that holds every run (doc/notes/clock-receiver-swing.md). The receiver and the benches were put back to those of commit f573ec1, with the model in Verilator kept, and the whole `.ci/run` was not run again on that tree.

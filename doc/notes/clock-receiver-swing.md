@@ -1,6 +1,6 @@
 # Clock receiver swing and drop
 
-The clock receiver pair (xqr1, xqr2) has 0.82k loads, a 0.25 V swing at its 300 uA tail, under a shared 1.67k drop from AVDD. The smaller swing takes the clock driver's VCE peak down, and the larger drop gives part of that back so that the receiver itself keeps the same margin at 2.7 V and -20 C.
+This change gives the clock receiver pair (xqr1, xqr2) 0.82k loads, a 0.25 V swing at its 300 uA tail, under a shared 1.67k drop from AVDD. The smaller swing takes the clock driver's VCE peak down, and the larger drop gives part of that back so that the receiver itself keeps its margin at 2.7 V and -20 C. It passed every VCE row with at least 37 mV of margin in a whole `.ci/run`, but it is not landed, because no set of frontend_dc's starting levels that was tried holds that bench's operating point in every run with it (see the end of this note).
 
 ## Cause
 
@@ -17,13 +17,13 @@ The receiver and the driver are in series between AVDD and the receiver's emitte
 
 Both changes keep every instance and only change lengths, so the fixed-seed mismatch set draws the same values as before for every other device. The 0.25 V swing still switches the driver's 400 uA fully at 85 C (doc/notes/clock-driver-stopped-vce.md).
 
-Two operating points failed with the smaller swing and were given starting levels:
+Three operating points failed with the smaller swing and were given starting levels:
 
 - clock_stopped at fast failed its operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed) until the ladder taps got their nominal levels as a .nodeset, as frontend_dc has.
 - bias_loop's four ac operating points failed at tt until each slave latch got a state (one node a latch) and the taps their nominal levels as a .nodeset. With them the margins are those of before at every corner.
 - folder_knee's sweep failed its first point at fast, with the slave latches' nodesets of before and with the taps' levels added to them, and converged with the taps' levels alone. With the taps' levels alone the linearity error is 5.7500008, 9.4833850 and 3.9636035 % at tt, slow and fast, against 5.7500008 and 9.4833850 % with the slaves' nodesets at tt and slow and 3.9636026 % with the landed cell and bench at fast, and the knee is 62.956, 60.408 and 66.036 mV as before.
 
-The fault patch tests/faults/clock_receiver_drop.patch now types the 6.24 um drop as 0.624 um. The clock_buffer bench then reads 1.623 V at tt.
+With the fault patch tests/faults/clock_receiver_drop.patch changed to type the 6.24 um drop as 0.624 um, the clock_buffer bench read 1.623 V at tt.
 
 ## Figures
 
@@ -36,7 +36,7 @@ Every figure below is from ngspice -b on one thread, in run folders written as s
 | clock_buffer vce_max_v | tt at 27, -20 and 85 C | 1.4234, 1.4683, 1.3715 V | 1.3808, 1.4219, 1.3248 V |
 | clock_buffer vce_max_v | slow at -20 and 85 C | 1.4725, 1.3825 V | 1.4247, 1.3312 V |
 | clock_buffer vce_max_v | fast at -20 and 85 C | 1.4756, 1.3764 V | 1.4630, 1.3766 V |
-| comparator vce_max_v | tt, slow, fast | 1.4226, 1.4719, 1.3676 V | 1.3805, 1.4244, 1.3703 V |
+| comparator vce_max_v | tt, slow, fast | 1.4226, 1.4719, 1.3676 V | 1.3805, 1.4244, 1.3629 V |
 | comparator delay_ns | tt, slow, fast | 0.644, 0.720, 0.590 | 0.643, 0.723, 0.590 |
 | comparator errors | tt, slow, fast | 0 | 0 |
 | powerup vce_max_v | tt, slow, fast | 1.37, 1.44, 1.43 V | 1.3652, 1.4442, 1.4254 V |
@@ -50,7 +50,21 @@ Every figure below is from ngspice -b on one thread, in run folders written as s
 
 The clock_stopped run at slow gave 1.46237 V with the pacer's capacitor tripled (0.3 pF), against 1.46236 V with the bench's, and the first 40 ns of converter_sine at slow gave 1.42704 V with a 0.3 pF pacer against 1.42791 V with the bench's 0.1 pF. The model's figures come from `model/bench.py` run by hand at each corner with the same cells.
 
-frontend_dc ran at the three corners and on the 20 samples with the new swing and the bench's new starting levels (doc/notes/frontend-dc-operating-point.md), the slow corner and samples 1 to 6 before the drop moved and the rest after it. With the clock held, the drop moves only the driver's emitters. Every operating point converged, sample 1 gave the same values to the nanovolt as the landed cell and bench, and the figures are those of the landed runs: peak DNL 0.11, 0.18 and 0.31 LSB and peak INL 0.20, 0.29 and 0.45 LSB at tt, slow and fast, over the samples at most 0.464 LSB of DNL (sample 8) and 0.625 LSB of INL (sample 19, the others 0.31 to 0.56), and no D or OVR error in any run.
+frontend_dc ran in run folders at the three corners and on the 20 samples with the new cell and the taps alone as starting levels (doc/notes/frontend-dc-operating-point.md), the slow corner and samples 1 to 6 before the drop moved and the rest after it, and every operating point converged. With the clock held, the drop moves only the driver's emitters, and the figures are those of the landed runs: peak DNL 0.11, 0.18 and 0.31 LSB and peak INL 0.20, 0.29 and 0.45 LSB at tt, slow and fast, over the samples at most 0.464 LSB of DNL (sample 8) and 0.625 LSB of INL (sample 19, the others 0.31 to 0.56), and no D or OVR error in any run. Sample 1 gave the same values to the nanovolt as the landed cell and bench.
+
+The whole `.ci/run` of commit fe264c9, on a clean clone, gave every figure of the table above except the comparator's VCE at fast, 1.3629 V, which the run folder had read before the drop moved. Its frontend_dc had the taps alone as starting levels, and apart from its slow corner it gave the frontend_dc figures above.
+
+## Not landed
+
+frontend_dc's operating point (the DC sweep's first point at -600 mV, every stage limiting, with the unit-by-unit extracted core and self-heating on) failed in one run with each set of starting levels that was tried on this receiver.
+
+| starting levels | result |
+| --- | --- |
+| the ladder taps alone | slow fails (whole `.ci/run` of commit fe264c9), tt, fast and the 20 samples converge |
+| one node a slave latch and the taps | tt, slow and samples 1 to 5 converge, fast fails (the other samples were not run) |
+| both sides of every slave and the taps, as landed | tt, slow, fast and 19 of the 20 samples converge, with the figures above, and sample 8 fails |
+
+Each failure ran through dynamic and true gmin stepping, source stepping and the transient operating point. Which run fails moves with the starting levels, as the stops of clock_stopped moved with the receiver's load in the earlier tries (doc/notes/clock-driver-stopped-vce.md), so the cell was put back to the landed receiver and the benches to their landed starting levels. The next step is an operating point for frontend_dc that does not depend on the clock buffer's state, for example the clock buffer's held levels as starting levels as well.
 
 ## Not covered
 

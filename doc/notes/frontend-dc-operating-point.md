@@ -25,4 +25,6 @@ With the folder try of front-end-mismatch-contributors.md (not kept) bias_loop's
 
 ngspice pays for every nodeset node in each Newton step of the operating point, because it clears the node's row against every other node. The operating point of a mismatch sample took about 1,700 Newton steps at 0.22 s each with the slave latches' 42 nodes and the 16 taps as nodesets, against 0.03 s for a step of the sweep that follows, so the operating point took 395 of the run's 471 s of analysis (sample 1 at tt, ngspice -b on one thread, in a run folder written as signoff writes them).
 
-The sweep reads the masters, which track with the clock held, and the slaves' states do not reach them. With the taps alone as nodesets the operating point of sample 1 took more steps (3,556) at 0.04 s each, 182 s in all, and every value that the bench writes came out within 1.2 nV of the run with the slaves' nodesets, so the figures were the same to every printed digit. The bench now gives the taps alone their starting levels. Its runs over the 20 samples and three corners are listed in the clock receiver's note (doc/notes/clock-receiver-swing.md), where the same runs check the new receiver.
+The sweep reads the masters, which track with the clock held, and the slaves' states do not reach them. With the taps alone as nodesets the operating point of sample 1 took more steps (3,556) at 0.04 s each, 182 s in all, and every value that the bench writes came out within 1.2 nV of the run with the slaves' nodesets. With one node a slave and the taps the run took 393 s of CPU against 480 s with both.
+
+Neither was kept, because with the clock receiver's 0.25 V swing and 1.67k drop (doc/notes/clock-receiver-swing.md) each lost one corner's operating point. With the taps alone the slow corner failed in the whole `.ci/run` of commit fe264c9 (dynamic and true gmin stepping, source stepping and the transient operating point all failed). With one node a slave the slow corner converged, with the figures that the taps alone had given there before the drop moved, and the fast corner failed. With both sides, as landed, mismatch sample 8 failed on that receiver, which was then put back to the landed one. The bench keeps both sides of every slave and the taps, which converge in every run with the landed receiver.
