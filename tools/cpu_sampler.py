@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 TICKS = os.sysconf("SC_CLK_TCK")
-TOOLS = ("ngspice", "vvp", "iverilog", "magic", "netgen", "klayout", "openroad", "yosys")
+TOOLS = ("ngspice", "vvp", "iverilog", "verilator", "cc1plus", "slif_model", "magic", "netgen", "klayout", "openroad", "yosys")
 
 
 def processes(ancestor):
