@@ -250,6 +250,6 @@ That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, so it
 
 ### CI with the smaller receiver swing and the model in Verilator
 
-The whole `.ci/run` of commit fe264c9 (the clock receiver's 0.25 V swing under a 1.67k drop, frontend_dc started from the ladder taps alone, and the model in Verilator) ran on a clean clone with an empty HOME on the same slower kind of machine, with nothing else running on it. It took 6,051 s (101 minutes) of wall time and 521.5 CPU minutes, against 626.0 for commit 7a28289 on this kind of machine. `make build` and the tests took 11.5 minutes, slif.toml's spec stage 4,440 s (4,885 before) and its fault stage 913 s (1,322 before), and signoff/input_core.toml passed beside them. The 23 frontend_dc runs took 94.5 CPU minutes (174.6 before), the model bench's own folders, which hold its Verilator builds and runs, 5.9 CPU minutes over the three corners, and each converter run took 33.1 to 35.2 CPU minutes.
+The whole `.ci/run` of commit fe264c9 (the clock receiver's 0.25 V swing under a 1.67k drop, frontend_dc started from the ladder taps alone, and the model in Verilator) ran on a clean clone with an empty HOME on the same slower kind of machine, with nothing else running on it. It took 6,051 s (101 minutes) of wall time and 521.5 CPU minutes, against 626.0 for commit 7a28289 on this kind of machine. `make build` and the tests took 11.5 minutes, slif.toml's spec stage 4,440 s (4,885 before) and its fault stage 913 s (1,322 before), and signoff/input_core.toml passed beside them. The 23 frontend_dc runs took 94.4 CPU minutes (174.6 before), the model bench's block simulations 12.3 CPU minutes over the three corners, and each converter run took 33.1 to 35.2 CPU minutes. The sampler of that run did not count the model's Verilator builds and runs, which doc/notes/model-verilator.md puts at about 31 s of CPU a corner.
 
 That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because frontend_dc's operating point at slow failed with the taps alone, so dnl, inl and overrange had no figure there. Every other row passed or failed as signoff/pending lists it, every VCE row with at least 37 mV of margin (clock_stopped 1.462 V at slow), the converter benches gave the codes of the landed cell, and all four planted faults were caught. On the new receiver frontend_dc then lost its operating point at fast with one node a slave, and in mismatch sample 8 with both sides, so no set of starting levels was found that holds every run (doc/notes/clock-receiver-swing.md). The receiver and the benches were put back to those of commit f573ec1, with the model in Verilator kept, and the whole `.ci/run` was not run again on that tree.
