@@ -63,27 +63,12 @@ xcmp13 t12 t28 ckp ckn cmp13 avdd dvdd vbh 0 comparator
 xcmp14 t13 t29 ckp ckn cmp14 avdd dvdd vbh 0 comparator
 xcmp15 t14 t30 ckp ckn cmp15 avdd dvdd vbh 0 comparator
 
-* start every slave latch in one state
-* With the clock held each slave latch holds and also has a metastable DC solution.
-* The nodesets hold only if the first Newton solve converges, and after gmin stepping
-* the slaves can end metastable. That does not reach the ring, because with CLKP low
-* the slave's input pair has no tail current.
-.nodeset v(xcmp0.sn)={vdd - 0.25} v(xcmp0.sp)={vdd}
-.nodeset v(xcmp1.sn)={vdd - 0.25} v(xcmp1.sp)={vdd}
-.nodeset v(xcmp2.sn)={vdd - 0.25} v(xcmp2.sp)={vdd}
-.nodeset v(xcmp3.sn)={vdd - 0.25} v(xcmp3.sp)={vdd}
-.nodeset v(xcmp4.sn)={vdd - 0.25} v(xcmp4.sp)={vdd}
-.nodeset v(xcmp5.sn)={vdd - 0.25} v(xcmp5.sp)={vdd}
-.nodeset v(xcmp6.sn)={vdd - 0.25} v(xcmp6.sp)={vdd}
-.nodeset v(xcmp7.sn)={vdd - 0.25} v(xcmp7.sp)={vdd}
-.nodeset v(xcmp8.sn)={vdd - 0.25} v(xcmp8.sp)={vdd}
-.nodeset v(xcmp9.sn)={vdd - 0.25} v(xcmp9.sp)={vdd}
-.nodeset v(xcmp10.sn)={vdd - 0.25} v(xcmp10.sp)={vdd}
-.nodeset v(xcmp11.sn)={vdd - 0.25} v(xcmp11.sp)={vdd}
-.nodeset v(xcmp12.sn)={vdd - 0.25} v(xcmp12.sp)={vdd}
-.nodeset v(xcmp13.sn)={vdd - 0.25} v(xcmp13.sp)={vdd}
-.nodeset v(xcmp14.sn)={vdd - 0.25} v(xcmp14.sp)={vdd}
-.nodeset v(xcmp15.sn)={vdd - 0.25} v(xcmp15.sp)={vdd}
+* start the ladder taps at their nominal levels
+* With the clock receiver's 0.25 V swing the operating point at fast failed, with the
+* slave latches given a state and without, until the taps were given their nominal levels,
+* 25 mV a segment below REFT, as in frontend_dc. The slaves get no state: with CLKP low
+* their input pairs have no tail current, so they do not reach the ring.
+.nodeset v(lt1)={reft - 0.025} v(lt2)={reft - 0.050} v(lt3)={reft - 0.075} v(lt4)={reft - 0.100} v(lt5)={reft - 0.125} v(lt6)={reft - 0.150} v(lt7)={reft - 0.175} v(lt8)={reft - 0.200} v(lt9)={reft - 0.225} v(lt10)={reft - 0.250} v(lt11)={reft - 0.275} v(lt12)={reft - 0.300} v(lt13)={reft - 0.325} v(lt14)={reft - 0.350} v(lt15)={reft - 0.375} v(lt16)={reft - 0.400}
 
 .control
 save v(diff) v(fap) v(fan) v(g8p) v(g8n)

@@ -19,6 +19,16 @@ OVERRANGE_POINTS = [-0.6, -0.45, -0.41, -0.39, 0.39, 0.41, 0.45, 0.6]
 OVERRANGE_THRESHOLD = 0.4
 
 
+def read_transfer(path):
+    """frontend_dc's table: the sweep, every comparator's input and every master's output."""
+    return read_table(path, ["v-sweep", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
+
+
+def master_levels(table):
+    """The 63 transition levels at the masters."""
+    return circular_levels(table["v-sweep"], [table[name] for name in MASTERS])
+
+
 def bits_at(table, names, vd, point):
     return [int(np.interp(point, vd, table[name]) > 0) for name in names]
 
@@ -30,13 +40,13 @@ def point_label(point):
 
 def main():
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.dat"
-    table = read_table(record, ["v-sweep", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
+    table = read_transfer(record)
     vd = table["v-sweep"]
     print(f"read {record}: {len(vd)} points from {vd[0]:.3f} V to {vd[-1]:.3f} V")
 
     # levels at the tracking masters, which count the comparators' own offsets
     try:
-        levels = circular_levels(vd, [table[name] for name in MASTERS])
+        levels = master_levels(table)
         ring_levels = circular_levels(vd, [table[name] for name in RING])
     except ValueError as error:
         raise SystemExit(f"transition levels: {error}")

@@ -190,7 +190,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R32
      - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
      - major
-     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and about 1.47 V in the running converter at slow (R39). A receiver with cascodes, a 0.23 V load drop and a 0.25 V swing takes the driver down by about 0.3 V and passed every VCE row of a whole CI run, but its devices moved the fixed-seed mismatch draws, on which one sample set OVR wrong beyond full scale (R33), so it is not landed (doc/notes/clock-driver-margin.md). A 0.25 V swing under a 1.67k shared drop, which keeps every draw, gave 1.414, 1.462 and 1.430 V in clock_stopped and at least 37 mV of margin in every VCE row of the whole CI run of commit fe264c9, but frontend_dc's operating point then failed at slow, at fast or in sample 8 with each set of starting levels tried, so it is not landed either (doc/notes/clock-receiver-swing.md). Open, pending with its figures.
+     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and about 1.47 V in the running converter at slow (R39). A receiver with cascodes, a 0.23 V load drop and a 0.25 V swing takes the driver down by about 0.3 V and passed every VCE row of a whole CI run, but its devices moved the fixed-seed mismatch draws, on which one sample set OVR wrong beyond full scale (R33), so it is not landed (doc/notes/clock-driver-margin.md). A 0.25 V swing under a 1.67k shared drop, which keeps every draw, gave 1.414, 1.462 and 1.430 V in clock_stopped and at least 37 mV of margin in every VCE row of the whole CI run of commit fe264c9, but frontend_dc's operating point then failed at slow, at fast or in sample 8 with each set of starting levels tried. Fixed with that receiver once frontend_dc also starts the clock buffer at its held levels: its three corners and 20 samples then converged with the figures of before, and the slave latches need no starting state (doc/notes/clock-receiver-swing.md, doc/notes/frontend-dc-operating-point.md).
      - clock_stopped, clock_buffer, comparator, converter_sine and converter_ramp at every corner.
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
@@ -205,7 +205,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R35
      - model_agreement compared the model's transition levels with the levels of the very DC sweep from which the model was fitted, so an error in that deck moved both sides alike.
      - major
-     - Not fixed yet. frontend_dc's own deck run inside the model bench at tt gave 0.056 LSB with the core unit by unit, but the unit-by-unit core is one more cell for signoff to prepare in the ring fault's copy, which CI's time cannot take on the slower machine, and with the merged core that deck's operating point at -0.6 V fails on the landed receiver (doc/notes/model-agreement-frontend-dc.md).
+     - The model bench runs frontend_dc's own deck at tt on the merged core of its cells, beside the block simulations, and takes transition_error_lsb against its masters; no fit reads that table. With the clock buffer's held levels among the deck's starting levels its operating point converges on the merged core, in about 60 s, and the model lies within 0.059 LSB of it (0.0614 LSB of its own DC sweep) (doc/notes/model-agreement-frontend-dc.md).
      - model_agreement at tt.
    * - R36
      - The folder sweep cannot show an effect of gain, because the model has no mismatch and no noise and the sweep holds nothing fixed.
@@ -230,7 +230,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R40
      - CI left 4.5 of its 120 minutes on a machine of this class two times slower than the landing's, and any cost of the step study would take it past its limit.
      - blocker
-     - Not met. Each slave latch is held by one .ic node in place of two, which takes about a quarter off each converter operating point, and the converter benches step by up to 100 ps between edges, but the pacer still adds about 24 % of time points to each converter run. The CI run of commit 7a28289 on the slower machine took 6,839 s and 626.0 CPU minutes, against 611 for 8c0a6b5 on another machine of this class. Since then the model runs in Verilator with the same codes, which takes its model runs from about 530 to 31 s of CPU a corner and shortens the ring fault's run at the end of CI (doc/notes/model-verilator.md). The CI run of commit fe264c9 on the slower machine took 6,051 s and 521.5 CPU minutes with that and with frontend_dc started from the ladder taps alone (94.4 CPU minutes for its 23 runs against 174.6), but the taps alone lost frontend_dc's operating point at slow with the receiver of that commit, so the bench keeps its starting levels and its cost (doc/notes/frontend-dc-operating-point.md). Still not met: CI takes about 100 minutes on this machine, not 60. The CI wall time and CPU minutes are recorded in the README, run by run.
+     - Not met. Each slave latch is held by one .ic node in place of two, which takes about a quarter off each converter operating point, and the converter benches step by up to 100 ps between edges, but the pacer still adds about 24 % of time points to each converter run. The CI run of commit 7a28289 on the slower machine took 6,839 s and 626.0 CPU minutes, against 611 for 8c0a6b5 on another machine of this class. Since then the model runs in Verilator with the same codes, which takes its model runs from about 530 to 31 s of CPU a corner and shortens the ring fault's run at the end of CI (doc/notes/model-verilator.md). The CI run of commit fe264c9 on the slower machine took 6,051 s and 521.5 CPU minutes with that and with frontend_dc started from the ladder taps alone (94.4 CPU minutes for its 23 runs against 174.6), but the taps alone lost frontend_dc's operating point at slow with the receiver of that commit. With the clock buffer's held levels added to the taps' and no slave state, frontend_dc's 23 runs all converged, in 107.5 CPU minutes of ngspice by hand, and the bench keeps those starting levels (doc/notes/frontend-dc-operating-point.md). Still not met: CI takes about 100 minutes on this machine, not 60. The CI wall time and CPU minutes are recorded in the README, run by run.
      - CI's wall time and CPU minutes in the README.
    * - R41
      - With the folder pairs doubled for INL, the coarse lead reaches 427 ps at slow, past the encoder's 8 LSB of coarse margin at a full-scale 97 MHz input.

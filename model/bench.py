@@ -12,8 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from slif import circular_levels, enob, read_table  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from post_frontend_dc import master_levels, read_transfer  # noqa: E402
+from slif import IDEAL_LSB, enob, read_table  # noqa: E402
 
 from model import characterise, converter_sine, decks, measure, parameters, runner  # noqa: E402
 
@@ -127,7 +130,7 @@ def model_run(executable, folder, name, stimulus):
     return runner.run_model(executable, folder / name, name, **stimulus)
 
 
-def figures(folder, corner, params, dc):
+def figures(folder, corner, params, dc, transfer):
     """Run the model on every stimulus, side by side, and print its figures."""
     executable = runner.compile_model(params, folder)
     reads = FIRST_READ + RECORD
@@ -141,7 +144,7 @@ def figures(folder, corner, params, dc):
         "converter_sine": dict(mode="sine", reads=converter_sine.FIRST + converter_sine.COUNT,
                                **converter_sine.STIMULUS),
     }
-    # transition levels against the transistors' at the masters, from a slow ramp
+    # transition levels from a slow ramp
     if corner == "tt":
         stimuli["ramp"] = dict(mode="ramp", start=-0.5, stop=0.5, reads=1024, margins=True)
     results = side_by_side({name: (model_run, executable, folder, name, stimulus)
@@ -168,13 +171,42 @@ def figures(folder, corner, params, dc):
     if corner == "tt":
         _, _, margins = results["ramp"]
         model_levels = measure.levels_from_margins(margins)
-        masters = circular_levels(dc["v-sweep"], [dc[f"m{j}"] for j in range(16)])
-        error = (model_levels - masters) / 0.0125
-        worst = int(np.argmax(np.abs(error)))
-        print(f"model: worst transition {worst + 1}, {error[worst]:+.3f} LSB")
-        (folder / "levels.json").write_text(json.dumps({"model": model_levels.tolist(),
-                                                         "transistor": masters.tolist()}) + "\n")
+
+        # read frontend_dc's levels as its post script does
+        path = collect(transfer)
+        try:
+            masters = master_levels(read_transfer(path))
+        except ValueError as error:
+            raise SystemExit(f"{path}: transition levels: {error}")
+        worst, error = worst_transition(model_levels, masters)
+        print(f"model: against frontend_dc, worst transition {worst}, {error:+.3f} LSB")
+
+        # compare with the fitted DC sweep, for reference only
+        own = master_levels(dc)
+        worst, error = worst_transition(model_levels, own)
+        print(f"model: against its own DC sweep, worst transition {worst}, {error:+.3f} LSB, "
+              f"largest {measure.transition_error(model_levels, own):.4f} LSB")
+
+        (folder / "levels.json").write_text(json.dumps({"model": model_levels.tolist(), "transistor": masters.tolist(),
+                                                         "dc_sweep": own.tolist()}) + "\n")
         print(f"transition_error_lsb = {measure.transition_error(model_levels, masters):.4f}")
+
+
+def collect(future):
+    """The table of a simulation started in the background, or stop the bench."""
+    try:
+        path, seconds = future.result()
+    except RuntimeError as error:
+        raise SystemExit(str(error))
+    print(f"frontend_dc: done in {seconds:.0f} s")
+    return path
+
+
+def worst_transition(model_levels, transistor_levels):
+    """The transition (1 to 63) farthest from the transistors' level, and its error in LSB."""
+    error = (np.asarray(model_levels) - np.asarray(transistor_levels)) / IDEAL_LSB
+    worst = int(np.argmax(np.abs(error)))
+    return worst + 1, float(error[worst])
 
 
 def main():
@@ -184,9 +216,17 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"model bench at {corner} in {folder}")
 
-    tables = simulate_blocks(folder)
-    params, dc = fit(folder, tables, dvdd)
-    figures(folder, corner, params, dc)
+    # start frontend_dc's deck at tt
+    # It starts with the block simulations and is collected only after the model's runs, so it
+    # shares the cores with them. No fit reads its table. A failure elsewhere stops the bench
+    # only once this run has ended.
+    with ThreadPoolExecutor(max_workers=1) as background:
+        transfer = None
+        if corner == "tt":
+            transfer = background.submit(simulate, folder, "frontend_dc", decks.frontend_dc(), "transfer.dat")
+        tables = simulate_blocks(folder)
+        params, dc = fit(folder, tables, dvdd)
+        figures(folder, corner, params, dc, transfer)
 
     # own CPU time with every child
     own = resource.getrusage(resource.RUSAGE_SELF)

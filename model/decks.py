@@ -27,6 +27,27 @@ def header(title):
     ]
 
 
+def frontend_dc():
+    """frontend_dc's own deck, behind the header and the cells that signoff puts before a plain deck.
+
+    The deck's core is the merged one of the model's cells. Without mismatch it gives the unit
+    netlist's codes, and a unit-by-unit core would be one more cell for signoff to prepare in
+    every planted fault's copy.
+    """
+    title, *body = (ROOT / "benches" / "frontend_dc.spice").read_text().splitlines()
+    core = [line for line in body if line.startswith("xcore ") and line.endswith(" input_core_units")]
+    if len(core) != 1:
+        raise SystemExit("benches/frontend_dc.spice: no single xcore line on input_core_units")
+    body = [line.removesuffix("_units") if line in core else line for line in body]
+    return "\n".join([
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *body,
+        "",
+    ])
+
+
 def supplies():
     return [
         "* supplies and reference, as in the converter benches",

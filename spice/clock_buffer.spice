@@ -7,15 +7,17 @@
 
 * receiver
 * The inputs sit near 1.6 V whatever AVDD is, so the emitters stay near 0.9 V. The shared
-* 1.62k takes 0.49 V off the collectors. With Nx=2 for a lower Vbe, the receiver stays
-* under 1.45 V of VCE at 2.7 V and -20 C, where its emitters sit lowest, and the driver,
-* whose VCE grows by what the receiver's loses, under 1.47 V.
+* 1.67k takes 0.50 V off the collectors. That drop splits the VCE budget between the
+* receiver, highest at 2.7 V and -20 C where its emitters sit lowest, and the driver, whose
+* VCE grows by what the receiver's loses and peaks as a stopped clock's pins become equal.
+* With Nx=2 for a lower Vbe, each stays near 1.46 V.
 xqr1 rn CLKINP re VSS npn13G2 Nx=2 selft=0
 xqr2 rp CLKINN re VSS npn13G2 Nx=2 selft=0
-xrr0 AVDD rt VSS rppd w=1u l=5.98u
-* 1.17k at 300 uA, a 0.35 V swing
-xrr1 rt rn VSS rppd w=1u l=4.22u
-xrr2 rt rp VSS rppd w=1u l=4.22u
+xrr0 AVDD rt VSS rppd w=1u l=6.24u
+* 0.82k at 300 uA, a 0.25 V swing, which still switches the driver's 400 uA fully at 85 C.
+* As the pins become equal, half the swing adds to the off driver's VCE for about 30 ps.
+xrr1 rt rn VSS rppd w=1u l=2.90u
+xrr2 rt rp VSS rppd w=1u l=2.90u
 * 300 uA tail, Nx=3 over 1.17k at the reference's current density
 xqr3 re VBH rr VSS npn13G2 Nx=3 selft=0
 xrr3 rr VSS VSS rppd w=2u l=8.71u

@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, slave_holds, step_pacer, supplies, top_copy, write
+from gen_converter_benches import FINE, PORTS, slave_holds, step_pacer, supplies, tap_levels, top_copy, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,6 +55,10 @@ def bias_loop():
         "",
         "* Each ac run finds its own operating point. VCAS is a resistor line with a sink on VBH,",
         "* so it is no loop of its own.",
+        "* With the receiver's 0.25 V swing every ac operating point at tt failed until each slave",
+        "* latch got a state and the ladder taps their nominal levels as the starting guess.",
+        *slave_holds(".nodeset"),
+        tap_levels(),
         ".option klu",
         ".save " + " ".join(f"v({loop}_sense) i(vprobe_{loop})" for loop in LOOPS),
         ".control",
@@ -141,6 +145,9 @@ def clock_stopped():
         "* at some of them at tt and fast; in a slow transient each latch settles as it would",
         "* when a clock stops (doc/notes/clock-stopped-sweep.md).",
         *slave_holds(),
+        "* With the receiver's 0.25 V swing the operating point at fast failed until the ladder",
+        "* taps were given their nominal levels as the starting guess, as in frontend_dc.",
+        tap_levels(),
         "",
         "* With the default trtol the step doubled from 4 to 34 ps through the instant after a move",
         "* at which every master regenerates at once, and at fast Newton then failed from a point",

@@ -100,8 +100,8 @@ def slave_holds(directive=".ic", both_sides=False):
     """Lines that put every comparator's slave latch in one stable state for the operating point.
 
     One side holds a latch, and ngspice pays for every forced node in every Newton step of
-    the operating point, so the .ic holds name one node a latch. The DC sweeps' nodesets keep
-    both sides, as their mismatch samples were shown to converge with them.
+    the operating point, so the .ic holds name one node a latch. The model's DC sweep keeps
+    nodesets on both sides.
     """
     return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}}" + (f" v(xslif.{name}.sp)={{vdd}}" if both_sides else "")
             for name in comparators()]
@@ -110,6 +110,20 @@ def slave_holds(directive=".ic", both_sides=False):
 def tap_levels():
     """A .nodeset line with every ladder tap at its nominal level, 25 mV a segment below REFT."""
     return ".nodeset " + " ".join(f"v(xslif.lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17))
+
+
+def clock_held_levels():
+    """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
+
+    The levels follow from the cell's drops: 0.50 V shared by the receiver, its 0.25 V swing
+    on the side that conducts, the driver's 0.30 V swing and about 0.85 V of Vbe a follower.
+    """
+    levels = {
+        "xclock.rt": "{vdd - 0.50}", "xclock.rn": "{vdd - 0.50}", "xclock.rp": "{vdd - 0.75}",
+        "xclock.re": "0.9", "xclock.dn": "{vdd}", "xclock.dp": "{vdd - 0.30}",
+        "xclock.de": "{vdd - 1.35}", "ckp": "{vdd - 1.15}", "ckn": "{vdd - 0.85}",
+    }
+    return ".nodeset " + " ".join(f"v(xslif.{node})={level}" for node, level in levels.items())
 
 
 def step_pacer(period, delay, width, capacitance):
@@ -253,14 +267,20 @@ def frontend_dc():
         "* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge",
         "* by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.",
         ".option klu rshunt=1e10",
-        "* With the clock held every slave latch is bistable, so each gets a state to start from.",
         "* With the extracted, self-heated input core one mismatch sample's operating point failed,",
         "* with 'singular matrix' at the internal node of the 12.5 ohm ladder segment next to the",
-        "* sink, until the taps were also given their nominal levels (25 mV a segment below REFT) as",
+        "* sink, until the taps were given their nominal levels (25 mV a segment below REFT) as",
         "* the starting guess. The samples and corners that converged without these starting levels",
         "* gave the same figures with them (doc/notes/frontend-dc-operating-point.md).",
-        *slave_holds(".nodeset", both_sides=True),
+        "* The clock buffer starts at its held levels too. Without them one corner or sample",
+        "* failed every fallback of the operating point with the 0.25 V receiver swing, and which",
+        "* one moved with each set of starting levels; with them the three corners and the 20",
+        "* samples converged (doc/notes/frontend-dc-operating-point.md).",
+        "* The slave latches get no starting state. ngspice pays for every nodeset node in each",
+        "* Newton step of the operating point, and the slaves' 42 nodes doubled the operating",
+        "* point's CPU time, while the masters, which the sweep reads, came out the same.",
         tap_levels(),
+        clock_held_levels(),
         ".control",
         "dc vd -0.6 0.6 2.5m",
         "",

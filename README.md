@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The rows that name the step study's options or the step pacer come instead from ngspice runs of the decks of commit 24eba4e at each corner, in run folders written as signoff writes them, because those benches now resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). Those converged figures are up to 22 mV higher than the landed settings read. The rows that name the Verilator runs come from `model/bench.py` run at each corner on the same netlists, in folders set up as signoff sets them, with the model in Verilator (doc/notes/model-verilator.md). Its figures equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. The circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The rows that name the CI run of commit fe264c9 come instead from the whole `.ci/run` of that commit on a clean clone. Its circuit and benches are this tree's, with the clock receiver's 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md), the step study's options and step pacer, which resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md), and the model in Verilator (doc/notes/model-verilator.md), except frontend_dc's starting levels and the model bench's agreement figure: that run started frontend_dc from the ladder taps alone, and its slow operating point failed. With the clock buffer's held levels added, this tree's frontend_dc deck gave the figures of the frontend_dc rows at the three corners and in the 20 samples, to the printed digit of its post script, in ngspice runs in run folders written as signoff writes them (doc/notes/frontend-dc-operating-point.md). The row that names the model run at tt comes from `model/bench.py` of this tree run at tt on the same netlists, in a folder set up as signoff sets it; it compares the model's levels with those of frontend_dc's own deck on the merged core, run beside the block simulations, which no fit reads (doc/notes/model-agreement-frontend-dc.md). The figures of the run of 8b469b8 equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. Apart from the clock receiver's loads, the circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -22,26 +22,26 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.44 V |
+| highest npn VCE (converter_sine, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model, Verilator runs) | model | 32 dB at every corner | 33.44 dB | 32.02 dB | 34.79 dB |
-| ENOB, 99.95 MHz, 4096 samples (model, Verilator runs) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.47, missed |
-| model transition levels against the levels at the masters (model, Verilator runs) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
+| highest npn VCE (converter_ramp, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
+| model transition levels against the levels at the masters of frontend_dc's deck (model, model run at tt) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped, step study options) | extracted core | 1.5 V (own row) | 1.45 V | 1.502 V, missed | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped, step study options) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
-| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator, step pacer) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator, step pacer) | schematic | 1.5 V | 1.42 V | 1.47 V | 1.37 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, step pacer) | schematic | 1.5 V (own row) | 1.47 V | 1.47 V | 1.48 V |
+| bias loop phase margin, least of VBH and VBL (bias_loop, CI run of commit fe264c9) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
+| highest npn VCE at power-up and power-down (powerup, CI run of commit fe264c9) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| comparator wrong decisions at +/-15 mV (comparator, CI run of commit fe264c9) | schematic | 0 | 0 | 0 | 0 |
+| comparator delay after the sampling edge (comparator, CI run of commit fe264c9) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator, CI run of commit fe264c9) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, CI run of commit fe264c9) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE at the corner (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
@@ -139,7 +139,7 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | bias_loop | loop gain of the VBH and VBL reference loops by Tian's method, broken at the reference bases, with the whole converter on the lines; crossover and margin of each, and phase_margin_deg |
 | powerup | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of the datasheet, clock parked, at most 5 ns a step, each state at full AVDD held 50 ns; vce_max_v overall and for each order |
 | clock_stopped | whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, 60 ns a state with 50 ps moves; vce_max_v over the run, VBH in each state and its deviation from the two running phases |
-| model | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Verilator; prints sndr_db (97 MHz, 4096 samples), enob_nyquist and, at tt, transition_error_lsb against the masters' levels of its own DC sweep |
+| model | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Verilator; prints sndr_db (97 MHz, 4096 samples), enob_nyquist and, at tt, transition_error_lsb against the masters' levels of frontend_dc's own deck on the merged core, which it runs beside the block simulations and no fit reads |
 | encoder_tb | command bench (benches/encoder_tb.py, benches/encoder_tb.sv): the model's front end with its nominal parameters drives rtl/encoder.sv through ramps and sines, with single and double bubbles around the ring and across its wrap, bubbles next to the edge, coarse bits shifted up to 7.9 LSB either way, inputs to twice full scale and a reset in the middle of a record; every word is checked against the code of the input at its sampling edge, from the model's own transition levels; prints words_checked and failures |
 | encoder_reset | command bench (benches/encoder_reset.sv): the encoder alone in Icarus, RST_N low from time zero while the clock is unknown for 1 ns and then runs, released between clock edges and later pulsed low for 0.8 ns between two edges; every input is unknown until 0.2 ns before the falling edge that takes the first valid word (the one sampled on the second rising edge after the release), and again for the words that the pulse clears. D and OVR are read 0.5 ns after each fall of RST_N and after every rising edge; every word before the first valid one must read 0 with OVR low, and none after it may hold X or Z (42 and 40 words); prints unknown_outputs, the count of bits that break either rule, with bits_not_cleared, bits_unknown and the words read |
 | encoder_flow | command bench (flow/run_flow.py): the stock OpenROAD flow on rtl/encoder.sv, then typical power from the routed netlist and parasitics; prints route_violations, setup_slack_ns and hold_slack_ns (the worse of the slow and fast corners), power_mw and area_um2 |
@@ -252,4 +252,4 @@ That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, so it
 
 The whole `.ci/run` of commit fe264c9 (the clock receiver's 0.25 V swing under a 1.67k drop, frontend_dc started from the ladder taps alone, and the model in Verilator) ran on a clean clone with an empty HOME on the same slower kind of machine, with nothing else running on it. It took 6,051 s (101 minutes) of wall time and 521.5 CPU minutes, against 626.0 for commit 7a28289 on this kind of machine. `make build` and the tests took 11.5 minutes, slif.toml's spec stage 4,440 s (4,885 before) and its fault stage 913 s (1,322 before), and signoff/input_core.toml passed beside them. The 23 frontend_dc runs took 94.4 CPU minutes (174.6 before), the model bench's block simulations 12.3 CPU minutes over the three corners, and each converter run took 33.1 to 35.2 CPU minutes. The sampler of that run did not count the model's Verilator builds and runs, which doc/notes/model-verilator.md puts at about 31 s of CPU a corner.
 
-That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because frontend_dc's operating point at slow failed with the taps alone, so dnl, inl and overrange had no figure there. Every other row passed or failed as signoff/pending lists it, every VCE row with at least 37 mV of margin (clock_stopped 1.462 V at slow), the converter benches gave the codes of the landed cell, and all four planted faults were caught. On the new receiver frontend_dc then lost its operating point at fast with one node a slave, and in mismatch sample 8 with both sides, so no set of starting levels was found that holds every run (doc/notes/clock-receiver-swing.md). The receiver and the benches were put back to those of commit f573ec1, with the model in Verilator kept, and the whole `.ci/run` was not run again on that tree.
+That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because frontend_dc's operating point at slow failed with the taps alone, so dnl, inl and overrange had no figure there. Every other row passed or failed as signoff/pending lists it, every VCE row with at least 37 mV of margin (clock_stopped 1.462 V at slow), the converter benches gave the codes of the landed cell, and all four planted faults were caught. On the new receiver frontend_dc then lost its operating point at fast with one node a slave, and in mismatch sample 8 with both sides, so no set of starting levels was found that holds every run (doc/notes/clock-receiver-swing.md). The receiver and the benches were put back to those of commit f573ec1, with the model in Verilator kept (commit 69b060b), and its CI passed in 4,903 s on the machine that ran it. The receiver is now landed again, with the clock buffer's held levels among frontend_dc's starting levels (doc/notes/frontend-dc-operating-point.md).

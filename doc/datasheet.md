@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8b469b8 on a clean clone. Its analog figures equal those of the CI run of commit 84bd62d, figure for figure, except those of the four benches whose ring is now loaded by the comparator cells (ring_delay, folder_knee, stage_headroom and frontend_ac). The rows that name the step study's options or the step pacer come instead from ngspice runs of the decks of commit 24eba4e at each corner, in run folders written as signoff writes them, because those benches now resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). Those converged figures are up to 22 mV higher than the landed settings read. The rows that name the Verilator runs come from `model/bench.py` run at each corner on the same netlists, in folders set up as signoff sets them, with the model in Verilator (doc/notes/model-verilator.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8b469b8 on a clean clone. Its analog figures equal those of the CI run of commit 84bd62d, figure for figure, except those of the four benches whose ring is now loaded by the comparator cells (ring_delay, folder_knee, stage_headroom and frontend_ac). The rows that name the CI run of commit fe264c9 come instead from the whole `.ci/run` of that commit on a clean clone. Its circuit and benches are this release's, with the clock receiver's 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md), the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md), and the model in Verilator, except frontend_dc's starting levels and the model bench's agreement figure. With the clock buffer's held levels added to those starting levels, frontend_dc's deck gave the figures of the frontend_dc rows at the three corners and in the 20 samples, in ngspice runs in run folders written as signoff writes them (doc/notes/frontend-dc-operating-point.md). The row that names the model run at tt comes from the model bench of this release run at tt on the same netlists, against the levels of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -60,7 +60,7 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. With the step options of the step study the run reaches its end at every corner, and every state holds VBH to within 0.001 mV. At slow the clock driver reaches 1.502 V of VCE as the pins become equal, over the 1.5 V limit, which signoff/pending lists. At 2.7 V and -20 C, which no corner combines with a stopped clock, a short stopped-clock deck gives about 1.53 V on the clock receiver with both pins parked at 1.45 V (doc/notes/clock-receiver-swing.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. The run reaches its end at every corner, and every state holds VBH to within 0.001 mV. The highest VCE, 1.462 V at slow, is the clock driver's as the pins become equal (the CI run of commit fe264c9). At 2.7 V and -20 C, which no corner combines with a stopped clock, a short stopped-clock deck gives about 1.53 V on the clock receiver with both pins parked at 1.45 V, so do not park the clock at its lowest levels there (doc/notes/clock-receiver-swing.md).
 
 ## Performance
 
@@ -72,26 +72,26 @@ Every limit is the specification's, and rows marked "design target" are the proj
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.44 V |
+| highest npn VCE (converter_sine, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp, step study options) | extracted core | 1.5 V | 1.42 V | 1.47 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model, Verilator runs) | model | 32 dB at every corner | 33.44 dB | 32.02 dB | 34.79 dB |
-| ENOB, 99.95 MHz, 4096 samples (model, Verilator runs) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.47, missed |
-| model transition levels against the levels at the masters (model, Verilator runs) | model against extracted core | 0.2 LSB at tt | 0.061 LSB | | |
+| highest npn VCE (converter_ramp, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
+| model transition levels against the levels at the masters of frontend_dc's deck (model, model run at tt) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped, step study options) | extracted core | 1.5 V (own row) | 1.45 V | 1.502 V, missed | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped, step study options) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
-| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator, step pacer) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator, step pacer) | schematic | 1.5 V | 1.42 V | 1.47 V | 1.37 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, step pacer) | schematic | 1.5 V (own row) | 1.47 V | 1.47 V | 1.48 V |
+| bias loop phase margin, least of VBH and VBL (bias_loop, CI run of commit fe264c9) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
+| highest npn VCE at power-up and power-down (powerup, CI run of commit fe264c9) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| comparator wrong decisions at +/-15 mV (comparator, CI run of commit fe264c9) | schematic | 0 | 0 | 0 | 0 |
+| comparator delay after the sampling edge (comparator, CI run of commit fe264c9) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator, CI run of commit fe264c9) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, CI run of commit fe264c9) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
 | least gain-stage input VCE at the corner (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |

@@ -64,7 +64,7 @@ The model bench is the `model` bench of signoff/slif.toml. Run it at one corner 
 
     signoff sim signoff/slif.toml model --corner tt
 
-It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters of its own DC sweep), and `cpu_s`, its own CPU time with every child. The four block simulations run side by side, and so do the model's runs on its stimuli, each in a folder of its own under the run folder (resistors, timing, dc and tran; sine, nyquist, converter_sine and, at tt, ramp), so that a corner takes about the time of its longest simulation twice over. The run folder keeps every deck, log and table in those folders, and the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`) at its top.
+It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters of frontend_dc's own deck on the merged core, which the bench runs beside its block simulations and no fit reads, so that an error in the fitted DC sweep cannot move both sides alike), and `cpu_s`, its own CPU time with every child. The four block simulations (and, at tt, frontend_dc's deck) run side by side, and so do the model's runs on its stimuli, each in a folder of its own under the run folder (resistors, timing, dc and tran; sine, nyquist, converter_sine and, at tt, ramp), so that a corner takes about the time of its longest simulation twice over. The run folder keeps every deck, log and table in those folders, and the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`) at its top.
 
 The make targets run the model alone on the parameters stored in `model/parameters/tt.json` (pass `--params` to the scripts for another set). `model/parameters/tt.json`, `slow.json` and `fast.json` are the `model_params.json` files of the three bench runs in the results below, so copy a new run's file there when the circuit changes:
 
@@ -91,7 +91,7 @@ The whole `signoff sim` took 11.9, 12.6 and 10.9 minutes of wall time at tt, slo
 
 The slow corner meets the 32 dB row by 0.02 dB, so it has no margin. Near Nyquist the coarse channel is close to its own limit at slow as well. In the transistor transient that the bench fits to (97 MHz, 0.78 V pp), the fine comparator inputs cross 522 ps (tt) and 582 ps (slow) after the input bases cross their levels, with a spread of 387 to 719 ps at tt and 406 to 892 ps at slow, while C24 and C40 cross 168 and 185 ps after theirs. At the input's slope near Nyquist, 0.4 ns is about 8 LSB, the encoder's coarse margin. An earlier bench run at slow, whose coarse comparator offsets came out 3.4 to 3.7 mV from a cruder reading of the masters' crossings (since replaced, doc/notes/model-comparator-offset.md), gave 2 codes of 4096 that were 32 codes off near Nyquist and 27.6 dB there. This is the same lead that the coarse_delay_match row of frontend_ac misses (289 and 316 ps at 100 MHz, small signal), seen here at full scale.
 
-At tt the model's transition levels, from a slow ramp of 1024 samples over +/-0.5 V, lie within 0.061 LSB of the transistor levels at the masters (0.025 LSB rms, worst at transition 63). The model's levels give a peak DNL of 0.100 LSB and a peak INL of 0.201 LSB, against 0.112 and 0.193 LSB from the masters of the same DC sweep.
+At tt the model's transition levels, from a slow ramp of 1024 samples over +/-0.5 V, lie within 0.061 LSB of the transistor levels at the masters (0.025 LSB rms, worst at transition 63). Against the masters of frontend_dc's own deck, run in the bench beside the block simulations, they lie within 0.059 LSB (worst at transition 63), and within 0.0614 LSB of its own DC sweep, in a run of `model/bench.py` at tt with the 0.25 V clock receiver (288.6 s of CPU with every child, the deck 60 s of it in wall time). The model's levels give a peak DNL of 0.100 LSB and a peak INL of 0.201 LSB, against 0.112 and 0.193 LSB from the masters of the same DC sweep.
 
 What costs SNDR at 97 MHz was found by running the tt parameter set with one effect removed at a time (4096 samples at 97.02 MHz, with `model/pool.py` on three workers; not a make target):
 

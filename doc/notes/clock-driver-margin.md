@@ -105,4 +105,4 @@ The operating points converged at every corner. With the fault patch the clock_b
 
 The cascoded receiver was committed and run through one whole `.ci/run` on a clean clone (commit 7a28289). Every VCE row passed there with the margin above, clock_stopped ran to its end at every corner, and the converter, bias and model figures stayed where they were (ENOB 5.669, 5.792 and 5.879, model SNDR at 97 MHz 33.435, 32.029 and 34.811 dB). The new devices draw mismatch values, so the fixed-seed set was drawn anew from the clock buffer on, which takes in the fine and overrange comparators. On the new draws sample 9 of frontend_dc put the first transition below -390 mV and left OVR low at +410 mV (ovr_errors = 1), which fails the overrange_mismatch row that the landed draws meet, and the peak INL over the set moved from sample 19 to sample 13 at 0.6249 LSB. This is review finding R33, the overrange thresholds that follow the ladder's span, and it is not a fault of the receiver. The cell was put back to the landed receiver, and the change waits for the overrange span to be set more accurately, so that every seed set holds the row.
 
-A receiver that keeps its devices, with a 0.25 V swing under a 1.67k shared drop, keeps every mismatch draw and gave the driver its margin at the corners, but it is not landed either, because frontend_dc's operating point failed in one run with each set of starting levels tried (doc/notes/clock-receiver-swing.md).
+A receiver that keeps its devices, with a 0.25 V swing under a 1.67k shared drop, keeps every mismatch draw and gave the driver its margin at the corners, and it is landed, with frontend_dc's deck starting the clock buffer at its held levels, after its operating point had failed in one run with each set of starting levels tried before (doc/notes/clock-receiver-swing.md).

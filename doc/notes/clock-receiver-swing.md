@@ -1,6 +1,6 @@
 # Clock receiver swing and drop
 
-This change gives the clock receiver pair (xqr1, xqr2) 0.82k loads, a 0.25 V swing at its 300 uA tail, under a shared 1.67k drop from AVDD. The smaller swing takes the clock driver's VCE peak down, and the larger drop gives part of that back so that the receiver itself keeps its margin at 2.7 V and -20 C. It passed every VCE row with at least 37 mV of margin in a whole `.ci/run`, but it is not landed, because no set of frontend_dc's starting levels that was tried holds that bench's operating point in every run with it (see the end of this note).
+This change gives the clock receiver pair (xqr1, xqr2) 0.82k loads, a 0.25 V swing at its 300 uA tail, under a shared 1.67k drop from AVDD. The smaller swing takes the clock driver's VCE peak down, and the larger drop gives part of that back so that the receiver itself keeps its margin at 2.7 V and -20 C. It passed every VCE row with at least 37 mV of margin in a whole `.ci/run`. It was first taken out again, because no set of frontend_dc's starting levels that was tried held that bench's operating point in every run with it, and it is landed now with the clock buffer's held levels among those starting levels (see the end of this note).
 
 ## Cause
 
@@ -54,7 +54,7 @@ frontend_dc ran in run folders at the three corners and on the 20 samples with t
 
 The whole `.ci/run` of commit fe264c9, on a clean clone, gave every figure of the table above except the comparator's VCE at fast, 1.3629 V, which the run folder had read before the drop moved. Its frontend_dc had the taps alone as starting levels, and apart from its slow corner it gave the frontend_dc figures above.
 
-## Not landed
+## frontend_dc's operating point
 
 frontend_dc's operating point (the DC sweep's first point at -600 mV, every stage limiting, with the unit-by-unit extracted core and self-heating on) failed in one run with each set of starting levels that was tried on this receiver.
 
@@ -64,7 +64,13 @@ frontend_dc's operating point (the DC sweep's first point at -600 mV, every stag
 | one node a slave latch and the taps | tt, slow and samples 1 to 5 converge, fast fails (the other samples were not run) |
 | both sides of every slave and the taps, as landed | tt, slow, fast and 19 of the 20 samples converge, with the figures above, and sample 8 fails |
 
-Each failure ran through dynamic and true gmin stepping, source stepping and the transient operating point. Which run fails moves with the starting levels, as the stops of clock_stopped moved with the receiver's load in the earlier tries (doc/notes/clock-driver-stopped-vce.md), so the cell was put back to the landed receiver and the benches to their landed starting levels. The next step is an operating point for frontend_dc that does not depend on the clock buffer's state, for example the clock buffer's held levels as starting levels as well.
+Each failure ran through dynamic and true gmin stepping, source stepping and the transient operating point. Which run fails moves with the starting levels, as the stops of clock_stopped moved with the receiver's load in the earlier tries (doc/notes/clock-driver-stopped-vce.md), so the cell was first put back to the landed receiver and the benches to their landed starting levels (commit ca31b17).
+
+| starting levels | result |
+| --- | --- |
+| the taps and the clock buffer's held levels, no slave state | tt, slow, fast and the 20 samples converge, every printed figure equal to the runs above |
+
+With the clock buffer's nine held levels added to the taps' (doc/notes/frontend-dc-operating-point.md), the runs that had failed converged as well, and the 23 runs took 107.5 CPU minutes. The receiver is landed with that bench; bias_loop, clock_stopped and folder_knee keep the starting levels given above, with which they passed at every corner in the CI run of commit fe264c9.
 
 ## Not covered
 

@@ -27,4 +27,14 @@ ngspice pays for every nodeset node in each Newton step of the operating point, 
 
 The sweep reads the masters, which track with the clock held, and the slaves' states do not reach them. With the taps alone as nodesets the operating point of sample 1 took more steps (3,556) at 0.04 s each, 182 s in all, and every value that the bench writes came out within 1.2 nV of the run with the slaves' nodesets. With one node a slave and the taps the run took 393 s of CPU against 480 s with both.
 
-Neither was kept, because with the clock receiver's 0.25 V swing and 1.67k drop (doc/notes/clock-receiver-swing.md) each lost one corner's operating point. With the taps alone the slow corner failed in the whole `.ci/run` of commit fe264c9 (dynamic and true gmin stepping, source stepping and the transient operating point all failed). With one node a slave the slow corner converged, with the figures that the taps alone had given there before the drop moved, and the fast corner failed. With both sides, as landed, mismatch sample 8 failed on that receiver, which was then put back to the landed one. The bench keeps both sides of every slave and the taps, which converge in every run with the landed receiver.
+Neither was kept, because with the clock receiver's 0.25 V swing and 1.67k drop (doc/notes/clock-receiver-swing.md) each lost one corner's operating point. With the taps alone the slow corner failed in the whole `.ci/run` of commit fe264c9 (dynamic and true gmin stepping, source stepping and the transient operating point all failed). With one node a slave the slow corner converged, with the figures that the taps alone had given there before the drop moved, and the fast corner failed. With both sides, mismatch sample 8 failed on that receiver.
+
+## The clock buffer's held levels
+
+Every run of this bench, converged or not, starts the same way: ngspice reports once that VBIC's temperature limiting function received NaN, 'singular matrix' warnings follow, most often first at the internal node of the 12.5 ohm ladder segment, dynamic gmin stepping fails, and true gmin stepping then converges or, in the runs above, fails with source stepping and the transient operating point after it. The message comes from the first self-heated npn13G2 at zero bias: one npn13G2 with every terminal grounded gives it in an operating point of its own, and gives none with selft=0 (ngspice 45, scratch deck). The extracted core holds 256 such shorted dummies. ngspice replaces the first NaN by zero and shows the message only once, so the run cannot tell whether later steps met more. Which run failed moved with every change of the starting levels and of the clock receiver, which is what an iteration that depends on where it starts would do, but the tries do not isolate the mechanism.
+
+The bench now also gives the clock buffer its levels for a clock held with CLKN high, from the cell's drops: the receiver's collectors at AVDD less 0.50 V and, on the side that conducts, 0.25 V lower; the driver's at AVDD and AVDD less 0.30 V; the emitters and the clock lines one Vbe of about 0.85 V below their bases (nine nodes, `clock_held_levels` in tools/gen_converter_benches.py). The slave latches get no starting state.
+
+With the 0.25 V receiver swing under the 1.67k drop, the three corners and the 20 samples all converged, each by true gmin stepping after the same NaN message and failed dynamic stepping (at slow, two later points of the sweep needed the same again), the slow corner, the fast corner and sample 8 among them, which had failed with the taps alone, with one node a slave, and with both sides. Every value that the post script prints equalled, to its printed digit, that of the run of the same cell with the taps alone (the slow corner and samples 1 to 6 on the 0.25 V swing before the drop moved to 1.67k, which does not reach the masters with the clock held). The 23 runs took 107.5 CPU minutes, 170 to 348 s each (ngspice -b on one thread, in run folders written as signoff writes them), against 174.6 CPU minutes with both sides of every slave and the taps in the CI run of commit 7a28289 and 94.4 with the taps alone in that of commit fe264c9.
+
+The same deck on the merged core of the model's cells converged at tt in 63 s of CPU, with a peak INL of 0.2004 LSB and an LSB of 12.5254 mV against 0.2003 LSB and 12.5267 mV on the unit-by-unit core.

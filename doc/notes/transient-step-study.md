@@ -67,4 +67,4 @@ Two full-length converter_sine runs at tt on the landed receiver, one with the c
 
 ## Operating point
 
-Each slave latch was held for the operating point by two .ic nodes (sn and sp), and ngspice pays for every forced node in every Newton step of an operating point, because it zeroes the node's row against every other node. One node holds a latch as well. On 30 ns of converter_sine the whole run took 182 and 184 s of CPU at tt and fast with one node a latch, against 251 and 217 s with two. frontend_dc's DC sweep keeps its nodesets on both sides: with one side it took the same CPU at tt (354 s) and more in mismatch sample 1, and without the ladder taps' levels it took 14 % less, but the taps are what lets sample 13 converge (doc/notes/frontend-dc-operating-point.md), so it is unchanged.
+Each slave latch was held for the operating point by two .ic nodes (sn and sp), and ngspice pays for every forced node in every Newton step of an operating point, because it zeroes the node's row against every other node. One node holds a latch as well. On 30 ns of converter_sine the whole run took 182 and 184 s of CPU at tt and fast with one node a latch, against 251 and 217 s with two. frontend_dc's DC sweep keeps its nodesets on both sides: with one side it took the same CPU at tt (354 s) and more in mismatch sample 1, and without the ladder taps' levels it took 14 % less, but the taps are what lets sample 13 converge (doc/notes/frontend-dc-operating-point.md), so it was unchanged then. It now starts from the taps and the clock buffer's held levels, with no slave state (the same note).
