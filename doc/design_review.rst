@@ -230,7 +230,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R40
      - CI left 4.5 of its 120 minutes on a machine of this class two times slower than the landing's, and any cost of the step study would take it past its limit.
      - blocker
-     - Not met. Each slave latch is held by one .ic node in place of two, which takes about a quarter off each converter operating point, and the converter benches step by up to 100 ps between edges, but the pacer still adds about 24 % of time points to each converter run. The CI run of commit 7a28289 on the slower machine took 6,839 s and 626.0 CPU minutes, against 611 for 8c0a6b5 on another machine of this class. Since then the model runs in Verilator with the same codes, which takes its model runs from about 530 to 31 s of CPU a corner and shortens the ring fault's run at the end of CI (doc/notes/model-verilator.md). The CI run of commit fe264c9 on the slower machine took 6,051 s and 521.5 CPU minutes with that and with frontend_dc started from the ladder taps alone (94.4 CPU minutes for its 23 runs against 174.6), but the taps alone lost frontend_dc's operating point at slow with the receiver of that commit. With the clock buffer's held levels added to the taps' and no slave state, frontend_dc's 23 runs all converged, in 107.5 CPU minutes of ngspice by hand, and the bench keeps those starting levels (doc/notes/frontend-dc-operating-point.md). Still not met: CI takes about 100 minutes on this machine, not 60. The CI wall time and CPU minutes are recorded in the README, run by run.
+     - Not met. Each slave latch is held by one .ic node in place of two, which takes about a quarter off each converter operating point, and the converter benches step by up to 100 ps between edges, but the pacer still adds about 24 % of time points to each converter run. The CI run of commit 7a28289 on the slower machine took 6,839 s and 626.0 CPU minutes, against 611 for 8c0a6b5 on another machine of this class. Since then the model runs in Verilator with the same codes, which takes its model runs from about 530 to 31 s of CPU a corner and shortens the ring fault's run at the end of CI (doc/notes/model-verilator.md). The CI run of commit fe264c9 on the slower machine took 6,051 s and 521.5 CPU minutes with that and with frontend_dc started from the ladder taps alone (94.4 CPU minutes for its 23 runs against 174.6), but the taps alone lost frontend_dc's operating point at slow with the receiver of that commit. With the clock buffer's held levels added to the taps' and no slave state, frontend_dc's 23 runs all converged, in 107.5 CPU minutes of ngspice by hand, and the bench keeps those starting levels (doc/notes/frontend-dc-operating-point.md). The CI run of commit aea8c20, which holds them, took 4,252 s and 408.3 CPU minutes on a machine that ran the same converter decks 1.27 times faster than the one of the run of fe264c9. Still not met: 71 minutes there and about 90 on the slower machine, not 60. The CI wall time and CPU minutes are recorded in the README, run by run.
      - CI's wall time and CPU minutes in the README.
    * - R41
      - With the folder pairs doubled for INL, the coarse lead reaches 427 ps at slow, past the encoder's 8 LSB of coarse margin at a full-scale 97 MHz input.

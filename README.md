@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt, unless a row names another run. The rows that name the CI run of commit fe264c9 come instead from the whole `.ci/run` of that commit on a clean clone. Its circuit and benches are this tree's, with the clock receiver's 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md), the step study's options and step pacer, which resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md), and the model in Verilator (doc/notes/model-verilator.md), except frontend_dc's starting levels and the model bench's agreement figure: that run started frontend_dc from the ladder taps alone, and its slow operating point failed. With the clock buffer's held levels added, this tree's frontend_dc deck gave the figures of the frontend_dc rows at the three corners and in the 20 samples, to the printed digit of its post script, in ngspice runs in run folders written as signoff writes them (doc/notes/frontend-dc-operating-point.md). The row that names the model run at tt comes from `model/bench.py` of this tree run at tt on the same netlists, in a folder set up as signoff sets it; it compares the model's levels with those of frontend_dc's own deck on the merged core, run beside the block simulations, which no fit reads (doc/notes/model-agreement-frontend-dc.md). The figures of the run of 8b469b8 equal those of the CI run of commit 84bd62d, figure for figure, except the 33 of ring_delay, folder_knee, stage_headroom and frontend_ac, whose ring is now loaded by the comparator cells (doc/notes/ring-bench-loads.md), and the encoder's and frontend_noise's, which that run did not have. Apart from the clock receiver's loads, the circuit is that of 84bd62d. The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit aea8c20 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt. That run gave, figure for figure, every figure of the CI run of commit fe264c9, whose circuit and benches were the same but for frontend_dc's starting levels (it started from the ladder taps alone and lost its slow operating point) and the model bench's agreement figure. The clock receiver has a 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md); apart from its loads the circuit is that of commit 84bd62d. The transient benches hold the step study's options and step pacer, which resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). frontend_dc starts from the clock buffer's held levels and the ladder taps' (doc/notes/frontend-dc-operating-point.md), and the model's agreement row compares its levels with those of frontend_dc's own deck on the merged core, which the model bench runs beside its block simulations and no fit reads (doc/notes/model-agreement-frontend-dc.md). The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -22,29 +22,29 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
-| ENOB, 99.95 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
-| model transition levels against the levels at the masters of frontend_dc's deck (model, model run at tt) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop, CI run of commit fe264c9) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup, CI run of commit fe264c9) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
-| comparator wrong decisions at +/-15 mV (comparator, CI run of commit fe264c9) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator, CI run of commit fe264c9) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator, CI run of commit fe264c9) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, CI run of commit fe264c9) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
+| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
-| least gain-stage input VCE at the corner (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
 | folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
@@ -52,7 +52,7 @@ Every figure below is from the whole `.ci/run` of commit 8b469b8 on a clean clon
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.43 GHz | 0.38 GHz | 0.48 GHz |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 270 ps | 287 ps | 258 ps |
 | encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
-| D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset, CI run of commit 7a28289) | RTL in Icarus | 0 | 0 | | |
+| D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
@@ -253,3 +253,9 @@ That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, so it
 The whole `.ci/run` of commit fe264c9 (the clock receiver's 0.25 V swing under a 1.67k drop, frontend_dc started from the ladder taps alone, and the model in Verilator) ran on a clean clone with an empty HOME on the same slower kind of machine, with nothing else running on it. It took 6,051 s (101 minutes) of wall time and 521.5 CPU minutes, against 626.0 for commit 7a28289 on this kind of machine. `make build` and the tests took 11.5 minutes, slif.toml's spec stage 4,440 s (4,885 before) and its fault stage 913 s (1,322 before), and signoff/input_core.toml passed beside them. The 23 frontend_dc runs took 94.4 CPU minutes (174.6 before), the model bench's block simulations 12.3 CPU minutes over the three corners, and each converter run took 33.1 to 35.2 CPU minutes. The sampler of that run did not count the model's Verilator builds and runs, which doc/notes/model-verilator.md puts at about 31 s of CPU a corner.
 
 That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because frontend_dc's operating point at slow failed with the taps alone, so dnl, inl and overrange had no figure there. Every other row passed or failed as signoff/pending lists it, every VCE row with at least 37 mV of margin (clock_stopped 1.462 V at slow), the converter benches gave the codes of the landed cell, and all four planted faults were caught. On the new receiver frontend_dc then lost its operating point at fast with one node a slave, and in mismatch sample 8 with both sides, so no set of starting levels was found that holds every run (doc/notes/clock-receiver-swing.md). The receiver and the benches were put back to those of commit f573ec1, with the model in Verilator kept (commit 69b060b), and its CI passed in 4,903 s on the machine that ran it. The receiver is now landed again, with the clock buffer's held levels among frontend_dc's starting levels (doc/notes/frontend-dc-operating-point.md).
+
+### CI with the clock buffer's held levels in frontend_dc
+
+The whole `.ci/run` of commit aea8c20 (the 0.25 V receiver swing under the 1.67k drop, frontend_dc started from the clock buffer's held levels and the ladder taps with no slave state, and the model bench's agreement taken against frontend_dc's own deck) ran on a clean clone with an empty HOME on an 8-core machine with a 2.0 GHz processor, with nothing else running on it. It took 4,252 s (70.9 minutes) of wall time and 408.3 CPU minutes, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif with every failing item on the pending list, all four planted faults caught, and exit 0. `make build` and the tests took about 9 minutes, slif.toml's spec stage 3,229 s and its fault stage 595 s, and signoff/input_core.toml passed beside them.
+
+By the sampler, the 23 frontend_dc runs took 83.6 CPU minutes and the six converter runs 26.3 to 27.4 each, against 94.5 and 33.1 to 35.2 in the run of commit fe264c9. The converter decks are the same in both runs, so the machine ran this one about 1.27 times faster, and frontend_dc's runs cost about 107 of that run's CPU minutes, as the hand runs of doc/notes/frontend-dc-operating-point.md measured (107.5). CI still misses its 60 minutes: on the slower machine of the run of fe264c9 this run would take about 90 minutes. The serial part alone, `make build` with its own `signoff extract`, signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end, takes about 30 minutes there, and the spec stage is bound by its CPU minutes over the eight cores.

@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8b469b8 on a clean clone. Its analog figures equal those of the CI run of commit 84bd62d, figure for figure, except those of the four benches whose ring is now loaded by the comparator cells (ring_delay, folder_knee, stage_headroom and frontend_ac). The rows that name the CI run of commit fe264c9 come instead from the whole `.ci/run` of that commit on a clean clone. Its circuit and benches are this release's, with the clock receiver's 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md), the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md), and the model in Verilator, except frontend_dc's starting levels and the model bench's agreement figure. With the clock buffer's held levels added to those starting levels, frontend_dc's deck gave the figures of the frontend_dc rows at the three corners and in the 20 samples, in ngspice runs in run folders written as signoff writes them (doc/notes/frontend-dc-operating-point.md). The row that names the model run at tt comes from the model bench of this release run at tt on the same netlists, against the levels of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit aea8c20 on a clean clone. That run gave, figure for figure, every figure of the CI run of commit fe264c9, whose circuit and benches were the same but for frontend_dc's starting levels and the model bench's agreement figure. The clock receiver has a 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -60,7 +60,7 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. The run reaches its end at every corner, and every state holds VBH to within 0.001 mV. The highest VCE, 1.462 V at slow, is the clock driver's as the pins become equal (the CI run of commit fe264c9). At 2.7 V and -20 C, which no corner combines with a stopped clock, a short stopped-clock deck gives about 1.53 V on the clock receiver with both pins parked at 1.45 V, so do not park the clock at its lowest levels there (doc/notes/clock-receiver-swing.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. The run reaches its end at every corner, and every state holds VBH to within 0.001 mV. The highest VCE, 1.462 V at slow, is the clock driver's as the pins become equal. At 2.7 V and -20 C, which no corner combines with a stopped clock, a short stopped-clock deck gives about 1.53 V on the clock receiver with both pins parked at 1.45 V, so do not park the clock at its lowest levels there (doc/notes/clock-receiver-swing.md).
 
 ## Performance
 
@@ -72,29 +72,29 @@ Every limit is the specification's, and rows marked "design target" are the proj
 | SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp, CI run of commit fe264c9) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
-| ENOB, 99.95 MHz, 4096 samples (model, CI run of commit fe264c9) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
-| model transition levels against the levels at the masters of frontend_dc's deck (model, model run at tt) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop, CI run of commit fe264c9) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup, CI run of commit fe264c9) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped, CI run of commit fe264c9) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
-| comparator wrong decisions at +/-15 mV (comparator, CI run of commit fe264c9) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator, CI run of commit fe264c9) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator, CI run of commit fe264c9) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer, CI run of commit fe264c9) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
+| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
+| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
+| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
-| least gain-stage input VCE at the corner (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom, CI run of commit 7a28289) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
 | folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
@@ -102,7 +102,7 @@ Every limit is the specification's, and rows marked "design target" are the proj
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.43 GHz | 0.38 GHz | 0.48 GHz |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 270 ps | 287 ps | 258 ps |
 | encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
-| D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset, CI run of commit 7a28289) | RTL in Icarus | 0 | 0 | | |
+| D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |

@@ -70,7 +70,7 @@ Each failure ran through dynamic and true gmin stepping, source stepping and the
 | --- | --- |
 | the taps and the clock buffer's held levels, no slave state | tt, slow, fast and the 20 samples converge, every printed figure equal to the runs above |
 
-With the clock buffer's nine held levels added to the taps' (doc/notes/frontend-dc-operating-point.md), the runs that had failed converged as well, and the 23 runs took 107.5 CPU minutes. The receiver is landed with that bench; bias_loop, clock_stopped and folder_knee keep the starting levels given above, with which they passed at every corner in the CI run of commit fe264c9.
+With the clock buffer's nine held levels added to the taps' (doc/notes/frontend-dc-operating-point.md), the runs that had failed converged as well, and the 23 runs took 107.5 CPU minutes. The receiver is landed with that bench; bias_loop, clock_stopped and folder_knee keep the starting levels given above, with which they passed at every corner in the CI run of commit fe264c9. The whole `.ci/run` of commit aea8c20, which lands the receiver with that bench, gave every figure of the run of fe264c9 again and frontend_dc's figures at every corner and in every sample, and ended with SIGNOFF OPEN for slif, every failing item on the pending list.
 
 ## Not covered
 

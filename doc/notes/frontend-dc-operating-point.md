@@ -35,6 +35,6 @@ Every run of this bench, converged or not, starts the same way: ngspice reports 
 
 The bench now also gives the clock buffer its levels for a clock held with CLKN high, from the cell's drops: the receiver's collectors at AVDD less 0.50 V and, on the side that conducts, 0.25 V lower; the driver's at AVDD and AVDD less 0.30 V; the emitters and the clock lines one Vbe of about 0.85 V below their bases (nine nodes, `clock_held_levels` in tools/gen_converter_benches.py). The slave latches get no starting state.
 
-With the 0.25 V receiver swing under the 1.67k drop, the three corners and the 20 samples all converged, each by true gmin stepping after the same NaN message and failed dynamic stepping (at slow, two later points of the sweep needed the same again), the slow corner, the fast corner and sample 8 among them, which had failed with the taps alone, with one node a slave, and with both sides. Every value that the post script prints equalled, to its printed digit, that of the run of the same cell with the taps alone (the slow corner and samples 1 to 6 on the 0.25 V swing before the drop moved to 1.67k, which does not reach the masters with the clock held). The 23 runs took 107.5 CPU minutes, 170 to 348 s each (ngspice -b on one thread, in run folders written as signoff writes them), against 174.6 CPU minutes with both sides of every slave and the taps in the CI run of commit 7a28289 and 94.4 with the taps alone in that of commit fe264c9.
+With the 0.25 V receiver swing under the 1.67k drop, the three corners and the 20 samples all converged, each by true gmin stepping after the same NaN message and failed dynamic stepping (at slow, two later points of the sweep needed the same again), the slow corner, the fast corner and sample 8 among them, which had failed with the taps alone, with one node a slave, and with both sides. Every value that the post script prints equalled, to its printed digit, that of the run of the same cell with the taps alone (the slow corner and samples 1 to 6 on the 0.25 V swing before the drop moved to 1.67k, which does not reach the masters with the clock held). The 23 runs took 107.5 CPU minutes, 170 to 348 s each (ngspice -b on one thread, in run folders written as signoff writes them), against 174.6 CPU minutes with both sides of every slave and the taps in the CI run of commit 7a28289 and 94.4 with the taps alone in that of commit fe264c9. In the whole `.ci/run` of commit aea8c20 all 23 runs converged with the same figures, in 83.6 CPU minutes by its sampler, on a machine that ran the converter decks 1.27 times faster than the one of the run of fe264c9.
 
 The same deck on the merged core of the model's cells converged at tt in 63 s of CPU, with a peak INL of 0.2004 LSB and an LSB of 12.5254 mV against 0.2003 LSB and 12.5267 mV on the unit-by-unit core.
