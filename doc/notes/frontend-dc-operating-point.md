@@ -31,7 +31,7 @@ Neither was kept, because with the clock receiver's 0.25 V swing and 1.67k drop 
 
 ## The clock buffer's held levels
 
-Every run of this bench, converged or not, starts the same way: ngspice reports once that VBIC's temperature limiting function received NaN, 'singular matrix' warnings follow, most often first at the internal node of the 12.5 ohm ladder segment, dynamic gmin stepping fails, and true gmin stepping then converges or, in the runs above, fails with source stepping and the transient operating point after it. The message comes from the first self-heated npn13G2 at zero bias: one npn13G2 with every terminal grounded gives it in an operating point of its own, and gives none with selft=0 (ngspice 45, scratch deck). The extracted core holds 256 such shorted dummies. ngspice replaces the first NaN by zero and shows the message only once, so the run cannot tell whether later steps met more. Which run failed moved with every change of the starting levels and of the clock receiver, which is what an iteration that depends on where it starts would do, but the tries do not isolate the mechanism.
+Every run of this bench, converged or not, starts the same way: ngspice reports once that VBIC's temperature limiting function received NaN, 'singular matrix' warnings follow, most often first at the internal node of the 12.5 ohm ladder segment, dynamic gmin stepping fails, and true gmin stepping then converges or, in the runs above, fails with source stepping and the transient operating point after it. A self-heated npn13G2 at zero bias is enough to give it: one npn13G2 with every terminal grounded gives the message in an operating point of its own, and none with selft=0 (ngspice 45, scratch deck). The extracted core holds 256 such shorted dummies, and which device gave the message in the bench was not found. In a public copy of ngspice's source (DEVlimitlog, not checked against the installed build) the limiting function replaces the NaN by zero only the one time it shows the message, so the log cannot tell whether later steps met more. Which run failed moved with every change of the starting levels and of the clock receiver, which is what an iteration that depends on where it starts would do, but the tries do not isolate the mechanism.
 
 The bench now also gives the clock buffer its levels for a clock held with CLKN high, from the cell's drops: the receiver's collectors at AVDD less 0.50 V and, on the side that conducts, 0.25 V lower; the driver's at AVDD and AVDD less 0.30 V; the emitters and the clock lines one Vbe of about 0.85 V below their bases (nine nodes, `clock_held_levels` in tools/gen_converter_benches.py). The slave latches get no starting state.
 
