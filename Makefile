@@ -58,6 +58,14 @@ model_sweep:
 model_linearity:
 	python3 model/linearity.py
 
+# frontend_dc and gain_offset on 100 mismatch samples at tt, drawn with another seed than CI's
+# fixed set, and their spread (not part of CI; about an hour on 8 cores)
+.PHONY: mismatch_long
+MISMATCH_SEED ?= 1009
+mismatch_long: build
+	signoff sim signoff/slif.toml frontend_dc gain_offset --corner tt --samples 100 --seed $(MISMATCH_SEED) --out build/mismatch_long
+	python3 tools/mismatch_long.py build/mismatch_long
+
 # route the encoder with the stock OpenROAD flow, and draw its layout
 flow:
 	python3 flow/run_flow.py
