@@ -190,13 +190,13 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R32
      - clock_stopped reaches 1.498 V of VCE at slow, 2 mV under the limit, and the device was not named.
      - major
-     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and about 1.47 V in the running converter at slow (R39). A receiver with cascodes, a 0.23 V load drop and a 0.25 V swing takes the driver down by about 0.3 V and passed every VCE row of a whole CI run, but its devices moved the fixed-seed mismatch draws, on which one sample set OVR wrong beyond full scale (R33), so it is not landed (doc/notes/clock-driver-margin.md). A 0.25 V swing under a 1.67k shared drop, which keeps every draw, gave 1.414, 1.462 and 1.430 V in clock_stopped and at least 37 mV of margin in every VCE row of the whole CI run of commit fe264c9, but frontend_dc's operating point then failed at slow, at fast or in sample 8 with each set of starting levels tried. Fixed with that receiver once frontend_dc also starts the clock buffer at its held levels: its three corners and 20 samples then converged with the figures of before, and the slave latches need no starting state (doc/notes/clock-receiver-swing.md, doc/notes/frontend-dc-operating-point.md).
+     - The clock driver xclock.xqd1, as the pins become equal: the receiver output that was high falls to its balanced level while the off driver's collector is still at AVDD. Resolved in time step the peak is 1.502 V in clock_stopped and about 1.47 V in the running converter at slow (R39). A receiver with cascodes, a 0.23 V load drop and a 0.25 V swing takes the driver down by about 0.3 V and passed every VCE row of a whole CI run, but its devices moved the fixed-seed mismatch draws, on which one sample set OVR wrong beyond full scale (R33), so it is not landed (doc/notes/clock-driver-margin.md). A 0.25 V swing under a 1.67k shared drop, which keeps every draw, gave 1.414, 1.462 and 1.430 V in clock_stopped and at least 37 mV of margin in every VCE row of the whole CI run of commit fe264c9, but frontend_dc's operating point then failed at slow, at fast or in sample 8 with each set of starting levels tried. Fixed with that receiver once frontend_dc also starts the clock buffer at its held levels: its three corners and 20 samples then converged with the figures of before, and the slave latches need no starting state (doc/notes/clock-receiver-swing.md, doc/notes/frontend-dc-operating-point.md). One of 100 samples drawn with another seed still lost its operating point (doc/notes/mismatch-long.md).
      - clock_stopped, clock_buffer, comparator, converter_sine and converter_ramp at every corner.
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
      - major
      - Not fixed yet: the folders sized against their own mismatch wait for R29, and the overrange span for a more accurate reference.
-     - frontend_dc over the 20 samples (inl_mismatch pending).
+     - frontend_dc over the 20 samples (inl_mismatch pending); make mismatch_long, whose run over 100 samples with seed 1009 put 7 of 99 over 0.6 LSB of INL and 4 with OVR wrong, and lost one sample's operating point (doc/notes/mismatch-long.md).
    * - R34
      - The reset test could not fail: its inputs were known from 40 ns, and counting began only after RST_N rose, so an encoder without any reset flushed its pipeline with known values first and passed.
      - major

@@ -102,7 +102,7 @@ Run the tests of the measurement code:
 
 `bash .ci/run` does all of this, as CI does, with the two configurations side by side, and prints `signoff/pending` and its own wall time.
 
-Check the margin against mismatch on a larger set than CI's (not part of CI): `make mismatch_long` runs frontend_dc and gain_offset on 100 samples at tt drawn with another seed (`MISMATCH_SEED`, 1009 unless set), in build/mismatch_long, and `tools/mismatch_long.py` prints the mean, sigma and worst of peak DNL and INL, the count of samples over each limit, the samples that set D or OVR wrong, and the offset sigma. It exits with status 1 if any sample has no figure.
+Check the margin against mismatch on a larger set than CI's (not part of CI): `make mismatch_long` runs frontend_dc and gain_offset on 100 samples at tt drawn with another seed (`MISMATCH_SEED`, 1009 unless set), in build/mismatch_long, and `tools/mismatch_long.py` prints the mean, sigma and worst of peak DNL and INL, the count of samples over each limit, the samples that set D or OVR wrong, and the offset sigma. It exits with status 1 if any sample has no figure. Its one run so far (doc/notes/mismatch-long.md) found 7 of 99 samples over 0.6 LSB of peak INL, 4 with OVR wrong beyond full scale, and one whose operating point failed.
 
 ## Cells
 

@@ -37,4 +37,6 @@ The bench now also gives the clock buffer its levels for a clock held with CLKN 
 
 With the 0.25 V receiver swing under the 1.67k drop, the three corners and the 20 samples all converged, each by true gmin stepping after the same NaN message and failed dynamic stepping (at slow, two later points of the sweep needed the same again), the slow corner, the fast corner and sample 8 among them, which had failed with the taps alone, with one node a slave, and with both sides. Every value that the post script prints equalled, to its printed digit, that of the run of the same cell with the taps alone (the slow corner and samples 1 to 6 on the 0.25 V swing before the drop moved to 1.67k, which does not reach the masters with the clock held). The 23 runs took 107.5 CPU minutes, 170 to 348 s each (ngspice -b on one thread, in run folders written as signoff writes them), against 174.6 CPU minutes with both sides of every slave and the taps in the CI run of commit 7a28289 and 94.4 with the taps alone in that of commit fe264c9. In the whole `.ci/run` of commit aea8c20 all 23 runs converged with the same figures, in 83.6 CPU minutes by its sampler, on a machine that ran the converter decks 1.27 times faster than the one of the run of fe264c9.
 
+Over 100 samples drawn with another seed (`make mismatch_long`, doc/notes/mismatch-long.md), with these starting levels, one operating point still failed: sample 77's went through dynamic and true gmin stepping, source stepping and the transient operating point, each failing, after the same NaN message. So the held levels make the 23 runs of CI converge, but they do not make every draw converge, and the cause is still not isolated.
+
 The same deck on the merged core of the model's cells converged at tt in 63 s of CPU, with a peak INL of 0.2004 LSB and an LSB of 12.5254 mV against 0.2003 LSB and 12.5267 mV on the unit-by-unit core.

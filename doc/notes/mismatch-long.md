@@ -1,0 +1,34 @@
+# Long mismatch run: 100 samples at tt with another seed
+
+`make mismatch_long` runs frontend_dc and gain_offset on 100 mismatch samples at tt, drawn with seed 1009 in place of the fixed set that CI uses, and summarises them with tools/mismatch_long.py. It is not part of CI. It measures how much margin the landed front end has against mismatch beyond CI's 20 samples (review finding R33).
+
+## Run
+
+The run below used the tree of commit aea8c20, which has the same circuit and benches as the commit that added the make target. It ran in a clean clone after that commit's whole `.ci/run`, with its build, and the command was the target's first line:
+
+    signoff sim signoff/slif.toml frontend_dc gain_offset --corner tt --samples 100 --seed 1009 --out build/mismatch_long -j 8
+
+After that, `python3 tools/mismatch_long.py build/mismatch_long` summarised it. The core is the drawn core's extraction, unit by unit, with self-heating on, and the other cells are schematics, as in CI. The run took 100 minutes of wall time and 510 CPU minutes. For about 60 of those minutes it shared the 8 cores with a whole `.ci/run`.
+
+## Result
+
+| figure | limit | 100 samples, seed 1009 | CI's 20 samples (CI run of commit aea8c20) |
+| --- | --- | --- | --- |
+| samples with figures | | 99 of 100 for frontend_dc, 100 of 100 for gain_offset | 20 of 20, 30 of 30 |
+| peak DNL: mean, sigma, worst | 0.5 LSB | 0.305, 0.044, 0.417 LSB (sample 57) | 0.338, 0.060, 0.464 LSB (sample 8) |
+| samples over the DNL limit | 0 | 0 | 0 |
+| peak INL: mean, sigma, worst | 0.6 LSB | 0.430, 0.096, 0.746 LSB (sample 88) | 0.427, 0.097, 0.625 LSB (sample 19) |
+| samples over the INL limit | 0 | 7 (0.606 to 0.746 LSB) | 1 |
+| samples with D or OVR wrong at the eight points beyond full scale | 0 | 4 (samples 5, 27, 46, 66) | 0 |
+| gain-stage offset sigma | 1.0 mV | 0.949 mV (100 samples) | 0.887 mV (30 samples) |
+
+The summary exits with status 1, because sample 77 has no figure. Its operating point at -600 mV failed through dynamic and true gmin stepping, source stepping and the transient operating point. It is the failure of doc/notes/frontend-dc-operating-point.md, and it shows that the clock buffer's held levels did not make the operating point converge for every draw.
+
+The four OVR errors have one cause, the span that R33 names. The overrange thresholds follow the ladder current, and in these samples the LSB is 12.79, 12.88, 12.19 and 12.95 mV, against 12.53 mV nominal:
+
+- Samples 5, 27 and 66: the span is wide. CHI sits at 410.6 and 413.5 mV, or CLO at -413.3 mV, so OVR stays low at +410 or -410 mV.
+- Sample 46: the span is narrow. The thresholds sit at -386.9 and +387.4 mV, so OVR is set at -390 and +390 mV.
+
+## Reading
+
+The DNL and offset rows hold with margin over the larger set. INL does not: 7 % of the samples exceed 0.6 LSB, as R33's 40 samples did (3 of 40, mean 0.43 and sigma 0.10 LSB). The mean and sigma of CI's set lie close to those of the 100, so CI's set is not unusually kind, and its one failing sample is the expected share. The fix of review finding R33 (the folders sized against their own mismatch, and the span's reference and sinks given units) is still to come, and this run is the baseline to judge it against.
