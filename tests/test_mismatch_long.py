@@ -61,3 +61,13 @@ def test_a_missing_run_folder_fails(tmp_path):
     result = summarise(tmp_path)
     assert result.returncode != 0
     assert "no spec folder" in result.stderr
+
+
+def test_a_bench_without_samples_fails(tmp_path):
+    spec = tmp_path / "spec"
+    write_dc(spec, 1, 0.30, 0.40)
+    (spec / "gain_offset").mkdir()
+    result = summarise(tmp_path)
+    assert result.returncode == 1
+    assert "gain_offset: 0 samples with figures, 0 without" in result.stdout
+    assert "no figure: gain_offset, which has no sample folder" in result.stdout

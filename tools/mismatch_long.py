@@ -77,6 +77,8 @@ def main():
 
     dc, missing = samples(spec, "frontend_dc", "post.log", ["dnl_max_lsb", "inl_max_lsb", "ovr_errors", "decode_errors"])
     failed += [f"frontend_dc sample {number}" for number in missing]
+    if not dc and not missing:
+        failed.append("frontend_dc, which has no sample folder")
     print(f"frontend_dc: {len(dc)} samples with figures, {len(missing)} without")
     if dc:
         dnl = {number: values["dnl_max_lsb"] for number, values in dc.items()}
@@ -91,6 +93,8 @@ def main():
 
     offsets, missing = samples(spec, "gain_offset", "run.log", ["offset_mv"])
     failed += [f"gain_offset sample {number}" for number in missing]
+    if not offsets and not missing:
+        failed.append("gain_offset, which has no sample folder")
     print(f"gain_offset: {len(offsets)} samples with figures, {len(missing)} without")
     if len(offsets) > 1:
         values = np.array([values["offset_mv"] for values in offsets.values()])
