@@ -261,3 +261,5 @@ That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, becau
 The whole `.ci/run` of commit aea8c20 (the 0.25 V receiver swing under the 1.67k drop, frontend_dc started from the clock buffer's held levels and the ladder taps with no slave state, and the model bench's agreement taken against frontend_dc's own deck) ran on a clean clone with an empty HOME on an 8-core machine with a 2.0 GHz processor, with nothing else running on it. It took 4,252 s (70.9 minutes) of wall time and 408.3 CPU minutes, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif with every failing item on the pending list, all four planted faults caught, and exit 0. `make build` and the tests took about 9 minutes, slif.toml's spec stage 3,229 s and its fault stage 595 s, and signoff/input_core.toml passed beside them.
 
 By the sampler, the 23 frontend_dc runs took 83.6 CPU minutes and the six converter runs 26.3 to 27.4 each, against 94.5 and 33.1 to 35.2 in the run of commit fe264c9. The converter decks are the same in both runs, so the machine ran this one about 1.27 times faster, and frontend_dc's runs cost about 107 of that run's CPU minutes, as the hand runs of doc/notes/frontend-dc-operating-point.md measured (107.5). CI still misses its 60 minutes: on the slower machine of the run of fe264c9 this run would take about 90 minutes. The serial part alone, `make build` with its own `signoff extract`, signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end, takes about 30 minutes there, and the spec stage is bound by its CPU minutes over the eight cores.
+
+The whole `.ci/run` of commit bfb6cb9, which adds `make mismatch_long` and changes no circuit or bench, gave every figure of the run of aea8c20 again, with the same verdicts and exit 0. For its first 45 minutes it shared the machine with the long mismatch run of doc/notes/mismatch-long.md, so its 6,668 s and 502.6 CPU minutes do not measure its cost.
