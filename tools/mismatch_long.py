@@ -43,8 +43,8 @@ def figures(path):
 def samples(folder, bench, log, names):
     """{sample: {name: value}} for the bench's sample folders, and the samples missing a name."""
     found, missing = {}, []
-    for run in sorted(folder.glob(f"{bench}/*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
-        number = int(run.name.rsplit("_", 1)[1])
+    runs = {int(run.name.rsplit("_", 1)[1]): run for run in folder.glob(f"{bench}/*_sample_*")}
+    for number, run in sorted(runs.items()):
         path = run / log
         values = figures(path) if path.exists() else {}
         if all(name in values for name in names):
@@ -54,10 +54,10 @@ def samples(folder, bench, log, names):
     return found, missing
 
 
-def spread(label, values, worst_of, unit):
-    """One line: mean, sigma and the worst sample of a figure."""
+def spread(label, values, unit):
+    """One line: mean, sigma and the worst (largest) sample of a figure."""
     numbers = np.array(list(values.values()))
-    worst = max(values, key=worst_of)
+    worst = max(values, key=values.get)
     print(f"{label}: mean {numbers.mean():.3f} {unit}, sigma {numbers.std(ddof=1):.3f} {unit}, "
           f"worst {values[worst]:.3f} {unit} (sample {worst})")
 
@@ -83,9 +83,9 @@ def main():
     if dc:
         dnl = {number: values["dnl_max_lsb"] for number, values in dc.items()}
         inl = {number: values["inl_max_lsb"] for number, values in dc.items()}
-        spread("peak DNL", dnl, dnl.get, "LSB")
+        spread("peak DNL", dnl, "LSB")
         print(f"peak DNL over {dnl_max} LSB: {sum(value > dnl_max for value in dnl.values())} samples")
-        spread("peak INL", inl, inl.get, "LSB")
+        spread("peak INL", inl, "LSB")
         print(f"peak INL over {inl_max} LSB: {sum(value > inl_max for value in inl.values())} samples")
         wrong = sorted(number for number, values in dc.items() if values["ovr_errors"] > 0 or values["decode_errors"] > 0)
         print(f"D or OVR wrong beyond full scale or in the decoded codes: {len(wrong)} samples"
