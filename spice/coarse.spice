@@ -42,9 +42,9 @@ cwop OUTP VSS 15f
 cwon OUTN VSS 15f
 .ends coarse_quad
 
-* edge quad, a coarse quad with eight units a transistor
-* OVR is judged 10 mV either side of +/-400 mV, so its offset must stay near 2 mV sigma,
-* which eight units give. Tails and loads are the coarse quad's.
+* edge quad, a coarse quad with 24 units a transistor
+* OVR is judged 10 mV either side of +/-400 mV, and the span's own spread takes most of
+* that, so the quad's offset must stay near 1 mV sigma. Tails and loads are the coarse quad's.
 .subckt coarse_edge_quad VINP VINN TA TB OUTP OUTN VBL VCAS AVDD VSS
 xqa1_1 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
 xqa1_2 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
@@ -54,6 +54,22 @@ xqa1_5 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
 xqa1_6 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
 xqa1_7 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
 xqa1_8 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_9 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_10 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_11 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_12 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_13 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_14 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_15 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_16 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_17 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_18 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_19 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_20 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_21 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_22 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_23 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
+xqa1_24 sn VINP ea1 VSS npn13G2 Nx=1 selft=0
 xqa2_1 sp TA ea2 VSS npn13G2 Nx=1 selft=0
 xqa2_2 sp TA ea2 VSS npn13G2 Nx=1 selft=0
 xqa2_3 sp TA ea2 VSS npn13G2 Nx=1 selft=0
@@ -62,6 +78,22 @@ xqa2_5 sp TA ea2 VSS npn13G2 Nx=1 selft=0
 xqa2_6 sp TA ea2 VSS npn13G2 Nx=1 selft=0
 xqa2_7 sp TA ea2 VSS npn13G2 Nx=1 selft=0
 xqa2_8 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_9 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_10 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_11 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_12 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_13 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_14 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_15 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_16 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_17 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_18 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_19 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_20 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_21 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_22 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_23 sp TA ea2 VSS npn13G2 Nx=1 selft=0
+xqa2_24 sp TA ea2 VSS npn13G2 Nx=1 selft=0
 xqb1_1 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
 xqb1_2 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
 xqb1_3 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
@@ -70,6 +102,22 @@ xqb1_5 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
 xqb1_6 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
 xqb1_7 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
 xqb1_8 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_9 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_10 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_11 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_12 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_13 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_14 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_15 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_16 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_17 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_18 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_19 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_20 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_21 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_22 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_23 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
+xqb1_24 sp VINN eb1 VSS npn13G2 Nx=1 selft=0
 xqb2_1 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xqb2_2 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xqb2_3 sn TB eb2 VSS npn13G2 Nx=1 selft=0
@@ -78,6 +126,22 @@ xqb2_5 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xqb2_6 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xqb2_7 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xqb2_8 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_9 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_10 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_11 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_12 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_13 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_14 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_15 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_16 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_17 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_18 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_19 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_20 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_21 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_22 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_23 sn TB eb2 VSS npn13G2 Nx=1 selft=0
+xqb2_24 sn TB eb2 VSS npn13G2 Nx=1 selft=0
 xrea1 ea1 tla VSS rppd w=4u l=1.27u
 xrea2 ea2 tla VSS rppd w=4u l=1.27u
 xreb1 eb1 tlb VSS rppd w=4u l=1.27u
@@ -91,8 +155,8 @@ xqcn OUTN VCAS sn VSS npn13G2 Nx=4 selft=0
 xrlp gt OUTP VSS rppd w=3u l=19.7u
 xrln gt OUTN VSS rppd w=3u l=19.7u
 xrcm AVDD gt VSS rppd w=4u l=16.45u
-cwsp sp VSS 5f
-cwsn sn VSS 5f
+cwsp sp VSS 10f
+cwsn sn VSS 10f
 cwop OUTP VSS 15f
 cwon OUTN VSS 15f
 .ends coarse_edge_quad
