@@ -4,6 +4,7 @@ from pathlib import Path
 
 UNITS = 48
 STAGES = 16
+SINK_UNITS = 20
 
 
 def ladder():
@@ -18,12 +19,14 @@ def ladder():
         cap = 0.5e-12 + 1.5e-12 * j / 16
         side = (cap / 1.5e-15) ** 0.5
         lines.append(f"xdec{j} LT{j} VSS cap_cmim w={side:.1f}u l={side:.1f}u")
-    lines += ["", "* ladder sink, 2 x 1 mA on VBH",
-              "* Nx=10 at 1 mA matches the reference's 100 uA a emitter, and 350 ohm carries",
-              "* the line's 0.35 V."]
-    for i in range(2):
-        lines.append(f"xqsink{i} LT16 VBH esink{i} VSS npn13G2 Nx=10")
-        lines.append(f"xrsink{i} esink{i} VSS VSS rppd w=4u l=5.12u")
+    lines += ["", "* ladder sink, 20 units of 100 uA on VBH",
+              "* The kit draws one Vbe offset an npn instance whatever its Nx, so the span's",
+              "* sigma falls with the count of separate units. Nx=1 at 100 uA keeps the reference's",
+              "* current density, and 3.5k carries the line's 0.35 V on 53 um2. The length is",
+              "* trimmed so the 20 units draw the 2.0 mA of the two Nx=10 sinks they replace."]
+    for i in range(SINK_UNITS):
+        lines.append(f"xqsink{i} LT16 VBH esink{i} VSS npn13G2 Nx=1")
+        lines.append(f"xrsink{i} esink{i} VSS VSS rppd w=2u l=26.74u")
     return lines
 
 
