@@ -79,7 +79,7 @@ r_tail = pcell("rppd", w="1u", l="3.73u")
 r_load = pcell("rppd", w="3u", l="19.7u")
 r_common = pcell("rppd", w="4u", l="16.45u")
 r_segment = pcell("rppd", w="20u", l="0.69u")
-r_sink = pcell("rppd", w="4u", l="5.12u")
+r_sink = pcell("rppd", w="2u", l="26.74u")
 
 # take the unit pin levels from the PCell
 C_Y, B_Y = 1.13, -1.14
@@ -336,26 +336,39 @@ for name, local_x, level, width in BUSES:
 for sign in (-1, 1):
     via(top, "M3", "M4", sign * 55.5, -40.0, 4, 4)
 
-# place the ladder sink, two Nx=10 on VBH
-SINK_Y = -24.0
-box(top, "M1", -9.98, SINK_Y + 1.02, 9.98, 0.0)
-box(top, "M1", -21.925, SINK_Y + 1.02, 21.575, SINK_Y + 3.4)
-box(top, "M1", -3.5, SINK_Y - 1.26, 3.1, SINK_Y - 1.02)
-label("M1", "VBH", 0.0, SINK_Y - 1.14, 0.6, 0.24)
-# The two branches are alike, so their emitters are labelled to keep the schematic's names.
-for x, resistor, emitter in ((-21.0, -15.0, "esink0"), (4.0, 10.0, "esink1")):
-    place(top, wide, x, SINK_Y)
-    place(top, r_sink, resistor, -36.0)
-    vwire(top, "M2", resistor + 2.0, -30.75, SINK_Y - 0.785, 0.6)
-    label("M2", emitter, resistor + 2.0, -28.0)
-    box(top, "V1", resistor + 1.905, -30.695, resistor + 2.095, -30.505)
-    via(top, "M1", "M3", resistor + 2.0, -36.28, 4)
-    vwire(top, "M3", resistor + 2.0, -40.0, -36.28, 1.4)
+# place the ladder sink, 20 units on VBH with one dummy at each end
+SINK_UNITS = 20
+SINK_Y = -6.0
+SINK_RESISTOR_Y = -39.5
+SINK_STRIP = SINK_Y - 4.5
+sink_x = [(column - (SINK_UNITS + 1) / 2) * UNIT_PITCH for column in range(SINK_UNITS + 2)]
+for x in sink_x:
+    place(top, unit, x, SINK_Y)
+place(top, pcell("ptap1", w=f"{(SINK_UNITS + 2) * UNIT_PITCH:.1f}u", l="0.6u"), sink_x[0] - 3.35, SINK_STRIP)
 
-# add a substrate strip under the sink
-place(top, pcell("ptap1", w="48u", l="0.6u"), -24.0, SINK_Y - 4.5)
-via(top, "M1", "M3", -18.0, SINK_Y - 4.2)
-vwire(top, "M3", -18.0, -40.0, SINK_Y - 4.2, 0.6)
+# join collectors to LT16 and bases to VBH
+first, last = sink_x[1], sink_x[-2]
+box(top, "M1", first - 0.925, SINK_Y + 1.01, last + 0.925, SINK_Y + 3.4)
+box(top, "M1", -9.98, SINK_Y + 3.4, 9.98, 0.0)
+box(top, "M1", first - 0.975, SINK_Y - 1.26, last + 0.975, SINK_Y - 1.02)
+label("M1", "VBH", 0.0, SINK_Y - 1.14, 0.6, 0.24)
+
+# tie the dummies to the strip below the row so LVS drops them
+for x in (sink_x[0], sink_x[-1]):
+    box(top, "M1", x + 0.6, SINK_STRIP + 0.3, x + 0.9, SINK_Y + 1.25)
+    box(top, "V1", x + 0.655, SINK_Y - 0.095, x + 0.845, SINK_Y + 0.095)
+    via(top, "M1", "M3", x, SINK_STRIP + 0.3)
+    vwire(top, "M3", x, -40.0, SINK_STRIP + 0.3, 0.6)
+
+# take each emitter down to its own resistor, whose foot sits on the VSS bus
+# The branches are alike, so each emitter is labelled to keep the schematic's names.
+resistor_top = SINK_RESISTOR_Y + 27.02
+for index, x in enumerate(sink_x[1:-1]):
+    place(top, r_sink, x - 1.0, SINK_RESISTOR_Y)
+    vwire(top, "M2", x, resistor_top - 0.15, SINK_Y - 0.785, 0.6)
+    box(top, "V1", x - 0.095, resistor_top - 0.095, x + 0.095, resistor_top + 0.095)
+    label("M2", f"esink{index}", x, resistor_top + 2.0)
+    via(top, "M1", "M3", x, SINK_RESISTOR_Y - 0.28, 4)
 
 layout.write("build/gds/input_core.gds")
 print(f"wrote input_core: {len(variants)} PCell variants, box {top.dbbox()}")
