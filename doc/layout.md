@@ -6,7 +6,7 @@ The input core is the one drawn cell of SLIF. `layout/input_core.py` draws it in
 
 ## Floorplan
 
-The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, with the two Nx=10 sinks and their emitter resistors below it. The even gain stages G0, G2 to G14 are stacked from top to bottom on the left and the odd stages G1 to G15 on the right, as mirror images of one stage cell. Each of the taps REFT to LT15 feeds one even and one odd stage, through a channel on each side of the ladder.
+The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, with the ladder sink (20 units and their emitter resistors) below it. The even gain stages G0, G2 to G14 are stacked from top to bottom on the left and the odd stages G1 to G15 on the right, as mirror images of one stage cell. Each of the taps REFT to LT15 feeds one even and one odd stage, through a channel on each side of the ladder.
 
 | region | contents |
 | --- | --- |
@@ -16,38 +16,62 @@ The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, 
 | stage array | 8 rows of 24 units with one dummy at each end |
 | stage, outer side | collector and emitter risers, degeneration, tails, cascodes, loads and common-mode resistor |
 | top edge | VINP and VINN buses joining both halves |
+| below the ladder | ladder sink, one row of 20 npn units with a dummy at each end, their resistors and a substrate strip |
 | bottom edge | VSS, VBL, VCAS and AVDD buses joining both halves |
 
 ## Matching
 
 Every row holds 24 units of one transistor position, and the rows of a stage run A1 A2 B1 B2 B2 B1 A2 A1 from bottom to top (A1 on VINP, A2 on tap t(15 - k), B1 on VINN, B2 on tap t(k)). The centroid of each position is then the centre of the stage in both directions, and the two halves of each pair sit in adjacent rows. The dummies at both ends of a row see the same neighbours as the outer active units. Their collector, base and emitter are tied to the substrate strip above the row, so LVS drops them as shorted devices.
 
-The ladder sink's two emitters carry labels (esink0, esink1) on their Metal2 risers. The two sink branches are alike, so without the labels the extracted netlist named those nets after Magic's own (emitter, emitter_), and the converter benches, which take every npn's VCE by the schematic's net names, met an unknown vector, an error that voids a run (doc/notes/sink-emitter-labels.md).
-
 Each ladder segment sits between two halves of identical 20 um wide Metal1 links, and each tap is taken at the middle of its link. The REFT and LT16 ends carry the same half-link, so every segment carries the same metal in its current path. The tap lines carry only base currents.
+
+## Ladder sink
+
+The ladder's span is the sink current times the ladder resistance, so the sink's mismatch moves the LSB and the overrange thresholds together. The kit draws one Vbe offset for every npn instance whatever its Nx, so the sink is made of 20 separate Nx=1 units (xqsink0 to xqsink19) in place of two Nx=10 devices. Each unit runs 100 uA, the current density of the VBH reference, over its own rppd of 3.5k (2 um by 26.74 um), which carries the line's 0.35 V. Collectors are on LT16 and bases on VBH.
+
+The units sit in one row centred under the ladder, at the 6.7 um pitch of the stage rows, with a dummy at each end. The dummies are tied to the substrate strip below the row, as in the stages, so LVS drops them. Each resistor lies straight below its unit, its emitter comes down on Metal2 to the resistor's top contact, and its foot lands on the VSS bus. Every emitter riser carries a label (esink0 to esink19). The branches are alike, so without the labels the extraction would name those nets after Magic's own, and the converter benches, which take every npn's VCE by the schematic's net names, would meet an unknown vector (doc/notes/sink-emitter-labels.md).
+
+The resistor length was trimmed in a scratch deck (not kept in the project) that holds VBH where the two Nx=10 sinks draw 2.000 mA, with LT16 at 1.24 V. The first length, 26.66 um from the sheet resistance, gave 0.28 % more current at tt, and 26.74 um gives the same current as before.
+
+| corner | VBH | two Nx=10 | 20 Nx=1, l = 26.66 um | 20 Nx=1, l = 26.74 um |
+| --- | --- | --- | --- | --- |
+| tt | 1.1396 V | 2.000 mA | +0.28 % | +0.00 % |
+| slow | 1.2236 V | 2.000 mA | +0.13 % | -0.15 % |
+| fast | 1.0419 V | 2.000 mA | +0.40 % | +0.13 % |
+
+In input_core_dc, whose bias cell sets VBH from IREF, the span moved by less than 0.25 % at every corner, schematic or extracted (span_error_pct below, with the bias cell of commit 1cf6278 for both drawings).
+
+| span_error_pct (input_core_dc) | tt | slow | fast |
+| --- | --- | --- | --- |
+| two Nx=10, schematic | -0.47 | -0.01 | -1.44 |
+| 20 Nx=1, schematic | -0.39 | -0.10 | -1.23 |
+| two Nx=10, extracted | -0.10 | +0.31 | -1.03 |
+| 20 Nx=1, extracted | -0.10 | +0.16 | -0.90 |
+
+By hand estimate, 2.6 mV of Vbe sigma an instance moves each unit's current by 0.7 %, so the sink's share of the span's sigma falls from about 0.5 % to 0.16 %, and its resistors' share from about 0.3 % to under 0.1 %. No mismatch sample has been run on this drawing, so the effect on the OVR thresholds is not yet shown.
 
 ## Verification
 
 `signoff run signoff/input_core.toml` runs the kit's DRC deck, LVS and capacitance extraction. It then runs `benches/input_core_dc.spice` on the extracted netlist at the three corners. The bench biases the core from the bias cell, loads it with its four folders, drives the inputs through 50 ohm each and sweeps the differential input over +/-420 mV in 2 mV steps. It prints the largest distance of a stage's zero crossing from the line through the G0 and G15 crossings (crossing_error_lsb), the largest distance from the ideal (k - 7.5) x 50 mV (crossing_error_ideal_mv) and the ladder span error.
 
-The check times and the schematic, ideal-threshold and span figures below are from `signoff run signoff/input_core.toml` and `signoff sim` runs made while the cell was drawn, up to commit 7d34648, schematic or extracted as each row says. The whole `.ci/run` of commit 4a947e0 gave the same three extracted crossing_error_lsb figures and passed DRC in 72 s and LVS and extraction in 472 s, beside the converter runs.
+The figures below are from `signoff run signoff/input_core.toml` (extracted) and `signoff sim signoff/input_core.toml input_core_dc --schematic` on commit 60483f8, the drawing with the 20-unit sink, with the bias cell of commit 1cf6278. No `.ci/run` has been made of this drawing.
 
 | check | result |
 | --- | --- |
-| DRC | no violation, 40 s |
-| LVS | 3,316 devices and 56 ports match, 304 s (the 256 dummies dropped) |
-| extraction | 10,265 fF of wiring, no resistance, 303 s |
+| DRC | no violation, 48 s |
+| LVS | 3,352 devices and 56 ports match, 236 s (the 258 dummies dropped) |
+| extraction | 10,433 fF of wiring, no resistance, 235 s |
+| planted layout fault | caught by LVS, 227 s |
 
 | figure (input_core_dc) | tt | slow | fast |
 | --- | --- | --- | --- |
-| crossing_error_lsb, extracted | 0.0034 | 0.0042 | 0.0024 |
-| crossing_error_lsb, schematic | 0.0032 | 0.0040 | 0.0021 |
-| crossing_error_ideal_mv, extracted | 0.63 | 4.89 | 3.20 |
-| span_error_pct, extracted | -0.17 | -1.30 | +0.85 |
+| crossing_error_lsb, extracted | 0.0034 | 0.0043 | 0.0023 |
+| crossing_error_lsb, schematic | 0.0032 | 0.0042 | 0.0020 |
+| crossing_error_ideal_mv, extracted | 0.38 | 0.61 | 3.38 |
 
 The limit on crossing_error_lsb is 0.15 LSB, a quarter of the 0.6 LSB INL budget, because the interpolation error of the folding shape, the comparator offsets and the stage mismatch take the rest. The span error is a gain error, which the endpoint INL does not count.
 
-The extracted netlist keeps no selft=0, so self-heating is on in all 3,138 npn. The operating point then needs gmin stepping at tt and fast (true gmin stepping after the dynamic one fails) and converges at every corner. Each extracted run takes about 60 to 70 s against about 30 s for the schematic. Mismatch is not simulated in this configuration.
+The extracted netlist keeps no selft=0, so self-heating is on in all 3,156 npn. The operating point then needs gmin stepping at tt and fast (true gmin stepping after the dynamic one fails) and converges at every corner. Each extracted run takes about 60 to 70 s against about 30 s for the schematic. Mismatch is not simulated in this configuration.
 
 The extraction puts more wiring on the input and cascode-emitter nodes than the estimated wire loads that the schematic carried before the cell was drawn. Those estimates have left the schematic, and signoff/slif.toml gives input_core its layout key, so every converter bench now simulates the extracted core; the front-end bandwidth fell from 0.49 to 0.47 GHz at tt (README).
 
@@ -67,7 +91,7 @@ The converter benches simulate the drawn core, not its schematic, in one of two 
 | input_core | `build/extracted/input_core_merged.spice`: `signoff extract` of the core, with every group of devices that share all four nets and every parameter written as one instance with m = its count (`tools/merge_units.py`) | every bench that draws no mismatch: the converter, bias, power-up and stopped-clock benches and the front-end block benches |
 | input_core_units | signoff's own extraction of the same drawing under that name (`build/gds/input_core_units.gds`) | frontend_dc and gain_offset, whose mismatch samples need every unit as an instance of its own |
 
-The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,360 unit transistors and dummies become 65 instances (64 of 48 units and one of the 256 shorted dummies), and the 3,394 npn of the core become 131. signoff matches the merged netlist against the schematic before it simulates it.
+The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,072 stage units and the 258 dummies become 65 instances (64 of 48 units and one of the 258 shorted dummies). The 20 sink units keep an instance each, because every one has its own emitter net, so the 3,414 npn of the core become 149 and the whole cell's 3,610 subcircuit devices 345 instances. signoff matches the merged netlist against the schematic before it simulates it.
 
 ## Planted fault
 
