@@ -43,7 +43,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xcore.ea1_{$k}) v(xcore.ea2_{$k}) v(xcore.eb1_{$k}) v(xcore.eb2_{$k})
   save v(xcore.ta{$k}) v(xcore.tb{$k}) v(xcore.eta{$k}) v(xcore.etb{$k})
 end
-save v(xcore.esink0) v(xcore.esink1)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  save v(xcore.esink{$i})
+end
 foreach f a b c d
   save v(f{$f}p) v(f{$f}n) v(xf{$f}.ed) v(xf{$f}.etd)
   foreach i 0 1 2 3
@@ -143,7 +145,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set vce_max_at = "xcore.qtb{$k}"
   end
 end
-foreach i 0 1
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   let vce = vecmax(v(lt16) - v(xcore.esink{$i}))
   if vce > vce_max_v
     let vce_max_v = vce

@@ -99,7 +99,10 @@ foreach f a b c d
     save v(xf{$f}.e{$i}a) v(xf{$f}.e{$i}b) v(xf{$f}.t{$i}) v(xf{$f}.et{$i})
   end
 end
-save v(lt16) v(xcore.esink0) v(xcore.esink1)
+save v(lt16)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  save v(xcore.esink{$i})
+end
 
 * sweep the full range and 10 % beyond it
 echo sweeping the input from -0.44 V to +0.44 V
@@ -212,15 +215,12 @@ print tail_vce_min_v
 echo least tail VCE in $tail_at
 
 * ladder sinks
-let vce = vecmax(v(lt16) - v(xcore.esink0))
-if vce > vce_max_v
-  let vce_max_v = vce
-  set vce_max_at = "xcore.qsink0"
-end
-let vce = vecmax(v(lt16) - v(xcore.esink1))
-if vce > vce_max_v
-  let vce_max_v = vce
-  set vce_max_at = "xcore.qsink1"
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  let vce = vecmax(v(lt16) - v(xcore.esink{$i}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xcore.qsink{$i}"
+  end
 end
 
 * folder pairs
