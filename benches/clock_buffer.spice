@@ -136,7 +136,7 @@ cout20 out20 0 10f
 
 * save the npn terminals
 save ckp ckn dclk clkinp clkinn dvdd_clk out0 ref_collector ref_emitter vbh_collector vbh avdd avdd_clk
-save xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr xclock.y xclock.z
+save xclock.rcn xclock.rcp xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr xclock.y xclock.z
 foreach inst xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xc17 xc18 xc19 xc20
   save {$inst}.fp {$inst}.ga {$inst}.le {$inst}.lr {$inst}.ml {$inst}.mn {$inst}.mp {$inst}.mr {$inst}.ms {$inst}.mt {$inst}.pe {$inst}.pn {$inst}.pp {$inst}.pt {$inst}.sl {$inst}.sn {$inst}.sp {$inst}.sr {$inst}.ss {$inst}.st {$inst}.fn
 end
@@ -148,10 +148,10 @@ tran 20p 41n
 * largest collector-emitter voltage of every npn
 echo scanning the collector-emitter voltages
 let vce_max_v = 0
-set collector = ( xclock.rn xclock.rp xclock.re xclock.dn xclock.dp xclock.de avdd_clk avdd_clk xclock.gc ckn xclock.ge ref_collector vbh_collector )
-set emitter = ( xclock.re xclock.re xclock.rr xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
+set collector = ( xclock.rcn xclock.rcp xclock.re xclock.rn xclock.rp xclock.dn xclock.dp xclock.de avdd_clk avdd_clk xclock.gc ckn xclock.ge ref_collector vbh_collector )
+set emitter = ( xclock.re xclock.re xclock.rr xclock.rcn xclock.rcp xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
 let k = 1
-while k <= 13
+while k <= 15
   set c = $collector[$&k]
   set e = $emitter[$&k]
   let vce = maximum(v($c) - v($e))

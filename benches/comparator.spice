@@ -78,7 +78,7 @@ xload20 load_inp load_inn ckp ckn load_out20 avdd dvdd vbh 0 comparator
 
 * save the npn terminals and the probes
 save ckp ckn clkinp clkinn inp inn out avdd avdd_dut dvdd_dut ref_collector ref_emitter vbh_collector vbh xdut.y
-save xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr
+save xclock.rcn xclock.rcp xclock.rn xclock.rp xclock.re xclock.rr xclock.dn xclock.dp xclock.de xclock.dr xclock.gc xclock.ge xclock.gr
 foreach inst xdut xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xload11 xload12 xload13 xload14 xload15 xload16 xload17 xload18 xload19 xload20
   save {$inst}.fp {$inst}.ga {$inst}.le {$inst}.lr {$inst}.ml {$inst}.mn {$inst}.mp {$inst}.mr {$inst}.ms {$inst}.mt {$inst}.pe {$inst}.pn {$inst}.pp {$inst}.pt {$inst}.sl {$inst}.sn {$inst}.sp {$inst}.sr {$inst}.ss {$inst}.st {$inst}.fn
 end
@@ -153,10 +153,10 @@ let idvdd_ua = -idvdd * 1e6
 * largest collector-emitter voltage of every npn
 echo scanning the collector-emitter voltages
 let vce_max_v = 0
-set collector = ( xclock.rn xclock.rp xclock.re xclock.dn xclock.dp xclock.de avdd avdd xclock.gc ckn xclock.ge ref_collector vbh_collector )
-set emitter = ( xclock.re xclock.re xclock.rr xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
+set collector = ( xclock.rcn xclock.rcp xclock.re xclock.rn xclock.rp xclock.dn xclock.dp xclock.de avdd avdd xclock.gc ckn xclock.ge ref_collector vbh_collector )
+set emitter = ( xclock.re xclock.re xclock.rr xclock.rcn xclock.rcp xclock.de xclock.de xclock.dr ckp ckn xclock.ge xclock.ge xclock.gr ref_emitter vbh )
 let k = 1
-while k <= 13
+while k <= 15
   set c = $collector[$&k]
   set e = $emitter[$&k]
   let vce = maximum(v($c) - v($e))
