@@ -115,13 +115,17 @@ def tap_levels():
 def clock_held_levels():
     """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
 
-    The levels follow from the cell's drops: 0.50 V shared by the receiver, its 0.25 V swing
-    on the side that conducts, the driver's 0.30 V swing and about 0.85 V of Vbe a follower.
+    The levels are the clock buffer bench's operating point at tt with CLKP low, to within
+    about 50 mV at slow and fast: the cascode bases 0.11 V under AVDD, the loads' top 0.22 V,
+    the receiver's 0.25 V swing on the side that conducts, the driver's 0.30 V swing and
+    about 0.85 V of Vbe a follower.
     """
     levels = {
-        "xclock.rt": "{vdd - 0.50}", "xclock.rn": "{vdd - 0.50}", "xclock.rp": "{vdd - 0.75}",
-        "xclock.re": "0.9", "xclock.dn": "{vdd}", "xclock.dp": "{vdd - 0.30}",
-        "xclock.de": "{vdd - 1.35}", "ckp": "{vdd - 1.15}", "ckn": "{vdd - 0.85}",
+        "xclock.rc": "{vdd - 0.11}", "xclock.rt": "{vdd - 0.22}",
+        "xclock.rn": "{vdd - 0.25}", "xclock.rp": "{vdd - 0.49}",
+        "xclock.rcn": "{vdd - 0.87}", "xclock.rcp": "{vdd - 0.94}", "xclock.re": "0.95",
+        "xclock.dn": "{vdd}", "xclock.dp": "{vdd - 0.30}", "xclock.de": "{vdd - 1.08}",
+        "ckp": "{vdd - 1.10}", "ckn": "{vdd - 0.82}",
     }
     return ".nodeset " + " ".join(f"v(xslif.{node})={level}" for node, level in levels.items())
 
