@@ -116,7 +116,7 @@ def clock_held_levels():
     """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
 
     The levels are the clock buffer bench's operating point at tt with CLKP low, to within
-    about 50 mV at slow and fast: the cascode bases 0.11 V under AVDD, the loads' top 0.22 V,
+    65 mV at slow and fast: the cascode bases 0.11 V under AVDD, the loads' top 0.22 V,
     the receiver's 0.25 V swing on the side that conducts, the driver's 0.30 V swing and
     about 0.85 V of Vbe a follower.
     """

@@ -33,7 +33,7 @@ Neither was kept, because with the clock receiver's 0.25 V swing and 1.67k drop 
 
 Every run of this bench, converged or not, starts the same way: ngspice reports once that VBIC's temperature limiting function received NaN, 'singular matrix' warnings follow, most often first at the internal node of the 12.5 ohm ladder segment, dynamic gmin stepping fails, and true gmin stepping then converges or, in the runs above, fails with source stepping and the transient operating point after it. A self-heated npn13G2 at zero bias is enough to give it: one npn13G2 with every terminal grounded gives the message in an operating point of its own, and none with selft=0 (ngspice 45, scratch deck). The extracted core holds 256 such shorted dummies, and which device gave the message in the bench was not found. In a public copy of ngspice's source (DEVlimitlog, not checked against the installed build) the limiting function replaces the NaN by zero only the one time it shows the message, so the log cannot tell whether later steps met more. Which run failed moved with every change of the starting levels and of the clock receiver, which is what an iteration that depends on where it starts would do, but the tries do not isolate the mechanism.
 
-The bench now also gives the clock buffer its levels for a clock held with CLKN high, from the cell's drops: the receiver's collectors at AVDD less 0.50 V and, on the side that conducts, 0.25 V lower; the driver's at AVDD and AVDD less 0.30 V; the emitters and the clock lines one Vbe of about 0.85 V below their bases (nine nodes, `clock_held_levels` in tools/gen_converter_benches.py). The slave latches get no starting state.
+The bench now also gives the clock buffer its levels for a clock held with CLKN high. For the receiver under the 1.67k drop they came from the cell's drops: the receiver's collectors at AVDD less 0.50 V and, on the side that conducts, 0.25 V lower; the driver's at AVDD and AVDD less 0.30 V; the emitters and the clock lines one Vbe of about 0.85 V below their bases (nine nodes, `clock_held_levels` in tools/gen_converter_benches.py). For the cascoded receiver (the note Clock buffer VCE margin) they are the clock_buffer bench's operating point at tt with CLKP low, rounded to 10 mV, which the slow and fast operating points match within 65 mV: the cascode bases and the loads' top as well, twelve nodes in all. The slave latches get no starting state.
 
 With the 0.25 V receiver swing under the 1.67k drop, the three corners and the 20 samples all converged, each by true gmin stepping after the same NaN message and failed dynamic stepping (at slow, two later points of the sweep needed the same again), the slow corner, the fast corner and sample 8 among them, which had failed with the taps alone, with one node a slave, and with both sides. Every value that the post script prints equalled, to its printed digit, that of the run of the same cell with the taps alone (the slow corner and samples 1 to 6 on the 0.25 V swing before the drop moved to 1.67k, which does not reach the masters with the clock held). The 23 runs took 107.5 CPU minutes, 170 to 348 s each (ngspice -b on one thread, in run folders written as signoff writes them), against 174.6 CPU minutes with both sides of every slave and the taps in the CI run of commit 7a28289 and 94.4 with the taps alone in that of commit fe264c9. In the whole `.ci/run` of commit aea8c20 all 23 runs converged with the same figures, in 83.6 CPU minutes by its sampler, on a machine that ran the converter decks 1.27 times faster than the one of the run of fe264c9.
 
