@@ -67,7 +67,7 @@ Each figure below comes from `signoff sim signoff/slif.toml BENCH --corner CORNE
 
 In every clock_stopped run VBH stays within 0.001 mV of its running level (vbh_deviation_mv 0 at tt and fast, 0.001 at slow, at each temperature). The parked point that was over the limit before, both pins at 1.45 V at 2.7 V and -20 C, is in the fast run at -20 C, where the receiver pair reaches 1.1219 V (xqr2) against 1.5315 V before, and the cascodes 0.6711 V. The receiver pair's highest VCE in any clock_stopped run is 1.1219 V and the cascodes' 0.6966 V.
 
-The highest figure, clock_stopped at fast and 85 C, read 1.44136 V in a copy of its run folder with the step pacer's capacitor tripled (0.3 pF), against 1.44127 V with the bench's 0.1 pF, with the same devices highest.
+The highest figure, clock_stopped at fast and 85 C, is not the clock buffer's: the same bench on the tree before the change, with its benches regenerated, gave 1.44128 V at fast, against 1.4297 V on the first cut's tree. It read 1.44136 V in a copy of its run folder with the step pacer's capacitor tripled (0.3 pF), against 1.44127 V with the bench's 0.1 pF, with the same devices highest.
 
 With the clock running, the clock lines' swing moved by less than 1.3 mV, the clock lines cross 1.9 to 4.1 ps later (27.4 to 49.1 ps after the input) and the DCLK delay moved by less than 4 ps. AVDD's current in the clock_buffer bench grew by 55, 54 and 57 uA at tt (27, -20 and 85 C), 43 and 46 uA at slow (-20 and 85 C), and 68 and 70 uA at fast (-20 and 85 C).
 
