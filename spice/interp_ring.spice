@@ -40,32 +40,33 @@ xseg30 T30 r31 VSS rppd w=1u l=2.81u
 xseg31 r31 FA_P VSS rppd w=1u l=2.81u
 
 * delay-equalising series resistors
-* With 1.6k drivers the taps p = 0..3 see 924, 1270, 1386 and 1270 ohm, so 462, 116,
-* none and 116 ohm bring every tap to 1.39k before its comparator.
-xser0 FA_P T0 VSS rppd w=2u l=3.28u
-xser1 r1 T1 VSS rppd w=2u l=0.62u
-xser3 r3 T3 VSS rppd w=2u l=0.62u
-xser4 FB_P T4 VSS rppd w=2u l=3.28u
-xser5 r5 T5 VSS rppd w=2u l=0.62u
-xser7 r7 T7 VSS rppd w=2u l=0.62u
-xser8 FC_P T8 VSS rppd w=2u l=3.28u
-xser9 r9 T9 VSS rppd w=2u l=0.62u
-xser11 r11 T11 VSS rppd w=2u l=0.62u
-xser12 FD_P T12 VSS rppd w=2u l=3.28u
-xser13 r13 T13 VSS rppd w=2u l=0.62u
-xser15 r15 T15 VSS rppd w=2u l=0.62u
-xser16 FA_N T16 VSS rppd w=2u l=3.28u
-xser17 r17 T17 VSS rppd w=2u l=0.62u
-xser19 r19 T19 VSS rppd w=2u l=0.62u
-xser20 FB_N T20 VSS rppd w=2u l=3.28u
-xser21 r21 T21 VSS rppd w=2u l=0.62u
-xser23 r23 T23 VSS rppd w=2u l=0.62u
-xser24 FC_N T24 VSS rppd w=2u l=3.28u
-xser25 r25 T25 VSS rppd w=2u l=0.62u
-xser27 r27 T27 VSS rppd w=2u l=0.62u
-xser28 FD_N T28 VSS rppd w=2u l=3.28u
-xser29 r29 T29 VSS rppd w=2u l=0.62u
-xser31 r31 T31 VSS rppd w=2u l=0.62u
+* Fitted to the taps' delays into their comparators (ring_delay at tt), not to their
+* source resistance, because each comparator's current also flows through the segments
+* a tap shares with its neighbours. 1.69k at p = 0, 465 ohm at p = 1 and 3, none at p = 2.
+xser0 FA_P T0 VSS rppd w=2u l=12.76u
+xser1 r1 T1 VSS rppd w=2u l=3.31u
+xser3 r3 T3 VSS rppd w=2u l=3.31u
+xser4 FB_P T4 VSS rppd w=2u l=12.76u
+xser5 r5 T5 VSS rppd w=2u l=3.31u
+xser7 r7 T7 VSS rppd w=2u l=3.31u
+xser8 FC_P T8 VSS rppd w=2u l=12.76u
+xser9 r9 T9 VSS rppd w=2u l=3.31u
+xser11 r11 T11 VSS rppd w=2u l=3.31u
+xser12 FD_P T12 VSS rppd w=2u l=12.76u
+xser13 r13 T13 VSS rppd w=2u l=3.31u
+xser15 r15 T15 VSS rppd w=2u l=3.31u
+xser16 FA_N T16 VSS rppd w=2u l=12.76u
+xser17 r17 T17 VSS rppd w=2u l=3.31u
+xser19 r19 T19 VSS rppd w=2u l=3.31u
+xser20 FB_N T20 VSS rppd w=2u l=12.76u
+xser21 r21 T21 VSS rppd w=2u l=3.31u
+xser23 r23 T23 VSS rppd w=2u l=3.31u
+xser24 FC_N T24 VSS rppd w=2u l=12.76u
+xser25 r25 T25 VSS rppd w=2u l=3.31u
+xser27 r27 T27 VSS rppd w=2u l=3.31u
+xser28 FD_N T28 VSS rppd w=2u l=12.76u
+xser29 r29 T29 VSS rppd w=2u l=3.31u
+xser31 r31 T31 VSS rppd w=2u l=3.31u
 
 * estimated wire load
 cw0 FA_P VSS 3f
