@@ -1,0 +1,9 @@
+# Benches left behind by the bias reference in units
+
+powerup at fast ran to its end on the tree with the folders, the edge quads and the VBH reference built from units, but signoff reported its VCE row as not measured, because ngspice stopped the control section with 'vector xslif.xbias.er1 is not available'. The figure that ngspice still printed (1.43729 V) left out every pair after the missing one.
+
+Cause: the VBH reference became four units with the emitters er1_1 to er1_4, and the generated benches (converter_sine, converter_ramp, powerup and clock_stopped) were not regenerated, so their VCE lists still named er1.
+
+Fix: `make netlists` regenerates the four benches. Their VCE lists now hold every unit of the folders, the edge quads and the reference (736 pairs in powerup against 733), and nothing else in them changed. powerup at fast then runs to its end with its figures measured.
+
+ladder_dynamic lists its pairs by hand (see the note "Benches left behind by the bias cell's changes") and still names xbias.er1, so it will stop in the same way. It was not changed or run here.
