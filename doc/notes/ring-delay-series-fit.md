@@ -74,7 +74,7 @@ powerup at fast no longer stops, with the first fit either, so what removed the 
 
 ## What was not run
 
-converter_ramp was not run at its full length, converter_sine and clock_stopped were not run, and powerup, converter_ramp and frontend_dc were run at one corner each. frontend_dc ran without mismatch samples. ladder_dynamic, which still names xbias.er1, was not run. No run used an extraction of the ring, which is not drawn.
+converter_ramp was not run at its full length, converter_sine and clock_stopped were not run, and powerup, converter_ramp and frontend_dc were run at one corner each. frontend_dc ran without mismatch samples. ladder_dynamic, which still names xbias.er1, was not run. The model bench (sndr_model) was not run on the fitted ring, and neither was the planted ring-segment fault, whose patch now carries the fitted resistors' comment as its context and still applies. No run used an extraction of the ring, which is not drawn.
 
 ## Earlier fit on a stand-in load
 
