@@ -4,6 +4,6 @@ powerup at fast ran to its end on the tree with the folders, the edge quads and 
 
 Cause: the VBH reference became four units with the emitters er1_1 to er1_4, and the generated benches (converter_sine, converter_ramp, powerup and clock_stopped) were not regenerated, so their VCE lists still named er1.
 
-Fix: `make netlists` regenerates the four benches. Their VCE lists now hold every unit of the folders, the edge quads and the reference (736 pairs in powerup against 733), and nothing else in them changed. powerup at fast then runs to its end with its figures measured.
+Fix: `make netlists` regenerates the four benches. Their VCE lists now hold every unit of the folders, the edge quads and the reference (736 pairs in powerup against 733), and nothing else in them changed. `signoff sim signoff/slif.toml powerup --corner fast` on the regenerated bench then measures vce_max_v as 1.437287 V, within its 1.5 V limit.
 
 ladder_dynamic lists its pairs by hand (see the note "Benches left behind by the bias cell's changes") and still names xbias.er1, so it will stop in the same way. It was not changed or run here.

@@ -70,7 +70,7 @@ The three runs that stopped or ran long with the first fit were run again on the
 | frontend_dc | slow | none, no mismatch samples | earlier | 481 points, 4 with true gmin stepping | dnl 0.2008, inl 0.3312 LSB, no OVR error | 250 s |
 | frontend_dc | slow | none, no mismatch samples | fitted | 481 points, 4 with true gmin stepping | dnl 0.2008, inl 0.3312 LSB, no OVR error | 247 s wall |
 
-powerup at fast no longer stops, with the first fit either, so what removed the stop at 2.171 us is the rest of the tree (the folders, edge quads and VBH reference in units), not the small change of the resistors. Which of those changes removed it was not run. The tighter check moves vce_max_v by 0.43 mV, so the bench keeps its 5 ns maximum step and its generator was not changed. Neither ring's powerup logged a 'singular matrix' warning. converter_ramp's operating point converges with both rings, and the single 'singular matrix' warning at the internal node of xring.xser1 during gmin stepping appears with the earlier ring as well, so it marks the zero starting state, not the fitted resistors. frontend_dc at slow gives the same figures to the printed digit with both rings, and `signoff sim signoff/slif.toml frontend_dc --corner slow --samples 0` took 7 minutes 57 seconds of wall time, of which the extraction of the unit-by-unit core was about 4 minutes.
+powerup at fast no longer stops, with the first fit either, so what removed the stop at 2.171 us is the rest of the tree (the folders, edge quads and VBH reference in units), not the small change of the resistors. Which of those changes removed it was not run. The tighter check moves vce_max_v by 0.43 mV, so the bench keeps its 5 ns maximum step and its generator was not changed. `signoff sim signoff/slif.toml powerup --corner fast` gave the same 1.437287 V. Neither ring's powerup logged a 'singular matrix' warning. converter_ramp's operating point converges with both rings, and the single 'singular matrix' warning at the internal node of xring.xser1 during gmin stepping appears with the earlier ring as well, so it marks the zero starting state, not the fitted resistors. frontend_dc at slow gives the same figures to the printed digit with both rings, and `signoff sim signoff/slif.toml frontend_dc --corner slow --samples 0` took 7 minutes 57 seconds of wall time, of which the extraction of the unit-by-unit core was about 4 minutes.
 
 ## What was not run
 
