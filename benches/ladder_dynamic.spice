@@ -72,7 +72,7 @@ foreach n e0a e0b e1a e1b t0 et0 t1 et1 ed etd
   save v(xcoarse.xfw.{$n})
 end
 save v(iref) v(vbh) v(vbl) v(vcas)
-foreach n cr1 er1 cf1 cm1 em1 irl cr2 er2 cf2
+foreach n cr1 er1_1 er1_2 er1_3 er1_4 cf1 cm1 em1 irl cr2 er2 cf2
   save v(xbias.{$n})
 end
 
@@ -355,10 +355,12 @@ if vce > vce_max_v
 end
 
 * bias lines
-let vce = vecmax(v(xbias.cr1) - v(xbias.er1))
-if vce > vce_max_v
-  let vce_max_v = vce
-  set vce_max_at = "xbias.qr1"
+foreach i 1 2 3 4
+  let vce = vecmax(v(xbias.cr1) - v(xbias.er1_{$i}))
+  if vce > vce_max_v
+    let vce_max_v = vce
+    set vce_max_at = "xbias.qr1_{$i}"
+  end
 end
 let vce = vecmax(v(xbias.cf1) - v(vbh))
 if vce > vce_max_v
