@@ -11,6 +11,7 @@ netlists:
 	python3 tools/gen_input_core.py
 	python3 tools/gen_converter_benches.py
 	python3 tools/gen_bias_benches.py
+	python3 tools/unit_cells.py
 
 # draw the input core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

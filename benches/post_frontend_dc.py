@@ -20,8 +20,15 @@ OVERRANGE_THRESHOLD = 0.4
 
 
 def read_transfer(path):
-    """frontend_dc's table: the sweep, every comparator's input and every master's output."""
-    return read_table(path, ["v-sweep", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
+    """frontend_dc's table on its recorded pass, from the lowest input up, with v-sweep holding
+    the differential input: every comparator's input and every master's output."""
+    table = read_table(path, ["input", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
+    start = int(np.argmin(table["input"]))
+    recorded = {name: values[start:] for name, values in table.items() if name != "input"}
+    recorded["v-sweep"] = table["input"][start:]
+    if len(recorded["v-sweep"]) < 2 or np.any(np.diff(recorded["v-sweep"]) <= 0):
+        raise SystemExit(f"{path}: the recorded pass does not rise from the lowest input")
+    return recorded
 
 
 def master_levels(table):

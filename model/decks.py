@@ -30,15 +30,16 @@ def header(title):
 def frontend_dc():
     """frontend_dc's own deck, behind the header and the cells that signoff puts before a plain deck.
 
-    The deck's core is the merged one of the model's cells. Without mismatch it gives the unit
-    netlist's codes, and a unit-by-unit core would be one more cell for signoff to prepare in
-    every planted fault's copy.
+    The deck's cells are the merged ones of the model's cells. Without mismatch they give the
+    unit netlists' codes, and a unit-by-unit core would be one more cell for signoff to prepare
+    in every planted fault's copy.
     """
     title, *body = (ROOT / "benches" / "frontend_dc.spice").read_text().splitlines()
-    core = [line for line in body if line.startswith("xcore ") and line.endswith(" input_core_units")]
-    if len(core) != 1:
+    cells = ("input_core_units", "folder_units", "coarse_units", "comparator_units")
+    units = [line for line in body if line.startswith("x") and line.endswith(cells)]
+    if sum(line.startswith("xcore ") for line in units) != 1:
         raise SystemExit("benches/frontend_dc.spice: no single xcore line on input_core_units")
-    body = [line.removesuffix("_units") if line in core else line for line in body]
+    body = [line.removesuffix("_units") if line in units else line for line in body]
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",

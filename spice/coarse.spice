@@ -176,6 +176,10 @@ xrt et VSS VSS rppd w=1u l=10.5u
 xrlp ct OUTP VSS rppd w=2u l=12.04u
 xrln ct OUTN VSS rppd w=2u l=12.04u
 xrcm AVDD ct VSS rppd w=2u l=24.35u
+* delay to the fine path's: about 0.29 pF on each 1.6k load, because the fine path's
+* wider gain stages, folders and ring lag the coarse bits by about 0.4 ns
+xcdp OUTP VSS cap_cmim w=14u l=14u
+xcdn OUTN VSS cap_cmim w=14u l=14u
 cwp OUTP VSS 20f
 cwn OUTN VSS 20f
 .ends coarse_fold
@@ -208,6 +212,9 @@ xrtd etd VSS VSS rppd w=1u l=10.5u
 xrlp ct OUTP VSS rppd w=2u l=12.04u
 xrln ct OUTN VSS rppd w=2u l=12.04u
 xrcm AVDD ct VSS rppd w=4u l=7.93u
+* delayed as the one-fold stages are
+xcdp OUTP VSS cap_cmim w=14u l=14u
+xcdn OUTN VSS cap_cmim w=14u l=14u
 cwp OUTP VSS 20f
 cwn OUTN VSS 20f
 .ends coarse_window

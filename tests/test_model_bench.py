@@ -21,11 +21,16 @@ def test_frontend_dc_deck_is_the_bench_deck_behind_the_includes(signoff_files):
     lines = decks.frontend_dc().splitlines()
     assert lines[0] == own[0]
     assert lines[1:3] == [f".include {signoff_files / 'header.spice'}", f".include {signoff_files / 'cells.spice'}"]
-    # the same deck on the merged core
-    core = [index for index, line in enumerate(own) if line.startswith("xcore ")]
-    assert len(core) == 1 and own[core[0]].endswith(" input_core_units")
-    assert lines[core[0] + 2] == own[core[0]].removesuffix("_units")
-    assert lines[3:core[0] + 2] == own[1:core[0]] and lines[core[0] + 3:] == own[core[0] + 1:]
+    # the same deck on the merged cells
+    cells = ("input_core_units", "folder_units", "coarse_units", "comparator_units")
+    swapped = [index for index, line in enumerate(own) if line.startswith("x") and line.endswith(cells)]
+    assert len(swapped) == 1 + 4 + 1 + 21
+    assert [own[index].split()[0] for index in swapped][:6] == ["xcore", "xfa", "xfb", "xfc", "xfd", "xcoarse"]
+    for index, line in enumerate(own[1:], start=1):
+        expected = line.removesuffix("_units") if index in swapped else line
+        assert lines[index + 2] == expected
+    assert any(line.startswith("xslif ") and line.endswith(" slif_units") for line in lines)
+    assert len(lines) == len(own) + 2
 
 
 def fake_simulate(folder, name, text, output):

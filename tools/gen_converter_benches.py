@@ -91,6 +91,15 @@ def comparator_inputs():
     return [(words[0], words[1], words[2]) for words in map(str.split, text) if words and words[-1] == "comparator"]
 
 
+def unit_swaps():
+    """top_copy's swaps that take every cell with parallel units unit by unit."""
+    def units(words):
+        return " ".join(words[:-1] + [words[-1] + "_units"])
+    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
+    cells = ("input_core", "folder", "coarse", "comparator")
+    return {words[0].lower(): units for words in map(str.split, text) if words and words[-1] in cells}
+
+
 def comparators():
     """Instance names of the comparators in the top level."""
     return [name for name, _, _ in comparator_inputs()]
@@ -257,14 +266,19 @@ def frontend_dc():
         "rclkn clkn_s clkn 50",
         "",
         "* differential input through 50 ohm a side",
-        "vd vd 0 0",
+        "* The sweep starts at a balanced input, runs down to -0.6 V and records the pass back up",
+        "* to +0.6 V. From the zero starting state the operating point converges at a balanced",
+        "* input in draws where it failed at -0.6 V, with every stage driven hard to one side.",
+        "vpath path 0 0",
+        "bvd vd 0 v = v(path) < 0.6 ? -v(path) : v(path) - 1.2",
         "einp inp_s 0 vol='vcm + v(vd) / 2'",
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
         "rinp inp_s vinp 50",
         "rinn inn_s vinn 50",
         "",
-        "* converter, with the input core unit by unit so that every unit draws its own mismatch",
-        *top_copy("slif_units", swaps={"xcore": lambda words: " ".join(words[:-1] + ["input_core_units"])}),
+        "* converter, with the input core, the folders, the coarse channel and the comparators unit",
+        "* by unit, so that every unit draws its own mismatch",
+        *top_copy("slif_units", swaps=unit_swaps()),
         "xslif " + " ".join(PORTS) + " slif_units",
         "",
         "* convergence aids",
@@ -286,7 +300,8 @@ def frontend_dc():
         tap_levels(),
         clock_held_levels(),
         ".control",
-        "dc vd -0.6 0.6 2.5m",
+        "dc vpath 0 1.8 2.5m",
+        "let input = v(vd)",
         "",
         "* comparator inputs",
         *[f"let in{label} = v(xslif.{plus}) - v(xslif.{minus})" for label, (_, plus, minus) in zip(labels, inputs)],
@@ -295,7 +310,7 @@ def frontend_dc():
         *[f"let m{label} = v(xslif.{name}.mp) - v(xslif.{name}.mn)" for label, (name, _, _) in zip(labels, inputs)],
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata transfer.dat " + " ".join(f"in{label}" for label in labels) + " " + " ".join(f"m{label}" for label in labels),
+        "wrdata transfer.dat input " + " ".join(f"in{label}" for label in labels) + " " + " ".join(f"m{label}" for label in labels),
         ".endc",
         "",
         ".end",
