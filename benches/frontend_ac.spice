@@ -1,7 +1,10 @@
 Front-end bandwidth and delay
 
 * set the solver
-.option klu
+* With the cascoded clock receiver the coarse path's operating point at -100 mV failed at
+* fast through every fallback. A 10 Gohm shunt on every node, as frontend_dc has, lets it
+* converge by gmin stepping, and draws at most 0.3 nA a node.
+.option klu rshunt=1e10
 
 * feed the supplies and the ladder top
 vavdd avdd 0 {vdd}
@@ -103,6 +106,11 @@ xcmphi qtopp qtopn ckp ckn chi avdd dvdd vbh 0 comparator
 * ('Transient op failed, timestep too small') until the taps were given their levels,
 * 25 mV a segment below REFT, as the starting guess.
 .nodeset v(lt1)={reft - 0.025} v(lt2)={reft - 0.050} v(lt3)={reft - 0.075} v(lt4)={reft - 0.100} v(lt5)={reft - 0.125} v(lt6)={reft - 0.150} v(lt7)={reft - 0.175} v(lt8)={reft - 0.200} v(lt9)={reft - 0.225} v(lt10)={reft - 0.250} v(lt11)={reft - 0.275} v(lt12)={reft - 0.300} v(lt13)={reft - 0.325} v(lt14)={reft - 0.350} v(lt15)={reft - 0.375} v(lt16)={reft - 0.400}
+
+* start the clock buffer at its levels for the held clock
+* At fast the fine path's operating point failed every fallback with the cascoded receiver,
+* and converged once the clock buffer had these starting levels, as frontend_dc has.
+.nodeset v(xclock.rc)={vdd - 0.11} v(xclock.rt)={vdd - 0.22} v(xclock.rn)={vdd - 0.25} v(xclock.rp)={vdd - 0.49} v(xclock.rcn)={vdd - 0.87} v(xclock.rcp)={vdd - 0.94} v(xclock.re)=0.95 v(xclock.dn)={vdd} v(xclock.dp)={vdd - 0.30} v(xclock.de)={vdd - 1.08} v(ckp)={vdd - 1.10} v(ckn)={vdd - 0.82}
 
 .control
 save v(t12) v(t28) v(c24p) v(c24n)

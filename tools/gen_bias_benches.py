@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, slave_holds, step_pacer, supplies, tap_levels, top_copy, write
+from gen_converter_benches import FINE, PORTS, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,6 +148,9 @@ def clock_stopped():
         "* With the receiver's 0.25 V swing the operating point at fast failed until the ladder",
         "* taps were given their nominal levels as the starting guess, as in frontend_dc.",
         tap_levels(),
+        "* With the cascoded receiver it failed again at fast, and converged once the clock buffer",
+        "* also started at its levels for the first state, CLKP low and CLKN high.",
+        clock_held_levels(),
         "",
         "* With the default trtol the step doubled from 4 to 34 ps through the instant after a move",
         "* at which every master regenerates at once, and at fast Newton then failed from a point",
