@@ -162,7 +162,7 @@ cwon OUTN VSS 15f
 .ends coarse_edge_quad
 
 * one-fold stage
-* The fine path's folder pair, alone, so the coarse bits see the same knee and delay.
+* A folder pair alone, so the coarse bits see the fine path's knee.
 * 3.2k of common-mode drop puts its output at the ring's level, AVDD - 0.5 V.
 .subckt coarse_fold INP INN OUTP OUTN VBH AVDD VSS
 xqa1 OUTN INP ea VSS npn13G2 Nx=1 selft=0
@@ -176,8 +176,8 @@ xrt et VSS VSS rppd w=1u l=10.5u
 xrlp ct OUTP VSS rppd w=2u l=12.04u
 xrln ct OUTN VSS rppd w=2u l=12.04u
 xrcm AVDD ct VSS rppd w=2u l=24.35u
-* delay to the fine path's: about 0.29 pF on each 1.6k load, because the fine path's
-* wider gain stages, folders and ring lag the coarse bits by about 0.4 ns
+* 0.29 pF on each 1.6k load delays the coarse bits to the fine path, whose gain stages,
+* folders and ring lag them by about 0.4 ns without it.
 xcdp OUTP VSS cap_cmim w=14u l=14u
 xcdn OUTN VSS cap_cmim w=14u l=14u
 cwp OUTP VSS 20f
