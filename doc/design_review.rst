@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +195,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
      - major
-     - Not fixed yet: the folders sized against their own mismatch wait for R29, and the overrange span for a more accurate reference.
-     - frontend_dc over the 20 samples (inl_mismatch pending); make mismatch_long, whose run over 100 samples with seed 1009 put 7 of 99 over 0.6 LSB of INL and 4 with OVR wrong, and lost one sample's operating point (doc/notes/mismatch-long.md).
+     - The folders are sized against their own mismatch: eight units a side in the pairs, tails of four units over one 2 um wide resistor, and 4 um wide loads and degeneration, with every current where it was (doc/notes/front-end-mismatch-contributors.md). The span's parts are units: the VBH reference is four units at a quarter of a sink's density, the drawn ladder sink 20 units of 100 uA, each over its own resistor, and the overrange quads have 24 units a transistor (doc/notes/overrange-beyond-full-scale.md). On the new draws CI's 20 samples give 0.561 LSB of peak INL at worst (mean 0.379, sigma 0.071), 0.413 LSB of DNL and no OVR error, and the span spreads by 0.51 % against about 1 %.
+     - inl_mismatch, dnl_mismatch and overrange_mismatch over CI's 20 samples; make mismatch_long over 100 samples with seed 1009 (doc/notes/mismatch-long.md).
    * - R34
      - The reset test could not fail: its inputs were known from 40 ns, and counting began only after RST_N rose, so an encoder without any reset flushed its pipeline with known values first and passed.
      - major
@@ -220,7 +220,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R38
      - sndr_model at slow is 32.02 dB against 32 dB, a margin of 0.02 dB, from a model without mismatch or noise, and the fitted ring is not landed.
      - major
-     - Not fixed yet. The transient stops that kept the fitted ring out came from step control (R39), and the ring is to land with the folder sizes of R33.
+     - The fitted ring is landed with the folder sizes of R33 (doc/notes/ring-delay-series-fit.md), and sndr_model is 34.20, 33.18 and 35.73 dB at tt, slow and fast. Still open: the model's SNDR over seeded mismatch draws at the worst corner, which waits for the model's mismatch and noise.
      - sndr_model at every corner.
    * - R39
      - The transient figures were not converged in time step. The clock driver's VCE peak lasts about 10 ps, 40 ps into every clock edge, and the benches stepped through it in 7 to 10 ps; a fixed 5 ps step read it 21 mV low. clock_stopped at fast stopped because the step doubled through the instant when all 21 masters regenerate at once.
@@ -235,5 +235,25 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R41
      - With the folder pairs doubled for INL, the coarse lead reaches 427 ps at slow, past the encoder's 8 LSB of coarse margin at a full-scale 97 MHz input.
      - major
-     - Not fixed yet: the coarse path's delay is to be matched in the same change as the folder sizes.
-     - frontend_ac and the model bench at every corner.
+     - A 14 um by 14 um MIM capacitor on each output of the two coarse one-fold stages and of the window stage, about 0.29 pF on their 1.6k loads, brings the coarse delay to the fine path's, which the fitted ring also lengthened: coarse_delay_diff_ps is 22.8, 11.9 and 50.3 ps at tt, slow and fast against 421, 455 and 396 ps without them (doc/notes/frontend-bandwidth.md). The model's 97 MHz SNDR at slow is 33.18 dB.
+     - coarse_delay_match at every corner (frontend_ac); sndr_model at every corner.
+   * - R42
+     - With the clock parked with both pins at 1.45 V at 2.7 V and -20 C the receiver's xqr2 reaches 1.5315 V, and clock_stopped runs each corner at its own temperature only, so no row sees it.
+     - major
+     - The cascoded receiver of doc/notes/clock-driver-margin.md: cascodes with their bases 0.11 V below AVDD, 60k bleeds on their emitters and 0.82k loads. The same point now gives 1.12 V on xqr2. clock_stopped has two more rows, vce_clock_stopped_temperature and clock_stopped_vbh_temperature, which run every corner's supply at -20 and 85 C. The highest VCE there is 1.441 V at fast and 85 C, in the overrange comparators' preamp tails, 59 mV under the limit, and 1.253 V in the clock buffer itself.
+     - clock_stopped at every corner and at both temperature ends; clock_buffer and comparator at every corner; the planted fault on the cascode bases' resistor (vce_clock).
+   * - R43
+     - One of the 100 samples of make mismatch_long lost its operating point at -600 mV, after the NaN message from VBIC's temperature limiting function with which every frontend_dc run begins.
+     - major
+     - The NaN message comes from the zero starting state, in which every self-heated npn carries no current: it still appears with the 258 shorted dummies given selft=0, so the dummies are kept as drawn. The operating point was lost at -600 mV, where every stage is driven hard to one side. frontend_dc now sweeps from a balanced input down to -0.6 V and records the pass up to +0.6 V, so the operating point is found at 0 V. A sample that failed at -600 mV then converged, and a sample that had converged gave every figure again to its last digit (doc/notes/frontend-dc-operating-point.md). With the cascoded receiver, converter_sine, clock_stopped and frontend_ac lost their operating points at fast in the same way, and converged once they also started the clock buffer at its held levels.
+     - frontend_dc over CI's 20 samples and the 100 of make mismatch_long; converter_sine, clock_stopped and frontend_ac at fast.
+   * - R44
+     - CI took 75.5 of its 120 minutes on a machine whose converter runs take 26 to 28 CPU minutes, and the redraw adds devices to every bench.
+     - major
+     - The folder, coarse and comparator cells are simulated with their parallel units merged in every bench that draws no mismatch, as the input core is, and unit by unit under other names in frontend_dc (tools/unit_cells.py), which keeps the converter runs near their former cost. The whole CI run and each run's CPU minutes are recorded in the README, Run time.
+     - CI's wall time and CPU minutes, with each run's, in the README.
+   * - R45
+     - The README is 43.7 kB, most of it the history of eleven CI runs and the levers tried, so a first reader finds a log after the block diagram and the results.
+     - minor
+     - Not fixed yet: one run-time table in the README and the histories in a note come with the README's rework.
+     - the README's size and contents.

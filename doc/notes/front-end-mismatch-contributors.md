@@ -61,3 +61,28 @@ Two of the six whole-converter runs failed with it, so it was not kept:
 | frontend_ac | 0.39, 0.35 and 0.43 GHz against 0.47, 0.42 and 0.53 GHz, and a coarse lead of 391, 427 and 362 ps against 289, 316 and 268 ps, from the pairs' doubled collectors and bases (frontend-bandwidth.md) |
 
 Open: the sizes show that the folders' share can be cut far enough for margin, but the whole converter must first run with them. The tt operating point converges with the node shunt, so the stop of the fast sine at the VBH reference's collector diode is the fault left to clear, the same device at which the stopped-clock bench stops at fast, and the bandwidth cost wants the pairs' units kept as low as the INL allows (the tails and loads cost no signal-path capacitance).
+
+## Landed: the folders sized against their own parts
+
+The folders now have the sizes of the second try, redrawn so that every current stays where it was:
+
+| part of each folder | before | now |
+| --- | --- | --- |
+| pairs | 4 Nx=1 units a side | 8 Nx=1 units a side |
+| degeneration, 400 ohm a side | w = 2 um | w = 4 um |
+| tails, 125 uA each, and the dummy's tail | one Nx=1 over 2.8k, w = 1 um | four Nx=1 units over one 3.1k, w = 2 um |
+| loads, 1.6k | w = 2 um | w = 4 um |
+
+The tail resistor is longer than the single unit's, because four units at a quarter of the current each give up 36 mV of Vbe. At 27 C the tail then draws 124.6 uA against 122.7 uA for the single unit on the same VBH, from a deck of the two alone. The same change set the overrange quads to 24 units a transistor, the VBH reference and the ladder sink to units (overrange-beyond-full-scale.md), the coarse delay capacitors (frontend-bandwidth.md), the fitted ring (ring-delay-series-fit.md) and the cascoded clock receiver (clock-driver-margin.md). Every one of them redraws the fixed-seed set from its first device on, so the set is new and is not comparable sample for sample with any earlier one.
+
+frontend_dc over CI's 20 samples at tt gave the figures below, from the whole `.ci/run` of the landed tree on a clean clone (README, Run time), on the extracted core unit by unit with the other cells as schematics. Every one of the 23 runs converged.
+
+| figure over the 20 samples | before (CI run of commit aea8c20) | now |
+| --- | --- | --- |
+| peak INL, worst sample | 0.625 LSB (sample 19) | 0.561 LSB (sample 15) |
+| peak INL, mean and sigma of the samples | 0.427 and 0.097 LSB | 0.379 and 0.071 LSB |
+| peak DNL, worst sample | 0.464 LSB (sample 8) | 0.413 LSB (sample 5) |
+| ovr_errors | 0 | 0 |
+| LSB, mean and sigma | | 12.564 mV, 0.51 % |
+
+Without mismatch frontend_dc gave 0.12, 0.20 and 0.34 LSB of DNL and 0.20, 0.33 and 0.48 LSB of INL at tt, slow and fast. The worst sample is 0.06 LSB further from its limit than the second try's 0.50 LSB, on another set of draws. The 100 samples of `make mismatch_long` judge the margin (mismatch-long.md).

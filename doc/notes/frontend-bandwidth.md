@@ -28,7 +28,7 @@ Open question: the fine path needs every pole well above 1.2 GHz (2.4 to 2.8 GHz
 
 The folder try of front-end-mismatch-contributors.md (eight units a side in the pairs, not kept) put twice the collectors on each folder output and twice the bases on each gain-stage output. frontend_ac on the extracted core then gave 0.39, 0.35 and 0.43 GHz at tt, slow and fast, against 0.47, 0.42 and 0.53 GHz with four units, and a fine-path delay of 713 ps at tt. The coarse lead grew from 289, 316 and 268 ps to 391, 427 and 362 ps. At 97 MHz and full scale the input moves about 0.24 V/ns, so 391 ps of lead is about 7.6 LSB, near the encoder's 8 LSB of coarse margin.
 
-## Coarse path delayed to the fine one, tried and not kept
+## Coarse path delayed to the fine one
 
 A 10 um by 10 um MIM capacitor on each output of the coarse one-fold stages (coarse_fold, which drive C24 and C40), about 150 fF on their 1.6k loads, meets the coarse target at every corner. The figures are from frontend_ac on the extracted core, as ngspice runs of the decks of the CI run of commit 84bd62d with only the coarse cell changed, and `signoff sim` gave the same for the kept size.
 
@@ -40,7 +40,27 @@ A 10 um by 10 um MIM capacitor on each output of the coarse one-fold stages (coa
 
 The coarse path's own bandwidth falls from 0.72 to 0.40 GHz at tt. The model at slow gave the same 32.024 dB at 97 MHz with and without it, so the coarse lead costs the model nothing there.
 
-It was not kept. The kit draws a mismatch value for every cap_cmim instance, so the four new capacitors move every later draw of the fixed-seed mismatch set. In the whole CI run of commit c007c18, which had them and the refitted ring, the 20 frontend_dc samples were a new set: the peak DNL reached 0.515 LSB in sample 10 and sample 9 set OVR wrong, where the landed set gives 0.464 LSB and no error. Those rows hold on the landed draws only with the thin margin that review finding R33 describes, so the capacitors wait until the front end has more margin against mismatch. The refitted ring of ring-delay-series-fit.md, which resizes resistors but adds no device, kept the landed draws.
+That try was not kept. The kit draws a mismatch value for every cap_cmim instance, so the four new capacitors move every later draw of the fixed-seed mismatch set. In the whole CI run of commit c007c18, which had them and the refitted ring, the 20 frontend_dc samples were a new set: the peak DNL reached 0.515 LSB in sample 10 and sample 9 set OVR wrong, where the landed set gives 0.464 LSB and no error. Those rows hold on the landed draws only with the thin margin that review finding R33 describes, so the capacitors wait until the front end has more margin against mismatch. The refitted ring of ring-delay-series-fit.md, which resizes resistors but adds no device, kept the landed draws.
+
+## The landed coarse capacitors
+
+The folders with eight units a side and the fitted ring (ring-delay-series-fit.md) took the fine path's delay to 794, 881 and 723 ps at tt, slow and fast, and the coarse lead to 421, 455 and 396 ps. The coarse one-fold stages and the window stage (coarse_window, which drives W) now each carry a 14 um by 14 um MIM capacitor on both outputs, about 0.29 pF on their 1.6k loads. The window stage gets the same capacitors, because its lead would otherwise stay near 0.4 ns. The figures come from `signoff sim signoff/slif.toml frontend_ac --corner tt,slow,fast` on the extracted core, and the 12 um and 14 um rows at tt from ngspice runs of that bench's deck with the capacitors alone changed.
+
+| capacitor a side, at tt | coarse delay | fine delay | difference |
+| --- | --- | --- | --- |
+| none, ring as landed before | 373 ps | 742.5 ps | 369.6 ps |
+| 12 um, ring as landed before | 682 ps | 742.5 ps | 60.8 ps |
+| 14 um, ring as landed before | 771 ps | 742.5 ps | 28.7 ps |
+
+| 14 um, fitted ring | tt | slow | fast |
+| --- | --- | --- | --- |
+| fine-path delay | 794.0 ps | 881.0 ps | 722.7 ps |
+| coarse-path delay | 771.3 ps | 869.1 ps | 672.4 ps |
+| coarse_delay_diff_ps | 22.8 | 11.9 | 50.3 |
+| coarse bandwidth | 0.241 GHz | 0.203 GHz | 0.289 GHz |
+| fine bandwidth (frontend_bandwidth) | 0.337 GHz | 0.297 GHz | 0.379 GHz |
+
+Their draws are part of the new fixed-seed set, on which the mismatch rows are judged (front-end-mismatch-contributors.md).
 
 ## Three tries on the fine path's bandwidth
 

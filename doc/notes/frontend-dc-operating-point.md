@@ -40,3 +40,20 @@ With the 0.25 V receiver swing under the 1.67k drop, the three corners and the 2
 Over 100 samples drawn with another seed (`make mismatch_long`, doc/notes/mismatch-long.md), with these starting levels, one operating point still failed: sample 77's went through dynamic and true gmin stepping, source stepping and the transient operating point, each failing, after the same NaN message. So the held levels make the 23 runs of CI converge, but they do not make every draw converge, and the cause is still not isolated.
 
 The same deck on the merged core of the model's cells converged at tt in 63 s of CPU, with a peak INL of 0.2004 LSB and an LSB of 12.5254 mV against 0.2003 LSB and 12.5267 mV on the unit-by-unit core.
+
+## Started at a balanced input
+
+With the folders, the overrange quads and the span's reference and sink in units, sample 6 of a 20-sample run at tt (`signoff sim signoff/slif.toml frontend_dc --corner tt --samples 20`, before the cascoded clock receiver landed) lost its operating point at -0.6 V again. Dynamic and true gmin stepping, source stepping and the transient operating point each failed, and ngspice named xbias.xqr1d.
+
+Two reruns of that sample's run folder, ngspice -b on one thread, separate the causes.
+
+| rerun of sample 6 | NaN message | operating point |
+| --- | --- | --- |
+| the 258 shorted dummies given selft=0, every other line as before | still shown | failed at -0.6 V, as before |
+| the sweep started at a balanced input (0 V) | shown | converged by true gmin stepping |
+
+The NaN message therefore does not come from the dummies alone. At the zero starting state every self-heated npn carries no current, and the message appears once, at the first iteration. The dummies are kept as drawn.
+
+Cause: at -0.6 V every gain stage, folder and quad is driven hard to one side, and gmin stepping from the zero start must find that state with many devices near cut-off. At a balanced input the stages share their currents, as in the starting levels of the taps and the clock buffer.
+
+Fix: the bench sweeps a path from a balanced input down to -0.6 V and then up to +0.6 V on the same 2.5 mV grid, and the post script reads the rising pass only, so the operating point is found at 0 V. The sweep adds 240 points, each of a few Newton steps, and no second operating point. On sample 1 of the same set the rerun gave every printed figure of the original sweep to its last digit (DNL 0.3291 LSB, INL 0.3956 LSB, no OVR error), and sample 6 gave 0.3122 LSB and 0.4011 LSB with no OVR error in 141 s of CPU.

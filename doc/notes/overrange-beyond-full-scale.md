@@ -26,3 +26,26 @@ The span is the sink current times the ladder resistance. By hand estimate with 
 A change that redraws the set can therefore set OVR wrong by chance, and with about 4 mV of threshold sigma the +/-390 and +/-410 mV points lie only about 2.5 sigma from the nominal thresholds. The folder try of front-end-mismatch-contributors.md, which kept the input core's and the bias's draws and redrew the rest, put CHI at +389.5 mV in sample 13, whose span was 0.9 % short and whose CHI quad sat 0.6 LSB inside. With the edge quads at 24 units a transistor (1.0 mV of Vbe offset at a crossing against 1.8 mV) and the VBH reference resistor 2 um wide (0.25 %), the same try gave 0 errors in every sample, with thresholds from -406.7 to -393.3 mV and from +391.2 to +407.8 mV, so sample 13 passed +390 mV by 1.2 mV. That try was not kept, for the reasons in its note.
 
 Open: real margin needs a more accurate span, which means a reference for the ladder sinks with more units or more degeneration than the shared VBH line allows, as well as the larger edge quads.
+
+## The span in units
+
+The span's parts now come in separate instances, because the kit draws one Vbe offset an npn13G2 instance whatever its Nx:
+
+| part | before | now | its share of the span's sigma, by hand |
+| --- | --- | --- | --- |
+| VBH reference | one Nx=1 at 100 uA over a 1 um wide 3.46k | four Nx=1 units at 25 uA, each over its own 2 um wide 15.5k | 0.7 % to 0.37 % |
+| ladder sink | two Nx=10 at 1 mA over 350 ohm | 20 Nx=1 units at 100 uA, each over its own 2 um wide 3.5k (drawn, doc/layout.md) | 0.8 % to 0.2 % |
+| edge quads | 8 units a transistor | 24 units a transistor | 1.8 to 1.0 mV of offset at a crossing |
+
+The reference units run at a quarter of a sink's current density, so each resistor is sized to carry the line's 0.35 V and the 36 mV of Vbe that the lower density gives up. A deck of the bias cell alone, with IREF at 100 uA and an Nx=10 sink on VBH, gave 1.0017 mA at 27 C with either reference. The difference of the two Vbe is proportional to absolute temperature, so with the units the sinks run 1.0 % higher at -20 C and 0.9 % lower at 85 C than at 27 C. This moves the span at the slow and fast corners toward the middle of the overrange points.
+
+The figures below are from frontend_dc in the whole `.ci/run` of the landed tree (README, Run time), on the extracted core.
+
+| run | CLO threshold | CHI threshold | LSB | ovr_errors |
+| --- | --- | --- | --- | --- |
+| tt | -399.66 mV | +399.67 mV | 12.530 mV | 0 |
+| slow | -400.74 mV | +400.75 mV | 12.465 mV | 0 |
+| fast | -396.45 mV | +396.46 mV | 12.582 mV | 0 |
+| 20 mismatch samples at tt | -406.6 to -397.9 mV | +396.0 to +406.4 mV | 12.456 to 12.682 mV (0.51 % sigma) | 0 in each |
+
+Over the 20 samples the thresholds spread by 2.1 mV (CLO) and 2.3 mV (CHI) sigma, against about 4 mV before, so the points 10 mV beyond full scale lie about four sigma from the mean thresholds. The 100 samples of `make mismatch_long` are in mismatch-long.md.
