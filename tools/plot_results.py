@@ -13,8 +13,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from post_frontend_dc import MASTERS  # noqa: E402
-from slif import circular_levels, dnl_inl, read_table, sndr  # noqa: E402
+from post_frontend_dc import master_levels, read_transfer  # noqa: E402
+from slif import dnl_inl, sndr  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 SINE_BIN = 17
@@ -32,8 +32,7 @@ def spectrum_db(codes):
 
 def linearity(spec, label):
     # transistor levels at the masters, and the model's from its own ramp
-    table = read_table(spec / "frontend_dc" / "tt" / "transfer.dat", ["v-sweep", *MASTERS])
-    transistor = dnl_inl(circular_levels(table["v-sweep"], [table[name] for name in MASTERS]))
+    transistor = dnl_inl(master_levels(read_transfer(spec / "frontend_dc" / "tt" / "transfer.dat")))
     model_levels = json.loads((spec / "model" / "tt" / "levels.json").read_text())["model"]
     model = dnl_inl(np.array(model_levels))
 

@@ -26,3 +26,5 @@ Each named xbias.xqr1d, the first device whose check failed, which is not the ca
 Cause: with the cascoded receiver the whole converter's operating point at fast depends on where the iteration starts, as frontend_dc's did before its starting levels (frontend-dc-operating-point.md). The clock buffer's twelve nodes start at zero, far from their solution, and gmin stepping either fails or reaches a state from which the first clock edge cannot be followed.
 
 Fix: converter_sine, converter_ramp and clock_stopped start the clock buffer at its held levels, the nodeset that frontend_dc uses, because at t = 0 the clock is held with CLKP low in all three. frontend_ac gets the same levels and frontend_dc's 10 Gohm node shunt. With them every operating point converged at tt, slow and fast and at the temperature ends of clock_stopped, in copies of the run folders cut to the first 5 or 8 ns.
+
+The fast converter_sine with the merged cells and the clock buffer's held levels then ran to its end (ngspice -b in a copy of the run folder): ENOB 5.616, SNDR 35.567 dB, 58.23 mW and 1.46427 V of VCE, in 35,763 time points. With trtol = 0.5 the same deck took 44,152 time points and gave the same 128 codes and 1.46427 V (0.001 mV apart), so the figure is converged in time step and the bench keeps its step options.
