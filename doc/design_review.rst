@@ -240,7 +240,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R42
      - With the clock parked with both pins at 1.45 V at 2.7 V and -20 C the receiver's xqr2 reaches 1.5315 V, and clock_stopped runs each corner at its own temperature only, so no row sees it.
      - major
-     - The cascoded receiver of doc/notes/clock-driver-margin.md: cascodes with their bases 0.11 V below AVDD, 60k bleeds on their emitters and 0.82k loads. The same point now gives 1.12 V on xqr2. clock_stopped has two more rows, vce_clock_stopped_temperature and clock_stopped_vbh_temperature, which run every corner's supply at -20 and 85 C. The highest VCE there is 1.441 V at fast and 85 C, in the overrange comparators' preamp tails, 59 mV under the limit, and 1.253 V in the clock buffer itself.
+     - The cascoded receiver of doc/notes/clock-driver-margin.md: cascodes with their bases 0.11 V below AVDD, 60k bleeds on their emitters and 0.82k loads. The same point now gives 1.12 V on xqr2. clock_stopped has two more rows, vce_clock_stopped_temperature and clock_stopped_vbh_temperature, which run every corner's supply at -20 and 85 C. The highest VCE there is 1.441 V at fast and 85 C, in the overrange comparators' preamp tails, 59 mV under the limit, and 1.339 V in the clock buffer itself (xqd3).
      - clock_stopped at every corner and at both temperature ends; clock_buffer and comparator at every corner; the planted fault on the cascode bases' resistor (vce_clock).
    * - R43
      - One of the 100 samples of make mismatch_long lost its operating point at -600 mV, after the NaN message from VBIC's temperature limiting function with which every frontend_dc run begins.

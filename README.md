@@ -14,63 +14,62 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit aea8c20 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt. That run gave, figure for figure, every figure of the CI run of commit fe264c9, whose circuit and benches were the same but for frontend_dc's starting levels (it started from the ladder taps alone and lost its slow operating point) and the model bench's agreement figure. The clock receiver has a 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md); apart from its loads the circuit is that of commit 84bd62d. The transient benches hold the step study's options and step pacer, which resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). frontend_dc starts from the clock buffer's held levels and the ladder taps' (doc/notes/frontend-dc-operating-point.md), and the model's agreement row compares its levels with those of frontend_dc's own deck on the merged core, which the model bench runs beside its block simulations and no fit reads (doc/notes/model-agreement-frontend-dc.md). The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on: frontend_dc and gain_offset unit by unit, and every other bench with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 067fe95 on a clean clone, one `signoff run` a configuration, each bench once a corner and the mismatch samples at tt. The circuit is the redraw that closed the INL row over the mismatch set: the folders sized against their own mismatch, the span's reference and sink in units with 24-unit overrange quads, the coarse path delayed to the fine one by MIM capacitors, the ring's series resistors fitted to the taps' delays into the comparators, and the cascoded clock receiver (doc/notes/front-end-mismatch-contributors.md, overrange-beyond-full-scale.md, frontend-bandwidth.md, ring-delay-series-fit.md, clock-driver-margin.md). Each of these redraws the fixed-seed mismatch set, so the mismatch rows are judged on a new set. The transient benches hold the step study's options and step pacer, which resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). frontend_dc sweeps from a balanced input, where its operating point is found, and starts from the clock buffer's held levels and the ladder taps', as the converter benches and clock_stopped now also do (doc/notes/frontend-dc-operating-point.md, fast-corner-operating-point.md). The model's agreement row compares its levels with those of frontend_dc's own deck on the merged cells, which the model bench runs beside its block simulations and no fit reads (doc/notes/model-agreement-frontend-dc.md). The table is the datasheet's (doc/datasheet.md), which also gives the ports, timing, power-up rules and curves. Every bench that uses the input core simulates the drawn core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on. frontend_dc and gain_offset take it unit by unit, and every other bench takes it with its parallel units merged, which gives the same codes (Run time). The other cells are schematics with estimated wire loads, and the folder, coarse and comparator cells are merged the same way except in frontend_dc. signoff's own table.md and values.csv label every figure of this configuration 'schematic', including those of the benches that simulate the extraction. The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). Every limit is the specification's, and rows marked "design target" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
-| SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.02 | 5.70 | 5.62 |
+| SNDR (converter_sine) | extracted core | | 38.01 dB | 36.07 dB | 35.57 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.8 mW, stretch missed | 40.8 mW | 58.2 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.70 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.25 V | 1.27 V | 1.46 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
-| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
-| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.20 V | 1.26 V | 1.44 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.20 dB | 33.18 dB | 35.73 dB |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.36, missed | 5.18, missed | 5.62 |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.062 LSB | | |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.12 LSB | 0.20 LSB | 0.34 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.33 LSB | 0.48 LSB |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.56 LSB (sample 15), 0.27 to 0.49 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.82 mV | | |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.46 V | 1.44 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.31 V | 1.31 V | 1.44 V |
+| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
+| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
+| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.16 V | 0.96 V | 1.36 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.342 V, missed | 0.68 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
-| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.43 GHz | 0.38 GHz | 0.48 GHz |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 270 ps | 287 ps | 258 ps |
+| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.83 %, missed | 9.45 %, missed | 4.01 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.9 mV, missed | 61.0 mV, missed | 65.2 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB, missed | 0.32 LSB, missed | 0.24 LSB, missed |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 12 ps | 50 ps |
 | encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 59.7 uV rms | 53.8 uV rms | 66.6 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 
-ENOB at tt is 5.66 bits with the extracted core (5.72 with the schematic core, in the CI run of commit 4a947e0) against 6.08 in the first cut, and slow and fast give more than tt. The clock swing, the four-unit preamps, the overrange channel and the bias cell all changed in between. The model on the same input gives 37.3 dB at tt, and 37 of its 128 codes differ from the transistors' by one code each, none at a coarse boundary, so no late comparator, coarse slip or kept bubble shows there (doc/notes/enob-typical-model-codes.md). The ring's tap delay spread is one cause, as the next paragraph shows.
+ENOB is 6.02, 5.70 and 5.62 bits at tt, slow and fast, against 5.66, 5.79 and 5.88 before the redraw (CI run of commit aea8c20), and the model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB, 1.18 dB above its limit. The fitted ring brought most of the gain at tt, as its first landing did (doc/notes/ring-delay-series-fit.md). With the cascoded receiver the highest VCE of converter_sine at tt falls from 1.38 V to 1.25 V. At fast it is 1.46 V, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md).
 
-Two circuit changes that meet their block targets were committed once (commit c007c18), run through a whole `.ci/run`, and taken out again. Series resistors fitted to the ring taps' delays take ring_delay's spread to 0.6 to 1.3 ps (with the bench's former stand-in load), and together with the second change they raised ENOB to 5.84, 5.91 and 5.97 and the model's 97 MHz SNDR to 34.43, 33.06 and 35.53 dB at tt, slow and fast. With that ring, powerup at fast stops with 'timestep too small' and frontend_dc at slow runs past its limit (doc/notes/ring-delay-series-fit.md). A MIM capacitor on each coarse one-fold output brings the coarse lead to 47 to 76 ps (also with the stand-in load), but the kit draws a mismatch value for every capacitor, so the whole fixed-seed set was drawn anew, and on it one sample exceeded 0.5 LSB of DNL and one set OVR wrong (doc/notes/frontend-bandwidth.md). Both wait for those benches and for more margin against mismatch, and the circuit is that of commit 84bd62d.
+Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst, against 0.625 LSB on the former draws, and the peak DNL 0.41 LSB. The overrange thresholds spread by about 2.2 mV against about 4 mV, because the span's reference and sink are now units (doc/notes/overrange-beyond-full-scale.md). The long mismatch run over 100 samples is in doc/notes/mismatch-long.md. On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %.
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the extracted figure lies 1.3 standard errors above that estimate and the schematic one 2.1 below it. The draws alone can account for the difference, but no run has isolated it.
-
-The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. The model puts the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz at tt, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target. The model puts the cost of the front end's bandwidth at about 0.75 dB of SNDR at 97 MHz at tt, because every fine signal is delayed alike (doc/model.md).
 
 ![DNL and INL at tt](doc/dnl_inl.png)
 
 ![Output spectrum on transistors](doc/spectrum.png)
 
-Both plots are from the same CI run of commit 84bd62d, with the extracted core: the DNL and INL from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum of converter_sine at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum (doc/model_spectrum.png), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+Both plots are from the same CI run of commit 067fe95, with the extracted core: the DNL and INL from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum of converter_sine at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum (doc/model_spectrum.png), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
 
 ## Layout
 
@@ -102,7 +101,7 @@ Run the tests of the measurement code:
 
 `bash .ci/run` does all of this, as CI does, with the two configurations side by side, and prints `signoff/pending` and its own wall time.
 
-Check the margin against mismatch on a larger set than CI's (not part of CI): `make mismatch_long` runs frontend_dc and gain_offset on 100 samples at tt drawn with another seed (`MISMATCH_SEED`, 1009 unless set), in build/mismatch_long, and `tools/mismatch_long.py` prints the mean, sigma and worst of peak DNL and INL, the count of samples over each limit, the samples that set D or OVR wrong, and the offset sigma. It exits with status 1 if any sample has no figure. Its one run so far (doc/notes/mismatch-long.md) found 7 of 99 samples over 0.6 LSB of peak INL, 4 with OVR wrong beyond full scale, and one whose operating point failed.
+Check the margin against mismatch on a larger set than CI's (not part of CI): `make mismatch_long` runs frontend_dc and gain_offset on 100 samples at tt drawn with another seed (`MISMATCH_SEED`, 1009 unless set), in build/mismatch_long, and `tools/mismatch_long.py` prints the mean, sigma and worst of peak DNL and INL, the count of samples over each limit, the samples that set D or OVR wrong, and the offset sigma. It exits with status 1 if any sample has no figure. On the present front end it found 2 of 100 samples over 0.6 LSB of peak INL (worst 0.721 LSB), none over 0.5 LSB of DNL, none with OVR wrong beyond full scale and every operating point converged, against 7, 0 and 4 samples and one lost operating point before the redraw (doc/notes/mismatch-long.md).
 
 ## Cells
 
@@ -168,7 +167,7 @@ With the output register's reset dropped, encoder_reset reports unknown_outputs 
 
 ## Run time
 
-The whole converter holds 3,553 npn13G2, 3,394 of them in the input core, and 84 MOS devices. In the input core they come in groups that share every net: 48 units a transistor and the 256 shorted dummies. Every bench that draws no mismatch therefore simulates the extracted core with each such group merged into one instance with m = its count (131 npn instances for the core, 290 for the converter, doc/layout.md), and the mismatch samples of frontend_dc and gain_offset keep the unit-by-unit extraction, because copies made with m share one mismatch draw. The benches integrate by Gear, because with the trapezoidal rule the fast corner stopped at a clock edge (doc/notes/gear-timestep.md). The VCE figures come from peaks that last about 10 ps, 40 ps into every clock edge and every move of a stopped clock's pins, so the converter benches, clock_stopped, comparator and clock_buffer each hold a step pacer: a B source and a 0.1 pF capacitor apart from the circuit, whose charge follows a narrow bump at that point of every edge, so that the step stays near a picosecond there. The converter benches then step by up to 100 ps elsewhere, clock_stopped runs with trtol = 1, and a tighter setting moves no figure by more than 0.4 mV (doc/notes/transient-step-study.md).
+The whole converter holds 4,672 npn13G2, 3,414 of them in the input core, and 85 MOS devices. In the input core they come in groups that share every net: 48 units a transistor and the 258 shorted dummies, and the folders' pairs and tails, the overrange quads and the comparators' preamps are groups of units too. Every bench that draws no mismatch therefore simulates the extracted core and those three cells with each such group merged into one instance with m = its count (757 npn instances for the converter, against 1,068 before the folder, coarse and comparator cells were merged, tools/unit_cells.py), and frontend_dc keeps every cell unit by unit, because copies made with m share one mismatch draw. gain_offset keeps the core unit by unit and takes the merged folders as its load. The benches integrate by Gear, because with the trapezoidal rule the fast corner stopped at a clock edge (doc/notes/gear-timestep.md). The VCE figures come from peaks that last about 10 ps, 40 ps into every clock edge and every move of a stopped clock's pins, so the converter benches, clock_stopped, comparator and clock_buffer each hold a step pacer: a B source and a 0.1 pF capacitor apart from the circuit, whose charge follows a narrow bump at that point of every edge, so that the step stays near a picosecond there. The converter benches then step by up to 100 ps elsewhere, clock_stopped runs with trtol = 1, and a tighter setting moves no figure by more than 0.4 mV (doc/notes/transient-step-study.md).
 
 ### The merged netlist against the units
 

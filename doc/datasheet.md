@@ -60,7 +60,7 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient. The run reaches its end at every corner, and every state holds VBH to within 0.001 mV. The highest VCE, 1.462 V at slow, is the clock driver's as the pins become equal. At 2.7 V and -20 C, which no corner combines with a stopped clock, a short stopped-clock deck gives about 1.53 V on the clock receiver with both pins parked at 1.45 V, so do not park the clock at its lowest levels there (doc/notes/clock-receiver-swing.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. The run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE, 1.441 V at 2.7 V and 85 C, is in the overrange comparators' preamp tails, and the clock buffer's own npn stay at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
@@ -68,45 +68,46 @@ Every limit is the specification's, and rows marked "design target" are the proj
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.66 | 5.79 | 5.88 |
-| SNDR (converter_sine) | extracted core | | 35.82 dB | 36.63 dB | 37.15 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.6 mW, stretch missed | 40.2 mW | 58.8 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.55 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.44 V |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.02 | 5.70 | 5.62 |
+| SNDR (converter_sine) | extracted core | | 38.01 dB | 36.07 dB | 35.57 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.8 mW, stretch missed | 40.8 mW | 58.2 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.70 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.25 V | 1.27 V | 1.46 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.38 V | 1.43 V | 1.43 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 33.44 dB | 32.04 dB | 34.79 dB |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.24, missed | 5.00, missed | 5.46, missed |
-| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.059 LSB | | |
-| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.11 LSB | 0.18 LSB | 0.31 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.29 LSB | 0.45 LSB |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 8) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.625 LSB in sample 19, missed; 0.31 to 0.56 in the other 19 | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.20 V | 1.26 V | 1.44 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.20 dB | 33.18 dB | 35.73 dB |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.36, missed | 5.18, missed | 5.62 |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.062 LSB | | |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.12 LSB | 0.20 LSB | 0.34 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.33 LSB | 0.48 LSB |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.56 LSB (sample 15), 0.27 to 0.49 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.89 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.5 deg | 79.3 deg | 73.4 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.44 V | 1.43 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.41 V | 1.46 V | 1.43 V |
-| VBH with the clock stopped or parked (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.82 mV | | |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.46 V | 1.44 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.31 V | 1.31 V | 1.44 V |
+| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
-| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.64 ns | 0.72 ns | 0.59 ns |
-| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.38 V | 1.42 V | 1.36 V |
-| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.42 V | 1.42 V | 1.46 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.17 V | 0.97 V | 1.38 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.343 V, missed | 0.68 V |
+| comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
+| highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
+| highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.16 V | 0.96 V | 1.36 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.342 V, missed | 0.68 V |
 | least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
-| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 47.5 ps | 59.3 ps | 37.3 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.75 % | 9.48 % | 3.96 % |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 63 mV | 60 mV | 66 mV |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB | 0.32 LSB | 0.24 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.43 GHz | 0.38 GHz | 0.48 GHz |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 270 ps | 287 ps | 258 ps |
+| ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.83 %, missed | 9.45 %, missed | 4.01 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.9 mV, missed | 61.0 mV, missed | 65.2 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB, missed | 0.32 LSB, missed | 0.24 LSB, missed |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 12 ps | 50 ps |
 | encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 59.7 uV rms | 53.8 uV rms | 66.6 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 
 The total power is the goal's sum of converter_sine's 48.63 mW at tt and the routed encoder's 1.93 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W. With a tenth of the inputs toggling the encoder takes 0.97 mW, and about 0.77 mW of it is the 51 flip-flops and the clock tree, whatever the input.
 
@@ -150,11 +151,11 @@ The input-referred noise is an estimate from ngspice's .noise analysis, because 
 
 | figure (frontend_noise, extracted core, .noise estimate) | tt | slow | fast |
 | --- | --- | --- | --- |
-| input-referred noise, 1 to 100 MHz | 59.7 uV rms | 53.8 uV rms | 66.6 uV rms |
-| SNR that this noise alone allows, full-scale sine | 73.5 dB | 74.4 dB | 72.6 dB |
-| gain from the input to the preamp output at 10 MHz | 10.2 | 14.2 | 7.3 |
+| input-referred noise, 1 to 100 MHz | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
+| SNR that this noise alone allows, full-scale sine | 73.1 dB | 74.1 dB | 72.1 dB |
+| gain from the input to the preamp output at 10 MHz | 10.2 | 14.5 | 7.1 |
 
-The quantisation noise of 6 bits is 3.6 mV rms, 54 to 67 times the thermal noise, so the thermal noise costs well under 0.01 dB of SNDR. At tt G7's input transistors give 39 % of the output noise power, its emitter and load resistors 31 %, folder FD 14 %, comparator 13's preamp 7 % and the ring 6 % (the per-device summary of a scratch run of the same deck). The noise of a clocked comparator at its decision, and the clock's jitter, are not in this figure.
+The quantisation noise of 6 bits is 3.6 mV rms, 51 to 65 times the thermal noise, so the thermal noise costs well under 0.01 dB of SNDR. At tt G7's input transistors give 39 % of the output noise power, its emitter and load resistors 31 %, folder FD 14 %, comparator 13's preamp 7 % and the ring 6 % (the per-device summary of a scratch run of the deck before the folders and the ring were redrawn; it was not run again). The noise of a clocked comparator at its decision, and the clock's jitter, are not in this figure.
 
 ## Changes from the 1997 converter
 

@@ -32,3 +32,19 @@ The four OVR errors have one cause, the span that R33 names. The overrange thres
 ## Reading
 
 The DNL and offset rows hold with margin over the larger set. INL does not: 7 % of the samples exceed 0.6 LSB, as R33's 40 samples did (3 of 40, mean 0.43 and sigma 0.10 LSB). The mean and sigma of CI's set lie close to those of the 100, so CI's set is not unusually kind, and its one failing sample is the expected share. The fix of review finding R33 (the folders sized against their own mismatch, and the span's reference and sinks given units) is still to come, and this run is the baseline to judge it against.
+
+## Rerun on the redrawn front end
+
+The same target was run again on the redraw of review finding R33 (the folders sized against their own mismatch, the span's reference and sink in units, the 24-unit overrange quads, the coarse capacitors, the fitted ring and the cascoded clock receiver), in a clean clone of commit 57f5a59, whose circuit, frontend_dc and gain_offset are those of the CI run recorded in the README (Run time). The command was the target's own, `make mismatch_long`, with the same seed 1009, so these 100 draws are new ones of the new netlist and are not comparable sample for sample with the baseline above. It ran at nice 15 beside two whole `.ci/run`s and other design runs, and signoff's time limit stopped 15 samples and the nominal run, starved of CPU, before they finished (a limit of wall time, not a failed run). Those 16 run folders were then run again by hand, `ngspice -b` on their own `run.sp` with signoff's start-up file and the bench's post script on the result, on an otherwise idle machine. Every one of the 101 frontend_dc runs and 100 gain_offset runs then converged, and the nominal run gave the CI run's figures to the printed digit.
+
+| figure | limit | baseline, 100 samples | redraw, 100 samples | redraw, CI's 20 samples |
+| --- | --- | --- | --- | --- |
+| samples with figures | | 99 of 100, 100 of 100 | 100 of 100, 100 of 100 | 20 of 20, 30 of 30 |
+| peak DNL: mean, sigma, worst | 0.5 LSB | 0.305, 0.044, 0.417 LSB | 0.316, 0.042, 0.433 LSB (sample 29) | 0.322, 0.047, 0.413 LSB (sample 5) |
+| samples over the DNL limit | 0 | 0 | 0 | 0 |
+| peak INL: mean, sigma, worst | 0.6 LSB | 0.430, 0.096, 0.746 LSB | 0.392, 0.085, 0.721 LSB (sample 49) | 0.379, 0.071, 0.561 LSB (sample 15) |
+| samples over the INL limit | 0 | 7 | 2 (0.659 and 0.721 LSB, samples 19 and 49) | 0 |
+| samples with D or OVR wrong at the eight points beyond full scale | 0 | 4 | 0 | 0 |
+| gain-stage offset sigma | 1.0 mV | 0.949 mV | 0.750 mV | 0.821 mV (30 samples) |
+
+The redraw removes every OVR error and every lost operating point, and it takes the count over the INL limit from 7 to 2 of 100. The INL spread falls less than the try of front-end-mismatch-contributors.md promised (sigma 0.085 against 0.096 LSB), and its mean by 0.04 LSB, so about 2 % of draws still exceed 0.6 LSB. CI's 20 samples lie close to the 100 (mean 0.379 against 0.392 LSB), so they are an ordinary set. The aim of no sample over 0.6 LSB in the 100 is not met. The next contributors after the folders are the gain-stage input pairs and the comparators' preamps (front-end-mismatch-contributors.md).
