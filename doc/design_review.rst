@@ -250,7 +250,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R44
      - CI took 75.5 of its 120 minutes on a machine whose converter runs take 26 to 28 CPU minutes, and the redraw adds devices to every bench.
      - major
-     - The folder, coarse and comparator cells are simulated with their parallel units merged in every bench that draws no mismatch, as the input core is, and unit by unit under other names in frontend_dc (tools/unit_cells.py), which keeps the converter runs near their former cost. The whole CI run and each run's CPU minutes are recorded in the README, Run time.
+     - The folder, coarse and comparator cells are simulated with their parallel units merged in every bench that draws no mismatch, as the input core is, and unit by unit under other names in frontend_dc (tools/unit_cells.py), which takes each converter run to 11.5 to 12.2 CPU minutes on a machine on which the converter_sine deck of commit 8085171 takes 13.9. The whole `.ci/run` of commit 3e02a31 took 2,274 s and 212.0 CPU minutes there with nothing else running, which is about 73 minutes and 409 CPU minutes scaled to the machine of the budget, within its 80 minutes and 440 CPU minutes. The wall time and each run's CPU minutes are recorded in the README, Run time.
      - CI's wall time and CPU minutes, with each run's, in the README.
    * - R45
      - The README is 43.7 kB, most of it the history of eleven CI runs and the levers tried, so a first reader finds a log after the block diagram and the results.

@@ -263,3 +263,14 @@ The whole `.ci/run` of commit aea8c20 (the 0.25 V receiver swing under the 1.67k
 By the sampler, the 23 frontend_dc runs took 83.6 CPU minutes and the six converter runs 26.3 to 27.4 each, against 94.5 and 33.1 to 35.2 in the run of commit fe264c9. The converter decks are the same in both runs, so the machine ran this one about 1.27 times faster, and frontend_dc's runs cost about 107 of that run's CPU minutes, as the hand runs of doc/notes/frontend-dc-operating-point.md measured (107.5). CI still misses its 60 minutes: on the slower machine of the run of fe264c9 this run would take about 90 minutes. The serial part alone, `make build` with its own `signoff extract`, signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end, takes about 30 minutes there, and the spec stage is bound by its CPU minutes over the eight cores.
 
 The whole `.ci/run` of commit bfb6cb9, which adds `make mismatch_long` and changes no circuit or bench, gave every figure of the run of aea8c20 again, with the same verdicts and exit 0. For its first 45 minutes it shared the machine with the long mismatch run of doc/notes/mismatch-long.md, so its 6,668 s and 502.6 CPU minutes do not measure its cost.
+
+### CI with the redraw
+
+The redraw adds devices to every bench (4,672 npn against 4,331), so the folder, coarse and comparator cells are now merged like the input core wherever no mismatch is drawn (757 npn instances in the converter against 1,068). Every figure in the tables above is from the whole `.ci/run` of commit 067fe95 on a clean clone with an empty HOME, on an 8-core machine with a 2.45 GHz processor. On that machine the converter_sine deck of commit 8085171 took 13.9 CPU minutes at tt (user and system time of ngspice alone, run by hand in a copy of its run folder), against 26.3 to 27.4 CPU minutes for the same commit's converter runs in its CI run, so the machine is about 1.93 times as fast as that one.
+
+| run | wall time | CPU minutes (this job) | converter runs, CPU minutes each | frontend_dc, 23 runs | verdicts |
+| --- | --- | --- | --- | --- | --- |
+| 067fe95, beside the long mismatch run at nice 15 and other design runs | 2,374 s | 216.5 | 11.5 to 12.2 | 55.6 | SIGNOFF PASS input_core, SIGNOFF OPEN slif, 4 of 4 and 1 of 1 planted faults caught, exit 0 |
+| 3e02a31 (the same circuit and benches, later documents only), alone on the machine | 2,274 s | 212.0 | 10.4 to 12.0 | 54.9 | the same verdicts and every figure of values.csv the same, exit 0 |
+
+By the sampler the six converter runs took 70.4 CPU minutes, frontend_dc 55.6, gain_offset's 30 samples 13.7, the planted faults' runs 5.9, powerup 5.4 and the model bench 5.3. slif.toml's spec stage took 1,791 s and its fault stage 316 s, and signoff/input_core.toml passed beside them. Each converter run costs less than on the tree before the redraw, although the converter has 8 % more npn, because the merged comparators take 126 instances out of the 21 preamps. Scaled by 1.93, the run of 067fe95 is about 76 minutes and 418 CPU minutes on the machine of the CI run of 8085171, and its wall time reads high, because other runs shared the machine. The run of 3e02a31, with nothing else running, is about 73 minutes and 409 CPU minutes scaled, within 80 minutes and 440 CPU minutes. Its spec stage took 1,662 s and its fault stage 358 s, and the sampler gave 66.6 CPU minutes for the six converter runs, 54.9 for frontend_dc, 14.1 for gain_offset, 7.1 for the planted faults' runs, 5.8 for clock_stopped's nine runs and 4.4 for the model bench. What is left on the critical path is serial: `make build` with its own `signoff extract` (about 6.5 minutes here), signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end of the fault stage.

@@ -87,6 +87,8 @@ All figures below are model figures, with parameters from the model bench's bloc
 | SNDR on converter_sine's input (26.56 MHz, 128 samples) | | 37.33 dB | 37.03 dB | 38.28 dB |
 | cpu_s, the bench with every child | | 372 s | 410 s | 324 s |
 
+On the redrawn front end (the folders and span in units, the coarse capacitors, the fitted ring and the cascoded clock receiver), the model bench in the whole `.ci/run` of commit 067fe95 gave 34.20, 33.18 and 35.73 dB at 97.02 MHz, 5.36, 5.18 and 5.62 bits near Nyquist and 0.062 LSB of transition error, so the slow corner now meets the 32 dB row by 1.18 dB. The rest of this section is from commit 7e69d2d and was not run again on the redraw.
+
 The whole `signoff sim` took 11.9, 12.6 and 10.9 minutes of wall time at tt, slow and fast, with 11.8, 12.5 and 10.9 minutes of user CPU, of which about half was signoff's own preparation of the cells before the bench started. The bench itself ran inside its 20-minute limit at each corner. Of the bench's own time at tt, the DC sweep took 35 s, the transient 52 s, the timing run 21 s, and the model about 230 s (two 4096-sample records of about 95 s each, the ramp and the 128-sample record). Those figures are from runs one after another. With the block simulations side by side and the model's runs side by side, the bench took 2.5 minutes of wall time at tt in a `signoff sim` run on a machine shared with four other simulations (cpu_s 337 s), and its sine, nyquist, ramp and converter_sine codes were the same, file for file, as those of the bench in the CI run of commit 0ae61cb.
 
 The slow corner meets the 32 dB row by 0.02 dB, so it has no margin. Near Nyquist the coarse channel is close to its own limit at slow as well. In the transistor transient that the bench fits to (97 MHz, 0.78 V pp), the fine comparator inputs cross 522 ps (tt) and 582 ps (slow) after the input bases cross their levels, with a spread of 387 to 719 ps at tt and 406 to 892 ps at slow, while C24 and C40 cross 168 and 185 ps after theirs. At the input's slope near Nyquist, 0.4 ns is about 8 LSB, the encoder's coarse margin. An earlier bench run at slow, whose coarse comparator offsets came out 3.4 to 3.7 mV from a cruder reading of the masters' crossings (since replaced, doc/notes/model-comparator-offset.md), gave 2 codes of 4096 that were 32 codes off near Nyquist and 27.6 dB there. This is the same lead that the coarse_delay_match row of frontend_ac misses (289 and 316 ps at 100 MHz, small signal), seen here at full scale.
