@@ -8,7 +8,7 @@ The first whole `.ci/run` of the redrawn tree (the folders, the span's units, th
 | frontend_ac | the fine path's operating point at -25 mV converged, and the coarse path's at -100 mV failed through every fallback |
 | converter_sine | the operating point converged, and the transient stopped with 'timestep too small' at 2.584 ns, 84 ps into the first clock edge |
 
-Each named xbias.xqr1d, the first device whose check failed, which is not the cause (the tool notes on 'timestep too small'). None of these had failed on the helper runs that each carried only one of the changes, and the merged cells, the unit cells and the clock buffer's starting levels each moved which one failed. Reruns of the run folders' decks, ngspice -b on one thread, separate the causes.
+Each named xbias.xqr1d, the first device whose check failed, which is not the cause (the tool notes on 'timestep too small'). None of these had failed in the earlier block runs of trees that each carried only one of the changes, and the merged cells, the unit cells and the clock buffer's starting levels each moved which one failed. Reruns of the run folders' decks, ngspice -b on one thread, separate the causes.
 
 | rerun at fast | operating point | transient |
 | --- | --- | --- |
