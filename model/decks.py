@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from gen_converter_benches import PORTS, comparator_inputs, slave_holds, tap_levels  # noqa: E402
+from gen_converter_benches import PORTS, UNIT_CELLS, comparator_inputs, slave_holds, tap_levels  # noqa: E402
+from unit_cells import SUFFIX  # noqa: E402
 
 FOLDERS = "abcd"
 QUADS = ["q24", "q40", "qlo", "qhi"]
@@ -35,11 +36,11 @@ def frontend_dc():
     in every planted fault's copy.
     """
     title, *body = (ROOT / "benches" / "frontend_dc.spice").read_text().splitlines()
-    cells = ("input_core_units", "folder_units", "coarse_units", "comparator_units")
+    cells = tuple(f" {cell}{SUFFIX}" for cell in UNIT_CELLS)
     units = [line for line in body if line.startswith("x") and line.endswith(cells)]
     if sum(line.startswith("xcore ") for line in units) != 1:
         raise SystemExit("benches/frontend_dc.spice: no single xcore line on input_core_units")
-    body = [line.removesuffix("_units") if line in units else line for line in body]
+    body = [line.removesuffix(SUFFIX) if line in units else line for line in body]
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",

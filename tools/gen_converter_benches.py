@@ -3,9 +3,12 @@
 from pathlib import Path
 
 from npn_pairs import unique_pairs
+from unit_cells import CELLS, SUFFIX
 
 ROOT = Path(__file__).resolve().parent.parent
 FINE = [f"cmp{j}" for j in range(16)]
+# the cells that the mismatch samples take unit by unit, under their names with SUFFIX
+UNIT_CELLS = ("input_core", *CELLS)
 PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 
 
@@ -94,10 +97,9 @@ def comparator_inputs():
 def unit_swaps():
     """top_copy's swaps that take every cell with parallel units unit by unit."""
     def units(words):
-        return " ".join(words[:-1] + [words[-1] + "_units"])
+        return " ".join(words[:-1] + [words[-1] + SUFFIX])
     text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
-    cells = ("input_core", "folder", "coarse", "comparator")
-    return {words[0].lower(): units for words in map(str.split, text) if words and words[-1] in cells}
+    return {words[0].lower(): units for words in map(str.split, text) if words and words[-1] in UNIT_CELLS}
 
 
 def comparators():

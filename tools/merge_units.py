@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge parallel units of an extracted netlist."""
+"""Merge parallel units of a netlist, extracted or written by hand."""
 import sys
 from pathlib import Path
 
