@@ -59,7 +59,7 @@ Every figure below is from the whole `.ci/run` of commit 067fe95 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 
-ENOB is 6.02, 5.70 and 5.62 bits at tt, slow and fast, against 5.66, 5.79 and 5.88 before the redraw (CI run of commit aea8c20), and the model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB, 1.18 dB above its limit. The fitted ring brought most of the gain at tt, as its first landing did (doc/notes/ring-delay-series-fit.md). With the cascoded receiver the highest VCE of converter_sine at tt falls from 1.38 V to 1.25 V. At fast it is 1.46 V, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md).
+ENOB is 6.02, 5.70 and 5.62 bits at tt, slow and fast, against 5.66, 5.79 and 5.88 before the redraw (CI run of commit aea8c20), and the model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB, 1.18 dB above its limit. When the fitted ring was first committed it raised ENOB at tt from 5.66 to 5.84 on its own, so it is likely the larger part of the gain here, but no run of this redraw isolates it (doc/notes/ring-delay-series-fit.md). With the cascoded receiver the highest VCE of converter_sine at tt falls from 1.38 V to 1.25 V. At fast it is 1.46 V, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md).
 
 Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst, against 0.625 LSB on the former draws, and the peak DNL 0.41 LSB. The overrange thresholds spread by about 2.2 mV against about 4 mV, because the span's reference and sink are now units (doc/notes/overrange-beyond-full-scale.md). The long mismatch run over 100 samples is in doc/notes/mismatch-long.md. On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %.
 
@@ -75,7 +75,7 @@ Both plots are from the same CI run of commit 067fe95, with the extracted core: 
 
 ![input core layout](doc/layout.png)
 
-The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells, with the even gain stages left of the ladder and the odd stages right of it, and the four positions of every quad in common-centroid rows (doc/layout.md). In `signoff run signoff/input_core.toml` it has no DRC violation, LVS matches 3,316 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0042 and 0.0024 LSB at tt, slow and fast (input_core_dc, against 0.15 LSB).
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells, with the even gain stages left of the ladder and the odd stages right of it, and the four positions of every quad in common-centroid rows (doc/layout.md). In `signoff run signoff/input_core.toml` of the whole CI run of commit 3e02a31 it has no DRC violation, LVS matches 3,352 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
 
 ![encoder layout](doc/encoder_layout.png)
 

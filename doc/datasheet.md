@@ -4,23 +4,23 @@ SLIF converts a differential IF signal of up to 0.8 V peak-to-peak into a 6-bit 
 
 ```
 VINP/VINN --> input_core: 17-tap rppd ladder (2 mA), 16 quad gain stages G0..G15, 48 npn a transistor
-          --> 4 folders FA..FD (4 degenerated pairs and a dummy each, 1.6k loads)
+          --> 4 folders FA..FD (4 degenerated pairs of 8 units a side and a dummy each, 1.6k loads)
           --> interp_ring: 32 rppd segments of 800 ohm, delay-equalising series resistors
           --> 16 fine comparators ---------------------------------------------+
-VINP/VINN --> coarse: quads at -100, +100, -300, +300, -400, +400 mV --> C24, C40, W, CLO, CHI --> 5 comparators --+--> encoder --> D[5:0], OVR
+VINP/VINN --> coarse: quads at -100, +100, -300, +300, -400, +400 mV, delayed to the fine path --> C24, C40, W, CLO, CHI --> 5 comparators --+--> encoder --> D[5:0], OVR
 CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit aea8c20 on a clean clone. That run gave, figure for figure, every figure of the CI run of commit fe264c9, whose circuit and benches were the same but for frontend_dc's starting levels and the model bench's agreement figure. The clock receiver has a 0.25 V swing under a 1.67k shared drop (doc/notes/clock-receiver-swing.md), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 067fe95 on a clean clone. Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring and the cascoded clock receiver (README, Results), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
 | port | direction | level |
 | --- | --- | --- |
 | VINP, VINN | analog in | 0.8 V pp differential full scale around VCM = REFT - 0.1875 V (1.45 V), through the receiver's 50 ohm a side |
-| REFT | analog in | 1.6375 V from the receiver's reference buffer; it sources the ladder current, 2.00 mA at tt, 1.84 mA at slow and 2.20 mA at fast |
-| IREF | analog in | 100 uA into the pin, a bandgap voltage over an rppd resistor so that it tracks 1/rsh; the pin sits at 1.92 V at tt, 2.02 V at slow and 1.79 V at fast, so the receiver's source must hold its current with its output at up to 2.02 V |
+| REFT | analog in | 1.6375 V from the receiver's reference buffer; it sources the ladder current, 2.01 mA at tt, 1.86 mA at slow and 2.16 mA at fast |
+| IREF | analog in | 100 uA into the pin, a bandgap voltage over an rppd resistor so that it tracks 1/rsh; the pin sits at 1.92 V at tt, 2.03 V at slow and 1.78 V at fast, so the receiver's source must hold its current with its output at up to 2.03 V |
 | CLKP, CLKN | clock in | 200 MHz, 0.6 V pp differential, each pin between 1.45 and 1.75 V, through 50 ohm a side |
 | RST_N | in | DVDD CMOS, active low, asserted asynchronously, released on DCLK |
 | D[5:0] | out | DVDD CMOS, offset binary, registered on DCLK |
@@ -44,7 +44,7 @@ Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV,
 | output timing | take D and OVR on the next rising edge of DCLK; the encoder's flow holds them for the receiver's 1.0 ns of setup before that edge and 0.2 ns of hold after it, at the slow and fast Liberty corners with a 5 % derate and a 10 fF load a pin |
 | reset | RST_N low clears D and OVR at once. After RST_N rises, the word sampled on the second DCLK rising edge after the release is the first valid one (it appears two edges later), and the words before it read 0 with OVR low |
 
-The encoder captures the comparators on the falling edge of DCLK, because they settle within 1.0 ns of the sampling edge (0.59 to 0.72 ns in the comparator bench, schematic). It corrects a wrong comparator with two right ones between it and the edge of the circular code, and it keeps the right code when the coarse comparators switch up to 8 LSB early or late (the testbench drives them 7.9 LSB off).
+The encoder captures the comparators on the falling edge of DCLK, because they settle within 1.0 ns of the sampling edge (0.61 to 0.76 ns in the comparator bench, schematic). It corrects a wrong comparator with two right ones between it and the edge of the circular code, and it keeps the right code when the coarse comparators switch up to 8 LSB early or late (the testbench drives them 7.9 LSB off).
 
 ## Power-up, power-down and the clock
 
@@ -60,11 +60,11 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. The run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE, 1.441 V at 2.7 V and 85 C, is in the overrange comparators' preamp tails, and the clock buffer's own npn stay at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V (doc/notes/clock-driver-margin.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 067fe95 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE, 1.441 V at 2.7 V and 85 C, is in the overrange comparators' preamp tails, and the clock buffer's own npn stay at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
-Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (README, Run time). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 067fe95 on a clean clone (README, Run time). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (README, Run time). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -119,11 +119,11 @@ The full scale is not trimmed. Over the 20 mismatch samples at tt the span moves
 
 ## Curves
 
-The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 067fe95), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 
-The output spectrum of converter_sine at each corner, 26.5625 MHz and 128 samples, on transistors (extracted core):
+The output spectrum of converter_sine at each corner, 26.5625 MHz and 128 samples, on transistors (extracted core, same run):
 
 ![Output spectrum on transistors](spectrum.png)
 
@@ -149,7 +149,7 @@ The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encode
 
 The input-referred noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. frontend_noise holds the whole converter with the clock held (CLKP low), so every master tracks, and takes the noise at comparator 13's preamp output with the input at -25 mV, where G7 crosses through folder FD onto the fine signal that comparator 13 reads. The output noise is referred to the source's open-circuit voltage and integrated from 1 to 100 MHz. The receiver's two 50 ohm source resistors are left noiseless, since their noise is the receiver's; with them the figure would grow by about 12.8 uV in quadrature.
 
-| figure (frontend_noise, extracted core, .noise estimate) | tt | slow | fast |
+| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 067fe95) | tt | slow | fast |
 | --- | --- | --- | --- |
 | input-referred noise, 1 to 100 MHz | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 | SNR that this noise alone allows, full-scale sine | 73.1 dB | 74.1 dB | 72.1 dB |
