@@ -272,5 +272,6 @@ The redraw adds devices to every bench (4,672 npn against 4,331), so the folder,
 | --- | --- | --- | --- | --- | --- |
 | 067fe95, beside the long mismatch run at nice 15 and other design runs | 2,374 s | 216.5 | 11.5 to 12.2 | 55.6 | SIGNOFF PASS input_core, SIGNOFF OPEN slif, 4 of 4 and 1 of 1 planted faults caught, exit 0 |
 | 3e02a31 (the same circuit and benches, later documents only), alone on the machine | 2,274 s | 212.0 | 10.4 to 12.0 | 54.9 | the same verdicts and every figure of values.csv the same, exit 0 |
+| 5acc049 (the same circuit and benches, a generator tidied and documents), beside nine step-check runs at nice 19 | 2,518 s | 234.6 | 11.9 to 12.9 | 64.1 | the same verdicts and every figure of values.csv the same, exit 0 |
 
-By the sampler the six converter runs took 70.4 CPU minutes, frontend_dc 55.6, gain_offset's 30 samples 13.7, the planted faults' runs 5.9, powerup 5.4 and the model bench 5.3. slif.toml's spec stage took 1,791 s and its fault stage 316 s, and signoff/input_core.toml passed beside them. Each converter run costs less than on the tree before the redraw, although the converter has 8 % more npn, because the merged comparators take 126 instances out of the 21 preamps. Scaled by 1.93, the run of 067fe95 is about 76 minutes and 418 CPU minutes on the machine of the CI run of 8085171, and its wall time reads high, because other runs shared the machine. The run of 3e02a31, with nothing else running, is about 73 minutes and 409 CPU minutes scaled, within 80 minutes and 440 CPU minutes. Its spec stage took 1,662 s and its fault stage 358 s, and the sampler gave 66.6 CPU minutes for the six converter runs, 54.9 for frontend_dc, 14.1 for gain_offset, 7.1 for the planted faults' runs, 5.8 for clock_stopped's nine runs and 4.4 for the model bench. What is left on the critical path is serial: `make build` with its own `signoff extract` (about 6.5 minutes here), signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end of the fault stage.
+By the sampler the six converter runs took 70.4 CPU minutes, frontend_dc 55.6, gain_offset's 30 samples 13.7, the planted faults' runs 5.9, powerup 5.4 and the model bench 5.3. slif.toml's spec stage took 1,791 s and its fault stage 316 s, and signoff/input_core.toml passed beside them. Each converter run costs less than on the tree before the redraw, although the converter has 8 % more npn, because the merged comparators take 126 instances out of the 21 preamps. Scaled by 1.93, the run of 067fe95 is about 76 minutes and 418 CPU minutes on the machine of the CI run of 8085171, and its wall time reads high, because other runs shared the machine. The run of 3e02a31, with nothing else running, is about 73 minutes and 409 CPU minutes scaled, within 80 minutes and 440 CPU minutes. Its spec stage took 1,662 s and its fault stage 358 s, and the sampler gave 66.6 CPU minutes for the six converter runs, 54.9 for frontend_dc, 14.1 for gain_offset, 7.1 for the planted faults' runs, 5.8 for clock_stopped's nine runs and 4.4 for the model bench. The run of 5acc049 shared the machine with nine ngspice runs of the step check (doc/notes/transient-step-study.md) at nice 19, which slowed its own runs, so its 2,518 s and 234.6 CPU minutes, about 81 minutes and 453 CPU minutes scaled, read over the budget and do not measure the tree's cost, which the run of 3e02a31 measures. By its sampler the six converter runs took 74.4 CPU minutes, frontend_dc 64.1, gain_offset 14.0, the planted faults' runs 7.5, clock_stopped 6.1, the model bench 4.9 and powerup 4.7. What is left on the critical path is serial: `make build` with its own `signoff extract` (about 6.5 minutes here), signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end of the fault stage.

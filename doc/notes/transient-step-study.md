@@ -68,3 +68,24 @@ Two full-length converter_sine runs at tt on the landed receiver, one with the c
 ## Operating point
 
 Each slave latch was held for the operating point by two .ic nodes (sn and sp), and ngspice pays for every forced node in every Newton step of an operating point, because it zeroes the node's row against every other node. One node holds a latch as well. On 30 ns of converter_sine the whole run took 182 and 184 s of CPU at tt and fast with one node a latch, against 251 and 217 s with two. frontend_dc's DC sweep keeps its nodesets on both sides: with one side it took the same CPU at tt (354 s) and more in mismatch sample 1, and without the ladder taps' levels it took 14 % less, but the taps are what lets sample 13 converge (doc/notes/frontend-dc-operating-point.md), so it was unchanged then. It now starts from the taps and the clock buffer's held levels, with no slave state (the same note).
+
+## Step check on the redrawn tree
+
+Every transient figure that the redraw moved was run again under tighter step control, in copies of the run folders of the whole CI run of commit 3e02a31 (ngspice -b on one thread, at nice 19). The converter benches and clock_stopped ran with trtol = 0.5, and powerup with a 2 ns maximum step in place of 5 ns.
+
+| bench, corner | VCE, bench options | VCE, tighter | codes |
+| --- | --- | --- | --- |
+| converter_sine, tt | 1.24755 V | 1.24754 V | the same 128 |
+| converter_sine, slow | 1.26648 V | 1.26650 V | 1 of 128 differs, by one code (sample 15, 41 against 42); ENOB 5.700 against 5.719 |
+| converter_sine, fast | 1.46427 V | 1.46427 V | the same 128 (doc/notes/fast-corner-operating-point.md) |
+| converter_ramp, tt | 1.19646 V | 1.19520 V, 1.26 mV lower | the same, no missing code |
+| converter_ramp, slow | 1.25967 V | 1.25973 V | the same, no missing code |
+| converter_ramp, fast | 1.44018 V | 1.44016 V | the same, no missing code |
+| clock_stopped, tt | 1.24907 V | 1.24916 V | |
+| clock_stopped, slow | 1.30674 V | 1.30664 V | |
+| clock_stopped, fast and 85 C | 1.44127 V | 1.44136 V (pacer three times as strong, doc/notes/clock-driver-margin.md) | |
+| powerup, tt | 1.36514 V | 1.36523 V | |
+| powerup, slow | 1.45635 V | 1.45635 V | |
+| powerup, fast | 1.43729 V | 1.43686 V (doc/notes/ring-delay-series-fit.md) | |
+
+Two figures miss the convergence criterion. converter_ramp's VCE at tt moves by 1.26 mV, and converter_sine at slow changes one code, so its ENOB moves by 0.02 bit. Both rows keep their margin (1.20 V against 1.5 V, 5.70 bits against 5.0), but neither figure is converged, and the step options of the converter benches were not changed. The temperature ends of clock_stopped other than fast at 85 C, the comparator and the clock_buffer benches were not run again under tighter step control on this tree.
