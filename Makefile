@@ -50,10 +50,16 @@ test:
 signoff: build
 	signoff run signoff/slif.toml
 
-# model SNDR over folder gain and linear range, from the stored tt parameters
-.PHONY: model_sweep model_linearity
+# model SNDR over folder gain and linear range under the headroom limit, with mismatch and noise,
+# from the stored tt parameters
+.PHONY: model_sweep model_linearity model_mismatch
 model_sweep:
 	python3 model/sweep.py
+
+# model SNDR, DNL and INL over 200 seeded draws of mismatch and noise at every corner, from the
+# stored parameters (not part of CI)
+model_mismatch:
+	python3 model/mismatch_set.py
 
 # model DNL and INL from a 4096-sample ramp histogram, and SNDR from 10 to 100 MHz
 model_linearity:

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from post_frontend_dc import master_levels, read_transfer  # noqa: E402
 from slif import IDEAL_LSB, enob, read_table  # noqa: E402
 
-from model import characterise, converter_sine, decks, measure, parameters, runner  # noqa: E402
+from model import characterise, converter_sine, decks, measure, mismatch, parameters, runner  # noqa: E402
 
 RECORD = 4096
 FIRST_READ = 12
@@ -27,6 +27,10 @@ NYQUIST_BIN = 2047
 AMPLITUDE = 0.39
 TRANSIENT_STOP = "13.5n"
 
+# seeded mismatch draws at the worst corner, two model runs at a time
+MISMATCH_CORNERS = ("slow",)
+MISMATCH_DRAWS = 20
+MISMATCH_WORKERS = 2
 
 
 def spiceinit(folder):
@@ -144,8 +148,8 @@ def figures(folder, corner, params, dc, transfer):
         "converter_sine": dict(mode="sine", reads=converter_sine.FIRST + converter_sine.COUNT,
                                **converter_sine.STIMULUS),
     }
-    # transition levels from a slow ramp
-    if corner == "tt":
+    # transition levels and comparator gains from a slow ramp
+    if corner == "tt" or corner in MISMATCH_CORNERS:
         stimuli["ramp"] = dict(mode="ramp", start=-0.5, stop=0.5, reads=1024, margins=True)
     results = side_by_side({name: (model_run, executable, folder, name, stimulus)
                             for name, stimulus in stimuli.items()})
@@ -167,6 +171,10 @@ def figures(folder, corner, params, dc, transfer):
     (folder / "model_sampled_codes.txt").write_text("\n".join(map(str, sampled)) + "\n")
     print(f"wrote {folder / 'model_sampled_codes.txt'}")
     print(f"converter_sine_sndr_db = {measure.record_sndr(sampled, 17):.3f}")
+
+    if corner in MISMATCH_CORNERS:
+        _, _, margins = results["ramp"]
+        mismatch_sndr(executable, folder, corner, margins)
 
     if corner == "tt":
         _, _, margins = results["ramp"]
@@ -190,6 +198,34 @@ def figures(folder, corner, params, dc, transfer):
         (folder / "levels.json").write_text(json.dumps({"model": model_levels.tolist(), "transistor": masters.tolist(),
                                                          "dc_sweep": own.tolist()}) + "\n")
         print(f"transition_error_lsb = {measure.transition_error(model_levels, masters):.4f}")
+
+
+def mismatch_sndr(executable, folder, corner, margins):
+    """SNDR at 97 MHz over the seeded draws of mismatch and noise; print the worst."""
+    sigmas = mismatch.load_sigmas()
+    gains = mismatch.comparator_gains(margins)
+    frequency = measure.coherent_frequency(SINE_BIN, RECORD)
+    jobs = {}
+    for seed in range(1, MISMATCH_DRAWS + 1):
+        name = f"draw_{seed}"
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        path = mismatch.write_draw(mismatch.draw(sigmas, seed, corner, gains), folder / name / "draw.txt")
+        jobs[name] = dict(mode="sine", frequency=frequency, amplitude=AMPLITUDE, phase=0.0,
+                          reads=FIRST_READ + RECORD, draw=path)
+    with ThreadPoolExecutor(max_workers=MISMATCH_WORKERS) as workers:
+        futures = {name: workers.submit(model_run, executable, folder, name, stimulus)
+                   for name, stimulus in jobs.items()}
+        values = []
+        for name, future in futures.items():
+            try:
+                codes, _ = future.result()
+            except RuntimeError as error:
+                raise SystemExit(str(error))
+            values.append(measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), SINE_BIN))
+            print(f"model: mismatch {name}, {values[-1]:.3f} dB")
+    print(f"model: {len(values)} draws of mismatch and noise ({mismatch.SIGMAS.name}), "
+          f"mean {np.mean(values):.3f} dB")
+    print(f"sndr_mismatch_db = {min(values):.3f}")
 
 
 def collect(future):

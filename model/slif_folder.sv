@@ -11,6 +11,7 @@ module slif_folder #(
     input  real  linear_range,
     input  real  knee,
     input  real  dummy,
+    input  real  offset[0:15],
     input  real  pole_hz,
     input  real  delay_s,
     output real  vout
@@ -28,13 +29,15 @@ module slif_folder #(
 
   always @(posedge tick) begin
     // sum the pairs with alternating sign, less the dummy's tail
+    // Each pair's offset stands for its own mismatch and that of the tails and loads which
+    // its crossing balances, referred to the stage output.
     // This is the open-circuit output, the load resistor times the steered current;
     // slif_ring adds the ring's loading.
     head = (head == DEPTH - 1) ? 0 : head + 1;
-    u0 = stage[FOLDER] / linear_range;
-    u1 = stage[FOLDER + 4] / linear_range;
-    u2 = stage[FOLDER + 8] / linear_range;
-    u3 = stage[FOLDER + 12] / linear_range;
+    u0 = (stage[FOLDER] - offset[FOLDER]) / linear_range;
+    u1 = (stage[FOLDER + 4] - offset[FOLDER + 4]) / linear_range;
+    u2 = (stage[FOLDER + 8] - offset[FOLDER + 8]) / linear_range;
+    u3 = (stage[FOLDER + 12] - offset[FOLDER + 12]) / linear_range;
     history[head] = gain * linear_range * (`SLIF_SATURATE(u0, knee) - `SLIF_SATURATE(u1, knee)
                                          + `SLIF_SATURATE(u2, knee) - `SLIF_SATURATE(u3, knee) - dummy);
 

@@ -28,9 +28,60 @@ module slif_front (
   real comparator_offset[0:20], comparator_delay_s[0:20];
   real sample_delay_s, output_delay_s, dclk_delay_s;
 
+  // mismatch draw and comparator noise, zero unless +draw names a file
+  // The file holds whitespace-separated values in this order: 16 stage offsets, 16 folder
+  // pair offsets (by the stage each pair takes), 21 comparator offsets and 16 tap-pair errors,
+  // all added to the fitted values, then 21 comparator noise sigmas and the noise seed.
+  real folder_offset[0:15], comparator_noise[0:20];
+  int  noise_seed = 1;
+
   initial begin
 `include "slif_model_params.svh"
+    for (int k = 0; k < 16; k++) folder_offset[k] = 0.0;
+    for (int j = 0; j < 21; j++) comparator_noise[j] = 0.0;
+    read_draw();
+    scale_folders();
   end
+
+  // scale the folders' gain, linear range and pole about the fitted ones, for the folder sweep
+  task automatic scale_folders;
+    real gain_scale, range_scale, pole_scale;
+    if (!$value$plusargs("folder_gain_scale=%f", gain_scale)) gain_scale = 1.0;
+    if (!$value$plusargs("folder_range_scale=%f", range_scale)) range_scale = 1.0;
+    if (!$value$plusargs("folder_pole_scale=%f", pole_scale)) pole_scale = 1.0;
+    if (gain_scale == 1.0 && range_scale == 1.0 && pole_scale == 1.0) return;
+    for (int m = 0; m < 4; m++) begin
+      folder_gain[m] *= gain_scale;
+      folder_range[m] *= range_scale;
+      folder_pole_hz[m] *= pole_scale;
+    end
+    $display("model: folder gain x%g, linear range x%g, pole x%g", gain_scale, range_scale, pole_scale);
+  endtask
+
+  task automatic read_draw;
+    string path;
+    int    file, count;
+    real   value;
+    if (!$value$plusargs("draw=%s", path)) return;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("model error: cannot open the draw file %s", path);
+      $finish;
+    end
+    count = 0;
+    for (int k = 0; k < 16; k++) begin count += $fscanf(file, "%f", value); stage_offset[k] += value; end
+    for (int k = 0; k < 16; k++) begin count += $fscanf(file, "%f", value); folder_offset[k] = value; end
+    for (int j = 0; j < 21; j++) begin count += $fscanf(file, "%f", value); comparator_offset[j] += value; end
+    for (int k = 0; k < 16; k++) begin count += $fscanf(file, "%f", value); tap_level[k] += value; end
+    for (int j = 0; j < 21; j++) begin count += $fscanf(file, "%f", value); comparator_noise[j] = value; end
+    count += $fscanf(file, "%d", noise_seed);
+    $fclose(file);
+    if (count != 91) begin
+      $display("model error: the draw file %s holds %0d of its 91 values", path, count);
+      $finish;
+    end
+    $display("model: mismatch and noise from %s, noise seed %0d", path, noise_seed);
+  endtask
 
   // model time step
   logic tick = 1'b0;
@@ -65,7 +116,7 @@ module slif_front (
   for (genvar m = 0; m < 4; m++) begin : folder
     slif_folder #(.FOLDER(m)) f (
         .tick(tick), .stage(stage), .gain(folder_gain[m]), .linear_range(folder_range[m]),
-        .knee(folder_knee[m]), .dummy(folder_dummy[m]), .pole_hz(folder_pole_hz[m]),
+        .knee(folder_knee[m]), .dummy(folder_dummy[m]), .offset(folder_offset), .pole_hz(folder_pole_hz[m]),
         .delay_s(0.0), .vout(folder_out[m])
     );
   end
@@ -104,16 +155,18 @@ module slif_front (
 
   // comparators: 16 fine, then C24, C40, W, CLO and CHI
   for (genvar j = 0; j < 16; j++) begin : fine_comparator
-    slif_comparator comparator (
+    slif_comparator #(.INDEX(j)) comparator (
         .clk(clk), .vin(fine_in[j]), .vin_last(fine_last[j]), .updated_ns(fine_updated_ns),
-        .offset(comparator_offset[j]), .aperture_s(aperture_s[j]), .output_delay_s(output_from_edge_s),
+        .offset(comparator_offset[j]), .noise_sigma(comparator_noise[j]), .noise_seed(noise_seed),
+        .aperture_s(aperture_s[j]), .output_delay_s(output_from_edge_s),
         .margin(margin[j]), .out(decision[j])
     );
   end
   for (genvar c = 0; c < 5; c++) begin : coarse_comparator
-    slif_comparator comparator (
+    slif_comparator #(.INDEX(16 + c)) comparator (
         .clk(clk), .vin(coarse_in[c]), .vin_last(coarse_last[c]), .updated_ns(coarse_updated_ns),
-        .offset(comparator_offset[16 + c]), .aperture_s(aperture_s[16 + c]),
+        .offset(comparator_offset[16 + c]), .noise_sigma(comparator_noise[16 + c]), .noise_seed(noise_seed),
+        .aperture_s(aperture_s[16 + c]),
         .output_delay_s(output_from_edge_s), .margin(margin[16 + c]), .out(decision[16 + c])
     );
   end

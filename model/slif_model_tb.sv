@@ -73,7 +73,8 @@ module slif_model_tb;
     codes_file = $fopen(codes_path, "w");
     if (margins_path != "") margins_file = $fopen(margins_path, "w");
     for (int n = 0; n < reads; n++) begin
-      #(PERIOD_NS);
+      @(posedge dclk);
+      #(PERIOD_NS / 2.0);
       $fwrite(codes_file, "%0d %0d %0d\n", n, d, ovr);
     end
     $fclose(codes_file);

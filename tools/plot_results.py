@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the run folders of one signoff run (python3 tools/plot_results.py SPEC_FOLDER LABEL)."""
+"""Datasheet curves from the run folders of one signoff run.
+
+usage: python3 tools/plot_results.py RUN_FOLDER LABEL
+
+RUN_FOLDER is the spec folder of a `signoff run` (build/signoff/slif/spec) or the folder that
+`signoff sim --out` names, which holds spec/. The model bench's codes are read from its sine
+folder (model/CORNER/sine/sine_codes.txt) or, in runs made before its runs had folders of their
+own, from model/CORNER/sine_codes.txt.
+"""
 import json
 import sys
 from pathlib import Path
@@ -23,6 +31,23 @@ MODEL_FIRST_READ = 12
 MODEL_RECORD = 4096
 
 
+def first_file(spec, *candidates):
+    """The first of the candidate paths under spec that exists, or stop naming them all."""
+    for candidate in candidates:
+        if (spec / candidate).exists():
+            return spec / candidate
+    raise SystemExit(f"{spec}: none of {', '.join(candidates)}")
+
+
+def spec_folder(folder):
+    """The spec folder of a signoff run, given it or the folder that holds it."""
+    if (folder / "frontend_dc").is_dir():
+        return folder
+    if (folder / "spec" / "frontend_dc").is_dir():
+        return folder / "spec"
+    raise SystemExit(f"{folder}: neither a spec folder nor a folder that holds one (no frontend_dc run)")
+
+
 def spectrum_db(codes):
     """Power spectrum of a record against its largest bin, in dB."""
     codes = np.asarray(codes, dtype=float)
@@ -32,8 +57,8 @@ def spectrum_db(codes):
 
 def linearity(spec, label):
     # transistor levels at the masters, and the model's from its own ramp
-    transistor = dnl_inl(master_levels(read_transfer(spec / "frontend_dc" / "tt" / "transfer.dat")))
-    model_levels = json.loads((spec / "model" / "tt" / "levels.json").read_text())["model"]
+    transistor = dnl_inl(master_levels(read_transfer(first_file(spec, "frontend_dc/tt/transfer.dat"))))
+    model_levels = json.loads(first_file(spec, "model/tt/levels.json").read_text())["model"]
     model = dnl_inl(np.array(model_levels))
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
@@ -69,7 +94,8 @@ def spectra(records, signal_bin, title, bottom_db, name, **style):
 
 
 def transistor_spectrum(spec, label):
-    records = {corner: [int(line) for line in (spec / "converter_sine" / corner / "sampled_codes.txt").read_text().split()]
+    records = {corner: [int(line) for line in
+                        first_file(spec, f"converter_sine/{corner}/sampled_codes.txt").read_text().split()]
                for corner in CORNERS}
     spectra(records, SINE_BIN, f"Output spectrum, 26.5625 MHz, 128 samples, extracted core, {label}", -70,
             "spectrum.png", marker=".", linewidth=0.8)
@@ -78,7 +104,8 @@ def transistor_spectrum(spec, label):
 def model_spectrum(spec, label):
     records = {}
     for corner in CORNERS:
-        table = np.loadtxt(spec / "model" / corner / "sine" / "sine_codes.txt", dtype=np.int64, ndmin=2)
+        path = first_file(spec, f"model/{corner}/sine/sine_codes.txt", f"model/{corner}/sine_codes.txt")
+        table = np.loadtxt(path, dtype=np.int64, ndmin=2)
         records[corner] = table[MODEL_FIRST_READ:MODEL_FIRST_READ + MODEL_RECORD, 1]
         if len(records[corner]) != MODEL_RECORD:
             raise SystemExit(f"{corner}: the model's record holds {len(records[corner])} codes, not {MODEL_RECORD}")
@@ -97,7 +124,7 @@ def save(figure, name):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    spec, label = Path(sys.argv[1]), sys.argv[2]
+    spec, label = spec_folder(Path(sys.argv[1])), sys.argv[2]
     linearity(spec, label)
     transistor_spectrum(spec, label)
     model_spectrum(spec, label)
