@@ -122,7 +122,7 @@ Check the margin against mismatch on a larger set than CI's (not part of CI): `m
 
 ## Testbenches
 
-Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, and bias_loop, powerup and clock_stopped by `tools/gen_bias_benches.py`. Both list every npn's collector and emitter for vce_max_v.
+Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, and bias_loop, powerup and clock_stopped by `tools/gen_bias_benches.py`. Both list every npn's collector and emitter for vce_max_v. ladder_offset is written by `tools/gen_input_core.py` from the same lines that draw the ladder in spice/input_core.spice.
 
 | bench | what it does |
 | --- | --- |
@@ -130,6 +130,9 @@ Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the ty
 | converter_ramp | whole converter on a ramp of 0.5 LSB a sample from -0.42 V to +0.42 V (135 samples); prints missing_codes and vce_max_v. The DNL rows hold every code at least 0.5 LSB wide, so the step cannot skip one |
 | frontend_dc | DC sweep of the whole converter, its input core, folders, coarse channel and comparators unit by unit, with the clock held (masters tracking), from a balanced input down to -0.6 V and then up to +0.6 V, the rising pass read; transition levels from every comparator's master outputs, so that the comparators' own offsets count (dnl_max_lsb, inl_max_lsb), the same from the ring taps (ring_dnl_max_lsb, ring_inl_max_lsb), codes 1 and 62, coarse thresholds, the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, and the code and OVR at eight points beyond full scale (ovr_errors) |
 | gain_offset | input core (unit by unit) with its folders, narrow DC sweep at G7's crossing; offset_mv of one stage a mismatch sample |
+| folder_offset | one folder unit by unit on the bias cell, its pairs driven by ideal sources at the stage outputs' 2.062 V common mode, each pair swept through its zero with the pairs below it at +0.387 V and those above it at -0.387 V; offset_mv_0 to offset_mv_3 at the stage outputs, and offset_mv of pair 1 |
+| comparator_offset | four comparators unit by unit, each on its own 1.4k a side at AVDD - 0.5 V, clock held with CLKP low through the clock buffer; the input at which each master's output crosses zero (offset_mv_0 to offset_mv_3, and offset_mv of the first). The latch's regeneration is not included |
+| ladder_offset | the drawn ladder and sink without the tap decoupling, REFT at 1.6375 V through 2 ohm, VBH from the bias cell, operating point; seg_mv_1 to seg_mv_16 and tap_error_mv, the error of LT8 from the midpoint of REFT and LT16 |
 | input_core_dc | input core with its folders, DC sweep over +/-420 mV; crossing_error_lsb of the 16 stage crossings from their endpoint line (signoff/input_core.toml, extracted) |
 | ring_delay | interpolation ring driven by the folder loads at 4 x 97 MHz; every tap's source resistance and the delay spread of the 16 fine signals |
 | folder_knee | folding signal gain, linearity over 37.5 mV of a crossing, and knee |
