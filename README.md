@@ -115,7 +115,7 @@ Check the margin against mismatch on a larger set than CI's (not part of CI): `m
 | comparator | spice/comparator.spice | preamp, master and slave latches, level shift to DVDD CMOS, used 21 times |
 | clock_buffer | spice/clock_buffer.spice | cascoded CML receiver, comparator clock lines, DCLK |
 | bias | spice/bias.spice | VBH from a reference of four units, VBL and VCAS, from IREF |
-| folder, coarse and comparator, merged and unit by unit | build/spice/*_merged.spice and build/spice/*_units.spice (written by tools/unit_cells.py in `make netlists`) | the three cells with their parallel units merged, which every bench without mismatch simulates, and unit by unit under the names folder_units, coarse_units and comparator_units for frontend_dc's mismatch samples |
+| folder, coarse and comparator, merged and unit by unit | build/spice/*_merged.spice and build/spice/*_units.spice (written by tools/unit_cells.py in `make netlists`) | the three cells with their parallel units merged, which every bench without mismatch simulates, and unit by unit under the names folder_units, coarse_units and comparator_units for the mismatch samples of frontend_dc, folder_offset and comparator_offset |
 | slif | spice/slif.spice | analog top level |
 | encoder | rtl/encoder.sv | bubble correction, circular code to binary, coarse select, clamps, reset |
 | encoder flow | flow/config.mk, flow/constraint.sdc, flow/run_flow.py | the stock OpenROAD flow's design configuration, constraints and script |
