@@ -23,7 +23,9 @@ module encoder (
   logic [15:0] corrected;
   logic [15:0] thermometer;
   logic        c24_p, c40_p, w_p, clo_p, chi_p;
-  logic [4:0]  ones;
+  logic [3:0]  low_ones, high_ones;
+  logic        low_vote, high_vote;
+  logic [1:0]  quarter;
   logic        f4;
   logic [4:0]  fine_code;
   logic        msb;
@@ -82,22 +84,43 @@ module encoder (
       chi_p       <= chi_q;
     end
 
-  // count the ones
+  // count the ones of each byte
   always_comb begin
-    ones = '0;
-    for (int bit_index = 0; bit_index < 16; bit_index++)
-      ones = ones + 5'(thermometer[bit_index]);
+    low_ones  = '0;
+    high_ones = '0;
+    for (int bit_index = 0; bit_index < 8; bit_index++) begin
+      low_ones  = low_ones + 4'(thermometer[bit_index]);
+      high_ones = high_ones + 4'(thermometer[bit_index + 8]);
+    end
   end
 
+  // find the quarter of the ring that holds the edge
+  // Each vote is a majority of five corrected bits around bit 3 or bit 11. A pair of wrong
+  // comparators can then turn it only with the edge within two places of that bit, where either
+  // quarter gives a window that holds the edge.
+  assign low_vote  = 3'(thermometer[1]) + 3'(thermometer[2]) + 3'(thermometer[3])
+                   + 3'(thermometer[4]) + 3'(thermometer[5]) >= 3'd3;
+  assign high_vote = 3'(thermometer[9]) + 3'(thermometer[10]) + 3'(thermometer[11])
+                   + 3'(thermometer[12]) + 3'(thermometer[13]) >= 3'd3;
+  assign quarter   = {!low_vote, low_vote ~^ high_vote};
+
   // form the fine code
-  // With f4 low the code is the count of ones, and with f4 high it is 16 plus
-  // the count of zeros, which is 32 minus the ones.  Bit 15 is one of the ones
-  // whenever f4 is high, so the code always stays in the half that f4 names.
-  assign f4        = thermometer[15];
-  assign fine_code = f4 ? 5'd0 - ones : ones;
+  // In the ring of the corrected bits and their complements the code is the place of the falling
+  // edge. The votes put it four to twelve places into the window of 16 places from 8 x quarter, so
+  // the code is that start plus the window's ones, each byte counted as ones or as zeros. A count of
+  // the corrected bits alone would let a pair of wrong comparators near bit 0 or 15 mirror the code
+  // about 16 or 32.
+  assign fine_code = {quarter, 3'b000}
+                   + (high_vote ? 5'd8 - 5'(low_ones) : 5'(low_ones))
+                   + (low_vote ? 5'(high_ones) : 5'd8 - 5'(high_ones));
+
+  // take f4 from the fine code
+  // The coarse bit and the clamps then follow the half that the code reads, also when a bubble
+  // has moved it across 16 or 32.
+  assign f4 = fine_code[4];
 
   // select the coarse bit and clamp outside the window
-  // Beyond about 440 mV every folder limits and f4 is left to comparator 15's offset,
+  // Beyond about 440 mV every folder limits and f4 is left to the fine comparators' offsets,
   // so the comparators at -400 and +400 mV clamp D as well and set OVR alone.
   assign msb        = f4 ? c40_p : c24_p;
   assign clamp_high = chi_p || (!w_p && msb && !f4);
