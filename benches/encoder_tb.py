@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Encoder testbench: records through the model into rtl/encoder.sv, each word checked."""
+"""Encoder testbench: records through the model into rtl/encoder.sv, and a direct sweep of wrong comparators."""
 
 import os
 import resource
@@ -38,6 +38,9 @@ RECORDS = [
     ("ramp_beyond_full_scale", dict(mode="ramp", start=-0.9, stop=0.9, reads=480, bubbles="double")),
 ]
 BUBBLE_RECORDS = {"single", "double"}
+
+# the sweep drives the encoder directly, 2,112 cases from sample 8 on
+SWEEP = ("sweep_wrong_comparators", dict(mode="sweep", reads=2124))
 
 
 def compile_bench(folder, params):
@@ -171,6 +174,76 @@ def check_record(name, log, levels, clo, chi, uses_bubbles):
     return failures, count
 
 
+def sweep_cases():
+    """Every code with no, one and two adjacent fine comparators flipped, two around the wrap included."""
+    patterns = [0] + [1 << j for j in range(16)] + [(1 << j) | (1 << (j + 1) % 16) for j in range(16)]
+    return sorted((code, flips) for flips in patterns for code in range(64))
+
+
+def read_sweep(path):
+    """Cases, words and reset events of the sweep's log."""
+    cases, words, resets = {}, {}, [(0.0, 0)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields[0] == "C" and len(fields) == 4:
+                cases[int(fields[1])] = (int(fields[2]), int(fields[3], 16))
+            elif fields[0] == "W" and len(fields) == 7:
+                words[int(fields[1])] = (float(fields[2]), fields[3], fields[4], fields[5])
+            elif fields[0] == "R" and len(fields) == 3:
+                resets.append((float(fields[1]), int(fields[2])))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise SystemExit(f"{path}:{number}: unreadable line {line!r}") from None
+    if not cases or not words:
+        raise SystemExit(f"{path}: the log is incomplete")
+    return cases, words, resets
+
+
+def check_sweep(name, log):
+    """Failures, words checked with ideal comparators, and the largest errors of one and two flipped."""
+    cases, words, resets = read_sweep(log)
+    held, _ = reset_words(words, resets)
+    failures, count, wrong = [], 0, 0
+    largest = {1: 0, 2: 0}
+    if sorted(cases.values()) != sweep_cases():
+        failures.append(f"{name}: {len(cases)} cases driven, not every code once with each pattern of flips")
+    for sample, (expected, flips) in sorted(cases.items()):
+        index = sample + LATENCY
+        if index not in words or index in held:
+            failures.append(f"{name}: code {expected}, comparators flipped {flips:04x}: no word read")
+            continue
+        _, code, overrange, unknown = words[index]
+        if unknown != "0" or not code.isdigit() or overrange not in ("0", "1"):
+            failures.append(f"{name}: word {index} reads D={code} OVR={overrange}, not a known value")
+            continue
+        code, flipped = int(code), bin(flips).count("1")
+        if overrange != "0":
+            failures.append(f"{name}: code {expected}, comparators flipped {flips:04x}: OVR set inside full scale")
+        if flipped == 0:
+            count += 1
+            if code != expected:
+                wrong += 1
+                failures.append(f"{name}: code {expected} with ideal comparators reads D={code}")
+        else:
+            largest[flipped] = max(largest[flipped], abs(code - expected))
+    print(f"{name}: {count} words checked with ideal comparators, {wrong} wrong, largest error {largest[1]} "
+          f"with one comparator flipped and {largest[2]} with an adjacent pair (codes), {len(failures)} failures")
+    return failures, count, largest[1], largest[2]
+
+
+def run_record(executable, folder, name, settings):
+    """Simulate one record and return its log."""
+    log = folder / f"{name}.log"
+    log.unlink(missing_ok=True)
+    arguments = [f"+{key}={value}" for key, value in settings.items()] + [f"+log={log}"]
+    result = subprocess.run(["vvp", "-n", str(executable), *arguments], capture_output=True, text=True)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise SystemExit(f"vvp failed on {name}:\n{result.stdout}{result.stderr}")
+    return log
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "encoder_tb")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -184,16 +257,17 @@ def main():
     executable = compile_bench(folder, params)
     failures, checked = [], 0
     for name, settings in RECORDS:
-        log = folder / f"{name}.log"
-        log.unlink(missing_ok=True)
-        arguments = [f"+{key}={value}" for key, value in settings.items()] + [f"+log={log}"]
-        result = subprocess.run(["vvp", "-n", str(executable), *arguments], capture_output=True, text=True)
-        if result.returncode != 0 or "error" in result.stdout.lower():
-            raise SystemExit(f"vvp failed on {name}:\n{result.stdout}{result.stderr}")
+        log = run_record(executable, folder, name, settings)
         record_failures, count = check_record(name, log, levels, clo, chi,
                                               settings.get("bubbles") in BUBBLE_RECORDS)
         failures += record_failures
         checked += count
+
+    # drive every code with wrong comparators
+    log = run_record(executable, folder, *SWEEP)
+    sweep_failures, count, single_error, pair_error = check_sweep(SWEEP[0], log)
+    failures += sweep_failures
+    checked += count
 
     for line in failures[:SHOWN_FAILURES]:
         print(f"FAIL {line}")
@@ -201,6 +275,8 @@ def main():
         print(f"... and {len(failures) - SHOWN_FAILURES} more")
     print(f"words_checked = {checked}")
     print(f"failures = {len(failures)}")
+    print(f"largest_single_error = {single_error}")
+    print(f"largest_pair_error = {pair_error}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 

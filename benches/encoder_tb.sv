@@ -6,6 +6,8 @@ module encoder_tb;
   import slif_model_pkg::*;
 
   localparam real LSB = 0.0125;
+  localparam int  SWEEP_START = 8;
+  localparam int  SWEEP_CASES = 64 * 33;
 
   logic        clk;
   logic        rst_n = 1'b0;
@@ -107,10 +109,44 @@ module encoder_tb;
     endcase
   endfunction
 
+  // ideal comparator outputs of code k, fine comparators then C24, C40, W, CLO and CHI
+  // Fine comparator j is high when place j of the 32-place ring lies in k - 16 to k - 1.
+  function automatic logic [20:0] ideal_decision(input int k);
+    real value;
+    logic [15:0] code;
+    value = (k - 31.5) * LSB;
+    for (int j = 0; j < 16; j++) code[j] = ((k - 1 - j) % 32 + 32) % 32 < 16;
+    return {value > 0.4, value > -0.4, value > -0.3 && value < 0.3, value > 0.1, value > -0.1, code};
+  endfunction
+
+  // drive the encoder directly in the sweep
+  // Case m is code m % 64 with the ideal comparators for m below 64, one fine comparator
+  // flipped for the next 1024 and an adjacent pair around the ring for the last 1024.
+  always @(posedge clk) if (mode == "sweep") begin
+    logic [20:0] ideal;
+    logic [15:0] flips;
+    int          n, m, k, group;
+
+    n = sample;
+    m = n - SWEEP_START;
+    #1.5;
+    k = (m < 0 || m >= SWEEP_CASES) ? 32 : m % 64;
+    group = (m < 0 || m >= SWEEP_CASES) ? 0 : m / 64;
+    ideal = ideal_decision(k);
+    flips = '0;
+    if (group >= 17) begin
+      flips[group - 17] = 1'b1;
+      flips[(group - 16) % 16] = 1'b1;
+    end else if (group >= 1) flips[group - 1] = 1'b1;
+    fine <= ideal[15:0] ^ flips;
+    {chi, clo, w, c40, c24} <= ideal[20:16];
+    if (m >= 0 && m < SWEEP_CASES) $fwrite(log_file, "C %0d %0d %04h\n", n, k, flips);
+  end
+
   // corrupt the comparator outputs before the encoder captures them
   // The comparators settle about 0.64 ns after the rising edge and the encoder captures on
   // the falling edge of DCLK 3.1 ns after it, so the corrupted copy is driven at 1.5 ns.
-  always @(posedge clk) begin
+  always @(posedge clk) if (mode != "sweep") begin
     real         edge_input, shift24, shift40, shift_window;
     logic [15:0] code, flips;
     int          falling, edges, kind, n, distance, side;
@@ -193,7 +229,7 @@ module encoder_tb;
   initial begin
     wait (word == reads);
     #(PERIOD_NS);
-    $fwrite(log_file, "B %0d\n", wrap_bubbles);
+    if (mode != "sweep") $fwrite(log_file, "B %0d\n", wrap_bubbles);
     $fclose(log_file);
     $finish;
   end

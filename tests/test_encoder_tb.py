@@ -106,3 +106,62 @@ def test_garbled_and_truncated_logs_stop_the_bench(tmp_path):
     log.write_text(text.replace("B 3\n", ""))
     with pytest.raises(SystemExit, match="incomplete"):
         encoder_tb.read_log(log)
+
+
+def sweep_patterns():
+    return [0] + [1 << j for j in range(16)] + [(1 << j) | (1 << (j + 1) % 16) for j in range(16)]
+
+
+def write_sweep_log(path, errors=None, skip=None):
+    """A sweep log in the testbench's order, cases from sample 8 on; errors maps a case number to D - code."""
+    errors = errors or {}
+    cases = [(m % 64, flips) for m, flips in enumerate(flips for flips in sweep_patterns() for _ in range(64))]
+    lines = ["R 21.0000 1"]
+    words = {k: (0, 0) for k in range(10)}
+    for m, (code, flips) in enumerate(cases):
+        if m == skip:
+            continue
+        lines.append(f"C {8 + m} {code} {flips:04x}")
+        words[8 + m + 2] = (min(max(code + errors.get(m, 0), 0), 63), 0)
+    lines += [f"W {k} {3.1 + 5 * k + 2.5:.4f} {d} {ovr} 0 1" for k, (d, ovr) in sorted(words.items())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_sweep_covers_every_code_and_pattern_once():
+    cases = encoder_tb.sweep_cases()
+    assert len(cases) == 64 * 33 == len(set(cases))
+    assert (8, 0x8001) in cases and (55, 0xc000) in cases and (0, 0x0003) in cases
+
+
+def test_a_sweep_reports_its_largest_errors(tmp_path):
+    # case 64 + 5 is code 5 with comparator 0 flipped, 17 x 64 + 9 is code 9 with comparators 0 and 1
+    log = write_sweep_log(tmp_path / "sweep.log", {64 + 5: 1, 17 * 64 + 9: -3, 32 * 64 + 8: 16})
+    failures, count, single, pair = encoder_tb.check_sweep("sweep", log)
+    assert failures == [] and count == 64 and single == 1 and pair == 16
+
+
+def test_a_sweep_word_wrong_with_ideal_comparators_fails(tmp_path):
+    failures, count, single, pair = encoder_tb.check_sweep("sweep", write_sweep_log(tmp_path / "sweep.log", {40: 1}))
+    assert len(failures) == 1 and "ideal" in failures[0] and count == 64 and (single, pair) == (0, 0)
+
+
+def test_a_sweep_that_misses_a_case_or_reads_an_unknown_word_fails(tmp_path):
+    failures, *_ = encoder_tb.check_sweep("sweep", write_sweep_log(tmp_path / "short.log", skip=100))
+    assert len(failures) == 1 and "cases driven" in failures[0]
+
+    log = write_sweep_log(tmp_path / "unknown.log")
+    log.write_text(log.read_text().replace("W 20 105.6000 10 0 0 1", "W 20 105.6000 x 0 1 1"))
+    failures, *_ = encoder_tb.check_sweep("sweep", log)
+    assert len(failures) == 1 and "not a known value" in failures[0]
+
+
+def test_a_garbled_or_empty_sweep_log_stops_the_bench(tmp_path):
+    log = write_sweep_log(tmp_path / "sweep.log")
+    text = log.read_text()
+    log.write_text(text.replace("C 9 1 0000", "C 9 one 0000"))
+    with pytest.raises(SystemExit, match="unreadable"):
+        encoder_tb.read_sweep(log)
+    log.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("C ")))
+    with pytest.raises(SystemExit, match="incomplete"):
+        encoder_tb.read_sweep(log)
