@@ -10,6 +10,7 @@ build: netlists cosim layout merged
 netlists:
 	python3 tools/gen_input_core.py
 	python3 tools/gen_converter_benches.py
+	python3 tools/gen_block_benches.py
 	python3 tools/gen_bias_benches.py
 	python3 tools/unit_cells.py
 

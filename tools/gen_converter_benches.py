@@ -12,16 +12,21 @@ UNIT_CELLS = ("input_core", *CELLS)
 PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 
 
-def supplies():
-    """Supplies, REFT and IREF as the receiver gives them."""
-    return [
-        "* supplies and reference",
+def supplies(reference=True):
+    """Supplies, REFT and IREF as the receiver gives them, or the supplies and IREF alone."""
+    lines = [
+        "* supplies and reference" if reference else "* supplies and IREF",
         "vavdd avdd 0 {vdd}",
         "vdvdd dvdd 0 {dvdd}",
-        "* REFT comes from the receiver's reference buffer, modelled as 2 ohm.",
-        ".param reft = 1.6375 vcm = {reft - 0.1875}",
-        "vreft reft_s 0 {reft}",
-        "rreft reft_s reft 2",
+    ]
+    if reference:
+        lines += [
+            "* REFT comes from the receiver's reference buffer, modelled as 2 ohm.",
+            ".param reft = 1.6375 vcm = {reft - 0.1875}",
+            "vreft reft_s 0 {reft}",
+            "rreft reft_s reft 2",
+        ]
+    return lines + [
         "* IREF is a 1.2 V bandgap over an rppd resistor, so it tracks 1/rsh as the receiver's does,",
         "* and the receiver's output has 0.5 pF.",
         "vbg bg 0 1.2",
@@ -107,23 +112,25 @@ def comparators():
     return [name for name, _, _ in comparator_inputs()]
 
 
-def slave_holds(directive=".ic", both_sides=False):
-    """Lines that put every comparator's slave latch in one stable state for the operating point.
+def slave_holds(directive=".ic", both_sides=False, names=None, scope="xslif."):
+    """Lines that put every comparator's slave latch, or those in names, in one stable state
+    for the operating point. scope is the path of the top level's nets, empty in a bench
+    that builds the top level's instances in place.
 
     One side holds a latch, and ngspice pays for every forced node in every Newton step of
     the operating point, so the .ic holds name one node a latch. The model's DC sweep keeps
     nodesets on both sides.
     """
-    return [f"{directive} v(xslif.{name}.sn)={{vdd - 0.25}}" + (f" v(xslif.{name}.sp)={{vdd}}" if both_sides else "")
-            for name in comparators()]
+    return [f"{directive} v({scope}{name}.sn)={{vdd - 0.25}}" + (f" v({scope}{name}.sp)={{vdd}}" if both_sides else "")
+            for name in names or comparators()]
 
 
-def tap_levels():
+def tap_levels(scope="xslif."):
     """A .nodeset line with every ladder tap at its nominal level, 25 mV a segment below REFT."""
-    return ".nodeset " + " ".join(f"v(xslif.lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17))
+    return ".nodeset " + " ".join(f"v({scope}lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17))
 
 
-def clock_held_levels():
+def clock_held_levels(scope="xslif."):
     """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
 
     The levels are the clock buffer bench's operating point at tt with CLKP low, to within
@@ -138,7 +145,7 @@ def clock_held_levels():
         "xclock.dn": "{vdd}", "xclock.dp": "{vdd - 0.30}", "xclock.de": "{vdd - 1.08}",
         "ckp": "{vdd - 1.10}", "ckn": "{vdd - 0.82}",
     }
-    return ".nodeset " + " ".join(f"v(xslif.{node})={level}" for node, level in levels.items())
+    return ".nodeset " + " ".join(f"v({scope}{node})={level}" for node, level in levels.items())
 
 
 def step_pacer(period, delay, width, capacitance):

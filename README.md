@@ -122,7 +122,7 @@ Check the margin against mismatch on a larger set than CI's (not part of CI): `m
 
 ## Testbenches
 
-Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, and bias_loop, powerup and clock_stopped by `tools/gen_bias_benches.py`. Both list every npn's collector and emitter for vce_max_v.
+Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, and bias_loop, powerup and clock_stopped by `tools/gen_bias_benches.py`. Both list every npn's collector and emitter for vce_max_v. The ring and front-end block benches (ring_delay, folder_knee, stage_headroom and frontend_ac) are written by `tools/gen_block_benches.py`, which copies their instances of the converter's cells from the top level of spice/slif.spice and sizes their loops over the gain stages and the ladder sink's units by the constants of `tools/gen_input_core.py`.
 
 | bench | what it does |
 | --- | --- |
