@@ -23,11 +23,20 @@ def figures(log):
     return values
 
 
-def samples(spec, bench, names):
+def bench_folder(specs, bench):
+    """The folder of bench in the first spec folder that holds it."""
+    for spec in specs:
+        if (spec / bench).is_dir():
+            return spec / bench
+    raise SystemExit(f"no {bench} run in {', '.join(map(str, specs))}")
+
+
+def samples(specs, bench, names):
     """A samples-by-names array of the figures that every mismatch sample of bench printed."""
-    folders = sorted((spec / bench).glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    folder = bench_folder(specs, bench)
+    folders = sorted(folder.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
-        raise SystemExit(f"{spec / bench}: no mismatch samples")
+        raise SystemExit(f"{folder}: no mismatch samples")
     rows = []
     for folder in folders:
         values = figures(folder / "run.log")
@@ -46,31 +55,33 @@ def pooled_sigma(table):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", help="the spec folder of a signoff run, e.g. build/signoff/slif/spec")
-    parser.add_argument("--run", required=True, help="the run to name in the file, e.g. 'CI run of commit abc1234'")
+    parser.add_argument("spec", nargs="+", help="spec folders of signoff runs (build/signoff/slif/spec), the first "
+                        "that holds a bench giving its figures")
+    parser.add_argument("--run", required=True, help="the runs to name in the file, e.g. 'the CI run of commit abc1234'")
     parser.add_argument("--out", default=str(ROOT / "model" / "parameters" / "mismatch.json"))
     args = parser.parse_args()
-    spec = Path(args.spec)
+    specs = [Path(spec) for spec in args.spec]
 
     # offsets, each in volts where the model adds it
-    stage = samples(spec, "gain_offset", ["offset_mv"])
-    folder = samples(spec, "folder_offset", [f"offset_mv_{p}" for p in range(4)])
-    comparator = samples(spec, "comparator_offset", [f"offset_mv_{p}" for p in range(4)])
+    stage = samples(specs, "gain_offset", ["offset_mv"])
+    folder = samples(specs, "folder_offset", [f"offset_mv_{p}" for p in range(4)])
+    comparator = samples(specs, "comparator_offset", [f"offset_mv_{p}" for p in range(4)])
 
     # ladder segments, less each sample's mean, which is the sink's current and moves the span alone
-    segments = samples(spec, "ladder_offset", [f"seg_mv_{j}" for j in range(1, 17)])
+    segments = samples(specs, "ladder_offset", [f"seg_mv_{j}" for j in range(1, 17)])
     segments = segments - segments.mean(axis=1, keepdims=True)
 
     # input-referred noise at each corner
     noise = {}
     for corner in ["tt", "slow", "fast"]:
-        values = figures(spec / "frontend_noise" / corner / "run.log")
+        log = bench_folder(specs, "frontend_noise") / corner / "run.log"
+        values = figures(log)
         if "input_noise_uv" not in values:
-            raise SystemExit(f"{spec / 'frontend_noise' / corner / 'run.log'}: no input_noise_uv")
+            raise SystemExit(f"{log}: no input_noise_uv")
         noise[corner] = values["input_noise_uv"] * 1e-6
 
     sigmas = {
-        "source": f"written by tools/mismatch_sigmas.py from the {args.run} (tt, mismatch samples)",
+        "source": f"written by tools/mismatch_sigmas.py from {args.run}",
         "stage_offset_v": pooled_sigma(stage) * 1e-3,
         "folder_offset_v": pooled_sigma(folder) * 1e-3,
         "comparator_offset_v": pooled_sigma(comparator) * 1e-3,

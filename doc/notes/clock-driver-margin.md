@@ -79,7 +79,7 @@ frontend_dc at tt with no mismatch sample (`--samples 0`) starts from the cascod
 
 ## Mismatch draws
 
-The new devices draw mismatch values, so the fixed-seed set is drawn anew from the clock buffer on, which takes in the fine and overrange comparators. On the draws of the first cut, sample 9 of frontend_dc put the first transition below -390 mV and left OVR low at +410 mV (ovr_errors = 1), which failed the overrange_mismatch row, and the peak INL over the set moved from sample 19 to sample 13 at 0.6249 LSB. That comes from the overrange thresholds, which follow the ladder's span, and not from the receiver. With the landed cell and the rest of the redraw (front-end-mismatch-contributors.md), the whole `.ci/run` recorded in the README (Run time) met every mismatch row on the new draws. In its first run the fast corner lost the operating point of clock_stopped and frontend_ac, and converter_sine stopped with 'timestep too small' 80 ps into its first clock edge; the benches now start the clock buffer at its held levels as frontend_dc does (frontend-dc-operating-point.md).
+The new devices draw mismatch values, so the fixed-seed set is drawn anew from the clock buffer on, which takes in the fine and overrange comparators. On the draws of the first cut, sample 9 of frontend_dc put the first transition below -390 mV and left OVR low at +410 mV (ovr_errors = 1), which failed the overrange_mismatch row, and the peak INL over the set moved from sample 19 to sample 13 at 0.6249 LSB. That comes from the overrange thresholds, which follow the ladder's span, and not from the receiver. With the landed cell and the rest of the redraw (front-end-mismatch-contributors.md), the whole `.ci/run` of commit 067fe95 (CI runs and run-time levers, CI with the redraw) met every mismatch row on the new draws. In its first run the fast corner lost the operating point of clock_stopped and frontend_ac, and converter_sine stopped with 'timestep too small' 80 ps into its first clock edge; the benches now start the clock buffer at its held levels as frontend_dc does (frontend-dc-operating-point.md).
 
 ## Figures of the first cut
 

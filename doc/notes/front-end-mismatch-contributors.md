@@ -75,7 +75,7 @@ The folders now have the sizes of the second try, redrawn so that every current 
 
 The tail resistor is longer than the single unit's, because four units at a quarter of the current each give up 36 mV of Vbe. At 27 C the tail then draws 124.6 uA against 122.7 uA for the single unit on the same VBH, from a deck of the two alone. The same change set the overrange quads to 24 units a transistor, the VBH reference and the ladder sink to units (overrange-beyond-full-scale.md), the coarse delay capacitors (frontend-bandwidth.md), the fitted ring (ring-delay-series-fit.md) and the cascoded clock receiver (clock-driver-margin.md). Every one of them redraws the fixed-seed set from its first device on, so the set is new and is not comparable sample for sample with any earlier one.
 
-frontend_dc over CI's 20 samples at tt gave the figures below, from the whole `.ci/run` of the landed tree on a clean clone (README, Run time), on the extracted core unit by unit with the other cells as schematics. Every one of the 23 runs converged.
+frontend_dc over CI's 20 samples at tt gave the figures below, from the whole `.ci/run` of the landed tree on a clean clone (commit 067fe95, CI runs and run-time levers, CI with the redraw), on the extracted core unit by unit with the other cells as schematics. Every one of the 23 runs converged.
 
 | figure over the 20 samples | before (CI run of commit aea8c20) | now |
 | --- | --- | --- |

@@ -35,7 +35,7 @@ The DNL and offset rows hold with margin over the larger set. INL does not: 7 % 
 
 ## Rerun on the redrawn front end
 
-The same target was run again on the redraw of review finding R33 (the folders sized against their own mismatch, the span's reference and sink in units, the 24-unit overrange quads, the coarse capacitors, the fitted ring and the cascoded clock receiver), in a clean clone of commit 57f5a59, whose circuit, frontend_dc and gain_offset are those of the CI run recorded in the README (Run time). The command was the target's own, `make mismatch_long`, with the same seed 1009, so these 100 draws are new ones of the new netlist and are not comparable sample for sample with the baseline above. It ran at nice 15 beside two whole `.ci/run`s and other design runs, and signoff's time limit stopped 15 samples and the nominal run, starved of CPU, before they finished (a limit of wall time, not a failed run). Those 16 run folders were then run again by hand, `ngspice -b` on their own `run.sp` with signoff's start-up file and the bench's post script on the result, on an otherwise idle machine. Every one of the 101 frontend_dc runs and 100 gain_offset runs then converged, and the nominal run gave the CI run's figures to the printed digit.
+The same target was run again on the redraw of review finding R33 (the folders sized against their own mismatch, the span's reference and sink in units, the 24-unit overrange quads, the coarse capacitors, the fitted ring and the cascoded clock receiver), in a clean clone of commit 57f5a59, whose circuit, frontend_dc and gain_offset are those of the CI run of commit 067fe95 (CI runs and run-time levers, CI with the redraw). The command was the target's own, `make mismatch_long`, with the same seed 1009, so these 100 draws are new ones of the new netlist and are not comparable sample for sample with the baseline above. It ran at nice 15 beside two whole `.ci/run`s and other design runs, and signoff's time limit stopped 15 samples and the nominal run, starved of CPU, before they finished (a limit of wall time, not a failed run). Those 16 run folders were then run again by hand, `ngspice -b` on their own `run.sp` with signoff's start-up file and the bench's post script on the result, on an otherwise idle machine. Every one of the 101 frontend_dc runs and 100 gain_offset runs then converged, and the nominal run gave the CI run's figures to the printed digit.
 
 | figure | limit | baseline, 100 samples | redraw, 100 samples | redraw, CI's 20 samples |
 | --- | --- | --- | --- | --- |

@@ -39,7 +39,7 @@ The span's parts now come in separate instances, because the kit draws one Vbe o
 
 The reference units run at a quarter of a sink's current density, so each resistor is sized to carry the line's 0.35 V and the 36 mV of Vbe that the lower density gives up. A deck of the bias cell alone, with IREF at 100 uA and an Nx=10 sink on VBH, gave 1.0017 mA at 27 C with either reference. The difference of the two Vbe is proportional to absolute temperature, so with the units the sinks run 1.0 % higher at -20 C and 0.9 % lower at 85 C than at 27 C. This moves the span at the slow and fast corners toward the middle of the overrange points.
 
-The figures below are from frontend_dc in the whole `.ci/run` of the landed tree (README, Run time), on the extracted core.
+The figures below are from frontend_dc in the whole `.ci/run` of the landed tree (commit 067fe95, CI runs and run-time levers, CI with the redraw), on the extracted core.
 
 | run | CLO threshold | CHI threshold | LSB | ovr_errors |
 | --- | --- | --- | --- | --- |

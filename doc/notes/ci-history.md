@@ -1,0 +1,114 @@
+# CI runs and run-time levers
+
+This note keeps the record of earlier whole `.ci/run` runs and of the levers tried on the run time, moved out of the README, which holds only the last run's table. Each section is as it was written when its run was made, so its tense, its commit and its figures are those of that run.
+
+## The netlists the benches simulate
+
+The whole converter holds 4,672 npn13G2, 3,414 of them in the input core, and 85 MOS devices. In the input core they come in groups that share every net: 48 units a transistor and the 258 shorted dummies, and the folders' pairs and tails, the overrange quads and the comparators' preamps are groups of units too. Every bench that draws no mismatch therefore simulates the extracted core and those three cells with each such group merged into one instance with m = its count (757 npn instances for the converter, against 1,068 before the folder, coarse and comparator cells were merged, tools/unit_cells.py), and frontend_dc keeps every cell unit by unit, because copies made with m share one mismatch draw. gain_offset keeps the core unit by unit and takes the merged folders as its load. The benches integrate by Gear, because with the trapezoidal rule the fast corner stopped at a clock edge (doc/notes/gear-timestep.md). The VCE figures come from peaks that last about 10 ps, 40 ps into every clock edge and every move of a stopped clock's pins, so the converter benches, clock_stopped, comparator and clock_buffer each hold a step pacer: a B source and a 0.1 pF capacitor apart from the circuit, whose charge follows a narrow bump at that point of every edge, so that the step stays near a picosecond there. The converter benches then step by up to 100 ps elsewhere, clock_stopped runs with trtol = 1, and a tighter setting moves no figure by more than 0.4 mV (doc/notes/transient-step-study.md).
+
+## The merged netlist against the units
+
+Both netlists were run at tt on the same converter_sine and converter_ramp decks, and they gave the same codes. The unit runs are ngspice runs of the decks that the whole `.ci/run` of commit 6e944d2 wrote, one thread each, with one to four other runs on the 8 cores. The merged runs are `signoff sim` runs of commit bb8fe5b, one thread each, while 11 to 14 processes shared the 8 cores, which if anything raises their CPU time.
+
+| bench at tt | input core | time points (accepted) | ngspice transient time | whole ngspice process | result |
+| --- | --- | --- | --- | --- | --- |
+| converter_sine | unit by unit | 29,057 (24,049) | 47.0 min | 50.6 min user CPU | ENOB 5.658, 48.6251 mW, 1.40212 V |
+| converter_sine | merged | 29,094 (24,069) | 16.7 min | 16.2 min | ENOB 5.658, the same 128 codes, 48.625 mW, 1.4021 V |
+| converter_ramp, 0.4 LSB | unit by unit | 35,186 (29,345) | 54.8 min | 57.8 min user CPU | no missing code |
+| converter_ramp, 0.4 LSB | merged | 35,239 (29,385) | 19.4 min | 17.6 min | no missing code, the same 169 codes |
+| converter_ramp, 0.5 LSB | merged | 28,789 (23,956) | 13.0 min | | no missing code, 1.4019 V |
+
+The merged netlist takes the transient to 0.36 of its CPU for converter_sine and 0.35 for converter_ramp, and the 0.5 LSB ramp with its 135 samples takes converter_ramp to 0.24 of the unit run. The whole-process figures of the merged runs are sampled from /proc every 3 s and so read up to 3 s low; they lie below ngspice's own transient time, which counts by another clock.
+
+Other levers that were tried:
+
+| lever | result | kept |
+| --- | --- | --- |
+| ramp of 0.5 LSB a sample (135 samples) in place of 0.4 LSB (169) | 28,789 time points against 35,239, no missing code, every code hit one to seven times | yes |
+| power-up holds at full AVDD of 50 ns, stopped-clock states of 60 ns in place of 80 ns | every VCE and VBH figure unchanged to the printed digit at tt, slow and fast; 3.5 and 4 % less CPU at tt, because the operating point's gmin stepping is most of each run | yes |
+| starting levels for the 16 ladder taps in converter_sine (operating point and 1 ns) | 2,106 Newton iterations against 2,958, 53 s against 63 s | no: 1 to 2 % of a run, not worth a bench change that would need its codes compared again |
+| skipping the direct Newton step (noopiter) in frontend_dc's operating point | 2,470 iterations against 2,471 | no |
+| spice3 gmin stepping with 10, 30 or 100 steps, or source stepping alone, in place of ngspice's default | the operating point fails | no |
+| frontend_dc's operating point (sample 1 at tt, unit by unit) with every circuit node of its own solved operating point as a .nodeset | still in the direct Newton step after 3 minutes, against 114 s for the whole default operating point, so it was stopped | no |
+| the same operating point with gshunt = 1e-12 or 1e-10, itl1 = 1000, or gminfactor = 3 or 100 | 1,813, 1,552, 2,485 (direct Newton runs its 1,000 iterations and fails), 1,584 and 1,669 iterations against 1,585 | no |
+| the model bench's four block simulations side by side, then its three or four model runs side by side, each in a folder of its own | 2.5 minutes of the bench's wall time at tt against about 5.5, the same codes file for file | yes |
+
+frontend_dc's operating point is most of each of its 23 runs. Sample 1 at tt took 151 s in ngspice with one other ngspice run on the machine, and its operating point alone took 114 s (1,585 Newton iterations: the direct Newton step stops at once on a singular matrix at a ladder resistor's internal node, dynamic gmin stepping fails, and true gmin stepping converges). None of the tries above shortened it.
+
+Transient tolerances were left as they are; no run with other tolerances was made.
+
+## CI before and after
+
+The whole `.ci/run` of commit 6e944d2, on a clean clone with an empty HOME and shared/ beside it, shared the 8 cores with the scratch runs of this work, so that 11 to 14 processes ran at once for most of it. Its six whole-converter runs were stopped by their 90-minute limit, which is wall time, after 46 to 47 CPU minutes each, so that run gave no converter figure, and it was stopped by hand at 89 minutes. signoff/input_core.toml had passed by then (DRC 50 s, LVS and extraction 307 s, the planted layout fault 536 s). The CPU time of each run below was sampled from /proc every 3 s, and the runs that ended before the sampling started (powerup at tt and slow, and the short block benches) have no figure.
+
+| bench | corner | CPU minutes, 6e944d2 (shared machine) | CPU minutes, 84bd62d | time points, 84bd62d | CPU minutes, 8b469b8 |
+| --- | --- | --- | --- | --- | --- |
+| converter_sine | tt | stopped at its limit after 46.9 | 14.0 (ngspice: 13.9 transient, 15.3 in all) | 29,070 | 16.0 (ngspice: 17.1 transient, 18.4 in all), 29,070 time points |
+| converter_sine | slow | stopped at its limit after 46.1 | 15.1 (15.1, 16.1) | 28,769 | 17.1 (18.3, 19.4), 28,769 |
+| converter_sine | fast | stopped at its limit after 46.7 | 14.1 (14.3, 15.3) | 29,452 | 15.9 (17.3, 18.2), 29,452 |
+| converter_ramp | tt | stopped at its limit after 46.9 | 13.3 (13.6, 14.3) | 28,748 | 14.9 (16.3, 17.2), 28,748 |
+| converter_ramp | slow | stopped at its limit after 46.1 | 14.7 (14.7, 15.7) | 28,691 | 16.1 (17.5, 18.5), 28,691 |
+| converter_ramp | fast | stopped at its limit after 46.6 | 14.0 (14.1, 15.0) | 29,292 | 15.9 (17.1, 18.2), 29,292 |
+| powerup | tt, slow, fast | fast 8.9 (tt and slow not recorded) | 2.5, 2.4, 2.3 | | 2.7, 2.5, 2.5 |
+| bias_loop | tt, slow, fast | 4.2, 3.5, 3.9 | 1.6, 0.9, 1.0 | | 1.6, 0.9, 1.3 |
+| clock_stopped | tt, slow, fast | not reached | 1.3, 0.6, 0.8 (fast stops at 120 ns) | | 1.0, 0.4, 0.6 (fast stops at 120 ns) |
+| frontend_dc | tt, slow, fast | 3.4, 7.5, 2.6 | 2.6, 6.6, 2.2 | | 2.9, 7.0, 2.5 |
+| frontend_dc, unit by unit | 20 samples at tt | samples 1 to 7: 5.6 to 6.5 each; 8 to 15 stopped; 16 to 20 not reached | 74.9 in all, 2.8 to 4.4 each | | 76.1 in all |
+| gain_offset, unit by unit | 30 samples at tt | not reached | 13.6 in all, 0.3 to 1.9 each | | 11.2 in all |
+| model (its own cpu_s, Icarus included) | tt, slow, fast | not built | 5.2, 5.2, 5.6 | | 6.3, 6.5, 6.3, with the block simulations and the model runs side by side |
+| block benches: comparator, clock_buffer, ring_delay, folder_knee, stage_headroom, ladder_dynamic, frontend_ac | every corner and temperature | not reached | about 12 in 33 runs (a run under 3 s reads as none) | | 18.4 in 33 runs, ring_delay 3.4 of them, with the comparator cells on the ring |
+| frontend_noise | tt, slow, fast | not built | not built | | 1.2, 0.7, 2.0 |
+| encoder_tb (its own cpu_s) | no corner | not built | not built | | 2.5 |
+
+The whole `.ci/run` of commit 84bd62d, on a clean clone with an empty HOME and shared/ beside it, took 3,183 s (53 minutes) of wall time on the same 8-core machine, alone but for two short model runs, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every open item being on the pending list, both planted circuit faults caught, and exit 0. Of that, `make build` took about 6.5 minutes, 5 of them for `signoff extract`, and the converter runs started about 4 minutes later, after signoff's own extraction of the two input-core cells. On a machine 1.5 times slower the same run would take about 80 minutes, inside CI's 120, and every converter run about 23 minutes against its 90-minute limit. CI aims at 30 minutes and still misses it: the 20 unit-by-unit frontend_dc samples (75 CPU minutes, most of it in gmin stepping of the operating point) and the six converter runs (85 CPU minutes) are most of the load.
+
+## CI with the encoder's benches and flow
+
+The whole `.ci/run` of commit c007c18, which held the encoder's benches and flow and the two circuit changes described under Results, took 4,358 s (73 minutes) on a clean clone with an empty HOME, while the design runs of this cut (up to three whole-converter runs and their extractions) shared the 8 cores with it. It ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because of those circuit changes (frontend_dc at slow past its 20-minute limit, powerup at fast stopped, and the mismatch rows on new draws), which were then taken out. All three planted faults of slif.toml were caught there (clock_receiver_drop by vce_clock, encoder_bubble_term by encoder_bench with 1,296 wrong words, ring_segment_length by sndr_model at 13.8 dB). The new benches take little: in that run encoder_tb printed 156 s of its own CPU with the model's level ramp, and the encoder fault is one more encoder_tb run; in `signoff sim` runs encoder_reset took about a second and encoder_flow 86 s of wall time on two threads. frontend_noise took 63 to 89 s of CPU a corner in `signoff sim` runs, most of it its operating point. It had no row in those two runs, so `signoff run` left it out; it now has a stretch row with no limit (input_noise), which puts it into every run. The converter runs took 15.4 to 17.6 CPU minutes each on the shared machine, against 13.3 to 15.1 in the quieter run of 84bd62d.
+
+The whole `.ci/run` of commit 892a98c, the circuit of 84bd62d with the encoder's benches, flow and fault, took 3,650 s (60.8 minutes) on a clean clone with an empty HOME on the same 8-core machine, with nothing else running. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif, every failing item being on the pending list, all three planted faults of slif.toml caught, and exit 0, and it gave every figure of the Results table again. It misses the 60 minutes aimed at by 50 s. Against the run of 84bd62d, slif.toml's spec stage grew from 2,205 to 2,379 s and its fault stage from 660 to 937 s; in the fault stage the ring fault's model bench was seen running its fast corner after tt and slow had finished their block simulations, which would account for most of the growth there. On a machine 1.5 times slower the run would take about 90 minutes, inside CI's 120.
+
+## CI with the model's runs side by side
+
+The whole `.ci/run` of commit 0ae61cb, the tree of 892a98c with frontend_noise's stretch row, took 3,910 s (65.2 minutes) on a clean clone with an empty HOME and nothing else running, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif, every planted fault caught and exit 0. Its spec stage took 2,601 s and its fault stage 996 s. The times of its run folders show three stretches in which cores stood idle:
+- signoff starts the benches in the order of their first rows, and prepares the unit-by-unit input core (about 5 minutes) when frontend_dc comes up, starting nothing behind it meanwhile. With the model bench's corners taking about 6 minutes each in the two cores that the converter runs left, that preparation began only as the converter runs ended, and most of the cores stood idle for about 3 minutes.
+- frontend_noise and clock_stopped came last in that order, and ran nearly alone for the last 2.5 minutes of the spec stage.
+- In the fault stage the ring fault's copy first prepares its input core (about 5 minutes), and its model bench then ran two corners at a time, so its fast corner ran alone after tt and slow. That fault took 16.6 of the stage's minutes.
+
+Commit 25d4922 runs the model bench's four block simulations side by side and then its model runs side by side, each in a folder of its own, and puts the rows of frontend_noise, clock_stopped and ring_delay first among the project's own. The next commit loads the ring benches with the comparator cells, which costs about 6 more CPU minutes (Results). A whole `.ci/run` of 25d4922 shared the machine with two design runs of other work (a load of 10 to 15 on the 8 cores), so its 5,035 s say nothing of its speed; it ended with SIGNOFF OPEN for slif, every planted fault caught and exit 0.
+
+The whole `.ci/run` of commit 8b469b8, on a clean clone with an empty HOME and nothing else running but the 3 s /proc sampler, took 3,411 s (56.9 minutes) and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif with every failing item on the pending list, all three planted faults of slif.toml caught, and exit 0. `make build` and the unit tests took about 6 minutes, the spec stage 2,389 s and the fault stage 672 s. The model bench's corners took 3.6 to 4.0 minutes of wall time in the spec stage and 2.8 to 3.7 in the fault stage, against 5.9 to 6.7 and 5.2 to 6.5 in the run of 0ae61cb, and the unit-by-unit core was ready as the converter runs ended. The converter runs took 15 to 17 CPU minutes each, one to two more than in the run of 84bd62d, because the model's extra processes shared the cores with them. On this machine the whole run took 0.87 of the time of the run of 0ae61cb. On a machine 1.5 times slower it would take about 85 minutes, inside CI's 120. What is left on the critical path is mostly serial: signoff's preparation of the input core before any bench (4.9 minutes), of the unit-by-unit core (6.1 minutes) and of the ring fault's copy (4.6 minutes), `make build`'s own `signoff extract` (about 5 minutes), and the converter runs (17 to 19 minutes of wall time each).
+
+## CI with the step study
+
+The whole `.ci/run` of commit 7a28289, which held the step options of doc/notes/transient-step-study.md and the cascoded clock receiver of doc/notes/clock-driver-margin.md, ran on a clean clone with an empty HOME on an 8-core machine with a 2.0 GHz processor, the slower kind of the two that CI has run on. It took 6,839 s (114 minutes) of wall time and 626.0 CPU minutes (`times` of the job, every process it waited for included), against 611 CPU minutes for commit 8c0a6b5 on another machine of this class. Two full-length converter runs of a step study shared the machine with it at the lowest priority throughout, and 17 more runs at normal priority during the last 16 minutes of its fault stage, so its wall time reads high. `make build` and the tests took 11.8 minutes (the build's own `signoff extract` 10.8), slif.toml's spec stage 4,885 s and its fault stage 1,322 s, and signoff/input_core.toml passed in 807 s beside them.
+
+Each converter run took 31.2 to 33.1 CPU minutes, with 35,500 to 36,700 time points (about 27,000 accepted) against 28,700 to 29,500 in the run of commit 8b469b8, because the pacer adds steps at every clock edge and its bump makes the step control reject more. The 23 frontend_dc runs took 174.6 CPU minutes. The CPU sampler (tools/cpu_sampler.py, every 3 s) read those two from the run folders; in that run it also counted processes outside the job, which it no longer does.
+
+That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, so its tree did not land. The cascoded receiver's devices drew new mismatch values for the fixed-seed set, on which sample 9 set OVR wrong beyond full scale (overrange_mismatch), and frontend_ac's operating point at fast failed. Every VCE row passed, all four planted faults were caught (the reset fault among them), and clock_stopped ran to its end at every corner. The receiver was then put back to the landed one (commit 24eba4e), which keeps the draws and the operating points of the run of 8b469b8. The CI of commit f573ec1, which holds that tree, passed in 6,051 s on the machine that ran it.
+
+## CI with the smaller receiver swing and the model in Verilator
+
+The whole `.ci/run` of commit fe264c9 (the clock receiver's 0.25 V swing under a 1.67k drop, frontend_dc started from the ladder taps alone, and the model in Verilator) ran on a clean clone with an empty HOME on the same slower kind of machine, with nothing else running on it. It took 6,051 s (101 minutes) of wall time and 521.5 CPU minutes, against 626.0 for commit 7a28289 on this kind of machine. `make build` and the tests took 11.5 minutes, slif.toml's spec stage 4,440 s (4,885 before) and its fault stage 913 s (1,322 before), and signoff/input_core.toml passed beside them. The 23 frontend_dc runs took 94.4 CPU minutes (174.6 before), the model bench's block simulations 12.3 CPU minutes over the three corners, and each converter run took 33.1 to 35.2 CPU minutes. The sampler of that run did not count the model's Verilator builds and runs, which doc/notes/model-verilator.md puts at about 31 s of CPU a corner.
+
+That run ended with SIGNOFF PASS for input_core and SIGNOFF FAIL for slif, because frontend_dc's operating point at slow failed with the taps alone, so dnl, inl and overrange had no figure there. Every other row passed or failed as signoff/pending lists it, every VCE row with at least 37 mV of margin (clock_stopped 1.462 V at slow), the converter benches gave the codes of the landed cell, and all four planted faults were caught. On the new receiver frontend_dc then lost its operating point at fast with one node a slave, and in mismatch sample 8 with both sides, so no set of starting levels was found that holds every run (doc/notes/clock-receiver-swing.md). The receiver and the benches were put back to those of commit f573ec1, with the model in Verilator kept (commit 69b060b), and its CI passed in 4,903 s on the machine that ran it. The receiver is now landed again, with the clock buffer's held levels among frontend_dc's starting levels (doc/notes/frontend-dc-operating-point.md).
+
+## CI with the clock buffer's held levels in frontend_dc
+
+The whole `.ci/run` of commit aea8c20 (the 0.25 V receiver swing under the 1.67k drop, frontend_dc started from the clock buffer's held levels and the ladder taps with no slave state, and the model bench's agreement taken against frontend_dc's own deck) ran on a clean clone with an empty HOME on an 8-core machine with a 2.0 GHz processor, with nothing else running on it. It took 4,252 s (70.9 minutes) of wall time and 408.3 CPU minutes, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif with every failing item on the pending list, all four planted faults caught, and exit 0. `make build` and the tests took about 9 minutes, slif.toml's spec stage 3,229 s and its fault stage 595 s, and signoff/input_core.toml passed beside them.
+
+By the sampler, the 23 frontend_dc runs took 83.6 CPU minutes and the six converter runs 26.3 to 27.4 each, against 94.5 and 33.1 to 35.2 in the run of commit fe264c9. The converter decks are the same in both runs, so the machine ran this one about 1.27 times faster, and frontend_dc's runs cost about 107 of that run's CPU minutes, as the hand runs of doc/notes/frontend-dc-operating-point.md measured (107.5). CI still misses its 60 minutes: on the slower machine of the run of fe264c9 this run would take about 90 minutes. The serial part alone, `make build` with its own `signoff extract`, signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end, takes about 30 minutes there, and the spec stage is bound by its CPU minutes over the eight cores.
+
+The whole `.ci/run` of commit bfb6cb9, which adds `make mismatch_long` and changes no circuit or bench, gave every figure of the run of aea8c20 again, with the same verdicts and exit 0. For its first 45 minutes it shared the machine with the long mismatch run of doc/notes/mismatch-long.md, so its 6,668 s and 502.6 CPU minutes do not measure its cost.
+
+## CI with the redraw
+
+The redraw adds devices to every bench (4,672 npn against 4,331), so the folder, coarse and comparator cells are now merged like the input core wherever no mismatch is drawn (757 npn instances in the converter against 1,068). Every figure in the tables above is from the whole `.ci/run` of commit 067fe95 on a clean clone with an empty HOME, on an 8-core machine with a 2.45 GHz processor. On that machine the converter_sine deck of commit 8085171 took 13.9 CPU minutes at tt (user and system time of ngspice alone, run by hand in a copy of its run folder), against 26.3 to 27.4 CPU minutes for the same commit's converter runs in its CI run, so the machine is about 1.93 times as fast as that one.
+
+| run | wall time | CPU minutes (this job) | converter runs, CPU minutes each | frontend_dc, 23 runs | verdicts |
+| --- | --- | --- | --- | --- | --- |
+| 067fe95, beside the long mismatch run at nice 15 and other design runs | 2,374 s | 216.5 | 11.5 to 12.2 | 55.6 | SIGNOFF PASS input_core, SIGNOFF OPEN slif, 4 of 4 and 1 of 1 planted faults caught, exit 0 |
+| 3e02a31 (the same circuit and benches, later documents only), alone on the machine | 2,274 s | 212.0 | 10.4 to 12.0 | 54.9 | the same verdicts and every figure of values.csv the same, exit 0 |
+| 5acc049 (the same circuit and benches, a generator tidied and documents), beside nine step-check runs at nice 19 | 2,518 s | 234.6 | 11.9 to 12.9 | 64.1 | the same verdicts and every figure of values.csv the same, exit 0 |
+
+By the sampler the six converter runs took 70.4 CPU minutes, frontend_dc 55.6, gain_offset's 30 samples 13.7, the planted faults' runs 5.9, powerup 5.4 and the model bench 5.3. slif.toml's spec stage took 1,791 s and its fault stage 316 s, and signoff/input_core.toml passed beside them. Each converter run costs less than on the tree before the redraw, although the converter has 8 % more npn, because the merged comparators take 126 instances out of the 21 preamps. Scaled by 1.93, the run of 067fe95 is about 76 minutes and 418 CPU minutes on the machine of the CI run of 8085171, and its wall time reads high, because other runs shared the machine. The run of 3e02a31, with nothing else running, is about 73 minutes and 409 CPU minutes scaled, within 80 minutes and 440 CPU minutes. Its spec stage took 1,662 s and its fault stage 358 s, and the sampler gave 66.6 CPU minutes for the six converter runs, 54.9 for frontend_dc, 14.1 for gain_offset, 7.1 for the planted faults' runs, 5.8 for clock_stopped's nine runs and 4.4 for the model bench. The run of 5acc049 shared the machine with nine ngspice runs of the step check (doc/notes/transient-step-study.md) at nice 19, which slowed its own runs, so its 2,518 s and 234.6 CPU minutes, about 81 minutes and 453 CPU minutes scaled, read over the budget and do not measure the tree's cost, which the run of 3e02a31 measures. By its sampler the six converter runs took 74.4 CPU minutes, frontend_dc 64.1, gain_offset 14.0, the planted faults' runs 7.5, clock_stopped 6.1, the model bench 4.9 and powerup 4.7. What is left on the critical path is serial: `make build` with its own `signoff extract` (about 6.5 minutes here), signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end of the fault stage.
