@@ -15,7 +15,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R1
      - Comparator 15 on the tap three quarters from FD+ to FA- switches at transitions 17, 33, 49 and 1, so every code reads one low and code 63 never appears.
      - major
-     - Comparator j switches at transitions j + 1, j + 17, j + 33 and j + 49. Comparator 0 reads the complement of fine signal 15, and f4 is comparator 15.
+     - Comparator j switches at transitions j + 1, j + 17, j + 33 and j + 49. Comparator 0 reads the complement of fine signal 15. f4 was comparator 15, and is now bit 4 of the fine code read in the window of the ring that holds the edge (R37).
      - frontend_dc prints the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63 and decode_errors; converter_ramp prints missing_codes; encoder_tb drives every code and the wrap through the model into the encoder.
    * - R2
      - Transitions 1 and 63 interpolate toward crossings that no stage makes, and a nearly square fold moves the p = 1 and 3 taps by 0.6 to 0.7 LSB.
@@ -210,18 +210,18 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R36
      - The folder sweep cannot show an effect of gain, because the model has no mismatch and no noise and the sweep holds nothing fixed.
      - major
-     - Not fixed yet: the model's offsets and noise and a sweep along a fixed output limit are the next work on the model.
-     - make model_sweep (to come).
+     - Closed. The model draws the offsets of the 16 gain stages, the 16 folder pairs, the 21 comparators and the ladder's segments with fixed seeds from sigmas that the mismatch benches measure at tt (gain_offset, folder_offset, comparator_offset, ladder_offset), and puts frontend_noise's estimate at the comparator inputs as seeded noise. `make model_sweep` runs four draws at each of 49 points of gain and linear range, with the range cut where their product passes the folder outputs' 217 mV of headroom and the folder pole moving inversely with the gain. The gain now shows: at 27 mV of range SNDR rises from 27.3 to 31.3 dB as the gain goes from 0.46 to 2.6 V/V, and above the design's gain the pole and the headroom take it down to 28.6 dB at twice the gain. Along the design's output limit the design point gives 33.99 dB and a gain of 1.31 V/V with 151 mV of range 34.41 dB (doc/model.md).
+     - make model_sweep, recorded in doc/model.md; sndr_mismatch at slow.
    * - R37
      - Two adjacent wrong comparators at 14 and 15, or at 15 and 0, cost up to 16 codes, because f4 is one corrected bit.
      - minor
-     - Not fixed yet: f4 is to come from a wider vote around comparator 15.
-     - encoder_tb with adjacent pairs (to come).
+     - Closed. A vote for f4 alone cannot bound a pair near codes 16, 32 and 48, because a pair at one end of the bits makes two codes 4 apart give the same inputs. The encoder now finds the quarter of the 32-place ring that holds the edge from two majorities of five corrected bits (1 to 5 and 9 to 13), counts the fine code in a 16-place window starting at that quarter, and takes f4 as the code's bit 4, so the coarse bit and the clamps follow the half that the code reads. Over every code with every single wrong fine comparator and every adjacent pair, 15 and 0 among them, the largest errors are 1 and 3 codes; the routed flow closes with 0.936 ns of setup and 0.134 ns of hold slack and 2.38 mW (doc/notes/encoder-f4-vote.md).
+     - encoder_single_error and encoder_pair_error (encoder_tb), and the planted fault encoder_f4_single_bit, which gives a pair error of 16 codes.
    * - R38
      - sndr_model at slow is 32.02 dB against 32 dB, a margin of 0.02 dB, from a model without mismatch or noise, and the fitted ring is not landed.
      - major
-     - The fitted ring is landed with the folder sizes of R33 (doc/notes/ring-delay-series-fit.md), and sndr_model is 34.20, 33.18 and 35.73 dB at tt, slow and fast. Still open: the model's SNDR over seeded mismatch draws at the worst corner, which waits for the model's mismatch and noise.
-     - sndr_model at every corner.
+     - The fitted ring is landed with the folder sizes of R33 (doc/notes/ring-delay-series-fit.md), and sndr_model is 34.20, 33.18 and 35.73 dB at tt, slow and fast. Closed by the model's SNDR over 20 seeded draws of mismatch and noise at slow, the worst corner: sndr_mismatch_db is MISMATCHWORST dB against the 32 dB design target (R36). Over the 200 draws of `make model_mismatch` the worst is 33.58, 32.35 and 34.99 dB at tt, slow and fast.
+     - sndr_model at every corner; sndr_mismatch at slow; make model_mismatch, recorded in doc/model.md.
    * - R39
      - The transient figures were not converged in time step. The clock driver's VCE peak lasts about 10 ps, 40 ps into every clock edge, and the benches stepped through it in 7 to 10 ps; a fixed 5 ps step read it 21 mV low. clock_stopped at fast stopped because the step doubled through the instant when all 21 masters regenerate at once.
      - blocker
@@ -251,9 +251,9 @@ The plan was reviewed before design work by three passes that had no part in it,
      - CI took 75.5 of its 120 minutes on a machine whose converter runs take 26 to 28 CPU minutes, and the redraw adds devices to every bench.
      - major
      - The folder, coarse and comparator cells are simulated with their parallel units merged in every bench that draws no mismatch, as the input core is, and unit by unit under other names in frontend_dc (tools/unit_cells.py), which takes each converter run to 11.5 to 12.2 CPU minutes on a machine on which the converter_sine deck of commit 8085171 takes 13.9. The whole `.ci/run` of commit 3e02a31 took 2,274 s and 212.0 CPU minutes there with nothing else running, which is about 73 minutes and 409 CPU minutes scaled to the machine of the budget, within its 80 minutes and 440 CPU minutes. The wall time and each run's CPU minutes are recorded in the README, Run time.
-     - CI's wall time and CPU minutes, with each run's, in the README.
+     - CI's wall time and CPU minutes, with each run's, in the README's Run time for the last run and in doc/notes/ci-history.md for the earlier ones.
    * - R45
      - The README is 43.7 kB, most of it the history of eleven CI runs and the levers tried, so a first reader finds a log after the block diagram and the results.
      - minor
-     - Not fixed yet: one run-time table in the README and the histories in a note come with the README's rework.
+     - Closed. The README holds what SLIF is, its block diagram, the results, the layouts, how to build, run and test it, and one table of each bench's CPU minutes at each corner in the last CI run with CI's wall time and CPU minutes. The histories of earlier CI runs and of the levers tried are in doc/notes/ci-history.md.
      - the README's size and contents.

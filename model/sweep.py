@@ -116,7 +116,11 @@ def plot(jobs, gain, linear_range, args, path):
     mesh = axes.pcolormesh(ranges, gains, surface, shading="nearest", cmap="viridis")
     contours = axes.contour(ranges, gains, surface, levels=[32, 33, 34], colors="white", linewidths=0.8)
     axes.clabel(contours, fmt="%.0f dB", fontsize=7)
-    axes.plot(line, HEADROOM_LIMIT * 1e3 / line, color="orange", linewidth=1.2, label="headroom limit")
+    # beyond the headroom limit the range is cut, so the surface is flat there
+    axes.fill_between(line, HEADROOM_LIMIT * 1e3 / line, gains[-1] * 1.2, facecolor="none", edgecolor="orange",
+                      hatch="///", linewidth=0.0, alpha=0.6)
+    axes.plot(line, HEADROOM_LIMIT * 1e3 / line, color="orange", linewidth=1.2,
+              label="headroom limit (range cut above)")
     axes.plot(line, gain * linear_range * 1e3 / line, color="white", linestyle="--", linewidth=0.8,
               label="design output limit")
     axes.plot(linear_range * 1e3, gain, marker="*", color="red", markersize=12, linestyle="none",

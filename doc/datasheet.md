@@ -139,7 +139,7 @@ The model's SNDR at 97 MHz over the folders' gain and linear range, from 0.5 to 
 
 ![Model SNDR over folder gain and linear range](model_sweep.png)
 
-The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encoder (137.25 um by 137.25 um with its power ring, 4,863 um2 of cells, `make flow` and `make flow_png`):
+The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encoder (141.60 um by 141.60 um with its power ring, 5,218 um2 of cells, `make flow` and `make flow_png`):
 
 ![Input core layout](layout.png)
 
