@@ -188,25 +188,25 @@ With mismatch and noise the gain now shows. At a small linear range a higher gai
 
 ### Linearity and SNDR against frequency
 
-On the tt parameters of commit 7e69d2d, before the redraw, `make model_linearity` ran a 4096-sample ramp from -0.42 to +0.42 V and ten 4096-sample sines from 10 to 100 MHz, in 21 CPU minutes (7.2 minutes of wall time on four workers), and wrote doc/model_histogram.csv, doc/model_frequency.csv and doc/model_linearity.png. With about 61 samples a code, the histogram resolves the DNL to about 0.016 LSB.
+`make model_linearity` ran a 4096-sample ramp from -0.42 to +0.42 V and ten 4096-sample sines from 10 to 100 MHz on the stored tt parameters, without mismatch, in 1.4 minutes of wall time and 3.5 CPU minutes on four workers, and wrote doc/model_histogram.csv, doc/model_frequency.csv and doc/model_linearity.png. With about 61 samples a code, the histogram resolves the DNL to about 0.016 LSB.
 
 | figure (model, tt) | value |
 | --- | --- |
-| peak DNL, ramp histogram | 0.108 LSB |
+| peak DNL, ramp histogram | 0.092 LSB |
 | peak INL, ramp histogram | 0.205 LSB |
 
 | input (model, tt, 4096 samples) | SNDR | ENOB |
 | --- | --- | --- |
-| 10.01 MHz | 37.16 dB | 5.88 |
-| 19.97 MHz | 37.01 dB | 5.86 |
-| 30.03 MHz | 36.84 dB | 5.83 |
-| 39.99 MHz | 36.84 dB | 5.83 |
-| 49.95 MHz | 36.41 dB | 5.76 |
-| 60.01 MHz | 35.84 dB | 5.66 |
-| 69.97 MHz | 35.19 dB | 5.55 |
-| 80.03 MHz | 34.54 dB | 5.45 |
-| 89.99 MHz | 33.87 dB | 5.34 |
-| 99.95 MHz | 33.28 dB | 5.24 |
+| 10.01 MHz | 37.15 dB | 5.88 |
+| 19.97 MHz | 37.06 dB | 5.86 |
+| 30.03 MHz | 37.22 dB | 5.89 |
+| 39.99 MHz | 37.08 dB | 5.87 |
+| 49.95 MHz | 36.77 dB | 5.82 |
+| 60.01 MHz | 36.31 dB | 5.74 |
+| 69.97 MHz | 35.79 dB | 5.65 |
+| 80.03 MHz | 35.18 dB | 5.55 |
+| 89.99 MHz | 34.61 dB | 5.46 |
+| 99.95 MHz | 34.04 dB | 5.36 |
 
 ![Model linearity and SNDR against frequency](model_linearity.png)
 
