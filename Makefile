@@ -74,6 +74,13 @@ mismatch_long: build
 	signoff sim signoff/slif.toml frontend_dc gain_offset --corner tt --samples 100 --seed $(MISMATCH_SEED) --out build/mismatch_long
 	python3 tools/mismatch_long.py build/mismatch_long
 
+# frontend_dc on CI's 20 fixed-seed mismatch samples at the fast corner, where the systematic INL
+# is highest (not part of CI; about 60 CPU minutes)
+.PHONY: mismatch_fast
+mismatch_fast: build
+	signoff sim signoff/slif.toml frontend_dc --corner fast --samples 20 --out build/mismatch_fast
+	python3 tools/mismatch_long.py build/mismatch_fast --frontend-only
+
 # route the encoder with the stock OpenROAD flow, and draw its layout
 flow:
 	python3 flow/run_flow.py

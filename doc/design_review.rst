@@ -257,3 +257,8 @@ The plan was reviewed before design work by three passes that had no part in it,
      - minor
      - Closed. The README holds what SLIF is, its block diagram, the results, the layouts, how to build, run and test it, and one table of each bench's CPU minutes at each corner in the last CI run with CI's wall time and CPU minutes. The histories of earlier CI runs and of the levers tried are in doc/notes/ci-history.md.
      - the README's size and contents.
+   * - R46
+     - The model's 200 draws put the peak INL over mismatch at fast above 0.6 LSB in 116 of 200 draws, and CI's fixed-seed set run at fast on transistors gave 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, while sample 8 lost its operating point. The specification's mismatch rows run at tt only, so no row sees it.
+     - major
+     - Not fixed: the systematic INL at fast (0.48 LSB) must come down with the fold's shape (the pending folder rows), and the lost operating point at fast must be found (doc/notes/inl-mismatch-fast.md).
+     - make mismatch_fast, recorded in doc/notes/inl-mismatch-fast.md; make model_mismatch.

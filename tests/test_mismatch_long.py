@@ -71,3 +71,16 @@ def test_a_bench_without_samples_fails(tmp_path):
     assert result.returncode == 1
     assert "gain_offset: 0 samples with figures, 0 without" in result.stdout
     assert "no figure: gain_offset, which has no sample folder" in result.stdout
+
+
+def test_a_frontend_only_run_reads_fast_samples_without_gain_offset(tmp_path):
+    spec = tmp_path / "spec"
+    for sample, inl in [(1, 0.55), (2, 0.75)]:
+        run = spec / "frontend_dc" / f"fast_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"dnl_max_lsb = 0.3\ninl_max_lsb = {inl}\ndecode_errors = 0\novr_errors = 0\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--frontend-only"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "peak INL over 0.6 LSB: 1 samples" in result.stdout
+    assert "gain_offset: not read, because the run holds frontend_dc alone" in result.stdout

@@ -65,6 +65,8 @@ def spread(label, values, unit):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path, help="the --out folder of the signoff sim run")
+    parser.add_argument("--frontend-only", action="store_true",
+                        help="the run holds frontend_dc alone (make mismatch_fast), so gain_offset is not read")
     args = parser.parse_args()
     spec = args.folder / "spec"
     if not spec.is_dir():
@@ -90,6 +92,13 @@ def main():
         wrong = sorted(number for number, values in dc.items() if values["ovr_errors"] > 0 or values["decode_errors"] > 0)
         print(f"D or OVR wrong beyond full scale or in the decoded codes: {len(wrong)} samples"
               + (f" ({', '.join(map(str, wrong))})" if wrong else ""))
+
+    if args.frontend_only:
+        print("gain_offset: not read, because the run holds frontend_dc alone")
+        if failed:
+            print("no figure: " + ", ".join(failed))
+            sys.exit(1)
+        return
 
     offsets, missing = samples(spec, "gain_offset", "run.log", ["offset_mv"])
     failed += [f"gain_offset sample {number}" for number in missing]

@@ -61,9 +61,9 @@ Every figure below is from the whole `.ci/run` of commit CIRUN on a clean clone 
 
 ENOB on transistors is 6.02, 5.70 and 5.62 bits at tt, slow and fast. The highest VCE of converter_sine is 1.46 V at fast, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md). The model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB without mismatch, and MISMATCHWORST dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst and the peak DNL 0.41 LSB. The 100 samples of `make mismatch_long` give 2 over 0.6 LSB of INL (doc/notes/mismatch-long.md). On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
+Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst and the peak DNL 0.41 LSB. The 100 samples of `make mismatch_long` give 2 over 0.6 LSB of INL (doc/notes/mismatch-long.md). At fast, where the INL without mismatch is 0.48 LSB, mismatch takes most parts past the 0.6 LSB INL limit that the specification sets over the mismatch set at tt: CI's 20 fixed-seed samples run at fast (`make mismatch_fast`, extracted core) gave a peak INL of 0.674 LSB on average, 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, and one sample lost its operating point (doc/notes/inl-mismatch-fast.md). No row of the specification judges that corner with mismatch. On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
 
-The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target. The model puts the cost of the front end's bandwidth at about 0.75 dB of SNDR at 97 MHz at tt, because every fine signal is delayed alike (doc/model.md).
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the front end's bandwidth at about 0.75 dB of SNDR at 97 MHz, because every fine signal is delayed alike (doc/model.md).
 
 ![DNL and INL at tt](doc/dnl_inl.png)
 

@@ -109,6 +109,8 @@ Every figure in the table is from the whole `.ci/run` of commit 067fe95 on a cle
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 
+At fast, where the INL without mismatch is 0.48 LSB, mismatch takes most parts past the 0.6 LSB INL limit that the specification sets over the mismatch set at tt: CI's 20 fixed-seed samples run at fast (`make mismatch_fast`, extracted core) gave a peak INL of 0.674 LSB on average, 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, and one sample lost its operating point (doc/notes/inl-mismatch-fast.md). No row of the specification judges that corner with mismatch.
+
 The total power is the goal's sum of converter_sine's 48.63 mW at tt and the routed encoder's 1.93 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W. With a tenth of the inputs toggling the encoder takes 0.97 mW, and about 0.77 mW of it is the 51 flip-flops and the clock tree, whatever the input.
 
 On the extracted core the gain-stage offset sigma over the 30 samples is 0.89 mV, against 0.55 mV on the schematic core (commit a1d37bf). The extracted netlist lists its devices in another order, so each seed draws other values. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, so the draws alone can account for the difference, but no run has isolated it.
