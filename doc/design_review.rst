@@ -220,7 +220,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R38
      - sndr_model at slow is 32.02 dB against 32 dB, a margin of 0.02 dB, from a model without mismatch or noise, and the fitted ring is not landed.
      - major
-     - The fitted ring is landed with the folder sizes of R33 (doc/notes/ring-delay-series-fit.md), and sndr_model is 34.20, 33.18 and 35.73 dB at tt, slow and fast. Closed by the model's SNDR over 20 seeded draws of mismatch and noise at slow, the worst corner: sndr_mismatch_db is MISMATCHWORST dB against the 32 dB design target (R36). Over the 200 draws of `make model_mismatch` the worst is 33.58, 32.35 and 34.99 dB at tt, slow and fast.
+     - The fitted ring is landed with the folder sizes of R33 (doc/notes/ring-delay-series-fit.md), and sndr_model is 34.20, 33.18 and 35.73 dB at tt, slow and fast. Closed by the model's SNDR over 20 seeded draws of mismatch and noise at slow, the worst corner: sndr_mismatch_db is 32.58 dB against the 32 dB design target (R36). Over the 200 draws of `make model_mismatch` the worst is 33.58, 32.35 and 34.99 dB at tt, slow and fast.
      - sndr_model at every corner; sndr_mismatch at slow; make model_mismatch, recorded in doc/model.md.
    * - R39
      - The transient figures were not converged in time step. The clock driver's VCE peak lasts about 10 ps, 40 ps into every clock edge, and the benches stepped through it in 7 to 10 ps; a fixed 5 ps step read it 21 mV low. clock_stopped at fast stopped because the step doubled through the instant when all 21 masters regenerate at once.

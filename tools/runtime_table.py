@@ -35,7 +35,7 @@ def place(folder):
         config, bench, run = parts[2], parts[7], parts[8]
         group = f"{config}, fault {parts[4]}"
     else:
-        return "other", folder, "other"
+        return "outside the benches", "preparation, layout checks, flow and tests", "other"
     column = run if run in CORNERS else "other"
     return group, bench, column
 

@@ -14,18 +14,19 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit CIRUN on a clean clone (Run time), each bench once a corner and the mismatch samples at tt. The netlist column says what the figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists (doc/model.md). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so the netlist column here and the Testbenches table say which netlist each bench really simulates. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own. The datasheet (doc/datasheet.md) holds the same table with the ports, timing, power-up rules and curves.
+Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clone (Run time), each bench once a corner and the mismatch samples at tt. The netlist column says what the figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists (doc/model.md). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so the netlist column here and the Testbenches table say which netlist each bench really simulates. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own. The datasheet (doc/datasheet.md) holds the same table with the ports, timing, power-up rules and curves.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
 | ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.02 | 5.70 | 5.62 |
 | SNDR (converter_sine) | extracted core | | 38.01 dB | 36.07 dB | 35.57 dB |
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.8 mW, stretch missed | 40.8 mW | 58.2 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.70 mW | | |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.15 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.25 V | 1.27 V | 1.46 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.20 V | 1.26 V | 1.44 V |
 | SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.20 dB | 33.18 dB | 35.73 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.58 dB | |
 | ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.36, missed | 5.18, missed | 5.62 |
 | model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.062 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.12 LSB | 0.20 LSB | 0.34 LSB |
@@ -34,6 +35,9 @@ Every figure below is from the whole `.ci/run` of commit CIRUN on a clean clone 
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.56 LSB (sample 15), 0.27 to 0.49 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.82 mV | | |
+| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.36 mV | | |
+| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.03 mV | | |
+| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.153 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.46 V | 1.44 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
@@ -52,14 +56,16 @@ Every figure below is from the whole `.ci/run` of commit CIRUN on a clean clone 
 | dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB, missed | 0.32 LSB, missed | 0.24 LSB, missed |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 12 ps | 50 ps |
-| encoder words wrong, 4,887 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
+| encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
+| largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
+| largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
 | D or OVR not cleared in reset, or unknown after the first valid word (encoder_reset) | RTL in Icarus | 0 | 0 | | |
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
-| setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 1.04 ns and 0.12 ns | | |
-| encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 1.93 mW | | |
+| setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
+| encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 
-ENOB on transistors is 6.02, 5.70 and 5.62 bits at tt, slow and fast. The highest VCE of converter_sine is 1.46 V at fast, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md). The model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB without mismatch, and MISMATCHWORST dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
+ENOB on transistors is 6.02, 5.70 and 5.62 bits at tt, slow and fast. The highest VCE of converter_sine is 1.46 V at fast, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md). The model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB without mismatch, and 32.58 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
 Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst and the peak DNL 0.41 LSB. The 100 samples of `make mismatch_long` give 2 over 0.6 LSB of INL (doc/notes/mismatch-long.md). At fast, where the INL without mismatch is 0.48 LSB, mismatch takes most parts past the 0.6 LSB INL limit that the specification sets over the mismatch set at tt: CI's 20 fixed-seed samples run at fast (`make mismatch_fast`, extracted core) gave a peak INL of 0.674 LSB on average, 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, and one sample lost its operating point (doc/notes/inl-mismatch-fast.md). No row of the specification judges that corner with mismatch. On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
 
@@ -69,13 +75,13 @@ The comparators' four-unit preamps halve their offsets in the DC rows but load t
 
 ![Output spectrum on transistors](doc/spectrum.png)
 
-Both plots are from the same CI run of commit 067fe95, with the extracted core: the DNL and INL from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum of converter_sine at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum (doc/model_spectrum.png), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+Both plots are from the same CI run of commit ad08584, with the extracted core: the DNL and INL from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum of converter_sine at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum (doc/model_spectrum.png), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
 
 ## Layout
 
 ![input core layout](doc/layout.png)
 
-The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells, with the even gain stages left of the ladder and the odd stages right of it, and the four positions of every quad in common-centroid rows (doc/layout.md). In `signoff run signoff/input_core.toml` of the whole CI run of commit 3e02a31 it has no DRC violation, LVS matches 3,352 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells, with the even gain stages left of the ladder and the odd stages right of it, and the four positions of every quad in common-centroid rows (doc/layout.md). In `signoff run signoff/input_core.toml` of the whole CI run of commit ad08584 it has no DRC violation, LVS matches 3,352 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
 
 ![encoder layout](doc/encoder_layout.png)
 
@@ -127,7 +133,7 @@ On the present front end `make mismatch_long` found 2 of 100 samples over 0.6 LS
 | bias | spice/bias.spice | VBH from a reference of four units, VBL and VCAS, from IREF |
 | folder, coarse and comparator, merged and unit by unit | build/spice/*_merged.spice and build/spice/*_units.spice (written by tools/unit_cells.py in `make netlists`) | the three cells with their parallel units merged, which every bench without mismatch simulates, and unit by unit under the names folder_units, coarse_units and comparator_units for the mismatch samples of frontend_dc, folder_offset and comparator_offset |
 | slif | spice/slif.spice | analog top level |
-| encoder | rtl/encoder.sv | bubble correction, circular code to binary, coarse select, clamps, reset |
+| encoder | rtl/encoder.sv | bubble correction, the fine code read in the window of the circular code that holds its edge, coarse select, clamps, reset |
 | encoder flow | flow/config.mk, flow/constraint.sdc, flow/run_flow.py | the stock OpenROAD flow's design configuration, constraints and script |
 
 ## Testbenches
@@ -183,10 +189,38 @@ With the output register's reset dropped, encoder_reset reports unknown_outputs 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit CIRUN on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. `tools/cpu_sampler.py` samples every simulator process from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit ad08584 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. `tools/cpu_sampler.py` samples every simulator process from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
-RUNTIME_TABLE
+| configuration | bench | tt | slow | fast | other runs | all |
+| --- | --- | --- | --- | --- | --- | --- |
+| slif | frontend_dc | 2.7 | 3.7 | 2.9 | 45.9 in 20 | 55.2 |
+| slif | converter_ramp | 11.4 | 11.5 | 10.8 |  | 33.7 |
+| slif | converter_sine | 11.2 | 11.6 | 10.6 |  | 33.4 |
+| slif | gain_offset |  |  |  | 12.2 in 30 | 12.2 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.3 in 14 | 9.3 |
+| slif | clock_stopped | 0.7 | 0.7 | 0.6 | 3.9 in 6 | 5.9 |
+| slif | model | 1.4 | 1.7 | 1.6 |  | 4.7 |
+| slif, fault ring_segment_length | model | 1.7 | 1.6 | 1.4 |  | 4.7 |
+| slif | powerup | 1.6 | 1.6 | 1.4 |  | 4.6 |
+| slif | clock_buffer | 0.4 | 0.4 | 0.6 | 2.7 in 6 | 4.1 |
+| slif | frontend_noise | 1.0 | 0.8 | 1.6 |  | 3.4 |
+| slif | bias_loop | 1.1 | 0.4 | 1.1 |  | 2.6 |
+| slif | stage_headroom | 0.2 | 0.3 | 0.2 | 1.7 in 6 | 2.4 |
+| input_core | input_core_dc | 0.5 | 0.7 | 0.7 |  | 1.9 |
+| slif | ring_delay | 0.4 | 0.6 | 0.8 |  | 1.8 |
+| slif | frontend_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.4 | 0.5 | 0.4 |  | 1.3 |
+| slif | comparator | 0.4 | 0.4 | 0.4 |  | 1.2 |
+| slif | folder_knee | 0.2 | 0.6 | 0.1 |  | 0.9 |
+| slif | ladder_dynamic | 0.2 | 0.1 | 0.1 |  | 0.4 |
+| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | folder_offset |  |  |  | 0.0 in 15 | 0.0 |
+| slif | comparator_offset |  |  |  | 0.0 in 15 | 0.0 |
 
-CI took CIWALL s of wall time and CICPU CPU minutes (`times` of the job, every process it waited for included). CI's budget, 80 minutes and 440 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to CISCALED. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` (about 5 minutes) and signoff's preparation of the input-core cells before the benches that need them.
+185.5 CPU minutes sampled in all
+
+CI took 2,349 s of wall time and 216.9 CPU minutes (`times` of the job, every process it waited for included). CI's budget, 80 minutes and 440 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 76 minutes and 419 CPU minutes there, within the budget. The sampler's sum (185.5 CPU minutes) is lower than `times`, because it misses runs under 3 s and the processes between samples. ladder_offset's runs (about 0.2 s each) and encoder_reset read as none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` (5 to 6.5 minutes in the runs of doc/notes/ci-history.md) and signoff's preparation of the input-core cells before the benches that need them.
 
 The earlier CI runs, and the levers tried on the run time, are in doc/notes/ci-history.md. The benches integrate by Gear (doc/notes/gear-timestep.md), and the transient benches hold the step study's options and step pacer (doc/notes/transient-step-study.md).

@@ -64,14 +64,14 @@ The fitted parameters describe the nominal netlist. A seeded draw adds offsets t
 
 | offset | where the model adds it | sigma | measured by |
 | --- | --- | --- | --- |
-| gain stage, 16 | o_k, input-referred | 0.821 mV | gain_offset, 30 samples, CI run of commit 5acc049 |
+| gain stage, 16 | o_k, input-referred | 0.821 mV | gain_offset, 30 samples |
 | folder pair, 16 | p_k, at the stage outputs | 1.578 mV | folder_offset, the four crossings of one folder over 20 samples, pooled |
 | comparator, 21 | o_j, at the comparator input | 2.169 mV | comparator_offset, four comparators over 20 samples, pooled, at the tracking master with the clock held |
 | ladder segment, 16 | the tap pairs t(15 - k) - t(k), from the drop of the segments above each tap | 0.088 mV | ladder_offset, 16 segments over 20 samples, each sample's mean segment removed |
 
-The folder, comparator and ladder benches ran in `signoff sim` runs of commit 170c0e5, whose benches are those of CI. A folder's crossing offset carries its pair's Vbe mismatch and that of the tails and loads which balance at the crossing, so it is taken as the pair's own. The ladder's common part, the sink's current, moves the span alone and does not enter the tap errors. The comparator offset leaves out the latch's regeneration, as frontend_dc's levels at the masters do.
+Every sigma and noise figure is from the whole CI run of commit ad08584. The model bench of that run drew with the same values, taken first from `signoff sim` runs of the three new benches (commit 170c0e5) and the CI run of commit 5acc049, which the CI run gave again to every digit. A folder's crossing offset carries its pair's Vbe mismatch and that of the tails and loads which balance at the crossing, so it is taken as the pair's own. The ladder's common part, the sink's current, moves the span alone and does not enter the tap errors. The comparator offset leaves out the latch's regeneration, as frontend_dc's levels at the masters do.
 
-The noise is the input-referred figure of frontend_noise at the corner (62.4, 55.6 and 70.3 uV rms from 1 to 100 MHz at tt, slow and fast, CI run of commit 5acc049), put at each comparator's input as an independent Gaussian draw every decision. The draw is white over the model's 100 MHz Nyquist band, so its sigma is the figure divided by the square root of 0.99, and comparator j takes it times its own gain from the converter's input, which the bench reads from the slopes of a nominal ramp's margins at their crossings (about 2.9 to 3.3 V/V at the fine comparators at tt). Each comparator runs a 32-bit xorshift generator seeded from the draw's seed and its index, through the Box-Muller transform, so a draw gives the same noise in every simulator.
+The noise is the input-referred figure of frontend_noise at the corner (62.4, 55.6 and 70.3 uV rms from 1 to 100 MHz at tt, slow and fast), put at each comparator's input as an independent Gaussian draw every decision. The draw is white over the model's 100 MHz Nyquist band, so its sigma is the figure divided by the square root of 0.99, and comparator j takes it times its own gain from the converter's input, which the bench reads from the slopes of a nominal ramp's margins at their crossings (about 2.9 to 3.3 V/V at the fine comparators at tt). Each comparator runs a 32-bit xorshift generator seeded from the draw's seed and its index, through the Box-Muller transform, so a draw gives the same noise in every simulator.
 
 Each draw takes its offsets from numpy's default generator seeded with the draw's number, in the order of the table. The bench's 20 draws are numbers 1 to 20, and `make model_mismatch` runs numbers 1 to 200 at every corner. A draw of the model is not a sample of the transistors, so the two can be compared as distributions only.
 
@@ -83,9 +83,9 @@ The model bench is the `model` bench of signoff/slif.toml. Run it at one corner 
 
 It prints `sndr_db` (97.02 MHz, 4096 samples, 0.78 V pp), `enob_nyquist` (99.95 MHz, 4096 samples), `transition_error_lsb` at tt only (the largest distance between the model's transition levels, from a slow model ramp, and the transistor levels at the masters of frontend_dc's own deck on the merged core, which the bench runs beside its block simulations and no fit reads, so that an error in the fitted DC sweep cannot move both sides alike), and `cpu_s`, its own CPU time with every child. The four block simulations (and, at tt, frontend_dc's deck) run side by side, and so do the model's runs on its stimuli, each in a folder of its own under the run folder (resistors, timing, dc and tran; sine, nyquist, converter_sine and, at tt, ramp), so that a corner takes about the time of its longest simulation twice over. The run folder keeps every deck, log and table in those folders, and the fitted parameters (`model_params.json`) and the model's 128 codes on converter_sine's input (`model_sampled_codes.txt`) at its top.
 
-At slow, the worst corner of sndr_db, the bench also prints `sndr_mismatch_db`, the worst 97.02 MHz SNDR over 20 seeded draws of mismatch and noise, 4096 samples each (Mismatch and noise, below), two draws at a time, each in a folder of its own (draw_1 to draw_20). The draws add about 40 s of CPU to that corner.
+At slow, the worst corner of sndr_db, the bench also prints `sndr_mismatch_db`, the worst 97.02 MHz SNDR over 20 seeded draws of mismatch and noise, 4096 samples each (Mismatch and noise, below), two draws at a time, each in a folder of its own (draw_1 to draw_20). The draws add about 30 s of CPU to that corner (cpu_s 145.6 s in the CI run of commit ad08584, against 115.6 s without them in that of commit 5acc049).
 
-The make targets run the model alone on the parameters stored in `model/parameters/tt.json` (pass `--params` to the scripts for another set). `model/parameters/tt.json`, `slow.json` and `fast.json` are the `model_params.json` files of the model bench in the whole `.ci/run` of commit 5acc049, whose figures are those of the run of commit 067fe95, so copy a new run's files there when the circuit changes. `model/parameters/mismatch.json` holds the sigmas of the draws (Mismatch and noise):
+The make targets run the model alone on the parameters stored in `model/parameters/tt.json` (pass `--params` to the scripts for another set). `model/parameters/tt.json`, `slow.json` and `fast.json` are the `model_params.json` files of the model bench in the whole `.ci/run` of commit 5acc049, and the run of commit ad08584 fitted the same files byte for byte, so copy a new run's files there when the circuit changes. `model/parameters/mismatch.json` holds the sigmas of the draws (Mismatch and noise):
 
     make model_sweep        # doc/model_sweep.csv and doc/model_sweep.png
     make model_linearity    # doc/model_histogram.csv, doc/model_frequency.csv and doc/model_linearity.png
@@ -97,12 +97,12 @@ To compare the model with a transistor run code by code, give the codes that con
 
 ## Results
 
-The model bench in the whole `.ci/run` of commit CIRUN gave these model figures, with parameters from its block simulations of the extracted input core (parallel units merged) and the other cells' schematics.
+The model bench in the whole `.ci/run` of commit ad08584 gave these model figures, with parameters from its block simulations of the extracted input core (parallel units merged) and the other cells' schematics.
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | sndr_db, 97.02 MHz, 4096 samples | 32 dB at every corner | 34.20 dB | 33.18 dB | 35.73 dB |
-| sndr_mismatch_db, the worst of 20 seeded draws | 32 dB (design target), at slow | | MISMATCHWORST dB | |
+| sndr_mismatch_db, the worst of 20 seeded draws | 32 dB (design target), at slow | | 32.58 dB | |
 | enob_nyquist, 99.95 MHz, 4096 samples | 5.6 bits (stretch) | 5.36, missed | 5.18, missed | 5.62 |
 | transition_error_lsb | 0.2 LSB at tt | 0.062 LSB | | |
 
@@ -159,7 +159,7 @@ At tt the model's peak INL spreads as frontend_dc's samples do:
 | peak INL at tt | mean | sigma | worst | over 0.6 LSB |
 | --- | --- | --- | --- | --- |
 | model, 200 draws | 0.352 LSB | 0.079 LSB | 0.662 LSB | 1 of 200 |
-| frontend_dc, CI's 20 samples (CI run of commit 067fe95) | 0.379 LSB | 0.071 LSB | 0.561 LSB | 0 of 20 |
+| frontend_dc, CI's 20 samples (CI run of commit ad08584) | 0.379 LSB | 0.071 LSB | 0.561 LSB | 0 of 20 |
 | frontend_dc, the 100 samples of `make mismatch_long` (seed 1009) | 0.392 LSB | 0.085 LSB | 0.721 LSB | 2 of 100 |
 
 The model's sigma lies between the two transistor sets', and its mean is 0.03 to 0.04 LSB lower. Its nominal INL (0.197 LSB) is that of frontend_dc (0.20 LSB), so the shortfall is mismatch that the model does not draw: the gain-stage tails, cascodes and loads beyond what gain_offset's one crossing holds, the coarse channel, the bias and the ring, which together gave about 0.03 LSB of INL change sigma in the contributors' study (doc/notes/front-end-mismatch-contributors.md). A sigma from 20 samples has a standard error of about 16 %, from 100 about 7 %.
