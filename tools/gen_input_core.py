@@ -1,100 +1,206 @@
 #!/usr/bin/env python3
-"""Write spice/input_core.spice, the reference ladder and the 16 quad gain stages, and the
-ladder's mismatch bench benches/ladder_offset.spice."""
+"""Write the input cores of SLIF (spice/input_core.spice) and SLIF8 (spice/input_core8.spice),
+the reference ladder and its quad gain stages, with their unit-by-unit copies, SLIF8's merged
+schematic, the ladder's mismatch bench and SLIF8's DC bench."""
+from dataclasses import dataclass
 from pathlib import Path
 
-UNITS = 48
-STAGES = 16
-SINK_UNITS = 20
+from merge_units import merge
 
 
-def segments():
-    lines = ["* reference ladder, 16 segments of 12.5 ohm at 2 mA",
-             "* 20 um wide segments keep the ladder's own mismatch far below an LSB."]
-    for j in range(16):
-        lines.append(f"xlad{j} {tap_name(j)} LT{j + 1} VSS rppd w=20u l=0.69u")
-    return lines
+@dataclass(frozen=True)
+class Core:
+    name: str
+    title: str
+    heating: tuple
+    stages: int
+    segments: int
+    units: int
+    sink_units: int
+    segment: str
+    ladder_notes: tuple
+    decoupling_base: float
+    decoupling_slope: float
+    decoupling_notes: tuple
+    sink_notes: tuple
+    degeneration: str
+    degeneration_note: str
+    tail: str
+    tail_note: str
+    cascode_nx: int
+    cascode_note: str
+    load: str
+    load_note: str
+    common_mode: str
+    common_mode_note: str
+    spacing_mv: float
 
 
-def decoupling():
-    lines = ["* tap decoupling, rising toward the sink end",
-             "* The sink end is a current source and holds its taps least, so it gets the",
-             "* largest capacitors (0.6 pF at LT1 to 2.0 pF at LT16, about 1.5 fF/um2)."]
-    for j in range(1, 17):
-        cap = 0.5e-12 + 1.5e-12 * j / 16
-        side = (cap / 1.5e-15) ** 0.5
-        lines.append(f"xdec{j} LT{j} VSS cap_cmim w={side:.1f}u l={side:.1f}u")
-    return lines
+SLIF = Core(
+    name="input_core",
+    title="* Input core: reference ladder and 16 quad gain stages",
+    heating=("* Self-heating is on, as in the drawn cell's extracted netlist: an input unit",
+             "* heats by about 15 mK, a tail or cascode by under 1 K. Wiring comes from the",
+             "* extraction of layout/input_core.py, so this netlist carries none."),
+    stages=16,
+    segments=16,
+    units=48,
+    sink_units=20,
+    segment="w=20u l=0.69u",
+    ladder_notes=("* reference ladder, 16 segments of 12.5 ohm at 2 mA",
+                  "* 20 um wide segments keep the ladder's own mismatch far below an LSB."),
+    decoupling_base=0.5e-12,
+    decoupling_slope=1.5e-12,
+    decoupling_notes=("* tap decoupling, rising toward the sink end",
+                      "* The sink end is a current source and holds its taps least, so it gets the",
+                      "* largest capacitors (0.6 pF at LT1 to 2.0 pF at LT16, about 1.5 fF/um2)."),
+    sink_notes=("* ladder sink, 20 units of 100 uA on VBH",
+                "* The kit draws one Vbe offset an npn instance whatever its Nx, so the span's",
+                "* sigma falls with the count of separate units. Nx=1 at 100 uA keeps the reference's",
+                "* current density, and 3.5k carries the line's 0.35 V on 53 um2. The length is",
+                "* trimmed so the 20 units draw the 2.0 mA of the two Nx=10 sinks they replace."),
+    degeneration="w=4u l=1.27u",
+    degeneration_note="* degeneration, 100 ohm a transistor (11.5 mV at 115 uA), 5 um2 for 0.04 mV of offset",
+    tail="w=1u l=3.73u",
+    tail_note="* tails, 115 uA each on VBL",
+    cascode_nx=10,
+    cascode_note="* cascodes, Nx=10 to keep their Vbe within 60 mV of the input units'",
+    load="w=3u l=19.7u",
+    load_note="* loads: 1.74k gives a 0.4 V saturated swing, 59 um2 adds 0.14 mV of offset",
+    common_mode="w=4u l=16.45u",
+    common_mode_note="* common-mode drop, 0.25 V at 230 uA, keeps the folder pairs out of saturation",
+    spacing_mv=50.0,
+)
 
+# Each rppd below is sized from the kit's 260 ohm a square and 35 ohm um at each end.
+SLIF8 = Core(
+    name="input_core8",
+    title="* Input core of SLIF8: reference ladder and 36 quad gain stages",
+    heating=("* Self-heating is on, as in SLIF's input core. No layout is drawn yet, so this",
+             "* netlist carries no wiring."),
+    stages=36,
+    segments=35,
+    units=64,
+    sink_units=20,
+    segment="w=40u l=0.69u",
+    ladder_notes=("* reference ladder, 35 segments of 6.25 ohm at 2 mA",
+                  "* Twice SLIF's width halves the resistance at SLIF's length and doubles the area",
+                  "* against the halved 12.5 mV segment."),
+    decoupling_base=3.93e-12,
+    decoupling_slope=11.8e-12,
+    decoupling_notes=("* tap decoupling, rising toward the sink end, 350 pF in all",
+                      "* Three times SLIF's tap-side units inject three times the charge, and at twice",
+                      "* the input frequency the capacitors set the taps' impedance, so the error falls",
+                      "* as 1/C. SLIF's grading is kept, 4.3 pF at LT1 to 15.7 pF at LT35."),
+    sink_notes=("* ladder sink, SLIF's 20 units of 100 uA on VBH",),
+    degeneration="w=8u l=0.89u",
+    degeneration_note="* degeneration, 37.5 ohm a transistor (5.75 mV at 153 uA), half of SLIF's drop for more gain",
+    tail="w=1u l=2.38u",
+    tail_note="* tails, 153 uA each on VBL, SLIF's current a unit",
+    cascode_nx=10,
+    cascode_note="* cascodes, Nx=10, the kit's largest",
+    load="w=3.5u l=17.28u",
+    load_note="* loads: 1.30k keeps SLIF's 0.4 V saturated swing at 307 uA, on SLIF's 60 um2",
+    common_mode="w=4u l=12.27u",
+    common_mode_note="* common-mode drop, 0.25 V at 307 uA, keeps the folder pairs out of saturation",
+    spacing_mv=25.0,
+)
 
-def sink():
-    lines = ["* ladder sink, 20 units of 100 uA on VBH",
-             "* The kit draws one Vbe offset an npn instance whatever its Nx, so the span's",
-             "* sigma falls with the count of separate units. Nx=1 at 100 uA keeps the reference's",
-             "* current density, and 3.5k carries the line's 0.35 V on 53 um2. The length is",
-             "* trimmed so the 20 units draw the 2.0 mA of the two Nx=10 sinks they replace."]
-    for i in range(SINK_UNITS):
-        lines.append(f"xqsink{i} LT16 VBH esink{i} VSS npn13G2 Nx=1")
-        lines.append(f"xrsink{i} esink{i} VSS VSS rppd w=2u l=26.74u")
-    return lines
-
-
-def ladder():
-    return [*segments(), "", *decoupling(), "", *sink()]
-
-
-def unit_array(name, collector, base, emitter):
-    # Separate instances, because copies made with m share one mismatch draw.
-    return [f"x{name}_{u} {collector} {base} {emitter} VSS npn13G2 Nx=1" for u in range(UNITS)]
+# SLIF's sizes, which other generators take
+UNITS = SLIF.units
+STAGES = SLIF.stages
+SINK_UNITS = SLIF.sink_units
 
 
 def tap_name(j):
     return "REFT" if j == 0 else f"LT{j}"
 
 
-def stage(k):
-    tap_a, tap_b = tap_name(15 - k), tap_name(k)
-    lines = [f"* gain stage G{k}: VINP against {tap_a}, VINN against {tap_b}, zero at {(k - 7.5) * 50:+.1f} mV"]
-    lines += unit_array(f"qa1_{k}", f"sn{k}", "VINP", f"ea1_{k}")
-    lines += unit_array(f"qa2_{k}", f"sp{k}", tap_a, f"ea2_{k}")
-    lines += unit_array(f"qb1_{k}", f"sp{k}", "VINN", f"eb1_{k}")
-    lines += unit_array(f"qb2_{k}", f"sn{k}", tap_b, f"eb2_{k}")
+def segments(core=SLIF):
+    lines = list(core.ladder_notes)
+    for j in range(core.segments):
+        lines.append(f"xlad{j} {tap_name(j)} LT{j + 1} VSS rppd {core.segment}")
+    return lines
+
+
+def decoupling(core=SLIF):
+    lines = list(core.decoupling_notes)
+    for j in range(1, core.segments + 1):
+        cap = core.decoupling_base + core.decoupling_slope * j / core.segments
+        side = (cap / 1.5e-15) ** 0.5
+        lines.append(f"xdec{j} LT{j} VSS cap_cmim w={side:.1f}u l={side:.1f}u")
+    return lines
+
+
+def sink(core=SLIF):
+    lines = list(core.sink_notes)
+    for i in range(core.sink_units):
+        lines.append(f"xqsink{i} LT{core.segments} VBH esink{i} VSS npn13G2 Nx=1")
+        lines.append(f"xrsink{i} esink{i} VSS VSS rppd w=2u l=26.74u")
+    return lines
+
+
+def ladder(core=SLIF):
+    return [*segments(core), "", *decoupling(core), "", *sink(core)]
+
+
+def unit_array(name, collector, base, emitter, units=UNITS):
+    # Separate instances, because copies made with m share one mismatch draw.
+    return [f"x{name}_{u} {collector} {base} {emitter} VSS npn13G2 Nx=1" for u in range(units)]
+
+
+def stage(k, core=SLIF):
+    tap_a, tap_b = tap_name(core.stages - 1 - k), tap_name(k)
+    zero = (k - (core.stages - 1) / 2) * core.spacing_mv
+    lines = [f"* gain stage G{k}: VINP against {tap_a}, VINN against {tap_b}, zero at {zero:+.1f} mV"]
+    lines += unit_array(f"qa1_{k}", f"sn{k}", "VINP", f"ea1_{k}", core.units)
+    lines += unit_array(f"qa2_{k}", f"sp{k}", tap_a, f"ea2_{k}", core.units)
+    lines += unit_array(f"qb1_{k}", f"sp{k}", "VINN", f"eb1_{k}", core.units)
+    lines += unit_array(f"qb2_{k}", f"sn{k}", tap_b, f"eb2_{k}", core.units)
     lines += [
-        f"* degeneration, 100 ohm a transistor (11.5 mV at 115 uA), 5 um2 for 0.04 mV of offset",
-        f"xrea1_{k} ea1_{k} ta{k} VSS rppd w=4u l=1.27u",
-        f"xrea2_{k} ea2_{k} ta{k} VSS rppd w=4u l=1.27u",
-        f"xreb1_{k} eb1_{k} tb{k} VSS rppd w=4u l=1.27u",
-        f"xreb2_{k} eb2_{k} tb{k} VSS rppd w=4u l=1.27u",
-        f"* tails, 115 uA each on VBL",
+        core.degeneration_note,
+        f"xrea1_{k} ea1_{k} ta{k} VSS rppd {core.degeneration}",
+        f"xrea2_{k} ea2_{k} ta{k} VSS rppd {core.degeneration}",
+        f"xreb1_{k} eb1_{k} tb{k} VSS rppd {core.degeneration}",
+        f"xreb2_{k} eb2_{k} tb{k} VSS rppd {core.degeneration}",
+        core.tail_note,
         f"xqta{k} ta{k} VBL eta{k} VSS npn13G2 Nx=1",
-        f"xrta{k} eta{k} VSS VSS rppd w=1u l=3.73u",
+        f"xrta{k} eta{k} VSS VSS rppd {core.tail}",
         f"xqtb{k} tb{k} VBL etb{k} VSS npn13G2 Nx=1",
-        f"xrtb{k} etb{k} VSS VSS rppd w=1u l=3.73u",
-        f"* cascodes, Nx=10 to keep their Vbe within 60 mV of the input units'",
-        f"xqcp{k} G{k}P VCAS sp{k} VSS npn13G2 Nx=10",
-        f"xqcn{k} G{k}N VCAS sn{k} VSS npn13G2 Nx=10",
-        f"* loads: 1.74k gives a 0.4 V saturated swing, 59 um2 adds 0.14 mV of offset",
-        f"xrlp{k} gt{k} G{k}P VSS rppd w=3u l=19.7u",
-        f"xrln{k} gt{k} G{k}N VSS rppd w=3u l=19.7u",
-        f"* common-mode drop, 0.25 V at 230 uA, keeps the folder pairs out of saturation",
-        f"xrcm{k} AVDD gt{k} VSS rppd w=4u l=16.45u",
+        f"xrtb{k} etb{k} VSS VSS rppd {core.tail}",
+        core.cascode_note,
+        f"xqcp{k} G{k}P VCAS sp{k} VSS npn13G2 Nx={core.cascode_nx}",
+        f"xqcn{k} G{k}N VCAS sn{k} VSS npn13G2 Nx={core.cascode_nx}",
+        core.load_note,
+        f"xrlp{k} gt{k} G{k}P VSS rppd {core.load}",
+        f"xrln{k} gt{k} G{k}N VSS rppd {core.load}",
+        core.common_mode_note,
+        f"xrcm{k} AVDD gt{k} VSS rppd {core.common_mode}",
     ]
     return lines
 
 
-def netlist(name="input_core"):
-    outputs = " ".join(f"G{k}P G{k}N" for k in range(STAGES))
-    taps = " ".join(f"LT{j}" for j in range(1, 17))
-    lines = ["* Input core: reference ladder and 16 quad gain stages",
+def netlist(name="input_core", core=SLIF):
+    outputs = " ".join(f"G{k}P G{k}N" for k in range(core.stages))
+    taps = " ".join(f"LT{j}" for j in range(1, core.segments + 1))
+    lines = [core.title,
              "* Generated by tools/gen_input_core.py; edit the generator, not this file.", "",
-             "* Self-heating is on, as in the drawn cell's extracted netlist: an input unit",
-             "* heats by about 15 mK, a tail or cascode by under 1 K. Wiring comes from the",
-             "* extraction of layout/input_core.py, so this netlist carries none.", "",
+             *core.heating, "",
              f".subckt {name} VINP VINN REFT {taps} {outputs} VBL VBH VCAS AVDD VSS", ""]
-    lines += ladder()
-    for k in range(STAGES):
-        lines += [""] + stage(k)
+    lines += ladder(core)
+    for k in range(core.stages):
+        lines += [""] + stage(k, core)
     return lines + [f".ends {name}"]
+
+
+def merged(core):
+    """The schematic with its parallel units merged, for benches that draw no mismatch."""
+    text, devices, instances = merge("\n".join(netlist(core.name, core)) + "\n")
+    lines = text.splitlines()
+    lines[2:2] = ["* Parallel units merged by tools/merge_units.py, for benches that draw no mismatch,",
+                  "* because copies made with m share one draw. No layout is drawn yet, so this is the",
+                  f"* schematic merged: {devices} subcircuit devices as {instances} instances."]
+    return lines
 
 
 def ladder_bench():
@@ -131,6 +237,71 @@ def ladder_bench():
     return lines
 
 
+def dc_bench(core=SLIF8):
+    stages = core.stages
+    last = stages - 1
+    lsb = core.spacing_mv / 8 / 1000
+    middle = stages // 2
+    taps = " ".join(f"lt{j}" for j in range(1, core.segments + 1))
+    outputs = " ".join(f"g{k}p g{k}n" for k in range(stages))
+    outer = last / 2 * core.spacing_mv
+    lines = ["Input core of SLIF8, stage crossings at DC",
+             "* Generated by tools/gen_input_core.py; edit the generator, not this file.", "",
+             "* set the solver",
+             ".option klu", "",
+             "* feed the supplies and the ladder top",
+             "vavdd avdd 0 {vdd}",
+             ".param reft=1.66875",
+             ".param vcm={reft-0.21875}",
+             "vreft reft_source 0 {reft}",
+             "rreft reft_source reft 2", "",
+             "* make IREF as a bandgap voltage over rppd",
+             "vbandgap bandgap 0 1.2",
+             "xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u",
+             "vbandgap_sense bandgap_sense 0 0",
+             "fref 0 iref vbandgap_sense 1", "",
+             "* drive the input through 50 ohm a side",
+             "vcm cm 0 {vcm}",
+             "vd diff 0 0",
+             "einp inp_source cm diff 0 0.5",
+             "einn inn_source cm diff 0 -0.5",
+             "rinp inp_source vinp 50",
+             "rinn inn_source vinn 50", "",
+             "* bias the core with SLIF's bias cell",
+             "* The stage outputs are left unloaded until the folders are drawn.",
+             ".include ../spice/bias.spice",
+             "xbias iref vbh vbh vbl vbl vcas avdd 0 bias",
+             f"xcore vinp vinn reft {taps} {outputs} vbl vbh vcas avdd 0 {core.name}", "",
+             ".control",
+             "save v(diff) " + " ".join(f"v(g{k}p) v(g{k}n)" for k in range(stages)), "",
+             f"* sweep past the outer crossings at +/-{outer:.1f} mV in 2 mV steps",
+             "echo sweeping the input over +/-470 mV",
+             "dc vd -0.47 0.47 0.002", "",
+             "* find each stage's zero crossing"]
+    lines += [f"meas dc cross{k} when v(g{k}p)=v(g{k}n) cross=1" for k in range(stages)]
+    lines.append(f"let crossing = vector({stages})")
+    lines += [f"let crossing[{k}] = cross{k}" for k in range(stages)]
+    lines += ["",
+              f"* compare with the ideal (k - {last / 2}) x {core.spacing_mv:g} mV and with the endpoint line",
+              f"let stage = vector({stages})",
+              f"let ideal = (stage - {last / 2}) * {core.spacing_mv / 1000:g}",
+              "let crossing_error_ideal_mv = 1000 * vecmax(abs(crossing - ideal))",
+              f"let line = crossing[0] + stage * (crossing[{last}] - crossing[0]) / {last}",
+              f"let crossing_error_lsb = vecmax(abs(crossing - line)) / {lsb:g}",
+              f"let span_error_pct = 100 * ((crossing[{last}] - crossing[0]) / {last * core.spacing_mv / 1000:g} - 1)",
+              "",
+              "* measure the spacing of neighbouring crossings",
+              f"let spacing = crossing[1,{last}] - crossing[0,{last - 1}]",
+              "let spacing_min_mv = 1000 * vecmin(spacing)",
+              "let spacing_max_mv = 1000 * vecmax(spacing)", "",
+              f"* read the gain of G{middle} at its crossing",
+              f"let slope{middle} = deriv(v(g{middle}p) - v(g{middle}n))",
+              f"meas dc stage_gain find slope{middle} at=cross{middle}",
+              "print crossing_error_lsb crossing_error_ideal_mv span_error_pct spacing_min_mv spacing_max_mv stage_gain",
+              ".endc", "", ".end"]
+    return lines
+
+
 def write(path, lines):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -149,6 +320,12 @@ def main():
 
     # The ladder's mismatch bench takes the drawn segments and sink from the same lines.
     write(root / "benches" / "ladder_offset.spice", ladder_bench())
+
+    # write SLIF8's core, its unit-by-unit copy, its merged schematic and its DC bench
+    write(root / "spice" / "input_core8.spice", netlist(SLIF8.name, SLIF8))
+    write(root / "build" / "spice" / "input_core8_units.spice", netlist("input_core8_units", SLIF8))
+    write(root / "build" / "spice" / "input_core8_merged.spice", merged(SLIF8))
+    write(root / "benches" / "input_core8_dc.spice", dc_bench())
 
 
 if __name__ == "__main__":
