@@ -34,12 +34,17 @@ build/extracted/input_core_merged.spice: build/gds/input_core.gds spice/input_co
 layout_png: layout
 	$(KLAYOUT) -r layout/plot_layout.py
 
-cosim: $(COSIM)/encoder_cosim.vvp
+cosim: $(COSIM)/encoder_cosim.vvp $(COSIM)/encoder8_cosim.vvp
 
 # compile the encoder for d_cosim
 $(COSIM)/encoder_cosim.vvp: benches/encoder_cosim.sv rtl/encoder.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -s encoder_cosim -o $@ $^
+
+# compile SLIF8's encoder for d_cosim
+$(COSIM)/encoder8_cosim.vvp: benches/encoder8_cosim.sv rtl/encoder8.sv
+	mkdir -p $(COSIM)
+	iverilog -g2012 -Wall -s encoder8_cosim -o $@ $^
 
 # run the encoder through ngspice
 cosim_smoke: cosim

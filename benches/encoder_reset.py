@@ -11,15 +11,34 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("words_read", "cleared_words_read", "valid_words_read", "bits_not_cleared", "bits_unknown", "unknown_outputs")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "encoder_reset")).resolve()
+def read_figures(name, output):
+    """The figures that the test printed, each once, after a check of their totals."""
+    # every figure once
+    figures = {}
+    for figure in FIGURES:
+        found = re.findall(rf"^{figure} = (\d+)$", output, re.M)
+        if len(found) != 1:
+            sys.exit(f"{name} printed no single {figure} line")
+        figures[figure] = int(found[0])
+
+    # check the totals
+    if figures["words_read"] != figures["cleared_words_read"] + figures["valid_words_read"]:
+        sys.exit(f"{name}: the words read are not the cleared and the valid ones")
+    if figures["unknown_outputs"] != figures["bits_not_cleared"] + figures["bits_unknown"]:
+        sys.exit(f"{name}: unknown_outputs is not the sum of the two counts")
+    return figures
+
+
+def run(name, encoder):
+    """Compile and run the reset test name around the encoder's RTL, in SIGNOFF_DIR or build/name."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    executable = folder / "encoder_reset.vvp"
+    executable = folder / f"{name}.vvp"
 
     # compile and run
-    print(f"encoder_reset in {folder}")
-    sources = [ROOT / "benches" / "encoder_reset.sv", ROOT / "model" / "slif_clock.sv", ROOT / "rtl" / "encoder.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "encoder_reset", "-o", str(executable),
+    print(f"{name} in {folder}")
+    sources = [ROOT / "benches" / f"{name}.sv", ROOT / "model" / "slif_clock.sv", ROOT / "rtl" / encoder]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(executable),
                                *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode != 0:
         sys.exit(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
@@ -30,20 +49,11 @@ def main():
     print(result.stdout, end="")
     if result.returncode != 0:
         sys.exit(f"vvp failed:\n{result.stderr}")
+    return read_figures(name, result.stdout)
 
-    # every figure once
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\d+)$", result.stdout, re.M)
-        if len(found) != 1:
-            sys.exit(f"encoder_reset printed no single {name} line")
-        figures[name] = int(found[0])
 
-    # check the totals
-    if figures["words_read"] != figures["cleared_words_read"] + figures["valid_words_read"]:
-        sys.exit("encoder_reset: the words read are not the cleared and the valid ones")
-    if figures["unknown_outputs"] != figures["bits_not_cleared"] + figures["bits_unknown"]:
-        sys.exit("encoder_reset: unknown_outputs is not the sum of the two counts")
+def main():
+    run("encoder_reset", "encoder.sv")
 
 
 if __name__ == "__main__":

@@ -174,10 +174,11 @@ def check_record(name, log, levels, clo, chi, uses_bubbles):
     return failures, count
 
 
-def sweep_cases():
+def sweep_cases(comparators=16, codes=64):
     """Every code with no, one and two adjacent fine comparators flipped, two around the wrap included."""
-    patterns = [0] + [1 << j for j in range(16)] + [(1 << j) | (1 << (j + 1) % 16) for j in range(16)]
-    return sorted((code, flips) for flips in patterns for code in range(64))
+    patterns = [0] + [1 << j for j in range(comparators)]
+    patterns += [(1 << j) | (1 << (j + 1) % comparators) for j in range(comparators)]
+    return sorted((code, flips) for flips in patterns for code in range(codes))
 
 
 def read_sweep(path):
