@@ -10,6 +10,7 @@ build: netlists cosim layout merged
 netlists:
 	python3 tools/gen_input_core.py
 	python3 tools/gen_interp_ring.py
+	python3 tools/gen_slif8.py
 	python3 tools/gen_converter_benches.py
 	python3 tools/gen_block_benches.py
 	python3 tools/gen_bias_benches.py

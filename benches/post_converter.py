@@ -10,17 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slif import enob, missing_codes, read_table, sample_codes, sndr  # noqa: E402
 
 PERIOD = 5e-9
-BITS = [f"v(d{bit})" for bit in range(6)]
 
 
-def codes(first, count):
-    """Sample D[5:0] in the middle of every output period, from sample index first on."""
+def codes(first, count, bits=6):
+    """Sample D in the middle of every output period, from sample index first on."""
+    names = [f"v(d{bit})" for bit in range(bits)]
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.dat"
-    table = read_table(record, ["time", *BITS])
+    table = read_table(record, ["time", *names])
     print(f"read {record}: {len(table['time'])} time points")
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
     # Outputs change just after each DCLK rising edge (2.5 ns + k x 5 ns), so they are read 2.5 ns later.
-    return sample_codes(table["time"], [table[bit] for bit in BITS], (first + 1) * PERIOD, PERIOD, count, dvdd / 2)
+    return sample_codes(table["time"], [table[name] for name in names], (first + 1) * PERIOD, PERIOD, count, dvdd / 2)
 
 
 def save(samples):
@@ -45,5 +45,14 @@ def ramp():
     print(f"highest_code = {samples.max()}")
 
 
+def short8():
+    """SLIF8's 32-sample sine of 5 cycles."""
+    samples = codes(8, 32, bits=8)
+    save(samples)
+    result = sndr(samples, 5)
+    print(f"sndr_db = {result:.3f}")
+    print(f"enob = {enob(result):.3f}")
+
+
 if __name__ == "__main__":
-    {"sine": sine, "ramp": ramp}[sys.argv[1]]()
+    {"sine": sine, "ramp": ramp, "short8": short8}[sys.argv[1]]()

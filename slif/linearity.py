@@ -8,6 +8,9 @@ from slif._checks import ascending, integer_codes
 
 IDEAL_LSB = 0.0125
 
+# comparators of the circular code of SLIF's 64 codes and of SLIF8's 256
+COMPARATORS = {64: 16, 256: 32}
+
 
 class Linearity(NamedTuple):
     """DNL of codes 1 to n - 1 and INL of transitions 1 to n, in LSB."""
@@ -87,25 +90,29 @@ def crossings(x, y, direction="both"):
     return result
 
 
-def circular_levels(x, signals, span=0.44, lsb=IDEAL_LSB):
-    """The 63 transition levels of a circular thermometer code of 16 comparators.
+def circular_levels(x, signals, span=0.44, lsb=IDEAL_LSB, code_count=64):
+    """The code_count - 1 transition levels of a circular thermometer code of code_count / 4
+    comparators (16 for SLIF's 64 codes, 32 for SLIF8's 256).
 
-    signals[j] is comparator j's input or output over the ascending sweep x, and
-    comparator j switches at transitions j + 1 + 16 i, at about (j + 1 + 16 i - 32) * lsb.
-    Each crossing goes to the nearest of those transitions.  Crossings beyond +/-span and
-    those that land on transitions 0 and 64, just outside full scale, are dropped.
+    signals[j] is comparator j's input or output over the ascending sweep x, and with n
+    comparators comparator j switches at transitions j + 1 + n i, at about
+    (j + 1 + n i - code_count / 2) * lsb. Each crossing goes to the nearest of those
+    transitions.  Crossings beyond +/-span and those that land on transitions 0 and
+    code_count, just outside full scale, are dropped.
     """
-    if len(signals) != 16:
-        raise ValueError(f"16 comparator signals expected, not {len(signals)}")
+    if code_count not in COMPARATORS:
+        raise ValueError(f"no circular code of {code_count} codes")
+    count = COMPARATORS[code_count]
+    if len(signals) != count:
+        raise ValueError(f"{count} comparator signals expected, not {len(signals)}")
     x = ascending(x, "sweep")
     lsb = _positive_lsb(lsb)
-    code_count = 64
     middle = code_count // 2
 
     # assign every crossing to its transition
     levels = np.full(code_count - 1, np.nan)
     for j, signal in enumerate(signals):
-        candidates = np.arange(j + 1 - 16, code_count + 16, 16)
+        candidates = np.arange(j + 1 - count, code_count + count, count)
         for level in crossings(x, signal):
             if abs(level) > span:
                 continue

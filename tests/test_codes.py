@@ -3,6 +3,7 @@
 import pytest
 
 from slif import decode
+from slif.codes import decode8
 
 
 def comparators(code):
@@ -71,3 +72,43 @@ def test_reversed_comparator_order_is_not_accepted():
 def test_wrong_width_raises():
     with pytest.raises(ValueError, match="16 fine comparators"):
         decode([0] * 15, 0, 0, 1, 1, 0)
+
+
+def comparators8(code, shift=0.0):
+    """SLIF8's ideal comparator outputs for the middle of a code, the coarse thresholds moved by
+    shift LSB; beyond full scale the fine code runs on to the middle of the ring and holds."""
+    if code > 255:
+        state = min(code - 256, 31)
+    elif code < 0:
+        state = max(code + 64, 32)
+    else:
+        state = code % 64
+    fine = [int((state - 1 - j) % 64 < 32) for j in range(32)]
+    coarse = [int(code + 0.5 > 16 + 32 * i + shift) for i in range(8)]
+    return fine, coarse
+
+
+@pytest.mark.parametrize("code", range(256))
+def test_every_code_of_slif8(code):
+    assert decode8(*comparators8(code)) == (code, 0)
+
+
+@pytest.mark.parametrize("shift", [-15, 15])
+def test_slif8_coarse_thresholds_off_by_fifteen(shift):
+    assert all(decode8(*comparators8(code, shift))[0] == code for code in range(256))
+
+
+def test_slif8_clamps_beyond_full_scale():
+    for code in [256, 280, 300, 383]:
+        assert decode8(*comparators8(code)) == (255, 1)
+    for code in [-1, -20, -40, -128]:
+        assert decode8(*comparators8(code)) == (0, 1)
+
+
+def test_slif8_one_wrong_comparator_costs_at_most_one_code():
+    for code in range(256):
+        fine, coarse = comparators8(code)
+        for j in range(32):
+            flipped = list(fine)
+            flipped[j] ^= 1
+            assert abs(decode8(flipped, coarse)[0] - code) <= 1

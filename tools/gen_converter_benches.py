@@ -1,18 +1,52 @@
 #!/usr/bin/env python3
-"""Write benches/converter_sine.spice, benches/converter_ramp.spice and benches/frontend_dc.spice."""
+"""Write the whole-converter benches and the front end's DC sweep of SLIF and SLIF8."""
+from dataclasses import dataclass
 from pathlib import Path
 
 from npn_pairs import unique_pairs
 from unit_cells import CELLS, SUFFIX
 
 ROOT = Path(__file__).resolve().parent.parent
-FINE = [f"cmp{j}" for j in range(16)]
 # the cells that the mismatch samples take unit by unit, under their names with SUFFIX
 UNIT_CELLS = ("input_core", *CELLS)
-PORTS = ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *FINE, "c24", "c40", "w", "clo", "chi", "dclk", "avdd", "dvdd", "0"]
 
 
-def supplies(reference=True):
+@dataclass(frozen=True)
+class Converter:
+    """What the benches need to know of a converter's top level."""
+    top: str
+    fine: tuple
+    coarse: tuple
+    bits: int
+    taps: int
+    segment_v: float
+    reft: str
+    clock_buffers: tuple
+    clock_lines: tuple
+    sweep_v: float
+    sweep_step: str
+
+    @property
+    def ports(self):
+        return ["vinp", "vinn", "reft", "iref", "clkp", "clkn", *self.fine, *self.coarse, "dclk", "avdd", "dvdd", "0"]
+
+    @property
+    def encoder(self):
+        return self.top.replace("slif", "encoder")
+
+
+SLIF = Converter(top="slif", fine=tuple(f"cmp{j}" for j in range(16)), coarse=("c24", "c40", "w", "clo", "chi"),
+                 bits=6, taps=16, segment_v=0.025, reft=".param reft = 1.6375 vcm = {reft - 0.1875}",
+                 clock_buffers=("xclock",), clock_lines=(("ckp", "ckn"),), sweep_v=0.6, sweep_step="2.5m")
+SLIF8 = Converter(top="slif8", fine=tuple(f"cmp{j}" for j in range(32)), coarse=tuple(f"cc{i}" for i in range(8)),
+                  bits=8, taps=35, segment_v=0.0125, reft=".param reft = 1.66875 vcm = {reft - 0.21875}",
+                  clock_buffers=("xclock.xa", "xclock.xb"), clock_lines=(("ckp0", "ckn0"), ("ckp1", "ckn1")),
+                  sweep_v=0.8, sweep_step="1m")
+FINE = list(SLIF.fine)
+PORTS = SLIF.ports
+
+
+def supplies(reference=True, converter=SLIF):
     """Supplies, REFT and IREF as the receiver gives them, or the supplies and IREF alone."""
     lines = [
         "* supplies and reference" if reference else "* supplies and IREF",
@@ -22,7 +56,7 @@ def supplies(reference=True):
     if reference:
         lines += [
             "* REFT comes from the receiver's reference buffer, modelled as 2 ohm.",
-            ".param reft = 1.6375 vcm = {reft - 0.1875}",
+            converter.reft,
             "vreft reft_s 0 {reft}",
             "rreft reft_s reft 2",
         ]
@@ -38,9 +72,12 @@ def supplies(reference=True):
     ]
 
 
-def sources(stimulus):
+def sources(stimulus, converter=SLIF):
+    inputs = [*converter.fine, *converter.coarse]
+    bridged = [f"f{net.removeprefix('cmp')}_d" if net in converter.fine else f"{net}_d" for net in inputs]
+    outputs = [f"d{bit}" for bit in reversed(range(converter.bits))]
     return [
-        *supplies(),
+        *supplies(converter=converter),
         "* sample clock, 0.6 V pp differential around 1.6 V with 50 ps edges, 50 ohm a side",
         ".param fs = 200e6 tclk = {1 / fs}",
         "vclkp clkp_s 0 pulse(1.45 1.75 {tclk / 2} 50p 50p {tclk / 2 - 50p} {tclk})",
@@ -56,32 +93,31 @@ def sources(stimulus):
         "vrst rst_n 0 pwl(0 0 {4 * tclk + 1n} 0 {4 * tclk + 1.1n} {dvdd})",
         "",
         "* converter",
-        ".include ../spice/slif.spice",
-        "xslif " + " ".join(PORTS) + " slif",
+        f".include ../spice/{converter.top}.spice",
+        "xslif " + " ".join(converter.ports) + f" {converter.top}",
         "",
         "* encoder, simulated by Icarus through d_cosim",
         "* Bridges and the cosimulation get explicit delays, because XSPICE defaults them to 1 ns.",
-        "aadc [rst_n dclk chi clo w c40 c24 " + " ".join(reversed(FINE)) + "] [rst_n_d clk_d chi_d clo_d w_d c40_d c24_d "
-        + " ".join(f"f{j}_d" for j in reversed(range(16))) + "] bridge_in",
-        "aencoder [rst_n_d clk_d chi_d clo_d w_d c40_d c24_d " + " ".join(f"f{j}_d" for j in reversed(range(16)))
-        + "] [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] encoder_logic",
-        "adac [ovr_d d5_d d4_d d3_d d2_d d1_d d0_d] [ovr d5 d4 d3 d2 d1 d0] bridge_out",
-        '.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_cosim.vvp"] delay=10p',
+        "aadc [rst_n dclk " + " ".join(reversed(inputs)) + "] [rst_n_d clk_d " + " ".join(reversed(bridged)) + "] bridge_in",
+        "aencoder [rst_n_d clk_d " + " ".join(reversed(bridged)) + "] [ovr_d " + " ".join(f"{bit}_d" for bit in outputs)
+        + "] encoder_logic",
+        "adac [ovr_d " + " ".join(f"{bit}_d" for bit in outputs) + "] [ovr " + " ".join(outputs) + "] bridge_out",
+        f'.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{converter.encoder}_cosim.vvp"] delay=10p',
         ".model bridge_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2} rise_delay=10p fall_delay=10p",
         ".model bridge_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=50p t_fall=50p",
         "* estimated loads: encoder inputs and their wiring, and the output pins",
-        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w", "clo", "chi"]],
+        *[f"c{node} {node} 0 10f" for node in inputs],
         "cdclk dclk 0 50f",
-        "cd0 d0 0 20f", "cd1 d1 0 20f", "cd2 d2 0 20f", "cd3 d3 0 20f", "cd4 d4 0 20f", "cd5 d5 0 20f", "covr ovr 0 20f",
+        *[f"cd{bit} d{bit} 0 20f" for bit in range(converter.bits)], "covr ovr 0 20f",
     ]
 
 
-def top_copy(name, extra_ports=(), swaps=None):
+def top_copy(name, extra_ports=(), swaps=None, converter=SLIF):
     """The top level of spice/slif.spice as a subcircuit of another name, with extra ports and
     the lines of the instances named in swaps rewritten from their words."""
     swaps = swaps or {}
-    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
-    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt slif "))
+    text = (ROOT / "spice" / f"{converter.top}.spice").read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.lower().startswith(f".subckt {converter.top} "))
     end = next(i for i, line in enumerate(text) if line.lower().startswith(".ends"))
     ports = text[start].split()[2:] + list(extra_ports)
     body = []
@@ -93,9 +129,9 @@ def top_copy(name, extra_ports=(), swaps=None):
     return [f".subckt {name} " + " ".join(ports), *body, f".ends {name}"]
 
 
-def comparator_inputs():
+def comparator_inputs(converter=SLIF):
     """Each comparator's instance name with its two input nets, in the top level's order."""
-    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
+    text = (ROOT / "spice" / f"{converter.top}.spice").read_text().splitlines()
     return [(words[0], words[1], words[2]) for words in map(str.split, text) if words and words[-1] == "comparator"]
 
 
@@ -107,12 +143,12 @@ def unit_swaps():
     return {words[0].lower(): units for words in map(str.split, text) if words and words[-1] in UNIT_CELLS}
 
 
-def comparators():
+def comparators(converter=SLIF):
     """Instance names of the comparators in the top level."""
-    return [name for name, _, _ in comparator_inputs()]
+    return [name for name, _, _ in comparator_inputs(converter)]
 
 
-def slave_holds(directive=".ic", both_sides=False, names=None, scope="xslif."):
+def slave_holds(directive=".ic", both_sides=False, names=None, scope="xslif.", converter=SLIF):
     """Lines that put every comparator's slave latch, or those in names, in one stable state
     for the operating point. scope is the path of the top level's nets, empty in a bench
     that builds the top level's instances in place.
@@ -122,15 +158,17 @@ def slave_holds(directive=".ic", both_sides=False, names=None, scope="xslif."):
     nodesets on both sides.
     """
     return [f"{directive} v({scope}{name}.sn)={{vdd - 0.25}}" + (f" v({scope}{name}.sp)={{vdd}}" if both_sides else "")
-            for name in names or comparators()]
+            for name in names or comparators(converter)]
 
 
-def tap_levels(scope="xslif."):
-    """A .nodeset line with every ladder tap at its nominal level, 25 mV a segment below REFT."""
-    return ".nodeset " + " ".join(f"v({scope}lt{tap})={{reft - {0.025 * tap:.3f}}}" for tap in range(1, 17))
+def tap_levels(scope="xslif.", converter=SLIF):
+    """A .nodeset line with every ladder tap at its nominal level, a segment's drop apart below REFT."""
+    digits = 3 if converter.segment_v * 1e3 == round(converter.segment_v * 1e3) else 4
+    return ".nodeset " + " ".join(f"v({scope}lt{tap})={{reft - {converter.segment_v * tap:.{digits}f}}}"
+                                  for tap in range(1, converter.taps + 1))
 
 
-def clock_held_levels(scope="xslif."):
+def clock_held_levels(scope="xslif.", converter=SLIF):
     """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
 
     The levels are the clock buffer bench's operating point at tt with CLKP low, to within
@@ -138,13 +176,15 @@ def clock_held_levels(scope="xslif."):
     the receiver's 0.25 V swing on the side that conducts, the driver's 0.30 V swing and
     about 0.85 V of Vbe a follower.
     """
-    levels = {
-        "xclock.rc": "{vdd - 0.11}", "xclock.rt": "{vdd - 0.22}",
-        "xclock.rn": "{vdd - 0.25}", "xclock.rp": "{vdd - 0.49}",
-        "xclock.rcn": "{vdd - 0.87}", "xclock.rcp": "{vdd - 0.94}", "xclock.re": "0.95",
-        "xclock.dn": "{vdd}", "xclock.dp": "{vdd - 0.30}", "xclock.de": "{vdd - 1.08}",
-        "ckp": "{vdd - 1.10}", "ckn": "{vdd - 0.82}",
+    buffer_levels = {
+        "rc": "{vdd - 0.11}", "rt": "{vdd - 0.22}", "rn": "{vdd - 0.25}", "rp": "{vdd - 0.49}",
+        "rcn": "{vdd - 0.87}", "rcp": "{vdd - 0.94}", "re": "0.95",
+        "dn": "{vdd}", "dp": "{vdd - 0.30}", "de": "{vdd - 1.08}",
     }
+    levels = {f"{buffer}.{node}": level for buffer in converter.clock_buffers for node, level in buffer_levels.items()}
+    for ckp, ckn in converter.clock_lines:
+        levels[ckp] = "{vdd - 1.10}"
+        levels[ckn] = "{vdd - 0.82}"
     return ".nodeset " + " ".join(f"v({scope}{node})={level}" for node, level in levels.items())
 
 
@@ -160,8 +200,9 @@ def step_pacer(period, delay, width, capacitance):
     ]
 
 
-def control(stop, record):
-    pairs = unique_pairs("slif", "xslif", PORTS)
+def control(stop, record, converter=SLIF):
+    pairs = unique_pairs(converter.top, "xslif", converter.ports)
+    bits = " ".join(f"v(d{bit})" for bit in range(converter.bits))
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
     lines = [
         "",
@@ -170,15 +211,15 @@ def control(stop, record):
         "* point often took the metastable middle one, from which every slave flipped at once",
         "* within 0.5 ns and stopped the run (doc/notes/gear-timestep.md). Without uic, .ic holds",
         "* each slave in one stable state for the operating point alone and frees it at t = 0.",
-        *slave_holds(),
+        *slave_holds(converter=converter),
         "* With the merged input core, converter_sine's operating point at fast failed by every",
         "* stepping method from the default first guess, and converged once the ladder taps were",
         "* given their nominal levels as the starting guess, as in frontend_dc.",
-        tap_levels(),
+        tap_levels(converter=converter),
         "* With the cascoded clock receiver the operating point at fast failed again with the taps",
         "* alone, and converged once the clock buffer also started at its held levels. At t = 0",
         "* CLKP is low, as in frontend_dc.",
-        clock_held_levels(),
+        clock_held_levels(converter=converter),
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
@@ -191,7 +232,7 @@ def control(stop, record):
         "* in the figures (doc/notes/transient-step-study.md).",
         *step_pacer("2.5n", "35p", "8p", "0.1p"),
         "* save the outputs, the supplies and every npn's collector and emitter",
-        ".save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n) v(iref) v(dvdd) v(reft_s) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
+        f".save {bits} v(ovr) v(dclk) v(rst_n) v(iref) v(dvdd) v(reft_s) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
     ]
     for start in range(0, len(nodes), 8):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
@@ -203,7 +244,7 @@ def control(stop, record):
         "* record the codes",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {record} v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(dclk) v(rst_n)",
+        f"wrdata {record} {bits} v(ovr) v(dclk) v(rst_n)",
         "",
         "* supply power after reset",
         "let supply = -v(avdd) * i(vavdd) - v(dvdd) * i(vdvdd) - v(reft_s) * i(vreft) + v(iref) * i(vsense)",
@@ -257,14 +298,27 @@ def write(name, title, body, generator="tools/gen_converter_benches.py"):
     print(f"wrote {path}")
 
 
-def frontend_dc():
-    inputs = comparator_inputs()
+def frontend_dc(converter=SLIF):
+    inputs = comparator_inputs(converter)
     labels = [name.removeprefix("xcmp") for name, _, _ in inputs]
+    if converter == SLIF:
+        build = [
+            "* converter, with the input core, the folders, the coarse channel and the comparators unit",
+            "* by unit, so that every unit draws its own mismatch",
+            *top_copy("slif_units", swaps=unit_swaps()),
+            "xslif " + " ".join(PORTS) + " slif_units",
+        ]
+    else:
+        build = [
+            "* converter, with its parallel units merged",
+            f".include ../spice/{converter.top}.spice",
+            "xslif " + " ".join(converter.ports) + f" {converter.top}",
+        ]
     lines = [
         "* supplies and reference",
         "vavdd avdd 0 {vdd}",
         "vdvdd dvdd 0 {dvdd}",
-        ".param reft = 1.6375 vcm = {reft - 0.1875}",
+        converter.reft,
         "vreft reft_s 0 {reft}",
         "rreft reft_s reft 2",
         "vbg bg 0 1.2",
@@ -279,20 +333,17 @@ def frontend_dc():
         "rclkn clkn_s clkn 50",
         "",
         "* differential input through 50 ohm a side",
-        "* The sweep starts at a balanced input, runs down to -0.6 V and records the pass back up",
-        "* to +0.6 V. From the zero starting state the operating point converges at a balanced",
-        "* input in draws where it failed at -0.6 V, with every stage driven hard to one side.",
+        f"* The sweep starts at a balanced input, runs down to -{converter.sweep_v} V and records the pass back up",
+        f"* to +{converter.sweep_v} V. From the zero starting state the operating point converges at a balanced",
+        f"* input in draws where it failed at -{converter.sweep_v} V, with every stage driven hard to one side.",
         "vpath path 0 0",
-        "bvd vd 0 v = v(path) < 0.6 ? -v(path) : v(path) - 1.2",
+        f"bvd vd 0 v = v(path) < {converter.sweep_v} ? -v(path) : v(path) - {2 * converter.sweep_v:.1f}",
         "einp inp_s 0 vol='vcm + v(vd) / 2'",
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
         "rinp inp_s vinp 50",
         "rinn inn_s vinn 50",
         "",
-        "* converter, with the input core, the folders, the coarse channel and the comparators unit",
-        "* by unit, so that every unit draws its own mismatch",
-        *top_copy("slif_units", swaps=unit_swaps()),
-        "xslif " + " ".join(PORTS) + " slif_units",
+        *build,
         "",
         "* convergence aids",
         "* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge",
@@ -310,10 +361,10 @@ def frontend_dc():
         "* The slave latches get no starting state. ngspice pays for every nodeset node in each",
         "* Newton step of the operating point, and the slaves' 42 nodes doubled the operating",
         "* point's CPU time, while the masters, which the sweep reads, came out the same.",
-        tap_levels(),
-        clock_held_levels(),
+        tap_levels(converter=converter),
+        clock_held_levels(converter=converter),
         ".control",
-        "dc vpath 0 1.8 2.5m",
+        f"dc vpath 0 {3 * converter.sweep_v:.1f} {converter.sweep_step}",
         "let input = v(vd)",
         "",
         "* comparator inputs",
@@ -331,7 +382,22 @@ def frontend_dc():
     return lines
 
 
+def converter8_short():
+    stimulus = [
+        "* input: coherent sine, 5 cycles in 32 samples (31.25 MHz), 0.78 V pp differential",
+        "* It starts at its negative peak, as SLIF's sine does.",
+        ".param samples = 32 cycles = 5 fin = {cycles * fs / samples} amplitude = 0.39",
+        "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin} 0 0 -90)",
+        "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
+    ]
+    # 4 cycles of reset, 3 of latency, 32 samples and 2 spare
+    stop = "205n"
+    return sources(stimulus, SLIF8) + control(stop, "codes.dat", SLIF8)
+
+
 if __name__ == "__main__":
+    write("converter8_short.spice", "SLIF8 converter: coherent sine at 31.25 MHz, 32 samples", converter8_short())
+    write("frontend8_dc.spice", "SLIF8 front end: DC transfer from the input to every comparator", frontend_dc(SLIF8))
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
     write("converter_ramp.spice", "SLIF converter: slow ramp for missing codes", ramp())
     write("frontend_dc.spice", "SLIF front end: DC transfer from the input to every comparator", frontend_dc())

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""SLIF8's transition levels, DNL, INL and codes beyond full scale from the front end's DC transfer."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from post_frontend_dc import bits_at, point_label  # noqa: E402
+from slif import circular_levels, crossings, dnl_inl, read_table  # noqa: E402
+from slif.codes import decode8  # noqa: E402
+
+LSB = 0.003125
+CODES = 256
+RING = [f"in{j}" for j in range(32)]
+MASTERS = [f"m{j}" for j in range(32)]
+COARSE = [f"mxcc{i}" for i in range(8)]
+COARSE_INPUTS = [f"inxcc{i}" for i in range(8)]
+OVERRANGE_POINTS = [-0.8, -0.6, -0.45, -0.41, -0.39, 0.39, 0.41, 0.45, 0.6, 0.8]
+OVERRANGE_THRESHOLD = 0.4
+SPAN = 0.41
+
+
+def read_transfer(path):
+    """frontend8_dc's table on its recorded pass, from the lowest input up."""
+    table = read_table(path, ["input", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
+    start = int(np.argmin(table["input"]))
+    recorded = {name: values[start:] for name, values in table.items() if name != "input"}
+    recorded["v-sweep"] = table["input"][start:]
+    if len(recorded["v-sweep"]) < 2 or np.any(np.diff(recorded["v-sweep"]) <= 0):
+        raise SystemExit(f"{path}: the recorded pass does not rise from the lowest input")
+    return recorded
+
+
+def main():
+    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.dat"
+    table = read_transfer(record)
+    vd = table["v-sweep"]
+    print(f"read {record}: {len(vd)} points from {vd[0]:.3f} V to {vd[-1]:.3f} V")
+
+    # levels at the tracking masters and at the ring taps
+    try:
+        levels = circular_levels(vd, [table[name] for name in MASTERS], span=SPAN, lsb=LSB, code_count=CODES)
+        ring_levels = circular_levels(vd, [table[name] for name in RING], span=SPAN, lsb=LSB, code_count=CODES)
+    except ValueError as error:
+        raise SystemExit(f"transition levels: {error}")
+    result = dnl_inl(levels)
+    print(f"lsb_mv = {result.lsb * 1e3:.4f}")
+    print(f"dnl_max_lsb = {result.dnl_max:.4f}")
+    print(f"inl_max_lsb = {result.inl_max:.4f}")
+    print(f"dnl_code1_lsb = {result.dnl[0]:.4f}")
+    print(f"dnl_code254_lsb = {result.dnl[-1]:.4f}")
+    print(f"offset_lsb = {(levels[127] / LSB):.4f}")
+    ring = dnl_inl(ring_levels)
+    print(f"ring_dnl_max_lsb = {ring.dnl_max:.4f}")
+    print(f"ring_inl_max_lsb = {ring.inl_max:.4f}")
+
+    # coarse thresholds at the masters, in LSB from their codes
+    for index, name in enumerate(COARSE):
+        found = crossings(vd, table[name])
+        if len(found) != 1:
+            raise SystemExit(f"coarse comparator {index} crosses {len(found)} times")
+        print(f"coarse{index}_threshold_mv = {found[0] * 1e3:.2f}")
+
+    # code and OVR beyond full scale
+    # The expected code counts the measured levels below the point, and OVR is expected
+    # exactly outside +/-400 mV.
+    errors = 0
+    for point in OVERRANGE_POINTS:
+        if not vd[0] <= point <= vd[-1]:
+            raise SystemExit(f"the sweep does not reach {point} V")
+        decoded, overrange = decode8(bits_at(table, MASTERS, vd, point), bits_at(table, COARSE, vd, point))
+        expected = int(np.searchsorted(levels, point))
+        expected_overrange = int(abs(point) > OVERRANGE_THRESHOLD)
+        label = point_label(point)
+        print(f"code_at_{label} = {decoded}")
+        print(f"ovr_at_{label} = {overrange}")
+        errors += (decoded != expected) or (overrange != expected_overrange)
+    print(f"ovr_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()
