@@ -54,5 +54,14 @@ def short8():
     print(f"enob = {enob(result):.3f}")
 
 
+def sine8():
+    """SLIF8's 128-sample sine of 17 cycles."""
+    samples = codes(8, 128, bits=8)
+    save(samples)
+    result = sndr(samples, 17)
+    print(f"sndr_db = {result:.3f}")
+    print(f"enob = {enob(result):.3f}")
+
+
 if __name__ == "__main__":
-    {"sine": sine, "ramp": ramp, "short8": short8}[sys.argv[1]]()
+    {"sine": sine, "ramp": ramp, "short8": short8, "sine8": sine8}[sys.argv[1]]()

@@ -262,3 +262,73 @@ The plan was reviewed before design work by three passes that had no part in it,
      - major
      - Not fixed: the systematic INL at fast (0.48 LSB) must come down with the fold's shape (the pending folder rows), and the lost operating point at fast must be found (doc/notes/inl-mismatch-fast.md).
      - make mismatch_fast, recorded in doc/notes/inl-mismatch-fast.md; make model_mismatch.
+
+SLIF8
+-----
+
+The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The first cut holds every analog block as transistors at tt, encoder8 and its benches, and signoff/slif8.toml. The table keeps each finding with its fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A combiner that sums two folded signals cannot fold by two, so a four-by-two cascade loses half of its crossings.
+     - blocker
+     - Three pairs at both levels, as in the thesis: 36 stages, 12 three-times folders (folder3) on stages 300 mV apart and four three-times combiners (combiner3) with polarity (+, -, +). combiner8_dc gives 9 crossings 100.0 mV apart at tt, slow and fast on ideal stages, and frontend8_dc finds all 255 transitions on the whole front end at tt.
+     - combiner8_crossings at every corner; dnl8 and inl8 (frontend8_dc) at every corner.
+   * - S2
+     - Transitions 1 to 3 and 253 to 255 interpolate toward crossings that no stage makes.
+     - major
+     - G0, G1, G34 and G35 lie beyond full scale on the 36-tap ladder of input_core8. frontend8_dc prints the DNL of codes 1 and 254, 0.039 LSB each at tt.
+     - frontend8_dc's dnl_code1_lsb and dnl_code254_lsb at every corner.
+   * - S3
+     - CI cannot hold SLIF8's rows beside SLIF's.
+     - blocker
+     - CI runs the 32-sample sine at tt, the DC sweep and the one-combiner bench at every corner and encoder8's benches; the 128-sample sine runs in make slif8_long. SLIF8's share of the CI run is recorded in the README's run-time table.
+     - CI's wall time and CPU minutes by run in the README.
+   * - S4
+     - The coarse path leads the fine path by the fine path's load.
+     - major
+     - coarse8's outputs carry 0.49 pF MIM capacitors a side, a first estimate of the fine path's 0.85 ns more delay. Not yet measured: frontend8_ac is not built.
+     - coarse8_delay_match (pending, bench not built).
+   * - S5
+     - 60 pF of ladder decoupling leaves about 4.5 mV of dynamic tap error, not 0.8 mV.
+     - major
+     - input_core8 carries 350 pF of MIM on its 35 taps, graded toward the sink. Not yet measured: ladder8_dynamic is not built.
+     - ladder8_tap_error (pending, bench not built).
+   * - S6
+     - The matching budget left out the folders and combiners.
+     - major
+     - Open. Twice SLIF's stage gain at SLIF's 0.4 V swing cannot be reached by a degenerated quad; input_core8 reaches 3.39 (doc/notes/slif8-stage-gain.md), so the folder and combiner sizes must be set against their measured offsets. gain8_offset is not built.
+     - gain8_offset_sigma (pending, bench not built); the mismatch set of make slif8_long (not built).
+   * - S7
+     - The overrange clamp has one LSB of room with CLO and CHI at +/-400 mV.
+     - major
+     - Coarse thresholds at codes 16 and 240 as well, and a count k from -1 to 4 in encoder8, D clamped and OVR set outside 0 to 3. frontend8_dc reads D and OVR right at +/-390, +/-410, +/-450, +/-600 and +/-800 mV at tt, and encoder8_tb drives codes to twice full scale.
+     - overrange8 at every corner; encoder8_bench.
+   * - S8
+     - The clock receiver breaks 1.5 V with the clock parked at its lowest levels at 2.7 V and -20 C.
+     - major
+     - clock_buffer8 is two of SLIF's cascoded clock buffers, each driving 20 comparators. Not yet run with the clock stopped: clock8_stopped is not built.
+     - vce8_clock_stopped (pending, bench not built).
+   * - S9
+     - A vote for f5 over the raw comparator outputs lets one wrong comparator flip f5; over the corrected bits a pair costs up to 6 codes.
+     - minor
+     - encoder8 reads the fine code in the window of the 64-place ring that holds the edge, as SLIF's encoder does (R37), so f5 follows the code it reads. encoder8_tb drives every single wrong fine comparator and every adjacent pair at every code: 1 and 3 codes at most.
+     - encoder8_single_error and encoder8_pair_error; the planted fault encoder8_bubble_term.
+   * - S10
+     - The four-segment sine neither fits its time limit nor can be checked by its join rule.
+     - major
+     - Not built: make slif8_long runs the 128-sample sine whole at every corner, and the overlapping segments and their check against the whole record at tt are still to come.
+     - make slif8_long, recorded in the README.
+   * - S11
+     - The power table left the coarse quads' and the encoder's share short.
+     - minor
+     - Light coarse quads (SLIF's), 36 stages at SLIF's unit current. converter8_short draws 98.6 mW at tt from AVDD, DVDD, REFT and IREF, without the routed encoder8, which is not through the flow yet.
+     - power8 at tt.

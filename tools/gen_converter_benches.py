@@ -265,17 +265,19 @@ def control(stop, record, converter=SLIF):
     return lines
 
 
+SINE_STIMULUS = [
+    "* input: coherent sine, 17 cycles in 128 samples (26.5625 MHz), 0.78 V pp differential",
+    "* It starts at its negative peak, where the operating point converges as the ramp's does.",
+    ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
+    "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin} 0 0 -90)",
+    "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
+]
+
+
 def sine():
-    stimulus = [
-        "* input: coherent sine, 17 cycles in 128 samples (26.5625 MHz), 0.78 V pp differential",
-        "* It starts at its negative peak, where the operating point converges as the ramp's does.",
-        ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
-        "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin} 0 0 -90)",
-        "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
-    ]
     # 4 cycles of reset, 3 of latency, 128 samples and 2 spare
     stop = "685n"
-    return sources(stimulus) + control(stop, "codes.dat")
+    return sources(SINE_STIMULUS) + control(stop, "codes.dat")
 
 
 def ramp():
@@ -395,7 +397,13 @@ def converter8_short():
     return sources(stimulus, SLIF8) + control(stop, "codes.dat", SLIF8)
 
 
+def converter8_sine():
+    # 4 cycles of reset, 3 of latency, 128 samples and 2 spare, as SLIF's
+    return sources(SINE_STIMULUS, SLIF8) + control("685n", "codes.dat", SLIF8)
+
+
 if __name__ == "__main__":
+    write("converter8_sine.spice", "SLIF8 converter: coherent sine at 26.5625 MHz, 128 samples", converter8_sine())
     write("converter8_short.spice", "SLIF8 converter: coherent sine at 31.25 MHz, 32 samples", converter8_short())
     write("frontend8_dc.spice", "SLIF8 front end: DC transfer from the input to every comparator", frontend_dc(SLIF8))
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
