@@ -8,4 +8,4 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from encoder_reset import run  # noqa: E402
 
 if __name__ == "__main__":
-    run("encoder8_reset", "encoder8.sv")
+    run("encoder8_reset", "encoder8.sv", defines=["SLIF8"])

@@ -2,18 +2,16 @@
 """SLIF8 encoder testbench: every code of rtl/encoder8.sv with wrong fine comparators, shifted coarse thresholds and inputs beyond full scale."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from encoder_tb import LATENCY, read_sweep, reset_words, run_record, sweep_cases  # noqa: E402
+from encoder_tb import LATENCY, read_sweep, report, reset_words, run_record, sweep_cases  # noqa: E402
 
 COMPARATORS = 32
 CODES = 256
-SHOWN_FAILURES = 20
 
 # one simulation a record; codes beyond 0 to 255 lie outside full scale, out to twice full scale
 RECORDS = [
@@ -119,16 +117,7 @@ def main():
         single_error = max(single_error, single)
         pair_error = max(pair_error, pair)
 
-    for line in failures[:SHOWN_FAILURES]:
-        print(f"FAIL {line}")
-    if len(failures) > SHOWN_FAILURES:
-        print(f"... and {len(failures) - SHOWN_FAILURES} more")
-    print(f"words_checked = {checked}")
-    print(f"failures = {len(failures)}")
-    print(f"largest_single_error = {single_error}")
-    print(f"largest_pair_error = {pair_error}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
+    report(failures, checked, single_error, pair_error)
 
 
 if __name__ == "__main__":

@@ -29,17 +29,18 @@ def read_figures(name, output):
     return figures
 
 
-def run(name, encoder):
-    """Compile and run the reset test name around the encoder's RTL, in SIGNOFF_DIR or build/name."""
+def run(name, encoder, defines=()):
+    """Compile and run the reset test around the encoder's RTL as name, in SIGNOFF_DIR or
+    build/name, with the given macros defined."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     executable = folder / f"{name}.vvp"
 
     # compile and run
     print(f"{name} in {folder}")
-    sources = [ROOT / "benches" / f"{name}.sv", ROOT / "model" / "slif_clock.sv", ROOT / "rtl" / encoder]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(executable),
-                               *map(str, sources)], capture_output=True, text=True)
+    sources = [ROOT / "benches" / "encoder_reset.sv", ROOT / "model" / "slif_clock.sv", ROOT / "rtl" / encoder]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *[f"-D{macro}" for macro in defines], "-s",
+                               "encoder_reset", "-o", str(executable), *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode != 0:
         sys.exit(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
     try:

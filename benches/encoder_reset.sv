@@ -1,4 +1,4 @@
-// Encoder reset test
+// Encoder reset test, of encoder8 when SLIF8 is defined
 
 `timescale 1ns / 100ps
 
@@ -15,44 +15,57 @@ module encoder_reset;
   localparam int  FIRST_SHOWN = FIRST_SAMPLED + 2;
   localparam int  WORDS = 40;
 
+`ifdef SLIF8
+  localparam string NAME = "encoder8_reset";
+  localparam int    INPUTS = 40, BITS = 8;
+  localparam logic [INPUTS-1:0] SEED = 40'h15a3c7e2d9;
+`else
+  localparam string NAME = "encoder_reset";
+  localparam int    INPUTS = 21, BITS = 6;
+  localparam logic [INPUTS-1:0] SEED = 21'h15a3c7;
+`endif
+
   logic        clk;
   logic        rst_n;
-  logic [15:0] fine = 'x;
-  logic        c24 = 1'bx, c40 = 1'bx, w = 1'bx, clo = 1'bx, chi = 1'bx;
-  logic [5:0]  d;
+  logic [INPUTS-1:0] inputs = 'x;
+  logic [BITS-1:0]   d;
   logic        ovr;
-  logic [20:0] pattern = 21'h15a3c7;
+  logic [INPUTS-1:0] pattern = SEED;
   real         sampled_at;
   bit          pulsed = 1'b0;
   integer      edges_since_release = 0, valid_since_release = 0;
   integer      reads = 0, cleared_reads = 0, valid_reads = 0;
   integer      not_cleared = 0, unknown = 0, shown = 0;
 
+`ifdef SLIF8
+  encoder8 dut (.clk(clk), .rst_n(rst_n), .fine(inputs[39:8]), .coarse(inputs[7:0]), .d(d), .ovr(ovr));
+`else
   encoder dut (
-      .clk(clk), .rst_n(rst_n), .fine(fine), .c24(c24), .c40(c40), .w(w), .clo(clo), .chi(chi),
-      .d(d), .ovr(ovr)
+      .clk(clk), .rst_n(rst_n), .fine(inputs[20:5]), .c24(inputs[4]), .c40(inputs[3]), .w(inputs[2]),
+      .clo(inputs[1]), .chi(inputs[0]), .d(d), .ovr(ovr)
   );
+`endif
 
   // count the bits of D and OVR that break the word's rule
   task automatic read_word(input bit valid);
-    logic [6:0] word = {ovr, d};
+    logic [BITS:0] word = {ovr, d};
     int wrong = 0;
     reads++;
     if (valid) begin
       valid_reads++;
       valid_since_release++;
-      for (int bit_index = 0; bit_index < 7; bit_index++)
+      for (int bit_index = 0; bit_index <= BITS; bit_index++)
         if (word[bit_index] !== 1'b0 && word[bit_index] !== 1'b1) wrong++;
       unknown += wrong;
     end else begin
       cleared_reads++;
-      for (int bit_index = 0; bit_index < 7; bit_index++)
+      for (int bit_index = 0; bit_index <= BITS; bit_index++)
         if (word[bit_index] !== 1'b0) wrong++;
       not_cleared += wrong;
     end
     if (wrong > 0 && shown < 5) begin
       shown++;
-      $display("encoder_reset: D=%b OVR=%b at %.1f ns, %s", d, ovr, $realtime,
+      $display("%s: D=%b OVR=%b at %.1f ns, %s", NAME, d, ovr, $realtime,
                valid ? "unknown after the first valid word" : "not cleared before the first valid word");
     end
   endtask
@@ -66,13 +79,13 @@ module encoder_reset;
     #0 rst_n = 1'b0;
     #(CLEAR_READ_NS) read_word(1'b0);
     #(RELEASE_NS - CLEAR_READ_NS) rst_n = 1'b1;
-    $display("encoder_reset: RST_N low from 0 ns, released at %.1f ns", $realtime);
+    $display("%s: RST_N low from 0 ns, released at %.1f ns", NAME, $realtime);
 
     #(PULSE_NS - RELEASE_NS) rst_n = 1'b0;
     edges_since_release = 0;
-    $display("encoder_reset: %0d valid words after the first release, RST_N pulsed at %.1f ns",
+    $display("%s: %0d valid words after the first release, RST_N pulsed at %.1f ns", NAME,
              valid_since_release, $realtime);
-    if (valid_since_release < WORDS) $fatal(1, "encoder_reset: the pulse comes before %0d valid words", WORDS);
+    if (valid_since_release < WORDS) $fatal(1, "%s: the pulse comes before %0d valid words", NAME, WORDS);
     valid_since_release = 0;
     pulsed = 1'b1;
     #(CLEAR_READ_NS) read_word(1'b0);
@@ -95,10 +108,14 @@ module encoder_reset;
     #(PERIOD_NS / 2.0 - INPUT_LEAD_NS);
     if (rst_n === 1'b1 && edges_since_release >= FIRST_SAMPLED
         && !(sampled_at < PULSE_NS && sampled_at + 2.0 * PERIOD_NS > PULSE_NS)) begin
+`ifdef SLIF8
+      pattern = {pattern[38:0], pattern[39] ^ pattern[37] ^ pattern[20] ^ pattern[18]};
+`else
       pattern = {pattern[19:0], pattern[20] ^ pattern[18]};
-      {fine, c24, c40, w, clo, chi} = pattern;
+`endif
+      inputs = pattern;
     end else begin
-      {fine, c24, c40, w, clo, chi} = 'x;
+      inputs = 'x;
     end
 
     // read the word shown since this edge
@@ -107,7 +124,7 @@ module encoder_reset;
 
     // print the figures
     if (pulsed && valid_since_release == WORDS) begin
-      $display("encoder_reset: %0d valid words after the pulse, %0d words read, %0d of them before a first valid word",
+      $display("%s: %0d valid words after the pulse, %0d words read, %0d of them before a first valid word", NAME,
                valid_since_release, reads, cleared_reads);
       $display("words_read = %0d", reads);
       $display("cleared_words_read = %0d", cleared_reads);

@@ -270,6 +270,11 @@ def main():
     failures += sweep_failures
     checked += count
 
+    report(failures, checked, single_error, pair_error)
+
+
+def report(failures, checked, single_error, pair_error):
+    """The first failures, then the bench's figures and its CPU time with every child."""
     for line in failures[:SHOWN_FAILURES]:
         print(f"FAIL {line}")
     if len(failures) > SHOWN_FAILURES:

@@ -29,12 +29,17 @@ def save(samples):
     print(f"wrote {len(samples)} codes to {path}")
 
 
-def sine():
-    samples = codes(8, 128)
+def coherent(count, signal_bin, bits=6):
+    """A coherent sine of count samples, from sample index 8 on; print its SNDR and ENOB."""
+    samples = codes(8, count, bits=bits)
     save(samples)
-    result = sndr(samples, 17)
+    result = sndr(samples, signal_bin)
     print(f"sndr_db = {result:.3f}")
     print(f"enob = {enob(result):.3f}")
+
+
+def sine():
+    coherent(128, 17)
 
 
 def ramp():
@@ -47,20 +52,12 @@ def ramp():
 
 def short8():
     """SLIF8's 32-sample sine of 5 cycles."""
-    samples = codes(8, 32, bits=8)
-    save(samples)
-    result = sndr(samples, 5)
-    print(f"sndr_db = {result:.3f}")
-    print(f"enob = {enob(result):.3f}")
+    coherent(32, 5, bits=8)
 
 
 def sine8():
     """SLIF8's 128-sample sine of 17 cycles."""
-    samples = codes(8, 128, bits=8)
-    save(samples)
-    result = sndr(samples, 17)
-    print(f"sndr_db = {result:.3f}")
-    print(f"enob = {enob(result):.3f}")
+    coherent(128, 17, bits=8)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from post_frontend_dc import bits_at, point_label  # noqa: E402
-from slif import circular_levels, crossings, dnl_inl, read_table  # noqa: E402
+from post_frontend_dc import bits_at, overrange_errors, read_transfer  # noqa: E402
+from slif import circular_levels, crossings, dnl_inl  # noqa: E402
 from slif.codes import decode8  # noqa: E402
 
 LSB = 0.003125
@@ -19,24 +19,12 @@ MASTERS = [f"m{j}" for j in range(32)]
 COARSE = [f"mxcc{i}" for i in range(8)]
 COARSE_INPUTS = [f"inxcc{i}" for i in range(8)]
 OVERRANGE_POINTS = [-0.8, -0.6, -0.45, -0.41, -0.39, 0.39, 0.41, 0.45, 0.6, 0.8]
-OVERRANGE_THRESHOLD = 0.4
 SPAN = 0.41
-
-
-def read_transfer(path):
-    """frontend8_dc's table on its recorded pass, from the lowest input up."""
-    table = read_table(path, ["input", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
-    start = int(np.argmin(table["input"]))
-    recorded = {name: values[start:] for name, values in table.items() if name != "input"}
-    recorded["v-sweep"] = table["input"][start:]
-    if len(recorded["v-sweep"]) < 2 or np.any(np.diff(recorded["v-sweep"]) <= 0):
-        raise SystemExit(f"{path}: the recorded pass does not rise from the lowest input")
-    return recorded
 
 
 def main():
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.dat"
-    table = read_transfer(record)
+    table = read_transfer(record, (*RING, *COARSE_INPUTS, *MASTERS, *COARSE))
     vd = table["v-sweep"]
     print(f"read {record}: {len(vd)} points from {vd[0]:.3f} V to {vd[-1]:.3f} V")
 
@@ -65,20 +53,10 @@ def main():
         print(f"coarse{index}_threshold_mv = {found[0] * 1e3:.2f}")
 
     # code and OVR beyond full scale
-    # The expected code counts the measured levels below the point, and OVR is expected
-    # exactly outside +/-400 mV.
-    errors = 0
-    for point in OVERRANGE_POINTS:
-        if not vd[0] <= point <= vd[-1]:
-            raise SystemExit(f"the sweep does not reach {point} V")
-        decoded, overrange = decode8(bits_at(table, MASTERS, vd, point), bits_at(table, COARSE, vd, point))
-        expected = int(np.searchsorted(levels, point))
-        expected_overrange = int(abs(point) > OVERRANGE_THRESHOLD)
-        label = point_label(point)
-        print(f"code_at_{label} = {decoded}")
-        print(f"ovr_at_{label} = {overrange}")
-        errors += (decoded != expected) or (overrange != expected_overrange)
-    print(f"ovr_errors = {errors}")
+    def decode_point(point):
+        return decode8(bits_at(table, MASTERS, vd, point), bits_at(table, COARSE, vd, point))
+
+    print(f"ovr_errors = {overrange_errors(table, levels, OVERRANGE_POINTS, decode_point)}")
 
 
 if __name__ == "__main__":

@@ -19,10 +19,10 @@ OVERRANGE_POINTS = [-0.6, -0.45, -0.41, -0.39, 0.39, 0.41, 0.45, 0.6]
 OVERRANGE_THRESHOLD = 0.4
 
 
-def read_transfer(path):
+def read_transfer(path, columns=(*RING, *COARSE_INPUTS, *MASTERS, *COARSE)):
     """frontend_dc's table on its recorded pass, from the lowest input up, with v-sweep holding
     the differential input: every comparator's input and every master's output."""
-    table = read_table(path, ["input", *RING, *COARSE_INPUTS, *MASTERS, *COARSE])
+    table = read_table(path, ["input", *columns])
     start = int(np.argmin(table["input"]))
     recorded = {name: values[start:] for name, values in table.items() if name != "input"}
     recorded["v-sweep"] = table["input"][start:]
@@ -43,6 +43,27 @@ def bits_at(table, names, vd, point):
 def point_label(point):
     sign = "m" if point < 0 else "p"
     return f"{sign}{abs(point) * 1e3:.0f}mv"
+
+
+def overrange_errors(table, levels, points, decode_point):
+    """Print the code and OVR at every point beyond full scale and count the wrong ones.
+
+    The expected code counts the measured levels below the point, and OVR is expected
+    exactly outside +/-400 mV. decode_point(point) gives the decoded code and OVR there.
+    """
+    vd = table["v-sweep"]
+    errors = 0
+    for point in points:
+        if not vd[0] <= point <= vd[-1]:
+            raise SystemExit(f"the sweep does not reach {point} V")
+        decoded, overrange = decode_point(point)
+        expected = int(np.searchsorted(levels, point))
+        expected_overrange = int(abs(point) > OVERRANGE_THRESHOLD)
+        label = point_label(point)
+        print(f"code_at_{label} = {decoded}")
+        print(f"ovr_at_{label} = {overrange}")
+        errors += (decoded != expected) or (overrange != expected_overrange)
+    return errors
 
 
 def main():
@@ -94,22 +115,13 @@ def main():
     print(f"decode_errors = {errors}")
 
     # code and OVR beyond full scale
-    # The expected code counts the measured levels below the point, and OVR is expected
-    # exactly outside +/-400 mV. The overrange quads sit on the ladder's ends, so their
-    # thresholds follow the ladder's span, which mismatch between the ladder and the IREF
-    # resistor moves by a few percent; the thresholds are printed in LSB from the middle too.
-    overrange_errors = 0
-    for point in OVERRANGE_POINTS:
-        if not vd[0] <= point <= vd[-1]:
-            raise SystemExit(f"the sweep does not reach {point} V")
-        decoded, overrange = decode(bits_at(table, MASTERS, vd, point), *bits_at(table, COARSE, vd, point))
-        expected = int(np.searchsorted(levels, point))
-        expected_overrange = int(abs(point) > OVERRANGE_THRESHOLD)
-        label = point_label(point)
-        print(f"code_at_{label} = {decoded}")
-        print(f"ovr_at_{label} = {overrange}")
-        overrange_errors += (decoded != expected) or (overrange != expected_overrange)
-    print(f"ovr_errors = {overrange_errors}")
+    # The overrange quads sit on the ladder's ends, so their thresholds follow the ladder's
+    # span, which mismatch between the ladder and the IREF resistor moves by a few percent;
+    # the thresholds are printed in LSB from the middle too.
+    def decode_point(point):
+        return decode(bits_at(table, MASTERS, vd, point), *bits_at(table, COARSE, vd, point))
+
+    print(f"ovr_errors = {overrange_errors(table, levels, OVERRANGE_POINTS, decode_point)}")
 
 
 if __name__ == "__main__":
