@@ -49,13 +49,14 @@ xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=
 
 * VBL reference and its follower
 * The follower carries about 60 uA of the 72 stage tails' base current over its 10 uA bleed.
-* Nx=2 and 4k over it drop about 0.3 V, which keeps its VCE under 1.4 V at 2.7 V.
+* Nx=2 keeps its Vbe near SLIF's, and 8k over it drop about 0.55 V, as SLIF's 10k does at
+* 50 uA, which keeps its VCE near 1.36 V at 2.7 V and 85 C (4k left it at 1.64 V).
 * The reference's collector diode works as in the VBH loop.
 xqr2d irl irl cr2 VSS npn13G2 Nx=1 selft=0
 xqr2 cr2 VBLSENSE er2 VSS npn13G2 Nx=1 selft=0
 xrr2e er2 VSS VSS rppd w=1u l=4.35u
 xqf2 cf2 irl VBL VSS npn13G2 Nx=2 selft=0
-xrf2c AVDD cf2 VSS rppd w=1u l=15.3u
+xrf2c AVDD cf2 VSS rppd w=1u l=30.6u
 xrf2b VBL VSS VSS rppd w=1u l=76.7u
 
 * cascode base line

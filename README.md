@@ -99,13 +99,13 @@ Run the main job, every bench at the typical, slow and fast corners and the mism
 
     signoff run signoff/slif.toml
 
-The drawn input core has a configuration of its own, which runs DRC, LVS, extraction, its DC row on the extracted netlist and the planted layout fault: `signoff run signoff/input_core.toml`.
+The drawn input core has a configuration of its own, which runs DRC, LVS, extraction, its DC row on the extracted netlist and the planted layout fault: `signoff run signoff/input_core.toml`. SLIF8 has one too, `signoff run signoff/slif8.toml`, and its long records run with `make slif8_long`.
 
 Run the tests of the measurement code:
 
     make test
 
-`bash .ci/run` does all of this, as CI does, with the two configurations side by side, and prints `signoff/pending` and its own wall time.
+`bash .ci/run` does all of this, as CI does, with the three configurations side by side, and prints `signoff/pending` and its own wall time.
 
 The longer records are make targets, not part of CI, and their results are recorded in the documents they name:
 
@@ -116,6 +116,7 @@ The longer records are make targets, not part of CI, and their results are recor
 | `make model_sweep` | the model's SNDR over folder gain and linear range under the headroom limit, with mismatch and noise | doc/model.md, doc/model_sweep.csv and .png |
 | `make model_linearity` | the model's ramp histogram and SNDR from 10 to 100 MHz | doc/model.md |
 | `make plots RUN="..."` | the datasheet's curves from the run folders of a whole `signoff run` | doc/*.png |
+| `make slif8_long` | SLIF8's 128-sample sine at every corner (signoff/long/slif8_long.toml) | the README's SLIF8 section |
 
 On the present front end `make mismatch_long` found 2 of 100 samples over 0.6 LSB of peak INL (worst 0.721 LSB), none over 0.5 LSB of DNL, none with OVR wrong beyond full scale, and every operating point converged.
 
@@ -182,6 +183,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | tests/faults/encoder_output_reset.patch | the output register's reset dropped, so D and OVR are registered only on the clock | encoder_reset |
 | tests/faults/encoder_f4_single_bit.patch | f4 taken from corrected bit 15 alone and the fine code from the count of the corrected bits, as before the window of the ring | encoder_pair_error (encoder_tb) |
 | tests/faults/layout_row_order.patch | one row of every gain stage drawn as the wrong position | LVS (signoff/input_core.toml) |
+| tests/faults/encoder8_bubble_term.patch | encoder8's bubble correction without its third majority term | encoder8_bench (signoff/slif8.toml) |
 
 With the bubble fault in a scratch copy, encoder_tb reported 1,164 wrong words of 4,951, and with the f4 fault a largest pair error of 16 codes (doc/notes/encoder-f4-vote.md).
 
