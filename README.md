@@ -205,9 +205,28 @@ CLKP/CLKN --> clock_buffer8 (two of SLIF's buffers, 20 comparators each) --> com
 IREF, REFT --> bias8, ladder
 ```
 
-Every figure below is from the whole `.ci/run` of commit SLIF8RUN, on the schematics with their parallel units merged (the netlist column), except the rows of `make slif8_long`, which name their run. The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. The rows that still lack a bench stand in signoff/pending.
+Every figure below is from the whole `.ci/run` of commit 632831c, on the schematics with their parallel units merged (the netlist column), except the rows of `make slif8_long`, which name their run. The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. The rows that still lack a bench stand in signoff/pending.
 
-SLIF8TABLE
+| figure | netlist | limit (the project's own) | tt | slow | fast |
+| --- | --- | --- | --- | --- | --- |
+| ENOB, 32-sample sine of 5 cycles, 31.25 MHz (converter8_short) | merged schematics | 6.5 at tt | 6.90 | | |
+| highest npn VCE (converter8_short) | merged schematics | 1.5 V | 1.32 V | | |
+| power, AVDD, DVDD, REFT and IREF, without the routed encoder8 (converter8_short) | merged schematics | 110 mW at tt (75 mW stretch, not judged yet) | 98.6 mW | | |
+| peak DNL, levels at the masters (frontend8_dc) | merged schematics | 0.5 LSB | 0.091 LSB | 0.120 LSB | 0.079 LSB |
+| peak INL, endpoint (frontend8_dc) | merged schematics | 1.0 LSB | 0.171 LSB | 0.217 LSB | 0.211 LSB |
+| D and OVR wrong at ten points from -800 to +800 mV (frontend8_dc) | merged schematics | 0 | 0 | 0 | 0 |
+| zero crossings of one combiner, 100 mV apart (combiner8_dc) | folder3 and combiner3 on ideal stages | 9 | 9 | 9 | 9 |
+| encoder8 words wrong with ideal comparators, 1,280 checked (encoder8_tb) | RTL | 0 | 0 | | |
+| largest code error, one wrong fine comparator at any code (encoder8_tb) | RTL | 1 code | 1 | | |
+| largest code error, two adjacent wrong fine comparators at any code (encoder8_tb) | RTL | 6 codes | 3 | | |
+| D or OVR not cleared in reset, or unknown after the first valid word (encoder8_reset) | RTL in Icarus | 0 | 0 | | |
+| ENOB, 128-sample sine of 17 cycles, 26.5625 MHz (converter8_sine, `make slif8_long`, first record) | merged schematics | 7.0 at tt, 6.8 at every corner | 7.27 | 6.94 | 7.42 |
+| highest npn VCE (converter8_sine, first record) | merged schematics | 1.5 V | 1.35 V | 1.24 V | 1.64 V, missed |
+| power (converter8_sine, first record) | merged schematics | | 98.5 mW | 82.3 mW | 117.6 mW |
+
+The first record of `make slif8_long` ran on the work tree of commit 3aeeceb (`signoff sim signoff/long/slif8_long.toml converter8_sine -j 3`), in 28.5 minutes of wall time and 80.9 CPU minutes for its three corners. Its VCE at fast came from bias8's VBL follower, which now has 8k over it, and an operating point of the same deck at fast then put the highest VCE at 1.440 V, in the comparators' preamps (doc/notes/bias8-vbl-follower.md). The long sine was not rerun on the fix, so its row stays pending. The rows of the plan that have no bench yet (the ramp over all codes, the mismatch set and the gain-stage offset, the ring delay, the coarse lead, the dynamic ladder error, the bias loops, power-up, the stopped clock and the model) stand in signoff/pending as not built. The bandwidth, a row with no limit, is printed as not measured.
+
+SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matching budget assumes, because a degenerated quad with SLIF's 0.4 V swing tops out near 3.9 (doc/notes/slif8-stage-gain.md), so the folders' and combiners' sizes must be set against their measured offsets before the mismatch rows are run. The first whole converter read code 0 at every sample until encoder8's d_cosim wrapper took its 42 inputs on two ports, because Icarus carries at most 32 bits a port (doc/notes/cosim-vector-width.md).
 
 | cell | file | contents |
 | --- | --- | --- |
