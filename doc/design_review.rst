@@ -290,7 +290,7 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The firs
    * - S3
      - CI cannot hold SLIF8's rows beside SLIF's.
      - blocker
-     - CI runs the 32-sample sine at tt, the DC sweep and the one-combiner bench at every corner and encoder8's benches; the 128-sample sine runs in make slif8_long. SLIF8's share of the CI run is recorded in the README's run-time table.
+     - CI runs the 32-sample sine at tt, the DC sweep and the one-combiner bench at every corner and encoder8's benches; the 128-sample sine runs in make slif8_long. SLIF8's sign-off runs on two cores beside SLIF's; in the CI run of commit ac92d06 its runs took 16.1 CPU minutes (about 31 on the budget's machine, against 60), its longest 7.5, and the whole run 2,408 s (about 78 minutes there, against 85).
      - CI's wall time and CPU minutes by run in the README.
    * - S4
      - The coarse path leads the fine path by the fine path's load.

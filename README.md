@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clone (Run time), each bench once a corner and the mismatch samples at tt. The netlist column says what the figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists (doc/model.md). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so the netlist column here and the Testbenches table say which netlist each bench really simulates. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own. The datasheet (doc/datasheet.md) holds the same table with the ports, timing, power-up rules and curves.
+Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clone, each bench once a corner and the mismatch samples at tt, and the run of commit ac92d06 (Run time) gave every one of them again. The netlist column says what the figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists (doc/model.md). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so the netlist column here and the Testbenches table say which netlist each bench really simulates. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own. The datasheet (doc/datasheet.md) holds the same table with the ports, timing, power-up rules and curves.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -205,7 +205,7 @@ CLKP/CLKN --> clock_buffer8 (two of SLIF's buffers, 20 comparators each) --> com
 IREF, REFT --> bias8, ladder
 ```
 
-Every figure below is from the whole `.ci/run` of commit 632831c, on the schematics with their parallel units merged (the netlist column), except the rows of `make slif8_long`, which name their run. The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. The rows that still lack a bench stand in signoff/pending.
+Every figure below is from the whole `.ci/run` of commit ac92d06, on the schematics with their parallel units merged (the netlist column), except the rows of `make slif8_long`, which name their run. The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. The rows that still lack a bench stand in signoff/pending.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -251,38 +251,41 @@ The benches are written by SLIF's generators made to take the converter's size (
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit ad08584 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. `tools/cpu_sampler.py` samples every simulator process from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit ac92d06 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. The three configurations run side by side, and SLIF8's on two cores (`signoff run -j 2`), the two that SLIF's six converter runs leave. `tools/cpu_sampler.py` samples every simulator process from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.7 | 3.7 | 2.9 | 45.9 in 20 | 55.2 |
-| slif | converter_ramp | 11.4 | 11.5 | 10.8 |  | 33.7 |
-| slif | converter_sine | 11.2 | 11.6 | 10.6 |  | 33.4 |
-| slif | gain_offset |  |  |  | 12.2 in 30 | 12.2 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.3 in 14 | 9.3 |
-| slif | clock_stopped | 0.7 | 0.7 | 0.6 | 3.9 in 6 | 5.9 |
-| slif | model | 1.4 | 1.7 | 1.6 |  | 4.7 |
-| slif, fault ring_segment_length | model | 1.7 | 1.6 | 1.4 |  | 4.7 |
-| slif | powerup | 1.6 | 1.6 | 1.4 |  | 4.6 |
-| slif | clock_buffer | 0.4 | 0.4 | 0.6 | 2.7 in 6 | 4.1 |
-| slif | frontend_noise | 1.0 | 0.8 | 1.6 |  | 3.4 |
-| slif | bias_loop | 1.1 | 0.4 | 1.1 |  | 2.6 |
-| slif | stage_headroom | 0.2 | 0.3 | 0.2 | 1.7 in 6 | 2.4 |
-| input_core | input_core_dc | 0.5 | 0.7 | 0.7 |  | 1.9 |
-| slif | ring_delay | 0.4 | 0.6 | 0.8 |  | 1.8 |
+| slif | frontend_dc | 2.2 | 3.2 | 2.4 | 45.8 in 20 | 53.6 |
+| slif | converter_sine | 11.3 | 11.3 | 10.9 |  | 33.5 |
+| slif | converter_ramp | 10.8 | 11.2 | 11.1 |  | 33.1 |
+| slif | gain_offset |  |  |  | 12.6 in 30 | 12.6 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.0 in 15 | 9.0 |
+| slif8 | frontend8_dc | 2.2 | 4.2 | 1.9 |  | 8.3 |
+| slif8 | converter8_short | 7.5 |  |  |  | 7.5 |
+| slif | clock_stopped | 0.7 | 0.6 | 0.6 | 3.4 in 6 | 5.3 |
+| slif | powerup | 1.4 | 1.4 | 1.5 |  | 4.3 |
+| slif | model | 1.6 | 1.5 | 1.2 |  | 4.3 |
+| slif | clock_buffer | 0.4 | 0.4 | 0.5 | 2.5 in 6 | 3.8 |
+| slif, fault ring_segment_length | model | 1.1 | 1.0 | 1.2 |  | 3.3 |
+| slif | frontend_noise | 0.9 | 0.7 | 1.4 |  | 3.0 |
+| slif | bias_loop | 1.1 | 0.5 | 1.2 |  | 2.8 |
+| slif | stage_headroom | 0.2 | 0.3 | 0.1 | 1.4 in 6 | 2.0 |
+| input_core | input_core_dc | 0.5 | 0.6 | 0.5 |  | 1.6 |
+| slif | ring_delay | 0.4 | 0.4 | 0.7 |  | 1.5 |
 | slif | frontend_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.4 | 0.5 | 0.4 |  | 1.3 |
-| slif | comparator | 0.4 | 0.4 | 0.4 |  | 1.2 |
-| slif | folder_knee | 0.2 | 0.6 | 0.1 |  | 0.9 |
-| slif | ladder_dynamic | 0.2 | 0.1 | 0.1 |  | 0.4 |
+| slif | comparator | 0.5 | 0.5 | 0.4 |  | 1.4 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.4 | 0.4 | 0.4 |  | 1.2 |
+| slif | folder_knee | 0.1 | 0.6 | 0.1 |  | 0.8 |
+| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif | ladder_dynamic | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
 | slif | encoder_tb | 0.1 |  |  |  | 0.1 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.0 in 15 | 0.0 |
-| slif | comparator_offset |  |  |  | 0.0 in 15 | 0.0 |
+| slif | folder_offset |  |  |  | 0.0 in 14 | 0.0 |
+| slif | comparator_offset |  |  |  | 0.0 in 13 | 0.0 |
 
-185.5 CPU minutes sampled in all
+195.3 CPU minutes sampled in all
 
-CI took 2,349 s of wall time and 216.9 CPU minutes (`times` of the job, every process it waited for included). CI's budget, 80 minutes and 440 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 76 minutes and 419 CPU minutes there, within the budget. The sampler's sum (185.5 CPU minutes) is lower than `times`, because it misses runs under 3 s and the processes between samples. ladder_offset's runs (about 0.2 s each) and encoder_reset read as none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` (5 to 6.5 minutes in the runs of doc/notes/ci-history.md) and signoff's preparation of the input-core cells before the benches that need them.
+CI took 2,408 s of wall time and 228.5 CPU minutes (`times` of the job, every process it waited for included), and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught, and exit 0. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 78 minutes and 441 CPU minutes there. SLIF8's runs took 16.1 CPU minutes by the sampler (about 31 scaled), and its longest run, converter8_short, 7.5 CPU minutes against SLIF's 11 to 13 a converter run. ladder_offset's runs (about 0.2 s each) and the encoders' Icarus runs read as none or nearly none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` (5 to 6.5 minutes in the runs of doc/notes/ci-history.md) and signoff's preparation of the input-core cells before the benches that need them.
 
-The earlier CI runs, and the levers tried on the run time, are in doc/notes/ci-history.md. The benches integrate by Gear (doc/notes/gear-timestep.md), and the transient benches hold the step study's options and step pacer (doc/notes/transient-step-study.md).
+The run of commit 632831c, the same circuit with SLIF8's sign-off on every core, took 2,648 s and 261.4 CPU minutes (about 85 minutes scaled) and ended with SIGNOFF FAIL for slif8, because a pending row stood under SLIF8's bandwidth row, which has no limit and only makes a note. Its figures were the same. The earlier CI runs, and the levers tried on the run time, are in doc/notes/ci-history.md. The benches integrate by Gear (doc/notes/gear-timestep.md), and the transient benches hold the step study's options and step pacer (doc/notes/transient-step-study.md).
