@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from post_frontend_dc import bits_at, overrange_errors, read_transfer  # noqa: E402
-from slif import circular_levels, crossings, dnl_inl  # noqa: E402
+from post_frontend_dc import bits_at, overrange_errors, print_linearity, read_transfer  # noqa: E402
+from slif import circular_levels, crossings  # noqa: E402
 from slif.codes import decode8  # noqa: E402
 
 LSB = 0.003125
@@ -34,16 +34,7 @@ def main():
         ring_levels = circular_levels(vd, [table[name] for name in RING], span=SPAN, lsb=LSB, code_count=CODES)
     except ValueError as error:
         raise SystemExit(f"transition levels: {error}")
-    result = dnl_inl(levels)
-    print(f"lsb_mv = {result.lsb * 1e3:.4f}")
-    print(f"dnl_max_lsb = {result.dnl_max:.4f}")
-    print(f"inl_max_lsb = {result.inl_max:.4f}")
-    print(f"dnl_code1_lsb = {result.dnl[0]:.4f}")
-    print(f"dnl_code254_lsb = {result.dnl[-1]:.4f}")
-    print(f"offset_lsb = {(levels[127] / LSB):.4f}")
-    ring = dnl_inl(ring_levels)
-    print(f"ring_dnl_max_lsb = {ring.dnl_max:.4f}")
-    print(f"ring_inl_max_lsb = {ring.inl_max:.4f}")
+    print_linearity(levels, ring_levels, LSB)
 
     # coarse thresholds at the masters, in LSB from their codes
     for index, name in enumerate(COARSE):

@@ -45,6 +45,24 @@ def point_label(point):
     return f"{sign}{abs(point) * 1e3:.0f}mv"
 
 
+def print_linearity(levels, ring_levels, ideal_lsb):
+    """Print the DNL and INL at the masters, with the end codes' DNL and the middle level's
+    offset, and at the ring taps, which leave out the comparators' own offsets; return the
+    masters' linearity."""
+    result = dnl_inl(levels)
+    last = len(levels) - 1
+    print(f"lsb_mv = {result.lsb * 1e3:.4f}")
+    print(f"dnl_max_lsb = {result.dnl_max:.4f}")
+    print(f"inl_max_lsb = {result.inl_max:.4f}")
+    print(f"dnl_code1_lsb = {result.dnl[0]:.4f}")
+    print(f"dnl_code{last}_lsb = {result.dnl[-1]:.4f}")
+    print(f"offset_lsb = {(levels[len(levels) // 2] / ideal_lsb):.4f}")
+    ring = dnl_inl(ring_levels)
+    print(f"ring_dnl_max_lsb = {ring.dnl_max:.4f}")
+    print(f"ring_inl_max_lsb = {ring.inl_max:.4f}")
+    return result
+
+
 def overrange_errors(table, levels, points, decode_point):
     """Print the code and OVR at every point beyond full scale and count the wrong ones.
 
@@ -78,18 +96,7 @@ def main():
         ring_levels = circular_levels(vd, [table[name] for name in RING])
     except ValueError as error:
         raise SystemExit(f"transition levels: {error}")
-    result = dnl_inl(levels)
-    print(f"lsb_mv = {result.lsb * 1e3:.4f}")
-    print(f"dnl_max_lsb = {result.dnl_max:.4f}")
-    print(f"inl_max_lsb = {result.inl_max:.4f}")
-    print(f"dnl_code1_lsb = {result.dnl[0]:.4f}")
-    print(f"dnl_code62_lsb = {result.dnl[-1]:.4f}")
-    print(f"offset_lsb = {(levels[31] / IDEAL_LSB):.4f}")
-
-    # levels at the ring taps, without the comparators' offsets
-    ring = dnl_inl(ring_levels)
-    print(f"ring_dnl_max_lsb = {ring.dnl_max:.4f}")
-    print(f"ring_inl_max_lsb = {ring.inl_max:.4f}")
+    result = print_linearity(levels, ring_levels, IDEAL_LSB)
     comparator_shift = (levels - ring_levels) / result.lsb
     print(f"comparator_shift_max_lsb = {np.max(np.abs(comparator_shift)):.4f}")
     print(f"comparator_shift_sigma_lsb = {np.std(comparator_shift):.4f}")

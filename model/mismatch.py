@@ -1,11 +1,12 @@
 """Seeded mismatch draws and comparator noise for the model."""
 
-import json
 from pathlib import Path
 
 import numpy as np
 
 from slif import crossings
+
+from model import parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGMAS = ROOT / "model" / "parameters" / "mismatch.json"
@@ -15,12 +16,7 @@ NOISE_BAND = (100e6 - 1e6) / 100e6
 
 
 def load_sigmas(path=SIGMAS):
-    try:
-        sigmas = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such sigma file") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not a sigma file ({error})") from None
+    sigmas = parameters.read_json(path, "sigma")
     needed = ["stage_offset_v", "folder_offset_v", "comparator_offset_v", "ladder_segment_v", "input_noise_v"]
     missing = [name for name in needed if name not in sigmas]
     if missing:

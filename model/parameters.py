@@ -112,14 +112,20 @@ def save(params, path):
     Path(path).write_text(json.dumps(params, indent=1) + "\n")
 
 
-def load(path):
+def read_json(path, kind):
+    """The object that a JSON file of the named kind holds, or ValueError."""
     try:
-        params = json.loads(Path(path).read_text())
+        content = json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise ValueError(f"{path}: no such parameter file") from None
+        raise ValueError(f"{path}: no such {kind} file") from None
     except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not a parameter file ({error})") from None
-    if not isinstance(params, dict):
-        raise ValueError(f"{path}: not a parameter file")
+        raise ValueError(f"{path}: not a {kind} file ({error})") from None
+    if not isinstance(content, dict):
+        raise ValueError(f"{path}: not a {kind} file")
+    return content
+
+
+def load(path):
+    params = read_json(path, "parameter")
     check(params)
     return params
