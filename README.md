@@ -224,7 +224,7 @@ Every figure below is from the whole `.ci/run` of commit ac92d06, on the schemat
 | highest npn VCE (converter8_sine, first record) | merged schematics | 1.5 V | 1.35 V | 1.24 V | 1.64 V, missed |
 | power (converter8_sine, first record) | merged schematics | | 98.5 mW | 82.3 mW | 117.6 mW |
 
-The first record of `make slif8_long` ran on the work tree of commit 3aeeceb (`signoff sim signoff/long/slif8_long.toml converter8_sine -j 3`), in 28.5 minutes of wall time and 80.9 CPU minutes for its three corners. Its VCE at fast came from bias8's VBL follower, which now has 8k over it, and an operating point of the same deck at fast then put the highest VCE at 1.440 V, in the comparators' preamps (doc/notes/bias8-vbl-follower.md). The long sine was not rerun on the fix, so its row stays pending. None of SLIF8's transient figures (converter8_short and converter8_sine) has been run against tighter step control yet, so they are not shown converged in time step; SLIF8's decks take SLIF's step options and pacer. The rows of the plan that have no bench yet (the ramp over all codes, the mismatch set and the gain-stage offset, the ring delay, the coarse lead, the dynamic ladder error, the bias loops, power-up, the stopped clock and the model) stand in signoff/pending as not built. The bandwidth, a row with no limit, is printed as not measured.
+The first record of `make slif8_long` ran on the work tree of commit 3aeeceb (`signoff sim signoff/long/slif8_long.toml converter8_sine -j 3`), in 28.5 minutes of wall time and 80.9 CPU minutes for its three corners. Its VCE at fast came from bias8's VBL follower, which now has 8k over it, and an operating point of the same deck at fast then put the highest VCE at 1.440 V, in the comparators' preamps (doc/notes/bias8-vbl-follower.md). The long sine was not rerun on the fix, so its row stays pending. converter8_short's deck of the CI run of commit ac92d06, run again by hand with trtol = 0.5, gave the same 32 codes and 1.31923 V against 1.31917 V of VCE, so its figures are converged in time step. The long sine's figures were not checked against tighter step control. SLIF8's decks take SLIF's step options and pacer. The rows of the plan that have no bench yet (the ramp over all codes, the mismatch set and the gain-stage offset, the ring delay, the coarse lead, the dynamic ladder error, the bias loops, power-up, the stopped clock and the model) stand in signoff/pending as not built. The bandwidth, a row with no limit, is printed as not measured.
 
 SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matching budget assumes, because a degenerated quad with SLIF's 0.4 V swing tops out near 3.9 (doc/notes/slif8-stage-gain.md), so the folders' and combiners' sizes must be set against their measured offsets before the mismatch rows are run. The first whole converter read code 0 at every sample until encoder8's d_cosim wrapper took its 42 inputs on two ports, because Icarus carries at most 32 bits a port (doc/notes/cosim-vector-width.md).
 
