@@ -88,10 +88,19 @@ mismatch_fast: build
 	signoff sim signoff/slif.toml frontend_dc --corner fast --samples 20 --out build/mismatch_fast
 	python3 tools/mismatch_long.py build/mismatch_fast --frontend-only
 
-# SLIF8's long records (not part of CI): the 128-sample sine at every corner
-.PHONY: slif8_long
-slif8_long: build
-	signoff sim signoff/long/slif8_long.toml converter8_sine -j 3 --out build/slif8_long
+# SLIF8's long records (not part of CI), each part in a folder of its own under build/slif8_long
+# the 128-sample sine and the ramp over all codes at every corner, in overlapping segments
+SEGMENT_WORKERS ?= 4
+.PHONY: slif8_long slif8_records slif8_join
+slif8_long: slif8_records
+
+slif8_records: netlists cosim
+	SEGMENT_WORKERS=$(SEGMENT_WORKERS) signoff sim signoff/long/slif8_long.toml converter8_sine converter8_ramp -j 2 --out build/slif8_long/records
+
+# the 128-sample sine run whole at tt, against the joined record of slif8_records
+slif8_join: netlists cosim
+	signoff sim signoff/long/slif8_long.toml converter8_sine_whole --corner tt --out build/slif8_join
+	python3 tools/join_check.py build/slif8_long/records/spec/values.csv build/slif8_join/spec/values.csv
 
 # route the encoder with the stock OpenROAD flow, and draw its layout
 flow:

@@ -7,15 +7,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from gen_converter_benches import SINE8_WHOLE  # noqa: E402
 from slif import enob, missing_codes, read_table, sample_codes, sndr  # noqa: E402
 
 PERIOD = 5e-9
 
 
-def codes(first, count, bits=6):
+def codes(first, count, bits=6, folder=None):
     """Sample D in the middle of every output period, from sample index first on."""
     names = [f"v(d{bit})" for bit in range(bits)]
-    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.dat"
+    record = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "codes.dat"
     table = read_table(record, ["time", *names])
     print(f"read {record}: {len(table['time'])} time points")
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
@@ -23,15 +25,15 @@ def codes(first, count, bits=6):
     return sample_codes(table["time"], [table[name] for name in names], (first + 1) * PERIOD, PERIOD, count, dvdd / 2)
 
 
-def save(samples):
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "sampled_codes.txt"
+def save(samples, folder=None):
+    path = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "sampled_codes.txt"
     path.write_text("\n".join(str(code) for code in samples) + "\n")
     print(f"wrote {len(samples)} codes to {path}")
 
 
-def coherent(count, signal_bin, bits=6):
-    """A coherent sine of count samples, from sample index 8 on; print its SNDR and ENOB."""
-    samples = codes(8, count, bits=bits)
+def coherent(count, signal_bin, bits=6, first=8):
+    """A coherent sine of count samples, from sample index first on; print its SNDR and ENOB."""
+    samples = codes(first, count, bits=bits)
     save(samples)
     result = sndr(samples, signal_bin)
     print(f"sndr_db = {result:.3f}")
@@ -56,8 +58,8 @@ def short8():
 
 
 def sine8():
-    """SLIF8's 128-sample sine of 17 cycles."""
-    coherent(128, 17, bits=8)
+    """SLIF8's 128-sample sine of 17 cycles, read after the segments' warm-up."""
+    coherent(128, 17, bits=8, first=SINE8_WHOLE.first_read)
 
 
 if __name__ == "__main__":

@@ -397,13 +397,94 @@ def converter8_short():
     return sources(stimulus, SLIF8) + control(stop, "codes.dat", SLIF8)
 
 
+@dataclass(frozen=True)
+class Segmented:
+    """A long record that runs as segments side by side, each from its own operating point and
+    reset. Segment k reads stride + overlap samples from record sample k x stride on, so its
+    last overlap samples are the next segment's first. A circular record's last segment
+    overlaps the first, and a ramp's last segment adds its overlap to the record.
+
+    Codes are read from sample index 8 + warmup on, after 4 cycles of reset, 3 of latency and
+    the warm-up, because the converter settles within about 11 cycles of its clock's start
+    (doc/notes/slif8-segments.md).
+    """
+    deck: str
+    segments: int
+    stride: int
+    circular: bool
+    overlap: int = 4
+    warmup: int = 8
+
+    @property
+    def read(self):
+        return self.stride + self.overlap
+
+    @property
+    def first_read(self):
+        return 8 + self.warmup
+
+    @property
+    def stop(self):
+        # one spare cycle after the last sample read, as the short sine
+        return f"{(self.first_read + self.read + 1) * 5}n"
+
+
+# 128 samples in 4 segments of 32, the same sine run whole, and a ramp of 532 samples in 8 of 66
+SINE8_SEGMENTS = Segmented("converter8_sine_segment.spice", segments=4, stride=32, circular=True)
+SINE8_WHOLE = Segmented("converter8_sine.spice", segments=1, stride=128, circular=True, overlap=0)
+RAMP8_SEGMENTS = Segmented("converter8_ramp_segment.spice", segments=8, stride=66, circular=False)
+FIRST_LINE = ".param first = 0"
+
+
+def sine8_stimulus():
+    return [
+        "* input: coherent sine, 17 cycles in 128 samples (26.5625 MHz), 0.78 V pp differential,",
+        "* advanced by first samples, so that a segment's samples are the record's from sample",
+        "* first on",
+        "* The operating point failed at a balanced input in one segment of four, and converged in",
+        "* another only by true gmin stepping. Every run therefore starts at the negative peak, where",
+        "* the short sine's operating point converges, and blends into its own part of the sine over",
+        "* the first two cycles of reset.",
+        ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
+        FIRST_LINE,
+        "* phase in turns, a quarter turn early to start at the negative peak",
+        ".param phase = {cycles * first / samples - 0.25} lead = {2 * tclk}",
+        "bvd vd 0 v = amplitude * (time < lead ? (1 - cos(pi * time / lead)) / 2 * sin(2 * pi * (fin * time + phase))"
+        " - (1 + cos(pi * time / lead)) / 2 : sin(2 * pi * (fin * time + phase)))",
+        "einp inp_s 0 vol='vcm + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+    ]
+
+
 def converter8_sine():
-    # 4 cycles of reset, 3 of latency, 128 samples and 2 spare, as SLIF's
-    return sources(SINE_STIMULUS, SLIF8) + control("685n", "codes.dat", SLIF8)
+    return sources(sine8_stimulus(), SLIF8) + control(SINE8_WHOLE.stop, "codes.dat", SLIF8)
+
+
+def converter8_sine_segment():
+    return sources(sine8_stimulus(), SLIF8) + control(SINE8_SEGMENTS.stop, "codes.dat", SLIF8)
+
+
+def converter8_ramp_segment():
+    stimulus = [
+        "* input: ramp of 0.5 LSB (1.5625 mV) a sample, advanced by first samples, so that the",
+        "* record's samples 0 to 531 read about -0.416 V to +0.414 V",
+        "* The DNL rows hold every code at least 0.5 LSB wide, so a step of 0.5 LSB cannot skip one.",
+        "* Every segment starts at the bottom of the ramp, where the operating point converges, and",
+        "* joins its own part of the ramp over the first two cycles of reset.",
+        ".param step = 1.5625m start = -0.435",
+        FIRST_LINE,
+        f".param stop_time = {RAMP8_SEGMENTS.stop} lead = {{2 * tclk}}",
+        ".param joined = {start + (first + 2) * step} high = {start + (first + stop_time / tclk) * step}",
+        "vinp inp_s 0 pwl(0 {vcm + start / 2} {lead} {vcm + joined / 2} {stop_time} {vcm + high / 2})",
+        "vinn inn_s 0 pwl(0 {vcm - start / 2} {lead} {vcm - joined / 2} {stop_time} {vcm - high / 2})",
+    ]
+    return sources(stimulus, SLIF8) + control(RAMP8_SEGMENTS.stop, "codes.dat", SLIF8)
 
 
 if __name__ == "__main__":
     write("converter8_sine.spice", "SLIF8 converter: coherent sine at 26.5625 MHz, 128 samples", converter8_sine())
+    write(SINE8_SEGMENTS.deck, "SLIF8 converter: one segment of the coherent sine at 26.5625 MHz", converter8_sine_segment())
+    write(RAMP8_SEGMENTS.deck, "SLIF8 converter: one segment of the ramp over all codes", converter8_ramp_segment())
     write("converter8_short.spice", "SLIF8 converter: coherent sine at 31.25 MHz, 32 samples", converter8_short())
     write("frontend8_dc.spice", "SLIF8 front end: DC transfer from the input to every comparator", frontend_dc(SLIF8))
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
