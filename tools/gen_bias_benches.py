@@ -1,51 +1,82 @@
 #!/usr/bin/env python3
-"""Write the bias loop, power-up and stopped-clock benches."""
+"""Write the bias loop, power-up and stopped-clock benches of SLIF and SLIF8."""
 from pathlib import Path
 
-from gen_converter_benches import FINE, PORTS, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy, write
+from gen_converter_benches import SLIF, SLIF8, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy, write
 from npn_pairs import unique_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOPS = ["vbh", "vbl"]
 
 
-def probed_top():
-    """The top level as a subcircuit slif_probed, with each reference base on a port of its own."""
-    bias = "xbias IREF vbh vbhsense vbl vblsense vcas AVDD VSS bias"
-    return top_copy("slif_probed", [f"{loop}sense" for loop in LOOPS], {"xbias": lambda words: bias})
+def probed_top(converter=SLIF):
+    """The top level as a subcircuit TOP_probed, with each reference base on a port of its own."""
+    def bias(words):
+        return f"xbias IREF vbh vbhsense vbl vblsense vcas AVDD VSS {words[-1]}"
+    return top_copy(f"{converter.top}_probed", [f"{loop}sense" for loop in LOOPS], {"xbias": bias}, converter)
 
 
-def references(clock):
+def encoder_loads(converter):
     return [
-        *supplies(),
-        *clock,
-        "rclkp clkp_s clkp 50",
-        "rclkn clkn_s clkn 50",
-        "",
-        "* input at mid-scale through 50 ohm a side",
-        "vinp inp_s 0 {vcm}",
-        "vinn inn_s 0 {vcm}",
-        "rinp inp_s vinp 50",
-        "rinn inn_s vinn 50",
-        "",
         "* encoder inputs and their wiring",
-        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w", "clo", "chi"]],
+        *[f"c{node} {node} 0 10f" for node in [*converter.fine, *converter.coarse]],
         "cdclk dclk 0 50f",
     ]
 
 
-def bias_loop():
+def converter_instance(converter, extra_ports=(), cell=None):
+    ports = [*converter.ports, *extra_ports]
+    return "xslif " + " ".join(ports) + f" {cell or converter.top}"
+
+
+MID_SCALE = [
+    "* input at mid-scale through 50 ohm a side",
+    "vinp inp_s 0 {vcm}",
+    "vinn inn_s 0 {vcm}",
+]
+
+
+def mid_code(converter):
+    """The input half an LSB above mid-scale, at the middle of the code above the middle transition."""
+    half_lsb = 0.8 / 2 ** converter.bits / 2
+    code = 2 ** (converter.bits - 1)
+    return [
+        f"* input at the middle of code {code}, half an LSB above mid-scale, through 50 ohm a side",
+        "* With the input at mid-scale a fine comparator sits exactly at its threshold, and the",
+        "* operating point with the slave latches held by .ic failed at tt by every fallback",
+        "* (doc/notes/clock8-stopped-operating-point.md).",
+        f"vinp inp_s 0 {{vcm + {half_lsb / 2:g}}}",
+        f"vinn inn_s 0 {{vcm - {half_lsb / 2:g}}}",
+    ]
+
+
+def references(clock, converter=SLIF, stimulus=MID_SCALE):
+    return [
+        *supplies(converter=converter),
+        *clock,
+        "rclkp clkp_s clkp 50",
+        "rclkn clkn_s clkn 50",
+        "",
+        *stimulus,
+        "rinp inp_s vinp 50",
+        "rinn inn_s vinn 50",
+        "",
+        *encoder_loads(converter),
+    ]
+
+
+def bias_loop(converter=SLIF):
     lines = references([
         "* clock held with CLKP low, so every master tracks",
         "vclkp clkp_s 0 1.45",
         "vclkn clkn_s 0 1.75",
-    ])
+    ], converter)
     lines += [
         "",
         "* converter with its reference bases brought out",
-        ".include ../spice/slif.spice",
-        *probed_top(),
-        "xslif " + " ".join(PORTS) + " " + " ".join(f"{loop}_sense" for loop in LOOPS) + " slif_probed",
+        f".include ../spice/{converter.top}.spice",
+        *probed_top(converter),
+        converter_instance(converter, [f"{loop}_sense" for loop in LOOPS], f"{converter.top}_probed"),
         "",
         "* loop probes, a series source and a shunt current at each reference base",
     ]
@@ -57,8 +88,8 @@ def bias_loop():
         "* so it is no loop of its own.",
         "* With the receiver's 0.25 V swing every ac operating point at tt failed until each slave",
         "* latch got a state and the ladder taps their nominal levels as the starting guess.",
-        *slave_holds(".nodeset"),
-        tap_levels(),
+        *slave_holds(".nodeset", converter=converter),
+        tap_levels(converter=converter),
         ".option klu",
         ".save " + " ".join(f"v({loop}_sense) i(vprobe_{loop})" for loop in LOOPS),
         ".control",
@@ -126,31 +157,31 @@ def clock_pwl(pin):
     return "pwl(" + " ".join(points) + ")"
 
 
-def clock_stopped():
-    pairs = unique_pairs("slif", "xslif", PORTS)
+def clock_stopped(converter=SLIF):
+    pairs = unique_pairs(converter.top, "xslif", converter.ports)
     lines = references([
         "* clock pins, held at each pair of allowed levels in turn",
         f"vclkp clkp_s 0 {clock_pwl(0)}",
         f"vclkn clkn_s 0 {clock_pwl(1)}",
-    ])
+    ], converter, MID_SCALE if converter == SLIF else mid_code(converter))
     lines += [
         "",
         "* converter",
-        ".include ../spice/slif.spice",
-        "xslif " + " ".join(PORTS) + " slif",
+        f".include ../spice/{converter.top}.spice",
+        converter_instance(converter),
         "",
         "* With CLKP low every slave latch holds and has a metastable DC solution as well as its",
         "* two stable ones. As in the converter benches, .ic without uic holds each slave in one",
         "* stable state for the operating point alone. A DC sweep through the nine states failed",
         "* at some of them at tt and fast; in a slow transient each latch settles as it would",
         "* when a clock stops (doc/notes/clock-stopped-sweep.md).",
-        *slave_holds(),
+        *slave_holds(converter=converter),
         "* With the receiver's 0.25 V swing the operating point at fast failed until the ladder",
         "* taps were given their nominal levels as the starting guess, as in frontend_dc.",
-        tap_levels(),
+        tap_levels(converter=converter),
         "* With the cascoded receiver it failed again at fast, and converged once the clock buffer",
         "* also started at its levels for the first state, CLKP low and CLKN high.",
-        clock_held_levels(),
+        clock_held_levels(converter=converter),
         "",
         "* With the default trtol the step doubled from 4 to 34 ps through the instant after a move",
         "* at which every master regenerates at once, and at fast Newton then failed from a point",
@@ -210,7 +241,7 @@ def smooth_min(a, b):
     return f"({b} - 0.02 * ln(1 + exp(({b} - ({a})) / 0.02)))"
 
 
-def powerup_sources(events):
+def powerup_sources(events, converter=SLIF):
     headroom = smooth_min("v(avdd) - 0.2", "{reft}")
     return [
         "* supplies",
@@ -233,7 +264,7 @@ def powerup_sources(events):
         "riref iref 0 100meg",
         "",
         "* REFT from the receiver's buffer on AVDD, 0.2 V below AVDD at most, through 2 ohm",
-        ".param reft = 1.6375 vcm = {reft - 0.1875}",
+        converter.reft,
         f"breft reft_s 0 v = v(reft_on) * 0.02 * ln(1 + exp({headroom} / 0.02))",
         "rreft reft_s reft 2",
         "",
@@ -248,13 +279,11 @@ def powerup_sources(events):
         "rinp inp_s vinp 50",
         "rinn inn_s vinn 50",
         "",
-        "* encoder inputs and their wiring",
-        *[f"c{node} {node} 0 10f" for node in [*FINE, "c24", "c40", "w", "clo", "chi"]],
-        "cdclk dclk 0 50f",
+        *encoder_loads(converter),
         "",
         "* converter",
-        ".include ../spice/slif.spice",
-        "xslif " + " ".join(PORTS) + " slif",
+        f".include ../spice/{converter.top}.spice",
+        converter_instance(converter),
     ]
 
 
@@ -317,10 +346,10 @@ def schedule():
     return starts, events, round(time, 3)
 
 
-def powerup():
-    pairs = unique_pairs("slif", "xslif", PORTS)
+def powerup(converter=SLIF):
+    pairs = unique_pairs(converter.top, "xslif", converter.ports)
     starts, events, stop = schedule()
-    lines = powerup_sources(events)
+    lines = powerup_sources(events, converter)
     lines += [
         "",
         "* The supplies ramp over microseconds, far slower than any bias node settles. Steps",
@@ -369,8 +398,16 @@ def saves(pairs, extra):
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
+# each deck's file, title, generator and converter
+DECKS = [
+    ("bias_loop.spice", "SLIF bias reference loops: loop gain and phase margin", bias_loop, SLIF),
+    ("powerup.spice", "SLIF power-up and power-down in every allowed order", powerup, SLIF),
+    ("clock_stopped.spice", "SLIF with the clock stopped and parked", clock_stopped, SLIF),
+    ("bias8_loop.spice", "SLIF8 bias reference loops: loop gain and phase margin", bias_loop, SLIF8),
+    ("powerup8.spice", "SLIF8 power-up and power-down in every allowed order", powerup, SLIF8),
+    ("clock8_stopped.spice", "SLIF8 with the clock stopped and parked", clock_stopped, SLIF8),
+]
+
 if __name__ == "__main__":
-    generator = "tools/gen_bias_benches.py"
-    write("bias_loop.spice", "SLIF bias reference loops: loop gain and phase margin", bias_loop(), generator)
-    write("powerup.spice", "SLIF power-up and power-down in every allowed order", powerup(), generator)
-    write("clock_stopped.spice", "SLIF with the clock stopped and parked", clock_stopped(), generator)
+    for name, title, deck, converter in DECKS:
+        write(name, title, deck(converter), "tools/gen_bias_benches.py")
