@@ -91,11 +91,16 @@ mismatch_fast: build
 # SLIF8's long records (not part of CI), each part in a folder of its own under build/slif8_long
 # the 128-sample sine and the ramp over all codes at every corner, in overlapping segments
 SEGMENT_WORKERS ?= 4
-.PHONY: slif8_long slif8_records slif8_join
-slif8_long: slif8_records
+.PHONY: slif8_long slif8_records slif8_points slif8_join
+slif8_long: slif8_records slif8_points
 
 slif8_records: netlists cosim
 	SEGMENT_WORKERS=$(SEGMENT_WORKERS) signoff sim signoff/long/slif8_long.toml converter8_sine converter8_ramp -j 2 --out build/slif8_long/records
+
+# the bias loops at slow and fast, and power-up and the stopped clock at every corner's supply
+# and both temperature ends
+slif8_points: netlists cosim
+	signoff sim signoff/long/slif8_long.toml bias8_loop powerup8 clock8_stopped -j 3 --out build/slif8_long/points
 
 # the 128-sample sine run whole at tt, against the joined record of slif8_records
 slif8_join: netlists cosim
