@@ -17,6 +17,18 @@ def test_coarse8_units_take_slif_quads_in_units():
     assert any(line.startswith(".subckt coarse8_units ") for line in lines)
 
 
+def test_every_unit_file_defines_the_subcircuits_it_instantiates():
+    kit = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+    for cell in unit_cells.CELLS:
+        lines = unit_cells.units(cell).splitlines()
+        defined = {name.lower() for name in unit_cells.subcircuits("\n".join(lines))}
+        instances = [line.split() for line in lines if line.startswith(("x", "X"))]
+        used = {[word for word in words if "=" not in word][-1].lower() for words in instances}
+        print(f"{cell}: {len(defined)} subcircuits, {sorted(used - kit)} instantiated")
+        assert f"{cell}{unit_cells.SUFFIX}" in defined
+        assert used - kit <= defined, f"{cell}{unit_cells.SUFFIX} lacks {sorted(used - kit - defined)}"
+
+
 def test_coarse8_thresholds():
     quads = [line.split() for line in (ROOT / "spice" / "coarse8.spice").read_text().splitlines() if line.startswith("xq")]
     thresholds = [(int(b[2:]) - int(a[2:])) * 12.5 for _, _, _, a, b, *_ in quads]
