@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Write the whole-converter benches and the front end's DC sweep of SLIF and SLIF8."""
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 from npn_pairs import unique_pairs
-from unit_cells import CELLS, SUFFIX
+from unit_cells import SUFFIX
 
 ROOT = Path(__file__).resolve().parent.parent
-# the cells that the mismatch samples take unit by unit, under their names with SUFFIX
-UNIT_CELLS = ("input_core", *CELLS)
 
 
 @dataclass(frozen=True)
@@ -25,6 +24,7 @@ class Converter:
     clock_lines: tuple
     sweep_v: float
     sweep_step: str
+    unit_cells: tuple
 
     @property
     def ports(self):
@@ -37,13 +37,21 @@ class Converter:
 
 SLIF = Converter(top="slif", fine=tuple(f"cmp{j}" for j in range(16)), coarse=("c24", "c40", "w", "clo", "chi"),
                  bits=6, taps=16, segment_v=0.025, reft=".param reft = 1.6375 vcm = {reft - 0.1875}",
-                 clock_buffers=("xclock",), clock_lines=(("ckp", "ckn"),), sweep_v=0.6, sweep_step="2.5m")
+                 clock_buffers=("xclock",), clock_lines=(("ckp", "ckn"),), sweep_v=0.6, sweep_step="2.5m",
+                 unit_cells=("input_core", "folder", "coarse", "comparator"))
 SLIF8 = Converter(top="slif8", fine=tuple(f"cmp{j}" for j in range(32)), coarse=tuple(f"cc{i}" for i in range(8)),
                   bits=8, taps=35, segment_v=0.0125, reft=".param reft = 1.66875 vcm = {reft - 0.21875}",
                   clock_buffers=("xclock.xa", "xclock.xb"), clock_lines=(("ckp0", "ckn0"), ("ckp1", "ckn1")),
-                  sweep_v=0.8, sweep_step="1m")
+                  sweep_v=0.8, sweep_step="1m",
+                  unit_cells=("input_core8", "folder3", "combiner3", "coarse8", "comparator"))
 FINE = list(SLIF.fine)
 PORTS = SLIF.ports
+# the cells that SLIF's mismatch samples take unit by unit, under their names with SUFFIX
+UNIT_CELLS = SLIF.unit_cells
+# the blocks of those cells, as the DC sweep's comment names them
+UNIT_BLOCKS = {"input_core": "the input core", "input_core8": "the input core", "folder": "the folders",
+               "folder3": "the folders", "combiner3": "the combiners", "coarse": "the coarse channel",
+               "coarse8": "the coarse channel", "comparator": "the comparators"}
 
 
 def supplies(reference=True, converter=SLIF):
@@ -135,12 +143,16 @@ def comparator_inputs(converter=SLIF):
     return [(words[0], words[1], words[2]) for words in map(str.split, text) if words and words[-1] == "comparator"]
 
 
-def unit_swaps():
-    """top_copy's swaps that take every cell with parallel units unit by unit."""
+def unit_swaps(converter=SLIF):
+    """top_copy's swaps that take the converter's cells with parallel units unit by unit.
+
+    SLIF8's clock buffers stay merged, because with the clock held they only set the
+    comparators' static clock levels.
+    """
     def units(words):
         return " ".join(words[:-1] + [words[-1] + SUFFIX])
-    text = (ROOT / "spice" / "slif.spice").read_text().splitlines()
-    return {words[0].lower(): units for words in map(str.split, text) if words and words[-1] in UNIT_CELLS}
+    text = (ROOT / "spice" / f"{converter.top}.spice").read_text().splitlines()
+    return {words[0].lower(): units for words in map(str.split, text) if words and words[-1] in converter.unit_cells}
 
 
 def comparators(converter=SLIF):
@@ -300,15 +312,17 @@ def write(name, title, body, generator="tools/gen_converter_benches.py"):
     print(f"wrote {path}")
 
 
-def frontend_dc(converter=SLIF):
+def frontend_dc(converter=SLIF, units=True):
+    """The DC sweep, on the converter's cells unit by unit for the mismatch samples, or merged."""
     inputs = comparator_inputs(converter)
     labels = [name.removeprefix("xcmp") for name, _, _ in inputs]
-    if converter == SLIF:
+    if units:
+        blocks = [UNIT_BLOCKS[cell] for cell in converter.unit_cells]
+        note = f"converter, with {', '.join(blocks[:-1])} and {blocks[-1]} unit by unit, so that every unit draws its own mismatch"
         build = [
-            "* converter, with the input core, the folders, the coarse channel and the comparators unit",
-            "* by unit, so that every unit draws its own mismatch",
-            *top_copy("slif_units", swaps=unit_swaps()),
-            "xslif " + " ".join(PORTS) + " slif_units",
+            *textwrap.wrap(note, width=92, initial_indent="* ", subsequent_indent="* "),
+            *top_copy(f"{converter.top}_units", swaps=unit_swaps(converter), converter=converter),
+            "xslif " + " ".join(converter.ports) + f" {converter.top}_units",
         ]
     else:
         build = [
@@ -405,7 +419,10 @@ def converter8_sine():
 if __name__ == "__main__":
     write("converter8_sine.spice", "SLIF8 converter: coherent sine at 26.5625 MHz, 128 samples", converter8_sine())
     write("converter8_short.spice", "SLIF8 converter: coherent sine at 31.25 MHz, 32 samples", converter8_short())
-    write("frontend8_dc.spice", "SLIF8 front end: DC transfer from the input to every comparator", frontend_dc(SLIF8))
+    write("frontend8_dc.spice", "SLIF8 front end: DC transfer from the input to every comparator",
+          frontend_dc(SLIF8, units=False))
+    write("frontend8_dc_units.spice", "SLIF8 front end: DC transfer to every comparator, unit by unit for mismatch",
+          frontend_dc(SLIF8))
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
     write("converter_ramp.spice", "SLIF converter: slow ramp for missing codes", ramp())
     write("frontend_dc.spice", "SLIF front end: DC transfer from the input to every comparator", frontend_dc())
