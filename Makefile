@@ -88,10 +88,11 @@ mismatch_fast: build
 	signoff sim signoff/slif.toml frontend_dc --corner fast --samples 20 --out build/mismatch_fast
 	python3 tools/mismatch_long.py build/mismatch_fast --frontend-only
 
-# SLIF8's long records (not part of CI): the 128-sample sine at every corner
+# SLIF8's long records (not part of CI): the 128-sample sine at every corner, and at tt the
+# offset bench on 30 mismatch samples and the DC sweep on 20
 .PHONY: slif8_long
 slif8_long: build
-	signoff sim signoff/long/slif8_long.toml converter8_sine -j 3 --out build/slif8_long
+	signoff sim signoff/long/slif8_long.toml converter8_sine gain8_offset frontend8_dc_units -j 3 --out build/slif8_long
 
 # route the encoder with the stock OpenROAD flow, and draw its layout
 flow:
