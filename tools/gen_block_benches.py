@@ -1,43 +1,100 @@
 #!/usr/bin/env python3
-"""Write the ring and front-end block benches."""
+"""Write the ring, front-end and ladder block benches of SLIF and SLIF8."""
 import re
+from dataclasses import dataclass
 
-from gen_converter_benches import FINE, clock_held_levels, comparator_inputs, slave_holds, supplies, tap_levels, top_copy, write
+from gen_converter_benches import SLIF, SLIF8, Converter, clock_held_levels, comparator_inputs, slave_holds, supplies, tap_levels, top_copy, write
 from gen_input_core import SINK_UNITS, STAGES
-from npn_pairs import read_cells
+from npn_pairs import read_cells, unique_pairs
 
 
-def top_level():
+@dataclass(frozen=True)
+class Blocks:
+    """What the block benches take of a converter beyond its top level: the stand-in for the
+    ring's drivers, and the crossings at which the front end's AC bench runs."""
+    converter: Converter
+    driver: str
+    driver_load: str
+    load_size: str
+    currents: str
+    rest_current: str
+    signal_current: str
+    fold: int
+    tap_resistance: bool
+    fine_crossing: str
+    fine_signal: int
+    fine_route: tuple
+    coarse_crossing: str
+    coarse_output: str
+    coarse_nets: tuple
+    starting_states: bool
+    option_notes: tuple
+
+
+SLIF_BLOCKS = Blocks(
+    converter=SLIF, driver="folder", driver_load="1.6k", load_size="w=1u l=5.88u", currents="2.5 x 125 uA at rest and 125 uA",
+    rest_current="312.5u", signal_current="125u", fold=4, tap_resistance=True,
+    fine_crossing="-0.025", fine_signal=12,
+    fine_route=("* G7 makes this crossing through folder FD, which drives ring taps 12 and 28",
+                "* directly, so fine signal 12 carries it."),
+    coarse_crossing="-0.1", coarse_output="C24", coarse_nets=("c24p", "c24n"), starting_states=True,
+    option_notes=("* With the cascoded clock receiver the coarse path's operating point at -100 mV failed at",
+                  "* fast through every fallback. A 10 Gohm shunt on every node, as frontend_dc has, lets it",
+                  "* converge by gmin stepping, and draws at most 0.3 nA a node."),
+)
+
+# The combiners drive SLIF8's ring, each output a 1.33k load that carries one and a half
+# of its three 150 uA tails at rest.
+SLIF8_BLOCKS = Blocks(
+    converter=SLIF8, driver="combiner", driver_load="1.33k", load_size="w=4u l=20.27u", currents="1.5 x 150 uA at rest and 75 uA",
+    rest_current="225u", signal_current="75u", fold=9, tap_resistance=False,
+    fine_crossing="-0.05", fine_signal=28,
+    fine_route=("* Fine signal 28 (ring taps 28 and 60) crosses here too, at transition 112. Its taps lie",
+                "* midway between C3 and C0, whose stages G15 and G16 cross 12.5 mV either side. One",
+                "* operating point then serves both paths, and it takes most of the run."),
+    coarse_crossing="-0.05", coarse_output="CC3", coarse_nets=("ccp3", "ccn3"), starting_states=False,
+    option_notes=("* A 10 Gohm shunt on every node, as frontend8_dc has, lets the operating point",
+                  "* converge by gmin stepping, and draws at most 0.3 nA a node."),
+)
+
+
+def top_level(converter=SLIF):
     """Every instance line of the top level by instance name, with its nets in lower case and
     VSS as ground, so that a bench can build part of the converter in place."""
     lines = {}
-    for line in top_copy("slif")[1:-1]:
+    for line in top_copy(converter.top, converter=converter)[1:-1]:
         words = line.lower().split()
         if words and not words[0].startswith("*"):
             lines[words[0]] = " ".join("0" if word == "vss" else word for word in words)
     return lines
 
 
-def top_instances(names):
-    lines = top_level()
+def top_instances(names, converter=SLIF):
+    lines = top_level(converter)
     return [lines[name] for name in names]
 
 
-def cell_instances(cell):
-    return [name for name, line in top_level().items() if line.split()[-1] == cell]
+def cell_instances(cell, converter=SLIF):
+    return [name for name, line in top_level(converter).items() if line.split()[-1] == cell]
 
 
-def ring_nets():
+def ring_nets(converter=SLIF):
     """The ring's driver nets and its taps, as the top level wires them."""
-    nets = top_level()["xring"].split()[1:-2]
+    nets = top_level(converter)["xring"].split()[1:-2]
     taps = [net for net in nets if re.fullmatch(r"t\d+", net)]
     return [net for net in nets if net not in taps], taps
 
 
-def fine_comparators():
+def fine_comparators(converter=SLIF):
     """The comparators on the ring taps, in the top level's order."""
-    _, taps = ring_nets()
-    return [name for name, plus, _ in comparator_inputs() if plus.lower() in taps]
+    _, taps = ring_nets(converter)
+    return [name for name, plus, _ in comparator_inputs(converter) if plus.lower() in taps]
+
+
+def front_blocks(converter=SLIF):
+    """The bias, the input core and the folding levels, in the top level's order."""
+    others = {"xring", "xcoarse", "xclock", *[name for name, _, _ in comparator_inputs(converter)]}
+    return [name for name in top_level(converter) if name not in others]
 
 
 def folder_pairs():
@@ -58,7 +115,11 @@ def indented(lines, depth=1):
     return ["  " * depth + line for line in lines]
 
 
-def held_clock():
+def millivolts(volts):
+    return f"{float(volts) * 1e3:g} mV"
+
+
+def held_clock(converter=SLIF):
     return [
         "* hold the clock with CLKP low, so every master latch tracks and loads the ring",
         "* The held levels stand for the clock pins parked low, as frontend_dc holds them.",
@@ -66,23 +127,24 @@ def held_clock():
         "vclkn clkn_s 0 1.75",
         "rclkp clkp_s clkp 50",
         "rclkn clkn_s clkn 50",
-        *top_instances(["xclock"]),
+        *top_instances(["xclock"], converter),
         "",
         "* load the fine signals with their comparators, as in the converter",
-        *top_instances(fine_comparators()),
+        *top_instances(fine_comparators(converter), converter),
     ]
 
 
-def front_end(option, difference, coarse=False):
+def front_end(option, difference, coarse=False, converter=SLIF):
     """Supplies, input and the front end with its ring, held clock and fine comparators, and
     with the coarse channel and its comparators if coarse is set."""
-    blocks = ["xbias", "xcore", *cell_instances("folder"), *(["xcoarse"] if coarse else []), "xring"]
-    coarse_comparators = [name for name in cell_instances("comparator") if name not in fine_comparators()]
+    blocks = [*front_blocks(converter), *(["xcoarse"] if coarse else []), "xring"]
+    fine = fine_comparators(converter)
+    coarse_comparators = [name for name, _, _ in comparator_inputs(converter) if name.lower() not in fine]
     return [
         "* set the solver",
         *option,
         "",
-        *supplies(),
+        *supplies(converter=converter),
         "* drive the input differentially through 50 ohm a side",
         "* VD and the 50 ohm resistors stand for the receiver that drives the input pins.",
         "vcm cm 0 {vcm}",
@@ -93,73 +155,94 @@ def front_end(option, difference, coarse=False):
         "rinn inn_s vinn 50",
         "",
         "* build the front end",
-        *top_instances(blocks),
+        *top_instances(blocks, converter),
         "",
-        *held_clock(),
+        *held_clock(converter),
         *(["", "* load the coarse and overrange outputs with their comparators",
-           *top_instances(coarse_comparators)] if coarse else []),
+           *top_instances(coarse_comparators, converter)] if coarse else []),
         "",
     ]
 
 
-def ring_delay():
-    drivers, taps = ring_nets()
+def ring_delay(blocks=SLIF_BLOCKS):
+    converter = blocks.converter
+    drivers, taps = ring_nets(converter)
+    points = blocks.fold * 97
+    fine = len(converter.fine)
 
-    # The folder nets come first in ngspice's node order. With the supplies ahead of them the
+    # The driver nets come first in ngspice's node order. With the supplies ahead of them the
     # delay spread moved in its tenth digit.
     lines = [
-        "* folder loads and output currents",
-        "* Each source and resistor stands for one folder output. The resistor is the folder's 1.6k",
-        "* load, and the source its collector current, 2.5 x 125 uA at rest and 125 uA of",
-        f"* folding signal at 4 x 97 MHz, phased {360 // len(drivers)} degrees a driver.",
-        ".param ffold = 388e6",
+        f"* {blocks.driver} loads and output currents",
+        f"* Each source and resistor stands for one {blocks.driver} output. The resistor is the {blocks.driver}'s {blocks.driver_load}",
+        f"* load, and the source its collector current, {blocks.currents} of",
+        f"* folding signal at {blocks.fold} x 97 MHz, phased {360 // len(drivers)} degrees a driver.",
+        f".param ffold = {points}e6",
     ]
     for index, net in enumerate(drivers):
-        lines += [f"xload{index} avdd {net} 0 rppd w=1u l=5.88u",
-                  f"ifold{index} {net} 0 dc 312.5u ac 125u {-360 * index // len(drivers)}"]
+        lines += [f"xload{index} avdd {net} 0 rppd {blocks.load_size}",
+                  f"ifold{index} {net} 0 dc {blocks.rest_current} ac {blocks.signal_current} {-360 * index // len(drivers)}"]
     lines += [
         "",
-        *supplies(reference=False),
+        *supplies(reference=False, converter=converter),
         "* feed the comparators' bias",
-        *top_instances(["xbias"]),
+        *top_instances(["xbias"], converter),
         "",
         "* ring under test",
-        *top_instances(["xring"]),
+        *top_instances(["xring"], converter),
         "",
-        *held_clock(),
+        *held_clock(converter),
         "",
-        "* tap test currents",
-        *[f"itest{index} 0 {tap} dc 0 ac 0" for index, tap in enumerate(taps)],
-        "",
-        "* leave the slave latches without a starting state",
-        "* With CLKP low a slave holds and its input pair carries no tail current, so whichever of",
-        f"* its DC solutions the operating point finds does not reach the ring. Each of the {len(taps) + 1} ac",
-        "* analyses below solves the operating point again, and slave nodesets about double that.",
-        "",
-        ".control",
-        "",
-        "* source resistance of every tap",
-        f"foreach m {listed(range(len(drivers)))}",
-        "  alter ifold$m acmag = 0",
-        "end",
-        f"foreach n {listed(range(len(taps)))}",
-        "  alter itest$n acmag = 1",
-        "  ac lin 1 1e6 1e6",
-        "  let rsrc = real(v(t$n))",
-        "  echo source_ohm_tap$n = $&rsrc",
-        "  alter itest$n acmag = 0",
-        "end",
-        f"foreach m {listed(range(len(drivers)))}",
-        "  alter ifold$m acmag = 125u",
-        "end",
-        "",
+    ]
+    if blocks.tap_resistance:
+        lines += [
+            "* tap test currents",
+            *[f"itest{index} 0 {tap} dc 0 ac 0" for index, tap in enumerate(taps)],
+            "",
+            "* leave the slave latches without a starting state",
+            "* With CLKP low a slave holds and its input pair carries no tail current, so whichever of",
+            f"* its DC solutions the operating point finds does not reach the ring. Each of the {len(taps) + 1} ac",
+            "* analyses below solves the operating point again, and slave nodesets about double that.",
+            "",
+            ".control",
+            "",
+            "* source resistance of every tap",
+            f"foreach m {listed(range(len(drivers)))}",
+            "  alter ifold$m acmag = 0",
+            "end",
+            f"foreach n {listed(range(len(taps)))}",
+            "  alter itest$n acmag = 1",
+            "  ac lin 1 1e6 1e6",
+            "  let rsrc = real(v(t$n))",
+            "  echo source_ohm_tap$n = $&rsrc",
+            "  alter itest$n acmag = 0",
+            "end",
+            f"foreach m {listed(range(len(drivers)))}",
+            f"  alter ifold$m acmag = {blocks.signal_current}",
+            "end",
+            "",
+        ]
+    else:
+        lines += [
+            "* shunt every node and leave the slave latches without a starting state",
+            "* Without the shunt a try with other series resistors failed every fallback of the",
+            "* operating point and ran for minutes as a transient. With it dynamic gmin stepping",
+            "* converges at every corner, and starting levels for the slaves and the clock buffer",
+            "* only made it slower. The taps' source resistances are left out, because each of",
+            f"* their {len(taps)} ac analyses would solve the operating point again.",
+            ".option rshunt=1e10",
+            "",
+            ".control",
+            "",
+        ]
+    lines += [
         "* delay of every fine signal against its static phase",
-        "ac lin 388 1e6 388e6",
-        f"let delays = vector({len(FINE)})",
-        f"foreach n {listed(range(len(FINE)))}",
+        f"ac lin {points} 1e6 {points}e6",
+        f"let delays = vector({fine})",
+        f"foreach n {listed(range(fine))}",
         f"  let k = $n + {len(taps) // 2}",
         "  let phase = cph(v(t$n) - v(t$&k))",
-        "  let delays[$n] = -(phase[387] - phase[0]) / (2 * pi * 388e6) * 1e12",
+        f"  let delays[$n] = -(phase[{points - 1}] - phase[0]) / (2 * pi * {points}e6) * 1e12",
         "  let this = delays[$n]",
         "  echo delay_ps_fine$n = $&this",
         "end",
@@ -410,42 +493,70 @@ def stage_headroom():
     return lines
 
 
-def frontend_ac():
-    option = [
-        "* With the cascoded clock receiver the coarse path's operating point at -100 mV failed at",
-        "* fast through every fallback. A 10 Gohm shunt on every node, as frontend_dc has, lets it",
-        "* converge by gmin stepping, and draws at most 0.3 nA a node.",
-        ".option klu rshunt=1e10",
-    ]
-    return [
-        *front_end(option, "dc -0.025 ac 1", coarse=True),
-        "* start every slave latch in one state",
-        "* With the clock held each slave latch holds and also has a metastable DC solution.",
-        "* The nodesets hold only if the first Newton solve converges, and after gmin stepping",
-        "* the slaves can end metastable. That does not reach the ring, because with CLKP low",
-        "* the slave's input pair has no tail current.",
-        *slave_holds(".nodeset", both_sides=True, scope=""),
-        "",
-        "* start the ladder taps at their nominal levels",
-        "* At fast the coarse path's operating point at -100 mV failed through every fallback",
-        "* ('Transient op failed, timestep too small') until the taps were given their levels,",
-        "* 25 mV a segment below REFT, as the starting guess.",
-        tap_levels(""),
-        "",
-        "* start the clock buffer at its levels for the held clock",
-        "* At fast the fine path's operating point failed every fallback with the cascoded receiver,",
-        "* and converged once the clock buffer had these starting levels, as frontend_dc has.",
-        clock_held_levels(""),
-        "",
+def frontend_ac(blocks=SLIF_BLOCKS):
+    """The fine path's bandwidth and delay at one fine crossing and the coarse path's at one
+    threshold, from one ac analysis where the two coincide."""
+    converter = blocks.converter
+    _, taps = ring_nets(converter)
+    plus = taps[blocks.fine_signal]
+    minus = taps[blocks.fine_signal + len(taps) // 2]
+    coarse_plus, coarse_minus = blocks.coarse_nets
+    fine_at = millivolts(blocks.fine_crossing)
+    coarse_at = millivolts(blocks.coarse_crossing)
+    together = blocks.fine_crossing == blocks.coarse_crossing
+    lines = front_end([*blocks.option_notes, ".option klu rshunt=1e10"], f"dc {blocks.fine_crossing} ac 1", coarse=True,
+                      converter=converter)
+    if blocks.starting_states:
+        lines += [
+            "* start every slave latch in one state",
+            "* With the clock held each slave latch holds and also has a metastable DC solution.",
+            "* The nodesets hold only if the first Newton solve converges, and after gmin stepping",
+            "* the slaves can end metastable. That does not reach the ring, because with CLKP low",
+            "* the slave's input pair has no tail current.",
+            *slave_holds(".nodeset", both_sides=True, scope="", converter=converter),
+            "",
+            "* start the ladder taps at their nominal levels",
+            "* At fast the coarse path's operating point at -100 mV failed through every fallback",
+            "* ('Transient op failed, timestep too small') until the taps were given their levels,",
+            "* 25 mV a segment below REFT, as the starting guess.",
+            tap_levels("", converter),
+            "",
+            "* start the clock buffer at its levels for the held clock",
+            "* At fast the fine path's operating point failed every fallback with the cascoded receiver,",
+            "* and converged once the clock buffer had these starting levels, as frontend_dc has.",
+            clock_held_levels("", converter),
+            "",
+        ]
+    else:
+        lines += [
+            "* leave every node without a starting level",
+            "* With the shunt the operating point converges by gmin stepping at every corner. Starting",
+            "* levels for the slave latches, the ladder taps and the clock buffer, which SLIF's",
+            "* frontend_ac needs, left every figure the same and took up to three times the CPU time.",
+            "* With CLKP low a slave's input pair has no tail current, so its state does not reach",
+            "* the ring.",
+            "",
+        ]
+    lines += [
         ".control",
-        "save v(t12) v(t28) v(c24p) v(c24n)",
+        f"save v({plus}) v({minus}) v({coarse_plus}) v({coarse_minus})",
         "",
-        "* run the fine path at the -25 mV crossing",
-        "* G7 makes this crossing through folder FD, which drives ring taps 12 and 28",
-        "* directly, so fine signal 12 carries it.",
-        "echo running the fine path at -25 mV",
+    ]
+    if together:
+        lines += [
+            f"* run both paths at {blocks.coarse_output}'s {coarse_at} threshold",
+            *blocks.fine_route,
+            f"echo running the fine path and the coarse path to {blocks.coarse_output} at {coarse_at}",
+        ]
+    else:
+        lines += [
+            f"* run the fine path at the {fine_at} crossing",
+            *blocks.fine_route,
+            f"echo running the fine path at {fine_at}",
+        ]
+    lines += [
         "ac dec 40 10e6 20e9",
-        "let fine = v(t12) - v(t28)",
+        f"let fine = v({plus}) - v({minus})",
         "let gain = mag(fine)",
         "let phase = cph(fine)",
         "",
@@ -461,18 +572,25 @@ def frontend_ac():
         "print delay_ps",
         "set fine_delay_ps = $&delay_ps",
         "",
-        "* run the coarse path at its -100 mV threshold",
-        "echo running the coarse path to C24 at -100 mV",
-        "alter vd dc = -0.1",
-        "ac dec 40 10e6 20e9",
-        "let coarse = v(c24p) - v(c24n)",
+    ]
+    if together:
+        lines += [f"* read the coarse path to {blocks.coarse_output} from the same run"]
+    else:
+        lines += [
+            f"* run the coarse path at its {coarse_at} threshold",
+            f"echo running the coarse path to {blocks.coarse_output} at {coarse_at}",
+            f"alter vd dc = {blocks.coarse_crossing}",
+            "ac dec 40 10e6 20e9",
+        ]
+    lines += [
+        f"let coarse = v({coarse_plus}) - v({coarse_minus})",
         "let coarse_gain = mag(coarse)",
         "let coarse_phase = cph(coarse)",
         "let coarse_gain_3db = coarse_gain[0] / sqrt(2)",
         "meas ac coarse_bw_hz when coarse_gain=$&coarse_gain_3db fall=1",
         "let coarse_bw_ghz = coarse_bw_hz / 1e9",
         "print coarse_bw_ghz",
-        "let f = real(frequency)",
+        *([] if together else ["let f = real(frequency)"]),
         "let coarse_delay_ps = -1e12 * (coarse_phase[41] - coarse_phase[39]) / (2 * pi * (f[41] - f[39]))",
         "print coarse_delay_ps",
         "",
@@ -484,6 +602,84 @@ def frontend_ac():
         "",
         ".end",
     ]
+    return lines
+
+
+def npn_nodes(instances):
+    """The collector and emitter of every npn below the instance lines, without repeats."""
+    pairs = []
+    for line in instances:
+        name, *nets, cell = line.split()
+        pairs += [pair for pair in unique_pairs(cell, name, nets) if pair not in pairs]
+    return pairs
+
+
+def ladder_dynamic(converter=SLIF8):
+    """The ladder taps' largest excursion from their operating point under a full-scale 97 MHz
+    input, measured as SLIF's hand-written ladder_dynamic measures it."""
+    instances = top_instances(["xbias", "xcore", *[name for name in front_blocks(converter) if name.startswith("xt")],
+                               "xcoarse"], converter)
+    pairs = npn_nodes(instances)
+    nodes = sorted({node for pair in pairs for node in pair if node != "0"})
+    taps = listed(range(1, converter.taps + 1))
+    lines = [
+        "* set the solver",
+        ".option klu method=gear noinit",
+        "",
+        *supplies(converter=converter),
+        "* drive a full-scale 97 MHz sine through 50 ohm a side",
+        "vinp inp_s 0 sin({vcm} 0.2 97e6)",
+        "vinn inn_s 0 sin({vcm} -0.2 97e6)",
+        "rinp inp_s vinp 50",
+        "rinn inn_s vinn 50",
+        "",
+        "* build the input core with its folders and the coarse quads as load",
+        *instances,
+        "",
+        ".control",
+        "",
+        "* save the taps and the terminals of every npn",
+        "save v(reft) v(vinp) v(vinn)",
+        f"foreach j {taps}",
+        "  save v(lt{$j})",
+        "end",
+    ]
+    for start in range(0, len(nodes), 8):
+        lines.append("save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
+    lines += [
+        "",
+        "* run one period to settle and two to measure",
+        "echo running three input periods",
+        "let period = 1 / 97e6",
+        "let t_settled = period",
+        "let t_end = 3 * period",
+        "tran 10p $&t_end 0 20p",
+        "",
+        "* take each tap's deviation from its operating point",
+        "echo checking the ladder taps",
+        "let settled = time ge t_settled",
+        "let tap_error = 0",
+        "set tap_error_at = none",
+        f"foreach j {taps}",
+        "  let deviation = vecmax(abs(v(lt{$j}) - v(lt{$j})[0]) * settled)",
+        "  if deviation > tap_error",
+        "    let tap_error = deviation",
+        '    set tap_error_at = "lt{$j}"',
+        "  end",
+        "end",
+        "let tap_error_mv = tap_error * 1e3",
+        "print tap_error_mv",
+        "echo largest tap error on $tap_error_at",
+        "",
+        "* check the collector-emitter voltage of every npn",
+        "echo checking every npn for its highest VCE",
+        f"let vce = vector({len(pairs)})",
+    ]
+    for index, (collector, emitter) in enumerate(pairs):
+        c = f"v({collector})" if collector != "0" else "0"
+        e = f"v({emitter})" if emitter != "0" else "0"
+        lines.append(f"let vce[{index}] = vecmax({c} - {e})")
+    return lines + ["let vce_max_v = vecmax(vce)", "print vce_max_v", ".endc", "", ".end"]
 
 
 DECKS = [
@@ -491,6 +687,9 @@ DECKS = [
     ("folder_knee.spice", "Folder knee at the +25 mV crossing", folder_knee),
     ("stage_headroom.spice", "Gain-stage and folder headroom", stage_headroom),
     ("frontend_ac.spice", "Front-end bandwidth and delay", frontend_ac),
+    ("ring8_delay.spice", "SLIF8 interpolation ring: delay spread into the comparators", lambda: ring_delay(SLIF8_BLOCKS)),
+    ("frontend8_ac.spice", "SLIF8 front end: bandwidth and coarse-to-fine delay", lambda: frontend_ac(SLIF8_BLOCKS)),
+    ("ladder8_dynamic.spice", "SLIF8 ladder taps under a full-scale 97 MHz input", ladder_dynamic),
 ]
 GENERATOR = "tools/gen_block_benches.py"
 

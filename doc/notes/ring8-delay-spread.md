@@ -1,0 +1,32 @@
+# SLIF8's ring delay spread
+
+ring8_delay drives interp_ring8 from eight stand-ins for the combiner outputs, each a 1.33k rppd load with a current source of 225 uA at rest and a 9 x 97 MHz (873 MHz) folding signal, phased 45 degrees a driver. The 32 fine comparators load the taps as spice/slif8.spice wires them, with the clock held low. The figure is the spread of the 32 fine signals' phase delays at 873 MHz against their static phase, which must stay under 6 ps. With the series resistors of the Elmore fit in tools/gen_interp_ring.py the bench gives the following (schematic, runs ring8_tt3, ring8_slow3 and ring8_fast3).
+
+| corner | p = 0 | p = 1 | p = 2 | p = 3 | p = 4 | p = 5 | p = 6 | p = 7 | spread |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 195.07 | 185.81 | 184.81 | 188.74 | 192.49 | 194.50 | 195.74 | 196.44 | 11.64 ps |
+| slow | 200.07 | 189.27 | 187.19 | 191.79 | 196.88 | 200.04 | 202.36 | 203.14 | 15.95 ps |
+| fast | 185.67 | 178.19 | 177.97 | 181.18 | 183.83 | 184.95 | 185.29 | 185.72 | 7.75 ps |
+
+Delays are in ps, and p is the tap's position from its driver. The four fine signals at each position agree within 0.01 ps.
+
+## Cause
+
+Taps p and 8 - p should have the same delay, because the ring and its series resistors are symmetric, but they differ by up to 10.9 ps at tt (p = 2 against p = 6), 15.2 ps at slow and 7.5 ps at fast. The folding signal travels round the ring from C0 toward C3, and at 873 MHz the phase lag across a gap is large enough that a tap near the leading driver and its mirror near the lagging one are no longer delayed alike. The split grows with frequency (2.1, 7.3 and 10.7 ps between p = 1 and p = 7 at 100, 388 and 873 MHz at tt) and reverses with the slope of the input, so no fixed series resistor removes it. Series resistors move only the mean of p and 8 - p, and the largest split is the least spread that they can give. With 1.6k loads in place of the combiner's 1.33k the bench gives 11.44 ps at tt, so the stand-in's load is not the cause.
+
+## Attempts
+
+Each attempt ran on ngspice copies of the signoff run folders, with only the interp_ring8 cell changed.
+
+| attempt | series p = 0, 1, 2, 3 (p = 4 none) | segments | spread tt / slow / fast | taken |
+| --- | --- | --- | --- | --- |
+| Elmore fit | 3.46k, 1.95k, 865, 216 ohm | 400 ohm | 11.64 / 15.95 / 7.75 ps | yes |
+| Newton refit on the means at tt | 3.33k, 1.99k, 931, 240 ohm | 400 ohm | 10.99 / 15.21 / 7.83 ps | no |
+| 1k more at every position | 4.46k, 2.95k, 1.87k, 1.22k, 1k at p = 4 | 400 ohm | 12.63 ps at tt | no |
+| halved segments, Elmore fit | 1.73k, 973, 432, 108 ohm | 200 ohm | 4.26 / 6.58 / 3.37 ps | no |
+
+The refit removes the mismatch of the means but leaves the split, and it makes fast slightly worse, so the Elmore fit stays. Adding resistance at every position isolates the comparators from the ring but widens the split. Halved segments shorten the ring's time constant and come close at slow, but they put 1.6k between neighbouring combiners against their 1.33k loads, which costs folding gain and was not tried on the front end. The row stays open with the Elmore fit's figures.
+
+## Operating point
+
+The bench shunts every node with 10 Gohm (`.option rshunt=1e10`). Without it the refit's first step failed every fallback of the operating point and ran for minutes as a transient. With it dynamic gmin stepping converges at every corner. Starting levels for the slave latches and the clock buffer, as frontend8_dc has, gave the same delays but took 28 and 54 s of CPU at slow and fast against 6 and 10 s, so the bench has none. The taps' source resistances, which SLIF's ring_delay prints, are left out, because each of their 64 ac analyses would solve the operating point again.
