@@ -17,26 +17,25 @@ xq5 VINP VINN LT11 LT23 CP5 CN5 VBL VCAS AVDD VSS coarse_quad
 xq6 VINP VINN LT7 LT27 CP6 CN6 VBL VCAS AVDD VSS coarse_quad
 xq7 VINP VINN LT3 LT31 CP7 CN7 VBL VCAS AVDD VSS coarse_quad
 
-* delay-matching capacitors, 18 um by 18 um (0.49 pF) a side
-* First cut by estimate, to be fitted on the front end's AC bench. SLIF's fine path leads
-* its light coarse path by 0.42 ns at tt. SLIF8 adds a second folding level (about 0.12 ns),
-* a ring with twice the taps a driver (about 0.2 ns), and its coarse path loses SLIF's
-* fold stage (about 0.1 ns), so the quads need about 0.85 ns more. A pole of 0.94 ns on the 1.74k loads gives
-* that at 100 MHz, with about 60 fF of comparator, wire and cascode already on each output.
-xcdp0 CP0 VSS cap_cmim w=18u l=18u
-xcdn0 CN0 VSS cap_cmim w=18u l=18u
-xcdp1 CP1 VSS cap_cmim w=18u l=18u
-xcdn1 CN1 VSS cap_cmim w=18u l=18u
-xcdp2 CP2 VSS cap_cmim w=18u l=18u
-xcdn2 CN2 VSS cap_cmim w=18u l=18u
-xcdp3 CP3 VSS cap_cmim w=18u l=18u
-xcdn3 CN3 VSS cap_cmim w=18u l=18u
-xcdp4 CP4 VSS cap_cmim w=18u l=18u
-xcdn4 CN4 VSS cap_cmim w=18u l=18u
-xcdp5 CP5 VSS cap_cmim w=18u l=18u
-xcdn5 CN5 VSS cap_cmim w=18u l=18u
-xcdp6 CP6 VSS cap_cmim w=18u l=18u
-xcdn6 CN6 VSS cap_cmim w=18u l=18u
-xcdp7 CP7 VSS cap_cmim w=18u l=18u
-xcdn7 CN7 VSS cap_cmim w=18u l=18u
+* delay-matching capacitors, 22 um by 22 um (0.73 pF) a side
+* Fitted on frontend8_ac. At this size the coarse path's group delay at 100 MHz is near
+* its peak at tt and slow, because the pole on the 1.74k loads lies near 100 MHz, so
+* larger capacitors only narrow the coarse bandwidth. The coarse path still leads by
+* 166 ps at slow (doc/notes/coarse8-delay-capacitors.md).
+xcdp0 CP0 VSS cap_cmim w=22u l=22u
+xcdn0 CN0 VSS cap_cmim w=22u l=22u
+xcdp1 CP1 VSS cap_cmim w=22u l=22u
+xcdn1 CN1 VSS cap_cmim w=22u l=22u
+xcdp2 CP2 VSS cap_cmim w=22u l=22u
+xcdn2 CN2 VSS cap_cmim w=22u l=22u
+xcdp3 CP3 VSS cap_cmim w=22u l=22u
+xcdn3 CN3 VSS cap_cmim w=22u l=22u
+xcdp4 CP4 VSS cap_cmim w=22u l=22u
+xcdn4 CN4 VSS cap_cmim w=22u l=22u
+xcdp5 CP5 VSS cap_cmim w=22u l=22u
+xcdn5 CN5 VSS cap_cmim w=22u l=22u
+xcdp6 CP6 VSS cap_cmim w=22u l=22u
+xcdn6 CN6 VSS cap_cmim w=22u l=22u
+xcdp7 CP7 VSS cap_cmim w=22u l=22u
+xcdn7 CN7 VSS cap_cmim w=22u l=22u
 .ends coarse8

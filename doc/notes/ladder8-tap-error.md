@@ -4,11 +4,11 @@ ladder8_dynamic drives input_core8 with a full-scale 97 MHz sine through 50 ohm 
 
 | corner | tap error | worst tap | highest VCE |
 | --- | --- | --- | --- |
-| tt | 1.744 mV | LT16 | 1.166 V |
+| tt | 1.745 mV | LT16 | 1.166 V |
 | slow | 1.897 mV | LT16 | 0.948 V |
-| fast | 1.572 mV | LT15 | 1.456 V |
+| fast | 1.573 mV | LT15 | 1.456 V |
 
-The figures are schematic (runs lad8_tt1, lad8_slow1 and lad8_fast1). The row misses at every corner by about a factor of two, and input_core8 was not changed.
+The figures are schematic, on coarse8's 22 um capacitors (runs lad8_tt2, lad8_slow2 and lad8_fast2). The row misses at every corner by about a factor of two, and input_core8 was not changed.
 
 ## Where the error lies
 
@@ -16,7 +16,7 @@ At tt the error rises from 0.29 mV at LT1 to 1.74 mV at LT15 and LT16, falls to 
 
 ## What the target would take
 
-These hand runs scaled the decoupling in an ngspice copy of the tt run folder, with nothing else changed.
+These hand runs scaled the decoupling in an ngspice copy of the tt run folder, with nothing else changed. The copy still had coarse8's first-cut 18 um capacitors, with which the bench gives 1.744 mV.
 
 | decoupling | MIM area | tap error at tt | worst tap |
 | --- | --- | --- | --- |
