@@ -305,8 +305,8 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The firs
    * - S6
      - The matching budget left out the folders and combiners.
      - major
-     - Open. Twice SLIF's stage gain at SLIF's 0.4 V swing cannot be reached by a degenerated quad; input_core8 reaches 3.39 (doc/notes/slif8-stage-gain.md), so the folder and combiner sizes must be set against their measured offsets. gain8_offset is not built.
-     - gain8_offset_sigma (pending, bench not built); the mismatch set of make slif8_long (not built).
+     - Open. Twice SLIF's stage gain at SLIF's 0.4 V swing cannot be reached by a degenerated quad; input_core8 reaches 3.39 (doc/notes/slif8-stage-gain.md). gain8_offset gives 0.560 mV of stage offset sigma over 30 samples at tt, within 0.9 mV. The first sample of the DC sweep on the mismatch set gave 0.613 LSB of DNL, set by the comparators' 2.35 mV of offset behind an input-to-ring gain of about 5 where the plan asks 8 (doc/notes/slif8-mismatch-benches.md).
+     - gain8_offset_sigma and the mismatch set's dnl8_mismatch, inl8_mismatch and overrange8_mismatch, in make slif8_long.
    * - S7
      - The overrange clamp has one LSB of room with CLO and CHI at +/-400 mV.
      - major
@@ -315,8 +315,8 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The firs
    * - S8
      - The clock receiver breaks 1.5 V with the clock parked at its lowest levels at 2.7 V and -20 C.
      - major
-     - clock_buffer8 is two of SLIF's cascoded clock buffers, each driving 20 comparators. Not yet run with the clock stopped: clock8_stopped is not built.
-     - vce8_clock_stopped (pending, bench not built).
+     - clock_buffer8 is two of SLIF's cascoded clock buffers, each driving 20 comparators. clock8_stopped gives 1.248 V at tt and 1.337 V at fast and -20 C, the point of the finding.
+     - vce8_clock_stopped at tt in CI; vce8_clock_stopped_temperature at every corner's supply and both temperature ends in make slif8_long.
    * - S9
      - A vote for f5 over the raw comparator outputs lets one wrong comparator flip f5; over the corrected bits a pair costs up to 6 codes.
      - minor
