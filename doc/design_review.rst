@@ -295,13 +295,13 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The firs
    * - S4
      - The coarse path leads the fine path by the fine path's load.
      - major
-     - coarse8's outputs carry 0.49 pF MIM capacitors a side, a first estimate of the fine path's 0.85 ns more delay. Not yet measured: frontend8_ac is not built.
-     - coarse8_delay_match (pending, bench not built).
+     - Open at slow. coarse8's outputs carry MIM capacitors of 22 um a side (0.73 pF), near the peak of the delay one pole can add at 100 MHz. frontend8_ac gives a coarse lead of 72.0, 166.3 and 11.0 ps at tt, slow and fast against 100 ps; at slow it needs a second pole or a faster fine path (doc/notes/coarse8-delay-capacitors.md).
+     - coarse8_delay_match at every corner (frontend8_ac).
    * - S5
      - 60 pF of ladder decoupling leaves about 4.5 mV of dynamic tap error, not 0.8 mV.
      - major
-     - input_core8 carries 350 pF of MIM on its 35 taps, graded toward the sink. Not yet measured: ladder8_dynamic is not built.
-     - ladder8_tap_error (pending, bench not built).
+     - Open. input_core8 carries 350 pF of MIM on its 35 taps, graded toward the sink, and ladder8_dynamic gives 1.745, 1.897 and 1.573 mV at tt, slow and fast, largest at mid-ladder (LT15 and LT16), against 0.8 mV. Hand runs put the need near 2.6 times the decoupling at tt, or a stiffer ladder (doc/notes/ladder8-tap-error.md).
+     - ladder8_tap_error at every corner (ladder8_dynamic).
    * - S6
      - The matching budget left out the folders and combiners.
      - major

@@ -1,0 +1,15 @@
+# SLIF8's long records in segments
+
+The 128-sample sine and the ramp over all codes run as segments side by side (make slif8_records), each from its own operating point and reset, with the input advanced so that segment k reads the record from sample k x stride on. Each segment reads four samples more than its stride, and those four must read the same codes as the next segment's first four.
+
+## Operating point at a balanced input
+
+The first segments started on their own part of the sine. Segment 3 (record sample 96) starts at a balanced input, and its operating point failed by dynamic gmin, true gmin and source stepping, and then by the transient operating point, which named bias8's xqr1d. Segment 1 also starts at a balanced input and converged only by true gmin stepping.
+
+Fix: every segment starts at the negative peak, as the 32-sample sine does, and its input blends into its own part of the sine over the first two cycles of reset. The ramp's segments start at the ramp's bottom in the same way. The four sine segments then converged alike.
+
+## Settling after the clock starts
+
+With codes read from sample index 8, as in the 32-sample sine, 4 of the 16 overlapping samples of the sine at tt read one code apart (196 against 197, 247 against 248, 58 against 59, 8 against 7). Each wrong code came from the later segment, 9 or 10 cycles after its start. A run of segment 1's deck started 24 samples earlier read segment 0's codes on the shared samples, and segment 1's codes from the twelfth cycle after segment 1's start on, so the converter settles within about 11 cycles of its clock's start, to within a code.
+
+Fix: every SLIF8 long record, the whole 128-sample sine included, reads its codes from sample index 16, after eight more cycles of warm-up. The 32-sample sine of CI still reads from index 8, from its reset, so its first two or three codes can be one code off a settled converter's.
