@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from gen_converter_benches import SLIF, SLIF8, Converter, clock_held_levels, comparator_inputs, slave_holds, supplies, tap_levels, top_copy, write
+from gen_converter_benches import SLIF, SLIF8, Converter, clock_held_levels, comparator_inputs, slave_holds, supplies, tap_levels, top_copy, vce_lines, write
 from gen_input_core import SINK_UNITS, STAGES
 from npn_pairs import read_cells, unique_pairs
 
@@ -56,6 +56,15 @@ SLIF8_BLOCKS = Blocks(
     option_notes=("* A 10 Gohm shunt on every node, as frontend8_dc has, lets the operating point",
                   "* converge by gmin stepping, and draws at most 0.3 nA a node."),
 )
+
+
+SLAVE_START_NOTE = [
+    "* start every slave latch in one state",
+    "* With the clock held each slave latch holds and also has a metastable DC solution.",
+    "* The nodesets hold only if the first Newton solve converges, and after gmin stepping",
+    "* the slaves can end metastable. That does not reach the ring, because with CLKP low",
+    "* the slave's input pair has no tail current.",
+]
 
 
 def top_level(converter=SLIF):
@@ -362,11 +371,7 @@ def stage_headroom():
     sinks = f"foreach i {listed(range(SINK_UNITS))}"
     lines = [
         *front_end([".option klu"], "0"),
-        "* start every slave latch in one state",
-        "* With the clock held each slave latch holds and also has a metastable DC solution.",
-        "* The nodesets hold only if the first Newton solve converges, and after gmin stepping",
-        "* the slaves can end metastable. That does not reach the ring, because with CLKP low",
-        "* the slave's input pair has no tail current.",
+        *SLAVE_START_NOTE,
         *slave_holds(".nodeset", both_sides=True, names=fine_comparators(), scope=""),
         "",
         ".control",
@@ -508,11 +513,7 @@ def frontend_ac(blocks=SLIF_BLOCKS):
                       converter=converter)
     if blocks.starting_states:
         lines += [
-            "* start every slave latch in one state",
-            "* With the clock held each slave latch holds and also has a metastable DC solution.",
-            "* The nodesets hold only if the first Newton solve converges, and after gmin stepping",
-            "* the slaves can end metastable. That does not reach the ring, because with CLKP low",
-            "* the slave's input pair has no tail current.",
+            *SLAVE_START_NOTE,
             *slave_holds(".nodeset", both_sides=True, scope="", converter=converter),
             "",
             "* start the ladder taps at their nominal levels",
@@ -673,13 +674,9 @@ def ladder_dynamic(converter=SLIF8):
         "",
         "* check the collector-emitter voltage of every npn",
         "echo checking every npn for its highest VCE",
-        f"let vce = vector({len(pairs)})",
+        *vce_lines(pairs, highest="vecmax"),
     ]
-    for index, (collector, emitter) in enumerate(pairs):
-        c = f"v({collector})" if collector != "0" else "0"
-        e = f"v({emitter})" if emitter != "0" else "0"
-        lines.append(f"let vce[{index}] = vecmax({c} - {e})")
-    return lines + ["let vce_max_v = vecmax(vce)", "print vce_max_v", ".endc", "", ".end"]
+    return lines + [".endc", "", ".end"]
 
 
 DECKS = [

@@ -212,6 +212,17 @@ def step_pacer(period, delay, width, capacitance):
     ]
 
 
+def vce_lines(pairs, highest="maximum"):
+    """Control lines that print vce_max_v, the highest VCE of every (collector, emitter) pair,
+    with highest the vector function that takes each pair's peak."""
+    lines = [f"let vce = vector({len(pairs)})"]
+    for index, (collector, emitter) in enumerate(pairs):
+        c = f"v({collector})" if collector != "0" else "0"
+        e = f"v({emitter})" if emitter != "0" else "0"
+        lines.append(f"let vce[{index}] = {highest}({c} - {e})")
+    return lines + [f"let vce_max_v = {highest}(vce)", "print vce_max_v"]
+
+
 def control(stop, record, converter=SLIF):
     pairs = unique_pairs(converter.top, "xslif", converter.ports)
     bits = " ".join(f"v(d{bit})" for bit in range(converter.bits))
@@ -265,13 +276,9 @@ def control(stop, record, converter=SLIF):
         "print power_mw",
         "",
         "* highest collector-emitter voltage of every npn",
-        f"let vce = vector({len(pairs)})",
+        *vce_lines(pairs),
     ]
-    for index, (collector, emitter) in enumerate(pairs):
-        c = f"v({collector})" if collector != "0" else "0"
-        e = f"v({emitter})" if emitter != "0" else "0"
-        lines.append(f"let vce[{index}] = maximum({c} - {e})")
-    lines += ["let vce_max_v = maximum(vce)", "print vce_max_v", "",
+    lines += ["",
               "* simulator effort, for the run-time table",
               "rusage tranpoints accept rejected traniter trantime time", ".endc", "", ".end"]
     return lines
