@@ -325,8 +325,8 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The firs
    * - S10
      - The four-segment sine neither fits its time limit nor can be checked by its join rule.
      - major
-     - Not built: make slif8_long runs the 128-sample sine whole at every corner, and the overlapping segments and their check against the whole record at tt are still to come.
-     - make slif8_long, recorded in the README.
+     - Open. make slif8_records runs the 128-sample sine in four segments of 32 and the ramp in eight of 66, each four samples longer than its stride and read after eight cycles of warm-up, and make slif8_join runs the sine whole at tt. In the record of commit 994ab51 the overlaps held 0, 1 and 2 differing codes of 16 in the sine and 1, 1 and 3 of 28 in the ramp at tt, slow and fast, each a later segment's first sample one code off, and the joined ENOB at tt (7.303) lay 0.024 bit above the whole record's (7.279), one code at one sample apart, against 0.02. The warm-up must be set from a measured settling time (doc/notes/slif8-segments.md).
+     - sine8_overlap and ramp8_overlap in make slif8_records; tools/join_check.py in make slif8_join.
    * - S11
      - The power table left the coarse quads' and the encoder's share short.
      - minor

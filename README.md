@@ -116,7 +116,11 @@ The longer records are make targets, not part of CI, and their results are recor
 | `make model_sweep` | the model's SNDR over folder gain and linear range under the headroom limit, with mismatch and noise | doc/model.md, doc/model_sweep.csv and .png |
 | `make model_linearity` | the model's ramp histogram and SNDR from 10 to 100 MHz | doc/model.md |
 | `make plots RUN="..."` | the datasheet's curves from the run folders of a whole `signoff run` | doc/*.png |
-| `make slif8_long` | SLIF8's 128-sample sine at every corner (signoff/long/slif8_long.toml) | the README's SLIF8 section |
+| `make slif8_long` | SLIF8's three long parts below, from signoff/long/slif8_long.toml | the README's SLIF8 section |
+| `make slif8_records` | SLIF8's 128-sample sine and its ramp over all codes at every corner, each in overlapping segments side by side (`SEGMENT_WORKERS` at a time, 4 unless set), in build/slif8_long/records | the README's SLIF8 section |
+| `make slif8_points` | SLIF8's bias loops at slow and fast, and power-up and the stopped clock at every corner's supply and both ends of the temperature range, in build/slif8_long/points | the README's SLIF8 section |
+| `make slif8_mismatch` | SLIF8's gain8_offset on 30 mismatch samples and frontend8_dc on 20 at tt (`MISMATCH_JOBS` at a time, 4 unless set), in build/slif8_long/mismatch | the README's SLIF8 section |
+| `make slif8_join` | SLIF8's 128-sample sine run whole at tt, and `tools/join_check.py`, which compares its ENOB with the joined record of `make slif8_records` (0.02 bit allowed) and exits with status 1 beyond it | the README's SLIF8 section |
 
 On the present front end `make mismatch_long` found 2 of 100 samples over 0.6 LSB of peak INL (worst 0.721 LSB), none over 0.5 LSB of DNL, none with OVR wrong beyond full scale, and every operating point converged.
 
@@ -205,7 +209,9 @@ CLKP/CLKN --> clock_buffer8 (two of SLIF's buffers, 20 comparators each) --> com
 IREF, REFT --> bias8, ladder
 ```
 
-Every figure below is from the whole `.ci/run` of commit ac92d06, on the schematics with their parallel units merged (the netlist column), except the rows of `make slif8_long`, which name their run. The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. The rows that still lack a bench stand in signoff/pending.
+### Results in CI
+
+Every figure in this table is from the whole `.ci/run` of commit @CI@, on the schematics with their parallel units merged (the netlist column). The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. Rows that miss their limit stand in signoff/pending with their figures.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -216,24 +222,62 @@ Every figure below is from the whole `.ci/run` of commit ac92d06, on the schemat
 | peak INL, endpoint (frontend8_dc) | merged schematics | 1.0 LSB | 0.171 LSB | 0.217 LSB | 0.211 LSB |
 | D and OVR wrong at ten points from -800 to +800 mV (frontend8_dc) | merged schematics | 0 | 0 | 0 | 0 |
 | zero crossings of one combiner, 100 mV apart (combiner8_dc) | folder3 and combiner3 on ideal stages | 9 | 9 | 9 | 9 |
+| spread of the fine signals' delays into the comparators (ring8_delay) | ring and bias schematics, comparators merged | 6 ps (design target) | 11.64 ps, missed | 15.95 ps, missed | 7.75 ps, missed |
+| coarse lead over the fine path at 100 MHz (frontend8_ac) | merged schematics | 100 ps (design target) | 72.0 ps | 166.3 ps, missed | 11.0 ps |
+| bandwidth, input to fine signal 28 (frontend8_ac) | merged schematics | printed, no limit | 0.211 GHz | 0.188 GHz | 0.237 GHz |
+| largest dynamic ladder tap error, full-scale 97 MHz input (ladder8_dynamic) | merged schematics | 0.8 mV (design target) | 1.745 mV, missed | 1.897 mV, missed | 1.573 mV, missed |
+| least phase margin of the VBH and VBL loops (bias8_loop) | merged schematics | 45 deg | 73.8 deg | | |
+| highest npn VCE at power-up and power-down (powerup8) | merged schematics | 1.5 V | 1.37 V | | |
+| highest npn VCE with the clock stopped or parked (clock8_stopped) | merged schematics | 1.5 V | 1.25 V | | |
+| VBH with the clock stopped or parked against running (clock8_stopped) | merged schematics | printed, no limit | 0 mV | | |
 | encoder8 words wrong with ideal comparators, 1,280 checked (encoder8_tb) | RTL | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder8_tb) | RTL | 1 code | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder8_tb) | RTL | 6 codes | 3 | | |
 | D or OVR not cleared in reset, or unknown after the first valid word (encoder8_reset) | RTL in Icarus | 0 | 0 | | |
-| ENOB, 128-sample sine of 17 cycles, 26.5625 MHz (converter8_sine, `make slif8_long`, first record) | merged schematics | 7.0 at tt, 6.8 at every corner | 7.27 | 6.94 | 7.42 |
-| highest npn VCE (converter8_sine, first record) | merged schematics | 1.5 V | 1.35 V | 1.24 V | 1.64 V, missed |
-| power (converter8_sine, first record) | merged schematics | | 98.5 mW | 82.3 mW | 117.6 mW |
 
-The first record of `make slif8_long` ran on the work tree of commit 3aeeceb (`signoff sim signoff/long/slif8_long.toml converter8_sine -j 3`), in 28.5 minutes of wall time and 80.9 CPU minutes for its three corners. Its VCE at fast came from bias8's VBL follower, which now has 8k over it, and an operating point of the same deck at fast then put the highest VCE at 1.440 V, in the comparators' preamps (doc/notes/bias8-vbl-follower.md). The long sine was not rerun on the fix, so its row stays pending. converter8_short's deck of the CI run of commit ac92d06, run again by hand with trtol = 0.5, gave the same 32 codes and 1.31923 V against 1.31917 V of VCE, so its figures are converged in time step. The long sine's figures were not checked against tighter step control. SLIF8's decks take SLIF's step options and pacer. The rows of the plan that have no bench yet (the ramp over all codes, the mismatch set and the gain-stage offset, the ring delay, the coarse lead, the dynamic ladder error, the bias loops, power-up, the stopped clock and the model) stand in signoff/pending as not built. The bandwidth, a row with no limit, is printed as not measured.
+### Long records
 
-SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matching budget assumes, because a degenerated quad with SLIF's 0.4 V swing tops out near 3.9 (doc/notes/slif8-stage-gain.md), so the folders' and combiners' sizes must be set against their measured offsets before the mismatch rows are run. The first whole converter read code 0 at every sample until encoder8's d_cosim wrapper took its 42 inputs on two ports, because Icarus carries at most 32 bits a port (doc/notes/cosim-vector-width.md).
+`make slif8_long` runs the records that are too long for CI's share, in three parts, each with its own run folder under build/slif8_long. They ran once, as listed below, and their failures are recorded with them.
+
+| part | what it runs | commit | wall time | CPU minutes |
+| --- | --- | --- | --- | --- |
+| `make slif8_records` | the 128-sample sine and the ramp over all codes at every corner, in segments | 994ab51 | 131.9 min | 550.9 |
+| `make slif8_join`, its run | the 128-sample sine run whole at tt | 994ab51 | 56.3 min | 27.8 |
+| `make slif8_points` | the bias loops at slow and fast, power-up and the stopped clock at every corner's supply and both temperature ends | 86212fd | 36.5 min | 48.2 |
+| `make slif8_mismatch` | gain8_offset on 30 samples and frontend8_dc_units on 20, at tt | f84a97b | running | running |
+
+| figure | netlist | limit (the project's own) | tt | slow | fast |
+| --- | --- | --- | --- | --- | --- |
+| ENOB, 128-sample sine of 17 cycles, 26.5625 MHz, joined from four segments (converter8_sine) | merged schematics | 7.0 at tt, 6.8 at every corner | 7.303 | 6.859 | 7.394 |
+| highest npn VCE in the sine's segments (converter8_sine) | merged schematics | 1.5 V | 1.336 V | 1.244 V | 1.471 V |
+| overlapping sine samples whose codes differ, of 16 (converter8_sine) | merged schematics | 0 | 0 | 1, missed | 2, missed |
+| ENOB of the same 128 samples run whole (converter8_sine_whole) and its distance from the joined record | merged schematics | within 0.02 bit | 7.279, 0.024 bit, missed | | |
+| missing codes, ramp of 532 samples joined from eight segments (converter8_ramp) | merged schematics | 0 | 0 | 0 | 0 |
+| overlapping ramp samples whose codes differ, of 28 (converter8_ramp) | merged schematics | 0 | 1, missed | 1, missed | 3, missed |
+| highest npn VCE in the ramp's segments (converter8_ramp) | merged schematics | 1.5 V | 1.349 V | 1.244 V | 1.476 V |
+| least phase margin of the VBH and VBL loops (bias8_loop) | merged schematics | 45 deg | 73.8 deg | 76.9 deg | 70.2 deg |
+| highest npn VCE at power-up and power-down, at -20 C and 85 C (powerup8) | merged schematics | 1.5 V | 1.445 V; stopped at 85 C | 1.458 V; 1.449 V | 1.435 V; stopped at 85 C |
+| highest npn VCE with the clock stopped or parked, at -20 C and 85 C (clock8_stopped) | merged schematics | 1.5 V | 1.306 V; 1.239 V | 1.305 V; 1.170 V | 1.337 V; 1.443 V |
+| VBH with the clock stopped or parked against running, at both temperatures (clock8_stopped) | merged schematics | printed, no limit | 0 mV | at most 0.002 mV | at most 0.001 mV |
+| gain-stage offset sigma, G17, 30 samples (gain8_offset) | input_core8 unit by unit | 0.9 mV | 0.560 mV | | |
+| peak DNL, levels at the masters, mismatch samples (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.414 to 1.059 LSB, over 0.5 in 12 of the 15 samples finished | | |
+| peak INL, endpoint, mismatch samples (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.662 to 1.379 LSB, over 1.0 in 5 of 15 | | |
+| D and OVR wrong beyond full scale, mismatch samples (frontend8_dc_units) | unit by unit | 0 | 0 in 15 | | |
+
+The records of make slif8_records and make slif8_join ran on commit 994ab51, with coarse8's first delay capacitors of 18 um a side; CI's converter8_short reads the same 32 codes with the 22 um ones (CI runs of commits ac92d06 and @CI@). The sine and ramp segments each start from the negative peak or the ramp's bottom, where the operating point converges, blend into their own part of the record over two cycles of reset, and read their codes from sample index 16, after eight cycles of warm-up (doc/notes/slif8-segments.md). That warm-up is too short. Every overlapping code that differs is the later segment's first sample, one code apart, and the record run whole at tt differs from the joined one at one sample, by one code, which moves ENOB by 0.024 bit. The segment's codes are the same with trtol = 0.5, so the difference is the converter's state 16 to 21 cycles after its clock starts, not the time step. The overlap and join rows stay missed until a longer warm-up is set from a measured settling time.
+
+powerup8 stopped with 'timestep too small' at 85 C at tt and fast, at 2.28 and 2.17 us in the first AVDD ramp, as SLIF's powerup once did (doc/notes/powerup8-hot-timestep.md). The four other points passed, and CI's point at tt and 27 C passes. The DC sweep on the mismatch set misses its DNL row in every sample run, by the comparators' offsets behind an input-to-ring gain of about 5 where the plan asks 8 (doc/notes/slif8-mismatch-benches.md). Samples 16 to 20 were still running when this was written.
+
+SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matching budget assumes, because a degenerated quad with SLIF's 0.4 V swing tops out near 3.9 (doc/notes/slif8-stage-gain.md). The ring's delay spread misses its 6 ps target because taps p and 8 - p split with the direction the folding signal travels round the ring (doc/notes/ring8-delay-spread.md). The coarse lead misses at slow because one pole on the coarse quads' outputs can add at most 0.8 ns at 100 MHz (doc/notes/coarse8-delay-capacitors.md), and the dynamic tap error needs about 2.6 times the 350 pF of decoupling (doc/notes/ladder8-tap-error.md). The first whole converter read code 0 at every sample until encoder8's d_cosim wrapper took its 42 inputs on two ports, because Icarus carries at most 32 bits a port (doc/notes/cosim-vector-width.md). The model of SLIF8 and its two rows are still to come, and stand in signoff/pending.
+
+### Cells and benches
 
 | cell | file | contents |
 | --- | --- | --- |
 | input_core8 | spice/input_core8.spice (generated by tools/gen_input_core.py with SLIF8's sizes) | 35 ladder segments of 6.25 ohm, 350 pF of tap decoupling, a sink of 20 units, 36 quads with cascodes and loads |
 | folder3, combiner3 | spice/folder3.spice, spice/combiner3.spice | the two folding levels, three pairs each, gain about 1.4 each; the folders' loads hang under a 0.3 V common-mode drop that keeps the combiners' collector-base junctions reverse biased |
 | interp_ring8 | spice/interp_ring8.spice (generated by tools/gen_interp_ring.py) | 64 segments of 400 ohm and their series resistors |
-| coarse8 | spice/coarse8.spice | eight of SLIF's coarse quads and their delay capacitors |
+| coarse8 | spice/coarse8.spice | eight of SLIF's coarse quads and their delay capacitors (22 um a side, about 0.73 pF) |
 | bias8, clock_buffer8 | spice/bias8.spice, spice/clock_buffer8.spice | SLIF's bias cell with followers for SLIF8's lines, and two of SLIF's clock buffers |
 | slif8 | spice/slif8.spice (generated by tools/gen_slif8.py) | analog top level |
 | encoder8 | rtl/encoder8.sv | bubble correction, the fine code in the window of the 64-place ring, the coarse count k from -1 to 4, clamps, reset |
@@ -243,11 +287,20 @@ SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matchi
 | converter8_short | merged schematics | whole converter with encoder8 in Icarus, 32-sample coherent sine of 5 cycles (31.25 MHz, 0.78 V pp) from its reset; prints enob, power_mw and vce_max_v |
 | frontend8_dc | merged schematics | DC sweep with the clock held, from a balanced input down to -0.8 V and up to +0.8 V; the 255 transition levels at the comparators' masters, DNL and INL, the coarse thresholds, and D and OVR at +/-390, +/-410, +/-450, +/-600 and +/-800 mV (ovr_errors) |
 | combiner8_dc | folder3, combiner3 and SLIF's bias on nine ideal stages | one combiner's DC transfer: its crossings, their spacing and its limit, and the folders' and combiner's gain, VCE and VCB |
+| ring8_delay | ring, comparators merged, clock buffer and bias (schematics) | interp_ring8 driven by eight stand-ins for the combiner outputs (1.33k and a 9 x 97 MHz current each), the 32 fine comparators as load with the clock held; the spread of the fine signals' delays (delay_spread_ps) |
+| frontend8_ac | merged schematics | the front end with its bias, ring, coarse channel and 40 comparators, clock held, one AC analysis at CC3's threshold (-50 mV); bandwidth to fine signal 28 (bw_ghz) and the coarse lead at 100 MHz (coarse_delay_diff_ps) |
+| ladder8_dynamic | merged schematics | input_core8 with its folders and coarse8 under a full-scale 97 MHz sine; the largest dynamic tap error (tap_error_mv) |
+| bias8_loop | merged schematics | loop gain of bias8's VBH and VBL loops by Tian's method, with the whole converter on the lines; phase_margin_deg |
+| powerup8 | merged schematics | the whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the datasheet's orders, as SLIF's powerup; vce_max_v |
+| clock8_stopped | merged schematics | the whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, as SLIF's clock_stopped, the input half an LSB above mid-scale (doc/notes/clock8-stopped-operating-point.md); vce_max_v and the VBH deviation |
 | encoder8_tb, encoder8_reset | RTL, Icarus | every code, every single wrong fine comparator and every adjacent pair at every code, coarse thresholds 15 LSB off, inputs to twice full scale; and SLIF's reset test on encoder8 |
+| converter8_sine, converter8_ramp | merged schematics | `make slif8_records`: the 128-sample sine of 17 cycles (26.5625 MHz) in four segments of 32 samples, and a ramp of 0.5 LSB a sample over 532 samples (about -0.416 to +0.414 V) in eight of 66, each segment from its own operating point and reset and four samples longer than its stride; benches/converter8_segments.py runs them side by side, joins their codes and prints overlap_mismatches, the codes of overlapping samples that differ |
+| converter8_sine_whole | merged schematics | `make slif8_join`: the same 128 samples run whole at tt, which `tools/join_check.py` compares with the joined record (0.02 bit allowed) |
+| gain8_offset | input_core8 unit by unit, merged folders | `make slif8_mismatch`: G17's input-referred offset on 30 mismatch samples |
+| frontend8_dc_units | input core, folders, combiners, coarse channel and comparators unit by unit | `make slif8_mismatch`: frontend8_dc on 20 mismatch samples |
 | input_core8_dc | input_core8 (merged) and SLIF's bias | DC sweep of the input core alone, its 36 crossings against their endpoint line; a designer's bench, in no configuration |
-| converter8_sine | merged schematics | 128-sample coherent sine of 17 cycles (26.5625 MHz) at every corner, in `make slif8_long` (signoff/long/slif8_long.toml) |
 
-The benches are written by SLIF's generators made to take the converter's size (tools/gen_converter_benches.py), and the planted fault tests/faults/encoder8_bubble_term.patch drops a term of encoder8's bubble majority, which encoder8_bench catches.
+The benches are written by SLIF's generators made to take the converter's size (tools/gen_converter_benches.py, gen_block_benches.py and gen_bias_benches.py), except gain8_offset, which is hand-written as SLIF's gain_offset is. The planted fault tests/faults/encoder8_bubble_term.patch drops a term of encoder8's bubble majority, which encoder8_bench catches.
 
 ## Run time
 

@@ -13,3 +13,9 @@ Fix: every segment starts at the negative peak, as the 32-sample sine does, and 
 With codes read from sample index 8, as in the 32-sample sine, 4 of the 16 overlapping samples of the sine at tt read one code apart (196 against 197, 247 against 248, 58 against 59, 8 against 7). Each wrong code came from the later segment, 9 or 10 cycles after its start. A run of segment 1's deck started 24 samples earlier read segment 0's codes on the shared samples, and segment 1's codes from the twelfth cycle after segment 1's start on, so the converter settles within about 11 cycles of its clock's start, to within a code.
 
 Fix: every SLIF8 long record, the whole 128-sample sine included, reads its codes from sample index 16, after eight more cycles of warm-up. The 32-sample sine of CI still reads from index 8, from its reset, so its first two or three codes can be one code off a settled converter's.
+
+## First record with the warm-up
+
+The first run of make slif8_records and make slif8_join (commit 994ab51) read from index 16. At tt the sine's 16 overlapping samples read the same codes, and at slow one and at fast two of them read one code apart. The ramp's 28 overlapping samples held one such pair at tt, one at slow and three at fast. Each of these differing codes is the later segment's first sample, 16 cycles after its start. The joined sine at tt gave 7.303 bits and the same 128 samples run whole gave 7.279 bits, 0.024 bit apart against the 0.02 bit allowed. The two records differ at one sample, record sample 69, which reads 11 in segment 2 (21 cycles after its start) and 10 in the whole run (85 cycles after its start). Segment 2 run again with trtol = 0.5 read the same 36 codes, so the segment's code is converged in time step, and the difference is the state the converter reaches after 21 cycles against 85.
+
+The warm-up of eight cycles is therefore too short to hold every code at slow and fast, and at tt it leaves records that differ by one code in 128. No run has yet measured how long the converter takes to settle to within a code at every corner. The cause was not isolated. A slow thermal or bias transient after the clock starts from the operating point, which is taken with the clock static, would act in this way. The next step is a run of one segment with a warm-up of 64 cycles at each corner, read sample by sample against a segment started later, to set the warm-up.
