@@ -290,8 +290,8 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut. The firs
    * - S3
      - CI cannot hold SLIF8's rows beside SLIF's.
      - blocker
-     - CI runs the 32-sample sine at tt, the DC sweep and the one-combiner bench at every corner and encoder8's benches; the 128-sample sine runs in make slif8_long. SLIF8's sign-off runs on two cores beside SLIF's; in the CI run of commit ac92d06 its runs took 16.1 CPU minutes (about 31 on the budget's machine, against 60), its longest 7.5, and the whole run 2,408 s (about 78 minutes there, against 85).
-     - CI's wall time and CPU minutes by run in the README.
+     - CI runs the 32-sample sine, the bias loops, power-up and the stopped clock at tt, the DC sweep, the one-combiner bench and the ring, AC and ladder benches at every corner, and encoder8's benches; the long sine, the ramp, the mismatch set and the other corners' points run in make slif8_long. SLIF8's sign-off runs on two cores beside SLIF's; in the CI run of commit 9599154 its runs took 25.3 CPU minutes (about 49 on the budget's machine, against 60), its longest 7.9, and the whole run 2,406 s (about 77 minutes there, against 85).
+     - CI's wall time and CPU minutes by run in the README; the record of make slif8_long.
    * - S4
      - The coarse path leads the fine path by the fine path's load.
      - major

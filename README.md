@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clone, each bench once a corner and the mismatch samples at tt, and the run of commit ac92d06 (Run time) gave every one of them again. The netlist column says what the figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists (doc/model.md). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so the netlist column here and the Testbenches table say which netlist each bench really simulates. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own. The datasheet (doc/datasheet.md) holds the same table with the ports, timing, power-up rules and curves.
+Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clone, each bench once a corner and the mismatch samples at tt, and the runs of commits ac92d06 and 9599154 (Run time) gave every one of them again. The netlist column says what the figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists (doc/model.md). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so the netlist column here and the Testbenches table say which netlist each bench really simulates. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own. The datasheet (doc/datasheet.md) holds the same table with the ports, timing, power-up rules and curves.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -211,7 +211,7 @@ IREF, REFT --> bias8, ladder
 
 ### Results in CI
 
-Every figure in this table is from the whole `.ci/run` of commit @CI@, on the schematics with their parallel units merged (the netlist column). The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. Rows that miss their limit stand in signoff/pending with their figures.
+Every figure in this table is from the whole `.ci/run` of commit 9599154, on the schematics with their parallel units merged (the netlist column). The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. Rows that miss their limit stand in signoff/pending with their figures.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -244,7 +244,9 @@ Every figure in this table is from the whole `.ci/run` of commit @CI@, on the sc
 | `make slif8_records` | the 128-sample sine and the ramp over all codes at every corner, in segments | 994ab51 | 131.9 min | 550.9 |
 | `make slif8_join`, its run | the 128-sample sine run whole at tt | 994ab51 | 56.3 min | 27.8 |
 | `make slif8_points` | the bias loops at slow and fast, power-up and the stopped clock at every corner's supply and both temperature ends | 86212fd | 36.5 min | 48.2 |
-| `make slif8_mismatch` | gain8_offset on 30 samples and frontend8_dc_units on 20, at tt | f84a97b | running | running |
+| `make slif8_mismatch` | gain8_offset on 30 samples and frontend8_dc_units on 20, at tt | f84a97b | 141.1 min | 383.6 |
+
+The parts ran side by side on one 8-core machine with other design runs beside them, so their wall times are longer than on a quiet machine. The last 40 minutes of `make slif8_mismatch` ran at nice 19 beside the CI run of commit 9599154. CPU minutes are `/usr/bin/time`'s user and system time of the make target, and of the signoff command for `make slif8_join`'s run.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -260,13 +262,13 @@ Every figure in this table is from the whole `.ci/run` of commit @CI@, on the sc
 | highest npn VCE with the clock stopped or parked, at -20 C and 85 C (clock8_stopped) | merged schematics | 1.5 V | 1.306 V; 1.239 V | 1.305 V; 1.170 V | 1.337 V; 1.443 V |
 | VBH with the clock stopped or parked against running, at both temperatures (clock8_stopped) | merged schematics | printed, no limit | 0 mV | at most 0.002 mV | at most 0.001 mV |
 | gain-stage offset sigma, G17, 30 samples (gain8_offset) | input_core8 unit by unit | 0.9 mV | 0.560 mV | | |
-| peak DNL, levels at the masters, mismatch samples (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.414 to 1.059 LSB, over 0.5 in 12 of the 15 samples finished | | |
-| peak INL, endpoint, mismatch samples (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.662 to 1.379 LSB, over 1.0 in 5 of 15 | | |
-| D and OVR wrong beyond full scale, mismatch samples (frontend8_dc_units) | unit by unit | 0 | 0 in 15 | | |
+| peak DNL, levels at the masters, mismatch samples (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.414 to 1.059 LSB, over 0.5 in 16 of 20, missed | | |
+| peak INL, endpoint, mismatch samples (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.662 to 1.379 LSB, over 1.0 in 5 of 20, missed | | |
+| D and OVR wrong beyond full scale, mismatch samples (frontend8_dc_units) | unit by unit | 0 | 0 in 20 | | |
 
-The records of make slif8_records and make slif8_join ran on commit 994ab51, with coarse8's first delay capacitors of 18 um a side; CI's converter8_short reads the same 32 codes with the 22 um ones (CI runs of commits ac92d06 and @CI@). The sine and ramp segments each start from the negative peak or the ramp's bottom, where the operating point converges, blend into their own part of the record over two cycles of reset, and read their codes from sample index 16, after eight cycles of warm-up (doc/notes/slif8-segments.md). That warm-up is too short. Every overlapping code that differs is the later segment's first sample, one code apart, and the record run whole at tt differs from the joined one at one sample, by one code, which moves ENOB by 0.024 bit. The segment's codes are the same with trtol = 0.5, so the difference is the converter's state 16 to 21 cycles after its clock starts, not the time step. The overlap and join rows stay missed until a longer warm-up is set from a measured settling time.
+The records of make slif8_records and make slif8_join ran on commit 994ab51, with coarse8's first delay capacitors of 18 um a side; CI's converter8_short reads the same 32 codes with the 22 um ones (CI runs of commits ac92d06 and 9599154). The sine and ramp segments each start from the negative peak or the ramp's bottom, where the operating point converges, blend into their own part of the record over two cycles of reset, and read their codes from sample index 16, after eight cycles of warm-up (doc/notes/slif8-segments.md). That warm-up is too short. Every overlapping code that differs is the later segment's first sample, one code apart, and the record run whole at tt differs from the joined one at one sample, by one code, which moves ENOB by 0.024 bit. The segment's codes are the same with trtol = 0.5, so the difference is the converter's state 16 to 21 cycles after its clock starts, not the time step. The overlap and join rows stay missed until a longer warm-up is set from a measured settling time.
 
-powerup8 stopped with 'timestep too small' at 85 C at tt and fast, at 2.28 and 2.17 us in the first AVDD ramp, as SLIF's powerup once did (doc/notes/powerup8-hot-timestep.md). The four other points passed, and CI's point at tt and 27 C passes. The DC sweep on the mismatch set misses its DNL row in every sample run, by the comparators' offsets behind an input-to-ring gain of about 5 where the plan asks 8 (doc/notes/slif8-mismatch-benches.md). Samples 16 to 20 were still running when this was written.
+powerup8 stopped with 'timestep too small' at 85 C at tt and fast, at 2.28 and 2.17 us in the first AVDD ramp, as SLIF's powerup once did (doc/notes/powerup8-hot-timestep.md). The four other points passed, and CI's point at tt and 27 C passes. The DC sweep on the mismatch set misses its DNL row in 16 of its 20 samples, by the comparators' offsets behind an input-to-ring gain of about 5 where the plan asks 8 (doc/notes/slif8-mismatch-benches.md). Its INL misses in 5 of the 20 samples.
 
 SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matching budget assumes, because a degenerated quad with SLIF's 0.4 V swing tops out near 3.9 (doc/notes/slif8-stage-gain.md). The ring's delay spread misses its 6 ps target because taps p and 8 - p split with the direction the folding signal travels round the ring (doc/notes/ring8-delay-spread.md). The coarse lead misses at slow because one pole on the coarse quads' outputs can add at most 0.8 ns at 100 MHz (doc/notes/coarse8-delay-capacitors.md), and the dynamic tap error needs about 2.6 times the 350 pF of decoupling (doc/notes/ladder8-tap-error.md). The first whole converter read code 0 at every sample until encoder8's d_cosim wrapper took its 42 inputs on two ports, because Icarus carries at most 32 bits a port (doc/notes/cosim-vector-width.md). The model of SLIF8 and its two rows are still to come, and stand in signoff/pending.
 
@@ -304,41 +306,50 @@ The benches are written by SLIF's generators made to take the converter's size (
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit ac92d06 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. The three configurations run side by side, and SLIF8's on two cores (`signoff run -j 2`), the two that SLIF's six converter runs leave. `tools/cpu_sampler.py` samples every simulator process from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 9599154 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor. The three configurations run side by side, and SLIF8's on two cores (`signoff run -j 2`), the two that SLIF's six converter runs leave. The last samples of `make slif8_mismatch` ran beside it at nice 19. `tools/cpu_sampler.py` samples every simulator process of the job from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.2 | 3.2 | 2.4 | 45.8 in 20 | 53.6 |
-| slif | converter_sine | 11.3 | 11.3 | 10.9 |  | 33.5 |
-| slif | converter_ramp | 10.8 | 11.2 | 11.1 |  | 33.1 |
-| slif | gain_offset |  |  |  | 12.6 in 30 | 12.6 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.0 in 15 | 9.0 |
-| slif8 | frontend8_dc | 2.2 | 4.2 | 1.9 |  | 8.3 |
-| slif8 | converter8_short | 7.5 |  |  |  | 7.5 |
-| slif | clock_stopped | 0.7 | 0.6 | 0.6 | 3.4 in 6 | 5.3 |
+| slif | frontend_dc | 2.0 | 3.0 | 2.5 | 42.6 in 20 | 50.1 |
+| slif | converter_sine | 10.3 | 10.9 | 10.4 |  | 31.6 |
+| slif | converter_ramp | 10.4 | 10.5 | 10.2 |  | 31.1 |
+| slif | gain_offset |  |  |  | 11.0 in 30 | 11.0 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 8.6 in 15 | 8.6 |
+| slif8 | frontend8_dc | 2.0 | 4.2 | 2.0 |  | 8.2 |
+| slif8 | converter8_short | 7.9 |  |  |  | 7.9 |
+| slif | clock_stopped | 0.6 | 0.6 | 0.5 | 3.4 in 6 | 5.1 |
+| slif | model | 1.7 | 1.4 | 1.3 |  | 4.4 |
 | slif | powerup | 1.4 | 1.4 | 1.5 |  | 4.3 |
-| slif | model | 1.6 | 1.5 | 1.2 |  | 4.3 |
-| slif | clock_buffer | 0.4 | 0.4 | 0.5 | 2.5 in 6 | 3.8 |
-| slif, fault ring_segment_length | model | 1.1 | 1.0 | 1.2 |  | 3.3 |
-| slif | frontend_noise | 0.9 | 0.7 | 1.4 |  | 3.0 |
-| slif | bias_loop | 1.1 | 0.5 | 1.2 |  | 2.8 |
-| slif | stage_headroom | 0.2 | 0.3 | 0.1 | 1.4 in 6 | 2.0 |
-| input_core | input_core_dc | 0.5 | 0.6 | 0.5 |  | 1.6 |
-| slif | ring_delay | 0.4 | 0.4 | 0.7 |  | 1.5 |
-| slif | frontend_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
-| slif | comparator | 0.5 | 0.5 | 0.4 |  | 1.4 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.4 | 0.4 | 0.4 |  | 1.2 |
-| slif | folder_knee | 0.1 | 0.6 | 0.1 |  | 0.8 |
+| slif | clock_buffer | 0.4 | 0.4 | 0.6 | 2.8 in 6 | 4.2 |
+| slif, fault ring_segment_length | model | 1.5 | 1.0 | 1.1 |  | 3.6 |
+| slif | bias_loop | 1.2 | 0.5 | 1.2 |  | 2.9 |
+| slif | frontend_noise | 0.8 | 0.7 | 1.3 |  | 2.8 |
+| slif8 | powerup8 | 2.7 |  |  |  | 2.7 |
+| slif8 | bias8_loop | 2.4 |  |  |  | 2.4 |
+| slif | stage_headroom | 0.1 | 0.3 | 0.1 | 1.6 in 6 | 2.1 |
+| input_core | input_core_dc | 0.5 | 0.7 | 0.6 |  | 1.8 |
+| slif8 | clock8_stopped | 1.6 |  |  |  | 1.6 |
+| slif | frontend_ac | 0.5 | 0.4 | 0.7 |  | 1.6 |
+| slif | ring_delay | 0.4 | 0.5 | 0.7 |  | 1.6 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.5 | 0.4 | 0.4 |  | 1.3 |
+| slif | comparator | 0.4 | 0.4 | 0.4 |  | 1.2 |
+| slif8 | frontend8_ac | 0.5 | 0.3 | 0.4 |  | 1.2 |
+| slif | folder_knee | 0.1 | 0.5 | 0.1 |  | 0.7 |
+| slif8 | ladder8_dynamic | 0.2 | 0.2 | 0.3 |  | 0.7 |
 | slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
 | slif | ladder_dynamic | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
 | slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
 | slif | encoder_tb | 0.1 |  |  |  | 0.1 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.0 in 14 | 0.0 |
-| slif | comparator_offset |  |  |  | 0.0 in 13 | 0.0 |
+| slif | folder_offset |  |  |  | 0.0 in 16 | 0.0 |
+| slif | comparator_offset |  |  |  | 0.0 in 12 | 0.0 |
+| slif | ladder_offset |  |  |  | 0.0 in 1 | 0.0 |
 
-195.3 CPU minutes sampled in all
+195.9 CPU minutes sampled in all
 
-CI took 2,408 s of wall time and 228.5 CPU minutes (`times` of the job, every process it waited for included), and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught, and exit 0. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 78 minutes and 441 CPU minutes there. SLIF8's runs took 16.1 CPU minutes by the sampler (about 31 scaled), and its longest run, converter8_short, 7.5 CPU minutes against SLIF's 11 to 13 a converter run. ladder_offset's runs (about 0.2 s each) and the encoders' Icarus runs read as none or nearly none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` (5 to 6.5 minutes in the runs of doc/notes/ci-history.md) and signoff's preparation of the input-core cells before the benches that need them.
+CI took 2,406 s of wall time and 228.9 CPU minutes (`times` of the job, every process it waited for included), and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. SLIF's values.csv is identical to that of the CI run of commit ac92d06, and converter8_short reads the same 32 codes. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 77 minutes and 442 CPU minutes there. SLIF8's runs took 25.3 CPU minutes by the sampler (about 49 scaled), and its longest run, converter8_short, 7.9 CPU minutes against SLIF's 10 to 11 a converter run. ladder_offset's runs and the encoders' Icarus runs read as none or nearly none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` and signoff's preparation of the input-core cells before the benches that need them.
+
+The run of commit ac92d06, before SLIF8's block, bias and stopped-clock benches, took 2,408 s and 228.5 CPU minutes, with SLIF8's runs at 16.1 CPU minutes.
 
 The run of commit 632831c, the same circuit with SLIF8's sign-off on every core, took 2,648 s and 261.4 CPU minutes (about 85 minutes scaled) and ended with SIGNOFF FAIL for slif8, because a pending row stood under SLIF8's bandwidth row, which has no limit and only makes a note. Its figures were the same. The earlier CI runs, and the levers tried on the run time, are in doc/notes/ci-history.md. The benches integrate by Gear (doc/notes/gear-timestep.md), and the transient benches hold the step study's options and step pacer (doc/notes/transient-step-study.md).

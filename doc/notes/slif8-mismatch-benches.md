@@ -38,3 +38,16 @@ Of the 18 CPU minutes of a frontend8_dc_units sample, the operating point takes 
 | .nodeset on every slave latch (one side, and both sides) | dynamic gmin stepping still running after 13 CPU minutes, stopped |
 
 The 20 samples take about 6 CPU hours, so the bench sets minutes = 60. A sample needs about 43 minutes of wall time at 42 % of a core, which runs got on a loaded machine here.
+
+## First record of make slif8_mismatch
+
+The first run of make slif8_mismatch (commit f84a97b, 141.1 minutes of wall time and 383.6 CPU minutes, its last 40 minutes at nice 19 beside a CI run) gave these figures on the schematics at tt. gain8_offset's 30 samples gave the same sigma as the first run of the bench.
+
+| figure | value | limit |
+| --- | --- | --- |
+| gain-stage offset sigma, 30 samples | 0.560 mV | 0.9 mV, met |
+| peak DNL, 20 samples | 0.414 to 1.059 LSB, over 0.5 LSB in 16 | 0.5 LSB in every sample, missed |
+| peak INL, 20 samples | 0.662 to 1.379 LSB, over 1.0 LSB in 5 | 1.0 LSB in every sample, missed |
+| wrong code or OVR beyond full scale, 20 samples | 0 in every sample | 0, met |
+
+Every operating point converged.
