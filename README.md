@@ -237,7 +237,7 @@ Every figure in this table is from the whole `.ci/run` of commit 9599154, on the
 
 ### Long records
 
-`make slif8_long` runs the records that are too long for CI's share, in three parts, each with its own run folder under build/slif8_long. They ran once, as listed below, and their failures are recorded with them.
+`make slif8_long` runs the records that are too long for CI's share, in three parts, each with its own run folder under build/slif8_long, and `make slif8_join` checks the joined sine against the same record run whole. They ran once, as listed below, and their failures are recorded with them.
 
 | part | what it runs | commit | wall time | CPU minutes |
 | --- | --- | --- | --- | --- |
