@@ -226,6 +226,7 @@ Every figure in this table is from the whole `.ci/run` of commit 9599154, on the
 | coarse lead over the fine path at 100 MHz (frontend8_ac) | merged schematics | 100 ps (design target) | 72.0 ps | 166.3 ps, missed | 11.0 ps |
 | bandwidth, input to fine signal 28 (frontend8_ac) | merged schematics | printed, no limit | 0.211 GHz | 0.188 GHz | 0.237 GHz |
 | largest dynamic ladder tap error, full-scale 97 MHz input (ladder8_dynamic) | merged schematics | 0.8 mV (design target) | 1.745 mV, missed | 1.897 mV, missed | 1.573 mV, missed |
+| highest npn VCE of the input core, folders and coarse quads under that input (ladder8_dynamic) | merged schematics | 1.5 V | 1.166 V | 0.948 V | 1.456 V |
 | least phase margin of the VBH and VBL loops (bias8_loop) | merged schematics | 45 deg | 73.8 deg | | |
 | highest npn VCE at power-up and power-down (powerup8) | merged schematics | 1.5 V | 1.37 V | | |
 | highest npn VCE with the clock stopped or parked (clock8_stopped) | merged schematics | 1.5 V | 1.25 V | | |
@@ -254,6 +255,7 @@ The parts ran side by side on one 8-core machine with other design runs beside t
 | highest npn VCE in the sine's segments (converter8_sine) | merged schematics | 1.5 V | 1.336 V | 1.244 V | 1.471 V |
 | overlapping sine samples whose codes differ, of 16 (converter8_sine) | merged schematics | 0 | 0 | 1, missed | 2, missed |
 | ENOB of the same 128 samples run whole (converter8_sine_whole) and its distance from the joined record | merged schematics | within 0.02 bit | 7.279, 0.024 bit, missed | | |
+| highest npn VCE of the same 128 samples run whole (converter8_sine_whole) | merged schematics | 1.5 V | 1.314 V | | |
 | missing codes, ramp of 532 samples joined from eight segments (converter8_ramp) | merged schematics | 0 | 0 | 0 | 0 |
 | overlapping ramp samples whose codes differ, of 28 (converter8_ramp) | merged schematics | 0 | 1, missed | 1, missed | 3, missed |
 | highest npn VCE in the ramp's segments (converter8_ramp) | merged schematics | 1.5 V | 1.349 V | 1.244 V | 1.476 V |
