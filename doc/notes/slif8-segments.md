@@ -19,3 +19,18 @@ Fix: every SLIF8 long record, the whole 128-sample sine included, reads its code
 The first run of make slif8_records and make slif8_join (commit 994ab51) read from index 16. At tt the sine's 16 overlapping samples read the same codes, and at slow one and at fast two of them read one code apart. The ramp's 28 overlapping samples held one such pair at tt, one at slow and three at fast. Each of these differing codes is the later segment's first sample, 16 cycles after its start. The joined sine at tt gave 7.303 bits and the same 128 samples run whole gave 7.279 bits, 0.024 bit apart against the 0.02 bit allowed. The two records differ at one sample, record sample 69, which reads 11 in segment 2 (21 cycles after its start) and 10 in the whole run (85 cycles after its start). Segment 2 run again with trtol = 0.5 read the same 36 codes, so the segment's code is converged in time step, and the difference is the state the converter reaches after 21 cycles against 85.
 
 The warm-up of eight cycles is therefore too short to hold every code at slow and fast, and at tt it leaves records that differ by one code in 128. No run has yet measured how long the converter takes to settle to within a code at every corner. The cause was not isolated. A slow thermal or bias transient after the clock starts from the operating point, which is taken with the clock static, would act in this way. The next step is a run of one segment with a warm-up of 64 cycles at each corner, read sample by sample against a segment started later, to set the warm-up.
+
+## Settling measured after the first record
+
+Segment 0's deck at slow and at fast, run on to read 100 samples (record samples 0 to 99, 16 to 115 cycles after its start), read the same codes as the record's segment 0 on its 36 samples. Against the record's segments 1 and 2, which start 32 and 64 samples later, it differs at these samples, each by one code. The runs were scratch copies of the record's decks on commit 994ab51, run after the record.
+
+| corner | segment | cycles after the segment's start | segment's code | code of the longer run |
+| --- | --- | --- | --- | --- |
+| slow | 1 | 22 | 16 | 15 |
+| slow | 2 | 16 | 220 | 221 |
+| slow | 2 | 28 | 6 | 5 |
+| fast | 2 | 16 | 225 | 226 |
+| fast | 2 | 21 | 11 | 10 |
+| fast | 2 | 25 | 233 | 234 |
+
+Every later sample of the two segments, up to 51 cycles after their start, reads the longer run's code. Near the top of the range the younger segment reads one code low and near the bottom one code high, as a converter whose gain is still a fraction of an LSB short at full scale would. A warm-up of at least 32 cycles is indicated at slow and fast. It has not been set or run.
