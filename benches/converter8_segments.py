@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 from gen_converter_benches import FIRST_LINE, RAMP8_SEGMENTS, SINE8_SEGMENTS  # noqa: E402
-from model.bench import simulate  # noqa: E402
+from model.bench import side_by_side, simulate  # noqa: E402
 from post_converter import codes, save  # noqa: E402
 from slif import enob, missing_codes, sndr  # noqa: E402
 from slif.segments import join  # noqa: E402
@@ -63,17 +62,8 @@ def main():
     print(f"{record.segments} segments of {record.read} samples, {workers} at a time")
 
     # run the segments side by side
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_segment, folder, record, index) for index in range(record.segments)]
-        failures = []
-        runs = []
-        for future in futures:
-            try:
-                runs.append(future.result())
-            except RuntimeError as error:
-                failures.append(str(error))
-    if failures:
-        raise SystemExit("\n".join(failures))
+    jobs = {index: (run_segment, folder, record, index) for index in range(record.segments)}
+    runs = list(side_by_side(jobs, workers).values())
 
     # join the codes
     segments = [codes(record.first_read, record.read, bits=8, folder=run) for run in runs]

@@ -60,11 +60,12 @@ def simulate(folder, name, text, output):
     return run / output, time.time() - started
 
 
-def side_by_side(jobs):
-    """Run independent jobs (name: function and arguments) at once, each one process in its own
-    folder; report them in the order given, and stop the bench if any failed."""
-    with ThreadPoolExecutor(max_workers=len(jobs)) as workers:
-        futures = {name: workers.submit(*job) for name, job in jobs.items()}
+def side_by_side(jobs, workers=None):
+    """Run independent jobs (name: function and arguments), each one process in its own folder,
+    all at once or workers at a time; report them in the order given, and stop the bench if any
+    failed."""
+    with ThreadPoolExecutor(max_workers=workers or len(jobs)) as pool:
+        futures = {name: pool.submit(*job) for name, job in jobs.items()}
         results, failures = {}, []
         for name, future in futures.items():
             try:
