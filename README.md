@@ -308,49 +308,48 @@ The benches are written by SLIF's generators made to take the converter's size (
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 9599154 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor. The three configurations run side by side, and SLIF8's on two cores (`signoff run -j 2`), the two that SLIF's six converter runs leave. The last samples of `make slif8_mismatch` ran beside it at nice 19. `tools/cpu_sampler.py` samples every simulator process of the job from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit f73cdbe on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor. The three configurations run side by side, and SLIF8's on two cores (`signoff run -j 2`), the two that SLIF's six converter runs leave. Two scratch settling runs of SLIF8's sine ran beside it at nice 19. `tools/cpu_sampler.py` samples every simulator process of the job from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.0 | 3.0 | 2.5 | 42.6 in 20 | 50.1 |
-| slif | converter_sine | 10.3 | 10.9 | 10.4 |  | 31.6 |
-| slif | converter_ramp | 10.4 | 10.5 | 10.2 |  | 31.1 |
-| slif | gain_offset |  |  |  | 11.0 in 30 | 11.0 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 8.6 in 15 | 8.6 |
-| slif8 | frontend8_dc | 2.0 | 4.2 | 2.0 |  | 8.2 |
-| slif8 | converter8_short | 7.9 |  |  |  | 7.9 |
-| slif | clock_stopped | 0.6 | 0.6 | 0.5 | 3.4 in 6 | 5.1 |
-| slif | model | 1.7 | 1.4 | 1.3 |  | 4.4 |
-| slif | powerup | 1.4 | 1.4 | 1.5 |  | 4.3 |
-| slif | clock_buffer | 0.4 | 0.4 | 0.6 | 2.8 in 6 | 4.2 |
-| slif, fault ring_segment_length | model | 1.5 | 1.0 | 1.1 |  | 3.6 |
-| slif | bias_loop | 1.2 | 0.5 | 1.2 |  | 2.9 |
-| slif | frontend_noise | 0.8 | 0.7 | 1.3 |  | 2.8 |
-| slif8 | powerup8 | 2.7 |  |  |  | 2.7 |
-| slif8 | bias8_loop | 2.4 |  |  |  | 2.4 |
-| slif | stage_headroom | 0.1 | 0.3 | 0.1 | 1.6 in 6 | 2.1 |
-| input_core | input_core_dc | 0.5 | 0.7 | 0.6 |  | 1.8 |
+| slif | frontend_dc | 2.4 | 3.2 | 2.0 | 50.6 in 20 | 58.2 |
+| slif | converter_sine | 11.2 | 11.6 | 10.7 |  | 33.5 |
+| slif | converter_ramp | 11.1 | 10.9 | 10.9 |  | 32.9 |
+| slif | gain_offset |  |  |  | 13.7 in 30 | 13.7 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 8.4 in 15 | 8.4 |
+| slif8 | frontend8_dc | 1.7 | 4.3 | 2.0 |  | 8.0 |
+| slif8 | converter8_short | 7.2 |  |  |  | 7.2 |
+| slif | clock_stopped | 0.6 | 0.7 | 0.7 | 4.0 in 6 | 6.0 |
+| slif | model | 2.0 | 1.6 | 1.4 |  | 5.0 |
+| slif | powerup | 1.5 | 1.4 | 1.5 |  | 4.4 |
+| slif, fault ring_segment_length | model | 1.5 | 1.7 | 1.2 |  | 4.4 |
+| slif | clock_buffer | 0.4 | 0.4 | 0.5 | 2.4 in 6 | 3.7 |
+| slif | frontend_noise | 1.0 | 0.9 | 1.5 |  | 3.4 |
+| slif | bias_loop | 1.1 | 0.6 | 1.3 |  | 3.0 |
+| slif8 | powerup8 | 3.0 |  |  |  | 3.0 |
+| slif8 | bias8_loop | 2.6 |  |  |  | 2.6 |
+| slif | stage_headroom | 0.2 | 0.3 | 0.1 | 1.5 in 6 | 2.1 |
+| input_core | input_core_dc | 0.5 | 0.6 | 0.6 |  | 1.7 |
 | slif8 | clock8_stopped | 1.6 |  |  |  | 1.6 |
-| slif | frontend_ac | 0.5 | 0.4 | 0.7 |  | 1.6 |
 | slif | ring_delay | 0.4 | 0.5 | 0.7 |  | 1.6 |
+| slif | frontend_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
 | slif, fault clock_receiver_drop | clock_buffer | 0.5 | 0.4 | 0.4 |  | 1.3 |
-| slif | comparator | 0.4 | 0.4 | 0.4 |  | 1.2 |
-| slif8 | frontend8_ac | 0.5 | 0.3 | 0.4 |  | 1.2 |
-| slif | folder_knee | 0.1 | 0.5 | 0.1 |  | 0.7 |
-| slif8 | ladder8_dynamic | 0.2 | 0.2 | 0.3 |  | 0.7 |
-| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif | comparator | 0.4 | 0.4 | 0.5 |  | 1.3 |
+| slif8 | frontend8_ac | 0.4 | 0.3 | 0.4 |  | 1.1 |
+| slif | folder_knee | 0.1 | 0.6 | 0.1 |  | 0.8 |
+| slif8 | ladder8_dynamic | 0.2 | 0.2 | 0.2 |  | 0.6 |
+| slif8 | combiner8_dc | 0.1 | 0.2 | 0.1 |  | 0.4 |
 | slif | ladder_dynamic | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif8 | ring8_delay | 0.1 | 0.0 | 0.1 |  | 0.2 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.0 in 16 | 0.0 |
-| slif | comparator_offset |  |  |  | 0.0 in 12 | 0.0 |
-| slif | ladder_offset |  |  |  | 0.0 in 1 | 0.0 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | folder_offset |  |  |  | 0.0 in 13 | 0.0 |
+| slif | comparator_offset |  |  |  | 0.0 in 14 | 0.0 |
 
-195.9 CPU minutes sampled in all
+212.3 CPU minutes sampled in all
 
-CI took 2,406 s of wall time and 228.9 CPU minutes (`times` of the job, every process it waited for included), and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. SLIF's values.csv is identical to that of the CI run of commit ac92d06, and converter8_short reads the same 32 codes. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 77 minutes and 442 CPU minutes there. SLIF8's runs took 25.3 CPU minutes by the sampler (about 49 scaled), and its longest run, converter8_short, 7.9 CPU minutes against SLIF's 10 to 11 a converter run. ladder_offset's runs and the encoders' Icarus runs read as none or nearly none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` and signoff's preparation of the input-core cells before the benches that need them.
+The run of commit 9599154 took 2,406 s of wall time and 228.9 CPU minutes (`times` of the job, every process it waited for included), and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. SLIF's values.csv is identical to that of the CI run of commit ac92d06, and converter8_short reads the same 32 codes. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 77 minutes and 442 CPU minutes there. SLIF8's runs took 25.3 CPU minutes by the sampler (about 49 scaled), and its longest run, converter8_short, 7.9 CPU minutes against SLIF's 10 to 11 a converter run. ladder_offset's runs and the encoders' Icarus runs read as none or nearly none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` and signoff's preparation of the input-core cells before the benches that need them.
 
 The run of commit f73cdbe, which only adds the rows that judge the VCE of ladder8_dynamic (1.166, 0.948 and 1.456 V, met) and of the whole long sine, took 2,470 s and 244.2 CPU minutes (about 80 minutes scaled) beside two settling runs at nice 19, with the same verdicts, SLIF's values.csv and SLIF8's figures the same, SLIF8's runs at 24.7 CPU minutes, and exit 0. The run of commit ac92d06, before SLIF8's block, bias and stopped-clock benches, took 2,408 s and 228.5 CPU minutes, with SLIF8's runs at 16.1 CPU minutes.
 
