@@ -228,7 +228,7 @@ Every figure in this table is from the whole `.ci/run` of commit 9599154, on the
 | largest dynamic ladder tap error, full-scale 97 MHz input (ladder8_dynamic) | merged schematics | 0.8 mV (design target) | 1.745 mV, missed | 1.897 mV, missed | 1.573 mV, missed |
 | highest npn VCE of the input core, folders and coarse quads under that input (ladder8_dynamic) | merged schematics | 1.5 V | 1.166 V | 0.948 V | 1.456 V |
 | least phase margin of the VBH and VBL loops (bias8_loop) | merged schematics | 45 deg | 73.8 deg | | |
-| highest npn VCE at power-up and power-down (powerup8) | merged schematics | 1.5 V | 1.37 V | | |
+| highest npn VCE at power-up and power-down (powerup8) | merged schematics | 1.5 V | 1.37 V, not shown converged: with trtol = 0.5 the run stops at 2.35 us (doc/notes/powerup8-hot-timestep.md) | | |
 | highest npn VCE with the clock stopped or parked (clock8_stopped) | merged schematics | 1.5 V | 1.25 V | | |
 | VBH with the clock stopped or parked against running (clock8_stopped) | merged schematics | printed, no limit | 0 mV | | |
 | encoder8 words wrong with ideal comparators, 1,280 checked (encoder8_tb) | RTL | 0 | 0 | | |
