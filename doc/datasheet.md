@@ -64,7 +64,7 @@ The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders an
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit ad08584 on a clean clone, and the runs of commits ac92d06 and 9599154 (README, Run time) gave every one of them again. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (README, Run time). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit ad08584 on a clean clone, and the runs of commits ac92d06 and 9599154 (CI runs and run-time levers, CI with SLIF8's benches) gave every one of them again. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -115,13 +115,17 @@ Every figure in the table is from the whole `.ci/run` of commit ad08584 on a cle
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
 
+The highest VCE of converter_sine is 1.46 V at fast, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md). The model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB without mismatch, and 32.58 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
+
+Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst and the peak DNL 0.41 LSB. On the present front end the 100 samples of `make mismatch_long` gave 2 over 0.6 LSB of peak INL (worst 0.721 LSB), none over 0.5 LSB of DNL and none with OVR wrong beyond full scale, and every operating point converged (doc/notes/mismatch-long.md).
+
 At fast, where the INL without mismatch is 0.48 LSB, mismatch takes most parts past the 0.6 LSB INL limit that the specification sets over the mismatch set at tt: CI's 20 fixed-seed samples run at fast (`make mismatch_fast`, extracted core) gave a peak INL of 0.674 LSB on average, 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, and one sample lost its operating point (doc/notes/inl-mismatch-fast.md). No row of the specification judges that corner with mismatch.
 
 The total power is the goal's sum of converter_sine's 48.77 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %.
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
 
-The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, which is where the larger ring delay spread, the lower bandwidth and the larger coarse lead come from. The model puts the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz at tt, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
+The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target, and they are where the larger ring delay spread and the larger coarse lead come from. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
 The full scale is not trimmed. Over the 20 mismatch samples at tt the span moves by 0.51 % sigma (12.456 to 12.682 mV a code, frontend_dc on the extracted core), mostly from the VBH reference's four units and the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -406.6 to -397.9 mV and from +396.0 to +406.4 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV. With about 2.2 mV of threshold sigma those two points lie about four sigma from the mean thresholds, so plan for OVR to change state anywhere between +/-390 and +/-410 mV.
 
@@ -182,3 +186,72 @@ The front end follows Compiet's bipolar folding converter ("Design of a low powe
 ## Design notes
 
 Self-heating is on in the input core, in its schematic and in the extracted netlist that every bench simulates (an input unit heats by about 15 mK, a tail or cascode by under 1 K). Every other npn13G2 instance has self-heating off (selft=0): no such device heats by more than about 5 K by hand estimate, and that effect has not been simulated in the converter. The gain stages use 48 separate unit instances a transistor, since instances made with m share one mismatch draw. Each design failure met so far is kept under doc/notes/ with its cause and fix.
+
+## Cells
+
+| cell | file | contents |
+| --- | --- | --- |
+| input_core | spice/input_core.spice (generated by tools/gen_input_core.py), layout/input_core.py | ladder, a sink of 20 units, MIM tap decoupling, 16 quad gain stages with cascodes and loads; simulated as its extracted netlist with parallel units merged |
+| input_core_units | build/spice/input_core_units.spice and build/gds/input_core_units.gds (written with the two above) | the same schematic and drawing under another name, simulated unit by unit as signoff extracts it, for the mismatch benches |
+| folder | spice/folder.spice | one four-times folder with pairs of eight units a side, tails of four units, a dummy pair and 1.6k loads, used 4 times |
+| interp_ring | spice/interp_ring.spice | 32 ring segments and the series resistors |
+| coarse | spice/coarse.spice | 4 coarse quads, two one-fold stages and the two-fold window with delay capacitors, and the two overrange quads of 24 units a transistor at -400 and +400 mV |
+| comparator | spice/comparator.spice | preamp, master and slave latches, level shift to DVDD CMOS, used 21 times |
+| clock_buffer | spice/clock_buffer.spice | cascoded CML receiver, comparator clock lines, DCLK |
+| bias | spice/bias.spice | VBH from a reference of four units, VBL and VCAS, from IREF |
+| folder, coarse and comparator, merged and unit by unit | build/spice/*_merged.spice and build/spice/*_units.spice (written by tools/unit_cells.py in `make netlists`) | the three cells with their parallel units merged, which every bench without mismatch simulates, and unit by unit under the names folder_units, coarse_units and comparator_units for the mismatch samples of frontend_dc, folder_offset and comparator_offset |
+| slif | spice/slif.spice | analog top level |
+| encoder | rtl/encoder.sv | bubble correction, the fine code read in the window of the circular code that holds its edge, coarse select, clamps, reset |
+| encoder flow | flow/config.mk, flow/constraint.sdc, flow/run_flow.py | the stock OpenROAD flow's design configuration, constraints and script |
+
+## Testbenches
+
+Every bench is a plain ngspice deck under `benches/`, run by `signoff` at the typical, slow and fast corners of the specification (tt: 2.5 V, 1.2 V, 27 C; slow: ss with the worst-case resistor, capacitor and HBT corners, 2.3 V, 1.14 V, -20 C; fast: ff with the best-case ones, 2.7 V, 1.26 V, 85 C). The whole-converter benches are written by `tools/gen_converter_benches.py`, and bias_loop, powerup and clock_stopped by `tools/gen_bias_benches.py`. Both list every npn's collector and emitter for vce_max_v. The ring and front-end block benches (ring_delay, folder_knee, stage_headroom and frontend_ac) are written by `tools/gen_block_benches.py`, which copies their instances of the converter's cells from the top level of spice/slif.spice and sizes their loops over the gain stages and the ladder sink's units by the constants of `tools/gen_input_core.py`. ladder_offset is written by `tools/gen_input_core.py` from the same lines that draw the ladder in spice/input_core.spice.
+
+In the netlist column, "extracted core, merged" means the drawn input core's extraction with its parallel units merged, and the folder, coarse and comparator schematics merged the same way (build/spice/*_merged.spice), with the other cells as schematics. Merging gives the same codes and takes the converter from 4,672 npn to 757 instances (tools/unit_cells.py). The benches that draw mismatch take their cells unit by unit, because copies made with m share one mismatch draw. signoff's table.md and values.csv call all of these "schematic". The benches integrate by Gear (doc/notes/gear-timestep.md), and the transient benches hold the step study's options and step pacer (doc/notes/transient-step-study.md).
+
+| bench | netlist | what it does |
+| --- | --- | --- |
+| converter_sine | extracted core, merged | whole converter with the encoder in Icarus, 128-sample coherent sine of 17 cycles (26.5625 MHz, 0.78 V pp); prints enob, sndr_db, power_mw and vce_max_v |
+| converter_ramp | extracted core, merged | whole converter on a ramp of 0.5 LSB a sample from -0.42 V to +0.42 V (135 samples); prints missing_codes and vce_max_v. The DNL rows hold every code at least 0.5 LSB wide, so the step cannot skip one |
+| frontend_dc | extracted core and every cell unit by unit | DC sweep of the whole converter, its input core, folders, coarse channel and comparators unit by unit, with the clock held (masters tracking), from a balanced input down to -0.6 V and then up to +0.6 V, the rising pass read; transition levels from every comparator's master outputs, so that the comparators' own offsets count (dnl_max_lsb, inl_max_lsb), the same from the ring taps (ring_dnl_max_lsb, ring_inl_max_lsb), codes 1 and 62, coarse thresholds, the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, and the code and OVR at eight points beyond full scale (ovr_errors) |
+| gain_offset | extracted core unit by unit, merged folders | input core (unit by unit) with its folders, narrow DC sweep at G7's crossing; offset_mv of one stage a mismatch sample |
+| folder_offset | folder unit by unit, bias (schematics) | one folder unit by unit on the bias cell, its pairs driven by ideal sources at the stage outputs' 2.062 V common mode, each pair swept through its zero with the pairs below it at +0.387 V and those above it at -0.387 V; offset_mv_0 to offset_mv_3 at the stage outputs, and offset_mv of pair 1 |
+| comparator_offset | comparators unit by unit, clock buffer and bias (schematics) | four comparators unit by unit, each on its own 1.4k a side at AVDD - 0.5 V, clock held with CLKP low through the clock buffer; the input at which each master's output crosses zero (offset_mv_0 to offset_mv_3, and offset_mv of the first). The latch's regeneration is not included |
+| ladder_offset | the ladder's and sink's devices as drawn, bias (schematic) | the drawn ladder and sink without the tap decoupling, REFT at 1.6375 V through 2 ohm, VBH from the bias cell, operating point; seg_mv_1 to seg_mv_16 and tap_error_mv, the error of LT8 from the midpoint of REFT and LT16 |
+| input_core_dc | extracted core (signoff/input_core.toml) | input core with its folders, DC sweep over +/-420 mV; crossing_error_lsb of the 16 stage crossings from their endpoint line (signoff/input_core.toml, extracted) |
+| ring_delay | ring, comparators, clock buffer and bias (schematics, comparators merged) | interpolation ring driven by the folder loads at 4 x 97 MHz; every tap's source resistance and the delay spread of the 16 fine signals |
+| folder_knee | extracted core, merged | folding signal gain, linearity over 37.5 mV of a crossing, and knee |
+| stage_headroom | extracted core, merged | least VCE of the gain-stage inputs, cascodes, tails and folder devices over the range and 10 % over range |
+| ladder_dynamic | extracted core, merged | ladder tap error with a full-scale 97 MHz input |
+| frontend_ac | extracted core, merged | bandwidth and delay of the fine path and of the coarse path |
+| comparator | comparators merged and clock buffer (schematics) | decisions at +/-15 mV, output delay after the sampling edge, currents |
+| clock_buffer | clock buffer and comparators merged (schematics) | clock lines with the 21 comparators as load, DCLK delay and duty |
+| bias_loop | extracted core, merged | loop gain of the VBH and VBL reference loops by Tian's method, broken at the reference bases, with the whole converter on the lines; crossover and margin of each, and phase_margin_deg |
+| powerup | extracted core, merged | whole converter while AVDD, DVDD, IREF and REFT ramp up and down in the orders of Power-up, power-down and the clock, clock parked, at most 5 ns a step, each state at full AVDD held 50 ns; vce_max_v overall and for each order |
+| clock_stopped | extracted core, merged | whole converter with each clock pin held at 1.45, 1.6 and 1.75 V in turn, 60 ns a state with 50 ps moves; vce_max_v over the run, VBH in each state and its deviation from the two running phases |
+| model | block simulations on the extracted core, merged; the model in Verilator | command bench (model/bench.py): block simulations of the front end, clock buffer and comparator at its corner, fitted into the real-number model (model/, doc/model.md), which runs with the encoder in Verilator; prints sndr_db (97 MHz, 4096 samples), enob_nyquist, at slow sndr_mismatch_db (the worst of 20 seeded draws of mismatch and noise) and, at tt, transition_error_lsb against the masters' levels of frontend_dc's own deck on the merged core, which it runs beside the block simulations and no fit reads |
+| encoder_tb | RTL behind the model's nominal front end, Icarus | command bench (benches/encoder_tb.py, benches/encoder_tb.sv): the model's front end with its nominal parameters drives rtl/encoder.sv through ramps and sines, with single and double bubbles around the ring and across its wrap, bubbles next to the edge, coarse bits shifted up to 7.9 LSB either way, inputs to twice full scale and a reset in the middle of a record; every word is checked against the code of the input at its sampling edge, from the model's own transition levels; then drives the encoder directly with every code, every single wrong fine comparator at every code and every adjacent pair at every code; prints words_checked, failures, largest_single_error and largest_pair_error |
+| encoder_reset | RTL, Icarus | command bench (benches/encoder_reset.sv): the encoder alone in Icarus, RST_N low from time zero while the clock is unknown for 1 ns and then runs, released between clock edges and later pulsed low for 0.8 ns between two edges; every input is unknown until 0.2 ns before the falling edge that takes the first valid word (the one sampled on the second rising edge after the release), and again for the words that the pulse clears. D and OVR are read 0.5 ns after each fall of RST_N and after every rising edge; every word before the first valid one must read 0 with OVR low, and none after it may hold X or Z (42 and 40 words); prints unknown_outputs, the count of bits that break either rule, with bits_not_cleared, bits_unknown and the words read |
+| encoder_flow | RTL through the routed flow | command bench (flow/run_flow.py): the stock OpenROAD flow on rtl/encoder.sv, then typical power from the routed netlist and parasitics; prints route_violations, setup_slack_ns and hold_slack_ns (the worse of the slow and fast corners), power_mw and area_um2 |
+| frontend_noise | extracted core, merged | input-referred noise of the front end from .noise, an estimate because ngspice has no periodic noise analysis and its devices are silent in transient |
+
+The ring_delay, folder_knee, stage_headroom and frontend_ac benches load the ring taps with the 16 fine comparator cells, and frontend_ac its coarse outputs with the five coarse ones, wired as in the converter, with the clock held low through the clock buffer so that every master latch tracks. ladder_dynamic ends at the folders and the coarse quads.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must make its check fail.
+
+| patch | slip | caught by |
+| --- | --- | --- |
+| tests/faults/clock_receiver_drop.patch | the upper resistor of the clock receiver's loads, which sets the cascode bases, typed ten times as long | vce_clock (clock_buffer) |
+| tests/faults/ring_segment_length.patch | the ring segments typed ten times as long | sndr_model, through the model's fitted tap delays |
+| tests/faults/encoder_bubble_term.patch | the bubble correction's third majority term dropped | encoder_bench (encoder_tb) |
+| tests/faults/encoder_output_reset.patch | the output register's reset dropped, so D and OVR are registered only on the clock | encoder_reset |
+| tests/faults/encoder_f4_single_bit.patch | f4 taken from corrected bit 15 alone and the fine code from the count of the corrected bits, as before the window of the ring | encoder_pair_error (encoder_tb) |
+| tests/faults/layout_row_order.patch | one row of every gain stage drawn as the wrong position | LVS (signoff/input_core.toml) |
+| tests/faults/encoder8_bubble_term.patch | encoder8's bubble correction without its third majority term | encoder8_bench (signoff/slif8.toml) |
+
+With the bubble fault in a scratch copy, encoder_tb reported 1,164 wrong words of 4,951, and with the f4 fault a largest pair error of 16 codes (doc/notes/encoder-f4-vote.md).
+
+With the output register's reset dropped, encoder_reset reports unknown_outputs = 11 against 0 on the encoder: D and OVR read X 0.5 ns after time zero and keep the last word through the pulse. The clock runs during reset, so the first rising edge loads D from the cleared stage before it, and no word read on a clock edge shows the fault; only the reads just after RST_N falls do. The earlier form of the test, with known inputs before the release and no read before it, passed on this fault.

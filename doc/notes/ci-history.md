@@ -112,3 +112,13 @@ The redraw adds devices to every bench (4,672 npn against 4,331), so the folder,
 | 5acc049 (the same circuit and benches, a generator tidied and documents), beside nine step-check runs at nice 19 | 2,518 s | 234.6 | 11.9 to 12.9 | 64.1 | the same verdicts and every figure of values.csv the same, exit 0 |
 
 By the sampler the six converter runs took 70.4 CPU minutes, frontend_dc 55.6, gain_offset's 30 samples 13.7, the planted faults' runs 5.9, powerup 5.4 and the model bench 5.3. slif.toml's spec stage took 1,791 s and its fault stage 316 s, and signoff/input_core.toml passed beside them. Each converter run costs less than on the tree before the redraw, although the converter has 8 % more npn, because the merged comparators take 126 instances out of the 21 preamps. Scaled by 1.93, the run of 067fe95 is about 76 minutes and 418 CPU minutes on the machine of the CI run of 8085171, and its wall time reads high, because other runs shared the machine. The run of 3e02a31, with nothing else running, is about 73 minutes and 409 CPU minutes scaled, within 80 minutes and 440 CPU minutes. Its spec stage took 1,662 s and its fault stage 358 s, and the sampler gave 66.6 CPU minutes for the six converter runs, 54.9 for frontend_dc, 14.1 for gain_offset, 7.1 for the planted faults' runs, 5.8 for clock_stopped's nine runs and 4.4 for the model bench. The run of 5acc049 shared the machine with nine ngspice runs of the step check (doc/notes/transient-step-study.md) at nice 19, which slowed its own runs, so its 2,518 s and 234.6 CPU minutes, about 81 minutes and 453 CPU minutes scaled, read over the budget and do not measure the tree's cost, which the run of 3e02a31 measures. By its sampler the six converter runs took 74.4 CPU minutes, frontend_dc 64.1, gain_offset 14.0, the planted faults' runs 7.5, clock_stopped 6.1, the model bench 4.9 and powerup 4.7. What is left on the critical path is serial: `make build` with its own `signoff extract` (about 6.5 minutes here), signoff's preparation of the two input-core cells before the benches that need them, and the ring fault's copy at the end of the fault stage.
+
+## CI with SLIF8's benches
+
+The README's run-time table is that of the whole `.ci/run` of commit f73cdbe, on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor. The three configurations ran side by side, SLIF8's on the two cores that SLIF's six converter runs leave (`signoff run -j 2`), and two scratch settling runs of SLIF8's sine ran beside them at nice 19.
+
+The run of commit 9599154 took 2,406 s of wall time and 228.9 CPU minutes (`times` of the job, every process it waited for included), and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. SLIF's values.csv is identical to that of the CI run of commit ac92d06, and converter8_short reads the same 32 codes. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 77 minutes and 442 CPU minutes there. SLIF8's runs took 25.3 CPU minutes by the sampler (about 49 scaled), and its longest run, converter8_short, 7.9 CPU minutes against SLIF's 10 to 11 a converter run. ladder_offset's runs and the encoders' Icarus runs read as none or nearly none. The converter benches, about a third of the CPU, are the critical path, with `make build`'s own `signoff extract` and signoff's preparation of the input-core cells before the benches that need them.
+
+The run of commit f73cdbe, which only adds the rows that judge the VCE of ladder8_dynamic (1.166, 0.948 and 1.456 V, met) and of the whole long sine, took 2,470 s and 244.2 CPU minutes (about 80 minutes scaled) beside two settling runs at nice 19, with the same verdicts, SLIF's values.csv and SLIF8's figures the same, SLIF8's runs at 24.7 CPU minutes, and exit 0. The run of commit ac92d06, before SLIF8's block, bias and stopped-clock benches, took 2,408 s and 228.5 CPU minutes, with SLIF8's runs at 16.1 CPU minutes.
+
+The run of commit 632831c, the same circuit with SLIF8's sign-off on every core, took 2,648 s and 261.4 CPU minutes (about 85 minutes scaled) and ended with SIGNOFF FAIL for slif8, because a pending row stood under SLIF8's bandwidth row, which has no limit and only makes a note. Its figures were the same.
