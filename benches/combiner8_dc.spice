@@ -3,15 +3,18 @@ Combiner C0 on its three folders, DC sweep
 * set the solver
 .option klu
 
-* feed the supply
+* feed the supply and REFT
+* REFT sits at SLIF's level, because the bias cell is SLIF's.
 vavdd avdd 0 {vdd}
+vreft reft_source 0 1.6375
+rreft reft_source reft 2
 
 * make IREF as a bandgap voltage over rppd, and VBH from the bias cell
 vbandgap bandgap 0 1.2
 xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u
 vbandgap_sense bandgap_sense 0 0
 fref 0 iref vbandgap_sense 1
-xbias iref vbh vbh vbl vbl vcas avdd 0 bias
+xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias
 
 * model the nine gain stages that C0 takes
 * Ideal sources stand for the input_core8 quads G0, G4, ..., G32, because that core is

@@ -1,15 +1,17 @@
 Comparator offset at the tracking masters
 
-* feed the supplies and the bias lines
+* feed the supplies, REFT and the bias lines
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
+vreft reft_source 0 1.6375
+rreft reft_source reft 2
 
 * make IREF as a bandgap voltage over rppd
 vbandgap bandgap 0 1.2
 xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u
 vbandgap_sense bandgap_sense 0 0
 fref 0 iref vbandgap_sense 1
-xbias iref vbh vbh vbl vbl vcas avdd 0 bias
+xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias
 
 * hold the clock with CLKP low, so every master tracks
 vclkp clkp_source 0 1.45

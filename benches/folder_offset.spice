@@ -6,15 +6,17 @@ Folder offset at each of its four crossings
 * 125 uA tails.
 .option klu rshunt=1e10
 
-* feed the supply and the bias lines
+* feed the supply, REFT and the bias lines
 vavdd avdd 0 {vdd}
+vreft reft_source 0 1.6375
+rreft reft_source reft 2
 
 * make IREF as a bandgap voltage over rppd
 vbandgap bandgap 0 1.2
 xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u
 vbandgap_sense bandgap_sense 0 0
 fref 0 iref vbandgap_sense 1
-xbias iref vbh vbh vbl vbl vcas avdd 0 bias
+xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias
 
 * drive the pairs as the gain stages do
 * The stage outputs sit at 2.062 V of common mode in the front end's nominal operating point

@@ -189,7 +189,7 @@ def timing(cycles=4):
     lines = [
         *header("SLIF model: clock buffer and comparator timing"),
         *supplies(),
-        "xbias iref vbh vbh vbl vbl vcas avdd 0 bias",
+        "xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias",
         "",
         "* external clock through 50 ohm a side, as in the converter benches",
         ".param tclk = 5n",

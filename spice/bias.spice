@@ -7,10 +7,10 @@
 * 3.5k sinks 100 uA. It serves every sink under an AVDD-hung node.
 * VBL: 0.12 V on the emitter resistor (Nx=1 over 1.2k sinks 100 uA), for the gain-stage
 * tails, whose emitters follow the input and leave only 0.5 V at 2.3 V and -20 C.
-* VCAS: cascode base line at 0.9 x AVDD (AVDD - 0.25 V at 2.5 V).
+* VCAS: cascode base line at REFT + 0.804 x (AVDD - REFT), 2.32 V at 2.5 V.
 * VBHSENSE and VBLSENSE are the reference bases, tied to VBH and VBL at the top level.
 * They are ports so that a testbench can break each loop for its loop gain.
-.subckt bias IREF VBH VBHSENSE VBL VBLSENSE VCAS AVDD VSS
+.subckt bias IREF REFT VBH VBHSENSE VBL VBLSENSE VCAS AVDD VSS
 
 * VBH reference and its follower
 * The diode in the collector takes one Vbe off the reference's VCE, which would otherwise
@@ -53,10 +53,13 @@ xrf2c AVDD cf2 VSS rppd w=1u l=38.2u
 xrf2b VBL VSS VSS rppd w=1u l=76.7u
 
 * cascode base line
-* A 1.25k over 11.25k divider from AVDD, 200 uA at 2.5 V. It needs no npn sink, which
-* carried AVDD whenever VBH was low (1.78 V at 2.3 V with the ladder sinks saturated).
-xrcas AVDD VCAS VSS rppd w=2u l=9.35u
-xrcasb VCAS VSS VSS rppd w=2u l=86.3u
+* A 1.40k over 5.74k divider from AVDD to REFT, 121 uA at 2.5 V. The top of the input range
+* follows REFT, so VCAS rises with it and takes only 0.8 of an AVDD step, which keeps the
+* inputs 0.4 V at 2.3 V without starving the cascodes at 2.7 V. It returns its current
+* into REFT, and while REFT is still off VCAS sits at 0.8 x AVDD. It needs no npn sink,
+* which carried AVDD whenever VBH was low (1.78 V at 2.3 V with the ladder sinks saturated).
+xrcas AVDD VCAS VSS rppd w=2u l=10.49u
+xrcasb VCAS REFT VSS rppd w=2u l=43.88u
 
 * bias line decoupling
 * MIM capacitors hold the lines against the kick of 19 comparator tails switching at every

@@ -5,7 +5,7 @@
 .subckt slif VINP VINN REFT IREF CLKP CLKN CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP9 CMP10 CMP11 CMP12 CMP13 CMP14 CMP15 C24 C40 W CLO CHI DCLK AVDD DVDD VSS
 
 * bias lines
-xbias IREF vbh vbh vbl vbl vcas AVDD VSS bias
+xbias IREF REFT vbh vbh vbl vbl vcas AVDD VSS bias
 
 * ladder and gain stages
 xcore VINP VINN REFT lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n g7p g7n g8p g8n g9p g9n g10p g10n g11p g11n g12p g12n g13p g13n g14p g14n g15p g15n vbl vbh vcas AVDD VSS input_core

@@ -29,7 +29,8 @@ def test_the_committed_decks_are_the_generator_s(name, title, deck, converter):
 def test_the_probed_top_level_breaks_both_loops_of_its_own_bias_cell(converter):
     top = gen_bias_benches.probed_top(converter)
     bias = instance(top, "xbias")
-    assert bias[1:6] == ["IREF", "vbh", "vbhsense", "vbl", "vblsense"]
+    reft = [] if converter == SLIF8 else ["REFT"]
+    assert bias[1:6 + len(reft)] == ["IREF", *reft, "vbh", "vbhsense", "vbl", "vblsense"]
     assert bias[-1] == ("bias8" if converter == SLIF8 else "bias")
     assert top[0].split()[-2:] == ["vbhsense", "vblsense"]
     lines = gen_bias_benches.bias_loop(converter)

@@ -12,7 +12,11 @@ LOOPS = ["vbh", "vbl"]
 def probed_top(converter=SLIF):
     """The top level as a subcircuit TOP_probed, with each reference base on a port of its own."""
     def bias(words):
-        return f"xbias IREF vbh vbhsense vbl vblsense vcas AVDD VSS {words[-1]}"
+        # take the second VBH and VBL, the reference bases, to the new ports
+        for loop in LOOPS:
+            last = max(index for index, word in enumerate(words) if word.lower() == loop)
+            words[last] = f"{loop}sense"
+        return " ".join(words)
     return top_copy(f"{converter.top}_probed", [f"{loop}sense" for loop in LOOPS], {"xbias": bias}, converter)
 
 

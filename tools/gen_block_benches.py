@@ -191,11 +191,13 @@ def ring_delay(blocks=SLIF_BLOCKS):
     for index, net in enumerate(drivers):
         lines += [f"xload{index} avdd {net} 0 rppd {blocks.load_size}",
                   f"ifold{index} {net} 0 dc {blocks.rest_current} ac {blocks.signal_current} {-360 * index // len(drivers)}"]
+    # drive REFT where the bias cell returns its VCAS divider there
+    bias = top_instances(["xbias"], converter)
     lines += [
         "",
-        *supplies(reference=False, converter=converter),
+        *supplies(reference="reft" in bias[0].split(), converter=converter),
         "* feed the comparators' bias",
-        *top_instances(["xbias"], converter),
+        *bias,
         "",
         "* ring under test",
         *top_instances(["xring"], converter),

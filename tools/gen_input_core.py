@@ -217,7 +217,7 @@ def ladder_bench():
              "xrbandgap bandgap bandgap_sense 0 rppd w=2u l=92u",
              "vbandgap_sense bandgap_sense 0 0",
              "fref 0 iref vbandgap_sense 1",
-             "xbias iref vbh vbh vbl vbl vcas avdd 0 bias", "",
+             "xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias", "",
              "* ladder and sink as drawn in the input core",
              "* The bench is DC only, so the tap decoupling is left out.",
              f".subckt reference_ladder REFT {ports} VBH VSS", ""]
@@ -270,7 +270,7 @@ def dc_bench(core=SLIF8):
              "* bias the core with SLIF's bias cell",
              "* The stage outputs are left unloaded until the folders are drawn.",
              ".include ../spice/bias.spice",
-             "xbias iref vbh vbh vbl vbl vcas avdd 0 bias",
+             "xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias",
              f"xcore vinp vinn reft {taps} {outputs} vbl vbh vcas avdd 0 {core.name}", "",
              ".control",
              "save v(diff) " + " ".join(f"v(g{k}p) v(g{k}n)" for k in range(stages)), "",
