@@ -77,7 +77,7 @@ periphery_strip = pcell("ptap1", w="29u", l="0.6u")
 r_degeneration = pcell("rppd", w="4u", l="1.27u")
 r_tail = pcell("rppd", w="1u", l="3.73u")
 r_load = pcell("rppd", w="3u", l="19.7u")
-r_common = pcell("rppd", w="4u", l="16.45u")
+r_common = pcell("rppd", w="4u", l="13.1u")
 r_segment = pcell("rppd", w="20u", l="0.69u")
 r_sink = pcell("rppd", w="2u", l="26.74u")
 
@@ -216,7 +216,7 @@ LOAD_P, LOAD_N, COMMON = -30.0, -25.0, -38.0
 place(stage, r_load, LOAD_P, LOAD_Y)
 place(stage, r_load, LOAD_N, LOAD_Y)
 place(stage, r_common, COMMON, LOAD_Y)
-load_bottom, load_top, common_top = LOAD_Y - 0.28, LOAD_Y + 19.98, LOAD_Y + 16.73
+load_bottom, load_top, common_top = LOAD_Y - 0.28, LOAD_Y + 19.98, LOAD_Y + 13.38
 
 # take the collectors up to the load bottoms
 GP_X, GN_X = -28.5, -22.5
@@ -273,29 +273,114 @@ for j in range(17):
     box(top, "M1", -13.0, tap_y(j) - 1.5, 13.0, tap_y(j) + 1.5)
     label("M1", "REFT" if j == 0 else f"LT{j}", 0.0, tap_y(j))
 
-# place the tap decoupling level with each tap, odd taps left and even taps right
+# tap decoupling in pF as parallel squares, each at most the kit's 5,625 um2
+DECOUPLING = {j: (0.3, 1) for j in range(1, 17)}
+DECOUPLING.update({6: (36.0, 5), 7: (2.4, 1), 8: (4.0, 1), 9: (0.4, 1), 14: (3.5, 1), 15: (6.9, 1), 16: (4.2, 1)})
+
+
+def square_side(j):
+    cap, squares = DECOUPLING[j]
+    return round((cap * 1e-12 / squares / 1.5e-15) ** 0.5, 1)
+
+
+# Capacitors too large for the ladder column sit over the stage arrays, which are wired on
+# Metal1 to Metal4 alone, so the bottom plates on Metal5 shield them and the core keeps its size.
+# Each entry gives the side, the tap's height above its first square's foot (None centres it),
+# and the squares as (column, row) from the array's inner edge. LT8 is lowered to clear LT7.
+ARRAY_INNER = 94.0
+SQUARE_GAP = 3.0
+ARRAY_CAPS = {
+    6: (-1, None, [(0, 0), (1, 0), (0, 1), (1, 1), (0, -1)]),
+    7: (1, None, [(0, 0)]),
+    8: (1, 43.6, [(0, 0)]),
+    14: (1, None, [(0, 0)]),
+    15: (-1, None, [(0, 0)]),
+    16: (1, None, [(0, 0)]),
+}
+CAP_SIDE = {j: ARRAY_CAPS[j][0] if j in ARRAY_CAPS else (-1 if j % 2 else 1) for j in range(1, 17)}
+STAGE_VSS_X = -to_top(0, VSS_X, 0.0)[0]
+
+
+def tie_top_plate(j, outer, width):
+    """TopMetal1 from the tap's Metal5 pad to a top plate reaching out to |x| = outer."""
+    sign, y = CAP_SIDE[j], tap_y(j)
+    box(top, "TM1", sign * outer, y - width / 2, sign * 11.0, y + width / 2)
+    box(top, "M5", sign * 14.0, y - 1.5, sign * 11.0, y + 1.5)
+    offsets = (-0.42, 0.42) if width > 4.0 else (0.0,)
+    for dx in offsets:
+        for dy in offsets:
+            cx, cy = sign * 12.5 + dx, y + dy
+            box(top, "TV1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+
+
+# place the small tap capacitors level with each tap, odd taps left and even taps right
 for j in range(1, 17):
-    side = (0.5e-12 + 1.5e-12 * j / 16) / 1.5e-15
-    size = round(side ** 0.5, 1)
+    if j in ARRAY_CAPS:
+        continue
+    size = square_side(j)
     cap = pcell("cmim", w=f"{size:.1f}u", l=f"{size:.1f}u")
-    sign = -1 if j % 2 else 1
+    sign = CAP_SIDE[j]
     y = tap_y(j)
     inner = 15.6
     x0 = -inner - size if sign < 0 else inner
     place(top, cap, x0, y - size / 2)
-
-    # tie the top plate to the tap
-    box(top, "TM1", sign * (inner + 3.0), y - 2.0, sign * 11.0, y + 2.0)
-    box(top, "M5", sign * 14.0, y - 1.5, sign * 11.0, y + 1.5)
-    box(top, "TV1", sign * 12.5 - 0.21, y - 0.21, sign * 12.5 + 0.21, y + 0.21)
+    tie_top_plate(j, inner + 3.0, 4.0)
 
     # tie the bottom plate to VSS
     outer = inner + size + 0.6
     box(top, "M5", sign * (outer - 0.5), y - 1.5, sign * 57.0, y + 1.5)
     via(top, "M4", "M5", sign * 55.5, y, 2, 6)
+
+# place the large tap capacitors over the stage arrays
+for j, (sign, rise, grid) in ARRAY_CAPS.items():
+    size = square_side(j)
+    cap = pcell("cmim", w=f"{size:.1f}u", l=f"{size:.1f}u")
+    pitch = size + SQUARE_GAP
+    foot = tap_y(j) - (size / 2 if rise is None else rise)
+    corners = {(column, row): (ARRAY_INNER + column * pitch, foot + row * pitch) for column, row in grid}
+
+    def plate(*cells):
+        """Bottom-plate extent of some squares, as |x| and y bounds."""
+        inners = [corners[cell][0] for cell in cells]
+        feet = [corners[cell][1] for cell in cells]
+        return min(inners) - 0.6, min(feet) - 0.6, max(inners) + size + 0.6, max(feet) + size + 0.6
+
+    for inner, low in corners.values():
+        place(top, cap, -inner - size if sign < 0 else inner, low)
+
+    # join neighbouring squares, bottom plates across the gap and top plates by a bridge
+    for column, row in grid:
+        inner, low = corners[(column, row)]
+        for neighbour in ((column + 1, row), (column, row + 1)):
+            if neighbour not in corners:
+                continue
+            x1, y1, x2, y2 = plate((column, row), neighbour)
+            box(top, "M5", sign * x1, y1, sign * x2, y2)
+            if neighbour[1] == row:
+                box(top, "TM1", sign * (inner + size - 5.0), low + size / 2 - 10.0, sign * (inner + pitch + 5.0), low + size / 2 + 10.0)
+            else:
+                box(top, "TM1", sign * (inner + size / 2 - 10.0), low + size - 5.0, sign * (inner + size / 2 + 10.0), low + pitch + 5.0)
+        block = [(column, row), (column + 1, row), (column, row + 1), (column + 1, row + 1)]
+        if all(cell in corners for cell in block):
+            x1, y1, x2, y2 = plate(*block)
+            box(top, "M5", sign * x1, y1, sign * x2, y2)
+
+    # strap the top plate across the channel, wider for LT6's 36 pF
+    tie_top_plate(j, ARRAY_INNER + 3.0, 8.0 if len(grid) > 1 else 4.0)
+
+    # tie each row of bottom plates to the stage's VSS riser
+    for row in sorted({row for _, row in grid}):
+        cells = [cell for cell in grid if cell[1] == row]
+        _, low = corners[cells[0]]
+        _, _, x2, _ = plate(*cells)
+        y = low + size / 2
+        box(top, "M5", sign * (x2 - 0.5), y - 1.5, sign * (STAGE_VSS_X + 0.6), y + 1.5)
+        via(top, "M4", "M5", sign * STAGE_VSS_X, y, 1, 4)
+
+# take every tap up to its capacitor's side, and to M3 for the channels
 for j in range(17):
     for sign in (-1, 1):
-        has_cap = j > 0 and (sign < 0) == (j % 2 == 1)
+        has_cap = j > 0 and CAP_SIDE[j] == sign
         if has_cap or j < 16:
             via(top, "M1", "M5" if has_cap else "M3", sign * 12.5, tap_y(j), 2, 2)
 for sign in (-1, 1):

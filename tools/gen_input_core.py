@@ -34,6 +34,7 @@ class Core:
     common_mode: str
     common_mode_note: str
     spacing_mv: float
+    decoupling_pf: tuple = ()
 
 
 SLIF = Core(
@@ -51,9 +52,11 @@ SLIF = Core(
                   "* 20 um wide segments keep the ladder's own mismatch far below an LSB."),
     decoupling_base=0.5e-12,
     decoupling_slope=1.5e-12,
-    decoupling_notes=("* tap decoupling, rising toward the sink end",
-                      "* The sink end is a current source and holds its taps least, so it gets the",
-                      "* largest capacitors (0.6 pF at LT1 to 2.0 pF at LT16, about 1.5 fF/um2)."),
+    decoupling_notes=("* tap decoupling, placed where the taps move most",
+                      "* A tap-side unit's base-emitter capacitance rectifies the input onto its tap, so",
+                      "* the taps move at twice the input frequency, most at LT6 and LT7 and again near",
+                      "* the sink end. LT6's 36 pF is five parallel squares, because the kit allows at",
+                      "* most 5,625 um2 a MIM device. 1.5 fF/um2, 60.1 pF in all."),
     sink_notes=("* ladder sink, 20 units of 100 uA on VBH",
                 "* The kit draws one Vbe offset an npn instance whatever its Nx, so the span's",
                 "* sigma falls with the count of separate units. Nx=1 at 100 uA keeps the reference's",
@@ -67,9 +70,11 @@ SLIF = Core(
     cascode_note="* cascodes, Nx=10 to keep their Vbe within 60 mV of the input units'",
     load="w=3u l=19.7u",
     load_note="* loads: 1.74k gives a 0.4 V saturated swing, 59 um2 adds 0.14 mV of offset",
-    common_mode="w=4u l=16.45u",
-    common_mode_note="* common-mode drop, 0.25 V at 230 uA, keeps the folder pairs out of saturation",
+    common_mode="w=4u l=13.1u",
+    common_mode_note="* common-mode drop, 0.20 V at 230 uA, shares the headroom of the cascodes and folder pairs",
     spacing_mv=50.0,
+    decoupling_pf=((0.3, 1), (0.3, 1), (0.3, 1), (0.3, 1), (0.3, 1), (36.0, 5), (2.4, 1), (4.0, 1),
+                   (0.4, 1), (0.3, 1), (0.3, 1), (0.3, 1), (0.3, 1), (3.5, 1), (6.9, 1), (4.2, 1)),
 )
 
 # Each rppd below is sized from the kit's 260 ohm a square and 35 ohm um at each end.
@@ -123,12 +128,19 @@ def segments(core=SLIF):
     return lines
 
 
+def tap_capacitors(core=SLIF):
+    """Each tap's capacitance in F and its count of parallel squares, listed or graded."""
+    if core.decoupling_pf:
+        return [(cap * 1e-12, squares) for cap, squares in core.decoupling_pf]
+    return [(core.decoupling_base + core.decoupling_slope * j / core.segments, 1) for j in range(1, core.segments + 1)]
+
+
 def decoupling(core=SLIF):
     lines = list(core.decoupling_notes)
-    for j in range(1, core.segments + 1):
-        cap = core.decoupling_base + core.decoupling_slope * j / core.segments
-        side = (cap / 1.5e-15) ** 0.5
-        lines.append(f"xdec{j} LT{j} VSS cap_cmim w={side:.1f}u l={side:.1f}u")
+    for j, (cap, squares) in enumerate(tap_capacitors(core), 1):
+        side = (cap / squares / 1.5e-15) ** 0.5
+        names = [f"xdec{j}"] if squares == 1 else [f"xdec{j}_{square}" for square in range(squares)]
+        lines += [f"{name} LT{j} VSS cap_cmim w={side:.1f}u l={side:.1f}u" for name in names]
     return lines
 
 

@@ -10,7 +10,8 @@ The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, 
 
 | region | contents |
 | --- | --- |
-| ladder column | 16 rppd segments of 20 um by 0.69 um at a 32 um pitch, tap capacitors on alternate sides (odd taps left, even taps right) |
+| ladder column | 16 rppd segments of 20 um by 0.69 um at a 32 um pitch, the ten small tap capacitors on alternate sides (odd taps left, even taps right) |
+| over the stage arrays | the six large tap capacitors (LT6 to LT8 and LT14 to LT16) on Metal5 and TopMetal1 |
 | channels | one M4 track a tap on each side, M3 from the ladder, M5 into the stage |
 | stage, inner side | risers for VINP, VINN and the two taps |
 | stage array | 8 rows of 24 units with one dummy at each end |
@@ -18,6 +19,21 @@ The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, 
 | top edge | VINP and VINN buses joining both halves |
 | below the ladder | ladder sink, one row of 20 npn units with a dummy at each end, their resistors and a substrate strip |
 | bottom edge | VSS, VBL, VCAS and AVDD buses joining both halves |
+
+## Tap decoupling
+
+Every tap carries a MIM capacitor to VSS, 60.1 pF in all at 1.5 fF/um2, placed where the taps move most under a fast input (see Dynamic ladder tap error: three attempts, attempt L2). The ten taps with 0.3 or 0.4 pF have their squares in the ladder column, level with the tap, and the bottom plates reach the VSS line at x = 55.5 um on Metal5. The column holds squares of up to about 36 um, so the six large capacitors lie over the stage arrays, from 94 um out on each side. The stages are wired on Metal1 to Metal4 alone, so the bottom plates on Metal5 shield the units below, and the core keeps its size. Each large capacitor is strapped to its tap on TopMetal1 across the channel at the tap's own level, and each row of its bottom plates is tied on Metal5 to the VSS riser of the stage below.
+
+| tap | capacitance | drawn as | side |
+| --- | --- | --- | --- |
+| LT6 | 36.0 pF | five squares of 69.3 um, two columns, both plates joined across the 3 um gaps | left |
+| LT7 | 2.4 pF | one square of 40.0 um | right |
+| LT8 | 4.0 pF | one square of 51.6 um, set 8 um lower than centred to clear LT7 | right |
+| LT14 | 3.5 pF | one square of 48.3 um | right |
+| LT15 | 6.9 pF | one square of 67.8 um | left |
+| LT16 | 4.2 pF | one square of 52.9 um | right |
+
+The kit allows at most 5,625 um2 for a MIM device (rule MIM.g), so LT6's 36 pF is five squares in parallel, as five instances in the schematic too (xdec6_0 to xdec6_4). The plates over the arrays add 24 fF to VINP in the extraction (781 fF against 757 fF) and about 60 fF to LT6 (232 fF).
 
 ## Matching
 
@@ -54,20 +70,20 @@ By hand estimate, 2.6 mV of Vbe sigma an instance moves each unit's current by 0
 
 `signoff run signoff/input_core.toml` runs the kit's DRC deck, LVS and capacitance extraction. It then runs `benches/input_core_dc.spice` on the extracted netlist at the three corners. The bench biases the core from the bias cell, loads it with its four folders, drives the inputs through 50 ohm each and sweeps the differential input over +/-420 mV in 2 mV steps. It prints the largest distance of a stage's zero crossing from the line through the G0 and G15 crossings (crossing_error_lsb), the largest distance from the ideal (k - 7.5) x 50 mV (crossing_error_ideal_mv) and the ladder span error.
 
-The figures below are from `signoff run signoff/input_core.toml` (extracted) and `signoff sim signoff/input_core.toml input_core_dc --schematic` on commit 60483f8, the drawing with the 20-unit sink, with the bias cell of commit 1cf6278. No `.ci/run` has been made of this drawing.
+The figures below are from `signoff run signoff/input_core.toml -j 1` (extracted) on the drawing with the 60.1 pF of tap decoupling and the 13.1 um common-mode resistors, with the bias cell that returns VCAS into REFT. The machine was shared with other runs, so the times are long. The schematic was not run on this drawing. No `.ci/run` has been made of it.
 
 | check | result |
 | --- | --- |
-| DRC | no violation, 48 s |
-| LVS | 3,352 devices and 56 ports match, 236 s (the 258 dummies dropped) |
-| extraction | 10,433 fF of wiring, no resistance, 235 s |
-| planted layout fault | caught by LVS, 227 s |
+| DRC | no violation, 78 s |
+| LVS | 3,356 devices and 56 ports match, 323 s (the 258 dummies dropped) |
+| extraction | 10,810 fF of wiring, no resistance, 322 s |
+| planted layout fault | caught by LVS, 278 s |
 
-| figure (input_core_dc) | tt | slow | fast |
+| figure (input_core_dc, extracted) | tt | slow | fast |
 | --- | --- | --- | --- |
-| crossing_error_lsb, extracted | 0.0034 | 0.0043 | 0.0023 |
-| crossing_error_lsb, schematic | 0.0032 | 0.0042 | 0.0020 |
-| crossing_error_ideal_mv, extracted | 0.38 | 0.61 | 3.38 |
+| crossing_error_lsb | 0.0034 | 0.0043 | 0.0023 |
+| crossing_error_ideal_mv | 0.38 | 0.61 | 3.39 |
+| span_error_pct | -0.10 | +0.16 | -0.90 |
 
 The limit on crossing_error_lsb is 0.15 LSB, a quarter of the 0.6 LSB INL budget, because the interpolation error of the folding shape, the comparator offsets and the stage mismatch take the rest. The span error is a gain error, which the endpoint INL does not count.
 
@@ -77,10 +93,10 @@ The extraction puts more wiring on the input and cascode-emitter nodes than the 
 
 | net | estimated load in the schematic | extracted wiring | of which to VSS |
 | --- | --- | --- | --- |
-| VINP | 150 fF | 757 fF (209 fF to its own emitters, 72 fF to VINN) | 402 fF |
-| sp0, sn0 (cascode emitters) | 20 fF | 95 to 98 fF | 47 fF |
+| VINP | 150 fF | 781 fF | 422 fF |
+| sp0, sn0 (cascode emitters) | 20 fF | 95 to 98 fF | 47 to 49 fF |
 | G0P, G0N (stage outputs, inside the cell) | 15 fF | 4 to 5 fF | |
-| LT8 | 20 fF | 157 fF | 98 fF |
+| LT8 | 20 fF | 172 fF | 107 fF |
 
 ## Simulated netlists
 
@@ -91,7 +107,7 @@ The converter benches simulate the drawn core, not its schematic, in one of two 
 | input_core | `build/extracted/input_core_merged.spice`: `signoff extract` of the core, with every group of devices that share all four nets and every parameter written as one instance with m = its count (`tools/merge_units.py`) | every bench that draws no mismatch: the converter, bias, power-up and stopped-clock benches and the front-end block benches |
 | input_core_units | signoff's own extraction of the same drawing under that name (`build/gds/input_core_units.gds`) | frontend_dc and gain_offset, whose mismatch samples need every unit as an instance of its own |
 
-The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,072 stage units and the 258 dummies become 65 instances (64 of 48 units and one of the 258 shorted dummies). The 20 sink units keep an instance each, because every one has its own emitter net, so the 3,414 npn of the core become 149 and the whole cell's 3,610 subcircuit devices 345 instances. signoff matches the merged netlist against the schematic before it simulates it.
+The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,072 stage units and the 258 dummies become 65 instances (64 of 48 units and one of the 258 shorted dummies). The 20 sink units keep an instance each, because every one has its own emitter net, so the 3,414 npn of the core become 149. LT6's five capacitors become one instance, and the whole cell's 3,614 subcircuit devices 345 instances. signoff matches the merged netlist against the schematic before it simulates it.
 
 ## Planted fault
 
