@@ -1,8 +1,8 @@
 # Gain-stage input headroom: three attempts
 
-The least VCE of a gain-stage input transistor is VCAS - Vbe(cascode) - VIN + Vbe(input) at the top of the swept range (VIN = 1.67 V, 10 % over full scale). The landed VCAS is a 0.9 x AVDD divider in the bias cell (2.056 V at slow, 2.3 V and 85 C), which leaves 0.313 V there against the 0.4 V design target. The top of the input range follows REFT and not AVDD, so VCAS must rise at 2.3 V without rising as much at 2.7 V, where the stage output swings 0.4 V below it and the cascodes run out of VCE.
+The least VCE of a gain-stage input transistor is VCAS - Vbe(cascode) - VIN + Vbe(input) at the top of the swept range (VIN = 1.67 V, 10 % over full scale). Before H3b, VCAS was a 0.9 x AVDD divider in the bias cell (2.056 V at slow, 2.3 V and 85 C), which left 0.313 V there against the 0.4 V design target. The top of the input range follows REFT and not AVDD, so VCAS must rise at 2.3 V without rising as much at 2.7 V, where the stage output swings 0.4 V below it and the cascodes run out of VCE.
 
-Three attempts were simulated, the third at two settings. Each meets the input target on the block bench at every corner and at both temperature ends, and each costs VCE on the cascodes or the folder pairs. None of them is in spice/.
+Three attempts were simulated, the third at two settings. Each meets the input target on the block bench at every corner and at both temperature ends, and each costs VCE on the cascodes or the folder pairs. H3b has since landed (see Landed below).
 
 Raising VCAS alone cannot buy the input anything that the cascode does not lose, because the sum of the two is AVDD - Vcm - Vswing - VIN + Vbe(input), with Vcm the 0.25 V common-mode drop and Vswing the 0.4 V load swing. The folder pair adds Vcm + Vbe(folder) - (folder load drop) on top of that. At 2.3 V and 85 C the three sum to about 0.99 V, so with 0.4 V on the input the cascode and the folder pair share 0.59 V, or about 0.29 V each. At 2.7 V the same common-mode drop sets the folder tail's highest VCE, which is 1.43 V in ladder_dynamic at fast.
 
@@ -69,6 +69,30 @@ The stage tails (0.382 V at least, fast and -20 C) and the folder tails' least V
 H1 meets the input target at every condition, but its VCAS follows nine tenths of AVDD, so the cascodes fall to 0.20 V at 85 C at every corner and the folder dummy's tail reaches 1.477 V in the transient at fast. H2 gives the same input figure at 2.3 V and about 60 mV less VCAS at 2.7 V, so ladder_dynamic at fast keeps its landed highest VCE (1.432 V), but the cascodes still stand at 0.21 V at slow and 85 C. That is the sum above: VCAS only moves headroom between the input and the cascode. H3 takes 80 mV off the common-mode drop, which gives that back to the cascodes (0.284 V at least) and takes it from the folder pairs (0.281 V at least), so both stand about 25 mV below the landed design's least cascode VCE (0.306 V). The same 80 mV raises the folder emitters and with them the folder tail, to 1.491 V in the transient at fast. H3b, with a 50 mV step, leaves 0.256 V on the cascodes, 0.310 V on the folder pairs and 1.469 V on the folder tail.
 
 The folding signal does not notice any of these changes near a crossing: folder_knee on the same copies gives the landed folder gain, linearity error and knee to within 0.1 % at tt, slow and fast (H1, H2, H3) and at slow, 2.3 V and 85 C (H1, H2). H3's operating point did not converge at slow, 2.3 V and 85 C in folder_knee (singular matrix, gmin and source stepping failed), though the same netlist converged in stage_headroom. The swing of G0 at VD = +0.44 V is 0.381 V at slow and 85 C in every attempt, as landed, so the cascodes at 0.21 to 0.28 V still deliver the full DC swing.
+
+## Landed
+
+H3b is in the design, and the columns headed landed above are the design before it. It came together with L2 of the note on the dynamic ladder tap error (Dynamic ladder tap error: three attempts). The bias cell takes REFT as its second port, and VCAS comes from xrcas (1.40k, l=10.49u) on AVDD over xrcasb (5.74k, l=43.88u) to REFT. The 16 xrcm of the input core are 13.1 um long, and the core was redrawn, checked and extracted again (see Input core layout). Every instance of bias passes REFT, and the benches that had no REFT source now drive it at 1.6375 V through 2 ohm (Benches that left REFT undriven).
+
+The figures below are from `signoff sim signoff/slif.toml stage_headroom --corner tt,slow` and `--corner fast` on the extracted core of the new drawing (`make build`), with the bias, folder and ring schematics. Each corner runs at its own temperature and at -20 and 85 C.
+
+| condition | input VCE | cascode VCE | folder pair VCE | highest VCE |
+| --- | --- | --- | --- | --- |
+| tt, 2.5 V, 27 C | 0.594 V | 0.334 V | 0.361 V | 1.144 V (xfa.qtd) |
+| tt, 2.5 V, -20 C | 0.605 V | 0.381 V | 0.415 V | 1.101 V (xfa.qtd) |
+| tt, 2.5 V, 85 C | 0.579 V | 0.283 V | 0.289 V | 1.209 V (xfa.qt3) |
+| slow, 2.3 V, -20 C | 0.442 V | 0.357 V | 0.410 V | 0.932 V (xfa.qtd) |
+| slow, 2.3 V, 85 C | 0.411 V | 0.262 V | 0.296 V | 1.027 V (xfa.qtd) |
+| fast, 2.7 V, 85 C | 0.744 V | 0.308 V | 0.285 V | 1.411 V (xfa.qt3) |
+| fast, 2.7 V, -20 C | 0.768 V | 0.412 V | 0.413 V | 1.278 V (xfa.qt2) |
+
+The input target is met at every condition, with 11 mV to spare at slow and 85 C (xcore.qb1_0). The least cascode VCE is 0.262 V (xcore.qcp0, slow and 85 C), 6 mV above the copies' figure. The input and cascode figures agree with the copies within 6 mV. The folder pairs stand 20 to 30 mV below the copies' H3b column at 85 C (0.285 V at least, xfb.q1a at tt). The copies were run before the folders were resized for their own mismatch, and the cause of the difference was not looked into. ladder_dynamic on the same drawing gives a highest VCE of 1.192, 0.999 and 1.452 V at tt, slow and fast (xfa.qt0 at fast), so every VCE figure measured stays at least 48 mV under 1.5 V. `signoff sim signoff/slif.toml bias_loop` gives 76.8, 79.5 and 73.8 degrees of phase margin at tt, slow and fast (VBL each time), as in the README.
+
+While REFT is off, VCAS sits at 0.8 x AVDD in place of 0.9 x AVDD. `signoff sim signoff/slif.toml powerup --corner slow` and `--corner tt,fast` on the new drawing give a highest VCE of 1.365, 1.455 and 1.437 V at tt, slow and fast, against the README's 1.37, 1.46 and 1.44 V, so the power-up row holds with 45 mV to spare.
+
+The plates of the new tap capacitors over the stage arrays add 24 fF to VINP. `signoff sim signoff/slif.toml frontend_ac --corner tt` gives 0.337 GHz of fine-path bandwidth (0.34 GHz in the README) and a coarse lead of 30 ps (23 ps in the README).
+
+Not run on the landed design: converter_sine, converter_ramp, frontend_dc, gain_offset, clock_stopped, folder_knee, input_core_dc on the schematic, the mismatch benches and the model. No bench measures the least input VCE of the coarse and overrange quads.
 
 ## Whole converter
 

@@ -1,8 +1,8 @@
 # Dynamic ladder tap error: three attempts
 
-With a full-scale 97 MHz input the ladder taps of the landed input core move by up to 0.28 LSB at tt, 0.32 LSB at slow and 0.24 LSB at fast (ladder_dynamic, extracted core), against the 0.15 LSB design target. Almost all of the error is at twice the input frequency. At tt the second harmonic of LT7 is 2.74 mV, against 0.26 mV at the fundamental and 0.50 mV at the fourth harmonic, and the tap sits 3.5 mV low each time the input crosses zero. A tap-side transistor's base-emitter capacitance sees its pair's emitter node, which follows whichever of the input and the tap is higher, so the taps take a rectified copy of the input. At 194 MHz the landed 1.16 pF on LT7 is 700 ohm, against about 90 ohm of ladder between LT7 and REFT, so it holds the tap very little. Its grading toward the sink end also misses the error, which peaks at LT6 and LT7.
+With a full-scale 97 MHz input the ladder taps of the input core before L2 moved by up to 0.28 LSB at tt, 0.32 LSB at slow and 0.24 LSB at fast (ladder_dynamic, extracted core), against the 0.15 LSB design target. Almost all of the error is at twice the input frequency. At tt the second harmonic of LT7 is 2.74 mV, against 0.26 mV at the fundamental and 0.50 mV at the fourth harmonic, and the tap sits 3.5 mV low each time the input crosses zero. A tap-side transistor's base-emitter capacitance sees its pair's emitter node, which follows whichever of the input and the tap is higher, so the taps take a rectified copy of the input. At 194 MHz the landed 1.16 pF on LT7 is 700 ohm, against about 90 ohm of ladder between LT7 and REFT, so it holds the tap very little. Its grading toward the sink end also misses the error, which peaks at LT6 and LT7.
 
-Three attempts were simulated. Moving the landed capacitance to where the error peaks is not enough, while more capacitance there, with or without a lower ladder resistance, meets the target at every corner. None of them is in spice/.
+Three attempts were simulated. Moving the landed capacitance to where the error peaks is not enough, while more capacitance there, with or without a lower ladder resistance, meets the target at every corner. L2 has since landed (see Landed below).
 
 The error behaves linearly in the ladder network. The tap currents were taken from the landed run (harmonics 0 to 8 of every tap, 12.5 ohm segments, the landed capacitors, scaled by the res and cap corners), and the network was solved again for other resistances and capacitances. This predicted 0.187 LSB for half the segment resistance and 0.190 LSB for three times every capacitor, where the simulations gave 0.190 and 0.193 LSB at tt. The capacitances of the attempts below were chosen with it, for the least worst-tap error at tt, slow and fast together, and then simulated.
 
@@ -33,6 +33,22 @@ Every figure is from ladder_dynamic, run with ngspice on scratch copies of the r
 The model predicted 0.241, 0.251 and 0.251 LSB for L1, 0.118, 0.125 and 0.124 LSB for L2 and 0.117, 0.124 and 0.124 LSB for L3 (tt, slow, fast), within 0.013 LSB of the simulations. By the model, the landed area gives about 0.25 LSB at its best placement, the landed ladder needs about 50 pF for 0.15 LSB at slow, and the 4 mA ladder about 30 pF.
 
 L2 and L3 meet the target at every corner on the block bench. With L2 and the H3b headroom change of the note on input headroom together, ladder_dynamic gives 0.126, 0.135 and 0.118 LSB and a highest VCE of 1.211, 0.997 and 1.469 V (tt, slow, fast). In L3 the ladder spans 0.3992 V as landed, and REFT sits 4 mV lower at the bench's 2 ohm source, which the quads reject as a common shift of both taps.
+
+## Landed
+
+L2 is in the design, and the rows headed landed above are the design before it. It came together with the H3b headroom change (Gain-stage input headroom: three attempts). The tap decoupling in tools/gen_input_core.py is 36.0 pF on LT6, 2.4, 4.0 and 0.4 pF on LT7 to LT9, 3.5, 6.9 and 4.2 pF on LT14 to LT16 and 0.3 pF on every other tap, 60.1 pF in all. The kit allows at most 5,625 um2 for one MIM device, so LT6's capacitor is five parallel squares of 69.3 um (xdec6_0 to xdec6_4). SLIF8's graded decoupling is unchanged. The ten small capacitors sit in the ladder column, and the six large ones lie over the stage arrays, strapped to their taps on TopMetal1, so the core keeps its 639.5 um by 574.2 um (Input core layout, section Tap decoupling).
+
+The figures are from `signoff sim signoff/slif.toml ladder_dynamic --corner tt,slow` and `--corner fast` on the extracted core of the new drawing (`make build`), with the bias, folder and coarse schematics.
+
+| corner | tap_error_lsb | highest VCE |
+| --- | --- | --- |
+| tt | 0.127 | 1.192 V (xcoarse.xfw.qtd) |
+| slow | 0.135 | 0.999 V (xcoarse.xqbot.qa2) |
+| fast | 0.126 | 1.452 V (xfa.qt0) |
+
+The target is met at every corner. At tt and slow the figures agree with the copies' L2 and H3b runs within 0.001 LSB. At fast the drawn core gives 0.126 LSB against the copies' 0.118 LSB, and its highest VCE is 17 mV lower (1.452 V against 1.469 V). The copies' edited netlists kept the old drawing's wiring, while this extraction carries the new capacitors' own, and which difference moves the fast figure was not looked into.
+
+Not run on the landed design: converter_sine, converter_ramp, the model's 97 MHz figure and the mismatch benches. powerup holds its VCE row at every corner (see the note on input headroom), but the settling of LT6 with its 36 pF after power-up was not measured on its own.
 
 ## Whole converter
 
