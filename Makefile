@@ -81,12 +81,13 @@ mismatch_long: build
 	signoff sim signoff/slif.toml frontend_dc gain_offset --corner tt --samples 100 --seed $(MISMATCH_SEED) --out build/mismatch_long
 	python3 tools/mismatch_long.py build/mismatch_long
 
-# frontend_dc on CI's 20 fixed-seed mismatch samples at the fast corner, where the systematic INL
-# is highest (not part of CI; about 60 CPU minutes)
-.PHONY: mismatch_fast
-mismatch_fast: build
-	signoff sim signoff/slif.toml frontend_dc --corner fast --samples 20 --out build/mismatch_fast
-	python3 tools/mismatch_long.py build/mismatch_fast --frontend-only
+# frontend_dc on CI's 20 fixed-seed mismatch samples at the slow or the fast corner, judged by the
+# rows of signoff/long/slif_long.toml (not part of CI; about 60 CPU minutes each)
+MISMATCH_CORNER_JOBS ?= 4
+.PHONY: mismatch_slow mismatch_fast
+mismatch_slow mismatch_fast: mismatch_%: build
+	signoff sim signoff/long/slif_long.toml frontend_dc --corner $* -j $(MISMATCH_CORNER_JOBS) --out build/mismatch_$*
+	python3 tools/mismatch_long.py build/mismatch_$* --frontend-only
 
 # SLIF8's long records (not part of CI), each part in a folder of its own under build/slif8_long
 # the 128-sample sine and the ramp over all codes at every corner, in overlapping segments
