@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45. The redraw of R33, the model's mismatch and SLIF8's first cut were read once more, which gave R46 to R55: SLIF's R46, R48 and R55 are below, and SLIF8's findings go with its own table.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The plan was reviewed before design work by three passes that had no part in it,
      - A whole-converter run took 61 to 71 CPU minutes, and on a machine with a slower processor all six were stopped at their 90-minute limit, so CI failed there. 3,394 of the converter's 3,553 npn are input-core units and dummies in groups that share every net.
      - blocker
      - Every bench that draws no mismatch simulates the extracted core with its parallel units merged into 131 npn instances (make build, tools/merge_units.py), and the mismatch samples keep signoff's unit-by-unit extraction as the cell input_core_units. The ramp steps 0.5 LSB (135 samples in place of 169), and the power-up and stopped-clock states are held only until the bias lines settle.
-     - the README's table of every run's time points and CPU in a whole CI run before and after; converter_sine and converter_ramp at tt compared code for code on both netlists.
+     - the tables of every run's time points and CPU in a whole CI run before and after, in doc/notes/ci-history.md; converter_sine and converter_ramp at tt compared code for code on both netlists.
    * - R28
      - ENOB at tt is 5.66, below slow (5.79) and fast (5.88), and below the first cut's 6.08, while the static DNL and INL at tt are the smallest of the three corners.
      - major
@@ -258,10 +258,20 @@ The plan was reviewed before design work by three passes that had no part in it,
      - Closed. The README holds what SLIF is, its block diagram, the results, the layouts, how to build, run and test it, and one table of each bench's CPU minutes at each corner in the last CI run with CI's wall time and CPU minutes. The histories of earlier CI runs and of the levers tried are in doc/notes/ci-history.md.
      - the README's size and contents.
    * - R46
-     - The model's 200 draws put the peak INL over mismatch at fast above 0.6 LSB in 116 of 200 draws, and CI's fixed-seed set run at fast on transistors gave 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, while sample 8 lost its operating point. The specification's mismatch rows run at tt only, so no row sees it.
+     - SLIF's linearity had no margin at the hot corner. Without mismatch the peak INL was 0.20, 0.33 and 0.48 LSB at tt, slow and fast, and CI's fixed-seed set run at fast gave 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, while sample 8 lost its operating point. The cause is the two edge transitions, which lie where a folder's slope meets its neighbour's limit, so they move with the fold's linear range and with VT: 0.17 LSB inside at -20 C, 0.09 outside at 27 C and 0.52 outside at 85 C at tt.
      - major
-     - Not fixed: the systematic INL at fast (0.48 LSB) must come down with the fold's shape (the pending folder rows), and the lost operating point at fast must be found (doc/notes/inl-mismatch-fast.md).
-     - make mismatch_fast, recorded in doc/notes/inl-mismatch-fast.md; make model_mismatch.
+     - Partly fixed. The folder tails' emitter resistors are rsil, so each tail falls 15 % from 27 to 85 C and holds the folder pair's linear range, and the folder degeneration is 339 ohm, which centres the edges between -20 and 85 C. The peak INL without mismatch is 0.154, 0.364 and 0.373 LSB at tt, slow and fast. The 0.30 LSB design target at every corner is not met: the rest of the drift is the gain stage's, and a bias law that holds its gain takes the cascodes under 0.256 V at 2.3 V and 85 C, as three recorded attempts show (doc/notes/edge-transitions-temperature.md). The mismatch sets at slow and fast are rows of signoff/long/slif_long.toml.
+     - inl_corners (frontend_dc at every corner); make mismatch_slow and make mismatch_fast, judged by signoff/long/slif_long.toml.
+   * - R48
+     - The README was 49 kB, with SLIF8's section in it.
+     - minor
+     - Closed. The README holds what SLIF is, its diagram, the results, the layouts, how to build, run and test it, the make targets and one run-time table in under 20,000 characters. SLIF8 has doc/slif8.md, and the cells, testbenches and planted faults are in the datasheet.
+     - the README's size.
+   * - R55
+     - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
+     - major
+     - Closed in the benches. At the zero start every junction of the VBH reference is off, and cr1, between the diode's emitter and the reference units' collectors, is held by gmin alone, so gmin stepping must raise the loop from cut-off with every sink on VBH. Every SLIF bench that draws mismatch starts cr1 at 1.12 V by .nodeset, which changes no solution (doc/notes/operating-point-draws.md).
+     - frontend_dc over CI's set at tt, slow and fast; gain_offset on 100 draws with seed 1009 (make mismatch_long's offset part).
 
 SLIF8
 -----
