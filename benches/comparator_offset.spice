@@ -46,12 +46,6 @@ xcmp1 inp1 inn1 ckp ckn out1 avdd dvdd vbh 0 comparator_units
 xcmp2 inp2 inn2 ckp ckn out2 avdd dvdd vbh 0 comparator_units
 xcmp3 inp3 inn3 ckp ckn out3 avdd dvdd vbh 0 comparator_units
 
-* start the VBH reference diode's emitter at its tt level
-* It sits between two junctions that are off at the zero start, and one mismatch draw of
-* frontend_dc lost its operating point there without it (the note Operating points that
-* depend on the mismatch draw).
-.nodeset v(xbias.cr1)=1.12
-
 .control
 save v(xcmp0.mp) v(xcmp0.mn) v(xcmp1.mp) v(xcmp1.mn) v(xcmp2.mp) v(xcmp2.mn) v(xcmp3.mp) v(xcmp3.mn)
 

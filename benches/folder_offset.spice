@@ -36,12 +36,6 @@ ein3n in3n cm d3 0 -0.5
 * folder under test, unit by unit
 xfolder in0p in0n in1p in1n in2p in2n in3p in3n outp outn vcas vbh avdd 0 folder_units
 
-* start the VBH reference diode's emitter at its tt level
-* It sits between two junctions that are off at the zero start, and one mismatch draw of
-* frontend_dc lost its operating point there without it (the note Operating points that
-* depend on the mismatch draw).
-.nodeset v(xbias.cr1)=1.12
-
 .control
 save v(outp) v(outn)
 

@@ -34,12 +34,6 @@ xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
 xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
 xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
 
-* start the VBH reference diode's emitter at its tt level
-* It sits between two junctions that are off at the zero start, and one mismatch draw of
-* frontend_dc lost its operating point there without it (the note Operating points that
-* depend on the mismatch draw).
-.nodeset v(xbias.cr1)=1.12
-
 .control
 save v(diff) v(g7p) v(g7n) v(lt7) v(lt8)
 

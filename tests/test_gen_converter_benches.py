@@ -61,22 +61,3 @@ def test_the_swaps_leave_the_bias_ring_and_clock_buffer_as_they_are():
         swapped = set(benches.unit_swaps(converter))
         print(f"{converter.top} swaps {len(swapped)} instances")
         assert "xcore" in swapped and not {"xbias", "xring", "xclock"} & swapped
-
-
-def test_every_slif_mismatch_bench_starts_the_vbh_reference_diode():
-    top_level = benches.reference_diode_level(scope="")
-    expected = {
-        "frontend_dc.spice": benches.reference_diode_level(),
-        "gain_offset.spice": top_level,
-        "folder_offset.spice": top_level,
-        "comparator_offset.spice": top_level,
-        "ladder_offset.spice": top_level,
-    }
-    for name, line in expected.items():
-        print(f"checking benches/{name}")
-        lines = (ROOT / "benches" / name).read_text().splitlines()
-        assert line in lines
-        assert lines.index(line) < lines.index(".control")
-
-    # SLIF8's DC sweep gets no level for its own bias cell
-    assert benches.reference_diode_level() not in benches.frontend_dc(benches.SLIF8)

@@ -200,12 +200,6 @@ def clock_held_levels(scope="xslif.", converter=SLIF):
     return ".nodeset " + " ".join(f"v({scope}{node})={level}" for node, level in levels.items())
 
 
-def reference_diode_level(scope="xslif."):
-    """A .nodeset line with cr1, the node between SLIF's VBH reference diode and its four units,
-    at its tt level rounded to 10 mV."""
-    return f".nodeset v({scope}xbias.cr1)=1.12"
-
-
 def step_pacer(period, delay, width, capacitance):
     """A capacitor that sits apart from the converter, whose charge follows a bump `delay`
     into every `period`. The truncation-error control of the transient then takes steps of
@@ -343,16 +337,6 @@ def frontend_dc(converter=SLIF, units=True):
             f".include ../spice/{converter.top}.spice",
             "xslif " + " ".join(converter.ports) + f" {converter.top}",
         ]
-    reference_start = []
-    if converter is SLIF:
-        reference_start = [
-            "* The VBH reference diode's emitter starts at its tt level. It sits between two junctions",
-            "* that are off at the zero start, and sample 8 at fast failed every fallback of the operating",
-            "* point without it. VBH itself gets no level, because a VBH held up while the sinks' emitters",
-            "* start at zero lost a gain_offset draw (the note Operating points that depend on the",
-            "* mismatch draw).",
-            reference_diode_level(),
-        ]
     lines = [
         "* supplies and reference",
         "vavdd avdd 0 {vdd}",
@@ -402,7 +386,6 @@ def frontend_dc(converter=SLIF, units=True):
         "* point's CPU time, while the masters, which the sweep reads, came out the same.",
         tap_levels(converter=converter),
         clock_held_levels(converter=converter),
-        *reference_start,
         ".control",
         f"dc vpath 0 {3 * converter.sweep_v:.1f} {converter.sweep_step}",
         "let input = v(vd)",

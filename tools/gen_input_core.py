@@ -224,11 +224,6 @@ def ladder_bench():
     lines += [*segments(), "", *sink()]
     lines += [".ends reference_ladder",
               f"xladder {' '.join(tap.lower() for tap in taps)} vbh 0 reference_ladder", "",
-              "* start the VBH reference diode's emitter at its tt level",
-              "* It sits between two junctions that are off at the zero start, and one mismatch draw of",
-              "* frontend_dc lost its operating point there without it (the note Operating points that",
-              "* depend on the mismatch draw).",
-              ".nodeset v(xbias.cr1)=1.12", "",
               ".control",
               "op", "",
               "* measure every segment, REFT to LT1 first"]
