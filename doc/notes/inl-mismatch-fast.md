@@ -14,7 +14,7 @@ The specification's DNL and INL rows over the mismatch set run at tt, and its no
 | D or OVR wrong beyond full scale | 0 of 19 | |
 | without mismatch | INL 0.482 LSB, DNL 0.336 LSB | INL 0.486 LSB, DNL 0.384 LSB |
 
-Sample 8 lost its operating point at the start of the sweep (dynamic and true gmin stepping and source stepping failed, then the transient operating point stopped with 'timestep too small' at the VBH reference's diode, xbias.xqr1d), so it has no figure and the run exits with status 1.
+Sample 8 lost its operating point at the start of the sweep (dynamic and true gmin stepping and source stepping failed, then the transient operating point stopped with 'timestep too small' at the VBH reference's diode, xbias.xqr1d), so it has no figure and the run exits with status 1. With the VBH reference diode's emitter started near its tt level sample 8 converged, with a peak DNL of 0.4345 LSB, a peak INL of 0.4142 LSB and no OVR error, but sample 6 then failed, so that start is not landed (the note Operating points that depend on the mismatch draw).
 
 Cause: the mismatch adds about 0.2 LSB to a systematic INL that is 0.48 LSB at fast against 0.20 LSB at tt. The systematic part comes from the fold's shape at fast, the same that the folder_linearity and folder_knee rows miss (4.0 % and 65 mV at fast, doc/notes/folder-knee-attempts.md). The transistors spread wider than the model, which draws no mismatch in the coarse channel, the ring, the bias or the stages' tails and loads beyond gain_offset's crossing.
 
