@@ -28,24 +28,31 @@ Each attempt was run on scratch copies of those decks, with the cells edited in 
 | --- | --- | --- | --- | --- |
 | A, stage current set by hand (diagnosis) | the VBL reference's mirror resistor scaled so the stage tails carry 0.76 x at -20 C and 1.19 x or 1.33 x at 85 C | 0.046 outside / 0.094 / 0.314 (1.19 x), 0.207 (1.33 x) | 0.160 / 0.196 / 0.361, 0.279 | the stage swing grows with the current |
 | A, folder current set by hand (diagnosis) | folder tails 0.85 x at 85 C | - / - / 0.427 | - / - / 0.456 | |
-| B | rsil (3100 ppm/K) as the VBL reference's emitter resistor, so the stage tails run 0.90 x at -20 C and 1.10 x at 85 C, and rsil folder tails (1.16 x and 0.85 x) | not converged / 0.095 / 0.276 | not converged / 0.196 / 0.336 | with the common-mode drop cut to hold the cascodes: cascode 0.220 V, folder pair 0.234 V at fast and -20 C |
-| C | B with a constant sink that takes 40 % of the VBL reference's current through rsil, so the stage tails run 0.76 x at -20 C and 1.25 x at 85 C | 0.118 outside / 0.124 / 0.231 (C1), - / 0.103 / 0.147 (C2) | 0.201 / 0.216 / 0.303, - / 0.202 / 0.242 | cascode 0.198 V with the common-mode drop cut to 0.12 V; 0.1 V with it kept |
+| B | rsil (3100 ppm/K) as the VBL reference's emitter resistor, so the stage tails run 0.90 x at -20 C and 1.10 x at 85 C, and rsil folder tails (1.16 x and 0.85 x) | stopped / 0.095 / 0.276 | stopped / 0.196 / 0.336 | with 339 ohm folder degeneration and the common-mode drop cut to 0.16 V (xrcm l=10.5u) to give the cascodes back: cascode 0.220 V at slow and 85 C, folder pairs 0.234 V at fast and -20 C |
+| C | B with a sink of about 40 % of the VBL reference's current, on VBH through rsil, pulled from the reference's collector, so the stage tails run 0.83 x and 1.18 x (C1) or 0.76 x and 1.25 x (C2) at -20 and 85 C | 0.118 outside / 0.124 / 0.231 (C1), stopped / 0.103 / 0.147 (C2) | 0.201 / 0.216 / 0.303 (C1), stopped / 0.202 / 0.242 (C2) | C2 with the common-mode drop cut to 0.12 V (xrcm l=7.8u): cascode 0.198 V at slow and 85 C, folder pairs 0.247 V at slow and -20 C |
 | D, landed | rsil folder tails alone, and the folder degeneration cut from 400 to 339 ohm so the edges sit as far inside at -20 C as outside at 85 C | 0.171 inside / 0.015 / 0.347 | 0.364 / 0.154 / 0.396 | no loss: folder pairs 0.298 V or more |
 
-In B and C the DC sweep at -20 C fell back to gmin stepping at most of its points and was stopped after 20 minutes, where the landed deck falls back at two.
 
 The stage attempts hold the edges: 0.76 x at -20 C and about 1.3 x at 85 C keep transition 63 within 0.1 LSB of its 27 C level. They cannot land, because the stage swing grows with the current. At 2.3 V and 85 C the redrawn stack (0.20 V common-mode drop, VCAS from REFT) leaves 0.411 V on the inputs and 0.262 V on the cascodes, and their sum with the swing and the common-mode drop is fixed by AVDD less the top of the input range (1.67 V) plus the input Vbe, 1.27 V there. Every millivolt of extra swing at 85 C comes off the cascodes or, through a smaller common-mode drop, off the folder pairs, which then fall to 0.23 V at 2.7 V and -20 C. Held at a fixed swing, a pair's gain over its swing is 1/(2 VT + I R), so no bias law or degeneration holds the stage's gain without more swing. The folder's share can be held without headroom, because a folder tail that falls with temperature keeps 2 VT + I_f R_f nearly flat and lowers the folder loads' drop where the folder pairs have least VCE.
 
 ## Landed
 
-The folder tails' emitter resistors are rsil (3.1k, 448 squares) in place of rppd, so each tail falls 15 % from 27 to 85 C and rises 16 % at -20 C, and the folder degeneration is 339 ohm. A 600 ohm resistor in every folder tail's collector takes 75 mV off its VCE at 2.7 V and 85 C, where the folder tails set the highest VCE. IREF is unchanged. rsil spreads 14 % over the corners against rppd's 10 %, so L holds within 4 % over the corners.
+The folder tails' emitter resistors are rsil (3.1k, 448 squares at 1 um) in place of rppd, so each tail falls 15 % from 27 to 85 C and rises 16 % at -20 C, and the folder degeneration is 339 ohm. A 600 ohm resistor in every folder tail's collector takes 75 mV off its VCE at 2.7 V and 85 C, where the folder tails set the highest VCE. IREF is unchanged. rsil spreads 14 % over the corners against rppd's 10 %, so the folder limit holds within 4 % over the corners.
 
-| deck | transition 63 | peak INL, endpoint | peak INL, transitions 2 to 62 |
-| --- | --- | --- | --- |
-| tt, -20 C | 0.171 inside | 0.364 | 0.216 |
-| tt, 27 C | 0.015 outside | 0.154 | 0.158 |
-| tt, 85 C | 0.347 outside | 0.396 | 0.174 |
-| slow | 0.177 inside | 0.373 | 0.220 |
-| fast | 0.321 outside | 0.376 | 0.169 |
+On the redrawn core (0.20 V common-mode drop, VCAS from REFT, 60.1 pF of tap decoupling), `signoff sim signoff/slif.toml frontend_dc ladder_dynamic folder_knee --corner tt,slow,fast --samples 0` gave these figures, extracted core:
 
-These are the scratch decks of attempt D. The design target of 0.30 LSB at every corner is not met: the worst corner falls from 0.485 to 0.376 LSB, and the rest of the hot-side drift is the gain stage's, which the headroom at 2.3 V and 85 C does not allow to be compensated.
+| corner | transition 63 | peak INL, endpoint | peak DNL | peak INL, transitions 2 to 62 |
+| --- | --- | --- | --- | --- |
+| tt | 0.016 outside | 0.154 | 0.142 | 0.158 |
+| slow | 0.171 inside | 0.364 | 0.216 | 0.216 |
+| fast | 0.317 outside | 0.373 | 0.228 | 0.169 |
+
+The scratch decks of attempt D on the core before the redraw gave 0.364 and 0.396 LSB at tt and -20 and 85 C (transition 63 0.171 inside and 0.347 outside). The design target of 0.30 LSB at every corner is not met, and the project's row inl_corners stands in the pending list with these figures. The worst corner falls from 0.485 to 0.373 LSB. The rest of the hot-side drift is the gain stage's, which the headroom at 2.3 V and 85 C does not allow to be compensated.
+
+The same run of stage_headroom at every corner's supply and -20, 27 and 85 C gives at least 0.412 V on the inputs, 0.262 V on the cascodes and 0.298 V on the folder pairs, with the highest DC VCE 1.356 V at fast and 85 C. ladder_dynamic's highest VCE at fast is 1.425 V (xcoarse.xfw.qtd), and converter_sine at fast gives 1.464 V, 5.77 bits and 57.1 mW (`signoff sim signoff/slif.toml converter_sine --corner fast`).
+
+The folder rows move with the degeneration: folder_knee gives a knee of 62.3, 60.8 and 64.2 mV and a linearity error of 6.93, 10.01 and 4.91 % at tt, slow and fast, against 62.9, 61.0 and 65.2 mV and 5.83, 9.45 and 4.01 % before. Both rows were missed before and stay pending.
+
+## Not run
+
+tt at -20 and 85 C was not run on the redrawn core. The DC sweeps of attempts B and C2 at -20 C fell back to gmin stepping at most of their points and were stopped after about 20 minutes, and C1's finished after six fallbacks, where the deck before the change falls back at two and attempt D's at six.
