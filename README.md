@@ -127,7 +127,7 @@ The targets from `make mismatch_long` down are not part of CI, and their results
 | `make flow`, `make flow_png` | the encoder's routed flow in build/flow/, and its picture | doc/encoder_layout.png |
 | `make plots RUN="..."` | the datasheet's curves from the run folders of a whole `signoff run` | doc/*.png |
 | `make mismatch_long` | frontend_dc and gain_offset on 100 mismatch samples at tt drawn with another seed (`MISMATCH_SEED`, 1009 unless set), in build/mismatch_long. `tools/mismatch_long.py` prints the mean, sigma and worst of peak DNL and INL, the samples over each limit or with D or OVR wrong, and the offset sigma, and exits with status 1 if any sample has no figure | [long mismatch run](doc/notes/mismatch-long.md) |
-| `make mismatch_fast` | frontend_dc on CI's 20 fixed-seed mismatch samples at fast, in build/mismatch_fast | [INL under mismatch at fast](doc/notes/inl-mismatch-fast.md) |
+| `make mismatch_slow`, `make mismatch_fast` | frontend_dc on CI's 20 fixed-seed mismatch samples at slow or fast (`MISMATCH_CORNER_JOBS` at a time, 4 unless set), in build/mismatch_slow or build/mismatch_fast, judged by the rows of signoff/long/slif_long.toml, and summarised by `tools/mismatch_long.py` | [INL under mismatch at slow and fast](doc/notes/inl-mismatch-fast.md) |
 | `make model_mismatch` | the model on 200 seeded draws of mismatch and noise at every corner: 97 MHz SNDR, peak DNL and INL | [model](doc/model.md), doc/model_mismatch.csv |
 | `make model_sweep` | the model's SNDR over folder gain and linear range under the headroom limit, with mismatch and noise | [model](doc/model.md), doc/model_sweep.csv and .png |
 | `make model_linearity` | the model's ramp histogram and SNDR from 10 to 100 MHz | [model](doc/model.md) |

@@ -19,3 +19,20 @@ Sample 8 lost its operating point at the start of the sweep (dynamic and true gm
 Cause: the mismatch adds about 0.2 LSB to a systematic INL that is 0.48 LSB at fast against 0.20 LSB at tt. The systematic part comes from the fold's shape at fast, the same that the folder_linearity and folder_knee rows miss (4.0 % and 65 mV at fast, doc/notes/folder-knee-attempts.md). The transistors spread wider than the model, which draws no mismatch in the coarse channel, the ring, the bias or the stages' tails and loads beyond gain_offset's crossing.
 
 Not fixed: most parts at fast would break the 0.6 LSB INL and 0.5 LSB DNL limits that the specification sets at tt. No row of the specification judges this corner with mismatch, so CI does not fail on it. Closing it needs the systematic INL at fast taken down, which is the front-end linearity work of the pending folder rows, and the lost operating point at fast found and removed as R43's was at tt. The datasheet states the figure.
+
+## The redrawn front end at slow and fast
+
+The redraw with the 0.20 V common-mode drop, VCAS from REFT and 60.1 pF of tap decoupling, the folder tails on rsil with 339 ohm of degeneration (doc/notes/edge-transitions-temperature.md) and the 100k paths across the bias references' diodes (doc/notes/operating-point-draws.md) moves every mismatch draw, so CI's fixed seeds give a new set. `make mismatch_fast` and `make mismatch_slow` run it at fast and slow as rows of signoff/long/slif_long.toml, with the limits that the specification sets over the mismatch set at tt. The runs below are the targets' own two commands, run by hand on the tree of this section with three jobs each, side by side with each other and with gain_offset's 100 draws at tt on two more cores.
+
+| figure | fast, 20 samples | slow, 20 samples |
+| --- | --- | --- |
+| samples with figures | 20 of 20 | 17 of 20 (samples 12, 15 and 16 lost their operating point) |
+| peak DNL: mean, sigma, worst | 0.373, 0.050, 0.462 LSB (sample 7) | 0.364, 0.027, 0.416 LSB (sample 17) |
+| samples over 0.5 LSB of DNL | 0 | 0 of 17 |
+| peak INL: mean, sigma, worst | 0.546, 0.129, 0.874 LSB (sample 18) | 0.452, 0.075, 0.604 LSB (sample 13) |
+| samples over 0.6 LSB of INL | 5 (samples 18, 7, 1, 11 and 16: 0.874, 0.757, 0.711, 0.665 and 0.608 LSB) | 1 of 17 (sample 13, 0.604 LSB) |
+| D or OVR wrong beyond full scale or in the decoded codes | 0 | 0 of 17 |
+| without mismatch | INL 0.373 LSB, DNL 0.228 LSB | INL 0.364 LSB, DNL 0.216 LSB |
+| wall time and CPU of the run | 17.5 minutes, 41.8 CPU minutes | 38.5 minutes, 101.4 CPU minutes |
+
+At fast the count over the INL limit falls from 14 of 19 to 5 of 20 and over the DNL limit from 7 to 0, and no operating point is lost. At slow three samples lost their operating point (doc/notes/operating-point-draws.md), so the slow rows are not measured in them. The aim of no sample over a limit is not met: the systematic INL at fast is still 0.373 LSB, and mismatch adds about 0.17 LSB on average. The rows inl_mismatch_fast and inl_mismatch_slow stand in the pending list with these figures. Note that with `--corner fast` signoff prints the slow rows too, on the fast runs, so you read each corner's rows from its own target.

@@ -75,3 +75,15 @@ With cr1 started at 1.12 V, the nominal runs at tt without mismatch were run bef
 | ladder_offset, tap_error_mv, samples 1 and 2 | 0.2692331, -0.1438987 | 0.2692369, -0.1439055 |
 
 The judged figures therefore move by no more than the Newton tolerance. folder_offset also prints its other three crossings, and in sample 1 two of them moved by 0.022 and 0.023 mV (0.913 to 0.935 mV and 0.853 to 0.830 mV), where sample 2 and the nominal run gave the same values.
+
+## The path across the diodes
+
+The fix that landed is in the circuit. The bias cell has 100k of rhigh across each reference's collector diode, xrr1d from IREF to cr1 and xrr2d from irl to cr2 in the VBL loop, which has the same structure. At the zero start cr1 and cr2 then have a DC path, so gmin no longer holds them alone. Each resistor bypasses about 8 uA of its diode's 100 uA and moves no reference current, because the reference units still take all of IREF through the diode and the resistor together: a scratch deck of the bias cell with replica tails gave the same stage and folder tail currents to five digits at -20, 27 and 85 C. The resistors add devices, so every later draw moved, and these runs are of the redrawn front end with the folder change of the note on edge transitions over temperature:
+
+| run | result |
+| --- | --- |
+| gain_offset at tt, 100 draws with seed 1009 (`signoff sim signoff/slif.toml gain_offset --corner tt --samples 100 --seed 1009 -j 2`) | 100 of 100 converged, offset sigma 0.762 mV, in 25 minutes of wall time and 44 CPU minutes |
+| frontend_dc at fast, CI's 20 samples (`make mismatch_fast`) | 20 of 20 converged |
+| frontend_dc at slow, CI's 20 samples (`make mismatch_slow`) | 17 of 20: sample 12 failed every fallback of the operating point, and samples 15 and 16 converged there and then lost a point of the sweep (at vpath = 2.5 mV in sample 16) through every fallback; ngspice named xslif.xbias.xqr1d each time, after 'singular matrix' at the internal node of a core resistor (n.xslif.xcore.x140.nr1#i1, stage 10's load, in sample 12) |
+
+CI's 20 samples at tt are in the CI run that the README records.
