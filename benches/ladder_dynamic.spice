@@ -47,9 +47,9 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   save v(xcore.esink{$i})
 end
 foreach f a b c d
-  save v(f{$f}p) v(f{$f}n) v(xf{$f}.ed) v(xf{$f}.td) v(xf{$f}.etd)
+  save v(f{$f}p) v(f{$f}n) v(xf{$f}.ed) v(xf{$f}.etd)
   foreach i 0 1 2 3
-    save v(xf{$f}.e{$i}a) v(xf{$f}.e{$i}b) v(xf{$f}.tc{$i}) v(xf{$f}.et{$i})
+    save v(xf{$f}.e{$i}a) v(xf{$f}.e{$i}b) v(xf{$f}.t{$i}) v(xf{$f}.et{$i})
   end
 end
 foreach q q24 q40 qlo qhi
@@ -180,7 +180,7 @@ foreach f a b c d
     end
   end
   foreach i 0 1 2 3
-    let vce = vecmax(v(xf{$f}.tc{$i}) - v(xf{$f}.et{$i}))
+    let vce = vecmax(v(xf{$f}.t{$i}) - v(xf{$f}.et{$i}))
     if vce > vce_max_v
       let vce_max_v = vce
       set vce_max_at = "xf{$f}.qt{$i}"
@@ -196,7 +196,7 @@ foreach f a b c d
     let vce_max_v = vce
     set vce_max_at = "xf{$f}.qd2"
   end
-  let vce = vecmax(v(xf{$f}.td) - v(xf{$f}.etd))
+  let vce = vecmax(v(xf{$f}.ed) - v(xf{$f}.etd))
   if vce > vce_max_v
     let vce_max_v = vce
     set vce_max_at = "xf{$f}.qtd"
