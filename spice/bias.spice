@@ -20,6 +20,8 @@ xqr1d IREF IREF cr1 VSS npn13G2 Nx=1 selft=0
 * 100k across the diode gives cr1 a DC path from IREF. Between two junctions that are
 * off at the zero start it was held by gmin alone, and some mismatch draws lost their
 * operating point there. It bypasses 8 uA of IREF and moves no reference current.
+* The VBL reference keeps its diode alone: the same path there raised its VCE to 1.49 V
+* at 2.3 V and -20 C during power-up.
 xrr1d IREF cr1 VSS rhigh w=1u l=73.5u
 * Four units share IREF, because the reference's Vbe offset moves every sink on VBH and
 * with it the ladder's span. Each runs a quarter of a sink's current density, so its
@@ -50,7 +52,6 @@ xpm1 irl pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=
 * 10k over the follower drops 0.5 V at its 50 uA, which keeps its VCE under 1.4 V at 2.7 V.
 * The reference's collector diode works as in the VBH loop.
 xqr2d irl irl cr2 VSS npn13G2 Nx=1 selft=0
-xrr2d irl cr2 VSS rhigh w=1u l=73.5u
 xqr2 cr2 VBLSENSE er2 VSS npn13G2 Nx=1 selft=0
 xrr2e er2 VSS VSS rppd w=1u l=4.35u
 xqf2 cf2 irl VBL VSS npn13G2 Nx=1 selft=0
