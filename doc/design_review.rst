@@ -270,7 +270,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R55
      - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
      - major
-     - At the zero start every junction of the VBH reference is off, and cr1, between the diode's emitter and the reference units' collectors, was held by gmin alone, so gmin stepping had to raise the loop from cut-off with every sink on VBH. A starting level for cr1 rescued sample 8 and lost sample 6, so no bench level was kept (doc/notes/operating-point-draws.md). The bias cell now has 100k across each reference's collector diode (xrr1d, xrr2d), which gives cr1 and cr2 a DC path and moves no reference current. Open at slow: with them gain_offset's 100 draws with seed 1009 and CI's 20 samples at fast converge, but 3 of the 20 at slow do not (sample 12 at its operating point, samples 15 and 16 at a point of the sweep after 'singular matrix' at the internal node of a core resistor), so the cause is not only the reference.
+     - At the zero start every junction of the VBH reference is off, and cr1, between the diode's emitter and the reference units' collectors, was held by gmin alone, so gmin stepping had to raise the loop from cut-off with every sink on VBH. A starting level for cr1 rescued sample 8 and lost sample 6, so no bench level was kept (doc/notes/operating-point-draws.md). The bias cell now has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. Open at slow: with them, on commit e8bb6d3, gain_offset's 100 draws with seed 1009 and CI's 20 samples at fast converged, but 3 of the 20 at slow did not (sample 12 at its operating point, samples 15 and 16 at a point of the sweep after 'singular matrix' at the internal node of a core resistor), so the cause is not only the reference. That commit also had 600 ohm in the folder tails' collectors, since taken out because they lost operating points in folder_offset and clock_stopped (doc/notes/folder-tail-series-resistor.md), and the sets have not been run again on the landed circuit.
      - frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
 
 SLIF8

@@ -122,3 +122,7 @@ The run of commit 9599154 took 2,406 s of wall time and 228.9 CPU minutes (`time
 The run of commit f73cdbe, which only adds the rows that judge the VCE of ladder8_dynamic (1.166, 0.948 and 1.456 V, met) and of the whole long sine, took 2,470 s and 244.2 CPU minutes (about 80 minutes scaled) beside two settling runs at nice 19, with the same verdicts, SLIF's values.csv and SLIF8's figures the same, SLIF8's runs at 24.7 CPU minutes, and exit 0. The run of commit ac92d06, before SLIF8's block, bias and stopped-clock benches, took 2,408 s and 228.5 CPU minutes, with SLIF8's runs at 16.1 CPU minutes.
 
 The run of commit 632831c, the same circuit with SLIF8's sign-off on every core, took 2,648 s and 261.4 CPU minutes (about 85 minutes scaled) and ended with SIGNOFF FAIL for slif8, because a pending row stood under SLIF8's bandwidth row, which has no limit and only makes a note. Its figures were the same.
+
+## CI with the redrawn core and the folder tails on rsil
+
+The whole `.ci/run` of commit e8bb6d3 (the input core redrawn with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT, the folder tails on rsil with 339 ohm degeneration and 600 ohm in their collectors, and 100k across both bias references' diodes), on a clean clone with an empty HOME and shared/ beside it, took 2,782 s and 276.2 CPU minutes on the 8-core 2.45 GHz machine, with three scratch sweeps at nice 19 beside its first 11 minutes. It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1: clock_stopped lost its operating point at fast, at fast and 85 C and at tt and 85 C, and 16 of folder_offset's 20 samples lost theirs, both from the folder tails' series resistors (doc/notes/folder-tail-series-resistor.md). Its powerup deck at slow reached 1.489 V on the VBL reference, from the 100k across that reference's diode (doc/notes/operating-point-draws.md). The resistors in the folder tails and across the VBL reference's diode were taken out before the run that the README records.

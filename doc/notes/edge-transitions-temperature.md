@@ -37,7 +37,7 @@ The stage attempts hold the edges: 0.76 x at -20 C and about 1.3 x at 85 C keep 
 
 ## Landed
 
-The folder tails' emitter resistors are rsil (3.1k, 448 squares at 1 um) in place of rppd, so each tail falls 15 % from 27 to 85 C and rises 16 % at -20 C, and the folder degeneration is 339 ohm. A 600 ohm resistor in every folder tail's collector takes 75 mV off its VCE at 2.7 V and 85 C, where the folder tails set the highest VCE. IREF is unchanged. rsil spreads 14 % over the corners against rppd's 10 %, so the folder limit holds within 4 % over the corners.
+The folder tails' emitter resistors are rsil (3.1k, 448 squares at 1 um) in place of rppd, so each tail falls 15 % from 27 to 85 C and rises 16 % at -20 C, and the folder degeneration is 339 ohm. IREF is unchanged. rsil spreads 14 % over the corners against rppd's 10 %, so the folder limit holds within 4 % over the corners.
 
 On the redrawn core (0.20 V common-mode drop, VCAS from REFT, 60.1 pF of tap decoupling), `signoff sim signoff/slif.toml frontend_dc ladder_dynamic folder_knee --corner tt,slow,fast --samples 0` gave these figures, extracted core:
 
@@ -49,7 +49,9 @@ On the redrawn core (0.20 V common-mode drop, VCAS from REFT, 60.1 pF of tap dec
 
 The scratch decks of attempt D on the core before the redraw gave 0.364 and 0.396 LSB at tt and -20 and 85 C (transition 63 0.171 inside and 0.347 outside). The design target of 0.30 LSB at every corner is not met, and the project's row inl_corners stands in the pending list with these figures. The worst corner falls from 0.485 to 0.373 LSB. The rest of the hot-side drift is the gain stage's, which the headroom at 2.3 V and 85 C does not allow to be compensated.
 
-The same run of stage_headroom at every corner's supply and -20, 27 and 85 C gives at least 0.412 V on the inputs, 0.262 V on the cascodes and 0.298 V on the folder pairs, with the highest DC VCE 1.356 V at fast and 85 C. ladder_dynamic's highest VCE at fast is 1.425 V (xcoarse.xfw.qtd), and converter_sine at fast gives 1.464 V, 5.77 bits and 57.1 mW (`signoff sim signoff/slif.toml converter_sine --corner fast`).
+stage_headroom at every corner's supply and -20, 27 and 85 C gives at least 0.412 V on the inputs, 0.262 V on the cascodes and 0.298 V on the folder pairs (the same run, with 600 ohm in the folder tails' collectors that were taken out afterwards, doc/notes/folder-tail-series-resistor.md; they do not move these three figures). Without those resistors the highest DC VCE at fast and 85 C is 1.416 V (a copy of stage_headroom's deck with the rsil tails, before the degeneration change). The CI run that the README records gives the transient figures of the landed circuit.
+
+The rsil tails cost matching. rsil's mismatch model gives each resistor its own 1.2 % sigma, and a tail current's error moves the folder's crossing because the limiting pairs and the dummy cancel there, so folder_offset's sigma rose from 1.36 to 2.19 mV at the stage outputs (`signoff sim signoff/slif.toml folder_offset --corner tt`, 20 samples). Over CI's 20 samples at tt the peak INL still fell, from 0.561 to 0.517 LSB in the CI run of commit e8bb6d3, because the edges moved in.
 
 The folder rows move with the degeneration: folder_knee gives a knee of 62.3, 60.8 and 64.2 mV and a linearity error of 6.93, 10.01 and 4.91 % at tt, slow and fast, against 62.9, 61.0 and 65.2 mV and 5.83, 9.45 and 4.01 % before. Both rows were missed before and stay pending.
 

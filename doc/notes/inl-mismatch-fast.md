@@ -22,7 +22,7 @@ Not fixed: most parts at fast would break the 0.6 LSB INL and 0.5 LSB DNL limits
 
 ## The redrawn front end at slow and fast
 
-The redraw with the 0.20 V common-mode drop, VCAS from REFT and 60.1 pF of tap decoupling, the folder tails on rsil with 339 ohm of degeneration (doc/notes/edge-transitions-temperature.md) and the 100k paths across the bias references' diodes (doc/notes/operating-point-draws.md) moves every mismatch draw, so CI's fixed seeds give a new set. `make mismatch_fast` and `make mismatch_slow` run it at fast and slow as rows of signoff/long/slif_long.toml, with the limits that the specification sets over the mismatch set at tt. The runs below are the targets' own two commands, run by hand on the tree of this section with three jobs each, side by side with each other and with gain_offset's 100 draws at tt on two more cores.
+The redraw with the 0.20 V common-mode drop, VCAS from REFT and 60.1 pF of tap decoupling, the folder tails on rsil with 339 ohm of degeneration (doc/notes/edge-transitions-temperature.md) and the 100k paths across the bias references' diodes (doc/notes/operating-point-draws.md) moves every mismatch draw, so CI's fixed seeds give a new set. `make mismatch_fast` and `make mismatch_slow` run it at fast and slow as rows of signoff/long/slif_long.toml, with the limits that the specification sets over the mismatch set at tt. The runs below are the targets' own two commands, run by hand with three jobs each on commit e8bb6d3, side by side with each other and with gain_offset's 100 draws at tt on two more cores. That commit still had 600 ohm in every folder tail's collector, which was taken out afterwards because it lost operating points (doc/notes/folder-tail-series-resistor.md). The resistors carry mismatch draws, so the landed circuit has another set, and the two targets have not been run on it.
 
 | figure | fast, 20 samples | slow, 20 samples |
 | --- | --- | --- |

@@ -78,7 +78,7 @@ The judged figures therefore move by no more than the Newton tolerance. folder_o
 
 ## The path across the diodes
 
-The fix that landed is in the circuit. The bias cell has 100k of rhigh across each reference's collector diode, xrr1d from IREF to cr1 and xrr2d from irl to cr2 in the VBL loop, which has the same structure. At the zero start cr1 and cr2 then have a DC path, so gmin no longer holds them alone. Each resistor bypasses about 8 uA of its diode's 100 uA and moves no reference current, because the reference units still take all of IREF through the diode and the resistor together: a scratch deck of the bias cell with replica tails gave the same stage and folder tail currents to five digits at -20, 27 and 85 C. The resistors add devices, so every later draw moved, and these runs are of the redrawn front end with the folder change of the note on edge transitions over temperature:
+The fix that landed is in the circuit. The bias cell has 100k of rhigh across the VBH reference's collector diode (xrr1d, from IREF to cr1), so that at the zero start cr1 has a DC path and gmin no longer holds it alone. The runs below also had the same path across the VBL reference's diode (xrr2d, from irl to cr2), which was taken out afterwards: in the powerup deck of the CI run of commit e8bb6d3 at slow it gave the VBL reference (xbias.xqr2) 1.489 V of VCE, 11 mV under the limit, where the reference units of VBH, behind xrr1d, reach 1.459 V and the ladder sinks 1.455 V (every device's VCE printed from a copy of that deck). Each resistor bypasses about 8 uA of its diode's 100 uA and moves no reference current, because the reference units still take all of IREF through the diode and the resistor together: a scratch deck of the bias cell with replica tails gave the same stage and folder tail currents to five digits at -20, 27 and 85 C. The resistors add devices, so every later draw moved, and these runs are of the redrawn front end with the folder change of the note on edge transitions over temperature, on commit e8bb6d3. That commit also had 600 ohm in every folder tail's collector, which was taken out afterwards (doc/notes/folder-tail-series-resistor.md), so the landed circuit draws another set, on which these runs have not been repeated:
 
 | run | result |
 | --- | --- |
@@ -87,3 +87,13 @@ The fix that landed is in the circuit. The bias cell has 100k of rhigh across ea
 | frontend_dc at slow, CI's 20 samples (`make mismatch_slow`) | 17 of 20: sample 12 failed every fallback of the operating point, and samples 15 and 16 converged there and then lost a point of the sweep (at vpath = 2.5 mV in sample 16) through every fallback; ngspice named xslif.xbias.xqr1d each time, after 'singular matrix' at the internal node of a core resistor (n.xslif.xcore.x140.nr1#i1, stage 10's load, in sample 12) |
 
 CI's 20 samples at tt are in the CI run that the README records.
+
+Two bench settings were tried on copies of the three lost slow samples, and neither is landed, because neither has been run on the whole sets:
+
+| try at slow | result |
+| --- | --- |
+| sample 12, IREF and cr1 started at 2.03 and 1.21 V by .nodeset, the slow levels | operating point and the whole sweep converged, with three fallbacks to gmin stepping |
+| sample 15, `.option itl2=500` (500 Newton iterations a sweep point in place of 50) | the whole sweep converged, with five fallbacks |
+| sample 16, `.option itl2=500`, with and without the starting levels | passed the point where it had failed and was still sweeping when stopped after 25 minutes |
+
+The likeliest reading, which these runs do not show directly, is that at -20 C a sweep point that starts next to a point of hard convergence in the self-heated core (the 'singular matrix' at a core resistor's internal node) needs more Newton iterations than the default allows, and the gmin stepping that follows cannot always recover it.

@@ -12,3 +12,5 @@ The first cut of input_core8 takes half of SLIF's degeneration drop (37.5 ohm a 
 | 37.5 ohm | 2.61k | 0.8 V | 6.78 | 0.050 LSB |
 
 Doubling the loads gives the budget's gain but doubles the swing, which SLIF's headroom does not allow (the note "Folder linearity and knee against the present architecture"). With the taken stage the folders' and combiners' offsets are divided by about 1.1 times SLIF's stage gain rather than twice it, so the matching budget's folder and combiner rows must be set again before the folder and combiner cells are sized.
+
+input_core8_dc was run again on SLIF's bias cell with its REFT port, VCAS from a divider between AVDD and REFT and 100k across the VBH reference's diode (a scratch configuration that includes signoff/slif8.toml and lists the bench, `signoff sim ... input_core8_dc --corner tt`, merged schematic). It gives a stage gain of 3.389 and a largest crossing distance of 0.0499 LSB, the figures of the taken stage above.
