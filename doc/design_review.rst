@@ -260,8 +260,18 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R46
      - The model's 200 draws put the peak INL over mismatch at fast above 0.6 LSB in 116 of 200 draws, and CI's fixed-seed set run at fast on transistors gave 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, while sample 8 lost its operating point. The specification's mismatch rows run at tt only, so no row sees it.
      - major
-     - Not fixed: the systematic INL at fast (0.48 LSB) must come down with the fold's shape (the pending folder rows), and the lost operating point at fast must be found (doc/notes/inl-mismatch-fast.md).
+     - Not fixed. The cause is the two edge transitions, which move with VT through the stages' and folders' gain. rsil folder tails and 339 ohm folder degeneration take the worst corner from 0.485 to 0.373 LSB, and a bias law that holds the stages' gain takes the cascodes under 0.256 V at 2.3 V and 85 C (doc/notes/edge-transitions-temperature.md); that change is on the branch redraw-rsil, whose CI run fails (doc/notes/front-end-redraw-branch.md).
      - make mismatch_fast, recorded in doc/notes/inl-mismatch-fast.md; make model_mismatch.
+   * - R48
+     - The README was 49 kB, with SLIF8's section in it.
+     - minor
+     - Closed. The README holds what SLIF is, its diagram, the results, the layouts, how to build, run and test it, the make targets and one run-time table in under 20,000 characters. SLIF8 has doc/slif8.md, and the cells, testbenches and planted faults are in the datasheet.
+     - the README's size.
+   * - R55
+     - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
+     - major
+     - Open. At the zero start cr1, between the VBH reference's diode and its units, is held by gmin alone. A starting level for it rescued sample 8 and lost sample 6; a 100k path across the diode, on the branch redraw-rsil, converged gain_offset's 100 draws and CI's set at fast but lost 3 of 20 at slow and clock_stopped at fast (doc/notes/operating-point-draws.md, doc/notes/front-end-redraw-branch.md).
+     - frontend_dc over CI's set at tt, slow and fast; gain_offset on 100 draws with seed 1009.
 
 SLIF8
 -----
