@@ -26,14 +26,17 @@ xrr1d IREF cr1 VSS rhigh w=1u l=73.5u
 * Four units share IREF, because the reference's Vbe offset moves every sink on VBH and
 * with it the ladder's span. Each runs a quarter of a sink's current density, so its
 * 15.5k carries the line's 0.35 V and the 36 mV of Vbe that the lower density gives up.
+* 118.9 um, 0.17 % under that, lowers the ladder's span by 0.7 mV. The OVR thresholds follow
+* the span, and over the mismatch sets of the three corners they lay 0.7 mV beyond +/-400 mV
+* on average, so this centres them (doc/notes/overrange-beyond-full-scale.md).
 xqr1_1 cr1 VBHSENSE er1_1 VSS npn13G2 Nx=1 selft=0
-xrr1e_1 er1_1 VSS VSS rppd w=2u l=119.1u
+xrr1e_1 er1_1 VSS VSS rppd w=2u l=118.9u
 xqr1_2 cr1 VBHSENSE er1_2 VSS npn13G2 Nx=1 selft=0
-xrr1e_2 er1_2 VSS VSS rppd w=2u l=119.1u
+xrr1e_2 er1_2 VSS VSS rppd w=2u l=118.9u
 xqr1_3 cr1 VBHSENSE er1_3 VSS npn13G2 Nx=1 selft=0
-xrr1e_3 er1_3 VSS VSS rppd w=2u l=119.1u
+xrr1e_3 er1_3 VSS VSS rppd w=2u l=118.9u
 xqr1_4 cr1 VBHSENSE er1_4 VSS npn13G2 Nx=1 selft=0
-xrr1e_4 er1_4 VSS VSS rppd w=2u l=119.1u
+xrr1e_4 er1_4 VSS VSS rppd w=2u l=118.9u
 xqf1 cf1 IREF VBH VSS npn13G2 Nx=1 selft=0
 xrf1c AVDD cf1 VSS rppd w=1u l=22.8u
 xrf1b VBH VSS VSS rppd w=1u l=76.7u
