@@ -4,9 +4,6 @@ Gain-stage offset at G7
 * A 10 Gohm shunt on every node lets sample 7's operating point converge, which failed
 * without it. It draws at most 0.3 nA a node, far below the 115 uA tails.
 .option klu rshunt=1e10
-* Whole front-end operating points need more than ngspice's default 50 Newton iterations at
-* some steps of true gmin stepping (itl2); 500 lets them finish, as in frontend_dc.
-.option itl2=500
 
 * feed the supplies and the ladder top
 vavdd avdd 0 {vdd}

@@ -372,13 +372,6 @@ def frontend_dc(converter=SLIF, units=True):
         "* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge",
         "* by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.",
         ".option klu rshunt=1e10",
-        *([
-            "* With the redrawn front end some samples at slow lost their operating point after true",
-            "* gmin stepping gave up, because some of its steps needed more than ngspice's default 50",
-            "* Newton iterations (itl2), which is also each sweep point's limit. 500 lets them finish",
-            "* (doc/notes/operating-point-draws.md).",
-            ".option itl2=500",
-        ] if converter == SLIF else []),
         "* With the extracted, self-heated input core one mismatch sample's operating point failed,",
         "* with 'singular matrix' at the internal node of the 12.5 ohm ladder segment next to the",
         "* sink, until the taps were given their nominal levels (25 mV a segment below REFT) as",
