@@ -195,8 +195,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R33
      - Over another seed set of 40 frontend_dc samples, 3 exceed 0.6 LSB of INL and 4 set OVR wrong at -410 or +410 mV.
      - major
-     - The folders are sized against their own mismatch: eight units a side in the pairs, tails of four units over one 2 um wide resistor, and 4 um wide loads and degeneration, with every current where it was (doc/notes/front-end-mismatch-contributors.md). The span's parts are units: the VBH reference is four units at a quarter of a sink's density, the drawn ladder sink 20 units of 100 uA, each over its own resistor, and the overrange quads have 24 units a transistor (doc/notes/overrange-beyond-full-scale.md). On the new draws CI's 20 samples give 0.561 LSB of peak INL at worst (mean 0.379, sigma 0.071), 0.413 LSB of DNL and no OVR error, and the span spreads by 0.51 % against about 1 %.
-     - inl_mismatch, dnl_mismatch and overrange_mismatch over CI's 20 samples; make mismatch_long over 100 samples with seed 1009 (doc/notes/mismatch-long.md).
+     - The folders are sized against their own mismatch: eight units a side in the pairs, tails of four units over one 2 um wide resistor, and 4 um wide loads and degeneration, with every current where it was (doc/notes/front-end-mismatch-contributors.md). The span's parts are units: the VBH reference is four units at a quarter of a sink's density, the drawn ladder sink 20 units of 100 uA, each over its own resistor, and the overrange quads have 24 units a transistor (doc/notes/overrange-beyond-full-scale.md). On the new draws CI's 20 samples give 0.561 LSB of peak INL at worst (mean 0.379, sigma 0.071), 0.413 LSB of DNL and no OVR error, and the span spreads by 0.51 % against about 1 %. The redraw's new set put CHI at +410.13 mV in sample 18, so the VBH reference units' resistors are 0.17 % shorter, which centres the thresholds over the three corners' sets: CI's 20 samples then lie within -405.8 to -397.1 mV and +396.0 to +409.4 mV, so sample 18 passes +410 mV by only 0.6 mV. Open: the span moves by +3.0 % at -20 C and -3.7 % at 85 C at tt (the ladder segments' contacts and the reference's density ratio), so OVR is wrong beyond full scale at tt at both ends of the temperature range, which no row covers, and the corners hide it because process and temperature cancel there (doc/notes/span-temperature.md).
+     - inl_mismatch, dnl_mismatch and overrange_mismatch over CI's 20 samples; make mismatch_long over 100 samples with seed 1009 (doc/notes/mismatch-long.md); frontend_dc at tt at -20 and 85 C, by hand (doc/notes/edge-transitions-temperature.md).
    * - R34
      - The reset test could not fail: its inputs were known from 40 ns, and counting began only after RST_N rose, so an encoder without any reset flushed its pipeline with known values first and passed.
      - major
@@ -260,8 +260,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R46
      - SLIF's linearity had no margin at the hot corner. Without mismatch the peak INL was 0.20, 0.33 and 0.48 LSB at tt, slow and fast, and CI's fixed-seed set run at fast gave 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, while sample 8 lost its operating point. The cause is the two edge transitions, which lie where a folder's slope meets its neighbour's limit, so they move with the fold's linear range and with VT: 0.17 LSB inside at -20 C, 0.09 outside at 27 C and 0.52 outside at 85 C at tt.
      - major
-     - Partly fixed. The folder tails' emitter resistors are rsil, so each tail falls 15 % from 27 to 85 C and holds the folder pair's linear range, and the folder degeneration is 339 ohm, which centres the edges between -20 and 85 C. The peak INL without mismatch is 0.154, 0.364 and 0.373 LSB at tt, slow and fast. The 0.30 LSB design target at every corner is not met: the rest of the drift is the gain stage's, and a bias law that holds its gain takes the cascodes under 0.256 V at 2.3 V and 85 C, as three recorded attempts show (doc/notes/edge-transitions-temperature.md). The mismatch sets at slow and fast are rows of signoff/long/slif_long.toml.
-     - inl_corners (frontend_dc at every corner); make mismatch_slow and make mismatch_fast, judged by signoff/long/slif_long.toml.
+     - Partly fixed. The folder tails' emitter resistors are rsil, so each tail falls 15 % from 27 to 85 C and holds the folder pair's linear range, and the folder degeneration is 339 ohm, which centres the edges between -20 and 85 C. Without mismatch the peak INL is 0.157, 0.359 and 0.375 LSB at tt, slow and fast, and at tt 0.360 LSB at -20 C and 0.400 LSB at 85 C against 0.354 and 0.528 before. The 0.30 LSB design target at every corner is not met: the rest of the drift is the gain stage's, and a bias law that holds its gain takes the cascodes under 0.256 V at 2.3 V and 85 C, as three recorded attempts show (doc/notes/edge-transitions-temperature.md). The mismatch sets at slow and fast are rows of signoff/long/slif_long.toml: at slow all 20 samples of CI's set meet the specification's limits (INL 0.501 LSB, DNL 0.418 LSB at worst), and at fast 8 of 20 exceed 0.6 LSB of INL (worst 0.699 LSB) and 2 exceed 0.5 LSB of DNL (worst 0.603 LSB), which stand in signoff/pending (doc/notes/inl-mismatch-fast.md). Not closed, for the hot corner.
+     - inl_corners (frontend_dc at every corner); make mismatch_slow and make mismatch_fast, judged by signoff/long/slif_long.toml (doc/notes/inl-mismatch-fast.md).
    * - R48
      - The README was 49 kB, with SLIF8's section in it.
      - minor
@@ -270,8 +270,8 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R55
      - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
      - major
-     - At the zero start every junction of the VBH reference is off, and cr1, between the diode's emitter and the reference units' collectors, was held by gmin alone, so gmin stepping had to raise the loop from cut-off with every sink on VBH. A starting level for cr1 rescued sample 8 and lost sample 6, so no bench level was kept (doc/notes/operating-point-draws.md). The bias cell now has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. Open at slow: with them, on commit e8bb6d3, gain_offset's 100 draws with seed 1009 and CI's 20 samples at fast converged, but 3 of the 20 at slow did not (sample 12 at its operating point, samples 15 and 16 at a point of the sweep after 'singular matrix' at the internal node of a core resistor), so the cause is not only the reference. That commit also had 600 ohm in the folder tails' collectors, since taken out because they lost operating points in folder_offset and clock_stopped (doc/notes/folder-tail-series-resistor.md), and the sets have not been run again on the landed circuit.
-     - frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
+     - Fixed. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed.
+     - clock_stopped at every corner and both ends of the temperature range; frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
 
 SLIF8
 -----

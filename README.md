@@ -14,48 +14,48 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clone, each bench once a corner and the mismatch samples at tt, and the runs of commits ac92d06 and 9599154 gave every one of them again ([CI runs and run-time levers](doc/notes/ci-history.md), CI with SLIF8's benches). The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clone, each bench once a corner and the mismatch samples at tt ([CI runs and run-time levers](doc/notes/ci-history.md), CI with the redrawn front end). Its front end is the redraw of that note: the input core with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT, and the folder tails on rsil. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.02 | 5.70 | 5.62 |
-| SNDR (converter_sine) | extracted core | | 38.01 dB | 36.07 dB | 35.57 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.8 mW, stretch missed | 40.8 mW | 58.2 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.15 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.25 V | 1.27 V | 1.46 V |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.01 | 5.75 | 5.84 |
+| SNDR (converter_sine) | extracted core | | 37.93 dB | 36.36 dB | 36.92 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.20 V | 1.26 V | 1.44 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.20 dB | 33.18 dB | 35.73 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.58 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.36, missed | 5.18, missed | 5.62 |
-| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.062 LSB | | |
-| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.12 LSB | 0.20 LSB | 0.34 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.33 LSB | 0.48 LSB |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.56 LSB (sample 15), 0.27 to 0.49 in the other 19 | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.92 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.43, missed | 5.28, missed | 5.69 |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.060 LSB | | |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.23 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.37 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.42 LSB (sample 6) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.48 LSB (sample 15), 0.26 to 0.47 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.82 mV | | |
-| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.36 mV | | |
-| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.03 mV | | |
-| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.153 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.85 mV | | |
+| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.73 mV | | |
+| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.83 mV | | |
+| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.46 V | 1.44 V |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.36 V | 1.46 V | 1.44 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.31 V | 1.31 V | 1.44 V |
-| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.32 V | 1.31 V | 1.44 V |
+| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
 | highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.16 V | 0.96 V | 1.36 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.342 V, missed | 0.68 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.22 V | 1.03 V | 1.42 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.59 V | 0.442 V | 0.74 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.58 V | 0.412 V (85 C) | 0.74 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.83 %, missed | 9.45 %, missed | 4.01 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.9 mV, missed | 61.0 mV, missed | 65.2 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB, missed | 0.32 LSB, missed | 0.24 LSB, missed |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.98 %, missed | 9.99 %, missed | 4.94 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.2 mV, missed | 60.7 mV, missed | 64.2 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.127 LSB | 0.135 LSB | 0.126 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 12 ps | 50 ps |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 28 ps | 21 ps | 51 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
@@ -63,7 +63,11 @@ Every figure below is from the whole `.ci/run` of commit ad08584 on a clean clon
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
+
+The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
+
+CI's 20 samples run at slow and fast (`make mismatch_slow` and `make mismatch_fast`, commit aaf31d6) all converge. At slow every sample meets the limits (INL 0.501 LSB, DNL 0.418 LSB at worst); at fast 8 exceed 0.6 LSB of INL (worst 0.699) and 2 exceed 0.5 LSB of DNL (worst 0.603) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 
@@ -71,13 +75,13 @@ The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, p
 
 ![Output spectrum on transistors](doc/spectrum.png)
 
-Both plots are from the same CI run of commit ad08584, with the extracted core. The DNL and INL come from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum is converter_sine's at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum ([model_spectrum.png](doc/model_spectrum.png)), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is [doc/design_review.rst](doc/design_review.rst), and each design failure met so far has a note under doc/notes/.
+Both plots are from the same CI run of commit 442aef0, with the extracted core. The DNL and INL come from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum is converter_sine's at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum ([model_spectrum.png](doc/model_spectrum.png)), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is [doc/design_review.rst](doc/design_review.rst), and each design failure met so far has a note under doc/notes/.
 
 ## Layout
 
 ![input core layout](doc/layout.png)
 
-The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit ad08584 it has no DRC violation, LVS matches 3,352 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit 442aef0 it has no DRC violation, LVS matches 3,356 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
 
 ![encoder layout](doc/encoder_layout.png)
 

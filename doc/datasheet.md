@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit ad08584 on a clean clone. Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring and the cascoded clock receiver (README, Results), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 442aef0 on a clean clone. Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -60,52 +60,52 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit ad08584 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE, 1.441 V at 2.7 V and 85 C, is in the overrange comparators' preamp tails, and the clock buffer's own npn stay at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 442aef0 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.442 V at 2.7 V and 85 C; in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit ad08584 on a clean clone, and the runs of commits ac92d06 and 9599154 (CI runs and run-time levers, CI with SLIF8's benches) gave every one of them again. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 442aef0 on a clean clone (CI runs and run-time levers, CI with the redrawn front end). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.02 | 5.70 | 5.62 |
-| SNDR (converter_sine) | extracted core | | 38.01 dB | 36.07 dB | 35.57 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.8 mW, stretch missed | 40.8 mW | 58.2 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.15 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.25 V | 1.27 V | 1.46 V |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.01 | 5.75 | 5.84 |
+| SNDR (converter_sine) | extracted core | | 37.93 dB | 36.36 dB | 36.92 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.20 V | 1.26 V | 1.44 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.20 dB | 33.18 dB | 35.73 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.58 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.36, missed | 5.18, missed | 5.62 |
-| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.062 LSB | | |
-| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.12 LSB | 0.20 LSB | 0.34 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB | 0.20 LSB | 0.33 LSB | 0.48 LSB |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.56 LSB (sample 15), 0.27 to 0.49 in the other 19 | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.92 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.43, missed | 5.28, missed | 5.69 |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.060 LSB | | |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.23 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.37 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.42 LSB (sample 6) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.48 LSB (sample 15), 0.26 to 0.47 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.82 mV | | |
-| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.36 mV | | |
-| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.03 mV | | |
-| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.153 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.85 mV | | |
+| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.73 mV | | |
+| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.83 mV | | |
+| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.37 V | 1.46 V | 1.44 V |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.36 V | 1.46 V | 1.44 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.31 V | 1.31 V | 1.44 V |
-| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0 mV | 0.001 mV | 0 mV |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.32 V | 1.31 V | 1.44 V |
+| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
 | highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.16 V | 0.96 V | 1.36 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.51 V | 0.342 V, missed | 0.68 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.50 V | 0.313 V (85 C), missed | 0.68 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.22 V | 1.03 V | 1.42 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.59 V | 0.442 V | 0.74 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.58 V | 0.412 V (85 C) | 0.74 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 5.83 %, missed | 9.45 %, missed | 4.01 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.9 mV, missed | 61.0 mV, missed | 65.2 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.28 LSB, missed | 0.32 LSB, missed | 0.24 LSB, missed |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.98 %, missed | 9.99 %, missed | 4.94 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.2 mV, missed | 60.7 mV, missed | 64.2 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.127 LSB | 0.135 LSB | 0.126 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 12 ps | 50 ps |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 28 ps | 21 ps | 51 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
@@ -113,25 +113,25 @@ Every figure in the table is from the whole `.ci/run` of commit ad08584 on a cle
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
 
-The highest VCE of converter_sine is 1.46 V at fast, and that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md). The model's 97 MHz SNDR at slow, the worst corner, is 33.18 dB without mismatch, and 32.58 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
+The highest VCE of converter_sine is 1.465 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md); it was not checked again on the redraw. The model's 97 MHz SNDR at slow, the worst corner, is 33.72 dB without mismatch, and 32.92 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples the peak INL is 0.56 LSB at worst and the peak DNL 0.41 LSB. On the present front end the 100 samples of `make mismatch_long` gave 2 over 0.6 LSB of peak INL (worst 0.721 LSB), none over 0.5 LSB of DNL and none with OVR wrong beyond full scale, and every operating point converged (doc/notes/mismatch-long.md).
+Over CI's 20 mismatch samples the peak INL is 0.48 LSB at worst and the peak DNL 0.42 LSB. The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
 
-At fast, where the INL without mismatch is 0.48 LSB, mismatch takes most parts past the 0.6 LSB INL limit that the specification sets over the mismatch set at tt: CI's 20 fixed-seed samples run at fast (`make mismatch_fast`, extracted core) gave a peak INL of 0.674 LSB on average, 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, and one sample lost its operating point (doc/notes/inl-mismatch-fast.md). No row of the specification judges that corner with mismatch.
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (`make mismatch_slow`, `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core, commit aaf31d6). At slow every sample meets the specification's limits: peak INL at most 0.501 LSB, peak DNL at most 0.418 LSB, and no OVR error. At fast, where the INL without mismatch is 0.375 LSB, 8 of 20 samples exceed 0.6 LSB of INL (worst 0.699 LSB, mean 0.562 LSB) and 2 exceed 0.5 LSB of DNL (worst 0.603 LSB, at code 1), with no OVR error; every operating point converged at both corners (doc/notes/inl-mismatch-fast.md). Plan for about 0.7 LSB of INL at the hot corner.
 
-The total power is the goal's sum of converter_sine's 48.77 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
+The total power is the goal's sum of converter_sine's 48.33 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.82 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.85 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target, and they are where the larger ring delay spread and the larger coarse lead come from. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
-The full scale is not trimmed. Over the 20 mismatch samples at tt the span moves by 0.51 % sigma (12.456 to 12.682 mV a code, frontend_dc on the extracted core), mostly from the VBH reference's four units and the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -406.6 to -397.9 mV and from +396.0 to +406.4 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV. With about 2.2 mV of threshold sigma those two points lie about four sigma from the mean thresholds, so plan for OVR to change state anywhere between +/-390 and +/-410 mV.
+The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.5 % sigma (12.437 to 12.723 mV a code, frontend_dc on the extracted core), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -405.8 to -397.1 mV and from +396.0 to +409.4 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 0.6 mV to spare in the worst. The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
 
 ## Curves
 
-The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit ad08584), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 442aef0), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 
@@ -161,13 +161,13 @@ The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encode
 
 The input-referred noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. frontend_noise holds the whole converter with the clock held (CLKP low), so every master tracks, and takes the noise at comparator 13's preamp output with the input at -25 mV, where G7 crosses through folder FD onto the fine signal that comparator 13 reads. The output noise is referred to the source's open-circuit voltage and integrated from 1 to 100 MHz. The receiver's two 50 ohm source resistors are left noiseless, since their noise is the receiver's; with them the figure would grow by about 12.8 uV in quadrature.
 
-| figure (frontend_noise, extracted core, .noise estimate, CI run of commit ad08584) | tt | slow | fast |
+| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 442aef0) | tt | slow | fast |
 | --- | --- | --- | --- |
-| input-referred noise, 1 to 100 MHz | 62.4 uV rms | 55.6 uV rms | 70.3 uV rms |
-| SNR that this noise alone allows, full-scale sine | 73.1 dB | 74.1 dB | 72.1 dB |
-| gain from the input to the preamp output at 10 MHz | 10.2 | 14.5 | 7.1 |
+| input-referred noise, 1 to 100 MHz | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
+| SNR that this noise alone allows, full-scale sine | 73.2 dB | 74.4 dB | 71.9 dB |
+| gain from the input to the preamp output at 10 MHz | 10.8 | 16.6 | 6.9 |
 
-The quantisation noise of 6 bits is 3.6 mV rms, 51 to 65 times the thermal noise, so the thermal noise costs well under 0.01 dB of SNDR. At tt G7's input transistors give 39 % of the output noise power, its emitter and load resistors 31 %, folder FD 14 %, comparator 13's preamp 7 % and the ring 6 % (the per-device summary of a scratch run of the deck before the folders and the ring were redrawn; it was not run again). The noise of a clocked comparator at its decision, and the clock's jitter, are not in this figure.
+The quantisation noise of 6 bits is 3.6 mV rms, 50 to 67 times the thermal noise, so the thermal noise costs well under 0.01 dB of SNDR. At tt G7's input transistors give 39 % of the output noise power, its emitter and load resistors 31 %, folder FD 14 %, comparator 13's preamp 7 % and the ring 6 % (the per-device summary of a scratch run of the deck before the folders and the ring were redrawn; it was not run again). The noise of a clocked comparator at its decision, and the clock's jitter, are not in this figure.
 
 ## Changes from the 1997 converter
 

@@ -70,7 +70,7 @@ By hand estimate, 2.6 mV of Vbe sigma an instance moves each unit's current by 0
 
 `signoff run signoff/input_core.toml` runs the kit's DRC deck, LVS and capacitance extraction. It then runs `benches/input_core_dc.spice` on the extracted netlist at the three corners. The bench biases the core from the bias cell, loads it with its four folders, drives the inputs through 50 ohm each and sweeps the differential input over +/-420 mV in 2 mV steps. It prints the largest distance of a stage's zero crossing from the line through the G0 and G15 crossings (crossing_error_lsb), the largest distance from the ideal (k - 7.5) x 50 mV (crossing_error_ideal_mv) and the ladder span error.
 
-The figures below are from `signoff run signoff/input_core.toml -j 1` (extracted) on the drawing with the 60.1 pF of tap decoupling and the 13.1 um common-mode resistors, with the bias cell that returns VCAS into REFT. The machine was shared with other runs, so the times are long. The schematic was not run on this drawing. No `.ci/run` has been made of it.
+The checks below are from `signoff run signoff/input_core.toml -j 1` (extracted) on the drawing with the 60.1 pF of tap decoupling and the 13.1 um common-mode resistors, with the bias cell that returns VCAS into REFT, on a machine shared with other runs, so the times are long. The whole CI run of commit 442aef0 gave the same verdicts (no DRC violation, 3,356 devices and 56 ports matched, the fault caught), and the figures of input_core_dc are from that run, whose bias cell also has the VBH reference resistors 0.17 % shorter (doc/notes/overrange-beyond-full-scale.md). The schematic was not run on this drawing.
 
 | check | result |
 | --- | --- |
@@ -79,11 +79,11 @@ The figures below are from `signoff run signoff/input_core.toml -j 1` (extracted
 | extraction | 10,810 fF of wiring, no resistance, 322 s |
 | planted layout fault | caught by LVS, 278 s |
 
-| figure (input_core_dc, extracted) | tt | slow | fast |
+| figure (input_core_dc, extracted, CI run of commit 442aef0) | tt | slow | fast |
 | --- | --- | --- | --- |
 | crossing_error_lsb | 0.0034 | 0.0043 | 0.0023 |
-| crossing_error_ideal_mv | 0.38 | 0.61 | 3.39 |
-| span_error_pct | -0.10 | +0.16 | -0.90 |
+| crossing_error_ideal_mv | 1.02 | 0.07 | 4.02 |
+| span_error_pct | -0.27 | -0.01 | -1.07 |
 
 The limit on crossing_error_lsb is 0.15 LSB, a quarter of the 0.6 LSB INL budget, because the interpolation error of the folding shape, the comparator offsets and the stage mismatch take the rest. The span error is a gain error, which the endpoint INL does not count.
 

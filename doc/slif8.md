@@ -16,7 +16,7 @@ IREF, REFT --> bias8, ladder
 
 ## Results in CI
 
-Every figure in this table is from the whole `.ci/run` of commit 9599154, on the schematics with their parallel units merged (the netlist column). The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. Rows that miss their limit stand in signoff/pending with their figures.
+Every figure in this table is from the whole `.ci/run` of commit 9599154, on the schematics with their parallel units merged (the netlist column), and the run of commit 442aef0, with SLIF's redrawn bias cell, gave every one of them again to the digits shown. The comparator is SLIF's cell, unchanged, and the coarse quads are SLIF's. Rows that miss their limit stand in signoff/pending with their figures.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |

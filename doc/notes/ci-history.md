@@ -126,3 +126,7 @@ The run of commit 632831c, the same circuit with SLIF8's sign-off on every core,
 ## CI with the redrawn core and the folder tails on rsil
 
 The whole `.ci/run` of commit e8bb6d3 (the input core redrawn with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT, the folder tails on rsil with 339 ohm degeneration and 600 ohm in their collectors, and 100k across both bias references' diodes), on a clean clone with an empty HOME and shared/ beside it, took 2,782 s and 276.2 CPU minutes on the 8-core 2.45 GHz machine, with three scratch sweeps at nice 19 beside its first 11 minutes. It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1: clock_stopped lost its operating point at fast, at fast and 85 C and at tt and 85 C, and 16 of folder_offset's 20 samples lost theirs, both from the folder tails' series resistors (doc/notes/folder-tail-series-resistor.md). Its powerup deck at slow reached 1.489 V on the VBL reference, from the 100k across that reference's diode (doc/notes/operating-point-draws.md). The resistors in the folder tails and across the VBL reference's diode were taken out before the run that the README records.
+
+The whole `.ci/run` of commit b04d6f7, the same front end without the folder tails' series resistors and without the path across the VBL reference's diode, took 2,279 s and 217.7 CPU minutes on the same machine (about 73 minutes and 420 CPU minutes scaled). It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1: clock_stopped lost its operating point at fast and at fast and 85 C, the same deck, because true gmin stepping gave up (doc/notes/operating-point-draws.md), and sample 18 of the new fixed-seed set put CHI at +410.13 mV, past the +410 mV point, with a span 1.5 % over the samples' mean (doc/notes/overrange-beyond-full-scale.md). Every other row was met: ENOB 6.005, 5.712 and 5.766 bits, the highest VCE of converter_sine 1.464 V at fast and of powerup 1.459 V at slow, the least input VCE 0.412 V, the dynamic ladder tap error 0.127, 0.135 and 0.126 LSB, and over CI's 20 samples at tt 0.483 LSB of INL and 0.423 LSB of DNL at worst.
+
+The whole `.ci/run` of commit 442aef0, which adds itl2 = 500 to clock_stopped, frontend_dc and gain_offset (doc/notes/operating-point-draws.md) and shortens the VBH reference units' resistors by 0.17 % (doc/notes/overrange-beyond-full-scale.md), ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8, exit 0, on a clean clone with an empty HOME and shared/ beside it. It ran beside the long records of that commit (`make mismatch_slow` and `make mismatch_fast`'s runs, gain_offset's 100 draws and frontend_dc at tt at -20 and 85 C, each at nice 15), so its 3,766 s and 399.5 CPU minutes are not the run time of CI alone: beside 10 other simulator processes on the 8 cores each of its runs took about 1.8 times the CPU of the run of commit b04d6f7. Its figures are the README's.

@@ -51,10 +51,22 @@ The scratch decks of attempt D on the core before the redraw gave 0.364 and 0.39
 
 stage_headroom at every corner's supply and -20, 27 and 85 C gives at least 0.412 V on the inputs, 0.262 V on the cascodes and 0.298 V on the folder pairs (the same run, with 600 ohm in the folder tails' collectors that were taken out afterwards, doc/notes/folder-tail-series-resistor.md; they do not move these three figures). Without those resistors the highest DC VCE at fast and 85 C is 1.416 V (a copy of stage_headroom's deck with the rsil tails, before the degeneration change). The CI run that the README records gives the transient figures of the landed circuit.
 
-The rsil tails cost matching. rsil's mismatch model gives each resistor its own 1.2 % sigma, and a tail current's error moves the folder's crossing because the limiting pairs and the dummy cancel there, so folder_offset's sigma rose from 1.36 to 2.19 mV at the stage outputs (`signoff sim signoff/slif.toml folder_offset --corner tt`, 20 samples). Over CI's 20 samples at tt the peak INL still fell, from 0.561 to 0.517 LSB in the CI run of commit e8bb6d3, because the edges moved in.
+The rsil tails cost matching. rsil's mismatch model gives each resistor its own 1.2 % sigma, and a tail current's error moves the folder's crossing because the limiting pairs and the dummy cancel there, so folder_offset's sigma rose from 1.36 to 2.19 mV at the stage outputs (`signoff sim signoff/slif.toml folder_offset --corner tt`, 20 samples). Over CI's 20 samples at tt the peak INL still fell, from 0.561 to 0.517 LSB in the CI run of commit e8bb6d3 and to 0.482 LSB on the set that the landed circuit draws (CI run of commit 442aef0), because the edges moved in. On that set folder_offset's sigma is 1.73 mV.
 
 The folder rows move with the degeneration: folder_knee gives a knee of 62.3, 60.8 and 64.2 mV and a linearity error of 6.93, 10.01 and 4.91 % at tt, slow and fast, against 62.9, 61.0 and 65.2 mV and 5.83, 9.45 and 4.01 % before. Both rows were missed before and stay pending.
 
-## Not run
+## At -20, 27 and 85 C on the landed circuit
 
-tt at -20 and 85 C was not run on the redrawn core. The DC sweeps of attempts B and C2 at -20 C fell back to gmin stepping at most of their points and were stopped after about 20 minutes, and C1's finished after six fallbacks, where the deck before the change falls back at two and attempt D's at six.
+`signoff sim signoff/slif.toml frontend_dc --corner tt --samples 0 --at temp=-20,85` on commit 442aef0 (the landed circuit, whose VBH reference resistors are also 0.17 % shorter, doc/notes/overrange-beyond-full-scale.md), extracted core, and the tt deck of that commit's CI run at 27 C. The deck at -20 C ran beside the CI run at a lower priority, passed signoff's 20 minutes of wall time and was run again by hand in its folder (`SPICE_USERINIT_DIR` as in the tool notes, 845 s of CPU, with gmin stepping at 12 of its points), with the bench's post script on its output. The edges are read against the least-squares line through transitions 2 to 62, as above.
+
+| deck | transition 63, before | transition 63, landed | peak INL, endpoint, before | peak INL, endpoint, landed | peak INL, transitions 2 to 62, landed |
+| --- | --- | --- | --- | --- | --- |
+| tt, -20 C | 0.165 inside | 0.168 inside | 0.354 | 0.360 | 0.216 |
+| tt, 27 C | 0.094 outside | 0.018 outside | 0.196 | 0.157 | 0.158 |
+| tt, 85 C | 0.520 outside | 0.352 outside | 0.528 | 0.400 | 0.175 |
+| slow (ss, 2.3 V, -20 C) | 0.157 inside | 0.164 inside | 0.341 | 0.359 | 0.218 |
+| fast (ff, 2.7 V, 85 C) | 0.467 outside | 0.320 outside | 0.485 | 0.375 | 0.168 |
+
+The rsil tails take the hot edge in by about a third and leave the cold edge where it was, so the spread of transition 63 over temperature at tt falls from 0.685 to 0.520 LSB. The 0.30 LSB target is missed at -20 and 85 C at tt, as at slow and fast.
+
+The same two decks set OVR wrong at two of the eight points beyond full scale each: the OVR thresholds, which follow the ladder's span, lie at +/-410.96 mV at -20 C and +/-384.35 mV at 85 C against +/-398.99 mV at 27 C (+3.0 % and -3.7 %). That is the span's own temperature law, not the edges' (doc/notes/span-temperature.md).

@@ -36,3 +36,20 @@ The redraw with the 0.20 V common-mode drop, VCAS from REFT and 60.1 pF of tap d
 | wall time and CPU of the run | 17.5 minutes, 41.8 CPU minutes | 38.5 minutes, 101.4 CPU minutes |
 
 At fast the count over the INL limit falls from 14 of 19 to 5 of 20 and over the DNL limit from 7 to 0, and no operating point is lost. At slow three samples lost their operating point (doc/notes/operating-point-draws.md), so the slow rows are not measured in them. The aim of no sample over a limit is not met: the systematic INL at fast is still 0.373 LSB, and mismatch adds about 0.17 LSB on average. The rows inl_mismatch_fast and inl_mismatch_slow stand in the pending list with these figures. Note that with `--corner fast` signoff prints the slow rows too, on the fast runs, so you read each corner's rows from its own target.
+
+## The landed circuit at slow and fast
+
+The landed front end differs from commit e8bb6d3 by the folder tails' series resistors and the VBL reference's 100k, both taken out, and by the VBH reference resistors 0.17 % shorter (doc/notes/overrange-beyond-full-scale.md), so CI's fixed seeds draw the set of the CI run that the README records. The runs below are the two targets' own commands, run by hand on commit aaf31d6 with four and three jobs side by side, beside gain_offset's 100 draws on one more core, after `make build`.
+
+| figure | fast, 20 samples | slow, 20 samples |
+| --- | --- | --- |
+| samples with figures | 20 of 20 | 20 of 20 |
+| peak DNL: mean, sigma, worst | 0.408, 0.082, 0.603 LSB (sample 17) | 0.373, 0.032, 0.418 LSB (sample 6) |
+| samples over 0.5 LSB of DNL | 2 (samples 17 and 6: 0.603 and 0.523 LSB) | 0 |
+| peak INL: mean, sigma, worst | 0.562, 0.085, 0.699 LSB (samples 13 and 15) | 0.437, 0.041, 0.501 LSB (sample 20) |
+| samples over 0.6 LSB of INL | 8 (samples 13, 15, 9, 7, 14, 4, 10 and 17: 0.699, 0.699, 0.666, 0.634, 0.619, 0.612, 0.604 and 0.603 LSB) | 0 |
+| D or OVR wrong beyond full scale or in the decoded codes | 0 | 0 |
+| without mismatch | INL 0.375 LSB, DNL 0.231 LSB | INL 0.359 LSB, DNL 0.216 LSB |
+| wall time and CPU of the run | 19.9 minutes, 50.0 CPU minutes | 31.3 minutes, 100.8 CPU minutes |
+
+Every operating point converged at both corners. The slow rows of signoff/long/slif_long.toml are met. At fast the aim of no sample over a limit is not met: the systematic INL at fast is 0.375 LSB, and mismatch adds about 0.19 LSB on average. Sample 17's worst code is code 1, 0.603 LSB wide, so its DNL and INL miss at the edge transition. The same set drawn on commit e8bb6d3 had 5 samples over 0.6 LSB of INL and none over 0.5 LSB of DNL: the two are different draws on circuits that differ by those resistors, so their counts do not compare the circuits. The rows inl_mismatch_fast and dnl_mismatch_fast stand in the pending list with these figures. The same fast run on commit 442aef0, whose frontend_dc also set itl2 = 500 (doc/notes/operating-point-draws.md), gave every one of these figures again.

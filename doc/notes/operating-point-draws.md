@@ -97,3 +97,39 @@ Two bench settings were tried on copies of the three lost slow samples, and neit
 | sample 16, `.option itl2=500`, with and without the starting levels | passed the point where it had failed and was still sweeping when stopped after 25 minutes |
 
 The likeliest reading, which these runs do not show directly, is that at -20 C a sweep point that starts next to a point of hard convergence in the self-heated core (the 'singular matrix' at a core resistor's internal node) needs more Newton iterations than the default allows, and the gmin stepping that follows cannot always recover it.
+
+## Newton iterations a gmin step
+
+In the whole CI run of commit b04d6f7, the landed circuit without the series resistors and the VBL path, clock_stopped lost its operating point at fast (ff, 2.7 V, 85 C; the corner's deck and its 85 C point are one deck): direct Newton failed with 'singular matrix', dynamic gmin stepping failed, true gmin stepping failed after 'singular matrix' at the internal node of a core resistor (xcore.x140, stage 10's load) and at a stage's tail emitter, source stepping failed, and the transient operating point stopped at xbias.xqr1d. Copies of that deck with the transient cut to 0.2 ns, run with `SPICE_USERINIT_DIR` on one thread, each with one change:
+
+| try on clock_stopped at fast | operating point | CPU |
+| --- | --- | --- |
+| as run | failed every fallback | 25 s |
+| `.option itl1=500` (direct Newton's limit) | failed every fallback | 23 s |
+| `.option gminsteps=20` (ngspice's older gmin stepping) | failed every fallback | 1 s |
+| IREF and cr1 started at 1.79 and 1.06 V, the fast levels | failed every fallback | 26 s |
+| `.option rshunt=1e10` | converged by true gmin stepping | 22 s |
+| `.option itl2=500` | converged by true gmin stepping | 98 s |
+
+itl2 is ngspice's limit of Newton iterations at each point of a DC sweep, and also at each step of gmin stepping, 50 unless set. With 500, true gmin stepping completed where with 50 its steps ran out of iterations and it gave up, so the failure is that limit, met by an operating point that needs about 2,400 iterations in all (the tool notes). The same change converged the slow sample 15 of the sets above. The solution is the same: at tt the operating point with and without the change gave IREF, VBH, VBL, VCAS, LT16, a folder output, a ring tap and a slave latch's node to the printed digit. With it, the operating points of every other clock_stopped deck of that run converged too (tt, slow and fast at their own temperature and at -20 and 85 C, 31 to 112 s each against about 20 s before), and the whole fast deck ran to its end, 1.4413 V of highest VCE and VBH held to 0 mV.
+
+clock_stopped now sets itl2 = 500. In a transient itl2 bears only on the operating point, because the time steps have their own limit (itl4), so the change costs only the operating point's time. The 10 Gohm node shunt, which converged the same deck, stays where it was (frontend_dc, gain_offset and the block benches) and is not added to clock_stopped, because itl2 changes nothing in the circuit.
+
+In a DC sweep itl2 is every point's limit too, and there it is dear. Commit 442aef0 also set it in frontend_dc and gain_offset, and in that commit's CI run frontend_dc took 6.9 CPU minutes at tt and 8.2 to 9.5 for the samples, against 2.0 and 1.9 in the run of commit b04d6f7, while converter_sine took 11.5 against 10.0 (the run shared the machine with the long records, which accounts for about that 15 %). Points that fail within 50 iterations and fall back to gmin stepping instead iterate up to 500 times. So frontend_dc and gain_offset do not set it (commit aaf31d6), and their figures are the same either way, because the solution is the same. With it, on commit 442aef0:
+
+| run with itl2 = 500 in frontend_dc and gain_offset (commit 442aef0) | result |
+| --- | --- |
+| CI's 20 samples at tt (that commit's CI run) | 20 of 20 converged |
+| CI's 20 samples at fast (`make mismatch_fast`'s run) | 20 of 20 converged |
+| CI's 20 samples at slow (`make mismatch_slow`'s run, stopped after 15) | 13 converged within signoff's 20 minutes of wall time; samples 1 and 9, which started while the CI run held the machine at a higher priority, passed it, and sample 1, run again by hand in its folder, converged in 739 s of CPU (peak DNL 0.3465, INL 0.4920 LSB, no OVR error); each slow sample took about 12 to 17 CPU minutes against about 5 without the option |
+| gain_offset at tt, 100 draws with seed 1009 | 100 of 100 converged, offset sigma 0.758 mV |
+
+The sets on the landed benches, without itl2 in frontend_dc and gain_offset, are below.
+
+| run on the landed benches (commit aaf31d6, extracted core) | result |
+| --- | --- |
+| frontend_dc at slow, CI's 20 samples (`make mismatch_slow`'s run, four jobs) | 20 of 20 converged, 31.3 minutes of wall time and 100.8 CPU minutes |
+| frontend_dc at fast, CI's 20 samples (`make mismatch_fast`'s run, three jobs) | 20 of 20 converged, 19.9 minutes and 50.0 CPU minutes, every figure as with itl2 |
+| gain_offset at tt, 100 draws with seed 1009 (`signoff sim signoff/slif.toml gain_offset --corner tt --samples 100 --seed 1009 -j 1`) | 100 of 100 converged, offset sigma 0.758 mV, 42 minutes and 42 CPU minutes with the core's extraction |
+
+CI's 20 samples at tt and every clock_stopped deck are in the CI run that the README records. The cause of the lost operating points is therefore the iteration limit at the zero start, met in the deck with the clock held, together with the cr1 node that gmin alone held before the 100k path; neither depends on a draw, which is why the failing run moved with every change of the netlist.

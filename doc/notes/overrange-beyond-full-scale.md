@@ -49,3 +49,18 @@ The figures below are from frontend_dc in the whole `.ci/run` of the landed tree
 | 20 mismatch samples at tt | -406.6 to -397.9 mV | +396.0 to +406.4 mV | 12.456 to 12.682 mV (0.51 % sigma) | 0 in each |
 
 Over the 20 samples the thresholds spread by 2.1 mV (CLO) and 2.3 mV (CHI) sigma, against about 4 mV before, so the points 10 mV beyond full scale lie about four sigma from the mean thresholds. The 100 samples of `make mismatch_long` are in mismatch-long.md.
+
+## The redrawn front end's set, and the thresholds centred
+
+The redraw of the front end (the input core's 0.20 V common-mode drop and tap decoupling, VCAS from REFT, the folder tails on rsil and the 100k across the VBH reference's diode) adds and changes devices, so CI's fixed seeds draw another set. In the whole CI run of commit b04d6f7 sample 18 of that set put CHI at +410.13 mV, past the +410 mV point, so OVR stayed low there. Its LSB was 12.744 mV, 1.5 % over the mean of the 20 samples (12.555 mV, 0.52 % sigma). Its operating point, printed from a copy of its deck beside sample 1's, holds the same IREF and the same reference emitter levels, but the four reference units' mean Vbe lies 33.7 mV under the sinks' mean, where their densities alone give 36 mV (38.3 mV in sample 1). That lifts VBH and gives every sink about 0.7 % more current over its 0.35 V, and the ladder's 16 segments and the sinks' resistors add the rest: REFT less LT16 was 406.2 mV against 402.4 mV in sample 1. CHI also sat about 3.7 mV beyond the sample's own span, from its quad and comparator.
+
+A scratch deck of the span alone (the bias cell, the 20 sinks with their resistors and the 16 segments, with IREF from 1.2 V over the benches' rppd) gave 1.84 mV of span sigma over 200 draws at tt, of which about 1.5 mV is in the bias cell (doc/notes/span-temperature.md, which also gives the span's temperature law). Over the three corners' mismatch sets the thresholds lay beyond their nominal levels on average: by 2.1 and 1.6 mV at tt (b04d6f7), and by 1.4 and 1.9 mV on the sets of commit e8bb6d3 at slow and fast, which had the same span devices. Averaged over the three sets they lay 0.7 mV beyond +/-400 mV. The VBH reference units' four resistors are therefore 0.17 % shorter (118.9 um against 119.1 um), which lowers the span by 0.7 mV and centres that average. The change moves no draw, because the devices and their order are the same, so each sample of the set moves by the same 0.17 %.
+
+| run (frontend_dc, extracted core, CI run of commit 442aef0) | CLO threshold | CHI threshold | LSB | ovr_errors |
+| --- | --- | --- | --- | --- |
+| tt | -398.98 mV | +398.99 mV | 12.478 mV | 0 |
+| slow | -400.04 mV | +400.05 mV | 12.437 mV | 0 |
+| fast | -395.77 mV | +395.79 mV | 12.502 mV | 0 |
+| 20 mismatch samples at tt | -405.8 to -397.1 mV | +396.0 to +409.4 mV | 12.437 to 12.723 mV | 0 in each |
+
+Sample 18 now passes +410 mV by 0.6 mV, so the margin at tt is thin: with about 3 mV of CHI sigma over this set the +410 mV point lies 2.5 sigma from the mean threshold. The real cure is a span that moves less, which the note on the span over temperature sets out. The sets at slow and fast on this circuit are in doc/notes/inl-mismatch-fast.md.

@@ -14,3 +14,5 @@ The first cut of input_core8 takes half of SLIF's degeneration drop (37.5 ohm a 
 Doubling the loads gives the budget's gain but doubles the swing, which SLIF's headroom does not allow (the note "Folder linearity and knee against the present architecture"). With the taken stage the folders' and combiners' offsets are divided by about 1.1 times SLIF's stage gain rather than twice it, so the matching budget's folder and combiner rows must be set again before the folder and combiner cells are sized.
 
 input_core8_dc was run again on SLIF's bias cell with its REFT port, VCAS from a divider between AVDD and REFT and 100k across the VBH reference's diode (a scratch configuration that includes signoff/slif8.toml and lists the bench, `signoff sim ... input_core8_dc --corner tt`, merged schematic). It gives a stage gain of 3.389 and a largest crossing distance of 0.0499 LSB, the figures of the taken stage above.
+
+With SLIF's bias cell of commit 442aef0, whose VBH reference resistors are 0.17 % shorter, the same run (a scratch configuration that includes signoff/slif8.toml and lists the bench, `signoff sim ... input_core8_dc --corner tt`, merged schematic) gives a stage gain of 3.385, a largest crossing distance of 0.0497 LSB and a span error of -0.37 % (span_error_pct; the run before the change did not record it). combiner8_dc in that commit's CI run still gives its 9 crossings at every corner.
