@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clone, each bench once a corner and the mismatch samples at tt ([CI runs and run-time levers](doc/notes/ci-history.md), CI with the redrawn front end). Its front end is the redraw of that note: the input core with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT, and the folder tails on rsil. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clone, each bench once a corner and the mismatch samples at tt, and the run of commit 5ca5609, whose frontend_dc and gain_offset leave out 442aef0's itl2 option, gave every one of them again ([CI runs and run-time levers](doc/notes/ci-history.md), CI with the redrawn front end). Its front end is the redraw of that note: the input core with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT, and the folder tails on rsil. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -67,7 +67,7 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
-CI's 20 samples run at slow and fast (`make mismatch_slow` and `make mismatch_fast`, commit aaf31d6) all converge. At slow every sample meets the limits (INL 0.501 LSB, DNL 0.418 LSB at worst); at fast 8 exceed 0.6 LSB of INL (worst 0.699) and 2 exceed 0.5 LSB of DNL (worst 0.603) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
+CI's 20 samples at slow and fast (`make mismatch_slow`, `make mismatch_fast`, commit aaf31d6) all converge. At slow each meets the limits (INL 0.501, DNL 0.418 LSB at worst); at fast 8 exceed 0.6 LSB of INL (worst 0.699) and 2 exceed 0.5 LSB of DNL (worst 0.603) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 
@@ -147,45 +147,47 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit f73cdbe on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor. The three configurations ran side by side, SLIF8's on the two cores that SLIF's six converter runs leave (`signoff run -j 2`), and two scratch settling runs of SLIF8's sine ran beside them at nice 19. `tools/cpu_sampler.py` samples every simulator process of the job from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 5ca5609 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. The three configurations ran side by side, SLIF8's on the two cores that SLIF's six converter runs leave (`signoff run -j 2`). `tools/cpu_sampler.py` samples every simulator process of the job from /proc every 3 s, so a run under 3 s reads as none, and `tools/runtime_table.py` adds its report (build/ci/cpu.txt) up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.4 | 3.2 | 2.0 | 50.6 in 20 | 58.2 |
-| slif | converter_sine | 11.2 | 11.6 | 10.7 |  | 33.5 |
-| slif | converter_ramp | 11.1 | 10.9 | 10.9 |  | 32.9 |
-| slif | gain_offset |  |  |  | 13.7 in 30 | 13.7 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 8.4 in 15 | 8.4 |
-| slif8 | frontend8_dc | 1.7 | 4.3 | 2.0 |  | 8.0 |
-| slif8 | converter8_short | 7.2 |  |  |  | 7.2 |
-| slif | clock_stopped | 0.6 | 0.7 | 0.7 | 4.0 in 6 | 6.0 |
-| slif | model | 2.0 | 1.6 | 1.4 |  | 5.0 |
-| slif | powerup | 1.5 | 1.4 | 1.5 |  | 4.4 |
-| slif, fault ring_segment_length | model | 1.5 | 1.7 | 1.2 |  | 4.4 |
-| slif | clock_buffer | 0.4 | 0.4 | 0.5 | 2.4 in 6 | 3.7 |
-| slif | frontend_noise | 1.0 | 0.9 | 1.5 |  | 3.4 |
-| slif | bias_loop | 1.1 | 0.6 | 1.3 |  | 3.0 |
-| slif8 | powerup8 | 3.0 |  |  |  | 3.0 |
-| slif8 | bias8_loop | 2.6 |  |  |  | 2.6 |
-| slif | stage_headroom | 0.2 | 0.3 | 0.1 | 1.5 in 6 | 2.1 |
-| input_core | input_core_dc | 0.5 | 0.6 | 0.6 |  | 1.7 |
-| slif8 | clock8_stopped | 1.6 |  |  |  | 1.6 |
-| slif | ring_delay | 0.4 | 0.5 | 0.7 |  | 1.6 |
-| slif | frontend_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.5 | 0.4 | 0.4 |  | 1.3 |
-| slif | comparator | 0.4 | 0.4 | 0.5 |  | 1.3 |
-| slif8 | frontend8_ac | 0.4 | 0.3 | 0.4 |  | 1.1 |
-| slif | folder_knee | 0.1 | 0.6 | 0.1 |  | 0.8 |
+| slif | frontend_dc | 2.1 | 3.9 | 2.1 | 41.3 in 20 | 49.4 |
+| slif | converter_sine | 10.9 | 11.4 | 10.3 |  | 32.6 |
+| slif | converter_ramp | 10.6 | 10.7 | 10.5 |  | 31.8 |
+| slif | clock_stopped | 1.3 | 0.8 | 2.1 | 11.0 in 6 | 15.2 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.2 in 15 | 9.2 |
+| slif8 | frontend8_dc | 2.0 | 4.3 | 1.8 |  | 8.1 |
+| slif | gain_offset |  |  |  | 7.9 in 30 | 7.9 |
+| slif8 | converter8_short | 7.1 |  |  |  | 7.1 |
+| slif | clock_buffer | 0.5 | 0.5 | 0.6 | 3.0 in 6 | 4.6 |
+| slif | powerup | 1.5 | 1.5 | 1.4 |  | 4.4 |
+| slif | frontend_noise | 1.0 | 0.7 | 2.3 |  | 4.0 |
+| slif | model | 1.3 | 1.3 | 1.2 |  | 3.8 |
+| slif, fault ring_segment_length | model | 1.3 | 0.8 | 1.3 |  | 3.4 |
+| slif8 | powerup8 | 3.2 |  |  |  | 3.2 |
+| slif | bias_loop | 0.8 | 0.6 | 1.2 |  | 2.6 |
+| slif | stage_headroom | 0.1 | 0.4 | 0.1 | 1.7 in 6 | 2.3 |
+| slif8 | bias8_loop | 2.2 |  |  |  | 2.2 |
+| slif | ring_delay | 0.4 | 0.5 | 0.9 |  | 1.8 |
+| slif | frontend_ac | 0.6 | 0.4 | 0.8 |  | 1.8 |
+| slif8 | clock8_stopped | 1.7 |  |  |  | 1.7 |
+| input_core | input_core_dc | 0.5 | 0.6 | 0.5 |  | 1.6 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.5 | 0.5 | 0.4 |  | 1.4 |
+| slif | comparator | 0.5 | 0.4 | 0.5 |  | 1.4 |
+| slif8 | frontend8_ac | 0.5 | 0.4 | 0.4 |  | 1.3 |
 | slif8 | ladder8_dynamic | 0.2 | 0.2 | 0.2 |  | 0.6 |
-| slif8 | combiner8_dc | 0.1 | 0.2 | 0.1 |  | 0.4 |
-| slif | ladder_dynamic | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif8 | ring8_delay | 0.1 | 0.0 | 0.1 |  | 0.2 |
+| slif | folder_knee | 0.1 | 0.3 | 0.1 |  | 0.5 |
+| slif | ladder_dynamic | 0.1 | 0.1 | 0.2 |  | 0.4 |
+| slif8 | ring8_delay | 0.1 | 0.1 | 0.2 |  | 0.4 |
+| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.2 |  |  |  | 0.2 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.0 in 13 | 0.0 |
-| slif | comparator_offset |  |  |  | 0.0 in 14 | 0.0 |
+| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | folder_offset |  |  |  | 0.0 in 12 | 0.0 |
+| slif | comparator_offset |  |  |  | 0.0 in 10 | 0.0 |
+| slif, fault ring_segment_length | input_core |  |  |  | 0.0 in 1 | 0.0 |
+| slif | ladder_offset |  |  |  | 0.0 in 3 | 0.0 |
 
-212.3 CPU minutes sampled in all
+205.4 CPU minutes sampled in all
 
-The run took 2,470 s of wall time and 244.2 CPU minutes (`times` of the job, every process it waited for included), SLIF8's runs 24.7 CPU minutes of them by the sampler. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, and exit 0. CI's budget, 85 minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 80 minutes there. The earlier CI runs and the levers tried on the run time are recorded in [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 2,421 s of wall time and 238.2 CPU minutes (`times` of the job, every process it waited for included), SLIF8's runs 24.9 CPU minutes of them by the sampler. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, and exit 0. CI's budget, 85 minutes and 490 CPU minutes for the whole run with SLIF8's share at most 60 CPU minutes, is stated for a machine on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine the converter_sine deck of that commit took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 78 minutes and 460 CPU minutes there. The earlier CI runs and the levers tried on the run time are recorded in [CI runs and run-time levers](doc/notes/ci-history.md).

@@ -64,7 +64,7 @@ The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders an
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit 442aef0 on a clean clone (CI runs and run-time levers, CI with the redrawn front end). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 442aef0 on a clean clone, and the run of commit 5ca5609, whose frontend_dc and gain_offset leave out 442aef0's itl2 option, gave every one of them again (CI runs and run-time levers, CI with the redrawn front end). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |

@@ -130,3 +130,6 @@ The whole `.ci/run` of commit e8bb6d3 (the input core redrawn with the 0.20 V co
 The whole `.ci/run` of commit b04d6f7, the same front end without the folder tails' series resistors and without the path across the VBL reference's diode, took 2,279 s and 217.7 CPU minutes on the same machine (about 73 minutes and 420 CPU minutes scaled). It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1: clock_stopped lost its operating point at fast and at fast and 85 C, the same deck, because true gmin stepping gave up (doc/notes/operating-point-draws.md), and sample 18 of the new fixed-seed set put CHI at +410.13 mV, past the +410 mV point, with a span 1.5 % over the samples' mean (doc/notes/overrange-beyond-full-scale.md). Every other row was met: ENOB 6.005, 5.712 and 5.766 bits, the highest VCE of converter_sine 1.464 V at fast and of powerup 1.459 V at slow, the least input VCE 0.412 V, the dynamic ladder tap error 0.127, 0.135 and 0.126 LSB, and over CI's 20 samples at tt 0.483 LSB of INL and 0.423 LSB of DNL at worst.
 
 The whole `.ci/run` of commit 442aef0, which adds itl2 = 500 to clock_stopped, frontend_dc and gain_offset (doc/notes/operating-point-draws.md) and shortens the VBH reference units' resistors by 0.17 % (doc/notes/overrange-beyond-full-scale.md), ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8, exit 0, on a clean clone with an empty HOME and shared/ beside it. It ran beside the long records of that commit (`make mismatch_slow` and `make mismatch_fast`'s runs, gain_offset's 100 draws and frontend_dc at tt at -20 and 85 C, each at nice 15), so its 3,766 s and 399.5 CPU minutes are not the run time of CI alone: beside 10 other simulator processes on the 8 cores each of its runs took about 1.8 times the CPU of the run of commit b04d6f7. Its figures are the README's.
+
+The whole `.ci/run` of commit 5ca5609, whose frontend_dc and gain_offset leave out the itl2 option again (commit aaf31d6), took 2,421 s and 238.2 CPU minutes on the same machine with nothing else running (about 78 minutes and 460 CPU minutes scaled, within 85 and 490), SLIF8's share 24.9 CPU minutes by the sampler. It ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8, exit 0, and its values.csv of every configuration equals that of the run of commit 442aef0 line for line. Its run-time table is the README's. Against the run of commit b04d6f7, clock_stopped took 15.2 CPU minutes against 4.8 (where its fast deck stopped at the operating point), from the operating point with itl2 = 500, and frontend_dc 49.4 against 47.0.
+
