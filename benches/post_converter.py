@@ -8,21 +8,27 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from gen_converter_benches import SINE8_WHOLE  # noqa: E402
-from slif import enob, harmonic_dbc, missing_codes, read_table, sample_codes, sndr  # noqa: E402
+from gen_converter_benches import SINE8_WHOLE, T_STOP, overload_input  # noqa: E402
+from slif import (enob, harmonic_dbc, missing_codes, overrange_errors, read_table, sample_codes,  # noqa: E402
+                  sndr)
 
 PERIOD = 5e-9
+# D and OVR change on the second rising edge of DCLK after the sampling edge.
+LATENCY = 2
 
 
-def codes(first, count, bits=6, folder=None):
-    """Sample D in the middle of every output period, from sample index first on."""
+def codes(first, count, bits=6, folder=None, ovr=False):
+    """Sample D in the middle of every output period, from sample index first on, and OVR too
+    where asked."""
     names = [f"v(d{bit})" for bit in range(bits)]
     record = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "codes.dat"
-    table = read_table(record, ["time", *names])
+    table = read_table(record, ["time", *names, *(["v(ovr)"] if ovr else [])])
     print(f"read {record}: {len(table['time'])} time points")
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
     # Outputs change just after each DCLK rising edge (2.5 ns + k x 5 ns), so they are read 2.5 ns later.
-    return sample_codes(table["time"], [table[name] for name in names], (first + 1) * PERIOD, PERIOD, count, dvdd / 2)
+    read = [sample_codes(table["time"], waves, (first + 1) * PERIOD, PERIOD, count, dvdd / 2)
+            for waves in ([table[name] for name in names], *([[table["v(ovr)"]]] if ovr else []))]
+    return tuple(read) if ovr else read[0]
 
 
 def save(samples, folder=None):
@@ -54,6 +60,20 @@ def ramp():
     print(f"highest_code = {samples.max()}")
 
 
+def overload(first=6, window=1.5e-9):
+    """D and OVR of the overload sine where its input lies clearly beyond or within full scale.
+    Sample index i is taken at the clock edge LATENCY periods earlier, and its input is taken
+    over the window before that edge, which covers the front end's delay."""
+    count = int((T_STOP - (first + 1) * PERIOD) // PERIOD)
+    samples, ovr = codes(first, count, ovr=True)
+    save(samples)
+    edges = PERIOD / 2 + (np.arange(first, first + count) - LATENCY) * PERIOD
+    inputs = overload_input(edges[:, None] - np.linspace(0, window, 31)[None, :])
+    errors, checked = overrange_errors(samples, ovr, inputs.min(axis=1), inputs.max(axis=1))
+    print(f"overrange_checked = {checked}")
+    print(f"overrange_errors = {errors}")
+
+
 def short8():
     """SLIF8's 32-sample sine of 5 cycles."""
     coherent(32, 5, bits=8, harmonic=True)
@@ -70,4 +90,4 @@ def sine8():
 
 
 if __name__ == "__main__":
-    {"sine": sine, "ramp": ramp, "short8": short8, "fast8": fast8, "sine8": sine8}[sys.argv[1]]()
+    {"sine": sine, "ramp": ramp, "overload": overload, "short8": short8, "fast8": fast8, "sine8": sine8}[sys.argv[1]]()

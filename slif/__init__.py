@@ -11,6 +11,7 @@ from slif.linearity import (
     dnl_inl_ideal,
     transition_levels,
 )
+from slif.overrange import overrange_errors
 from slif.records import RecordError, read_table, sample_codes
 from slif.spectrum import enob, harmonic_bin, harmonic_dbc, sndr
 
@@ -28,6 +29,7 @@ __all__ = [
     "harmonic_bin",
     "harmonic_dbc",
     "missing_codes",
+    "overrange_errors",
     "read_table",
     "sample_codes",
     "sndr",

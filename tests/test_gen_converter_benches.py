@@ -1,6 +1,8 @@
 """Tests of the converter bench generator (tools/gen_converter_benches.py)."""
 
 import sys
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,3 +64,43 @@ def test_the_swaps_leave_the_bias_ring_and_clock_buffer_as_they_are():
         swapped = set(benches.unit_swaps(converter))
         print(f"{converter.top} swaps {len(swapped)} instances")
         assert "xcore" in swapped and not {"xbias", "xring", "xclock"} & swapped
+
+
+def test_the_overload_sine_joins_its_parts_at_negative_peaks():
+    import numpy as np
+    # each join, approached from both sides, lies at the part's negative peak
+    for join, peak in [(benches.T_NYQUIST, 0.39), (benches.T_RAISED, 0.8), (benches.T_LOW, 0.8)]:
+        before, after = benches.overload_input([join - 1e-15, join + 1e-15])
+        print(f"join at {join * 1e9:.3f} ns: {before:.6f} V then {after:.6f} V")
+        assert before == pytest.approx(-peak, abs=1e-6) and after == pytest.approx(-peak, abs=1e-6)
+
+    # full scale first, then twice full scale near Nyquist and at 26.5625 MHz
+    time = np.linspace(0, benches.T_END, 200001)
+    signal = benches.overload_input(time)
+    first = time < benches.T_NYQUIST
+    assert signal[first].max() == pytest.approx(0.39, abs=1e-4)
+    raised = (time > benches.T_RAISED) & (time < benches.T_LOW)
+    assert signal[raised].max() == pytest.approx(0.8, abs=1e-4)
+    low = time > benches.T_LOW
+    assert signal[low].max() == pytest.approx(0.8, abs=1e-4)
+    rising = np.flatnonzero((signal[low][:-1] < 0) & (signal[low][1:] >= 0))
+    assert len(rising) == 1
+
+
+def test_the_overload_windows_cover_the_run_once():
+    windows = benches.OVERLOAD_WINDOWS
+    assert windows[0][1] == 0 and windows[-1][2] == benches.T_STOP
+    for (_, _, stop, _), (_, start, _, _) in zip(windows, windows[1:]):
+        assert stop == start
+    lines = benches.overload()
+    for figure, *_ in windows:
+        assert f"print {figure}" in lines
+    # the device names are set once and echoed in every window
+    assert sum(line.startswith("set vce_devices0 ") for line in lines) == 1
+    assert sum('echo "highest VCE in ' in line for line in lines) >= len(windows)
+
+
+def test_the_committed_overload_deck_is_the_generator_s():
+    title = "SLIF converter: full scale near Nyquist and twice full scale"
+    assert (ROOT / "benches" / "converter_overload.spice").read_text() == deck(
+        "converter_overload.spice", benches.overload(), title)

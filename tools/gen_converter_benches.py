@@ -216,15 +216,17 @@ def step_pacer(period, delay, width, capacitance):
     ]
 
 
-def vce_lines(pairs, highest="maximum"):
-    """Control lines that print vce_max_v, the highest VCE of every (collector, emitter) pair,
-    with highest the vector function that takes each pair's peak."""
+def vce_lines(pairs, highest="maximum", figure="vce_max_v", masked=False):
+    """Control lines that print figure, the highest VCE of every (collector, emitter) pair,
+    with highest the vector function that takes each pair's peak. Masked, each pair's VCE
+    is taken as outside + window * VCE, with both vectors set by the caller."""
     lines = [f"let vce = vector({len(pairs)})"]
     for index, (collector, emitter) in enumerate(pairs):
         c = f"v({collector})" if collector != "0" else "0"
         e = f"v({emitter})" if emitter != "0" else "0"
-        lines.append(f"let vce[{index}] = {highest}({c} - {e})")
-    return lines + [f"let vce_max_v = {highest}(vce)", "print vce_max_v"]
+        vce = f"outside + window * ({c} - {e})" if masked else f"{c} - {e}"
+        lines.append(f"let vce[{index}] = {highest}({vce})")
+    return lines + [f"let {figure} = {highest}(vce)", f"print {figure}"]
 
 
 def vce_device_lines(converter, devices):
@@ -232,7 +234,9 @@ def vce_device_lines(converter, devices):
     return highest_device_lines(devices) if converter.names_vce_device else []
 
 
-def control(stop, record, converter=SLIF):
+def control(stop, record, converter=SLIF, windows=None):
+    """The deck's analysis and measures, with the highest VCE over the whole run, or in each
+    of windows (figure, start, stop, what) with its device named."""
     found = unique_devices(converter.top, "xslif", converter.ports)
     pairs = [pair for pair, _ in found]
     bits = " ".join(f"v(d{bit})" for bit in range(converter.bits))
@@ -278,17 +282,22 @@ def control(stop, record, converter=SLIF):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {record} {bits} v(ovr) v(dclk) v(rst_n)",
-        "",
-        "* supply power after reset",
-        "let supply = -v(avdd) * i(vavdd) - v(dvdd) * i(vdvdd) - v(reft_s) * i(vreft) + v(iref) * i(vsense)",
-        f"meas tran power_w avg supply from=25n to={stop}",
-        "let power_mw = power_w * 1e3",
-        "print power_mw",
-        "",
-        "* highest collector-emitter voltage of every npn",
-        *vce_lines(pairs),
-        *vce_device_lines(converter, [device for _, device in found]),
     ]
+    if windows:
+        lines += vce_window_lines(pairs, [device for _, device in found], windows)
+    else:
+        lines += [
+            "",
+            "* supply power after reset",
+            "let supply = -v(avdd) * i(vavdd) - v(dvdd) * i(vdvdd) - v(reft_s) * i(vreft) + v(iref) * i(vsense)",
+            f"meas tran power_w avg supply from=25n to={stop}",
+            "let power_mw = power_w * 1e3",
+            "print power_mw",
+            "",
+            "* highest collector-emitter voltage of every npn",
+            *vce_lines(pairs),
+            *vce_device_lines(converter, [device for _, device in found]),
+        ]
     lines += ["",
               "* simulator effort, for the run-time table",
               "rusage tranpoints accept rejected traniter trantime time", ".endc", "", ".end"]
@@ -321,6 +330,76 @@ def ramp():
     # 5 cycles before the ramp, 135 samples along it, 3 of latency and 1 spare
     stop = "720n"
     return sources(stimulus) + control(stop, "codes.dat")
+
+
+# The overload sine: 4 cycles of a full-scale sine near Nyquist, 63 cycles in 128 samples, its
+# amplitude raised to twice full scale over the fifth cycle, 3 cycles there, and one cycle of
+# twice full scale at the record's 17 cycles in 128 samples, joined at negative peaks
+FS = 200e6
+F_NYQUIST = 63 * FS / 128
+F_LOW = 17 * FS / 128
+T_NYQUIST = 4 / F_NYQUIST
+T_RAISED = 5 / F_NYQUIST
+T_LOW = 8 / F_NYQUIST
+T_END = T_LOW + 1 / F_LOW
+T_STOP = T_END + 2e-9
+# each window as (figure, start, stop, what it drives), from its own start to the next one's
+OVERLOAD_WINDOWS = (
+    ("vce_nyquist_v", 0.0, T_NYQUIST, "the full-scale sine near Nyquist"),
+    ("vce_overrange_nyquist_v", T_NYQUIST, T_LOW, "twice full scale near Nyquist"),
+    ("vce_overrange_v", T_LOW, T_STOP, "twice full scale at 26.5625 MHz"),
+)
+
+
+def seconds(value):
+    return f"{value * 1e9:.4f}n"
+
+
+def overload_stimulus():
+    return [
+        "* input: 4 cycles of a full-scale sine near Nyquist (98.4375 MHz, 0.78 V pp differential),",
+        "* raised to twice full scale (1.6 V pp) over the fifth cycle, 3 cycles there, and one cycle of",
+        "* 1.6 V pp at 26.5625 MHz, each part joined to the next at a negative peak",
+        "* It starts at its negative peak, as the record's sine does.",
+        f".param fnyquist = {F_NYQUIST:.6g} flow = {F_LOW:.6g} amplitude = 0.39 overload = 0.8",
+        f".param tnyquist = {seconds(T_NYQUIST)} traised = {seconds(T_RAISED)} tlow = {seconds(T_LOW)}",
+        "bvd vd 0 v = time < tlow ? -cos(2 * pi * fnyquist * time) * (time < tnyquist ? amplitude : time < traised ?"
+        " amplitude + (overload - amplitude) * (1 - cos(pi * (time - tnyquist) * fnyquist)) / 2 : overload)"
+        " : -overload * cos(2 * pi * flow * (time - tlow))",
+        "einp inp_s 0 vol='vcm + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+    ]
+
+
+def overload_input(time):
+    """The overload sine's differential input (V) at time (s), as the deck's source gives it."""
+    import numpy as np
+    time = np.asarray(time, dtype=float)
+    raised = 0.39 + (0.8 - 0.39) * (1 - np.cos(np.pi * (time - T_NYQUIST) * F_NYQUIST)) / 2
+    amplitude = np.where(time < T_NYQUIST, 0.39, np.where(time < T_RAISED, raised, 0.8))
+    return np.where(time < T_LOW, -amplitude * np.cos(2 * np.pi * F_NYQUIST * time),
+                    -0.8 * np.cos(2 * np.pi * F_LOW * (time - T_LOW)))
+
+
+def overload():
+    windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in OVERLOAD_WINDOWS]
+    return sources(overload_stimulus()) + control(seconds(T_STOP), "codes.dat", windows=windows)
+
+
+def vce_window_lines(pairs, devices, windows):
+    """Control lines that print each window's highest VCE over every (collector, emitter) pair,
+    and the device that reaches it. The mask puts every time point outside the window 10 V down."""
+    lines = []
+    for number, (figure, start, stop, what) in enumerate(windows):
+        lines += [
+            "",
+            f"* highest VCE in {what}",
+            f"let window = (time ge {start}) * (time lt {stop})",
+            "let outside = -10 * (1 - window)",
+            *vce_lines(pairs, figure=figure, masked=True),
+            *highest_device_lines(devices, highest=figure, label=f"highest VCE in {what}", names=number == 0),
+        ]
+    return lines
 
 
 def write(name, title, body, generator="tools/gen_converter_benches.py"):
@@ -533,4 +612,5 @@ if __name__ == "__main__":
           frontend_dc(SLIF8))
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
     write("converter_ramp.spice", "SLIF converter: slow ramp for missing codes", ramp())
+    write("converter_overload.spice", "SLIF converter: full scale near Nyquist and twice full scale", overload())
     write("frontend_dc.spice", "SLIF front end: DC transfer from the input to every comparator", frontend_dc())

@@ -73,13 +73,15 @@ def unique_devices(cell, instance, nets):
     return found
 
 
-def highest_device_lines(devices, vector="vce", highest="vce_max_v", chunk=100):
+def highest_device_lines(devices, vector="vce", highest="vce_max_v", chunk=100, label="highest VCE", names=True):
     """Control lines that echo the device of the largest entry of vector, whose entry k
-    belongs to devices[k]. ngspice expands at most about a thousand words of one list
-    variable, so the names go in lists of chunk."""
+    belongs to devices[k], after label. ngspice expands at most about a thousand words of
+    one list variable, so the names go in lists of chunk, which a later call on the same
+    devices can leave out (names=False)."""
     lines = ["* name the npn at the highest VCE"]
-    for index, start in enumerate(range(0, len(devices), chunk)):
-        lines.append(f"set vce_devices{index} = ( " + " ".join(devices[start:start + chunk]) + " )")
+    if names:
+        for index, start in enumerate(range(0, len(devices), chunk)):
+            lines.append(f"set vce_devices{index} = ( " + " ".join(devices[start:start + chunk]) + " )")
     lines += [
         "let index = 0",
         "let hit = 0",
@@ -93,7 +95,7 @@ def highest_device_lines(devices, vector="vce", highest="vce_max_v", chunk=100):
         f"let slot = hit - {chunk} * chunk + 1",
     ]
     for index in range((len(devices) + chunk - 1) // chunk):
-        lines += [f"if chunk = {index}", f'  echo "highest VCE at $vce_devices{index}[$&slot]"', "end"]
+        lines += [f"if chunk = {index}", f'  echo "{label} at $vce_devices{index}[$&slot]"', "end"]
     return lines
 
 
