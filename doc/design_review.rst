@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45. The redraw of R33, the model's mismatch and SLIF8's first cut were read once more, which gave R46 to R55: SLIF's R46, R48 and R55 are below, and SLIF8's findings go with its own table.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45. The redraw of R33, the model's mismatch and SLIF8's first cut were read once more, which gave R46 to R55: SLIF's R46, R48 and R55 are below, and SLIF8's findings go with its own table. The landings up to commit f222863 were read once more, with the converter deck driven beyond the inputs that CI used, which gave R65 below.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,11 @@ The plan was reviewed before design work by three passes that had no part in it,
      - major
      - Fixed. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed.
      - clock_stopped at every corner and both ends of the temperature range; frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
+   * - R65
+     - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.
+     - blocker
+     - Fixed. Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, which was 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before it discharges that node, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). The bias cell limits VCAS above about 2.4 V with an NMOS pair that compares AVDD - 1.0 V with REFT (2.33 V at 2.7 V, within 2 mV of the divider at 2.3 V), every folder tail has a cascode on REFT, and the overrange quads' collector nodes have 15 uA bleeders. Hand runs of converter_overload's deck at every corner and both temperature ends reach 1.428 V at most, on the VBL follower at 2.7 V and 85 C.
+     - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows at both ends of the temperature range, and overrange_sine (converter_overload).
 
 SLIF8
 -----

@@ -38,6 +38,11 @@ xr0b e0b t0 VSS rppd w=4u l=4.95u
 * holds the tails' collectors near REFT - Vbe and takes the rest, about 0.9 V at most.
 * Nx=4 matches the four tail units' density.
 xqk0 t0 REFT tk0 VSS npn13G2 Nx=4 selft=0
+* 200k across the cascode gives the pairs' emitter node a DC path at the zero start. Without it
+* the whole converter's operating point met a singular matrix at a degeneration resistor's
+* internal node, as with the tail series resistor of doc/notes/folder-tail-series-resistor.md.
+* It bypasses under 5 uA of the tail's 125 uA and moves no current in the pairs.
+xrk0 t0 tk0 VSS rhigh w=1u l=147u
 * 125 uA tail on VBH from four units over one 3.1k rsil, for 0.38 V at 31 uA a unit
 * The tails must match, because at each crossing the limiting pairs and the dummy cancel.
 * rsil rises 3100 ppm/K, so the tail falls 15 % from 27 to 85 C and rises 16 % at -20 C.
@@ -69,6 +74,7 @@ xq1b8 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xr1a e1a t1 VSS rppd w=4u l=4.95u
 xr1b e1b t1 VSS rppd w=4u l=4.95u
 xqk1 t1 REFT tk1 VSS npn13G2 Nx=4 selft=0
+xrk1 t1 tk1 VSS rhigh w=1u l=147u
 xqt1_1 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_2 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_3 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
@@ -95,6 +101,7 @@ xq2b8 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xr2a e2a t2 VSS rppd w=4u l=4.95u
 xr2b e2b t2 VSS rppd w=4u l=4.95u
 xqk2 t2 REFT tk2 VSS npn13G2 Nx=4 selft=0
+xrk2 t2 tk2 VSS rhigh w=1u l=147u
 xqt2_1 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_2 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_3 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
@@ -121,6 +128,7 @@ xq3b8 OUTN IN3N e3b VSS npn13G2 Nx=1 selft=0
 xr3a e3a t3 VSS rppd w=4u l=4.95u
 xr3b e3b t3 VSS rppd w=4u l=4.95u
 xqk3 t3 REFT tk3 VSS npn13G2 Nx=4 selft=0
+xrk3 t3 tk3 VSS rhigh w=1u l=147u
 xqt3_1 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
 xqt3_2 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
 xqt3_3 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
@@ -134,6 +142,7 @@ xrt3 et3 VSS VSS rsil w=1u l=448u
 xqd1 OUTP VCAS ed VSS npn13G2 Nx=1 selft=0
 xqd2 OUTN ed ed VSS npn13G2 Nx=1 selft=0
 xqkd ed REFT tkd VSS npn13G2 Nx=4 selft=0
+xrkd ed tkd VSS rhigh w=1u l=147u
 xqtd_1 tkd VBH etd VSS npn13G2 Nx=1 selft=0
 xqtd_2 tkd VBH etd VSS npn13G2 Nx=1 selft=0
 xqtd_3 tkd VBH etd VSS npn13G2 Nx=1 selft=0
