@@ -36,7 +36,7 @@ ein3p in3p cm d3 0 0.5
 ein3n in3n cm d3 0 -0.5
 
 * folder under test, unit by unit
-xfolder in0p in0n in1p in1n in2p in2n in3p in3n outp outn vcas vbh reft avdd 0 folder_units
+xfolder in0p in0n in1p in1n in2p in2n in3p in3n outp outn vcas vbh avdd 0 folder_units
 
 .control
 save v(outp) v(outn)

@@ -29,10 +29,10 @@ rinn inn_source vinn 50
 * build the input core with its folders
 xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias
 xcore vinp vinn reft lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n g7p g7n g8p g8n g9p g9n g10p g10n g11p g11n g12p g12n g13p g13n g14p g14n g15p g15n vbl vbh vcas avdd 0 input_core_units
-xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh reft avdd 0 folder
-xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh reft avdd 0 folder
-xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh reft avdd 0 folder
-xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh reft avdd 0 folder
+xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh avdd 0 folder
+xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
+xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
+xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
 
 .control
 save v(diff) v(g7p) v(g7n) v(lt7) v(lt8)

@@ -25,10 +25,10 @@ rinn inn_source vinn 50
 * build the input core with its folders and the coarse quads as load
 xbias iref reft vbh vbh vbl vbl vcas avdd 0 bias
 xcore vinp vinn reft lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n g7p g7n g8p g8n g9p g9n g10p g10n g11p g11n g12p g12n g13p g13n g14p g14n g15p g15n vbl vbh vcas avdd 0 input_core
-xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh reft avdd 0 folder
-xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh reft avdd 0 folder
-xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh reft avdd 0 folder
-xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh reft avdd 0 folder
+xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh avdd 0 folder
+xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh avdd 0 folder
+xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh avdd 0 folder
+xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh avdd 0 folder
 xcoarse vinp vinn reft lt2 lt6 lt10 lt14 lt16 c24p c24n c40p c40n wp wn qbotp qbotn qtopp qtopn vbl vbh vcas avdd 0 coarse
 
 .control
@@ -47,9 +47,9 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   save v(xcore.esink{$i})
 end
 foreach f a b c d
-  save v(f{$f}p) v(f{$f}n) v(xf{$f}.ed) v(xf{$f}.tkd) v(xf{$f}.etd)
+  save v(f{$f}p) v(f{$f}n) v(xf{$f}.ed) v(xf{$f}.etd)
   foreach i 0 1 2 3
-    save v(xf{$f}.e{$i}a) v(xf{$f}.e{$i}b) v(xf{$f}.t{$i}) v(xf{$f}.tk{$i}) v(xf{$f}.et{$i})
+    save v(xf{$f}.e{$i}a) v(xf{$f}.e{$i}b) v(xf{$f}.t{$i}) v(xf{$f}.et{$i})
   end
 end
 foreach q q24 q40 qlo qhi
@@ -180,15 +180,10 @@ foreach f a b c d
     end
   end
   foreach i 0 1 2 3
-    let vce = vecmax(v(xf{$f}.tk{$i}) - v(xf{$f}.et{$i}))
+    let vce = vecmax(v(xf{$f}.t{$i}) - v(xf{$f}.et{$i}))
     if vce > vce_max_v
       let vce_max_v = vce
       set vce_max_at = "xf{$f}.qt{$i}"
-    end
-    let vce = vecmax(v(xf{$f}.t{$i}) - v(xf{$f}.tk{$i}))
-    if vce > vce_max_v
-      let vce_max_v = vce
-      set vce_max_at = "xf{$f}.qk{$i}"
     end
   end
   let vce = vecmax(v(f{$f}p) - v(xf{$f}.ed))
@@ -201,15 +196,10 @@ foreach f a b c d
     let vce_max_v = vce
     set vce_max_at = "xf{$f}.qd2"
   end
-  let vce = vecmax(v(xf{$f}.tkd) - v(xf{$f}.etd))
+  let vce = vecmax(v(xf{$f}.ed) - v(xf{$f}.etd))
   if vce > vce_max_v
     let vce_max_v = vce
     set vce_max_at = "xf{$f}.qtd"
-  end
-  let vce = vecmax(v(xf{$f}.ed) - v(xf{$f}.tkd))
-  if vce > vce_max_v
-    let vce_max_v = vce
-    set vce_max_at = "xf{$f}.qkd"
   end
 end
 

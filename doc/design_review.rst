@@ -275,7 +275,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R65
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.
      - blocker
-     - Fixed. Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, which was 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before it discharges that node, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). The bias cell limits VCAS above about 2.4 V with an NMOS pair that compares AVDD - 1.0 V with REFT (2.33 V at 2.7 V, within 2 mV of the divider at 2.3 V), every folder tail has a cascode on REFT, and the overrange quads' collector nodes have 15 uA bleeders. Hand runs of converter_overload's deck at every corner and both temperature ends reach 1.428 V at most, on the VBL follower at 2.7 V and 85 C.
+     - Open after one recorded attempt. Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). Attempt 1 (a VCAS limiter above 2.4 V, a cascode on REFT above every folder tail, 15 uA bleeders in the overrange quads) held every npn at 1.428 V at most at every corner and both temperature ends in hand runs of converter_overload, but the folder cascodes broke the operating point of converter_sine at tt and, with a 200k path and a 10 Gohm shunt added, of frontend_dc's mismatch sample 1, so the landed cells are still those of commit f222863 and the rows stand in signoff/pending.
      - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows at both ends of the temperature range, and overrange_sine (converter_overload).
 
 SLIF8

@@ -6,7 +6,7 @@
 * Pair i takes gain stage 4i + m of folder m. Even pairs steer toward OUTN and odd pairs
 * toward OUTP as their input rises, and the dummy adds one tail current to OUTP, so the
 * output crosses zero at each of the four stage crossings and swings +/-125 uA x 1.6k.
-.subckt folder IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N OUTP OUTN VCAS VBH REFT AVDD VSS
+.subckt folder IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N OUTP OUTN VCAS VBH AVDD VSS
 
 * pair 0
 * Eight Nx=1 units a side, because the pairs' Vbe mismatch is the folders' largest
@@ -32,26 +32,15 @@ xq0b8 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
 * 27 C, so that they sit as far inside at -20 C as outside at 85 C.
 xr0a e0a t0 VSS rppd w=4u l=4.95u
 xr0b e0b t0 VSS rppd w=4u l=4.95u
-* tail cascode on REFT
-* The stage outputs rise by up to 0.1 V while a stage's floating collector node is
-* discharged, which took the tails to 1.50 V at 2.7 V and 85 C near Nyquist. The cascode
-* holds the tails' collectors near REFT - Vbe and takes the rest, about 0.9 V at most.
-* Nx=4 matches the four tail units' density.
-xqk0 t0 REFT tk0 VSS npn13G2 Nx=4 selft=0
-* 200k across the cascode gives the pairs' emitter node a DC path at the zero start. Without it
-* the whole converter's operating point met a singular matrix at a degeneration resistor's
-* internal node, as with the tail series resistor of doc/notes/folder-tail-series-resistor.md.
-* It bypasses under 5 uA of the tail's 125 uA and moves no current in the pairs.
-xrk0 t0 tk0 VSS rhigh w=1u l=147u
 * 125 uA tail on VBH from four units over one 3.1k rsil, for 0.38 V at 31 uA a unit
 * The tails must match, because at each crossing the limiting pairs and the dummy cancel.
 * rsil rises 3100 ppm/K, so the tail falls 15 % from 27 to 85 C and rises 16 % at -20 C.
 * That holds the pairs' linear range (2 VT + I x 339 ohm) against VT, which moves the edge
 * transitions with temperature.
-xqt0_1 tk0 VBH et0 VSS npn13G2 Nx=1 selft=0
-xqt0_2 tk0 VBH et0 VSS npn13G2 Nx=1 selft=0
-xqt0_3 tk0 VBH et0 VSS npn13G2 Nx=1 selft=0
-xqt0_4 tk0 VBH et0 VSS npn13G2 Nx=1 selft=0
+xqt0_1 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
+xqt0_2 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
+xqt0_3 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
+xqt0_4 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
 xrt0 et0 VSS VSS rsil w=1u l=448u
 
 * pair 1
@@ -73,12 +62,10 @@ xq1b7 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xq1b8 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xr1a e1a t1 VSS rppd w=4u l=4.95u
 xr1b e1b t1 VSS rppd w=4u l=4.95u
-xqk1 t1 REFT tk1 VSS npn13G2 Nx=4 selft=0
-xrk1 t1 tk1 VSS rhigh w=1u l=147u
-xqt1_1 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
-xqt1_2 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
-xqt1_3 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
-xqt1_4 tk1 VBH et1 VSS npn13G2 Nx=1 selft=0
+xqt1_1 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
+xqt1_2 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
+xqt1_3 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
+xqt1_4 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xrt1 et1 VSS VSS rsil w=1u l=448u
 
 * pair 2
@@ -100,12 +87,10 @@ xq2b7 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xq2b8 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xr2a e2a t2 VSS rppd w=4u l=4.95u
 xr2b e2b t2 VSS rppd w=4u l=4.95u
-xqk2 t2 REFT tk2 VSS npn13G2 Nx=4 selft=0
-xrk2 t2 tk2 VSS rhigh w=1u l=147u
-xqt2_1 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
-xqt2_2 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
-xqt2_3 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
-xqt2_4 tk2 VBH et2 VSS npn13G2 Nx=1 selft=0
+xqt2_1 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
+xqt2_2 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
+xqt2_3 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
+xqt2_4 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xrt2 et2 VSS VSS rsil w=1u l=448u
 
 * pair 3
@@ -127,12 +112,10 @@ xq3b7 OUTN IN3N e3b VSS npn13G2 Nx=1 selft=0
 xq3b8 OUTN IN3N e3b VSS npn13G2 Nx=1 selft=0
 xr3a e3a t3 VSS rppd w=4u l=4.95u
 xr3b e3b t3 VSS rppd w=4u l=4.95u
-xqk3 t3 REFT tk3 VSS npn13G2 Nx=4 selft=0
-xrk3 t3 tk3 VSS rhigh w=1u l=147u
-xqt3_1 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
-xqt3_2 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
-xqt3_3 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
-xqt3_4 tk3 VBH et3 VSS npn13G2 Nx=1 selft=0
+xqt3_1 t3 VBH et3 VSS npn13G2 Nx=1 selft=0
+xqt3_2 t3 VBH et3 VSS npn13G2 Nx=1 selft=0
+xqt3_3 t3 VBH et3 VSS npn13G2 Nx=1 selft=0
+xqt3_4 t3 VBH et3 VSS npn13G2 Nx=1 selft=0
 xrt3 et3 VSS VSS rsil w=1u l=448u
 
 * dummy pair
@@ -141,12 +124,10 @@ xrt3 et3 VSS VSS rsil w=1u l=448u
 * pair's tail.
 xqd1 OUTP VCAS ed VSS npn13G2 Nx=1 selft=0
 xqd2 OUTN ed ed VSS npn13G2 Nx=1 selft=0
-xqkd ed REFT tkd VSS npn13G2 Nx=4 selft=0
-xrkd ed tkd VSS rhigh w=1u l=147u
-xqtd_1 tkd VBH etd VSS npn13G2 Nx=1 selft=0
-xqtd_2 tkd VBH etd VSS npn13G2 Nx=1 selft=0
-xqtd_3 tkd VBH etd VSS npn13G2 Nx=1 selft=0
-xqtd_4 tkd VBH etd VSS npn13G2 Nx=1 selft=0
+xqtd_1 ed VBH etd VSS npn13G2 Nx=1 selft=0
+xqtd_2 ed VBH etd VSS npn13G2 Nx=1 selft=0
+xqtd_3 ed VBH etd VSS npn13G2 Nx=1 selft=0
+xqtd_4 ed VBH etd VSS npn13G2 Nx=1 selft=0
 xrtd etd VSS VSS rsil w=1u l=448u
 
 * loads, 1.6k: 4 um wide for 0.15 % matching

@@ -11,10 +11,10 @@ xbias IREF REFT vbh vbh vbl vbl vcas AVDD VSS bias
 xcore VINP VINN REFT lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n g7p g7n g8p g8n g9p g9n g10p g10n g11p g11n g12p g12n g13p g13n g14p g14n g15p g15n vbl vbh vcas AVDD VSS input_core
 
 * folders FA..FD, each on every fourth gain stage
-xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh REFT AVDD VSS folder
-xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh REFT AVDD VSS folder
-xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh REFT AVDD VSS folder
-xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh REFT AVDD VSS folder
+xfa g0p g0n g4p g4n g8p g8n g12p g12n fap fan vcas vbh AVDD VSS folder
+xfb g1p g1n g5p g5n g9p g9n g13p g13n fbp fbn vcas vbh AVDD VSS folder
+xfc g2p g2n g6p g6n g10p g10n g14p g14n fcp fcn vcas vbh AVDD VSS folder
+xfd g3p g3n g7p g7n g11p g11n g15p g15n fdp fdn vcas vbh AVDD VSS folder
 
 * interpolation ring in the order FA+, FB+, FC+, FD+, FA-, FB-, FC-, FD-
 xring fap fbp fcp fdp fan fbn fcn fdn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 VSS interp_ring

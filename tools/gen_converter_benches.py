@@ -260,12 +260,7 @@ def control(stop, record, converter=SLIF, windows=None):
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
-        *([
-            "* A 10 Gohm shunt on every node, as in frontend_dc: with the VCAS limiter and the folder",
-            "* tail cascodes true gmin stepping met a singular matrix at once in converter_sine at tt",
-            "* and at fast, and with the shunt it converges (doc/notes/vce-beyond-full-scale.md).",
-            ".option klu itl4=100 method=gear rshunt=1e10",
-        ] if converter is SLIF else [".option klu itl4=100 method=gear"]),
+        ".option klu itl4=100 method=gear",
         "",
         "* step pacer",
         "* The clock driver's VCE peaks 40 ps into every clock edge for about 10 ps, and steps of",

@@ -23,6 +23,11 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.37 V | no figure | 1.504 V, missed |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.24 V | no figure | 1.509 V, missed |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.23 V | no figure | 1.473 V |
+| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.39 V | 1.15 V (85 C) | 1.534 V (-20 C), missed |
+| D or OVR wrong beyond +/-450 mV, OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
 | SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
@@ -64,6 +69,8 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
+
+The specification's VCE row is not met near Nyquist and beyond full scale at 2.7 V, and converter_overload's operating point fails at slow (figures from `signoff sim` on this tree, pending). A fix that kept 1.428 V broke other operating points and is not in the cells ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)).
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
@@ -194,4 +201,4 @@ The table gives each bench's CPU minutes at each corner in the whole `.ci/run` o
 
 205.4 CPU minutes sampled in all
 
-The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. converter_overload, added since, has had no whole CI run here and adds about 40 CPU minutes on a 2.0 GHz machine. Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).

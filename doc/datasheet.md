@@ -34,7 +34,7 @@ The IREF figures are the operating point of converter_sine at each corner (extra
 
 ## Codes and timing
 
-Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V).
+Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (converter_overload drives the transistors to 1.6 V pp at 26.5625 and 98.4375 MHz, the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V at DC). Note that the specification's VCE limit is not kept at 2.7 V near Nyquist or beyond full scale (see VCE and the input below).
 
 | item | value |
 | --- | --- |
@@ -45,6 +45,12 @@ Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV,
 | reset | RST_N low clears D and OVR at once. After RST_N rises, the word sampled on the second DCLK rising edge after the release is the first valid one (it appears two edges later), and the words before it read 0 with OVR low |
 
 The encoder captures the comparators on the falling edge of DCLK, because they settle within 1.0 ns of the sampling edge (0.61 to 0.76 ns in the comparator bench, schematic). It corrects a wrong comparator with two right ones between it and the edge of the circular code, and it keeps the right code when the coarse comparators switch up to 8 LSB early or late (the testbench drives them 7.9 LSB off). Near the edge a single wrong fine comparator costs at most 1 code and two adjacent wrong ones at most 3 codes, at any code (encoder_tb drives every code with every single and every adjacent pair of wrong fine comparators), because the encoder reads the fine code in the window of the circular code that holds its edge.
+
+### VCE and the input
+
+A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). Near Nyquist and beyond full scale they do not at 2.7 V: a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge takes an off unit, and the folder and preamp tails above the stage outputs, past 1.5 V (doc/notes/vce-beyond-full-scale.md). converter_overload gives the figures in Performance, from `signoff sim` on this tree's cells rather than the CI run that the table's other figures come from: at 2.7 V the folder tails reach 1.504 V with a full-scale sine at 98.4375 MHz, the overrange comparators' preamp tails 1.509 V at twice full scale, and at -20 C the top overrange quad's LT16 unit 1.534 V, while at slow the bench's operating point fails. Until that is fixed, the largest input shown to keep the limit at every corner is full scale at 26.5625 MHz, and at 2.5 V (tt) every part of converter_overload stays under it.
+
+The input common mode is REFT - 0.1875 V. Moved 50 mV up and down at fast, converter_sine keeps 1.464 V of VCE and gives 5.63 and 5.54 bits against 5.84 (the design review's runs of commit f222863's deck). At 2.3 V the least gain-stage input VCE is 0.392 V at -20 C and 0.361 V at 85 C with the common mode 50 mV up, and 0.478 and 0.445 V with it 50 mV down, against 0.442 and 0.412 V (stage_headroom, extracted core, run by hand with VCAS within 2 mV of the landed one at 2.3 V, doc/notes/vce-beyond-full-scale.md). Keep the common mode between 50 mV below and 10 mV above REFT - 0.1875 V, where the inputs keep the 0.4 V headroom target at 2.3 V.
 
 ## Power-up, power-down and the clock
 
@@ -73,6 +79,11 @@ Every figure in the table is from the whole `.ci/run` of commit 442aef0 on a cle
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.37 V | no figure, operating point fails | 1.504 V, missed |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.24 V | no figure | 1.509 V, missed |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.23 V | no figure | 1.473 V |
+| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.39 V (-20 C) | 1.15 V (85 C), no figure at -20 C | 1.534 V (-20 C), missed |
+| D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | no figure | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
 | SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
@@ -194,12 +205,12 @@ Self-heating is on in the input core, in its schematic and in the extracted netl
 | --- | --- | --- |
 | input_core | spice/input_core.spice (generated by tools/gen_input_core.py), layout/input_core.py | ladder, a sink of 20 units, MIM tap decoupling, 16 quad gain stages with cascodes and loads; simulated as its extracted netlist with parallel units merged |
 | input_core_units | build/spice/input_core_units.spice and build/gds/input_core_units.gds (written with the two above) | the same schematic and drawing under another name, simulated unit by unit as signoff extracts it, for the mismatch benches |
-| folder | spice/folder.spice | one four-times folder with pairs of eight units a side and 339 ohm of degeneration, tails of four units on rsil emitter resistors under a cascode on REFT, a dummy pair and 1.6k loads, used 4 times |
+| folder | spice/folder.spice | one four-times folder with pairs of eight units a side and 339 ohm of degeneration, tails of four units on rsil emitter resistors, a dummy pair and 1.6k loads, used 4 times |
 | interp_ring | spice/interp_ring.spice | 32 ring segments and the series resistors |
-| coarse | spice/coarse.spice | 4 coarse quads, two one-fold stages and the two-fold window with delay capacitors, and the two overrange quads of 24 units a transistor at -400 and +400 mV, whose cascodes keep 15 uA each from bleeders |
+| coarse | spice/coarse.spice | 4 coarse quads, two one-fold stages and the two-fold window with delay capacitors, and the two overrange quads of 24 units a transistor at -400 and +400 mV |
 | comparator | spice/comparator.spice | preamp, master and slave latches, level shift to DVDD CMOS, used 21 times |
 | clock_buffer | spice/clock_buffer.spice | cascoded CML receiver, comparator clock lines, DCLK |
-| bias | spice/bias.spice | VBH from a reference of four units and VBL, from IREF, and VCAS from a divider between AVDD and REFT, limited above about 2.4 V of AVDD by an NMOS pair against REFT |
+| bias | spice/bias.spice | VBH from a reference of four units and VBL, from IREF, and VCAS from a divider between AVDD and REFT |
 | folder, coarse and comparator, merged and unit by unit | build/spice/*_merged.spice and build/spice/*_units.spice (written by tools/unit_cells.py in `make netlists`) | the three cells with their parallel units merged, which every bench without mismatch simulates, and unit by unit under the names folder_units, coarse_units and comparator_units for the mismatch samples of frontend_dc, folder_offset and comparator_offset |
 | slif | spice/slif.spice | analog top level |
 | encoder | rtl/encoder.sv | bubble correction, the fine code read in the window of the circular code that holds its edge, coarse select, clamps, reset |

@@ -137,3 +137,7 @@ The whole `.ci/run` of commit 5ca5609, whose frontend_dc and gain_offset leave o
 The whole `.ci/run` of commit 6a023ec, the first with SLIF8 sized to its matching budget, was stopped after 56 minutes, when SLIF's configuration and input_core had ended (SIGNOFF OPEN and SIGNOFF PASS) and SLIF8's was in its planted fault. stage8_headroom, whose sweep had been widened to 10 mV steps, fell back on gmin stepping at every point: 14.4 CPU minutes at tt, 23.4 at fast when it was stopped and 11.6 at 2.3 V and 85 C, against about 1.5 with 5 mV steps (doc/notes/stage8-headroom-operating-point.md). The sampler's other SLIF8 runs in that CI run took converter8_short 8.8, frontend8_dc 8.5, comparator8 4.5, powerup8 3.5, bias8_loop 3.5, comparator8_offset 2.3, clock8_stopped 2.0, frontend8_ac 1.2, ladder8_dynamic 0.9, combiner8_dc 0.4 and ring8_delay 0.3 CPU minutes.
 
 The whole `.ci/run` of commit 512ef41, with stage8_headroom back at 5 mV steps, took 2,961 s and 300.8 CPU minutes on the same machine with nothing else running, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, and exit 0. It scales to about 95 minutes and 580 CPU minutes on the budget's machine, over its 85 minutes and 490 CPU minutes, and SLIF8's runs took 55.7 CPU minutes by the sampler, about 108 scaled against 60. SLIF8's new benches (stage8_headroom at four points, comparator8 and comparator8_offset) and its heavier converter8_short and frontend8_dc take it over; moving the block benches' slow and fast points and stage8_headroom's tt point to make slif8_long is the next step.
+
+## CI with the first attempt at the VCE beyond full scale
+
+Two whole `.ci/run`s of that attempt (doc/notes/vce-beyond-full-scale.md) were started on clean clones with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor, and both were stopped before they ended, so neither gives a run time. The run of commit 286a613 was stopped 30 minutes into its sign-off, once converter_sine's deck at tt had lost its operating point, and the run of commit 45e67eb 54 minutes in, once the operating point of frontend_dc's mismatch sample 1 at tt had failed. Both ran beside design runs at nice 15 to 19. In the second, signoff's preparation before the converter benches' runs took about 15 minutes of wall time, and each converter run took more than 30 minutes of wall time at about 75 % of a core. The ratio of this machine to the budget's was not measured, because the converter deck of commit 8085171 was not run on it. The tree that stands after them is commit f222863's circuit with converter_overload added, whose nine runs take 3.6 to 6.6 CPU minutes each by hand and by `signoff sim` on this machine, about 40 CPU minutes in all. No CI run of that tree was made here.

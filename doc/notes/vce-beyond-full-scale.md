@@ -10,6 +10,8 @@ converter_overload now drives these inputs in one short transient: four cycles o
 | twice full scale near Nyquist | 1.509 V, xcmphi.xqp3 (preamp tail) | 1.375 V |
 | twice full scale at 26.5625 MHz | 1.473 V, xcmplo.xqp3 | 1.401 V |
 
+`signoff sim signoff/slif.toml converter_overload` on the same cells at every corner and temperature end gave the same figures at fast and 1.369, 1.237 and 1.231 V at tt (1.392 V at tt and -20 C, 1.153 V at slow and 85 C), and at slow (2.3 V, -20 C) the deck's transient operating point failed after every stepping method, so slow has no figure. The same deck with rshunt=1e10 converged at slow in a copy of that run folder, operating point only. D and OVR were right wherever judged. These are the figures of signoff/pending.
+
 ## Cause
 
 In each quad one collector node carries the VINP unit of pair a and the tap unit of pair b. Below the stage's own crossing both are off, so that node's cascode carries nothing and the node floats up toward VCAS while the off units' emitters sit one Vbe under their bases. Waveforms saved from copies of the run folders show three effects of it.
@@ -20,7 +22,9 @@ In each quad one collector node carries the VINP unit of pair a and the tap unit
 
 VCAS moves all the floated nodes, because it is 0.804 of AVDD - REFT above REFT (2.49 V at 2.7 V). Lowering it removed the first effect and left the second and third unchanged (second row of the table below). The folder tails and the preamp tails are AVDD-hung nodes one Vbe down to a VBH sink, so they need their own fixes.
 
-## Fix
+## Attempt 1: a VCAS limiter, folder tail cascodes and overrange bleeders
+
+This attempt holds every npn at 1.43 V at most in these inputs, but it broke operating points elsewhere (below), so it is not in the landed cells, and the rows stand in signoff/pending with the landed circuit's figures.
 
 | change | cell | what it does |
 | --- | --- | --- |
@@ -30,11 +34,17 @@ VCAS moves all the floated nodes, because it is 0.804 of AVDD - REFT above REFT 
 
 An npn pair was tried first in the limiter. Its off device sat a Vbe under REFT with VCAS on its collector and reached 1.519 V at 2.3 V and -20 C, so the pair is MOS. A bleeder in every gain stage would remove the common-mode rise at its source, but the stages are in the drawn core, so the folder tails were cascoded instead.
 
-The pair's width was chosen on a DC sweep of the bias cell alone, with the cascodes' base current as an 8 uA load. At 2.3 V the limiter takes at most 2 mV off VCAS (slow at 85 C), where the input headroom row has 12 mV of margin.
+The pair's width and the knee were chosen on a DC sweep of AVDD on the bias cell alone, with the cascodes' base current as an 8 uA load, at every corner and both temperature ends. Sixteen fingers a device (80 um) and a 10k shift were kept: at 2.3 V the limiter takes at most 2 mV off VCAS (slow at 85 C), where the input headroom row has 12 mV of margin, and at 2.7 V VCAS is 2.327 to 2.335 V. Four fingers took up to 43 mV off at 2.3 V, and a 9.1k shift 13 mV. The pair's reference device draws its current from REFT, so the bias cell's net REFT current is 0.09 to 0.12 mA out of the pin at 2.3 V and 0.05 to 0.07 mA into it at 2.7 V, where the divider alone took 0.08 to 0.17 mA in.
 
-## Results
+### Why attempt 1 is not landed
 
-Each figure is converter_overload's deck run by hand in copies of its signoff run folder with the cells of the commit that holds the fix (extracted core, the other cells as schematics), at every corner and both temperature ends.
+The folder tail cascodes made the whole converter's operating point fail where it had converged: converter_sine at tt in the first CI run of the fix (every stepping method failed, ngspice named xbias.xqr1d), and, in operating-point-only copies of the decks, converter_sine at fast and clock_stopped at tt and fast. True gmin stepping met a singular matrix at a folder degeneration resistor's internal node (n.xslif.xfc.xr2b.nr1#i1), as with the tail series resistor of folder-tail-series-resistor.md, because the pairs' emitter node now sits between the pairs and a cascode's collector with no DC path. Starting levels for the limiter's nodes, itl2 = 500 and a 10 Gohm shunt on every node each cured some decks and broke others. A 200k rhigh across every cascode gives that node its path, and with it and the 10 Gohm shunt (rshunt=1e10, as frontend_dc has) the operating points of converter_sine and converter_ramp at the three corners, converter_overload and clock_stopped at all seven points of their rows converged in those copies.
+
+The next CI run on these cells (commit 45e67eb, clean clone) still lost the operating point of frontend_dc's mismatch sample 1 at tt: every stepping method failed after a singular matrix at the 200k path's internal node (n.xslif.xfc.xrk2.nr1#i1) and at xcore.ea1_0. The same path as rppd (50k and 200k) was tried on copies of that sample's deck, and both were stopped in gmin stepping before they converged. The CI run was stopped there, and the cells went back to those of commit f222863. Before attempt 1 can land, the folder pairs' emitter nodes must converge in every mismatch draw as well as at the corners. Two ways remain to be tried: starting levels for every folder pair's emitter node and every cascode's emitter in each deck, the mismatch samples included, or a keep-alive current in the gain stages' collector nodes, which removes the common-mode rise at its source, so that the folders need no cascode, but changes the drawn core.
+
+### Results of attempt 1
+
+Each figure is converter_overload's deck run by hand in copies of its signoff run folder with attempt 1's cells before the 200k paths below (extracted core, the other cells as schematics), at every corner and both temperature ends.
 
 | condition | full scale near Nyquist | twice full scale near Nyquist | twice full scale at 26.5625 MHz |
 | --- | --- | --- | --- |
@@ -58,6 +68,74 @@ Each cause was separated on the first run's deck at fast, with commit f222863's 
 
 The limiter moves only the inputs, and the bleeders only the overrange quads and the comparators they drive, so the folder tails need the cascode. With the cascode the 1.50 V of the tail path is shared by two devices, and neither is the highest npn of the bench.
 
-## Step control
+### Step control
 
-converter_overload's decks at fast, at slow and at tt and -20 C were run again with trtol = 0.5 in place of the 1 that ngspice sets with d_cosim. Every one of the nine VCE figures moved by 0.8 mV or less (the largest at slow, twice full scale near Nyquist, 1.3340 to 1.3348 V), and the 17 codes read were the same in each.
+Attempt 1's converter_overload decks at fast, at slow and at tt and -20 C were run again with trtol = 0.5 in place of the 1 that ngspice sets with d_cosim. Every one of the nine VCE figures moved by 0.8 mV or less (the largest at slow, twice full scale near Nyquist, 1.3340 to 1.3348 V), and the 17 codes read were the same in each.
+
+### Netlist of attempt 1
+
+Bias cell, below the VCAS divider:
+
+```
+* VCAS limiter
+* Above about 2.4 V of AVDD an NMOS pair takes up to 150 uA out of VCAS, whose divider has
+* 1.13k, so VCAS rises by only 0.4 of an AVDD step there. The inputs' collector nodes float up
+* to VCAS whenever both of their units are off, and at 2.7 V the divider alone took an off unit
+* to 1.53 V when the input reached the bottom tap (doc/notes/vce-beyond-full-scale.md).
+* The pair compares AVDD less 1.0 V with REFT, and 10k at the 100 uA of a VBH sink sets the
+* 1.0 V, so the knee follows REFT and IREF x rppd, and the matched gates cancel. MOS, because an
+* npn pair's off device sat a Vbe under REFT with VCAS above it, 1.52 V at 2.3 V and -20 C.
+xrcs AVDD csa VSS rppd w=1u l=38.5u
+* 3k in the shift sink's collector keeps its VCE near 1.1 V at 2.7 V.
+xrcsc csa csc VSS rppd w=1u l=11.27u
+xqcs csc VBH ecs VSS npn13G2 Nx=1 selft=0
+xrcse ecs VSS VSS rppd w=1u l=13.2u
+* Sixteen 5 um fingers a device, laid out as the mirror above, so that the pair is off within
+* 2 mV of VCAS at 2.3 V at every corner and both temperature ends.
+xmc1 VCAS csa tcl VSS sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xmc2 REFT REFT tcl VSS sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* 200 uA tail on VBL, because at 2.3 V and -20 C the pair's sources sit only 0.6 V up.
+xqct tcl VBL ect VSS npn13G2 Nx=2 selft=0
+xrcte ect VSS VSS rppd w=2u l=4.36u
+```
+
+Folder, each of the five tails (pair 0 shown; the dummy's cascode is xqkd ed REFT tkd), with REFT a port of the folder after VBH and the instances of slif.spice given REFT:
+
+```
+* tail cascode on REFT
+* The stage outputs rise by up to 0.1 V while a stage's floating collector node is
+* discharged, which took the tails to 1.50 V at 2.7 V and 85 C near Nyquist. The cascode
+* holds the tails' collectors near REFT - Vbe and takes the rest, about 0.9 V at most.
+* Nx=4 matches the four tail units' density.
+xqk0 t0 REFT tk0 VSS npn13G2 Nx=4 selft=0
+* 200k across the cascode gives the pairs' emitter node a DC path at the zero start. Without it
+* the whole converter's operating point met a singular matrix at a degeneration resistor's
+* internal node, as with the tail series resistor of doc/notes/folder-tail-series-resistor.md.
+* It bypasses under 5 uA of the tail's 125 uA and moves no current in the pairs.
+xrk0 t0 tk0 VSS rhigh w=1u l=147u
+* 125 uA tail on VBH from four units over one 3.1k rsil, for 0.38 V at 31 uA a unit
+* The tails must match, because at each crossing the limiting pairs and the dummy cancel.
+* rsil rises 3100 ppm/K, so the tail falls 15 % from 27 to 85 C and rises 16 % at -20 C.
+* That holds the pairs' linear range (2 VT + I x 339 ohm) against VT, which moves the edge
+* transitions with temperature.
+xqt0_1 tk0 VBH et0 VSS npn13G2 Nx=1 selft=0
+xrk0 t0 tk0 VSS rhigh w=1u l=147u
+```
+
+Overrange quads (coarse_edge_quad), after xrcm:
+
+```
+* keep-alive bleeders, about 15 uA a side
+* When both units on a collector node are off, its cascode stops and the node floats up toward
+* VCAS. At the next crossing the input discharges it before the cascode conducts again, so the
+* load current dips, the outputs rise by 0.09 V at fast and take the overrange comparators'
+* preamp tails to 1.51 V. The bleeders hold every cascode on.
+xrbp sp VSS VSS rhigh w=1u l=80u
+xrbn sn VSS VSS rhigh w=1u l=80u
+```
+
+The SLIF converter benches and clock_stopped also had rshunt=1e10 in their option lines, and stage_headroom and ladder_dynamic read the tails and cascodes as two devices (t to tk and tk to et).
+
+## Input common mode
+
+stage_headroom's deck at slow, at 2.3 V and -20 C and at 2.3 V and 85 C, was run by hand with the input common mode 50 mV above and below REFT - 0.1875 V, on attempt 1's cells, whose VCAS at 2.3 V lies within 2 mV of the landed divider's. The least gain-stage input VCE was 0.392 and 0.361 V with the common mode up and 0.478 and 0.445 V with it down, against 0.442 and 0.412 V at the nominal common mode in CI, and the cascodes kept 0.358 and 0.271 V either way. The 0.4 V target at 2.3 V and 85 C therefore allows about 10 mV up. converter_overload's deck at fast with the same two shifts, on attempt 1's cells, kept 1.399, 1.428 and 1.427 V in its three parts, the same as at the nominal common mode to 0.4 mV.
