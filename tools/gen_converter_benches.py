@@ -343,6 +343,9 @@ T_RAISED = 5 / F_NYQUIST
 T_LOW = 8 / F_NYQUIST
 T_END = T_LOW + 1 / F_LOW
 T_STOP = T_END + 2e-9
+# peak differential input of the full-scale and of the twice-full-scale parts
+AMPLITUDE = 0.39
+OVERLOAD = 0.8
 # each window as (figure, start, stop, what it drives), from its own start to the next one's
 OVERLOAD_WINDOWS = (
     ("vce_nyquist_v", 0.0, T_NYQUIST, "the full-scale sine near Nyquist"),
@@ -361,7 +364,7 @@ def overload_stimulus():
         "* raised to twice full scale (1.6 V pp) over the fifth cycle, 3 cycles there, and one cycle of",
         "* 1.6 V pp at 26.5625 MHz, each part joined to the next at a negative peak",
         "* It starts at its negative peak, as the record's sine does.",
-        f".param fnyquist = {F_NYQUIST:.6g} flow = {F_LOW:.6g} amplitude = 0.39 overload = 0.8",
+        f".param fnyquist = {F_NYQUIST:.6g} flow = {F_LOW:.6g} amplitude = {AMPLITUDE} overload = {OVERLOAD}",
         f".param tnyquist = {seconds(T_NYQUIST)} traised = {seconds(T_RAISED)} tlow = {seconds(T_LOW)}",
         "bvd vd 0 v = time < tlow ? -cos(2 * pi * fnyquist * time) * (time < tnyquist ? amplitude : time < traised ?"
         " amplitude + (overload - amplitude) * (1 - cos(pi * (time - tnyquist) * fnyquist)) / 2 : overload)"
@@ -375,10 +378,10 @@ def overload_input(time):
     """The overload sine's differential input (V) at time (s), as the deck's source gives it."""
     import numpy as np
     time = np.asarray(time, dtype=float)
-    raised = 0.39 + (0.8 - 0.39) * (1 - np.cos(np.pi * (time - T_NYQUIST) * F_NYQUIST)) / 2
-    amplitude = np.where(time < T_NYQUIST, 0.39, np.where(time < T_RAISED, raised, 0.8))
+    raised = AMPLITUDE + (OVERLOAD - AMPLITUDE) * (1 - np.cos(np.pi * (time - T_NYQUIST) * F_NYQUIST)) / 2
+    amplitude = np.where(time < T_NYQUIST, AMPLITUDE, np.where(time < T_RAISED, raised, OVERLOAD))
     return np.where(time < T_LOW, -amplitude * np.cos(2 * np.pi * F_NYQUIST * time),
-                    -0.8 * np.cos(2 * np.pi * F_LOW * (time - T_LOW)))
+                    -OVERLOAD * np.cos(2 * np.pi * F_LOW * (time - T_LOW)))
 
 
 def overload():
