@@ -17,10 +17,10 @@ converter_overload now drives these inputs in one short transient: four cycles o
 In each quad one collector node carries the VINP unit of pair a and the tap unit of pair b. Below the stage's own crossing both are off, so that node's cascode carries nothing and the node floats up toward VCAS while the off units' emitters sit one Vbe under their bases. Waveforms saved from copies of the run folders show three effects of it.
 
 - After the operating point every stage's node has floated fully. At the first fast edge the tap unit's emitter falls to LT15 - Vbe (LT16 in the overrange quad) before the unit turns on and discharges its collector, which gives the 1.53 V peaks at -20 C in the first 15 ns. Later cycles leave the nodes less time to float, so they reach 1.26 to 1.37 V.
-- When a stage crosses, its input unit first discharges the floated node, about 0.4 V on roughly 0.5 pF, before current reaches the cascode and the load. The load current dips, so the stage's common-mode node gt rises by up to 0.14 V (2.467 to 2.607 V on G14 near Nyquist at fast) and the stage output that carries no current rises with it. The folder pair's emitter follows the higher base, which takes the folder tails to 1.50 V at 2.7 V and 85 C.
+- When a stage crosses, its input unit first discharges the floated node (about 0.4 V, on an estimated 0.5 pF) before current reaches the cascode and the load. The load current dips, so the stage's common-mode node gt rises by up to 0.14 V (2.467 to 2.607 V on G14 near Nyquist at fast) and the stage output that carries no current rises with it. The folder pair's emitter follows the higher base, which takes the folder tails to 1.50 V at 2.7 V and 85 C.
 - The overrange quads do the same to their own outputs (0.09 V), and the overrange comparators' preamp tails, one Vbe under those outputs, reach 1.51 V.
 
-VCAS moves all the floated nodes, because it is 0.804 of AVDD - REFT above REFT (2.49 V at 2.7 V). Lowering it removed the first effect and left the second and third unchanged (second row of the table below). The folder tails and the preamp tails are AVDD-hung nodes one Vbe down to a VBH sink, so they need their own fixes.
+VCAS moves all the floated nodes, because it is 0.804 of AVDD - REFT above REFT (2.49 V at 2.7 V). Lowering it removed the first effect and left the second and third unchanged (the separation runs below). The folder tails and the preamp tails are AVDD-hung nodes one Vbe down to a VBH sink, so they need their own fixes.
 
 ## Attempt 1: a VCAS limiter, folder tail cascodes and overrange bleeders
 
