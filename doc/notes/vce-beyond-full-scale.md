@@ -38,7 +38,7 @@ The pair's width and the knee were chosen on a DC sweep of AVDD on the bias cell
 
 ### Why attempt 1 is not landed
 
-The folder tail cascodes made the whole converter's operating point fail where it had converged: converter_sine at tt in the first CI run of the fix (every stepping method failed, ngspice named xbias.xqr1d), and, in operating-point-only copies of the decks, converter_sine at fast and clock_stopped at tt and fast. True gmin stepping met a singular matrix at a folder degeneration resistor's internal node (n.xslif.xfc.xr2b.nr1#i1), as with the tail series resistor of folder-tail-series-resistor.md, because the pairs' emitter node now sits between the pairs and a cascode's collector with no DC path. Starting levels for the limiter's nodes, itl2 = 500 and a 10 Gohm shunt on every node each cured some decks and broke others. A 200k rhigh across every cascode gives that node its path, and with it and the 10 Gohm shunt (rshunt=1e10, as frontend_dc has) the operating points of converter_sine and converter_ramp at the three corners, converter_overload and clock_stopped at all seven points of their rows converged in those copies.
+The folder tail cascodes made the whole converter's operating point fail where it had converged: converter_sine at tt in the first CI run of the fix (every stepping method failed, ngspice named xbias.xqr1d), and, in operating-point-only copies of the decks, converter_sine at fast and clock_stopped at tt and fast. True gmin stepping met a singular matrix at a folder degeneration resistor's internal node (n.xslif.xfc.xr2b.nr1#i1), as with the tail series resistor of folder-tail-series-resistor.md, because the pairs' emitter node now sits between the pairs and a cascode's collector with no DC path. That cause is not separated: on converter_sine's failing deck at fast, taking out the cascodes alone and taking out the limiter alone each made the operating point converge. Starting levels for the limiter's nodes, itl2 = 500 and a 10 Gohm shunt on every node each cured some decks and broke others. A 200k rhigh across every cascode gives that node its path, and with it and the 10 Gohm shunt (rshunt=1e10, as frontend_dc has) the operating points of converter_sine and converter_ramp at the three corners, converter_overload and clock_stopped at all seven points of their rows converged in those copies.
 
 The next CI run on these cells (commit 45e67eb, clean clone) still lost the operating point of frontend_dc's mismatch sample 1 at tt: every stepping method failed after a singular matrix at the 200k path's internal node (n.xslif.xfc.xrk2.nr1#i1) and at xcore.ea1_0. The same path as rppd (50k and 200k) was tried on copies of that sample's deck, and both were stopped in gmin stepping before they converged. The CI run was stopped there, and the cells went back to those of commit f222863. Before attempt 1 can land, the folder pairs' emitter nodes must converge in every mismatch draw as well as at the corners. Two ways remain to be tried: starting levels for every folder pair's emitter node and every cascode's emitter in each deck, the mismatch samples included, or a keep-alive current in the gain stages' collector nodes, which removes the common-mode rise at its source, so that the folders need no cascode, but changes the drawn core.
 
