@@ -200,11 +200,7 @@ def clock_stopped(converter=SLIF):
             "* than ngspice's default 50 Newton iterations (itl2). With 500 it completes, and at tt",
             "* it gives the same solution to the printed digit (doc/notes/operating-point-draws.md).",
         ] if converter == SLIF else []),
-        *([
-            "* A 10 Gohm shunt on every node, as the converter benches have since the VCAS limiter,",
-            "* the Nx=4 folder tails and the overrange bleeders (doc/notes/vce-beyond-full-scale.md).",
-        ] if converter == SLIF else []),
-        f".option klu{' itl2=500' if converter == SLIF else ''} itl4=100 method=gear trtol=1{' rshunt=1e10' if converter == SLIF else ''}",
+        f".option klu{' itl2=500' if converter == SLIF else ''} itl4=100 method=gear trtol=1",
         *step_pacer(f"{HOLD_NS}n", "70p", "25p", "0.1p"),
         ".save i(vdvdd)",
         *saves(pairs, ["xslif.vbh", "dclk", "clkp", "clkn"]),
