@@ -234,10 +234,9 @@ def vce_device_lines(converter, devices):
     return highest_device_lines(devices) if converter.names_vce_device else []
 
 
-def control(stop, record, converter=SLIF, windows=None, shunt=False):
+def control(stop, record, converter=SLIF, windows=None):
     """The deck's analysis and measures, with the highest VCE over the whole run, or in each
-    of windows (figure, start, stop, what) with its device named; shunt puts 10 Gohm on every
-    node for the operating point's sake."""
+    of windows (figure, start, stop, what) with its device named."""
     found = unique_devices(converter.top, "xslif", converter.ports)
     pairs = [pair for pair, _ in found]
     bits = " ".join(f"v(d{bit})" for bit in range(converter.bits))
@@ -261,14 +260,7 @@ def control(stop, record, converter=SLIF, windows=None, shunt=False):
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
-        *([
-            "* A 10 Gohm shunt on every node, as in frontend_dc: with the VCAS limiter, the Nx=4 folder",
-            "* tails and the overrange bleeders every stepping method failed at fast, and with the",
-            "* shunt it converges (doc/notes/vce-beyond-full-scale.md). It draws at most 0.3 nA a",
-            "* node. The sine benches leave it out, because it also holds down the collector nodes",
-            "* that float while both of their units are off, and so the first edge's VCE peak.",
-            ".option klu itl4=100 method=gear rshunt=1e10",
-        ] if shunt else [".option klu itl4=100 method=gear"]),
+        ".option klu itl4=100 method=gear",
         "",
         "* step pacer",
         "* The clock driver's VCE peaks 40 ps into every clock edge for about 10 ps, and steps of",
@@ -337,7 +329,7 @@ def ramp():
     ]
     # 5 cycles before the ramp, 135 samples along it, 3 of latency and 1 spare
     stop = "720n"
-    return sources(stimulus) + control(stop, "codes.dat", shunt=True)
+    return sources(stimulus) + control(stop, "codes.dat")
 
 
 # The overload sine: 4 cycles of a full-scale sine near Nyquist, 63 cycles in 128 samples, its

@@ -70,7 +70,7 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
 
-The specification's VCE row is not met near Nyquist and beyond full scale at 2.7 V, and converter_overload's operating point fails at slow (figures from `signoff sim` on this tree, pending). A fix that kept 1.428 V broke other operating points and is not in the cells ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)).
+The specification's VCE row is not met near Nyquist and beyond full scale at 2.7 V, and converter_overload's operating point fails at slow (figures from `signoff sim` on this tree, pending). Two recorded fixes are not in the cells ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): the first kept 1.428 V and broke other operating points, and the second (a VCAS limiter, Nx=4 folder tails and overrange bleeders) kept 1.462 V at every corner and both temperature ends but, in its whole CI run (commit bb37225), took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt.
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
@@ -201,4 +201,4 @@ The table gives each bench's CPU minutes at each corner in the whole `.ci/run` o
 
 205.4 CPU minutes sampled in all
 
-The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. converter_overload, added since, has had no whole CI run here and adds about 40 CPU minutes on a 2.0 GHz machine. Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. converter_overload, added since, has had no whole CI run on the landed cells; the run of attempt 2's cells (commit bb37225, on an 8-core 2.0 GHz machine that is about as fast as the budget's) took 6,366 s and 626.8 CPU minutes, over the 85 minutes and 490 CPU minutes (doc/notes/ci-history.md). Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).

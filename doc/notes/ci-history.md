@@ -141,3 +141,11 @@ The whole `.ci/run` of commit 512ef41, with stage8_headroom back at 5 mV steps, 
 ## CI with the first attempt at the VCE beyond full scale
 
 Two whole `.ci/run`s of that attempt (doc/notes/vce-beyond-full-scale.md) were started on clean clones with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor, and both were stopped before they ended, so neither gives a run time. The run of commit 286a613 was stopped 30 minutes into its sign-off, once converter_sine's deck at tt had lost its operating point, and the run of commit 45e67eb 54 minutes in, once the operating point of frontend_dc's mismatch sample 1 at tt had failed. Both ran beside design runs at nice 15 to 19. In the second, signoff's preparation before the converter benches' runs took about 15 minutes of wall time, and each converter run took more than 30 minutes of wall time at about 75 % of a core. The ratio of this machine to the budget's was not measured, because the converter deck of commit 8085171 was not run on it. The tree that stands after them is commit f222863's circuit with converter_overload added, whose nine runs take 3.6 to 6.6 CPU minutes each by hand and by `signoff sim` on this machine, about 40 CPU minutes in all. No CI run of that tree was made here.
+
+## CI with the second attempt at the VCE beyond full scale
+
+The second attempt (doc/notes/vce-beyond-full-scale.md) had four whole `.ci/run`s on clean clones with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor. Three were stopped once a cause was known: commit 195afbe's after converter_ramp's operating point at fast had failed, commit 92e502f's (the 10 Gohm shunt in every SLIF converter bench and clock_stopped) 20 minutes in, and commit ee76847's 11 minutes in, once clock_stopped's operating point at 2.7 V and -20 C was seen to fail with the shunt. The run of commit bb37225 ran to its end: 6,366 s of wall time and 626.8 CPU minutes (`times` of the job), 563.7 CPU minutes sampled in the simulator and layout tools, SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 with only pending items failing, and SIGNOFF FAIL for slif on vce_powerup (1.598 V at slow) and bias_stability (no value at tt), so that circuit was taken out and the landed cells are commit f222863's again. Hand runs shared the machine for its first 50 minutes (up to twelve converter_overload copies and two converter_sine copies at nice 0 to 10), and two frontend_dc mismatch sets ran beside it at nice 19 for its first 70 minutes, so its wall time reads high.
+
+The budget's machine is one on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine that commit's converter_sine deck at tt took 27.9 CPU minutes (ngspice's analysis time, 1,674 s, under `signoff sim` in a worktree of the commit; a CI run shared the machine for its last 20 minutes), so this machine is about as fast as the budget's, and the run's figures are taken unscaled: 106 minutes and 627 CPU minutes against 85 minutes and 490 CPU minutes, over both. SLIF8's runs took 100.6 CPU minutes by the sampler, against its share of 60.
+
+By the sampler frontend_dc took 117.5 CPU minutes (100.8 in its 20 samples), converter_sine 70.0 and converter_ramp 69.4 (22.7 to 24.4 a run), converter_overload 46.0 in nine runs, clock_stopped 32.1, stage8_headroom 30.1 (20.2 at tt alone), gain_offset 25.6 and the tools outside the benches 21.6; the rest is under 17 each. About 63 CPU minutes of the job are not sampled: Python, mostly signoff's own preparation and the planted faults' copies, with the generators and the tests. The levers that these figures point at, none of which this run tried: converter_overload's and clock_stopped's temperature rows run their corners' own points again (slow at -20 C and fast at 85 C, about 10 and 8 CPU minutes), stage8_headroom at tt spends 20 CPU minutes where slow and fast take 6 and 1.5, and the `make build` extraction (about 10 minutes of wall time) runs before any sign-off starts.

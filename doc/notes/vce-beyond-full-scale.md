@@ -10,7 +10,7 @@ converter_overload now drives these inputs in one short transient: four cycles o
 | twice full scale near Nyquist | 1.509 V, xcmphi.xqp3 (preamp tail) | 1.375 V |
 | twice full scale at 26.5625 MHz | 1.473 V, xcmplo.xqp3 | 1.401 V |
 
-`signoff sim signoff/slif.toml converter_overload` on the same cells at every corner and temperature end gave the same figures at fast and 1.369, 1.237 and 1.231 V at tt (1.392 V at tt and -20 C, 1.153 V at slow and 85 C), and at slow (2.3 V, -20 C) the deck's transient operating point failed after every stepping method, so slow has no figure. The same deck with rshunt=1e10 converged at slow in a copy of that run folder, operating point only. D and OVR were right wherever judged. These are the figures of signoff/pending.
+`signoff sim signoff/slif.toml converter_overload` on the same cells at every corner and temperature end gave the same figures at fast and 1.369, 1.237 and 1.231 V at tt (1.392 V at tt and -20 C, 1.153 V at slow and 85 C), and at slow (2.3 V, -20 C) the deck's transient operating point failed after every stepping method, so slow has no figure. The same deck with rshunt=1e10 converged at slow in a copy of that run folder, operating point only. D and OVR were right wherever judged. These are the figures of signoff/pending, because the cells are still commit f222863's (the two attempts below were not landed).
 
 ## Cause
 
@@ -22,9 +22,66 @@ In each quad one collector node carries the VINP unit of pair a and the tap unit
 
 VCAS moves all the floated nodes, because it is 0.804 of AVDD - REFT above REFT (2.49 V at 2.7 V). Lowering it removed the first effect and left the second and third unchanged (the separation runs below). The folder tails and the preamp tails are AVDD-hung nodes one Vbe down to a VBH sink, so they need their own fixes.
 
+## Attempt 2: a VCAS limiter, Nx=4 folder tails and overrange bleeders (recorded, not landed)
+
+Attempt 1 (below) showed which change removes each peak, and lost operating points through the folder cascodes. Attempt 2 keeps its limiter and bleeders and replaces the cascodes by a change that adds no node, so that the folder's netlist keeps its topology. It holds every npn of converter_overload at 1.462 V at most, but its whole CI run lost two rows that the landed cells meet (Why attempt 2 is not landed, below), so the cells went back to those of commit f222863 and the converter_overload rows stay in signoff/pending with their figures. Its commits were 195afbe (the cells), 92e502f, ee76847 and bb37225 (the operating-point shunt, below), and the netlist is in them.
+
+| change | cell | what it does |
+| --- | --- | --- |
+| VCAS limiter: the NMOS pair of attempt 1, with its tail a 4k rppd resistor to VSS in place of the npn sink on VBL | bias | every node of the limiter has a DC path at the operating point's zero start. DC sweep of the bias cell alone: VCAS within 2 mV of the divider at 2.3 V at every corner and both temperature ends, 2.325 to 2.355 V at 2.7 V, 28 mV under the divider at 2.5 V (tt) |
+| folder tail units Nx=4 in place of Nx=1, the rsil from 448 to 490 um | folder | the four times larger emitter puts each tail's emitter 38 mV higher at 27 C and 45 mV at 85 C at the same current (a single unit's DC run at 1.2 V of base), which takes as much off the tails' VCE. The tail current stays within 0.7 % of the Nx=1 tail's at -20, 27 and 85 C, so its temperature law holds |
+| 15 uA rhigh bleeders on both collector nodes of the two overrange quads, as in attempt 1 | coarse | their cascodes never stop, so their outputs do not rise |
+
+`signoff sim signoff/slif.toml converter_overload` on commit 195afbe (extracted core, the other cells as schematics, every corner and both temperature ends) gave:
+
+| point | full scale near Nyquist | twice full scale near Nyquist | twice full scale at 26.5625 MHz |
+| --- | --- | --- | --- |
+| tt (2.5 V, 27 C) | 1.325 V, G15's LT15 unit (xcore.xqb2_15_0) | 1.201 V, xcmp5.xqp1_1 | 1.202 V, xcoarse.xqhi.xqb1_1 |
+| tt, -20 C | 1.361 V, xcore.xqb2_15_0 | 1.337 V, xcmp5.xqp1_1 | 1.327 V, xcmp1.xqp2_1 |
+| tt, 85 C | 1.266 V, xfc.xqt3_1 | 1.271 V, xfd.xqt3_1 | 1.226 V, xfa.xqt0_1 |
+| slow (2.3 V, -20 C) | 1.322 V, xcmp13.xqp2_1 | 1.322 V, xcmp9.xqp1_1 | 1.321 V, xcmp9.xqp2_1 |
+| slow, 85 C | 1.136 V, xcore.xqb2_15_0 | 1.112 V, xcmpw.xqp1_1 | 1.114 V, xcore.xqtb15 |
+| fast (2.7 V, 85 C) | 1.459 V, the folder pair-3 tail xfc.xqt3_1 | 1.461 V, xfd.xqt3_1 | 1.436 V, the VBL follower xbias.xqf2 |
+| fast, -20 C | 1.401 V, xcore.xqb2_15_0 | 1.358 V, xcmp5.xqp1_1 | 1.348 V, xcmp13.xqp1_1 |
+
+The highest figure anywhere is 1.461 V (1.462 V under tighter step control, below), 38 mV under the limit, on a folder tail at 2.7 V and 85 C. The folder tails keep 8 mV under 1.47 V, against the cascodes' 1.43 V, because the Nx=4 units take off only the static 45 mV and leave the dynamic rise of the stage outputs. Every operating point converged, the slow corner's too, which failed on commit f222863's cells. overrange_errors is 0 of 8 words judged at every point: D holds 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR stays low within +/-350 mV.
+
+In the first whole CI run of these cells (commit 195afbe, clean clone, stopped once the cause was known) converter_ramp's operating point at fast failed by every stepping method, with ngspice naming xbias.xqr1d, where it had converged on commit f222863's cells. Operating-point-only copies of that deck converged with any one of the three changes taken out, and with all three kept and a 10 Gohm shunt on every node (rshunt=1e10, as frontend_dc and gain_offset have), so the operating point had little margin before and any of the changes takes it over the edge. Commit 92e502f gave converter_ramp the shunt, which draws at most 0.3 nA a node, and it converged with it at its three corners in such copies and in the CI run of bb37225.
+
+converter_sine and converter_overload converged without the shunt at every point (CI of 195afbe, and the runs above), and commit ee76847 left it out of them, because the shunt also pulls down the collector nodes that float while both of their units are off, and so the VCE peak at the first fast edge after the operating point. converter_overload's deck with the shunt (and trtol = 0.5, which alone moves no figure by more than 1.2 mV, below) read the full-scale part near Nyquist 56 mV lower at tt (1.268 against 1.325 V, G15's LT15 unit), 24 mV lower at tt and -20 C and 39 mV lower at fast and -20 C, and the other parts within 1.3 mV. clock_stopped was given the shunt too, and its operating point at 2.7 V and -20 C then failed by every stepping method, while without it all seven of its points converged in operating-point-only copies, so commit bb37225 took it out again.
+
+### Step control of attempt 2
+
+converter_overload's deck of commit 195afbe, which the CI run of bb37225 ran unchanged, was run again at all seven points with trtol = 0.5 in place of the 1 that ngspice sets with d_cosim, and at fast, at fast and -20 C and at tt and -20 C with trtol = 0.25 as well (copies of the `signoff sim` run folders, by hand):
+
+| point | bench's step (trtol = 1) | trtol = 0.5 | trtol = 0.25 |
+| --- | --- | --- | --- |
+| fast | 1.4589, 1.4609, 1.4360 V | 1.4601, 1.4615, 1.4358 V | 1.4603, 1.4620, 1.4359 V |
+| fast, -20 C | 1.4009, 1.3578, 1.3479 V | 1.4010, 1.3579, 1.3482 V | 1.4011, 1.3579, 1.3483 V |
+| tt, -20 C | 1.3605, 1.3371, 1.3274 V | 1.3607, 1.3371, 1.3275 V | 1.3608, 1.3370, 1.3275 V |
+| tt | 1.3249, 1.2011, 1.2020 V | 1.3250, 1.2009, 1.2021 V | |
+| tt, 85 C | 1.2658, 1.2706, 1.2264 V | 1.2663, 1.2708, 1.2264 V | |
+| slow | 1.3225, 1.3217, 1.3208 V | 1.3231, 1.3220, 1.3207 V | |
+| slow, 85 C | 1.1359, 1.1121, 1.1141 V | 1.1363, 1.1122, 1.1141 V | |
+
+From trtol = 0.5 to 0.25 every figure moves by 0.5 mV or less and the 17 codes stay the same, so the figures converge at trtol = 0.5. The bench's own step reads up to 1.4 mV under the converged figures (fast: 1.4589 against 1.4603 V, and 1.4609 against 1.4620 V), and at fast and -20 C and at tt and -20 C one of the 17 codes, a sample of the sine near Nyquist, reads one code off; overrange_errors stays 0 at every point. So the rows are met with the converged figures too (1.462 V at most), but at fast the bench reads about 1.3 mV low. trtol = 0.5 in converter_overload is a change the bench needs with the next attempt, with a whole CI run to show its cost (trtol = 0.25 took 388 s of analysis time at fast against the bench's 283 s, both beside other runs).
+
+### Why attempt 2 is not landed
+
+The whole `.ci/run` of commit bb37225 (clean clone, 6,366 s of wall time, 626.8 CPU minutes) ended with SIGNOFF FAIL for slif on two rows that commit f222863's cells meet:
+
+| row | attempt 2 | commit f222863's cells |
+| --- | --- | --- |
+| vce_powerup, highest npn VCE at power-up and power-down (powerup) | 1.598 V at slow, over 1.5 V (1.40 V at the other corners); the bench prints no device | 1.46 V at slow |
+| bias_stability (bias_loop) | no value at tt: the AC run's operating point failed by every stepping method, ngspice naming xbias.xqr1d | 76.8 deg at tt |
+
+Every other row held: converter_overload's seven rows met with the figures above, converter_sine gave 6.001, 5.700 and 5.772 bits at tt, slow and fast (36.5 to 37.9 dB, 49.0 mW at tt), converter_ramp no missing code, frontend_dc's 20 samples at tt 0.480 LSB of DNL at worst (sample 13) and 0.599 LSB of INL (sample 6, 0.001 LSB under the limit, the next 0.536), gain_offset 0.80 mV sigma over its 30 samples, and the planted faults were caught. The limiter and the bleeders add devices to the bias and coarse cells, so they move every sample's fixed-seed mismatch draws: those tt figures are of the new draws, and the long records at slow and fast were not run on them (one start at nice 19 beside the CI runs was stopped after 4 of the slow set's 21 runs had ended without their sweeps; the likeliest cause is the bench's time limit, which counts wall time).
+
+The power-up peak was not traced in the time left. The powerup deck ramps AVDD with IREF and REFT, so the limiter, whose pair compares AVDD - 1.0 V with REFT and pulls on VCAS, is the first suspect: while REFT is still low its pair can take VCAS down and leave AVDD-hung nodes above off devices. The next attempt needs powerup's device list read at slow, a limiter that cannot act before REFT is up, and the bias loop's operating point at tt, and then the long records at slow and fast on the moved draws.
+
 ## Attempt 1: a VCAS limiter, folder tail cascodes and overrange bleeders
 
-This attempt holds every npn at 1.43 V at most in these inputs, but it broke operating points elsewhere (below), so it is not in the landed cells, and the rows stand in signoff/pending with the landed circuit's figures.
+This attempt held every npn at 1.43 V at most in these inputs, but it broke operating points elsewhere (below), so it was not landed.
 
 | change | cell | what it does |
 | --- | --- | --- |
@@ -139,3 +196,5 @@ The SLIF converter benches and clock_stopped also had rshunt=1e10 in their optio
 ## Input common mode
 
 stage_headroom's deck at slow, at 2.3 V and -20 C and at 2.3 V and 85 C, was run by hand with the input common mode 50 mV above and below REFT - 0.1875 V, on attempt 1's cells, whose VCAS at 2.3 V lies within 2 mV of the landed divider's. The least gain-stage input VCE was 0.392 and 0.361 V with the common mode up and 0.478 and 0.445 V with it down, against 0.442 and 0.412 V at the nominal common mode in CI, and the cascodes kept 0.358 and 0.271 V either way. The 0.4 V target at 2.3 V and 85 C therefore allows about 10 mV up. converter_overload's deck at fast with the same two shifts, on attempt 1's cells, kept 1.399, 1.428 and 1.427 V in its three parts, the same as at the nominal common mode to 0.4 mV.
+
+On attempt 2's cells, copies of converter_sine's CI deck (commit 195afbe's, the same as bb37225's) at fast with the common mode 50 mV up and down gave 5.528 and 5.637 bits (35.04 and 35.69 dB) against 5.772, and 1.412 and 1.413 V of VCE against 1.418 V; converter_overload's deck at fast gave 1.451, 1.461 and 1.435 V with the common mode up and 1.450, 1.458 and 1.436 V with it down, against 1.459, 1.461 and 1.436 V, with overrange_errors 0 of 8 in both. The same converter_sine copy with the common mode down and the 10 Gohm shunt added stopped with 'timestep too small' at 172.7 ns (ngspice named xbias.xqr1d), and without the shunt it ran to its end, which is one more reason the sine benches leave the shunt out.
