@@ -275,7 +275,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R65
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.
      - blocker
-     - Open after two recorded attempts. Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). Attempt 1 (a VCAS limiter above 2.4 V, a cascode on REFT above every folder tail, 15 uA bleeders in the overrange quads) held every npn at 1.428 V at most at every corner and both temperature ends in hand runs of converter_overload, but the folder cascodes broke the operating point of converter_sine at tt and, with a 200k path and a 10 Gohm shunt added, of frontend_dc's mismatch sample 1, so the landed cells are still those of commit f222863 and the rows stand in signoff/pending. Attempt 2 kept the limiter (with a resistor for its tail) and the bleeders, and put the folder tails on Nx=4 units, which lifts their emitters by 38 to 45 mV and adds no node; converter_overload then kept every npn at 1.462 V at most at every corner and both temperature ends, but the whole CI run of commit bb37225 took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt, so it was taken out too.
+     - Open after two recorded attempts. Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). Attempt 1 (a VCAS limiter above 2.4 V, a cascode on REFT above every folder tail, 15 uA bleeders in the overrange quads) held every npn at 1.428 V at most at every corner and both temperature ends in hand runs of converter_overload, but the folder cascodes broke the operating point of converter_sine at tt and, with a 200k path and a 10 Gohm shunt added, of frontend_dc's mismatch sample 1, so the landed cells are still those of commit f222863 and the rows stand in signoff/pending. Attempt 2 kept the limiter (with a resistor for its tail) and the bleeders, and put the folder tails on Nx=4 units, which lifts their emitters by 38 to 45 mV and adds no node; converter_overload then kept every npn at 1.462 V at most at every corner and both temperature ends, but the whole CI run of commit bb37225 took powerup's VCE to 1.598 V at slow on the limiter's own VBH sink and lost bias_loop's operating point at tt, so it was taken out too.
      - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows at both ends of the temperature range, and overrange_sine (converter_overload).
 
 SLIF8

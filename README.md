@@ -70,7 +70,7 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
 
-The specification's VCE row is not met near Nyquist and beyond full scale at 2.7 V, and converter_overload's operating point fails at slow (figures from `signoff sim` on this tree, pending). Two recorded fixes are not in the cells ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): the first kept 1.428 V and broke other operating points, and the second (a VCAS limiter, Nx=4 folder tails and overrange bleeders) kept 1.462 V at every corner and both temperature ends but, in its whole CI run (commit bb37225), took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt.
+The specification's VCE row is not met near Nyquist and beyond full scale at 2.7 V, and converter_overload's operating point fails at slow (figures from `signoff sim` on this tree, pending). Two recorded fixes are not in the cells ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): the first kept 1.428 V and broke other operating points, and the second (a VCAS limiter, Nx=4 folder tails and overrange bleeders) kept 1.462 V at every corner and both temperature ends but, in its whole CI run (commit bb37225), took powerup's VCE to 1.598 V at slow on the limiter's own VBH sink and lost bias_loop's operating point at tt.
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 

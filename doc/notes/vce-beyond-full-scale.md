@@ -72,12 +72,12 @@ The whole `.ci/run` of commit bb37225 (clean clone, 6,366 s of wall time, 626.8 
 
 | row | attempt 2 | commit f222863's cells |
 | --- | --- | --- |
-| vce_powerup, highest npn VCE at power-up and power-down (powerup) | 1.598 V at slow, over 1.5 V (1.40 V at the other corners); the bench prints no device | 1.46 V at slow |
+| vce_powerup, highest npn VCE at power-up and power-down (powerup) | 1.598 V at slow, over 1.5 V (1.40 V at the other corners), on the limiter's own shift sink xbias.xqcs (csc to ecs), 2.4 us into the run | 1.46 V at slow |
 | bias_stability (bias_loop) | no value at tt: the AC run's operating point failed by every stepping method, ngspice naming xbias.xqr1d | 76.8 deg at tt |
 
 Every other row held: converter_overload's seven rows met with the figures above, converter_sine gave 6.001, 5.700 and 5.772 bits at tt, slow and fast (36.5 to 37.9 dB, 49.0 mW at tt), converter_ramp no missing code, frontend_dc's 20 samples at tt 0.480 LSB of DNL at worst (sample 13) and 0.599 LSB of INL (sample 6, 0.001 LSB under the limit, the next 0.536), gain_offset 0.80 mV sigma over its 30 samples, and the planted faults were caught. The limiter and the bleeders add devices to the bias and coarse cells, so they move every sample's fixed-seed mismatch draws: those tt figures are of the new draws, and the long records at slow and fast were not run on them (one start at nice 19 beside the CI runs was stopped after 4 of the slow set's 21 runs had ended without their sweeps; the likeliest cause is the bench's time limit, which counts wall time).
 
-The power-up peak was not traced in the time left. The powerup deck ramps AVDD with IREF and REFT, so the limiter, whose pair compares AVDD - 1.0 V with REFT and pulls on VCAS, is the first suspect: while REFT is still low its pair can take VCAS down and leave AVDD-hung nodes above off devices. The next attempt needs powerup's device list read at slow, a limiter that cannot act before REFT is up, and the bias loop's operating point at tt, and then the long records at slow and fast on the moved draws.
+The power-up peak is the limiter's own device: a copy of CI's powerup deck at slow that prints every pair's figure puts the 1.598 V on xbias.xqcs, the VBH sink that sets the pair's 1.0 V shift, at 2.4 us (the early window), and again at 10.4 and 21.0 us (1.596 V); the next highest are the reference's input devices at 1.460 V. While VBH is low the sink is off and its collector, 13k from AVDD, rises with AVDD, where in the same run every other npn stays at 1.460 V at most. The next attempt needs a shift that no off npn carries (a resistor divider, or the sink's collector held under AVDD), the bias loop's operating point at tt, and then the long records at slow and fast on the moved draws.
 
 ## Attempt 1: a VCAS limiter, folder tail cascodes and overrange bleeders
 
