@@ -79,6 +79,10 @@ Every other row held: converter_overload's seven rows met with the figures above
 
 The power-up peak is the limiter's own device: a copy of CI's powerup deck at slow that prints every pair's figure puts the 1.598 V on xbias.xqcs, the VBH sink that sets the pair's 1.0 V shift, at 2.4 us (the early window), and again at 10.4 and 21.0 us (1.596 V); the next highest are the reference's input devices at 1.460 V. While VBH is low the sink is off and its collector, 13k from AVDD, rises with AVDD, where in the same run every other npn stays at 1.460 V at most. The next attempt needs a shift that no off npn carries (a resistor divider, or the sink's collector held under AVDD), the bias loop's operating point at tt, and then the long records at slow and fast on the moved draws.
 
+### A lead for the next attempt (hand runs, not an attempt)
+
+Copies of CI's decks of commit bb37225 were run by hand with the limiter's shift made by a divider in place of the npn sink: AVDD to csa 16k (rppd w=1u l=61.5u) and csa to VSS 26k (l=100u), so that csa is 0.62 of AVDD, and xrcsc, xqcs and xrcse removed. With it bias_loop's operating point converges at tt (77.8 deg, and 80.2 and 75.4 deg at slow and fast), and powerup keeps 1.364, 1.460 and 1.397 V at tt, slow and fast, as without the limiter (1.460 V at slow). The divider's comparison is softer, though: a DC sweep of the bias cell alone takes 4 to 13 mV off VCAS at 2.3 V (13 mV at fast and 85 C, 11 mV at slow and 85 C), where the npn shift took at most 2 mV and the input-headroom target at 2.3 V and 85 C has 12 mV of margin, and VCAS is 2.353 to 2.363 V at 2.7 V. converter_overload keeps 1.459, 1.462 and 1.437 V at fast and 1.410, 1.358 and 1.348 V at fast and -20 C with the divider (the bench's step), against 1.459, 1.461 and 1.436 V and 1.401, 1.358 and 1.348 V with the npn shift. So the shift wants a slope of one with AVDD and no off npn, for example a MOS sink, and these runs do not show that the operating points of the other decks hold with it.
+
 ## Attempt 1: a VCAS limiter, folder tail cascodes and overrange bleeders
 
 This attempt held every npn at 1.43 V at most in these inputs, but it broke operating points elsewhere (below), so it was not landed.
