@@ -201,4 +201,4 @@ The table gives each bench's CPU minutes at each corner in the whole `.ci/run` o
 
 205.4 CPU minutes sampled in all
 
-The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. converter_overload, added since, has had no whole CI run on the landed cells; the run of attempt 2's cells (commit bb37225, on an 8-core 2.0 GHz machine that is about as fast as the budget's) took 6,366 s and 626.8 CPU minutes, over the 85 minutes and 490 CPU minutes (doc/notes/ci-history.md). Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. converter_overload, added since, ran in the landing CI of commit eac5915, which passed in 5,943 s by the issue tracker's record (its per-run CPU figures are not on this machine); the run of attempt 2's cells (commit bb37225, on an 8-core 2.0 GHz machine that is about as fast as the budget's) took 6,366 s and 626.8 CPU minutes, over the 85 minutes and 490 CPU minutes (doc/notes/ci-history.md). Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).
