@@ -29,7 +29,7 @@ Attempt 1 (below) showed which change removes each peak, and lost operating poin
 | change | cell | what it does |
 | --- | --- | --- |
 | VCAS limiter: the NMOS pair of attempt 1, with its tail a 4k rppd resistor to VSS in place of the npn sink on VBL | bias | every node of the limiter has a DC path at the operating point's zero start. DC sweep of the bias cell alone: VCAS within 2 mV of the divider at 2.3 V at every corner and both temperature ends, 2.325 to 2.355 V at 2.7 V, 28 mV under the divider at 2.5 V (tt) |
-| folder tail units Nx=4 in place of Nx=1, the rsil from 448 to 490 um | folder | the four times larger emitter puts each tail's emitter 38 mV higher at 27 C and 45 mV at 85 C at the same current (a single unit's DC run at 1.2 V of base), which takes as much off the tails' VCE. The tail current stays within 0.7 % of the Nx=1 tail's at -20, 27 and 85 C, so its temperature law holds |
+| folder tail units Nx=4 in place of Nx=1, the rsil from 448 to 490 um | folder | the four times larger emitter puts each tail's emitter 38 mV higher at 27 C and 45 mV at 85 C at the same current (a single unit's DC run at 1.2 V of base), which takes as much off the tails' VCE. In the same run the tail current stays within 1.0 % of the Nx=1 tail's at -20, 27 and 85 C (1.0, 0.6 and 0.3 %), so its temperature law holds |
 | 15 uA rhigh bleeders on both collector nodes of the two overrange quads, as in attempt 1 | coarse | their cascodes never stop, so their outputs do not rise |
 
 `signoff sim signoff/slif.toml converter_overload` on commit 195afbe (extracted core, the other cells as schematics, every corner and both temperature ends) gave:
