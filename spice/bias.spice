@@ -7,7 +7,8 @@
 * 3.5k sinks 100 uA. It serves every sink under an AVDD-hung node.
 * VBL: 0.12 V on the emitter resistor (Nx=1 over 1.2k sinks 100 uA), for the gain-stage
 * tails, whose emitters follow the input and leave only 0.5 V at 2.3 V and -20 C.
-* VCAS: cascode base line at REFT + 0.804 x (AVDD - REFT), 2.32 V at 2.5 V.
+* VCAS: cascode base line at REFT + 0.804 x (AVDD - REFT) up to about 2.4 V of AVDD, 2.16 V at
+* 2.3 V, and held lower above it by the limiter below the divider.
 * VBHSENSE and VBLSENSE are the reference bases, tied to VBH and VBL at the top level.
 * They are ports so that a testbench can break each loop for its loop gain.
 .subckt bias IREF REFT VBH VBHSENSE VBL VBLSENSE VCAS AVDD VSS
@@ -69,6 +70,32 @@ xrf2b VBL VSS VSS rppd w=1u l=76.7u
 * which carried AVDD whenever VBH was low (1.78 V at 2.3 V with the ladder sinks saturated).
 xrcas AVDD VCAS VSS rppd w=2u l=10.49u
 xrcasb VCAS REFT VSS rppd w=2u l=43.88u
+
+* VCAS limiter
+* Above about 2.4 V of AVDD an NMOS pair takes up to about 0.2 mA out of VCAS, whose divider
+* has 1.13k, so VCAS rises by less than half of an AVDD step there. The inputs' collector nodes
+* float up to VCAS whenever both of their units are off, and at 2.7 V the divider alone took an
+* off unit to 1.53 V when the input reached the bottom tap (doc/notes/vce-beyond-full-scale.md).
+* The pair compares AVDD less 1.0 V with REFT. 9.75k at a 100 uA sink sets the 1.0 V, so the
+* knee follows REFT and IREF x rppd, and the matched gates cancel. MOS, because an npn pair's
+* off device sat a Vbe under REFT with VCAS above it, 1.52 V at 2.3 V and -20 C.
+xrcs AVDD csa VSS rppd w=1u l=37.5u
+* The shift's sink is an NMOS mirror fed from the VBL reference's PMOS mirror, 100 uA as there.
+* An npn sink on VBH was off during power-up with its collector 13k from AVDD, and reached
+* 1.60 V at 2.3 V and -20 C. With VBH low here pg follows AVDD, the sink is off and csa sits
+* at AVDD, so the pair holds VCAS down and no npn carries the supply. The shift rises from
+* 1.00 to 1.02 V from 2.3 to 2.7 V with the mirrors' output conductance (0.98 to 1.04 V over
+* the corners and temperature ends).
+xpm2 pn pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmnd pn pn VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmns csa pn VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* Sixteen 5 um fingers a device, laid out as the mirror above, so that the pair is off within
+* 2 mV of VCAS at 2.3 V.
+xmc1 VCAS csa tcl VSS sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xmc2 REFT REFT tcl VSS sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* 4k tail to VSS, 0.15 to 0.25 mA: a resistor, so that the pair's sources have a DC path at
+* the operating point's zero start, and no npn at all in the limiter.
+xrct tcl VSS VSS rppd w=2u l=30.8u
 
 * bias line decoupling
 * MIM capacitors hold the lines against the kick of 19 comparator tails switching at every

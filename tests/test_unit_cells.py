@@ -18,7 +18,7 @@ def test_coarse8_units_take_slif_quads_in_units():
 
 
 def test_every_unit_file_defines_the_subcircuits_it_instantiates():
-    kit = {"npn13g2", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+    kit = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
     for cell in unit_cells.CELLS:
         lines = unit_cells.units(cell).splitlines()
         defined = {name.lower() for name in unit_cells.subcircuits("\n".join(lines))}

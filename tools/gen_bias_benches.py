@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches of SLIF and SLIF8."""
 from pathlib import Path
 
-from gen_converter_benches import (SLIF, SLIF8, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy,
+from gen_converter_benches import (SLIF, SLIF8, bias_levels, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy,
                                    vce_device_lines, write)
 from npn_pairs import unique_devices, unique_pairs
 
@@ -188,6 +188,7 @@ def clock_stopped(converter=SLIF):
         "* With the cascoded receiver it failed again at fast, and converged once the clock buffer",
         "* also started at its levels for the first state, CLKP low and CLKN high.",
         clock_held_levels(converter=converter),
+        *bias_levels(converter=converter),
         "",
         "* With the default trtol the step doubled from 4 to 34 ps through the instant after a move",
         "* at which every master regenerates at once, and at fast Newton then failed from a point",

@@ -184,6 +184,29 @@ def tap_levels(scope="xslif.", converter=SLIF):
                                   for tap in range(1, converter.taps + 1))
 
 
+def bias_levels(scope="xslif.", converter=SLIF):
+    """Comment and .nodeset lines with SLIF's bias cell at its levels, none for SLIF8's.
+
+    The levels are the bias cell's own operating point at tt and 2.5 V, to within 0.15 V at
+    slow and fast: IREF's two Vbe, the VBH and VBL lines, VCAS near REFT + 0.66 V, the
+    limiter's shift 1.0 V under AVDD and its mirrors' gates.
+    """
+    if converter != SLIF:
+        return []
+    levels = {
+        "iref": "1.91", f"{scope}xbias.cr1": "1.13", f"{scope}vbh": "1.14", f"{scope}vbl": "0.91",
+        f"{scope}vcas": "{reft + 0.66}", f"{scope}xbias.csa": "{vdd - 1.0}", f"{scope}xbias.pn": "0.93",
+        f"{scope}xbias.tcl": "0.67", f"{scope}xbias.pg": "{vdd - 1.22}", f"{scope}xbias.irl": "1.68",
+        f"{scope}xbias.cr2": "0.89",
+    }
+    return [
+        "* With the VCAS limiter's NMOS mirror the operating point at tt failed by every stepping",
+        "* method, ngspice naming the VBH reference's diode xbias.xqr1d, and converged once the",
+        "* bias cell also started at its levels (doc/notes/vce-beyond-full-scale.md).",
+        ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels.items()),
+    ]
+
+
 def clock_held_levels(scope="xslif.", converter=SLIF):
     """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
 
@@ -234,9 +257,17 @@ def vce_device_lines(converter, devices):
     return highest_device_lines(devices) if converter.names_vce_device else []
 
 
-def control(stop, record, converter=SLIF, windows=None):
+def control(stop, record, converter=SLIF, windows=None, shunt=False, trtol=None):
     """The deck's analysis and measures, with the highest VCE over the whole run, or in each
-    of windows (figure, start, stop, what) with its device named."""
+    of windows (figure, start, stop, what) with its device named; shunt puts 10 Gohm on every
+    node for the operating point's sake, and trtol, where given, replaces the 1 that ngspice
+    sets with d_cosim."""
+    option = ".option klu itl4=100 method=gear" + ("" if trtol is None else f" trtol={trtol}")
+    step_note = [] if trtol is None else [
+        "* trtol = 0.5: with the 1 that ngspice sets with d_cosim this deck read the highest VCE up",
+        "* to 1.4 mV low at fast and one sampled code off at two points, and from 0.5 to 0.25 every",
+        "* figure moved by 0.5 mV or less with the same codes (doc/notes/vce-beyond-full-scale.md).",
+    ]
     found = unique_devices(converter.top, "xslif", converter.ports)
     pairs = [pair for pair, _ in found]
     bits = " ".join(f"v(d{bit})" for bit in range(converter.bits))
@@ -257,10 +288,19 @@ def control(stop, record, converter=SLIF, windows=None):
         "* alone, and converged once the clock buffer also started at its held levels. At t = 0",
         "* CLKP is low, as in frontend_dc.",
         clock_held_levels(converter=converter),
+        *bias_levels(converter=converter),
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
-        ".option klu itl4=100 method=gear",
+        *step_note,
+        *([
+            "* A 10 Gohm shunt on every node, as in frontend_dc: with the VCAS limiter, the Nx=4 folder",
+            "* tails and the overrange bleeders every stepping method failed at fast, and with the",
+            "* shunt it converges (doc/notes/vce-beyond-full-scale.md). It draws at most 0.3 nA a",
+            "* node. The sine benches leave it out, because it also holds down the collector nodes",
+            "* that float while both of their units are off, and so the first edge's VCE peak.",
+            option + " rshunt=1e10",
+        ] if shunt else [option]),
         "",
         "* step pacer",
         "* The clock driver's VCE peaks 40 ps into every clock edge for about 10 ps, and steps of",
@@ -329,7 +369,7 @@ def ramp():
     ]
     # 5 cycles before the ramp, 135 samples along it, 3 of latency and 1 spare
     stop = "720n"
-    return sources(stimulus) + control(stop, "codes.dat")
+    return sources(stimulus) + control(stop, "codes.dat", shunt=True)
 
 
 # The overload sine: 4 cycles of a full-scale sine near Nyquist, 63 cycles in 128 samples, its
@@ -386,7 +426,7 @@ def overload_input(time):
 
 def overload():
     windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in OVERLOAD_WINDOWS]
-    return sources(overload_stimulus()) + control(seconds(T_STOP), "codes.dat", windows=windows)
+    return sources(overload_stimulus()) + control(seconds(T_STOP), "codes.dat", windows=windows, trtol=0.5)
 
 
 def vce_window_lines(pairs, devices, windows):
