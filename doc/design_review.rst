@@ -270,13 +270,13 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R55
      - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
      - major
-     - Fixed. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed.
+     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md).
      - clock_stopped at every corner and both ends of the temperature range; frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
    * - R65
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.
      - blocker
-     - Open after two recorded attempts. Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). Attempt 1 (a VCAS limiter above 2.4 V, a cascode on REFT above every folder tail, 15 uA bleeders in the overrange quads) held every npn at 1.428 V at most at every corner and both temperature ends in hand runs of converter_overload, but the folder cascodes broke the operating point of converter_sine at tt and, with a 200k path and a 10 Gohm shunt added, of frontend_dc's mismatch sample 1, so the landed cells are still those of commit f222863 and the rows stand in signoff/pending. Attempt 2 kept the limiter (with a resistor for its tail) and the bleeders, and put the folder tails on Nx=4 units, which lifts their emitters by 38 to 45 mV and adds no node; converter_overload then kept every npn at 1.462 V at most at every corner and both temperature ends, but the whole CI run of commit bb37225 took powerup's VCE to 1.598 V at slow on the limiter's own VBH sink and lost bias_loop's operating point at tt, so it was taken out too.
-     - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows at both ends of the temperature range, and overrange_sine (converter_overload).
+     - Fixed by the third recorded attempt (commit d3c6d78). Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). An NMOS pair limits VCAS above about 2.4 V of AVDD (2.34 to 2.37 V at 2.7 V, within 2 mV of the divider at 2.3 V), comparing AVDD less a 1.0 V shift, made by 9.75k over an NMOS mirror sink, with REFT; the folder tails are Nx=4 units, whose emitters sit 38 to 45 mV higher at the same current; and 15 uA rhigh bleeders keep the overrange quads' cascodes on. In hand runs of converter_overload on these cells every npn stays at 1.462 V at most at every corner and both temperature ends. Attempt 1 (folder tail cascodes) broke other decks' operating points, and attempt 2 (the same limiter with an npn shift sink on VBH) took powerup to 1.598 V at slow on that sink, which is off during power-up, and lost bias_loop's operating point at tt; neither was landed.
+     - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows at both ends of the temperature range, and overrange_sine (converter_overload); vce_powerup (powerup) and bias_stability (bias_loop), which the second attempt broke; input_headroom (stage_headroom) at 2.3 V.
 
 SLIF8
 -----

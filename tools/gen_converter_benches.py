@@ -200,9 +200,10 @@ def bias_levels(scope="xslif.", converter=SLIF):
         f"{scope}xbias.cr2": "0.89",
     }
     return [
-        "* With the VCAS limiter's NMOS mirror the operating point at tt failed by every stepping",
-        "* method, ngspice naming the VBH reference's diode xbias.xqr1d, and converged once the",
-        "* bias cell also started at its levels (doc/notes/vce-beyond-full-scale.md).",
+        "* With the VCAS limiter's NMOS mirror converter_overload's operating point at tt failed by",
+        "* every stepping method, ngspice naming the VBH reference's diode xbias.xqr1d, and converged",
+        "* once the bias cell also started at its levels. SLIF's converter decks and clock_stopped",
+        "* all start there (doc/notes/vce-beyond-full-scale.md).",
         ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels.items()),
     ]
 

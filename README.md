@@ -23,11 +23,11 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.37 V | no figure | 1.504 V, missed |
-| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.24 V | no figure | 1.509 V, missed |
-| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.23 V | no figure | 1.473 V |
-| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.39 V | 1.15 V (85 C) | 1.534 V (-20 C), missed |
-| D or OVR wrong beyond +/-450 mV, OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | | 0 |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.460 V |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.20 V | 1.32 V | 1.462 V |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.21 V | 1.32 V | 1.436 V |
+| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.365 V (-20 C) | 1.14 V (85 C) | 1.420 V (-20 C) |
+| D or OVR wrong beyond +/-450 mV, OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
 | SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
@@ -70,11 +70,11 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
 
-The specification's VCE row is not met near Nyquist and beyond full scale at 2.7 V, and converter_overload's operating point fails at slow (figures from `signoff sim` on this tree, pending). Two recorded fixes are not in the cells ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): the first kept 1.428 V and broke other operating points, and the second (a VCAS limiter, Nx=4 folder tails and overrange bleeders) kept 1.462 V at every corner and both temperature ends but, in its whole CI run (commit bb37225), took powerup's VCE to 1.598 V at slow on the limiter's own VBH sink and lost bias_loop's operating point at tt.
+The converter_overload rows are from hand runs of its deck of commit d3c6d78 at every corner and both temperature ends, in copies of CI's run folders with that commit's cells (extracted core), not from the CI run named above. With them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
-CI's 20 samples at slow and fast (`make mismatch_slow`, `make mismatch_fast`, commit aaf31d6) all converge. At slow each meets the limits (INL 0.501, DNL 0.418 LSB at worst); at fast 8 exceed 0.6 LSB of INL (worst 0.699) and 2 exceed 0.5 LSB of DNL (worst 0.603) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
+CI's 20 samples at slow and fast (the commands of `make mismatch_slow` and `make mismatch_fast` on commit d3c6d78, whose VCE fix moved every draw) miss their long rows: at slow 2 of the 19 samples with figures exceed 0.6 LSB of INL (worst 0.630, DNL 0.493 LSB at worst) and sample 20 lost its operating point, and at fast 8 exceed 0.6 LSB of INL (worst 0.867) and 3 exceed 0.5 LSB of DNL (worst 0.556). On commit aaf31d6's draws the slow set met every limit (INL 0.501 LSB at worst) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 

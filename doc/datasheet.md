@@ -34,7 +34,7 @@ The IREF figures are the operating point of converter_sine at each corner (extra
 
 ## Codes and timing
 
-Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (converter_overload drives the transistors to 1.6 V pp at 26.5625 and 98.4375 MHz, the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V at DC). Note that the specification's VCE limit is not kept at 2.7 V near Nyquist or beyond full scale (see VCE and the input below).
+Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (converter_overload drives the transistors to 1.6 V pp at 26.5625 and 98.4375 MHz, the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V at DC). The specification's VCE limit is kept there too (see VCE and the input below).
 
 | item | value |
 | --- | --- |
@@ -48,9 +48,9 @@ The encoder captures the comparators on the falling edge of DCLK, because they s
 
 ### VCE and the input
 
-A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). Near Nyquist and beyond full scale they do not at 2.7 V: a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge takes an off unit, and the folder and preamp tails above the stage outputs, past 1.5 V (doc/notes/vce-beyond-full-scale.md). converter_overload gives the figures in Performance, from `signoff sim` on this tree's cells rather than the CI run that the table's other figures come from: at 2.7 V the folder tails reach 1.504 V with a full-scale sine at 98.4375 MHz, the overrange comparators' preamp tails 1.509 V at twice full scale, and at -20 C the top overrange quad's LT16 unit 1.534 V, while at slow the bench's operating point fails. Until that is fixed, the largest input shown to keep the limit at every corner is full scale at 26.5625 MHz, and at 2.5 V (tt) every part of converter_overload stays under it.
+A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (hand runs of the deck of commit d3c6d78, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
 
-The input common mode is REFT - 0.1875 V. Moved 50 mV up and down at fast, converter_sine keeps 1.464 V of VCE and gives 5.63 and 5.54 bits against 5.84 (the design review's runs of commit f222863's deck). At 2.3 V the least gain-stage input VCE is 0.392 V at -20 C and 0.361 V at 85 C with the common mode 50 mV up, and 0.478 and 0.445 V with it 50 mV down, against 0.442 and 0.412 V (stage_headroom, extracted core, run by hand with VCAS within 2 mV of the landed one at 2.3 V, doc/notes/vce-beyond-full-scale.md). Keep the common mode between 50 mV below and 10 mV above REFT - 0.1875 V, where the inputs keep the 0.4 V headroom target at 2.3 V.
+The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 10 mV above that level. At 2.3 V the least gain-stage input VCE is 0.432 V at -20 C and 0.402 V at 85 C with the common mode 10 mV up, and 0.478 and 0.446 V with it 50 mV down, against 0.441 and 0.410 V at the nominal level, so the 0.4 V headroom target at 2.3 V and 85 C sets the upper end (stage_headroom's deck of commit d3c6d78 at slow, run by hand). At 2.7 V and 85 C converter_overload keeps every npn at 1.461 V at most with the common mode 50 mV up and 1.458 V with it 50 mV down, with D and OVR right (the same hand runs). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on the same folder and coarse cells with attempt 2's limiter (the note's runs), whose VCAS at 2.7 V lies within 14 mV of this one; 50 mV down therefore costs about 0.13 bit at fast, and the sine was not run 10 mV up.
 
 ## Power-up, power-down and the clock
 
@@ -79,11 +79,11 @@ Every figure in the table is from the whole `.ci/run` of commit 442aef0 on a cle
 | power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
 | total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.37 V | no figure, operating point fails | 1.504 V, missed |
-| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.24 V | no figure | 1.509 V, missed |
-| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.23 V | no figure | 1.473 V |
-| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.39 V (-20 C) | 1.15 V (85 C), no figure at -20 C | 1.534 V (-20 C), missed |
-| D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | no figure | 0 |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.460 V |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.20 V | 1.32 V | 1.462 V |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.21 V | 1.32 V | 1.436 V |
+| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.365 V (-20 C) | 1.14 V (85 C) | 1.420 V (-20 C) |
+| D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
 | SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
@@ -130,7 +130,7 @@ The highest VCE of converter_sine is 1.465 V at fast. On the front end before th
 
 Over CI's 20 mismatch samples the peak INL is 0.48 LSB at worst and the peak DNL 0.42 LSB. The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
 
-The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (`make mismatch_slow`, `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core, commit aaf31d6). At slow every sample meets the specification's limits: peak INL at most 0.501 LSB, peak DNL at most 0.418 LSB, and no OVR error. At fast, where the INL without mismatch is 0.375 LSB, 8 of 20 samples exceed 0.6 LSB of INL (worst 0.699 LSB, mean 0.562 LSB) and 2 exceed 0.5 LSB of DNL (worst 0.603 LSB, at code 1), with no OVR error; every operating point converged at both corners (doc/notes/inl-mismatch-fast.md). Plan for about 0.7 LSB of INL at the hot corner.
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core, commit d3c6d78, whose VCE fix moved every draw). At slow 17 of the 19 samples with figures meet the specification's limits: peak INL 0.630 and 0.600 LSB in samples 17 and 14 and at most 0.516 LSB in the others, peak DNL at most 0.493 LSB, and no OVR error; sample 20 lost its operating point, so it has no figure. At fast, where the INL without mismatch is 0.382 LSB, 8 of 20 samples exceed 0.6 LSB of INL (worst 0.867 LSB, mean 0.578 LSB) and 3 exceed 0.5 LSB of DNL (worst 0.556 LSB), with no OVR error (doc/notes/inl-mismatch-fast.md). Plan for about 0.65 LSB of INL at the cold corner and 0.9 LSB at the hot one.
 
 The total power is the goal's sum of converter_sine's 48.33 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 

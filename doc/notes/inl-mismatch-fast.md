@@ -53,3 +53,23 @@ The landed front end differs from commit e8bb6d3 by the folder tails' series res
 | wall time and CPU of the run | 19.9 minutes, 50.0 CPU minutes | 31.3 minutes, 100.8 CPU minutes |
 
 Every operating point converged at both corners. The slow rows of signoff/long/slif_long.toml are met. At fast the aim of no sample over a limit is not met: the systematic INL at fast is 0.375 LSB, and mismatch adds about 0.19 LSB on average. Sample 17's worst code is code 1, 0.603 LSB wide, so its DNL and INL miss at the edge transition. The same set drawn on commit e8bb6d3 had 5 samples over 0.6 LSB of INL and none over 0.5 LSB of DNL: the two are different draws on circuits that differ by those resistors, so their counts do not compare the circuits. The rows inl_mismatch_fast and dnl_mismatch_fast stand in the pending list with these figures. The same fast run on commit 442aef0, whose frontend_dc also set itl2 = 500 (doc/notes/operating-point-draws.md), gave every one of these figures again.
+
+## The cells of the VCE fix at slow and fast
+
+The VCE fix beyond full scale (doc/notes/vce-beyond-full-scale.md, attempt 3) adds the VCAS limiter to the bias cell and the bleeders to the coarse cell, so CI's fixed seeds draw a new set again. The two targets' own commands were run on commit d3c6d78 side by side with four jobs each (`signoff sim signoff/long/slif_long.toml frontend_dc --corner slow|fast -j 4`, then `tools/mismatch_long.py --frontend-only`, after one `make merged`), extracted core and every cell unit by unit:
+
+| figure | fast, 20 samples | slow, 20 samples |
+| --- | --- | --- |
+| samples with figures | 20 of 20 | 19 of 20 (sample 20 lost its operating point) |
+| peak DNL: mean, sigma, worst | 0.408, 0.081, 0.556 LSB (sample 14) | 0.359, 0.055, 0.493 LSB (sample 16) |
+| samples over 0.5 LSB of DNL | 3 (samples 14, 16 and 15: 0.556, 0.539 and 0.526 LSB) | 0 of 19 |
+| peak INL: mean, sigma, worst | 0.578, 0.101, 0.867 LSB (sample 16) | 0.450, 0.077, 0.630 LSB (sample 17) |
+| samples over 0.6 LSB of INL | 8 (samples 16, 18, 8, 11, 4, 15, 6 and 13: 0.867, 0.687, 0.647, 0.643, 0.632, 0.620, 0.620 and 0.614 LSB) | 2 of 19 (samples 17 and 14: 0.630 and 0.6003 LSB) |
+| D or OVR wrong beyond full scale or in the decoded codes | 0 | 0 of 19 |
+| without mismatch | INL 0.382 LSB, DNL 0.239 LSB | INL 0.365 LSB, DNL 0.219 LSB |
+| wall time and CPU of the run | 36.9 minutes, 108.8 CPU minutes (user time of the command) | 62.9 minutes, 215.4 CPU minutes |
+
+The two ran at once on the 8-core machine, so each run's wall time reads long, and the CPU figures include signoff's own preparation. Sample 20 at slow lost its operating point at the sweep's start: every stepping method failed and the transient operating point stopped with 'timestep too small', ngspice naming the VBH reference's diode xbias.xqr1d, as the converter decks' operating point at tt did before they were given the bias cell's levels as a starting guess. A copy of sample 20's deck with that starting guess added (the bias cell's levels at tt) failed the same way after 5.2 minutes, so the guess that serves the converter decks does not serve this draw, and frontend_dc was left without it.
+
+The slow rows, met on commit aaf31d6's draws (peak INL 0.501 LSB), are missed on this set: two samples lie over 0.6 LSB of INL, and sample 20 gives no figure. On the new set the slow INL's mean is 0.450 LSB with a sigma of 0.077 LSB, so the worst of 20 samples is expected near 0.59 LSB (mean plus 1.87 sigma), only 0.01 LSB inside the limit, where aaf31d6's set spread less (mean 0.437, sigma 0.041 LSB). The slow INL has little margin on either set. At fast the counts are those of aaf31d6's set (8 over the INL limit, 3 against 2 over the DNL limit), with a worse worst sample (0.867 against 0.699 LSB). Both stay in signoff/pending with these figures.
+

@@ -10,7 +10,7 @@ converter_overload now drives these inputs in one short transient: four cycles o
 | twice full scale near Nyquist | 1.509 V, xcmphi.xqp3 (preamp tail) | 1.375 V |
 | twice full scale at 26.5625 MHz | 1.473 V, xcmplo.xqp3 | 1.401 V |
 
-`signoff sim signoff/slif.toml converter_overload` on the same cells at every corner and temperature end gave the same figures at fast and 1.369, 1.237 and 1.231 V at tt (1.392 V at tt and -20 C, 1.153 V at slow and 85 C), and at slow (2.3 V, -20 C) the deck's transient operating point failed after every stepping method, so slow has no figure. The same deck with rshunt=1e10 converged at slow in a copy of that run folder, operating point only. D and OVR were right wherever judged. These are the figures of signoff/pending, because the cells are still commit f222863's (the two attempts below were not landed).
+`signoff sim signoff/slif.toml converter_overload` on the same cells at every corner and temperature end gave the same figures at fast and 1.369, 1.237 and 1.231 V at tt (1.392 V at tt and -20 C, 1.153 V at slow and 85 C), and at slow (2.3 V, -20 C) the deck's transient operating point failed after every stepping method, so slow has no figure. The same deck with rshunt=1e10 converged at slow in a copy of that run folder, operating point only. D and OVR were right wherever judged. These were the figures of signoff/pending until attempt 3 (below) was landed; attempts 1 and 2 were not.
 
 ## Cause
 
@@ -21,6 +21,66 @@ In each quad one collector node carries the VINP unit of pair a and the tap unit
 - The overrange quads do the same to their own outputs (0.09 V), and the overrange comparators' preamp tails, one Vbe under those outputs, reach 1.51 V.
 
 VCAS moves all the floated nodes, because it is 0.804 of AVDD - REFT above REFT (2.49 V at 2.7 V). Lowering it removed the first effect and left the second and third unchanged (the separation runs below). The folder tails and the preamp tails are AVDD-hung nodes one Vbe down to a VBH sink, so they need their own fixes.
+
+## Attempt 3: the limiter's shift through an NMOS mirror (landed)
+
+Attempt 3 is attempt 2 with the one device that broke its CI run replaced. The limiter's 1.0 V shift under AVDD is now 9.75k (rppd w=1u l=37.5u) over an NMOS mirror sink, xmns, whose diode xmnd takes 100 uA from a third output of the VBL reference's PMOS mirror (xpm2 on pg), so the limiter holds no npn. While VBH is low, pg follows AVDD, the mirror carries nothing and csa sits at AVDD, so the pair takes VCAS down and no device carries the supply. The Nx=4 folder tails and the overrange bleeders are attempt 2's. Landed in commit d3c6d78 with three bench changes:
+
+- converter_sine, converter_ramp, converter_overload and clock_stopped start the operating point with the bias cell at its levels (a .nodeset of IREF, cr1, VBH, VBL, VCAS and the limiter's nodes, the bias cell's own operating point at tt and 2.5 V). converter_overload's operating point at tt failed by every stepping method without it, ngspice naming xbias.xqr1d, and converged with it.
+- converter_overload runs with trtol = 0.5 (Step control of attempt 2, below).
+- converter_ramp keeps attempt 2's 10 Gohm shunt: an operating-point-only copy of its deck at fast without the shunt failed with the bias levels too (xbias.xqr1d), while tt and slow converged without it.
+
+A DC sweep of AVDD on the bias cell alone (the cascodes' base current as an 8 uA load, every corner and both temperature ends) gives:
+
+| point | VCAS under the divider at 2.3 V | VCAS at 2.5 V | VCAS at 2.7 V | shift at 2.3 and 2.7 V |
+| --- | --- | --- | --- | --- |
+| tt, 27 C | 0 mV | 2.298 V | 2.355 V | 1.000, 1.024 V |
+| slow, -20 C | 1 mV | 2.309 V | 2.369 V | 1.012, 1.038 V |
+| slow, 85 C | 2 mV | 2.285 V | 2.346 V | 0.979, 1.001 V |
+| fast, 85 C | 1 mV | 2.282 V | 2.339 V | 0.984, 1.006 V |
+| fast, -20 C | 0 mV (1 mV over) | 2.307 V | 2.363 V | 1.018, 1.044 V |
+
+The mirrors' output conductance lets the shift grow by 24 to 26 mV from 2.3 to 2.7 V, so VCAS at 2.7 V is 4 to 14 mV higher than with attempt 2's npn shift (2.325 to 2.355 V). 38.5 um (10k) kept VCAS 2.354 to 2.386 V at 2.7 V and was shortened to 37.5 um, which still takes at most 2 mV off at 2.3 V, as the npn shift did.
+
+### Hand runs on attempt 3's cells
+
+Copies of the run folders of the CI run of commit bb37225 (extracted core, the other cells as schematics) with attempt 3's bias cell in place of attempt 2's and the decks of commit d3c6d78, run by hand with one thread each:
+
+| deck | tt | slow | fast |
+| --- | --- | --- | --- |
+| bias_loop, least phase margin (the deck is the same in bb37225 and d3c6d78) | 77.9 deg | 80.3 deg | 75.5 deg |
+| powerup, highest VCE (bb37225's deck, whose one measure line for attempt 2's npn sink found no node) | 1.364 V | 1.460 V | 1.397 V |
+| stage_headroom, least gain-stage input VCE at 2.3 V | | 0.441 V (-20 C), 0.410 V (85 C) | |
+| converter_sine, operating point only | converges | converges | converges |
+| converter_ramp, operating point only | converges (without the shunt too) | converges (without the shunt too) | converges with the shunt only |
+| clock_stopped, operating point only, -20 and 85 C | converges at all three | converges at both | converges at both |
+
+Commit f222863's cells gave 0.442 and 0.412 V in stage_headroom at 2.3 V, so the limiter takes 1 to 2 mV off the input headroom there, and the target's 0.4 V keeps 10 mV of margin.
+
+converter_overload (codes from the deck's own d_cosim encoder, trtol = 0.5):
+
+| point | full scale near Nyquist | twice full scale near Nyquist | twice full scale at 26.5625 MHz | OVR or D wrong |
+| --- | --- | --- | --- | --- |
+| tt (2.5 V, 27 C) | 1.330 V, G15's LT15 unit (xcore.xqb2_15_0) | 1.201 V, xfd.xqt3_1 | 1.206 V, xcoarse.xqhi.xqb1_1 | 0 of 8 |
+| tt, -20 C | 1.365 V, xcore.xqb2_15_0 | 1.337 V, xcmp5.xqp1_1 | 1.328 V, xcmp1.xqp2_1 | 0 of 8 |
+| tt, 85 C | 1.270 V, xcore.xqb2_15_0 | 1.271 V, xfd.xqt3_1 | 1.226 V, xfa.xqt0_1 | 0 of 8 |
+| slow (2.3 V, -20 C) | 1.323 V, xcmp13.xqp2_1 | 1.322 V, xcmp5.xqp1_1 | 1.321 V, xcmp9.xqp2_1 | 0 of 8 |
+| slow, 85 C | 1.136 V, xcore.xqb2_15_0 | 1.112 V, xcmpw.xqp1_1 | 1.114 V, xcore.xqtb15 | 0 of 8 |
+| fast (2.7 V, 85 C) | 1.460 V, the folder pair-3 tail xfc.xqt3_1 | 1.462 V, xfd.xqt3_1 | 1.436 V, the VBL follower xbias.xqf2 | 0 of 8 |
+| fast, -20 C | 1.420 V, xcore.xqb2_15_0 | 1.358 V, xcmp5.xqp1_1 | 1.348 V, xcmp12.xqp1_1 | 0 of 8 |
+
+The highest figure is 1.462 V, on a folder pair-3 tail at 2.7 V and 85 C, 8 mV under the 1.47 V aim and 38 mV under the specification's 1.5 V. At fast and -20 C G15's LT15 unit reads 19 mV more than with attempt 2 (1.401 V), because VCAS there is 2.363 V against about 2.35 V. The same fast deck with the input common mode 50 mV up gave 1.451, 1.461 and 1.435 V, and 50 mV down 1.450, 1.458 and 1.435 V, with 0 of 8 wrong in both.
+
+### Step control of attempt 3
+
+converter_overload's own step is trtol = 0.5. The fast and the fast and -20 C decks above were run again with trtol = 0.25 (copies of the same folders, by hand):
+
+| point | trtol = 0.5 (the deck) | trtol = 0.25 |
+| --- | --- | --- |
+| fast | 1.4600, 1.4619, 1.4355 V | 1.4603, 1.4621, 1.4356 V |
+| fast, -20 C | 1.4197, 1.3579, 1.3483 V | 1.4197, 1.3580, 1.3483 V |
+
+Every figure moves by 0.3 mV or less and the 17 codes are the same, so the deck's figures are converged in time step. The 0.25 runs took 354 and 405 s.
 
 ## Attempt 2: a VCAS limiter, Nx=4 folder tails and overrange bleeders (recorded, not landed)
 
