@@ -70,7 +70,7 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
 
-The converter_overload rows are from hand runs of its deck of commit d3c6d78 at every corner and both temperature ends, in copies of CI's run folders with that commit's cells (extracted core), not from the CI run named above. With them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
+The converter_overload rows are from the whole `.ci/run` of commit a8264c2 (Run time), not from the CI run named above, and the hand runs of its deck on commit d3c6d78 gave the same figures (extracted core). With them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
@@ -156,49 +156,51 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 512ef41 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.45 GHz processor and nothing else running. The three configurations ran side by side, SLIF8's on the two cores that SLIF's six converter runs leave (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit a8264c2 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor. The three configurations ran side by side, SLIF8's on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.4 | 3.9 | 2.4 | 46.7 in 20 | 55.4 |
-| slif | converter_sine | 13.3 | 14.1 | 13.2 |  | 40.6 |
-| slif | converter_ramp | 13.4 | 13.7 | 13.2 |  | 40.3 |
-| slif8 | stage8_headroom | 10.2 | 3.5 | 0.8 | 1.3 in 1 | 15.8 |
-| slif | clock_stopped | 1.3 | 0.8 | 2.1 | 10.5 in 6 | 14.7 |
-| slif8 | frontend8_dc | 2.1 | 5.4 | 3.2 |  | 10.7 |
-| slif8 | converter8_short | 10.4 |  |  |  | 10.4 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.7 in 15 | 9.7 |
-| slif | gain_offset |  |  |  | 8.6 in 30 | 8.6 |
-| slif | model | 1.9 | 2.0 | 2.2 |  | 6.1 |
-| slif | powerup | 2.0 | 1.9 | 1.9 |  | 5.8 |
-| slif8 | comparator8 | 1.4 | 1.3 | 1.8 |  | 4.5 |
-| slif | clock_buffer | 0.4 | 0.4 | 0.6 | 2.9 in 6 | 4.3 |
-| slif | frontend_noise | 1.0 | 0.8 | 2.3 |  | 4.1 |
-| slif8 | powerup8 | 3.9 |  |  |  | 3.9 |
-| slif, fault ring_segment_length | model | 1.3 | 1.0 | 1.3 |  | 3.6 |
-| slif | bias_loop | 1.0 | 0.8 | 1.7 |  | 3.5 |
-| slif8 | bias8_loop | 3.2 |  |  |  | 3.2 |
-| slif8 | comparator8_offset |  |  |  | 2.6 in 30 | 2.6 |
-| input_core | input_core_dc | 0.7 | 0.7 | 0.7 |  | 2.1 |
-| slif | stage_headroom | 0.1 | 0.3 | 0.1 | 1.4 in 6 | 1.9 |
-| slif8 | clock8_stopped | 1.9 |  |  |  | 1.9 |
-| slif | frontend_ac | 0.6 | 0.4 | 0.9 |  | 1.9 |
-| slif | ring_delay | 0.4 | 0.5 | 0.9 |  | 1.8 |
-| slif | comparator | 0.4 | 0.4 | 0.5 |  | 1.3 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.4 | 0.4 | 0.4 |  | 1.2 |
-| slif8 | frontend8_ac | 0.4 | 0.3 | 0.4 |  | 1.1 |
-| slif8 | ladder8_dynamic | 0.3 | 0.3 | 0.3 |  | 0.9 |
-| slif | folder_knee | 0.2 | 0.3 | 0.1 |  | 0.6 |
-| slif8 | combiner8_dc | 0.1 | 0.2 | 0.1 |  | 0.4 |
-| slif | ladder_dynamic | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif, fault encoder_bubble_term | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif | frontend_dc | 4.6 | 6.4 | 4.9 | 89.7 in 20 | 105.6 |
+| slif | converter_sine | 24.3 | 25.5 | 23.6 |  | 73.4 |
+| slif | converter_ramp | 24.2 | 24.5 | 23.6 |  | 72.3 |
+| slif | converter_overload | 6.0 | 6.6 | 5.8 | 35.4 in 6 | 53.8 |
+| slif8 | stage8_headroom | 19.7 | 5.6 | 1.5 | 2.8 in 1 | 29.6 |
+| slif | clock_stopped | 3.5 | 3.2 | 2.9 | 18.9 in 6 | 28.5 |
+| slif8 | frontend8_dc | 4.2 | 13.8 | 6.1 |  | 24.1 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 21.8 in 16 | 21.8 |
+| slif8 | converter8_short | 20.0 |  |  |  | 20.0 |
+| slif | gain_offset |  |  |  | 20.0 in 30 | 20.0 |
+| slif | powerup | 3.4 | 3.3 | 3.4 |  | 10.1 |
+| slif | model | 3.5 | 3.3 | 3.2 |  | 10.0 |
+| slif | clock_buffer | 1.1 | 1.0 | 1.4 | 6.5 in 6 | 10.0 |
+| slif, fault ring_segment_length | model | 2.6 | 2.7 | 2.7 |  | 8.0 |
+| slif8 | comparator8 | 2.4 | 2.4 | 2.9 |  | 7.7 |
+| slif8 | bias8_loop | 7.3 |  |  |  | 7.3 |
+| slif | frontend_noise | 2.6 | 1.6 | 2.9 |  | 7.1 |
+| slif8 | powerup8 | 6.8 |  |  |  | 6.8 |
+| slif | bias_loop | 1.8 | 1.7 | 3.0 |  | 6.5 |
+| slif | stage_headroom | 0.4 | 0.8 | 0.4 | 3.6 in 6 | 5.2 |
+| slif | ring_delay | 1.3 | 1.0 | 2.6 |  | 4.9 |
+| input_core | input_core_dc | 1.3 | 1.5 | 1.4 |  | 4.2 |
+| slif | frontend_ac | 1.3 | 0.9 | 1.9 |  | 4.1 |
+| slif8 | comparator8_offset |  |  |  | 4.1 in 30 | 4.1 |
+| slif8 | clock8_stopped | 3.8 |  |  |  | 3.8 |
+| slif | comparator | 1.2 | 1.1 | 1.3 |  | 3.6 |
+| slif, fault clock_receiver_drop | clock_buffer | 1.2 | 1.0 | 1.0 |  | 3.2 |
+| slif8 | frontend8_ac | 0.7 | 0.5 | 0.8 |  | 2.0 |
+| slif | folder_offset |  |  |  | 1.9 in 20 | 1.9 |
+| slif8 | ladder8_dynamic | 0.6 | 0.6 | 0.7 |  | 1.9 |
+| slif | folder_knee | 0.5 | 0.7 | 0.3 |  | 1.5 |
+| slif | ladder_dynamic | 0.4 | 0.4 | 0.4 |  | 1.2 |
+| slif8 | combiner8_dc | 0.3 | 0.4 | 0.3 |  | 1.0 |
+| slif | comparator_offset |  |  |  | 1.0 in 20 | 1.0 |
+| slif8 | ring8_delay | 0.2 | 0.2 | 0.2 |  | 0.6 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.3 |  |  |  | 0.3 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.3 |  |  |  | 0.3 |
 | slif | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.0 in 15 | 0.0 |
-| slif | comparator_offset |  |  |  | 0.0 in 13 | 0.0 |
-| slif | ladder_offset |  |  |  | 0.0 in 1 | 0.0 |
+| slif8 | comparator8_input | 0.0 |  |  |  | 0.0 |
+| slif | ladder_offset |  |  |  | 0.0 in 2 | 0.0 |
 
-205.4 CPU minutes sampled in all
+567.6 CPU minutes sampled in all
 
-The run took 2,961 s of wall time and 300.8 CPU minutes (`times` of the job), SLIF8's runs 55.7 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; here its converter_sine deck took 13.9 CPU minutes at tt, so this machine is about 1.93 times as fast, and the run scales to about 95 minutes and 580 CPU minutes there, over the budget, with SLIF8's share at about 108. converter_overload, added since, ran in the landing CI of commit eac5915, which passed in 5,943 s by the issue tracker's record (its per-run CPU figures are not on this machine); the run of attempt 2's cells (commit bb37225, on an 8-core 2.0 GHz machine that is about as fast as the budget's) took 6,366 s and 626.8 CPU minutes, over the 85 minutes and 490 CPU minutes (doc/notes/ci-history.md). Earlier runs: [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 6,127 s of wall time and 634.8 CPU minutes (`times` of the job), SLIF8's runs 108.9 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. A frontend_dc run at tt beside it shared the machine for its first 7 minutes, while the job was building. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; on this machine that commit's converter_sine deck took 27.9 CPU minutes at tt, so the ratio is about 1.0 and the figures stand unscaled: 102 minutes and 635 CPU minutes, over both, with SLIF8's share at 109 against 60. The run of commit 512ef41, before converter_overload and the slower machine, took 2,961 s and 300.8 CPU minutes on a machine 1.93 times as fast, about 95 minutes and 580 CPU minutes scaled. Earlier runs and the levers: [CI runs and run-time levers](doc/notes/ci-history.md).

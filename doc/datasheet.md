@@ -48,7 +48,7 @@ The encoder captures the comparators on the falling edge of DCLK, because they s
 
 ### VCE and the input
 
-A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (hand runs of the deck of commit d3c6d78, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
+A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (the whole `.ci/run` of commit a8264c2 and hand runs of the same deck on commit d3c6d78, which agree, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
 
 The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 10 mV above that level. At 2.3 V the least gain-stage input VCE is 0.432 V at -20 C and 0.402 V at 85 C with the common mode 10 mV up, and 0.478 and 0.446 V with it 50 mV down, against 0.441 and 0.410 V at the nominal level, so the 0.4 V headroom target at 2.3 V and 85 C sets the upper end (stage_headroom's deck of commit d3c6d78 at slow, run by hand). At 2.7 V and 85 C converter_overload keeps every npn at 1.461 V at most with the common mode 50 mV up and 1.458 V with it 50 mV down, with D and OVR right (the same hand runs). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on the same folder and coarse cells with attempt 2's limiter (the note's runs), whose VCAS at 2.7 V lies within 14 mV of this one; 50 mV down therefore costs about 0.13 bit at fast, and the sine was not run 10 mV up.
 

@@ -149,3 +149,12 @@ The second attempt (doc/notes/vce-beyond-full-scale.md) had four whole `.ci/run`
 The budget's machine is one on which the converter runs of commit 8085171 take 26 to 28 CPU minutes. On this machine that commit's converter_sine deck at tt took 27.9 CPU minutes (ngspice's analysis time, 1,674 s, under `signoff sim` in a worktree of the commit; a CI run shared the machine for its last 20 minutes), so this machine is about as fast as the budget's, and the run's figures are taken unscaled: 106 minutes and 627 CPU minutes against 85 minutes and 490 CPU minutes, over both. SLIF8's runs took 100.6 CPU minutes by the sampler, against its share of 60.
 
 By the sampler frontend_dc took 117.5 CPU minutes (100.8 in its 20 samples), converter_sine 70.0 and converter_ramp 69.4 (22.7 to 24.4 a run), converter_overload 46.0 in nine runs, clock_stopped 32.1, stage8_headroom 30.1 (20.2 at tt alone), gain_offset 25.6 and the tools outside the benches 21.6; the rest is under 17 each. About 63 CPU minutes of the job are not sampled: Python, mostly signoff's own preparation and the planted faults' copies, with the generators and the tests. The levers that these figures point at, none of which this run tried: converter_overload's and clock_stopped's temperature rows run their corners' own points again (slow at -20 C and fast at 85 C, about 10 and 8 CPU minutes), stage8_headroom at tt spends 20 CPU minutes where slow and fast take 6 and 1.5, and the `make build` extraction (about 10 minutes of wall time) runs before any sign-off starts.
+
+## CI with the third attempt at the VCE beyond full scale
+
+The whole `.ci/run` of commit a8264c2 (attempt 3 of doc/notes/vce-beyond-full-scale.md: the VCAS limiter with its shift on an NMOS mirror, Nx=4 folder tails and the overrange bleeders), on a clean clone with an empty HOME and shared/ beside it, on the 8-core 2.0 GHz machine, took 6,127 s of wall time and 634.8 CPU minutes (`times` of the job), 568.4 CPU minutes sampled, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. A `signoff sim` of frontend_dc at tt (20 samples, eight jobs) shared the machine for the run's first 7 minutes, while the job was still building; nothing else ran beside it.
+
+The converter_overload rows are met at every corner and both temperature ends with the figures of the hand runs (the highest 1.462 V, xfd.xqt3_1 at fast), vce_powerup is 1.364, 1.460 and 1.397 V at tt, slow and fast, bias_stability 77.9, 80.3 and 75.5 deg, converter_sine 6.001, 5.700 and 5.772 bits, converter_ramp no missing code, and frontend_dc's 20 samples at tt keep 0.456 LSB of DNL (sample 16) and 0.491 LSB of INL (sample 17) at worst, with every operating point converged. Every row that was met before is met.
+
+By the sampler frontend_dc took 105.6 CPU minutes (89.7 in its 20 samples), converter_sine 73.4 and converter_ramp 72.3 (23.6 to 25.5 a run), converter_overload 53.8 in nine runs, stage8_headroom 29.6 (19.7 at tt), clock_stopped 28.5, gain_offset 20.0 and the tools outside the benches 21.8; SLIF8's runs 108.9. The machine's ratio to the budget's is about 1.0 (commit 8085171's converter_sine at tt took 27.9 CPU minutes here), so against 85 minutes and 490 CPU minutes the run is over both, by 17 minutes and 145 CPU minutes, and SLIF8's share is 109 against 60. The levers of the run above still stand untried: converter_overload's and clock_stopped's temperature rows run slow at -20 C and fast at 85 C again (11.4 and 6.6 CPU minutes in this run), stage8_headroom at tt, and the build's extraction before any sign-off starts.
+
