@@ -84,8 +84,8 @@ xrcs AVDD csa VSS rppd w=1u l=37.5u
 * An npn sink on VBH was off during power-up with its collector 13k from AVDD, and reached
 * 1.60 V at 2.3 V and -20 C. With VBH low here pg follows AVDD, the sink is off and csa sits
 * at AVDD, so the pair holds VCAS down and no npn carries the supply. The shift rises from
-* 1.00 to 1.02 V from 2.3 to 2.7 V with the mirrors' output conductance (0.98 to 1.04 V over
-* the corners and temperature ends).
+* 1.00 to 1.02 V from 2.3 to 2.7 V at tt (0.98 to 1.04 V over the corners and temperature
+* ends), as the mirrors' output conductance would make it.
 xpm2 pn pg AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmnd pn pn VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmns csa pn VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u

@@ -33,8 +33,8 @@ xq0b8 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
 xr0a e0a t0 VSS rppd w=4u l=4.95u
 xr0b e0b t0 VSS rppd w=4u l=4.95u
 * 125 uA tail on VBH from four Nx=4 units over one 3.4k rsil, for 0.42 V at 31 uA a unit
-* Nx=4 puts the tails' emitters 36 mV higher than Nx=1 units at the same current, which takes
-* that much off their VCE. Near Nyquist at 2.7 V and 85 C the stage outputs rise by up to
+* Nx=4 puts the tails' emitters 38 mV (27 C) to 45 mV (85 C) higher than Nx=1 units at the same
+* current in a single unit's DC run, which takes that much off their VCE. Near Nyquist at 2.7 V and 85 C the stage outputs rise by up to
 * 0.1 V while a stage's floating collector node is discharged, and the pairs' emitter node
 * follows them, which took Nx=1 tails to 1.50 V (doc/notes/vce-beyond-full-scale.md).
 * The tails must match, because at each crossing the limiting pairs and the dummy cancel.

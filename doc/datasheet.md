@@ -50,7 +50,7 @@ The encoder captures the comparators on the falling edge of DCLK, because they s
 
 A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (the whole `.ci/run` of commit a8264c2 and hand runs of the same deck on commit d3c6d78, which agree, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
 
-The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 10 mV above that level. At 2.3 V the least gain-stage input VCE is 0.432 V at -20 C and 0.402 V at 85 C with the common mode 10 mV up, and 0.478 and 0.446 V with it 50 mV down, against 0.441 and 0.410 V at the nominal level, so the 0.4 V headroom target at 2.3 V and 85 C sets the upper end (stage_headroom's deck of commit d3c6d78 at slow, run by hand). At 2.7 V and 85 C converter_overload keeps every npn at 1.461 V at most with the common mode 50 mV up and 1.458 V with it 50 mV down, with D and OVR right (the same hand runs). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on the same folder and coarse cells with attempt 2's limiter (the note's runs), whose VCAS at 2.7 V lies within 14 mV of this one; 50 mV down therefore costs about 0.13 bit at fast, and the sine was not run 10 mV up.
+The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 10 mV above that level. At 2.3 V the least gain-stage input VCE is 0.432 V at -20 C and 0.402 V at 85 C with the common mode 10 mV up, and 0.478 and 0.446 V with it 50 mV down, against 0.441 and 0.410 V at the nominal level, so the 0.4 V headroom target at 2.3 V and 85 C sets the upper end (stage_headroom's deck of commit d3c6d78 at slow, extracted core, run by hand). At 2.7 V and 85 C converter_overload keeps every npn at 1.461 V at most with the common mode 50 mV up and 1.458 V with it 50 mV down, with D and OVR right (the same hand runs). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on the same folder and coarse cells with attempt 2's limiter (the note's runs), whose VCAS at 2.7 V lies within 14 mV of this one; 50 mV down therefore costs about 0.13 bit at fast, and the sine was not run 10 mV up.
 
 ## Power-up, power-down and the clock
 
@@ -70,7 +70,7 @@ The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders an
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit 442aef0 on a clean clone, and the run of commit 5ca5609, whose frontend_dc and gain_offset leave out 442aef0's itl2 option, gave every one of them again (CI runs and run-time levers, CI with the redrawn front end). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+The converter_overload rows are from the whole `.ci/run` of commit a8264c2 on a clean clone (extracted core). Every other figure in the table is from the whole `.ci/run` of commit 442aef0 on a clean clone, and the run of commit 5ca5609, whose frontend_dc and gain_offset leave out 442aef0's itl2 option, gave every one of them again (CI runs and run-time levers, CI with the redrawn front end). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |

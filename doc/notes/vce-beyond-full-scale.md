@@ -40,7 +40,7 @@ A DC sweep of AVDD on the bias cell alone (the cascodes' base current as an 8 uA
 | fast, 85 C | 1 mV | 2.282 V | 2.339 V | 0.984, 1.006 V |
 | fast, -20 C | 0 mV (1 mV over) | 2.307 V | 2.363 V | 1.018, 1.044 V |
 
-The mirrors' output conductance lets the shift grow by 24 to 26 mV from 2.3 to 2.7 V, so VCAS at 2.7 V is 4 to 14 mV higher than with attempt 2's npn shift (2.325 to 2.355 V). 38.5 um (10k) kept VCAS 2.354 to 2.386 V at 2.7 V and was shortened to 37.5 um, which still takes at most 2 mV off at 2.3 V, as the npn shift did.
+The shift grows by 22 to 26 mV from 2.3 to 2.7 V, which the mirrors' output conductance would explain (no run separates it), so VCAS at 2.7 V is 4 to 14 mV higher than with attempt 2's npn shift (2.325 to 2.355 V). 38.5 um (10k) kept VCAS 2.354 to 2.386 V at 2.7 V and was shortened to 37.5 um, which still takes at most 2 mV off at 2.3 V, as the npn shift did.
 
 ### Hand runs on attempt 3's cells
 
@@ -55,7 +55,7 @@ Copies of the run folders of the CI run of commit bb37225 (extracted core, the o
 | converter_ramp, operating point only | converges (without the shunt too) | converges (without the shunt too) | converges with the shunt only |
 | clock_stopped, operating point only, -20 and 85 C | converges at all three | converges at both | converges at both |
 
-Commit f222863's cells gave 0.442 and 0.412 V in stage_headroom at 2.3 V, so the limiter takes 1 to 2 mV off the input headroom there, and the target's 0.4 V keeps 10 mV of margin.
+Commit f222863's cells gave 0.442 and 0.412 V in stage_headroom at 2.3 V, so attempt 3's cells (the limiter, the folder tails and the bleeders together; no run separates them) take 1 to 2 mV off the input headroom there, and the target's 0.4 V keeps 10 mV of margin.
 
 converter_overload (codes from the deck's own d_cosim encoder, trtol = 0.5):
 
@@ -69,7 +69,7 @@ converter_overload (codes from the deck's own d_cosim encoder, trtol = 0.5):
 | fast (2.7 V, 85 C) | 1.460 V, the folder pair-3 tail xfc.xqt3_1 | 1.462 V, xfd.xqt3_1 | 1.436 V, the VBL follower xbias.xqf2 | 0 of 8 |
 | fast, -20 C | 1.420 V, xcore.xqb2_15_0 | 1.358 V, xcmp5.xqp1_1 | 1.348 V, xcmp12.xqp1_1 | 0 of 8 |
 
-The highest figure is 1.462 V, on a folder pair-3 tail at 2.7 V and 85 C, 8 mV under the 1.47 V aim and 38 mV under the specification's 1.5 V. At fast and -20 C G15's LT15 unit reads 19 mV more than with attempt 2 (1.401 V), because VCAS there is 2.363 V against about 2.35 V. The same fast deck with the input common mode 50 mV up gave 1.451, 1.461 and 1.435 V, and 50 mV down 1.450, 1.458 and 1.435 V, with 0 of 8 wrong in both.
+The highest figure is 1.462 V, on a folder pair-3 tail at 2.7 V and 85 C, 8 mV under the 1.47 V aim and 38 mV under the specification's 1.5 V. At fast and -20 C G15's LT15 unit reads 19 mV more than with attempt 2 (1.401 V). VCAS there is 2.363 V in the bias cell's sweep, against about 2.35 V with attempt 2's shift, which is the likely cause; no run separates it. The same fast deck with the input common mode 50 mV up gave 1.451, 1.461 and 1.435 V, and 50 mV down 1.450, 1.458 and 1.435 V, with 0 of 8 wrong in both.
 
 ### Step control of attempt 3
 
