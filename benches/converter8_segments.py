@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
-from gen_converter_benches import FIRST_LINE, RAMP8_SEGMENTS, SINE8_SEGMENTS  # noqa: E402
+from gen_converter_benches import AMPLITUDE, FIRST_LINE, RAMP8_SEGMENTS, SINE8_SEGMENTS  # noqa: E402
 from model.bench import side_by_side, simulate  # noqa: E402
 from post_converter import codes, save  # noqa: E402
-from slif import enob, missing_codes, sndr  # noqa: E402
+from slif import enob, missing_codes, sine_sndr  # noqa: E402
 from slif.segments import join  # noqa: E402
 
 RECORDS = {"sine8": SINE8_SEGMENTS, "ramp8": RAMP8_SEGMENTS}
@@ -78,7 +78,10 @@ def main():
 
     # figures of the joined record
     if record.circular:
-        result = sndr(samples, SINE_BIN)
+        try:
+            result = sine_sndr(samples, SINE_BIN, AMPLITUDE, 8)
+        except ValueError as error:
+            raise SystemExit(f"the joined record is no quantised sine: {error}")
         print(f"sndr_db = {result:.3f}")
         print(f"enob = {enob(result):.3f}")
     else:

@@ -8,9 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from gen_converter_benches import SINE8_WHOLE, T_STOP, overload_input  # noqa: E402
+from gen_converter_benches import AMPLITUDE, SINE8_WHOLE, T_STOP, overload_input  # noqa: E402
 from slif import (enob, harmonic_dbc, missing_codes, overrange_errors, read_table, sample_codes,  # noqa: E402
-                  sndr)
+                  sine_sndr)
 
 PERIOD = 5e-9
 # D and OVR change on the second rising edge of DCLK after the sampling edge.
@@ -38,10 +38,15 @@ def save(samples, folder=None):
 
 
 def coherent(count, signal_bin, bits=6, first=8, harmonic=False):
-    """A coherent sine of count samples, from sample index first on; print its SNDR and ENOB."""
+    """A coherent sine of count samples, from sample index first on; print its SNDR and ENOB.
+    A record that is no quantised sine of the input (one code throughout, no noise, codes far
+    from the input's) stops here with an error, so that it gives no figure."""
     samples = codes(first, count, bits=bits)
     save(samples)
-    result = sndr(samples, signal_bin)
+    try:
+        result = sine_sndr(samples, signal_bin, AMPLITUDE, bits)
+    except ValueError as error:
+        raise SystemExit(f"the record is no quantised sine: {error}")
     print(f"sndr_db = {result:.3f}")
     print(f"enob = {enob(result):.3f}")
     if harmonic:

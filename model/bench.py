@@ -156,13 +156,13 @@ def figures(folder, corner, params, dc, transfer):
                             for name, stimulus in stimuli.items()})
 
     codes, _ = results["sine"]
-    sndr_db = measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), SINE_BIN)
+    sndr_db = measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), SINE_BIN, AMPLITUDE)
     print(f"model: {frequency / 1e6:.3f} MHz, {RECORD} samples")
     print(f"sndr_db = {sndr_db:.3f}")
     print(f"enob = {enob(sndr_db):.3f}")
 
     codes, _ = results["nyquist"]
-    nyquist_db = measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), NYQUIST_BIN)
+    nyquist_db = measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), NYQUIST_BIN, AMPLITUDE)
     print(f"model: {nyquist / 1e6:.3f} MHz, {RECORD} samples")
     print(f"sndr_nyquist_db = {nyquist_db:.3f}")
     print(f"enob_nyquist = {enob(nyquist_db):.3f}")
@@ -171,7 +171,7 @@ def figures(folder, corner, params, dc, transfer):
     sampled = measure.record(codes, converter_sine.FIRST, converter_sine.COUNT)
     (folder / "model_sampled_codes.txt").write_text("\n".join(map(str, sampled)) + "\n")
     print(f"wrote {folder / 'model_sampled_codes.txt'}")
-    print(f"converter_sine_sndr_db = {measure.record_sndr(sampled, 17):.3f}")
+    print(f"converter_sine_sndr_db = {measure.record_sndr(sampled, 17, converter_sine.STIMULUS['amplitude']):.3f}")
 
     if corner in MISMATCH_CORNERS:
         _, _, margins = results["ramp"]
@@ -216,17 +216,23 @@ def mismatch_sndr(executable, folder, corner, margins):
     with ThreadPoolExecutor(max_workers=MISMATCH_WORKERS) as workers:
         futures = {name: workers.submit(model_run, executable, folder, name, stimulus)
                    for name, stimulus in jobs.items()}
-        values = []
+        records = {}
         for name, future in futures.items():
             try:
                 codes, _ = future.result()
             except RuntimeError as error:
                 raise SystemExit(str(error))
-            values.append(measure.record_sndr(measure.record(codes, FIRST_READ, RECORD), SINE_BIN))
-            print(f"model: mismatch {name}, {values[-1]:.3f} dB")
+            records[name] = measure.record(codes, FIRST_READ, RECORD)
+    # every draw is checked before the worst is taken, so a dead record fails wherever it stands
+    try:
+        worst, values = measure.worst_sndr(list(records.values()), SINE_BIN, AMPLITUDE)
+    except ValueError as error:
+        raise SystemExit(f"model: a mismatch draw's record is no quantised sine: {error}")
+    for name, value in zip(records, values):
+        print(f"model: mismatch {name}, {value:.3f} dB")
     print(f"model: {len(values)} draws of mismatch and noise ({mismatch.SIGMAS.name}), "
           f"mean {np.mean(values):.3f} dB")
-    print(f"sndr_mismatch_db = {min(values):.3f}")
+    print(f"sndr_mismatch_db = {worst:.3f}")
 
 
 def collect(future):

@@ -37,7 +37,7 @@ def main():
     codes = measure.record(codes, FIRST, COUNT)
     out = Path(args.out) if args.out else folder / "model_sampled_codes.txt"
     out.write_text("\n".join(map(str, codes)) + "\n")
-    model_sndr = measure.record_sndr(codes, 17)
+    model_sndr = measure.record_sndr(codes, 17, STIMULUS['amplitude'])
     print(f"wrote {out}")
     print(f"model: SNDR {model_sndr:.2f} dB, ENOB {enob(model_sndr):.3f}")
 
@@ -45,7 +45,7 @@ def main():
     if args.transistor:
         transistor = measure.read_codes(args.transistor)
         result = measure.compare_codes(codes, transistor)
-        transistor_sndr = measure.record_sndr(transistor, 17)
+        transistor_sndr = measure.record_sndr(transistor, 17, STIMULUS['amplitude'])
         print(f"transistors: SNDR {transistor_sndr:.2f} dB, ENOB {enob(transistor_sndr):.3f}")
         print(f"{result['differing']} of {result['samples']} codes differ, by at most {result['max_difference']}, "
               f"{result['rms_difference']:.3f} rms and {result['mean_difference']:+.3f} on average")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from slif import IDEAL_LSB, circular_levels, code_histogram, sndr
+from slif import IDEAL_LSB, circular_levels, code_histogram, sine_sndr
 
 SAMPLE_RATE = 200e6
 
@@ -34,9 +34,19 @@ def record(codes, first, count):
     return codes[first:first + count]
 
 
-def record_sndr(codes, signal_bin):
-    """SNDR in dB of a coherent record of codes."""
-    return sndr(np.asarray(codes, dtype=float), signal_bin)
+def record_sndr(codes, signal_bin, amplitude):
+    """SNDR in dB of a coherent record of codes from a sine of amplitude (V peak, differential);
+    a record that is no quantised sine of it raises ValueError (slif.sine_sndr)."""
+    return sine_sndr(np.asarray(codes, dtype=float), signal_bin, amplitude, 6)
+
+
+def worst_sndr(records, signal_bin, amplitude):
+    """The lowest SNDR of several records, each checked as record_sndr checks one, so that a dead
+    record fails wherever it stands in the list."""
+    values = [record_sndr(codes, signal_bin, amplitude) for codes in records]
+    if not values:
+        raise ValueError("no record to take the worst of")
+    return min(values), values
 
 
 def levels_from_margins(margins, span=0.44):

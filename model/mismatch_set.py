@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow", "fast"]
 FIRST = 12
 SINE_BIN = 1987
+# peak differential amplitude of the sine, 0.78 V pp
+AMPLITUDE = 0.39
 RAMP = dict(mode="ramp", start=-0.5, stop=0.5, reads=1024, margins=True)
 
 
@@ -27,8 +29,8 @@ def draw_figures(executable, folder, corner, sigmas, gains, seed, count):
     values = mismatch.draw(sigmas, seed, corner, gains)
     noisy = mismatch.write_draw(values, folder / "draw.txt")
     codes, _ = runner.run_model(executable, folder, "sine", mode="sine", reads=FIRST + count, phase=0.0,
-                                frequency=measure.coherent_frequency(SINE_BIN, count), amplitude=0.39, draw=noisy)
-    sndr_db = measure.record_sndr(measure.record(codes, FIRST, count), SINE_BIN)
+                                frequency=measure.coherent_frequency(SINE_BIN, count), amplitude=AMPLITUDE, draw=noisy)
+    sndr_db = measure.record_sndr(measure.record(codes, FIRST, count), SINE_BIN, AMPLITUDE)
 
     # levels without noise, as frontend_dc's DC sweep sees them
     values["noise"] = np.zeros(21)

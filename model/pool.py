@@ -16,7 +16,8 @@ def sine_sndr(job):
     result = dict(job)
     result.pop("params")
     result["frequency"] = frequency
-    result["sndr_db"] = measure.record_sndr(measure.record(codes, job["first"], count), signal_bin)
+    result["sndr_db"] = measure.record_sndr(measure.record(codes, job["first"], count), signal_bin,
+                                            job.get("amplitude", 0.39))
     return result
 
 

@@ -15,6 +15,8 @@ from model import measure, mismatch, pool, runner  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FACTORS = [0.25, 0.35, 0.5, 0.71, 1.0, 1.41, 2.0]
 FIRST = 12
+# peak differential amplitude of the sine, 0.78 V pp
+AMPLITUDE = 0.39
 RAMP = dict(mode="ramp", start=-0.5, stop=0.5, reads=1024, margins=True)
 
 # headroom of the folder outputs
@@ -36,10 +38,10 @@ def point(executable, folder, sigmas, corner, gain_scale, range_scale, pole_scal
     values = []
     for seed in seeds:
         path = mismatch.write_draw(mismatch.draw(sigmas, seed, corner, gains), folder / f"draw_{seed}.txt")
-        codes, _ = runner.run_model(executable, folder, f"sine_{seed}", mode="sine", phase=0.0, amplitude=0.39,
+        codes, _ = runner.run_model(executable, folder, f"sine_{seed}", mode="sine", phase=0.0, amplitude=AMPLITUDE,
                                     frequency=measure.coherent_frequency(signal_bin, count), reads=FIRST + count,
                                     draw=path, **scales)
-        values.append(measure.record_sndr(measure.record(codes, FIRST, count), signal_bin))
+        values.append(measure.record_sndr(measure.record(codes, FIRST, count), signal_bin, AMPLITUDE))
     return values
 
 

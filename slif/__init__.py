@@ -13,7 +13,7 @@ from slif.linearity import (
 )
 from slif.overrange import overrange_errors
 from slif.records import RecordError, read_table, sample_codes
-from slif.spectrum import enob, harmonic_bin, harmonic_dbc, sndr
+from slif.spectrum import enob, harmonic_bin, harmonic_dbc, sine_codes, sine_sndr, sndr
 
 __all__ = [
     "IDEAL_LSB",
@@ -32,6 +32,8 @@ __all__ = [
     "overrange_errors",
     "read_table",
     "sample_codes",
+    "sine_codes",
+    "sine_sndr",
     "sndr",
     "transition_levels",
 ]

@@ -133,3 +133,42 @@ def test_parameters_refuse_a_missing_or_garbled_set(tmp_path):
     (tmp_path / "list.json").write_text(json.dumps([1, 2]))
     with pytest.raises(ValueError, match="not a parameter file"):
         parameters.load(tmp_path / "list.json")
+
+
+def model_sine(phase=0.3, count=64, signal_bin=7):
+    """Codes of an ideal 6-bit converter for a 0.39 V sine, as the model's records hold."""
+    x = 0.39 * np.sin(2 * np.pi * signal_bin * np.arange(count) / count + phase)
+    return np.clip(np.floor(x / IDEAL_LSB) + 32, 0, 63).astype(int)
+
+
+@pytest.mark.parametrize("dead", [np.zeros(64, dtype=int), np.full(64, 40)])
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_worst_sndr_fails_on_a_dead_record_in_either_order(dead, place):
+    good = [model_sine(0.3), model_sine(1.1)]
+    records = [dead, *good] if place == "first" else [*good, dead]
+    with pytest.raises(ValueError):
+        measure.worst_sndr(records, 7, 0.39)
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_worst_sndr_fails_on_codes_far_from_the_input_in_either_order(place):
+    narrow = np.clip(model_sine(), 20, 44)
+    good = [model_sine(0.3), model_sine(1.1)]
+    records = [narrow, *good] if place == "first" else [*good, narrow]
+    with pytest.raises(ValueError, match="codes 20 to 44"):
+        measure.worst_sndr(records, 7, 0.39)
+
+
+def test_worst_sndr_takes_the_lowest():
+    noisy = model_sine(0.3).copy()
+    noisy[::5] += 1
+    worst, values = measure.worst_sndr([model_sine(1.1), noisy], 7, 0.39)
+    assert worst == min(values) == values[1]
+    assert values[0] > values[1]
+    with pytest.raises(ValueError, match="no record"):
+        measure.worst_sndr([], 7, 0.39)
+
+
+def test_record_sndr_of_a_dead_record_fails():
+    with pytest.raises(ValueError, match="codes 0 to 0"):
+        measure.record_sndr(np.zeros(64, dtype=int), 7, 0.39)

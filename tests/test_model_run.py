@@ -18,7 +18,7 @@ def test_ideal_model_converts_a_sine(executable):
                                 amplitude=0.39, phase=0.0, reads=12 + 64)
     record = measure.record(codes, 12, 64)
     assert record.min() <= 2 and record.max() >= 61
-    assert measure.record_sndr(record, 7) > 34
+    assert measure.record_sndr(record, 7, 0.39) > 34
 
 
 def test_ideal_model_follows_a_ramp(executable):

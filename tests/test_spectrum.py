@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from slif import enob, harmonic_bin, harmonic_dbc, sndr
+from slif import enob, harmonic_bin, harmonic_dbc, sine_codes, sine_sndr, sndr
 
 COUNT = 128
 BIN = 17
@@ -45,7 +45,8 @@ def test_spreading_noise_over_bins_adds_power():
 
 def test_wrong_signal_bin_is_not_silent():
     record = tone(1.0, BIN) + tone(0.01, 5)
-    assert sndr(record, 19) < -100
+    with pytest.raises(ValueError, match="no power in the signal bin 19"):
+        sndr(record, 19)
     assert sndr(record, 5) == pytest.approx(-40.0, abs=1e-9)
 
 
@@ -117,3 +118,64 @@ def test_third_harmonic_is_read_against_the_signal():
 def test_harmonic_on_the_signal_is_not_silent():
     with pytest.raises(ValueError):
         harmonic_dbc(tone(1.0, 32) + tone(0.01, 3), 32, 3)
+
+
+def quantised(phase=0.0, bits=6, amplitude=0.39):
+    lsb = 0.8 / 2 ** bits
+    return np.clip(np.floor(tone(amplitude, BIN, phase) / lsb) + 2 ** (bits - 1), 0, 2 ** bits - 1)
+
+
+@pytest.mark.parametrize("code", [0, 40, 63])
+def test_record_of_one_code_has_no_sndr(code):
+    with pytest.raises(ValueError, match="no power in the signal bin 17, and no power in any other bin"):
+        sndr(np.full(COUNT, float(code)), BIN)
+
+
+def test_record_of_zeros_has_no_sndr():
+    with pytest.raises(ValueError, match="one value throughout"):
+        sndr(np.zeros(COUNT), BIN)
+
+
+def test_record_without_signal_power_fails():
+    with pytest.raises(ValueError, match="no power in the signal bin 17$"):
+        sndr(32 + 8 * np.sin(2 * np.pi * 5 * SAMPLE / COUNT), BIN)
+
+
+def test_record_without_noise_fails():
+    with pytest.raises(ValueError, match="no noise or distortion at all"):
+        sndr(32 + 16 * np.cos(2 * np.pi * BIN * SAMPLE / COUNT), BIN)
+
+
+def test_constant_record_has_no_harmonic():
+    with pytest.raises(ValueError, match="no signal power"):
+        harmonic_dbc(np.full(32, 40.0), 5, 3)
+
+
+def test_quantised_sine_spans_its_codes():
+    assert sine_codes(quantised(), 0.39, 6) == (0, 63)
+    assert sine_sndr(quantised(0.3), BIN, 0.39, 6) == pytest.approx(sndr(quantised(0.3), BIN))
+    assert sine_codes(quantised(bits=8), 0.39, 8) == (3, 252)
+
+
+@pytest.mark.parametrize("record, message", [
+    (np.full(COUNT, 40.0), "codes 40 to 40"),
+    (np.zeros(COUNT), "codes 0 to 0"),
+    (quantised(amplitude=0.2), "codes 16 to 48"),
+    (np.clip(quantised(), 0, 48), "codes 0 to 48"),
+    (quantised() + 10, "codes 10 to 73"),
+])
+def test_codes_far_from_the_input_fail(record, message):
+    with pytest.raises(ValueError, match=message):
+        sine_sndr(record, BIN, 0.39, 6)
+
+
+def test_eight_bit_record_of_six_bit_codes_fails():
+    with pytest.raises(ValueError, match="codes 0 to 63"):
+        sine_codes(quantised(), 0.39, 8)
+
+
+def test_non_finite_code_fails_the_range_check():
+    record = quantised()
+    record[3] = np.nan
+    with pytest.raises(ValueError, match="non-finite value at sample 3"):
+        sine_codes(record, 0.39, 6)

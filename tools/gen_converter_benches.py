@@ -345,10 +345,14 @@ def control(stop, record, converter=SLIF, windows=None, shunt=False, trtol=None)
     return lines
 
 
+# peak differential amplitude of every sine record, 0.78 V pp; post_converter.py checks the
+# record's codes against it
+AMPLITUDE = 0.39
+
 SINE_STIMULUS = [
     "* input: coherent sine, 17 cycles in 128 samples (26.5625 MHz), 0.78 V pp differential",
     "* It starts at its negative peak, where the operating point converges as the ramp's does.",
-    ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
+    f".param samples = 128 cycles = 17 fin = {{cycles * fs / samples}} amplitude = {AMPLITUDE}",
     "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin} 0 0 -90)",
     "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
 ]
@@ -384,8 +388,7 @@ T_RAISED = 5 / F_NYQUIST
 T_LOW = 8 / F_NYQUIST
 T_END = T_LOW + 1 / F_LOW
 T_STOP = T_END + 2e-9
-# peak differential input of the full-scale and of the twice-full-scale parts
-AMPLITUDE = 0.39
+# peak differential input of the twice-full-scale parts; the full-scale part is AMPLITUDE
 OVERLOAD = 0.8
 # each window as (figure, start, stop, what it drives), from its own start to the next one's
 OVERLOAD_WINDOWS = (
@@ -544,7 +547,7 @@ def short_sine8(cycles, frequency, start_note):
     stimulus = [
         f"* input: coherent sine, {cycles} cycles in 32 samples ({frequency}), 0.78 V pp differential",
         f"* It starts at its negative peak, as {start_note} does.",
-        f".param samples = 32 cycles = {cycles} fin = {{cycles * fs / samples}} amplitude = 0.39",
+        f".param samples = 32 cycles = {cycles} fin = {{cycles * fs / samples}} amplitude = {AMPLITUDE}",
         "vinp inp_s 0 sin({vcm} {amplitude / 2} {fin} 0 0 -90)",
         "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
     ]
@@ -608,7 +611,7 @@ def sine8_stimulus():
         "* another only by true gmin stepping. Every run therefore starts at the negative peak, where",
         "* the short sine's operating point converges, and blends into its own part of the sine over",
         "* the first two cycles of reset.",
-        ".param samples = 128 cycles = 17 fin = {cycles * fs / samples} amplitude = 0.39",
+        f".param samples = 128 cycles = 17 fin = {{cycles * fs / samples}} amplitude = {AMPLITUDE}",
         FIRST_LINE,
         "* phase in turns, a quarter turn early to start at the negative peak",
         ".param phase = {cycles * first / samples - 0.25} lead = {2 * tclk}",
