@@ -276,7 +276,12 @@ The plan was reviewed before design work by three passes that had no part in it,
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.
      - blocker
      - Fixed by the third recorded attempt (commit d3c6d78). Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). An NMOS pair limits VCAS above about 2.4 V of AVDD (2.34 to 2.37 V at 2.7 V, within 2 mV of the divider at 2.3 V), comparing AVDD less a 1.0 V shift, made by 9.75k over an NMOS mirror sink, with REFT; the folder tails are Nx=4 units, whose emitters sit 38 to 45 mV higher at the same current; and 15 uA rhigh bleeders keep the overrange quads' cascodes on. In hand runs of converter_overload on these cells every npn stays at 1.462 V at most at every corner and both temperature ends. Attempt 1 (folder tail cascodes) broke other decks' operating points, and attempt 2 (the same limiter with an npn shift sink on VBH) took powerup to 1.598 V at slow on that sink, which is off during power-up, and lost bias_loop's operating point at tt; neither was landed.
-     - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows at both ends of the temperature range, and overrange_sine (converter_overload); vce_powerup (powerup) and bias_stability (bias_loop), which the second attempt broke; input_headroom (stage_headroom) at 2.3 V.
+     - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows (tt at both ends, slow at 85 C and fast at -20 C, the corners' own ends being the corner rows' points), and overrange_sine (converter_overload); vce_powerup (powerup) and bias_stability (bias_loop), which the second attempt broke; input_headroom (stage_headroom) at 2.3 V.
+   * - R69
+     - A record of one constant code met every ENOB row. slif.sndr returned infinity when the bins other than the signal's held no power, so a record of zeros or of code 40 throughout gave an SNDR and an ENOB of infinity, and a converter deck whose d_cosim encoder loads nothing runs on with a warning and leaves D at 0.
+     - major
+     - Fixed. sndr raises an error where the signal bin or every other bin holds no power (less than 1e-12 of the record length squared, a sine of a millionth of a code), and sine_sndr, which every SNDR and ENOB figure of the converter benches, SLIF8's joined records and the model now takes, also refuses a record whose lowest or highest code lies more than an eighth of the codes from those of the input's amplitude. The model's worst mismatch draw is taken only after every draw is checked, so a dead draw fails first or last.
+     - tests/test_spectrum.py (one code throughout, zeros, no signal power, no noise, codes far from the input, 6 and 8 bits), tests/test_model_measure.py (the worst of several records with a dead or narrow one first and last), tests/test_post_converter.py (converter_sine's and SLIF8's short post scripts on records of one code, which stop with an error).
 
 SLIF8
 -----

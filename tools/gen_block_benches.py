@@ -514,7 +514,13 @@ def stage8_headroom(converter=SLIF8):
                if re.fullmatch(r"x[tc]\d+", name)}
     bottom = f"lt{converter.taps}"
     lines = [
-        *front_end([".option klu rshunt=1e10"], "0", converter=converter),
+        *front_end([
+            "* A 1 Gohm shunt on every node. With 10 Gohm the 5 mV sweep fell back on gmin stepping at",
+            "* 28 points at tt, each about an operating point's cost, and took 23 CPU minutes; with",
+            "* 1 Gohm it falls back at 3 there, at 2 at slow as before, and every figure moves by",
+            "* 0.42 mV or less. It draws at most 3 nA a node (doc/notes/stage8-headroom-operating-point.md).",
+            ".option klu rshunt=1e9",
+        ], "0", converter=converter),
         *SLAVE_START_NOTE,
         *slave_holds(".nodeset", both_sides=True, names=fine_comparators(converter), scope="", converter=converter),
         "* At 2.3 V and 85 C the operating point failed from the default first guess, and it starts",
