@@ -277,6 +277,16 @@ The plan was reviewed before design work by three passes that had no part in it,
      - blocker
      - Fixed by the third recorded attempt (commit d3c6d78). Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). An NMOS pair limits VCAS above about 2.4 V of AVDD (2.34 to 2.37 V at 2.7 V, within 2 mV of the divider at 2.3 V), comparing AVDD less a 1.0 V shift, made by 9.75k over an NMOS mirror sink, with REFT; the folder tails are Nx=4 units, whose emitters sit 38 to 45 mV higher at the same current; and 15 uA rhigh bleeders keep the overrange quads' cascodes on. In hand runs of converter_overload on these cells every npn stays at 1.462 V at most at every corner and both temperature ends. Attempt 1 (folder tail cascodes) broke other decks' operating points, and attempt 2 (the same limiter with an npn shift sink on VBH) took powerup to 1.598 V at slow on that sink, which is off during power-up, and lost bias_loop's operating point at tt; neither was landed.
      - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows (tt at both ends, slow at 85 C and fast at -20 C, the corners' own ends being the corner rows' points), and overrange_sine (converter_overload); vce_powerup (powerup) and bias_stability (bias_loop), which the second attempt broke; input_headroom (stage_headroom) at 2.3 V.
+   * - R67
+     - The README's and the datasheet's results tables gave the figures of commit 442aef0's cells, while the landed cells give others in CI (ENOB 6.001, 5.700 and 5.772 against 6.01, 5.75 and 5.84; power 49.29 mW against 48.3; converter_sine's VCE at fast 1.418 against 1.47 V; DNL and INL over the mismatch set 0.456 and 0.491 against 0.42 and 0.48 LSB), so a user read the figures of a circuit that is not in the tree.
+     - major
+     - Fixed. Every figure of both tables, and of doc/slif8.md's CI table, is from the whole `.ci/run` of commit 21cc244 on a clean clone, which the tables name, read from its values.csv and its run folders' logs; the curves were drawn again from the same run (`make plots`), and the datasheet's figures that quote the table (the highest VCE, the mismatch set, the total power, the gain offset, the span and the OVR thresholds, the noise table) were brought to it.
+     - the tables against values.csv of the run they name.
+   * - R68
+     - CI had no room: the run of commit a8264c2 took 6,127 s of its 7,200 s and 634.8 CPU minutes on the 2.0 GHz machine, SLIF8's share 109 CPU minutes against 60, and the slow and fast corners' own temperatures ran twice in every row at -20 and 85 C.
+     - major
+     - Partly fixed. The temperature rows run tt at both ends and slow at 85 C and fast at -20 C in rows of their own, so no point runs twice (9 runs to 7 in converter_overload, clock_stopped, clock_buffer and stage_headroom); stage8_headroom's 1 Gohm node shunt takes its tt sweep from 28 fallbacks to gmin stepping to 3 (29.6 to 16.1 CPU minutes, figures within 0.42 mV); input_core's and SLIF8's configurations start while the input core is extracted. A coarser unread pass in frontend_dc lost a mismatch sample's run and was not kept (doc/notes/frontend-dc-sweep.md). The whole `.ci/run` of commit 21cc244 took 5,508 s and 581.1 CPU minutes, SLIF8's share 83.8 plus 17.4 for a converter8_fast run, still over 75 minutes, 450 CPU minutes and 60; the remaining levers with their estimated savings are in doc/notes/ci-history.md.
+     - the whole `.ci/run` timed on a clean clone, with the ratio taken from the session before (doc/notes/ci-history.md, CI with no point run twice).
    * - R69
      - A record of one constant code met every ENOB row. slif.sndr returned infinity when the bins other than the signal's held no power, so a record of zeros or of code 40 throughout gave an SNDR and an ENOB of infinity, and a converter deck whose d_cosim encoder loads nothing runs on with a warning and leaves D at 0.
      - major

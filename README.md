@@ -14,53 +14,53 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clone, each bench once a corner and the mismatch samples at tt, and the run of commit 5ca5609, whose frontend_dc and gain_offset leave out 442aef0's itl2 option, gave every one of them again ([CI runs and run-time levers](doc/notes/ci-history.md), CI with the redrawn front end). Its front end is the redraw of that note: the input core with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT, and the folder tails on rsil. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 21cc244 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). Its circuit is commit d3c6d78's: the redrawn input core with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and keep-alive bleeders in the overrange quads; the commits since then changed benches, sign-off rows, measurement code and comments, and no device of the cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.01 | 5.75 | 5.84 |
-| SNDR (converter_sine) | extracted core | | 37.93 dB | 36.36 dB | 36.92 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.460 V |
-| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.20 V | 1.32 V | 1.462 V |
-| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.21 V | 1.32 V | 1.436 V |
-| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.365 V (-20 C) | 1.14 V (85 C) | 1.420 V (-20 C) |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.001 | 5.700 | 5.772 |
+| SNDR (converter_sine) | extracted core | | 37.89 dB | 36.08 dB | 36.51 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 49.29 mW, stretch missed | 41.68 mW | 58.47 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.67 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.293 V | 1.313 V | 1.418 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.330 V | 1.323 V | 1.460 V |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.201 V | 1.322 V | 1.462 V |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.206 V | 1.321 V | 1.436 V |
+| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.365 V (-20 C) | 1.136 V (85 C) | 1.420 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV, OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.92 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.43, missed | 5.28, missed | 5.69 |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.189 V | 1.303 V | 1.387 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.64 dB | 33.69 dB | 36.12 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.93 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.44, missed | 5.30, missed | 5.69 |
 | model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.060 LSB | | |
-| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.23 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.37 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.42 LSB (sample 6) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.48 LSB (sample 15), 0.26 to 0.47 in the other 19 | | |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.38 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 16) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.49 LSB (sample 17), 0.25 to 0.46 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.85 mV | | |
-| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.73 mV | | |
-| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.83 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.83 mV | | |
+| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
+| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.36 V | 1.46 V | 1.44 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.32 V | 1.31 V | 1.44 V |
-| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0 mV |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V |
+| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
 | highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.22 V | 1.03 V | 1.42 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.59 V | 0.442 V | 0.74 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.58 V | 0.412 V (85 C) | 0.74 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.18 V | 0.98 V | 1.38 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.569 V | 0.442 V | 0.598 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.539 V (85 C) | 0.410 V (85 C) | 0.598 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.98 %, missed | 9.99 %, missed | 4.94 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.2 mV, missed | 60.7 mV, missed | 64.2 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.127 LSB | 0.135 LSB | 0.126 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 28 ps | 21 ps | 51 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.94 %, missed | 10.08 %, missed | 4.86 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.6 mV, missed | 64.2 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.133 LSB | 0.136 LSB | 0.131 LSB |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.37 GHz, missed |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 14 ps | 52 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
@@ -68,11 +68,11 @@ Every figure below is from the whole `.ci/run` of commit 442aef0 on a clean clon
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
 
-The converter_overload rows are from the whole `.ci/run` of commit a8264c2 (Run time), not from the CI run named above, and the hand runs of its deck on commit d3c6d78 gave the same figures (extracted core). With them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
+The converter_overload rows equal those of the CI run of commit a8264c2 and of the hand runs of its deck on commit d3c6d78 (extracted core). With them every npnWith them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
 
-The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -405.8 and -397.1 mV and between +396.0 and +409.4 mV, so sample 18 passes the +410 mV point by 0.6 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
+The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -404.3 and -396.1 mV and between +395.0 and +405.9 mV, so the highest (sample 18) passes the +410 mV point by 4.1 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
 CI's 20 samples at slow and fast (the commands of `make mismatch_slow` and `make mismatch_fast` on commit d3c6d78, whose VCE fix moved every draw) miss their long rows: at slow 2 of the 19 samples with figures exceed 0.6 LSB of INL (worst 0.630, DNL 0.493 LSB at worst) and sample 20 lost its operating point, and at fast 8 exceed 0.6 LSB of INL (worst 0.867) and 3 exceed 0.5 LSB of DNL (worst 0.556). On commit aaf31d6's draws the slow set met every limit (INL 0.501 LSB at worst) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 
@@ -82,13 +82,13 @@ The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, p
 
 ![Output spectrum on transistors](doc/spectrum.png)
 
-Both plots are from the same CI run of commit 442aef0, with the extracted core. The DNL and INL come from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum is converter_sine's at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum ([model_spectrum.png](doc/model_spectrum.png)), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is [doc/design_review.rst](doc/design_review.rst), and each design failure met so far has a note under doc/notes/.
+Both plots are from the same CI run of commit 21cc244, with the extracted core. The DNL and INL come from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum is converter_sine's at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum ([model_spectrum.png](doc/model_spectrum.png)), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is [doc/design_review.rst](doc/design_review.rst), and each design failure met so far has a note under doc/notes/.
 
 ## Layout
 
 ![input core layout](doc/layout.png)
 
-The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit 442aef0 it has no DRC violation, LVS matches 3,356 devices and 56 ports, and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit 21cc244 it has no DRC violation, LVS matches uniquely with 56 ports (netgen: 400 devices a side once parallel units are merged), and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
 
 ![encoder layout](doc/encoder_layout.png)
 
@@ -108,7 +108,7 @@ You need the tools of the project's machine image:
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Set up and build. This installs pytest if it is missing, regenerates the generated netlists and benches, compiles the encoder for d_cosim, writes the input core's GDS, and extracts it with `signoff extract` into the netlist with merged parallel units that most benches simulate. It takes about 5 minutes.
+Set up and build. This installs pytest if it is missing, regenerates the generated netlists and benches, compiles the encoder for d_cosim, writes the input core's GDS, and extracts it with `signoff extract` into the netlist with merged parallel units that most benches simulate. It takes about 8 minutes, most of it the extraction.
 
     python3 -m pip install pytest && make build
 
@@ -156,51 +156,51 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit a8264c2 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor. The three configurations ran side by side, SLIF8's on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 21cc244 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor and nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (14 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (541 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 4.6 | 6.4 | 4.9 | 89.7 in 20 | 105.6 |
-| slif | converter_sine | 24.3 | 25.5 | 23.6 |  | 73.4 |
-| slif | converter_ramp | 24.2 | 24.5 | 23.6 |  | 72.3 |
-| slif | converter_overload | 6.0 | 6.6 | 5.8 | 35.4 in 6 | 53.8 |
-| slif8 | stage8_headroom | 19.7 | 5.6 | 1.5 | 2.8 in 1 | 29.6 |
-| slif | clock_stopped | 3.5 | 3.2 | 2.9 | 18.9 in 6 | 28.5 |
-| slif8 | frontend8_dc | 4.2 | 13.8 | 6.1 |  | 24.1 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 21.8 in 16 | 21.8 |
-| slif8 | converter8_short | 20.0 |  |  |  | 20.0 |
-| slif | gain_offset |  |  |  | 20.0 in 30 | 20.0 |
-| slif | powerup | 3.4 | 3.3 | 3.4 |  | 10.1 |
-| slif | model | 3.5 | 3.3 | 3.2 |  | 10.0 |
-| slif | clock_buffer | 1.1 | 1.0 | 1.4 | 6.5 in 6 | 10.0 |
-| slif, fault ring_segment_length | model | 2.6 | 2.7 | 2.7 |  | 8.0 |
-| slif8 | comparator8 | 2.4 | 2.4 | 2.9 |  | 7.7 |
-| slif8 | bias8_loop | 7.3 |  |  |  | 7.3 |
-| slif | frontend_noise | 2.6 | 1.6 | 2.9 |  | 7.1 |
-| slif8 | powerup8 | 6.8 |  |  |  | 6.8 |
-| slif | bias_loop | 1.8 | 1.7 | 3.0 |  | 6.5 |
-| slif | stage_headroom | 0.4 | 0.8 | 0.4 | 3.6 in 6 | 5.2 |
-| slif | ring_delay | 1.3 | 1.0 | 2.6 |  | 4.9 |
-| input_core | input_core_dc | 1.3 | 1.5 | 1.4 |  | 4.2 |
-| slif | frontend_ac | 1.3 | 0.9 | 1.9 |  | 4.1 |
-| slif8 | comparator8_offset |  |  |  | 4.1 in 30 | 4.1 |
-| slif8 | clock8_stopped | 3.8 |  |  |  | 3.8 |
-| slif | comparator | 1.2 | 1.1 | 1.3 |  | 3.6 |
-| slif, fault clock_receiver_drop | clock_buffer | 1.2 | 1.0 | 1.0 |  | 3.2 |
-| slif8 | frontend8_ac | 0.7 | 0.5 | 0.8 |  | 2.0 |
-| slif | folder_offset |  |  |  | 1.9 in 20 | 1.9 |
-| slif8 | ladder8_dynamic | 0.6 | 0.6 | 0.7 |  | 1.9 |
-| slif | folder_knee | 0.5 | 0.7 | 0.3 |  | 1.5 |
-| slif | ladder_dynamic | 0.4 | 0.4 | 0.4 |  | 1.2 |
+| slif | frontend_dc | 5.6 | 8.1 | 5.8 | 102.9 in 20 | 122.4 |
+| slif | converter_sine | 21.8 | 23.5 | 21.4 |  | 66.7 |
+| slif | converter_ramp | 21.8 | 22.4 | 21.5 |  | 65.7 |
+| slif | converter_overload | 5.2 | 5.9 | 5.0 | 23.0 in 4 | 39.1 |
+| slif | clock_stopped | 3.9 | 3.5 | 3.3 | 11.7 in 4 | 22.4 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 21.9 in 15 | 21.9 |
+| slif | gain_offset |  |  |  | 21.3 in 30 | 21.3 |
+| slif8 | stage8_headroom | 3.4 | 6.7 | 3.0 | 3.0 in 1 | 16.1 |
+| slif8 | converter8_short | 15.9 |  |  |  | 15.9 |
+| slif8 | frontend8_dc | 3.3 | 7.9 | 4.6 |  | 15.8 |
+| slif, fault ring_segment_length | model | 3.6 | 2.5 | 3.0 |  | 9.1 |
+| slif | powerup | 2.8 | 2.7 | 3.1 |  | 8.6 |
+| slif8 | comparator8 | 2.7 | 2.7 | 3.1 |  | 8.5 |
+| slif | model | 2.8 | 2.8 | 2.8 |  | 8.4 |
+| slif | frontend_noise | 2.6 | 1.8 | 3.3 |  | 7.7 |
+| slif | clock_buffer | 1.0 | 0.9 | 1.3 | 4.2 in 4 | 7.4 |
+| slif8 | bias8_loop | 6.1 |  |  |  | 6.1 |
+| slif8 | powerup8 | 6.0 |  |  |  | 6.0 |
+| slif | bias_loop | 1.7 | 1.5 | 2.8 |  | 6.0 |
+| slif, fault clock_receiver_drop | clock_buffer | 1.6 | 1.5 | 1.1 |  | 4.2 |
+| slif8 | clock8_stopped | 4.1 |  |  |  | 4.1 |
+| slif8 | comparator8_offset |  |  |  | 3.9 in 30 | 3.9 |
+| slif | ring_delay | 1.1 | 0.8 | 2.0 |  | 3.9 |
+| slif | stage_headroom | 0.3 | 0.7 | 0.3 | 2.4 in 4 | 3.7 |
+| slif | frontend_ac | 1.1 | 0.8 | 1.4 |  | 3.3 |
+| slif | comparator | 1.1 | 1.0 | 1.1 |  | 3.2 |
+| slif8 | frontend8_ac | 1.1 | 0.8 | 1.1 |  | 3.0 |
+| input_core | input_core_dc | 0.9 | 1.0 | 1.0 |  | 2.9 |
+| slif8 | ladder8_dynamic | 0.9 | 0.8 | 0.9 |  | 2.6 |
+| slif | folder_knee | 0.3 | 0.6 | 0.3 |  | 1.2 |
 | slif8 | combiner8_dc | 0.3 | 0.4 | 0.3 |  | 1.0 |
-| slif | comparator_offset |  |  |  | 1.0 in 20 | 1.0 |
-| slif8 | ring8_delay | 0.2 | 0.2 | 0.2 |  | 0.6 |
+| slif | folder_offset |  |  |  | 1.0 in 20 | 1.0 |
+| slif | ladder_dynamic | 0.3 | 0.3 | 0.3 |  | 0.9 |
+| slif8 | ring8_delay | 0.2 | 0.2 | 0.4 |  | 0.8 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.5 |  |  |  | 0.5 |
+| slif | comparator_offset |  |  |  | 0.3 in 19 | 0.3 |
 | slif, fault encoder_f4_single_bit | encoder_tb | 0.3 |  |  |  | 0.3 |
-| slif, fault encoder_bubble_term | encoder_tb | 0.3 |  |  |  | 0.3 |
 | slif | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif8 | comparator8_input | 0.0 |  |  |  | 0.0 |
 | slif | ladder_offset |  |  |  | 0.0 in 2 | 0.0 |
+| slif8 | comparator8_input |  |  | 0.0 |  | 0.0 |
 
-567.6 CPU minutes sampled in all
+516.1 CPU minutes sampled in all
 
-The run took 6,127 s of wall time and 634.8 CPU minutes (`times` of the job), SLIF8's runs 108.9 CPU minutes of them by the sampler, and ended with SIGNOFF PASS for input_core and SIGNOFF OPEN for slif and slif8 with only pending items failing, exit 0. A frontend_dc run at tt beside it shared the machine for its first 7 minutes, while the job was building. The budget, 85 minutes and 490 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter runs take 26 to 28 CPU minutes; on this machine that commit's converter_sine deck took 27.9 CPU minutes at tt, so the ratio is about 1.0 and the figures stand unscaled: 102 minutes and 635 CPU minutes, over both, with SLIF8's share at 109 against 60. The run of commit 512ef41, before converter_overload and the slower machine, took 2,961 s and 300.8 CPU minutes on a machine 1.93 times as fast, about 95 minutes and 580 CPU minutes scaled. Earlier runs and the levers: [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 5,508 s of wall time and 581.1 CPU minutes (`times` of the job), against 6,127 s and 634.8 for commit a8264c2, and ended with SIGNOFF PASS for input_core (at 1,186 s), SIGNOFF OPEN for slif8 (at 2,954 s) and slif (at 5,507 s) with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. SLIF8's runs took 83.8 CPU minutes by the sampler, and converter8_fast, which is not yet a CI row, 17.4 more by hand, 101 against a share of 60. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes; that deck took 27.9 CPU minutes on an 8-core 2.0 GHz machine of this kind in an earlier session, and it was not run again on this one, so the ratio is taken as about 1.0 and the figures stand unscaled: 92 minutes and 581 CPU minutes, over both. What is still over and the next levers, each with its estimated saving, are in [CI runs and run-time levers](doc/notes/ci-history.md), CI with no point run twice.

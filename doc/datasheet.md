@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 442aef0 on a clean clone. Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 21cc244 on a clean clone (Performance). Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the overrange bleeders (doc/notes/vce-beyond-full-scale.md), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -48,7 +48,7 @@ The encoder captures the comparators on the falling edge of DCLK, because they s
 
 ### VCE and the input
 
-A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (the whole `.ci/run` of commit a8264c2 and hand runs of the same deck on commit d3c6d78, which agree, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
+A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (the whole `.ci/run` of commit 21cc244, as in that of commit a8264c2 and in hand runs of the same deck on commit d3c6d78, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
 
 The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 10 mV above that level. At 2.3 V the least gain-stage input VCE is 0.432 V at -20 C and 0.402 V at 85 C with the common mode 10 mV up, and 0.478 and 0.446 V with it 50 mV down, against 0.441 and 0.410 V at the nominal level, so the 0.4 V headroom target at 2.3 V and 85 C sets the upper end (stage_headroom's deck of commit d3c6d78 at slow, extracted core, run by hand). At 2.7 V and 85 C converter_overload keeps every npn at 1.461 V at most with the common mode 50 mV up and 1.458 V with it 50 mV down, with D and OVR right (the same hand runs). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on the same folder and coarse cells with attempt 2's limiter (the note's runs), whose VCAS at 2.7 V lies within 14 mV of this one; 50 mV down therefore costs about 0.13 bit at fast, and the sine was not run 10 mV up.
 
@@ -66,57 +66,57 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 442aef0 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.442 V at 2.7 V and 85 C; in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 21cc244 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
-The converter_overload rows are from the whole `.ci/run` of commit a8264c2 on a clean clone (extracted core). Every other figure in the table is from the whole `.ci/run` of commit 442aef0 on a clean clone, and the run of commit 5ca5609, whose frontend_dc and gain_offset leave out 442aef0's itl2 option, gave every one of them again (CI runs and run-time levers, CI with the redrawn front end). Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 21cc244 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs (README, Run time). Its circuit is that of commit d3c6d78: the commits since then changed benches, sign-off rows, measurement code and comments, and no device of the cells. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.01 | 5.75 | 5.84 |
-| SNDR (converter_sine) | extracted core | | 37.93 dB | 36.36 dB | 36.92 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 48.3 mW, stretch missed | 41.0 mW | 57.0 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 50.71 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.47 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.33 V | 1.32 V | 1.460 V |
-| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.20 V | 1.32 V | 1.462 V |
-| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.21 V | 1.32 V | 1.436 V |
-| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.365 V (-20 C) | 1.14 V (85 C) | 1.420 V (-20 C) |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.001 | 5.700 | 5.772 |
+| SNDR (converter_sine) | extracted core | | 37.89 dB | 36.08 dB | 36.51 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 49.29 mW, stretch missed | 41.68 mW | 58.47 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.67 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.293 V | 1.313 V | 1.418 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.330 V | 1.323 V | 1.460 V |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.201 V | 1.322 V | 1.462 V |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.206 V | 1.321 V | 1.436 V |
+| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.365 V (-20 C) | 1.136 V (85 C) | 1.420 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.22 V | 1.31 V | 1.44 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.59 dB | 33.72 dB | 36.07 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.92 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.43, missed | 5.28, missed | 5.69 |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.189 V | 1.303 V | 1.387 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.64 dB | 33.69 dB | 36.12 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.93 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.44, missed | 5.30, missed | 5.69 |
 | model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.060 LSB | | |
-| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.23 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.37 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.42 LSB (sample 6) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.48 LSB (sample 15), 0.26 to 0.47 in the other 19 | | |
+| peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.38 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 16) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.49 LSB (sample 17), 0.25 to 0.46 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.85 mV | | |
-| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.73 mV | | |
-| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.83 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.83 mV | | |
+| folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
+| comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
-| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 76.8 deg | 79.5 deg | 73.8 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.36 V | 1.46 V | 1.44 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.25 V | 1.31 V | 1.44 V |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.32 V | 1.31 V | 1.44 V |
-| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0 mV |
+| bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
+| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V |
+| VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
 | highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.22 V | 1.03 V | 1.42 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.59 V | 0.442 V | 0.74 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.58 V | 0.412 V (85 C) | 0.74 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.18 V | 0.98 V | 1.38 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.569 V | 0.442 V | 0.598 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.539 V (85 C) | 0.410 V (85 C) | 0.598 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.98 %, missed | 9.99 %, missed | 4.94 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.2 mV, missed | 60.7 mV, missed | 64.2 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.127 LSB | 0.135 LSB | 0.126 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.38 GHz, missed |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 28 ps | 21 ps | 51 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.94 %, missed | 10.08 %, missed | 4.86 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.6 mV, missed | 64.2 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.133 LSB | 0.136 LSB | 0.131 LSB |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.37 GHz, missed |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 14 ps | 52 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
@@ -124,25 +124,25 @@ The converter_overload rows are from the whole `.ci/run` of commit a8264c2 on a 
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
 
-The highest VCE of converter_sine is 1.465 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md); it was not checked again on the redraw. The model's 97 MHz SNDR at slow, the worst corner, is 33.72 dB without mismatch, and 32.92 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
+The highest VCE of converter_sine is 1.418 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md); it was not checked again on the present cells. The model's 97 MHz SNDR at slow, the worst corner, is 33.69 dB without mismatch, and 32.93 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples the peak INL is 0.48 LSB at worst and the peak DNL 0.42 LSB. The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
+Over CI's 20 mismatch samples the peak INL is 0.49 LSB at worst (sample 17) and the peak DNL 0.46 LSB (sample 16). The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
 
 The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core, commit d3c6d78, whose VCE fix moved every draw). At slow 17 of the 19 samples with figures meet the specification's limits: peak INL 0.630 and 0.600 LSB in samples 17 and 14 and at most 0.516 LSB in the others, peak DNL at most 0.493 LSB, and no OVR error; sample 20 lost its operating point, so it has no figure. At fast, where the INL without mismatch is 0.382 LSB, 8 of 20 samples exceed 0.6 LSB of INL (worst 0.867 LSB, mean 0.578 LSB) and 3 exceed 0.5 LSB of DNL (worst 0.556 LSB), with no OVR error (doc/notes/inl-mismatch-fast.md). Plan for about 0.65 LSB of INL at the cold corner and 0.9 LSB at the hot one.
 
-The total power is the goal's sum of converter_sine's 48.33 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
+The total power is the goal's sum of converter_sine's 49.29 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 
-On the extracted core the gain-stage offset sigma over the 30 samples is 0.85 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
+On the extracted core the gain-stage offset sigma over the 30 samples is 0.83 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target, and they are where the larger ring delay spread and the larger coarse lead come from. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
-The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.5 % sigma (12.437 to 12.723 mV a code, frontend_dc on the extracted core), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -405.8 to -397.1 mV and from +396.0 to +409.4 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 0.6 mV to spare in the worst. The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
+The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.65 % sigma (12.410 to 12.759 mV a code, frontend_dc on the extracted core), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -404.3 to -396.1 mV and from +395.0 to +405.9 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 4.1 mV to spare in the worst. The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
 
 ## Curves
 
-The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 442aef0), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 21cc244), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 
@@ -172,9 +172,9 @@ The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encode
 
 The input-referred noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. frontend_noise holds the whole converter with the clock held (CLKP low), so every master tracks, and takes the noise at comparator 13's preamp output with the input at -25 mV, where G7 crosses through folder FD onto the fine signal that comparator 13 reads. The output noise is referred to the source's open-circuit voltage and integrated from 1 to 100 MHz. The receiver's two 50 ohm source resistors are left noiseless, since their noise is the receiver's; with them the figure would grow by about 12.8 uV in quadrature.
 
-| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 442aef0) | tt | slow | fast |
+| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 21cc244) | tt | slow | fast |
 | --- | --- | --- | --- |
-| input-referred noise, 1 to 100 MHz | 62.0 uV rms | 54.1 uV rms | 72.2 uV rms |
+| input-referred noise, 1 to 100 MHz | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
 | SNR that this noise alone allows, full-scale sine | 73.2 dB | 74.4 dB | 71.9 dB |
 | gain from the input to the preamp output at 10 MHz | 10.8 | 16.6 | 6.9 |
 

@@ -17,7 +17,7 @@ IREF, REFT --> bias8, ladder
 
 ## Results in CI
 
-Every figure in this table is from the whole `.ci/run` of commit 512ef41, on the schematics with their parallel units merged (the netlist column). The coarse comparators are SLIF's cell and the fine ones comparator8. Rows that miss their limit stand in signoff/pending with their figures.
+Every figure in this table is from the whole `.ci/run` of commit 21cc244 on a clean clone (its values.csv), on the schematics with their parallel units merged (the netlist column). The coarse comparators are SLIF's cell and the fine ones comparator8. Rows that miss their limit stand in signoff/pending with their figures.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -33,8 +33,8 @@ Every figure in this table is from the whole `.ci/run` of commit 512ef41, on the
 | bandwidth, input to fine signal 28 (frontend8_ac) | merged schematics | printed, no limit | 0.212 GHz | 0.187 GHz | 0.242 GHz |
 | largest dynamic ladder tap error, full-scale 97 MHz input (ladder8_dynamic) | merged schematics | 0.8 mV (design target) | 0.753 mV | 0.761 mV | 0.739 mV |
 | highest npn VCE of the input core, folders and coarse channel under that input (ladder8_dynamic) | merged schematics | 1.5 V | 1.201 V | 1.063 V | 1.453 V |
-| least gain-stage input VCE over the range and 10 % beyond it (stage8_headroom) | merged schematics | 0.4 V (design target), and at 2.3 V and 85 C: 0.402 V | 0.590 V | 0.438 V | 0.738 V |
-| least cascode VCE, same sweep (stage8_headroom) | merged schematics | printed, no limit | 0.277 V | 0.285 V | 0.262 V |
+| least gain-stage input VCE over the range and 10 % beyond it (stage8_headroom) | merged schematics | 0.4 V (design target), and at 2.3 V and 85 C: 0.4018 V | 0.5895 V | 0.4382 V | 0.7382 V |
+| least cascode VCE, same sweep (stage8_headroom) | merged schematics | printed, no limit | 0.278 V | 0.285 V | 0.262 V |
 | largest forward base-collector bias of the folders' units (stage8_headroom) | merged schematics | printed, no limit, at 2.7 V and 85 C | | | 0.439 V |
 | highest npn VCE of the input core, folders and combiners over that sweep (stage8_headroom) | merged schematics | 1.5 V | 1.046 V | 1.011 V | 1.327 V |
 | wrong decisions at +/-8 mV and after +/-150 mV (comparator8) | comparator8 among 39 others | 0 | 0 | 0 | 0 |

@@ -158,3 +158,95 @@ The converter_overload rows are met at every corner and both temperature ends wi
 
 By the sampler frontend_dc took 105.6 CPU minutes (89.7 in its 20 samples), converter_sine 73.4 and converter_ramp 72.3 (23.6 to 25.5 a run), converter_overload 53.8 in nine runs, stage8_headroom 29.6 (19.7 at tt), clock_stopped 28.5, gain_offset 20.0 and the tools outside the benches 21.8; SLIF8's runs 108.9. The machine's ratio to the budget's is about 1.0 (commit 8085171's converter_sine at tt took 27.9 CPU minutes here), so against 85 minutes and 490 CPU minutes the run is over both, by 17 minutes and 145 CPU minutes, and SLIF8's share is 109 against 60. The levers of the run above still stand untried: converter_overload's and clock_stopped's temperature rows run slow at -20 C and fast at 85 C again (11.4 and 6.6 CPU minutes in this run), stage8_headroom at tt, and the build's extraction before any sign-off starts.
 
+
+The run-time table of that run, as the README held it (CPU minutes by the sampler; "other runs" are the mismatch samples and the temperature points):
+
+| configuration | bench | tt | slow | fast | other runs | all |
+| --- | --- | --- | --- | --- | --- | --- |
+| slif | frontend_dc | 4.6 | 6.4 | 4.9 | 89.7 in 20 | 105.6 |
+| slif | converter_sine | 24.3 | 25.5 | 23.6 |  | 73.4 |
+| slif | converter_ramp | 24.2 | 24.5 | 23.6 |  | 72.3 |
+| slif | converter_overload | 6.0 | 6.6 | 5.8 | 35.4 in 6 | 53.8 |
+| slif8 | stage8_headroom | 19.7 | 5.6 | 1.5 | 2.8 in 1 | 29.6 |
+| slif | clock_stopped | 3.5 | 3.2 | 2.9 | 18.9 in 6 | 28.5 |
+| slif8 | frontend8_dc | 4.2 | 13.8 | 6.1 |  | 24.1 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 21.8 in 16 | 21.8 |
+| slif8 | converter8_short | 20.0 |  |  |  | 20.0 |
+| slif | gain_offset |  |  |  | 20.0 in 30 | 20.0 |
+| slif | powerup | 3.4 | 3.3 | 3.4 |  | 10.1 |
+| slif | model | 3.5 | 3.3 | 3.2 |  | 10.0 |
+| slif | clock_buffer | 1.1 | 1.0 | 1.4 | 6.5 in 6 | 10.0 |
+| slif, fault ring_segment_length | model | 2.6 | 2.7 | 2.7 |  | 8.0 |
+| slif8 | comparator8 | 2.4 | 2.4 | 2.9 |  | 7.7 |
+| slif8 | bias8_loop | 7.3 |  |  |  | 7.3 |
+| slif | frontend_noise | 2.6 | 1.6 | 2.9 |  | 7.1 |
+| slif8 | powerup8 | 6.8 |  |  |  | 6.8 |
+| slif | bias_loop | 1.8 | 1.7 | 3.0 |  | 6.5 |
+| slif | stage_headroom | 0.4 | 0.8 | 0.4 | 3.6 in 6 | 5.2 |
+| slif | ring_delay | 1.3 | 1.0 | 2.6 |  | 4.9 |
+| input_core | input_core_dc | 1.3 | 1.5 | 1.4 |  | 4.2 |
+| slif | frontend_ac | 1.3 | 0.9 | 1.9 |  | 4.1 |
+| slif8 | comparator8_offset |  |  |  | 4.1 in 30 | 4.1 |
+| slif8 | clock8_stopped | 3.8 |  |  |  | 3.8 |
+| slif | comparator | 1.2 | 1.1 | 1.3 |  | 3.6 |
+| slif, fault clock_receiver_drop | clock_buffer | 1.2 | 1.0 | 1.0 |  | 3.2 |
+| slif8 | frontend8_ac | 0.7 | 0.5 | 0.8 |  | 2.0 |
+| slif | folder_offset |  |  |  | 1.9 in 20 | 1.9 |
+| slif8 | ladder8_dynamic | 0.6 | 0.6 | 0.7 |  | 1.9 |
+| slif | folder_knee | 0.5 | 0.7 | 0.3 |  | 1.5 |
+| slif | ladder_dynamic | 0.4 | 0.4 | 0.4 |  | 1.2 |
+| slif8 | combiner8_dc | 0.3 | 0.4 | 0.3 |  | 1.0 |
+| slif | comparator_offset |  |  |  | 1.0 in 20 | 1.0 |
+| slif8 | ring8_delay | 0.2 | 0.2 | 0.2 |  | 0.6 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.3 |  |  |  | 0.3 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.3 |  |  |  | 0.3 |
+| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif8 | comparator8_input | 0.0 |  |  |  | 0.0 |
+| slif | ladder_offset |  |  |  | 0.0 in 2 | 0.0 |
+
+567.6 CPU minutes sampled in all
+
+## CI with no point run twice
+
+The levers below were tried on commit 83b864b's tree (the VCE fix of commit d3c6d78 with the dead-record checks), each against the figures of the same decks run as they were. Each run was made with `signoff sim` or with ngspice on a copy of a `signoff sim` run folder, on the 8-core 2.0 GHz machine, beside 10 to 17 other simulator runs, which changes a run's CPU minutes by up to two times. Counts of points and fallbacks do not depend on that load.
+
+| lever | before | after | figures | kept |
+| --- | --- | --- | --- | --- |
+| the `_temperature` rows of converter_overload, clock_stopped, clock_buffer and stage_headroom at tt only, with rows of their own for slow at 85 C and fast at -20 C, since slow's own point is -20 C and fast's 85 C | 9 runs of converter_overload, clock_stopped, clock_buffer and stage_headroom each (11.4, 6.6, 2.2 and 1.2 CPU minutes in slow at -20 C and fast at 85 C in the run of commit a8264c2) | 7 runs each | the same decks; every point but the two repeats still runs | yes |
+| stage8_headroom: why tt took 19.7 CPU minutes against 5.6 at slow | at tt the 5 mV sweep fell back on gmin stepping at 28 points, at slow at 2 | | | |
+| stage8_headroom: itl2 = 200 or 500 | 28 fallbacks at tt | still falling back when stopped | | no |
+| stage8_headroom: 2.5 mV steps | 28 fallbacks at tt, 2 at slow | none at tt (1.6 CPU minutes), 3 or more at slow, stopped at its 30 minutes | within 5 uV at tt | no |
+| stage8_headroom: a 1 Gohm node shunt in place of 10 Gohm | 32.7 CPU minutes for tt, slow, fast and 2.3 V at 85 C; 28 fallbacks at tt | 18.1; 3 fallbacks at tt, 2 at slow | every figure within 0.42 mV | yes |
+| frontend_dc: the unread pass down and the pass up beyond +/-0.45 V at 10 mV | 721 points | 451 points; sample 11 lost its run at -0.11 V on the pass down, and 3 runs fell back once where they had not | in the 22 runs that ended, every level within 1.1e-7 LSB | no (doc/notes/frontend-dc-sweep.md) |
+| frontend8_dc: the same at 10 and at 5 mV | no fallback in the sweep at tt, 3.9 CPU minutes | 4 and 6 fallbacks at tt, over 7.4 and 8.7 CPU minutes when stopped | | no |
+| converter_sine: the step pacer, measured | 27,023 accepted and 8,907 rejected points, 122,254 Newton iterations at tt | without the pacer: 19,511 and 5,720, 90,968 iterations; 17.0 CPU minutes against about 23 for the paced deck beside it | highest VCE 1.293135 V against 1.293134 V, the same 128 codes, ENOB 6.001, power 49.290 against 49.291 mW | not changed: measured at tt only |
+| CI: SLIF8 and input_core started at once, while `make merged` extracts the input core and the tests run | the build's 8 minutes before any sign-off started | SLIF8's and input_core's runs start after about a minute of netlists, encoders and layout | | yes |
+| SLIF8: stage8_headroom's rows third in slif8.toml, after converter8_short's and frontend8_dc's | started last of SLIF8's benches | started third | | yes |
+
+The pacer's 10 ps VCE peak is the clock driver's, 40 ps into every clock edge (doc/notes/transient-step-study.md). At tt the converter's highest VCE lies elsewhere, so the pacer moved it by 1 uV and cost about a quarter of the run. The same measure at slow and fast, and in converter_ramp and converter_overload, whose highest VCE may lie at a clock edge, was not made; those nine runs and their paced twins are the next lever's check, at about a quarter of each converter run's CPU (about 45 CPU minutes of a CI run).
+
+converter8_fast, SLIF8's 32-sample sine at 93.75 MHz, took 17.4 CPU minutes at tt by hand (`signoff sim signoff/long/slif8_long.toml converter8_fast --corner tt`, beside 10 to 15 other runs): 8,495 accepted and 2,989 rejected points, 3.870 bits and the third harmonic at -28.76 dBc, as before.
+
+The whole `.ci/run` of commit 21cc244, which holds the kept levers, on a clean clone with an empty HOME and shared/ beside it, on the same 8-core 2.0 GHz machine with nothing else running, took 5,508 s and 581.1 CPU minutes (`times` of the job), 516.1 sampled, against 6,127 s and 634.8 (567.6 sampled) for commit a8264c2, and ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught, and exit 0. Its run-time table is the README's. Against the run of a8264c2, by the sampler:
+
+| bench | a8264c2 | 21cc244 | why |
+| --- | --- | --- | --- |
+| converter_overload | 53.8 in 9 runs | 39.1 in 7 | slow at -20 C and fast at 85 C no longer run twice |
+| clock_stopped | 28.5 in 9 | 22.4 in 7 | the same |
+| clock_buffer | 10.0 in 9 | 7.4 in 7 | the same |
+| stage_headroom | 5.2 in 9 | 3.7 in 7 | the same |
+| stage8_headroom | 29.6 (19.7 at tt) | 16.1 (3.4 at tt) | the 1 Gohm node shunt |
+| converter_sine, converter_ramp | 73.4, 72.3 | 66.7, 65.7 | the same decks; the load beside them differed |
+| frontend_dc | 105.6 (89.7 in 20 samples) | 122.4 (102.9 in 20) | the same deck; the load beside it differed (in this run its samples started once the converter runs were ending, on all 8 cores) |
+| SLIF8 in all | 108.9 | 83.8 | |
+
+Every figure of the changed benches keeps to 1 mV of VCE, 0.002 LSB of level and 0.01 bit of ENOB: the temperature rows' points that still run are the same decks as in the run of a8264c2, whose highest figure, 1.462 V of vce_overrange_nyquist at fast, this run gives again (1.4619 V), and stage8_headroom moves by 0.42 mV or less (doc/notes/stage8-headroom-operating-point.md, whose figures this run gives again to the printed digit: 0.5895, 0.4382, 0.7382 and 0.4018 V of least input VCE).
+
+### Still over, and the next levers
+
+The run is over the budget of 75 minutes and 450 CPU minutes, by 17 minutes and 131 CPU minutes, and SLIF8's share with one converter8_fast run (84 + 17) is over its 60 by 41. The ratio to the budget's machine was not measured again in this session (27.9 CPU minutes for commit 8085171's converter_sine on a machine of this kind in the session before), so these figures are taken unscaled. By the run's own timing:
+
+- signoff's preparation of SLIF's two input-core cells (Magic's extraction of input_core, which the merged netlist's check needs, and of input_core_units for frontend_dc and gain_offset) ran in one Python process of the slif run for about 17 CPU minutes. The converter runs started after the first, and frontend_dc and gain_offset only after the second, about 47 minutes into the job, when the six converter runs were ending, so their 144 CPU minutes ran after the converters on the 8 cores instead of beside them. Starting SLIF's configuration earlier or splitting it in two (the converter benches, and the unit-by-unit benches in a configuration of their own that prepares only input_core_units) would let the two preparations overlap: about 10 minutes of wall time, at no CPU.
+- The fault stage took 862 s of wall time after the spec stage, most of it the ring fault's copy, whose model bench prepares the input core again before its three block simulations: about 10 minutes of wall time.
+- The converter benches' step pacer: at tt it cost 28 % of the accepted points and 26 % of the Newton iterations and moved nothing (table above). If the same holds at slow and fast and in converter_ramp and converter_overload, taking it out saves about a quarter of their 172 CPU minutes, about 43; its check is the nine converter runs without it beside their paced twins, with every VCE within 1 mV and the same codes.
+- SLIF8: converter8_short (15.9) and a converter8_fast row (17.4) are a third of its share by themselves; frontend8_dc at slow (7.9) and stage8_headroom at slow (6.7) fall back on gmin stepping at points of their sweeps, which a node shunt as in stage8_headroom may cut, at a figure change to be shown.
