@@ -70,7 +70,7 @@ Every figure below is from the whole `.ci/run` of commit 21cc244 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
 
-The converter_overload rows equal those of the CI run of commit a8264c2 and of the hand runs of its deck on commit d3c6d78 (extracted core). With them every npnWith them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
+The converter_overload rows equal those of the CI run of commit a8264c2 and of the hand runs of its deck on commit d3c6d78 (extracted core). With them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -404.3 and -396.1 mV and between +395.0 and +405.9 mV, so the highest (sample 18) passes the +410 mV point by 4.1 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
