@@ -219,11 +219,11 @@ The levers below were tried on commit 83b864b's tree (the VCE fix of commit d3c6
 | stage8_headroom: a 1 Gohm node shunt in place of 10 Gohm | 32.7 CPU minutes for tt, slow, fast and 2.3 V at 85 C; 28 fallbacks at tt | 18.1; 3 fallbacks at tt, 2 at slow | every figure within 0.42 mV | yes |
 | frontend_dc: the unread pass down and the pass up beyond +/-0.45 V at 10 mV | 721 points | 451 points; sample 11 lost its run at -0.11 V on the pass down, and 3 runs fell back once where they had not | in the 22 runs that ended, every level within 1.1e-7 LSB | no (doc/notes/frontend-dc-sweep.md) |
 | frontend8_dc: the same at 10 and at 5 mV | no fallback in the sweep at tt, 3.9 CPU minutes | 4 and 6 fallbacks at tt, over 7.4 and 8.7 CPU minutes when stopped | | no |
-| converter_sine: the step pacer, measured | 27,023 accepted and 8,907 rejected points, 122,254 Newton iterations at tt | without the pacer: 19,511 and 5,720, 90,968 iterations; 17.0 CPU minutes against about 23 for the paced deck beside it | highest VCE 1.293135 V against 1.293134 V, the same 128 codes, ENOB 6.001, power 49.290 against 49.291 mW | not changed: measured at tt only |
+| converter_sine: the step pacer, measured | 27,023 accepted and 8,907 rejected points, 122,254 Newton iterations at tt | without the pacer: 19,511 and 5,720, 90,968 iterations; 17.0 CPU minutes against about 23 for the paced deck beside it | highest VCE 1.293135 V against 1.293134 V, the same 128 codes, ENOB 6.001, power 49.290 against 49.291 mW | not changed in the run below; measured afterwards at every converter point, with the same result (The step pacer at every converter point) |
 | CI: SLIF8 and input_core started at once, while `make merged` extracts the input core and the tests run | the build's 8 minutes before any sign-off started | SLIF8's and input_core's runs start after about a minute of netlists, encoders and layout | | yes |
 | SLIF8: stage8_headroom's rows third in slif8.toml, after converter8_short's and frontend8_dc's | started last of SLIF8's benches | started third | | yes |
 
-The pacer's 10 ps VCE peak is the clock driver's, 40 ps into every clock edge (doc/notes/transient-step-study.md). At tt the converter's highest VCE lies elsewhere, so the pacer moved it by 1 uV and cost about a quarter of the run. The same measure at slow and fast, and in converter_ramp and converter_overload, whose highest VCE may lie at a clock edge, was not made; those nine runs and their paced twins are the next lever's check, at about a quarter of each converter run's CPU (about 45 CPU minutes of a CI run).
+The pacer's 10 ps VCE peak is the clock driver's, 40 ps into every clock edge (doc/notes/transient-step-study.md). At tt the converter's highest VCE did not move without it, and the pacer cost about a quarter of the run; the same check at every other converter point is at the end of this section.
 
 converter8_fast, SLIF8's 32-sample sine at 93.75 MHz, took 17.4 CPU minutes at tt by hand (`signoff sim signoff/long/slif8_long.toml converter8_fast --corner tt`, beside 10 to 15 other runs): 8,495 accepted and 2,989 rejected points, 3.870 bits and the third harmonic at -28.76 dBc, as before.
 
@@ -248,5 +248,26 @@ The run is over the budget of 75 minutes and 450 CPU minutes, by 17 minutes and 
 
 - signoff's preparation of SLIF's two input-core cells (Magic's extraction of input_core, which the merged netlist's check needs, and of input_core_units for frontend_dc and gain_offset) ran in one Python process of the slif run for about 17 CPU minutes. The converter runs started after the first, and frontend_dc and gain_offset only after the second, about 47 minutes into the job, when the six converter runs were ending, so their 144 CPU minutes ran after the converters on the 8 cores instead of beside them. Starting SLIF's configuration earlier or splitting it in two (the converter benches, and the unit-by-unit benches in a configuration of their own that prepares only input_core_units) would let the two preparations overlap: about 10 minutes of wall time, at no CPU.
 - The fault stage took 862 s of wall time after the spec stage, most of it the ring fault's copy, whose model bench prepares the input core again before its three block simulations: about 10 minutes of wall time.
-- The converter benches' step pacer: at tt it cost 28 % of the accepted points and 26 % of the Newton iterations and moved nothing (table above). If the same holds at slow and fast and in converter_ramp and converter_overload, taking it out saves about a quarter of their 172 CPU minutes, about 43; its check is the nine converter runs without it beside their paced twins, with every VCE within 1 mV and the same codes.
+- The converter benches' step pacer, measured at every point (below): without it the 13 converter runs keep every VCE within 0.67 mV and every code, and take about 128 CPU minutes in place of CI's 172, a saving of about 44. It is the next lever to land, with one whole CI run of the changed decks; SLIF8's converter benches share the deck's control lines and were not run without it.
 - SLIF8: converter8_short (15.9) and a converter8_fast row (17.4) are a third of its share by themselves; frontend8_dc at slow (7.9) and stage8_headroom at slow (6.7) fall back on gmin stepping at points of their sweeps, which a node shunt as in stage8_headroom may cut, at a figure change to be shown.
+
+### The step pacer at every converter point
+
+The pacer (tools/gen_converter_benches.py, step_pacer) holds the step near a picosecond 20 to 50 ps after every clock edge, for the clock driver's 10 ps VCE peak there (doc/notes/transient-step-study.md). Each run below is a copy of the run folder that the CI run of commit 21cc244 wrote, with the pacer's two lines (bpace, cpace) taken out and nothing else changed, run by ngspice on one thread, eight at a time on the 8 cores with nothing else running; the paced figures are that CI run's own. converter_sine at tt is the copy of a `signoff sim` run of commit 83b864b, beside 10 to 17 other runs, against that run: 27,023 / 19,511 accepted and 8,907 / 5,720 rejected points, 122,254 / 90,968 iterations, 17.0 CPU minutes, vce_max_v 1.293134 / 1.293135 V, the same 128 codes.
+
+| bench | point | accepted points, paced / not | rejected | Newton iterations | CPU minutes, not paced | largest change of a VCE figure, paced / not | codes, OVR, missing codes, ENOB |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| converter_overload | fast | 5879 / 4152 | 2120 / 1451 | 25838 / 19069 | 4.2 | vce_overrange_nyquist_v 1.4619 / 1.4615 V (-0.370 mV) | same |
+| converter_overload | fast at -20 C | 6217 / 4568 | 2421 / 1661 | 31723 / 25115 | 5.0 | vce_overrange_v 1.3483 / 1.3481 V (-0.231 mV) | same |
+| converter_overload | slow | 6046 / 4356 | 2291 / 1522 | 29896 / 23361 | 4.8 | vce_nyquist_v 1.3231 / 1.3230 V (-0.073 mV) | same |
+| converter_overload | slow at 85 C | 5746 / 3985 | 2048 / 1278 | 24780 / 17903 | 3.8 | vce_nyquist_v 1.1362 / 1.1361 V (-0.067 mV) | same |
+| converter_overload | tt | 5956 / 4243 | 2199 / 1436 | 26780 / 19943 | 4.4 | vce_overrange_nyquist_v 1.2012 / 1.2011 V (-0.084 mV) | same |
+| converter_overload | tt at -20 C | 6125 / 4459 | 2291 / 1578 | 30775 / 24002 | 5.1 | vce_overrange_nyquist_v 1.3368 / 1.3370 V (+0.149 mV) | same |
+| converter_overload | tt at 85 C | 5758 / 4026 | 2082 / 1328 | 25200 / 18272 | 4.4 | vce_nyquist_v 1.2696 / 1.2696 V (-0.048 mV) | same |
+| converter_ramp | fast | 26884 / 18937 | 8742 / 5491 | 117612 / 83457 | 14.8 | vce_max_v 1.3871 / 1.3871 V (+0.000 mV) | same |
+| converter_ramp | slow | 27282 / 19362 | 9009 / 5322 | 124999 / 90316 | 16.2 | vce_max_v 1.3028 / 1.3027 V (-0.100 mV) | same |
+| converter_ramp | tt | 27166 / 19172 | 9291 / 5299 | 121731 / 85110 | 15.3 | vce_max_v 1.1886 / 1.1893 V (+0.672 mV) | same |
+| converter_sine | fast | 26996 / 19508 | 8660 / 5884 | 118730 / 87783 | 15.6 | vce_max_v 1.4177 / 1.4177 V (-0.018 mV) | same |
+| converter_sine | slow | 27300 / 19570 | 8868 / 5537 | 131826 / 99394 | 17.2 | vce_max_v 1.3131 / 1.3130 V (-0.142 mV) | same |
+
+Every VCE figure moves by 0.67 mV or less (converter_ramp at tt, up), which is inside the 1 mV in which a converged figure must hold, and every sampled code, OVR check, missing-code count and ENOB is the same. The highest figure, 1.4619 V at fast, reads 1.4615 V. That no figure moves says that at each point the converter's highest VCE does not come from the 10 ps peaks that the pacer resolves; which device carries it was not read for converter_sine and converter_ramp, whose decks do not name it. The pacer costs 28 to 31 % of the accepted points and 21 to 30 % of the Newton iterations. By CI's sampler the 13 paced runs took 171.5 CPU minutes; the 12 unpaced runs above took 110.8 on a machine that ran 8 of them at once, and with converter_sine at tt's 17.0 about 128 in all. clock_stopped, comparator and clock_buffer keep their own pacers, and were not run without them.
