@@ -11,13 +11,13 @@ def sine_sndr(job):
     params, folder, signal_bin, count = job["params"], Path(job["folder"]), job["bin"], job["count"]
     executable = runner.compile_model(params, folder)
     frequency = measure.coherent_frequency(signal_bin, count)
+    amplitude = job.get("amplitude", 0.39)
     codes, _ = runner.run_model(executable, folder, "sine", mode="sine", frequency=frequency,
-                                amplitude=job.get("amplitude", 0.39), phase=0.0, reads=job["first"] + count)
+                                amplitude=amplitude, phase=0.0, reads=job["first"] + count)
     result = dict(job)
     result.pop("params")
     result["frequency"] = frequency
-    result["sndr_db"] = measure.record_sndr(measure.record(codes, job["first"], count), signal_bin,
-                                            job.get("amplitude", 0.39))
+    result["sndr_db"] = measure.record_sndr(measure.record(codes, job["first"], count), signal_bin, amplitude)
     return result
 
 

@@ -236,8 +236,8 @@ The whole `.ci/run` of commit 21cc244, which holds the kept levers, on a clean c
 | clock_buffer | 10.0 in 9 | 7.4 in 7 | the same |
 | stage_headroom | 5.2 in 9 | 3.7 in 7 | the same |
 | stage8_headroom | 29.6 (19.7 at tt) | 16.1 (3.4 at tt) | the 1 Gohm node shunt |
-| converter_sine, converter_ramp | 73.4, 72.3 | 66.7, 65.7 | the same decks; the load beside them differed |
-| frontend_dc | 105.6 (89.7 in 20 samples) | 122.4 (102.9 in 20) | the same deck; the load beside it differed (in this run its samples started once the converter runs were ending, on all 8 cores) |
+| converter_sine, converter_ramp | 73.4, 72.3 | 66.7, 65.7 | the same decks; the change was not separated from the load beside them, which differed |
+| frontend_dc | 105.6 (89.7 in 20 samples) | 122.4 (102.9 in 20) | the same deck; the rise was not separated from the load beside it, which differed (in this run its samples started once the converter runs were ending, on all 8 cores) |
 | SLIF8 in all | 108.9 | 83.8 | |
 
 Every figure of the changed benches keeps to 1 mV of VCE, 0.002 LSB of level and 0.01 bit of ENOB: the temperature rows' points that still run are the same decks as in the run of a8264c2, whose highest figure, 1.462 V of vce_overrange_nyquist at fast, this run gives again (1.4619 V), and stage8_headroom moves by 0.42 mV or less (doc/notes/stage8-headroom-operating-point.md, whose figures this run gives again to the printed digit: 0.5895, 0.4382, 0.7382 and 0.4018 V of least input VCE).
