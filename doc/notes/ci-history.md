@@ -271,3 +271,5 @@ The pacer (tools/gen_converter_benches.py, step_pacer) holds the step near a pic
 | converter_sine | slow | 27300 / 19570 | 8868 / 5537 | 131826 / 99394 | 17.2 | vce_max_v 1.3131 / 1.3130 V (-0.142 mV) | same |
 
 Every VCE figure moves by 0.67 mV or less (converter_ramp at tt, up), which is inside the 1 mV in which a converged figure must hold, and every sampled code, OVR check, missing-code count and ENOB is the same. The highest figure, 1.4619 V at fast, reads 1.4615 V. That no figure moves says that at each point the converter's highest VCE does not come from the 10 ps peaks that the pacer resolves; which device carries it was not read for converter_sine and converter_ramp, whose decks do not name it. The pacer costs 28 to 31 % of the accepted points and 21 to 30 % of the Newton iterations. By CI's sampler the 13 paced runs took 171.5 CPU minutes; the 12 unpaced runs above took 110.8 on a machine that ran 8 of them at once, and with converter_sine at tt's 17.0 about 128 in all. clock_stopped, comparator and clock_buffer keep their own pacers, and were not run without them.
+
+The whole `.ci/run` of commit 0c8c538, which differs from 21cc244 in docs, the curves and a refactor of model/pool.py, on a clean clone with an empty HOME on the same machine with nothing else running, took 5,434 s and 580.9 CPU minutes, ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8, every planted fault caught and exit 0, and its values.csv of every configuration equals that of the run of 21cc244 line for line.
