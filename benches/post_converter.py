@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from gen_converter_benches import AMPLITUDE, SINE8_WHOLE, T_STOP, overload_input  # noqa: E402
+from gen_converter_benches import (AMPLITUDE, SINE8_WHOLE, SQUARE_STOP, STEP_STOP, T_STOP, overload_input,  # noqa: E402
+                                   square_input, step_input)
 from slif import (enob, harmonic_dbc, missing_codes, overrange_errors, read_table, sample_codes,  # noqa: E402
                   sine_sndr)
 
@@ -65,18 +66,34 @@ def ramp():
     print(f"highest_code = {samples.max()}")
 
 
-def overload(first=6, window=1.5e-9):
-    """D and OVR of the overload sine where its input lies clearly beyond or within full scale.
+def overload(first=6, window=1.5e-9, stop=T_STOP, source=overload_input):
+    """D and OVR of an overload input where it lies clearly beyond or within full scale.
     Sample index i is taken at the clock edge LATENCY periods earlier, and its input is taken
     over the window before that edge, which covers the front end's delay."""
-    count = int((T_STOP - (first + 1) * PERIOD) // PERIOD)
+    count = int((stop - (first + 1) * PERIOD) // PERIOD)
     samples, ovr = codes(first, count, ovr=True)
     save(samples)
     edges = PERIOD / 2 + (np.arange(first, first + count) - LATENCY) * PERIOD
-    inputs = overload_input(edges[:, None] - np.linspace(0, window, 31)[None, :])
+    inputs = source(edges[:, None] - np.linspace(0, window, 31)[None, :])
     errors, checked = overrange_errors(samples, ovr, inputs.min(axis=1), inputs.max(axis=1))
     print(f"overrange_checked = {checked}")
     print(f"overrange_errors = {errors}")
+
+
+# The word sampled on the second clock edge after the reset's release is the first valid one,
+# and the word before it reads 0 with OVR low; the square wave and the step already lie beyond
+# full scale there, so their words are read from that first valid one on.
+FIRST_VALID = 7
+
+
+def square():
+    """converter_square's words, judged as the overload sine's."""
+    overload(first=FIRST_VALID, stop=SQUARE_STOP, source=square_input)
+
+
+def step():
+    """converter_step's words, judged as the overload sine's."""
+    overload(first=FIRST_VALID, stop=STEP_STOP, source=step_input)
 
 
 def short8():
@@ -95,4 +112,4 @@ def sine8():
 
 
 if __name__ == "__main__":
-    {"sine": sine, "ramp": ramp, "overload": overload, "short8": short8, "fast8": fast8, "sine8": sine8}[sys.argv[1]]()
+    {"sine": sine, "ramp": ramp, "overload": overload, "square": square, "step": step, "short8": short8, "fast8": fast8, "sine8": sine8}[sys.argv[1]]()

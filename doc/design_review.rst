@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45. The redraw of R33, the model's mismatch and SLIF8's first cut were read once more, which gave R46 to R55: SLIF's R46, R48 and R55 are below, and SLIF8's findings go with its own table. The landings up to commit f222863 were read once more, with the converter deck driven beyond the inputs that CI used, which gave R65 below.
+The plan was reviewed before design work by three passes that had no part in it, each hunting one kind of fault (ordinary operation, limits and mode changes, the budgets) by hand calculation, without circuit simulation. The table keeps each finding with its failing case, the fix, and the test or run that now covers it. R13 was found while the front end was designed, and it changes the plan. The implemented changes (R13, the VCAS and tail lines, self-heating off, the comparator, clock buffer and coarse channel) then went through one more independent pass by hand calculation, without simulation, which gave R14 to R21. Those are open unless the table says otherwise. The first cut, whole, was read once more by hand calculation without simulation, which gave R22 to R26, and four cases came from a second reading of the plan (S1 to S4). Each of these was then run on the shortest bench that shows it. The landed corners work was read against the specification once more, with one whole CI run on a slower machine, which gave R27 to R33. The landed model, encoder and datasheet were read once more in the same way, with one whole CI run on the slower machine, which gave R34 to R41. The landed time-step work was read once more, which gave R42 to R45. The redraw of R33, the model's mismatch and SLIF8's first cut were read once more, which gave R46 to R55: SLIF's R46, R48 and R55 are below, and SLIF8's findings go with its own table. The landings up to commit f222863 were read once more, with the converter deck driven beyond the inputs that CI used, which gave R65 below. The next reading of the landings, with the converter deck driven from a DC overload, by a square wave and by sines from their negative peak, gave R66 to R69.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +277,11 @@ The plan was reviewed before design work by three passes that had no part in it,
      - blocker
      - Fixed by the third recorded attempt (commit d3c6d78). Below its crossing a quad's collector node has both of its units off and floats up toward VCAS, 0.804 of AVDD - REFT above REFT. A fast edge then takes the off tap unit's emitter a Vbe under LT15 or LT16 before that node is discharged, and the discharge starves the stage's load, so the stage output and the folder emitters above it rise by up to 0.14 V (doc/notes/vce-beyond-full-scale.md). An NMOS pair limits VCAS above about 2.4 V of AVDD (2.34 to 2.37 V at 2.7 V, within 2 mV of the divider at 2.3 V), comparing AVDD less a 1.0 V shift, made by 9.75k over an NMOS mirror sink, with REFT; the folder tails are Nx=4 units, whose emitters sit 38 to 45 mV higher at the same current; and 15 uA rhigh bleeders keep the overrange quads' cascodes on. In hand runs of converter_overload on these cells every npn stays at 1.462 V at most at every corner and both temperature ends. Attempt 1 (folder tail cascodes) broke other decks' operating points, and attempt 2 (the same limiter with an npn shift sink on VBH) took powerup to 1.598 V at slow on that sink, which is off during power-up, and lost bias_loop's operating point at tt; neither was landed.
      - vce_nyquist, vce_overrange_nyquist and vce_overrange at every corner, their _temperature rows (tt at both ends, slow at 85 C and fast at -20 C, the corners' own ends being the corner rows' points), and overrange_sine (converter_overload); vce_powerup (powerup) and bias_stability (bias_loop), which the second attempt broke; input_headroom (stage_headroom) at 2.3 V.
+   * - R66
+     - SLIF still broke the specification's VCE limit at fast under inputs that the datasheet allows: a 1.2 V pp sine at 98.44 MHz from its negative peak reached 1.511 V on the folders' pair-3 tails, 1.6 V pp 1.540 V and a stop with 'timestep too small' at xbias.xqr1d, and a 1.6 V pp square wave with 100 ps edges 1.579 V, where converter_overload, which enters twice full scale from a full-scale peak over one cycle, kept 1.462 V.
+     - blocker
+     - Fixed where it arises. Beyond a stage's crossing both units on a quad collector node are off, the node floats up toward VCAS, and at the next crossing its discharge starves the load, so the stage outputs and the folder emitters above them rise. Each gain stage now has a 108k rhigh keep-alive from each collector node to VSS (about 14 uA at 2.7 V), drawn in the stage cell with DRC and LVS passing, and the overrange quads' bleeders are 30 uA in place of 15, because with the keep-alive alone the overrange comparators' preamp tails read 1.511 V after a step. Two benches start from twice full scale held at DC: converter_square (a rising step with a 100 ps edge and a square wave at 26.5625 MHz) and converter_step (a falling step, then twice and 1.5 times full scale near Nyquist from their negative peaks). In hand runs at fast before the fix the steps read 1.580 and 1.578 V on the folder tails, and with it 1.466 V at most; bleeders in the four inner coarse quads moved nothing and were not kept. The keep-alive made some operating points fail (xbias.xqr1d), so the decks start the collector nodes a Vbe under VCAS, and converter_square, converter_step and converter_ramp hold the 10 Gohm node shunt, which stopped converter_sine at fast and lost converter_overload's operating point at fast and -20 C, so those two leave it out. With the keep-alive LT10 to LT12 moved more under a 97 MHz input (0.151 LSB at fast against the project's 0.15), so LT9 to LT13 have 1.0 pF of decoupling each in place of 0.3 and 0.4. Four inputs not tuned on (a 50 MHz square wave with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, a step from -0.8 to +0.6 V) stayed at 1.472 V at most (doc/notes/vce-hard-overloads.md).
+     - vce_step_rise, vce_square, vce_step_fall, vce_double_nyquist and vce_middle_nyquist at every corner with their _temperature rows, and overrange_square and overrange_step (converter_square, converter_step); the rows of R65, which the same cells keep; ladder_tap_error (ladder_dynamic).
    * - R67
      - The README's and the datasheet's results tables gave the figures of commit 442aef0's cells, while the landed cells give others in CI (ENOB 6.001, 5.700 and 5.772 against 6.01, 5.75 and 5.84; power 49.29 mW against 48.3; converter_sine's VCE at fast 1.418 against 1.47 V; DNL and INL over the mismatch set 0.456 and 0.491 against 0.42 and 0.48 LSB), so a user read the figures of a circuit that is not in the tree.
      - major

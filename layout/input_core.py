@@ -77,7 +77,10 @@ periphery_strip = pcell("ptap1", w="29u", l="0.6u")
 r_degeneration = pcell("rppd", w="4u", l="1.27u")
 r_tail = pcell("rppd", w="1u", l="3.73u")
 r_load = pcell("rppd", w="3u", l="19.7u")
-r_common = pcell("rppd", w="4u", l="13.1u")
+COMMON_L = 13.1
+r_common = pcell("rppd", w="4u", l=f"{COMMON_L}u")
+KEEP_ALIVE_L = 36.0
+r_keep = pcell("rhigh", w="0.5u", l=f"{KEEP_ALIVE_L:.0f}u")
 r_segment = pcell("rppd", w="20u", l="0.69u")
 r_sink = pcell("rppd", w="2u", l="26.74u")
 
@@ -216,7 +219,7 @@ LOAD_P, LOAD_N, COMMON = -30.0, -25.0, -38.0
 place(stage, r_load, LOAD_P, LOAD_Y)
 place(stage, r_load, LOAD_N, LOAD_Y)
 place(stage, r_common, COMMON, LOAD_Y)
-load_bottom, load_top, common_top = LOAD_Y - 0.28, LOAD_Y + 19.98, LOAD_Y + 13.38
+load_bottom, load_top, common_top = LOAD_Y - 0.28, LOAD_Y + 19.98, LOAD_Y + COMMON_L + 0.28
 
 # take the collectors up to the load bottoms
 GP_X, GN_X = -28.5, -22.5
@@ -239,6 +242,17 @@ box(stage, "V1", -36.095, common_top - 0.095, -35.905, common_top + 0.095)
 via(stage, "M1", "M3", -36.0, load_bottom)
 hwire(stage, "M3", AVDD_X, -36.0, load_bottom, 0.3)
 via(stage, "M3", "M4", AVDD_X, load_bottom)
+
+# place the keep-alive resistors in the free column between the VSS riser and the units,
+# each foot on row 0's substrate strip (VSS) and each head on Metal2 to its collector riser
+KEEP_ALIVE = {"sn": (-8.5, 6.0), "sp": (-10.0, 6.8)}
+for name, (x, y) in KEEP_ALIVE.items():
+    place(stage, r_keep, x, y)
+    box(stage, "M1", x + 0.02, STRIP_M1 - 0.13, x + 0.48, y - 0.15)
+    head = y + KEEP_ALIVE_L + 0.28
+    via(stage, "M1", "M2", x + 0.25, head)
+    hwire(stage, "M2", x + 0.25, OUTER[name], head, 0.3)
+    via(stage, "M2", "M4", OUTER[name], head)
 
 # place even stages left of the ladder and odd ones mirrored on the right, so each half faces it alike
 def stage_origin(k):
@@ -275,7 +289,8 @@ for j in range(17):
 
 # tap decoupling in pF as parallel squares, each at most the kit's 5,625 um2
 DECOUPLING = {j: (0.3, 1) for j in range(1, 17)}
-DECOUPLING.update({6: (36.0, 5), 7: (2.4, 1), 8: (4.0, 1), 9: (0.4, 1), 14: (3.5, 1), 15: (6.9, 1), 16: (4.2, 1)})
+DECOUPLING.update({6: (36.0, 5), 7: (2.4, 1), 8: (4.0, 1), 14: (3.5, 1), 15: (6.9, 1), 16: (4.2, 1)})
+DECOUPLING.update({j: (1.0, 1) for j in range(9, 14)})
 
 
 def square_side(j):

@@ -155,13 +155,16 @@ xqcn OUTN VCAS sn VSS npn13G2 Nx=4 selft=0
 xrlp gt OUTP VSS rppd w=3u l=19.7u
 xrln gt OUTN VSS rppd w=3u l=19.7u
 xrcm AVDD gt VSS rppd w=4u l=16.45u
-* keep-alive bleeders, about 15 uA a side
+* keep-alive bleeders, about 30 uA a side
 * When both units on a collector node are off, its cascode stops and the node floats up toward
 * VCAS. At the next crossing the input discharges it before the cascode conducts again, so the
 * load current dips, the outputs rise by 0.09 V at fast and take the overrange comparators'
 * preamp tails to 1.51 V. The bleeders hold every cascode on.
-xrbp sp VSS VSS rhigh w=1u l=80u
-xrbn sn VSS VSS rhigh w=1u l=80u
+* 15 uA a side left the high and low overrange comparators' preamp tails at 1.512 V after
+* a 100 ps step from twice full scale at fast, and 30 uA takes them to 1.466 V
+* (doc/notes/vce-hard-overloads.md).
+xrbp sp VSS VSS rhigh w=1u l=40u
+xrbn sn VSS VSS rhigh w=1u l=40u
 cwsp sp VSS 10f
 cwsn sn VSS 10f
 cwop OUTP VSS 15f

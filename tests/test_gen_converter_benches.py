@@ -104,3 +104,40 @@ def test_the_committed_overload_deck_is_the_generator_s():
     title = "SLIF converter: full scale near Nyquist and twice full scale"
     assert (ROOT / "benches" / "converter_overload.spice").read_text() == deck(
         "converter_overload.spice", benches.overload(), title)
+
+
+def test_hard_overload_inputs_start_held_at_twice_full_scale():
+    # converter_square rests at -0.8 V from the operating point and steps up first
+    assert benches.square_input(0.0) == pytest.approx(-benches.OVERLOAD)
+    first = benches.SQUARE_EDGES[0]
+    assert benches.square_input(first - 1e-12) == pytest.approx(-benches.OVERLOAD)
+    assert benches.square_input(first + benches.EDGE) == pytest.approx(benches.OVERLOAD)
+    assert benches.square_input(benches.SQUARE_EDGES[1] + benches.EDGE) == pytest.approx(-benches.OVERLOAD)
+    # converter_step rests at +0.8 V, falls, and starts each sine at its negative peak
+    assert benches.step_input(0.0) == pytest.approx(benches.OVERLOAD)
+    assert benches.step_input(benches.T_FIRST + benches.EDGE) == pytest.approx(-benches.OVERLOAD)
+    assert benches.step_input(benches.STEP_DOUBLE) == pytest.approx(-benches.OVERLOAD)
+    assert benches.step_input(benches.STEP_DOUBLE + benches.CYCLE / 2) == pytest.approx(benches.OVERLOAD)
+    assert benches.step_input(benches.STEP_MIDDLE) == pytest.approx(-benches.MIDDLE)
+    assert benches.step_input(benches.STEP_MIDDLE + benches.CYCLE / 2) == pytest.approx(benches.MIDDLE)
+
+
+def test_hard_overload_windows_cover_each_run_in_order():
+    for windows, stop in ((benches.SQUARE_WINDOWS, benches.SQUARE_STOP), (benches.STEP_WINDOWS, benches.STEP_STOP)):
+        starts = [start for _, start, _, _ in windows]
+        stops = [end for _, _, end, _ in windows]
+        print([figure for figure, *_ in windows], starts, stops)
+        assert starts[0] == 0.0 and stops[-1] == stop
+        assert starts[1:] == stops[:-1]
+
+
+def test_hard_overload_decks_are_the_generator_s():
+    for name, lines, title in (
+            ("converter_square.spice", benches.square(), "SLIF converter: square wave of twice full scale from a DC overload"),
+            ("converter_step.spice", benches.step(),
+             "SLIF converter: step from twice full scale at DC and overloads near Nyquist")):
+        text = (ROOT / "benches" / name).read_text()
+        assert text == deck(name, lines, title)
+        # no run of these decks ends on a failed operating point for want of the starting levels
+        assert ".option klu itl4=100 method=gear trtol=0.5 rshunt=1e10" in text
+        assert any(line.startswith(".nodeset v(xslif.xcore.sp0)") for line in text.splitlines())

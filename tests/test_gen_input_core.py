@@ -110,3 +110,12 @@ def test_slif8_offset_bench():
     assert "let crossing_error_mv_9 = 1000 * (crossing_9 - crossing_0 * (1 - 18/35))" in lines
     written = "\n".join(lines) + "\n"
     assert written == (ROOT / "benches" / "ladder8_offset.spice").read_text()
+
+
+def test_slif_stages_keep_their_collector_nodes_alive():
+    lines = core.netlist()
+    resistors = {(words[1], words[2], words[4]) for words in devices(lines) if words[0].startswith("xrk")}
+    print(f"{len(resistors)} keep-alive resistors")
+    assert resistors == {(f"s{side}{k}", "VSS", "rhigh") for k in range(16) for side in "pn"}
+    # SLIF8's core is not drawn, and its stages keep their cells
+    assert not any(words[0].startswith("xrk") for words in devices(core.netlist(core.SLIF8.name, core.SLIF8)))

@@ -64,3 +64,46 @@ def test_slif8_short_record_gives_its_enob(folder, capsys):
     post_converter.short8()
     printed = capsys.readouterr().out
     assert float(printed.split("enob = ")[1].split()[0]) > 7
+
+
+def write_words(folder, words):
+    """A codes.dat with D and OVR, word k read as write_codes reads code k."""
+    rows = []
+    for index, (code, ovr) in enumerate([*words, words[-1]]):
+        for time in (index * PERIOD - PERIOD / 2 + 0.1e-9, index * PERIOD + PERIOD / 2):
+            rows.append([time, *[1.2 * ((int(code) >> bit) & 1) for bit in range(6)], 1.2 * ovr])
+    names = ["time", *[f"v(d{bit})" for bit in range(6)], "v(ovr)"]
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    (folder / "codes.dat").write_text("\n".join(lines) + "\n")
+
+
+def right_words(source, count):
+    """The words a right converter gives: record slot k holds the sample taken LATENCY periods
+    before its clock edge, at 0 or 63 with OVR high beyond full scale."""
+    words = []
+    for slot in range(count):
+        edge = PERIOD / 2 + (slot - 1 - post_converter.LATENCY) * PERIOD
+        level = float(source(edge))
+        words.append((63, 1) if level > 0.4 else (0, 1) if level < -0.4 else (32, 0))
+    return words
+
+
+@pytest.mark.parametrize("bench, source, stop", [
+    ("square", post_converter.square_input, post_converter.SQUARE_STOP),
+    ("step", post_converter.step_input, post_converter.STEP_STOP)])
+def test_hard_overload_words_are_judged(folder, capsys, bench, source, stop):
+    count = int(stop / PERIOD) + 2
+    words = right_words(source, count)
+    write_words(folder, words)
+    getattr(post_converter, bench)()
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "overrange_errors = 0" in printed
+    assert int(printed.split("overrange_checked = ")[1].split()[0]) >= 6
+
+    # one beyond-range word with OVR low is one error
+    slot = next(k for k, (code, ovr) in enumerate(words) if ovr and k > post_converter.FIRST_VALID + 2)
+    words[slot] = (words[slot][0], 0)
+    write_words(folder, words)
+    getattr(post_converter, bench)()
+    assert "overrange_errors = 1" in capsys.readouterr().out

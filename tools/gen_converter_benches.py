@@ -26,6 +26,9 @@ class Converter:
     sweep_step: str
     unit_cells: tuple
     names_vce_device: bool = False
+    # whether the transient holds the step pacer (step_pacer); SLIF's converter decks read
+    # every figure within 0.67 mV and every code the same without it (doc/notes/ci-history.md)
+    paced: bool = True
 
     @property
     def ports(self):
@@ -39,7 +42,7 @@ class Converter:
 SLIF = Converter(top="slif", fine=tuple(f"cmp{j}" for j in range(16)), coarse=("c24", "c40", "w", "clo", "chi"),
                  bits=6, taps=16, segment_v=0.025, reft=".param reft = 1.6375 vcm = {reft - 0.1875}",
                  clock_buffers=("xclock",), clock_lines=(("ckp", "ckn"),), sweep_v=0.6, sweep_step="2.5m",
-                 unit_cells=("input_core", "folder", "coarse", "comparator"))
+                 unit_cells=("input_core", "folder", "coarse", "comparator"), paced=False)
 SLIF8 = Converter(top="slif8", fine=tuple(f"cmp{j}" for j in range(32)), coarse=tuple(f"cc{i}" for i in range(8)),
                   bits=8, taps=35, segment_v=0.0125, reft=".param reft = 1.66875 vcm = {reft - 0.21875}",
                   clock_buffers=("xclock.xa", "xclock.xb"), clock_lines=(("ckp0", "ckn0"), ("ckp1", "ckn1")),
@@ -205,6 +208,11 @@ def bias_levels(scope="xslif.", converter=SLIF):
         "* once the bias cell also started at its levels. SLIF's converter decks and clock_stopped",
         "* all start there (doc/notes/vce-beyond-full-scale.md).",
         ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels.items()),
+        "* With the keep-alive resistors on the gain stages' collector nodes, converter_step's",
+        "* operating point at fast (+0.8 V at DC) failed by every stepping method, ngspice naming",
+        "* xbias.xqr1d again, and converged once those nodes also started a Vbe under VCAS",
+        "* (doc/notes/vce-hard-overloads.md).",
+        ".nodeset " + " ".join(f"v({scope}xcore.s{side}{k})={{reft - 0.1}}" for k in range(16) for side in "pn"),
     ]
 
 
@@ -261,8 +269,8 @@ def vce_device_lines(converter, devices):
 def control(stop, record, converter=SLIF, windows=None, shunt=False, trtol=None):
     """The deck's analysis and measures, with the highest VCE over the whole run, or in each
     of windows (figure, start, stop, what) with its device named; shunt puts 10 Gohm on every
-    node for the operating point's sake, and trtol, where given, replaces the 1 that ngspice
-    sets with d_cosim."""
+    node for the operating point's sake (or "1e12", 1 Tohm), and trtol, where given, replaces
+    the 1 that ngspice sets with d_cosim."""
     option = ".option klu itl4=100 method=gear" + ("" if trtol is None else f" trtol={trtol}")
     step_note = [] if trtol is None else [
         "* trtol = 0.5: with the 1 that ngspice sets with d_cosim this deck read the highest VCE up",
@@ -296,19 +304,38 @@ def control(stop, record, converter=SLIF, windows=None, shunt=False, trtol=None)
         *step_note,
         *([
             "* A 10 Gohm shunt on every node, as in frontend_dc: with the VCAS limiter, the Nx=4 folder",
-            "* tails and the overrange bleeders every stepping method failed at fast, and with the",
-            "* shunt it converges (doc/notes/vce-beyond-full-scale.md). It draws at most 0.3 nA a",
-            "* node. The sine benches leave it out, because it also holds down the collector nodes",
-            "* that float while both of their units are off, and so the first edge's VCE peak.",
+            "* tails and the overrange bleeders converter_ramp's operating point at fast failed by every",
+            "* stepping method (doc/notes/vce-beyond-full-scale.md), and with the gain stages' keep-alive",
+            "* resistors so did converter_square's at tt; with the shunt both converge. It draws at",
+            "* most 0.3 nA a node, against the keep-alive's 14 uA, so it holds down no collector node",
+            "* now that none floats (doc/notes/vce-hard-overloads.md).",
             option + " rshunt=1e10",
-        ] if shunt else [option]),
+        ] if shunt is True else [
+            "* A 1 Tohm shunt on every node: with the keep-alive resistors this deck's operating point",
+            "* at tt failed without a shunt and at fast and -20 C with 10 Gohm, and at every point",
+            "* with 1 Tohm it converges (doc/notes/vce-hard-overloads.md).",
+            option + f" rshunt={shunt}",
+        ] if shunt else [
+            "* No node shunt: with 10 Gohm on every node and the keep-alive resistors, converter_sine",
+            "* at fast stopped with 'timestep too small' at 412.7 ns (xbias.xqr1d) and ran to its end",
+            "* with 1 Tohm or none, and its operating point converges at every corner without it",
+            "* (doc/notes/vce-hard-overloads.md).",
+            option,
+        ] if converter == SLIF else [option]),
         "",
-        "* step pacer",
-        "* The clock driver's VCE peaks 40 ps into every clock edge for about 10 ps, and steps of",
-        "* 2 ps still read that peak 3 mV low. The pacer's bump holds the step near a picosecond",
-        "* from 20 to 50 ps after each edge, so the 100 ps maximum step elsewhere costs nothing",
-        "* in the figures (doc/notes/transient-step-study.md).",
-        *step_pacer("2.5n", "35p", "8p", "0.1p"),
+        *([
+            "* step pacer",
+            "* The clock driver's VCE peaks 40 ps into every clock edge for about 10 ps, and steps of",
+            "* 2 ps still read that peak 3 mV low. The pacer's bump holds the step near a picosecond",
+            "* from 20 to 50 ps after each edge, so the 100 ps maximum step elsewhere costs nothing",
+            "* in the figures (doc/notes/transient-step-study.md).",
+            *step_pacer("2.5n", "35p", "8p", "0.1p"),
+        ] if converter.paced else [
+            "* No step pacer: at all 13 of SLIF's converter points the decks without it read every VCE",
+            "* within 0.67 mV of the paced decks and every code the same, in about three quarters of",
+            "* the time, so the highest VCE here does not come from the clock driver's 10 ps peak at",
+            "* each clock edge, which clock_buffer resolves (doc/notes/ci-history.md).",
+        ]),
         "* save the outputs, the supplies and every npn's collector and emitter",
         f".save {bits} v(ovr) v(dclk) v(rst_n) v(iref) v(dvdd) v(reft_s) i(vavdd) i(vdvdd) i(vreft) i(vsense)",
     ]
@@ -430,7 +457,101 @@ def overload_input(time):
 
 def overload():
     windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in OVERLOAD_WINDOWS]
-    return sources(overload_stimulus()) + control(seconds(T_STOP), "codes.dat", windows=windows, trtol=0.5)
+    return sources(overload_stimulus()) + control(seconds(T_STOP), "codes.dat", windows=windows, shunt="1e12", trtol=0.5)
+
+
+# The hard overloads: each starts from twice full scale held at DC, where the operating point
+# leaves every quad collector node whose two units are off at the level it rests at, and enters
+# the next part with a 100 ps edge or at a sine's negative peak.
+EDGE = 100e-12
+T_FIRST = 1e-9
+HALF_LOW = 1 / (2 * F_LOW)
+CYCLE = 1 / F_NYQUIST
+# peak differential input of the sine of 1.5 times full scale
+MIDDLE = 0.6
+# converter_square: from -OVERLOAD at DC, two periods of a square wave at 26.5625 MHz
+SQUARE_EDGES = [T_FIRST + k * HALF_LOW for k in range(4)]
+SQUARE_STOP = SQUARE_EDGES[-1] + HALF_LOW + 2e-9
+SQUARE_WINDOWS = (
+    ("vce_step_rise_v", 0.0, SQUARE_EDGES[1], "the rising step from twice full scale at DC"),
+    ("vce_square_v", SQUARE_EDGES[1], SQUARE_STOP, "the square wave of twice full scale"),
+)
+# converter_step: from +OVERLOAD at DC, a falling edge, the hold of a square wave's half period,
+# 3 cycles of twice full scale near Nyquist from the negative peak, an edge to -MIDDLE, the same
+# hold and 3 cycles of 1.5 times full scale near Nyquist from its negative peak
+STEP_DOUBLE = T_FIRST + HALF_LOW
+STEP_MOVE = STEP_DOUBLE + 3 * CYCLE
+STEP_MIDDLE = STEP_MOVE + HALF_LOW
+STEP_STOP = STEP_MIDDLE + 3 * CYCLE + 2e-9
+STEP_WINDOWS = (
+    ("vce_step_fall_v", 0.0, STEP_DOUBLE, "the falling step from twice full scale at DC"),
+    ("vce_double_nyquist_v", STEP_DOUBLE, STEP_MOVE, "twice full scale near Nyquist from its negative peak"),
+    ("vce_middle_nyquist_v", STEP_MOVE, STEP_STOP, "1.5 times full scale near Nyquist from its negative peak"),
+)
+
+
+def square_input(time):
+    """converter_square's differential input (V) at time (s)."""
+    import numpy as np
+    points = [(0.0, -OVERLOAD)]
+    for index, edge in enumerate(SQUARE_EDGES):
+        level = OVERLOAD if index % 2 == 0 else -OVERLOAD
+        points += [(edge, -level), (edge + EDGE, level)]
+    times, levels = zip(*points)
+    return np.interp(np.asarray(time, dtype=float), times, levels)
+
+
+def step_input(time):
+    """converter_step's differential input (V) at time (s)."""
+    import numpy as np
+    time = np.asarray(time, dtype=float)
+    fall = OVERLOAD - 2 * OVERLOAD * np.clip((time - T_FIRST) / EDGE, 0, 1)
+    double = -OVERLOAD * np.cos(2 * np.pi * F_NYQUIST * (time - STEP_DOUBLE))
+    move = -OVERLOAD + (OVERLOAD - MIDDLE) * np.clip((time - STEP_MOVE) / EDGE, 0, 1)
+    middle = -MIDDLE * np.cos(2 * np.pi * F_NYQUIST * (time - STEP_MIDDLE))
+    return np.where(time < STEP_DOUBLE, fall, np.where(time < STEP_MOVE, double,
+                    np.where(time < STEP_MIDDLE, move, np.where(time < STEP_STOP - 2e-9, middle, -MIDDLE))))
+
+
+def square():
+    edges = []
+    for index, edge in enumerate(SQUARE_EDGES):
+        level = "overload" if index % 2 == 0 else "-overload"
+        other = "-overload" if index % 2 == 0 else "overload"
+        edges.append(f"{seconds(edge)} {{{other}}} {seconds(edge + EDGE)} {{{level}}}")
+    stimulus = [
+        "* input: twice full scale (1.6 V pp differential), held at -0.8 V from the operating point,",
+        "* then two periods of a square wave at 26.5625 MHz with 100 ps edges, whose first edge",
+        "* is a rising step from the DC overload and whose later edges each follow a held overload",
+        "* of half a period",
+        f".param overload = {OVERLOAD}",
+        "vvd vd 0 pwl(0 {-overload} " + " ".join(edges) + ")",
+        "einp inp_s 0 vol='vcm + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+    ]
+    windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in SQUARE_WINDOWS]
+    return sources(stimulus) + control(seconds(SQUARE_STOP), "codes.dat", windows=windows, shunt=True, trtol=0.5)
+
+
+def step():
+    stimulus = [
+        "* input: twice full scale (1.6 V pp differential), held at +0.8 V from the operating point,",
+        "* a falling step with a 100 ps edge to -0.8 V held for half a period of 26.5625 MHz, three",
+        "* cycles of twice full scale at 98.4375 MHz from that negative peak, a 100 ps edge to",
+        "* -0.6 V held as long, and three cycles of 1.5 times full scale (1.2 V pp) at 98.4375 MHz",
+        "* from that negative peak",
+        f".param fnyquist = {F_NYQUIST:.6g} overload = {OVERLOAD} middle = {MIDDLE}",
+        f".param tfirst = {seconds(T_FIRST)} edge = {EDGE * 1e12:.0f}p tdouble = {seconds(STEP_DOUBLE)}"
+        f" tmove = {seconds(STEP_MOVE)} tmiddle = {seconds(STEP_MIDDLE)}",
+        "bvd vd 0 v = time < tdouble ? overload - 2 * overload * min(max((time - tfirst) / edge, 0), 1) :"
+        " time < tmove ? -overload * cos(2 * pi * fnyquist * (time - tdouble)) :"
+        " time < tmiddle ? -overload + (overload - middle) * min(max((time - tmove) / edge, 0), 1) :"
+        " -middle * cos(2 * pi * fnyquist * (time - tmiddle))",
+        "einp inp_s 0 vol='vcm + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+    ]
+    windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in STEP_WINDOWS]
+    return sources(stimulus) + control(seconds(STEP_STOP), "codes.dat", windows=windows, shunt=True, trtol=0.5)
 
 
 def vce_window_lines(pairs, devices, windows):
@@ -660,4 +781,6 @@ if __name__ == "__main__":
     write("converter_sine.spice", "SLIF converter: coherent sine at 26.5625 MHz", sine())
     write("converter_ramp.spice", "SLIF converter: slow ramp for missing codes", ramp())
     write("converter_overload.spice", "SLIF converter: full scale near Nyquist and twice full scale", overload())
+    write("converter_square.spice", "SLIF converter: square wave of twice full scale from a DC overload", square())
+    write("converter_step.spice", "SLIF converter: step from twice full scale at DC and overloads near Nyquist", step())
     write("frontend_dc.spice", "SLIF front end: DC transfer from the input to every comparator", frontend_dc())

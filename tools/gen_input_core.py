@@ -35,6 +35,9 @@ class Core:
     common_mode_note: str
     spacing_mv: float
     decoupling_pf: tuple = ()
+    # a resistor from each collector node to VSS that keeps its cascode on, or none
+    keep_alive: str = ""
+    keep_alive_notes: tuple = ()
 
 
 SLIF = Core(
@@ -56,7 +59,9 @@ SLIF = Core(
                       "* A tap-side unit's base-emitter capacitance rectifies the input onto its tap, so",
                       "* the taps move at twice the input frequency, most at LT6 and LT7 and again near",
                       "* the sink end. LT6's 36 pF is five parallel squares, because the kit allows at",
-                      "* most 5,625 um2 a MIM device. 1.5 fF/um2, 60.1 pF in all."),
+                      "* most 5,625 um2 a MIM device. LT9 to LT13 have 1.0 pF each, because with the",
+                      "* keep-alive resistors their error rose to 0.151 LSB at fast with 0.3 and 0.4 pF",
+                      "* (doc/notes/vce-hard-overloads.md). 1.5 fF/um2, 63.5 pF in all."),
     sink_notes=("* ladder sink, 20 units of 100 uA on VBH",
                 "* The kit draws one Vbe offset an npn instance whatever its Nx, so the span's",
                 "* sigma falls with the count of separate units. Nx=1 at 100 uA keeps the reference's",
@@ -74,7 +79,19 @@ SLIF = Core(
     common_mode_note="* common-mode drop, 0.20 V at 230 uA, shares the headroom of the cascodes and folder pairs",
     spacing_mv=50.0,
     decoupling_pf=((0.3, 1), (0.3, 1), (0.3, 1), (0.3, 1), (0.3, 1), (36.0, 5), (2.4, 1), (4.0, 1),
-                   (0.4, 1), (0.3, 1), (0.3, 1), (0.3, 1), (0.3, 1), (3.5, 1), (6.9, 1), (4.2, 1)),
+                   (1.0, 1), (1.0, 1), (1.0, 1), (1.0, 1), (1.0, 1), (3.5, 1), (6.9, 1), (4.2, 1)),
+    keep_alive="w=0.5u l=36u",
+    keep_alive_notes=(
+        "* keep-alive, 108k of rhigh from each collector node to VSS, about 14 uA at 2.7 V",
+        "* Below and above the stage's crossing both units on a collector node are off. Without a",
+        "* path the node floated up toward VCAS, an off unit's VCE rose with it, and at the next",
+        "* crossing the input first discharged it, so the load current dipped and the outputs'",
+        "* common mode rose, which took the folder tails over 1.5 V under hard overloads",
+        "* (doc/notes/vce-hard-overloads.md). The resistor keeps the cascode on and the node a Vbe",
+        "* under VCAS. Both sides carry the same current, so the outputs move down together, by",
+        "* 25 mV in the load and 25 mV in the common-mode drop, which the folder tails need; the",
+        "* cascodes keep 0.23 V at 2.3 V and 85 C at the end of the range, where the stage is off.",
+    ),
 )
 
 # Each rppd below is sized from the kit's 260 ohm a square and 35 ohm um at each end.
@@ -196,6 +213,10 @@ def stage(k, core=SLIF):
         core.common_mode_note,
         f"xrcm{k} AVDD gt{k} VSS rppd {core.common_mode}",
     ]
+    if core.keep_alive:
+        lines += [*(core.keep_alive_notes if k == 0 else core.keep_alive_notes[:1]),
+                  f"xrkp{k} sp{k} VSS VSS rhigh {core.keep_alive}",
+                  f"xrkn{k} sn{k} VSS VSS rhigh {core.keep_alive}"]
     return lines
 
 

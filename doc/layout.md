@@ -15,7 +15,7 @@ The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, 
 | channels | one M4 track a tap on each side, M3 from the ladder, M5 into the stage |
 | stage, inner side | risers for VINP, VINN and the two taps |
 | stage array | 8 rows of 24 units with one dummy at each end |
-| stage, outer side | collector and emitter risers, degeneration, tails, cascodes, loads and common-mode resistor |
+| stage, outer side | collector and emitter risers, degeneration, tails, cascodes, loads and common-mode resistor, and the two keep-alive resistors between the VSS riser and the units |
 | top edge | VINP and VINN buses joining both halves |
 | below the ladder | ladder sink, one row of 20 npn units with a dummy at each end, their resistors and a substrate strip |
 | bottom edge | VSS, VBL, VCAS and AVDD buses joining both halves |
@@ -67,6 +67,8 @@ In input_core_dc, whose bias cell sets VBH from IREF, the span moved by less tha
 By hand estimate, 2.6 mV of Vbe sigma an instance moves each unit's current by 0.7 %, so the sink's share of the span's sigma falls from about 0.5 % to 0.16 %, and its resistors' share from about 0.3 % to under 0.1 %. No mismatch sample has been run on this drawing, so the effect on the OVR thresholds is not yet shown.
 
 ## Verification
+
+Each stage cell holds two keep-alive resistors, rhigh 0.5 um by 36 um (108k), one from each collector node to VSS, so that no cascode stops while both units on its node are off (doc/notes/vce-hard-overloads.md). They stand upright in the free column between the VSS riser and the first unit, 1.5 um apart, each foot on row 0's substrate strip and each head on Metal2 to its collector riser, so the cell keeps its size. `signoff run signoff/input_core.toml --only drc,lvs` on this drawing found no DRC violation (97 s) and matched the circuits uniquely, 432 devices a side once parallel units are merged (569 s); the rest of the configuration runs in CI.
 
 `signoff run signoff/input_core.toml` runs the kit's DRC deck, LVS and capacitance extraction. It then runs `benches/input_core_dc.spice` on the extracted netlist at the three corners. The bench biases the core from the bias cell, loads it with its four folders, drives the inputs through 50 ohm each and sweeps the differential input over +/-420 mV in 2 mV steps. It prints the largest distance of a stage's zero crossing from the line through the G0 and G15 crossings (crossing_error_lsb), the largest distance from the ideal (k - 7.5) x 50 mV (crossing_error_ideal_mv) and the ladder span error.
 

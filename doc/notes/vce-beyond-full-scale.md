@@ -1,5 +1,7 @@
 # VCE beyond full scale and near Nyquist
 
+The steps from a DC overload, the square wave and the sines from their negative peak that converter_square and converter_step drive took the folder tails to 1.58 V on these cells; the keep-alive resistors that fix them are in doc/notes/vce-hard-overloads.md.
+
 CI's transients drove only a 26.6 MHz full-scale sine and a ramp inside the range. The same converter deck at fast (ff, 2.7 V, 85 C, extracted core) with a full-scale sine at 98.44 MHz reached 1.504 V on the folders' pair-3 tails, and with inputs of 1.5 and 2 times full scale 1.616 V on the top overrange quad (xcoarse.xqtop) and 1.586 V on G15, over the specification's 1.5 V.
 
 converter_overload now drives these inputs in one short transient: four cycles of a full-scale sine at 98.4375 MHz from the operating point at its negative peak, the same frequency raised to twice full scale over one cycle and held for three, and one cycle of twice full scale at 26.5625 MHz. It prints the highest VCE of each part with its device. Its first run, at fast and at 2.7 V and -20 C on commit f222863's cells, gave:
