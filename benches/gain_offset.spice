@@ -4,6 +4,10 @@ Gain-stage offset at G7
 * A 10 Gohm shunt on every node lets sample 7's operating point converge, which failed
 * without it. It draws at most 0.3 nA a node, far below the 115 uA tails.
 .option klu rshunt=1e10
+* With the keep-alive resistors on the gain stages' collector nodes, CI's sample 9 lost its
+* operating point, and it converged once those nodes started a Vbe under VCAS
+* (doc/notes/vce-hard-overloads.md).
+.nodeset v(xcore.sp0)={reft - 0.1} v(xcore.sn0)={reft - 0.1} v(xcore.sp1)={reft - 0.1} v(xcore.sn1)={reft - 0.1} v(xcore.sp2)={reft - 0.1} v(xcore.sn2)={reft - 0.1} v(xcore.sp3)={reft - 0.1} v(xcore.sn3)={reft - 0.1} v(xcore.sp4)={reft - 0.1} v(xcore.sn4)={reft - 0.1} v(xcore.sp5)={reft - 0.1} v(xcore.sn5)={reft - 0.1} v(xcore.sp6)={reft - 0.1} v(xcore.sn6)={reft - 0.1} v(xcore.sp7)={reft - 0.1} v(xcore.sn7)={reft - 0.1} v(xcore.sp8)={reft - 0.1} v(xcore.sn8)={reft - 0.1} v(xcore.sp9)={reft - 0.1} v(xcore.sn9)={reft - 0.1} v(xcore.sp10)={reft - 0.1} v(xcore.sn10)={reft - 0.1} v(xcore.sp11)={reft - 0.1} v(xcore.sn11)={reft - 0.1} v(xcore.sp12)={reft - 0.1} v(xcore.sn12)={reft - 0.1} v(xcore.sp13)={reft - 0.1} v(xcore.sn13)={reft - 0.1} v(xcore.sp14)={reft - 0.1} v(xcore.sn14)={reft - 0.1} v(xcore.sp15)={reft - 0.1} v(xcore.sn15)={reft - 0.1}
 
 * feed the supplies and the ladder top
 vavdd avdd 0 {vdd}

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from gen_converter_benches import PORTS, UNIT_CELLS, comparator_inputs, slave_holds, tap_levels  # noqa: E402
+from gen_converter_benches import (PORTS, UNIT_CELLS, collector_levels, comparator_inputs, slave_holds,  # noqa: E402
+                                   tap_levels)
 from unit_cells import SUFFIX  # noqa: E402
 
 FOLDERS = "abcd"
@@ -136,6 +137,7 @@ def dc_sweep(start=-0.5, stop=0.5, step=0.005):
         ".option klu rshunt=1e10",
         *slave_holds(".nodeset", both_sides=True),
         tap_levels(),
+        *collector_levels(),
         "",
         ".control",
         saves(),

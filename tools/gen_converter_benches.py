@@ -208,9 +208,20 @@ def bias_levels(scope="xslif.", converter=SLIF):
         "* once the bias cell also started at its levels. SLIF's converter decks and clock_stopped",
         "* all start there (doc/notes/vce-beyond-full-scale.md).",
         ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels.items()),
+        *collector_levels(scope, converter),
+    ]
+
+
+def collector_levels(scope="xslif.", converter=SLIF):
+    """The gain stages' collector nodes a Vbe under VCAS, where SLIF's keep-alive resistors hold
+    them, as comment and .nodeset lines; none for SLIF8, whose stages have none."""
+    if converter != SLIF:
+        return []
+    return [
         "* With the keep-alive resistors on the gain stages' collector nodes, converter_step's",
         "* operating point at fast (+0.8 V at DC) failed by every stepping method, ngspice naming",
-        "* xbias.xqr1d again, and converged once those nodes also started a Vbe under VCAS",
+        "* xbias.xqr1d again, and so did this sweep's first point in CI's mismatch sample 15 at tt;",
+        "* both converged once those nodes also started a Vbe under VCAS",
         "* (doc/notes/vce-hard-overloads.md).",
         ".nodeset " + " ".join(f"v({scope}xcore.s{side}{k})={{reft - 0.1}}" for k in range(16) for side in "pn"),
     ]
@@ -644,6 +655,7 @@ def frontend_dc(converter=SLIF, units=True):
         "* point's CPU time, while the masters, which the sweep reads, came out the same.",
         tap_levels(converter=converter),
         clock_held_levels(converter=converter),
+        *collector_levels(converter=converter),
         ".control",
         f"dc vpath 0 {3 * converter.sweep_v:.1f} {converter.sweep_step}",
         "let input = v(vd)",

@@ -14,32 +14,37 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 21cc244 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). Its circuit is commit d3c6d78's: the redrawn input core with the 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and keep-alive bleeders in the overrange quads; the commits since then changed benches, sign-off rows, measurement code and comments, and no device of the cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 78a3e09 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). In that run mismatch sample 15 of frontend_dc lost its operating point, so its DNL, INL and OVR figures are from a copy of its run folder with the gain stages' collector nodes given starting levels, which the next commit adds to the deck; 11 of the other 22 frontend_dc runs, rerun the same way before this record was written, give the same figures to the last digit. Its circuit is commit 78a3e09's: the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.001 | 5.700 | 5.772 |
-| SNDR (converter_sine) | extracted core | | 37.89 dB | 36.08 dB | 36.51 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 49.29 mW, stretch missed | 41.68 mW | 58.47 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.67 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.293 V | 1.313 V | 1.418 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.330 V | 1.323 V | 1.460 V |
-| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.201 V | 1.322 V | 1.462 V |
-| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.206 V | 1.321 V | 1.436 V |
-| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.365 V (-20 C) | 1.136 V (85 C) | 1.420 V (-20 C) |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.821 | 5.706 |
+| SNDR (converter_sine) | extracted core | | 37.72 dB | 36.80 dB | 36.11 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.50 mW, stretch missed | 42.38 mW | 60.59 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 52.88 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.393 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.326 V | 1.404 V |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.245 V | 1.323 V | 1.437 V |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.437 V |
+| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.340 V (-20 C) | 1.163 V (85 C) | 1.362 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV, OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
+| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.325 V | 1.367 V | 1.466 V |
+| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.320 V | 1.368 V | 1.466 V |
+| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.240 V | 1.329 V | 1.437 V |
+| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.378 V (-20 C) | 1.238 V (85 C) | 1.390 V (-20 C) |
+| D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.189 V | 1.303 V | 1.387 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.64 dB | 33.69 dB | 36.12 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.93 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.44, missed | 5.30, missed | 5.69 |
-| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.060 LSB | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.54 dB | 34.79 dB | 35.38 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.22 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.44, missed | 5.56, missed |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.058 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.38 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 16) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.49 LSB (sample 17), 0.25 to 0.46 in the other 19 | | |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.39 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.53 LSB (sample 8), 0.30 to 0.50 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.83 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.76 mV over 29 (sample 9 lost its operating point) | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
@@ -52,15 +57,15 @@ Every figure below is from the whole `.ci/run` of commit 21cc244 on a clean clon
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
 | highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.18 V | 0.98 V | 1.38 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.569 V | 0.442 V | 0.598 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.539 V (85 C) | 0.410 V (85 C) | 0.598 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.12 V | 0.98 V | 1.31 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.566 V | 0.440 V | 0.594 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.535 V (85 C) | 0.407 V (85 C) | 0.594 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.94 %, missed | 10.08 %, missed | 4.86 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.6 mV, missed | 64.2 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.133 LSB | 0.136 LSB | 0.131 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.37 GHz, missed |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 14 ps | 52 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.92 %, missed | 10.05 %, missed | 4.84 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.7 mV, missed | 64.3 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.135 LSB | 0.133 LSB | 0.141 LSB |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.29 GHz, missed | 0.38 GHz, missed |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 21 ps | 12 ps | 44 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
@@ -68,13 +73,13 @@ Every figure below is from the whole `.ci/run` of commit 21cc244 on a clean clon
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.8 uV rms | 54.1 uV rms | 71.6 uV rms |
 
-The converter_overload rows equal those of the CI run of commit a8264c2 and of the hand runs of its deck on commit d3c6d78 (extracted core). With them every npn stays at 1.462 V at most (a folder pair-3 tail at 2.7 V and 85 C) under a full-scale sine near Nyquist and twice full scale at 26.5625 and 98.4375 MHz, and D and OVR are right at every point. That is the third recorded fix ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)): a VCAS limiter above about 2.4 V whose 1.0 V shift sinks through an NMOS mirror, Nx=4 folder tail units and keep-alive bleeders in the overrange quads. The first two attempts were not landed: the first broke other decks' operating points, and the second, with an npn shift sink, took powerup's VCE to 1.598 V at slow and lost bias_loop's operating point at tt in its CI run (commit bb37225).
+The VCE rows hold under the harshest inputs that the datasheet allows: converter_square and converter_step start from twice full scale held at DC and enter a 100 ps step of either polarity, a square wave at 26.5625 MHz and sines of twice and 1.5 times full scale near Nyquist from their negative peak, and with converter_overload every npn stays at 1.466 V at most at every corner and at -20 and 85 C (the low overrange comparator's preamp tail in the square wave at 2.7 V and 85 C), with D and OVR right at every point. Before the fix the steps took the folder tails to 1.58 V at 2.7 V: beyond a stage's crossing both units on a quad collector node are off, the node floated up toward VCAS, and its discharge at the next edge starved the stage's load. Each gain-stage collector node now has a 108k keep-alive resistor to VSS, drawn in the stage cell, and the overrange quads' bleeders are 30 uA ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)); the VCAS limiter, the Nx=4 folder tails and the overrange bleeders of the earlier fix stay ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)). Inputs of the same kinds that sized nothing (a 50 MHz square wave with 50 ps edges, a step to 1.5 times full scale, twice full scale near Nyquist from the operating point) stayed at 1.472 V at most in hand runs at 2.7 V and 85 C.
 
-The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -404.3 and -396.1 mV and between +395.0 and +405.9 mV, so the highest (sample 18) passes the +410 mV point by 4.1 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
+The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -407.7 and -396.8 mV and between +397.3 and +406.7 mV, so the widest (sample 18) passes the -410 mV point by 2.3 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
-CI's 20 samples at slow and fast (the commands of `make mismatch_slow` and `make mismatch_fast` on commit d3c6d78, whose VCE fix moved every draw) miss their long rows: at slow 2 of the 19 samples with figures exceed 0.6 LSB of INL (worst 0.630, DNL 0.493 LSB at worst) and sample 20 lost its operating point, and at fast 8 exceed 0.6 LSB of INL (worst 0.867) and 3 exceed 0.5 LSB of DNL (worst 0.556). On commit aaf31d6's draws the slow set met every limit (INL 0.501 LSB at worst) ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
+CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast`) have not run whole on the keep-alive cells: started beside other runs, they met signoff's 20-minute wall-time limit, and the 8 fast samples that ended gave 2 over 0.6 LSB of INL (worst 0.675). On commit d3c6d78's cells 2 of the 19 slow samples with figures and 8 of 20 fast samples exceeded 0.6 LSB of INL (worst 0.630 and 0.867), and slow sample 20 lost its operating point ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 
@@ -82,13 +87,13 @@ The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, p
 
 ![Output spectrum on transistors](doc/spectrum.png)
 
-Both plots are from the same CI run of commit 21cc244, with the extracted core. The DNL and INL come from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum is converter_sine's at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum ([model_spectrum.png](doc/model_spectrum.png)), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is [doc/design_review.rst](doc/design_review.rst), and each design failure met so far has a note under doc/notes/.
+Both plots are from the same CI run of commit 78a3e09, with the extracted core. The DNL and INL come from frontend_dc's DC sweep at tt with the model bench's levels beside them, and the spectrum is converter_sine's at each corner. `make plots RUN="..."` draws them, and the model's 97 MHz spectrum ([model_spectrum.png](doc/model_spectrum.png)), from the run folders that a whole `signoff run signoff/slif.toml` leaves in build/signoff/slif/spec. The design review is [doc/design_review.rst](doc/design_review.rst), and each design failure met so far has a note under doc/notes/.
 
 ## Layout
 
 ![input core layout](doc/layout.png)
 
-The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit 21cc244 it has no DRC violation, LVS matches uniquely with 56 ports (netgen: 400 devices a side once parallel units are merged), and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit 78a3e09 it has no DRC violation, LVS matches uniquely with 56 ports (netgen: 432 devices a side once parallel units are merged, the keep-alive resistors among them), and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
 
 ![encoder layout](doc/encoder_layout.png)
 
@@ -156,51 +161,52 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 21cc244 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor and nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (14 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (541 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 78a3e09 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor. Other runs shared the machine during that run: short copies of the converter decks and a converter_sine run in its first minutes, two long mismatch runs at nice 19 throughout, and eight frontend_dc copies in its last 15 minutes, so its times are high by an amount that no run separated. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (13 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (541 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 5.6 | 8.1 | 5.8 | 102.9 in 20 | 122.4 |
-| slif | converter_sine | 21.8 | 23.5 | 21.4 |  | 66.7 |
-| slif | converter_ramp | 21.8 | 22.4 | 21.5 |  | 65.7 |
-| slif | converter_overload | 5.2 | 5.9 | 5.0 | 23.0 in 4 | 39.1 |
-| slif | clock_stopped | 3.9 | 3.5 | 3.3 | 11.7 in 4 | 22.4 |
+| slif | frontend_dc | 4.3 | 8.4 | 5.3 | 94.8 in 20 | 112.8 |
+| slif | converter_sine | 18.2 | 18.8 | 16.7 |  | 53.7 |
+| slif | converter_ramp | 16.4 | 17.1 | 16.3 |  | 49.8 |
+| slif | clock_stopped | 5.7 | 5.3 | 5.2 | 21.9 in 4 | 38.1 |
+| slif | converter_overload | 4.5 | 5.0 | 4.2 | 20.2 in 4 | 33.9 |
+| slif | converter_step | 4.2 | 4.5 | 4.1 | 18.6 in 4 | 31.4 |
+| slif | converter_square | 3.4 | 3.6 | 3.2 | 13.9 in 4 | 24.1 |
+| slif | gain_offset |  |  |  | 23.3 in 30 | 23.3 |
 | outside the benches | preparation, layout checks, flow and tests |  |  |  | 21.9 in 15 | 21.9 |
-| slif | gain_offset |  |  |  | 21.3 in 30 | 21.3 |
-| slif8 | stage8_headroom | 3.4 | 6.7 | 3.0 | 3.0 in 1 | 16.1 |
-| slif8 | converter8_short | 15.9 |  |  |  | 15.9 |
-| slif8 | frontend8_dc | 3.3 | 7.9 | 4.6 |  | 15.8 |
-| slif, fault ring_segment_length | model | 3.6 | 2.5 | 3.0 |  | 9.1 |
-| slif | powerup | 2.8 | 2.7 | 3.1 |  | 8.6 |
-| slif8 | comparator8 | 2.7 | 2.7 | 3.1 |  | 8.5 |
-| slif | model | 2.8 | 2.8 | 2.8 |  | 8.4 |
-| slif | frontend_noise | 2.6 | 1.8 | 3.3 |  | 7.7 |
-| slif | clock_buffer | 1.0 | 0.9 | 1.3 | 4.2 in 4 | 7.4 |
-| slif8 | bias8_loop | 6.1 |  |  |  | 6.1 |
-| slif8 | powerup8 | 6.0 |  |  |  | 6.0 |
-| slif | bias_loop | 1.7 | 1.5 | 2.8 |  | 6.0 |
-| slif, fault clock_receiver_drop | clock_buffer | 1.6 | 1.5 | 1.1 |  | 4.2 |
-| slif8 | clock8_stopped | 4.1 |  |  |  | 4.1 |
-| slif8 | comparator8_offset |  |  |  | 3.9 in 30 | 3.9 |
-| slif | ring_delay | 1.1 | 0.8 | 2.0 |  | 3.9 |
-| slif | stage_headroom | 0.3 | 0.7 | 0.3 | 2.4 in 4 | 3.7 |
-| slif | frontend_ac | 1.1 | 0.8 | 1.4 |  | 3.3 |
-| slif | comparator | 1.1 | 1.0 | 1.1 |  | 3.2 |
-| slif8 | frontend8_ac | 1.1 | 0.8 | 1.1 |  | 3.0 |
-| input_core | input_core_dc | 0.9 | 1.0 | 1.0 |  | 2.9 |
-| slif8 | ladder8_dynamic | 0.9 | 0.8 | 0.9 |  | 2.6 |
-| slif | folder_knee | 0.3 | 0.6 | 0.3 |  | 1.2 |
+| slif8 | stage8_headroom | 3.4 | 7.9 | 3.0 | 3.6 in 1 | 17.9 |
+| slif8 | converter8_short | 15.6 |  |  |  | 15.6 |
+| slif8 | frontend8_dc | 3.8 | 7.9 | 3.8 |  | 15.5 |
+| slif | model | 3.6 | 4.1 | 3.4 |  | 11.1 |
+| slif | frontend_noise | 3.3 | 2.9 | 3.9 |  | 10.1 |
+| slif8 | comparator8 | 2.4 | 3.0 | 3.5 |  | 8.9 |
+| slif | powerup | 3.0 | 3.0 | 2.9 |  | 8.9 |
+| slif, fault ring_segment_length | model | 2.7 | 3.6 | 2.6 |  | 8.9 |
+| slif | clock_buffer | 1.0 | 1.1 | 1.5 | 5.0 in 4 | 8.6 |
+| slif8 | powerup8 | 6.6 |  |  |  | 6.6 |
+| slif8 | bias8_loop | 6.0 |  |  |  | 6.0 |
+| slif | bias_loop | 1.8 | 1.4 | 2.7 |  | 5.9 |
+| slif8 | comparator8_offset |  |  |  | 4.9 in 30 | 4.9 |
+| slif8 | clock8_stopped | 4.4 |  |  |  | 4.4 |
+| slif | ring_delay | 1.4 | 0.9 | 1.8 |  | 4.1 |
+| slif | stage_headroom | 0.4 | 0.7 | 0.3 | 2.7 in 4 | 4.1 |
+| slif | frontend_ac | 1.3 | 1.0 | 1.5 |  | 3.8 |
+| input_core | input_core_dc | 1.2 | 1.2 | 1.4 |  | 3.8 |
+| slif, fault clock_receiver_drop | clock_buffer | 1.3 | 1.3 | 1.2 |  | 3.8 |
+| slif | comparator | 1.1 | 0.9 | 1.1 |  | 3.1 |
+| slif8 | frontend8_ac | 0.9 | 0.7 | 0.9 |  | 2.5 |
+| slif8 | ladder8_dynamic | 0.8 | 0.7 | 0.8 |  | 2.3 |
+| slif | folder_offset |  |  |  | 1.5 in 20 | 1.5 |
+| slif | folder_knee | 0.3 | 0.8 | 0.3 |  | 1.4 |
 | slif8 | combiner8_dc | 0.3 | 0.4 | 0.3 |  | 1.0 |
-| slif | folder_offset |  |  |  | 1.0 in 20 | 1.0 |
-| slif | ladder_dynamic | 0.3 | 0.3 | 0.3 |  | 0.9 |
 | slif8 | ring8_delay | 0.2 | 0.2 | 0.4 |  | 0.8 |
-| slif, fault encoder_bubble_term | encoder_tb | 0.5 |  |  |  | 0.5 |
+| slif | ladder_dynamic | 0.2 | 0.3 | 0.3 |  | 0.8 |
 | slif | comparator_offset |  |  |  | 0.3 in 19 | 0.3 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.3 |  |  |  | 0.3 |
 | slif, fault encoder_f4_single_bit | encoder_tb | 0.3 |  |  |  | 0.3 |
-| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif | ladder_offset |  |  |  | 0.0 in 2 | 0.0 |
-| slif8 | comparator8_input |  |  | 0.0 |  | 0.0 |
+| slif | encoder_tb | 0.3 |  |  |  | 0.3 |
+| slif | ladder_offset |  |  |  | 0.0 in 3 | 0.0 |
 
-516.1 CPU minutes sampled in all
+556.5 CPU minutes sampled in all
 
-The run took 5,508 s of wall time and 581.1 CPU minutes (`times` of the job), against 6,127 s and 634.8 for commit a8264c2, and ended with SIGNOFF PASS for input_core (at 1,186 s), SIGNOFF OPEN for slif8 (at 2,954 s) and slif (at 5,507 s) with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. SLIF8's runs took 83.8 CPU minutes by the sampler, and converter8_fast, which is not yet a CI row, 17.4 more by hand, 101 against a share of 60. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes; that deck took 27.9 CPU minutes on an 8-core 2.0 GHz machine of this kind in an earlier session, and it was not run again on this one, so the ratio is taken as about 1.0 and the figures stand unscaled: 92 minutes and 581 CPU minutes, over both. What is still over and the next levers, each with its estimated saving, are in [CI runs and run-time levers](doc/notes/ci-history.md), CI with no point run twice.
+The run took 6,088 s of wall time and 619.7 CPU minutes (`times` of the job), against 5,508 s and 581.1 for commit 21cc244, and ended with SIGNOFF PASS for input_core (at 1,153 s), SIGNOFF OPEN for slif8 (at 3,063 s) and SIGNOFF FAIL for slif (at 6,085 s), exit 1. slif failed on three operating points, each a mismatch draw or a fault's copy that converged before the keep-alive resistors: frontend_dc's sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy, so that fault's row gave no value and the fault counts as not caught; every other row held and the other four planted faults were caught. Copies of those three runs converge once the gain stages' collector nodes start a Vbe under VCAS, which the next commit adds to frontend_dc, gain_offset and the model's DC deck; that commit has had no whole CI run ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)). Without the step pacer converter_sine and converter_ramp took 49.8 to 53.7 CPU minutes against 65.7 to 66.7, and the two new benches took 55.5 CPU minutes in 14 runs. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes; that ratio was not measured again on this machine, so the figures stand unscaled and over both. What is over and the levers are in [CI runs and run-time levers](doc/notes/ci-history.md).

@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 21cc244 on a clean clone (Performance). Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop and 60.1 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the overrange bleeders (doc/notes/vce-beyond-full-scale.md), and the transient benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 78a3e09 on a clean clone (Performance). Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md). The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -34,7 +34,7 @@ The IREF figures are the operating point of converter_sine at each corner (extra
 
 ## Codes and timing
 
-Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (converter_overload drives the transistors to 1.6 V pp at 26.5625 and 98.4375 MHz, the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V at DC). The specification's VCE limit is kept there too (see VCE and the input below).
+Code n (0 to 63) covers the input from (n - 32) x 12.5 mV to (n - 31) x 12.5 mV, so code 32 starts at 0 V differential. Beyond full scale D holds 0 or 63 and OVR is high, for inputs up to twice full scale (converter_overload drives the transistors to 1.6 V pp at 26.5625 and 98.4375 MHz, converter_square and converter_step from +/-0.8 V held at DC into 100 ps steps, a square wave and sines near Nyquist, the encoder testbench drives the model to +/-0.8 V, and frontend_dc drives the transistors to +/-0.6 V at DC). The specification's VCE limit is kept there too (see VCE and the input below).
 
 | item | value |
 | --- | --- |
@@ -48,9 +48,20 @@ The encoder captures the comparators on the falling edge of DCLK, because they s
 
 ### VCE and the input
 
-A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, at any frequency to Nyquist: converter_overload drives a full-scale sine at 98.4375 MHz from a quiet input and twice full scale at 98.4375 and 26.5625 MHz, and every npn stays at 1.462 V at most at every corner and at -20 and 85 C (the whole `.ci/run` of commit 21cc244, as in that of commit a8264c2 and in hand runs of the same deck on commit d3c6d78, extracted core, doc/notes/vce-beyond-full-scale.md), the highest on a folder pair-3 tail at 2.7 V and 85 C. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point of that run. Below its crossing a quad's collector node floats up toward VCAS while both of its units are off, and the next fast edge took an off unit, and the folder and preamp tails above the stage outputs, to 1.50 to 1.53 V at 2.7 V before the fix: a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), the folder tails are Nx=4 units, and bleeders keep the overrange quads' cascodes on. No input beyond twice full scale was run.
+A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn under 1.5 V at every corner (converter_sine, converter_ramp). The largest input that the part takes with its VCE limit kept is twice full scale, 1.6 V pp differential, in any form to Nyquist, entered from a DC overload with edges of 100 ps:
 
-The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 10 mV above that level. At 2.3 V the least gain-stage input VCE is 0.432 V at -20 C and 0.402 V at 85 C with the common mode 10 mV up, and 0.478 and 0.446 V with it 50 mV down, against 0.441 and 0.410 V at the nominal level, so the 0.4 V headroom target at 2.3 V and 85 C sets the upper end (stage_headroom's deck of commit d3c6d78 at slow, extracted core, run by hand). At 2.7 V and 85 C converter_overload keeps every npn at 1.461 V at most with the common mode 50 mV up and 1.458 V with it 50 mV down, with D and OVR right (the same hand runs). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on the same folder and coarse cells with attempt 2's limiter (the note's runs), whose VCAS at 2.7 V lies within 14 mV of this one; 50 mV down therefore costs about 0.13 bit at fast, and the sine was not run 10 mV up.
+| input | bench |
+| --- | --- |
+| a step from -0.8 V held at DC to +0.8 V, and from +0.8 V to -0.8 V, with a 100 ps edge | converter_square, converter_step |
+| a square wave of 1.6 V pp at 26.5625 MHz with 100 ps edges | converter_square |
+| sines of twice and 1.5 times full scale at 98.4375 MHz starting from their negative peak, held there beforehand | converter_step |
+| a full-scale sine at 98.4375 MHz from a quiet input, and twice full scale at 98.4375 and 26.5625 MHz | converter_overload |
+
+In the whole `.ci/run` of commit 78a3e09 (extracted core) every npn stays at 1.466 V at most in these inputs at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave and after the falling step at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
+
+Beyond a gain stage's crossing both units on a quad collector node are off. Before the fix that node floated up toward VCAS, and the next fast edge first discharged it, which starved the stage's load, lifted its outputs and took the folder tails to 1.58 V at 2.7 V after a step from a DC overload. Each collector node now has a 108k keep-alive resistor to VSS, so its cascode stays on; the overrange quads have 30 uA bleeders, a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), and the folder tails are Nx=4 units (doc/notes/vce-beyond-full-scale.md).
+
+The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). At 2.7 V and 85 C converter_square keeps every npn at 1.464 V at most with the common mode 50 mV up and 1.480 V with it 50 mV down, on a folder tail (hand runs on the same cells before LT9 to LT13's decoupling grew). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
 
 ## Power-up, power-down and the clock
 
@@ -66,36 +77,41 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 21cc244 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 78a3e09 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit 21cc244 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs (README, Run time). Its circuit is that of commit d3c6d78: the commits since then changed benches, sign-off rows, measurement code and comments, and no device of the cells. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 78a3e09 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs (README, Run time), whose circuit is that commit's. Mismatch sample 15 of frontend_dc lost its operating point in that run, and its figures are from a copy of its run folder with the collector nodes' starting levels that the next commit adds to the deck. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 6.001 | 5.700 | 5.772 |
-| SNDR (converter_sine) | extracted core | | 37.89 dB | 36.08 dB | 36.51 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 49.29 mW, stretch missed | 41.68 mW | 58.47 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 51.67 mW | | |
-| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.293 V | 1.313 V | 1.418 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.330 V | 1.323 V | 1.460 V |
-| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.201 V | 1.322 V | 1.462 V |
-| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.206 V | 1.321 V | 1.436 V |
-| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.365 V (-20 C) | 1.136 V (85 C) | 1.420 V (-20 C) |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.821 | 5.706 |
+| SNDR (converter_sine) | extracted core | | 37.72 dB | 36.80 dB | 36.11 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.50 mW, stretch missed | 42.38 mW | 60.59 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 52.88 mW | | |
+| highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.393 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.326 V | 1.404 V |
+| highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.245 V | 1.323 V | 1.437 V |
+| highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.437 V |
+| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.340 V (-20 C) | 1.163 V (85 C) | 1.362 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
+| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.325 V | 1.367 V | 1.466 V |
+| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.320 V | 1.368 V | 1.466 V |
+| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.240 V | 1.329 V | 1.437 V |
+| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.378 V (-20 C) | 1.238 V (85 C) | 1.390 V (-20 C) |
+| D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.189 V | 1.303 V | 1.387 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 34.64 dB | 33.69 dB | 36.12 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 32.93 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.44, missed | 5.30, missed | 5.69 |
-| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.060 LSB | | |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.54 dB | 34.79 dB | 35.38 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.22 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.44, missed | 5.56, missed |
+| model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.058 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.38 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.46 LSB (sample 16) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.49 LSB (sample 17), 0.25 to 0.46 in the other 19 | | |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.39 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.53 LSB (sample 8), 0.30 to 0.50 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.83 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.76 mV over 29 (sample 9 lost its operating point) | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
@@ -108,15 +124,15 @@ Every figure in the table is from the whole `.ci/run` of commit 21cc244 on a cle
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
 | highest npn VCE of the comparator (comparator) | schematic | 1.5 V | 1.20 V | 1.28 V | 1.34 V |
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
-| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.18 V | 0.98 V | 1.38 V |
-| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.569 V | 0.442 V | 0.598 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.539 V (85 C) | 0.410 V (85 C) | 0.598 V |
+| highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.12 V | 0.98 V | 1.31 V |
+| least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.566 V | 0.440 V | 0.594 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.535 V (85 C) | 0.407 V (85 C) | 0.594 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.94 %, missed | 10.08 %, missed | 4.86 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.6 mV, missed | 64.2 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.133 LSB | 0.136 LSB | 0.131 LSB |
-| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.30 GHz, missed | 0.37 GHz, missed |
-| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 23 ps | 14 ps | 52 ps |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.92 %, missed | 10.05 %, missed | 4.84 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.7 mV, missed | 64.3 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.135 LSB | 0.133 LSB | 0.141 LSB |
+| front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.29 GHz, missed | 0.38 GHz, missed |
+| coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 21 ps | 12 ps | 44 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
 | largest code error, one wrong fine comparator at any code (encoder_tb) | RTL | 1 code (own row) | 1 | | |
 | largest code error, two adjacent wrong fine comparators at any code (encoder_tb) | RTL | 3 codes (own row) | 3 | | |
@@ -124,25 +140,25 @@ Every figure in the table is from the whole `.ci/run` of commit 21cc244 on a cle
 | routing violations (encoder_flow) | routed encoder | 0 | 0 | | |
 | setup and hold slack, worse of the slow and fast Liberty corners, 5 % derate (encoder_flow) | routed encoder | 0 ns | 0.94 ns and 0.13 ns | | |
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
-| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
+| input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.8 uV rms | 54.1 uV rms | 71.6 uV rms |
 
-The highest VCE of converter_sine is 1.418 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md); it was not checked again on the present cells. The model's 97 MHz SNDR at slow, the worst corner, is 33.69 dB without mismatch, and 32.93 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
+The highest VCE of converter_sine is 1.393 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md); it was not checked again on the present cells. The model's 97 MHz SNDR at slow, the worst corner, is 34.79 dB without mismatch, and 34.22 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples the peak INL is 0.49 LSB at worst (sample 17) and the peak DNL 0.46 LSB (sample 16). The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
+Over CI's 20 mismatch samples the peak INL is 0.53 LSB at worst (sample 8) and the peak DNL 0.41 LSB (sample 5), with sample 15 from its copy with the collector nodes' starting levels (0.32 and 0.32 LSB). The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
 
-The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core, commit d3c6d78, whose VCE fix moved every draw). At slow 17 of the 19 samples with figures meet the specification's limits: peak INL 0.630 and 0.600 LSB in samples 17 and 14 and at most 0.516 LSB in the others, peak DNL at most 0.493 LSB, and no OVR error; sample 20 lost its operating point, so it has no figure. At fast, where the INL without mismatch is 0.382 LSB, 8 of 20 samples exceed 0.6 LSB of INL (worst 0.867 LSB, mean 0.578 LSB) and 3 exceed 0.5 LSB of DNL (worst 0.556 LSB), with no OVR error (doc/notes/inl-mismatch-fast.md). Plan for about 0.65 LSB of INL at the cold corner and 0.9 LSB at the hot one.
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the keep-alive cells those runs were started beside a whole `signoff run` and CI, and signoff's 20-minute limit, which counts wall time, stopped every run at slow and 12 of 21 at fast before they ended. The 8 fast samples that ended (12 to 19, on the cells before LT9 to LT13's larger decoupling, which a DC sweep does not see) gave peak INL 0.45 to 0.68 LSB, 2 over 0.6 LSB (0.675 in sample 19, 0.631 in sample 17), peak DNL 0.29 to 0.47 LSB and no OVR error. On commit d3c6d78's cells, before the keep-alive, 2 of the 19 slow samples with figures and 8 of 20 fast samples exceeded 0.6 LSB of INL (worst 0.630 and 0.867 LSB), and slow sample 20 lost its operating point (doc/notes/inl-mismatch-fast.md). Both sets therefore stay open, and the whole of each has yet to run on the present cells.
 
-The total power is the goal's sum of converter_sine's 49.29 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
+The total power is the goal's sum of converter_sine's 50.50 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 
 On the extracted core the gain-stage offset sigma over the 30 samples is 0.83 mV. A scratch run of the kit's mismatch model on 100 single npn13G2 devices at 1.2 uA, the gain stage's current a unit, gives 2.6 mV of Vbe sigma a device, so a 48-unit transistor has 0.38 mV and the four transistors that meet at a crossing 0.75 mV, with about 0.1 mV more from the emitter resistors. A sigma over 30 samples has a standard error of about 13 %, and one over 20 about 16 %. The folder, comparator and ladder sigmas are the project's own rows, measured for the model's draws.
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target, and they are where the larger ring delay spread and the larger coarse lead come from. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
-The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.65 % sigma (12.410 to 12.759 mV a code, frontend_dc on the extracted core), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -404.3 to -396.1 mV and from +395.0 to +405.9 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 4.1 mV to spare in the worst. The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
+The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.50 % sigma (12.455 to 12.712 mV a code, frontend_dc on the extracted core in the CI run of commit 78a3e09, sample 15 from its copy with the collector nodes' starting levels), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -407.7 to -396.8 mV and from +397.3 to +406.7 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 2.3 mV to spare in the worst (sample 18 at -410 mV). The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
 
 ## Curves
 
-The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 21cc244), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 78a3e09), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 
@@ -172,11 +188,11 @@ The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encode
 
 The input-referred noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. frontend_noise holds the whole converter with the clock held (CLKP low), so every master tracks, and takes the noise at comparator 13's preamp output with the input at -25 mV, where G7 crosses through folder FD onto the fine signal that comparator 13 reads. The output noise is referred to the source's open-circuit voltage and integrated from 1 to 100 MHz. The receiver's two 50 ohm source resistors are left noiseless, since their noise is the receiver's; with them the figure would grow by about 12.8 uV in quadrature.
 
-| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 21cc244) | tt | slow | fast |
+| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 78a3e09) | tt | slow | fast |
 | --- | --- | --- | --- |
-| input-referred noise, 1 to 100 MHz | 61.9 uV rms | 54.1 uV rms | 71.7 uV rms |
+| input-referred noise, 1 to 100 MHz | 61.8 uV rms | 54.1 uV rms | 71.6 uV rms |
 | SNR that this noise alone allows, full-scale sine | 73.2 dB | 74.4 dB | 71.9 dB |
-| gain from the input to the preamp output at 10 MHz | 10.8 | 16.6 | 6.9 |
+| gain from the input to the preamp output at 10 MHz | 10.8 | 16.5 | 7.0 |
 
 The quantisation noise of 6 bits is 3.6 mV rms, 50 to 67 times the thermal noise, so the thermal noise costs well under 0.01 dB of SNDR. At tt G7's input transistors give 39 % of the output noise power, its emitter and load resistors 31 %, folder FD 14 %, comparator 13's preamp 7 % and the ring 6 % (the per-device summary of a scratch run of the deck before the folders and the ring were redrawn; it was not run again). The noise of a clocked comparator at its decision, and the clock's jitter, are not in this figure.
 
@@ -227,6 +243,8 @@ In the netlist column, "extracted core, merged" means the drawn input core's ext
 | converter_sine | extracted core, merged | whole converter with the encoder in Icarus, 128-sample coherent sine of 17 cycles (26.5625 MHz, 0.78 V pp); prints enob, sndr_db, power_mw and vce_max_v |
 | converter_ramp | extracted core, merged | whole converter on a ramp of 0.5 LSB a sample from -0.42 V to +0.42 V (135 samples); prints missing_codes and vce_max_v. The DNL rows hold every code at least 0.5 LSB wide, so the step cannot skip one |
 | converter_overload | extracted core, merged | whole converter with the encoder, 121 ns: four cycles of a full-scale sine at 98.4375 MHz from the operating point at its negative peak, raised to twice full scale (1.6 V pp) over the fifth cycle, three cycles there, and one cycle of twice full scale at 26.5625 MHz; prints vce_nyquist_v, vce_overrange_nyquist_v and vce_overrange_v, each with its device, and overrange_errors, the words whose D is not 0 or 63 with OVR high while the input stays beyond +/-450 mV over the 1.5 ns before the sampling edge, or whose OVR is high while it stays within +/-350 mV |
+| converter_square | extracted core, merged | whole converter with the encoder, 78 ns: from -0.8 V held at DC (the operating point), two periods of a 1.6 V pp square wave at 26.5625 MHz with 100 ps edges; prints vce_step_rise_v (the first half period, after the rising step from the DC overload) and vce_square_v (the rest), each with its device, and overrange_errors from the first valid word after reset, judged as converter_overload's |
+| converter_step | extracted core, merged | whole converter with the encoder, 102 ns: from +0.8 V held at DC, a falling step with a 100 ps edge held for half a period of 26.5625 MHz, three cycles of twice full scale at 98.4375 MHz from that negative peak, a 100 ps edge to -0.6 V held as long, and three cycles of 1.5 times full scale at 98.4375 MHz; prints vce_step_fall_v, vce_double_nyquist_v and vce_middle_nyquist_v, each with its device, and overrange_errors as converter_square |
 | frontend_dc | extracted core and every cell unit by unit | DC sweep of the whole converter, its input core, folders, coarse channel and comparators unit by unit, with the clock held (masters tracking), from a balanced input down to -0.6 V and then up to +0.6 V, the rising pass read; transition levels from every comparator's master outputs, so that the comparators' own offsets count (dnl_max_lsb, inl_max_lsb), the same from the ring taps (ring_dnl_max_lsb, ring_inl_max_lsb), codes 1 and 62, coarse thresholds, the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, and the code and OVR at eight points beyond full scale (ovr_errors) |
 | gain_offset | extracted core unit by unit, merged folders | input core (unit by unit) with its folders, narrow DC sweep at G7's crossing; offset_mv of one stage a mismatch sample |
 | folder_offset | folder unit by unit, bias (schematics) | one folder unit by unit on the bias cell, its pairs driven by ideal sources at the stage outputs' 2.062 V common mode, each pair swept through its zero with the pairs below it at +0.387 V and those above it at -0.387 V; offset_mv_0 to offset_mv_3 at the stage outputs, and offset_mv of pair 1 |

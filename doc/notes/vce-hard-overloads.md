@@ -44,7 +44,7 @@ With the keep-alive the folder tails fall to 1.462 V at most in the square wave,
 
 With the keep-alive, converter_step's operating point at fast (+0.8 V at DC) failed by every stepping method, ngspice naming the VBH reference's diode xbias.xqr1d, where the same deck without the resistors converged by true gmin stepping. Short copies of the deck (0.2 ns of transient) converged with the stages' collector nodes started a Vbe under VCAS (.nodeset), or with a 10 Gohm shunt on every node (rshunt = 1e10), and failed with 50 gmin steps or 50 source steps. converter_square at tt then failed with the starting levels alone, as did itl2 = 500 with them, and converged with the shunt, with or without the levels. The shunt draws at most 0.3 nA a node against the keep-alive's 14 uA, so it no longer holds down a floating node, which is why the sine benches had left it out.
 
-The first `signoff run signoff/slif.toml` on these cells, with the shunt in every converter deck, then lost two runs that had converged before: converter_sine at fast stopped with 'timestep too small' at 412.7 ns (xbias.xqr1d), and converter_overload's operating point at fast and -20 C failed by every stepping method. Copies of converter_sine's folder at fast without the shunt and with 1 Tohm ran to their end (1.3928 V both, 21.6 minutes each), and short copies of converter_overload's deck at fast and -20 C converged without the shunt, with or without the starting levels, and failed with the shunt alone. On the drawing with LT9 to LT13's larger capacitors (below), short copies of every converter deck's runs and clock_stopped's converged at every point with these choices, except converter_overload at tt without the shunt; with 1 Tohm (rshunt = 1e12) converter_overload converged at all seven points, and so did 100 Gohm at tt and at fast and -20 C. So converter_square, converter_step and converter_ramp hold the 10 Gohm shunt, converter_overload 1 Tohm, converter_sine none, and every deck that starts the bias cell at its levels also starts the collector nodes. The operating point of the whole converter has little margin, and these choices are those under which every deck's runs converged at every point in the runs recorded here; each deck says why in its comment.
+The first `signoff run signoff/slif.toml` on these cells, with the shunt in every converter deck, then lost two runs that had converged before: converter_sine at fast stopped with 'timestep too small' at 412.7 ns (xbias.xqr1d), and converter_overload's operating point at fast and -20 C failed by every stepping method. Copies of converter_sine's folder at fast without the shunt and with 1 Tohm ran to their end (1.3928 V both, 21.6 minutes each), and short copies of converter_overload's deck at fast and -20 C converged without the shunt, with or without the starting levels, and failed with the shunt alone. On the drawing with LT9 to LT13's larger capacitors (below), short copies of every converter deck's runs and clock_stopped's converged at every point with these choices, except converter_overload at tt without the shunt; with 1 Tohm (rshunt = 1e12) converter_overload converged at all seven points, and so did 100 Gohm at tt and at fast and -20 C. converter_sine's whole run at fast without the shunt on that drawing reached its end, at 1.3928 V and 5.706 bits. So converter_square, converter_step and converter_ramp hold the 10 Gohm shunt, converter_overload 1 Tohm, converter_sine none, and every deck that starts the bias cell at its levels also starts the collector nodes. The operating point of the whole converter has little margin, and these choices are those under which every deck's runs converged at every point in the runs recorded here; each deck says why in its comment.
 
 ## Ladder taps
 
@@ -63,7 +63,7 @@ Every figure moves by 0.7 mV or less, and the 7 and 12 words that the post scrip
 
 ## Inputs not tuned on
 
-Four inputs of the same kinds, chosen before any of them was run and not used to size anything, on the landed cells (the drawn core's merged extraction in copies of the same run folders, the overrange quads' bleeders at 30 uA), run once each by hand:
+Four inputs of the same kinds, chosen before any of them was run and not used to size anything, on the keep-alive cells as drawn before LT9 to LT13's decoupling grew (below: the drawn core's merged extraction in copies of the same run folders, the overrange quads' bleeders at 30 uA), run once each by hand:
 
 | input | point | highest VCE |
 | --- | --- | --- |
@@ -76,7 +76,7 @@ Every figure stays under 1.5 V. The step to 1.5 times full scale reads 6 mV more
 
 ## Input common mode
 
-converter_square at fast on the landed cells (the same copies), with the input common mode 50 mV above and below REFT - 0.1875 V: 1.463 and 1.464 V with it up (the overrange comparators' preamp tails), and 1.480 V in both parts with it down, on the folder pair-3 tail xfd.xqt3_1. stage_headroom's deck at slow on the same cells (copies of that CI run's folders with the drawn core's new extraction), with the common mode moved likewise:
+converter_square at fast on the same cells (the same copies), with the input common mode 50 mV above and below REFT - 0.1875 V: 1.463 and 1.464 V with it up (the overrange comparators' preamp tails), and 1.480 V in both parts with it down, on the folder pair-3 tail xfd.xqt3_1. stage_headroom's deck at slow on the same cells (copies of that CI run's folders with the drawn core's new extraction; a DC sweep, on which the later decoupling has no bearing), with the common mode moved likewise:
 
 | input common mode at 2.3 V | least gain-stage input VCE, -20 C | the same, 85 C | least cascode VCE, 85 C |
 | --- | --- | --- | --- |
@@ -85,3 +85,7 @@ converter_square at fast on the landed cells (the same copies), with the input c
 | 10 mV up | 0.430 V | 0.399 V | 0.229 V |
 
 Commit d3c6d78's cells gave 0.441 and 0.410 V at the nominal level and 0.432 and 0.402 V 10 mV up, so the keep-alive takes 1 to 4 mV off the input headroom, and 10 mV up now misses the project's 0.4 V target at 85 C by 1.5 mV. The cascodes lose 35 mV at 85 C (0.264 V in CI's run of commit 0c8c538), from the keep-alive's current in the loads and the common-mode resistor; they carry the whole tail there, at the end of the range. The datasheet's range is therefore 50 mV down to 5 mV up, where the input headroom interpolates to about 0.402 V at 85 C, and the lower end keeps 20 mV of VCE margin under the hardest input.
+
+## CI
+
+The whole `.ci/run` of commit 78a3e09 (clean clone) met every row of the two benches at every point, with D and OVR right: the highest figure is 1.466 V, the low overrange comparator's preamp tail xcmplo.xqp3 at 2.7 V and 85 C, in the square wave (1.4659 V) and after the falling step (1.4657 V). converter_overload kept 1.437 V at most, converter_sine 5.974, 5.821 and 5.706 bits at 50.50, 42.38 and 60.59 mW, stage_headroom 0.440 and 0.407 V of input headroom at 2.3 V, and ladder_dynamic 0.135, 0.133 and 0.141 LSB. The run failed on three operating points that had converged before the keep-alive: frontend_dc's mismatch sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy (xbias.xqr1d named in each). Copies of the three runs converged with the collector nodes' starting levels (frontend_dc's sample 15 gave 0.320 LSB of DNL, 0.320 LSB of INL and no OVR error over its whole sweep; gain_offset's and the model's first points converged, and were not swept on), and the model's DC copy without them failed again; gain_offset's copy without them had not ended when this was written. So frontend_dc, gain_offset and the model's DC deck now start those nodes too, as the converter decks do. That change has had no whole CI run.
