@@ -288,6 +288,6 @@ Commit 78a3e09 adds converter_square and converter_step (14 runs), takes the ste
 | frontend_dc | 122.4 | 112.8 | sample 15 lost its operating point after 0.8 CPU minutes |
 | SLIF8 in all | 83.8 | 86.4 | the same decks |
 
-It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1. Every VCE row, ENOB, power, the bias loop, power-up and the ladder's tap error held; slif failed on three operating points that had converged on the cells before the keep-alive: frontend_dc's mismatch sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy, which left that fault's row without a value, so the fault counts as not caught. A copy of each of the three converged once the gain stages' collector nodes started a Vbe under VCAS (the model's DC deck's first point, gain_offset's first point and frontend_dc's whole sweep, whose figures the datasheet gives), and 11 of the other 22 frontend_dc runs of the same CI run, those whose copies had ended when this record was written, gave the same DNL, INL and OVR figures to the last digit with that line. The next commit adds the line to frontend_dc, gain_offset and the model's DC deck; it has had no whole CI run.
+It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1. Every VCE row, ENOB, power, the bias loop, power-up and the ladder's tap error held; slif failed on three operating points that had converged on the cells before the keep-alive: frontend_dc's mismatch sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy, which left that fault's row without a value, so the fault counts as not caught. A copy of each of the three converged once the gain stages' collector nodes started a Vbe under VCAS (the model's DC deck's first point, gain_offset's first point and frontend_dc's whole sweep, whose figures the datasheet gives), and the other 22 frontend_dc runs of the same CI run (the three corners and 19 samples) gave the same DNL, INL and OVR figures to the last digit with that line, in copies of their run folders. The next commit adds the line to frontend_dc, gain_offset and the model's DC deck; it has had no whole CI run. On commit 3861866, `signoff sim signoff/slif.toml gain_offset` converged in all 30 samples, with an offset sigma of 0.777 mV against the 1.0 mV limit.
 
 The run is over the budget of 75 minutes and 450 CPU minutes, by 26 minutes and 170 CPU minutes, and the ratio to the budget's machine was not measured again. The pacer saved about 43 CPU minutes in the converter benches, as the study predicted, and the two new benches cost 55.5.
