@@ -466,8 +466,13 @@ def overload_input(time):
                     -OVERLOAD * np.cos(2 * np.pi * F_LOW * (time - T_LOW)))
 
 
+def deck_windows(windows):
+    """Windows (figure, start, stop, what) with their times written as the deck's numbers."""
+    return [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in windows]
+
+
 def overload():
-    windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in OVERLOAD_WINDOWS]
+    windows = deck_windows(OVERLOAD_WINDOWS)
     return sources(overload_stimulus()) + control(seconds(T_STOP), "codes.dat", windows=windows, shunt="1e12", trtol=0.5)
 
 
@@ -540,7 +545,7 @@ def square():
         "einp inp_s 0 vol='vcm + v(vd) / 2'",
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
     ]
-    windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in SQUARE_WINDOWS]
+    windows = deck_windows(SQUARE_WINDOWS)
     return sources(stimulus) + control(seconds(SQUARE_STOP), "codes.dat", windows=windows, shunt=True, trtol=0.5)
 
 
@@ -561,7 +566,7 @@ def step():
         "einp inp_s 0 vol='vcm + v(vd) / 2'",
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
     ]
-    windows = [(figure, f"{start:.6g}", f"{stop:.6g}", what) for figure, start, stop, what in STEP_WINDOWS]
+    windows = deck_windows(STEP_WINDOWS)
     return sources(stimulus) + control(seconds(STEP_STOP), "codes.dat", windows=windows, shunt=True, trtol=0.5)
 
 
