@@ -141,3 +141,21 @@ def test_hard_overload_decks_are_the_generator_s():
         # no run of these decks ends on a failed operating point for want of the starting levels
         assert ".option klu itl4=100 method=gear trtol=0.5 rshunt=1e10" in text
         assert any(line.startswith(".nodeset v(xslif.xcore.sp0)") for line in text.splitlines())
+
+
+def test_gain_offset_starts_the_collector_nodes_where_the_converter_decks_do():
+    # gain_offset.spice is written by hand; its collector nodes' starting levels are the
+    # generator's line for the input core at the top level
+    nodeset = [line for line in benches.collector_levels(scope="") if line.startswith(".nodeset")]
+    text = (ROOT / "benches" / "gain_offset.spice").read_text()
+    assert nodeset and nodeset[0] in text.splitlines()
+
+
+def test_every_node_shunt_has_its_reason():
+    for shunt in (None, "1e10", "1e12"):
+        lines = benches.control("1n", "codes.dat", shunt=shunt)
+        option = next(line for line in lines if line.startswith(".option"))
+        assert option.endswith("method=gear" if shunt is None else f"rshunt={shunt}")
+        assert benches.SHUNT_NOTES[shunt][0] in lines
+    with pytest.raises(KeyError):
+        benches.control("1n", "codes.dat", shunt=True)

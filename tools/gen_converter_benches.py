@@ -277,11 +277,37 @@ def vce_device_lines(converter, devices):
     return highest_device_lines(devices) if converter.names_vce_device else []
 
 
-def control(stop, record, converter=SLIF, windows=None, shunt=False, trtol=None):
+# the node shunts that SLIF's converter decks take for their operating points, by the resistance
+# written in the deck, each with its reason
+SHUNT_NOTES = {
+    "1e10": [
+        "* A 10 Gohm shunt on every node, as in frontend_dc: with the VCAS limiter, the Nx=4 folder",
+        "* tails and the overrange bleeders converter_ramp's operating point at fast failed by every",
+        "* stepping method (doc/notes/vce-beyond-full-scale.md), and with the gain stages' keep-alive",
+        "* resistors so did converter_square's at tt; with the shunt both converge. It draws at",
+        "* most 0.3 nA a node, against the keep-alive's 14 uA, so it holds down no collector node",
+        "* now that none floats (doc/notes/vce-hard-overloads.md).",
+    ],
+    "1e12": [
+        "* A 1 Tohm shunt on every node: with the keep-alive resistors this deck's operating point",
+        "* at tt failed without a shunt and at fast and -20 C with 10 Gohm, and at every point",
+        "* with 1 Tohm it converges (doc/notes/vce-hard-overloads.md).",
+    ],
+    None: [
+        "* No node shunt: with 10 Gohm on every node and the keep-alive resistors, converter_sine",
+        "* at fast stopped with 'timestep too small' at 412.7 ns (xbias.xqr1d) and ran to its end",
+        "* with 1 Tohm or none, and its operating point converges at every corner without it",
+        "* (doc/notes/vce-hard-overloads.md).",
+    ],
+}
+
+
+def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
     """The deck's analysis and measures, with the highest VCE over the whole run, or in each
-    of windows (figure, start, stop, what) with its device named; shunt puts 10 Gohm on every
-    node for the operating point's sake (or "1e12", 1 Tohm), and trtol, where given, replaces
-    the 1 that ngspice sets with d_cosim."""
+    of windows (figure, start, stop, what) with its device named; shunt is the resistance in
+    ohms, as written, that SLIF's deck puts on every node for its operating point (a key of
+    SHUNT_NOTES, None for none), and trtol, where given, replaces the 1 that ngspice sets with
+    d_cosim."""
     option = ".option klu itl4=100 method=gear" + ("" if trtol is None else f" trtol={trtol}")
     step_note = [] if trtol is None else [
         "* trtol = 0.5: with the 1 that ngspice sets with d_cosim this deck read the highest VCE up",
@@ -313,26 +339,8 @@ def control(stop, record, converter=SLIF, windows=None, shunt=False, trtol=None)
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
         *step_note,
-        *([
-            "* A 10 Gohm shunt on every node, as in frontend_dc: with the VCAS limiter, the Nx=4 folder",
-            "* tails and the overrange bleeders converter_ramp's operating point at fast failed by every",
-            "* stepping method (doc/notes/vce-beyond-full-scale.md), and with the gain stages' keep-alive",
-            "* resistors so did converter_square's at tt; with the shunt both converge. It draws at",
-            "* most 0.3 nA a node, against the keep-alive's 14 uA, so it holds down no collector node",
-            "* now that none floats (doc/notes/vce-hard-overloads.md).",
-            option + " rshunt=1e10",
-        ] if shunt is True else [
-            "* A 1 Tohm shunt on every node: with the keep-alive resistors this deck's operating point",
-            "* at tt failed without a shunt and at fast and -20 C with 10 Gohm, and at every point",
-            "* with 1 Tohm it converges (doc/notes/vce-hard-overloads.md).",
-            option + f" rshunt={shunt}",
-        ] if shunt else [
-            "* No node shunt: with 10 Gohm on every node and the keep-alive resistors, converter_sine",
-            "* at fast stopped with 'timestep too small' at 412.7 ns (xbias.xqr1d) and ran to its end",
-            "* with 1 Tohm or none, and its operating point converges at every corner without it",
-            "* (doc/notes/vce-hard-overloads.md).",
-            option,
-        ] if converter == SLIF else [option]),
+        *(SHUNT_NOTES[shunt] + [option + ("" if shunt is None else f" rshunt={shunt}")]
+          if converter == SLIF else [option]),
         "",
         *([
             "* step pacer",
@@ -412,7 +420,7 @@ def ramp():
     ]
     # 5 cycles before the ramp, 135 samples along it, 3 of latency and 1 spare
     stop = "720n"
-    return sources(stimulus) + control(stop, "codes.dat", shunt=True)
+    return sources(stimulus) + control(stop, "codes.dat", shunt="1e10")
 
 
 # The overload sine: 4 cycles of a full-scale sine near Nyquist, 63 cycles in 128 samples, its
@@ -506,13 +514,18 @@ STEP_WINDOWS = (
 )
 
 
+def square_edges():
+    """converter_square's edges as (start, end, sign of the level after it): the first rises
+    from -OVERLOAD, and each later one turns the level over."""
+    return [(edge, edge + EDGE, 1 if index % 2 == 0 else -1) for index, edge in enumerate(SQUARE_EDGES)]
+
+
 def square_input(time):
     """converter_square's differential input (V) at time (s)."""
     import numpy as np
     points = [(0.0, -OVERLOAD)]
-    for index, edge in enumerate(SQUARE_EDGES):
-        level = OVERLOAD if index % 2 == 0 else -OVERLOAD
-        points += [(edge, -level), (edge + EDGE, level)]
+    for start, end, sign in square_edges():
+        points += [(start, -sign * OVERLOAD), (end, sign * OVERLOAD)]
     times, levels = zip(*points)
     return np.interp(np.asarray(time, dtype=float), times, levels)
 
@@ -530,11 +543,8 @@ def step_input(time):
 
 
 def square():
-    edges = []
-    for index, edge in enumerate(SQUARE_EDGES):
-        level = "overload" if index % 2 == 0 else "-overload"
-        other = "-overload" if index % 2 == 0 else "overload"
-        edges.append(f"{seconds(edge)} {{{other}}} {seconds(edge + EDGE)} {{{level}}}")
+    name = {1: "overload", -1: "-overload"}
+    edges = [f"{seconds(start)} {{{name[-sign]}}} {seconds(end)} {{{name[sign]}}}" for start, end, sign in square_edges()]
     stimulus = [
         "* input: twice full scale (1.6 V pp differential), held at -0.8 V from the operating point,",
         "* then two periods of a square wave at 26.5625 MHz with 100 ps edges, whose first edge",
@@ -546,7 +556,7 @@ def square():
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
     ]
     windows = deck_windows(SQUARE_WINDOWS)
-    return sources(stimulus) + control(seconds(SQUARE_STOP), "codes.dat", windows=windows, shunt=True, trtol=0.5)
+    return sources(stimulus) + control(seconds(SQUARE_STOP), "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
 
 
 def step():
@@ -567,7 +577,7 @@ def step():
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
     ]
     windows = deck_windows(STEP_WINDOWS)
-    return sources(stimulus) + control(seconds(STEP_STOP), "codes.dat", windows=windows, shunt=True, trtol=0.5)
+    return sources(stimulus) + control(seconds(STEP_STOP), "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
 
 
 def vce_window_lines(pairs, devices, windows):
