@@ -260,7 +260,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R46
      - SLIF's linearity had no margin at the hot corner. Without mismatch the peak INL was 0.20, 0.33 and 0.48 LSB at tt, slow and fast, and CI's fixed-seed set run at fast gave 14 of 19 samples over 0.6 LSB (worst 0.980 LSB) and 7 over 0.5 LSB of DNL, while sample 8 lost its operating point. The cause is the two edge transitions, which lie where a folder's slope meets its neighbour's limit, so they move with the fold's linear range and with VT: 0.17 LSB inside at -20 C, 0.09 outside at 27 C and 0.52 outside at 85 C at tt.
      - major
-     - Partly fixed. The folder tails' emitter resistors are rsil, so each tail falls 15 % from 27 to 85 C and holds the folder pair's linear range, and the folder degeneration is 339 ohm, which centres the edges between -20 and 85 C. Without mismatch the peak INL is 0.157, 0.359 and 0.375 LSB at tt, slow and fast, and at tt 0.360 LSB at -20 C and 0.400 LSB at 85 C against 0.354 and 0.528 before. The 0.30 LSB design target at every corner is not met: the rest of the drift is the gain stage's, and a bias law that holds its gain takes the cascodes under 0.256 V at 2.3 V and 85 C, as three recorded attempts show (doc/notes/edge-transitions-temperature.md). The mismatch sets at slow and fast are rows of signoff/long/slif_long.toml: at slow all 20 samples of CI's set meet the specification's limits (INL 0.501 LSB, DNL 0.418 LSB at worst), and at fast 8 of 20 exceed 0.6 LSB of INL (worst 0.699 LSB) and 2 exceed 0.5 LSB of DNL (worst 0.603 LSB), which stand in signoff/pending (doc/notes/inl-mismatch-fast.md). Not closed, for the hot corner.
+     - Partly fixed. The folder tails' emitter resistors are rsil, so each tail falls 15 % from 27 to 85 C and holds the folder pair's linear range, and the folder degeneration is 339 ohm, which centres the edges between -20 and 85 C. Without mismatch the peak INL is 0.157, 0.359 and 0.375 LSB at tt, slow and fast, and at tt 0.360 LSB at -20 C and 0.400 LSB at 85 C against 0.354 and 0.528 before. The 0.30 LSB design target at every corner is not met: the rest of the drift is the gain stage's, and a bias law that holds its gain takes the cascodes under 0.256 V at 2.3 V and 85 C, as three recorded attempts show (doc/notes/edge-transitions-temperature.md). The mismatch sets at slow and fast are rows of signoff/long/slif_long.toml: at slow all 20 samples of CI's set meet the specification's limits (INL 0.501 LSB, DNL 0.418 LSB at worst), and at fast 8 of 20 exceed 0.6 LSB of INL (worst 0.699 LSB) and 2 exceed 0.5 LSB of DNL (worst 0.603 LSB), which stand in signoff/pending (doc/notes/inl-mismatch-fast.md). On the keep-alive cells (commit 41e4954) every sample converges at both corners: at slow 3 of 20 exceed 0.6 LSB of INL (worst 0.638 LSB) and none 0.5 LSB of DNL, and at fast 3 exceed 0.6 LSB of INL (worst 0.746 LSB) and 1 exceeds 0.5 LSB of DNL (0.522 LSB), with the systematic INL at 0.363 and 0.385 LSB. Not closed, for both corners.
      - inl_corners (frontend_dc at every corner); make mismatch_slow and make mismatch_fast, judged by signoff/long/slif_long.toml (doc/notes/inl-mismatch-fast.md).
    * - R48
      - The README was 49 kB, with SLIF8's section in it.
@@ -270,7 +270,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R55
      - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
      - major
-     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md). Open: in the CI run of commit 78a3e09, with the keep-alive resistors (R66), frontend_dc's sample 15 and gain_offset's sample 9 at tt and the ring fault's model DC deck lost their operating points, and copies of each converged with the gain stages' collector nodes started a Vbe under VCAS, which those decks now do (doc/notes/vce-hard-overloads.md).
+     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md). Open: in the CI run of commit 78a3e09, with the keep-alive resistors (R66), frontend_dc's sample 15 and gain_offset's sample 9 at tt and the ring fault's model DC deck lost their operating points, and copies of each converged with the gain stages' collector nodes started a Vbe under VCAS, which those decks now do (doc/notes/vce-hard-overloads.md). On commit 41e4954 CI's 20 samples at slow and at fast all converge, sample 20 at slow among them (make mismatch_slow and make mismatch_fast, doc/notes/inl-mismatch-fast.md).
      - clock_stopped at every corner and both ends of the temperature range; frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
    * - R65
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.

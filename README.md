@@ -79,7 +79,7 @@ The VCE rows hold under the harshest inputs that the datasheet allows: converter
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -407.7 and -396.8 mV and between +397.3 and +406.7 mV, so the widest (sample 18) passes the -410 mV point by 2.3 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
-CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast`) have not run whole on the keep-alive cells: started beside other runs, they met signoff's 20-minute wall-time limit, and the 8 fast samples that ended gave 2 over 0.6 LSB of INL (worst 0.675). On commit d3c6d78's cells 2 of the 19 slow samples with figures and 8 of 20 fast samples exceeded 0.6 LSB of INL (worst 0.630 and 0.867), and slow sample 20 lost its operating point ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
+CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, the keep-alive cells, extracted core) all converge. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 

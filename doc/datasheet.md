@@ -146,7 +146,7 @@ The highest VCE of converter_sine is 1.393 V at fast. On the front end before th
 
 Over CI's 20 mismatch samples the peak INL is 0.53 LSB at worst (sample 8) and the peak DNL 0.41 LSB (sample 5), with sample 15 from its copy with the collector nodes' starting levels (0.32 and 0.32 LSB). The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
 
-The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the keep-alive cells those runs were started beside a whole `signoff run` and CI, and signoff's 20-minute limit, which counts wall time, stopped every run at slow and 12 of 21 at fast before they ended. The 8 fast samples that ended (12 to 19, on the cells before LT9 to LT13's larger decoupling, which a DC sweep does not see) gave peak INL 0.45 to 0.68 LSB, 2 over 0.6 LSB (0.675 in sample 19, 0.631 in sample 17), peak DNL 0.29 to 0.47 LSB and no OVR error. On commit d3c6d78's cells, before the keep-alive, 2 of the 19 slow samples with figures and 8 of 20 fast samples exceeded 0.6 LSB of INL (worst 0.630 and 0.867 LSB), and slow sample 20 lost its operating point (doc/notes/inl-mismatch-fast.md). Both sets therefore stay open, and the whole of each has yet to run on the present cells.
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst.
 
 The total power is the goal's sum of converter_sine's 50.50 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 

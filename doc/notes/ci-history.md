@@ -291,3 +291,21 @@ Commit 78a3e09 adds converter_square and converter_step (14 runs), takes the ste
 It ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif8 and SIGNOFF FAIL for slif, exit 1. Every VCE row, ENOB, power, the bias loop, power-up and the ladder's tap error held; slif failed on three operating points that had converged on the cells before the keep-alive: frontend_dc's mismatch sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy, which left that fault's row without a value, so the fault counts as not caught. A copy of each of the three converged once the gain stages' collector nodes started a Vbe under VCAS (the model's DC deck's first point, gain_offset's first point and frontend_dc's whole sweep, whose figures the datasheet gives), and the other 22 frontend_dc runs of the same CI run (the three corners and 19 samples) gave the same DNL, INL and OVR figures to the last digit with that line, in copies of their run folders. The next commit adds the line to frontend_dc, gain_offset and the model's DC deck; it has had no whole CI run. On commit 3861866, `signoff sim signoff/slif.toml gain_offset` converged in all 30 samples, with an offset sigma of 0.777 mV against the 1.0 mV limit.
 
 The run is over the budget of 75 minutes and 450 CPU minutes, by 26 minutes and 170 CPU minutes, and the ratio to the budget's machine was not measured again. The pacer saved about 43 CPU minutes in the converter benches, as the study predicted, and the two new benches cost 55.5.
+
+### Where a frontend_dc run's time goes
+
+Copies of the run folder of `make mismatch_fast`'s sample 1 (commit 41e4954's deck, fast corner), each run by ngspice -b on one thread with `rusage all` added at the end of its control block, beside 6 to 12 other simulator runs on the 8 cores, so that their CPU times compare only roughly:
+
+| copy | Newton iterations | CPU seconds | operating point | figures |
+| --- | --- | --- | --- | --- |
+| the deck as it runs (the operating point and 721 sweep points) | 3,626 | 225 | NaN message, dynamic gmin stepping fails, true gmin stepping converges | |
+| the same with `noopiter` | 3,625 | 231 | the same | transfer.dat the same byte for byte |
+| the same with `gminsteps=20` (ngspice's fixed spice3 gmin steps) | 370 | 18, lost | spice3 gmin stepping and source stepping fail, the transient operating point stops with 'timestep too small' at xbias.xqr1d | none |
+| the operating point alone (`op` for the sweep) | 1,421 | 134 | as the deck | |
+| the operating point alone, without the collector nodes' starting levels | 1,720 | 98 | converges with no NaN message and no gmin stepping | |
+
+So the operating point takes about half of a sample's CPU and the 721 sweep points about three Newton iterations each for the rest; the matrix load, the npn models' evaluation, takes about 87 % of the analysis. The direct Newton iteration that `noopiter` skips ends after one iteration on a singular matrix, so skipping it saves nothing, and the fixed gmin steps lose the operating point. The collector nodes' starting levels cost this sample about 36 CPU seconds of its operating point and put it through gmin stepping, where without them it converges at once; they stay, because without them CI's sample 15 at tt and gain_offset's sample 9 lost their operating points (doc/notes/vce-hard-overloads.md). Nothing here was changed.
+
+### The ratio to the budget's machine, measured again
+
+Commit 8085171's converter_sine at tt, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt`), on the 8-core 2.0 GHz machine beside 8 to 11 other simulator runs (make mismatch_slow and make mismatch_fast with four jobs each, and copies of frontend_dc and converter folders): 1,204.7 s of ngspice analysis time, about 20.4 CPU minutes with the netlist's parsing, 27,453 accepted and 9,277 rejected points, ENOB 5.658, the same deck as in the session before, which read 27.9 CPU minutes beside 10 to 15 other runs. So this machine runs that deck in 0.73 to 1.0 of the budget machine's 26 to 28 CPU minutes, depending on how many runs share it; under CI's own load of eight runs at once it is near the middle of that range, and CI's figures are over the budget of 75 minutes and 450 CPU minutes at either end.

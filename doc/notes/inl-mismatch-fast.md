@@ -73,3 +73,20 @@ The two ran at once on the 8-core machine, so each run's wall time reads long, a
 
 The slow rows, met on commit aaf31d6's draws (peak INL 0.501 LSB), are missed on this set: two samples lie over 0.6 LSB of INL, and sample 20 gives no figure. On the new set the slow INL's mean is 0.450 LSB with a sigma of 0.077 LSB, so the worst of 20 samples is expected near 0.59 LSB (mean plus 1.87 sigma), only 0.01 LSB inside the limit, where aaf31d6's set spread less (mean 0.437, sigma 0.041 LSB). The slow INL has little margin on either set. At fast the counts are those of aaf31d6's set (8 over the INL limit, 3 against 2 over the DNL limit), with a worse worst sample (0.867 against 0.699 LSB). Both stay in signoff/pending with these figures.
 
+
+## The keep-alive cells at slow and fast
+
+The hard-overload fix (doc/notes/vce-hard-overloads.md) adds the gain stages' keep-alive resistors to the drawn core and doubles the overrange bleeders, so CI's fixed seeds draw a new set once more. The two targets' commands were run on commit 41e4954 (the cells of commit 78a3e09, whose frontend_dc deck also starts the collector nodes a Vbe under VCAS) side by side with four jobs each, after one `make build`, with other runs beside them for part of the time (copies of a frontend_dc folder, clock_stopped at tt, converter decks at fast and commit 8085171's converter_sine, up to 12 simulator runs on the 8 cores, none at nice), extracted core and every cell unit by unit: `signoff sim signoff/long/slif_long.toml frontend_dc --corner slow|fast -j 4 --out build/mismatch_slow|fast`, then `tools/mismatch_long.py --frontend-only`. Every run ended inside signoff's 20-minute limit.
+
+| figure | fast, 20 samples | slow, 20 samples |
+| --- | --- | --- |
+| samples with figures | 20 of 20 | 20 of 20 (sample 20 converges now) |
+| peak DNL: mean, sigma, worst | 0.371, 0.072, 0.522 LSB (sample 2) | 0.365, 0.041, 0.466 LSB (sample 5) |
+| samples over 0.5 LSB of DNL | 1 (sample 2: 0.522 LSB) | 0 |
+| peak INL: mean, sigma, worst | 0.542, 0.089, 0.746 LSB (sample 5) | 0.487, 0.071, 0.638 LSB (sample 1) |
+| samples over 0.6 LSB of INL | 3 (samples 5, 17 and 19: 0.746, 0.702 and 0.682 LSB) | 3 (samples 1, 8 and 9: 0.638, 0.624 and 0.614 LSB) |
+| D or OVR wrong beyond full scale or in the decoded codes | 0 | 0 |
+| without mismatch | INL 0.385 LSB, DNL 0.242 LSB | INL 0.363 LSB, DNL 0.218 LSB |
+| wall time and CPU of the command | 35.1 minutes, 86.4 CPU minutes (user and system time, with the `make build` before it) | 46.4 minutes, 135.8 CPU minutes |
+
+Against commit d3c6d78's set, the fast corner has fewer samples over both limits (3 against 8 over the INL limit, 1 against 3 over the DNL limit) and a lower worst (0.746 against 0.867 LSB); the slow corner keeps its DNL, now gives a figure in every sample, and has 3 samples over 0.6 LSB of INL where that set had 2 of 19. The slow INL's mean rose from 0.450 to 0.487 LSB with about the same spread, so the worst of 20 is expected near 0.62 LSB, just over the limit. At both corners the margin is set by the systematic INL (0.363 and 0.385 LSB, inl_corners) with the mismatch on top, as before. Both sets stay in signoff/pending with these figures.

@@ -48,7 +48,7 @@ The first `signoff run signoff/slif.toml` on these cells, with the shunt in ever
 
 ## Ladder taps
 
-In the same `signoff run`, ladder_dynamic (a full-scale 97 MHz input on the extracted core) read 0.145, 0.141 and 0.151 LSB at tt, slow and fast, on LT11, LT10 and LT12, against 0.133 to 0.136 LSB on LT7 and LT8 before the keep-alive, so the fast corner missed the project's 0.15 LSB target. LT9 to LT13 had 0.3 and 0.4 pF each. Copies of its folders with ideal capacitors added on LT9 to LT13 gave 0.141, 0.137 and 0.146 LSB with 0.3 pF more, and 0.135, 0.133 and 0.140 LSB with 0.7 pF more, so those five taps now have 1.0 pF each (25.8 um squares in the ladder column), 63.5 pF in all. Which effect of the keep-alive moves those taps was not separated by a run.
+In the same `signoff run`, ladder_dynamic (a full-scale 97 MHz input on the extracted core) read 0.145, 0.141 and 0.151 LSB at tt, slow and fast, on LT11, LT10 and LT12, against 0.133 to 0.136 LSB on LT7 and LT8 before the keep-alive, so the fast corner missed the project's 0.15 LSB target. LT9 to LT13 had 0.3 and 0.4 pF each. Copies of its folders with ideal capacitors added on LT9 to LT13 gave 0.141, 0.137 and 0.146 LSB with 0.3 pF more, and 0.135, 0.133 and 0.140 LSB with 0.7 pF more, so those five taps now have 1.0 pF each (25.8 um squares in the ladder column), 63.5 pF in all. Which change moves those taps was separated afterwards in copies of a ladder_dynamic run folder at fast on the drawing with the 1.0 pF taps (`signoff sim signoff/slif.toml ladder_dynamic --corner fast` on commit 41e4954, each copy run by ngspice -b): as drawn, 0.1408 LSB on LT11; with the 32 keep-alive resistors taken out of the extracted netlist, 0.1255 LSB on LT8; with the overrange bleeders back at 15 uA (80 um of rhigh), 0.1398 LSB on LT11; with both, 0.1249 LSB on LT8. So the keep-alive resistors, not the larger bleeders, raise the error on the middle taps. How they do it (the current that each stage's off side now carries, whose base current the taps supply) was not separated by a run.
 
 ## Step control
 
