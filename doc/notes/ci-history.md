@@ -308,4 +308,4 @@ So the operating point takes about half of a sample's CPU and the 721 sweep poin
 
 ### The ratio to the budget's machine, measured again
 
-Commit 8085171's converter_sine at tt, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt`), on the 8-core 2.0 GHz machine beside 8 to 11 other simulator runs (make mismatch_slow and make mismatch_fast with four jobs each, and copies of frontend_dc and converter folders): 1,204.7 s of ngspice analysis time, about 20.4 CPU minutes with the netlist's parsing, 27,453 accepted and 9,277 rejected points, ENOB 5.658, the same deck as in the session before, which read 27.9 CPU minutes beside 10 to 15 other runs. So this machine runs that deck in 0.73 to 1.0 of the budget machine's 26 to 28 CPU minutes, depending on how many runs share it; under CI's own load of eight runs at once it is near the middle of that range, and CI's figures are over the budget of 75 minutes and 450 CPU minutes at either end.
+Commit 8085171's converter_sine at tt, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt`), on the 8-core 2.0 GHz machine beside 8 to 11 other simulator runs (make mismatch_slow and make mismatch_fast with four jobs each, and copies of frontend_dc and converter folders): 1,204.7 s of ngspice analysis time, about 20.4 CPU minutes with the netlist's parsing, 27,453 accepted and 9,277 rejected points, ENOB 5.658, the same deck as in the session before, which read 27.9 CPU minutes beside 10 to 15 other runs. So this machine runs that deck in about 0.73 to 1.07 times the budget machine's 26 to 28 CPU minutes, depending on how many runs share it; under CI's own load of eight runs at once it is near the middle of that range, and CI's figures are over the budget of 75 minutes and 450 CPU minutes at either end.

@@ -61,6 +61,17 @@ The two decks integrate with trtol = 0.5, as converter_overload does. The same c
 
 Every figure moves by 0.7 mV or less, and the 7 and 12 words that the post scripts read are the same.
 
+The other converter decks were checked the same way on the keep-alive cells, at fast, where each has its highest figure: copies of the run folders of `signoff sim signoff/slif.toml converter_sine converter_ramp converter_overload --corner fast` on commit 41e4954, with trtol halved (1 to 0.5 for converter_sine and converter_ramp, whose trtol is the 1 that ngspice sets with d_cosim; 0.5 to 0.25 for converter_overload), each run by ngspice -b on one thread.
+
+| deck | figure | as the deck runs | step control tightened |
+| --- | --- | --- | --- |
+| converter_sine, fast | vce_max_v | 1.39277 V | 1.39277 V (-0.0005 mV) |
+| converter_ramp, fast | vce_max_v | 1.38712 V | 1.38712 V (+0.0002 mV) |
+| converter_overload, fast | vce_nyquist_v, vce_overrange_nyquist_v, vce_overrange_v | 1.40382, 1.43714, 1.43663 V | 1.40383, 1.43714, 1.43635 V (-0.28 mV at most) |
+| converter_overload, fast at -20 C | the same | 1.36157, 1.35778, 1.35254 V | 1.36199, 1.35768, 1.35260 V (+0.43 mV at most) |
+
+Every figure moves by 0.43 mV or less, and the 128 codes of converter_sine (ENOB 5.706 both), the 135 of converter_ramp (no missing code) and converter_overload's 8 OVR checks are the same in each pair.
+
 ## Inputs not tuned on
 
 Four inputs of the same kinds, chosen before any of them was run and not used to size anything, on the keep-alive cells as drawn before LT9 to LT13's decoupling grew (below: the drawn core's merged extraction in copies of the same run folders, the overrange quads' bleeders at 30 uA), run once each by hand:
