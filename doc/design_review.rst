@@ -270,7 +270,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R55
      - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
      - major
-     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md). Open: in the CI run of commit 78a3e09, with the keep-alive resistors (R66), frontend_dc's sample 15 and gain_offset's sample 9 at tt and the ring fault's model DC deck lost their operating points, and copies of each converged with the gain stages' collector nodes started a Vbe under VCAS, which those decks now do (doc/notes/vce-hard-overloads.md). On commit 41e4954 CI's 20 samples at slow and at fast all converge, sample 20 at slow among them (make mismatch_slow and make mismatch_fast, doc/notes/inl-mismatch-fast.md).
+     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md). Open: in the CI run of commit 78a3e09, with the keep-alive resistors (R66), frontend_dc's sample 15 and gain_offset's sample 9 at tt and the ring fault's model DC deck lost their operating points, and copies of each converged with the gain stages' collector nodes started a Vbe under VCAS, which those decks now do (doc/notes/vce-hard-overloads.md). On commit 41e4954 CI's 20 samples at slow and at fast all converge, sample 20 at slow among them (make mismatch_slow and make mismatch_fast, doc/notes/inl-mismatch-fast.md). In the whole CI run of commit d2338d9 every operating point converged, those three among them. Still open, because the 100 draws of make mismatch_long, one of which (sample 77) lost its operating point on an earlier front end, have not run on these cells.
      - clock_stopped at every corner and both ends of the temperature range; frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
    * - R65
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.
@@ -280,7 +280,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R66
      - SLIF still broke the specification's VCE limit at fast under inputs that the datasheet allows: a 1.2 V pp sine at 98.44 MHz from its negative peak reached 1.511 V on the folders' pair-3 tails, 1.6 V pp 1.540 V and a stop with 'timestep too small' at xbias.xqr1d, and a 1.6 V pp square wave with 100 ps edges 1.579 V, where converter_overload, which enters twice full scale from a full-scale peak over one cycle, kept 1.462 V.
      - blocker
-     - Fixed where it arises. Beyond a stage's crossing both units on a quad collector node are off, the node floats up toward VCAS, and at the next crossing its discharge starves the load, so the stage outputs and the folder emitters above them rise. Each gain stage now has a 108k rhigh keep-alive from each collector node to VSS (about 14 uA at 2.7 V), drawn in the stage cell with DRC and LVS passing, and the overrange quads' bleeders are 30 uA in place of 15, because with the keep-alive alone the overrange comparators' preamp tails read 1.511 V after a step. Two benches start from twice full scale held at DC: converter_square (a rising step with a 100 ps edge and a square wave at 26.5625 MHz) and converter_step (a falling step, then twice and 1.5 times full scale near Nyquist from their negative peaks). In hand runs at fast before the fix the steps read 1.580 and 1.578 V on the folder tails, and with it 1.466 V at most; bleeders in the four inner coarse quads moved nothing and were not kept. The keep-alive made some operating points fail (xbias.xqr1d), so the decks start the collector nodes a Vbe under VCAS, and converter_square, converter_step and converter_ramp hold the 10 Gohm node shunt, which stopped converter_sine at fast and lost converter_overload's operating point at fast and -20 C, so those two leave it out. With the keep-alive LT10 to LT12 moved more under a 97 MHz input (0.151 LSB at fast against the project's 0.15), so LT9 to LT13 have 1.0 pF of decoupling each in place of 0.3 and 0.4. Four inputs not tuned on (a 50 MHz square wave with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, a step from -0.8 to +0.6 V) stayed at 1.472 V at most (doc/notes/vce-hard-overloads.md). In the whole CI run of commit 78a3e09 every new row held, 1.466 V at most on the low overrange comparator's preamp tail at 2.7 V and 85 C, and three operating points of mismatch draws and a fault's copy were lost; the starting levels that cure them in copies are in the decks since, without a whole CI run yet.
+     - Fixed where it arises. Beyond a stage's crossing both units on a quad collector node are off, the node floats up toward VCAS, and at the next crossing its discharge starves the load, so the stage outputs and the folder emitters above them rise. Each gain stage now has a 108k rhigh keep-alive from each collector node to VSS (about 14 uA at 2.7 V), drawn in the stage cell with DRC and LVS passing, and the overrange quads' bleeders are 30 uA in place of 15, because with the keep-alive alone the overrange comparators' preamp tails read 1.511 V after a step. Two benches start from twice full scale held at DC: converter_square (a rising step with a 100 ps edge and a square wave at 26.5625 MHz) and converter_step (a falling step, then twice and 1.5 times full scale near Nyquist from their negative peaks). In hand runs at fast before the fix the steps read 1.580 and 1.578 V on the folder tails, and with it 1.466 V at most; bleeders in the four inner coarse quads moved nothing and were not kept. The keep-alive made some operating points fail (xbias.xqr1d), so the decks start the collector nodes a Vbe under VCAS, and converter_square, converter_step and converter_ramp hold the 10 Gohm node shunt, which stopped converter_sine at fast and lost converter_overload's operating point at fast and -20 C, so those two leave it out. With the keep-alive LT10 to LT12 moved more under a 97 MHz input (0.151 LSB at fast against the project's 0.15), so LT9 to LT13 have 1.0 pF of decoupling each in place of 0.3 and 0.4. Four inputs not tuned on (a 50 MHz square wave with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, a step from -0.8 to +0.6 V) stayed at 1.472 V at most (doc/notes/vce-hard-overloads.md). In the whole CI run of commit 78a3e09 every new row held, 1.466 V at most on the low overrange comparator's preamp tail at 2.7 V and 85 C, and three operating points of mismatch draws and a fault's copy were lost; the starting levels that cure them in copies are in the decks since, and the whole CI run of commit d2338d9 converged at every operating point with the same figures. The keep-alive resistors, not the larger bleeders, move the middle taps (copies of ladder_dynamic at fast: 0.1408 LSB with them, 0.1255 without). Under halved trtol converter_sine, converter_ramp and converter_overload at fast keep every VCE within 0.43 mV and every code. Closed.
      - vce_step_rise, vce_square, vce_step_fall, vce_double_nyquist and vce_middle_nyquist at every corner with their _temperature rows, and overrange_square and overrange_step (converter_square, converter_step); the rows of R65, which the same cells keep; ladder_tap_error (ladder_dynamic).
    * - R67
      - The README's and the datasheet's results tables gave the figures of commit 442aef0's cells, while the landed cells give others in CI (ENOB 6.001, 5.700 and 5.772 against 6.01, 5.75 and 5.84; power 49.29 mW against 48.3; converter_sine's VCE at fast 1.418 against 1.47 V; DNL and INL over the mismatch set 0.456 and 0.491 against 0.42 and 0.48 LSB), so a user read the figures of a circuit that is not in the tree.

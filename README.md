@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 78a3e09 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). In that run mismatch sample 15 of frontend_dc lost its operating point, so its DNL, INL and OVR figures are from a copy of its run folder with the gain stages' collector nodes given starting levels, which the next commit adds to the deck; the other 22 frontend_dc runs, rerun the same way, give the same figures to the last digit. Its circuit is commit 78a3e09's: the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit d2338d9 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). Every figure that the CI run of commit 78a3e09 also gave is the same in it, to the digits printed here; the gain stages' collector nodes now start a Vbe under VCAS in frontend_dc and gain_offset, whose samples all converge. Its circuit is the one that commit 78a3e09 landed: the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -44,7 +44,7 @@ Every figure below is from the whole `.ci/run` of commit 78a3e09 on a clean clon
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.53 LSB (sample 8), 0.30 to 0.50 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.76 mV over 29 (sample 9 lost its operating point) | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.78 mV | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
@@ -93,7 +93,7 @@ Both plots are from the same CI run of commit 78a3e09, with the extracted core. 
 
 ![input core layout](doc/layout.png)
 
-The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit 78a3e09 it has no DRC violation, LVS matches uniquely with 56 ports (netgen: 432 devices a side once parallel units are merged, the keep-alive resistors among them), and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
+The input core, 639.5 um by 574.2 um (0.367 mm2), is drawn by `layout/input_core.py` from the kit's PCells. The even gain stages are placed left of the ladder and the odd stages right of it, with the four positions of every quad in common-centroid rows ([input core layout](doc/layout.md)). In `signoff run signoff/input_core.toml` of the whole CI run of commit d2338d9 it has no DRC violation, LVS matches uniquely with 56 ports (netgen: 432 devices a side once parallel units are merged, the keep-alive resistors among them), and the planted layout fault (one row of every stage drawn as the wrong position) is caught by LVS. The largest distance of a stage crossing from the endpoint line, on the extracted netlist with self-heating on, is 0.0034, 0.0043 and 0.0023 LSB at tt, slow and fast (input_core_dc, extracted, against 0.15 LSB).
 
 ![encoder layout](doc/encoder_layout.png)
 
@@ -161,52 +161,52 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 78a3e09 on a clean clone with an empty HOME and shared/ beside it, on an 8-core machine with a 2.0 GHz processor. Other runs shared the machine during that run: short copies of the converter decks and a converter_sine run in its first minutes, two long mismatch runs at nice 19 throughout, and eight frontend_dc copies in its last 15 minutes, so its times are high by an amount that no run separated. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (13 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (541 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit d2338d9 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (9 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (276 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 4.3 | 8.4 | 5.3 | 94.8 in 20 | 112.8 |
-| slif | converter_sine | 18.2 | 18.8 | 16.7 |  | 53.7 |
-| slif | converter_ramp | 16.4 | 17.1 | 16.3 |  | 49.8 |
-| slif | clock_stopped | 5.7 | 5.3 | 5.2 | 21.9 in 4 | 38.1 |
-| slif | converter_overload | 4.5 | 5.0 | 4.2 | 20.2 in 4 | 33.9 |
-| slif | converter_step | 4.2 | 4.5 | 4.1 | 18.6 in 4 | 31.4 |
-| slif | converter_square | 3.4 | 3.6 | 3.2 | 13.9 in 4 | 24.1 |
-| slif | gain_offset |  |  |  | 23.3 in 30 | 23.3 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 21.9 in 15 | 21.9 |
-| slif8 | stage8_headroom | 3.4 | 7.9 | 3.0 | 3.6 in 1 | 17.9 |
-| slif8 | converter8_short | 15.6 |  |  |  | 15.6 |
-| slif8 | frontend8_dc | 3.8 | 7.9 | 3.8 |  | 15.5 |
-| slif | model | 3.6 | 4.1 | 3.4 |  | 11.1 |
-| slif | frontend_noise | 3.3 | 2.9 | 3.9 |  | 10.1 |
-| slif8 | comparator8 | 2.4 | 3.0 | 3.5 |  | 8.9 |
-| slif | powerup | 3.0 | 3.0 | 2.9 |  | 8.9 |
-| slif, fault ring_segment_length | model | 2.7 | 3.6 | 2.6 |  | 8.9 |
-| slif | clock_buffer | 1.0 | 1.1 | 1.5 | 5.0 in 4 | 8.6 |
-| slif8 | powerup8 | 6.6 |  |  |  | 6.6 |
-| slif8 | bias8_loop | 6.0 |  |  |  | 6.0 |
-| slif | bias_loop | 1.8 | 1.4 | 2.7 |  | 5.9 |
-| slif8 | comparator8_offset |  |  |  | 4.9 in 30 | 4.9 |
-| slif8 | clock8_stopped | 4.4 |  |  |  | 4.4 |
-| slif | ring_delay | 1.4 | 0.9 | 1.8 |  | 4.1 |
-| slif | stage_headroom | 0.4 | 0.7 | 0.3 | 2.7 in 4 | 4.1 |
-| slif | frontend_ac | 1.3 | 1.0 | 1.5 |  | 3.8 |
-| input_core | input_core_dc | 1.2 | 1.2 | 1.4 |  | 3.8 |
-| slif, fault clock_receiver_drop | clock_buffer | 1.3 | 1.3 | 1.2 |  | 3.8 |
-| slif | comparator | 1.1 | 0.9 | 1.1 |  | 3.1 |
-| slif8 | frontend8_ac | 0.9 | 0.7 | 0.9 |  | 2.5 |
-| slif8 | ladder8_dynamic | 0.8 | 0.7 | 0.8 |  | 2.3 |
-| slif | folder_offset |  |  |  | 1.5 in 20 | 1.5 |
-| slif | folder_knee | 0.3 | 0.8 | 0.3 |  | 1.4 |
-| slif8 | combiner8_dc | 0.3 | 0.4 | 0.3 |  | 1.0 |
-| slif8 | ring8_delay | 0.2 | 0.2 | 0.4 |  | 0.8 |
-| slif | ladder_dynamic | 0.2 | 0.3 | 0.3 |  | 0.8 |
-| slif | comparator_offset |  |  |  | 0.3 in 19 | 0.3 |
+| slif | frontend_dc | 2.7 | 4.8 | 3.9 | 61.4 in 20 | 72.8 |
+| slif | converter_sine | 9.6 | 10.1 | 9.3 |  | 29.0 |
+| slif | converter_ramp | 9.1 | 9.3 | 8.9 |  | 27.3 |
+| slif | clock_stopped | 3.1 | 2.8 | 2.8 | 12.5 in 4 | 21.2 |
+| slif | converter_overload | 2.8 | 2.9 | 2.4 | 11.0 in 4 | 19.1 |
+| slif | converter_step | 2.5 | 2.7 | 2.3 | 10.0 in 4 | 17.5 |
+| slif | converter_square | 1.7 | 1.8 | 1.7 | 6.8 in 4 | 12.0 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 11.2 in 15 | 11.2 |
+| slif8 | converter8_short | 9.0 |  |  |  | 9.0 |
+| slif | gain_offset |  |  |  | 9.0 in 30 | 9.0 |
+| slif8 | frontend8_dc | 1.7 | 4.7 | 2.5 |  | 8.9 |
+| slif8 | stage8_headroom | 1.9 | 3.8 | 1.5 | 1.6 in 1 | 8.8 |
+| slif, fault ring_segment_length | model | 2.3 | 2.8 | 2.2 |  | 7.3 |
+| slif | model | 2.3 | 2.2 | 1.8 |  | 6.3 |
+| slif8 | comparator8 | 1.4 | 1.5 | 1.9 |  | 4.8 |
+| slif | frontend_noise | 1.6 | 1.3 | 1.9 |  | 4.8 |
+| slif | powerup | 1.6 | 1.5 | 1.6 |  | 4.7 |
+| slif | clock_buffer | 0.5 | 0.7 | 0.8 | 2.3 in 4 | 4.3 |
+| slif8 | powerup8 | 3.6 |  |  |  | 3.6 |
+| slif8 | bias8_loop | 3.2 |  |  |  | 3.2 |
+| slif8 | comparator8_offset |  |  |  | 2.9 in 30 | 2.9 |
+| slif | bias_loop | 0.8 | 0.7 | 1.4 |  | 2.9 |
+| slif | stage_headroom | 0.2 | 0.4 | 0.2 | 1.6 in 4 | 2.4 |
+| slif | ring_delay | 0.7 | 0.6 | 1.1 |  | 2.4 |
+| slif | frontend_ac | 0.9 | 0.4 | 0.9 |  | 2.2 |
+| input_core | input_core_dc | 0.7 | 0.7 | 0.8 |  | 2.2 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.7 | 0.8 | 0.5 |  | 2.0 |
+| slif8 | clock8_stopped | 1.9 |  |  |  | 1.9 |
+| slif | comparator | 0.6 | 0.5 | 0.5 |  | 1.6 |
+| slif8 | frontend8_ac | 0.5 | 0.4 | 0.5 |  | 1.4 |
+| slif8 | ladder8_dynamic | 0.3 | 0.3 | 0.4 |  | 1.0 |
+| slif | folder_knee | 0.2 | 0.4 | 0.1 |  | 0.7 |
+| slif | ladder_dynamic | 0.2 | 0.1 | 0.2 |  | 0.5 |
+| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.3 |  |  |  | 0.3 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.3 |  |  |  | 0.3 |
-| slif | encoder_tb | 0.3 |  |  |  | 0.3 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif | folder_offset |  |  |  | 0.2 in 19 | 0.2 |
+| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | comparator_offset |  |  |  | 0.0 in 16 | 0.0 |
 | slif | ladder_offset |  |  |  | 0.0 in 3 | 0.0 |
 
-556.5 CPU minutes sampled in all
+310.3 CPU minutes sampled in all
 
-The run took 6,088 s of wall time and 619.7 CPU minutes (`times` of the job), against 5,508 s and 581.1 for commit 21cc244, and ended with SIGNOFF PASS for input_core (at 1,153 s), SIGNOFF OPEN for slif8 (at 3,063 s) and SIGNOFF FAIL for slif (at 6,085 s), exit 1. slif failed on three operating points, each a mismatch draw or a fault's copy that converged before the keep-alive resistors: frontend_dc's sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy, so that fault's row gave no value and the fault counts as not caught; every other row held and the other four planted faults were caught. Copies of those three runs converge once the gain stages' collector nodes start a Vbe under VCAS, which the next commit adds to frontend_dc, gain_offset and the model's DC deck; that commit has had no whole CI run ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)). Without the step pacer converter_sine and converter_ramp took 49.8 to 53.7 CPU minutes against 65.7 to 66.7, and the two new benches took 55.5 CPU minutes in 14 runs. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes; that ratio was not measured again on this machine, so the figures stand unscaled and over both. What is over and the levers are in [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 3,400 s of wall time and 348.8 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 605 s), SIGNOFF OPEN for slif8 (at 1,677 s) and SIGNOFF OPEN for slif (at 3,398 s), with only pending items failing, every planted fault caught, and exit 0. Every operating point converged, frontend_dc's sample 15, gain_offset's sample 9 and the ring fault's model bench among them, which the CI run of commit 78a3e09 had lost. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck would take about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in this run), so the run scales to 98 to 106 minutes and 603 to 652 CPU minutes there, and SLIF8's 46.1 to 80 to 86 before a converter8_fast run: over the budget, by about as much as the runs on the 2.0 GHz machine. The measurement, a second reading of the ratio that puts the run at the budget's edge, and the next levers are in [CI runs and run-time levers](doc/notes/ci-history.md).

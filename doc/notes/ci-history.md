@@ -308,4 +308,20 @@ So the operating point takes about half of a sample's CPU and the 721 sweep poin
 
 ### The ratio to the budget's machine, measured again
 
-Commit 8085171's converter_sine at tt, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt`), on the 8-core 2.0 GHz machine beside 8 to 11 other simulator runs (make mismatch_slow and make mismatch_fast with four jobs each, and copies of frontend_dc and converter folders): 1,204.7 s of ngspice analysis time, about 20.4 CPU minutes with the netlist's parsing, 27,453 accepted and 9,277 rejected points, ENOB 5.658, the same deck as in the session before, which read 27.9 CPU minutes beside 10 to 15 other runs. So this machine runs that deck in about 0.73 to 1.07 times the budget machine's 26 to 28 CPU minutes, depending on how many runs share it; under CI's own load of eight runs at once it is near the middle of that range, and CI's figures are over the budget of 75 minutes and 450 CPU minutes at either end.
+This session's machine is another one of 8 cores: an AMD EPYC with 32 MiB of L3 cache (lscpu), not the 2.0 GHz machine of the runs above, so its times are compared with theirs only through a ratio.
+
+- Commit 8085171's converter_sine at tt, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt`), beside 8 to 11 other simulator runs (make mismatch_slow and make mismatch_fast with four jobs each, and copies of frontend_dc and converter folders): 1,204.7 s of ngspice analysis time, about 20.4 CPU minutes with the netlist's parsing, 27,453 accepted and 9,277 rejected points, ENOB 5.658.
+- Four copies of that run folder and four of the landed converter_sine's folder at tt from the CI run of commit d2338d9 (below), all eight started at once on the 8 cores with nothing else running, each by ngspice -b on one thread: 19.5 to 20.7 CPU minutes for commit 8085171's deck (mean 20.1) and 12.5 to 13.3 for the landed deck (mean 12.9), so the older deck, with its step pacer, takes 1.56 times the landed deck's CPU under the same load.
+- In the CI run of commit d2338d9 the landed deck took 9.6 CPU minutes at tt by the sampler, so under CI's own load commit 8085171's deck would take about 1.56 x 9.6 = 15.0 CPU minutes here.
+
+The two ways of reading the ratio disagree because the CPU time of these decks grows with the load beside them, by a third between the eight copies and CI. Against the budget's 26 to 28 CPU minutes, the copies give a factor of 1.28 to 1.38 for this machine and CI's load gives 1.73 to 1.87. The second matches the same decks in the CI runs of the two machines: converter_sine took 17.9 CPU minutes a run in the CI run of commit 78a3e09 on the 2.0 GHz machine (with other runs beside it, so high by an amount that no run separated), whose own ratio to the budget's was about 1.0 (27.9 CPU minutes for commit 8085171's deck there), and 9.7 a run in the CI run of commit d2338d9 here, 1.85 times less. CI's load is what the budget is about, so the run below is scaled by 1.73 to 1.87.
+
+## CI on the keep-alive cells, every operating point converging
+
+The whole `.ci/run` of commit d2338d9 (the cells of commit 78a3e09, with the collector nodes' starting levels in frontend_dc, gain_offset and the model's DC deck, and the refactors of tools/gen_converter_benches.py, whose decks are byte-identical) on a clean clone with an empty HOME and shared/ beside it, on this session's 8-core AMD EPYC machine with nothing else running, took 3,400 s of wall time and 348.8 CPU minutes (`times` of the job), 310.3 sampled. It ended with SIGNOFF PASS for input_core (at 605 s), SIGNOFF OPEN for slif8 (at 1,677 s) and SIGNOFF OPEN for slif (at 3,398 s) with only pending items failing (inl_corners, folder_linearity, folder_knee and frontend_bandwidth), 5 of 5, 1 of 1 and 1 of 1 planted faults caught, and exit 0. slif's configuration started at 276 s, once `make merged` was done.
+
+Every operating point converged: frontend_dc's 20 samples at tt (sample 15 at 0.3200 LSB of DNL and 0.3201 LSB of INL, as its copy gave), gain_offset's 30 samples (0.777 mV, as `signoff sim` gave on commit 3861866) and the ring fault's model bench, so that fault is caught again. Every other figure of its values.csv is the value that the CI run of commit 78a3e09 gave, to the digits that the README prints; converter_sine's, converter_ramp's and converter_overload's figures at fast also equal, to every digit, those of this session's `signoff sim` runs on commit 41e4954 (doc/notes/vce-hard-overloads.md, Step control).
+
+By the sampler (the README's run-time table) the benches took 0.54 to 0.65 of their CPU in the run of commit 78a3e09 on the 2.0 GHz machine: converter_sine 29.0 against 53.7, frontend_dc 72.8 against 112.8, clock_stopped 21.2 against 38.1; SLIF8's share was 46.1 CPU minutes, with no converter8_fast run timed here.
+
+Scaled to the budget's machine by 1.73 to 1.87 (The ratio to the budget's machine, measured again), the run takes 98 to 106 minutes and 603 to 652 CPU minutes against the budget of 75 minutes and 450 CPU minutes, and SLIF8's share 80 to 86 CPU minutes against its 60 before a converter8_fast run is added, so the budget is still not met, by about as much as before. Scaled instead by the eight copies' 1.28 to 1.38 it would take 73 to 78 minutes and 447 to 481 CPU minutes, at the budget's edge, which this note does not take as met. The levers of "Still over, and the next levers" above are still the next ones, less the pacer, which has landed.

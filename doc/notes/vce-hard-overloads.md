@@ -99,4 +99,4 @@ Commit d3c6d78's cells gave 0.441 and 0.410 V at the nominal level and 0.432 and
 
 ## CI
 
-The whole `.ci/run` of commit 78a3e09 (clean clone) met every row of the two benches at every point, with D and OVR right: the highest figure is 1.466 V, the low overrange comparator's preamp tail xcmplo.xqp3 at 2.7 V and 85 C, in the square wave (1.4659 V) and after the falling step (1.4657 V). converter_overload kept 1.437 V at most, converter_sine 5.974, 5.821 and 5.706 bits at 50.50, 42.38 and 60.59 mW, stage_headroom 0.440 and 0.407 V of input headroom at 2.3 V, and ladder_dynamic 0.135, 0.133 and 0.141 LSB. The run failed on three operating points that had converged before the keep-alive: frontend_dc's mismatch sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy (xbias.xqr1d named in each). Copies of the three runs converged with the collector nodes' starting levels (frontend_dc's sample 15 gave 0.320 LSB of DNL, 0.320 LSB of INL and no OVR error over its whole sweep; gain_offset's and the model's first points converged, and were not swept on), and the copies of gain_offset's sample 9 and of the model's DC deck without them failed again, as in CI. The other 22 frontend_dc runs of that CI run, rerun in copies with the same line, gave the same DNL, INL and OVR figures to the last digit. So frontend_dc, gain_offset and the model's DC deck now start those nodes too, as the converter decks do. On commit 3861866, `signoff sim signoff/slif.toml gain_offset` converged in all 30 samples, with an offset sigma of 0.777 mV against the 1.0 mV limit. That change has had no whole CI run.
+The whole `.ci/run` of commit 78a3e09 (clean clone) met every row of the two benches at every point, with D and OVR right: the highest figure is 1.466 V, the low overrange comparator's preamp tail xcmplo.xqp3 at 2.7 V and 85 C, in the square wave (1.4659 V) and after the falling step (1.4657 V). converter_overload kept 1.437 V at most, converter_sine 5.974, 5.821 and 5.706 bits at 50.50, 42.38 and 60.59 mW, stage_headroom 0.440 and 0.407 V of input headroom at 2.3 V, and ladder_dynamic 0.135, 0.133 and 0.141 LSB. The run failed on three operating points that had converged before the keep-alive: frontend_dc's mismatch sample 15 and gain_offset's sample 9 at tt, and the model bench's DC block simulation in the ring fault's copy (xbias.xqr1d named in each). Copies of the three runs converged with the collector nodes' starting levels (frontend_dc's sample 15 gave 0.320 LSB of DNL, 0.320 LSB of INL and no OVR error over its whole sweep; gain_offset's and the model's first points converged, and were not swept on), and the copies of gain_offset's sample 9 and of the model's DC deck without them failed again, as in CI. The other 22 frontend_dc runs of that CI run, rerun in copies with the same line, gave the same DNL, INL and OVR figures to the last digit. So frontend_dc, gain_offset and the model's DC deck now start those nodes too, as the converter decks do. On commit 3861866, `signoff sim signoff/slif.toml gain_offset` converged in all 30 samples, with an offset sigma of 0.777 mV against the 1.0 mV limit. The whole `.ci/run` of commit d2338d9, which holds that change, on a clean clone, ended green (exit 0): every operating point converged, the three above among them (frontend_dc's sample 15 at 0.3200 LSB of DNL and 0.3201 LSB of INL, gain_offset at 0.777 mV over 30 samples, the ring fault caught), and every other figure was that of the run of commit 78a3e09 (doc/notes/ci-history.md, CI on the keep-alive cells).
