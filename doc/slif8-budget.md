@@ -102,6 +102,20 @@ The DNL came out as predicted, one sample over by 0.002 LSB. The INL came out wo
 
 The second attempt was being prepared at the end of this work and has not run: a 160 ohm ring (2.5 um segments) and combiners of 250 ohm with 250 uA tails raise the gain into the comparators to 6.04 mean and 5.82 least (frontend8_dc at tt, 0.086 and 0.149 LSB systematic, ring8_delay 4.17, 4.75 and 3.61 ps at tt, slow and fast with its own 1.33k stand-ins, coarse lead 26.6 ps at fast), and the folders' averaging at 1.5k in place of 2.2k trades some of it back for a smaller kernel (5.72 mean and 5.51 least). With the first attempt's kernels and the 17 % factor, the first of these predicts the DNL row met in 89 % of sets and the INL row in 35 %, so the INL needs the front end's errors themselves smaller. Its own kernels and its 20 samples remain to be run.
 
+What the next attempt needs was read off the Monte Carlo with the sized front end's parameters (`python3 model/slif8_montecarlo.py predict` with the `--scale` factors below, 200 sets of 20 samples, seed 1). A factor of 1.17 on the stage, folder and combiner is the front end as the transistors of attempt 1 gave it, and gain=1.23 is the second attempt's 6.04 mean gain into the comparators against 4.92.
+
+| scales | sets with no sample over 0.5 LSB of DNL | worst peak DNL, median set | sets with no sample over 1.0 LSB of INL | worst peak INL, median set |
+| --- | --- | --- | --- | --- |
+| none (the budget as measured block by block) | 24 % | 0.532 LSB | 67 % | 0.956 LSB |
+| stage, folder, combiner 1.17 (attempt 1 as its transistors gave it) | 20 % | 0.538 | 27 % | 1.066 |
+| the same, gain 1.23 (the second attempt's ring and combiners) | 83 % | 0.454 | 38 % | 1.027 |
+| stage 0.82, folder and combiner 1.17, gain 1.23 | 86 % | 0.451 | 82 % | 0.913 |
+| stage 1.17, folder and combiner 0.82, gain 1.23 | 86 % | 0.446 | 78 % | 0.920 |
+| stage, folder and combiner 0.94, gain 1.23 | 87 % | 0.445 | 90 % | 0.877 |
+| stage, folder and combiner 0.82, gain 1.23 | 88 % | 0.441 | 99 % | 0.799 |
+
+So the second attempt's gain settles the DNL, and the INL needs the front end's errors about 30 % under attempt 1's in one place (the gain stages, or the folders and combiners together) or about 20 % under them everywhere. A 30 % lower offset sigma takes about twice the device area, with its capacitance on the input or on the folders' outputs, so the next attempt has to be costed in bandwidth (Speed budget) before it is sized.
+
 ## Speed budget
 
 The fine path's signal-dependent delay sets SLIF8's distortion. Compiet (section 6.2) gives the third harmonic of an overdriven stage's delay as HD3 = 2/(3 pi) x omega x dt, where dt is how much the delay moves with the input. The measures are the 32-sample sines on transistors at tt: converter8_short at 31.25 MHz in CI, and converter8_fast at 93.75 MHz (15 cycles) in `make slif8_fast`.
