@@ -209,4 +209,4 @@ The table gives each bench's CPU minutes at each corner in the whole `.ci/run` o
 
 310.3 CPU minutes sampled in all
 
-The run took 3,400 s of wall time and 348.8 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 605 s), SIGNOFF OPEN for slif8 (at 1,677 s) and SIGNOFF OPEN for slif (at 3,398 s), with only pending items failing, every planted fault caught, and exit 0. Every operating point converged, frontend_dc's sample 15, gain_offset's sample 9 and the ring fault's model bench among them, which the CI run of commit 78a3e09 had lost. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck would take about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in this run), so the run scales to 98 to 106 minutes and 603 to 652 CPU minutes there, and SLIF8's 46.1 to 80 to 86 before a converter8_fast run: over the budget, by about as much as the runs on the 2.0 GHz machine. The measurement, a second reading of the ratio that puts the run at the budget's edge, and the next levers are in [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 3,400 s of wall time and 348.8 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 605 s), SIGNOFF OPEN for slif8 (at 1,677 s) and SIGNOFF OPEN for slif (at 3,398 s), with only pending items failing, every planted fault caught, and exit 0. Every operating point converged, frontend_dc's sample 15, gain_offset's sample 9 and the ring fault's model bench among them, which the CI run of commit 78a3e09 had lost. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck would take about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in this run), so the run scales to 98 to 106 minutes and 603 to 652 CPU minutes there, and SLIF8's share, 46.1 CPU minutes with 11.0 more for a converter8_fast run at tt timed by hand, to 99 to 107 against its 60: over the budget, by about as much as the runs on the 2.0 GHz machine. The measurement, a second reading of the ratio that puts the run at the budget's edge, and the next levers are in [CI runs and run-time levers](doc/notes/ci-history.md).

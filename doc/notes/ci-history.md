@@ -322,6 +322,6 @@ The whole `.ci/run` of commit d2338d9 (the cells of commit 78a3e09, with the col
 
 Every operating point converged: frontend_dc's 20 samples at tt (sample 15 at 0.3200 LSB of DNL and 0.3201 LSB of INL, as its copy gave), gain_offset's 30 samples (0.777 mV, as `signoff sim` gave on commit 3861866) and the ring fault's model bench, so that fault is caught again. Every other figure of its values.csv is the value that the CI run of commit 78a3e09 gave, to the digits that the README prints; converter_sine's, converter_ramp's and converter_overload's figures at fast also equal, to every digit, those of this session's `signoff sim` runs on commit 41e4954 (doc/notes/vce-hard-overloads.md, Step control).
 
-By the sampler (the README's run-time table) the benches took 0.54 to 0.65 of their CPU in the run of commit 78a3e09 on the 2.0 GHz machine: converter_sine 29.0 against 53.7, frontend_dc 72.8 against 112.8, clock_stopped 21.2 against 38.1; SLIF8's share was 46.1 CPU minutes, with no converter8_fast run timed here.
+By the sampler (the README's run-time table) the benches took 0.54 to 0.65 of their CPU in the run of commit 78a3e09 on the 2.0 GHz machine: converter_sine 29.0 against 53.7, frontend_dc 72.8 against 112.8, clock_stopped 21.2 against 38.1; SLIF8's share was 46.1 CPU minutes. converter8_fast at tt, timed by hand afterwards (`signoff sim signoff/long/slif8_long.toml converter8_fast --corner tt` beside make mismatch_long's eight jobs), took 11.0 CPU minutes (user time of the command), with 8,495 accepted points, 3.870 bits and the third harmonic at -28.76 dBc as before, so SLIF8's share with it is 57.1 CPU minutes here.
 
-Scaled to the budget's machine by 1.73 to 1.87 (The ratio to the budget's machine, measured again), the run takes 98 to 106 minutes and 603 to 652 CPU minutes against the budget of 75 minutes and 450 CPU minutes, and SLIF8's share 80 to 86 CPU minutes against its 60 before a converter8_fast run is added, so the budget is still not met, by about as much as before. Scaled instead by the eight copies' 1.28 to 1.38 it would take 73 to 78 minutes and 447 to 481 CPU minutes, at the budget's edge, which this note does not take as met. The levers of "Still over, and the next levers" above are still the next ones, less the pacer, which has landed.
+Scaled to the budget's machine by 1.73 to 1.87 (The ratio to the budget's machine, measured again), the run takes 98 to 106 minutes and 603 to 652 CPU minutes against the budget of 75 minutes and 450 CPU minutes, and SLIF8's share with the converter8_fast run 99 to 107 CPU minutes against its 60, so the budget is still not met, by about as much as before. Scaled instead by the eight copies' 1.28 to 1.38 it would take 73 to 78 minutes and 447 to 481 CPU minutes, at the budget's edge, which this note does not take as met. The levers of "Still over, and the next levers" above are still the next ones, less the pacer, which has landed.
