@@ -270,7 +270,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R55
      - The operating point depended on the mismatch draw: sample 8 of CI's set at fast lost it, with ngspice naming the VBH reference's diode (xbias.xqr1d), and one held-out draw of gain_offset at tt did too.
      - major
-     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md). Open: in the CI run of commit 78a3e09, with the keep-alive resistors (R66), frontend_dc's sample 15 and gain_offset's sample 9 at tt and the ring fault's model DC deck lost their operating points, and copies of each converged with the gain stages' collector nodes started a Vbe under VCAS, which those decks now do (doc/notes/vce-hard-overloads.md). On commit 41e4954 CI's 20 samples at slow and at fast all converge, sample 20 at slow among them (make mismatch_slow and make mismatch_fast, doc/notes/inl-mismatch-fast.md). In the whole CI run of commit d2338d9 every operating point converged, those three among them. Still open, because the 100 draws of make mismatch_long, one of which (sample 77) lost its operating point on an earlier front end, have not run on these cells.
+     - Open again at slow. At the zero start every junction of the VBH reference is off and cr1 was held by gmin alone, so the bias cell has 100k across the VBH reference's collector diode (xrr1d), which gives cr1 a DC path and moves no reference current. The failures that remained came from ngspice's limit of 50 Newton iterations at each step of gmin stepping (itl2): with the clock held at fast, true gmin stepping gave up, and with itl2 = 500 it completes with the same solution, so clock_stopped sets it. In a DC sweep itl2 is each point's limit as well and made frontend_dc three to four times slower, so the sweeps keep the default (doc/notes/operating-point-draws.md). On commit aaf31d6 every operating point converged: CI's 20 samples at slow and at fast, and gain_offset's 100 draws with seed 1009 (0.758 mV); CI's set at tt and every clock_stopped deck converge in the CI run that the README records. Closed. On commit d3c6d78, whose VCE fix (R65) moved every draw, sample 20 of CI's set at slow lost its operating point again, with ngspice naming xbias.xqr1d, and a copy of its deck with the bias cell's levels as a starting guess (which lets the converter decks' operating point at tt converge on those cells) failed the same way (doc/notes/inl-mismatch-fast.md). Open: in the CI run of commit 78a3e09, with the keep-alive resistors (R66), frontend_dc's sample 15 and gain_offset's sample 9 at tt and the ring fault's model DC deck lost their operating points, and copies of each converged with the gain stages' collector nodes started a Vbe under VCAS, which those decks now do (doc/notes/vce-hard-overloads.md). On commit 41e4954 CI's 20 samples at slow and at fast all converge, sample 20 at slow among them (make mismatch_slow and make mismatch_fast, doc/notes/inl-mismatch-fast.md). In the whole CI run of commit d2338d9 every operating point converged, those three among them. make mismatch_long's 100 draws with seed 1009, one of which (sample 77) lost its operating point on an earlier front end, then converged in all 100 frontend_dc and 100 gain_offset runs on these cells (commit ec270c3, doc/notes/mismatch-long.md). Closed.
      - clock_stopped at every corner and both ends of the temperature range; frontend_dc over CI's set at tt, and at slow and fast in make mismatch_slow and make mismatch_fast; gain_offset on 100 draws with seed 1009.
    * - R65
      - SLIF broke the specification's VCE limit at fast under inputs that a receiver applies and the datasheet allows, and no CI transient drove them. converter_sine's deck at fast with only its input changed reached 1.504 V on the folder tails with a full-scale sine at 98.44 MHz, and 1.616 V on the top overrange quad and 1.586 V on G15 with 1.5 and 2 times full scale.

@@ -144,7 +144,7 @@ Every figure in the table is from the whole `.ci/run` of commit d2338d9 on a cle
 
 The highest VCE of converter_sine is 1.393 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md), and on the present cells (commit 41e4954) the same check gave the same 128 codes and 1.39277 V both ways, as converter_ramp and converter_overload at fast gave every VCE within 0.43 mV and the same codes (doc/notes/vce-hard-overloads.md, Step control). The model's 97 MHz SNDR at slow, the worst corner, is 34.79 dB without mismatch, and 34.22 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples the peak INL is 0.53 LSB at worst (sample 8) and the peak DNL 0.41 LSB (sample 5). The 100 samples of `make mismatch_long` (doc/notes/mismatch-long.md) were run on the front end before the redraw and not again; on the redrawn front end gain_offset's part of it, 100 draws with seed 1009, converged in every draw with an offset sigma of 0.758 mV (doc/notes/operating-point-draws.md).
+Over CI's 20 mismatch samples the peak INL is 0.53 LSB at worst (sample 8) and the peak DNL 0.41 LSB (sample 5). On the present cells `make mismatch_long` (100 more draws with seed 1009, commit ec270c3, extracted core) converged in every draw: peak DNL at most 0.471 LSB, peak INL 0.387 LSB on average with a sigma of 0.077 LSB and one draw of 100 over 0.6 LSB (0.6016 LSB), D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV (doc/notes/mismatch-long.md).
 
 The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst.
 

@@ -48,3 +48,20 @@ The same target was run again on the redraw of review finding R33 (the folders s
 | gain-stage offset sigma | 1.0 mV | 0.949 mV | 0.750 mV | 0.821 mV (30 samples) |
 
 The redraw removes every OVR error and every lost operating point, and it takes the count over the INL limit from 7 to 2 of 100. The INL spread falls less than the try of front-end-mismatch-contributors.md promised (sigma 0.085 against 0.096 LSB), and its mean by 0.04 LSB, so about 2 % of draws still exceed 0.6 LSB. CI's 20 samples lie close to the 100 (mean 0.379 against 0.392 LSB), so they are an ordinary set. The aim of no sample over 0.6 LSB in the 100 is not met. The next contributors after the folders are the gain-stage input pairs and the comparators' preamps (front-end-mismatch-contributors.md).
+
+## Rerun on the keep-alive cells
+
+The target ran once more on commit ec270c3, whose cells are those of the hard-overload fix (the gain stages' keep-alive resistors, the 30 uA overrange bleeders, 1.0 pF on LT9 to LT13; doc/notes/vce-hard-overloads.md) and whose frontend_dc and gain_offset start the gain stages' collector nodes a Vbe under VCAS. The command was `make mismatch_long` with seed 1009, so these are again new draws of a new netlist. It ran with signoff's default jobs on the 8-core AMD EPYC machine, with one converter8_fast run beside it for its first 13 minutes, in 53.5 minutes of wall time and 350 CPU minutes (user time of the make target, its `make build` included), and every run ended inside signoff's limit.
+
+| figure | limit | keep-alive cells, 100 samples | the same cells, CI's 20 samples (CI run of commit d2338d9) |
+| --- | --- | --- | --- |
+| samples with figures | | 100 of 100, 100 of 100 | 20 of 20, 30 of 30 |
+| peak DNL: mean, sigma, worst | 0.5 LSB | 0.340, 0.049, 0.471 LSB (sample 18) | 0.323, 0.048, 0.415 LSB (sample 5) |
+| samples over the DNL limit | 0 | 0 | 0 |
+| peak INL: mean, sigma, worst | 0.6 LSB | 0.387, 0.077, 0.602 LSB (sample 96) | 0.532 LSB worst (sample 8) |
+| samples over the INL limit | 0 | 1 (0.6016 LSB, sample 96) | 0 |
+| samples with D or OVR wrong at the eight points beyond full scale | 0 | 0 | 0 |
+| gain-stage offset sigma | 1.0 mV | 0.777 mV | 0.777 mV (30 samples) |
+| LSB over the samples | | 12.382 to 12.657 mV, sigma 0.062 mV | 12.455 to 12.712 mV |
+
+Every operating point of the 200 runs converged, where one of the 100 draws on an earlier front end (sample 77) had lost it. One draw of 100 lies over the INL limit, by 0.002 LSB, against 2 of 100 on the redraw before the VCE fixes; the INL's mean and spread are those of the redraw (0.392 and 0.085 LSB then). The sample numbers are the run's own (signoff names them 10090001 to 10090100 for seed 1009).
