@@ -325,3 +325,5 @@ Every operating point converged: frontend_dc's 20 samples at tt (sample 15 at 0.
 By the sampler (the README's run-time table) the benches took 0.54 to 0.65 of their CPU in the run of commit 78a3e09 on the 2.0 GHz machine: converter_sine 29.0 against 53.7, frontend_dc 72.8 against 112.8, clock_stopped 21.2 against 38.1; SLIF8's share was 46.1 CPU minutes. converter8_fast at tt, timed by hand afterwards (`signoff sim signoff/long/slif8_long.toml converter8_fast --corner tt` beside make mismatch_long's eight jobs), took 11.0 CPU minutes (user time of the command), with 8,495 accepted points, 3.870 bits and the third harmonic at -28.76 dBc as before, so SLIF8's share with it is 57.1 CPU minutes here.
 
 Scaled to the budget's machine by 1.73 to 1.87 (The ratio to the budget's machine, measured again), the run takes 98 to 106 minutes and 603 to 652 CPU minutes against the budget of 75 minutes and 450 CPU minutes, and SLIF8's share with the converter8_fast run 99 to 107 CPU minutes against its 60, so the budget is still not met, by about as much as before. Scaled instead by the eight copies' 1.28 to 1.38 it would take 73 to 78 minutes and 447 to 481 CPU minutes, at the budget's edge, which this note does not take as met. The levers of "Still over, and the next levers" above are still the next ones, less the pacer, which has landed.
+
+The whole `.ci/run` of commit cf2d3f7, which differs from d2338d9 only in docs, notes and the reasons of signoff/pending, on a clean clone with an empty HOME and shared/ beside it on the same machine with nothing else running, took 3,208 s and 332.8 CPU minutes, ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught and exit 0, and its values.csv of every configuration equals that of the run of d2338d9 byte for byte.
