@@ -314,7 +314,7 @@ This session's machine is another one of 8 cores: an AMD EPYC with 32 MiB of L3 
 - Four copies of that run folder and four of the landed converter_sine's folder at tt from the CI run of commit d2338d9 (below), all eight started at once on the 8 cores with nothing else running, each by ngspice -b on one thread, timed by `/usr/bin/time` (user time): 19.5 to 20.7 CPU minutes for commit 8085171's deck (mean 20.1) and 12.5 to 13.3 for the landed deck (mean 12.9), so the older deck, with its step pacer, takes 1.56 times the landed deck's CPU under the same load.
 - In the CI run of commit d2338d9 the landed deck took 9.6 CPU minutes at tt by the sampler, so under CI's own load commit 8085171's deck would take about 1.56 x 9.6 = 15.0 CPU minutes here.
 
-The two ways of reading the ratio disagree because the CPU time of these decks grows with the load beside them, by a third between the eight copies and CI. Against the budget's 26 to 28 CPU minutes, the copies give a factor of 1.28 to 1.38 for this machine and CI's load gives 1.73 to 1.87. The second matches the same decks in the CI runs of the two machines: converter_sine took 17.9 CPU minutes a run in the CI run of commit 78a3e09 on the 2.0 GHz machine (with other runs beside it, so high by an amount that no run separated), whose own ratio to the budget's was about 1.0 or less (27.9 minutes of ngspice's wall-clock analysis time for commit 8085171's deck there), and 9.7 a run in the CI run of commit d2338d9 here, 1.85 times less. CI's load is what the budget is about, so the run below is scaled by 1.73 to 1.87.
+The two ways of reading the ratio disagree with the load beside the deck: the same landed deck took 12.9 CPU minutes among the eight copies and 9.6 in CI. What in the load makes that third (the number of runs at once, or what they are) was not separated by a run, and the 15.0 minutes take the 1.56 between the two decks, measured among the copies, to hold under CI's load as well. Against the budget's 26 to 28 CPU minutes, the copies give a factor of 1.28 to 1.38 for this machine and CI's load gives 1.73 to 1.87. The second matches the same decks in the CI runs of the two machines: converter_sine took 17.9 CPU minutes a run in the CI run of commit 78a3e09 on the 2.0 GHz machine (with other runs beside it, so high by an amount that no run separated), whose own ratio to the budget's was about 1.0 or less (27.9 minutes of ngspice's wall-clock analysis time for commit 8085171's deck there), and 9.7 a run in the CI run of commit d2338d9 here, 1.85 times less. CI's load is what the budget is about, so the run below is scaled by 1.73 to 1.87.
 
 ## CI on the keep-alive cells, every operating point converging
 
