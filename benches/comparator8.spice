@@ -1,8 +1,14 @@
 Comparator8: decisions at 0.5 LSB, output delay, supply current and headroom
 
 * options
-.option method=gear reltol=1e-4 klu
-.param vcm={vdd-0.45}
+* itl2 = 500: with the inputs 0.5 V under AVDD the operating point at tt failed by every
+* stepping method (singular at xbias.irl); with 500 Newton iterations a gmin step it
+* converges and gives the figures of the inputs 0.45 V under AVDD to 0.1 ps. A 1 Tohm node
+* shunt converged too, but into another latch state, 27 ps off in the delay
+* (doc/notes/slif8-operating-point-shunt.md).
+.option method=gear reltol=1e-4 klu itl2=500
+* inputs 0.5 V under AVDD, where the combiners' 1.33k loads hold the ring taps
+.param vcm={vdd-0.5}
 
 * supplies, the comparator under test on its own
 vavdd avdd 0 {vdd}

@@ -19,9 +19,9 @@ rclkn clkn_source clkinn 50
 xclock clkinp clkinn ckp ckn ckp1 ckn1 dclk avdd dvdd vbh 0 clock_buffer8
 
 * drive each comparator from its own pair of ring taps
-* The taps sit 0.45 V under AVDD, the drop of the combiners' 1.33k loads at 1.5 tails. Base currents
+* The taps sit 0.5 V under AVDD, the drop of the combiners' 1.33k loads at 1.5 of their 250 uA tails. Base currents
 * carry no mismatch in the kit, so the 1.4k source resistance moves no offset.
-.param vcm={vdd-0.45}
+.param vcm={vdd-0.5}
 vcm cm 0 {vcm}
 vd diff 0 0
 einp0 inp0_source cm diff 0 0.5

@@ -6,7 +6,7 @@
 * The pairs take three folders with polarity (+, -, +), wired as the folder's pairs, so
 * the output crosses zero at each of the folders' nine crossings. The loads drive the
 * ring and the comparators directly, because a follower's Vbe does not fit above the
-* comparator preamp at 2.3 V, so the output sits near AVDD - 0.45 V.
+* comparator preamp at 2.3 V, so the output sits near AVDD - 0.5 V.
 .subckt combiner3 IN0P IN0N IN1P IN1N IN2P IN2N OUTP OUTN VBH AVDD VSS
 
 * pair 0
@@ -28,11 +28,13 @@ xq0b5 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
 xq0b6 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
 xq0b7 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
 xq0b8 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
-* 300 ohm a side sets a gain near 2.5 on the 1.33k loads, for about 7.9 from the input to
-* the ring against 4.9 with 565 ohm (doc/slif8-budget.md)
-xr0a e0a t0 VSS rppd w=4u l=4.35u
-xr0b e0b t0 VSS rppd w=4u l=4.35u
-* 225 uA tail on VBH from eight units over one 1.64k, for 0.37 V at 28 uA a unit
+* 250 ohm a side sets a gain near 2.9 on the 1.33k loads: with the 160 ohm ring it brings
+* about 6.0 from the input into the comparators, against 4.9 with 300 ohm and the 133 ohm
+* ring, which the comparators' share of the DNL needs (doc/slif8-budget.md)
+xr0a e0a t0 VSS rppd w=4u l=3.59u
+xr0b e0b t0 VSS rppd w=4u l=3.59u
+* 250 uA tail on VBH from eight units over one 1.47k, for 0.37 V at 31 uA a unit; with the
+* lower degeneration the larger tail keeps each pair linear over the same span
 * The tails must match, because at each crossing the two limiting pairs cancel.
 xqt0_1 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
 xqt0_2 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
@@ -42,7 +44,7 @@ xqt0_5 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
 xqt0_6 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
 xqt0_7 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
 xqt0_8 t0 VBH et0 VSS npn13G2 Nx=1 selft=0
-xrt0 et0 VSS VSS rppd w=2u l=12.38u
+xrt0 et0 VSS VSS rppd w=2u l=11.11u
 
 * pair 1, inverted
 xq1a1 OUTP IN1P e1a VSS npn13G2 Nx=1 selft=0
@@ -61,8 +63,8 @@ xq1b5 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xq1b6 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xq1b7 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xq1b8 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
-xr1a e1a t1 VSS rppd w=4u l=4.35u
-xr1b e1b t1 VSS rppd w=4u l=4.35u
+xr1a e1a t1 VSS rppd w=4u l=3.59u
+xr1b e1b t1 VSS rppd w=4u l=3.59u
 xqt1_1 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_2 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_3 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
@@ -71,7 +73,7 @@ xqt1_5 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_6 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_7 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
 xqt1_8 t1 VBH et1 VSS npn13G2 Nx=1 selft=0
-xrt1 et1 VSS VSS rppd w=2u l=12.38u
+xrt1 et1 VSS VSS rppd w=2u l=11.11u
 
 * pair 2
 xq2a1 OUTN IN2P e2a VSS npn13G2 Nx=1 selft=0
@@ -90,8 +92,8 @@ xq2b5 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xq2b6 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xq2b7 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xq2b8 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
-xr2a e2a t2 VSS rppd w=4u l=4.35u
-xr2b e2b t2 VSS rppd w=4u l=4.35u
+xr2a e2a t2 VSS rppd w=4u l=3.59u
+xr2b e2b t2 VSS rppd w=4u l=3.59u
 xqt2_1 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_2 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_3 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
@@ -100,9 +102,9 @@ xqt2_5 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_6 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_7 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
 xqt2_8 t2 VBH et2 VSS npn13G2 Nx=1 selft=0
-xrt2 et2 VSS VSS rppd w=2u l=12.38u
+xrt2 et2 VSS VSS rppd w=2u l=11.11u
 
-* loads, 1.33k: one tail on a load is the +/-0.3 V limit, which keeps each output linear over
+* loads, 1.33k: one tail on a load is the +/-0.33 V limit, which keeps each output linear over
 * the 25 mV to its neighbour's crossing at the higher gain, and 4 um wide for matching
 xrlp AVDD OUTP VSS rppd w=4u l=20.27u
 xrln AVDD OUTN VSS rppd w=4u l=20.27u

@@ -46,10 +46,10 @@ SLIF_BLOCKS = Blocks(
 )
 
 # The combiners drive SLIF8's ring, each output a 1.33k load that carries one and a half
-# of its three 150 uA tails at rest.
+# of its three 250 uA tails at rest.
 SLIF8_BLOCKS = Blocks(
-    converter=SLIF8, driver="combiner", driver_load="1.33k", load_size="w=4u l=20.27u", currents="1.5 x 150 uA at rest and 75 uA",
-    rest_current="225u", signal_current="75u", fold=9, tap_resistance=False,
+    converter=SLIF8, driver="combiner", driver_load="1.33k", load_size="w=4u l=20.27u", currents="1.5 x 250 uA at rest and 75 uA",
+    rest_current="375u", signal_current="75u", fold=9, tap_resistance=False,
     fine_crossing="-0.05", fine_signal=28,
     fine_route=("* Fine signal 28 (ring taps 28 and 60) crosses here too, at transition 112. Its taps lie",
                 "* midway between C3 and C0, whose stages G15 and G16 cross 12.5 mV either side. One",

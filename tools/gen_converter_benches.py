@@ -301,12 +301,23 @@ SHUNT_NOTES = {
     ],
 }
 
+# SLIF8's converter decks: the reason for their node shunt, by the resistance as the deck writes it
+SHUNT8_NOTES = {
+    None: [],
+    "1e12": [
+        "* A 1 Tohm shunt on every node: with the combiners' 250 uA tails and the 160 ohm ring",
+        "* converter8_short's operating point at tt failed by every stepping method and then",
+        "* stopped with 'timestep too small' at xbias.xqr1d; with the shunt true gmin stepping",
+        "* converges. It draws 1 pA a volt at a node (doc/notes/slif8-operating-point-shunt.md).",
+    ],
+}
+
 
 def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
     """The deck's analysis and measures, with the highest VCE over the whole run, or in each
     of windows (figure, start, stop, what) with its device named; shunt is the resistance in
-    ohms, as written, that SLIF's deck puts on every node for its operating point (a key of
-    SHUNT_NOTES, None for none), and trtol, where given, replaces the 1 that ngspice sets with
+    ohms, as written, that the deck puts on every node for its operating point (a key of
+    SHUNT_NOTES for SLIF and of SHUNT8_NOTES for SLIF8, None for none), and trtol, where given, replaces the 1 that ngspice sets with
     d_cosim."""
     option = ".option klu itl4=100 method=gear" + ("" if trtol is None else f" trtol={trtol}")
     step_note = [] if trtol is None else [
@@ -339,8 +350,8 @@ def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
         *step_note,
-        *(SHUNT_NOTES[shunt] + [option + ("" if shunt is None else f" rshunt={shunt}")]
-          if converter == SLIF else [option]),
+        *((SHUNT_NOTES if converter == SLIF else SHUNT8_NOTES)[shunt]
+          + [option + ("" if shunt is None else f" rshunt={shunt}")]),
         "",
         *([
             "* step pacer",
@@ -700,7 +711,7 @@ def short_sine8(cycles, frequency, start_note):
         "vinn inn_s 0 sin({vcm} {-amplitude / 2} {fin} 0 0 -90)",
     ]
     # 4 cycles of reset, 3 of latency, 32 samples and 2 spare
-    return sources(stimulus, SLIF8) + control("205n", "codes.dat", SLIF8)
+    return sources(stimulus, SLIF8) + control("205n", "codes.dat", SLIF8, shunt="1e12")
 
 
 def converter8_short():
@@ -771,11 +782,11 @@ def sine8_stimulus():
 
 
 def converter8_sine():
-    return sources(sine8_stimulus(), SLIF8) + control(SINE8_WHOLE.stop, "codes.dat", SLIF8)
+    return sources(sine8_stimulus(), SLIF8) + control(SINE8_WHOLE.stop, "codes.dat", SLIF8, shunt="1e12")
 
 
 def converter8_sine_segment():
-    return sources(sine8_stimulus(), SLIF8) + control(SINE8_SEGMENTS.stop, "codes.dat", SLIF8)
+    return sources(sine8_stimulus(), SLIF8) + control(SINE8_SEGMENTS.stop, "codes.dat", SLIF8, shunt="1e12")
 
 
 def converter8_ramp_segment():
@@ -792,7 +803,7 @@ def converter8_ramp_segment():
         "vinp inp_s 0 pwl(0 {vcm + start / 2} {lead} {vcm + joined / 2} {stop_time} {vcm + high / 2})",
         "vinn inn_s 0 pwl(0 {vcm - start / 2} {lead} {vcm - joined / 2} {stop_time} {vcm - high / 2})",
     ]
-    return sources(stimulus, SLIF8) + control(RAMP8_SEGMENTS.stop, "codes.dat", SLIF8)
+    return sources(stimulus, SLIF8) + control(RAMP8_SEGMENTS.stop, "codes.dat", SLIF8, shunt="1e12")
 
 
 if __name__ == "__main__":

@@ -6,15 +6,17 @@ All figures are from the schematics at tt. The mismatch benches draw every paral
 
 ## Contributors
 
+The table holds the second sizing, which is the landed one (model/parameters/slif8_budget.json); the first sizing's own parameters are in model/parameters/slif8_sized1.json, and its figures stand in brackets.
+
 | contributor | sizing | sigma | measured by | mean peak DNL alone | mean peak INL alone | AVDD current | load on the ring |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain stage | 36 quads, 64 Nx=1 units a transistor, 37.5 ohm degeneration, gain 3.38 | 0.646 mV at the input | gain8_offset, 30 samples | 0.039 LSB | 0.326 LSB | 11.0 mA | none |
-| ladder | 35 rppd segments of 60 by 0.69 um, 4.16 ohm at 3 mA from REFT | 0.225 % a segment, 0.095 mV at the worst crossing | ladder8_offset, 20 samples, and the kit's model of 200 segments | 0.003 LSB | 0.032 LSB | 3.0 mA from REFT | none |
-| folder | folder3, 8 Nx=1 units a side, 680 ohm, 125 uA tails, 1.6k loads | 0.39 mV at its middle crossing, 0.49 mV over its nine, at the input | fold8_offset, 30 samples | 0.030 LSB | 0.250 LSB | 4.5 mA in 12 | none |
-| combiner | combiner3, 8 Nx=1 units a side, 300 ohm, 225 uA tails, 1.33k loads | 0.33 mV at the input | fold8_offset, 30 samples | 0.035 LSB | 0.216 LSB | 2.7 mA in 4 | drives it |
-| ring | 64 rppd segments of 3 by 1.27 um, 133 ohm | 0.81 % a segment, about 0.05 mV at a mid-tap transition | the kit's model of 200 segments | 0.045 LSB | 0.046 LSB | none | |
-| fine comparator | comparator8, 8 Nx=1 preamp units a side with neutralising dummies, 4-unit master pair | 1.575 mV at its input (1.462 mV on CI's fixed set), 0.33 mV at the converter's input behind a gain of 4.74 to 5.21 | comparator8_offset, 30 samples with seed 1 | 0.337 LSB | 0.332 LSB | 11.2 mA in 32 | 51 fF a tap, 1.30 times SLIF's comparator |
-| systematic | the fold's shape and the ring's interpolation, no mismatch | | frontend8_dc | 0.081 LSB | 0.143 LSB | | |
+| gain stage | 36 quads, 64 Nx=1 units a transistor, 37.5 ohm degeneration, gain 3.38 | 0.646 mV at the input | gain8_offset, 30 samples | 0.044 LSB | 0.329 LSB | 11.0 mA | none |
+| ladder | 35 rppd segments of 60 by 0.69 um, 4.16 ohm at 3 mA from REFT | 0.225 % a segment, 0.095 mV at the worst crossing | ladder8_offset, 20 samples, and the kit's model of 200 segments | 0.004 LSB | 0.032 LSB | 3.0 mA from REFT | none |
+| folder | folder3, 8 Nx=1 units a side, 680 ohm, 125 uA tails, 1.6k loads | 0.58 mV at its middle crossing, 0.53 mV over its nine, at the input (0.39 and 0.49 mV on the first sizing's draws) | fold8_offset, 30 samples | 0.037 LSB | 0.281 LSB | 4.5 mA in 12 | none |
+| combiner | combiner3, 8 Nx=1 units a side, 250 ohm, 250 uA tails, 1.33k loads | 0.37 mV at the input over its nine crossings, 0.28 mV at the middle one (0.33 mV over nine with 300 ohm and 225 uA) | fold8_offset, 30 samples | 0.042 LSB | 0.254 LSB | 3.0 mA in 4 | drives it |
+| ring | 64 rppd segments of 2.5 by 1.27 um, 160 ohm | 0.86 % a segment (0.81 % at 3 um), about 0.05 mV at a mid-tap transition | the kit's model of 200 segments | 0.048 LSB | 0.049 LSB | none | |
+| fine comparator | comparator8, 8 Nx=1 preamp units a side with neutralising dummies, 4-unit master pair | 1.575 mV at its input (1.462 mV on CI's fixed set, with the inputs 0.45 or 0.5 V under AVDD), 0.26 to 0.27 mV at the converter's input behind a gain of 6.04 on average and 5.83 at least (0.33 mV behind 4.74 to 5.21 on the 133 ohm ring) | comparator8_offset, 30 samples with seed 1 | 0.275 LSB | 0.271 LSB | 11.2 mA in 32 | 51 fF a tap, 1.30 times SLIF's comparator |
+| systematic | the fold's shape and the ring's interpolation, no mismatch | | frontend8_dc | 0.086 LSB | 0.149 LSB | | |
 
 The shares are each contributor alone through the Monte Carlo, as the mean over its draws of the peak DNL and INL. The comparators set the DNL and the stage, folder and combiner the INL, with the comparators behind them.
 
@@ -25,6 +27,8 @@ The ring does more than interpolate. Each combiner drives its tap through its 1.
 | first cut (400 ohm ring, four-unit combiners, no averaging) | 0.80 | 0.48 | 0.11 |
 | the sized front end, for stage, ladder and folder errors | 0.51 | 0.40 | 0.22 |
 | the sized front end without averaging, for combiner errors | 0.75 | 0.47 | 0.13 |
+| the second sizing (160 ohm ring, combiners of 250 ohm and 250 uA), for stage, ladder and folder errors | 0.51 | 0.41 | 0.21 |
+| the second sizing without averaging, for combiner errors | 0.78 | 0.49 | 0.11 |
 
 A plain linear interpolation between crossings would give 1.0, 0.5 and 0.
 
@@ -76,7 +80,7 @@ The combiner's limit rose with its tails to 0.3 V, so that its output stays line
 
 The sized front end predicts as follows.
 
-model/parameters/slif8_budget.json holds the sized front end (commit 92eb325): its frontend8_dc transfer and both kernels, fold8_offset on the eight-unit combiner, gain8_offset's 0.646 mV on this commit's draws and comparator8_offset's 1.575 mV.
+model/parameters/slif8_sized1.json (model/parameters/slif8_budget.json until the second sizing) holds the sized front end (commit 92eb325): its frontend8_dc transfer and both kernels, fold8_offset on the eight-unit combiner, gain8_offset's 0.646 mV on this commit's draws and comparator8_offset's 1.575 mV.
 
 | over 20 samples | Monte Carlo, median set (10 to 90 % of sets) | sets with no sample over the limit |
 | --- | --- | --- |
@@ -95,12 +99,13 @@ Each attempt runs frontend8_dc_units on the 20-sample fixed-seed set of signoff/
 | --- | --- | --- | --- | --- | --- |
 | first cut | commit f84a97b | 0.414 to 1.059 LSB, 16 over 0.5 | 0.418 to 0.795, 16 over (13 to 18) | 0.662 to 1.379 LSB, 5 over 1.0 | 0.662 to 1.263, 6 over (3 to 8) |
 | 1 | the sized front end, commit 92eb325 | 0.303 to 0.502 LSB, 1 over 0.5 (sample 3, 0.5017) | 0.280 to 0.532, 1 over (0 to 3) | 0.464 to 1.177 LSB, 3 over 1.0 (1.177, 1.085, 1.050) | 0.479 to 0.956, 0 over (0 to 1) |
+| 2 | the second sizing: 160 ohm ring, combiners of 250 ohm with 250 uA tails | 0.272 to 0.429 LSB, none over 0.5, met | 0.247 to 0.457, 0 over (0 to 1); with the front end 17 % higher 0.253 to 0.465, 0 over (0 to 1) | 0.412 to 1.119 LSB, 3 over 1.0 (1.119, 1.067, 1.023) | 0.475 to 0.951, 0 over (0 to 1); with the front end 17 % higher 0.526 to 1.072, 1 over (0 to 3) |
 
 The Monte Carlo's ranges are its median set's least and worst, with the 10 to 90 % range of the count. Attempt 1 ran in 55.9 minutes of wall time and 350.6 CPU minutes (`/usr/bin/time` of the signoff command, eight samples at a time with two short runs beside it at nice 5), every operating point converged, and D and OVR were right beyond full scale in every sample.
 
 The DNL came out as predicted, one sample over by 0.002 LSB. The INL came out worse: over the 20 samples the transistors' mean peak INL is 0.76 LSB against the Monte Carlo's 0.68, and at the ring taps, which leave the comparators out, 0.65 LSB against 0.55 for the Monte Carlo's front end alone. The stage, folder and combiner sigmas each rest on 30 samples, which leave about 13 % of uncertainty each, and the combiner's covariance between its nine crossings on the same 30, so the budget carries the front end about 17 % low. With the stage's, folders' and combiners' sigmas raised by 17 % the Monte Carlo gives a mean peak INL of 0.75 LSB and 0.63 LSB for the front end alone, as the transistors do, and then passes the INL row in 26 % of 20-sample sets, with a worst of 1.08 LSB in the median set.
 
-The second attempt was being prepared at the end of this work and has not run: a 160 ohm ring (2.5 um segments) and combiners of 250 ohm with 250 uA tails raise the gain into the comparators to 6.04 mean and 5.82 least (frontend8_dc at tt, 0.086 and 0.149 LSB systematic, ring8_delay 4.17, 4.75 and 3.61 ps at tt, slow and fast with its own 1.33k stand-ins, coarse lead 26.6 ps at fast), and the folders' averaging at 1.5k in place of 2.2k trades some of it back for a smaller kernel (5.72 mean and 5.51 least). With the first attempt's kernels and the 17 % factor, the first of these predicts the DNL row met in 89 % of sets and the INL row in 35 %, so the INL needs the front end's errors themselves smaller. Its own kernels and its 20 samples remain to be run.
+The second attempt raised the gain into the comparators with a 160 ohm ring (2.5 um segments) and combiners of 250 ohm with 250 uA tails: 6.04 mean and 5.83 least against 4.92 and 4.74 (frontend8_dc at tt, 0.086 and 0.149 LSB systematic). Its own parameters (model/parameters/slif8_budget.json, fitted from make slif8_mismatch's fold8_offset, frontend8_dc and its two kernel runs, and the kit's 0.86 % for the narrower ring segments) predict the DNL row met in 82 % of sets and the INL row in 68 %, or in 76 % and 24 % with the front end's sigmas 17 % higher as attempt 1 showed them. On transistors (`make slif8_mismatch`, 73.5 minutes and 425.0 CPU minutes of `/usr/bin/time` with seven jobs, beside other runs for most of it) the DNL is met in every sample, at most 0.429 LSB (sample 3), and the INL misses in the same three samples as in attempt 1 (10, 12 and 14), by less: 1.119, 1.067 and 1.023 LSB. D and OVR were right beyond full scale in every sample and every operating point converged. The combiners' own error rose with their lower degeneration, 0.37 mV at the input over their nine crossings against 0.33, and fold8_offset read the unchanged folders at 0.53 mV against 0.49 on the same seed, which drew other values for them once the combiners' resistors changed; that was not separated by a run. A trial of the folders' averaging at 1.5k in place of 2.2k (frontend8_dc at tt and its kernel, 0.48 at the crossing against 0.51) lowers the gain to 5.71 mean and 5.53 least and moves the Monte Carlo by little: the INL row in 70 % of sets against 68 %, and the DNL row in 72 % against 82 %, so it was not taken.
 
 What the next attempt needs was read off the Monte Carlo with the sized front end's parameters (`python3 model/slif8_montecarlo.py predict` with the `--scale` factors below, 200 sets of 20 samples, seed 1). A factor of 1.17 on the stage, folder and combiner is the front end as the transistors of attempt 1 gave it, and gain=1.23 is the second attempt's 6.04 mean gain into the comparators against 4.92.
 
@@ -116,15 +121,28 @@ What the next attempt needs was read off the Monte Carlo with the sized front en
 
 So the second attempt's gain settles the DNL, and the INL needs the front end's errors about 30 % under attempt 1's in one place (the gain stages, or the folders and combiners together) or about 20 % under them everywhere. A 30 % lower offset sigma takes about twice the device area, with its capacitance on the input or on the folders' outputs, so the next attempt has to be costed in bandwidth (Speed budget) before it is sized.
 
+The same reading on the second sizing's own parameters (model/parameters/slif8_budget.json), whose folder and combiner sigmas are already the higher ones of its fold8_offset run:
+
+| scales | sets with no sample over 0.5 LSB of DNL | worst peak DNL, median set | sets with no sample over 1.0 LSB of INL | worst peak INL, median set |
+| --- | --- | --- | --- | --- |
+| none | 82 % | 0.457 LSB | 68 % | 0.951 LSB |
+| stage, folder, combiner 1.17 | 76 % | 0.465 | 24 % | 1.072 |
+| stage 0.82, folder and combiner 1.17 | 80 % | 0.461 | 60 % | 0.975 |
+| stage 1.17, folder and combiner 0.82 | 82 % | 0.455 | 72 % | 0.944 |
+| stage, folder and combiner 0.94 | 82 % | 0.454 | 81 % | 0.911 |
+| stage, folder and combiner 0.82 | 85 % | 0.449 | 96 % | 0.834 |
+
+The second attempt's transistors (INL 1.119 LSB worst, 3 over) sit with the 1.17 row. So the third attempt needs the stage, folder and combiner errors together about 30 % under the second sizing's transistors (0.82 against 1.17), or the folders and combiners alone about 30 % under them for about three sets in four; each takes about twice the devices' area, with their capacitance on the input or on the folders' outputs, to be costed against the speed budget before it is sized.
+
 ## Speed budget
 
 The fine path's signal-dependent delay sets SLIF8's distortion. Compiet (section 6.2) gives the third harmonic of an overdriven stage's delay as HD3 = 2/(3 pi) x omega x dt, where dt is how much the delay moves with the input. The measures are the 32-sample sines on transistors at tt: converter8_short at 31.25 MHz in CI, and converter8_fast at 93.75 MHz (15 cycles) in `make slif8_fast`.
 
-| figure at tt | first cut (commit 5df2bae's circuit) | sized front end (commit 92eb325) |
-| --- | --- | --- |
-| bandwidth, input to fine signal 28, tt / slow / fast (frontend8_ac) | 0.211 / 0.188 / 0.237 GHz | 0.212 / 0.187 / 0.242 GHz |
-| ENOB and third harmonic at 31.25 MHz (converter8_short) | 6.904 bits, -44.23 dBc | 6.765 bits, -43.16 dBc |
-| ENOB and third harmonic at 93.75 MHz (converter8_fast) | 1.42 bits, -19.84 dBc | 3.87 bits, -28.76 dBc |
+| figure at tt | first cut (commit 5df2bae's circuit) | sized front end (commit 92eb325) | second sizing (`signoff sim`) |
+| --- | --- | --- | --- |
+| bandwidth, input to fine signal 28, tt / slow / fast (frontend8_ac) | 0.211 / 0.188 / 0.237 GHz | 0.212 / 0.187 / 0.242 GHz | 0.203 / 0.179 / 0.233 GHz |
+| ENOB and third harmonic at 31.25 MHz (converter8_short) | 6.904 bits, -44.23 dBc | 6.765 bits, -43.16 dBc | 6.811 bits, -43.11 dBc |
+| ENOB and third harmonic at 93.75 MHz (converter8_fast) | 1.42 bits, -19.84 dBc | 3.87 bits, -28.76 dBc | 3.66 bits, -28.07 dBc |
 
 At 31.25 MHz the sized front end's -43.16 dBc is a dt of 167 ps, about a fifth of its pole's 750 ps time constant. The plan's 42 dB at 97 MHz leaves, after the 49.9 dB of 8-bit quantisation, about -43 dBc for distortion, which at 97 MHz needs a dt of about 55 ps. At the same share of the time constant that is a front end of at least 0.64 GHz, three times today's, and the 93.75 MHz records show that the share grows with the frequency, because the fine signals then overdrive the stages for longer. Compiet's rule of ten times the input frequency asks 0.97 GHz.
 
@@ -136,6 +154,9 @@ At 31.25 MHz the sized front end's -43.16 dBc is a dt of 167 ps, about a fifth o
 | the folders' averaging through 2.2k | 0.210 GHz | yes |
 | comparator8 with 11 preamp units on the 133 ohm ring | 0.192 GHz | no |
 | comparator8 with 8 preamp units on the 133 ohm ring, the sized front end | 0.212 GHz | yes |
+| the second sizing: 160 ohm ring, combiners of 250 ohm with 250 uA tails | 0.203 GHz | yes |
+
+The second sizing gives up 4 % of the bandwidth at every corner and 0.7 dB of the third harmonic at 93.75 MHz (converter8_fast at tt, `signoff sim`, 3.66 bits), for the 1.23 times more gain into the comparators that the DNL needs. Which of its two changes costs that, the ring's higher impedance under the comparators' load or the combiners' lower degeneration, was not separated by a run.
 
 The 133 ohm ring wins back what comparator8's load and the combiners' collectors cost, and the front end's bandwidth is now held by its input: the 9,216 input units load each pin with about 8.6 pF, whose pole with the 50 ohm source lies near 0.37 GHz by itself. A front end of 0.64 GHz therefore needs a buffer between the pins and the 36 stages, emitter followers that leave the source under about a third of that load, and the stage and folder poles moved up with it, which at the same gain costs current in proportion. That is the next step for the 97 MHz row, and the matching budget above holds for it, because the buffer's offset is common to both sides of every stage.
 
@@ -148,5 +169,7 @@ converter8_short gives the transistor converter's power from AVDD, DVDD, REFT an
 | first cut, in CI | 98.6 mW | | |
 | sized front end, `signoff sim` on commit 92eb325 | 103.9 mW | 87.0 mW | 123.8 mW |
 | with encoder8's estimate | 108.2 mW against 110 mW | | |
+| second sizing, `signoff sim` at tt | 104.66 mW | | |
+| with encoder8's estimate | 108.9 mW against 110 mW | | |
 
-The sized front end adds 0.9 mA in the combiners' tails, 1.0 mA of ladder current from REFT, 0.28 mA in the coarse channel's stages and 33 uA in the VCAS divider, which account for about 4.7 of the 5.3 mW added at tt. The 75 mW stretch is not met. The comparators (11.2 mA) and the stages (11.0 mA) are the largest shares, and the buffer that the speed budget asks for will add to them.
+The sized front end adds 0.9 mA in the combiners' tails, 1.0 mA of ladder current from REFT, 0.28 mA in the coarse channel's stages and 33 uA in the VCAS divider, which account for about 4.7 of the 5.3 mW added at tt. The second sizing's twelve combiner tails take 25 uA more each, 0.75 mW at 2.5 V, against the 0.76 mW that converter8_short read. The 75 mW stretch is not met. The comparators (11.2 mA) and the stages (11.0 mA) are the largest shares, and the buffer that the speed budget asks for will add to them.

@@ -7,7 +7,7 @@ VINP/VINN --> input_core8: 36-tap rppd ladder (3 mA, 430 pF of MIM), 36 quads G0
           --> 12 folder3 T(j,m) on G(j+4m), G(j+4m+12), G(j+4m+24), three pairs of 8 units a side
           --> the 12 folder outputs averaged through 2.2k in a ring of their phases
           --> 4 combiner3 C0..C3 on T(j,0..2), polarity (+, -, +), nine crossings 100 mV apart
-          --> interp_ring8: 64 rppd segments of 133 ohm, 8 a gap, delay-equalising series resistors
+          --> interp_ring8: 64 rppd segments of 160 ohm, 8 a gap, delay-equalising series resistors
           --> 32 fine comparators (comparator8) ------------------------------------------------+
 VINP/VINN --> coarse8: 8 of SLIF's coarse quads at codes 16, 48, ..., 240, each with a folder and a combiner stage --+--> encoder8 --> D[7:0], OVR
                    --> 8 coarse comparators -----------------------------------------+
@@ -61,8 +61,8 @@ The first cut converted, but over its 20 mismatch samples its DNL and INL missed
 | block | first cut | sized | why |
 | --- | --- | --- | --- |
 | fine comparators | SLIF's comparator, 2.3 to 2.5 mV at its input | comparator8: 8 preamp units a side with neutralising dummies, 4.33k loads, a 4-unit master pair, 1.575 mV | adjacent codes come from adjacent comparators, so their offset sets the DNL |
-| ring | 400 ohm segments | 133 ohm segments, 3 um wide, series resistors refitted | comparator8's load widened the delay spread to 24 ps; the lower ring costs 29 % of the gain |
-| combiners | 565 ohm, 150 uA tails, 4 units a side | 300 ohm, 225 uA tails, 8 units a side | gain and a 0.3 V limit into the ring, and half the combiner's offset |
+| ring | 400 ohm segments | 160 ohm segments, 2.5 um wide, series resistors refitted (133 ohm and 3 um in the first sizing) | comparator8's load widened the delay spread to 24 ps; the lower ring costs gain into the comparators, 29 % at 133 ohm |
+| combiners | 565 ohm, 150 uA tails, 4 units a side | 250 ohm, 250 uA tails, 8 units a side (300 ohm and 225 uA in the first sizing) | gain and a 0.33 V limit into the ring, and a smaller combiner offset |
 | folders | no averaging | the 12 outputs averaged through 2.2k in a ring of their phases | spreads each stage's and folder's offset over its neighbours |
 | ladder | 2 mA, 6.25 ohm segments, 350 pF | 3 mA, 4.16 ohm segments of 60 by 0.69 um, 430 pF where the charge enters | dynamic tap error under 0.8 mV |
 | coarse channel | SLIF's quads with 0.73 pF MIM loads | SLIF's quads, each with a folder and a combiner stage | its delay follows the fine path's at every corner |
@@ -70,7 +70,7 @@ The first cut converted, but over its 20 mismatch samples its DNL and INL missed
 
 comparator8 (spice/comparator8.spice) keeps SLIF's master-slave latches, level shift and output, and its ports. The kit draws one 10 % area error for every npn13G2 instance whatever its Nx, so a pair's offset falls only with the number of instances. A scratch bench that switched the kit's mismatch off in every device but one group put SLIF's comparator's offset at 1.96 mV from its preamp pair, 1.34 mV from its single-unit master pair and 0.23 mV from its loads. comparator8's dummies cancel the Miller part of its pair's base-collector capacitance, so a tap sees 1.30 times SLIF's comparator's load. With eleven preamp units a side comparator8 had 1.35 mV but put 71 fF on a tap, and the short sine's third harmonic rose until it missed its 6.5-bit row (doc/notes/comparator8-enob.md), so it has eight.
 
-The combiners' outputs now sit 0.45 V under AVDD, against 0.30 V before, because their tails rose to 225 uA on the same 1.33k loads. Their limit of 0.3 V keeps each output linear over the 25 mV to its neighbour's crossing at the higher gain. The folders' averaging ring links T(j, m) to the folder of the next phase, and its last link crosses over to the first folder's inverted output, because the twelfth phase's neighbour is the first folder's next crossing, which has the other polarity. It has no ends, so it adds no bow to the transfer, which averaging at the stage outputs did (doc/notes/stage-output-averaging.md).
+The combiners' outputs now sit 0.5 V under AVDD, against 0.30 V before, because their tails rose to 250 uA on the same 1.33k loads. Their limit of 0.33 V keeps each output linear over the 25 mV to its neighbour's crossing at the higher gain. The folders' averaging ring links T(j, m) to the folder of the next phase, and its last link crosses over to the first folder's inverted output, because the twelfth phase's neighbour is the first folder's next crossing, which has the other polarity. It has no ends, so it adds no bow to the transfer, which averaging at the stage outputs did (doc/notes/stage-output-averaging.md).
 
 The REFT-referred VCAS keeps the inputs 0.4 V at 2.3 V and 85 C, but at 2.7 V it lifts G35's input transistor to 1.523 V in converter8_short at fast, over the 1.5 V limit (doc/notes/slif8-vcas-reft.md). The long records have not run on the sized front end.
 
@@ -122,8 +122,8 @@ SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matchi
 | cell | file | contents |
 | --- | --- | --- |
 | input_core8 | spice/input_core8.spice (generated by tools/gen_input_core.py with SLIF8's sizes) | 35 ladder segments of 4.16 ohm at 3 mA, 430 pF of tap decoupling in 72 MIM squares, a sink of 30 units, 36 quads with cascodes and loads |
-| folder3, combiner3 | spice/folder3.spice, spice/combiner3.spice | the two folding levels, three pairs each: folders of 8 units a side with a gain near 1.4, their loads under a 0.3 V common-mode drop; combiners of 8 units a side, 300 ohm and 225 uA tails, a gain near 2.5 and a 0.3 V limit into the ring |
-| interp_ring8 | spice/interp_ring8.spice (generated by tools/gen_interp_ring.py) | 64 segments of 133 ohm and their series resistors |
+| folder3, combiner3 | spice/folder3.spice, spice/combiner3.spice | the two folding levels, three pairs each: folders of 8 units a side with a gain near 1.4, their loads under a 0.3 V common-mode drop; combiners of 8 units a side, 250 ohm and 250 uA tails, a gain near 2.9 and a 0.33 V limit into the ring |
+| interp_ring8 | spice/interp_ring8.spice (generated by tools/gen_interp_ring.py) | 64 segments of 160 ohm and their series resistors |
 | comparator8 | spice/comparator8.spice | the 32 fine comparators: SLIF's master-slave comparator with an 8-unit neutralised preamp pair and a 4-unit master pair |
 | coarse8 | spice/coarse8.spice, spice/coarse8_stages.spice | eight of SLIF's coarse quads, each followed by a folder stage (coarse8_folder) and a combiner stage with a ring-like divider (coarse8_combiner), about 17 uA a stage on VBH |
 | bias8, clock_buffer8 | spice/bias8.spice, spice/clock_buffer8.spice | SLIF's bias cell with followers for SLIF8's lines, and two of SLIF's clock buffers |
@@ -145,7 +145,7 @@ SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matchi
 | encoder8_tb, encoder8_reset | RTL, Icarus | every code, every single wrong fine comparator and every adjacent pair at every code, coarse thresholds 15 LSB off, inputs to twice full scale; and SLIF's reset test on encoder8 |
 | converter8_sine, converter8_ramp | merged schematics | `make slif8_records`: the 128-sample sine of 17 cycles (26.5625 MHz) in four segments of 32 samples, and a ramp of 0.5 LSB a sample over 532 samples (about -0.416 to +0.414 V) in eight of 66, each segment from its own operating point and reset and four samples longer than its stride; benches/converter8_segments.py runs them side by side, joins their codes and prints overlap_mismatches, the codes of overlapping samples that differ |
 | converter8_sine_whole | merged schematics | `make slif8_join`: the same 128 samples run whole at tt, which `tools/join_check.py` compares with the joined record (0.02 bit allowed) |
-| comparator8 | comparator8 and SLIF's comparator, clock_buffer8 and bias8 | one comparator8 among the 39 other comparators on SLIF8's clock lines, inputs 0.45 V under AVDD through 1.4k, steps of +/-8 and +/-150 mV; errors, delay_ns, iavdd_ma, vce_max_v and vbc_max_v |
+| comparator8 | comparator8 and SLIF's comparator, clock_buffer8 and bias8 | one comparator8 among the 39 other comparators on SLIF8's clock lines, inputs 0.5 V under AVDD through 1.4k, steps of +/-8 and +/-150 mV; errors, delay_ns, iavdd_ma, vce_max_v and vbc_max_v |
 | comparator8_offset | comparator8 and SLIF's comparator unit by unit | four of each cell with the clock held, a DC sweep through every master's zero; offset_mv and reference_offset_mv, on 30 samples |
 | comparator8_input | comparator8 and SLIF's comparator | the capacitance each puts on a tap at 100 MHz with its inputs in antiphase; input_cap_ff, reference_input_cap_ff and input_cap_ratio |
 | fold8_offset | folder3 and combiner3 unit by unit on nine ideal stages, bias8 | `make slif8_mismatch`: every crossing of one combiner and of its three folders against the ideal stages' crossings, on 30 samples; folder_offset_mv and combiner_offset_mv at the middle crossing |

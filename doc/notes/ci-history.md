@@ -327,3 +327,36 @@ By the sampler (the README's run-time table) the benches took 0.54 to 0.65 of th
 Scaled to the budget's machine by 1.73 to 1.87 (The ratio to the budget's machine, measured again), the run takes 98 to 106 minutes and 603 to 652 CPU minutes against the budget of 75 minutes and 450 CPU minutes, and SLIF8's share with the converter8_fast run 99 to 107 CPU minutes against its 60, so the budget is still not met, by about as much as before. Scaled instead by the eight copies' 1.28 to 1.38 it would take 73 to 78 minutes and 447 to 481 CPU minutes, at the budget's edge, which this note does not take as met. The levers of "Still over, and the next levers" above are still the next ones, less the pacer, which has landed.
 
 The whole `.ci/run` of commit cf2d3f7, which differs from d2338d9 only in docs, notes and the reasons of signoff/pending, on a clean clone with an empty HOME and shared/ beside it on the same machine with nothing else running, took 3,208 s and 332.8 CPU minutes, ended with SIGNOFF PASS for input_core, SIGNOFF OPEN for slif and slif8 with only pending items failing, every planted fault caught and exit 0, and its values.csv of every configuration equals that of the run of d2338d9 byte for byte.
+
+## The third attempt at the budget: step control and the operating points
+
+The budget has now had three recorded attempts: the temperature rows and stage8_headroom's shunt (CI with no point run twice, commit 21cc244), the step pacer taken out of SLIF's converter decks after it was measured at every point (commit 78a3e09, CI of d2338d9), and the two levers below, which were what remained in the converter decks' own options. Each run is ngspice -b on one thread in a copy of a run folder of the CI run of commit cf2d3f7 (the decks of d2338d9), timed by `/usr/bin/time` (user time), five to eight runs at once on the 8-core AMD EPYC machine with nothing else running.
+
+converter_sine and converter_ramp hold the encoder's d_cosim, for which ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"). The control variable `xtrtol` overrides that:
+
+| copy | accepted / rejected points | CPU | figures |
+| --- | --- | --- | --- |
+| converter_sine at tt, as it runs (trtol 1) | 19,508 / 5,754 | 520.8 s | ENOB 5.974, vce_max_v 1.232463 V |
+| the same with xtrtol = 3 | 15,021 / 3,053 | 442.5 s | the same 128 codes, ENOB 5.974, vce_max_v 1.232145 V (-0.32 mV) |
+| the same with xtrtol = 7 | 3,988 / 682, stopped | | 'timestep too small' at 212.6 ns, xbias.xqr1d |
+| converter_sine at fast, xtrtol = 3 | 40, stopped | | 'timestep too small' at 2.53 ns, xbias.xqr1d |
+| converter_ramp at fast, xtrtol = 3 | 40, stopped | | 'timestep too small' at 2.53 ns, xbias.xqr1d |
+
+So a looser step saves 15 % of converter_sine at tt, about 8 CPU minutes over the six runs if it held everywhere, and it does not hold: at fast both decks stop 2.5 ns in. trtol stays at the 1 that ngspice sets. converter_overload, converter_square and converter_step set trtol = 0.5 themselves (with 1 the highest VCE read up to 1.4 mV low), so the override leaves them as they are.
+
+The operating point, measured by the same decks with their transient cut to 2 ps:
+
+| deck | operating point | whole run in CI (sampler) |
+| --- | --- | --- |
+| converter_sine at tt | 38.1 s | 9.6 min |
+| converter_overload at tt | 40.5 s | 2.8 min |
+| converter_overload at fast | 38.0 s | 2.4 min |
+| converter_step at fast | 36.7 s | 2.3 min |
+| clock_stopped at fast (itl2 = 500) | 114.6 s | 2.8 min |
+| converter_overload at fast without the gain stages' collector nodesets | 22.6 s | |
+| the same deck with `noopiter` | 32.1 s | |
+| the same deck with `gminsteps=0` (source stepping alone) | failed: source stepping fails, then 'timestep too small' at xbias.xqr1d | |
+
+Every one of these operating points starts with NaN in the self-heating's temperature limit, dynamic gmin stepping fails, and true gmin stepping converges. The collector nodesets cost converter_overload's operating point about 15 s, and they stay, because without them converter_step at fast and frontend_dc's sample 15 lost theirs (doc/notes/vce-hard-overloads.md). Skipping the direct Newton step gives at most 6 s a run, which over the 34 converter-family runs is under 4 CPU minutes, not separated from the load beside it, so it was not taken.
+
+The levers that remain cut coverage: fewer mismatch samples, temperature points or converter samples than the rows ask, or coarser DC sweeps, whose one try lost a sample's run (doc/notes/frontend-dc-sweep.md). The budget is therefore not met after three recorded attempts, and it stands in signoff/pending (ci:budget) with the run of commit cf2d3f7 as its best figure: 3,208 s and 332.8 CPU minutes here, 92 to 100 minutes and 576 to 622 CPU minutes scaled by 1.73 to 1.87, against 75 minutes and 450 CPU minutes (and so over the 85 minutes and 490 CPU minutes that SLIF8's sizing is held to as well), and SLIF8's 57.1 CPU minutes with a converter8_fast run, 99 to 107 scaled, against 60.

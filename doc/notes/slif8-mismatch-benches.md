@@ -57,3 +57,9 @@ Every operating point converged.
 frontend8_dc_units on the same fixed-seed set on commit 92eb325's circuit (comparator8, 133 ohm ring, combiners of 300 ohm, 225 uA and eight units, the folders' averaging, the 3 mA ladder) gave 0.303 to 0.502 LSB of DNL with one sample over 0.5 (sample 3, 0.5017), and 0.464 to 1.177 LSB of INL with three over 1.0 (samples 10, 12 and 14). D and OVR were right beyond full scale in every sample, and every operating point converged. It took 55.9 minutes and 350.6 CPU minutes, eight samples at a time.
 
 Cause: the comparators still carry 0.32 mV at the input against the 0.24 mV that the DNL row needs, because the 133 ohm ring costs 29 % of the gain into them; and the stage, folder and combiner errors reach the transitions about 17 % larger than the matching budget's sigmas give, which its 30-sample estimates allow. Fix: not yet found. The budget (doc/slif8-budget.md) sets the next attempt: more gain into the comparators from a 160 ohm ring and stronger combiners, and smaller front-end errors.
+
+## Second attempt: the 160 ohm ring and the combiners of 250 ohm with 250 uA tails
+
+`make slif8_mismatch MISMATCH_JOBS=7` on the second sizing (doc/slif8-budget.md, Attempts on the 20-sample set) gave 0.272 to 0.429 LSB of DNL, none over 0.5, so dnl8_mismatch is met, and 0.412 to 1.119 LSB of INL with three samples over 1.0: 10, 12 and 14, the same three as in the first attempt, at 1.119, 1.067 and 1.023 LSB against 1.177, 1.085 and 1.050. D and OVR were right beyond full scale in every sample, every operating point converged, and gain8_offset read 0.646 mV again. It took 73.5 minutes and 425.0 CPU minutes (`/usr/bin/time` of the make target), with other runs beside it for most of its time.
+
+Cause: the gain into the comparators rose 1.23 times and took their share of the DNL and INL down with it, but the INL is set by the stage, folder and combiner errors, which the second sizing left as they were or raised (the combiners' lower degeneration: 0.37 mV over their crossings against 0.33). Fix: not yet found; the budget reads about 30 % less front-end error off the Monte Carlo, at about twice the area of the stages or of the folders and combiners.
