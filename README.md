@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit d2338d9 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). Every figure that the CI run of commit 78a3e09 also gave is the same in it, to the digits printed here; the gain stages' collector nodes now start a Vbe under VCAS in frontend_dc and gain_offset, whose samples all converge. Its circuit is the one that commit 78a3e09 landed: the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit d2338d9 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time). The whole `.ci/run`s of commits cf2d3f7 and 8f7c840 (SLIF8's second sizing, with SLIF's cells and benches unchanged) gave SLIF's values.csv byte for byte again. Every figure that the CI run of commit 78a3e09 also gave is the same in it, to the digits printed here; the gain stages' collector nodes now start a Vbe under VCAS in frontend_dc and gain_offset, whose samples all converge. Its circuit is the one that commit 78a3e09 landed: the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -161,52 +161,52 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit d2338d9 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (9 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (276 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 8f7c840 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (6 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (242 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.7 | 4.8 | 3.9 | 61.4 in 20 | 72.8 |
-| slif | converter_sine | 9.6 | 10.1 | 9.3 |  | 29.0 |
-| slif | converter_ramp | 9.1 | 9.3 | 8.9 |  | 27.3 |
-| slif | clock_stopped | 3.1 | 2.8 | 2.8 | 12.5 in 4 | 21.2 |
-| slif | converter_overload | 2.8 | 2.9 | 2.4 | 11.0 in 4 | 19.1 |
-| slif | converter_step | 2.5 | 2.7 | 2.3 | 10.0 in 4 | 17.5 |
-| slif | converter_square | 1.7 | 1.8 | 1.7 | 6.8 in 4 | 12.0 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 11.2 in 15 | 11.2 |
-| slif8 | converter8_short | 9.0 |  |  |  | 9.0 |
-| slif | gain_offset |  |  |  | 9.0 in 30 | 9.0 |
-| slif8 | frontend8_dc | 1.7 | 4.7 | 2.5 |  | 8.9 |
-| slif8 | stage8_headroom | 1.9 | 3.8 | 1.5 | 1.6 in 1 | 8.8 |
-| slif, fault ring_segment_length | model | 2.3 | 2.8 | 2.2 |  | 7.3 |
-| slif | model | 2.3 | 2.2 | 1.8 |  | 6.3 |
-| slif8 | comparator8 | 1.4 | 1.5 | 1.9 |  | 4.8 |
-| slif | frontend_noise | 1.6 | 1.3 | 1.9 |  | 4.8 |
-| slif | powerup | 1.6 | 1.5 | 1.6 |  | 4.7 |
-| slif | clock_buffer | 0.5 | 0.7 | 0.8 | 2.3 in 4 | 4.3 |
-| slif8 | powerup8 | 3.6 |  |  |  | 3.6 |
-| slif8 | bias8_loop | 3.2 |  |  |  | 3.2 |
-| slif8 | comparator8_offset |  |  |  | 2.9 in 30 | 2.9 |
-| slif | bias_loop | 0.8 | 0.7 | 1.4 |  | 2.9 |
-| slif | stage_headroom | 0.2 | 0.4 | 0.2 | 1.6 in 4 | 2.4 |
-| slif | ring_delay | 0.7 | 0.6 | 1.1 |  | 2.4 |
-| slif | frontend_ac | 0.9 | 0.4 | 0.9 |  | 2.2 |
-| input_core | input_core_dc | 0.7 | 0.7 | 0.8 |  | 2.2 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.7 | 0.8 | 0.5 |  | 2.0 |
-| slif8 | clock8_stopped | 1.9 |  |  |  | 1.9 |
-| slif | comparator | 0.6 | 0.5 | 0.5 |  | 1.6 |
-| slif8 | frontend8_ac | 0.5 | 0.4 | 0.5 |  | 1.4 |
-| slif8 | ladder8_dynamic | 0.3 | 0.3 | 0.4 |  | 1.0 |
-| slif | folder_knee | 0.2 | 0.4 | 0.1 |  | 0.7 |
-| slif | ladder_dynamic | 0.2 | 0.1 | 0.2 |  | 0.5 |
+| slif | frontend_dc | 2.6 | 4.4 | 2.8 | 58.1 in 20 | 67.9 |
+| slif | converter_sine | 9.0 | 9.5 | 8.8 |  | 27.3 |
+| slif | converter_ramp | 8.5 | 8.9 | 8.5 |  | 25.9 |
+| slif | clock_stopped | 3.1 | 2.7 | 2.6 | 11.4 in 4 | 19.8 |
+| slif | converter_overload | 2.5 | 2.4 | 2.4 | 10.6 in 4 | 17.9 |
+| slif | converter_step | 2.3 | 2.6 | 2.2 | 9.5 in 4 | 16.6 |
+| slif | converter_square | 1.8 | 1.7 | 1.8 | 6.8 in 4 | 12.1 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.9 in 15 | 9.9 |
+| slif8 | stage8_headroom | 2.4 | 3.9 | 1.3 | 1.5 in 1 | 9.1 |
+| slif | gain_offset |  |  |  | 8.7 in 30 | 8.7 |
+| slif8 | converter8_short | 8.5 |  |  |  | 8.5 |
+| slif8 | frontend8_dc | 1.9 | 4.2 | 2.3 |  | 8.4 |
+| slif | model | 2.1 | 1.9 | 1.6 |  | 5.6 |
+| slif8 | comparator8 | 1.8 | 1.3 | 2.4 |  | 5.5 |
+| slif, fault ring_segment_length | model | 2.0 | 2.0 | 1.5 |  | 5.5 |
+| slif | powerup | 1.7 | 1.7 | 1.7 |  | 5.1 |
+| slif | frontend_noise | 1.5 | 1.4 | 1.8 |  | 4.7 |
+| slif | clock_buffer | 0.5 | 0.5 | 0.6 | 2.0 in 4 | 3.6 |
+| slif8 | powerup8 | 3.4 |  |  |  | 3.4 |
+| slif | bias_loop | 0.9 | 0.8 | 1.4 |  | 3.1 |
+| slif8 | comparator8_offset |  |  |  | 3.0 in 30 | 3.0 |
+| slif8 | bias8_loop | 2.9 |  |  |  | 2.9 |
+| slif | ring_delay | 0.7 | 0.4 | 1.0 |  | 2.1 |
+| slif8 | clock8_stopped | 2.0 |  |  |  | 2.0 |
+| slif | frontend_ac | 0.7 | 0.5 | 0.8 |  | 2.0 |
+| input_core | input_core_dc | 0.6 | 0.6 | 0.8 |  | 2.0 |
+| slif | stage_headroom | 0.1 | 0.4 | 0.2 | 1.1 in 4 | 1.8 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.6 | 0.6 | 0.5 |  | 1.7 |
+| slif | comparator | 0.5 | 0.5 | 0.5 |  | 1.5 |
+| slif8 | frontend8_ac | 0.5 | 0.3 | 0.5 |  | 1.3 |
+| slif8 | ladder8_dynamic | 0.3 | 0.3 | 0.3 |  | 0.9 |
+| slif | folder_knee | 0.1 | 0.3 | 0.2 |  | 0.6 |
+| slif | ladder_dynamic | 0.1 | 0.2 | 0.1 |  | 0.4 |
+| slif8 | ring8_delay | 0.1 | 0.1 | 0.2 |  | 0.4 |
 | slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif, fault encoder_bubble_term | encoder_tb | 0.3 |  |  |  | 0.3 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif | folder_offset |  |  |  | 0.2 in 19 | 0.2 |
-| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | comparator_offset |  |  |  | 0.0 in 16 | 0.0 |
+| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | folder_offset |  |  |  | 0.1 in 15 | 0.1 |
+| slif | comparator_offset |  |  |  | 0.0 in 15 | 0.0 |
 | slif | ladder_offset |  |  |  | 0.0 in 3 | 0.0 |
 
-310.3 CPU minutes sampled in all
+292.0 CPU minutes sampled in all
 
-The run took 3,400 s of wall time and 348.8 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 605 s), SIGNOFF OPEN for slif8 (at 1,677 s) and SIGNOFF OPEN for slif (at 3,398 s), with only pending items failing, every planted fault caught, and exit 0. Every operating point converged, frontend_dc's sample 15, gain_offset's sample 9 and the ring fault's model bench among them, which the CI run of commit 78a3e09 had lost. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck would take about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in this run), so the run scales to 98 to 106 minutes and 603 to 652 CPU minutes there, and SLIF8's share, 46.1 CPU minutes with 11.0 more for a converter8_fast run at tt timed by hand, to 99 to 107 against its 60: over the budget, by about as much as the runs on the 2.0 GHz machine. The measurement, a second reading of the ratio that puts the run at the budget's edge, and the next levers are in [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 3,123 s of wall time and 327.1 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 560 s), SIGNOFF OPEN for slif8 (at 1,614 s) and SIGNOFF OPEN for slif (at 3,120 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0; SLIF's and input_core's values.csv are those of the runs of commits d2338d9 and cf2d3f7 byte for byte. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck takes about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in the CI run of commit d2338d9), so this run scales to 90 to 97 minutes and 566 to 612 CPU minutes there, and SLIF8's share, 45.7 CPU minutes with 9.9 more for a converter8_fast run at tt timed by hand, to 96 to 104 against its 60. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The measurements, a second reading of the ratio that puts the run near the budget's edge, and the levers tried are in [CI runs and run-time levers](doc/notes/ci-history.md).

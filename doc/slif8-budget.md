@@ -156,7 +156,7 @@ At 31.25 MHz the sized front end's -43.16 dBc is a dt of 167 ps, about a fifth o
 | comparator8 with 8 preamp units on the 133 ohm ring, the sized front end | 0.212 GHz | yes |
 | the second sizing: 160 ohm ring, combiners of 250 ohm with 250 uA tails | 0.203 GHz | yes |
 
-The second sizing gives up 4 % of the bandwidth at every corner and 0.7 dB of the third harmonic at 93.75 MHz (converter8_fast at tt, `signoff sim`, 3.66 bits), for the 1.23 times more gain into the comparators that the DNL needs. Which of its two changes costs that, the ring's higher impedance under the comparators' load or the combiners' lower degeneration, was not separated by a run.
+The second sizing gives up 4 % of the bandwidth at every corner and 0.7 dB of the third harmonic at 93.75 MHz (converter8_fast at tt, `signoff sim`, 3.66 bits), for the 1.23 times more gain into the comparators that the DNL needs. Which of its two changes costs that, the ring's higher impedance under the comparators' load or the combiners' lower degeneration, was not separated by a run. At slow, where the bandwidth is lowest (0.179 GHz), converter8_short gives 6.219 bits with the third harmonic at -39.64 dBc, against 6.698 bits on the first sizing, and at fast 6.956 bits against 7.125 (`signoff sim` on commit 8f7c840); the 31.25 MHz row is judged at tt, but the long records' 6.8 bits at every corner (enob8) will have to be run on this sizing, and the slow corner is where the fine path's bandwidth costs most.
 
 The 133 ohm ring wins back what comparator8's load and the combiners' collectors cost, and the front end's bandwidth is now held by its input: the 9,216 input units load each pin with about 8.6 pF, whose pole with the 50 ohm source lies near 0.37 GHz by itself. A front end of 0.64 GHz therefore needs a buffer between the pins and the 36 stages, emitter followers that leave the source under about a third of that load, and the stage and folder poles moved up with it, which at the same gain costs current in proportion. That is the next step for the 97 MHz row, and the matching budget above holds for it, because the buffer's offset is common to both sides of every stage.
 
@@ -169,7 +169,7 @@ converter8_short gives the transistor converter's power from AVDD, DVDD, REFT an
 | first cut, in CI | 98.6 mW | | |
 | sized front end, `signoff sim` on commit 92eb325 | 103.9 mW | 87.0 mW | 123.8 mW |
 | with encoder8's estimate | 108.2 mW against 110 mW | | |
-| second sizing, `signoff sim` at tt | 104.66 mW | | |
+| second sizing, `signoff sim` on commit 8f7c840 | 104.66 mW | 87.63 mW | 124.64 mW |
 | with encoder8's estimate | 108.9 mW against 110 mW | | |
 
 The sized front end adds 0.9 mA in the combiners' tails, 1.0 mA of ladder current from REFT, 0.28 mA in the coarse channel's stages and 33 uA in the VCAS divider, which account for about 4.7 of the 5.3 mW added at tt. The second sizing's twelve combiner tails take 25 uA more each, 0.75 mW at 2.5 V, against the 0.76 mW that converter8_short read. The 75 mW stretch is not met. The comparators (11.2 mA) and the stages (11.0 mA) are the largest shares, and the buffer that the speed budget asks for will add to them.

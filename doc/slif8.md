@@ -17,28 +17,28 @@ IREF, REFT --> bias8, ladder
 
 ## Results in CI
 
-Every figure in this table is from the whole `.ci/run` of commit 21cc244 on a clean clone (its values.csv), on the schematics with their parallel units merged (the netlist column). The coarse comparators are SLIF's cell and the fine ones comparator8. Rows that miss their limit stand in signoff/pending with their figures.
+Every figure in this table is from the whole `.ci/run` of commit 8f7c840 on a clean clone (its values.csv), on the schematics with their parallel units merged (the netlist column). The coarse comparators are SLIF's cell and the fine ones comparator8. Rows that miss their limit stand in signoff/pending with their figures.
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 32-sample sine of 5 cycles, 31.25 MHz (converter8_short) | merged schematics | 6.5 at tt | 6.765 | | |
-| highest npn VCE (converter8_short), on xcore.xqb2_35 | merged schematics | 1.5 V | 1.413 V | | |
-| power, AVDD, DVDD, REFT and IREF, without the routed encoder8 (converter8_short) | merged schematics | 110 mW at tt (75 mW stretch, not met) | 103.9 mW | | |
-| peak DNL, levels at the masters (frontend8_dc) | merged schematics | 0.5 LSB | 0.081 LSB | 0.090 LSB | 0.072 LSB |
-| peak INL, endpoint (frontend8_dc) | merged schematics | 1.0 LSB | 0.143 LSB | 0.173 LSB | 0.150 LSB |
+| ENOB, 32-sample sine of 5 cycles, 31.25 MHz (converter8_short) | merged schematics | 6.5 at tt | 6.811 | | |
+| highest npn VCE (converter8_short), on xcore.xqb2_35 | merged schematics | 1.5 V | 1.408 V | | |
+| power, AVDD, DVDD, REFT and IREF, without the routed encoder8 (converter8_short) | merged schematics | 110 mW at tt (75 mW stretch, not met) | 104.7 mW | | |
+| peak DNL, levels at the masters (frontend8_dc) | merged schematics | 0.5 LSB | 0.086 LSB | 0.095 LSB | 0.073 LSB |
+| peak INL, endpoint (frontend8_dc) | merged schematics | 1.0 LSB | 0.149 LSB | 0.1825 LSB | 0.138 LSB |
 | D and OVR wrong at ten points from -800 to +800 mV (frontend8_dc) | merged schematics | 0 | 0 | 0 | 0 |
 | zero crossings of one combiner, 100 mV apart (combiner8_dc) | folder3 and combiner3 on ideal stages | 9 | 9 | 9 | 9 |
-| spread of the fine signals' delays into the comparators (ring8_delay) | ring and bias schematics, comparators merged | 6 ps (design target) | 3.49 ps | 3.96 ps | 3.04 ps |
-| coarse lead over the fine path at 100 MHz, as a magnitude (frontend8_ac) | merged schematics | 100 ps (design target) | 23.4 ps | 48.2 ps | 4.0 ps |
-| bandwidth, input to fine signal 28 (frontend8_ac) | merged schematics | printed, no limit | 0.212 GHz | 0.187 GHz | 0.242 GHz |
+| spread of the fine signals' delays into the comparators (ring8_delay) | ring and bias schematics, comparators merged | 6 ps (design target) | 4.14 ps | 4.71 ps | 3.58 ps |
+| coarse lead over the fine path at 100 MHz, as a magnitude (frontend8_ac) | merged schematics | 100 ps (design target) | 8.9 ps | 14.7 ps | 26.6 ps |
+| bandwidth, input to fine signal 28 (frontend8_ac) | merged schematics | printed, no limit | 0.203 GHz | 0.179 GHz | 0.233 GHz |
 | largest dynamic ladder tap error, full-scale 97 MHz input (ladder8_dynamic) | merged schematics | 0.8 mV (design target) | 0.753 mV | 0.761 mV | 0.739 mV |
 | highest npn VCE of the input core, folders and coarse channel under that input (ladder8_dynamic) | merged schematics | 1.5 V | 1.201 V | 1.063 V | 1.453 V |
 | least gain-stage input VCE over the range and 10 % beyond it (stage8_headroom) | merged schematics | 0.4 V (design target), and at 2.3 V and 85 C: 0.4018 V | 0.5895 V | 0.4382 V | 0.7382 V |
 | least cascode VCE, same sweep (stage8_headroom) | merged schematics | printed, no limit | 0.278 V | 0.285 V | 0.262 V |
 | largest forward base-collector bias of the folders' units (stage8_headroom) | merged schematics | printed, no limit, at 2.7 V and 85 C | | | 0.439 V |
-| highest npn VCE of the input core, folders and combiners over that sweep (stage8_headroom) | merged schematics | 1.5 V | 1.046 V | 1.011 V | 1.327 V |
+| highest npn VCE of the input core, folders and combiners over that sweep (stage8_headroom) | merged schematics | 1.5 V | 1.046 V | 0.978 V | 1.327 V |
 | wrong decisions at +/-8 mV and after +/-150 mV (comparator8) | comparator8 among 39 others | 0 | 0 | 0 | 0 |
-| CMOS output after the sampling edge (comparator8) | as above | 1.0 ns | 0.67 ns | 0.71 ns | 0.60 ns |
+| CMOS output after the sampling edge (comparator8) | as above | 1.0 ns | 0.67 ns | 0.75 ns | 0.60 ns |
 | AVDD current of one comparator8 (comparator8) | as above | 0.38 mA at tt | 0.351 mA | | |
 | highest forward base-collector voltage in comparator8 (comparator8) | as above | 0.4 V (design target) | 0.468 V, missed | 0.643 V, missed | 0.468 V, missed |
 | load on a ring tap at 100 MHz against SLIF's comparator (comparator8_input) | comparator8 and SLIF's comparator | 2 times | 1.30 | 1.20 | 1.41 |
@@ -52,7 +52,7 @@ Every figure in this table is from the whole `.ci/run` of commit 21cc244 on a cl
 | largest code error, two adjacent wrong fine comparators at any code (encoder8_tb) | RTL | 6 codes | 3 | | |
 | D or OVR not cleared in reset, or unknown after the first valid word (encoder8_reset) | RTL in Icarus | 0 | 0 | | |
 
-converter8_short at slow and fast, which CI does not run, gave 6.698 and 7.125 bits, 1.269 and 1.523 V, and 87.0 and 123.8 mW (`signoff sim` on commit 92eb325). The 1.523 V at fast is over the 1.5 V limit, on G35's input transistor (doc/notes/slif8-vcas-reft.md), and stands in signoff/pending under vce8_sine.
+converter8_short at slow and fast, which CI does not run, gave 6.219 and 6.956 bits (third harmonic -39.64 and -44.95 dBc), 1.278 and 1.523 V, and 87.6 and 124.6 mW on the second sizing (`signoff sim` on commit 8f7c840), against 6.698 and 7.125 bits, 1.269 and 1.523 V, and 87.0 and 123.8 mW on the first (commit 92eb325). The second sizing costs 0.48 bit at slow, where its bandwidth is lowest (0.179 GHz). The 1.523 V at fast is over the 1.5 V limit, on G35's input transistor (doc/notes/slif8-vcas-reft.md), and stands in signoff/pending under vce8_sine.
 
 ## Sized to the matching budget
 
@@ -67,6 +67,8 @@ The first cut converted, but over its 20 mismatch samples its DNL and INL missed
 | ladder | 2 mA, 6.25 ohm segments, 350 pF | 3 mA, 4.16 ohm segments of 60 by 0.69 um, 430 pF where the charge enters | dynamic tap error under 0.8 mV |
 | coarse channel | SLIF's quads with 0.73 pF MIM loads | SLIF's quads, each with a folder and a combiner stage | its delay follows the fine path's at every corner |
 | VCAS | 0.9 x AVDD | REFT + 0.804 x (AVDD - REFT), from a divider at a quarter of SLIF's impedance | input headroom at 2.3 V |
+
+The second sizing, the 160 ohm ring and the combiners of 250 ohm with 250 uA tails, raises the gain into the comparators to 6.04 on average and 5.83 at least, against 4.92 and 4.74. Over the 20-sample set it meets the DNL in every sample and misses the INL in 3 (1.119 LSB at worst), where the first sizing missed both (Long records). Its converter decks hold a 1 Tohm node shunt, without which converter8_short's operating point failed on these cells (doc/notes/slif8-operating-point-shunt.md).
 
 comparator8 (spice/comparator8.spice) keeps SLIF's master-slave latches, level shift and output, and its ports. The kit draws one 10 % area error for every npn13G2 instance whatever its Nx, so a pair's offset falls only with the number of instances. A scratch bench that switched the kit's mismatch off in every device but one group put SLIF's comparator's offset at 1.96 mV from its preamp pair, 1.34 mV from its single-unit master pair and 0.23 mV from its loads. comparator8's dummies cancel the Miller part of its pair's base-collector capacitance, so a tap sees 1.30 times SLIF's comparator's load. With eleven preamp units a side comparator8 had 1.35 mV but put 71 fF on a tap, and the short sine's third harmonic rose until it missed its 6.5-bit row (doc/notes/comparator8-enob.md), so it has eight.
 
@@ -85,6 +87,8 @@ The REFT-referred VCAS keeps the inputs 0.4 V at 2.3 V and 85 C, but at 2.7 V it
 | `make slif8_points` | the bias loops at slow and fast, power-up and the stopped clock at every corner's supply and both temperature ends | 86212fd | 36.5 min | 48.2 |
 | `make slif8_mismatch` | gain8_offset on 30 samples and frontend8_dc_units on 20, at tt | f84a97b | 141.1 min | 383.6 |
 | `make slif8_mismatch`'s frontend8_dc_units, first attempt on the sized front end | frontend8_dc_units on the 20-sample set at tt, eight samples at a time | 92eb325 | 55.9 min | 350.6 |
+| `make slif8_mismatch MISMATCH_JOBS=7`, second sizing | gain8_offset, ladder8_offset, fold8_offset and frontend8_dc_units at tt, seven jobs, other runs beside it for most of its time | 8f7c840 | 73.5 min | 425.0 |
+| `make slif8_fast`'s run (`signoff sim`), second sizing | converter8_fast at tt | 8f7c840 | 13.8 min | 9.9 |
 
 The parts ran side by side on one 8-core machine with other design runs beside them, so their wall times are longer than on a quiet machine. The last 40 minutes of `make slif8_mismatch` ran at nice 19 beside the CI run of commit 9599154. CPU minutes are `/usr/bin/time`'s user and system time of the make target, and of the signoff command for `make slif8_join`'s run.
 
@@ -109,7 +113,10 @@ The parts ran side by side on one 8-core machine with other design runs beside t
 | peak DNL over the 20-sample set, sized front end, commit 92eb325 (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.303 to 0.502 LSB, over 0.5 in 1 of 20 (0.5017), missed | | |
 | peak INL over the 20-sample set, sized front end, commit 92eb325 (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.464 to 1.177 LSB, over 1.0 in 3 of 20, missed | | |
 | D and OVR wrong beyond full scale, sized front end (frontend8_dc_units) | unit by unit | 0 | 0 in 20 | | |
-| ENOB and third harmonic, 32-sample sine of 15 cycles, 93.75 MHz (converter8_fast, make slif8_fast), first cut and sized front end | merged schematics | printed, no limit | 1.42 bits, -19.84 dBc; 3.87 bits, -28.76 dBc | | |
+| peak DNL over the 20-sample set, second sizing, commit 8f7c840 (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.272 to 0.429 LSB, met | | |
+| peak INL over the 20-sample set, second sizing, commit 8f7c840 (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.412 to 1.119 LSB, over 1.0 in 3 of 20, missed | | |
+| D and OVR wrong beyond full scale, second sizing (frontend8_dc_units) | unit by unit | 0 | 0 in 20 | | |
+| ENOB and third harmonic, 32-sample sine of 15 cycles, 93.75 MHz (converter8_fast, make slif8_fast), first cut, sized front end and second sizing | merged schematics | printed, no limit | 1.42 bits, -19.84 dBc; 3.87 bits, -28.76 dBc; second sizing 3.66 bits, -28.07 dBc | | |
 
 The records of make slif8_records and make slif8_join ran on commit 994ab51, with coarse8's first delay capacitors of 18 um a side; CI's converter8_short reads the same 32 codes with the 22 um ones (CI runs of commits ac92d06 and 9599154). The sine and ramp segments each start from the negative peak or the ramp's bottom, where the operating point converges, blend into their own part of the record over two cycles of reset, and read their codes from sample index 16, after eight cycles of warm-up (doc/notes/slif8-segments.md). That warm-up is too short. Every overlapping code that differs is the later segment's first sample, one code apart, and the record run whole at tt differs from the joined one at one sample, by one code, which moves ENOB by 0.024 bit. The segment's codes are the same with trtol = 0.5, so the difference is the converter's state 16 to 21 cycles after its clock starts, not the time step. The overlap and join rows stay missed until a longer warm-up is set from a measured settling time.
 

@@ -359,4 +359,8 @@ The operating point, measured by the same decks with their transient cut to 2 ps
 
 Every one of these operating points starts with NaN in the self-heating's temperature limit, dynamic gmin stepping fails, and true gmin stepping converges. The collector nodesets cost converter_overload's operating point about 15 s, and they stay, because without them converter_step at fast and frontend_dc's sample 15 lost theirs (doc/notes/vce-hard-overloads.md). Skipping the direct Newton step gives at most 6 s a run, which over the 34 converter-family runs is under 4 CPU minutes, not separated from the load beside it, so it was not taken.
 
-The levers that remain cut coverage: fewer mismatch samples, temperature points or converter samples than the rows ask, or coarser DC sweeps, whose one try lost a sample's run (doc/notes/frontend-dc-sweep.md). The budget is therefore not met after three recorded attempts, and it stands in signoff/pending (ci:budget) with the run of commit cf2d3f7 as its best figure: 3,208 s and 332.8 CPU minutes here, 92 to 100 minutes and 576 to 622 CPU minutes scaled by 1.73 to 1.87, against 75 minutes and 450 CPU minutes (and so over the 85 minutes and 490 CPU minutes that SLIF8's sizing is held to as well), and SLIF8's 57.1 CPU minutes with a converter8_fast run, 99 to 107 scaled, against 60.
+The levers that remain cut coverage: fewer mismatch samples, temperature points or converter samples than the rows ask, or coarser DC sweeps, whose one try lost a sample's run (doc/notes/frontend-dc-sweep.md). The budget is therefore not met after three recorded attempts, and it stands in signoff/pending (ci:budget). At the time of these tries its best figure was the run of commit cf2d3f7: 3,208 s and 332.8 CPU minutes here, 92 to 100 minutes and 576 to 622 CPU minutes scaled by 1.73 to 1.87, against 75 minutes and 450 CPU minutes (and so over the 85 minutes and 490 CPU minutes that SLIF8's sizing is held to as well), and SLIF8's 57.1 CPU minutes with a converter8_fast run, 99 to 107 scaled, against 60.
+
+## CI on SLIF8's second sizing
+
+The whole `.ci/run` of commit 8f7c840 (SLIF8's second sizing: the 160 ohm ring, combiners of 250 ohm with 250 uA tails, a 1 Tohm node shunt in SLIF8's converter decks, and comparator8's inputs at 0.5 V under AVDD with itl2 = 500; SLIF's cells and benches unchanged), on a clean clone with an empty HOME and shared/ beside it, on the 8-core AMD EPYC machine with nothing else running, took 3,123 s and 327.1 CPU minutes (`times` of the job), 292.0 sampled, and ended with SIGNOFF PASS for input_core (at 560 s), SIGNOFF OPEN for slif8 (at 1,614 s) and SIGNOFF OPEN for slif (at 3,120 s) with only pending items failing, 5 of 5, 1 of 1 and 1 of 1 planted faults caught, and exit 0. SLIF's and input_core's values.csv equal those of the run of commit cf2d3f7 byte for byte. SLIF8's runs took 45.7 CPU minutes by the sampler (46.1 before), and converter8_fast at tt took 9.9 CPU minutes by hand (`/usr/bin/time` of `signoff sim`, beside the make slif8_mismatch run), so SLIF8's share is 55.6 here. Scaled by 1.73 to 1.87 the run takes 90 to 97 minutes and 566 to 612 CPU minutes, and SLIF8's share 96 to 104 CPU minutes, so ci:budget now holds this run's figures, still over 75 minutes and 450 CPU minutes and SLIF8's 60.

@@ -51,3 +51,7 @@ The 133 ohm ring is the highest segment resistance tried that meets 6 ps at ever
 The 133 ohm segments load the combiners. frontend8_dc at tt with comparator8 gives a gain from the input to the ring of 3.45 on average at the 257 crossings inside full scale and 3.34 at the least, against 4.86 and 4.68 with the 400 ohm ring and 4.03 and 3.89 with 200 ohm segments, so the taken ring costs 29 % of the gain. Its peak DNL and INL without mismatch are 0.084 and 0.156 LSB, with no OVR error.
 
 With comparator8's preamp at eight units a side, whose taps carry 51 fF against eleven units' 71 fF, and the combiners of the matching budget, the 133 ohm ring gives 3.49, 3.96 and 3.04 ps at tt, slow and fast (`signoff sim` on commit 92eb325). A 160 ohm ring (2.5 um segments), prepared for the second attempt on the mismatch set, gives 4.17, 4.75 and 3.61 ps in a scratch copy of the tree.
+
+## The second sizing
+
+With the 160 ohm ring (2.5 um segments, series resistors refitted by tools/gen_interp_ring.py) and the combiners' 250 uA tails, ring8_delay's stand-ins carry one and a half tails at rest, 375 uA, in place of the first cut's 225 uA (1.5 x 150 uA), which the bench had kept after the tails rose. The spread is 4.14, 4.71 and 3.58 ps at tt, slow and fast (CI run of commit 8f7c840), against 4.17, 4.75 and 3.61 ps with the 225 uA stand-ins (`signoff sim` on the same cells), and 3.49, 3.96 and 3.04 ps on the 133 ohm ring.
