@@ -134,6 +134,27 @@ The same reading on the second sizing's own parameters (model/parameters/slif8_b
 
 The second attempt's transistors (INL 1.119 LSB worst, 3 over) sit with the 1.17 row. So the third attempt needs the stage, folder and combiner errors together about 30 % under the second sizing's transistors (0.82 against 1.17), or the folders and combiners alone about 30 % under them for about three sets in four; each takes about twice the devices' area, with their capacitance on the input or on the folders' outputs, to be costed against the speed budget before it is sized.
 
+### Where the folders' and combiners' errors come from, and what halving their spread costs
+
+Two copies of make slif8_mismatch's fold8_offset set (commit 8f7c840's cells, the same 30 seeds), one with the kit's mismatch in the resistors alone (the npn from hbt_typ) and one in the npn alone (the resistors from res_typ), each sample run by ngspice on one thread:
+
+| mismatch drawn in | folders, rms over nine crossings | folders, middle crossing | combiners, rms over nine | combiners, middle |
+| --- | --- | --- | --- | --- |
+| every device (make slif8_mismatch) | 0.536 mV | 0.580 mV | 0.368 mV | 0.277 mV |
+| the resistors alone | 0.195 | 0.167 | 0.146 | 0.120 |
+| the npn alone | 0.450 | 0.561 | 0.302 | 0.344 |
+
+The npn carry about 85 % of the variance, so larger degeneration and load resistors could take at most about 7 % off either sigma, and the lever is the count of units: the kit draws one area error an instance, whatever its Nx. Copies of CI's run folders of commit 8f7c840 with the folders' and combiners' pairs at 16 units a side in place of 8 (their tails unchanged; 0.71 times the npn's share of their sigma, about the 0.82 against 1.17 that the table above needs for the INL row in 72 % of sets) gave, by ngspice on one thread at each point:
+
+| figure | second sizing (CI of commit 8f7c840) | pairs of 16 units a side |
+| --- | --- | --- |
+| bandwidth, tt / slow / fast (frontend8_ac) | 0.203 / 0.179 / 0.233 GHz | 0.169 / 0.149 / 0.193 GHz |
+| coarse lead over the fine path, tt / slow / fast (frontend8_ac) | 8.9 / 14.7 / 26.6 ps | 263 / 260 / 256 ps, against the 100 ps target |
+| gain into the comparators, mean and least; systematic DNL and INL (frontend8_dc at tt) | 6.04 and 5.83; 0.086 and 0.149 LSB | 6.06 and 5.86; 0.086 and 0.150 LSB |
+| converter8_short at tt: ENOB, third harmonic | 6.811 bits, -43.11 dBc | 6.497 bits, -41.63 dBc, under the 6.5-bit row |
+
+So the area that the INL needs costs the fine path 17 % of its bandwidth and about 250 ps of delay, and the short sine's row with it. The third attempt therefore has to come with the fine path's bandwidth bought back where its delay arises, as the plan's revision after the budget (the fine path for 97 MHz) sets out, or with the stages' share cut instead (twice the input units, which doubles the pins' 8.6 pF); it was not run on the 20-sample set here.
+
 ## Speed budget
 
 The fine path's signal-dependent delay sets SLIF8's distortion. Compiet (section 6.2) gives the third harmonic of an overdriven stage's delay as HD3 = 2/(3 pi) x omega x dt, where dt is how much the delay moves with the input. The measures are the 32-sample sines on transistors at tt: converter8_short at 31.25 MHz in CI, and converter8_fast at 93.75 MHz (15 cycles) in `make slif8_fast`.
