@@ -144,7 +144,7 @@ Two copies of make slif8_mismatch's fold8_offset set (commit 8f7c840's cells, th
 | the resistors alone | 0.195 | 0.167 | 0.146 | 0.120 |
 | the npn alone | 0.450 | 0.561 | 0.302 | 0.344 |
 
-The npn carry about 85 % of the variance, so larger degeneration and load resistors could take at most about 7 % off either sigma, and the lever is the count of units: the kit draws one area error an instance, whatever its Nx. Copies of CI's run folders of commit 8f7c840 with the folders' and combiners' pairs at 16 units a side in place of 8 (their tails unchanged; 0.71 times the npn's share of their sigma, about the 0.82 against 1.17 that the table above needs for the INL row in 72 % of sets) gave, by ngspice on one thread at each point:
+The npn carry about 85 % of the variance, so larger degeneration and load resistors could take at most about 7 % off either sigma, and the lever is the count of units: the kit draws one area error an instance, whatever its Nx. Copies of CI's run folders of commit 8f7c840 with the folders' and combiners' pairs at 16 units a side in place of 8 (their tails unchanged; 0.71 times the npn's share of their sigma, so about 0.76 times their whole sigma, 0.89 against the 1.17 baseline of the table above, for which the Monte Carlo gives the INL row met in 66 % of sets, and 50 % with 12 units a side) gave, by ngspice on one thread at each point:
 
 | figure | second sizing (CI of commit 8f7c840) | pairs of 16 units a side |
 | --- | --- | --- |
