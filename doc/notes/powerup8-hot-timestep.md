@@ -7,3 +7,7 @@ These stops fall where SLIF's powerup bench stopped in its first runs, as VBH fi
 ## The step check at tt
 
 CI's powerup8 deck at tt (commit f73cdbe, 1.3696 V) run again by hand with trtol = 0.5 stopped in the same way at 2.353 us, naming xcore.xqcn35, so CI's figure has not been shown converged in time step. ladder8_dynamic's decks at the three corners gave the same tap error and VCE to every printed digit with trtol = 0.5, and clock8_stopped at tt gave 1.24765 V against 1.24759 V.
+
+## On the second sizing
+
+`make slif8_points` on commit 8f7c840's circuit (the 160 ohm ring and the combiners of 250 ohm with 250 uA tails) ran powerup8 at tt and 85 C to its end, at 1.443 V on xcore.xqtb0, and stopped again at fast and 85 C, with 'timestep too small' at 2.1713 us, 0.5 ns from where the first cut stopped, naming xcore.xqcn35. Why the point at tt now passes was not separated by a run: the cells changed, and the stop is in the first AVDD ramp, in the input core, which the new cells did not touch.
