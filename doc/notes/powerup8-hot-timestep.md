@@ -10,4 +10,4 @@ CI's powerup8 deck at tt (commit f73cdbe, 1.3696 V) run again by hand with trtol
 
 ## On the second sizing
 
-`make slif8_points` on commit 8f7c840's circuit (the 160 ohm ring and the combiners of 250 ohm with 250 uA tails) ran powerup8 at tt and 85 C to its end, at 1.443 V on xcore.xqtb0, and stopped again at fast and 85 C, with 'timestep too small' at 2.1713 us, 0.5 ns from where the first cut stopped, naming xcore.xqcn35. Why the point at tt now passes was not separated by a run: the cells changed, and the stop is in the first AVDD ramp, in the input core, which the new cells did not touch.
+`make slif8_points` on commit 8f7c840's circuit (the 160 ohm ring and the combiners of 250 ohm with 250 uA tails) ran powerup8 at tt and 85 C to its end, at 1.443 V on xcore.xqtb0, and stopped again at fast and 85 C, with 'timestep too small' at 2.1713 us, where the first cut stopped too (2.171 us), naming the same cascode xcore.xqcn35, with 1.154 V up to the stop. Why the point at tt now passes was not separated by a run: the cells changed, and the stop is in the first AVDD ramp, in the input core, which the new cells did not touch.
