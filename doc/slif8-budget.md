@@ -146,14 +146,16 @@ Two copies of make slif8_mismatch's fold8_offset set (commit 8f7c840's cells, th
 
 The npn carry about 85 % of the variance, so larger degeneration and load resistors could take at most about 7 % off either sigma, and the lever is the count of units: the kit draws one area error an instance, whatever its Nx. Copies of CI's run folders of commit 8f7c840 with the folders' and combiners' pairs at 16 units a side in place of 8 (their tails unchanged; 0.71 times the npn's share of their sigma, so about 0.76 times their whole sigma, 0.89 against the 1.17 baseline of the table above, for which the Monte Carlo gives the INL row met in 66 % of sets, and 50 % with 12 units a side) gave, by ngspice on one thread at each point:
 
-| figure | second sizing (CI of commit 8f7c840) | pairs of 16 units a side |
-| --- | --- | --- |
-| bandwidth, tt / slow / fast (frontend8_ac) | 0.203 / 0.179 / 0.233 GHz | 0.169 / 0.149 / 0.193 GHz |
-| coarse lead over the fine path, tt / slow / fast (frontend8_ac) | 8.9 / 14.7 / 26.6 ps | 263 / 260 / 256 ps, against the 100 ps target |
-| gain into the comparators, mean and least; systematic DNL and INL (frontend8_dc at tt) | 6.04 and 5.83; 0.086 and 0.149 LSB | 6.06 and 5.86; 0.086 and 0.150 LSB |
-| converter8_short at tt: ENOB, third harmonic | 6.811 bits, -43.11 dBc | 6.497 bits, -41.63 dBc, under the 6.5-bit row |
+| figure | second sizing (CI of commit 8f7c840) | pairs of 12 units a side | pairs of 16 units a side |
+| --- | --- | --- | --- |
+| bandwidth, tt / slow / fast (frontend8_ac) | 0.203 / 0.179 / 0.233 GHz | 0.185 / 0.163 / 0.212 GHz | 0.169 / 0.149 / 0.193 GHz |
+| coarse lead over the fine path, tt / slow / fast (frontend8_ac) | 8.9 / 14.7 / 26.6 ps | 140 / 128 / 144 ps, against the 100 ps target | 263 / 260 / 256 ps |
+| gain into the comparators, mean and least; systematic DNL and INL (frontend8_dc at tt) | 6.04 and 5.83; 0.086 and 0.149 LSB | not run | 6.06 and 5.86; 0.086 and 0.150 LSB |
+| converter8_short at tt: ENOB, third harmonic | 6.811 bits, -43.11 dBc | 6.654 bits, -42.76 dBc | 6.497 bits, -41.63 dBc, under the 6.5-bit row |
+| converter8_short at slow: ENOB, third harmonic | 6.219 bits, -39.64 dBc (`signoff sim`) | 6.239 bits, -39.87 dBc | not run |
+| INL row met in the Monte Carlo, with the 1.17 baseline | 24 % of sets | 50 % | 66 % |
 
-So the area that the INL needs costs the fine path 17 % of its bandwidth and about 250 ps of delay, and the short sine's row with it. The third attempt therefore has to come with the fine path's bandwidth bought back where its delay arises, as the plan's revision after the budget (the fine path for 97 MHz) sets out, or with the stages' share cut instead (twice the input units, which doubles the pins' 8.6 pF); it was not run on the 20-sample set here.
+So the area that the INL needs costs the fine path 17 % of its bandwidth and about 250 ps of delay, and the short sine's row with it; 12 units a side cost 9 % and about 125 ps, keep the short sine's row, miss the coarse lead's 100 ps target unless the coarse path is slowed with them, and meet the INL row in only half of the Monte Carlo's sets. The third attempt therefore has to come with the fine path's bandwidth bought back where its delay arises, as the plan's revision after the budget (the fine path for 97 MHz) sets out, or with the stages' share cut instead (twice the input units, which doubles the pins' 8.6 pF); it was not run on the 20-sample set here.
 
 ## Speed budget
 
