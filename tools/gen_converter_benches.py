@@ -317,8 +317,8 @@ def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
     """The deck's analysis and measures, with the highest VCE over the whole run, or in each
     of windows (figure, start, stop, what) with its device named; shunt is the resistance in
     ohms, as written, that the deck puts on every node for its operating point (a key of
-    SHUNT_NOTES for SLIF and of SHUNT8_NOTES for SLIF8, None for none), and trtol, where given, replaces the 1 that ngspice sets with
-    d_cosim."""
+    SHUNT_NOTES for SLIF and of SHUNT8_NOTES for SLIF8, None for none), and trtol, where
+    given, replaces the 1 that ngspice sets with d_cosim."""
     option = ".option klu itl4=100 method=gear" + ("" if trtol is None else f" trtol={trtol}")
     step_note = [] if trtol is None else [
         "* trtol = 0.5: with the 1 that ngspice sets with d_cosim this deck read the highest VCE up",
