@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit d2338d9 on a clean clone (Performance), which gave every figure of the CI run of commit 78a3e09 again. Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md). The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8f7c840 on a clean clone (Performance), which gave every figure of the CI runs of commits d2338d9 and 78a3e09 again (SLIF's values.csv byte for byte, and every figure of its run logs as in the run of commit cf2d3f7). Its circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md). The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -57,7 +57,7 @@ A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn un
 | sines of twice and 1.5 times full scale at 98.4375 MHz starting from their negative peak, held there beforehand | converter_step |
 | a full-scale sine at 98.4375 MHz from a quiet input, and twice full scale at 98.4375 and 26.5625 MHz | converter_overload |
 
-In the whole `.ci/run` of commit d2338d9 (extracted core), as in that of commit 78a3e09, every npn stays at 1.466 V at most in these inputs at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave and after the falling step at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
+In the whole `.ci/run` of commit 8f7c840 (extracted core), as in that of commit 78a3e09, every npn stays at 1.466 V at most in these inputs at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave and after the falling step at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
 
 Beyond a gain stage's crossing both units on a quad collector node are off. Before the fix that node floated up toward VCAS, and the next fast edge first discharged it, which starved the stage's load, lifted its outputs and took the folder tails to 1.58 V at 2.7 V after a step from a DC overload. Each collector node now has a 108k keep-alive resistor to VSS, so its cascode stays on; the overrange quads have 30 uA bleeders, a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), and the folder tails are Nx=4 units (doc/notes/vce-beyond-full-scale.md).
 
@@ -77,11 +77,11 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit d2338d9 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
+The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 8f7c840 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit d2338d9 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs (README, Run time), whose circuit is the one that commit 78a3e09 landed; every operating point of that run converged. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs (README, Run time), whose circuit is the one that commit 78a3e09 landed; every operating point of that run converged. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -154,11 +154,11 @@ On the extracted core the gain-stage offset sigma over the 30 samples is 0.83 mV
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target, and they are where the larger ring delay spread and the larger coarse lead come from. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
-The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.50 % sigma (12.455 to 12.712 mV a code, frontend_dc on the extracted core in the CI run of commit d2338d9), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -407.7 to -396.8 mV and from +397.3 to +406.7 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 2.3 mV to spare in the worst (sample 18 at -410 mV). The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
+The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.50 % sigma (12.455 to 12.712 mV a code, frontend_dc on the extracted core in the CI run of commit 8f7c840), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -407.7 to -396.8 mV and from +397.3 to +406.7 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 2.3 mV to spare in the worst (sample 18 at -410 mV). The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
 
 ## Curves
 
-The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit d2338d9), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 8f7c840), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 
@@ -188,7 +188,7 @@ The drawn input core (639.5 um by 574.2 um, doc/layout.md) and the routed encode
 
 The input-referred noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. frontend_noise holds the whole converter with the clock held (CLKP low), so every master tracks, and takes the noise at comparator 13's preamp output with the input at -25 mV, where G7 crosses through folder FD onto the fine signal that comparator 13 reads. The output noise is referred to the source's open-circuit voltage and integrated from 1 to 100 MHz. The receiver's two 50 ohm source resistors are left noiseless, since their noise is the receiver's; with them the figure would grow by about 12.8 uV in quadrature.
 
-| figure (frontend_noise, extracted core, .noise estimate, CI run of commit d2338d9) | tt | slow | fast |
+| figure (frontend_noise, extracted core, .noise estimate, CI run of commit 8f7c840) | tt | slow | fast |
 | --- | --- | --- | --- |
 | input-referred noise, 1 to 100 MHz | 61.8 uV rms | 54.1 uV rms | 71.6 uV rms |
 | SNR that this noise alone allows, full-scale sine | 73.2 dB | 74.4 dB | 71.9 dB |

@@ -12,8 +12,8 @@ The table holds the second sizing, which is the landed one (model/parameters/sli
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | gain stage | 36 quads, 64 Nx=1 units a transistor, 37.5 ohm degeneration, gain 3.38 | 0.646 mV at the input | gain8_offset, 30 samples | 0.044 LSB | 0.329 LSB | 11.0 mA | none |
 | ladder | 35 rppd segments of 60 by 0.69 um, 4.16 ohm at 3 mA from REFT | 0.225 % a segment, 0.095 mV at the worst crossing | ladder8_offset, 20 samples, and the kit's model of 200 segments | 0.004 LSB | 0.032 LSB | 3.0 mA from REFT | none |
-| folder | folder3, 8 Nx=1 units a side, 680 ohm, 125 uA tails, 1.6k loads | 0.58 mV at its middle crossing, 0.53 mV over its nine, at the input (0.39 and 0.49 mV on the first sizing's draws) | fold8_offset, 30 samples | 0.037 LSB | 0.281 LSB | 4.5 mA in 12 | none |
-| combiner | combiner3, 8 Nx=1 units a side, 250 ohm, 250 uA tails, 1.33k loads | 0.37 mV at the input over its nine crossings, 0.28 mV at the middle one (0.33 mV over nine with 300 ohm and 225 uA) | fold8_offset, 30 samples | 0.042 LSB | 0.254 LSB | 3.0 mA in 4 | drives it |
+| folder | folder3, 8 Nx=1 units a side, 680 ohm, 125 uA tails, 1.6k loads | 0.58 mV at its middle crossing, 0.53 mV over its nine, at the input (0.39 and 0.49 mV in the first sizing's record of commit 92eb325; see Attempts) | fold8_offset, 30 samples | 0.037 LSB | 0.281 LSB | 4.5 mA in 12 | none |
+| combiner | combiner3, 8 Nx=1 units a side, 250 ohm, 250 uA tails, 1.33k loads | 0.37 mV at the input over its nine crossings, 0.28 mV at the middle one (0.33 mV over nine in the first sizing's record; see Attempts) | fold8_offset, 30 samples | 0.042 LSB | 0.254 LSB | 3.0 mA in 4 | drives it |
 | ring | 64 rppd segments of 2.5 by 1.27 um, 160 ohm | 0.86 % a segment (0.81 % at 3 um), about 0.05 mV at a mid-tap transition | the kit's model of 200 segments | 0.048 LSB | 0.049 LSB | none | |
 | fine comparator | comparator8, 8 Nx=1 preamp units a side with neutralising dummies, 4-unit master pair | 1.575 mV at its input (1.462 mV on CI's fixed set, with the inputs 0.45 or 0.5 V under AVDD), 0.26 to 0.27 mV at the converter's input behind a gain of 6.04 on average and 5.83 at least (0.33 mV behind 4.74 to 5.21 on the 133 ohm ring) | comparator8_offset, 30 samples with seed 1 | 0.275 LSB | 0.271 LSB | 11.2 mA in 32 | 51 fF a tap, 1.30 times SLIF's comparator |
 | systematic | the fold's shape and the ring's interpolation, no mismatch | | frontend8_dc | 0.086 LSB | 0.149 LSB | | |
@@ -105,7 +105,7 @@ The Monte Carlo's ranges are its median set's least and worst, with the 10 to 90
 
 The DNL came out as predicted, one sample over by 0.002 LSB. The INL came out worse: over the 20 samples the transistors' mean peak INL is 0.76 LSB against the Monte Carlo's 0.68, and at the ring taps, which leave the comparators out, 0.65 LSB against 0.55 for the Monte Carlo's front end alone. The stage, folder and combiner sigmas each rest on 30 samples, which leave about 13 % of uncertainty each, and the combiner's covariance between its nine crossings on the same 30, so the budget carries the front end about 17 % low. With the stage's, folders' and combiners' sigmas raised by 17 % the Monte Carlo gives a mean peak INL of 0.75 LSB and 0.63 LSB for the front end alone, as the transistors do, and then passes the INL row in 26 % of 20-sample sets, with a worst of 1.08 LSB in the median set.
 
-The second attempt raised the gain into the comparators with a 160 ohm ring (2.5 um segments) and combiners of 250 ohm with 250 uA tails: 6.04 mean and 5.83 least against 4.92 and 4.74 (frontend8_dc at tt, 0.086 and 0.149 LSB systematic). Its own parameters (model/parameters/slif8_budget.json, fitted from make slif8_mismatch's fold8_offset, frontend8_dc and its two kernel runs, and the kit's 0.86 % for the narrower ring segments) predict the DNL row met in 82 % of sets and the INL row in 68 %, or in 76 % and 24 % with the front end's sigmas 17 % higher as attempt 1 showed them. On transistors (`make slif8_mismatch`, 73.5 minutes and 425.0 CPU minutes of `/usr/bin/time` with seven jobs, beside other runs for most of it) the DNL is met in every sample, at most 0.429 LSB (sample 3), and the INL misses in the same three samples as in attempt 1 (10, 12 and 14), by less: 1.119, 1.067 and 1.023 LSB. D and OVR were right beyond full scale in every sample and every operating point converged. The combiners' own error rose with their lower degeneration, 0.37 mV at the input over their nine crossings against 0.33, and fold8_offset read the unchanged folders at 0.53 mV against 0.49 on the same seed, which drew other values for them once the combiners' resistors changed; that was not separated by a run. A trial of the folders' averaging at 1.5k in place of 2.2k (frontend8_dc at tt and its kernel, 0.48 at the crossing against 0.51) lowers the gain to 5.71 mean and 5.53 least and moves the Monte Carlo by little: the INL row in 70 % of sets against 68 %, and the DNL row in 72 % against 82 %, so it was not taken.
+The second attempt raised the gain into the comparators with a 160 ohm ring (2.5 um segments) and combiners of 250 ohm with 250 uA tails: 6.04 mean and 5.83 least against 4.92 and 4.74 (frontend8_dc at tt, 0.086 and 0.149 LSB systematic). Its own parameters (model/parameters/slif8_budget.json, fitted from make slif8_mismatch's fold8_offset, frontend8_dc and its two kernel runs, and the kit's 0.86 % for the narrower ring segments) predict the DNL row met in 82 % of sets and the INL row in 68 %, or in 76 % and 24 % with the front end's sigmas 17 % higher as attempt 1 showed them. On transistors (`make slif8_mismatch`, 73.5 minutes and 425.0 CPU minutes of `/usr/bin/time` with seven jobs, beside other runs for most of it) the DNL is met in every sample, at most 0.429 LSB (sample 3), and the INL misses in the same three samples as in attempt 1 (10, 12 and 14), by less: 1.119, 1.067 and 1.023 LSB. D and OVR were right beyond full scale in every sample and every operating point converged. make slif8_mismatch's fold8_offset read the folders at 0.53 mV and the combiners at 0.37 mV over their nine crossings, against 0.49 and 0.33 mV in the first sizing's record (commit 92eb325). The second sizing's combiner does not cause that: the same 30 samples with the first sizing's combiner3 put back, every other setting the same, give 0.536 and 0.370 mV, and each folder crossing of every sample within 0.001 mV of the run with the new combiner. What moved the figures between that record and this run was not found. A trial of the folders' averaging at 1.5k in place of 2.2k (frontend8_dc at tt and its kernel, 0.48 at the crossing against 0.51) lowers the gain to 5.71 mean and 5.53 least and moves the Monte Carlo by little: the INL row in 70 % of sets against 68 %, and the DNL row in 72 % against 82 %, so it was not taken.
 
 What the next attempt needs was read off the Monte Carlo with the sized front end's parameters (`python3 model/slif8_montecarlo.py predict` with the `--scale` factors below, 200 sets of 20 samples, seed 1). A factor of 1.17 on the stage, folder and combiner is the front end as the transistors of attempt 1 gave it, and gain=1.23 is the second attempt's 6.04 mean gain into the comparators against 4.92.
 
@@ -179,7 +179,7 @@ At 31.25 MHz the sized front end's -43.16 dBc is a dt of 167 ps, about a fifth o
 | comparator8 with 8 preamp units on the 133 ohm ring, the sized front end | 0.212 GHz | yes |
 | the second sizing: 160 ohm ring, combiners of 250 ohm with 250 uA tails | 0.203 GHz | yes |
 
-The second sizing gives up 4 % of the bandwidth at every corner and 0.7 dB of the third harmonic at 93.75 MHz (converter8_fast at tt, `signoff sim`, 3.66 bits), for the 1.23 times more gain into the comparators that the DNL needs. Which of its two changes costs that, the ring's higher impedance under the comparators' load or the combiners' lower degeneration, was not separated by a run. At slow, where the bandwidth is lowest (0.179 GHz), converter8_short gives 6.219 bits with the third harmonic at -39.64 dBc, against 6.698 bits on the first sizing, and at fast 6.956 bits against 7.125 (`signoff sim` on commit 8f7c840); the 31.25 MHz row is judged at tt, but the long records' 6.8 bits at every corner (enob8) will have to be run on this sizing, and the slow corner is where the fine path's bandwidth costs most.
+Neither short sine's codes at tt are converged in time step on the second sizing: with trtol = 0.5 converter8_short reads 6.764 bits and converter8_fast 3.782 bits (doc/notes/slif8-step-check.md). The second sizing gives up 4 % of the bandwidth at every corner and 0.7 dB of the third harmonic at 93.75 MHz (converter8_fast at tt, `signoff sim`, 3.66 bits), for the 1.23 times more gain into the comparators that the DNL needs. The ring costs the bandwidth and the combiners give most of the gain: copies of CI's run folders of commit 8f7c840 with one cell put back to the first sizing's, every other setting the same, give 0.212 GHz at tt with the 133 ohm ring and the new combiners and 0.204 GHz with the first sizing's combiners and the 160 ohm ring, against 0.203 GHz with both new (frontend8_ac), and a gain into the comparators of 5.61 and 5.29 on average, against 6.04 with both new and 4.92 with neither (frontend8_dc at tt). At slow, where the bandwidth is lowest (0.179 GHz), converter8_short gives 6.219 bits with the third harmonic at -39.64 dBc, against 6.698 bits on the first sizing, and at fast 6.956 bits against 7.125 (`signoff sim` on commit 8f7c840); the 31.25 MHz row is judged at tt, but the long records' 6.8 bits at every corner (enob8) will have to be run on this sizing. At slow, copies of that run folder with one cell put back to the first sizing's, every other setting the same, give 6.533 bits (-41.65 dBc) with the 160 ohm ring and the first sizing's combiners, 6.686 bits (-42.53 dBc) with the new combiners and the 133 ohm ring, and 6.698 bits (-42.73 dBc) with both put back, which is the first sizing's figure without the 1 Tohm shunt: the shunt moves nothing, the ring alone costs 0.17 bit, the combiners alone 0.01 bit, and the two together 0.48 bit. Why they interact was not found.
 
 The 133 ohm ring wins back what comparator8's load and the combiners' collectors cost, and the front end's bandwidth is now held by its input: the 9,216 input units load each pin with about 8.6 pF, whose pole with the 50 ohm source lies near 0.37 GHz by itself. A front end of 0.64 GHz therefore needs a buffer between the pins and the 36 stages, emitter followers that leave the source under about a third of that load, and the stage and folder poles moved up with it, which at the same gain costs current in proportion. That is the next step for the 97 MHz row, and the matching budget above holds for it, because the buffer's offset is common to both sides of every stage.
 

@@ -21,7 +21,7 @@ Every figure in this table is from the whole `.ci/run` of commit 8f7c840 on a cl
 
 | figure | netlist | limit (the project's own) | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 32-sample sine of 5 cycles, 31.25 MHz (converter8_short) | merged schematics | 6.5 at tt | 6.811 | | |
+| ENOB, 32-sample sine of 5 cycles, 31.25 MHz (converter8_short) | merged schematics | 6.5 at tt | 6.811 (6.764 with trtol = 0.5, one code apart: not converged in time step, doc/notes/slif8-step-check.md) | | |
 | highest npn VCE (converter8_short), on xcore.xqb2_35 | merged schematics | 1.5 V | 1.408 V | | |
 | power, AVDD, DVDD, REFT and IREF, without the routed encoder8 (converter8_short) | merged schematics | 110 mW at tt (75 mW stretch, not met) | 104.7 mW | | |
 | peak DNL, levels at the masters (frontend8_dc) | merged schematics | 0.5 LSB | 0.086 LSB | 0.095 LSB | 0.073 LSB |
@@ -52,7 +52,7 @@ Every figure in this table is from the whole `.ci/run` of commit 8f7c840 on a cl
 | largest code error, two adjacent wrong fine comparators at any code (encoder8_tb) | RTL | 6 codes | 3 | | |
 | D or OVR not cleared in reset, or unknown after the first valid word (encoder8_reset) | RTL in Icarus | 0 | 0 | | |
 
-converter8_short at slow and fast, which CI does not run, gave 6.219 and 6.956 bits (third harmonic -39.64 and -44.95 dBc), 1.278 and 1.523 V, and 87.6 and 124.6 mW on the second sizing (`signoff sim` on commit 8f7c840), against 6.698 and 7.125 bits, 1.269 and 1.523 V, and 87.0 and 123.8 mW on the first (commit 92eb325). The second sizing costs 0.48 bit at slow, where its bandwidth is lowest (0.179 GHz). The 1.523 V at fast is over the 1.5 V limit, on G35's input transistor (doc/notes/slif8-vcas-reft.md), and stands in signoff/pending under vce8_sine.
+converter8_short at slow and fast, which CI does not run, gave 6.219 and 6.956 bits (third harmonic -39.64 and -44.95 dBc), 1.278 and 1.523 V, and 87.6 and 124.6 mW on the second sizing (`signoff sim` on commit 8f7c840), against 6.698 and 7.125 bits, 1.269 and 1.523 V, and 87.0 and 123.8 mW on the first (commit 92eb325). The second sizing costs 0.48 bit at slow. Copies of that run folder with one cell put back to the first sizing's, every other setting the same, give 6.533 bits with the 160 ohm ring alone, 6.686 with the new combiners alone and 6.698 with both put back, as the first sizing gave without the node shunt, so the shunt moves nothing there and the loss comes from the two changes together ([budget](slif8-budget.md), Speed budget). The 1.523 V at fast is over the 1.5 V limit, on G35's input transistor (doc/notes/slif8-vcas-reft.md), and stands in signoff/pending under vce8_sine.
 
 ## Sized to the matching budget
 

@@ -62,4 +62,4 @@ Cause: the comparators still carry 0.32 mV at the input against the 0.24 mV that
 
 `make slif8_mismatch MISMATCH_JOBS=7` on the second sizing (doc/slif8-budget.md, Attempts on the 20-sample set) gave 0.272 to 0.429 LSB of DNL, none over 0.5, so dnl8_mismatch is met, and 0.412 to 1.119 LSB of INL with three samples over 1.0: 10, 12 and 14, the same three as in the first attempt, at 1.119, 1.067 and 1.023 LSB against 1.177, 1.085 and 1.050. D and OVR were right beyond full scale in every sample, every operating point converged, and gain8_offset read 0.646 mV again. It took 73.5 minutes and 425.0 CPU minutes (`/usr/bin/time` of the make target), with other runs beside it for most of its time.
 
-Cause: the gain into the comparators rose 1.23 times and took their share of the DNL and INL down with it, but the INL is set by the stage, folder and combiner errors, which the second sizing left as they were or raised (the combiners' lower degeneration: 0.37 mV over their crossings against 0.33). Fix: not yet found; the budget reads about 30 % less front-end error off the Monte Carlo, at about twice the area of the stages or of the folders and combiners.
+Cause: the gain into the comparators rose 1.23 times and took their share of the DNL and INL down with it, but the INL is set by the stage, folder and combiner errors, which the second sizing left as they were: fold8_offset gives the folders 0.536 mV and the combiners 0.370 mV with the first sizing's combiner put back into the same samples, against 0.536 and 0.368 mV with the new one. Fix: not yet found; the budget reads about 30 % less front-end error off the Monte Carlo, at about twice the area of the stages or of the folders and combiners.
