@@ -3,7 +3,8 @@ Folder offset at each of its four crossings
 * set the solver
 * A 10 Gohm shunt on every node lets the operating point of samples 7 and 11 converge,
 * which failed without it at the bias cell. It draws at most 0.3 nA a node, far below the
-* 125 uA tails.
+* 125 uA tails. With it a thousand times weaker (1e13) the first sample at fast read every
+* crossing's offset within 0.003 mV of the deck's (doc/notes/coarse-quad-keep-alive.md).
 .option klu rshunt=1e10
 
 * feed the supply, REFT and the bias lines

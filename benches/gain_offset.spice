@@ -2,7 +2,9 @@ Gain-stage offset at G7
 
 * set the solver
 * A 10 Gohm shunt on every node lets sample 7's operating point converge, which failed
-* without it. It draws at most 0.3 nA a node, far below the 115 uA tails.
+* without it. It draws at most 0.3 nA a node, far below the 115 uA tails. With it a thousand
+* times weaker (1e13) the first sample at fast read its offset 0.0003 mV from the deck's
+* (doc/notes/coarse-quad-keep-alive.md).
 .option klu rshunt=1e10
 * With the keep-alive resistors on the gain stages' collector nodes, CI's sample 9 lost its
 * operating point, and it converged once those nodes started a Vbe under VCAS

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from gen_converter_benches import (AMPLITUDE, SINE8_WHOLE, SQUARE_STOP, STEP_STOP, T_STOP, overload_input,  # noqa: E402
-                                   square_input, step_input)
+from gen_converter_benches import (AMPLITUDE, OVERLOAD, SINE8_WHOLE, SQUARE_STOP, STEP_STOP, T_STOP,  # noqa: E402
+                                   overload_input, square_input, step_input)
 from slif import (enob, harmonic_dbc, missing_codes, overrange_errors, read_table, sample_codes,  # noqa: E402
                   sine_sndr)
 
@@ -86,14 +86,26 @@ def overload(first=6, window=1.5e-9, stop=T_STOP, source=overload_input):
 FIRST_VALID = 7
 
 
+def hard_overload(stop, source, step_level):
+    """A hard-overload deck's words, judged as the overload sine's, with the first edge's level
+    and the run's end that the row sets (SIGNOFF_STEP_LEVEL, SIGNOFF_STOP_TIME in seconds)."""
+    level = float(os.environ.get("SIGNOFF_STEP_LEVEL", step_level))
+    stop = float(os.environ.get("SIGNOFF_STOP_TIME", stop))
+    if stop < (FIRST_VALID + 2) * PERIOD:
+        print(f"the run ends at {stop * 1e9:.2f} ns, before the first valid word: D and OVR are not judged")
+        print("overrange_checked = 0")
+        return
+    overload(first=FIRST_VALID, stop=stop, source=lambda time: source(time, step_level=level))
+
+
 def square():
-    """converter_square's words, judged as the overload sine's."""
-    overload(first=FIRST_VALID, stop=SQUARE_STOP, source=square_input)
+    """converter_square's words."""
+    hard_overload(SQUARE_STOP, square_input, OVERLOAD)
 
 
 def step():
-    """converter_step's words, judged as the overload sine's."""
-    overload(first=FIRST_VALID, stop=STEP_STOP, source=step_input)
+    """converter_step's words."""
+    hard_overload(STEP_STOP, step_input, -OVERLOAD)
 
 
 def short8():

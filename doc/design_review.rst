@@ -297,6 +297,16 @@ The plan was reviewed before design work by three passes that had no part in it,
      - major
      - Fixed. sndr raises an error where the signal bin or every other bin holds no power (less than 1e-12 of the record length squared, a sine of a millionth of a code), and sine_sndr, which every SNDR and ENOB figure of the converter benches, SLIF8's joined records and the model now takes, also refuses a record whose lowest or highest code lies more than an eighth of the codes from those of the input's amplitude. The model's worst mismatch draw is taken only after every draw is checked, so a dead draw fails first or last.
      - tests/test_spectrum.py (one code throughout, zeros, no signal power, no noise, codes far from the input, 6 and 8 bits), tests/test_model_measure.py (the worst of several records with a dead or narrow one first and last), tests/test_post_converter.py (converter_sine's and SLIF8's short post scripts on records of one code, which stop with an error).
+   * - R70
+     - The VCE rows under hard overloads were met because of a simulator aid. The four inner coarse quads had no keep-alive, so a collector node whose two units are both off floated, and the 10 Gohm node shunt of converter_square, converter_step and converter_ramp set its level. With the shunt at 1e13 the falling step at fast read 1.531 V on xcoarse.xqlo.xqa2_1 and the rising step 1.528 V on xcoarse.xqhi.xqb2_1.
+     - blocker
+     - Fixed. coarse_quad has a 108k rhigh keep-alive from each collector node to VSS, as the gain stages have. With the shunt at 1e13 the same steps at fast read 1.464 V, on the overrange comparators' preamp tails, and the coarse thresholds and the coarse lead do not move (doc/notes/coarse-quad-keep-alive.md). Every collector node that two units share under a cascode is listed there with its path. Every SLIF deck that holds a node shunt still needs it for its operating point, and each was run at fast with the shunt a thousand times weaker: no VCE moved by more than 1 mV, no DC figure by more than 0.01 LSB or 0.1 mV, and no code changed; each deck's comment names its run.
+     - vce_step_rise, vce_step_fall and their _temperature rows (converter_square, converter_step); the shunt runs of doc/notes/coarse-quad-keep-alive.md.
+   * - R71
+     - No row ran the datasheet's common-mode ends or a step from twice full scale to an intermediate level. With the common mode 50 mV down the hard overloads at fast put the folder tails 16 to 22 mV under the limit.
+     - major
+     - Rows added. converter_square and converter_step take the common mode's offset (cm_offset), the first edge's level (step_level) and the run's end (stop_time) as parameters. The _common_mode rows run both decks at fast and at fast and -20 C with the common mode 50 mV down and 5 mV up, and vce_cross_rise and vce_cross_fall, with their _temperature rows, step from -0.8 V or +0.8 V held at DC to +0.6 V or -0.6 V at every corner and both temperature ends, each from its own operating point. All are met at 1.5 V. With the common mode 50 mV down the folder tails keep about 21 mV of margin at 2.7 V and 85 C, under the project's 30 mV target, and no attempt to widen it has been made yet.
+     - vce_step_rise_common_mode, vce_square_common_mode, vce_step_fall_common_mode, vce_double_nyquist_common_mode, vce_middle_nyquist_common_mode, overrange_square_common_mode, overrange_step_common_mode; vce_cross_rise, vce_cross_fall and their _temperature rows.
 
 SLIF8
 -----

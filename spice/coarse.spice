@@ -36,6 +36,14 @@ xqcn OUTN VCAS sn VSS npn13G2 Nx=4 selft=0
 xrlp gt OUTP VSS rppd w=3u l=19.7u
 xrln gt OUTN VSS rppd w=3u l=19.7u
 xrcm AVDD gt VSS rppd w=4u l=16.45u
+* keep-alive, 108k of rhigh from each collector node to VSS, about 14 uA at 2.7 V
+* Beyond the quad's threshold both units on a collector node are off. Without a path the
+* node floated, and only the simulator's node shunt set its level: at fast a 100 ps step
+* from twice full scale held at DC took this quad's off tap unit to 1.53 V with the shunt
+* at 1e13 (doc/notes/coarse-quad-keep-alive.md). The resistors hold each cascode on, as
+* in the gain stages.
+xrkp sp VSS VSS rhigh w=0.5u l=36u
+xrkn sn VSS VSS rhigh w=0.5u l=36u
 cwsp sp VSS 5f
 cwsn sn VSS 5f
 cwop OUTP VSS 15f

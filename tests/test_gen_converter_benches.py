@@ -122,6 +122,21 @@ def test_hard_overload_inputs_start_held_at_twice_full_scale():
     assert benches.step_input(benches.STEP_MIDDLE + benches.CYCLE / 2) == pytest.approx(benches.MIDDLE)
 
 
+def test_hard_overload_first_edges_go_to_the_step_level():
+    # converter_square rises from -0.8 V to the level, holds it, and falls back to -0.8 V
+    first, second = benches.SQUARE_EDGES[:2]
+    assert benches.square_input(first + benches.EDGE, step_level=0.6) == pytest.approx(0.6)
+    assert benches.square_input(second - 1e-12, step_level=0.6) == pytest.approx(0.6)
+    assert benches.square_input(second + benches.EDGE, step_level=0.6) == pytest.approx(-benches.OVERLOAD)
+    assert benches.square_input(benches.SQUARE_EDGES[2] + benches.EDGE, step_level=0.6) == pytest.approx(benches.OVERLOAD)
+    # converter_step falls from +0.8 V to the level and holds it to the end of the first window
+    assert benches.step_input(benches.T_FIRST + benches.EDGE, step_level=-0.6) == pytest.approx(-0.6)
+    assert benches.step_input(benches.CROSS_STOP - 1e-12, step_level=-0.6) == pytest.approx(-0.6)
+    assert benches.step_input(0.0, step_level=-0.6) == pytest.approx(benches.OVERLOAD)
+    # the crossing runs end where both first windows end
+    assert benches.CROSS_STOP == benches.SQUARE_WINDOWS[0][2] == benches.STEP_WINDOWS[0][2]
+
+
 def test_hard_overload_windows_cover_each_run_in_order():
     for windows, stop in ((benches.SQUARE_WINDOWS, benches.SQUARE_STOP), (benches.STEP_WINDOWS, benches.STEP_STOP)):
         starts = [start for _, start, _, _ in windows]
@@ -159,3 +174,15 @@ def test_every_node_shunt_has_its_reason():
         assert benches.SHUNT_NOTES[shunt][0] in lines
     with pytest.raises(KeyError):
         benches.control("1n", "codes.dat", shunt=True)
+
+
+def test_crossing_rows_end_where_the_first_windows_end():
+    # the crossing rows' stop_time must be the generator's CROSS_STOP, or they would cut a window
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "slif.toml").read_text())["spec"]
+    crossing = [row for row in rows if row["name"].startswith("vce_cross_")]
+    print([row["name"] for row in crossing])
+    assert len(crossing) == 8
+    for row in crossing:
+        assert row["at"]["stop_time"] == [float(f"{benches.CROSS_STOP:.6g}")]
+        assert row["at"]["step_level"] == [0.6 if "rise" in row["name"] else -0.6]

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import post_converter  # noqa: E402
+from gen_converter_benches import CROSS_STOP  # noqa: E402
 
 PERIOD = post_converter.PERIOD
 
@@ -107,3 +108,15 @@ def test_hard_overload_words_are_judged(folder, capsys, bench, source, stop):
     write_words(folder, words)
     getattr(post_converter, bench)()
     assert "overrange_errors = 1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench", ["square", "step"])
+def test_hard_overload_run_that_ends_at_the_first_edge_judges_no_word(folder, capsys, monkeypatch, bench):
+    # the crossing rows end the run after the first edge's hold, before the first valid word
+    monkeypatch.setenv("SIGNOFF_STOP_TIME", f"{CROSS_STOP:.6g}")
+    monkeypatch.setenv("SIGNOFF_STEP_LEVEL", "0.6" if bench == "square" else "-0.6")
+    write_words(folder, [(32, 0)] * 6)
+    getattr(post_converter, bench)()
+    printed = capsys.readouterr().out
+    assert "overrange_checked = 0" in printed
+    assert "overrange_errors" not in printed

@@ -42,7 +42,9 @@ SLIF_BLOCKS = Blocks(
     coarse_crossing="-0.1", coarse_output="C24", coarse_nets=("c24p", "c24n"), starting_states=True,
     option_notes=("* With the cascoded clock receiver the coarse path's operating point at -100 mV failed at",
                   "* fast through every fallback. A 10 Gohm shunt on every node, as frontend_dc has, lets it",
-                  "* converge by gmin stepping, and draws at most 0.3 nA a node."),
+                  "* converge by gmin stepping, and draws at most 0.3 nA a node. With it a thousand times",
+                  "* weaker (1e13) the deck at fast gave the bandwidth within 0.001 % and the coarse lead",
+                  "* within 0.01 ps (doc/notes/coarse-quad-keep-alive.md)."),
 )
 
 # The combiners drive SLIF8's ring, each output a 1.33k load that carries one and a half

@@ -286,12 +286,17 @@ SHUNT_NOTES = {
         "* stepping method (doc/notes/vce-beyond-full-scale.md), and with the gain stages' keep-alive",
         "* resistors so did converter_square's at tt; with the shunt both converge. It draws at",
         "* most 0.3 nA a node, against the keep-alive's 14 uA, so it holds down no collector node",
-        "* now that none floats (doc/notes/vce-hard-overloads.md).",
+        "* now that none floats, the coarse quads' included (doc/notes/vce-hard-overloads.md). With",
+        "* it a thousand times weaker (1e13) converter_square and converter_step at fast and at fast",
+        "* and -20 C read every VCE within 0.14 mV and the same codes, and converter_ramp at fast",
+        "* within 0.07 mV with the same codes (doc/notes/coarse-quad-keep-alive.md).",
     ],
     "1e12": [
         "* A 1 Tohm shunt on every node: with the keep-alive resistors this deck's operating point",
         "* at tt failed without a shunt and at fast and -20 C with 10 Gohm, and at every point",
-        "* with 1 Tohm it converges (doc/notes/vce-hard-overloads.md).",
+        "* with 1 Tohm it converges (doc/notes/vce-hard-overloads.md). With it a thousand times",
+        "* weaker (1e15) the deck at fast read every VCE within 0.02 mV and the same codes",
+        "* (doc/notes/coarse-quad-keep-alive.md).",
     ],
     None: [
         "* No node shunt: with 10 Gohm on every node and the keep-alive resistors, converter_sine",
@@ -314,7 +319,8 @@ SHUNT8_NOTES = {
 
 
 def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
-    """The deck's analysis and measures, with the highest VCE over the whole run, or in each
+    """The deck's analysis and measures to stop (a time, or the name of the deck's parameter
+    that holds it), with the highest VCE over the whole run, or in each
     of windows (figure, start, stop, what) with its device named; shunt is the resistance in
     ohms, as written, that the deck puts on every node for its operating point (a key of
     SHUNT_NOTES for SLIF and of SHUNT8_NOTES for SLIF8, None for none), and trtol, where
@@ -371,10 +377,13 @@ def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
     ]
     for start in range(0, len(nodes), 8):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
+    # a stop named as a parameter reaches the control block through .csparam
+    named = stop.isidentifier()
     lines += [
+        *([f".csparam {stop} = {{{stop}}}"] if named else []),
         "",
         ".control",
-        f"tran 5p {stop} 0 100p",
+        f"tran 5p {'$&' + stop if named else stop} 0 100p",
         "",
         "* record the codes",
         "set wr_singlescale",
@@ -525,27 +534,37 @@ STEP_WINDOWS = (
 )
 
 
+# The steps' other end points: the first edge of converter_square and of converter_step goes to
+# step_level, twice full scale of the other polarity unless a row sets it (1.5 times full scale
+# of the other polarity in the crossing rows), and a run that ends at CROSS_STOP judges only
+# that edge and the hold after it.
+CROSS_STOP = T_FIRST + HALF_LOW
+
+
 def square_edges():
     """converter_square's edges as (start, end, sign of the level after it): the first rises
     from -OVERLOAD, and each later one turns the level over."""
     return [(edge, edge + EDGE, 1 if index % 2 == 0 else -1) for index, edge in enumerate(SQUARE_EDGES)]
 
 
-def square_input(time):
-    """converter_square's differential input (V) at time (s)."""
+def square_input(time, step_level=OVERLOAD):
+    """converter_square's differential input (V) at time (s), its first edge rising to
+    step_level."""
     import numpy as np
     points = [(0.0, -OVERLOAD)]
-    for start, end, sign in square_edges():
-        points += [(start, -sign * OVERLOAD), (end, sign * OVERLOAD)]
+    for index, (start, end, sign) in enumerate(square_edges()):
+        before, after = -sign * OVERLOAD, sign * OVERLOAD
+        points += [(start, step_level if index == 1 else before), (end, step_level if index == 0 else after)]
     times, levels = zip(*points)
     return np.interp(np.asarray(time, dtype=float), times, levels)
 
 
-def step_input(time):
-    """converter_step's differential input (V) at time (s)."""
+def step_input(time, step_level=-OVERLOAD):
+    """converter_step's differential input (V) at time (s), its first edge falling to
+    step_level."""
     import numpy as np
     time = np.asarray(time, dtype=float)
-    fall = OVERLOAD - 2 * OVERLOAD * np.clip((time - T_FIRST) / EDGE, 0, 1)
+    fall = OVERLOAD + (step_level - OVERLOAD) * np.clip((time - T_FIRST) / EDGE, 0, 1)
     double = -OVERLOAD * np.cos(2 * np.pi * F_NYQUIST * (time - STEP_DOUBLE))
     move = -OVERLOAD + (OVERLOAD - MIDDLE) * np.clip((time - STEP_MOVE) / EDGE, 0, 1)
     middle = -MIDDLE * np.cos(2 * np.pi * F_NYQUIST * (time - STEP_MIDDLE))
@@ -553,21 +572,33 @@ def step_input(time):
                     np.where(time < STEP_MIDDLE, move, np.where(time < STEP_STOP - 2e-9, middle, -MIDDLE))))
 
 
+# the input common mode's offset from its nominal level, and the run's end, which rows set
+HARD_OVERLOAD_PARAMETERS = [
+    "* cm_offset moves the input common mode within the datasheet's range, and stop_time ends",
+    "* the run early for the rows that judge the first edge alone",
+]
+
+
 def square():
     name = {1: "overload", -1: "-overload"}
-    edges = [f"{seconds(start)} {{{name[-sign]}}} {seconds(end)} {{{name[sign]}}}" for start, end, sign in square_edges()]
+    levels = [(name[-sign], name[sign]) for _, _, sign in square_edges()]
+    levels[0] = (levels[0][0], "step_level")
+    levels[1] = ("step_level", levels[1][1])
+    edges = [f"{seconds(start)} {{{before}}} {seconds(end)} {{{after}}}"
+             for (start, end, _), (before, after) in zip(square_edges(), levels)]
     stimulus = [
         "* input: twice full scale (1.6 V pp differential), held at -0.8 V from the operating point,",
         "* then two periods of a square wave at 26.5625 MHz with 100 ps edges, whose first edge",
-        "* is a rising step from the DC overload and whose later edges each follow a held overload",
-        "* of half a period",
-        f".param overload = {OVERLOAD}",
+        "* is a rising step from the DC overload to step_level and whose later edges each follow",
+        "* a held overload of half a period",
+        *HARD_OVERLOAD_PARAMETERS,
+        f".param overload = {OVERLOAD} step_level = {{overload}} cm_offset = 0 stop_time = {seconds(SQUARE_STOP)}",
         "vvd vd 0 pwl(0 {-overload} " + " ".join(edges) + ")",
-        "einp inp_s 0 vol='vcm + v(vd) / 2'",
-        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+        "einp inp_s 0 vol='vcm + cm_offset + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm + cm_offset - v(vd) / 2'",
     ]
     windows = deck_windows(SQUARE_WINDOWS)
-    return sources(stimulus) + control(seconds(SQUARE_STOP), "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
+    return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
 
 
 def step():
@@ -576,19 +607,21 @@ def step():
         "* a falling step with a 100 ps edge to -0.8 V held for half a period of 26.5625 MHz, three",
         "* cycles of twice full scale at 98.4375 MHz from that negative peak, a 100 ps edge to",
         "* -0.6 V held as long, and three cycles of 1.5 times full scale (1.2 V pp) at 98.4375 MHz",
-        "* from that negative peak",
-        f".param fnyquist = {F_NYQUIST:.6g} overload = {OVERLOAD} middle = {MIDDLE}",
+        "* from that negative peak; the falling step goes to step_level",
+        *HARD_OVERLOAD_PARAMETERS,
+        f".param fnyquist = {F_NYQUIST:.6g} overload = {OVERLOAD} middle = {MIDDLE} step_level = {{-overload}}"
+        f" cm_offset = 0 stop_time = {seconds(STEP_STOP)}",
         f".param tfirst = {seconds(T_FIRST)} edge = {EDGE * 1e12:.0f}p tdouble = {seconds(STEP_DOUBLE)}"
         f" tmove = {seconds(STEP_MOVE)} tmiddle = {seconds(STEP_MIDDLE)}",
-        "bvd vd 0 v = time < tdouble ? overload - 2 * overload * min(max((time - tfirst) / edge, 0), 1) :"
+        "bvd vd 0 v = time < tdouble ? overload + (step_level - overload) * min(max((time - tfirst) / edge, 0), 1) :"
         " time < tmove ? -overload * cos(2 * pi * fnyquist * (time - tdouble)) :"
         " time < tmiddle ? -overload + (overload - middle) * min(max((time - tmove) / edge, 0), 1) :"
         " -middle * cos(2 * pi * fnyquist * (time - tmiddle))",
-        "einp inp_s 0 vol='vcm + v(vd) / 2'",
-        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+        "einp inp_s 0 vol='vcm + cm_offset + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm + cm_offset - v(vd) / 2'",
     ]
     windows = deck_windows(STEP_WINDOWS)
-    return sources(stimulus) + control(seconds(STEP_STOP), "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
+    return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
 
 
 def vce_window_lines(pairs, devices, windows):
@@ -612,6 +645,14 @@ def write(name, title, body, generator="tools/gen_converter_benches.py"):
     path = ROOT / "benches" / name
     path.write_text(text)
     print(f"wrote {path}")
+
+
+# the run that shows SLIF's DC sweep independent of its node shunt
+FRONTEND_DC_SHUNT_RUN = [
+    "* With it a thousand times weaker (1e13) the deck at fast gave the DNL and INL within",
+    "* 0.0001 LSB, the LSB within 0.001 mV and every coarse threshold within 0.03 mV of the",
+    "* deck's figures (doc/notes/coarse-quad-keep-alive.md).",
+]
 
 
 def frontend_dc(converter=SLIF, units=True):
@@ -666,6 +707,7 @@ def frontend_dc(converter=SLIF, units=True):
         "* convergence aids",
         "* A 10 Gohm shunt on every node lets the operating point of the mismatch samples converge",
         "* by gmin stepping. It draws at most 0.3 nA a node, far below any level that is measured.",
+        *(FRONTEND_DC_SHUNT_RUN if converter == SLIF else []),
         ".option klu rshunt=1e10",
         "* With the extracted, self-heated input core one mismatch sample's operating point failed,",
         "* with 'singular matrix' at the internal node of the 12.5 ohm ladder segment next to the",

@@ -1,0 +1,82 @@
+# Coarse quads' collector nodes and the node shunt
+
+## Failure
+
+The hard-overload rows (converter_square, converter_step) read 1.466 V at most at fast, but only because of the 10 Gohm node shunt (`rshunt=1e10`) that those decks carry for their operating point. The four inner coarse quads (coarse_quad: xq24, xq40, xqlo, xqhi) had no keep-alive. Beyond a quad's threshold both units on one of its collector nodes are off, so that node had no DC path but the shunt, and the shunt set the level it floated to. With the shunt a thousand times weaker the same decks at fast read 1.528 V on the high coarse quad's tap unit (xcoarse.xqhi.xqb2_1) after the rising step and 1.531 V on the low one's (xcoarse.xqlo.xqa2_1) after the falling step, over the specification's 1.5 V.
+
+## Fix
+
+Each coarse quad has a keep-alive resistor from each collector node to VSS, as the gain stages have: rhigh, 0.5 um by 36 um (108k), about 14 uA at 2.7 V. The cascode then never stops and the node stays a Vbe under VCAS. Both sides carry the same current, so the thresholds do not move. The coarse channel is a schematic cell, so the core's drawing is unchanged. SLIF8's coarse8 uses the same quad, so its eight quads have the resistors too.
+
+## Runs
+
+Copies of the run folders of `signoff sim signoff/slif.toml converter_step` and `converter_square` at fast (commit 7ce914a's tree, extracted core), each run by ngspice -b on one thread, with the node shunt and the keep-alive as listed and every other line the same:
+
+| deck, point | part | before, shunt 1e13 | after, shunt 1e13 | after, shunt 1e10 (the deck's) |
+| --- | --- | --- | --- | --- |
+| converter_square, fast | rising step from -0.8 V at DC | 1.5281 V, xcoarse.xqhi.xqb2_1 | 1.4639 V, xcmphi.xqp3 | 1.4639 V, xcmphi.xqp3 |
+| converter_square, fast | square wave | 1.4664 V, xcmplo.xqp3 | 1.4656 V | 1.4656 V |
+| converter_step, fast | falling step from +0.8 V at DC | 1.5313 V, xcoarse.xqlo.xqa2_1 | 1.4644 V, xcmplo.xqp3 | 1.4644 V, xcmplo.xqp3 |
+| converter_step, fast | twice full scale near Nyquist | 1.4366 V, xbias.xqf2 | 1.4364 V | 1.4363 V |
+| converter_step, fast | 1.5 times full scale near Nyquist | 1.4366 V, xbias.xqf2 | 1.4363 V | 1.4363 V |
+| converter_square, fast at -20 C | rising step from -0.8 V at DC | 1.4719 V, xcoarse.xqhi.xqb2_1 | 1.3803 V, xcmplo.xqp1_1 | 1.3803 V, xcmplo.xqp1_1 |
+| converter_square, fast at -20 C | square wave | 1.3904 V, xcmphi.xqp2_1 | 1.3905 V | 1.3905 V |
+| converter_step, fast at -20 C | falling step from +0.8 V at DC | 1.4780 V, xcoarse.xqlo.xqa2_1 | 1.3792 V, xcmphi.xqp2_1 | 1.3792 V, xcmphi.xqp2_1 |
+| converter_step, fast at -20 C | twice full scale near Nyquist | 1.3627 V | 1.3625 V | 1.3624 V |
+| converter_step, fast at -20 C | 1.5 times full scale near Nyquist | 1.3541 V | 1.3540 V | 1.3539 V |
+
+With the keep-alive no coarse quad device is the highest in any part, and the shunt at 1e10 and at 1e13 gives every figure within 0.14 mV, so the shunt no longer sets a VCE. The highest devices are again the overrange comparators' preamp tails, one Vbe under the overrange quads' outputs, which their 30 uA bleeders hold (doc/notes/vce-hard-overloads.md).
+
+frontend_dc at tt on the same cells, and a copy of its run folder with the two resistors taken out of the coarse quad, give every coarse threshold the same to the 0.01 mV that the bench prints (-99.67, +99.67, -299.17, +299.17, -398.98 and +398.99 mV), and the same DNL, INL and LSB. frontend_ac's coarse lead over the fine path is 21.1, 12.3 and 45.1 ps at tt, slow and fast with the resistors and 20.5, 11.7 and 44.1 ps without them, against the 200 ps design target, and the front end's bandwidth moves by less than 0.1 %.
+
+## Collector nodes that two units share under a cascode
+
+Each such node carries one unit of each pair of a quad, and both are off on one side of the quad's threshold. Every one now has a DC path of its own.
+
+| cell | instances | nodes | path that keeps the cascode on |
+| --- | --- | --- | --- |
+| gain stage (input_core, drawn) | G0 to G15 | sp and sn of each, 32 nodes | 108k rhigh to VSS (xrkp, xrkn), drawn in the stage cell |
+| coarse_quad (coarse) | xq24, xq40, xqlo, xqhi | sp and sn of each, 8 nodes | 108k rhigh to VSS (xrkp, xrkn) |
+| coarse_edge_quad (coarse) | xqbot, xqtop | sp and sn of each, 4 nodes | 30 uA rhigh bleeders to VSS (xrbp, xrbn) |
+
+No other SLIF cell has a cascode over a shared collector node. The folders' and the coarse stages' pairs load their resistors directly, and their dummies have tails of their own. In the comparator the clock pairs steer the tail into the emitters of the input and latch pairs (mt, ml, st and sl), and the side that the clock turns off keeps its emitter node a Vbe under the pair's bases through the pair's own junctions. converter_sine runs without a shunt, and its highest VCE at fast (1.393 V) is not on a clock pair.
+
+SLIF8's 36 gain stages (input_core8) have the same quads with no keep-alive, 72 such nodes. SLIF8's converter decks hold a 1 Tohm shunt for their operating point, and whether it sets a figure there has not been run.
+
+## Node shunts
+
+Every SLIF deck that holds a node shunt keeps it, because the operating point still needs it: copies of converter_square's deck with the keep-alive and no shunt lost the operating point at tt and at tt and 85 C by every stepping method, ngspice naming the VBH reference's diode xbias.xqr1d, while the same copies converged at fast, at fast and -20 C, at tt and -20 C and at slow. So each deck was run once at fast with its shunt a thousand times weaker, each a copy of a run folder of `signoff sim` on the keep-alive cells run by ngspice -b on one thread, every other line the same:
+
+| deck | shunt | what moved at fast with it a thousand times weaker |
+| --- | --- | --- |
+| converter_square | 1e10 | every VCE by 0.01 mV or less, also at -20 C; the same codes and OVR |
+| converter_step | 1e10 | every VCE by 0.14 mV or less, also at -20 C; the same codes and OVR |
+| converter_ramp | 1e10 | the highest VCE by 0.07 mV; the same 135 codes |
+| converter_overload | 1e12 | every VCE by 0.02 mV or less; the same codes and OVR |
+| frontend_dc | 1e10 | DNL and INL by 0.0001 LSB, the LSB by 0.001 mV, every coarse threshold by 0.03 mV or less, D and OVR the same |
+| frontend_ac | 1e10 | the bandwidth by 0.001 %, the coarse lead by 0.01 ps |
+| gain_offset, first sample | 1e10 | the offset by 0.0003 mV |
+| folder_offset, first sample | 1e10 | every crossing's offset by 0.003 mV or less |
+| the model's DC deck (model/decks.py) | 1e10 | every master's crossing by 0.012 mV or less |
+| the model's transient deck (model/decks.py) | 1e10 | every zero crossing of the stages, folders, coarse quads and masters by 0.2 ps or less |
+
+No VCE moved by more than 1 mV, no DC figure by more than 0.01 LSB or 0.1 mV, and no code changed, so none of these shunts sets a figure on the present cells. Each deck's comment names its run.
+
+## The common mode's ends and the crossing steps
+
+converter_square and converter_step take three parameters that rows set: cm_offset moves the input common mode from REFT - 0.1875 V, step_level is the level that the first 100 ps edge goes to (twice full scale of the other polarity unless a row sets it), and stop_time ends the run. The _common_mode rows run both whole decks at fast and at fast and -20 C with the common mode 50 mV down and 5 mV up, the ends of the datasheet's range. vce_cross_rise and vce_cross_fall step from -0.8 V or +0.8 V held at DC to +0.6 V or -0.6 V, each from its own operating point, and end the run after the half period that follows the edge (19.82 ns), before the first valid word, so they judge VCE alone. They run at every corner and at both ends of the temperature range.
+
+Before the rows were written, copies of the same run folders on the keep-alive cells, with the input edited as the parameters set it, gave these figures (ngspice -b on one thread each):
+
+| run | highest VCE | device |
+| --- | --- | --- |
+| rising step, common mode 50 mV down, fast | 1.4787 V | xfd.xqt3_1, a folder's pair-3 tail |
+| square wave after it | 1.4787 V | xfa.xqt0_1 |
+| falling step, common mode 50 mV down, fast | 1.4778 V | xfa.xqt0_1 |
+| rising step, common mode 5 mV up, fast | 1.4639 V | |
+| the same, 50 mV down, fast and -20 C | 1.3824 V (rising step), 1.3920 V (square wave) | |
+| step from -0.8 V to +0.6 V, fast | 1.4698 V | xfd.xqt3_1 |
+| step from +0.8 V to -0.6 V, fast | 1.4694 V | xfa.xqt0_1 |
+| the same two steps at tt, -20 and 85 C, slow and fast -20 C | 1.3665 V at most (fast, -20 C) | |
+
+D and OVR were right in every whole run. With the common mode 50 mV down the folder tails keep about 21 mV under the 1.5 V limit at 2.7 V and 85 C, under the project's 30 mV target, so the datasheet states that margin at the lower end of the range. The crossing steps keep 30.2 and 30.6 mV at fast. Halving trtol (0.5 to 0.25) moved converter_square's and converter_step's figures at fast on the keep-alive cells by 0.78 mV at most (the falling step, 1.4644 to 1.4652 V) with the same codes.
