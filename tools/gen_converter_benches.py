@@ -320,8 +320,8 @@ SHUNT8_NOTES = {
 
 def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
     """The deck's analysis and measures to stop (a time, or the name of the deck's parameter
-    that holds it), with the highest VCE over the whole run, or in each
-    of windows (figure, start, stop, what) with its device named; shunt is the resistance in
+    that holds it), with the highest VCE over the whole run, or in each of windows (figure,
+    start, stop, what) with its device named; shunt is the resistance in
     ohms, as written, that the deck puts on every node for its operating point (a key of
     SHUNT_NOTES for SLIF and of SHUNT8_NOTES for SLIF8, None for none), and trtol, where
     given, replaces the 1 that ngspice sets with d_cosim."""

@@ -79,4 +79,4 @@ Before the rows were written, copies of the same run folders on the keep-alive c
 | step from +0.8 V to -0.6 V, fast | 1.4694 V | xfa.xqt0_1 |
 | the same two steps at tt, -20 and 85 C, slow and fast -20 C | 1.3665 V at most (fast, -20 C) | |
 
-D and OVR were right in every whole run. With the common mode 50 mV down the folder tails keep about 21 mV under the 1.5 V limit at 2.7 V and 85 C, under the project's 30 mV target, so the datasheet states that margin at the lower end of the range. The crossing steps keep 30.2 and 30.6 mV at fast. Halving trtol (0.5 to 0.25) moved converter_square's and converter_step's figures at fast on the keep-alive cells by 0.78 mV at most (the falling step, 1.4644 to 1.4652 V) with the same codes.
+D and OVR were right in every whole run. With the common mode 50 mV down the folder tails keep about 21 mV under the 1.5 V limit at 2.7 V and 85 C, under the project's 30 mV target, so the datasheet states that margin at the lower end of the range. The crossing steps keep 30.2 and 30.6 mV at fast, and 29.9 and 30.1 mV with trtol halved, so they sit at the target. Halving trtol (0.5 to 0.25) moved converter_square's and converter_step's figures at fast on the keep-alive cells by 0.78 mV at most (the falling step, 1.4644 to 1.4652 V), the runs with the common mode 50 mV down by 0.71 mV at most and the crossing steps by 0.48 mV at most, with the same codes wherever words are judged.
