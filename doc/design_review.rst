@@ -385,7 +385,7 @@ The plan of SLIF8, the 8-bit member, was reviewed before its first cut (S1 to S1
    * - R49
      - SLIF8's DNL over mismatch failed in 16 of 20 samples, set by the comparators' offsets (2.35 mV at the ring behind a gain of 4.6 to 5.0).
      - blocker
-     - Open after two attempts, for the INL. The matching budget (doc/slif8-budget.md) measures each block's sigma on its own bench, and its seeded Monte Carlo (make slif8_budget) predicted the first cut's 20 samples within their spread: 16 over 0.5 LSB of DNL against 16, and 6 over 1.0 LSB of INL against 5. The 32 fine comparators are comparator8 (eight preamp units a side, 1.575 mV). The first attempt, on a 133 ohm ring that cost 29 % of the gain, gave 1 sample over 0.5 LSB of DNL (0.5017) and 3 over 1.0 LSB of INL (worst 1.177), against a prediction of 1 and 0; the Monte Carlo carries the front end's errors about 17 % low. The second sizing (160 ohm ring, combiners of 250 ohm with 250 uA tails, 1.23 times the gain into the comparators) meets the DNL in every sample (0.429 LSB at worst) and misses the INL in 3 of 20 (1.119 LSB at worst), as its Monte Carlo gave it with the front end's sigmas 17 % higher (1 over, 0 to 3). dnl8_mismatch is met; inl8_mismatch stands in signoff/pending.
+     - Open for the INL, met by the third attempt in a copy. The matching budget (doc/slif8-budget.md) measures each block's sigma on its own bench, and its seeded Monte Carlo (make slif8_budget) predicted the first cut's 20 samples within their spread: 16 over 0.5 LSB of DNL against 16, and 6 over 1.0 LSB of INL against 5. The 32 fine comparators are comparator8 (eight preamp units a side, 1.575 mV). The first attempt, on a 133 ohm ring that cost 29 % of the gain, gave 1 sample over 0.5 LSB of DNL (0.5017) and 3 over 1.0 LSB of INL (worst 1.177), against a prediction of 1 and 0; the Monte Carlo carries the front end's errors about 17 % low. The second sizing (160 ohm ring, combiners of 250 ohm with 250 uA tails, 1.23 times the gain into the comparators) meets the DNL in every sample (0.429 LSB at worst) and misses the INL in 3 of 20 (1.119 LSB at worst), as its Monte Carlo gave it with the front end's sigmas 17 % higher (1 over, 0 to 3). The third attempt, the folders' and combiners' pairs at 12 units a side, meets both rows in every sample of its own draws (0.420 LSB of DNL and 0.872 LSB of INL at worst, against a prediction of 0.449 and 0.880) in a copy of the tree, and is not landed, because its fine path leads the coarse channel by up to 144 ps against 100 ps. dnl8_mismatch is met; inl8_mismatch stands in signoff/pending until the attempt lands with coarse8's stages slowed to match.
      - make slif8_budget beside the mismatch set's dnl8_mismatch (frontend8_dc_units on 20 samples at tt, make slif8_mismatch).
    * - R50
      - SLIF8's input pairs at 2.3 V had less headroom than SLIF's, and no row measured it.

@@ -100,12 +100,17 @@ Each attempt runs frontend8_dc_units on the 20-sample fixed-seed set of signoff/
 | first cut | commit f84a97b | 0.414 to 1.059 LSB, 16 over 0.5 | 0.418 to 0.795, 16 over (13 to 18) | 0.662 to 1.379 LSB, 5 over 1.0 | 0.662 to 1.263, 6 over (3 to 8) |
 | 1 | the sized front end, commit 92eb325 | 0.303 to 0.502 LSB, 1 over 0.5 (sample 3, 0.5017) | 0.280 to 0.532, 1 over (0 to 3) | 0.464 to 1.177 LSB, 3 over 1.0 (1.177, 1.085, 1.050) | 0.479 to 0.956, 0 over (0 to 1) |
 | 2 | the second sizing: 160 ohm ring, combiners of 250 ohm with 250 uA tails | 0.272 to 0.429 LSB, none over 0.5, met | 0.247 to 0.457, 0 over (0 to 1); with the front end 17 % higher 0.253 to 0.465, 0 over (0 to 1) | 0.412 to 1.119 LSB, 3 over 1.0 (1.119, 1.067, 1.023) | 0.475 to 0.951, 0 over (0 to 1); with the front end 17 % higher 0.526 to 1.072, 1 over (0 to 3) |
+| 3 | the second sizing with the folders' and combiners' pairs at 12 units a side, in a copy of commit 7ce914a's tree, not landed | 0.237 to 0.420 LSB, none over 0.5, met | 0.243 to 0.449, 0 over (0 to 1); with the front end 17 % higher 0.249 to 0.456, 0 over (0 to 1) | 0.443 to 0.872 LSB, none over 1.0, met | 0.450 to 0.880, 0 over (0 to 0); with the front end 17 % higher 0.490 to 0.982, 0 over (0 to 2) |
 
 The Monte Carlo's ranges are its median set's least and worst, with the 10 to 90 % range of the count. Attempt 1 ran in 55.9 minutes of wall time and 350.6 CPU minutes (`/usr/bin/time` of the signoff command, eight samples at a time with two short runs beside it at nice 5), every operating point converged, and D and OVR were right beyond full scale in every sample.
 
 The DNL came out as predicted, one sample over by 0.002 LSB. The INL came out worse: over the 20 samples the transistors' mean peak INL is 0.76 LSB against the Monte Carlo's 0.68, and at the ring taps, which leave the comparators out, 0.65 LSB against 0.55 for the Monte Carlo's front end alone. The stage, folder and combiner sigmas each rest on 30 samples, which leave about 13 % of uncertainty each, and the combiner's covariance between its nine crossings on the same 30, so the budget carries the front end about 17 % low. With the stage's, folders' and combiners' sigmas raised by 17 % the Monte Carlo gives a mean peak INL of 0.75 LSB and 0.63 LSB for the front end alone, as the transistors do, and then passes the INL row in 26 % of 20-sample sets, with a worst of 1.08 LSB in the median set.
 
 The second attempt raised the gain into the comparators with a 160 ohm ring (2.5 um segments) and combiners of 250 ohm with 250 uA tails: 6.04 mean and 5.83 least against 4.92 and 4.74 (frontend8_dc at tt, 0.086 and 0.149 LSB systematic). Its own parameters (model/parameters/slif8_budget.json, fitted from make slif8_mismatch's fold8_offset, frontend8_dc and its two kernel runs, and the kit's 0.86 % for the narrower ring segments) predict the DNL row met in 82 % of sets and the INL row in 68 %, or in 76 % and 24 % with the front end's sigmas 17 % higher as attempt 1 showed them. On transistors (`make slif8_mismatch`, 73.5 minutes and 425.0 CPU minutes of `/usr/bin/time` with seven jobs, beside other runs for most of it) the DNL is met in every sample, at most 0.429 LSB (sample 3), and the INL misses in the same three samples as in attempt 1 (10, 12 and 14), by less: 1.119, 1.067 and 1.023 LSB. D and OVR were right beyond full scale in every sample and every operating point converged. make slif8_mismatch's fold8_offset read the folders at 0.53 mV and the combiners at 0.37 mV over their nine crossings, against 0.49 and 0.33 mV in the first sizing's record (commit 92eb325). The second sizing's combiner does not cause that: the same 30 samples with the first sizing's combiner3 put back, every other setting the same, give 0.536 and 0.370 mV, and each folder crossing of every sample within 0.001 mV of the run with the new combiner. What moved the figures between that record and this run was not found. A trial of the folders' averaging at 1.5k in place of 2.2k (frontend8_dc at tt and its kernel, 0.48 at the crossing against 0.51) lowers the gain to 5.71 mean and 5.53 least and moves the Monte Carlo by little: the INL row in 70 % of sets against 68 %, and the DNL row in 72 % against 82 %, so it was not taken.
+
+The third attempt took the lever that the costing below names: the folders' and combiners' pairs at 12 Nx=1 units a side in place of 8, their tails unchanged. It ran in a copy of commit 7ce914a's tree with only spice/folder3.spice and spice/combiner3.spice changed (`signoff sim signoff/long/slif8_long.toml fold8_offset frontend8_dc_units --corner tt -j 6`, 2 h 55 min of wall time and 747 CPU minutes of `/usr/bin/time`, beside other design runs and a CI run for most of its time). fold8_offset put the folders at 0.423 mV and the combiners at 0.309 mV over their nine crossings (0.495 and 0.370 mV at the middle crossing), against 0.533 and 0.368 mV on the second sizing. The Monte Carlo on the second sizing's transfer and kernels with these two covariances in place of its own (`python3 model/slif8_montecarlo.py --parameters` a copy of model/parameters/slif8_budget.json so edited) predicted the INL row met in 92 % of 20-sample sets, and in 57 % with the stage, folder and combiner sigmas 17 % higher. On transistors both rows are met in every sample: the peak DNL is at most 0.420 LSB (sample 14) and the peak INL at most 0.872 LSB (sample 1), with a mean peak INL of 0.642 LSB against attempt 1's 0.76, and D and OVR are right beyond full scale in every sample. Every operating point converged. Sample 7 passed signoff's 60-minute limit on the loaded machine and was stopped; its deck, with the same seed, was run once more by ngspice -b on one thread and read by the bench's post script, which gave 0.237 and 0.552 LSB. The added units are new instances, so the kit draws a new fixed-seed set: these 20 samples are not those of attempts 1 and 2.
+
+The third attempt is not in the tree. With 12 units a side the fine path loses 9 % of its bandwidth and leads the coarse channel by 140, 128 and 144 ps at tt, slow and fast (the costing table below), against coarse8_delay_match's 100 ps, so landing it needs coarse8's stages slowed with the fine path (R64), after which the 20-sample set must run again on the landed draws.
 
 What the next attempt needs was read off the Monte Carlo with the sized front end's parameters (`python3 model/slif8_montecarlo.py predict` with the `--scale` factors below, 200 sets of 20 samples, seed 1). A factor of 1.17 on the stage, folder and combiner is the front end as the transistors of attempt 1 gave it, and gain=1.23 is the second attempt's 6.04 mean gain into the comparators against 4.92.
 

@@ -90,6 +90,7 @@ The REFT-referred VCAS keeps the inputs 0.4 V at 2.3 V and 85 C, but at 2.7 V it
 | `make slif8_mismatch MISMATCH_JOBS=7`, second sizing | gain8_offset, ladder8_offset, fold8_offset and frontend8_dc_units at tt, seven jobs, other runs beside it for most of its time | 8f7c840 | 73.5 min | 425.0 |
 | `make slif8_fast`'s run (`signoff sim`), second sizing | converter8_fast at tt | 8f7c840 | 13.8 min | 9.9 |
 | `make slif8_points`, second sizing | as above, alone on the machine | 8f7c840 | 14.4 min | 40.9 |
+| fold8_offset and frontend8_dc_units of `make slif8_mismatch`, third attempt (`signoff sim ... -j 6`) | the folders' and combiners' pairs at 12 units a side, in a copy of the tree | 7ce914a and the two cells | 175.1 min, sample 7 stopped at 60 minutes and run again by hand | 746.9, without the second run of sample 7, which was not timed |
 
 The parts ran side by side on one 8-core machine with other design runs beside them, so their wall times are longer than on a quiet machine. The last 40 minutes of `make slif8_mismatch` ran at nice 19 beside the CI run of commit 9599154. CPU minutes are `/usr/bin/time`'s user and system time of the make target, and of the signoff command for `make slif8_join`'s run.
 
@@ -121,11 +122,14 @@ The parts ran side by side on one 8-core machine with other design runs beside t
 | peak DNL over the 20-sample set, second sizing, commit 8f7c840 (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.272 to 0.429 LSB, met | | |
 | peak INL over the 20-sample set, second sizing, commit 8f7c840 (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.412 to 1.119 LSB, over 1.0 in 3 of 20, missed | | |
 | D and OVR wrong beyond full scale, second sizing (frontend8_dc_units) | unit by unit | 0 | 0 in 20 | | |
+| peak DNL over the 20-sample set, third attempt: pairs of 12 units in the folders and combiners, a copy of commit 7ce914a's tree, not landed (frontend8_dc_units) | unit by unit | 0.5 LSB in every sample | 0.237 to 0.420 LSB, met | | |
+| peak INL over the 20-sample set, third attempt, not landed (frontend8_dc_units) | unit by unit | 1.0 LSB in every sample | 0.443 to 0.872 LSB, met | | |
+| D and OVR wrong beyond full scale, third attempt (frontend8_dc_units) | unit by unit | 0 | 0 in 20 | | |
 | ENOB and third harmonic, 32-sample sine of 15 cycles, 93.75 MHz (converter8_fast, make slif8_fast), first cut, sized front end and second sizing | merged schematics | printed, no limit | 1.42 bits, -19.84 dBc; 3.87 bits, -28.76 dBc; second sizing 3.66 bits, -28.07 dBc | | |
 
 The records of make slif8_records and make slif8_join ran on commit 994ab51, with coarse8's first delay capacitors of 18 um a side; CI's converter8_short reads the same 32 codes with the 22 um ones (CI runs of commits ac92d06 and 9599154). The sine and ramp segments each start from the negative peak or the ramp's bottom, where the operating point converges, blend into their own part of the record over two cycles of reset, and read their codes from sample index 16, after eight cycles of warm-up (doc/notes/slif8-segments.md). That warm-up is too short. Every overlapping code that differs is the later segment's first sample, one code apart, and the record run whole at tt differs from the joined one at one sample, by one code, which moves ENOB by 0.024 bit. The segment's codes are the same with trtol = 0.5, so the difference is the converter's state 16 to 21 cycles after its clock starts, not the time step. The overlap and join rows stay missed until a longer warm-up is set from a measured settling time.
 
-powerup8 stopped with 'timestep too small' at 85 C at tt and fast, at 2.28 and 2.17 us in the first AVDD ramp, as SLIF's powerup once did (doc/notes/powerup8-hot-timestep.md). On the second sizing (make slif8_points on commit 8f7c840's circuit) the point at tt and 85 C runs to its end, at 1.443 V, and the one at fast and 85 C stops at 2.171 us, naming xcore.xqcn35; the cause was not separated by a run. The four other points passed, and CI's point at tt and 27 C passes. On the first cut the DC sweep on the mismatch set missed its DNL row in 16 of its 20 samples, by the comparators' offsets behind an input-to-ring gain of about 5 where the plan asks 8, and its INL in 5 (doc/notes/slif8-mismatch-benches.md). On the sized front end it misses in 1 and 3 samples (doc/slif8-budget.md).
+powerup8 stopped with 'timestep too small' at 85 C at tt and fast, at 2.28 and 2.17 us in the first AVDD ramp, as SLIF's powerup once did (doc/notes/powerup8-hot-timestep.md). On the second sizing (make slif8_points on commit 8f7c840's circuit) the point at tt and 85 C runs to its end, at 1.443 V, and the one at fast and 85 C stops at 2.171 us, naming xcore.xqcn35; the cause was not separated by a run. The four other points passed, and CI's point at tt and 27 C passes. On the first cut the DC sweep on the mismatch set missed its DNL row in 16 of its 20 samples, by the comparators' offsets behind an input-to-ring gain of about 5 where the plan asks 8, and its INL in 5 (doc/notes/slif8-mismatch-benches.md). On the sized front end it misses in 1 and 3 samples, on the second sizing the INL in 3, and the third attempt, with the folders' and combiners' pairs at 12 units a side, meets both in every sample in a copy of the tree but waits for coarse8's stages to be slowed with its fine path before it lands (doc/slif8-budget.md).
 
 SLIF8's gain stage reaches 3.4, not the twice SLIF's gain that the plan's matching budget assumed, because a degenerated quad with SLIF's 0.4 V swing tops out near 3.9 (doc/notes/slif8-stage-gain.md). The first whole converter read code 0 at every sample until encoder8's d_cosim wrapper took its 42 inputs on two ports, because Icarus carries at most 32 bits a port (doc/notes/cosim-vector-width.md). The model of SLIF8 and its two rows are still to come, and stand in signoff/pending.
 
