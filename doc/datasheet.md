@@ -56,6 +56,8 @@ A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn un
 | a square wave of 1.6 V pp at 26.5625 MHz with 100 ps edges | converter_square |
 | sines of twice and 1.5 times full scale at 98.4375 MHz starting from their negative peak, held there beforehand | converter_step |
 | a full-scale sine at 98.4375 MHz from a quiet input, and twice full scale at 98.4375 and 26.5625 MHz | converter_overload |
+| a step from -0.8 V held at DC to +0.6 V, and from +0.8 V to -0.6 V, with a 100 ps edge | converter_square, converter_step (vce_cross_rise, vce_cross_fall) |
+| each of the steps, the square wave and the sines above with the input common mode 50 mV below and 5 mV above its nominal level, at 2.7 V | converter_square, converter_step (the _common_mode rows) |
 
 In the whole `.ci/run` of commit 8f7c840 (extracted core), as in that of commit 78a3e09, every npn stays at 1.466 V at most in these inputs at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave and after the falling step at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
 

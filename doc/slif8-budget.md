@@ -110,7 +110,7 @@ The second attempt raised the gain into the comparators with a 160 ohm ring (2.5
 
 The third attempt took the lever that the costing below names: the folders' and combiners' pairs at 12 Nx=1 units a side in place of 8, their tails unchanged. It ran in a copy of commit 7ce914a's tree with only spice/folder3.spice and spice/combiner3.spice changed (`signoff sim signoff/long/slif8_long.toml fold8_offset frontend8_dc_units --corner tt -j 6`, 2 h 55 min of wall time and 747 CPU minutes of `/usr/bin/time`, beside other design runs and a CI run for most of its time). fold8_offset put the folders at 0.423 mV and the combiners at 0.309 mV over their nine crossings (0.495 and 0.370 mV at the middle crossing), against 0.533 and 0.368 mV on the second sizing. The Monte Carlo on the second sizing's transfer and kernels with these two covariances in place of its own (`python3 model/slif8_montecarlo.py --parameters` a copy of model/parameters/slif8_budget.json so edited) predicted the INL row met in 92 % of 20-sample sets, and in 57 % with the stage, folder and combiner sigmas 17 % higher. On transistors both rows are met in every sample: the peak DNL is at most 0.420 LSB (sample 14) and the peak INL at most 0.872 LSB (sample 1), with a mean peak INL of 0.642 LSB against attempt 1's 0.76, and D and OVR are right beyond full scale in every sample. Every operating point converged. Sample 7 passed signoff's 60-minute limit on the loaded machine and was stopped; its deck, with the same seed, was run once more by ngspice -b on one thread and read by the bench's post script, which gave 0.237 and 0.552 LSB. The added units are new instances, so the kit draws a new fixed-seed set: these 20 samples are not those of attempts 1 and 2.
 
-The third attempt is not in the tree. With 12 units a side the fine path loses 9 % of its bandwidth and leads the coarse channel by 140, 128 and 144 ps at tt, slow and fast (the costing table below), against coarse8_delay_match's 100 ps, so landing it needs coarse8's stages slowed with the fine path (R64), after which the 20-sample set must run again on the landed draws.
+The third attempt is not in the tree. With 12 units a side the fine path loses 9 % of its bandwidth and leads the coarse channel by 140, 128 and 144 ps at tt, slow and fast (the costing table below), against coarse8_delay_match's 100 ps, so landing it needs coarse8's stages slowed with the fine path (R64), after which the 20-sample set must run again on the landed draws. One trial toward that ran in copies of frontend8_ac's run folders on the attempt's tree (`signoff sim signoff/slif8.toml frontend8_ac`, ngspice -b on one thread each): coarse8's folder-stage loads at 7k (rppd 1 by 26.5 um) in place of 5.5k put the coarse lead at 78, 61 and 90 ps at tt, slow and fast, from 140, 128 and 144 ps, with the fine path's bandwidth unchanged. The stage's larger swing and gain, its headroom and the converter runs were not run with it.
 
 What the next attempt needs was read off the Monte Carlo with the sized front end's parameters (`python3 model/slif8_montecarlo.py predict` with the `--scale` factors below, 200 sets of 20 samples, seed 1). A factor of 1.17 on the stage, folder and combiner is the front end as the transistors of attempt 1 gave it, and gain=1.23 is the second attempt's 6.04 mean gain into the comparators against 4.92.
 
