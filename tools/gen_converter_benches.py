@@ -577,6 +577,12 @@ HARD_OVERLOAD_PARAMETERS = [
     "* cm_offset moves the input common mode within the datasheet's range, and stop_time ends",
     "* the run early for the rows that judge the first edge alone",
 ]
+# both sides of the input stand on the common mode's offset
+COMMON_MODE_OFFSET = [
+    "vcmoffset cmo 0 {cm_offset}",
+    "einp inp_s cmo vol='vcm + v(vd) / 2'",
+    "einn inn_s cmo vol='vcm - v(vd) / 2'",
+]
 
 
 def square():
@@ -594,8 +600,7 @@ def square():
         *HARD_OVERLOAD_PARAMETERS,
         f".param overload = {OVERLOAD} step_level = {{overload}} cm_offset = 0 stop_time = {seconds(SQUARE_STOP)}",
         "vvd vd 0 pwl(0 {-overload} " + " ".join(edges) + ")",
-        "einp inp_s 0 vol='vcm + cm_offset + v(vd) / 2'",
-        "einn inn_s 0 vol='vcm + cm_offset - v(vd) / 2'",
+        *COMMON_MODE_OFFSET,
     ]
     windows = deck_windows(SQUARE_WINDOWS)
     return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
@@ -613,12 +618,11 @@ def step():
         f" cm_offset = 0 stop_time = {seconds(STEP_STOP)}",
         f".param tfirst = {seconds(T_FIRST)} edge = {EDGE * 1e12:.0f}p tdouble = {seconds(STEP_DOUBLE)}"
         f" tmove = {seconds(STEP_MOVE)} tmiddle = {seconds(STEP_MIDDLE)}",
-        "bvd vd 0 v = time < tdouble ? overload + (step_level - overload) * min(max((time - tfirst) / edge, 0), 1) :"
+        "bvd vd 0 v = time < tdouble ? overload + ({step_level} - overload) * min(max((time - tfirst) / edge, 0), 1) :"
         " time < tmove ? -overload * cos(2 * pi * fnyquist * (time - tdouble)) :"
         " time < tmiddle ? -overload + (overload - middle) * min(max((time - tmove) / edge, 0), 1) :"
         " -middle * cos(2 * pi * fnyquist * (time - tmiddle))",
-        "einp inp_s 0 vol='vcm + cm_offset + v(vd) / 2'",
-        "einn inn_s 0 vol='vcm + cm_offset - v(vd) / 2'",
+        *COMMON_MODE_OFFSET,
     ]
     windows = deck_windows(STEP_WINDOWS)
     return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)

@@ -245,8 +245,8 @@ In the netlist column, "extracted core, merged" means the drawn input core's ext
 | converter_sine | extracted core, merged | whole converter with the encoder in Icarus, 128-sample coherent sine of 17 cycles (26.5625 MHz, 0.78 V pp); prints enob, sndr_db, power_mw and vce_max_v |
 | converter_ramp | extracted core, merged | whole converter on a ramp of 0.5 LSB a sample from -0.42 V to +0.42 V (135 samples); prints missing_codes and vce_max_v. The DNL rows hold every code at least 0.5 LSB wide, so the step cannot skip one |
 | converter_overload | extracted core, merged | whole converter with the encoder, 121 ns: four cycles of a full-scale sine at 98.4375 MHz from the operating point at its negative peak, raised to twice full scale (1.6 V pp) over the fifth cycle, three cycles there, and one cycle of twice full scale at 26.5625 MHz; prints vce_nyquist_v, vce_overrange_nyquist_v and vce_overrange_v, each with its device, and overrange_errors, the words whose D is not 0 or 63 with OVR high while the input stays beyond +/-450 mV over the 1.5 ns before the sampling edge, or whose OVR is high while it stays within +/-350 mV |
-| converter_square | extracted core, merged | whole converter with the encoder, 78 ns: from -0.8 V held at DC (the operating point), two periods of a 1.6 V pp square wave at 26.5625 MHz with 100 ps edges; prints vce_step_rise_v (the first half period, after the rising step from the DC overload) and vce_square_v (the rest), each with its device, and overrange_errors from the first valid word after reset, judged as converter_overload's |
-| converter_step | extracted core, merged | whole converter with the encoder, 102 ns: from +0.8 V held at DC, a falling step with a 100 ps edge held for half a period of 26.5625 MHz, three cycles of twice full scale at 98.4375 MHz from that negative peak, a 100 ps edge to -0.6 V held as long, and three cycles of 1.5 times full scale at 98.4375 MHz; prints vce_step_fall_v, vce_double_nyquist_v and vce_middle_nyquist_v, each with its device, and overrange_errors as converter_square |
+| converter_square | extracted core, merged | whole converter with the encoder, 78 ns: from -0.8 V held at DC (the operating point), two periods of a 1.6 V pp square wave at 26.5625 MHz with 100 ps edges; prints vce_step_rise_v (the first half period, after the rising step from the DC overload) and vce_square_v (the rest), each with its device, and overrange_errors from the first valid word after reset, judged as converter_overload's. Rows set the input common mode's offset (cm_offset), the level of the first edge (step_level) and the run's end (stop_time): the _common_mode rows move the common mode to either end of its range, and vce_cross_rise steps to +0.6 V and ends after the step's half period, judging VCE alone |
+| converter_step | extracted core, merged | whole converter with the encoder, 102 ns: from +0.8 V held at DC, a falling step with a 100 ps edge held for half a period of 26.5625 MHz, three cycles of twice full scale at 98.4375 MHz from that negative peak, a 100 ps edge to -0.6 V held as long, and three cycles of 1.5 times full scale at 98.4375 MHz; prints vce_step_fall_v, vce_double_nyquist_v and vce_middle_nyquist_v, each with its device, and overrange_errors as converter_square. It takes the same three parameters, and vce_cross_fall steps to -0.6 V |
 | frontend_dc | extracted core and every cell unit by unit | DC sweep of the whole converter, its input core, folders, coarse channel and comparators unit by unit, with the clock held (masters tracking), from a balanced input down to -0.6 V and then up to +0.6 V, the rising pass read; transition levels from every comparator's master outputs, so that the comparators' own offsets count (dnl_max_lsb, inl_max_lsb), the same from the ring taps (ring_dnl_max_lsb, ring_inl_max_lsb), codes 1 and 62, coarse thresholds, the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, and the code and OVR at eight points beyond full scale (ovr_errors) |
 | gain_offset | extracted core unit by unit, merged folders | input core (unit by unit) with its folders, narrow DC sweep at G7's crossing; offset_mv of one stage a mismatch sample |
 | folder_offset | folder unit by unit, bias (schematics) | one folder unit by unit on the bias cell, its pairs driven by ideal sources at the stage outputs' 2.062 V common mode, each pair swept through its zero with the pairs below it at +0.387 V and those above it at -0.387 V; offset_mv_0 to offset_mv_3 at the stage outputs, and offset_mv of pair 1 |
