@@ -162,6 +162,16 @@ def clock_pwl(pin):
     return "pwl(" + " ".join(points) + ")"
 
 
+# the coarse quads' collector nodes a Vbe under VCAS, where their keep-alive resistors hold them
+COARSE_COLLECTOR_LEVELS = [
+    "* With the coarse quads' keep-alive resistors the operating point at fast failed by every",
+    "* stepping method, ngspice naming xbias.xqr1d, and converged once those quads' collector",
+    "* nodes also started a Vbe under VCAS (doc/notes/coarse-quad-keep-alive.md).",
+    ".nodeset " + " ".join(f"v(xslif.xcoarse.{quad}.s{side})={{reft - 0.1}}"
+                           for quad in ("xq24", "xq40", "xqlo", "xqhi") for side in "pn"),
+]
+
+
 def clock_stopped(converter=SLIF):
     found = unique_devices(converter.top, "xslif", converter.ports)
     pairs = [pair for pair, _ in found]
@@ -189,6 +199,7 @@ def clock_stopped(converter=SLIF):
         "* also started at its levels for the first state, CLKP low and CLKN high.",
         clock_held_levels(converter=converter),
         *bias_levels(converter=converter),
+        *(COARSE_COLLECTOR_LEVELS if converter == SLIF else []),
         "",
         "* With the default trtol the step doubled from 4 to 34 ps through the instant after a move",
         "* at which every master regenerates at once, and at fast Newton then failed from a point",

@@ -89,29 +89,32 @@ Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a cle
 | --- | --- | --- | --- | --- | --- |
 | ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.821 | 5.706 |
 | SNDR (converter_sine) | extracted core | | 37.72 dB | 36.80 dB | 36.11 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.50 mW, stretch missed | 42.38 mW | 60.59 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 52.88 mW | | |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.76 mW, stretch missed | 42.54 mW | 61.06 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 53.14 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.393 V |
 | highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.326 V | 1.404 V |
 | highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.245 V | 1.323 V | 1.437 V |
 | highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.437 V |
 | highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.340 V (-20 C) | 1.163 V (85 C) | 1.362 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
-| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.325 V | 1.367 V | 1.466 V |
-| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.320 V | 1.368 V | 1.466 V |
-| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.240 V | 1.329 V | 1.437 V |
-| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.378 V (-20 C) | 1.238 V (85 C) | 1.390 V (-20 C) |
+| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.313 V | 1.365 V | 1.464 V |
+| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.369 V | 1.466 V |
+| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.241 V | 1.329 V | 1.436 V |
+| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.373 V (-20 C) | 1.237 V (85 C) | 1.391 V (-20 C) |
+| highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | CROSS_TT | CROSS_SLOW | CROSS_FAST |
+| the same, -20 and 85 C | extracted core | 1.5 V | CROSST_TT | CROSST_SLOW | CROSST_FAST |
+| highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | CM_FAST |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.54 dB | 34.79 dB | 35.38 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.22 dB | |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.54 dB | 34.81 dB | 35.38 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.23 dB | |
 | ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.44, missed | 5.56, missed |
 | model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.058 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
 | peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.39 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.41 LSB (sample 5) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.53 LSB (sample 8), 0.30 to 0.50 in the other 19 | | |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.43 LSB (sample 13) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.57 LSB (sample 20), 0.31 to 0.53 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.78 mV | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
@@ -119,8 +122,8 @@ Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a cle
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | CS_FAST |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | CS_FAST |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
@@ -128,11 +131,11 @@ Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a cle
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.12 V | 0.98 V | 1.31 V |
 | least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.566 V | 0.440 V | 0.594 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.535 V (85 C) | 0.407 V (85 C) | 0.594 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.535 V (85 C) | 0.406 V (85 C) | 0.594 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
 | folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.92 %, missed | 10.05 %, missed | 4.84 %, missed |
 | folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.7 mV, missed | 64.3 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.135 LSB | 0.133 LSB | 0.141 LSB |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.135 LSB | 0.132 LSB | 0.139 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.29 GHz, missed | 0.38 GHz, missed |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 21 ps | 12 ps | 44 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
@@ -146,7 +149,7 @@ Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a cle
 
 The highest VCE of converter_sine is 1.393 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md), and on the present cells (commit 41e4954) the same check gave the same 128 codes and 1.39277 V both ways, as converter_ramp and converter_overload at fast gave every VCE within 0.43 mV and the same codes (doc/notes/vce-hard-overloads.md, Step control). The model's 97 MHz SNDR at slow, the worst corner, is 34.79 dB without mismatch, and 34.22 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples the peak INL is 0.53 LSB at worst (sample 8) and the peak DNL 0.41 LSB (sample 5). On the present cells `make mismatch_long` (100 more draws with seed 1009, commit ec270c3, extracted core) converged in every draw: peak DNL at most 0.471 LSB, peak INL 0.387 LSB on average with a sigma of 0.077 LSB and one draw of 100 over 0.6 LSB (0.6016 LSB), D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV (doc/notes/mismatch-long.md).
+Over CI's 20 mismatch samples, which the coarse quads' keep-alive resistors draw anew, the peak INL is 0.57 LSB at worst (sample 20) and the peak DNL 0.43 LSB (sample 13). On the cells before the coarse quads' keep-alive `make mismatch_long` (100 more draws with seed 1009, commit ec270c3, extracted core) converged in every draw: peak DNL at most 0.471 LSB, peak INL 0.387 LSB on average with a sigma of 0.077 LSB and one draw of 100 over 0.6 LSB (0.6016 LSB), D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV (doc/notes/mismatch-long.md).
 
 The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst.
 
