@@ -577,11 +577,13 @@ HARD_OVERLOAD_PARAMETERS = [
     "* cm_offset moves the input common mode within the datasheet's range, and stop_time ends",
     "* the run early for the rows that judge the first edge alone",
 ]
-# both sides of the input stand on the common mode's offset
+# both sides of the input move with the common mode's offset
+# The offset is named in braces once, where signoff looks for a row's parameter. A source for
+# it under the inputs, with one node more, lost the operating point at tt and at fast.
 COMMON_MODE_OFFSET = [
-    "vcmoffset cmo 0 {cm_offset}",
-    "einp inp_s cmo vol='vcm + v(vd) / 2'",
-    "einn inn_s cmo vol='vcm - v(vd) / 2'",
+    ".param input_cm = {cm_offset}",
+    "einp inp_s 0 vol='vcm + input_cm + v(vd) / 2'",
+    "einn inn_s 0 vol='vcm + input_cm - v(vd) / 2'",
 ]
 
 
@@ -618,7 +620,8 @@ def step():
         f" cm_offset = 0 stop_time = {seconds(STEP_STOP)}",
         f".param tfirst = {seconds(T_FIRST)} edge = {EDGE * 1e12:.0f}p tdouble = {seconds(STEP_DOUBLE)}"
         f" tmove = {seconds(STEP_MOVE)} tmiddle = {seconds(STEP_MIDDLE)}",
-        "bvd vd 0 v = time < tdouble ? overload + ({step_level} - overload) * min(max((time - tfirst) / edge, 0), 1) :"
+        ".param fall_level = {step_level}",
+        "bvd vd 0 v = time < tdouble ? overload + (fall_level - overload) * min(max((time - tfirst) / edge, 0), 1) :"
         " time < tmove ? -overload * cos(2 * pi * fnyquist * (time - tdouble)) :"
         " time < tmiddle ? -overload + (overload - middle) * min(max((time - tmove) / edge, 0), 1) :"
         " -middle * cos(2 * pi * fnyquist * (time - tmiddle))",

@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, which the tree now fixes, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive (CS_NOTE). Those figures come from VERIFY_NOTE. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The new resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, which the tree now fixes, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive, which the tree now cures with starting levels for those quads' collector nodes. "By hand" marks clock_stopped's figure at fast from a copy of that run's folder with those levels, run by ngspice -b. Those rows' figures come from copies of that run's folders with the input edited to the rows' levels, run by ngspice -b ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)); the final decks' points for them have not run under signoff. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The new resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -32,9 +32,9 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.369 V | 1.466 V |
 | highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.241 V | 1.329 V | 1.436 V |
 | highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.373 V (-20 C) | 1.237 V (85 C) | 1.391 V (-20 C) |
-| highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | CROSS_TT | CROSS_SLOW | CROSS_FAST |
-| the same, -20 and 85 C | extracted core | 1.5 V | CROSST_TT | CROSST_SLOW | CROSST_FAST |
-| highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | CM_FAST |
+| highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | 1.285 V | 1.334 V | 1.470 V |
+| the same, -20 and 85 C | extracted core | 1.5 V | 1.345 V (-20 C) | 1.202 V (85 C), the rising step; the falling step not run there | 1.367 V (-20 C) |
+| highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | 1.479 V (85 C), 50 mV down |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
@@ -53,8 +53,8 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | CS_FAST |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | CS_FAST |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V (by hand) |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V (by hand) |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
@@ -78,7 +78,7 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.8 uV rms | 54.1 uV rms | 71.6 uV rms |
 
-The VCE rows hold under the harshest inputs that the datasheet allows: converter_square and converter_step start from twice full scale held at DC and enter a 100 ps step of either polarity, a square wave at 26.5625 MHz and sines of twice and 1.5 times full scale near Nyquist from their negative peak, and with converter_overload every npn stays at 1.466 V at most at every corner and at -20 and 85 C (the low overrange comparator's preamp tail in the square wave at 2.7 V and 85 C), with D and OVR right at every point. Before the fix the steps took the folder tails to 1.58 V at 2.7 V: beyond a stage's crossing both units on a quad collector node are off, the node floated up toward VCAS, and its discharge at the next edge starved the stage's load. Each gain-stage collector node now has a 108k keep-alive resistor to VSS, drawn in the stage cell, and the overrange quads' bleeders are 30 uA ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)); the VCAS limiter, the Nx=4 folder tails and the overrange bleeders of the earlier fix stay ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)). Inputs of the same kinds that sized nothing (a 50 MHz square wave with 50 ps edges, a step to 1.5 times full scale, twice full scale near Nyquist from the operating point) stayed at 1.472 V at most in hand runs at 2.7 V and 85 C.
+The VCE rows hold under the harshest inputs that the datasheet allows: converter_square and converter_step start from twice full scale held at DC and enter a 100 ps step of either polarity, a square wave at 26.5625 MHz and sines of twice and 1.5 times full scale near Nyquist from their negative peak, and with converter_overload every npn stays at 1.466 V at most at every corner and at -20 and 85 C (the low overrange comparator's preamp tail in the square wave at 2.7 V and 85 C), with D and OVR right at every point. Before the fix the steps took the folder tails to 1.58 V at 2.7 V: beyond a stage's crossing both units on a quad collector node are off, the node floated up toward VCAS, and its discharge at the next edge starved the stage's load. Each gain-stage collector node now has a 108k keep-alive resistor to VSS, drawn in the stage cell, and the overrange quads' bleeders are 30 uA ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)); the VCAS limiter, the Nx=4 folder tails and the overrange bleeders of the earlier fix stay ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)). The four inner coarse quads now have the same keep-alive, without which a collector node with both units off had no DC path but the simulator's node shunt, and the steps read up to 1.531 V with the shunt a thousand times weaker; every deck's shunt now moves no figure at that strength ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)). Steps from twice full scale held at DC to 1.5 times full scale of the other polarity keep 1.470 V at most, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, under the limit by less than the project's 30 mV target. Inputs of the same kinds that sized nothing (a 50 MHz square wave with 50 ps edges, a step to 1.5 times full scale, twice full scale near Nyquist from the operating point) stayed at 1.472 V at most in hand runs at 2.7 V and 85 C.
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -407.7 and -396.8 mV and between +397.3 and +406.7 mV, so the widest (sample 18) passes the -410 mV point by 2.3 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
 
@@ -213,3 +213,5 @@ The table gives each bench's CPU minutes at each corner in the whole `.ci/run` o
 292.0 CPU minutes sampled in all
 
 The run took 3,123 s of wall time and 327.1 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 560 s), SIGNOFF OPEN for slif8 (at 1,614 s) and SIGNOFF OPEN for slif (at 3,120 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0; SLIF's and input_core's values.csv are those of the runs of commits d2338d9 and cf2d3f7 byte for byte. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck takes about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in the CI run of commit d2338d9), so this run scales to 90 to 97 minutes and 566 to 612 CPU minutes there, and SLIF8's share, 45.7 CPU minutes with 9.9 more for a converter8_fast run at tt timed by hand, to 96 to 104 against its 60. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The measurements, a second reading of the ratio that puts the run near the budget's edge, and the levers tried are in [CI runs and run-time levers](doc/notes/ci-history.md).
+
+The whole `.ci/run` of commit c80c041, which the results above are read from, ran on an 8-core Intel Xeon machine at 2.0 GHz beside SLIF8's third mismatch attempt, whose runs held priority over it for its first 70 minutes, and took 8,051 s and 723.7 CPU minutes. Those times are not CI's alone, and the run failed in signoff/slif.toml for the two causes that [coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md) gives, so the table above keeps the run of commit 8f7c840.

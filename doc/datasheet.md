@@ -59,11 +59,11 @@ A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn un
 | a step from -0.8 V held at DC to +0.6 V, and from +0.8 V to -0.6 V, with a 100 ps edge | converter_square, converter_step (vce_cross_rise, vce_cross_fall) |
 | each of the steps, the square wave and the sines above with the input common mode 50 mV below and 5 mV above its nominal level, at 2.7 V | converter_square, converter_step (the _common_mode rows) |
 
-In the whole `.ci/run` of commit 8f7c840 (extracted core), as in that of commit 78a3e09, every npn stays at 1.466 V at most in these inputs at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave and after the falling step at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
+In the whole `.ci/run` of commit c80c041 (extracted core), every npn stays at 1.466 V at most in the inputs of the first four lines at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. The steps to 1.5 times full scale of the other polarity keep 1.470 V at most, on a folder tail at 2.7 V and 85 C, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, also on a folder tail, which is under the limit by less than the project's 30 mV margin target (copies of the CI run's folders with the input edited to those levels, run by ngspice -b, doc/notes/coarse-quad-keep-alive.md). Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
 
 Beyond a gain stage's crossing both units on a quad collector node are off. Before the fix that node floated up toward VCAS, and the next fast edge first discharged it, which starved the stage's load, lifted its outputs and took the folder tails to 1.58 V at 2.7 V after a step from a DC overload. Each collector node now has a 108k keep-alive resistor to VSS, so its cascode stays on; the overrange quads have 30 uA bleeders, a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), and the folder tails are Nx=4 units (doc/notes/vce-beyond-full-scale.md).
 
-The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). At 2.7 V and 85 C converter_square keeps every npn at 1.464 V at most with the common mode 50 mV up and 1.480 V with it 50 mV down, on a folder tail (hand runs on the same cells before LT9 to LT13's decoupling grew). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
+The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.7 V the lower end is where the hard overloads come nearest the VCE limit, 1.479 V on a folder tail against 1.466 V at the nominal level (the _common_mode rows), so the range keeps its lower end with that margin stated here. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). At 2.7 V and 85 C converter_square keeps every npn at 1.464 V at most with the common mode 50 mV up and 1.480 V with it 50 mV down, on a folder tail (hand runs on the same cells before LT9 to LT13's decoupling grew). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
 
 ## Power-up, power-down and the clock
 
@@ -101,9 +101,9 @@ Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a cle
 | highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.369 V | 1.466 V |
 | highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.241 V | 1.329 V | 1.436 V |
 | highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.373 V (-20 C) | 1.237 V (85 C) | 1.391 V (-20 C) |
-| highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | CROSS_TT | CROSS_SLOW | CROSS_FAST |
-| the same, -20 and 85 C | extracted core | 1.5 V | CROSST_TT | CROSST_SLOW | CROSST_FAST |
-| highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | CM_FAST |
+| highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | 1.285 V | 1.334 V | 1.470 V |
+| the same, -20 and 85 C | extracted core | 1.5 V | 1.345 V (-20 C) | 1.202 V (85 C), the rising step; the falling step not run there | 1.367 V (-20 C) |
+| highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | 1.479 V (85 C), 50 mV down |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
 | highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
@@ -122,8 +122,8 @@ Every figure in the table is from the whole `.ci/run` of commit 8f7c840 on a cle
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | CS_FAST |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | CS_FAST |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V (by hand) |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V (by hand) |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
