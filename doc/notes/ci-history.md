@@ -366,3 +366,7 @@ The levers that remain cut coverage: fewer mismatch samples, temperature points 
 The whole `.ci/run` of commit 8f7c840 (SLIF8's second sizing: the 160 ohm ring, combiners of 250 ohm with 250 uA tails, a 1 Tohm node shunt in SLIF8's converter decks, and comparator8's inputs at 0.5 V under AVDD with itl2 = 500; SLIF's cells and benches unchanged), on a clean clone with an empty HOME and shared/ beside it, on the 8-core AMD EPYC machine with nothing else running, took 3,123 s and 327.1 CPU minutes (`times` of the job), 292.0 sampled, and ended with SIGNOFF PASS for input_core (at 560 s), SIGNOFF OPEN for slif8 (at 1,614 s) and SIGNOFF OPEN for slif (at 3,120 s) with only pending items failing, 5 of 5, 1 of 1 and 1 of 1 planted faults caught, and exit 0. SLIF's and input_core's values.csv equal those of the run of commit cf2d3f7 byte for byte. SLIF8's runs took 45.7 CPU minutes by the sampler (46.1 before), and converter8_fast at tt took 9.9 CPU minutes by hand (`/usr/bin/time` of `signoff sim`, beside the make slif8_mismatch run), so SLIF8's share is 55.6 here. Scaled by 1.73 to 1.87 the run takes 90 to 97 minutes and 566 to 612 CPU minutes, and SLIF8's share 96 to 104 CPU minutes, so ci:budget now holds this run's figures, still over 75 minutes and 450 CPU minutes and SLIF8's 60.
 
 The whole `.ci/run` of commit e8568f4 (the tree of 8f7c840 with docs, notes, plots and the reasons of signoff/pending, and a docstring reflowed in tools/gen_converter_benches.py whose decks are unchanged), on a clean clone with an empty HOME and shared/ beside it on the same machine, took 3,187 s and 333.0 CPU minutes (296.4 sampled). Five powerup8 step-check runs (ngspice on one thread each) shared the machine for its first 4 minutes, so its times are not those of CI alone. It ended with SIGNOFF PASS for input_core (at 634 s), SIGNOFF OPEN for slif8 (at 1,874 s) and SIGNOFF OPEN for slif (at 3,185 s) with only pending items failing, every planted fault caught and exit 0, and the values.csv of every configuration equals that of the run of 8f7c840 byte for byte. Scaled by 1.73 to 1.87 it takes 92 to 99 minutes and 576 to 623 CPU minutes, over the budget, as ci:budget records with the run of 8f7c840.
+
+## CI on the coarse quads' keep-alive
+
+The whole `.ci/run` of commit c80c041 (the coarse quads' keep-alive, the node-shunt checks and the rows of the common mode's ends and the crossing steps), on a clean clone with an empty HOME and shared/ beside it, on an 8-core Intel Xeon machine at 2.0 GHz, took 8,051 s and 723.7 CPU minutes (`times` of the job) and ended with SIGNOFF PASS for input_core (at 2,135 s), SIGNOFF OPEN for slif8 (at 5,473 s) and SIGNOFF FAIL for slif, so it did not pass. SLIF's configuration started at 1,403 s, because the extraction shared the machine. For its first 70 minutes the run shared the machine with SLIF8's third mismatch attempt (six ngspice runs at nice -5) and some design runs, so neither figure is CI's alone, and no clean-clone run of commit 7ce914a was timed on this machine to compare it with. The two causes of the failure and their fixes are in [coarse quads' collector nodes](coarse-quad-keep-alive.md); the tree after them has not run `.ci/run` whole in this session. The run's CPU sampler report (build/ci/cpu.txt) was read only for the totals above.
