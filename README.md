@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, which the tree now fixes, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive, which the tree now cures with starting levels for those quads' collector nodes. "By hand" marks clock_stopped's figure at fast from a copy of that run's folder with those levels, run by ngspice -b. Those rows' figures come from copies of that run's folders with the input edited to the rows' levels, run by ngspice -b ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)); the final decks' points for them have not run under signoff. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The new resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, which the tree now fixes, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive, which the tree now cures with starting levels for those quads' collector nodes. "By hand" marks clock_stopped's figure at fast from a copy of that run's folder with those levels, run by ngspice -b. Those rows' figures come from copies of that run's folders with the input edited to the rows' levels, run by ngspice -b ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)); of the final decks, signoff has run the falling step at slow and 85 C (1.202 V) and two points with the common mode moved there, each converging. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The new resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -33,7 +33,7 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.241 V | 1.329 V | 1.436 V |
 | highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.373 V (-20 C) | 1.237 V (85 C) | 1.391 V (-20 C) |
 | highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | 1.285 V | 1.334 V | 1.470 V |
-| the same, -20 and 85 C | extracted core | 1.5 V | 1.345 V (-20 C) | 1.202 V (85 C), the rising step; the falling step not run there | 1.367 V (-20 C) |
+| the same, -20 and 85 C | extracted core | 1.5 V | 1.345 V (-20 C) | 1.202 V (85 C) | 1.367 V (-20 C) |
 | highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | 1.479 V (85 C), 50 mV down |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |

@@ -85,7 +85,7 @@ D and OVR were right in every whole run. With the common mode 50 mV down the fol
 
 The whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME and shared/ beside it failed in signoff/slif.toml, for two causes, both fixed in the tree since:
 
-- The eleven _common_mode and vce_cross_fall rows did not run. signoff reads a row's parameter as used only where the deck names it in braces, and the decks named cm_offset and the falling step's level inside expressions without them. Each deck now names the two parameters in braces once, in `.param input_cm = {cm_offset}` and `.param fall_level = {step_level}`, and its sources use those names, so the matrix is the CI run's. A first fix put the offset on a source under both sides of the input (commit cfdd602); `signoff sim signoff/slif.toml converter_square converter_step` on it lost the operating point at tt in both decks and at fast in converter_step, where the CI run had converged, so that fix was dropped. converter_square's rising step had its level in braces already, and its vce_cross_rise rows ran in the CI run and were met. The _common_mode and vce_cross_fall points of the final decks did not run under signoff in this session; the copies above, whose inputs were edited to the same levels, are their figures.
+- The eleven _common_mode and vce_cross_fall rows did not run. signoff reads a row's parameter as used only where the deck names it in braces, and the decks named cm_offset and the falling step's level inside expressions without them. Each deck now names the two parameters in braces once, in `.param input_cm = {cm_offset}` and `.param fall_level = {step_level}`, and its sources use those names, so the matrix is the CI run's. A first fix put the offset on a source under both sides of the input (commit cfdd602); `signoff sim signoff/slif.toml converter_square converter_step` on it lost the operating point at tt in both decks and at fast in converter_step, where the CI run had converged, so that fix was dropped. converter_square's rising step had its level in braces already, and its vce_cross_rise rows ran in the CI run and were met. Of the final decks' _common_mode and vce_cross_fall points, `signoff sim signoff/slif.toml converter_step --corner slow --at step_level=-0.6 --at stop_time=1.98235e-08 --at temp=85` on commit d1a9afc ran the falling crossing step at slow and 85 C (1.2020 V) and two points with the common mode also moved (1.2041 and 1.2036 V), each converging; the others did not run under signoff in this session, and the copies above, whose inputs were edited to the same levels, are their figures.
 - clock_stopped at fast lost its operating point (dynamic and true gmin stepping and source stepping failed, and the transient operating point stopped with 'timestep too small' at xbias.xqr1d). A copy of that run folder with the coarse quads' collector nodes started a Vbe under VCAS (.nodeset, as the gain stages' are) converged by true gmin stepping, as did one with a 1 Tohm node shunt; the deck takes the starting levels, so no shunt is added. The whole run at fast with them, a copy of the run folder run by ngspice -b, read 1.389 V, as the run of commit 8f7c840 did. The deck's other six points converged in the CI run without them; with them the operating point alone (copies cut to 0.2 ns) converged at tt, slow, tt and 85 C and fast and -20 C, and tt and -20 C and slow and 85 C were not run.
 
 Every other row that ran in it was met or is in signoff/pending, and input_core.toml and slif8.toml ended with SIGNOFF PASS and SIGNOFF OPEN. The run shared the machine with the third SLIF8 attempt's mismatch runs (doc/slif8-budget.md) for its first 70 minutes, those at nice -5, so its wall time (8,051 s) and CPU minutes (723.7, `times` of the job) are not CI's alone, and it was not compared with a clean-clone run of commit 7ce914a on the same machine.
