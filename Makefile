@@ -89,6 +89,19 @@ mismatch_slow mismatch_fast: mismatch_%: build
 	signoff sim signoff/long/slif_long.toml frontend_dc --corner $* -j $(MISMATCH_CORNER_JOBS) --out build/mismatch_$*
 	python3 tools/mismatch_long.py build/mismatch_$* --frontend-only
 
+# the gain stages' gain at stage 8's crossing against their cascodes' VCE at slow silicon, 2.3 V
+# and 85 C (not part of CI; a few CPU minutes)
+.PHONY: cascode_floor
+cascode_floor: build
+	signoff sim signoff/long/slif_long.toml cascode_floor --out build/cascode_floor
+
+# the same 20 samples at slow silicon, 2.3 V and 85 C, judged by the rows of signoff/long/slif_long.toml
+# (not part of CI)
+.PHONY: mismatch_slow_hot
+mismatch_slow_hot: build
+	signoff sim signoff/long/slif_long.toml frontend_dc --corner slow --at temp=85 -j $(MISMATCH_CORNER_JOBS) --out build/mismatch_slow_hot
+	python3 tools/mismatch_long.py build/mismatch_slow_hot --frontend-only
+
 # SLIF8's matching budget: the seeded Monte Carlo of the measured block sigmas through the fold and
 # the ring, which predicts the peak DNL and INL of 20-sample sets in a few seconds (doc/slif8-budget.md)
 .PHONY: slif8_budget

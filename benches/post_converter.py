@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from gen_converter_benches import (AMPLITUDE, OVERLOAD, SINE8_WHOLE, SQUARE_STOP, STEP_STOP, T_STOP,  # noqa: E402
-                                   overload_input, square_input, step_input)
+from gen_converter_benches import (AMPLITUDE, OVERLOAD, RECOVERY_EDGES, RECOVERY_FIRST_EDGE, SINE8_WHOLE,  # noqa: E402
+                                   SQUARE_STOP, STEP_STOP, T_STOP, overload_input, square_input, step_input)
 from slif import (enob, harmonic_dbc, missing_codes, overrange_errors, read_table, sample_codes,  # noqa: E402
                   sine_sndr)
 
@@ -108,6 +108,32 @@ def step():
     hard_overload(STEP_STOP, step_input, -OVERLOAD)
 
 
+def settling_edges(words):
+    """The number of sampling edges after a step, counted from the first edge after it, until D
+    equals the last word and keeps it: 1 when the first edge after the step already reads it."""
+    words = list(words)
+    settled = len(words)
+    while settled > 1 and words[settled - 2] == words[-1]:
+        settled -= 1
+    return settled
+
+
+def recovery():
+    """converter_recovery's words: the DC overload's words from the first valid one, and the
+    sampling edges that D takes after the step to reach the word of the same input ten cycles
+    later."""
+    # the word sampled on the edge at time t has index (t + 7.5 ns) / 5 ns
+    first_after = round((RECOVERY_FIRST_EDGE + 1.5 * PERIOD) / PERIOD)
+    samples, ovr = codes(FIRST_VALID, first_after + RECOVERY_EDGES - FIRST_VALID, ovr=True)
+    save(samples)
+    held, after = samples[:first_after - FIRST_VALID], samples[first_after - FIRST_VALID:]
+    print("words before the step: " + " ".join(f"{code}/{flag}" for code, flag in zip(held, ovr)))
+    print("words after the step: " + " ".join(str(code) for code in after))
+    print(f"overload_words_wrong = {sum(1 for code, flag in zip(held, ovr) if code != 0 or flag != 1)}")
+    print(f"recovery_code = {after[-1]}")
+    print(f"recovery_edges = {settling_edges(after)}")
+
+
 def short8():
     """SLIF8's 32-sample sine of 5 cycles."""
     coherent(32, 5, bits=8, harmonic=True)
@@ -124,4 +150,4 @@ def sine8():
 
 
 if __name__ == "__main__":
-    {"sine": sine, "ramp": ramp, "overload": overload, "square": square, "step": step, "short8": short8, "fast8": fast8, "sine8": sine8}[sys.argv[1]]()
+    {"sine": sine, "ramp": ramp, "overload": overload, "square": square, "step": step, "recovery": recovery, "short8": short8, "fast8": fast8, "sine8": sine8}[sys.argv[1]]()

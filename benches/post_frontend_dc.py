@@ -97,6 +97,7 @@ def main():
     except ValueError as error:
         raise SystemExit(f"transition levels: {error}")
     result = print_linearity(levels, ring_levels, IDEAL_LSB)
+    print(f"lsb_error_percent = {(result.lsb / IDEAL_LSB - 1) * 100:.3f}")
     comparator_shift = (levels - ring_levels) / result.lsb
     print(f"comparator_shift_max_lsb = {np.max(np.abs(comparator_shift)):.4f}")
     print(f"comparator_shift_sigma_lsb = {np.std(comparator_shift):.4f}")

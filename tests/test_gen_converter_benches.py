@@ -186,3 +186,25 @@ def test_crossing_rows_end_where_the_first_windows_end():
     for row in crossing:
         assert row["at"]["stop_time"] == [float(f"{benches.CROSS_STOP:.6g}")]
         assert row["at"]["step_level"] == [0.6 if "rise" in row["name"] else -0.6]
+
+
+def test_recovery_deck_steps_past_the_first_valid_word_into_its_code():
+    sys.path.insert(0, str(ROOT / "benches"))
+    from post_converter import FIRST_VALID, LATENCY, PERIOD
+    first_valid_edge = PERIOD / 2 + (FIRST_VALID - LATENCY) * PERIOD
+    assert benches.RECOVERY_STEP > first_valid_edge + PERIOD
+    assert benches.recovery_input(benches.RECOVERY_STEP) == pytest.approx(-benches.OVERLOAD)
+    settled = benches.RECOVERY_STEP + benches.EDGE
+    assert benches.recovery_input(settled) == pytest.approx(benches.RECOVERY_LEVEL)
+    assert benches.RECOVERY_FIRST_EDGE - settled == pytest.approx(0.9e-9)
+    # the middle of code 47 on the ideal 12.5 mV LSB from -0.4 V
+    assert benches.RECOVERY_LEVEL == pytest.approx(0.19375)
+    # the last judged word is read 12.5 ns after its sampling edge, before the run ends
+    last_edge = benches.RECOVERY_FIRST_EDGE + (benches.RECOVERY_EDGES - 1) * PERIOD
+    assert last_edge + 12.5e-9 < benches.RECOVERY_STOP
+
+
+def test_the_committed_recovery_deck_is_the_generator_s():
+    name = "converter_recovery.spice"
+    text = (ROOT / "benches" / name).read_text()
+    assert text == deck(name, benches.recovery(), "SLIF converter: recovery from twice full scale at DC into the range")

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import post_converter  # noqa: E402
-from gen_converter_benches import CROSS_STOP  # noqa: E402
+from gen_converter_benches import CROSS_STOP, RECOVERY_STOP  # noqa: E402
 
 PERIOD = post_converter.PERIOD
 
@@ -120,3 +120,43 @@ def test_hard_overload_run_that_ends_at_the_first_edge_judges_no_word(folder, ca
     printed = capsys.readouterr().out
     assert "overrange_checked = 0" in printed
     assert "overrange_errors" not in printed
+
+
+@pytest.mark.parametrize("words, edges", [
+    ([47] * 11, 1),
+    ([0, 21, 47, 47, 47, 47, 47, 47, 47, 47, 47], 3),
+    ([0, 47, 46, 47, 47, 47, 47, 47, 47, 47, 47], 4),
+    ([0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 47], 11),
+])
+def test_settling_edges_count_to_the_first_edge_that_keeps_the_last_word(words, edges):
+    assert post_converter.settling_edges(words) == edges
+
+
+def test_recovery_record_of_known_answer(folder, capsys):
+    # a converter that reads the DC overload as 0 with OVR high, gives two wrong words after the
+    # step and then code 47
+    count = int(RECOVERY_STOP / PERIOD) + 2
+    words = []
+    for slot in range(count):
+        edge = PERIOD / 2 + (slot - 1 - post_converter.LATENCY) * PERIOD
+        if edge < post_converter.RECOVERY_FIRST_EDGE - 1e-12:
+            words.append((0, 1))
+        elif edge < post_converter.RECOVERY_FIRST_EDGE + 1.5 * PERIOD:
+            words.append((12 if edge < post_converter.RECOVERY_FIRST_EDGE + 0.5 * PERIOD else 45, 0))
+        else:
+            words.append((47, 0))
+    write_words(folder, words)
+    post_converter.recovery()
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "words after the step: 12 45 47 47 47 47 47 47 47 47 47" in printed
+    assert "overload_words_wrong = 0" in printed
+    assert "recovery_code = 47" in printed
+    assert "recovery_edges = 3" in printed
+
+    # a word of the held overload with OVR low is counted
+    slot = post_converter.FIRST_VALID + 1
+    words[slot] = (0, 0)
+    write_words(folder, words)
+    post_converter.recovery()
+    assert "overload_words_wrong = 1" in capsys.readouterr().out

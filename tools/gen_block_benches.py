@@ -504,6 +504,48 @@ def stage_headroom():
     return lines
 
 
+# the stage whose crossing cascode_floor reads, next to the middle of the range
+FLOOR_STAGE = 8
+
+
+def cascode_floor():
+    """The gain stages' cascodes on a base line of their own, lifted above VCAS so that their
+    VCE falls while the input pairs' rises, and stage FLOOR_STAGE's gain at its crossing."""
+    lines = front_end([".option klu"], "0")
+    core = next(index for index, line in enumerate(lines) if line.startswith("xcore "))
+    words = lines[core].split()
+    words[words.index("vcas")] = "vcasc"
+    lines[core:core + 1] = [
+        "* the input core's cascode bases, VLIFT above VCAS; the folders keep VCAS",
+        "vlift vcasc vcas 0",
+        " ".join(words),
+    ]
+    k = FLOOR_STAGE
+    return lines + [
+        *SLAVE_START_NOTE,
+        *slave_holds(".nodeset", both_sides=True, names=fine_comparators(), scope=""),
+        "",
+        ".control",
+        f"save v(g{k}p) v(g{k}n) v(xcore.sp{k}) v(xcore.sn{k}) v(diff)",
+        "",
+        f"* find stage {k}'s crossing",
+        "dc vd -0.05 0.05 0.001",
+        f"let out = v(g{k}p) - v(g{k}n)",
+        "meas dc crossing_v find v(diff) when out=0",
+        "let low = crossing_v - 0.002",
+        "let high = crossing_v + 0.002",
+        "",
+        "* lift the cascode bases at three inputs around the crossing",
+        "echo sweeping the cascode bases from 0.1 V under VCAS to 0.8 V over it",
+        "dc vlift -0.1 0.8 0.01 vd $&low $&high 0.002",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata floor.dat v(g{k}p) v(g{k}n) v(xcore.sp{k}) v(xcore.sn{k}) v(diff)",
+        ".endc",
+        "",
+        ".end",
+    ]
+
 def stage8_headroom(converter=SLIF8):
     """SLIF8's input stages, cascodes, tails, sinks, folders and combiners over the range and 10 %
     beyond it, with the folders' base-collector bias."""
@@ -809,6 +851,7 @@ DECKS = [
     ("ring_delay.spice", "Interpolation ring: tap source resistance and delay spread", ring_delay),
     ("folder_knee.spice", "Folder knee at the +25 mV crossing", folder_knee),
     ("stage_headroom.spice", "Gain-stage and folder headroom", stage_headroom),
+    ("cascode_floor.spice", "Gain-stage cascode floor", cascode_floor),
     ("frontend_ac.spice", "Front-end bandwidth and delay", frontend_ac),
     ("ring8_delay.spice", "SLIF8 interpolation ring: delay spread into the comparators", lambda: ring_delay(SLIF8_BLOCKS)),
     ("frontend8_ac.spice", "SLIF8 front end: bandwidth and coarse-to-fine delay", lambda: frontend_ac(SLIF8_BLOCKS)),

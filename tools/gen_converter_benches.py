@@ -631,6 +631,47 @@ def step():
     return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
 
 
+# converter_recovery: twice full scale held at DC from the operating point past the first valid
+# word, then a 100 ps edge to the middle of code RECOVERY_CODE, 0.9 ns before a sampling edge,
+# held for RECOVERY_EDGES sampling edges
+PERIOD = 1 / FS
+LSB = 0.0125
+RECOVERY_CODE = 47
+RECOVERY_LEVEL = (RECOVERY_CODE + 0.5) * LSB - 0.4
+# sampling edges fall at 2.5 ns + k x 5 ns, and the one at 37.5 ns samples word 9, two after the
+# first valid one
+RECOVERY_FIRST_EDGE = 37.5e-9
+RECOVERY_STEP = RECOVERY_FIRST_EDGE - 0.9e-9 - EDGE
+RECOVERY_EDGES = 11
+# the last judged word appears 12.5 ns after its sampling edge
+RECOVERY_STOP = RECOVERY_FIRST_EDGE + (RECOVERY_EDGES - 1) * PERIOD + 12.5e-9 + 2e-9
+RECOVERY_WINDOWS = (
+    ("vce_recovery_v", 0.0, RECOVERY_STOP, "the step from twice full scale at DC into the range"),
+)
+
+
+def recovery_input(time):
+    """converter_recovery's differential input (V) at time (s)."""
+    import numpy as np
+    time = np.asarray(time, dtype=float)
+    return -OVERLOAD + (RECOVERY_LEVEL + OVERLOAD) * np.clip((time - RECOVERY_STEP) / EDGE, 0, 1)
+
+
+def recovery():
+    stimulus = [
+        "* input: twice full scale (-0.8 V) held at DC from the operating point past the first valid",
+        f"* word, then a 100 ps edge at {seconds(RECOVERY_STEP)} to the middle of code {RECOVERY_CODE}"
+        f" ({RECOVERY_LEVEL * 1e3:.3f} mV), which ends",
+        f"* 0.9 ns before the sampling edge at {seconds(RECOVERY_FIRST_EDGE)}, held for {RECOVERY_EDGES} sampling edges",
+        f".param overload = {OVERLOAD} level = {RECOVERY_LEVEL:.6g}",
+        f"vvd vd 0 pwl(0 {{-overload}} {seconds(RECOVERY_STEP)} {{-overload}} {seconds(RECOVERY_STEP + EDGE)} {{level}})",
+        "einp inp_s 0 vol='vcm + v(vd) / 2'",
+        "einn inn_s 0 vol='vcm - v(vd) / 2'",
+    ]
+    windows = deck_windows(RECOVERY_WINDOWS)
+    return sources(stimulus) + control(seconds(RECOVERY_STOP), "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
+
+
 def vce_window_lines(pairs, devices, windows):
     """Control lines that print each window's highest VCE over every (collector, emitter) pair,
     and the device that reaches it. The mask puts every time point outside the window 10 V down."""
@@ -870,4 +911,6 @@ if __name__ == "__main__":
     write("converter_overload.spice", "SLIF converter: full scale near Nyquist and twice full scale", overload())
     write("converter_square.spice", "SLIF converter: square wave of twice full scale from a DC overload", square())
     write("converter_step.spice", "SLIF converter: step from twice full scale at DC and overloads near Nyquist", step())
+    write("converter_recovery.spice", "SLIF converter: recovery from twice full scale at DC into the range",
+          recovery())
     write("frontend_dc.spice", "SLIF front end: DC transfer from the input to every comparator", frontend_dc())

@@ -147,6 +147,8 @@ The targets from `make mismatch_long` down are not part of CI, and their results
 | `make plots RUN="..."` | the datasheet's curves from the run folders of a whole `signoff run` | doc/*.png |
 | `make mismatch_long` | frontend_dc and gain_offset on 100 mismatch samples at tt drawn with another seed (`MISMATCH_SEED`, 1009 unless set), in build/mismatch_long. `tools/mismatch_long.py` prints the spread of peak DNL, INL and offset and the samples over a limit, and exits with status 1 if a sample has no figure | [long mismatch run](doc/notes/mismatch-long.md) |
 | `make mismatch_slow`, `make mismatch_fast` | frontend_dc on CI's 20 fixed-seed mismatch samples at slow or fast (`MISMATCH_CORNER_JOBS` at a time, 4 unless set), in build/mismatch_slow or build/mismatch_fast, judged by the rows of signoff/long/slif_long.toml, and summarised by `tools/mismatch_long.py` | [INL under mismatch at slow and fast](doc/notes/inl-mismatch-fast.md) |
+| `make mismatch_slow_hot` | frontend_dc on the same 20 samples at slow silicon, 2.3 V and 85 C, in build/mismatch_slow_hot, judged by the rows of signoff/long/slif_long.toml and summarised by `tools/mismatch_long.py` | [operating range](doc/notes/operating-range.md) |
+| `make cascode_floor` | the gain stages' gain at stage 8's crossing against their cascodes' VCE at slow silicon, 2.3 V and 85 C, the cascode bases lifted above VCAS (benches/cascode_floor.spice), in build/cascode_floor | [operating range](doc/notes/operating-range.md) |
 | `make model_mismatch` | the model on 200 seeded draws of mismatch and noise at every corner: 97 MHz SNDR, peak DNL and INL | [model](doc/model.md), doc/model_mismatch.csv |
 | `make model_sweep` | the model's SNDR over folder gain and linear range under the headroom limit, with mismatch and noise | [model](doc/model.md), doc/model_sweep.csv and .png |
 | `make model_linearity` | the model's ramp histogram and SNDR from 10 to 100 MHz | [model](doc/model.md) |

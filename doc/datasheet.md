@@ -250,7 +250,8 @@ In the netlist column, "extracted core, merged" means the drawn input core's ext
 | converter_overload | extracted core, merged | whole converter with the encoder, 121 ns: four cycles of a full-scale sine at 98.4375 MHz from the operating point at its negative peak, raised to twice full scale (1.6 V pp) over the fifth cycle, three cycles there, and one cycle of twice full scale at 26.5625 MHz; prints vce_nyquist_v, vce_overrange_nyquist_v and vce_overrange_v, each with its device, and overrange_errors, the words whose D is not 0 or 63 with OVR high while the input stays beyond +/-450 mV over the 1.5 ns before the sampling edge, or whose OVR is high while it stays within +/-350 mV |
 | converter_square | extracted core, merged | whole converter with the encoder, 78 ns: from -0.8 V held at DC (the operating point), two periods of a 1.6 V pp square wave at 26.5625 MHz with 100 ps edges; prints vce_step_rise_v (the first half period, after the rising step from the DC overload) and vce_square_v (the rest), each with its device, and overrange_errors from the first valid word after reset, judged as converter_overload's. Rows set the input common mode's offset (cm_offset), the level of the first edge (step_level) and the run's end (stop_time): the _common_mode rows move the common mode to either end of its range, and vce_cross_rise steps to +0.6 V and ends after the step's half period, judging VCE alone |
 | converter_step | extracted core, merged | whole converter with the encoder, 102 ns: from +0.8 V held at DC, a falling step with a 100 ps edge held for half a period of 26.5625 MHz, three cycles of twice full scale at 98.4375 MHz from that negative peak, a 100 ps edge to -0.6 V held as long, and three cycles of 1.5 times full scale at 98.4375 MHz; prints vce_step_fall_v, vce_double_nyquist_v and vce_middle_nyquist_v, each with its device, and overrange_errors as converter_square. It takes the same three parameters, and vce_cross_fall steps to -0.6 V |
-| frontend_dc | extracted core and every cell unit by unit | DC sweep of the whole converter, its input core, folders, coarse channel and comparators unit by unit, with the clock held (masters tracking), from a balanced input down to -0.6 V and then up to +0.6 V, the rising pass read; transition levels from every comparator's master outputs, so that the comparators' own offsets count (dnl_max_lsb, inl_max_lsb), the same from the ring taps (ring_dnl_max_lsb, ring_inl_max_lsb), codes 1 and 62, coarse thresholds, the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, and the code and OVR at eight points beyond full scale (ovr_errors) |
+| converter_recovery | extracted core, merged | whole converter with the encoder, 102 ns: from -0.8 V held at DC past the first valid word, a 100 ps edge at 36.5 ns to the middle of code 47 (+193.75 mV), 0.9 ns before the sampling edge at 37.5 ns, held for 11 sampling edges; prints the words before and after the step, overload_words_wrong (valid words before the step not 0 with OVR high), recovery_code (the word of the eleventh edge after the step) and recovery_edges (the edges after the step, counted from the first, until D equals that word and keeps it), and vce_recovery_v with its device |
+| frontend_dc | extracted core and every cell unit by unit | DC sweep of the whole converter, its input core, folders, coarse channel and comparators unit by unit, with the clock held (masters tracking), from a balanced input down to -0.6 V and then up to +0.6 V, the rising pass read; transition levels from every comparator's master outputs, so that the comparators' own offsets count (dnl_max_lsb, inl_max_lsb), the same from the ring taps (ring_dnl_max_lsb, ring_inl_max_lsb), codes 1 and 62, coarse thresholds, the decoded code at the middle of codes 0, 1, 15, 16, 31, 32, 47, 48, 62 and 63, the code and OVR at eight points beyond full scale (ovr_errors), and the LSB between the end transition levels against 12.5 mV (lsb_error_percent) |
 | gain_offset | extracted core unit by unit, merged folders | input core (unit by unit) with its folders, narrow DC sweep at G7's crossing; offset_mv of one stage a mismatch sample |
 | folder_offset | folder unit by unit, bias (schematics) | one folder unit by unit on the bias cell, its pairs driven by ideal sources at the stage outputs' 2.062 V common mode, each pair swept through its zero with the pairs below it at +0.387 V and those above it at -0.387 V; offset_mv_0 to offset_mv_3 at the stage outputs, and offset_mv of pair 1 |
 | comparator_offset | comparators unit by unit, clock buffer and bias (schematics) | four comparators unit by unit, each on its own 1.4k a side at AVDD - 0.5 V, clock held with CLKP low through the clock buffer; the input at which each master's output crosses zero (offset_mv_0 to offset_mv_3, and offset_mv of the first). The latch's regeneration is not included |
@@ -259,6 +260,7 @@ In the netlist column, "extracted core, merged" means the drawn input core's ext
 | ring_delay | ring, comparators, clock buffer and bias (schematics, comparators merged) | interpolation ring driven by the folder loads at 4 x 97 MHz; every tap's source resistance and the delay spread of the 16 fine signals |
 | folder_knee | extracted core, merged | folding signal gain, linearity over 37.5 mV of a crossing, and knee |
 | stage_headroom | extracted core, merged | least VCE of the gain-stage inputs, cascodes, tails and folder devices over the range and 10 % over range |
+| cascode_floor | extracted core, merged | the front end of stage_headroom at DC with the input core's cascode bases on a source of their own, swept from 0.1 V under VCAS to 0.8 V over it at three inputs 2 mV apart around stage 8's crossing; prints the stage's gain with its cascodes at 0.4 V and the cascode VCE at which the gain falls to 95 % (cascode_floor_v) and 99 % of it (signoff/long/slif_long.toml, `make cascode_floor`) |
 | ladder_dynamic | extracted core, merged | ladder tap error with a full-scale 97 MHz input |
 | frontend_ac | extracted core, merged | bandwidth and delay of the fine path and of the coarse path |
 | comparator | comparators merged and clock buffer (schematics) | decisions at +/-15 mV, output delay after the sampling edge, currents |
