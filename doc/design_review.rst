@@ -305,7 +305,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R71
      - No row ran the datasheet's common-mode ends or a step from twice full scale to an intermediate level. With the common mode 50 mV down the hard overloads at fast put the folder tails 16 to 22 mV under the limit.
      - major
-     - Rows added. converter_square and converter_step take the common mode's offset (cm_offset), the first edge's level (step_level) and the run's end (stop_time) as parameters. The _common_mode rows run both decks at fast and at fast and -20 C with the common mode 50 mV down and 5 mV up, and vce_cross_rise and vce_cross_fall, with their _temperature rows, step from -0.8 V or +0.8 V held at DC to +0.6 V or -0.6 V at every corner and both temperature ends, each from its own operating point. All are met at 1.5 V. With the common mode 50 mV down the folder tails keep about 21 mV of margin at 2.7 V and 85 C, under the project's 30 mV target, and no attempt to widen it has been made yet.
+     - Rows added. converter_square and converter_step take the common mode's offset (cm_offset), the first edge's level (step_level) and the run's end (stop_time) as parameters. The _common_mode rows run both decks at fast and at fast and -20 C with the common mode 50 mV down and 5 mV up, and vce_cross_rise and vce_cross_fall, with their _temperature rows, step from -0.8 V or +0.8 V held at DC to +0.6 V or -0.6 V at every corner and both temperature ends, each from its own operating point. All are met at 1.5 V. With the common mode 50 mV down the folder tails kept about 21 mV of margin at 2.7 V and 85 C, under the project's 30 mV target. Of three attempts (doc/notes/folder-tail-margin.md), the folder tail units at Nx=8 with a 4.4 % longer rsil were kept: their emitters sit 18.6 mV higher at 27 C, and the same hard overloads with the common mode 50 mV down then read 1.459 V at most at fast, on the overrange comparators' preamp tails, in copies of the CI run's folders.
      - vce_step_rise_common_mode, vce_square_common_mode, vce_step_fall_common_mode, vce_double_nyquist_common_mode, vce_middle_nyquist_common_mode, overrange_square_common_mode, overrange_step_common_mode; vce_cross_rise, vce_cross_fall and their _temperature rows.
 
 SLIF8

@@ -32,23 +32,20 @@ xq0b8 OUTP IN0N e0b VSS npn13G2 Nx=1 selft=0
 * 27 C, so that they sit as far inside at -20 C as outside at 85 C.
 xr0a e0a t0 VSS rppd w=4u l=4.95u
 xr0b e0b t0 VSS rppd w=4u l=4.95u
-* 125 uA tail on VBH from four Nx=8 units over one 3.55k rsil, for 0.44 V at 31 uA a unit
-* The large units put the tails' emitters high, which takes that much off their VCE. Near
-* Nyquist at 2.7 V and 85 C the stage outputs rise by up to 0.1 V while a stage's floating
-* collector node is discharged, and the pairs' emitter node follows them, which took Nx=1
-* tails to 1.50 V (doc/notes/vce-beyond-full-scale.md). Nx=4 units sat 38 to 45 mV higher than
-* Nx=1, and still reached 1.479 V in a hard overload with the input common mode 50 mV down;
-* Nx=8 sits 18 mV higher again at 27 C, and rsil is 4.4 % longer for the same current
-* (doc/notes/folder-tail-margin.md).
+* 125 uA tail on VBH from four Nx=4 units over one 3.4k rsil, for 0.42 V at 31 uA a unit
+* Nx=4 puts the tails' emitters 38 mV (27 C) to 45 mV (85 C) higher than Nx=1 units at the same
+* current in a single unit's DC run, which takes that much off their VCE. Near Nyquist at 2.7 V and 85 C the stage outputs rise by up to
+* 0.1 V while a stage's floating collector node is discharged, and the pairs' emitter node
+* follows them, which took Nx=1 tails to 1.50 V (doc/notes/vce-beyond-full-scale.md).
 * The tails must match, because at each crossing the limiting pairs and the dummy cancel.
 * rsil rises 3100 ppm/K, so the tail falls 15 % from 27 to 85 C and rises 16 % at -20 C.
 * That holds the pairs' linear range (2 VT + I x 339 ohm) against VT, which moves the edge
 * transitions with temperature.
-xqt0_1 t0 VBH et0 VSS npn13G2 Nx=8 selft=0
-xqt0_2 t0 VBH et0 VSS npn13G2 Nx=8 selft=0
-xqt0_3 t0 VBH et0 VSS npn13G2 Nx=8 selft=0
-xqt0_4 t0 VBH et0 VSS npn13G2 Nx=8 selft=0
-xrt0 et0 VSS VSS rsil w=1u l=511.5u
+xqt0_1 t0 VBH et0 VSS npn13G2 Nx=4 selft=0
+xqt0_2 t0 VBH et0 VSS npn13G2 Nx=4 selft=0
+xqt0_3 t0 VBH et0 VSS npn13G2 Nx=4 selft=0
+xqt0_4 t0 VBH et0 VSS npn13G2 Nx=4 selft=0
+xrt0 et0 VSS VSS rsil w=1u l=490u
 
 * pair 1
 xq1a1 OUTP IN1P e1a VSS npn13G2 Nx=1 selft=0
@@ -69,11 +66,11 @@ xq1b7 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xq1b8 OUTN IN1N e1b VSS npn13G2 Nx=1 selft=0
 xr1a e1a t1 VSS rppd w=4u l=4.95u
 xr1b e1b t1 VSS rppd w=4u l=4.95u
-xqt1_1 t1 VBH et1 VSS npn13G2 Nx=8 selft=0
-xqt1_2 t1 VBH et1 VSS npn13G2 Nx=8 selft=0
-xqt1_3 t1 VBH et1 VSS npn13G2 Nx=8 selft=0
-xqt1_4 t1 VBH et1 VSS npn13G2 Nx=8 selft=0
-xrt1 et1 VSS VSS rsil w=1u l=511.5u
+xqt1_1 t1 VBH et1 VSS npn13G2 Nx=4 selft=0
+xqt1_2 t1 VBH et1 VSS npn13G2 Nx=4 selft=0
+xqt1_3 t1 VBH et1 VSS npn13G2 Nx=4 selft=0
+xqt1_4 t1 VBH et1 VSS npn13G2 Nx=4 selft=0
+xrt1 et1 VSS VSS rsil w=1u l=490u
 
 * pair 2
 xq2a1 OUTN IN2P e2a VSS npn13G2 Nx=1 selft=0
@@ -94,11 +91,11 @@ xq2b7 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xq2b8 OUTP IN2N e2b VSS npn13G2 Nx=1 selft=0
 xr2a e2a t2 VSS rppd w=4u l=4.95u
 xr2b e2b t2 VSS rppd w=4u l=4.95u
-xqt2_1 t2 VBH et2 VSS npn13G2 Nx=8 selft=0
-xqt2_2 t2 VBH et2 VSS npn13G2 Nx=8 selft=0
-xqt2_3 t2 VBH et2 VSS npn13G2 Nx=8 selft=0
-xqt2_4 t2 VBH et2 VSS npn13G2 Nx=8 selft=0
-xrt2 et2 VSS VSS rsil w=1u l=511.5u
+xqt2_1 t2 VBH et2 VSS npn13G2 Nx=4 selft=0
+xqt2_2 t2 VBH et2 VSS npn13G2 Nx=4 selft=0
+xqt2_3 t2 VBH et2 VSS npn13G2 Nx=4 selft=0
+xqt2_4 t2 VBH et2 VSS npn13G2 Nx=4 selft=0
+xrt2 et2 VSS VSS rsil w=1u l=490u
 
 * pair 3
 xq3a1 OUTP IN3P e3a VSS npn13G2 Nx=1 selft=0
@@ -119,11 +116,11 @@ xq3b7 OUTN IN3N e3b VSS npn13G2 Nx=1 selft=0
 xq3b8 OUTN IN3N e3b VSS npn13G2 Nx=1 selft=0
 xr3a e3a t3 VSS rppd w=4u l=4.95u
 xr3b e3b t3 VSS rppd w=4u l=4.95u
-xqt3_1 t3 VBH et3 VSS npn13G2 Nx=8 selft=0
-xqt3_2 t3 VBH et3 VSS npn13G2 Nx=8 selft=0
-xqt3_3 t3 VBH et3 VSS npn13G2 Nx=8 selft=0
-xqt3_4 t3 VBH et3 VSS npn13G2 Nx=8 selft=0
-xrt3 et3 VSS VSS rsil w=1u l=511.5u
+xqt3_1 t3 VBH et3 VSS npn13G2 Nx=4 selft=0
+xqt3_2 t3 VBH et3 VSS npn13G2 Nx=4 selft=0
+xqt3_3 t3 VBH et3 VSS npn13G2 Nx=4 selft=0
+xqt3_4 t3 VBH et3 VSS npn13G2 Nx=4 selft=0
+xrt3 et3 VSS VSS rsil w=1u l=490u
 
 * dummy pair
 * Its base sits on VCAS, near the gain-stage output level, so the device stays out of
@@ -131,11 +128,11 @@ xrt3 et3 VSS VSS rsil w=1u l=511.5u
 * pair's tail.
 xqd1 OUTP VCAS ed VSS npn13G2 Nx=1 selft=0
 xqd2 OUTN ed ed VSS npn13G2 Nx=1 selft=0
-xqtd_1 ed VBH etd VSS npn13G2 Nx=8 selft=0
-xqtd_2 ed VBH etd VSS npn13G2 Nx=8 selft=0
-xqtd_3 ed VBH etd VSS npn13G2 Nx=8 selft=0
-xqtd_4 ed VBH etd VSS npn13G2 Nx=8 selft=0
-xrtd etd VSS VSS rsil w=1u l=511.5u
+xqtd_1 ed VBH etd VSS npn13G2 Nx=4 selft=0
+xqtd_2 ed VBH etd VSS npn13G2 Nx=4 selft=0
+xqtd_3 ed VBH etd VSS npn13G2 Nx=4 selft=0
+xqtd_4 ed VBH etd VSS npn13G2 Nx=4 selft=0
+xrtd etd VSS VSS rsil w=1u l=490u
 
 * loads, 1.6k: 4 um wide for 0.15 % matching
 xrlp AVDD OUTP VSS rppd w=4u l=24.24u

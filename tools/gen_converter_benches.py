@@ -227,6 +227,17 @@ def collector_levels(scope="xslif.", converter=SLIF):
     ]
 
 
+# the hard-overload decks' starting levels for the coarse quads' collector nodes
+HARD_OVERLOAD_COARSE_LEVELS = [
+    "* With the common-mode offset named in a .param line, converter_square's operating point at",
+    "* slow and 85 C failed by every stepping method, ngspice naming xbias.xqr1d, and converged once",
+    "* the coarse quads' collector nodes also started a Vbe under VCAS, as clock_stopped's do",
+    "* (doc/notes/coarse-quad-keep-alive.md).",
+    ".nodeset " + " ".join(f"v(xslif.xcoarse.{quad}.s{side})={{reft - 0.1}}"
+                           for quad in ("xq24", "xq40", "xqlo", "xqhi") for side in "pn"),
+]
+
+
 def clock_held_levels(scope="xslif.", converter=SLIF):
     """A .nodeset line with the clock buffer at its levels for a clock held with CLKN high.
 
@@ -318,13 +329,14 @@ SHUNT8_NOTES = {
 }
 
 
-def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
+def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None, coarse_levels=False):
     """The deck's analysis and measures to stop (a time, or the name of the deck's parameter
     that holds it), with the highest VCE over the whole run, or in each of windows (figure,
     start, stop, what) with its device named; shunt is the resistance in
     ohms, as written, that the deck puts on every node for its operating point (a key of
     SHUNT_NOTES for SLIF and of SHUNT8_NOTES for SLIF8, None for none), and trtol, where
-    given, replaces the 1 that ngspice sets with d_cosim."""
+    given, replaces the 1 that ngspice sets with d_cosim; coarse_levels starts the coarse quads'
+    collector nodes a Vbe under VCAS, as the hard-overload decks need."""
     option = ".option klu itl4=100 method=gear" + ("" if trtol is None else f" trtol={trtol}")
     step_note = [] if trtol is None else [
         "* trtol = 0.5: with the 1 that ngspice sets with d_cosim this deck read the highest VCE up",
@@ -352,6 +364,7 @@ def control(stop, record, converter=SLIF, windows=None, shunt=None, trtol=None):
         "* CLKP is low, as in frontend_dc.",
         clock_held_levels(converter=converter),
         *bias_levels(converter=converter),
+        *(HARD_OVERLOAD_COARSE_LEVELS if coarse_levels else []),
         "",
         "* Gear integration: with the trapezoidal rule the fast corner stopped with 'timestep too",
         "* small' at a clock edge, at a different device in every try (doc/notes/gear-timestep.md).",
@@ -605,7 +618,8 @@ def square():
         *COMMON_MODE_OFFSET,
     ]
     windows = deck_windows(SQUARE_WINDOWS)
-    return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
+    return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5,
+                                       coarse_levels=True)
 
 
 def step():
@@ -628,7 +642,8 @@ def step():
         *COMMON_MODE_OFFSET,
     ]
     windows = deck_windows(STEP_WINDOWS)
-    return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
+    return sources(stimulus) + control("stop_time", "codes.dat", windows=windows, shunt="1e10", trtol=0.5,
+                                       coarse_levels=True)
 
 
 # converter_recovery: twice full scale held at DC from the operating point past the first valid
@@ -663,13 +678,17 @@ def recovery():
         f"* word, then a 100 ps edge at {seconds(RECOVERY_STEP)} to the middle of code {RECOVERY_CODE}"
         f" ({RECOVERY_LEVEL * 1e3:.3f} mV), which ends",
         f"* 0.9 ns before the sampling edge at {seconds(RECOVERY_FIRST_EDGE)}, held for {RECOVERY_EDGES} sampling edges",
+        "* The node shunt below is converter_square's, from the same operating point. With it a thousand",
+        "* times weaker (1e13) this deck at fast read the highest VCE within 0.002 mV and the same words",
+        "* (doc/notes/operating-range.md).",
         f".param overload = {OVERLOAD} level = {RECOVERY_LEVEL:.6g}",
         f"vvd vd 0 pwl(0 {{-overload}} {seconds(RECOVERY_STEP)} {{-overload}} {seconds(RECOVERY_STEP + EDGE)} {{level}})",
         "einp inp_s 0 vol='vcm + v(vd) / 2'",
         "einn inn_s 0 vol='vcm - v(vd) / 2'",
     ]
     windows = deck_windows(RECOVERY_WINDOWS)
-    return sources(stimulus) + control(seconds(RECOVERY_STOP), "codes.dat", windows=windows, shunt="1e10", trtol=0.5)
+    return sources(stimulus) + control(seconds(RECOVERY_STOP), "codes.dat", windows=windows, shunt="1e10",
+                                       trtol=0.5, coarse_levels=True)
 
 
 def vce_window_lines(pairs, devices, windows):

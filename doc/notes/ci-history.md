@@ -370,3 +370,7 @@ The whole `.ci/run` of commit e8568f4 (the tree of 8f7c840 with docs, notes, plo
 ## CI on the coarse quads' keep-alive
 
 The whole `.ci/run` of commit c80c041 (the coarse quads' keep-alive, the node-shunt checks and the rows of the common mode's ends and the crossing steps), on a clean clone with an empty HOME and shared/ beside it, on an 8-core Intel Xeon machine at 2.0 GHz, took 8,051 s and 723.7 CPU minutes (`times` of the job) and ended with SIGNOFF PASS for input_core (at 2,135 s), SIGNOFF OPEN for slif8 (at 5,473 s) and SIGNOFF FAIL for slif, so it did not pass. SLIF's configuration started at 1,403 s, because the extraction shared the machine. For its first 70 minutes the run shared the machine with SLIF8's third mismatch attempt (six ngspice runs at nice -5) and some design runs, so neither figure is CI's alone, and no clean-clone run of commit 7ce914a was timed on this machine to compare it with. The two causes of the failure and their fixes are in [coarse quads' collector nodes](coarse-quad-keep-alive.md); the tree after them has not run `.ci/run` whole in this session. The run's CPU sampler report (build/ci/cpu.txt) was read only for the totals above.
+
+## The yardstick run of commit 7ce914a on the Intel Xeon machine
+
+The whole `.ci/run` of commit 7ce914a (the tree before the coarse quads' keep-alive), on a clean clone with an empty HOME and shared/ beside it, on the same 8-core Intel Xeon machine at 2.0 GHz (one thread a core), took 6,464 s and 662.4 CPU minutes (`times` of the job; 601.8 sampled) and ended with exit status 0: SIGNOFF PASS for input_core (at 1,105 s), SIGNOFF OPEN for slif8 (at 3,795 s) and SIGNOFF OPEN for slif (at 6,461 s). SLIF's configuration started at 449 s. Of the sampled minutes SLIF's benches took 460.5, SLIF8's 101.5 and the input core's 3.3, and the preparation, layout checks, flow and tests 36.5. It is not a clean measurement: for about 80 minutes of the run up to six design runs of ngspice shared the machine (a DC study of the cascodes, four converter copies and five block copies, each on one thread at nice 5 for about 40 minutes and at nice 19 after that), and the unit tests ran once beside it. Commit 8085171's converter runs were not timed on this machine in this session, so the run is not scaled to the budget's yardstick here.
