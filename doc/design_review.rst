@@ -305,8 +305,18 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R71
      - No row ran the datasheet's common-mode ends or a step from twice full scale to an intermediate level. With the common mode 50 mV down the hard overloads at fast put the folder tails 16 to 22 mV under the limit.
      - major
-     - Rows added. converter_square and converter_step take the common mode's offset (cm_offset), the first edge's level (step_level) and the run's end (stop_time) as parameters. The _common_mode rows run both decks at fast and at fast and -20 C with the common mode 50 mV down and 5 mV up, and vce_cross_rise and vce_cross_fall, with their _temperature rows, step from -0.8 V or +0.8 V held at DC to +0.6 V or -0.6 V at every corner and both temperature ends, each from its own operating point. All are met at 1.5 V. With the common mode 50 mV down the folder tails kept about 21 mV of margin at 2.7 V and 85 C, under the project's 30 mV target. Of three attempts (doc/notes/folder-tail-margin.md), the folder tail units at Nx=8 with a 4.4 % longer rsil were kept: their emitters sit 18.6 mV higher at 27 C, and the same hard overloads with the common mode 50 mV down then read 1.459 V at most at fast, on the overrange comparators' preamp tails, in copies of the CI run's folders.
+     - Rows added. converter_square and converter_step take the common mode's offset (cm_offset), the first edge's level (step_level) and the run's end (stop_time) as parameters. The _common_mode rows run both decks at fast and at fast and -20 C with the common mode 50 mV down and 5 mV up, and vce_cross_rise and vce_cross_fall, with their _temperature rows, step from -0.8 V or +0.8 V held at DC to +0.6 V or -0.6 V at every corner and both temperature ends, each from its own operating point. All are met at 1.5 V. With the common mode 50 mV down the folder tails kept about 21 mV of margin at 2.7 V and 85 C, under the project's 30 mV target. Three attempts are recorded (doc/notes/folder-tail-margin.md): 600 ohm and 400 ohm resistors between the folder pairs' common node and their tails, and the tail units at Nx=8 with a 4.4 % longer rsil. The last two gave 1.461 and 1.459 V at most in copies of the CI run's folders, but Nx=8 lost converter_square's operating point at slow and 85 C in CI and the resistors had lost other operating points before, so none is kept and the rows stay met with 21 mV of margin, which the datasheet states. converter_square, converter_step and converter_recovery start the coarse quads' collector nodes a Vbe under VCAS, without which converter_square's operating point at slow and 85 C failed on the Intel Xeon machine.
      - vce_step_rise_common_mode, vce_square_common_mode, vce_step_fall_common_mode, vce_double_nyquist_common_mode, vce_middle_nyquist_common_mode, overrange_square_common_mode, overrange_step_common_mode; vce_cross_rise, vce_cross_fall and their _temperature rows.
+   * - R72
+     - No function row ran where the ladder's process and temperature laws add: slow silicon at 2.3 V and 85 C, and fast silicon at 2.7 V and -20 C. On commit 7ce914a the LSB there was 5.0 % short and 5.6 % long, D or OVR was wrong at 2 of frontend_dc's 8 points beyond full scale, and the 0.78 V pp test sine clipped at 2.3 V and 85 C (ENOB 5.145 bits).
+     - major
+     - Rows added: frontend_dc's DNL, INL, overrange and LSB (1 % of 12.5 mV, a design target) at tt at -20 and 85 C, slow at 85 C and fast at -20 C, the LSB at every corner, converter_sine's ENOB and VCE at slow and 85 C and at fast and -20 C, the cascodes' least VCE at slow and 85 C printed, and make mismatch_slow_hot for CI's 20 samples there. The LSB and overrange rows at those points miss and stand in signoff/pending, with the input core's redraw of the span named as their cure. make cascode_floor puts the gain stage's 5 % gain floor at a cascode VCE of 27 mV at slow and 85 C, under the 0.229 V that the keep-alive leaves (doc/notes/operating-range.md).
+     - dnl_temperature, inl_temperature, overrange_temperature, lsb_temperature and their _slow and _fast rows; lsb; enob_temperature_slow, enob_temperature_fast, vce_sine_temperature_slow, vce_sine_temperature_fast; cascode_headroom_temperature_slow; make mismatch_slow_hot and make cascode_floor (signoff/long/slif_long.toml).
+   * - R74
+     - No word after a step from a DC overload was judged: the hard-overload decks step at 1 ns, during the reset.
+     - minor
+     - converter_recovery holds -0.8 V at DC past the first valid word and steps with a 100 ps edge to the middle of code 47, 0.9 ns before a sampling edge, and counts the sampling edges until D equals the word of the same input ten cycles later. Its measurement is tested on a record of known answer.
+     - overload_recovery (printed at every corner), overload_recovery_words and vce_recovery (converter_recovery); tests/test_post_converter.py.
 
 SLIF8
 -----

@@ -679,7 +679,7 @@ def recovery():
         f" ({RECOVERY_LEVEL * 1e3:.3f} mV), which ends",
         f"* 0.9 ns before the sampling edge at {seconds(RECOVERY_FIRST_EDGE)}, held for {RECOVERY_EDGES} sampling edges",
         "* The node shunt below is converter_square's, from the same operating point. With it a thousand",
-        "* times weaker (1e13) this deck at fast read the highest VCE within 0.002 mV and the same words",
+        "* times weaker (1e13) this deck at fast read the highest VCE within 0.001 mV and the same words",
         "* (doc/notes/operating-range.md).",
         f".param overload = {OVERLOAD} level = {RECOVERY_LEVEL:.6g}",
         f"vvd vd 0 pwl(0 {{-overload}} {seconds(RECOVERY_STEP)} {{-overload}} {seconds(RECOVERY_STEP + EDGE)} {{level}})",

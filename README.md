@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, which the tree now fixes, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive, which the tree now cures with starting levels for those quads' collector nodes. "By hand" marks clock_stopped's figure at fast from a copy of that run's folder with those levels, run by ngspice -b. Those rows' figures come from copies of that run's folders with the input edited to the rows' levels, run by ngspice -b ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)); of the final decks, signoff has run the falling step at slow and 85 C (1.202 V) and two points with the common mode moved there, each converging. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The new resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. Its cells are the landed ones. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive, which starting levels for those quads' collector nodes now cure ("by hand" marks clock_stopped's figure at fast from a copy of that run's folder with them, run by ngspice -b). The hard-overload decks (converter_square, converter_step) have changed since, and the new converter_recovery holds the same operating point: they name their parameters in braces and start the coarse quads' collector nodes a Vbe under VCAS, without which converter_square's operating point at slow and 85 C failed on this machine. Their figures, and those of the rows at the other ends of the operating range, come from `signoff sim` runs of commit eeb6465 (extracted core): converter_square, converter_step and converter_recovery at every point of their rows, frontend_dc at tt at -20 and 85 C, and frontend_dc and converter_sine at slow and 85 C and at fast and -20 C. No whole `.ci/run` of the landed tree ran in this session: the run of commit 9c508e0, whose folder tails were Nx=8 units, lost converter_square's operating point at slow and 85 C and was stopped ([folder tails' VCE margin](doc/notes/folder-tail-margin.md)). Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The coarse quads' resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -47,6 +47,14 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.43 LSB (sample 13) | | |
 | peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.57 LSB (sample 20), 0.31 to 0.53 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
+| LSB between the end transition levels against 12.5 mV (frontend_dc) | extracted core | 1 % (design target) | -0.16 % | -0.51 % | +0.06 % |
+| the same, -20 and 85 C (frontend_dc) | extracted core | 1 % (design target) | +2.19 % (-20 C), -2.73 % (85 C), missed | -4.98 % (85 C), missed | +5.57 % (-20 C), missed |
+| peak DNL and INL, -20 and 85 C (frontend_dc) | extracted core | 0.5 and 0.6 LSB | 0.22 and 0.36 LSB (-20 C), 0.26 and 0.41 LSB (85 C) | 0.29 and 0.45 LSB (85 C) | 0.20 and 0.32 LSB (-20 C) |
+| D and OVR wrong at eight points beyond full scale, -20 and 85 C (frontend_dc) | extracted core | 0 | 2 (-20 C), 2 (85 C), missed | 2 (85 C), missed | 2 (-20 C), missed |
+| ENOB, highest npn VCE and power of converter_sine at 2.3 V and 85 C, and at 2.7 V and -20 C | extracted core | 5.0 bits, 1.5 V | | 5.145 bits, 1.144 V, 40.40 mW | 5.737 bits, 1.347 V, 64.01 mW |
+| overload recovery, sampling edges until D is right after a 100 ps step from -0.8 V at DC to code 47 (converter_recovery) | extracted core | none (printed) | 2 | 2 | 2 |
+| highest npn VCE in that step and the ten cycles after it (converter_recovery) | extracted core | 1.5 V (own row) | 1.234 V | 1.320 V | 1.445 V |
+| least gain-stage cascode VCE at 2.3 V and 85 C (stage_headroom) | extracted core | none (printed) | | 0.229 V | |
 | gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.78 mV | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
@@ -78,9 +86,11 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | encoder power, typical Liberty, half the inputs toggling a cycle (encoder_flow) | routed encoder | none | 2.38 mW | | |
 | input-referred noise, 1 to 100 MHz (frontend_noise) | extracted core, .noise estimate | none | 61.8 uV rms | 54.1 uV rms | 71.6 uV rms |
 
-The VCE rows hold under the harshest inputs that the datasheet allows: converter_square and converter_step start from twice full scale held at DC and enter a 100 ps step of either polarity, a square wave at 26.5625 MHz and sines of twice and 1.5 times full scale near Nyquist from their negative peak, and with converter_overload every npn stays at 1.466 V at most at every corner and at -20 and 85 C (the low overrange comparator's preamp tail in the square wave at 2.7 V and 85 C), with D and OVR right at every point. Before the fix the steps took the folder tails to 1.58 V at 2.7 V: beyond a stage's crossing both units on a quad collector node are off, the node floated up toward VCAS, and its discharge at the next edge starved the stage's load. Each gain-stage collector node now has a 108k keep-alive resistor to VSS, drawn in the stage cell, and the overrange quads' bleeders are 30 uA ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)); the VCAS limiter, the Nx=4 folder tails and the overrange bleeders of the earlier fix stay ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)). The four inner coarse quads now have the same keep-alive, without which a collector node with both units off had no DC path but the simulator's node shunt, and the steps read up to 1.531 V with the shunt a thousand times weaker; every deck's shunt now moves no figure at that strength ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)). Steps from twice full scale held at DC to 1.5 times full scale of the other polarity keep 1.470 V at most, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, under the limit by less than the project's 30 mV target. Inputs of the same kinds that sized nothing (a 50 MHz square wave with 50 ps edges, a step to 1.5 times full scale, twice full scale near Nyquist from the operating point) stayed at 1.472 V at most in hand runs at 2.7 V and 85 C.
+The VCE rows hold under the harshest inputs that the datasheet allows: converter_square and converter_step start from twice full scale held at DC and enter a 100 ps step of either polarity, a square wave at 26.5625 MHz and sines of twice and 1.5 times full scale near Nyquist from their negative peak, and with converter_overload every npn stays at 1.466 V at most at every corner and at -20 and 85 C (the low overrange comparator's preamp tail in the square wave at 2.7 V and 85 C), with D and OVR right at every point. Before the fix the steps took the folder tails to 1.58 V at 2.7 V: beyond a stage's crossing both units on a quad collector node are off, the node floated up toward VCAS, and its discharge at the next edge starved the stage's load. Each gain-stage collector node now has a 108k keep-alive resistor to VSS, drawn in the stage cell, and the overrange quads' bleeders are 30 uA ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)); the VCAS limiter, the Nx=4 folder tails and the overrange bleeders of the earlier fix stay ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)). The four inner coarse quads now have the same keep-alive, without which a collector node with both units off had no DC path but the simulator's node shunt, and the steps read up to 1.531 V with the shunt a thousand times weaker; every deck's shunt now moves no figure at that strength ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)). Steps from twice full scale held at DC to 1.5 times full scale of the other polarity keep 1.470 V at most, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, on the folder tails, under the limit by less than the project's 30 mV target; of three recorded attempts to widen that margin none is kept, because each lost operating points ([folder tails' VCE margin](doc/notes/folder-tail-margin.md)). Inputs of the same kinds that sized nothing (a 50 MHz square wave with 50 ps edges, a step to 1.5 times full scale, twice full scale near Nyquist from the operating point) stayed at 1.472 V at most in hand runs at 2.7 V and 85 C.
 
 The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -407.7 and -396.8 mV and between +397.3 and +406.7 mV, so the widest (sample 18) passes the -410 mV point by 2.3 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
+
+Where the ladder's process and temperature laws add, the LSB is 4.98 % short at slow silicon, 2.3 V and 85 C, and 5.57 % long at fast silicon, 2.7 V and -20 C, and at tt it moves from +2.19 % at -20 C to -2.73 % at 85 C, so the full scale lies between 0.760 and 0.845 V pp over the range and OVR is wrong at two of frontend_dc's eight points beyond full scale at each of those four points. DNL and INL stay within 0.30 and 0.45 LSB there, and converter_sine gives 5.145 bits at 2.3 V and 85 C, where its 0.78 V pp sine clips, and 5.737 bits at 2.7 V and -20 C, where the power is 64.01 mW. The LSB and overrange rows at those points stand in signoff/pending, with the input core's redrawn ladder as their cure ([operating range](doc/notes/operating-range.md)). After twice full scale held at DC, D is right from the second sampling edge after a 100 ps step into the range at every corner (converter_recovery).
 
 CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, the keep-alive cells, extracted core) all converge. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
 

@@ -374,3 +374,7 @@ The whole `.ci/run` of commit c80c041 (the coarse quads' keep-alive, the node-sh
 ## The yardstick run of commit 7ce914a on the Intel Xeon machine
 
 The whole `.ci/run` of commit 7ce914a (the tree before the coarse quads' keep-alive), on a clean clone with an empty HOME and shared/ beside it, on the same 8-core Intel Xeon machine at 2.0 GHz (one thread a core), took 6,464 s and 662.4 CPU minutes (`times` of the job; 601.8 sampled) and ended with exit status 0: SIGNOFF PASS for input_core (at 1,105 s), SIGNOFF OPEN for slif8 (at 3,795 s) and SIGNOFF OPEN for slif (at 6,461 s). SLIF's configuration started at 449 s. Of the sampled minutes SLIF's benches took 460.5, SLIF8's 101.5 and the input core's 3.3, and the preparation, layout checks, flow and tests 36.5. It is not a clean measurement: for about 80 minutes of the run up to six design runs of ngspice shared the machine (a DC study of the cascodes, four converter copies and five block copies, each on one thread at nice 5 for about 40 minutes and at nice 19 after that), and the unit tests ran once beside it. Commit 8085171's converter runs were not timed on this machine in this session, so the run is not scaled to the budget's yardstick here.
+
+## The run of commit 9c508e0, stopped
+
+The whole `.ci/run` of commit 9c508e0 (the folder tails at Nx=8, the operating range's rows, converter_recovery and the cascode floor bench) ran on a clean clone with an empty HOME and shared/ beside it on the same Intel Xeon machine, with a `make build` of another clone at nice 19 beside it for its first 30 minutes and, from 76 minutes in, five operating-point copies at nice 0. SIGNOFF PASS for input_core came at 1,274 s and SIGNOFF OPEN for slif8 at 3,315 s; SLIF's configuration started at 639 s. converter_square at slow and 85 C lost its operating point (doc/notes/folder-tail-margin.md), so SLIF's configuration could not pass, and the run was stopped at 86 minutes (5,184 s) with 537.2 CPU minutes sampled, of which SLIF's benches had taken 367.5 outside the new points, SLIF8's 93.4, the new converter_sine points at slow and 85 C and at fast and -20 C 35.3, converter_recovery's three 10.8 and the _common_mode points that had run 14.9. The frontend_dc points at the temperature ends and most of the hard-overload points had not run. No whole `.ci/run` of the tree after it, which returns the tails to Nx=4, ran in this session, so the run-time comparison with the yardstick run of commit 7ce914a has no second run here.

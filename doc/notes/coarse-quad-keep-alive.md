@@ -89,3 +89,7 @@ The whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME and sh
 - clock_stopped at fast lost its operating point (dynamic and true gmin stepping and source stepping failed, and the transient operating point stopped with 'timestep too small' at xbias.xqr1d). A copy of that run folder with the coarse quads' collector nodes started a Vbe under VCAS (.nodeset, as the gain stages' are) converged by true gmin stepping, as did one with a 1 Tohm node shunt; the deck takes the starting levels, so no shunt is added. The whole run at fast with them, a copy of the run folder run by ngspice -b, read 1.389 V, as the run of commit 8f7c840 did. The deck's other six points converged in the CI run without them; with them the operating point alone (copies cut to 0.2 ns) converged at tt, slow, tt and 85 C and fast and -20 C, and tt and -20 C and slow and 85 C were not run.
 
 Every other row that ran in it was met or is in signoff/pending, and input_core.toml and slif8.toml ended with SIGNOFF PASS and SIGNOFF OPEN. The run shared the machine with the third SLIF8 attempt's mismatch runs (doc/slif8-budget.md) for its first 70 minutes, those at nice -5, so its wall time (8,051 s) and CPU minutes (723.7, `times` of the job) are not CI's alone, and it was not compared with a clean-clone run of commit 7ce914a on the same machine.
+
+## Starting levels in the hard-overload decks
+
+With the common-mode offset named in `.param input_cm = {cm_offset}`, converter_square's operating point at slow and 85 C failed by every stepping method on the Intel Xeon machine, ngspice naming xbias.xqr1d, where commit c80c041's deck, the same but for that line, had converged by true gmin stepping. A copy of the run folder from the whole `.ci/run` of commit 9c508e0 with the folder tails put back to Nx=4 and the transient cut to 2 ps failed too, and converged once the coarse quads' collector nodes also started a Vbe under VCAS, as clock_stopped's do (ngspice -b). converter_square, converter_step and converter_recovery, whose operating points hold twice full scale at DC, now start those eight nodes there. The other converter decks are as they were in the CI run of commit c80c041, where every one of their points converged. The landing CI of commit 67af029, whose deck and cells are those of the failing copy, passed on a machine that this note does not identify; why the same deck converges there and not here was not separated by a run.

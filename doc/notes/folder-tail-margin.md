@@ -15,8 +15,10 @@ Each attempt ran on copies of the run folders of converter_square and converter_
 | 2 | 400 ohm rppd between the pairs' common node and the tails, 50 mV at 125 uA | 1.4599 V, xcmphi.xqp3 | 1.4613 V, xcmplo.xqp3 | 1.4596 V, xcmplo.xqp3 | 1.4358 V, xbias.xqf2 | right |
 | 3 | Nx=8 tail units, rsil 511.5 um for the same current | 1.4579 V, xcmphi.xqp3 | 1.4593 V, xcmplo.xqp3 | 1.4581 V, xcmplo.xqp3 | 1.4408 V, xbias.xqf2 | right |
 
-Attempts 2 and 3 both leave the folder tails under the overrange comparators' preamp tails, which set the highest VCE at the nominal common mode too. Attempt 2 adds a node between each resistor and its tail units that no junction holds while the tails are off, which is the node that broke attempt 1's operating points, and 20 resistor instances, which would draw CI's fixed-seed mismatch set anew. Attempt 3 adds neither, so it was kept.
+Attempts 2 and 3 both leave the folder tails under the overrange comparators' preamp tails, which set the highest VCE at the nominal common mode too. Attempt 2 adds a node between each resistor and its tail units that no junction holds while the tails are off, the node that broke attempt 1's operating points, and 20 resistor instances, which would draw CI's fixed-seed mismatch set anew, so attempt 3 went to CI first.
 
-## Fix
+Attempt 3 lost an operating point there. In the whole `.ci/run` of commit 9c508e0 (Nx=8 tails, clean clone, Intel Xeon machine), converter_square at slow and 85 C failed by every stepping method, ngspice naming xbias.xqr1d, and its rows could give no figure; the run was stopped at 86 minutes. In copies of that run folder with the transient cut to 2 ps (ngspice -b), the operating point converged with Nx=4 tails once the coarse quads' collector nodes started a Vbe under VCAS, and failed with Nx=8 tails with those starting levels and without them. Until then the run's other points had converged: CI's 20 mismatch samples at tt (peak INL 0.571 LSB at worst, sample 20, against 0.573 on Nx=4) and converter_sine, converter_ramp and converter_overload at every corner (ENOB 5.966, 5.801 and 5.706 bits).
 
-Every folder tail unit is Nx=8 in place of Nx=4, and each tail's rsil is 511.5 um in place of 490 um. At a quarter of the current density the units' emitters sit 18.6 mV higher at 27 C (0.4380 V against 0.4194 V on VBH's 1.1393 V, stage_headroom's deck at tt, operating point alone), and the longer rsil keeps the tail current within 0.05 % of its value. The tail's VCE falls by that much at every instant, and its least VCE in the range at slow, 0.66 V in CI, has room for it. The kit's npn13G2 mismatch model draws one area factor an instance whatever its Nx, so the tails' matching and the fixed-seed draws stay as they were.
+## Result
+
+No attempt is kept. The folder tails are Nx=4 units on 490 um of rsil as before, and with the common mode 50 mV down the hard overloads keep 21 mV of margin at 2.7 V and 85 C, under the project's 30 mV target and within the specification's 1.5 V, so the rows stay met and the datasheet states that margin. A fourth attempt would have to hold every operating point of the hard-overload decks at slow and 85 C as well: Nx=8 with its own starting levels for the folder pairs' common nodes, or attempt 2's resistors with one for the node they add.

@@ -6,12 +6,43 @@ SLIF's three corners pair slow silicon with 2.3 V and -20 C and fast silicon wit
 
 converter_recovery holds -0.8 V, twice full scale, at DC from the operating point past the first valid word, and then steps with a 100 ps edge to the middle of code 47 (+193.75 mV). The edge ends 0.9 ns before the sampling edge at 37.5 ns. The post script counts the sampling edges after the step, from the first one, until D equals the word of the eleventh edge and keeps it, so 1 would mean that the first edge after the step already reads the settled code. Its test (tests/test_post_converter.py) writes a record whose first two words after the step are wrong and reads 3.
 
-Copies of converter_square's run folders from the CI run of commit c80c041 with this deck in place of converter_square's and the folder tails at Nx=8, each run by ngspice -b on one thread:
+`signoff sim signoff/slif.toml converter_square converter_step converter_recovery --samples 0` on commit eeb6465 (extracted core):
 
 | corner | words before the step | words after the step | recovery_edges | highest VCE |
 | --- | --- | --- | --- | --- |
-| tt | 0 with OVR high, twice | 32, then 47 | 2 | 1.2317 V, xcmplo.xqp1_1 |
-| slow | 0 with OVR high, twice | 31, then 47 | 2 | 1.3232 V, xcmp8.xqp1_1 |
-| fast | 0 with OVR high, twice | 35, then 47 | 2 | 1.4177 V, xfc.xqt3_1 |
+| tt | 0 with OVR high, twice | 32, then 47 | 2 | 1.2343 V, xcmplo.xqp1_1 |
+| slow | 0 with OVR high, twice | 31, then 47 | 2 | 1.3202 V, xcmp9.xqp1_1 |
+| fast | 0 with OVR high, twice | 34, then 47 | 2 | 1.4446 V, xfc.xqt3_1 |
 
-The first edge after the step, 0.9 ns after the input has settled, reads a code between the two inputs, and from the next one, 5.9 ns after the step, every word is the settled code. The deck holds converter_square's 10 Gohm node shunt; with it at 1e13 the same copy at fast read 1.41771 V on the same device, 0.002 mV from the figure with 1e10, and the same words.
+The first edge after the step, 0.9 ns after the input has settled, reads a code between the two inputs, and from the next one, 5.9 ns after the step, every word is the settled code. The deck holds converter_square's 10 Gohm node shunt; with it at 1e13 a copy of the run folder at fast read 1.44455 V on the same device, 0.001 mV from the figure with 1e10, and the same words (ngspice -b). The same deck on the Nx=8 folder tails of commit 9c508e0 gave the same words at every corner but the first word at fast (35), in that commit's CI run.
+
+## The cascode floor
+
+At 2.3 V and 85 C the keep-alive's current in the loads leaves the gain stages' cascodes 0.229 V of VCE at the end of the range, where one cascode carries the whole tail (stage_headroom at slow and 85 C, the printed row cascode_headroom_temperature_slow). Earlier notes took 0.256 V as the cascodes' floor from one attempt's figure. cascode_floor states it by a run: it holds the front end of stage_headroom at DC with the input core's cascode bases on a source of their own, sweeps that source from 0.1 V under VCAS to 0.8 V over it, so that the cascodes' VCE falls while the input pairs' rises, and reads stage 8's gain at its crossing from three inputs 2 mV apart. The folders keep VCAS.
+
+`make cascode_floor` (`signoff sim signoff/long/slif_long.toml cascode_floor` at slow and 85 C, commit eeb6465, extracted core):
+
+| figure | value |
+| --- | --- |
+| stage 8's crossing | +23.40 mV |
+| cascode VCE at the crossing with the bases on VCAS | 0.3954 V |
+| gain at the crossing with the cascodes at 0.4 V | 2.4607 |
+| cascode VCE at which the gain is 1 % down | 0.0682 V |
+| cascode VCE at which the gain is 5 % down (cascode_floor_v) | 0.0275 V |
+
+The gain is flat to 0.02 % down to 0.20 V, because a saturated npn cascode still passes its emitter current less the base current that saturation adds. The 0.229 V that the cascodes keep clears the 5 % floor by 0.20 V. The floor is a DC figure at the crossing, where each cascode carries half the tail; how fast a cascode driven that far into saturation recovers was not measured.
+
+## Rows at the other ends of the range
+
+frontend_dc's DNL, INL, overrange and LSB rows run at tt at -20 and 85 C, at slow and 85 C and at fast and -20 C, as _temperature rows, and converter_sine's ENOB and VCE at slow and 85 C and at fast and -20 C. `signoff sim` of commit eeb6465 at those points (extracted core, no mismatch):
+
+| point | LSB | against 12.5 mV | peak DNL | peak INL | D or OVR wrong beyond full scale | ENOB | highest VCE | power |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 2.5 V, -20 C | 12.7743 mV | +2.194 % | 0.2178 LSB | 0.3625 LSB | 2: OVR low at -410 and +410 mV | | | |
+| tt, 2.5 V, 85 C | 12.1582 mV | -2.734 % | 0.2614 LSB | 0.4096 LSB | 2: OVR high and D at 0 and 63 at -390 and +390 mV | | | |
+| slow, 2.3 V, 85 C | 11.8774 mV | -4.981 % | 0.2949 LSB | 0.4493 LSB | 2: as at tt and 85 C | 5.145 bits | 1.144 V | 40.40 mW |
+| fast, 2.7 V, -20 C | 13.1964 mV | +5.571 % | 0.1997 LSB | 0.3201 LSB | 2: OVR low at -410 and +410 mV | 5.737 bits | 1.347 V | 64.01 mW |
+
+The DNL, INL, ENOB and VCE rows are met at every point. The LSB rows miss the project's 1 % target and the overrange rows the specification's 0 at all four points, and they stand in signoff/pending; the span's laws (doc/notes/span-temperature.md) are their cause, and the redrawn ladder their cure. At 2.3 V and 85 C the 0.78 V pp test sine exceeds the 0.760 V pp full scale and clips at codes 0 and 63, and the ENOB row keeps 0.145 bit. The LSB row at the corners is met: -0.164, -0.510 and +0.062 % at tt, slow and fast, from the LSB that frontend_dc printed in the CI run of commit c80c041 (12.4795, 12.4362 and 12.5077 mV), whose cells are the landed ones.
+
+make mismatch_slow_hot, CI's 20 fixed-seed samples at slow and 85 C, was not run in this session; its rows stand in signoff/pending.
