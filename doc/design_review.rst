@@ -310,7 +310,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R72
      - No function row ran where the ladder's process and temperature laws add: slow silicon at 2.3 V and 85 C, and fast silicon at 2.7 V and -20 C. On commit 7ce914a the LSB there was 5.0 % short and 5.6 % long, D or OVR was wrong at 2 of frontend_dc's 8 points beyond full scale, and the 0.78 V pp test sine clipped at 2.3 V and 85 C (ENOB 5.145 bits).
      - major
-     - Rows added: frontend_dc's DNL, INL, overrange and LSB (1 % of 12.5 mV, a design target) at tt at -20 and 85 C, slow at 85 C and fast at -20 C, the LSB at every corner, converter_sine's ENOB and VCE at slow and 85 C and at fast and -20 C, the cascodes' least VCE at slow and 85 C printed, and make mismatch_slow_hot for CI's 20 samples there. The LSB and overrange rows at those points miss and stand in signoff/pending, with the input core's redraw of the span named as their cure. make cascode_floor puts the gain stage's 5 % gain floor at a cascode VCE of 27 mV at slow and 85 C, under the 0.229 V that the keep-alive leaves (doc/notes/operating-range.md).
+     - Rows added: frontend_dc's DNL, INL, overrange and LSB (1 % of 12.5 mV, a design target) at tt at -20 and 85 C, slow at 85 C and fast at -20 C, the LSB at every corner, converter_sine's ENOB and VCE at slow and 85 C and at fast and -20 C, the cascodes' least VCE at slow and 85 C printed, and make mismatch_slow_hot for CI's 20 samples there, where 6 samples exceed 0.5 LSB of DNL and 13 exceed 0.6 LSB of INL (worst 1.091 LSB). The LSB and overrange rows at those points miss and stand in signoff/pending, with the input core's redraw of the span named as their cure. make cascode_floor puts the gain stage's 5 % gain floor at a cascode VCE of 27 mV at slow and 85 C, under the 0.229 V that the keep-alive leaves (doc/notes/operating-range.md).
      - dnl_temperature, inl_temperature, overrange_temperature, lsb_temperature and their _slow and _fast rows; lsb; enob_temperature_slow, enob_temperature_fast, vce_sine_temperature_slow, vce_sine_temperature_fast; cascode_headroom_temperature_slow; make mismatch_slow_hot and make cascode_floor (signoff/long/slif_long.toml).
    * - R74
      - No word after a step from a DC overload was judged: the hard-overload decks step at 1 ns, during the reset.

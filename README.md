@@ -92,7 +92,7 @@ The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie b
 
 Where the ladder's process and temperature laws add, the LSB is 4.98 % short at slow silicon, 2.3 V and 85 C, and 5.57 % long at fast silicon, 2.7 V and -20 C, and at tt it moves from +2.19 % at -20 C to -2.73 % at 85 C, so the full scale lies between 0.760 and 0.845 V pp over the range and OVR is wrong at two of frontend_dc's eight points beyond full scale at each of those four points. DNL and INL stay within 0.30 and 0.45 LSB there, and converter_sine gives 5.145 bits at 2.3 V and 85 C, where its 0.78 V pp sine clips, and 5.737 bits at 2.7 V and -20 C, where the power is 64.01 mW. The LSB and overrange rows at those points stand in signoff/pending, with the input core's redrawn ladder as their cure ([operating range](doc/notes/operating-range.md)). After twice full scale held at DC, D is right from the second sampling edge after a 100 ps step into the range at every corner (converter_recovery).
 
-CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, the keep-alive cells, extracted core) all converge. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)).
+CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, the keep-alive cells, extracted core) all converge. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)). At slow silicon, 2.3 V and 85 C the same 20 samples (`make mismatch_slow_hot` on commit eeb6465) all converge, and 6 exceed 0.5 LSB of DNL (worst 0.638), 13 exceed 0.6 LSB of INL (worst 1.091), and all 20 have D or OVR wrong beyond full scale, as without mismatch there; those rows stand in signoff/pending with the redrawn ladder ([operating range](doc/notes/operating-range.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 

@@ -67,7 +67,7 @@ The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV a
 
 ### Overload recovery
 
-After twice full scale held at DC, a step with a 100 ps edge into the range is read right from the second sampling edge after it. converter_recovery holds -0.8 V past the first valid word and steps to the middle of code 47, with the edge ending 0.9 ns before a sampling edge: at tt, slow and fast the words before the step read 0 with OVR high, the first edge after the step reads a code between the two levels (32, 31 and 34), and from the next one, 5.9 ns after the step, every word is 47 (`signoff sim signoff/slif.toml converter_recovery` on commit eeb6465, extracted core; overload_recovery prints 2 at every corner). Allow one clock cycle after an overload ends before you use the words, plus the front end's settling for a step that ends just before a sampling edge.
+After twice full scale held at DC, a step with a 100 ps edge into the range is read right from the second sampling edge after it. converter_recovery holds -0.8 V past the first valid word and steps to the middle of code 47, with the edge ending 0.9 ns before a sampling edge: at tt, slow and fast the words before the step read 0 with OVR high, the first edge after the step reads a code between the two levels (32, 31 and 34), and from the next one, 5.9 ns after the step, every word is 47 (`signoff sim signoff/slif.toml converter_square converter_step converter_recovery --samples 0` on commit eeb6465, extracted core; overload_recovery prints 2 at every corner). Allow one clock cycle after an overload ends before you use the words, plus the front end's settling for a step that ends just before a sampling edge.
 
 ### Operating range
 
@@ -180,7 +180,7 @@ The highest VCE of converter_sine is 1.393 V at fast. On the front end before th
 
 Over CI's 20 mismatch samples, which the coarse quads' keep-alive resistors draw anew, the peak INL is 0.57 LSB at worst (sample 20) and the peak DNL 0.43 LSB (sample 13). On the cells before the coarse quads' keep-alive `make mismatch_long` (100 more draws with seed 1009, commit ec270c3, extracted core) converged in every draw: peak DNL at most 0.471 LSB, peak INL 0.387 LSB on average with a sigma of 0.077 LSB and one draw of 100 over 0.6 LSB (0.6016 LSB), D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV (doc/notes/mismatch-long.md).
 
-The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst.
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst. At slow silicon, 2.3 V and 85 C, where the span is 5 % short, the same 20 samples (`make mismatch_slow_hot` on commit eeb6465, extracted core) give a peak DNL of 0.463 LSB on average and 0.638 LSB at worst, with 6 over 0.5 LSB, and a peak INL of 0.676 LSB on average and 1.091 LSB at worst, with 13 over 0.6 LSB, and D or OVR is wrong beyond full scale in every sample (doc/notes/operating-range.md).
 
 The total power is the goal's sum of converter_sine's 50.50 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 
