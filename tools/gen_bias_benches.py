@@ -2,7 +2,7 @@
 """Write the bias loop, power-up and stopped-clock benches of SLIF and SLIF8."""
 from pathlib import Path
 
-from gen_converter_benches import (SLIF, SLIF8, bias_levels, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy,
+from gen_converter_benches import (COARSE_COLLECTOR_NODESET, SLIF, SLIF8, bias_levels, clock_held_levels, slave_holds, step_pacer, supplies, tap_levels, top_copy,
                                    vce_device_lines, write)
 from npn_pairs import unique_devices, unique_pairs
 
@@ -167,8 +167,7 @@ COARSE_COLLECTOR_LEVELS = [
     "* With the coarse quads' keep-alive resistors the operating point at fast failed by every",
     "* stepping method, ngspice naming xbias.xqr1d, and converged once those quads' collector",
     "* nodes also started a Vbe under VCAS (doc/notes/coarse-quad-keep-alive.md).",
-    ".nodeset " + " ".join(f"v(xslif.xcoarse.{quad}.s{side})={{reft - 0.1}}"
-                           for quad in ("xq24", "xq40", "xqlo", "xqhi") for side in "pn"),
+    COARSE_COLLECTOR_NODESET,
 ]
 
 

@@ -546,6 +546,7 @@ def cascode_floor():
         ".end",
     ]
 
+
 def stage8_headroom(converter=SLIF8):
     """SLIF8's input stages, cascodes, tails, sinks, folders and combiners over the range and 10 %
     beyond it, with the folders' base-collector bias."""

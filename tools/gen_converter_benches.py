@@ -227,14 +227,16 @@ def collector_levels(scope="xslif.", converter=SLIF):
     ]
 
 
-# the hard-overload decks' starting levels for the coarse quads' collector nodes
+# the four inner coarse quads' collector nodes a Vbe under VCAS, where their keep-alive holds them
+COARSE_COLLECTOR_NODESET = ".nodeset " + " ".join(f"v(xslif.xcoarse.{quad}.s{side})={{reft - 0.1}}"
+                                                  for quad in ("xq24", "xq40", "xqlo", "xqhi") for side in "pn")
+# the hard-overload decks' starting levels for those nodes
 HARD_OVERLOAD_COARSE_LEVELS = [
     "* With the common-mode offset named in a .param line, converter_square's operating point at",
     "* slow and 85 C failed by every stepping method, ngspice naming xbias.xqr1d, and converged once",
     "* the coarse quads' collector nodes also started a Vbe under VCAS, as clock_stopped's do",
     "* (doc/notes/coarse-quad-keep-alive.md).",
-    ".nodeset " + " ".join(f"v(xslif.xcoarse.{quad}.s{side})={{reft - 0.1}}"
-                           for quad in ("xq24", "xq40", "xqlo", "xqhi") for side in "pn"),
+    COARSE_COLLECTOR_NODESET,
 ]
 
 
