@@ -92,4 +92,4 @@ Every other row that ran in it was met or is in signoff/pending, and input_core.
 
 ## Starting levels in the hard-overload decks
 
-With the common-mode offset named in `.param input_cm = {cm_offset}`, converter_square's operating point at slow and 85 C failed by every stepping method on the Intel Xeon machine, ngspice naming xbias.xqr1d, where commit c80c041's deck, the same but for that line, had converged by true gmin stepping. A copy of the run folder from the whole `.ci/run` of commit 9c508e0 with the folder tails put back to Nx=4 and the transient cut to 2 ps failed too, and converged once the coarse quads' collector nodes also started a Vbe under VCAS, as clock_stopped's do (ngspice -b). converter_square, converter_step and converter_recovery, whose operating points hold twice full scale at DC, now start those eight nodes there. The other converter decks are as they were in the CI run of commit c80c041, where every one of their points converged. The landing CI of commit 67af029, whose deck and cells are those of the failing copy, passed on a machine that this note does not identify; why the same deck converges there and not here was not separated by a run.
+With the common-mode offset named in `.param input_cm = {cm_offset}`, converter_square's operating point at slow and 85 C failed by every stepping method on the Intel Xeon machine, ngspice naming xbias.xqr1d, where commit c80c041's deck had converged by true gmin stepping. The two run folders differ in that line and in the path of the encoder's compiled model (each clone's own build of the same source), so those two were not separated by a run. A copy of the run folder from the whole `.ci/run` of commit 9c508e0 with the folder tails put back to Nx=4 and the transient cut to 2 ps failed too, and converged once the coarse quads' collector nodes also started a Vbe under VCAS, as clock_stopped's do (ngspice -b). converter_square, converter_step and converter_recovery, whose operating points hold twice full scale at DC, now start those eight nodes there. The other converter decks are as they were in the CI run of commit c80c041, where every one of their points converged. The landing CI of commit 67af029, whose deck and cells are those of the failing copy, passed on a machine that this note does not identify; why the same deck converges there and not here was not separated by a run.

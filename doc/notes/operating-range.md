@@ -14,7 +14,7 @@ converter_recovery holds -0.8 V, twice full scale, at DC from the operating poin
 | slow | 0 with OVR high, twice | 31, then 47 | 2 | 1.3202 V, xcmp9.xqp1_1 |
 | fast | 0 with OVR high, twice | 34, then 47 | 2 | 1.4446 V, xfc.xqt3_1 |
 
-The first edge after the step, 0.9 ns after the input has settled, reads a code between the two inputs, and from the next one, 5.9 ns after the step, every word is the settled code. The deck holds converter_square's 10 Gohm node shunt; with it at 1e13 a copy of the run folder at fast read 1.44455 V on the same device, 0.001 mV from the figure with 1e10, and the same words (ngspice -b). The same deck on the Nx=8 folder tails of commit 9c508e0 gave the same words at every corner but the first word at fast (35), in that commit's CI run.
+The first edge after the step, 0.9 ns after the input has settled, reads a code between the two inputs, and from the next one, 5.9 ns after the step, every word is the settled code. The deck holds converter_square's 10 Gohm node shunt; with it at 1e13 a copy of the run folder at fast read 1.44455 V on the same device, 0.001 mV from the figure with 1e10, and the same words (ngspice -b). With trtol halved (0.25) the same copy at fast read 1.44479 V, 0.22 mV from the deck's figure, and the same words. The same deck on the Nx=8 folder tails of commit 9c508e0 gave the same words at every corner but the first word at fast (35), in that commit's CI run.
 
 ## The cascode floor
 
