@@ -14,7 +14,7 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. Its cells are the landed ones. That run did not pass: the rows of the common mode's ends and of the falling crossing step did not run, because the decks did not take those rows' parameters, and clock_stopped at fast lost its operating point on the coarse quads' keep-alive, which starting levels for those quads' collector nodes now cure ("by hand" marks clock_stopped's figure at fast from a copy of that run's folder with them, run by ngspice -b). The hard-overload decks (converter_square, converter_step) have changed since, and the new converter_recovery holds the same operating point: they name their parameters in braces and start the coarse quads' collector nodes a Vbe under VCAS, without which converter_square's operating point at slow and 85 C failed on this machine. Their figures, and those of the rows at the other ends of the operating range, come from `signoff sim` runs of commit eeb6465 (extracted core): converter_square, converter_step and converter_recovery at every point of their rows, frontend_dc at tt at -20 and 85 C, and frontend_dc and converter_sine at slow and 85 C and at fast and -20 C. No whole `.ci/run` of the landed tree ran in this session: the run of commit 9c508e0, whose folder tails were Nx=8 units, lost converter_square's operating point at slow and 85 C and was stopped ([folder tails' VCE margin](doc/notes/folder-tail-margin.md)). Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The coarse quads' resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit 8667e14 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. The landed tree differs from that commit's in documents alone, and the run of commit 7c2ea90, which differs only in how .ci/run schedules the configurations, gave every value of its three values.csv again. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The coarse quads' resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -61,8 +61,8 @@ Every figure below is from the whole `.ci/run` of commit c80c041 on a clean clon
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V (by hand) |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V (by hand) |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V (-20 C) | 1.171 V (85 C) | 1.336 V (-20 C) |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |
@@ -176,54 +176,53 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 8f7c840 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (6 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (242 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 8667e14 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (7 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (253 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature, common-mode and step-level points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 2.6 | 4.4 | 2.8 | 58.1 in 20 | 67.9 |
-| slif | converter_sine | 9.0 | 9.5 | 8.8 |  | 27.3 |
-| slif | converter_ramp | 8.5 | 8.9 | 8.5 |  | 25.9 |
-| slif | clock_stopped | 3.1 | 2.7 | 2.6 | 11.4 in 4 | 19.8 |
-| slif | converter_overload | 2.5 | 2.4 | 2.4 | 10.6 in 4 | 17.9 |
-| slif | converter_step | 2.3 | 2.6 | 2.2 | 9.5 in 4 | 16.6 |
-| slif | converter_square | 1.8 | 1.7 | 1.8 | 6.8 in 4 | 12.1 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.9 in 15 | 9.9 |
-| slif8 | stage8_headroom | 2.4 | 3.9 | 1.3 | 1.5 in 1 | 9.1 |
-| slif | gain_offset |  |  |  | 8.7 in 30 | 8.7 |
-| slif8 | converter8_short | 8.5 |  |  |  | 8.5 |
-| slif8 | frontend8_dc | 1.9 | 4.2 | 2.3 |  | 8.4 |
-| slif | model | 2.1 | 1.9 | 1.6 |  | 5.6 |
-| slif8 | comparator8 | 1.8 | 1.3 | 2.4 |  | 5.5 |
-| slif, fault ring_segment_length | model | 2.0 | 2.0 | 1.5 |  | 5.5 |
-| slif | powerup | 1.7 | 1.7 | 1.7 |  | 5.1 |
-| slif | frontend_noise | 1.5 | 1.4 | 1.8 |  | 4.7 |
-| slif | clock_buffer | 0.5 | 0.5 | 0.6 | 2.0 in 4 | 3.6 |
-| slif8 | powerup8 | 3.4 |  |  |  | 3.4 |
-| slif | bias_loop | 0.9 | 0.8 | 1.4 |  | 3.1 |
-| slif8 | comparator8_offset |  |  |  | 3.0 in 30 | 3.0 |
-| slif8 | bias8_loop | 2.9 |  |  |  | 2.9 |
-| slif | ring_delay | 0.7 | 0.4 | 1.0 |  | 2.1 |
-| slif8 | clock8_stopped | 2.0 |  |  |  | 2.0 |
-| slif | frontend_ac | 0.7 | 0.5 | 0.8 |  | 2.0 |
-| input_core | input_core_dc | 0.6 | 0.6 | 0.8 |  | 2.0 |
-| slif | stage_headroom | 0.1 | 0.4 | 0.2 | 1.1 in 4 | 1.8 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.6 | 0.6 | 0.5 |  | 1.7 |
-| slif | comparator | 0.5 | 0.5 | 0.5 |  | 1.5 |
-| slif8 | frontend8_ac | 0.5 | 0.3 | 0.5 |  | 1.3 |
-| slif8 | ladder8_dynamic | 0.3 | 0.3 | 0.3 |  | 0.9 |
-| slif | folder_knee | 0.1 | 0.3 | 0.2 |  | 0.6 |
-| slif | ladder_dynamic | 0.1 | 0.2 | 0.1 |  | 0.4 |
+| slif | frontend_dc | 3.1 | 4.9 | 2.4 | 87.4 in 24 | 97.8 |
+| slif | converter_sine | 10.1 | 10.9 | 9.8 | 20.1 in 2 | 50.9 |
+| slif | converter_step | 2.5 | 2.4 | 2.2 | 26.0 in 15 | 33.1 |
+| slif | converter_ramp | 9.7 | 10.1 | 9.6 |  | 29.4 |
+| slif | converter_square | 1.8 | 2.0 | 1.7 | 21.5 in 15 | 27.0 |
+| slif | converter_overload | 2.7 | 3.0 | 2.8 | 11.6 in 4 | 20.1 |
+| slif | clock_stopped | 3.4 | 1.6 | 2.6 | 11.8 in 4 | 19.4 |
+| slif8 | stage8_headroom | 2.4 | 5.1 | 1.5 | 1.7 in 1 | 10.7 |
+| slif | gain_offset |  |  |  | 10.0 in 30 | 10.0 |
+| slif8 | frontend8_dc | 2.4 | 4.9 | 2.5 |  | 9.8 |
+| slif8 | converter8_short | 9.7 |  |  |  | 9.7 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.0 in 15 | 9.0 |
+| slif | model | 2.2 | 3.0 | 1.5 |  | 6.7 |
+| slif | converter_recovery | 2.1 | 2.2 | 2.0 |  | 6.3 |
+| slif, fault ring_segment_length | model | 2.5 | 1.8 | 1.7 |  | 6.0 |
+| slif8 | comparator8 | 1.9 | 1.4 | 2.5 |  | 5.8 |
+| slif | clock_buffer | 0.7 | 0.7 | 0.8 | 2.8 in 4 | 5.0 |
+| slif | powerup | 1.7 | 1.6 | 1.7 |  | 5.0 |
+| slif8 | bias8_loop | 4.7 |  |  |  | 4.7 |
+| slif | frontend_noise | 1.8 | 1.1 | 1.8 |  | 4.7 |
+| slif8 | powerup8 | 3.7 |  |  |  | 3.7 |
+| slif | bias_loop | 0.8 | 0.7 | 1.3 |  | 2.8 |
+| slif | ring_delay | 0.7 | 0.6 | 1.4 |  | 2.7 |
+| slif8 | clock8_stopped | 2.5 |  |  |  | 2.5 |
+| slif | frontend_ac | 0.9 | 0.6 | 0.9 |  | 2.4 |
+| slif8 | comparator8_offset |  |  |  | 2.3 in 30 | 2.3 |
+| slif | stage_headroom | 0.2 | 0.4 | 0.2 | 1.5 in 4 | 2.3 |
+| slif | comparator | 0.7 | 0.7 | 0.7 |  | 2.1 |
+| input_core | input_core_dc | 0.6 | 0.6 | 0.6 |  | 1.8 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.6 | 0.6 | 0.6 |  | 1.8 |
+| slif8 | frontend8_ac | 0.4 | 0.3 | 0.6 |  | 1.3 |
+| slif8 | ladder8_dynamic | 0.4 | 0.3 | 0.4 |  | 1.1 |
+| slif | folder_knee | 0.2 | 0.4 | 0.2 |  | 0.8 |
+| slif | ladder_dynamic | 0.2 | 0.2 | 0.2 |  | 0.6 |
 | slif8 | ring8_delay | 0.1 | 0.1 | 0.2 |  | 0.4 |
-| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif8 | combiner8_dc | 0.1 | 0.2 | 0.1 |  | 0.4 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.1 in 15 | 0.1 |
-| slif | comparator_offset |  |  |  | 0.0 in 15 | 0.0 |
+| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | folder_offset |  |  |  | 0.0 in 17 | 0.0 |
+| slif | comparator_offset |  |  |  | 0.0 in 13 | 0.0 |
 | slif | ladder_offset |  |  |  | 0.0 in 3 | 0.0 |
 
-292.0 CPU minutes sampled in all
+400.4 CPU minutes sampled in all
 
-The run took 3,123 s of wall time and 327.1 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 560 s), SIGNOFF OPEN for slif8 (at 1,614 s) and SIGNOFF OPEN for slif (at 3,120 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0; SLIF's and input_core's values.csv are those of the runs of commits d2338d9 and cf2d3f7 byte for byte. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck takes about 15.0 CPU minutes under CI's load (1.56 times the landed deck's CPU beside it, and the landed deck took 9.6 in the CI run of commit d2338d9), so this run scales to 90 to 97 minutes and 566 to 612 CPU minutes there, and SLIF8's share, 45.7 CPU minutes with 9.9 more for a converter8_fast run at tt timed by hand, to 96 to 104 against its 60. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The measurements, a second reading of the ratio that puts the run near the budget's edge, and the levers tried are in [CI runs and run-time levers](doc/notes/ci-history.md).
-
-The whole `.ci/run` of commit c80c041, which the results above are read from, ran on an 8-core Intel Xeon machine at 2.0 GHz beside SLIF8's third mismatch attempt, whose runs held priority over it for its first 70 minutes, and took 8,051 s and 723.7 CPU minutes. Those times are not CI's alone, and the run failed in signoff/slif.toml for the two causes that [coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md) gives, so the table above keeps the run of commit 8f7c840.
+The run took 3,905 s of wall time and 436.7 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 532 s), SIGNOFF OPEN for slif8 (at 1,931 s) and SIGNOFF OPEN for slif (at 3,904 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. A clean-clone run of commit 7ce914a, the circuit and benches of commit 8f7c840, took 3,290 s and 357.2 CPU minutes on the same machine, so the rows of the common mode's ends, the crossing steps and the operating range add 615 s and 79.5 CPU minutes: 30.9 CPU minutes for the first two and 49.0 for the operating range's nine points by the sampler. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. Scaled to it through the run of commit 8f7c840 (1.73 to 1.87) and the two runs of that circuit (this machine took 1.053 times the wall time and 1.092 times the CPU), this run takes 107 to 116 minutes and 692 to 748 CPU minutes there, over the budget and near CI's 120 minutes. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The runs, a trial that gave SLIF8 six jobs and was taken back, and the next lever are in [CI runs and run-time levers](doc/notes/ci-history.md).

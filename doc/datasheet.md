@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit c80c041 on a clean clone (Performance), and the lines that cite commit 8f7c840's run are from cells without the coarse quads' keep-alive, which moved no DC figure and no coarse threshold (doc/notes/coarse-quad-keep-alive.md). The circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md), and 108k keep-alive resistors on the coarse quads' collector nodes. The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8667e14 on a clean clone (Performance), and the lines that cite commit 8f7c840's run are from cells without the coarse quads' keep-alive, which moved no DC figure and no coarse threshold (doc/notes/coarse-quad-keep-alive.md). The circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md), and 108k keep-alive resistors on the coarse quads' collector nodes. The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -59,15 +59,15 @@ A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn un
 | a step from -0.8 V held at DC to +0.6 V, and from +0.8 V to -0.6 V, with a 100 ps edge | converter_square, converter_step (vce_cross_rise, vce_cross_fall) |
 | each of the steps, the square wave and the sines above with the input common mode 50 mV below and 5 mV above its nominal level, at 2.7 V | converter_square, converter_step (the _common_mode rows) |
 
-In `signoff sim` of converter_square and converter_step on commit eeb6465 and in the whole `.ci/run` of commit c80c041 for converter_overload (extracted core), every npn stays at 1.466 V at most in the inputs of the first four lines at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. The steps to 1.5 times full scale of the other polarity keep 1.470 V at most, on a folder tail at 2.7 V and 85 C, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, also on a folder tail, which is under the limit by less than the project's 30 mV margin target (the crossing and _common_mode rows in the same `signoff sim` run; three attempts to widen the margin, none kept, doc/notes/folder-tail-margin.md). Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
+In the whole `.ci/run` of commit 8667e14 (converter_overload, converter_square and converter_step, extracted core), every npn stays at 1.466 V at most in the inputs of the first four lines at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. The steps to 1.5 times full scale of the other polarity keep 1.470 V at most, on a folder tail at 2.7 V and 85 C, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, also on a folder tail, which is under the limit by less than the project's 30 mV margin target (the crossing and _common_mode rows in the same run; three attempts to widen the margin, none kept, doc/notes/folder-tail-margin.md). Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
 
 Beyond a gain stage's crossing both units on a quad collector node are off. Before the fix that node floated up toward VCAS, and the next fast edge first discharged it, which starved the stage's load, lifted its outputs and took the folder tails to 1.58 V at 2.7 V after a step from a DC overload. Each collector node now has a 108k keep-alive resistor to VSS, so its cascode stays on; the overrange quads have 30 uA bleeders, a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), and the folder tails are Nx=4 units (doc/notes/vce-beyond-full-scale.md).
 
-The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.7 V the lower end is where the hard overloads come nearest the VCE limit: with the common mode 50 mV down the rising step and the square wave reach 1.479 V on the folder tails at 85 C (xfd.xqt3_1 and xfa.xqt0_1), against 1.466 V at the nominal level, and the falling step 1.478 V (xfa.xqt0_1), so the range keeps its lower end with 21 mV of margin, under the project's 30 mV target (the _common_mode rows, `signoff sim` on commit eeb6465, extracted core). Three attempts to widen that margin are recorded, and none is kept (doc/notes/folder-tail-margin.md): resistors between the folder pairs and their tails lost operating points, and Nx=8 tail units, which gave 1.459 V at most, lost converter_square's operating point at slow and 85 C. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). The cascodes are not what sets it: at 2.3 V and 85 C they keep 0.229 V of VCE at the end of the range (stage_headroom, CI run of commit c80c041), and the gain stage's gain stays within 5 % of its value with 0.4 V down to 27.5 mV at its crossing (`make cascode_floor` on commit eeb6465, doc/notes/operating-range.md). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
+The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.7 V the lower end is where the hard overloads come nearest the VCE limit: with the common mode 50 mV down the rising step and the square wave reach 1.479 V on the folder tails at 85 C (xfd.xqt3_1 and xfa.xqt0_1), against 1.466 V at the nominal level, and the falling step 1.478 V (xfa.xqt0_1), so the range keeps its lower end with 21 mV of margin, under the project's 30 mV target (the _common_mode rows, CI run of commit 8667e14, extracted core). Three attempts to widen that margin are recorded, and none is kept (doc/notes/folder-tail-margin.md): resistors between the folder pairs and their tails lost operating points, and Nx=8 tail units, which gave 1.459 V at most, lost converter_square's operating point at slow and 85 C. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). The cascodes are not what sets it: at 2.3 V and 85 C they keep 0.229 V of VCE at the end of the range (stage_headroom, CI run of commit 8667e14), and the gain stage's gain stays within 5 % of its value with 0.4 V down to 27.5 mV at its crossing (`make cascode_floor` on commit eeb6465, doc/notes/operating-range.md). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
 
 ### Overload recovery
 
-After twice full scale held at DC, a step with a 100 ps edge into the range is read right from the second sampling edge after it. converter_recovery holds -0.8 V past the first valid word and steps to the middle of code 47, with the edge ending 0.9 ns before a sampling edge: at tt, slow and fast the words before the step read 0 with OVR high, the first edge after the step reads a code between the two levels (32, 31 and 34), and from the next one, 5.9 ns after the step, every word is 47 (`signoff sim signoff/slif.toml converter_square converter_step converter_recovery --samples 0` on commit eeb6465, extracted core; overload_recovery prints 2 at every corner). Allow one clock cycle after an overload ends before you use the words, plus the front end's settling for a step that ends just before a sampling edge.
+After twice full scale held at DC, a step with a 100 ps edge into the range is read right from the second sampling edge after it. converter_recovery holds -0.8 V past the first valid word and steps to the middle of code 47, with the edge ending 0.9 ns before a sampling edge: at tt, slow and fast the words before the step read 0 with OVR high, the first edge after the step reads a code between the two levels (32, 31 and 34), and from the next one, 5.9 ns after the step, every word is 47 (converter_recovery in the whole `.ci/run` of commit 8667e14, extracted core; overload_recovery prints 2 at every corner). Allow one clock cycle after an overload ends before you use the words, plus the front end's settling for a step that ends just before a sampling edge.
 
 ### Operating range
 
@@ -83,7 +83,7 @@ The corners pair slow silicon with 2.3 V and -20 C and fast silicon with 2.7 V a
 | fast, 2.7 V, 85 C | 12.508 mV | +0.06 % | 0.800 V pp | 0.24 LSB | 0.39 LSB | 0 | 5.706 | 61.06 mW |
 | fast, 2.7 V, -20 C | 13.196 mV | +5.57 % | 0.845 V pp | 0.20 LSB | 0.32 LSB | 2 | 5.737 | 64.01 mW |
 
-The LSB is the one between the end transition levels, (T63 - T1) / 62, the gain error is its distance from 12.5 mV, and the full scale is 64 LSB. The corners' rows are from the whole `.ci/run` of commit c80c041, and the other points from `signoff sim` of frontend_dc and converter_sine at those points on commit eeb6465 (extracted core, no mismatch), whose cells are the same. At typical process the full scale falls by 4.9 % from -20 to 85 C, about -470 ppm/K. Over the whole range it lies between 0.760 and 0.845 V pp, against the 0.8 V pp that the specification states, and beyond the corners the OVR thresholds follow it, so OVR is wrong at +/-410 mV where the span is long and at +/-390 mV where it is short. These LSB and overrange rows miss at those points and stand in signoff/pending, and the cure is the input core's redrawn ladder (doc/notes/span-temperature.md). At 2.3 V and 85 C the 0.78 V pp test sine exceeds the 0.760 V pp full scale and clips at codes 0 and 63, which the ENOB above includes. The highest power is 64.01 mW at 2.7 V and -20 C, against 50.76 mW at tt.
+The LSB is the one between the end transition levels, (T63 - T1) / 62, the gain error is its distance from 12.5 mV, and the full scale is 64 LSB. Every point is from the whole `.ci/run` of commit 8667e14 (frontend_dc and converter_sine, extracted core, no mismatch). At typical process the full scale falls by 4.9 % from -20 to 85 C, about -470 ppm/K. Over the whole range it lies between 0.760 and 0.845 V pp, against the 0.8 V pp that the specification states, and beyond the corners the OVR thresholds follow it, so OVR is wrong at +/-410 mV where the span is long and at +/-390 mV where it is short. These LSB and overrange rows miss at those points and stand in signoff/pending, and the cure is the input core's redrawn ladder (doc/notes/span-temperature.md). At 2.3 V and 85 C the 0.78 V pp test sine exceeds the 0.760 V pp full scale and clips at codes 0 and 63, which the ENOB above includes. The highest power is 64.01 mW at 2.7 V and -20 C, against 50.76 mW at tt.
 
 
 ## Power-up, power-down and the clock
@@ -104,7 +104,7 @@ The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders an
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs, whose cells are the landed ones, except where a row says otherwise. That run did not pass (README, Results): the rows of the hard-overload decks, whose decks have changed since, and of the operating range's other ends are from `signoff sim` runs of commit eeb6465 (extracted core), and clock_stopped's figure at fast is from a copy of that run's folder with the coarse quads' starting levels, run by ngspice -b. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit 8667e14 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs, whose cells are the landed ones, except where a row says otherwise. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
@@ -151,8 +151,8 @@ Every figure in the table is from the whole `.ci/run` of commit c80c041 on a cle
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
-| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V (by hand) |
-| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V | 1.306 V | 1.389 V (by hand) |
+| highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
+| highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V (-20 C) | 1.171 V (85 C) | 1.336 V (-20 C) |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |
 | comparator wrong decisions at +/-15 mV (comparator) | schematic | 0 | 0 | 0 | 0 |
 | comparator delay after the sampling edge (comparator) | schematic | 1.0 ns | 0.67 ns | 0.76 ns | 0.61 ns |

@@ -378,3 +378,33 @@ The whole `.ci/run` of commit 7ce914a (the tree before the coarse quads' keep-al
 ## The run of commit 9c508e0, stopped
 
 The whole `.ci/run` of commit 9c508e0 (the folder tails at Nx=8, the operating range's rows, converter_recovery and the cascode floor bench) ran on a clean clone with an empty HOME and shared/ beside it on the same Intel Xeon machine, with a `make build` of another clone at nice 19 beside it for its first 30 minutes and, from 76 minutes in, five operating-point copies at nice 0. SIGNOFF PASS for input_core came at 1,274 s and SIGNOFF OPEN for slif8 at 3,315 s; SLIF's configuration started at 639 s. converter_square at slow and 85 C lost its operating point (doc/notes/folder-tail-margin.md), so SLIF's configuration could not pass, and the run was stopped at 86 minutes (5,184 s) with 537.2 CPU minutes sampled, of which SLIF's benches had taken 367.5 outside the new points, SLIF8's 93.4, the new converter_sine points at slow and 85 C and at fast and -20 C 35.3, converter_recovery's three 10.8 and the _common_mode points that had run 14.9. The frontend_dc points at the temperature ends and most of the hard-overload points had not run. No whole `.ci/run` of the tree after it, which returns the tails to Nx=4, ran in this session, so the run-time comparison with the yardstick run of commit 7ce914a has no second run here.
+
+## CI on the operating range's rows, on the AMD EPYC machine
+
+Three whole `.ci/run`s were made on clean clones with an empty HOME and shared/ beside them, one after the other on the same 8-core AMD EPYC machine, with nothing else running but operating points of a scratch span deck of about a second each during the first.
+
+| run | wall time | CPU minutes (`times` of the job) | sampled | SLIF starts | input_core, slif8, slif end | verdicts |
+| --- | --- | --- | --- | --- | --- | --- |
+| commit 7ce914a, the yardstick (the circuit and benches of commit 8f7c840) | 3,290 s | 357.2 | 322.6 | 251 s | 576, 1,871 and 3,287 s | SIGNOFF PASS input_core, SIGNOFF OPEN slif8 and slif with only pending items failing, exit 0 |
+| commit 8667e14: the coarse quads' keep-alive, the _common_mode and crossing rows, the operating range's rows and converter_recovery | 3,905 s | 436.7 | 400.4 | 253 s | 532, 1,931 and 3,904 s | the same, with 5 of 5, 1 of 1 and 1 of 1 planted faults caught, exit 0 |
+| commit 7c2ea90: the same tree with SLIF8's configuration on six jobs in place of two | 3,988 s | 476.0 | 437.7 | 277 s | 659, 805 and 3,986 s | the same, exit 0, and every value of the three values.csv that of the run of 8667e14 |
+
+The run of commit 8667e14 gives every figure that the rows of the common mode's ends, the crossing steps and the operating range had in `signoff sim` on commit eeb6465, to the printed digit, and clock_stopped at fast its 1.389 V of the hand run. Against the yardstick it adds 615 s of wall time and 79.5 CPU minutes. By the sampler the new points take:
+
+| points | runs | CPU minutes |
+| --- | --- | --- |
+| converter_square and converter_step at fast with the common mode 50 mV down and 5 mV up, at -20 and 85 C (the _common_mode rows) | 8 | 17.8 |
+| the steps from twice full scale held at DC to 1.5 times full scale of the other polarity (the vce_cross rows), ended after the step's hold | 14 | 13.1 |
+| the common mode's ends and the crossing steps together | 22 | 30.9 |
+| converter_sine at slow and 85 C and at fast and -20 C | 2 | 20.1 |
+| frontend_dc at tt at -20 and 85 C, at slow and 85 C and at fast and -20 C | 4 | 22.6 |
+| converter_recovery at tt, slow and fast | 3 | 6.3 |
+| the operating range's points together | 9 | 49.0 |
+
+The other SLIF runs took 4.2 CPU minutes less than in the yardstick, which is the spread between two runs of the same decks. The two cold frontend_dc points take 8.0 and 8.8 CPU minutes against 2.1 and 3.7 at 85 C: after the operating point both sweeps fall back on true gmin stepping twice more (three "Dynamic gmin stepping failed" in each log, against one at the other points), as the slow corner's own point at -20 C does (4.9). So the common mode's ends and the crossing steps come within the 50 CPU minutes set for them, and the operating range's points take 49.0 against the 35 set for them. The wall time of the two cannot be separated by the sampler: together they add 10.25 minutes against 6 and 4.
+
+The run of commit 7c2ea90 gave SLIF8's configuration all but two cores, to use the cores that stand idle while `make merged` extracts the input core and SLIF's configuration prepares it (about 5 runs on the 8 cores in the first 8 minutes of the run of 8667e14). SLIF8 then ended at 805 s in place of 1,931 s, but its runs slowed the extraction and the input core's checks, SLIF's configuration started 24 s later and its first runs about a minute later, and with 14 runs on the 8 cores in its first minutes SLIF's benches took 366.5 CPU minutes against 337.2. The change was taken back in the next commit, so the landed tree is that of commit 8667e14.
+
+What ends each run is its schedule. signoff starts the points of each row in the order of the rows, and frontend_dc's temperature rows stand after the hard-overload rows in signoff/slif.toml, so its two cold points started at 2,884 and 2,906 s and were the last runs of the spec stage, which ended at 3,440 s, with the fault stage's 462 s after it. Moving those rows up to converter_sine's temperature rows, so that they start beside the converter runs, is the next lever on the wall time, at no CPU; it has not been run.
+
+The budget's machine is one on which commit 8085171's converter runs take 26 to 28 CPU minutes. The run of commit 8f7c840 was scaled to it by 1.73 to 1.87 (The ratio to the budget's machine, measured again), and the yardstick here, on the same circuit and benches, took 1.053 times that run's wall time and 1.092 times its CPU. Scaled by those ratios, the run of commit 8667e14 takes 107 to 116 minutes and 692 to 748 CPU minutes on the budget's machine, against 75 minutes and 450 CPU minutes, and the yardstick 90 to 97 minutes and 566 to 612. So on a machine of that speed the whole run would end only 4 to 13 minutes inside CI's 120, and a whole `.ci/run` of commit 8667e14 on the 8-core Intel Xeon machine did not end within them.

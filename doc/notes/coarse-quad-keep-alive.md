@@ -90,6 +90,8 @@ The whole `.ci/run` of commit c80c041 on a clean clone with an empty HOME and sh
 
 Every other row that ran in it was met or is in signoff/pending, and input_core.toml and slif8.toml ended with SIGNOFF PASS and SIGNOFF OPEN. The run shared the machine with the third SLIF8 attempt's mismatch runs (doc/slif8-budget.md) for its first 70 minutes, those at nice -5, so its wall time (8,051 s) and CPU minutes (723.7, `times` of the job) are not CI's alone, and it was not compared with a clean-clone run of commit 7ce914a on the same machine.
 
+The whole `.ci/run` of commit 8667e14, whose decks carry both fixes and the starting levels below, ran every one of those rows and clock_stopped at fast on a clean clone, and ended with SIGNOFF OPEN for slif with only pending items failing (doc/notes/ci-history.md, CI on the operating range's rows). clock_stopped at fast read the 1.389 V of the copy, and the _common_mode and crossing rows the figures of the `signoff sim` run below.
+
 ## Starting levels in the hard-overload decks
 
 With the common-mode offset named in `.param input_cm = {cm_offset}`, converter_square's operating point at slow and 85 C failed by every stepping method on the Intel Xeon machine, ngspice naming xbias.xqr1d, where commit c80c041's deck had converged by true gmin stepping. The two run folders differ in that line and in the path of the encoder's compiled model (each clone's own build of the same source), so those two were not separated by a run. A copy of the run folder from the whole `.ci/run` of commit 9c508e0 with the folder tails put back to Nx=4 and the transient cut to 2 ps failed too, and converged once the coarse quads' collector nodes also started a Vbe under VCAS, as clock_stopped's do (ngspice -b). converter_square, converter_step and converter_recovery, whose operating points hold twice full scale at DC, now start those eight nodes there. The other converter decks are as they were in the CI run of commit c80c041, where every one of their points converged. The landing CI of commit 67af029, whose deck and cells are those of the failing copy, passed on a machine that this note does not identify; why the same deck converges there and not here was not separated by a run.

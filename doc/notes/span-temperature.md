@@ -33,3 +33,23 @@ Not done here, because each way changes more than the span:
 - A reference for the ladder sinks alone whose resistor carries the opposite laws: by first-order arithmetic about 28 % rsil and 9.5 % rhigh in R_ref would cancel both the process shift and the temperature law. On the shared VBH line it would move every other sink's current law as well (comparators, folder tails, coarse channel), so the ladder sinks would need their own line in the core.
 
 Until then the datasheet states the full scale's temperature drift at typical process, and that OVR is judged at the three corners.
+
+## Each law separated on the span alone
+
+The two laws were separated on the scratch deck above (the bias cell, the 16 segments and the 20 sinks with their resistors as the ladder_offset bench draws them, IREF from 1.2 V over the bench's rppd, no gain stages and no mismatch), by an operating point at each corner's process, supply and temperature end. Each variant changes one thing, and the sinks' resistors were lengthened only to carry the same 100 uA at tt. The span is REFT less LT16.
+
+| variant | tt, 27 C | tt, -20 C | tt, 85 C | slow, 2.3 V, -20 C | slow, 2.3 V, 85 C | fast, 2.7 V, 85 C | fast, 2.7 V, -20 C |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| as drawn: 20 x 0.69 um segments (28 % in contacts), sinks Nx=1 over 3.5k | 397.44 mV | 409.48 | 382.73 | 398.56 | 373.23 | 394.17 | 422.72 |
+| segments 56 x 2.42 um (10 % in contacts) | 398.54 | 406.80 | 388.43 | 402.85 | 384.90 | 392.56 | 411.52 |
+| segments 112 x 5.12 um (5 % in contacts) | 398.54 | 405.74 | 389.71 | 403.73 | 387.84 | 391.82 | 408.11 |
+| sinks Nx=4 over 3.87k, at the reference units' current density | 399.78 | 405.51 | 392.58 | 394.96 | 383.00 | 404.09 | 418.27 |
+| 56 um segments and Nx=4 sinks | 400.88 | 402.85 | 398.42 | 399.20 | 394.97 | 402.44 | 407.19 |
+| 112 um segments and Nx=4 sinks | 400.89 | 401.81 | 399.74 | 400.08 | 397.99 | 401.68 | 403.81 |
+| 112 um segments and Nx=2 sinks over 3.70k | 399.44 | 403.36 | 394.62 | 401.55 | 392.84 | 396.59 | 405.47 |
+
+As drawn the span moves from -6.1 to +6.4 % of its value at tt and 27 C. The 112 um segments alone leave -2.7 to +2.4 %, the Nx=4 sinks alone -4.2 to +4.6 %, and both together -0.72 to +0.73 %. With the 56 um segments and Nx=4 sinks, runs that moved one kit corner at a time put what is left in the contacts' 10 %: -0.83 % at res_wcs and +1.01 % at res_bcs, against -0.06 and +0.04 % for the npn corners and nothing for the MOS corner or the supply.
+
+The project's 1 % target judges frontend_dc's LSB, (T63 - T1) / 62, and not the span. The edge transitions 1 and 63 also move with VT through the gain stages' gain (doc/notes/edge-transitions-temperature.md), and frontend_dc's LSB lies 1.5 to 1.7 % above this deck's span at 85 C and 0.1 to 0.2 % below it at -20 C (both relative to 400 mV, frontend_dc from the rows of the operating range on commit eeb6465 and the corners of the CI run of commit c80c041). Adding those differences to the rows above, the 112 um segments with Nx=4 sinks would put the LSB between -0.1 and +1.9 %, and with Nx=2 sinks, which keep half of the VT ln 4 law against the edges' law, between -0.1 and +1.3 %, each before the sinks are trimmed to centre it. That sum is an estimate. No frontend_dc run has been made on either variant, and the cure must be judged there, at every corner and temperature end and over the mismatch set.
+
+Both cures change the drawn core. Segments of 112 um do not fit the ladder's 20 um column; as four parallel strips 28 um wide and 5.1 um long they would sit between two taps 32 um apart. Nx=4 sinks widen the sink row. Neither has been drawn.
