@@ -381,7 +381,7 @@ The whole `.ci/run` of commit 9c508e0 (the folder tails at Nx=8, the operating r
 
 ## CI on the operating range's rows, on the AMD EPYC machine
 
-Three whole `.ci/run`s were made on clean clones with an empty HOME and shared/ beside them, one after the other on the same 8-core AMD EPYC machine, with nothing else running but operating points of a scratch span deck of about a second each during the first.
+Three whole `.ci/run`s were made on clean clones with an empty HOME and shared/ beside them, one after the other on the same 8-core AMD EPYC machine, with nothing else running but, during the first, about 35 operating points of a scratch span deck of about a second each and one regeneration of the netlists in a scratch copy at nice 19.
 
 | run | wall time | CPU minutes (`times` of the job) | sampled | SLIF starts | input_core, slif8, slif end | verdicts |
 | --- | --- | --- | --- | --- | --- | --- |
