@@ -50,6 +50,22 @@ The two laws were separated on the scratch deck above (the bias cell, the 16 seg
 
 As drawn the span moves from -6.1 to +6.4 % of its value at tt and 27 C. The 112 um segments alone leave -2.7 to +2.4 %, the Nx=4 sinks alone -4.2 to +4.6 %, and both together -0.72 to +0.73 %. With the 56 um segments and Nx=4 sinks, runs that moved one kit corner at a time put what is left in the contacts' 10 %: -0.83 % at res_wcs and +1.01 % at res_bcs, against -0.06 and +0.04 % for the npn corners and nothing for the MOS corner or the supply.
 
-The project's 1 % target judges frontend_dc's LSB, (T63 - T1) / 62, and not the span. The edge transitions 1 and 63 also move with VT through the gain stages' gain (doc/notes/edge-transitions-temperature.md), and frontend_dc's LSB lies 1.5 to 1.7 % above this deck's span at 85 C and 0.1 to 0.2 % below it at -20 C (both relative to 400 mV, frontend_dc from the rows of the operating range on commit eeb6465 and the corners of the CI run of commit c80c041). Adding those differences to the rows above, the 112 um segments with Nx=4 sinks would put the LSB between -0.1 and +1.9 %, and with Nx=2 sinks, which keep half of the VT ln 4 law against the edges' law, between -0.1 and +1.3 %, each before the sinks are trimmed to centre it. That sum is an estimate. No frontend_dc run has been made on either variant, and the cure must be judged there, at every corner and temperature end and over the mismatch set.
+The project's 1 % target judges frontend_dc's LSB, (T63 - T1) / 62, and not the span. The edge transitions 1 and 63 also move with VT through the gain stages' gain (doc/notes/edge-transitions-temperature.md), and frontend_dc's LSB lies 1.5 to 1.7 % above this deck's span at 85 C and 0.1 to 0.2 % below it at -20 C (both relative to 400 mV, frontend_dc from the rows of the operating range on commit eeb6465 and the corners of the CI run of commit c80c041). Adding those differences to the rows above, the 112 um segments with Nx=4 sinks would put the LSB between -0.1 and +1.9 %, and with Nx=2 sinks, which keep half of the VT ln 4 law against the edges' law, between -0.1 and +1.3 %, each before the sinks are trimmed to centre it. That sum is an estimate, so the second variant was then run in frontend_dc itself.
+
+## The Nx=2 variant in frontend_dc, on the schematic core
+
+`signoff sim signoff/slif.toml frontend_dc --schematic --samples 0` ran every point of frontend_dc's rows in two scratch copies of the tree of commit 8667e14: one as it stands, and one whose unit-by-unit core (build/spice/input_core_units.spice) has the 112 x 5.12 um segments and Nx=2 sinks over 3.70k (rppd w=2u l=28.25u), nothing else changed. Both simulate the input core's schematic, not its extraction, with no mismatch, and they shared the machine with `make mismatch_long`.
+
+| point | LSB error, as drawn | LSB error, variant | peak INL, as drawn / variant | D or OVR wrong beyond full scale, as drawn / variant |
+| --- | --- | --- | --- | --- |
+| tt, 27 C | -0.426 % | +0.051 % | 0.165 / 0.159 LSB | 0 / 0 |
+| tt, -20 C | +1.905 % | +0.395 % | 0.357 / 0.357 LSB | 2 / 0 |
+| tt, 85 C | -2.982 % | -0.145 % | 0.421 / 0.382 LSB | 2 / 0 |
+| slow, 2.3 V, -20 C | -0.768 % | -0.039 % | 0.357 / 0.364 LSB | 0 / 0 |
+| slow, 2.3 V, 85 C | -5.200 % | -0.542 % | 0.460 / 0.386 LSB | 2 / 0 |
+| fast, 2.7 V, 85 C | -0.228 % | +0.345 % | 0.396 / 0.387 LSB | 0 / 0 |
+| fast, 2.7 V, -20 C | +5.260 % | +0.953 % | 0.318 / 0.325 LSB | 2 / 0 |
+
+On the schematic the variant holds the LSB within -0.54 and +0.95 % of 12.5 mV at every corner and temperature end, and D and OVR are right at all eight points beyond full scale at every one of them; the OVR thresholds lie between 393.5 and 405.7 mV, against 373.8 to 422.9 mV as drawn. The peak DNL moves by at most 0.07 LSB, and down at slow and 85 C. As drawn, the schematic's LSB lies 0.22 to 0.31 % below the extraction's at these points. What has not been run: the variant in the drawn and extracted core, the mismatch sets (whose span sigma the Nx=2 sinks change), the converter benches, and the centring of the LSB by the sinks' length, which the fast -20 C point would need if the extraction reads higher.
 
 Both cures change the drawn core. Segments of 112 um do not fit the ladder's 20 um column; as four parallel strips 28 um wide and 5.1 um long they would sit between two taps 32 um apart. Nx=4 sinks widen the sink row. Neither has been drawn.
