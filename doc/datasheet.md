@@ -178,7 +178,7 @@ Every figure in the table is from the whole `.ci/run` of commit 8667e14 on a cle
 
 The highest VCE of converter_sine is 1.393 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md), and on the present cells (commit 41e4954) the same check gave the same 128 codes and 1.39277 V both ways, as converter_ramp and converter_overload at fast gave every VCE within 0.43 mV and the same codes (doc/notes/vce-hard-overloads.md, Step control). The model's 97 MHz SNDR at slow, the worst corner, is 34.79 dB without mismatch, and 34.22 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples, which the coarse quads' keep-alive resistors draw anew, the peak INL is 0.57 LSB at worst (sample 20) and the peak DNL 0.43 LSB (sample 13). On the cells before the coarse quads' keep-alive `make mismatch_long` (100 more draws with seed 1009, commit ec270c3, extracted core) converged in every draw: peak DNL at most 0.471 LSB, peak INL 0.387 LSB on average with a sigma of 0.077 LSB and one draw of 100 over 0.6 LSB (0.6016 LSB), D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV (doc/notes/mismatch-long.md).
+Over CI's 20 mismatch samples, which the coarse quads' keep-alive resistors draw anew, the peak INL is 0.57 LSB at worst (sample 20) and the peak DNL 0.43 LSB (sample 13). On these cells `make mismatch_long` (100 more draws with seed 1009, commit 8667e14, extracted core) gave figures in 99 draws: peak DNL at most 0.450 LSB, peak INL 0.368 LSB on average with a sigma of 0.067 LSB and at most 0.589 LSB, D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV. One draw lost its operating point, which stands open (doc/notes/mismatch-long.md).
 
 The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst. At slow silicon, 2.3 V and 85 C, where the span is 5 % short, the same 20 samples (`make mismatch_slow_hot` on commit eeb6465, extracted core) give a peak DNL of 0.463 LSB on average and 0.638 LSB at worst, with 6 over 0.5 LSB, and a peak INL of 0.676 LSB on average and 1.091 LSB at worst, with 13 over 0.6 LSB, and D or OVR is wrong beyond full scale in every sample (doc/notes/operating-range.md).
 

@@ -65,3 +65,19 @@ The target ran once more on commit ec270c3, whose cells are those of the hard-ov
 | LSB over the samples | | 12.382 to 12.657 mV, sigma 0.062 mV | 12.455 to 12.712 mV |
 
 Every operating point of the 200 runs converged, where one of the 100 draws on an earlier front end (sample 77) had lost it. One draw of 100 lies over the INL limit, by 0.002 LSB, against 2 of 100 on the redraw before the VCE fixes; the INL's mean and spread are those of the redraw (0.392 and 0.085 LSB then). The sample numbers are the run's own (signoff names them 10090001 to 10090100 for seed 1009).
+
+## Rerun on the coarse quads' keep-alive cells
+
+The target ran again on the tree of commit 8667e14, whose cells add the 108k keep-alive resistors on the four inner coarse quads' collector nodes (doc/notes/coarse-quad-keep-alive.md), in the clean clone of a whole `.ci/run` of the same cells (commit 7c2ea90) right after that run, with signoff's default jobs on the 8-core AMD EPYC machine. Two scratch frontend_dc runs of the span (doc/notes/span-temperature.md) shared the machine, on two to four jobs. It took 74.4 minutes of wall time and 419.4 CPU minutes (user and system time of the make target, with its `make build` and frontend_dc's two points at tt at -20 and 85 C, which the operating range's rows add). Seed 1009 draws anew on these cells.
+
+| figure | limit | 100 samples, seed 1009 |
+| --- | --- | --- |
+| samples with figures | | 99 of 100 for frontend_dc, 100 of 100 for gain_offset |
+| peak DNL: mean, sigma, worst | 0.5 LSB | 0.332, 0.052, 0.450 LSB (sample 82) |
+| samples over the DNL limit | 0 | 0 |
+| peak INL: mean, sigma, worst | 0.6 LSB | 0.368, 0.067, 0.589 LSB (sample 7) |
+| samples over the INL limit | 0 | 0 |
+| samples with D or OVR wrong at the eight points beyond full scale | 0 | 0 |
+| gain-stage offset sigma | 1.0 mV | 0.777 mV |
+
+Sample 20 has no figure. Its operating point failed through dynamic and true gmin stepping, source stepping and the transient operating point, which stopped with 'timestep too small' at xbias.xqr1d, the failure of doc/notes/frontend-dc-operating-point.md and doc/notes/operating-point-draws.md that the draws before the keep-alive cells had not shown. `signoff sim` therefore exited with an error and the make target stopped before its summary, so `tools/mismatch_long.py build/mismatch_long` was run by hand on the folders; it exits with status 1 for the sample without a figure. The cause of that draw's lost operating point has not been found, and it stands in signoff/pending. Over the 99 samples that converged every row holds with margin, and the INL spread is the narrowest of the four runs here.
