@@ -401,9 +401,9 @@ The run of commit 8667e14 gives every figure that the rows of the common mode's 
 | converter_recovery at tt, slow and fast | 3 | 6.3 |
 | the operating range's points together | 9 | 49.0 |
 
-The other SLIF runs took 4.2 CPU minutes less than in the yardstick, which is the spread between two runs of the same decks. The two cold frontend_dc points take 8.0 and 8.8 CPU minutes against 2.1 and 3.7 at 85 C: after the operating point both sweeps fall back on true gmin stepping twice more (three "Dynamic gmin stepping failed" in each log, against one at the other points), as the slow corner's own point at -20 C does (4.9). So the common mode's ends and the crossing steps come within the 50 CPU minutes set for them, and the operating range's points take 49.0 against the 35 set for them. The wall time of the two cannot be separated by the sampler: together they add 10.25 minutes against 6 and 4.
+The other SLIF runs took 4.2 CPU minutes less than in the yardstick; no run separated that from the spread between two runs of the same decks. The two cold frontend_dc points take 8.0 and 8.8 CPU minutes against 2.1 and 3.7 at 85 C: after the operating point both sweeps fall back on true gmin stepping twice more (three "Dynamic gmin stepping failed" in each log, against one at the other points), as the slow corner's own point at -20 C does (4.9). So the common mode's ends and the crossing steps come within the 50 CPU minutes set for them, and the operating range's points take 49.0 against the 35 set for them. The wall time of the two cannot be separated by the sampler: together they add 10.25 minutes against 6 and 4.
 
-The run of commit 7c2ea90 gave SLIF8's configuration all but two cores, to use the cores that stand idle while `make merged` extracts the input core and SLIF's configuration prepares it (about 5 runs on the 8 cores in the first 8 minutes of the run of 8667e14). SLIF8 then ended at 805 s in place of 1,931 s, but its runs slowed the extraction and the input core's checks, SLIF's configuration started 24 s later and its first runs about a minute later, and with 14 runs on the 8 cores in its first minutes SLIF's benches took 366.5 CPU minutes against 337.2. The change was taken back in the next commit, so the landed tree is that of commit 8667e14.
+The run of commit 7c2ea90 gave SLIF8's configuration all but two cores, to use the cores that stand idle while `make merged` extracts the input core and SLIF's configuration prepares it (about 5 runs on the 8 cores in the first 8 minutes of the run of 8667e14). SLIF8 then ended at 805 s in place of 1,931 s, but its runs slowed the extraction and the input core's checks, SLIF's configuration started 24 s later and its first runs about a minute later, and with 14 runs on the 8 cores in its first minutes SLIF's benches took 366.5 CPU minutes against 337.2. The two runs differ in that one setting alone, but which of its effects raised SLIF's CPU (the 14 runs on 8 cores, or the slower extraction before them) was not separated by a run. The change was taken back in the next commit, so the landed tree is that of commit 8667e14.
 
 What ends each run is its schedule. signoff starts the points of each row in the order of the rows, and frontend_dc's temperature rows stand after the hard-overload rows in signoff/slif.toml, so its two cold points started at 2,884 and 2,906 s and were the last runs of the spec stage, which ended at 3,440 s, with the fault stage's 462 s after it. Moving those rows up to converter_sine's temperature rows, so that they start beside the converter runs, is the next lever on the wall time, at no CPU; it has not been run.
 
