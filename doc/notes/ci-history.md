@@ -408,3 +408,23 @@ The run of commit 7c2ea90 gave SLIF8's configuration all but two cores, to use t
 What ends each run is its schedule. signoff starts the points of each row in the order of the rows, and frontend_dc's temperature rows stand after the hard-overload rows in signoff/slif.toml, so its two cold points started at 2,884 and 2,906 s and were the last runs of the spec stage, which ended at 3,440 s, with the fault stage's 462 s after it. Moving those rows up to converter_sine's temperature rows, so that they start beside the converter runs, is the next lever on the wall time, at no CPU; it has not been run.
 
 The budget's machine is one on which commit 8085171's converter runs take 26 to 28 CPU minutes. The run of commit 8f7c840 was scaled to it by 1.73 to 1.87 (The ratio to the budget's machine, measured again), and the yardstick here, on the same circuit and benches, took 1.053 times that run's wall time and 1.092 times its CPU. Scaled by those ratios, the run of commit 8667e14 takes 107 to 116 minutes and 692 to 748 CPU minutes on the budget's machine, against 75 minutes and 450 CPU minutes, and the yardstick 90 to 97 minutes and 566 to 612. So on a machine of that speed the whole run would end only 4 to 13 minutes inside CI's 120, and a whole `.ci/run` of commit 8667e14 on the 8-core Intel Xeon machine did not end within them.
+
+## The cold frontend_dc sweeps' fallbacks
+
+Copies of the run folders of frontend_dc at fast and -20 C (and, where named, tt at -20 C, tt, slow and tt's sample 1) from the CI run of commit 8667e14, each run by ngspice -b on one thread with one change, beside 2 to 8 other such runs on the 8 cores, timed by `/usr/bin/time` (user time). The deck as CI runs it took 477 s at fast and -20 C, with three gmin-stepping sequences in its log: the operating point's and two fallbacks.
+
+| copy | gmin sequences | CPU s | what it shows |
+| --- | --- | --- | --- |
+| the sweep stopped at -0.6 V, the start of the recorded pass | 3 | 409 | the recorded pass of 480 points takes about 70 s |
+| stopped at -0.2 V | 3 | 401 | |
+| stopped at -0.01 V (the operating point and four steps) | 3 | not timed | both fallbacks come in the first four steps after the operating point |
+| `itl2` 150, and 400 | 3 at 150, stopped before the end | | more iterations a step do not save the step |
+| `gminsteps=10` (ngspice's fixed gmin steps) | | 66, lost | spice3 gmin stepping and source stepping fail |
+| `noopiter` | 3 | 467 | |
+| the approach to -0.6 V at 10 mV steps (540 points in place of 721) | 3 | 442 | |
+| the gain stages' collector nodes without their starting levels | 3 | 343, and 333 at tt and -20 C | the starting levels cost about 130 s, but do not cause the fallbacks |
+| `op` alone, printing every comparator's slave latch | | 137 | every slave sits within 10.4 uV of balance, at the latched pair's unstable point, because the deck without mismatch is symmetric |
+| a starting level on each slave's SN (21 nodes) | 1 after 5.5 minutes, stopped | | the operating point's dynamic gmin stepping had not ended after 5.5 minutes at fast and -20 C and at tt, and at slow it ended and fell back once more |
+| 50 uA out of each slave's SN at the first point, fading to nothing over the next four | 3 at slow and at tt and -20 C, 212 s at tt with 1 | | the slaves' balance is not the cause of the fallbacks |
+
+So the two fallbacks cost about 270 CPU seconds at each cold point, and none of these changes removes them; the slaves' balance at the operating point is real but not their cause, which no run found. No change was kept. The cold points' CPU stands, and with it the operating range's 49.0 CPU minutes against 35.
