@@ -418,7 +418,8 @@ Copies of the run folders of frontend_dc at fast and -20 C (and, where named, tt
 | the sweep stopped at -0.6 V, the start of the recorded pass | 3 | 409 | the recorded pass of 480 points takes about 70 s |
 | stopped at -0.2 V | 3 | 401 | |
 | stopped at -0.01 V (the operating point and four steps) | 3 | not timed | both fallbacks come in the first four steps after the operating point |
-| `itl2` 150, and 400 | 3 at 150, stopped before the end | | more iterations a step do not save the step |
+| `itl2` 150 | 3, stopped before the end | | the fallbacks come with three times the iterations a step |
+| `itl2` 400 | 1, stopped after 8 minutes still in the first | | |
 | `gminsteps=10` (ngspice's fixed gmin steps) | | 66, lost | spice3 gmin stepping and source stepping fail |
 | `noopiter` | 3 | 467 | |
 | the approach to -0.6 V at 10 mV steps (540 points in place of 721) | 3 | 442 | |
