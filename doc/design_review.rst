@@ -317,6 +317,16 @@ The plan was reviewed before design work by three passes that had no part in it,
      - minor
      - converter_recovery holds -0.8 V at DC past the first valid word and steps with a 100 ps edge to the middle of code 47, 0.9 ns before a sampling edge, and counts the sampling edges until D equals the word of the same input ten cycles later. Its measurement is tested on a record of known answer.
      - overload_recovery (printed at every corner), overload_recovery_words and vce_recovery (converter_recovery); tests/test_post_converter.py.
+   * - R60
+     - The full scale moves with temperature at tt: -3.7 % at 85 C and +3.0 % at -20 C, so OVR is wrong beyond full scale at tt at both ends, and no row ran tt at -20 or 85 C. Most of it is the ladder segments' contacts, 28 % of each 12.5 ohm at -950 ppm/K with no process corner, and the rest the VT ln 4 that the VBH reference units give up at a quarter of the sinks' current density; where process and temperature add (R72) the LSB lay between -4.98 and +5.57 % of 12.5 mV. SLIF8's 60 by 0.69 um segments carry the same share in their contacts.
+     - major
+     - Fixed for SLIF in the redrawn input core, with DRC and LVS passing. Each segment is four parallel rppd strips 28 um wide and 5.1 um long, 112 um in all, so the contacts carry 5 % of it, and the 20 ladder sinks are Nx=2 units over 3.70k at twice the reference units' density, so the reference gives up VT ln 2 against them. Each law was separated on the span deck first (doc/notes/span-temperature.md). On the extracted core with no mismatch the LSB lies between -0.734 % (slow, 2.3 V, 85 C) and +0.797 % (fast, 2.7 V, -20 C), the two ends of the range that frontend_dc ran on the final drawing, and with the first length of 5.115 um between -0.466 and +1.058 % at all seven points with D and OVR right beyond full scale at each, which is why the segments were shortened by 0.3 %. SLIF8's segments are not redrawn, and stay open with its own core.
+     - lsb, lsb_temperature, lsb_temperature_slow and lsb_temperature_fast, overrange_temperature and its _slow and _fast rows, dnl_temperature and inl_temperature with theirs (frontend_dc).
+   * - R75
+     - SLIF's mismatch set at fast lost margin on the keep-alive cells. A held-out seed of 20 frontend_dc samples at fast put 4 over 0.5 LSB of DNL (worst 0.564) and 8 over 0.6 LSB of INL (worst 0.931), against 0 and 8 (worst 0.777) with the same seed on commit 89490f8; CI's fixed set at fast gave 1 and 3 over.
+     - minor
+     - Cause found: the draws. The 32 keep-alive resistors are instances that draw mismatch, so every device after them in the netlist drew anew, and the set at fast became another sample of the same spread. CI's fixed set at fast was run on the schematic core of the landed cells in four copies that each change one thing and keep every other device's draw: the keep-alive resistors' own mismatch taken out (their area about 11,000 times larger, the same resistance), their current taken out as well (1,000 times longer), and LT9 to LT13's decoupling back at 0.3 pF. Against the landed copy the first moves a sample's peak INL by at most 0.054 LSB either way and its peak DNL by at most 0.015 LSB, the second differs from the first by at most 0.010 LSB, and the decoupling moves nothing at DC, to the printed digit. The same resistors with the kit's mm_ok = 0, which shifts the draws of every later device, moved sample 1's peak DNL from 0.331 to 0.409 LSB and its LSB by 0.29 %, and over four samples the peak INL by up to 0.23 LSB (doc/notes/mismatch-fast-draws.md). Four of the copies' samples lost their operating point or stopped in the sweep, ngspice naming xbias.xqr1d in each. No resistor is sized against it, because no resistor causes it; the redraw's strips are new instances and draw the set anew in the same way.
+     - make mismatch_fast (the four copies of doc/notes/mismatch-fast-draws.md).
 
 SLIF8
 -----

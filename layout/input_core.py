@@ -81,8 +81,12 @@ COMMON_L = 13.1
 r_common = pcell("rppd", w="4u", l=f"{COMMON_L}u")
 KEEP_ALIVE_L = 36.0
 r_keep = pcell("rhigh", w="0.5u", l=f"{KEEP_ALIVE_L:.0f}u")
-r_segment = pcell("rppd", w="20u", l="0.69u")
-r_sink = pcell("rppd", w="2u", l="26.74u")
+SEGMENT_W, SEGMENT_L = 28.0, 5.1
+r_segment = pcell("rppd", w=f"{SEGMENT_W:.0f}u", l=f"{SEGMENT_L}u")
+SINK_NX = 2
+sink_unit = pcell("npn13G2", Nx=SINK_NX)
+SINK_L = 28.25
+r_sink = pcell("rppd", w="2u", l=f"{SINK_L}u")
 
 # take the unit pin levels from the PCell
 C_Y, B_Y = 1.13, -1.14
@@ -273,18 +277,47 @@ for k in range(16):
         lx, ly = to_top(k, x, 28.0)
         label("M2", f"G{k}{name}", lx, ly, 0.3, 0.6)
 
-# draw the ladder, where every segment carries the same half-link of metal at each end
+# draw the ladder: each segment is four parallel strips 28 um wide, turned so that their
+# current runs across the column between five contact bars, which alternate between the upper
+# tap (the outer and middle bars) and the lower one; every strip sees the same bars around it
 def tap_y(j):
     return TOP - TAP_PITCH * j
 
 
+SEGMENT_STRIPS = 4
+HEAD = 0.43
+BAR_GAP = 1.5
+BAR_OUT = 1.2
+STRIP_PITCH = SEGMENT_L + 2 * HEAD + BAR_GAP
+STRIP_LEFT = -(SEGMENT_STRIPS * (SEGMENT_L + 2 * HEAD) + (SEGMENT_STRIPS - 1) * BAR_GAP) / 2 + HEAD
+# each bar's extent across the column: the heads, the gap between them and, at the outer
+# bars, Metal1 beyond the head for the vias
+bar_x = []
+for b in range(SEGMENT_STRIPS + 1):
+    low = STRIP_LEFT + (b - 1) * STRIP_PITCH + SEGMENT_L if b > 0 else STRIP_LEFT - HEAD - BAR_OUT
+    high = STRIP_LEFT + b * STRIP_PITCH if b < SEGMENT_STRIPS else STRIP_LEFT + (b - 1) * STRIP_PITCH + SEGMENT_L + HEAD + BAR_OUT
+    bar_x.append((low, high))
+LADDER_EDGE = bar_x[-1][1] + 0.3
+STRIP_GAP = (TAP_PITCH - 3.0 - SEGMENT_W) / 2
 for j in range(16):
-    place(top, r_segment, -10.0, tap_y(j) - 16.345)
+    foot = tap_y(j + 1) + 1.5 + STRIP_GAP
+    for s in range(SEGMENT_STRIPS):
+        # R90 puts the body between x - l and x, and its width from the foot upward
+        place_at = STRIP_LEFT + s * STRIP_PITCH + SEGMENT_L
+        top.insert(pya.DCellInstArray(r_segment.cell_index(), pya.DTrans(pya.DTrans.R90, place_at, foot)))
+    for b, (low, high) in enumerate(bar_x):
+        upper = b % 2 == 0
+        y1 = foot + 0.02 if upper else tap_y(j + 1)
+        y2 = tap_y(j) if upper else foot + SEGMENT_W - 0.02
+        box(top, "M1", low, y1, high, y2)
+        # strap the bar on Metal2 and Metal3 along the strips, with the vias in the gap beside the heads
+        middle = (low + high) / 2 if 0 < b < SEGMENT_STRIPS else (low + BAR_OUT / 2 if b == 0 else high - BAR_OUT / 2)
+        box(top, "M2", low, foot + 0.02, high, foot + SEGMENT_W - 0.02)
+        box(top, "M3", low, foot + 0.02, high, foot + SEGMENT_W - 0.02)
+        rows = int((SEGMENT_W - 1.0) / 0.41)
+        via(top, "M1", "M3", middle, foot + SEGMENT_W / 2, 2, rows)
 for j in range(17):
-    low = tap_y(j) - 15.525 if j < 16 else tap_y(j)
-    high = tap_y(j) + 15.525 if j > 0 else tap_y(j)
-    box(top, "M1", -9.98, low, 9.98, high)
-    box(top, "M1", -13.0, tap_y(j) - 1.5, 13.0, tap_y(j) + 1.5)
+    box(top, "M1", -LADDER_EDGE, tap_y(j) - 1.5, LADDER_EDGE, tap_y(j) + 1.5)
     label("M1", "REFT" if j == 0 else f"LT{j}", 0.0, tap_y(j))
 
 # tap decoupling in pF as parallel squares, each at most the kit's 5,625 um2
@@ -436,33 +469,36 @@ for name, local_x, level, width in BUSES:
 for sign in (-1, 1):
     via(top, "M3", "M4", sign * 55.5, -40.0, 4, 4)
 
-# place the ladder sink, 20 units on VBH with one dummy at each end
+# place the ladder sink, 20 Nx=2 units on VBH with one dummy at each end
+# An Nx=2 unit's origin is its first emitter, 0.925 um left of its centre.
 SINK_UNITS = 20
+SINK_PITCH = 8.55
+SINK_OFFSET = 0.925
 SINK_Y = -6.0
-SINK_RESISTOR_Y = -39.5
+SINK_RESISTOR_Y = -40.9
 SINK_STRIP = SINK_Y - 4.5
-sink_x = [(column - (SINK_UNITS + 1) / 2) * UNIT_PITCH for column in range(SINK_UNITS + 2)]
+sink_x = [(column - (SINK_UNITS + 1) / 2) * SINK_PITCH for column in range(SINK_UNITS + 2)]
 for x in sink_x:
-    place(top, unit, x, SINK_Y)
-place(top, pcell("ptap1", w=f"{(SINK_UNITS + 2) * UNIT_PITCH:.1f}u", l="0.6u"), sink_x[0] - 3.35, SINK_STRIP)
+    place(top, sink_unit, x - SINK_OFFSET, SINK_Y)
+place(top, pcell("ptap1", w=f"{(SINK_UNITS + 2) * SINK_PITCH:.2f}u", l="0.6u"), sink_x[0] - SINK_PITCH / 2, SINK_STRIP)
 
 # join collectors to LT16 and bases to VBH
-first, last = sink_x[1], sink_x[-2]
-box(top, "M1", first - 0.925, SINK_Y + 1.01, last + 0.925, SINK_Y + 3.4)
+first, last = sink_x[1] - SINK_OFFSET, sink_x[-2] - SINK_OFFSET
+box(top, "M1", first - 0.925, SINK_Y + 1.02, last + 2.775, SINK_Y + 3.4)
 box(top, "M1", -9.98, SINK_Y + 3.4, 9.98, 0.0)
-box(top, "M1", first - 0.975, SINK_Y - 1.26, last + 0.975, SINK_Y - 1.02)
+box(top, "M1", first - 0.975, SINK_Y - 1.26, last + 2.825, SINK_Y - 1.02)
 label("M1", "VBH", 0.0, SINK_Y - 1.14, 0.6, 0.24)
 
 # tie the dummies to the strip below the row so LVS drops them
-for x in (sink_x[0], sink_x[-1]):
-    box(top, "M1", x + 0.6, SINK_STRIP + 0.3, x + 0.9, SINK_Y + 1.25)
+for x in (sink_x[0] - SINK_OFFSET, sink_x[-1] - SINK_OFFSET):
+    box(top, "M1", x + 0.6, SINK_STRIP + 0.3, x + 0.9, SINK_Y + 1.46)
     box(top, "V1", x + 0.655, SINK_Y - 0.095, x + 0.845, SINK_Y + 0.095)
     via(top, "M1", "M3", x, SINK_STRIP + 0.3)
     vwire(top, "M3", x, -40.0, SINK_STRIP + 0.3, 0.6)
 
 # take each emitter down to its own resistor, whose foot sits on the VSS bus
 # The branches are alike, so each emitter is labelled to keep the schematic's names.
-resistor_top = SINK_RESISTOR_Y + 27.02
+resistor_top = SINK_RESISTOR_Y + SINK_L + 0.28
 for index, x in enumerate(sink_x[1:-1]):
     place(top, r_sink, x - 1.0, SINK_RESISTOR_Y)
     vwire(top, "M2", x, resistor_top - 0.15, SINK_Y - 0.785, 0.6)

@@ -38,6 +38,11 @@ class Core:
     # a resistor from each collector node to VSS that keeps its cascode on, or none
     keep_alive: str = ""
     keep_alive_notes: tuple = ()
+    # parallel strips a ladder segment, each with the segment's parameters
+    segment_strips: int = 1
+    # the ladder sinks' emitters a unit and their emitter resistors
+    sink_nx: int = 1
+    sink_resistor: str = "w=2u l=26.74u"
 
 
 SLIF = Core(
@@ -50,9 +55,15 @@ SLIF = Core(
     segments=16,
     units=48,
     sink_units=20,
-    segment="w=20u l=0.69u",
+    segment="w=28u l=5.1u",
+    segment_strips=4,
     ladder_notes=("* reference ladder, 16 segments of 12.5 ohm at 2 mA",
-                  "* 20 um wide segments keep the ladder's own mismatch far below an LSB."),
+                  "* Each segment is four parallel strips, 112 um of width in all, so that its two",
+                  "* contacts (35 ohm um each) carry 5 % of its resistance. The contacts' -950 ppm/K,",
+                  "* against the body's +170 ppm/K and the sinks' all-body resistors, and their value",
+                  "* without a process corner, moved the span by -6.1 to +6.4 % over the corners and",
+                  "* the temperature ends with 0.69 um segments, 28 % in contacts",
+                  "* (doc/notes/span-temperature.md)."),
     decoupling_base=0.5e-12,
     decoupling_slope=1.5e-12,
     decoupling_notes=("* tap decoupling, placed where the taps move most",
@@ -64,9 +75,13 @@ SLIF = Core(
                       "* (doc/notes/vce-hard-overloads.md). 1.5 fF/um2, 63.5 pF in all."),
     sink_notes=("* ladder sink, 20 units of 100 uA on VBH",
                 "* The kit draws one Vbe offset an npn instance whatever its Nx, so the span's",
-                "* sigma falls with the count of separate units. Nx=1 at 100 uA keeps the reference's",
-                "* current density, and 3.5k carries the line's 0.35 V on 53 um2. The length is",
-                "* trimmed so the 20 units draw the 2.0 mA of the two Nx=10 sinks they replace."),
+                "* sigma falls with the count of separate units. Nx=2 at 100 uA runs at twice the",
+                "* VBH reference units' density where Nx=1 ran at four times, so the sinks' current",
+                "* loses VT ln 2 with temperature in place of VT ln 4, which the edge transitions'",
+                "* own law (the gain stages' gain) offsets (doc/notes/span-temperature.md). 3.70k",
+                "* carries the line's 0.37 V on 57 um2, its length trimmed for 2.0 mA at tt."),
+    sink_nx=2,
+    sink_resistor="w=2u l=28.25u",
     degeneration="w=4u l=1.27u",
     degeneration_note="* degeneration, 100 ohm a transistor (11.5 mV at 115 uA), 5 um2 for 0.04 mV of offset",
     tail="w=1u l=3.73u",
@@ -148,7 +163,10 @@ def tap_name(j):
 def segments(core=SLIF):
     lines = list(core.ladder_notes)
     for j in range(core.segments):
-        lines.append(f"xlad{j} {tap_name(j)} LT{j + 1} VSS rppd {core.segment}")
+        if core.segment_strips == 1:
+            lines.append(f"xlad{j} {tap_name(j)} LT{j + 1} VSS rppd {core.segment}")
+        else:
+            lines += [f"xlad{j}_{s} {tap_name(j)} LT{j + 1} VSS rppd {core.segment}" for s in range(core.segment_strips)]
     return lines
 
 
@@ -171,8 +189,8 @@ def decoupling(core=SLIF):
 def sink(core=SLIF):
     lines = list(core.sink_notes)
     for i in range(core.sink_units):
-        lines.append(f"xqsink{i} LT{core.segments} VBH esink{i} VSS npn13G2 Nx=1")
-        lines.append(f"xrsink{i} esink{i} VSS VSS rppd w=2u l=26.74u")
+        lines.append(f"xqsink{i} LT{core.segments} VBH esink{i} VSS npn13G2 Nx={core.sink_nx}")
+        lines.append(f"xrsink{i} esink{i} VSS VSS rppd {core.sink_resistor}")
     return lines
 
 

@@ -6,18 +6,18 @@ The input core is the one drawn cell of SLIF. `layout/input_core.py` draws it in
 
 ## Floorplan
 
-The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, with the ladder sink (20 units and their emitter resistors) below it. The even gain stages G0, G2 to G14 are stacked from top to bottom on the left and the odd stages G1 to G15 on the right, as mirror images of one stage cell. Each of the taps REFT to LT15 feeds one even and one odd stage, through a channel on each side of the ladder.
+The 17-tap ladder runs down the middle, REFT at the top and LT16 at the bottom, with the ladder sink (20 Nx=2 units and their emitter resistors) below it. The even gain stages G0, G2 to G14 are stacked from top to bottom on the left and the odd stages G1 to G15 on the right, as mirror images of one stage cell. Each of the taps REFT to LT15 feeds one even and one odd stage, through a channel on each side of the ladder.
 
 | region | contents |
 | --- | --- |
-| ladder column | 16 rppd segments of 20 um by 0.69 um at a 32 um pitch, the ten small tap capacitors on alternate sides (odd taps left, even taps right) |
+| ladder column | 16 segments at a 32 um pitch, each four parallel rppd strips 28 um wide and 5.1 um long between five contact bars, the ten small tap capacitors on alternate sides (odd taps left, even taps right) |
 | over the stage arrays | the six large tap capacitors (LT6 to LT8 and LT14 to LT16) on Metal5 and TopMetal1 |
 | channels | one M4 track a tap on each side, M3 from the ladder, M5 into the stage |
 | stage, inner side | risers for VINP, VINN and the two taps |
 | stage array | 8 rows of 24 units with one dummy at each end |
 | stage, outer side | collector and emitter risers, degeneration, tails, cascodes, loads and common-mode resistor, and the two keep-alive resistors between the VSS riser and the units |
 | top edge | VINP and VINN buses joining both halves |
-| below the ladder | ladder sink, one row of 20 npn units with a dummy at each end, their resistors and a substrate strip |
+| below the ladder | ladder sink, one row of 20 Nx=2 npn units with a dummy at each end, their resistors and a substrate strip |
 | bottom edge | VSS, VBL, VCAS and AVDD buses joining both halves |
 
 ## Tap decoupling
@@ -39,15 +39,15 @@ The kit allows at most 5,625 um2 for a MIM device (rule MIM.g), so LT6's 36 pF i
 
 Every row holds 24 units of one transistor position, and the rows of a stage run A1 A2 B1 B2 B2 B1 A2 A1 from bottom to top (A1 on VINP, A2 on tap t(15 - k), B1 on VINN, B2 on tap t(k)). The centroid of each position is then the centre of the stage in both directions, and the two halves of each pair sit in adjacent rows. The dummies at both ends of a row see the same neighbours as the outer active units. Their collector, base and emitter are tied to the substrate strip above the row, so LVS drops them as shorted devices.
 
-Each ladder segment sits between two halves of identical 20 um wide Metal1 links, and each tap is taken at the middle of its link. The REFT and LT16 ends carry the same half-link, so every segment carries the same metal in its current path. The tap lines carry only base currents.
+Each ladder segment of 12.5 ohm is four parallel rppd strips, 28 um wide and 5.1 um long, 112 um of width in all, so that the two contacts (35 ohm um each) carry 5 % of its resistance where the earlier 20 um by 0.69 um segment put 28 % in them; the contacts' -950 ppm/K and their value without a process corner moved the span by -6.1 to +6.4 % over the corners and the temperature ends (doc/notes/span-temperature.md). The strips are turned, so that their current runs across the column, and they stand side by side between the two taps, 28 um of each 32 um tap pitch. Five Metal1 contact bars run along them: the outer bars and the middle one join the upper tap, and the two others the lower tap, so the bars alternate and no link crosses another. Each bar is strapped on Metal2 and Metal3 along its 28 um, through a column of vias in the gap beside the heads or outside the outer heads, and every strip has the same bars on both sides. The tap lines carry only base currents.
 
 ## Ladder sink
 
-The ladder's span is the sink current times the ladder resistance, so the sink's mismatch moves the LSB and the overrange thresholds together. The kit draws one Vbe offset for every npn instance whatever its Nx, so the sink is made of 20 separate Nx=1 units (xqsink0 to xqsink19) in place of two Nx=10 devices. Each unit runs 100 uA, the current density of the VBH reference, over its own rppd of 3.5k (2 um by 26.74 um), which carries the line's 0.35 V. Collectors are on LT16 and bases on VBH.
+The ladder's span is the sink current times the ladder resistance, so the sink's mismatch moves the LSB and the overrange thresholds together. The kit draws one Vbe offset for every npn instance whatever its Nx, so the sink is made of 20 separate units (xqsink0 to xqsink19) in place of two Nx=10 devices. Each unit is Nx=2 and runs 100 uA, twice the current density of the VBH reference units, over its own rppd of 3.70k (2 um by 28.25 um), which carries the line's 0.37 V. The units were Nx=1 at four times the reference's density until the span was cured; the Vbe that the reference gives up against them, VT ln 4, grew with temperature, and VT ln 2 now partly offsets the gain stages' own law at the edge transitions (doc/notes/span-temperature.md). Collectors are on LT16 and bases on VBH.
 
-The units sit in one row centred under the ladder, at the 6.7 um pitch of the stage rows, with a dummy at each end. The dummies are tied to the substrate strip below the row, as in the stages, so LVS drops them. Each resistor lies straight below its unit, its emitter comes down on Metal2 to the resistor's top contact, and its foot lands on the VSS bus. Every emitter riser carries a label (esink0 to esink19). The branches are alike, so without the labels the extraction would name those nets after Magic's own, and the converter benches, which take every npn's VCE by the schematic's net names, would meet an unknown vector (doc/notes/sink-emitter-labels.md).
+The units sit in one row centred under the ladder, at an 8.55 um pitch, with a dummy at each end. The dummies are tied to the substrate strip below the row, as in the stages, so LVS drops them. Each resistor lies straight below its unit, its emitter comes down on Metal2 to the resistor's top contact, and its foot lands on the VSS bus. Every emitter riser carries a label (esink0 to esink19). The branches are alike, so without the labels the extraction would name those nets after Magic's own, and the converter benches, which take every npn's VCE by the schematic's net names, would meet an unknown vector (doc/notes/sink-emitter-labels.md).
 
-The resistor length was trimmed in a scratch deck (not kept in the project) that holds VBH where the two Nx=10 sinks draw 2.000 mA, with LT16 at 1.24 V. The first length, 26.66 um from the sheet resistance, gave 0.28 % more current at tt, and 26.74 um gives the same current as before.
+The first Nx=1 units' resistor length was trimmed in a scratch deck (not kept in the project) that holds VBH where the two Nx=10 sinks draw 2.000 mA, with LT16 at 1.24 V. The first length, 26.66 um from the sheet resistance, gave 0.28 % more current at tt, and 26.74 um gave the same current as before; the tables below are of those units. The Nx=2 units' 28.25 um was set on the span deck of doc/notes/span-temperature.md to carry the same 100 uA at tt.
 
 | corner | VBH | two Nx=10 | 20 Nx=1, l = 26.66 um | 20 Nx=1, l = 26.74 um |
 | --- | --- | --- | --- | --- |
@@ -109,7 +109,7 @@ The converter benches simulate the drawn core, not its schematic, in one of two 
 | input_core | `build/extracted/input_core_merged.spice`: `signoff extract` of the core, with every group of devices that share all four nets and every parameter written as one instance with m = its count (`tools/merge_units.py`) | every bench that draws no mismatch: the converter, bias, power-up and stopped-clock benches and the front-end block benches |
 | input_core_units | signoff's own extraction of the same drawing under that name (`build/gds/input_core_units.gds`) | frontend_dc and gain_offset, whose mismatch samples need every unit as an instance of its own |
 
-The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,072 stage units and the 258 dummies become 65 instances (64 of 48 units and one of the 258 shorted dummies). The 20 sink units keep an instance each, because every one has its own emitter net, so the 3,414 npn of the core become 149. LT6's five capacitors become one instance, and the whole cell's 3,614 subcircuit devices 345 instances. signoff matches the merged netlist against the schematic before it simulates it.
+The kit draws one mismatch value for each instance, and copies made with m share it, so the merged netlist must never run a mismatch sample. Without mismatch, units that share every net are one device, and the merge keeps every parasitic capacitor and every device that differs from its neighbours in a net or a parameter, so a miswired unit stays on a line of its own. The 3,072 stage units become 64 instances of 48 units. The extraction writes the 260 emitters of the shorted dummies (256 in the stages and two Nx=2 dummies in the sink row) as 26 shorted Nx=10 devices, which become one instance. The 20 sink units keep an instance each, because every one has its own emitter net. Each segment's four strips become two instances of two, because alternate strips have their terminals the other way round. LT6's five capacitors become one instance, and the whole cell's 3,462 subcircuit devices 393 instances (make merged on the redrawn core). signoff matches the merged netlist against the schematic before it simulates it.
 
 ## Planted fault
 

@@ -69,3 +69,44 @@ The project's 1 % target judges frontend_dc's LSB, (T63 - T1) / 62, and not the 
 On the schematic the variant holds the LSB within -0.54 and +0.95 % of 12.5 mV at every corner and temperature end, and D and OVR are right at all eight points beyond full scale at every one of them; the OVR thresholds lie between 393.5 and 405.7 mV, against 373.8 to 422.9 mV as drawn. The peak DNL moves by at most 0.07 LSB, and down at slow and 85 C. As drawn, the schematic's LSB lies 0.22 to 0.31 % below the extraction's at these points. What has not been run: the variant in the drawn and extracted core, the mismatch sets (whose span sigma the Nx=2 sinks change), the converter benches, and the centring of the LSB by the sinks' length, which the fast -20 C point would need if the extraction reads higher.
 
 Both cures change the drawn core. Segments of 112 um do not fit the ladder's 20 um column; as four parallel strips 28 um wide and 5.1 um long they would sit between two taps 32 um apart. Nx=4 sinks widen the sink row. Neither has been drawn.
+
+## The redraw
+
+Both laws are now cured in the drawn core (layout/input_core.py, doc/layout.md):
+
+- Each segment is four parallel rppd strips, 28 um wide, 112 um of width in all, so its contacts carry 5 % of its 12.5 ohm. The strips are turned so that their current runs across the column, side by side between the two taps, and five contact bars strapped on Metal1 to Metal3 alternate between the upper and the lower tap.
+- The 20 sinks are Nx=2 units over 3.70k (rppd 2 um by 28.25 um), at twice the reference units' density in place of four times.
+- Nothing else moved: the VBH line, its reference units and every other sink on it are as they were.
+
+DRC and LVS pass (`signoff run signoff/input_core.toml --only drc,lvs`).
+
+### The first length
+
+With the segments at 5.115 um, the length that gives 12.50 ohm from the kit's 260 ohm a square and 35 ohm um a contact, frontend_dc ran on the extracted core with no mismatch (`signoff sim signoff/slif.toml frontend_dc --corner tt`, then `--corner slow` and `--corner fast`, each with `--samples 0`, on a scratch commit of this drawing). Beside it ran copies of the fast mismatch set (doc/notes/mismatch-fast-draws.md).
+
+| point | LSB error, as drawn before | LSB error, redrawn | peak DNL, before / redrawn | peak INL, before / redrawn | D or OVR wrong beyond full scale, before / redrawn |
+| --- | --- | --- | --- | --- | --- |
+| tt, 27 C | -0.164 % | +0.146 % | 0.141 / 0.139 LSB | 0.159 / 0.158 LSB | 0 / 0 |
+| tt, -20 C | +2.194 % | +0.486 % | 0.218 / 0.213 | 0.363 / 0.359 | 2 / 0 |
+| tt, 85 C | -2.734 % | -0.057 % | 0.261 / 0.230 | 0.410 / 0.377 | 2 / 0 |
+| slow, 2.3 V, -20 C | -0.510 % | +0.051 % | 0.218 / 0.218 | 0.363 / 0.366 | 0 / 0 |
+| slow, 2.3 V, 85 C | -4.981 % | -0.466 % | 0.295 / 0.232 | 0.449 / 0.383 | 2 / 0 |
+| fast, 2.7 V, 85 C | +0.062 % | +0.448 % | 0.242 / 0.238 | 0.385 / 0.383 | 0 / 0 |
+| fast, 2.7 V, -20 C | +5.571 % | +1.058 % | 0.200 / 0.200 | 0.320 / 0.334 | 2 / 0 |
+
+"Before" is the CI run of commit 8667e14 on the same benches. The span's spread over the seven points falls from 10.6 % to 1.52 %, and OVR is right at every point. At all seven points the extraction reads 0.08 to 0.11 % above the schematic study of the same sizes above. The strips of 28 um by 5.115 um give 49.98 ohm each in the kit's model at tt and 27 C (an operating point of one strip), so the segment is 12.49 ohm, 0.23 % above the 12.46 ohm of the 20 um by 0.69 um segment, and fast and -20 C missed the 1 % target by 0.06 %.
+
+### The length centred
+
+The range's middle lay at +0.296 %, so the segments were shortened to 5.1 um, 0.28 % less resistance, which puts the expected range at -0.74 to +0.78 %, if the LSB scales with the segments' resistance.
+
+On the drawing with 5.1 um segments, DRC and LVS pass again, and frontend_dc ran at the two ends of the range on the extracted core with no mismatch (`signoff sim signoff/slif.toml frontend_dc --corner slow --at temp=85 --samples 0`, and `--corner fast --at temp=-20`):
+
+| point | LSB | LSB error | peak DNL | peak INL | D or OVR wrong beyond full scale |
+| --- | --- | --- | --- | --- | --- |
+| slow, 2.3 V, 85 C | 12.4083 mV | -0.734 % | 0.235 LSB | 0.385 LSB | 0 |
+| fast, 2.7 V, -20 C | 12.5996 mV | +0.797 % | 0.199 LSB | 0.322 LSB | 0 |
+
+Both ends moved by the 0.28 % of the segments' resistance to within 0.02 %, so the LSB scales with it as expected. The other five points were not run by hand on this drawing; CI runs all seven (the lsb and _temperature rows). The full scale then lies between 0.794 and 0.806 V pp over the whole range, against 0.760 to 0.845 V pp before.
+
+What has not been run on the redrawn core: the four long mismatch sets (make mismatch_slow, mismatch_fast, mismatch_slow_hot and mismatch_long), whose fixed-seed draws the new strips and sinks move (doc/notes/mismatch-fast-draws.md), and the converter benches outside CI.
