@@ -320,7 +320,7 @@ The plan was reviewed before design work by three passes that had no part in it,
    * - R60
      - The full scale moves with temperature at tt: -3.7 % at 85 C and +3.0 % at -20 C, so OVR is wrong beyond full scale at tt at both ends, and no row ran tt at -20 or 85 C. Most of it is the ladder segments' contacts, 28 % of each 12.5 ohm at -950 ppm/K with no process corner, and the rest the VT ln 4 that the VBH reference units give up at a quarter of the sinks' current density; where process and temperature add (R72) the LSB lay between -4.98 and +5.57 % of 12.5 mV. SLIF8's 60 by 0.69 um segments carry the same share in their contacts.
      - major
-     - Fixed for SLIF in the redrawn input core, with DRC and LVS passing. Each segment is four parallel rppd strips 28 um wide and 5.1 um long, 112 um in all, so the contacts carry 5 % of it, and the 20 ladder sinks are Nx=2 units over 3.70k at twice the reference units' density, so the reference gives up VT ln 2 against them. Each law was separated on the span deck first (doc/notes/span-temperature.md). On the extracted core with no mismatch the LSB lies between -0.734 % (slow, 2.3 V, 85 C) and +0.797 % (fast, 2.7 V, -20 C), the two ends of the range that frontend_dc ran on the final drawing, and with the first length of 5.115 um between -0.466 and +1.058 % at all seven points with D and OVR right beyond full scale at each, which is why the segments were shortened by 0.3 %. SLIF8's segments are not redrawn, and stay open with its own core.
+     - Fixed for SLIF in the redrawn input core, with DRC and LVS passing. Each segment is four parallel rppd strips 28 um wide and 5.1 um long, 112 um in all, so the contacts carry 5 % of it, and the 20 ladder sinks are Nx=2 units over 3.70k at twice the reference units' density, so the reference gives up VT ln 2 against them. Each law was separated on the span deck first (doc/notes/span-temperature.md). In the whole CI run of commit d8fa2b7 (frontend_dc, extracted core, no mismatch) the LSB lies between -0.734 % (slow, 2.3 V, 85 C) and +0.797 % (fast, 2.7 V, -20 C) at every corner and both temperature ends, against -4.981 to +5.571 % before, D and OVR are right beyond full scale at each, and over CI's 20 samples at tt the peak DNL is 0.468 and the peak INL 0.492 LSB with D and OVR right in every sample. The first length of 5.115 um gave -0.466 to +1.058 % (signoff sim), so the segments were shortened by 0.3 %. SLIF8's segments are not redrawn, and stay open with its own core.
      - lsb, lsb_temperature, lsb_temperature_slow and lsb_temperature_fast, overrange_temperature and its _slow and _fast rows, dnl_temperature and inl_temperature with theirs (frontend_dc).
    * - R75
      - SLIF's mismatch set at fast lost margin on the keep-alive cells. A held-out seed of 20 frontend_dc samples at fast put 4 over 0.5 LSB of DNL (worst 0.564) and 8 over 0.6 LSB of INL (worst 0.931), against 0 and 8 (worst 0.777) with the same seed on commit 89490f8; CI's fixed set at fast gave 1 and 3 over.

@@ -14,51 +14,51 @@ IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 
 ## Results
 
-Every figure below is from the whole `.ci/run` of commit 8667e14 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. The landed tree differs from that commit's in documents alone, and the run of commit 7c2ea90, which differs only in how .ci/run schedules the configurations, gave every value of its three values.csv again. Its circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The coarse quads' resistors are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
+Every figure below is from the whole `.ci/run` of commit d8fa2b7 on a clean clone with an empty HOME, each bench once a corner and at the temperature points of its rows, and the mismatch samples at tt, read from that run's values.csv and its run folders' logs (Run time), except where a row says otherwise. Its circuit is commit 8667e14's with the input core's ladder redrawn against the span's process and temperature laws: each 12.5 ohm segment is four parallel rppd strips 28 um wide, so its contacts carry 5 % of it, and the 20 ladder sinks are Nx=2 units over 3.70k ([span over temperature](doc/notes/span-temperature.md)). Commit 8667e14's circuit is commit 78a3e09's with a 108k keep-alive resistor on each of the four inner coarse quads' collector nodes ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)): the redrawn input core with the 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT with a limiter above about 2.4 V, the folder tails on rsil as Nx=4 units, and 30 uA keep-alive bleeders in the overrange quads. The redrawn ladder's strips and sinks are new instances, so CI's fixed-seed mismatch set is a new draw on these cells. The netlist column says what each figure was simulated on. "Extracted core" means the drawn input core's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on, and the other cells as schematics with estimated wire loads. "Schematic" means schematics alone, and "model" the real-number model, fitted at each corner to block simulations of the same netlists ([model](doc/model.md)). Note that signoff's own table.md and values.csv label every figure of this configuration "schematic", including those of the benches that simulate the extraction, so you should take the netlist from this table or from the testbench table of the datasheet. Every limit is the specification's, and rows marked "design target" or "own row" are the project's own.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.821 | 5.706 |
-| SNDR (converter_sine) | extracted core | | 37.72 dB | 36.80 dB | 36.11 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.76 mW, stretch missed | 42.54 mW | 61.06 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 53.14 mW | | |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.734 | 5.696 |
+| SNDR (converter_sine) | extracted core | | 37.72 dB | 36.28 dB | 36.05 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.76 mW, stretch missed | 42.51 mW | 61.09 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 53.15 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.393 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.326 V | 1.404 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.325 V | 1.404 V |
 | highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.245 V | 1.323 V | 1.437 V |
 | highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.437 V |
-| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.340 V (-20 C) | 1.163 V (85 C) | 1.362 V (-20 C) |
+| the same, -20 and 85 C (converter_overload) | extracted core | 1.5 V | 1.339 V (-20 C) | 1.170 V (85 C) | 1.360 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV, OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
-| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.313 V | 1.365 V | 1.464 V |
-| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.369 V | 1.466 V |
-| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.241 V | 1.329 V | 1.436 V |
-| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.373 V (-20 C) | 1.237 V (85 C) | 1.391 V (-20 C) |
+| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.314 V | 1.366 V | 1.465 V |
+| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.370 V | 1.466 V |
+| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.239 V | 1.330 V | 1.436 V |
+| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.371 V (-20 C) | 1.246 V (85 C) | 1.387 V (-20 C) |
 | highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | 1.285 V | 1.334 V | 1.470 V |
-| the same, -20 and 85 C | extracted core | 1.5 V | 1.345 V (-20 C) | 1.202 V (85 C) | 1.367 V (-20 C) |
+| the same, -20 and 85 C | extracted core | 1.5 V | 1.342 V (-20 C) | 1.210 V (85 C) | 1.368 V (-20 C) |
 | highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | 1.479 V (85 C), 50 mV down |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.54 dB | 34.81 dB | 35.38 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.23 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.44, missed | 5.56, missed |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.230 V | 1.303 V | 1.387 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.53 dB | 34.65 dB | 35.44 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.07 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.42, missed | 5.57, missed |
 | model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.058 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.39 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.43 LSB (sample 13) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.57 LSB (sample 20), 0.31 to 0.53 in the other 19 | | |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.37 LSB, target missed | 0.38 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.47 LSB (sample 2) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.49 LSB (sample 4), 0.29 to 0.47 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| LSB between the end transition levels against 12.5 mV (frontend_dc) | extracted core | 1 % (design target) | -0.16 % | -0.51 % | +0.06 % |
-| the same, -20 and 85 C (frontend_dc) | extracted core | 1 % (design target) | +2.19 % (-20 C), -2.73 % (85 C), missed | -4.98 % (85 C), missed | +5.57 % (-20 C), missed |
-| peak DNL and INL, -20 and 85 C (frontend_dc) | extracted core | 0.5 and 0.6 LSB | 0.22 and 0.36 LSB (-20 C), 0.26 and 0.41 LSB (85 C) | 0.29 and 0.45 LSB (85 C) | 0.20 and 0.32 LSB (-20 C) |
-| D and OVR wrong at eight points beyond full scale, -20 and 85 C (frontend_dc) | extracted core | 0 | 2 (-20 C), 2 (85 C), missed | 2 (85 C), missed | 2 (-20 C), missed |
-| ENOB, highest npn VCE and power of converter_sine at 2.3 V and 85 C, and at 2.7 V and -20 C | extracted core | 5.0 bits, 1.5 V | | 5.145 bits, 1.144 V, 40.40 mW | 5.737 bits, 1.347 V, 64.01 mW |
+| LSB between the end transition levels against 12.5 mV (frontend_dc) | extracted core | 1 % (design target) | -0.13 % | -0.23 % | +0.18 % |
+| the same, -20 and 85 C (frontend_dc) | extracted core | 1 % (design target) | +0.23 % (-20 C), -0.32 % (85 C) | -0.73 % (85 C) | +0.80 % (-20 C) |
+| peak DNL and INL, -20 and 85 C (frontend_dc) | extracted core | 0.5 and 0.6 LSB | 0.21 and 0.36 LSB (-20 C), 0.23 and 0.38 LSB (85 C) | 0.23 and 0.38 LSB (85 C) | 0.20 and 0.32 LSB (-20 C) |
+| D and OVR wrong at eight points beyond full scale, -20 and 85 C (frontend_dc) | extracted core | 0 | 0 (-20 C), 0 (85 C) | 0 (85 C) | 0 (-20 C) |
+| ENOB, highest npn VCE and power of converter_sine at 2.3 V and 85 C, and at 2.7 V and -20 C | extracted core | 5.0 bits, 1.5 V | | 5.937 bits, 1.144 V, 40.38 mW | 5.960 bits, 1.348 V, 64.09 mW |
 | overload recovery, sampling edges until D is right after a 100 ps step from -0.8 V at DC to code 47 (converter_recovery) | extracted core | none (printed) | 2 | 2 | 2 |
 | highest npn VCE in that step and the ten cycles after it (converter_recovery) | extracted core | 1.5 V (own row) | 1.234 V | 1.320 V | 1.445 V |
 | least gain-stage cascode VCE at 2.3 V and 85 C (stage_headroom) | extracted core | none (printed) | | 0.229 V | |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.78 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.73 mV | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
-| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
+| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.040 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
@@ -70,11 +70,11 @@ Every figure below is from the whole `.ci/run` of commit 8667e14 on a clean clon
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.12 V | 0.98 V | 1.31 V |
 | least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.566 V | 0.440 V | 0.594 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.535 V (85 C) | 0.406 V (85 C) | 0.594 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.536 V (85 C) | 0.408 V (85 C) | 0.594 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.92 %, missed | 10.05 %, missed | 4.84 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.7 mV, missed | 64.3 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.135 LSB | 0.132 LSB | 0.139 LSB |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.91 %, missed | 10.10 %, missed | 4.81 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.8 mV, missed | 64.3 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.131 LSB | 0.129 LSB | 0.135 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.29 GHz, missed | 0.38 GHz, missed |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 21 ps | 12 ps | 44 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
@@ -88,11 +88,11 @@ Every figure below is from the whole `.ci/run` of commit 8667e14 on a clean clon
 
 The VCE rows hold under the harshest inputs that the datasheet allows: converter_square and converter_step start from twice full scale held at DC and enter a 100 ps step of either polarity, a square wave at 26.5625 MHz and sines of twice and 1.5 times full scale near Nyquist from their negative peak, and with converter_overload every npn stays at 1.466 V at most at every corner and at -20 and 85 C (the low overrange comparator's preamp tail in the square wave at 2.7 V and 85 C), with D and OVR right at every point. Before the fix the steps took the folder tails to 1.58 V at 2.7 V: beyond a stage's crossing both units on a quad collector node are off, the node floated up toward VCAS, and its discharge at the next edge starved the stage's load. Each gain-stage collector node now has a 108k keep-alive resistor to VSS, drawn in the stage cell, and the overrange quads' bleeders are 30 uA ([VCE under hard overloads](doc/notes/vce-hard-overloads.md)); the VCAS limiter, the Nx=4 folder tails and the overrange bleeders of the earlier fix stay ([VCE beyond full scale](doc/notes/vce-beyond-full-scale.md)). The four inner coarse quads now have the same keep-alive, without which a collector node with both units off had no DC path but the simulator's node shunt, and the steps read up to 1.531 V with the shunt a thousand times weaker; every deck's shunt now moves no figure at that strength ([coarse quads' collector nodes](doc/notes/coarse-quad-keep-alive.md)). Steps from twice full scale held at DC to 1.5 times full scale of the other polarity keep 1.470 V at most, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, on the folder tails, under the limit by less than the project's 30 mV target; of three recorded attempts to widen that margin none is kept, because each lost operating points ([folder tails' VCE margin](doc/notes/folder-tail-margin.md)). Inputs of the same kinds that sized nothing (a 50 MHz square wave with 50 ps edges, a step to 1.5 times full scale, twice full scale near Nyquist from the operating point) stayed at 1.472 V at most in hand runs at 2.7 V and 85 C.
 
-The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -407.7 and -396.8 mV and between +397.3 and +406.7 mV, so the widest (sample 18) passes the -410 mV point by 2.3 mV. At tt the span moves by +3.0 % at -20 C and -3.7 % at 85 C, which puts OVR wrong beyond full scale at tt at both ends of the temperature range, while at the slow and fast corners process and temperature cancel ([span over temperature](doc/notes/span-temperature.md)).
+The OVR thresholds follow the ladder's span, and over CI's 20 samples they lie between -407.7 and -396.0 mV and between +396.9 and +405.0 mV, so the widest (sample 18) passes the -410 mV point by 2.3 mV. The span no longer moves with process and temperature: each ladder segment was 20 um by 0.69 um, with 28 % of its resistance in contacts whose -950 ppm/K and missing process corner the sinks' resistors do not share, and the sinks ran at four times the VBH reference's current density, which gives up VT ln 4 with temperature. With four parallel strips of 28 um a segment and Nx=2 sinks the LSB lies within -0.73 and +0.80 % of 12.5 mV at every corner and at both ends of the temperature range, against -4.98 to +5.57 % before, the full scale between 0.794 and 0.806 V pp, and D and OVR are right at all eight of frontend_dc's points beyond full scale everywhere ([span over temperature](doc/notes/span-temperature.md)).
 
-Where the ladder's process and temperature laws add, the LSB is 4.98 % short at slow silicon, 2.3 V and 85 C, and 5.57 % long at fast silicon, 2.7 V and -20 C, and at tt it moves from +2.19 % at -20 C to -2.73 % at 85 C, so the full scale lies between 0.760 and 0.845 V pp over the range and OVR is wrong at two of frontend_dc's eight points beyond full scale at each of those four points. DNL and INL stay within 0.30 and 0.45 LSB there, and converter_sine gives 5.145 bits at 2.3 V and 85 C, where its 0.78 V pp sine clips, and 5.737 bits at 2.7 V and -20 C, where the power is 64.01 mW. The LSB and overrange rows at those points stand in signoff/pending, with the input core's redrawn ladder as their cure ([operating range](doc/notes/operating-range.md)). After twice full scale held at DC, D is right from the second sampling edge after a 100 ps step into the range at every corner (converter_recovery).
+Where the ladder's process and temperature laws would add, at slow silicon, 2.3 V and 85 C and at fast silicon, 2.7 V and -20 C, DNL and INL stay within 0.24 and 0.39 LSB, and converter_sine gives 5.937 and 5.960 bits, where it gave 5.145 bits at 2.3 V and 85 C before the redraw, because its 0.78 V pp sine then clipped; the power is 64.09 mW at 2.7 V and -20 C ([operating range](doc/notes/operating-range.md)). After twice full scale held at DC, D is right from the second sampling edge after a 100 ps step into the range at every corner (converter_recovery).
 
-CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, the keep-alive cells, extracted core) all converge. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)). At slow silicon, 2.3 V and 85 C the same 20 samples (`make mismatch_slow_hot` on commit eeb6465) all converge, and 6 exceed 0.5 LSB of DNL (worst 0.638), 13 exceed 0.6 LSB of INL (worst 1.091), and all 20 have D or OVR wrong beyond full scale, as without mismatch there; those rows stand in signoff/pending with the redrawn ladder ([operating range](doc/notes/operating-range.md)).
+On the keep-alive cells before the span's redraw, CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, extracted core) all converge; the redraw draws these sets anew, and none of the long sets has run on it. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)). At slow silicon, 2.3 V and 85 C the same 20 samples (`make mismatch_slow_hot` on commit eeb6465) all converge, and 6 exceed 0.5 LSB of DNL (worst 0.638), 13 exceed 0.6 LSB of INL (worst 1.091), and all 20 had D or OVR wrong beyond full scale, as without mismatch there on those cells; those rows stand in signoff/pending with their figures, and the set has not run on the redrawn core ([operating range](doc/notes/operating-range.md)).
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 
@@ -176,53 +176,53 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 8667e14 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (7 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (253 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature, common-mode and step-level points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit d8fa2b7 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (7 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (219 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature, common-mode and step-level points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 3.1 | 4.9 | 2.4 | 87.4 in 24 | 97.8 |
-| slif | converter_sine | 10.1 | 10.9 | 9.8 | 20.1 in 2 | 50.9 |
-| slif | converter_step | 2.5 | 2.4 | 2.2 | 26.0 in 15 | 33.1 |
-| slif | converter_ramp | 9.7 | 10.1 | 9.6 |  | 29.4 |
-| slif | converter_square | 1.8 | 2.0 | 1.7 | 21.5 in 15 | 27.0 |
-| slif | converter_overload | 2.7 | 3.0 | 2.8 | 11.6 in 4 | 20.1 |
-| slif | clock_stopped | 3.4 | 1.6 | 2.6 | 11.8 in 4 | 19.4 |
-| slif8 | stage8_headroom | 2.4 | 5.1 | 1.5 | 1.7 in 1 | 10.7 |
-| slif | gain_offset |  |  |  | 10.0 in 30 | 10.0 |
-| slif8 | frontend8_dc | 2.4 | 4.9 | 2.5 |  | 9.8 |
-| slif8 | converter8_short | 9.7 |  |  |  | 9.7 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.0 in 15 | 9.0 |
-| slif | model | 2.2 | 3.0 | 1.5 |  | 6.7 |
-| slif | converter_recovery | 2.1 | 2.2 | 2.0 |  | 6.3 |
-| slif, fault ring_segment_length | model | 2.5 | 1.8 | 1.7 |  | 6.0 |
-| slif8 | comparator8 | 1.9 | 1.4 | 2.5 |  | 5.8 |
-| slif | clock_buffer | 0.7 | 0.7 | 0.8 | 2.8 in 4 | 5.0 |
-| slif | powerup | 1.7 | 1.6 | 1.7 |  | 5.0 |
-| slif8 | bias8_loop | 4.7 |  |  |  | 4.7 |
-| slif | frontend_noise | 1.8 | 1.1 | 1.8 |  | 4.7 |
-| slif8 | powerup8 | 3.7 |  |  |  | 3.7 |
-| slif | bias_loop | 0.8 | 0.7 | 1.3 |  | 2.8 |
-| slif | ring_delay | 0.7 | 0.6 | 1.4 |  | 2.7 |
-| slif8 | clock8_stopped | 2.5 |  |  |  | 2.5 |
-| slif | frontend_ac | 0.9 | 0.6 | 0.9 |  | 2.4 |
-| slif8 | comparator8_offset |  |  |  | 2.3 in 30 | 2.3 |
-| slif | stage_headroom | 0.2 | 0.4 | 0.2 | 1.5 in 4 | 2.3 |
-| slif | comparator | 0.7 | 0.7 | 0.7 |  | 2.1 |
-| input_core | input_core_dc | 0.6 | 0.6 | 0.6 |  | 1.8 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.6 | 0.6 | 0.6 |  | 1.8 |
-| slif8 | frontend8_ac | 0.4 | 0.3 | 0.6 |  | 1.3 |
+| slif | frontend_dc | 3.7 | 5.1 | 2.8 | 100.4 in 24 | 112.0 |
+| slif | converter_sine | 10.3 | 11.1 | 10.0 | 20.6 in 2 | 52.0 |
+| slif | converter_step | 2.5 | 2.5 | 2.3 | 32.5 in 15 | 39.8 |
+| slif | converter_square | 1.9 | 1.9 | 1.9 | 25.0 in 15 | 30.7 |
+| slif | converter_ramp | 9.7 | 10.9 | 9.6 |  | 30.2 |
+| slif | clock_stopped | 3.1 | 1.1 | 5.1 | 11.8 in 4 | 21.1 |
+| slif | converter_overload | 2.7 | 2.9 | 2.4 | 11.2 in 4 | 19.2 |
+| slif8 | stage8_headroom | 2.6 | 5.7 | 2.0 | 1.6 in 1 | 11.9 |
+| slif | gain_offset |  |  |  | 10.7 in 30 | 10.7 |
+| slif8 | frontend8_dc | 2.3 | 4.1 | 3.6 |  | 10.0 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.7 in 16 | 9.7 |
+| slif8 | bias8_loop | 9.3 |  |  |  | 9.3 |
+| slif8 | converter8_short | 8.9 |  |  |  | 8.9 |
+| slif, fault ring_segment_length | model | 2.4 | 3.9 | 2.2 |  | 8.5 |
+| slif | frontend_noise | 2.6 | 2.0 | 2.9 |  | 7.5 |
+| slif | model | 2.4 | 2.6 | 1.5 |  | 6.5 |
+| slif | converter_recovery | 2.2 | 2.0 | 2.1 |  | 6.3 |
+| slif8 | comparator8 | 1.8 | 1.4 | 2.4 |  | 5.6 |
+| slif | powerup | 1.8 | 1.8 | 1.9 |  | 5.5 |
+| slif8 | clock8_stopped | 5.3 |  |  |  | 5.3 |
+| slif | clock_buffer | 0.7 | 0.7 | 0.8 | 2.7 in 4 | 4.9 |
+| slif8 | powerup8 | 4.6 |  |  |  | 4.6 |
+| slif | bias_loop | 1.3 | 0.7 | 1.4 |  | 3.4 |
+| slif | ring_delay | 0.9 | 0.7 | 1.6 |  | 3.2 |
+| slif8 | comparator8_offset |  |  |  | 2.5 in 30 | 2.5 |
+| slif | frontend_ac | 0.7 | 0.6 | 1.2 |  | 2.5 |
+| slif | stage_headroom | 0.3 | 0.5 | 0.2 | 1.5 in 4 | 2.5 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.9 | 0.7 | 0.8 |  | 2.4 |
+| slif | comparator | 0.7 | 0.6 | 0.7 |  | 2.0 |
+| slif8 | frontend8_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
+| input_core | input_core_dc | 0.4 | 0.5 | 0.5 |  | 1.4 |
 | slif8 | ladder8_dynamic | 0.4 | 0.3 | 0.4 |  | 1.1 |
-| slif | folder_knee | 0.2 | 0.4 | 0.2 |  | 0.8 |
+| slif | folder_knee | 0.3 | 0.5 | 0.2 |  | 1.0 |
 | slif | ladder_dynamic | 0.2 | 0.2 | 0.2 |  | 0.6 |
-| slif8 | ring8_delay | 0.1 | 0.1 | 0.2 |  | 0.4 |
-| slif8 | combiner8_dc | 0.1 | 0.2 | 0.1 |  | 0.4 |
-| slif, fault encoder_bubble_term | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
-| slif | folder_offset |  |  |  | 0.0 in 17 | 0.0 |
-| slif | comparator_offset |  |  |  | 0.0 in 13 | 0.0 |
-| slif | ladder_offset |  |  |  | 0.0 in 3 | 0.0 |
+| slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
+| slif, fault encoder_bubble_term | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
+| slif | comparator_offset |  |  |  | 0.1 in 16 | 0.1 |
+| slif | folder_offset |  |  |  | 0.0 in 18 | 0.0 |
+| slif8 | comparator8_input | 0.0 |  |  |  | 0.0 |
 
-400.4 CPU minutes sampled in all
+445.6 CPU minutes sampled in all
 
-The run took 3,905 s of wall time and 436.7 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 532 s), SIGNOFF OPEN for slif8 (at 1,931 s) and SIGNOFF OPEN for slif (at 3,904 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. A clean-clone run of commit 7ce914a, the circuit and benches of commit 8f7c840, took 3,290 s and 357.2 CPU minutes on the same machine, so the rows of the common mode's ends, the crossing steps and the operating range add 615 s and 79.5 CPU minutes: 30.9 CPU minutes for the first two and 49.0 for the operating range's nine points by the sampler. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. Scaled to it through the run of commit 8f7c840 (1.73 to 1.87) and the two runs of that circuit (this machine took 1.053 times the wall time and 1.092 times the CPU), this run takes 107 to 116 minutes and 692 to 748 CPU minutes there, over the budget and near CI's 120 minutes. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The runs, a trial that gave SLIF8 six jobs and was taken back, and the next lever are in [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 4,328 s of wall time and 480.4 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 483 s), SIGNOFF OPEN for slif8 (at 2,248 s) and SIGNOFF OPEN for slif (at 4,326 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. The run of commit 8667e14, before the span's redraw, took 3,905 s and 436.7 CPU minutes on an earlier day, and a clean-clone run of commit 7ce914a (the circuit and benches of commit 8f7c840) 3,290 s and 357.2. SLIF8's configuration, whose circuits and benches are the same in the runs of 8667e14 and d8fa2b7, took 61.3 sampled CPU minutes here against 52.4 there, so the machine gave less per CPU minute on this day, and the runs do not compare as one machine's; by the sampler in the run of 8667e14 the rows of the common mode's ends and the crossing steps take 30.9 CPU minutes and the operating range's nine points 49.0. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. Scaled to it through the run of commit 8f7c840 (1.73 to 1.87) and the two runs of that circuit (1.053 times the wall time and 1.092 times the CPU on this machine), this run takes 119 to 128 minutes and 761 to 823 CPU minutes there, or 101 to 110 minutes and 651 to 703 if SLIF8's 1.17 is taken as the day's machine, over the budget and near or over CI's 120 minutes. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The runs, a trial that gave SLIF8 six jobs and was taken back, the rows moved up in the schedule and the cold sweeps' fallbacks are in [CI runs and run-time levers](doc/notes/ci-history.md).

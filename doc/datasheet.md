@@ -12,7 +12,7 @@ CLKP/CLKN --> clock_buffer --> comparator clock, DCLK for the encoder
 IREF, REFT --> bias (VBH, VBL, VCAS), ladder
 ```
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit 8667e14 on a clean clone (Performance), and the lines that cite commit 8f7c840's run are from cells without the coarse quads' keep-alive, which moved no DC figure and no coarse threshold (doc/notes/coarse-quad-keep-alive.md). The circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md), and 108k keep-alive resistors on the coarse quads' collector nodes. The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. Unless a line says otherwise, every figure is from the whole `.ci/run` of commit d8fa2b7 on a clean clone (Performance). The lines that cite commit 8f7c840's run are from cells without the coarse quads' keep-alive, which moved no DC figure and no coarse threshold (doc/notes/coarse-quad-keep-alive.md), and those that cite commit 8667e14's or earlier runs are from cells before the span's redraw (the ladder's segments and sinks, doc/notes/span-temperature.md), which moved the LSB, the OVR thresholds and the mismatch draws, and each says so where it bears. The circuit holds the folders sized against their own mismatch, the span's reference and sink in units, the coarse delay capacitors, the fitted ring, the cascoded clock receiver, and the redraw of the front end: the input core's 0.20 V common-mode drop, keep-alive resistors on every gain stage's collector nodes and 63.5 pF of tap decoupling, VCAS from REFT and the folder tails on rsil (README, Results), the VCAS limiter, the Nx=4 folder tails and the 30 uA overrange bleeders (doc/notes/vce-beyond-full-scale.md, doc/notes/vce-hard-overloads.md), 108k keep-alive resistors on the coarse quads' collector nodes, and the span's redraw: ladder segments of four parallel 28 um strips and Nx=2 ladder sinks (doc/notes/span-temperature.md). The block benches hold the step options and step pacer that resolve the clock driver's 10 ps VCE peak (doc/notes/transient-step-study.md); SLIF's converter decks run without the pacer, which moved none of their figures by more than 0.67 mV (doc/notes/ci-history.md). The model's agreement row compares its levels with those of frontend_dc's own deck, which no fit reads (doc/notes/model-agreement-frontend-dc.md).
 
 ## Ports
 
@@ -59,31 +59,31 @@ A full-scale sine at 26.5625 MHz and the ramp within the range keep every npn un
 | a step from -0.8 V held at DC to +0.6 V, and from +0.8 V to -0.6 V, with a 100 ps edge | converter_square, converter_step (vce_cross_rise, vce_cross_fall) |
 | each of the steps, the square wave and the sines above with the input common mode 50 mV below and 5 mV above its nominal level, at 2.7 V | converter_square, converter_step (the _common_mode rows) |
 
-In the whole `.ci/run` of commit 8667e14 (converter_overload, converter_square and converter_step, extracted core), every npn stays at 1.466 V at most in the inputs of the first four lines at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. The steps to 1.5 times full scale of the other polarity keep 1.470 V at most, on a folder tail at 2.7 V and 85 C, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, also on a folder tail, which is under the limit by less than the project's 30 mV margin target (the crossing and _common_mode rows in the same run; three attempts to widen the margin, none kept, doc/notes/folder-tail-margin.md). Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
+In the whole `.ci/run` of commit d8fa2b7 (converter_overload, converter_square and converter_step, extracted core), every npn stays at 1.466 V at most in the inputs of the first four lines at every corner and at -20 and 85 C, the highest on the low overrange comparator's preamp tail (xcmplo.xqp3) in the square wave at 2.7 V and 85 C, 34 mV under the limit. There D reads 0 or 63 with OVR high wherever the input stays beyond +/-450 mV for the 1.5 ns before a sampling edge, and OVR is low within +/-350 mV, at every point. The steps to 1.5 times full scale of the other polarity keep 1.470 V at most, on a folder tail at 2.7 V and 85 C, and with the input common mode 50 mV down the hard overloads reach 1.479 V at 2.7 V and 85 C, also on a folder tail, which is under the limit by less than the project's 30 mV margin target (the crossing and _common_mode rows in the same run; three attempts to widen the margin, none kept, doc/notes/folder-tail-margin.md). Inputs of the same kinds that were not used to size anything stayed at 1.472 V at most at 2.7 V and 85 C (hand runs on the same cells before LT9 to LT13's decoupling grew to 1.0 pF): a square wave at 50 MHz with 50 ps edges from +0.8 V, twice full scale near Nyquist from the operating point's negative peak, and a step from -0.8 V to +0.6 V, which gives that figure on a folder tail (doc/notes/vce-hard-overloads.md). No input beyond twice full scale and no edge faster than 50 ps was run.
 
 Beyond a gain stage's crossing both units on a quad collector node are off. Before the fix that node floated up toward VCAS, and the next fast edge first discharged it, which starved the stage's load, lifted its outputs and took the folder tails to 1.58 V at 2.7 V after a step from a DC overload. Each collector node now has a 108k keep-alive resistor to VSS, so its cascode stays on; the overrange quads have 30 uA bleeders, a limiter holds VCAS to 2.34 to 2.37 V at 2.7 V (within 2 mV of its 2.16 V at 2.3 V), and the folder tails are Nx=4 units (doc/notes/vce-beyond-full-scale.md).
 
-The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.7 V the lower end is where the hard overloads come nearest the VCE limit: with the common mode 50 mV down the rising step and the square wave reach 1.479 V on the folder tails at 85 C (xfd.xqt3_1 and xfa.xqt0_1), against 1.466 V at the nominal level, and the falling step 1.478 V (xfa.xqt0_1), so the range keeps its lower end with 21 mV of margin, under the project's 30 mV target (the _common_mode rows, CI run of commit 8667e14, extracted core). Three attempts to widen that margin are recorded, and none is kept (doc/notes/folder-tail-margin.md): resistors between the folder pairs and their tails lost operating points, and Nx=8 tail units, which gave 1.459 V at most, lost converter_square's operating point at slow and 85 C. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). The cascodes are not what sets it: at 2.3 V and 85 C they keep 0.229 V of VCE at the end of the range (stage_headroom, CI run of commit 8667e14), and the gain stage's gain stays within 5 % of its value with 0.4 V down to 27.5 mV at its crossing (`make cascode_floor` on commit eeb6465, doc/notes/operating-range.md). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
+The input common mode is REFT - 0.1875 V. Keep it between 50 mV below and 5 mV above that level. At 2.7 V the lower end is where the hard overloads come nearest the VCE limit: with the common mode 50 mV down the rising step and the square wave reach 1.479 V on the folder tails at 85 C (xfd.xqt3_1 and xfa.xqt0_1), against 1.466 V at the nominal level, and the falling step 1.478 V (xfa.xqt0_1), so the range keeps its lower end with 21 mV of margin, under the project's 30 mV target (the _common_mode rows, CI run of commit d8fa2b7, extracted core). Three attempts to widen that margin are recorded, and none is kept (doc/notes/folder-tail-margin.md): resistors between the folder pairs and their tails lost operating points, and Nx=8 tail units, which gave 1.459 V at most, lost converter_square's operating point at slow and 85 C. At 2.3 V the least gain-stage input VCE is 0.440 V at -20 C and 0.406 V at 85 C at the nominal level, 0.430 and 0.399 V with the common mode 10 mV up, and 0.476 and 0.442 V with it 50 mV down, so the project's 0.4 V headroom target at 2.3 V and 85 C sets the upper end, where about 0.402 V is left 5 mV up (stage_headroom's deck at slow on the keep-alive cells, extracted core, run by hand). The cascodes are not what sets it: at 2.3 V and 85 C they keep 0.229 V of VCE at the end of the range (stage_headroom, CI run of commit d8fa2b7), and the gain stage's gain stays within 5 % of its value with 0.4 V down to 27.5 mV at its crossing (`make cascode_floor` on commit eeb6465, doc/notes/operating-range.md). With the common mode 50 mV up and 50 mV down, converter_sine at fast gave 5.53 and 5.64 bits against 5.77 on earlier cells with attempt 2's limiter (doc/notes/vce-beyond-full-scale.md), whose VCAS at 2.7 V lies within 14 mV of this one; the sine was not run on these cells with the common mode moved.
 
 ### Overload recovery
 
-After twice full scale held at DC, a step with a 100 ps edge into the range is read right from the second sampling edge after it. converter_recovery holds -0.8 V past the first valid word and steps to the middle of code 47, with the edge ending 0.9 ns before a sampling edge: at tt, slow and fast the words before the step read 0 with OVR high, the first edge after the step reads a code between the two levels (32, 31 and 34), and from the next one, 5.9 ns after the step, every word is 47 (converter_recovery in the whole `.ci/run` of commit 8667e14, extracted core; overload_recovery prints 2 at every corner). Allow one clock cycle after an overload ends before you use the words, plus the front end's settling for a step that ends just before a sampling edge.
+After twice full scale held at DC, a step with a 100 ps edge into the range is read right from the second sampling edge after it. converter_recovery holds -0.8 V past the first valid word and steps to the middle of code 47, with the edge ending 0.9 ns before a sampling edge: at tt, slow and fast the words before the step read 0 with OVR high, the first edge after the step reads a code between the two levels (32, 31 and 34), and from the next one, 5.9 ns after the step, every word is 47 (converter_recovery in the whole `.ci/run` of commit d8fa2b7, extracted core; overload_recovery prints 2 at every corner). Allow one clock cycle after an overload ends before you use the words, plus the front end's settling for a step that ends just before a sampling edge.
 
 ### Operating range
 
-The corners pair slow silicon with 2.3 V and -20 C and fast silicon with 2.7 V and 85 C, where the ladder's process and temperature laws cancel. Over the rest of the range they add, and the LSB, and so the full scale, moves with them:
+The corners pair slow silicon with 2.3 V and -20 C and fast silicon with 2.7 V and 85 C. Over the rest of the range the ladder's process and temperature laws would add; the input core's ladder is drawn so that neither law reaches the span (four parallel strips a segment, with 5 % of its resistance in contacts, and sinks at twice the reference's current density, doc/notes/span-temperature.md), and the LSB, and so the full scale, stays within 0.8 % of its nominal value:
 
 | point | LSB | gain error | full scale | peak DNL | peak INL | D or OVR wrong beyond full scale | ENOB, 26.5625 MHz | power |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 2.5 V, 27 C | 12.480 mV | -0.16 % | 0.799 V pp | 0.14 LSB | 0.16 LSB | 0 | 5.974 | 50.76 mW |
-| tt, 2.5 V, -20 C | 12.774 mV | +2.19 % | 0.818 V pp | 0.22 LSB | 0.36 LSB | 2 | | |
-| tt, 2.5 V, 85 C | 12.158 mV | -2.73 % | 0.778 V pp | 0.26 LSB | 0.41 LSB | 2 | | |
-| slow, 2.3 V, -20 C | 12.436 mV | -0.51 % | 0.796 V pp | 0.22 LSB | 0.36 LSB | 0 | 5.821 | 42.54 mW |
-| slow, 2.3 V, 85 C | 11.877 mV | -4.98 % | 0.760 V pp | 0.29 LSB | 0.45 LSB | 2 | 5.145 | 40.40 mW |
-| fast, 2.7 V, 85 C | 12.508 mV | +0.06 % | 0.800 V pp | 0.24 LSB | 0.39 LSB | 0 | 5.706 | 61.06 mW |
-| fast, 2.7 V, -20 C | 13.196 mV | +5.57 % | 0.845 V pp | 0.20 LSB | 0.32 LSB | 2 | 5.737 | 64.01 mW |
+| tt, 2.5 V, 27 C | 12.484 mV | -0.13 % | 0.799 V pp | 0.14 LSB | 0.16 LSB | 0 | 5.974 | 50.76 mW |
+| tt, 2.5 V, -20 C | 12.528 mV | +0.23 % | 0.802 V pp | 0.21 LSB | 0.36 LSB | 0 | | |
+| tt, 2.5 V, 85 C | 12.460 mV | -0.32 % | 0.797 V pp | 0.23 LSB | 0.38 LSB | 0 | | |
+| slow, 2.3 V, -20 C | 12.471 mV | -0.23 % | 0.798 V pp | 0.22 LSB | 0.37 LSB | 0 | 5.734 | 42.51 mW |
+| slow, 2.3 V, 85 C | 12.408 mV | -0.73 % | 0.794 V pp | 0.23 LSB | 0.38 LSB | 0 | 5.937 | 40.38 mW |
+| fast, 2.7 V, 85 C | 12.523 mV | +0.18 % | 0.801 V pp | 0.24 LSB | 0.38 LSB | 0 | 5.696 | 61.09 mW |
+| fast, 2.7 V, -20 C | 12.600 mV | +0.80 % | 0.806 V pp | 0.20 LSB | 0.32 LSB | 0 | 5.960 | 64.09 mW |
 
-The LSB is the one between the end transition levels, (T63 - T1) / 62, the gain error is its distance from 12.5 mV, and the full scale is 64 LSB. Every point is from the whole `.ci/run` of commit 8667e14 (frontend_dc and converter_sine, extracted core, no mismatch). At typical process the full scale falls by 4.9 % from -20 to 85 C, about -470 ppm/K. Over the whole range it lies between 0.760 and 0.845 V pp, against the 0.8 V pp that the specification states, and beyond the corners the OVR thresholds follow it, so OVR is wrong at +/-410 mV where the span is long and at +/-390 mV where it is short. These LSB and overrange rows miss at those points and stand in signoff/pending, and the cure is the input core's redrawn ladder (doc/notes/span-temperature.md). At 2.3 V and 85 C the 0.78 V pp test sine exceeds the 0.760 V pp full scale and clips at codes 0 and 63, which the ENOB above includes. The highest power is 64.01 mW at 2.7 V and -20 C, against 50.76 mW at tt.
+The LSB is the one between the end transition levels, (T63 - T1) / 62, the gain error is its distance from 12.5 mV, and the full scale is 64 LSB. Every point is from the whole `.ci/run` of commit d8fa2b7 (frontend_dc and converter_sine, extracted core, no mismatch). At typical process the full scale falls by 0.55 % from -20 to 85 C, about -52 ppm/K, and over the whole range it lies between 0.794 and 0.806 V pp, against the 0.8 V pp that the specification states. The OVR thresholds follow it, from +/-392.7 mV at 2.3 V and 85 C to +/-405.0 mV at 2.7 V and -20 C, so D and OVR are right at all eight of frontend_dc's points beyond full scale at every point of the range. Before the redraw the full scale lay between 0.760 and 0.845 V pp, and OVR was wrong at two of those points at each of the four temperature points (CI run of commit 8667e14). The highest power is 64.09 mW at 2.7 V and -20 C, against 50.76 mW at tt.
 
 
 ## Power-up, power-down and the clock
@@ -104,51 +104,51 @@ The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders an
 
 ## Performance
 
-Every figure in the table is from the whole `.ci/run` of commit 8667e14 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs, whose cells are the landed ones, except where a row says otherwise. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
+Every figure in the table is from the whole `.ci/run` of commit d8fa2b7 on a clean clone with an empty HOME, read from its values.csv and its run folders' logs, whose cells are the landed ones, except where a row says otherwise. Every limit is the specification's, and rows marked "design target" are the project's own. In the netlist column, "extracted core" means that the input core is the drawn layout's extraction (`signoff extract`, Magic, wiring capacitance only) with self-heating on and the other cells are schematics with estimated wire loads. frontend_dc's mismatch samples and gain_offset simulate the core unit by unit, and every other bench with its parallel units merged, which gives the same codes (Testbenches). The model's figures are the real-number model's, fitted at each corner to block simulations of the same netlists (doc/model.md). The encoder's rows are its RTL in Icarus and its routed layout.
 
 | figure | netlist | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.821 | 5.706 |
-| SNDR (converter_sine) | extracted core | | 37.72 dB | 36.80 dB | 36.11 dB |
-| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.76 mW, stretch missed | 42.54 mW | 61.06 mW |
-| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 53.14 mW | | |
+| ENOB, 26.5625 MHz, 128 samples (converter_sine) | extracted core | 5.3 at tt, 5.0 at every corner | 5.974 | 5.734 | 5.696 |
+| SNDR (converter_sine) | extracted core | | 37.72 dB | 36.28 dB | 36.05 dB |
+| power, AVDD, DVDD, REFT and IREF (converter_sine) | extracted core | 60 mW at tt, 35 mW (stretch) | 50.76 mW, stretch missed | 42.51 mW | 61.09 mW |
+| total power, converter and routed encoder | extracted core and routed encoder | 60 mW at tt | 53.15 mW | | |
 | highest npn VCE (converter_sine) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.393 V |
-| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.326 V | 1.404 V |
+| highest npn VCE, full-scale sine at 98.4375 MHz from a quiet input (converter_overload) | extracted core | 1.5 V | 1.238 V | 1.325 V | 1.404 V |
 | highest npn VCE, twice full scale at 98.4375 MHz (converter_overload) | extracted core | 1.5 V | 1.245 V | 1.323 V | 1.437 V |
 | highest npn VCE, twice full scale at 26.5625 MHz (converter_overload) | extracted core | 1.5 V | 1.232 V | 1.313 V | 1.437 V |
-| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.340 V (-20 C) | 1.163 V (85 C) | 1.362 V (-20 C) |
+| highest npn VCE of converter_overload's three parts, -20 and 85 C | extracted core | 1.5 V | 1.339 V (-20 C) | 1.170 V (85 C) | 1.360 V (-20 C) |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_overload) | extracted core | 0 (own row) | 0 | 0 | 0 |
-| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.313 V | 1.365 V | 1.464 V |
-| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.369 V | 1.466 V |
-| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.241 V | 1.329 V | 1.436 V |
-| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.373 V (-20 C) | 1.237 V (85 C) | 1.391 V (-20 C) |
+| highest npn VCE, 100 ps step from twice full scale held at DC, rising and falling (converter_square, converter_step) | extracted core | 1.5 V | 1.314 V | 1.366 V | 1.465 V |
+| highest npn VCE, square wave of twice full scale at 26.5625 MHz with 100 ps edges (converter_square) | extracted core | 1.5 V | 1.318 V | 1.370 V | 1.466 V |
+| highest npn VCE, twice and 1.5 times full scale at 98.4375 MHz from the negative peak (converter_step) | extracted core | 1.5 V | 1.239 V | 1.330 V | 1.436 V |
+| highest npn VCE of converter_square's and converter_step's parts, -20 and 85 C | extracted core | 1.5 V | 1.371 V (-20 C) | 1.246 V (85 C) | 1.387 V (-20 C) |
 | highest npn VCE, 100 ps step from -0.8 V held at DC to +0.6 V and from +0.8 V to -0.6 V (converter_square, converter_step) | extracted core | 1.5 V | 1.285 V | 1.334 V | 1.470 V |
-| the same, -20 and 85 C | extracted core | 1.5 V | 1.345 V (-20 C) | 1.202 V (85 C) | 1.367 V (-20 C) |
+| the same, -20 and 85 C | extracted core | 1.5 V | 1.342 V (-20 C) | 1.210 V (85 C) | 1.368 V (-20 C) |
 | highest npn VCE of converter_square's and converter_step's parts with the input common mode 50 mV down and 5 mV up, 2.7 V at 85 and -20 C | extracted core | 1.5 V | | | 1.479 V (85 C), 50 mV down |
 | D or OVR wrong beyond +/-450 mV or OVR within +/-350 mV (converter_square, converter_step) | extracted core | 0 (own row) | 0 | 0 | 0 |
 | missing codes, 0.5 LSB ramp (converter_ramp) | extracted core | 0 | 0 | 0 | 0 |
-| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.231 V | 1.303 V | 1.387 V |
-| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.54 dB | 34.81 dB | 35.38 dB |
-| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.23 dB | |
-| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.44, missed | 5.56, missed |
+| highest npn VCE (converter_ramp) | extracted core | 1.5 V | 1.230 V | 1.303 V | 1.387 V |
+| SNDR, 97.02 MHz, 4096 samples (model) | model | 32 dB at every corner | 35.53 dB | 34.65 dB | 35.44 dB |
+| SNDR, 97.02 MHz, worst of 20 seeded draws of mismatch and noise (model) | model | 32 dB at slow (design target) | | 34.07 dB | |
+| ENOB, 99.95 MHz, 4096 samples (model) | model | 5.6 (stretch) | 5.58, missed | 5.42, missed | 5.57, missed |
 | model transition levels against the levels at the masters of frontend_dc's deck (model) | model against extracted core | 0.2 LSB at tt | 0.058 LSB | | |
 | peak DNL, levels at the comparators (frontend_dc) | extracted core | 0.5 LSB | 0.14 LSB | 0.22 LSB | 0.24 LSB |
-| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.36 LSB, target missed | 0.39 LSB, target missed |
-| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.43 LSB (sample 13) | | |
-| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.57 LSB (sample 20), 0.31 to 0.53 in the other 19 | | |
+| peak INL, endpoint (frontend_dc) | extracted core | 0.6 LSB; 0.30 LSB at every corner (design target) | 0.16 LSB | 0.37 LSB, target missed | 0.38 LSB, target missed |
+| peak DNL over 20 mismatch samples (frontend_dc) | extracted core | 0.5 LSB | 0.47 LSB (sample 2) | | |
+| peak INL over 20 mismatch samples (frontend_dc) | extracted core | 0.6 LSB | 0.49 LSB (sample 4), 0.29 to 0.47 in the other 19 | | |
 | D and OVR wrong at eight points beyond full scale (frontend_dc) | extracted core | 0 | 0, and 0 in each of 20 samples | 0 | 0 |
-| LSB between the end transition levels against 12.5 mV (frontend_dc) | extracted core | 1 % (design target) | -0.16 % | -0.51 % | +0.06 % |
-| the same, -20 and 85 C (frontend_dc) | extracted core | 1 % (design target) | +2.19 % (-20 C), -2.73 % (85 C), missed | -4.98 % (85 C), missed | +5.57 % (-20 C), missed |
-| peak DNL and INL, -20 and 85 C (frontend_dc) | extracted core | 0.5 and 0.6 LSB | 0.22 and 0.36 LSB (-20 C), 0.26 and 0.41 LSB (85 C) | 0.29 and 0.45 LSB (85 C) | 0.20 and 0.32 LSB (-20 C) |
-| D and OVR wrong at eight points beyond full scale, -20 and 85 C (frontend_dc) | extracted core | 0 | 2 (-20 C), 2 (85 C), missed | 2 (85 C), missed | 2 (-20 C), missed |
-| ENOB, highest npn VCE and power of converter_sine at 2.3 V and 85 C, and at 2.7 V and -20 C | extracted core | 5.0 bits, 1.5 V | | 5.145 bits, 1.144 V, 40.40 mW | 5.737 bits, 1.347 V, 64.01 mW |
+| LSB between the end transition levels against 12.5 mV (frontend_dc) | extracted core | 1 % (design target) | -0.13 % | -0.23 % | +0.18 % |
+| the same, -20 and 85 C (frontend_dc) | extracted core | 1 % (design target) | +0.23 % (-20 C), -0.32 % (85 C) | -0.73 % (85 C) | +0.80 % (-20 C) |
+| peak DNL and INL, -20 and 85 C (frontend_dc) | extracted core | 0.5 and 0.6 LSB | 0.21 and 0.36 LSB (-20 C), 0.23 and 0.38 LSB (85 C) | 0.23 and 0.38 LSB (85 C) | 0.20 and 0.32 LSB (-20 C) |
+| D and OVR wrong at eight points beyond full scale, -20 and 85 C (frontend_dc) | extracted core | 0 | 0 (-20 C), 0 (85 C) | 0 (85 C) | 0 (-20 C) |
+| ENOB, highest npn VCE and power of converter_sine at 2.3 V and 85 C, and at 2.7 V and -20 C | extracted core | 5.0 bits, 1.5 V | | 5.937 bits, 1.144 V, 40.38 mW | 5.960 bits, 1.348 V, 64.09 mW |
 | overload recovery, sampling edges until D is right after a 100 ps step from -0.8 V at DC to code 47 (converter_recovery) | extracted core | none (printed) | 2 | 2 | 2 |
 | highest npn VCE in that step and the ten cycles after it (converter_recovery) | extracted core | 1.5 V (own row) | 1.234 V | 1.320 V | 1.445 V |
 | least gain-stage cascode VCE at 2.3 V and 85 C (stage_headroom) | extracted core | none (printed) | | 0.229 V | |
-| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.78 mV | | |
+| gain-stage offset sigma, 30 mismatch samples (gain_offset) | extracted core | 1.0 mV | 0.73 mV | | |
 | folder offset sigma at the stage outputs, second crossing, 20 samples (folder_offset) | schematic | none (own row) | 1.28 mV | | |
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
-| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.168 mV | | |
+| ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.040 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
 | highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
@@ -160,11 +160,11 @@ Every figure in the table is from the whole `.ci/run` of commit 8667e14 on a cle
 | highest npn VCE of the clock buffer, -20 and 85 C (clock_buffer) | schematic | 1.5 V (own row) | 1.28 V | 1.29 V | 1.41 V |
 | highest npn VCE of the front end at DC, -20 and 85 C (stage_headroom) | extracted core | 1.5 V (own row) | 1.12 V | 0.98 V | 1.31 V |
 | least gain-stage input VCE at the corner (stage_headroom) | extracted core | 0.4 V (design target) | 0.566 V | 0.440 V | 0.594 V |
-| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.535 V (85 C) | 0.406 V (85 C) | 0.594 V |
+| least gain-stage input VCE, -20 and 85 C (stage_headroom) | extracted core | 0.4 V (design target) | 0.536 V (85 C) | 0.408 V (85 C) | 0.594 V |
 | ring delay spread at 4 x 97 MHz (ring_delay) | schematic | 10 ps (design target) | 2.4 ps | 3.9 ps | 1.4 ps |
-| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.92 %, missed | 10.05 %, missed | 4.84 %, missed |
-| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.7 mV, missed | 64.3 mV, missed |
-| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.135 LSB | 0.132 LSB | 0.139 LSB |
+| folding signal linearity over 37.5 mV (folder_knee) | extracted core | 2 % (design target) | 6.91 %, missed | 10.10 %, missed | 4.81 %, missed |
+| folding signal knee (folder_knee) | extracted core | 50 mV (design target) | 62.3 mV, missed | 60.8 mV, missed | 64.3 mV, missed |
+| dynamic ladder tap error, 97 MHz full scale (ladder_dynamic) | extracted core | 0.15 LSB (design target) | 0.131 LSB | 0.129 LSB | 0.135 LSB |
 | front-end bandwidth (frontend_ac) | extracted core | 1.2 GHz (design target) | 0.34 GHz, missed | 0.29 GHz, missed | 0.38 GHz, missed |
 | coarse lead over the fine path (frontend_ac) | extracted core | 200 ps (design target) | 21 ps | 12 ps | 44 ps |
 | encoder words wrong, 4,951 checked (encoder_tb) | RTL behind the model's nominal front end | 0 | 0 | | |
@@ -178,9 +178,9 @@ Every figure in the table is from the whole `.ci/run` of commit 8667e14 on a cle
 
 The highest VCE of converter_sine is 1.393 V at fast. On the front end before the redraw (1.464 V there) that figure was checked against trtol = 0.5, which gave the same 128 codes and the same VCE to 0.001 mV (doc/notes/fast-corner-operating-point.md), and on the present cells (commit 41e4954) the same check gave the same 128 codes and 1.39277 V both ways, as converter_ramp and converter_overload at fast gave every VCE within 0.43 mV and the same codes (doc/notes/vce-hard-overloads.md, Step control). The model's 97 MHz SNDR at slow, the worst corner, is 34.79 dB without mismatch, and 34.22 dB in the worst of 20 seeded draws of mismatch and noise (sndr_mismatch). Over 200 draws at every corner (`make model_mismatch`) the model's peak INL spreads much as frontend_dc's samples do (doc/model.md).
 
-Over CI's 20 mismatch samples, which the coarse quads' keep-alive resistors draw anew, the peak INL is 0.57 LSB at worst (sample 20) and the peak DNL 0.43 LSB (sample 13). On these cells `make mismatch_long` (100 more draws with seed 1009, commit 8667e14, extracted core) gave figures in 99 draws: peak DNL at most 0.450 LSB, peak INL 0.368 LSB on average with a sigma of 0.067 LSB and at most 0.589 LSB, D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV. One draw lost its operating point, which stands open (doc/notes/mismatch-long.md).
+Over CI's 20 mismatch samples, which the span's redrawn ladder draws anew, the peak INL is 0.49 LSB at worst (sample 4) and the peak DNL 0.47 LSB (sample 2), with D and OVR right beyond full scale in every sample (CI run of commit d8fa2b7). On the cells before the redraw `make mismatch_long` (100 more draws with seed 1009, commit 8667e14, extracted core) gave figures in 99 draws: peak DNL at most 0.450 LSB, peak INL 0.368 LSB on average with a sigma of 0.067 LSB and at most 0.589 LSB, D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV. One draw lost its operating point, which stands open (doc/notes/mismatch-long.md).
 
-The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the present cells (commit 41e4954) every sample converges at both corners. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst. At slow silicon, 2.3 V and 85 C, where the span is 5 % short, the same 20 samples (`make mismatch_slow_hot` on commit eeb6465, extracted core) give a peak DNL of 0.463 LSB on average and 0.638 LSB at worst, with 6 over 0.5 LSB, and a peak INL of 0.676 LSB on average and 1.091 LSB at worst, with 13 over 0.6 LSB, and D or OVR is wrong beyond full scale in every sample (doc/notes/operating-range.md).
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the keep-alive cells before the span's redraw (commit 41e4954) every sample converges at both corners; the redraw draws these sets anew, and they have not run on it. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst. At slow silicon, 2.3 V and 85 C, where the span was 5 % short before the redraw, the same 20 samples (`make mismatch_slow_hot` on commit eeb6465, extracted core) gave a peak DNL of 0.463 LSB on average and 0.638 LSB at worst, with 6 over 0.5 LSB, and a peak INL of 0.676 LSB on average and 1.091 LSB at worst, with 13 over 0.6 LSB, and D or OVR wrong beyond full scale in every sample (doc/notes/operating-range.md); on the redrawn core that point has 0.235 LSB of DNL, 0.385 LSB of INL and D and OVR right without mismatch, and the set has not run on it.
 
 The total power is the goal's sum of converter_sine's 50.50 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 
@@ -188,11 +188,11 @@ On the extracted core the gain-stage offset sigma over the 30 samples is 0.83 mV
 
 The comparators' four-unit preamps halve their offsets in the DC rows but load the ring taps four times as much, and the folders' eight-unit pairs double the collectors on the ring's drivers and the bases on the gain stages. These set the front end's bandwidth, 0.34 GHz at tt against the 1.2 GHz design target, and they are where the larger ring delay spread and the larger coarse lead come from. On the tt parameters of commit 7e69d2d, before the redraw, the model put the cost of the ring's tap delay spread at about 1 dB of SNDR at 97 MHz, and that of the front end's bandwidth at about 0.75 dB, because every fine signal is delayed alike (doc/model.md).
 
-The full scale is not trimmed. Over CI's 20 mismatch samples at tt the span moves by 0.50 % sigma (12.455 to 12.712 mV a code, frontend_dc on the extracted core in the CI run of commit 8f7c840), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -407.7 to -396.8 mV and from +397.3 to +406.7 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 2.3 mV to spare in the worst (sample 18 at -410 mV). The span also moves with temperature: at typical process the OVR thresholds lie at +/-411.0 mV at -20 C and +/-384.3 mV at 85 C (frontend_dc at tt, extracted core, commit 442aef0), so at typical process OVR is wrong at +/-410 mV when cold and at +/-390 mV when hot, while at the slow and fast corners process and temperature cancel (doc/notes/span-temperature.md). Adding the temperature shifts at typical process to the spread of CI's set, plan for OVR to change state anywhere between about +/-380 and +/-422 mV, and for the full scale to follow the span by the same amounts.
+The full scale is not trimmed. Over CI's 20 mismatch samples at tt the LSB moves by 0.62 % sigma (12.389 to 12.673 mV a code, frontend_dc on the extracted core in the CI run of commit d8fa2b7), mostly from the VBH reference's four units against the ladder sink's 20 (doc/notes/overrange-beyond-full-scale.md). The OVR thresholds sit on the ladder's ends and follow the span, from -407.7 to -396.0 mV and from +396.9 to +405.0 mV over the same samples, so in every sample OVR was high at +/-410 mV and low at +/-390 mV, with 2.3 mV to spare in the worst (sample 18 at -410 mV). Since the span's redraw the span holds over process, supply and temperature: without mismatch the OVR thresholds lie between +/-392.7 mV (slow silicon, 2.3 V, 85 C) and +/-405.0 mV (fast silicon, 2.7 V, -20 C) over the whole range, against +/-374.9 to +/-424.2 mV before it (doc/notes/span-temperature.md). Adding those shifts to the spread of CI's set, plan for OVR to change state anywhere between about +/-389 and +/-414 mV, and for the full scale to follow the span by the same amounts.
 
 ## Curves
 
-The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 8f7c840), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
+The DNL and INL at tt, from the masters' transition levels of frontend_dc's DC sweep (extracted core, the whole CI run of commit 8f7c840, before the span's redraw, which left the peak DNL at tt at 0.141 LSB and moved the peak INL from 0.159 to 0.158 LSB), with the model's levels from its own slow ramp beside them (the model bench at tt, same run):
 
 ![DNL and INL at tt](dnl_inl.png)
 

@@ -429,3 +429,17 @@ Copies of the run folders of frontend_dc at fast and -20 C (and, where named, tt
 | 50 uA out of each slave's SN at the first point, fading to nothing over the next four | 3 at slow and at tt and -20 C, 212 s at tt with 1 | | the slaves' balance is not the cause of the fallbacks |
 
 So the two fallbacks cost about 270 CPU seconds at each cold point, and none of these changes removes them; the slaves' balance at the operating point is real but not their cause, which no run found. No change was kept. The cold points' CPU stands, and with it the operating range's 49.0 CPU minutes against 35.
+
+## CI on the redrawn core, on the AMD EPYC machine
+
+A whole `.ci/run` of commit d8fa2b7 (frontend_dc's rows moved up, the ladder of four 28 um strips a segment and the Nx=2 sinks) ran on a clean clone with an empty HOME and shared/ beside it, on the 8-core AMD EPYC machine with nothing else running: 4,328 s and 480.4 CPU minutes (`times`), 445.0 sampled, exit 0. input_core gave SIGNOFF PASS at 483 s, slif8 SIGNOFF OPEN at 2,248 s and slif SIGNOFF OPEN at 4,326 s with only pending items failing (120 of 124 rows; the four open are folder_linearity, folder_knee, inl_corners and frontend_bandwidth), and 5 of 5, 1 of 1 and 1 of 1 planted faults were caught.
+
+| configuration | sampled CPU minutes, commit 8667e14 | commit d8fa2b7 | ratio |
+| --- | --- | --- | --- |
+| slif, spec | 329.2 | 361.9 | 1.10 |
+| slif, faults | 8.2 | 11.5 | 1.40 |
+| slif8, spec (circuits and benches unchanged) | 52.4 | 61.3 | 1.17 |
+
+SLIF8's configuration did the same work in both runs and took 17 % more CPU, and benches that the redraw does not touch moved more than the converter benches did (bias8_loop 4.7 to 9.3, clock8_stopped 2.5 to 5.3, frontend_noise 4.7 to 7.5 CPU minutes), so the machine gave less per CPU minute on this day, and the two runs do not compare as runs on one machine. Against 8667e14's run, SLIF's spec runs rose by less than SLIF8's. What the redraw itself costs was not separated by a run on one machine, and so neither was whether the operating range's and the redraw's budgets hold.
+
+The schedule did what it was moved for: frontend_dc's four temperature points now start beside the converter runs at about 34 minutes into the first runs and end by 45, where they had started at 2,884 s. The spec stage still took 3,463 s, and the faults 644 s against 462, with the slif8 configuration ending 317 s later than in 8667e14's run.

@@ -107,6 +107,18 @@ On the drawing with 5.1 um segments, DRC and LVS pass again, and frontend_dc ran
 | slow, 2.3 V, 85 C | 12.4083 mV | -0.734 % | 0.235 LSB | 0.385 LSB | 0 |
 | fast, 2.7 V, -20 C | 12.5996 mV | +0.797 % | 0.199 LSB | 0.322 LSB | 0 |
 
-Both ends moved by the 0.28 % of the segments' resistance to within 0.02 %, so the LSB scales with it as expected. The other five points were not run by hand on this drawing; CI runs all seven (the lsb and _temperature rows). The full scale then lies between 0.794 and 0.806 V pp over the whole range, against 0.760 to 0.845 V pp before.
+Both ends moved by the 0.28 % of the segments' resistance to within 0.02 %, so the LSB scales with it as expected. The whole CI run of commit d8fa2b7, this drawing, gives all seven points (frontend_dc, extracted core, no mismatch):
+
+| point | LSB | LSB error | peak DNL | peak INL | OVR thresholds | D or OVR wrong beyond full scale |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C | 12.4837 mV | -0.130 % | 0.141 LSB | 0.158 LSB | -399.11 / +399.12 mV | 0 |
+| tt, -20 C | 12.5284 mV | +0.227 % | 0.213 | 0.356 | -402.97 / +402.98 | 0 |
+| tt, 85 C | 12.4599 mV | -0.321 % | 0.233 | 0.381 | -394.39 / +394.40 | 0 |
+| slow, 2.3 V, -20 C | 12.4711 mV | -0.231 % | 0.217 | 0.368 | -401.23 / +401.23 | 0 |
+| slow, 2.3 V, 85 C | 12.4083 mV | -0.734 % | 0.235 | 0.385 | -392.72 / +392.73 | 0 |
+| fast, 2.7 V, 85 C | 12.5228 mV | +0.182 % | 0.241 | 0.385 | -396.26 / +396.27 | 0 |
+| fast, 2.7 V, -20 C | 12.5996 mV | +0.797 % | 0.199 | 0.322 | -405.01 / +405.03 | 0 |
+
+The full scale lies between 0.794 and 0.806 V pp over the whole range, against 0.760 to 0.845 V pp before, and at typical process it falls by 0.55 % from -20 to 85 C, against 4.9 %. Over CI's 20 samples at tt, which the new strips and sinks draw anew, the LSB's sigma is 0.62 % (12.389 to 12.673 mV), the peak DNL at most 0.468 LSB (sample 2), the peak INL at most 0.492 LSB (sample 4), and D and OVR are right in every sample; ladder_offset's middle-tap sigma fell from 0.168 to 0.040 mV, and gain_offset's sigma reads 0.734 mV against 0.777.
 
 What has not been run on the redrawn core: the four long mismatch sets (make mismatch_slow, mismatch_fast, mismatch_slow_hot and mismatch_long), whose fixed-seed draws the new strips and sinks move (doc/notes/mismatch-fast-draws.md), and the converter benches outside CI.
