@@ -45,4 +45,6 @@ frontend_dc's DNL, INL, overrange and LSB rows run at tt at -20 and 85 C, at slo
 
 The whole `.ci/run` of commit 8667e14 on a clean clone (doc/notes/ci-history.md, CI on the operating range's rows) gave every figure of this table again, to the digits it prints, and converter_recovery's codes and VCE below. The DNL, INL, ENOB and VCE rows are met at every point. The LSB rows miss the project's 1 % target and the overrange rows the specification's 0 at all four points, and they stand in signoff/pending; the span's laws (doc/notes/span-temperature.md) are their cause, and the redrawn ladder their cure. At 2.3 V and 85 C the 0.78 V pp test sine exceeds the 0.760 V pp full scale and clips at codes 0 and 63, and the ENOB row keeps 0.145 bit. The LSB row at the corners is met: -0.164, -0.510 and +0.062 % at tt, slow and fast, from the LSB that frontend_dc printed in the CI run of commit c80c041 (12.4795, 12.4362 and 12.5077 mV), whose cells are the landed ones.
 
+These are the cells before the span's redraw. On the redrawn core (four parallel ladder strips a segment and Nx=2 sinks, doc/notes/span-temperature.md) the whole CI run of commit d8fa2b7 gives at the same four points an LSB of +0.227, -0.321, -0.734 and +0.797 %, peak DNL and INL of at most 0.235 and 0.385 LSB, D and OVR right at all eight points beyond full scale, and converter_sine 5.937 bits at slow and 85 C (1.144 V, 40.38 mW) and 5.960 bits at fast and -20 C (1.348 V, 64.09 mW), so every row of this section is met there.
+
 CI's 20 fixed-seed samples at slow and 85 C (the command of `make mismatch_slow_hot` with MISMATCH_CORNER_JOBS=8 on commit eeb6465, extracted core): 20 samples gave their figures. The peak DNL is 0.463 LSB on average with a sigma of 0.078 LSB, 0.638 LSB at worst (sample 5), and 6 samples exceed 0.5 LSB; the peak INL is 0.676 LSB on average with a sigma of 0.150 LSB, 1.091 LSB at worst (sample 20), and 13 samples exceed 0.6 LSB; D or OVR is wrong beyond full scale in 20 samples, as without mismatch. The three rows of signoff/long/slif_long.toml miss and stand in signoff/pending.
