@@ -94,7 +94,7 @@ Where the ladder's process and temperature laws would add, at slow silicon, 2.3 
 
 On the keep-alive cells before the span's redraw, CI's 20 samples at slow and fast (`make mismatch_slow` and `make mismatch_fast` on commit 41e4954, extracted core) all converge; the redraw draws these sets anew. At slow the peak DNL is at most 0.466 LSB and 3 samples exceed 0.6 LSB of INL (worst 0.638); at fast 1 sample exceeds 0.5 LSB of DNL (0.522) and 3 exceed 0.6 LSB of INL (worst 0.746); OVR and D are right beyond full scale in every sample. The specification judges mismatch at tt only, and these rows stay open ([mismatch at slow and fast](doc/notes/inl-mismatch-fast.md)). At slow silicon, 2.3 V and 85 C the same 20 samples (`make mismatch_slow_hot` on commit eeb6465) all converge, and 6 exceed 0.5 LSB of DNL (worst 0.638), 13 exceed 0.6 LSB of INL (worst 1.091), and all 20 had D or OVR wrong beyond full scale, as without mismatch there on those cells ([operating range](doc/notes/operating-range.md)).
 
-On the redrawn core (commit d8fa2b7, extracted core) the set at fast (the command of `make mismatch_fast` at the corner's own 85 C, so each sample runs once) gives a peak DNL of 0.419 LSB on average and 0.537 LSB at worst, with 2 samples over 0.5 LSB, and a peak INL of 0.556 LSB on average and 0.765 LSB at worst, with 5 over 0.6 LSB, and D and OVR right in every sample; at slow silicon, 2.3 V and 85 C (`make mismatch_slow_hot`) the peak DNL is 0.449 LSB on average and 0.581 LSB at worst, with 5 over 0.5 LSB, the peak INL 0.574 LSB on average and 0.794 LSB at worst, with 7 over 0.6 LSB, and D or OVR is wrong at -390 mV in 2 samples, where the span with mismatch is 1.2 and 1.6 % short. make mismatch_slow and make mismatch_long have not run on it.
+On the redrawn core (commit d8fa2b7, extracted core) the set at fast (the command of `make mismatch_fast` at the corner's own 85 C, so each sample runs once) gives a peak DNL of 0.419 LSB on average and 0.537 LSB at worst, with 2 samples over 0.5 LSB, and a peak INL of 0.556 LSB on average and 0.765 LSB at worst, with 5 over 0.6 LSB, and D and OVR right in every sample; at slow silicon, 2.3 V and 85 C (`make mismatch_slow_hot`) the peak DNL is 0.449 LSB on average and 0.581 LSB at worst, with 5 over 0.5 LSB, the peak INL 0.574 LSB on average and 0.794 LSB at worst, with 7 over 0.6 LSB, and D or OVR is wrong at -390 mV in 2 samples, where the span with mismatch is 1.2 and 1.6 % short; at slow, 2.3 V and -20 C the same command gives a peak DNL of 0.387 LSB on average and 0.490 LSB at worst (sample 2), a peak INL of 0.476 LSB on average and 0.593 LSB at worst (sample 10), and D and OVR right in every sample, so every row of that set is met (22.7 minutes on eight jobs). make mismatch_long has not run on it.
 
 The [datasheet](doc/datasheet.md) holds the same table with the ports, timing, power-up rules, curves, cells, testbenches and planted faults, and it explains the mismatch rows and the front end's bandwidth. `signoff/pending` lists every open item with its reason.
 

@@ -180,7 +180,7 @@ The highest VCE of converter_sine is 1.393 V at fast. On the front end before th
 
 Over CI's 20 mismatch samples, which the span's redrawn ladder draws anew, the peak INL is 0.49 LSB at worst (sample 4) and the peak DNL 0.47 LSB (sample 2), with D and OVR right beyond full scale in every sample (CI run of commit d8fa2b7). On the cells before the redraw `make mismatch_long` (100 more draws with seed 1009, commit 8667e14, extracted core) gave figures in 99 draws: peak DNL at most 0.450 LSB, peak INL 0.368 LSB on average with a sigma of 0.067 LSB and at most 0.589 LSB, D and OVR right beyond full scale in every draw, and a gain-stage offset sigma of 0.777 mV. One draw lost its operating point, which stands open (doc/notes/mismatch-long.md).
 
-The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the keep-alive cells before the span's redraw (commit 41e4954) every sample converges at both corners; the redraw draws these sets anew. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst. At slow silicon, 2.3 V and 85 C, where the span was 5 % short before the redraw, the same 20 samples (`make mismatch_slow_hot` on commit eeb6465, extracted core) gave a peak DNL of 0.463 LSB on average and 0.638 LSB at worst, with 6 over 0.5 LSB, and a peak INL of 0.676 LSB on average and 1.091 LSB at worst, with 13 over 0.6 LSB, and D or OVR wrong beyond full scale in every sample (doc/notes/operating-range.md); on the redrawn core that point has 0.235 LSB of DNL, 0.385 LSB of INL and D and OVR right without mismatch. On the redrawn core (commit d8fa2b7, extracted core) the set at fast (the command of `make mismatch_fast` at the corner's own 85 C, so each sample runs once) gives a peak DNL of 0.419 LSB on average and 0.537 LSB at worst, with 2 samples over 0.5 LSB, and a peak INL of 0.556 LSB on average and 0.765 LSB at worst, with 5 over 0.6 LSB, and D and OVR right in every sample; at slow silicon, 2.3 V and 85 C (`make mismatch_slow_hot`) the peak DNL is 0.449 LSB on average and 0.581 LSB at worst, with 5 over 0.5 LSB, the peak INL 0.574 LSB on average and 0.794 LSB at worst, with 7 over 0.6 LSB, and D or OVR is wrong at -390 mV in 2 samples, where the span with mismatch is 1.2 and 1.6 % short. make mismatch_slow and make mismatch_long have not run on it.
+The specification judges mismatch at tt only, and the project runs CI's 20 fixed-seed samples at slow and fast as well (the commands of `make mismatch_slow` and `make mismatch_fast`, rows of signoff/long/slif_long.toml, extracted core). On the keep-alive cells before the span's redraw (commit 41e4954) every sample converges at both corners; the redraw draws these sets anew. At slow the peak DNL is 0.31 to 0.47 LSB and the peak INL 0.40 to 0.64 LSB, with 3 samples over 0.6 LSB (0.638, 0.624 and 0.614); at fast the peak DNL is 0.24 to 0.52 LSB, with 1 sample over 0.5 LSB, and the peak INL 0.42 to 0.75 LSB, with 3 over 0.6 LSB (0.746, 0.702 and 0.682). OVR and D were right beyond full scale in every sample. Without mismatch the INL is 0.363 LSB at slow and 0.385 LSB at fast, so most of the margin goes to the systematic bow of the edge transitions (doc/notes/inl-mismatch-fast.md). Over these 60 runs (20 samples at each corner) the worst peak INL was 0.746 LSB and the worst peak DNL 0.522 LSB, both at fast; a larger set would give a larger worst. At slow silicon, 2.3 V and 85 C, where the span was 5 % short before the redraw, the same 20 samples (`make mismatch_slow_hot` on commit eeb6465, extracted core) gave a peak DNL of 0.463 LSB on average and 0.638 LSB at worst, with 6 over 0.5 LSB, and a peak INL of 0.676 LSB on average and 1.091 LSB at worst, with 13 over 0.6 LSB, and D or OVR wrong beyond full scale in every sample (doc/notes/operating-range.md); on the redrawn core that point has 0.235 LSB of DNL, 0.385 LSB of INL and D and OVR right without mismatch. On the redrawn core (commit d8fa2b7, extracted core) the set at fast (the command of `make mismatch_fast` at the corner's own 85 C, so each sample runs once) gives a peak DNL of 0.419 LSB on average and 0.537 LSB at worst, with 2 samples over 0.5 LSB, and a peak INL of 0.556 LSB on average and 0.765 LSB at worst, with 5 over 0.6 LSB, and D and OVR right in every sample; at slow silicon, 2.3 V and 85 C (`make mismatch_slow_hot`) the peak DNL is 0.449 LSB on average and 0.581 LSB at worst, with 5 over 0.5 LSB, the peak INL 0.574 LSB on average and 0.794 LSB at worst, with 7 over 0.6 LSB, and D or OVR is wrong at -390 mV in 2 samples, where the span with mismatch is 1.2 and 1.6 % short; at slow, 2.3 V and -20 C the same command gives a peak DNL of 0.387 LSB on average and 0.490 LSB at worst (sample 2), a peak INL of 0.476 LSB on average and 0.593 LSB at worst (sample 10), and D and OVR right in every sample, so every row of that set is met (22.7 minutes on eight jobs). make mismatch_long has not run on it.
 
 The total power is the goal's sum of converter_sine's 50.50 mW at tt and the routed encoder's 2.38 mW. The encoder's figure assumes that every comparator output changes on half the cycles, which is about what a full-scale sine gives on the fine comparators (0.55) and twice what it gives on C24, C40 and W.
 

@@ -47,6 +47,6 @@ The schematic's units draw in another order than the extraction's, so these figu
 - Taking their current out as well moves the figures by at most 0.010 LSB (and the LSB by 0.004 mV) against the copy without their mismatch, so their current does nothing that matters.
 - Switching their mismatch off with mm_ok = 0 moves far more than taking it out by area, so it changes the other devices' draws (the LSB, which the resistors' own mismatch moves by 0.012 mV at most, moved by 0.036 mV): it moved sample 1's LSB from 12.4663 to 12.4301 mV and its peak DNL from 0.331 to 0.409 LSB against the copy without their mismatch, which is nearly the same circuit with the draws in their order; over its four samples the peak DNL moved by up to 0.17 LSB and the peak INL by up to 0.23 LSB.
 
-So the set moved because the 32 new instances re-drew every later device: the set at fast became another sample of the same spread. The resistors' own mismatch adds a few hundredths of an LSB to single samples, and no resistor is sized against it, because no resistor causes the move. The input core's redraw of the span changes instances again (doc/notes/span-temperature.md), so it draws all four long sets anew; make mismatch_fast and make mismatch_slow_hot have run again on it, and make mismatch_slow and make mismatch_long have not (doc/notes/span-temperature.md).
+So the set moved because the 32 new instances re-drew every later device: the set at fast became another sample of the same spread. The resistors' own mismatch adds a few hundredths of an LSB to single samples, and no resistor is sized against it, because no resistor causes the move. The input core's redraw of the span changes instances again (doc/notes/span-temperature.md), so it draws all four long sets anew; make mismatch_fast, make mismatch_slow and make mismatch_slow_hot have run again on it, and make mismatch_long has not (doc/notes/span-temperature.md).
 
 The landed copy lost samples 5 and 15 (sample 5's sweep stopped at -0.485 V on its way down, and sample 15's operating point failed, ngspice naming xbias.xqr1d in both), the copy without the current lost sample 2, whose sweep stopped at +0.21 V where its fallback operating point failed, and the copy without the resistors' mismatch lost sample 17's operating point, each again at xbias.xqr1d; make mismatch_fast on the extracted core of commit 41e4954 converged in every sample. The schematic copies' failures were not looked into further.

@@ -121,4 +121,4 @@ Both ends moved by the 0.28 % of the segments' resistance to within 0.02 %, so t
 
 The full scale lies between 0.794 and 0.806 V pp over the whole range, against 0.760 to 0.845 V pp before, and at typical process it falls by 0.55 % from -20 to 85 C, against 4.9 %. Over CI's 20 samples at tt, which the new strips and sinks draw anew, the LSB's sigma is 0.62 % (12.389 to 12.673 mV), the peak DNL at most 0.468 LSB (sample 2), the peak INL at most 0.492 LSB (sample 4), and D and OVR are right in every sample; ladder_offset's middle-tap sigma fell from 0.168 to 0.040 mV, and gain_offset's sigma reads 0.734 mV against 0.777.
 
-The new strips and sinks move the fixed-seed draws (doc/notes/mismatch-fast-draws.md). On the redrawn core (commit d8fa2b7, extracted core) the set at fast (the command of `make mismatch_fast` at the corner's own 85 C, so each sample runs once) gives a peak DNL of 0.419 LSB on average and 0.537 LSB at worst, with 2 samples over 0.5 LSB, and a peak INL of 0.556 LSB on average and 0.765 LSB at worst, with 5 over 0.6 LSB, and D and OVR right in every sample; at slow silicon, 2.3 V and 85 C (`make mismatch_slow_hot`) the peak DNL is 0.449 LSB on average and 0.581 LSB at worst, with 5 over 0.5 LSB, the peak INL 0.574 LSB on average and 0.794 LSB at worst, with 7 over 0.6 LSB, and D or OVR is wrong at -390 mV in 2 samples, where the span with mismatch is 1.2 and 1.6 % short. make mismatch_slow and make mismatch_long have not run on the redrawn core, and no converter bench outside CI has.
+The new strips and sinks move the fixed-seed draws (doc/notes/mismatch-fast-draws.md). On the redrawn core (commit d8fa2b7, extracted core) the set at fast (the command of `make mismatch_fast` at the corner's own 85 C, so each sample runs once) gives a peak DNL of 0.419 LSB on average and 0.537 LSB at worst, with 2 samples over 0.5 LSB, and a peak INL of 0.556 LSB on average and 0.765 LSB at worst, with 5 over 0.6 LSB, and D and OVR right in every sample; at slow silicon, 2.3 V and 85 C (`make mismatch_slow_hot`) the peak DNL is 0.449 LSB on average and 0.581 LSB at worst, with 5 over 0.5 LSB, the peak INL 0.574 LSB on average and 0.794 LSB at worst, with 7 over 0.6 LSB, and D or OVR is wrong at -390 mV in 2 samples, where the span with mismatch is 1.2 and 1.6 % short; at slow, 2.3 V and -20 C the same command gives a peak DNL of 0.387 LSB on average and 0.490 LSB at worst (sample 2), a peak INL of 0.476 LSB on average and 0.593 LSB at worst (sample 10), and D and OVR right in every sample, so every row of that set is met (22.7 minutes on eight jobs). make mismatch_long has not run on the redrawn core, and no converter bench outside CI has.
