@@ -20,7 +20,7 @@ Every figure below names the run that made it and says whether it comes from the
 | --- | --- | --- |
 | VINP, VINN | analog in | 0.8 V pp differential full scale around VCM = REFT - 0.1875 V (1.45 V), through the receiver's 50 ohm a side |
 | REFT | analog in | 1.6375 V from the receiver's reference buffer; it sources the ladder current, about 2 mA, and takes back the cascode divider's 0.08 to 0.17 mA (slow to fast, 0.12 mA at tt), so that VCAS follows the top of the input range |
-| IREF | analog in | 100 uA into the pin, a bandgap voltage over an rppd resistor so that it tracks 1/rsh; the pin sits at 1.92 V at tt, 2.03 V at slow and 1.78 V at fast, so the receiver's source must hold its current with its output at up to 2.03 V |
+| IREF | analog in | 100 uA into the pin, a bandgap voltage over an rppd resistor so that it tracks 1/rsh. The receiver's source must run from AVDD, so that the pin never rises above AVDD, and must hold its current with its output at up to 2.03 V. The pin sits at 1.92 V at tt, 2.03 V at slow and 1.78 V at fast. |
 | CLKP, CLKN | clock in | 200 MHz, 0.6 V pp differential, each pin between 1.45 and 1.75 V, through 50 ohm a side |
 | RST_N | in | DVDD CMOS, active low, asserted asynchronously, released on DCLK |
 | D[5:0] | out | DVDD CMOS, offset binary, registered on DCLK |
@@ -92,7 +92,7 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 
 | rule | reason |
 | --- | --- |
-| Switch IREF and REFT on while AVDD is at or below 1.4 V, in either order, and switch them off only after AVDD has fallen to 1.4 V. | Below 1.4 V no npn can see more than 1.5 V. With REFT removed at full AVDD the ladder sinks saturate and pull VBH down. |
+| Switch IREF and REFT on while AVDD is at or below 1.4 V, in either order, and switch them off only after AVDD has fallen to 1.4 V. | Below 1.4 V no npn can see more than 1.5 V, because the IREF source runs from AVDD. A source on another supply, switched on while AVDD is low, drives the pin above AVDD and takes the VBH reference over 1.5 V. With REFT removed at full AVDD the ladder sinks saturate and pull VBH down. |
 | Never hold AVDD above 1.4 V with IREF off. Standby by removing IREF is not allowed. | Every sink is off, and the followers carry AVDD. |
 | Below 2.3 V, IREF may fall short of 100 uA for lack of headroom in the receiver's source. | The lines come up with AVDD. |
 | Keep REFT at least 0.2 V below AVDD, and CLKP, CLKN, VINP and VINN never above AVDD. | These are the limits that the powerup bench models, and no wider case was run. |
