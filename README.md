@@ -178,53 +178,54 @@ SLIF8 is the 8-bit, 200 MS/s member of SLIF, on the same ports, supplies, clock 
 
 ## Run time
 
-The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit d8fa2b7 on a clean clone with an empty HOME and shared/ beside it, on an 8-core AMD EPYC machine with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (7 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (219 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature, common-mode and step-level points.
+The table gives each bench's CPU minutes at each corner in the whole `.ci/run` of commit 892e105, whose circuit and benches are those of commit d8fa2b7, on a clean clone with an empty HOME and shared/ beside it, on an 8-core Intel Xeon machine at 2.6 GHz with nothing else running. `.ci/run` starts input_core's and SLIF8's configurations once the netlists, encoders and layout are built (9 s in), runs the input core's extraction for SLIF (`make merged`) beside them with the tests, and starts SLIF's configuration when the extraction is done (254 s in); SLIF8's runs on two cores (`signoff run -j 2`). `tools/cpu_sampler.py` samples the job's simulator processes every 3 s (a run under 3 s reads as none), and `tools/runtime_table.py` adds them up by bench and corner. "Other runs" are the mismatch samples and the temperature, common-mode and step-level points.
 
 | configuration | bench | tt | slow | fast | other runs | all |
 | --- | --- | --- | --- | --- | --- | --- |
-| slif | frontend_dc | 3.7 | 5.1 | 2.8 | 100.4 in 24 | 112.0 |
-| slif | converter_sine | 10.3 | 11.1 | 10.0 | 20.6 in 2 | 52.0 |
-| slif | converter_step | 2.5 | 2.5 | 2.3 | 32.5 in 15 | 39.8 |
-| slif | converter_square | 1.9 | 1.9 | 1.9 | 25.0 in 15 | 30.7 |
-| slif | converter_ramp | 9.7 | 10.9 | 9.6 |  | 30.2 |
-| slif | clock_stopped | 3.1 | 1.1 | 5.1 | 11.8 in 4 | 21.1 |
-| slif | converter_overload | 2.7 | 2.9 | 2.4 | 11.2 in 4 | 19.2 |
-| slif8 | stage8_headroom | 2.6 | 5.7 | 2.0 | 1.6 in 1 | 11.9 |
-| slif | gain_offset |  |  |  | 10.7 in 30 | 10.7 |
-| slif8 | frontend8_dc | 2.3 | 4.1 | 3.6 |  | 10.0 |
-| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.7 in 16 | 9.7 |
-| slif8 | bias8_loop | 9.3 |  |  |  | 9.3 |
-| slif8 | converter8_short | 8.9 |  |  |  | 8.9 |
-| slif, fault ring_segment_length | model | 2.4 | 3.9 | 2.2 |  | 8.5 |
-| slif | frontend_noise | 2.6 | 2.0 | 2.9 |  | 7.5 |
-| slif | model | 2.4 | 2.6 | 1.5 |  | 6.5 |
-| slif | converter_recovery | 2.2 | 2.0 | 2.1 |  | 6.3 |
-| slif8 | comparator8 | 1.8 | 1.4 | 2.4 |  | 5.6 |
-| slif | powerup | 1.8 | 1.8 | 1.9 |  | 5.5 |
-| slif8 | clock8_stopped | 5.3 |  |  |  | 5.3 |
-| slif | clock_buffer | 0.7 | 0.7 | 0.8 | 2.7 in 4 | 4.9 |
-| slif8 | powerup8 | 4.6 |  |  |  | 4.6 |
-| slif | bias_loop | 1.3 | 0.7 | 1.4 |  | 3.4 |
-| slif | ring_delay | 0.9 | 0.7 | 1.6 |  | 3.2 |
-| slif8 | comparator8_offset |  |  |  | 2.5 in 30 | 2.5 |
-| slif | frontend_ac | 0.7 | 0.6 | 1.2 |  | 2.5 |
-| slif | stage_headroom | 0.3 | 0.5 | 0.2 | 1.5 in 4 | 2.5 |
-| slif, fault clock_receiver_drop | clock_buffer | 0.9 | 0.7 | 0.8 |  | 2.4 |
-| slif | comparator | 0.7 | 0.6 | 0.7 |  | 2.0 |
-| slif8 | frontend8_ac | 0.5 | 0.4 | 0.6 |  | 1.5 |
-| input_core | input_core_dc | 0.4 | 0.5 | 0.5 |  | 1.4 |
-| slif8 | ladder8_dynamic | 0.4 | 0.3 | 0.4 |  | 1.1 |
-| slif | folder_knee | 0.3 | 0.5 | 0.2 |  | 1.0 |
+| slif | frontend_dc | 3.0 | 4.2 | 2.3 | 89.7 in 24 | 99.2 |
+| slif | converter_sine | 10.5 | 10.9 | 10.1 | 19.7 in 2 | 51.2 |
+| slif | converter_step | 3.2 | 3.3 | 3.0 | 34.5 in 15 | 44.0 |
+| slif | converter_square | 2.0 | 1.9 | 1.8 | 28.1 in 15 | 33.8 |
+| slif | converter_ramp | 10.1 | 10.3 | 9.8 |  | 30.2 |
+| slif | clock_stopped | 3.0 | 0.9 | 5.3 | 11.8 in 4 | 21.0 |
+| slif | converter_overload | 2.8 | 2.8 | 2.8 | 11.7 in 4 | 20.1 |
+| slif8 | stage8_headroom | 2.4 | 6.5 | 2.1 | 2.1 in 1 | 13.1 |
+| slif8 | frontend8_dc | 2.2 | 5.0 | 2.5 |  | 9.7 |
+| outside the benches | preparation, layout checks, flow and tests |  |  |  | 9.3 in 15 | 9.3 |
+| slif | gain_offset |  |  |  | 9.3 in 30 | 9.3 |
+| slif8 | converter8_short | 9.0 |  |  |  | 9.0 |
+| slif | frontend_noise | 2.8 | 2.1 | 3.2 |  | 8.1 |
+| slif | converter_recovery | 2.8 | 2.5 | 2.6 |  | 7.9 |
+| slif, fault ring_segment_length | model | 2.3 | 3.2 | 2.0 |  | 7.5 |
+| slif | model | 2.9 | 2.4 | 1.8 |  | 7.1 |
+| slif8 | comparator8 | 1.7 | 1.2 | 2.2 |  | 5.1 |
+| slif | powerup | 1.6 | 1.6 | 1.9 |  | 5.1 |
+| slif8 | bias8_loop | 4.8 |  |  |  | 4.8 |
+| slif | clock_buffer | 0.6 | 0.6 | 0.8 | 2.6 in 4 | 4.6 |
+| slif | bias_loop | 1.7 | 0.7 | 1.6 |  | 4.0 |
+| slif8 | powerup8 | 3.4 |  |  |  | 3.4 |
+| slif | frontend_ac | 1.1 | 0.9 | 1.3 |  | 3.3 |
+| slif8 | comparator8_offset |  |  |  | 2.9 in 30 | 2.9 |
+| slif8 | clock8_stopped | 2.7 |  |  |  | 2.7 |
+| slif | ring_delay | 0.6 | 0.5 | 1.3 |  | 2.4 |
+| slif | stage_headroom | 0.2 | 0.4 | 0.1 | 1.5 in 4 | 2.2 |
+| slif, fault clock_receiver_drop | clock_buffer | 0.7 | 0.6 | 0.6 |  | 1.9 |
+| slif | comparator | 0.6 | 0.6 | 0.7 |  | 1.9 |
+| input_core | input_core_dc | 0.5 | 0.5 | 0.7 |  | 1.7 |
+| slif8 | frontend8_ac | 0.4 | 0.3 | 0.5 |  | 1.2 |
+| slif8 | ladder8_dynamic | 0.4 | 0.3 | 0.3 |  | 1.0 |
+| slif | folder_knee | 0.2 | 0.3 | 0.2 |  | 0.7 |
 | slif | ladder_dynamic | 0.2 | 0.2 | 0.2 |  | 0.6 |
+| slif8 | combiner8_dc | 0.1 | 0.2 | 0.1 |  | 0.4 |
 | slif8 | ring8_delay | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| slif8 | combiner8_dc | 0.1 | 0.1 | 0.1 |  | 0.3 |
 | slif, fault encoder_bubble_term | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif, fault encoder_f4_single_bit | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif | encoder_tb | 0.2 |  |  |  | 0.2 |
-| slif | comparator_offset |  |  |  | 0.1 in 16 | 0.1 |
+| slif, fault encoder_f4_single_bit | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | encoder_tb | 0.1 |  |  |  | 0.1 |
+| slif | comparator_offset |  |  |  | 0.0 in 13 | 0.0 |
 | slif | folder_offset |  |  |  | 0.0 in 18 | 0.0 |
 | slif8 | comparator8_input | 0.0 |  |  |  | 0.0 |
+| slif | ladder_offset |  |  |  | 0.0 in 1 | 0.0 |
 
-445.6 CPU minutes sampled in all
+431.1 CPU minutes sampled in all
 
-The run took 4,328 s of wall time and 480.4 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 483 s), SIGNOFF OPEN for slif8 (at 2,248 s) and SIGNOFF OPEN for slif (at 4,326 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. The run of commit 8667e14, before the span's redraw, took 3,905 s and 436.7 CPU minutes on an earlier day, and a clean-clone run of commit 7ce914a (the circuit and benches of commit 8f7c840) 3,290 s and 357.2. SLIF8's configuration, whose circuits and benches are the same in the runs of 8667e14 and d8fa2b7, took 61.3 sampled CPU minutes here against 52.4 there, so the machine gave less per CPU minute on this day, and the runs do not compare as one machine's; by the sampler in the run of 8667e14 the rows of the common mode's ends and the crossing steps take 30.9 CPU minutes and the operating range's nine points 49.0. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. Scaled to it through the run of commit 8f7c840 (1.73 to 1.87) and the two runs of that circuit (1.053 times the wall time and 1.092 times the CPU on this machine), this run takes 119 to 128 minutes and 761 to 823 CPU minutes there, or 101 to 110 minutes and 651 to 703 if SLIF8's 1.17 is taken as the day's machine, over the budget and near or over CI's 120 minutes. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The runs, a trial that gave SLIF8 six jobs and was taken back, the rows moved up in the schedule and the cold sweeps' fallbacks are in [CI runs and run-time levers](doc/notes/ci-history.md).
+The run took 4,212 s of wall time and 466.5 CPU minutes (`times` of the job), and ended with SIGNOFF PASS for input_core (at 562 s), SIGNOFF OPEN for slif8 (at 1,923 s) and SIGNOFF OPEN for slif (at 4,211 s), with only pending items failing, every planted fault caught (5 of 5, 1 of 1 and 1 of 1), and exit 0. The same circuit and benches took 4,328 s and 480.4 CPU minutes in the run of commit d8fa2b7 on an 8-core AMD EPYC machine, and SLIF8's configuration took 53.6 sampled CPU minutes here against 61.3 there. The budget, 75 minutes and 450 CPU minutes with SLIF8's share at most 60, is stated for a machine on which commit 8085171's converter_sine at tt takes 26 to 28 CPU minutes. On this machine that deck took 19.2 CPU minutes (user time of `signoff sim` on a clone of that commit after its own `make build`, with nothing else running), a factor of 1.35 to 1.46, so this run takes 95 to 102 minutes and 632 to 680 CPU minutes on the budget's machine. Scaled instead through the AMD EPYC run of commit d8fa2b7 as that run was scaled (119 to 128 minutes and 761 to 823 CPU minutes, or 101 to 110 and 651 to 703 if SLIF8's 1.17 there was the day's machine), it takes 115 to 125 minutes and 739 to 799 CPU minutes, or 99 to 107 and 632 to 683. Either way it is over the budget, and a machine 1.3 times slower than the budget's would not end it within CI's 120 minutes. The budget is not met after three recorded attempts, and stands in signoff/pending (ci:budget). The runs, a trial that gave SLIF8 six jobs and was taken back, the rows moved up in the schedule and the cold sweeps' fallbacks are in [CI runs and run-time levers](doc/notes/ci-history.md).

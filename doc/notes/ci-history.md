@@ -443,3 +443,15 @@ A whole `.ci/run` of commit d8fa2b7 (frontend_dc's rows moved up, the ladder of 
 SLIF8's configuration did the same work in both runs and took 17 % more CPU, and benches that the redraw does not touch moved more than the converter benches did (bias8_loop 4.7 to 9.3, clock8_stopped 2.5 to 5.3, frontend_noise 4.7 to 7.5 CPU minutes), so the machine gave less per CPU minute on this day, and the two runs do not compare as runs on one machine. Against 8667e14's run, SLIF's spec runs rose by less than SLIF8's. What the redraw itself costs was not separated by a run on one machine, and so neither was whether the operating range's and the redraw's budgets hold.
 
 The schedule did what it was moved for: frontend_dc's four temperature points now start beside the converter runs at about 34 minutes into the first runs and end by 45, where they had started at 2,884 s. The spec stage still took 3,463 s, and the faults 644 s against 462, with the slif8 configuration ending 317 s later than in 8667e14's run.
+
+## The same decks on an Intel Xeon machine at 2.6 GHz
+
+A whole `.ci/run` of commit 892e105, whose circuit and benches are those of commit d8fa2b7 (it changes the datasheet and a note only), ran on a clean clone with an empty HOME and shared/ beside it, on an 8-core Intel Xeon machine at 2.6 GHz with 48 MiB of L3 cache (lscpu) and nothing else running. It took 4,212 s and 466.5 CPU minutes (`times`), 431.1 sampled, and ended with exit 0. input_core gave SIGNOFF PASS at 562 s, slif8 SIGNOFF OPEN at 1,923 s and slif SIGNOFF OPEN at 4,211 s, with only pending items failing (120 of 124 rows, the same four open), and 5 of 5, 1 of 1 and 1 of 1 planted faults were caught. SLIF's configuration started at 254 s.
+
+| configuration | sampled CPU minutes, commit d8fa2b7, AMD EPYC | commit 892e105, Intel Xeon at 2.6 GHz |
+| --- | --- | --- |
+| slif, spec | 361.9 | 356.8 |
+| slif, faults | 11.5 | 9.9 |
+| slif8, spec | 61.3 | 53.6 |
+
+After the run, commit 8085171's converter_sine at tt was run on this machine alone, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt` under `/usr/bin/time`). It took 1,152 s of user time (19.2 CPU minutes) and 19.2 minutes of wall time, and gave ENOB 5.658 as before. Against the budget's 26 to 28 CPU minutes for that deck, this machine is faster by 1.35 to 1.46, which puts this run at 95 to 102 minutes and 632 to 680 CPU minutes on the budget's machine. On the AMD EPYC machine, the deck run alone or among copies gave a smaller factor than CI's load did (The ratio to the budget's machine, measured again). Scaled through the run of commit d8fa2b7 on that machine, as that run was scaled, this run takes 115 to 125 minutes and 739 to 799 CPU minutes, or 99 to 107 and 632 to 683 if SLIF8's 1.17 on that day was the machine's. Which of these readings holds for CI's load on this machine was not separated by a run, and every one of them is over the budget of 75 minutes and 450 CPU minutes.
