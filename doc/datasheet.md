@@ -100,7 +100,7 @@ SLIF has no bias of its own, because every current comes from IREF. With AVDD up
 | Hold RST_N low while DVDD and the clock come up, and release it once both run. | Until the encoder is reset or a word has passed its pipeline, D and OVR are unknown. |
 | Whenever AVDD is up, keep CLKP and CLKN each between 1.45 and 1.75 V. The clock may run, stop with both pins at 1.6 V, or park in either phase. | A pin parked at 0 V saturates the clock receiver's tail and starves VBH. |
 
-The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders and takes every npn's VCE at every time point. The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 8f7c840 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
+The rules set no limit yet on how fast AVDD may rise or fall. The powerup bench ramps AVDD, DVDD, IREF and REFT up and down in these orders, with AVDD moving by at most 1.4 V a microsecond, and takes every npn's VCE at every time point, so its row in the results covers such ramps only. A faster ramp can break the 1.5 V limit: AVDD brought from 0 to 2.3 V in 200 ns at slow takes xbias.xqm1, the npn under the VBL reference's PMOS mirror in the bias cell, to 1.566 V from collector to emitter, where the same deck with a 2 us ramp stays at 1.460 V (copies of powerup's slow deck from the whole `.ci/run` of commit 892e105, extracted core, the IREF source on AVDD, the ramp time the only change; doc/notes/avdd-fast-ramp.md). This fault is open in signoff/pending (avdd_ramp_rate). The clock_stopped bench holds each clock pin at 1.45, 1.6 and 1.75 V in every combination, one after another in a transient, at every corner's supply and at the corner's temperature, -20 C and 85 C. In the whole CI run of commit 8f7c840 (extracted core) the run reaches its end everywhere, and every state holds VBH to within 0.001 mV. The highest VCE is 1.389 V at 2.7 V and 85 C (1.442 V in the run of commit 442aef0, before the VCAS limiter); in the run of commit ad08584, with the same comparators and clock buffer, the highest (1.441 V) was in the overrange comparators' preamp tails, and the clock buffer's own npn stayed at or below 1.339 V there, because the clock receiver is cascoded. Both pins parked at 1.45 V at 2.7 V and -20 C, the point that gave 1.53 V on the receiver before the cascodes, give 1.12 V in a short stopped-clock deck of the schematic clock buffer (doc/notes/clock-driver-margin.md).
 
 ## Performance
 
@@ -150,7 +150,7 @@ Every figure in the table is from the whole `.ci/run` of commit d8fa2b7 on a cle
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.040 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
-| highest npn VCE at power-up and power-down (powerup) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
+| highest npn VCE at power-up and power-down, AVDD ramped by at most 1.4 V a microsecond (powerup); a ramp of AVDD from 0 to 2.3 V in 200 ns fails at slow, with 1.566 V in the bias cell's xbias.xqm1 (copy of powerup's slow deck) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
 | highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V (-20 C) | 1.171 V (85 C) | 1.336 V (-20 C) |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |

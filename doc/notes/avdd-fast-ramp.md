@@ -11,4 +11,4 @@ The runs are the copies of powerup's deck at slow from the whole `.ci/run` of co
 
 Cause: the ramp rate. Nothing else changed between the two runs, and at 200 ns VBH is 52 mV lower at the same AVDD. The collector of xqm1 hangs through an rppd resistor (1 by 11.3 um) from the gate of the PMOS mirror's diode (pg), which follows AVDD. How much of the 1.566 V that path sets, and how much VBH's lag sets, was not separated by a run. No run was made at tt or fast, at another ramp time, or with the powerup bench's REFT and clock sources in place of these.
 
-Fix: none yet. The datasheet states no limit on the AVDD ramp, so it allows a ramp at which the specification's 1.5 V limit is broken. The fault stands open in signoff/pending (avdd_ramp_rate) until the datasheet gives a tested limit on the ramp or the bias cell holds 1.5 V at any ramp.
+Fix: none yet. The datasheet's power-up rules still set no limit on the AVDD ramp, so they allow a ramp at which the specification's 1.5 V limit is broken. The paragraph under those rules and the power-up row of the results, in the datasheet and the README, say that the powerup bench ramps AVDD by at most 1.4 V a microsecond and that the 200 ns ramp above fails at slow with 1.566 V. The fault stands open in signoff/pending (avdd_ramp_rate) until the datasheet gives a tested limit on the ramp or the bias cell holds 1.5 V at any ramp.
