@@ -150,7 +150,7 @@ Every figure in the table is from the whole `.ci/run` of commit d8fa2b7 on a cle
 | comparator offset sigma at the tracking master, 20 samples (comparator_offset) | schematic | none (own row) | 2.53 mV | | |
 | ladder middle-tap error sigma, 20 samples (ladder_offset) | schematic | none (own row) | 0.040 mV | | |
 | bias loop phase margin, least of VBH and VBL (bias_loop) | extracted core | 45 deg | 77.9 deg | 80.3 deg | 75.5 deg |
-| highest npn VCE at power-up and power-down, AVDD ramped by at most 1.4 V a microsecond (powerup); a ramp of AVDD from 0 to 2.3 V in 200 ns fails at slow, with 1.566 V in the bias cell's xbias.xqm1 (copy of powerup's slow deck) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
+| highest npn VCE at power-up and power-down, AVDD ramped by at most 1.4 V a microsecond (powerup); a ramp of AVDD from 0 to 2.3 V in 200 ns fails at slow, with 1.566 V in the bias cell's xbias.xqm1 (copy of powerup's slow deck from the CI run of commit 892e105, extracted core) | extracted core | 1.5 V | 1.364 V | 1.460 V | 1.397 V |
 | highest npn VCE with the clock stopped or parked (clock_stopped) | extracted core | 1.5 V (own row) | 1.248 V | 1.306 V | 1.389 V |
 | highest npn VCE with the clock stopped or parked, -20 and 85 C (clock_stopped) | extracted core | 1.5 V (own row) | 1.313 V (-20 C) | 1.171 V (85 C) | 1.336 V (-20 C) |
 | VBH with the clock stopped or parked, at the corner and at -20 and 85 C (clock_stopped) | extracted core | 3.5 mV (own row) | 0.001 mV | 0.001 mV | 0.001 mV |

@@ -457,3 +457,5 @@ A whole `.ci/run` of commit 892e105, whose circuit and benches are those of comm
 After the run, commit 8085171's converter_sine at tt was run on this machine alone, on a clone of that commit after its own `make build` (`signoff sim signoff/slif.toml converter_sine --corner tt` under `/usr/bin/time`). It took 1,152 s of user time (19.2 CPU minutes) and 19.2 minutes of wall time, and gave ENOB 5.658 as before. Against the budget's 26 to 28 CPU minutes for that deck, this machine is faster by 1.35 to 1.46, which puts this run at 95 to 102 minutes and 632 to 680 CPU minutes on the budget's machine. On the AMD EPYC machine, the deck run alone or among copies gave a smaller factor than CI's load did (The ratio to the budget's machine, measured again). Scaled through the run of commit d8fa2b7 on that machine, as that run was scaled, this run takes 115 to 125 minutes and 739 to 799 CPU minutes, or 99 to 107 and 632 to 683 if SLIF8's 1.17 on that day was the machine's. Which of these readings holds for CI's load on this machine was not separated by a run, and every one of them is over the budget of 75 minutes and 450 CPU minutes.
 
 A whole `.ci/run` of commit b3a3953 (a note, the README and signoff/pending changed on top of commit 892e105, no circuit or bench), run on the same machine on a clean clone with an empty HOME, shared/ beside it and CI=true, took 4,624 s and 522.2 CPU minutes and ended with exit 0. SLIF's and SLIF8's values.csv were the same as those of the run of commit 892e105. Its per-bench samples were not kept, and what made it 10 % longer than that run was not separated by a run.
+
+A whole `.ci/run` of commit 6f17e52 (documents only on top of commit b3a3953), run on the same machine on a clean clone with an empty HOME, shared/ beside it and CI=true, took 4,825 s and 544.8 CPU minutes (`times`), 507.4 sampled, and ended with exit 0. input_core gave SIGNOFF PASS at 596 s, slif8 SIGNOFF OPEN at 2,879 s and slif SIGNOFF OPEN at 4,823 s, with only pending items failing (120 of 124 and 26 of 34 rows), and 5 of 5, 1 of 1 and 1 of 1 planted faults were caught. SLIF's configuration started at 258 s. By the sampler SLIF's rows took 405.6 CPU minutes, its faults 9.6 and SLIF8 78.4 (`tools/runtime_table.py`), against 356.8, 9.9 and 53.6 for the same decks in the run of commit 892e105; frontend_dc grew from 99.2 to 133.8 and bias8_loop at tt from 4.8 to 12.6. The decks and the tree's circuit are the same in the three runs of this machine, and what made each simulator run take more CPU time in this one was not separated by a run. Through the factor of 1.35 to 1.46 from converter_sine of commit 8085171 this run is 109 to 117 minutes and 738 to 794 CPU minutes on the budget's machine, over the budget of 75 minutes and 450 CPU minutes.
